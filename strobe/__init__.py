@@ -1,0 +1,1 @@
+"""Bench support for vista-strobe: ngspice runs and waveform measurements."""
