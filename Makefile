@@ -26,5 +26,17 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/xschemrc tools/wire_load.py $(wildcard
 	    -o $(NETLIST_DIR)/raw $< > $(NETLIST_DIR)/raw/$*.xschem.log 2>&1
 	python3 tools/wire_load.py $(NETLIST_DIR)/raw/$*.spice $< $@
 
+# Loop logic: Verilator lint, then Yosys synthesis that fails on any latch
+RTL := rtl/mash11.sv rtl/dtc_lms.sv rtl/pump_trim.sv rtl/loop_logic.sv
+RTL_DIR := build/rtl
+
+rtl: $(RTL_DIR)/loop_logic.json
+
+$(RTL_DIR)/loop_logic.json: $(RTL)
+	@mkdir -p $(RTL_DIR)
+	verilator --lint-only -Wall --top-module loop_logic $(RTL)
+	yosys -q -l $(RTL_DIR)/yosys.log -p "read_slang $(RTL); synth -top loop_logic; \
+	    select -assert-none t:*latch* t:*LATCH*; stat; write_json $@"
+
 clean:
 	rm -rf build

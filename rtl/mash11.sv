@@ -23,12 +23,10 @@ module mash11 (
     logic signed [2:0]  y_next;
 
     // Stage sums
-    always_comb begin
-        sum1 = {1'b0, acc1} + {1'b0, frac};
-        sum2 = {1'b0, acc2} + {1'b0, sum1[19:0]};
-        y_next = $signed({2'b00, sum1[20]}) + $signed({2'b00, sum2[20]})
-               - $signed({2'b00, carry2});
-    end
+    assign sum1   = {1'b0, acc1} + {1'b0, frac};
+    assign sum2   = {1'b0, acc2} + {1'b0, sum1[19:0]};
+    assign y_next = $signed({2'b00, sum1[20]}) + $signed({2'b00, sum2[20]})
+                  - $signed({2'b00, carry2});
 
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
@@ -50,6 +48,6 @@ module mash11 (
     end
 
     // Modulus, 11 to 21
-    assign p = nint + 5'(unsigned'(y));
+    assign p = nint + {{2{y[2]}}, y};
 
 endmodule

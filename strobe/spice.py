@@ -99,3 +99,53 @@ def read_wrdata(path, columns):
     for i, name in enumerate(columns):
         out[name] = data[:, 2 * i + 1]
     return out
+
+
+def read_raw(path, names):
+    """Read vectors NAMES from a binary ngspice raw file of one real analysis.
+
+    Write it from .control with `set filetype=binary` and `write FILE v(a) v(b)`.
+    The time vector comes back as "time".
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name}: no data written")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path.name}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    variables = []
+    in_variables = False
+    for line in header:
+        if in_variables and line.startswith(("\t", " ")):
+            parts = line.split()
+            variables.append(parts[1].lower())
+            continue
+        in_variables = False
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+    if "complex" in fields.get("flags", "").lower():
+        raise SimulationError(f"{path.name}: complex data is not read here")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as exc:
+        raise SimulationError(f"{path.name}: header lacks its sizes") from exc
+    if len(variables) != count:
+        raise SimulationError(f"{path.name}: {len(variables)} variables listed, {count} declared")
+    start = marker + len("Binary:\n")
+    body = np.frombuffer(blob, dtype="<f8", offset=start, count=(len(blob) - start) // 8)
+    if body.size < count * points:
+        raise SimulationError(f"{path.name}: data cut short")
+    data = body[:count * points].reshape(points, count)
+    out = {}
+    for name in ["time"] + list(names):
+        key = name.lower()
+        if key not in variables:
+            raise SimulationError(f"{path.name}: no vector {name}")
+        out[name] = data[:, variables.index(key)].copy()
+    return out

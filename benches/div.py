@@ -1,0 +1,235 @@
+"""Divider chain and output buffer testbench."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from strobe import div as divcount
+from strobe import measure, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The ring's top frequency is not measured yet, so the chain runs from a
+# 7 GHz pulse behind a kit inverter pair.
+CLOCK_HZ = 7.0e9
+EDGE = 15e-12
+P_DELAY = 250e-12
+
+WARMUP = [16, 16, 16]
+MODULI = list(range(11, 22))
+REPEAT = 3
+STEPS = [15, 16, 15, 16, 16, 15, 15, 16, 17, 14, 18, 15, 16, 13, 16]
+
+OBUF_LOAD = 250e-15
+OBUF_FAST_HZ = 4.8e9
+OBUF_POWER_HZ = 4.0e9
+OBUF_CYCLES = 24
+
+
+def sequence():
+    moduli = list(WARMUP)
+    for modulus in MODULI:
+        moduli += [modulus] * REPEAT
+    return moduli + STEPS
+
+
+def state_file(moduli):
+    """d_state table that steps through MODULI on each div edge.
+
+    The bits are stored inverted because each p pin is driven through one
+    kit inverter.
+    """
+    rows = []
+    last = len(moduli) - 1
+    for state, modulus in enumerate(moduli):
+        bits = " ".join("0s" if (modulus >> bit) & 1 else "1s" for bit in range(5))
+        after = min(state + 1, last)
+        for level in ("0", "1"):
+            rows.append(f"{state} {bits} {level} -> {after}")
+    return "\n".join(rows) + "\n"
+
+
+def divider_deck(corner, stop, step):
+    vdd = corner.vdd
+    period = 1.0 / CLOCK_HZ
+    p_drivers = "\n".join(
+        f"Rp{bit} pdac{bit} pgate{bit} 1k\n"
+        f"Np{bit}a p{bit} pgate{bit} vdd vdd pmos_rvt l=20n nfin=2\n"
+        f"Np{bit}b p{bit} pgate{bit} 0 0 nmos_rvt l=20n nfin=2"
+        for bit in range(5))
+    return f"""* divider chain at {CLOCK_HZ / 1e9:g} GHz, corner {corner.name}
+{corner.includes()}.include {ROOT / 'spice/divider.sp'}
+
+Vsupply vdd 0 {vdd}
+Vdivider vdd_div 0 {vdd}
+
+* clock
+Vclock source 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE} {period})
+Nclk0p clockb source vdd vdd pmos_rvt l=20n nfin=2
+Nclk0n clockb source 0 0 nmos_rvt l=20n nfin=2
+Nclk1p in clockb vdd vdd pmos_rvt l=20n nfin=4
+Nclk1n in clockb 0 0 nmos_rvt l=20n nfin=4
+
+Xdivider vdd_div 0 in p0 p1 p2 p3 p4 div divider
+
+* div load, one PFD input
+Nloadp divload div vdd vdd pmos_rvt l=20n nfin=4
+Nloadn divload div 0 0 nmos_rvt l=20n nfin=4
+Cload div 0 {{2f*cscale}}
+
+* modulus logic clocked by div
+Vzero zero 0 0
+Asense [div zero] [divd zerod] sense
+.model sense adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=1p fall_delay=1p)
+Asequence [zerod] divd zerod [b0 b1 b2 b3 b4] sequencer
+.model sequencer d_state(clk_delay={P_DELAY} reset_delay=1p state_file="moduli.txt" reset_state=0)
+Adrive [b0 b1 b2 b3 b4] [pdac0 pdac1 pdac2 pdac3 pdac4] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE} t_fall={EDGE})
+{p_drivers}
+
+* Trap stalls on a clock edge at ff at this step, so the run uses gear
+.option abstol=1e-10
+
+.tran {step} {stop} uic
+.control
+option method=gear
+run
+wrdata divider.txt v(in) v(div) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdivider)
+.endc
+.end
+"""
+
+
+def run_divider(corner):
+    moduli = sequence()
+    period = 1.0 / CLOCK_HZ
+    stop = (sum(moduli) + 2 * max(moduli)) * period
+    folder = corner.folder / "divider"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "moduli.txt").write_text(state_file(moduli))
+    spice.run(divider_deck(corner, stop, period / 50), folder, "divider")
+    wave = spice.read_wrdata(folder / "divider.txt",
+                             ["in", "div", "p0", "p1", "p2", "p3", "p4", "idd"])
+    time = wave["time"]
+    level = corner.vdd / 2
+
+    clock = measure.crossings(time, wave["in"], level, "rise")
+    div = measure.crossings(time, wave["div"], level, "rise")
+    if div.size < len(WARMUP) + 2:
+        raise measure.MeasurementError(f"only {div.size} div edges")
+
+    counts = divcount.count_cycles(clock, div)
+    expected = divcount.moduli_at(time, [wave[f"p{bit}"] for bit in range(5)], level, div[:-1])
+    scored = slice(len(WARMUP), None)
+    failed, checked = divcount.failed_moduli(counts[scored], expected[scored], MODULI)
+    for modulus in failed:
+        print(f"modulus {modulus} failed: {checked[modulus]} cycles checked", file=sys.stderr)
+    for first, second in ((15, 16), (16, 15)):
+        if divcount.steps(expected[scored], first, second) < 2:
+            raise measure.MeasurementError(f"the run has fewer than two steps {first} to {second}")
+
+    delay, spread = divcount.clock_to_div(clock, div[len(WARMUP):])
+    power = measure.mean_power(time, wave["idd"], corner.vdd, div[len(WARMUP)], div[-1])
+    return {
+        "moduli_failed": len(failed),
+        "cycles_checked": int(sum(checked.values())),
+        "t_clk_to_div_ps": delay * 1e12,
+        "t_clk_to_div_spread_ps": spread * 1e12,
+        "power_mw": power * 1e3,
+    }
+
+
+def obuf_deck(corner, frequency, cycles):
+    vdd = corner.vdd
+    period = 1.0 / frequency
+    return f"""* output buffer at {frequency / 1e9:g} GHz, corner {corner.name}
+{corner.includes()}
+Vsupply vdd 0 {vdd}
+Vbuffer vdd_buf 0 {vdd}
+
+* ring output stage
+Vclock source 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE} {period})
+Nring0p ringb source vdd vdd pmos_rvt l=20n nfin=2
+Nring0n ringb source 0 0 nmos_rvt l=20n nfin=2
+Nring1p ring ringb vdd vdd pmos_rvt l=20n nfin=2
+Nring1n ring ringb 0 0 nmos_rvt l=20n nfin=2
+
+Xbuffer vdd_buf 0 ring out obuf
+Ctree out 0 {{{OBUF_LOAD * 1e15:g}f*cscale}}
+
+.option abstol=1e-10
+
+.tran {period / 200} {cycles * period} uic
+.control
+option method=trap
+run
+wrdata obuf.txt v(ring) v(out) i(vbuffer)
+.endc
+.end
+"""
+
+
+def run_obuf(corner, frequency, name):
+    period = 1.0 / frequency
+    folder = corner.folder / name
+    spice.run(obuf_deck(corner, frequency, OBUF_CYCLES), folder, "obuf")
+    wave = spice.read_wrdata(folder / "obuf.txt", ["ring", "out", "idd"])
+    time, vdd = wave["time"], corner.vdd
+    start = OBUF_CYCLES // 2 * period
+
+    def settled(edges):
+        edges = edges[edges > start]
+        if edges.size < 4:
+            raise measure.MeasurementError(f"{name}: only {edges.size} edges after settling")
+        return edges
+
+    ring_rise = settled(measure.crossings(time, wave["ring"], vdd / 2, "rise"))
+    ring_fall = settled(measure.crossings(time, wave["ring"], vdd / 2, "fall"))
+    out_rise = settled(measure.crossings(time, wave["out"], vdd / 2, "rise"))
+    out_fall = settled(measure.crossings(time, wave["out"], vdd / 2, "fall"))
+
+    def delay(inputs, outputs):
+        after = np.searchsorted(outputs, inputs[:-1])
+        return float(np.median(outputs[after] - inputs[:-1]))
+
+    def transition(low, high, edge):
+        first = settled(measure.crossings(time, wave["out"], low * vdd, edge))
+        second = settled(measure.crossings(time, wave["out"], high * vdd, edge))
+        after = np.searchsorted(second, first[:-1])
+        return float(np.median(second[after] - first[:-1]))
+
+    rise = transition(0.1, 0.9, "rise")
+    fall = transition(0.9, 0.1, "fall")
+    high = float(np.median(out_fall[np.searchsorted(out_fall, out_rise[:-1])] - out_rise[:-1]))
+    power = measure.mean_power(time, wave["idd"], vdd, start, start + (OBUF_CYCLES // 4) * period)
+    return {
+        "rise_ps": rise * 1e12,
+        "fall_ps": fall * 1e12,
+        "dcd_ps": (delay(ring_rise, out_rise) - delay(ring_fall, out_fall)) * 1e12,
+        "duty_pct": high / period * 100,
+        "power_mw": power * 1e3,
+    }
+
+
+def main():
+    corner = spice.Corner()
+    figures = run_divider(corner)
+    fast = run_obuf(corner, OBUF_FAST_HZ, "obuf_fast")
+    slow = run_obuf(corner, OBUF_POWER_HZ, "obuf_power")
+    figures.update({
+        "obuf_rise_ps": fast["rise_ps"],
+        "obuf_fall_ps": fast["fall_ps"],
+        "obuf_dcd_ps": fast["dcd_ps"],
+        "obuf_duty_pct": fast["duty_pct"],
+        "obuf_power_mw": slow["power_mw"],
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"div: {error}", file=sys.stderr)
+        sys.exit(1)

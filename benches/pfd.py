@@ -1,0 +1,235 @@
+"""Characterisation bench of the phase detector cell (pfd)."""
+import sys
+
+import numpy as np
+
+from strobe import pfd as meas
+from strobe.measure import MeasurementError, mean_power
+from strobe.spice import Corner, SimulationError, read_wrdata, run
+
+PERIOD = 4e-9
+EDGE = 15e-12
+START = PERIOD / 4
+LOAD_SWITCH = 0.5e-15
+LOAD_LOGIC = 0.3e-15
+SIGNALS = ["refd", "div", "up", "upb", "dn", "dnb", "sense", "wide", "supply"]
+
+WARMUP = [0.0] * 2
+POWER = [0.0] * 4
+SWEEP = [float(x) for x in range(-200, 201, 40)]
+FINE = [-5.0, -2.0, -1.0, 1.0, 2.0, 5.0]
+WIDE = [float(s * x) for s in (1, -1) for x in range(105, 196, 15)]
+SENSE = [float(x) for x in range(-12, 13, 3)]
+SENSE_FINE = [0.1, 0.3, 1.0, 3.0, 10.0]
+PRESET = 60.0
+
+
+def clock_source(name, node, edges):
+    """Inverted PWL clock that a kit inverter turns into rising EDGES."""
+    points = ["0 {vdd}"]
+    for t in edges:
+        for time, level in ((t - EDGE / 2, "{vdd}"), (t + EDGE / 2, "0"),
+                            (t + PERIOD / 2 - EDGE / 2, "0"), (t + PERIOD / 2 + EDGE / 2, "{vdd}")):
+            points.append(f"{time * 1e12:.4f}p {level}")
+    return f"{name} {node} 0 pwl(" + " ".join(points) + ")\n"
+
+
+def deck(corner, offsets, name):
+    """Deck with one reference cycle for each offset, div minus refd in ps."""
+    ref_edges = [START + k * PERIOD for k in range(len(offsets))]
+    div_edges = [t + x * 1e-12 for t, x in zip(ref_edges, offsets)]
+    stop = len(offsets) * PERIOD
+    text = f"* pfd bench, {name}\n"
+    text += corner.includes()
+    text += f".param vdd={corner.vdd}\n.temp {corner.temp}\n"
+
+    # The stacked mid-nodes of the clocked inverters float at DC and stall the
+    # operating point, so every node gets 1 Gohm to ground (under 1 nA each).
+    # With the default abstol of 1 pA the supply branches stall the time step.
+    text += ".option rshunt=1e9 abstol=1e-10\n"
+    text += "vdd vdd 0 {vdd}\nvss vss 0 0\nvdrv vdrv 0 {vdd}\n"
+
+    # Sources behind kit inverters
+    text += clock_source("vref", "ref_src", ref_edges)
+    text += clock_source("vdiv", "div_src", div_edges)
+    for pin in ("refd", "div"):
+        src = "ref_src" if pin == "refd" else "div_src"
+        text += f"rs_{pin} {src} {pin}_gate 200\n"
+        text += f"Nd{pin} {pin} {pin}_gate vss vss nmos_rvt l=20n nfin=4\n"
+        text += f"Nu{pin} {pin} {pin}_gate vdrv vdrv pmos_rvt l=20n nfin=4\n"
+
+    text += "xpfd vdd vss refd div up upb dn dnb sense wide pfd\n"
+
+    # Pump switch gates and logic inputs
+    for pin in ("up", "upb", "dn", "dnb"):
+        text += f"cl_{pin} {pin} 0 {LOAD_SWITCH}\n"
+    for pin in ("sense", "wide"):
+        text += f"cl_{pin} {pin} 0 {LOAD_LOGIC}\n"
+
+    vectors = " ".join(f"v({s})" for s in SIGNALS[:-1]) + " i(vdd)"
+    text += (f".tran 0.5p {stop * 1e12:.1f}p 0 2p\n"
+             ".control\nrun\n"
+             f"wrdata {name}.dat {vectors}\n"
+             ".endc\n.end\n")
+    return text, ref_edges, div_edges
+
+
+def simulate(corner, offsets, name):
+    text, ref_edges, div_edges = deck(corner, offsets, name)
+    folder = corner.folder / name
+    run(text, folder, name)
+    wave = read_wrdata(folder / f"{name}.dat", SIGNALS)
+
+    # ngspice can write a breakpoint twice
+    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
+    wave = {key: value[keep] for key, value in wave.items()}
+    return wave, ref_edges
+
+
+def cycles(wave, ref_edges, vdd):
+    """Per-cycle edge times, pulse widths and decisions."""
+    t = wave["time"]
+    half = vdd / 2
+    rows = []
+    for start in ref_edges:
+        lo, hi = start - PERIOD / 4, start + 3 * PERIOD / 4
+        hi = min(hi, t[-1])
+        ref = meas.first_crossing(t, wave["refd"], half, lo, hi)
+        div = meas.first_crossing(t, wave["div"], half, lo, hi)
+        late = max(ref, div) + PERIOD / 4
+        rows.append({
+            "offset": (div - ref) * 1e12,
+            "up": meas.high_time(t, wave["up"], half, lo, late) * 1e12,
+            "dn": meas.high_time(t, wave["dn"], half, lo, late) * 1e12,
+            "wide": meas.high_time(t, wave["wide"], half, lo, late) > 0,
+            "sense": np.interp(late, t, wave["sense"]) > half,
+            "start": lo,
+            "ref": ref,
+            "div": div,
+        })
+    return rows
+
+
+def skew(wave, rows, vdd):
+    """Largest time between a true output edge and its complement."""
+    t = wave["time"]
+    worst = 0.0
+    for row in rows:
+        lo = row["start"]
+        hi = max(row["ref"], row["div"]) + PERIOD / 4
+        for true, comp in (("up", "upb"), ("dn", "dnb")):
+            for edge, other in (("rise", "fall"), ("fall", "rise")):
+                a = meas.first_crossing(t, wave[true], vdd / 2, lo, hi, edge)
+                b = meas.first_crossing(t, wave[comp], vdd / 2, lo, hi, other)
+                worst = max(worst, abs(a - b))
+    return worst * 1e12
+
+
+def decision_delay(wave, row, vdd):
+    """Time from the refd edge to the sense change in this cycle."""
+    t = wave["time"]
+    hi = row["ref"] + PERIOD / 2
+    return (meas.first_crossing(t, wave["sense"], vdd / 2, row["ref"], hi, "both")
+            - row["ref"]) * 1e12
+
+
+def main():
+    corner = Corner()
+    figures = {}
+
+    # Main sweep
+    offsets = WARMUP + POWER + SWEEP + FINE + WIDE + SENSE
+    wave, ref_edges = simulate(corner, offsets, "sweep")
+    rows = cycles(wave, ref_edges, corner.vdd)
+    tagged = {}
+    index = 0
+    for group, values in (("warmup", WARMUP), ("power", POWER), ("sweep", SWEEP),
+                          ("fine", FINE), ("wide", WIDE), ("sense", SENSE)):
+        tagged[group] = rows[index:index + len(values)]
+        index += len(values)
+
+    # Minimum pulses and power
+    power_rows = tagged["power"]
+    figures["min_pulse_up_ps"] = float(np.mean([r["up"] for r in power_rows]))
+    figures["min_pulse_dn_ps"] = float(np.mean([r["dn"] for r in power_rows]))
+    figures["min_pulse_ps"] = min(figures["min_pulse_up_ps"], figures["min_pulse_dn_ps"])
+    figures["static_offset_ps"] = float(np.mean([r["offset"] for r in power_rows]))
+    first = power_rows[0]["start"]
+    last = first + len(power_rows) * PERIOD
+    figures["power_mw"] = mean_power(wave["time"], wave["supply"], corner.vdd, first, last) * 1e3
+    figures["skew_ps"] = skew(wave, power_rows + tagged["sweep"], corner.vdd)
+
+    # Gain and dead zone
+    sweep = tagged["sweep"]
+    slope, intercept = meas.linear_gain([r["offset"] for r in sweep],
+                                        [r["up"] - r["dn"] for r in sweep])
+    figures["gain_linear"] = slope
+    figures["gain_intercept_ps"] = intercept
+    fit = np.polyval([slope, intercept], [r["offset"] for r in sweep])
+    figures["gain_error_ps"] = float(np.max(np.abs(fit - [r["up"] - r["dn"] for r in sweep])))
+    fine = tagged["fine"]
+    balance = np.mean([r["up"] - r["dn"] for r in power_rows])
+    figures["dead_zone_ps"] = meas.dead_zone([r["offset"] for r in fine],
+                                             [r["up"] - r["dn"] - balance for r in fine])
+
+    # Wide flag
+    wide = tagged["wide"]
+    for side, sign in (("up", 1), ("dn", -1)):
+        chosen = [r for r in wide if np.sign(r["offset"]) == sign]
+        point, high = meas.flip_point([abs(r["offset"]) for r in chosen],
+                                      [r["wide"] for r in chosen])
+        if not high:
+            raise MeasurementError(f"wide falls as the {side} error grows")
+        figures[f"wide_threshold_{side}_ps"] = point
+    if any(r["wide"] for r in tagged["power"] + tagged["fine"]):
+        raise MeasurementError("wide is set near zero phase error")
+    figures["wide_threshold_ps"] = min(figures["wide_threshold_up_ps"],
+                                       figures["wide_threshold_dn_ps"])
+
+    # Sense decisions
+    sense = tagged["sense"]
+    point, high = meas.flip_point([r["offset"] for r in sense], [r["sense"] for r in sense])
+    if high:
+        raise MeasurementError("sense is set when refd leads")
+    coarse = point
+
+    # Sense resolution around the coarse flip point, each test cycle after a
+    # preset cycle that forces the decision the test is expected to overturn
+    tests = sorted(coarse + s * d for s in (1, -1) for d in SENSE_FINE)
+    offsets = [0.0] * 2
+    for x in tests:
+        offsets += [PRESET if x < coarse else -PRESET, x]
+    wave, ref_edges = simulate(corner, offsets, "sense")
+    rows = cycles(wave, ref_edges, corner.vdd)
+    pairs = list(zip(rows[2::2], rows[3::2]))
+    decided = [test for _, test in pairs]
+    point, high = meas.flip_point([r["offset"] for r in decided], [r["sense"] for r in decided])
+    if high:
+        raise MeasurementError("sense is set when refd leads")
+    figures["sense_offset_ps"] = point
+
+    # Only a cycle whose decision differs from its preset shows a delay
+    delays = [(abs(test["offset"] - point), decision_delay(wave, test, corner.vdd))
+              for preset, test in pairs if preset["sense"] != test["sense"]]
+    if len(delays) < 6:
+        raise MeasurementError(f"only {len(delays)} sense decisions toggled")
+    delays.sort()
+    nominal = delays[-1][1]
+    figures["sense_delay_ps"] = nominal
+    figures["sense_delay_max_ps"] = max(d for _, d in delays)
+    slow = [x for x, d in delays if d > nominal + 10.0]
+    figures["sense_window_ps"] = 2 * max(slow) if slow else 2 * delays[0][0]
+    close = np.array(delays[:6])
+    tau = -np.polyfit(np.log(close[:, 0]), close[:, 1], 1)[0]
+    figures["sense_tau_ps"] = float(tau)
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as exc:
+        print(f"pfd bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,168 @@
+"""Reference spur of the phase detector, pump and filter with mismatch, before trim."""
+import sys
+
+import numpy as np
+
+from strobe import mismatch, pump, vco
+from strobe.measure import MeasurementError
+from strobe.spice import Corner, SimulationError, run
+
+FREF = 250e6
+PERIOD = 1 / FREF
+EDGE = 15e-12
+SETTLE_CYCLES = 2
+MEASURE_CYCLES = 3
+SEEDS = (1, 2, 3)
+START_PS = (-10.0, 10.0)
+REFINE_STEPS = 3
+TOLERANCE_PS = 0.1
+C1 = 36e-12
+C2 = 2.8e-12
+ICP_CODE = 8
+TRIM_CODE = 16
+
+# Oscillator gain from the middle band, over 0.1 V either side of vdd/2
+KVCO_BAND = 16
+KVCO_SPAN = 0.1
+
+
+def clock(name, node, first, count):
+    """PWL clock, inverted, that a kit inverter turns into rising edges at FIRST + k * PERIOD."""
+    points = ["0 {vdd}"]
+    for k in range(count):
+        t = first + k * PERIOD
+        points += [f"{t - EDGE / 2:.6e} {{vdd}}", f"{t + EDGE / 2:.6e} 0",
+                   f"{t + PERIOD / 2 - EDGE / 2:.6e} 0", f"{t + PERIOD / 2 + EDGE / 2:.6e} {{vdd}}"]
+    return f"V{name} {node} 0 pwl(" + " ".join(points) + ")"
+
+
+def code_pins(value, width):
+    return " ".join("high" if (value >> i) & 1 else "low" for i in range(width))
+
+
+def deck(corner, netlist, offset_ps, name):
+    cycles = SETTLE_CYCLES + MEASURE_CYCLES
+    first = PERIOD / 4
+    stop = first + cycles * PERIOD
+    start_level = corner.vdd / 2
+    return f"""* pump bench, {name}
+.include {corner.header}
+.include {netlist}
+
+* Floating stack nodes in the PFD stall the operating point, so each node gets 1 Gohm to ground.
+.option rshunt=1e9
+
+Vsupply vdd 0 {{vdd}}
+Vground vss 0 0
+Vdrive drive 0 {{vdd}}
+Vhigh high 0 {{vdd}}
+Vlow low 0 0
+
+Xbias vdd vss nbias pbias bias
+
+* refd and div behind kit inverters, div late by the offset
+{clock("ref", "ref_src", first, cycles + 1)}
+{clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1)}
+Nref_n refd ref_src vss vss nmos_rvt l=20n nfin=4
+Nref_p refd ref_src drive drive pmos_rvt l=20n nfin=4
+Ndiv_n div div_src vss vss nmos_rvt l=20n nfin=4
+Ndiv_p div div_src drive drive pmos_rvt l=20n nfin=4
+
+Xpfd vdd vss refd div up upb dn dnb sense wide pfd
+Xcp vdd vss up upb dn dnb vctrl nbias {code_pins(ICP_CODE, 4)} {code_pins(TRIM_CODE, 5)} cp
+Xlf vctrl vss vdd low low lf
+
+* sense and wide each drive one logic input
+Nsense_n sense_load sense vss vss nmos_rvt l=20n nfin=2
+Nsense_p sense_load sense vdd vdd pmos_rvt l=20n nfin=2
+Nwide_n wide_load wide vss vss nmos_rvt l=20n nfin=2
+Nwide_p wide_load wide vdd vdd pmos_rvt l=20n nfin=2
+
+.ic v(vctrl)={start_level} v(xlf.c1_top)={start_level}
+.tran 0.5p {stop:.6e} 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.txt v(vctrl) v(xlf.c1_top)
+.endc
+.end
+"""
+
+
+def read(path):
+    if not path.exists():
+        raise SimulationError(f"{path.name}: no data written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 100:
+        raise SimulationError(f"{path.name}: unexpected shape {data.shape}")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def simulate(corner, netlist, offset_ps, folder, name):
+    run(deck(corner, netlist, offset_ps, name), folder, name)
+    time, vctrl, c1_top = read(folder / f"{name}.txt")
+
+    # charge per cycle on C1 and C2, sampled just before each refd edge
+    start = PERIOD / 4 + SETTLE_CYCLES * PERIOD - PERIOD / 8
+    stop = start + MEASURE_CYCLES * PERIOD
+    charge = corner.cscale * (C1 * np.interp([start, stop], time, c1_top)
+                              + C2 * np.interp([start, stop], time, vctrl))
+    per_cycle = float(np.diff(charge)[0]) / MEASURE_CYCLES
+    return per_cycle, time, vctrl, start
+
+
+def balance(corner, netlist, folder, seed):
+    """Offset at which the net charge per cycle is zero, and the waveform there."""
+    points = []
+    for offset in START_PS:
+        charge, *_ = simulate(corner, netlist, offset, folder, f"seed{seed}_{offset:+.0f}ps")
+        points.append((offset, charge))
+    for step in range(REFINE_STEPS):
+        offset = pump.secant_root(points)
+        charge, time, vctrl, start = simulate(corner, netlist, offset, folder, f"seed{seed}_step{step}")
+        points.append((offset, charge))
+        if abs(pump.secant_root(points) - offset) < TOLERANCE_PS:
+            return offset, charge, time, vctrl, start
+    raise MeasurementError(f"seed {seed}: net charge did not settle to zero in {REFINE_STEPS} steps")
+
+
+def main():
+    corner = Corner()
+    folder = corner.folder / "pump"
+    folder.mkdir(parents=True, exist_ok=True)
+    source = corner.netlist.read_text()
+    figures = {}
+    spurs = []
+    half = corner.vdd / 2
+    low, high = vco.tuning(corner, folder / "kvco", KVCO_BAND, [half - KVCO_SPAN, half + KVCO_SPAN])
+    kvco = (high - low) / (2 * KVCO_SPAN)
+    if kvco <= 0:
+        raise MeasurementError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
+    for seed in SEEDS:
+        text, _ = mismatch.apply(source, ["cp", "pfd"], seed)
+        netlist = folder / f"cells_seed{seed}.spice"
+        netlist.write_text(text)
+        offset, charge, time, vctrl, start = balance(corner, netlist, folder, seed)
+        ripple = pump.ripple_amplitude(time, vctrl, FREF, start, MEASURE_CYCLES)
+        spur = pump.spur_dbc(ripple, kvco, FREF)
+        spurs.append(spur)
+        figures[f"offset_seed{seed}_ps"] = offset
+        figures[f"ripple_seed{seed}_uv"] = ripple * 1e6
+        figures[f"spur_seed{seed}_dbc"] = spur
+        figures[f"residual_seed{seed}_fc"] = charge * 1e15
+    figures["kvco_ghz_per_v"] = kvco / 1e9
+    figures["ref_spur_dbc"] = max(spurs)
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, OSError, ValueError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

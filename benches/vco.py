@@ -1,0 +1,151 @@
+"""Oscillator bench: band and control sweep of the ring VCO with its bias cell."""
+import sys
+
+import numpy as np
+
+from strobe import measure, spice
+from strobe import vco as ring
+
+LOCK_LOW = 3.2e9
+LOCK_HIGH = 4.8e9
+MID_BAND = 16
+KVCO_STEP = 0.05
+DRIFT_STEP = 10.0
+SEARCH_RESOLUTION_PCT = 1.6
+
+# The slow half of the bands runs longer with a coarser step, so that it
+# still sees several cycles at the slow corner and the deck stays short.
+HALVES = ((range(0, 16), 4e-9, 1.5e-12), (range(16, 32), 8e-9, 3e-12))
+
+
+def bias_deck(corner, analysis, ramp=False):
+    supply = (f"vdd vdd 0 pwl(0 0 1n {corner.vdd})" if ramp else f"vdd vdd 0 {corner.vdd}")
+    return "\n".join([
+        "* bias cell",
+        corner.includes().rstrip(),
+        f".param rscale={corner.rscale} cscale={corner.cscale} cwire={corner.cwire}",
+        f".temp {corner.temp}",
+        supply,
+        "xbias vdd 0 nbias pbias bias",
+        # published units: one nfin=2 mirror on each rail, drains mid-supply
+        f"vsink sink 0 {corner.vdd / 2}",
+        "Nsink sink nbias 0 0 nmos_rvt l=40n nfin=2",
+        f"vsource source 0 {corner.vdd / 2}",
+        f"vtop top 0 {corner.vdd}",
+        "Nsource source pbias top top pmos_rvt l=40n nfin=2",
+        ".control",
+        analysis,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def bias_figures(corner, folder):
+    figures = {}
+
+    # unit currents against temperature
+    text = bias_deck(corner, "dc temp -40 125 5\nwrdata temp.dat i(vsink) i(vsource) i(vdd)")
+    spice.run(text, folder, "temp")
+    sweep = spice.read_wrdata(folder / "temp.dat", ["sink", "source", "supply"])
+    temps = sweep["time"]
+
+    def at(name, temp):
+        index = int(np.argmin(np.abs(temps - temp)))
+        if abs(temps[index] - temp) > 0.01:
+            raise spice.SimulationError(f"temperature sweep has no point at {temp} C")
+        return sweep[name][index]
+
+    # a source's current flows into its positive node, so the sink and supply read negative
+    room = -at("sink", 25.0)
+    figures["bias_ir_m40"] = -at("sink", -40.0) / room
+    figures["bias_ir_125"] = -at("sink", 125.0) / room
+    figures["bias_unit_ua"] = -at("sink", corner.temp) * 1e6
+    figures["bias_punit_ua"] = at("source", corner.temp) * 1e6
+    figures["bias_power_uw"] = -at("supply", corner.temp) * corner.vdd * 1e6
+
+    # Start-up from a 1 ns supply ramp. The 10 ps step cap keeps ngspice from
+    # stalling on the core node while the supply is still rising at ff.
+    text = bias_deck(corner, "tran 0.1n 600n 0 10p\nwrdata ramp.dat v(nbias) v(pbias)", ramp=True)
+    spice.run(text, folder, "ramp")
+    wave = spice.read_wrdata(folder / "ramp.dat", ["nbias", "pbias"])
+    settle = max(ring.settle_time(wave["time"], wave["nbias"], 0.01),
+                 ring.settle_time(wave["time"], wave["pbias"], 0.01))
+    figures["bias_settle_ns"] = settle * 1e9
+    return figures
+
+
+def tuning_margin_pct(table, middle):
+    """Least room left in the window after a band step plus search resolution.
+
+    Each band must reach one band step plus the search resolution above and
+    below its vdd/2 frequency, and the step is taken to the nearer-spaced
+    neighbour on either side.
+    """
+    order = sorted(table, key=lambda band: middle[band])
+    worst = None
+    for position, band in enumerate(order):
+        centre = middle[band]
+        steps = [abs(middle[other] - centre) / centre * 100
+                 for other in order[max(position - 1, 0):position + 2] if other != band]
+        need = max(steps) + SEARCH_RESOLUTION_PCT
+        low, high = min(table[band]), max(table[band])
+        room = min((centre - low) / centre * 100, (high - centre) / centre * 100) - need
+        worst = room if worst is None else min(worst, room)
+    return worst
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder / "vco"
+    half = corner.vdd / 2
+    figures = {}
+
+    # every band at both window edges and at vdd/2
+    points = (ring.WINDOW[0], half, ring.WINDOW[1])
+    table = {band: [] for band in range(ring.BANDS)}
+    for index, vctrl in enumerate(points):
+        for part, (bands, stop, step) in enumerate(HALVES):
+            freqs, _ = ring.simulate(corner, folder, f"bands{index}{'ab'[part]}",
+                                     [(band, vctrl) for band in bands], stop=stop, max_step=step)
+            for band, freq in zip(bands, freqs):
+                table[band].append(freq)
+    middle = {band: table[band][1] for band in table}
+
+    low, high = ring.span(table)
+    figures["fmin_ghz"] = low / 1e9
+    figures["fmax_ghz"] = high / 1e9
+    figures["overlap_min_pct"] = ring.overlap_min_pct(table, LOCK_LOW, LOCK_HIGH)
+    figures["fmid_fastest_ghz"] = max(middle.values()) / 1e9
+    figures["fmid_slowest_ghz"] = min(middle.values()) / 1e9
+    figures["tuning_margin_pct"] = tuning_margin_pct(table, middle)
+
+    # gain and ring power at mid band
+    freqs, powers = ring.simulate(corner, folder, "gain",
+                                  [(MID_BAND, half - KVCO_STEP), (MID_BAND, half),
+                                   (MID_BAND, half + KVCO_STEP)])
+    figures["kvco_ratio"] = (freqs[2] - freqs[0]) / (2 * KVCO_STEP) / freqs[1]
+    figures["power_mw"] = powers[1] * 1e3
+
+    # Drift is the centred difference of two runs 10 K either side of the
+    # corner temperature, at fixed vctrl = vdd/2, over the corner frequency.
+    (cold,), _ = ring.simulate(corner, folder, "cold", [(MID_BAND, half)],
+                               temp=corner.temp - DRIFT_STEP)
+    (hot,), _ = ring.simulate(corner, folder, "hot", [(MID_BAND, half)],
+                              temp=corner.temp + DRIFT_STEP)
+    figures["drift_pct_per_k"] = (hot - cold) / (2 * DRIFT_STEP) / freqs[1] * 100
+
+    figures.update(bias_figures(corner, folder / "bias"))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for band in range(ring.BANDS):
+        print(f"# band {band:2d}: " + " ".join(f"{f / 1e9:.3f}" for f in table[band]) + " GHz",
+              file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, ring.BandTableError, ValueError) as exc:
+        print(f"vco bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,93 @@
+"""Divider cycle counts from edge times, for the div and loop benches."""
+import numpy as np
+
+from strobe.measure import MeasurementError
+
+
+def _edges(values, name):
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise MeasurementError(f"no {name} edges")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name} edges hold a non-finite time")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} edges must rise strictly")
+    return edges
+
+
+def count_cycles(vco_edges, div_edges):
+    """Number of VCO periods in each div cycle, one count per pair of div edges.
+
+    Each div edge is tied to the VCO edge that launched it by the median
+    clock-to-div delay, and the VCO edges are counted between those launch
+    points with half a VCO period of slack either side. A div edge with no
+    VCO edge before it, or past the last VCO edge, raises.
+    """
+    vco = _edges(vco_edges, "VCO")
+    div = _edges(div_edges, "div")
+    if vco.size < 3 or div.size < 2:
+        raise MeasurementError("need three VCO edges and two div edges to count a cycle")
+    if div[0] <= vco[0] or div[-1] > vco[-1]:
+        raise MeasurementError("div edges fall outside the VCO edges")
+
+    before = np.searchsorted(vco, div, side="left") - 1
+    delay = float(np.median(div - vco[before]))
+    period = float(np.median(np.diff(vco)))
+    launch = div - delay + 0.5 * period
+    marks = np.searchsorted(vco, launch, side="right")
+    return np.diff(marks).astype(int)
+
+
+def clock_to_div(vco_edges, div_edges):
+    """Median and spread of the delay from the launching VCO edge to each div edge."""
+    vco = _edges(vco_edges, "VCO")
+    div = _edges(div_edges, "div")
+    if div[0] <= vco[0]:
+        raise MeasurementError("a div edge comes before the first VCO edge")
+    before = np.searchsorted(vco, div, side="left") - 1
+    delay = div - vco[before]
+    return float(np.median(delay)), float(np.max(delay) - np.min(delay))
+
+
+def moduli_at(time, bits, level, when):
+    """Binary value of the p bits (p0 first) at each time in WHEN."""
+    time = np.asarray(time, dtype=float)
+    when = np.asarray(when, dtype=float)
+    if len(bits) == 0 or when.size == 0:
+        raise MeasurementError("no p bits or no sample times")
+    if when.min() < time[0] or when.max() > time[-1]:
+        raise MeasurementError("a sample time lies outside the waveform")
+    value = np.zeros(when.size, dtype=int)
+    for weight, wave in enumerate(bits):
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise MeasurementError(f"p{weight} does not match the time axis")
+        value += (np.interp(when, time, wave) > level).astype(int) << weight
+    return value
+
+
+def failed_moduli(counts, expected, moduli, least=2):
+    """Moduli of MODULI that divided wrongly, and the number of cycles checked for each.
+
+    A modulus with fewer than LEAST checked cycles counts as failed, since it
+    was never shown to work.
+    """
+    counts = np.asarray(counts, dtype=int)
+    expected = np.asarray(expected, dtype=int)
+    if counts.shape != expected.shape or counts.ndim != 1:
+        raise MeasurementError("counts and expected moduli must be equal 1-D arrays")
+    checked = {m: 0 for m in moduli}
+    failed = set()
+    for count, modulus in zip(counts, expected):
+        if modulus in checked:
+            checked[modulus] += 1
+            if count != modulus:
+                failed.add(modulus)
+    failed |= {m for m, n in checked.items() if n < least}
+    return sorted(failed), checked
+
+
+def steps(expected, first, second):
+    """Number of consecutive cycle pairs going from modulus FIRST to SECOND."""
+    expected = np.asarray(expected, dtype=int)
+    return int(np.sum((expected[:-1] == first) & (expected[1:] == second)))

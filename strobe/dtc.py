@@ -1,0 +1,176 @@
+"""Delay of the DTC against its code, and the figures taken from it."""
+from pathlib import Path
+
+import numpy as np
+
+from strobe import measure, mismatch, spice
+
+BITS = 10
+FULL = 2 ** BITS - 1
+PERIOD = 4e-9
+FIRST_EDGE = 1e-9
+WARMUP = 2
+SUPPLY_RAMP = 0.2e-9
+
+# The code moves this long before the next edge of in, which is as late as the loop logic
+# may change it. At ss the longest delay ends about 3 ns after its edge, so the out edge
+# of every cycle must come before the move, and edge_delays() checks that it does.
+CODE_LEAD = 0.7e-9
+
+EDGE = 20e-12
+SOURCE_OHMS = 200
+
+# Estimate of the detector's refd input, until out is loaded by the detector cell
+LOAD_FARADS = 1e-15
+
+MAJOR = (256, 512, 768)
+
+
+def code_sequence(codes):
+    """The code of every simulated cycle, warm-up cycles first."""
+    codes = [int(c) for c in codes]
+    if not codes:
+        raise ValueError("no codes to simulate")
+    bad = [c for c in codes if not 0 <= c <= FULL]
+    if bad:
+        raise ValueError(f"codes out of range 0 to {FULL}: {bad}")
+    return [codes[0]] * WARMUP + codes
+
+
+def _pwl(levels, vdd):
+    """PWL text for one code bit, moving CODE_LEAD before each edge of in."""
+    points = [(0.0, levels[0] * vdd)]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] == levels[cycle - 1]:
+            continue
+        move = FIRST_EDGE + cycle * PERIOD - CODE_LEAD
+        points.append((move, levels[cycle - 1] * vdd))
+        points.append((move + EDGE, levels[cycle] * vdd))
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def deck(corner, netlist, sequence, wave="dtc_wave.txt"):
+    """ngspice deck that runs the DTC through SEQUENCE, one code per cycle of in."""
+    vdd = corner.vdd
+    stop = FIRST_EDGE + len(sequence) * PERIOD
+    lines = [
+        "* dtc delay against code",
+        f".include {corner.header}",
+        f".include {netlist}",
+        ".options method=trap",
+        "",
+        "* Supplies ramp up from zero, because Newton finds no operating point for the",
+        "* full cell at 0.7 V and the kit model returns NaN",
+        f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP} {vdd})",
+        "Vss vss 0 0",
+        f"Vbench vbench 0 PWL(0 0 {SUPPLY_RAMP} {vdd})",
+        "",
+        "* reference through a kit inverter, so in has a real edge",
+        f"Vref ref_src 0 PULSE({vdd} 0 {FIRST_EDGE - 30e-12:.6g} {EDGE} {EDGE} "
+        f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+        f"Rref ref_src ref_gate {SOURCE_OHMS}",
+        "Nrefp in ref_gate vbench vbench pmos_rvt l=20n nfin=4",
+        "Nrefn in ref_gate 0 0 nmos_rvt l=20n nfin=4",
+        "",
+        "* code bits",
+    ]
+    for bit in range(BITS):
+        levels = [(code >> bit) & 1 for code in sequence]
+        lines.append(f"Vcode{bit} code_src{bit} 0 PWL({_pwl(levels, vdd)})")
+        lines.append(f"Rcode{bit} code_src{bit} code{bit} {SOURCE_OHMS}")
+    ports = " ".join(f"code{bit}" for bit in range(BITS))
+    lines += [
+        "",
+        f"Xdtc vdd vss in out {ports} dtc",
+        f"Cload out 0 {LOAD_FARADS}",
+        "",
+        ".control",
+        f"tran 1p {stop:.6g} 0 1p",
+        f"wrdata {wave} v(in) v(out) i(vdd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_delays(time, vin, vout, vdd, cycles):
+    """Delay from each rising edge of in to the next rising edge of out, at vdd/2.
+
+    CYCLES counts the edges of in that must be found. The out edge must come before the
+    code moves for the next cycle; a missing or late edge raises MeasurementError.
+    """
+    level = vdd / 2
+    starts = measure.crossings(time, vin, level, "rise")
+    stops = measure.crossings(time, vout, level, "rise")
+    if starts.size < cycles:
+        raise measure.MeasurementError(f"found {starts.size} rising edges of in, "
+                                       f"expected {cycles}")
+    delays = []
+    for index, start in enumerate(starts[:cycles]):
+        deadline = start + PERIOD - CODE_LEAD
+        after = stops[(stops > start) & (stops < deadline)]
+        if after.size != 1:
+            raise measure.MeasurementError(f"cycle {index}: {after.size} rising edges of out "
+                                           "between the edge of in and the code move")
+        delays.append(after[0] - start)
+    return np.array(delays), starts[:cycles]
+
+
+def simulate(corner, folder, codes, seed=None, name="dtc"):
+    """Run CODES through the cell and return the delays, edge times and waveform."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = corner.netlist
+    if seed is not None:
+        text, _ = mismatch.apply(Path(corner.netlist).read_text(), ["dtc"], seed)
+        netlist = folder / f"{name}_cell.spice"
+        netlist.write_text(text)
+    sequence = code_sequence(codes)
+    wave = f"{name}_wave.txt"
+    spice.run(deck(corner, netlist, sequence, wave), folder, name)
+    data = spice.read_wrdata(folder / wave, ["in", "out", "idd"])
+    delays, starts = edge_delays(data["time"], data["in"], data["out"], corner.vdd,
+                                 len(sequence))
+    return delays[WARMUP:], starts[WARMUP:], data
+
+
+def delays(corner, folder, codes, seed=None):
+    """Delay in seconds of each code in CODES, in order, from one transient run."""
+    found, _, _ = simulate(corner, folder, codes, seed)
+    return [float(d) for d in found]
+
+
+def transfer(delay_of):
+    """Figures of a transfer measured by bit weights and major transitions.
+
+    DELAY_OF maps codes to delays in seconds and must hold 0, every single bit, FULL and
+    the code below each major transition. Returns the bit weights, the span, the mean
+    step, the step error at each major transition and the error against the end-point
+    line at the codes on either side of it, all in seconds.
+    """
+    needed = [0, FULL] + [1 << bit for bit in range(BITS)] + [m - 1 for m in MAJOR] + list(MAJOR)
+    missing = sorted({c for c in needed if c not in delay_of})
+    if missing:
+        raise measure.MeasurementError(f"transfer lacks codes {missing}")
+    values = [delay_of[c] for c in needed]
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("transfer holds a non-finite delay")
+    base = delay_of[0]
+    span = delay_of[FULL] - base
+    step = span / FULL
+    weights = [delay_of[1 << bit] - base for bit in range(BITS)]
+    errors = {m: delay_of[m] - delay_of[m - 1] - step for m in MAJOR}
+    inl = {c: delay_of[c] - base - c * step for c in sorted({m - 1 for m in MAJOR} | set(MAJOR))}
+    return {"weights": weights, "span": span, "step": step, "major_errors": errors,
+            "major_inl": inl}
+
+
+def sweep_codes():
+    """Codes for one bit-weight run, ordered so large jumps test the bank settling."""
+    codes = [0, FULL]
+    for bit in range(BITS):
+        codes += [1 << bit]
+    for m in MAJOR:
+        codes += [m - 1, m]
+    codes += [0, FULL, FULL]
+    return codes

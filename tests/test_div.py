@@ -1,0 +1,92 @@
+import numpy as np
+import pytest
+
+from strobe import div
+from strobe.measure import MeasurementError
+
+PERIOD = 1 / 7e9
+
+
+def edge_trains(moduli, delay=0.3, jitter=0.0, seed=1):
+    """VCO edges and the div edges a perfect divider would give for MODULI."""
+    vco = np.arange(sum(moduli) + 40) * PERIOD
+    launch = 5 + np.concatenate([[0], np.cumsum(moduli)])
+    shift = np.random.default_rng(seed).uniform(-jitter, jitter, launch.size)
+    return vco, vco[launch] + (delay + shift) * PERIOD
+
+
+def test_counts_match_moduli():
+    moduli = [16, 11, 21, 15, 16, 15]
+    vco, edges = edge_trains(moduli)
+    assert list(div.count_cycles(vco, edges)) == moduli
+
+
+def test_counts_survive_delay_wander():
+    moduli = [12, 19, 13, 18]
+    vco, edges = edge_trains(moduli, delay=0.8, jitter=0.3)
+    assert list(div.count_cycles(vco, edges)) == moduli
+
+
+def test_missing_vco_edge_shows_as_short_cycle():
+    vco, edges = edge_trains([16, 11, 21])
+    gap = np.searchsorted(vco, edges[1]) + 4
+    assert list(div.count_cycles(np.delete(vco, gap), edges)) == [16, 10, 21]
+
+
+def test_missing_div_edge_merges_cycles():
+    vco, edges = edge_trains([16, 11, 21])
+    assert list(div.count_cycles(vco, np.delete(edges, 2))) == [16, 32]
+
+
+@pytest.mark.parametrize("vco, edges", [
+    ([], [1e-9, 2e-9]),
+    (np.arange(50) * PERIOD, []),
+    (np.arange(50) * PERIOD, [3e-9, 2e-9, 4e-9]),
+    (np.arange(50) * PERIOD, [2e-9, np.nan]),
+    (np.arange(10) * PERIOD, [0.5 * PERIOD, 20 * PERIOD]),
+])
+def test_bad_edges_raise(vco, edges):
+    with pytest.raises(MeasurementError):
+        div.count_cycles(vco, edges)
+
+
+def test_clock_to_div_delay():
+    vco, edges = edge_trains([16, 11, 21], delay=0.4)
+    delay, spread = div.clock_to_div(vco, edges)
+    assert delay == pytest.approx(0.4 * PERIOD)
+    assert spread == pytest.approx(0, abs=1e-15)
+
+
+def test_moduli_from_bits():
+    time = np.array([0.0, 1.0, 1.1, 2.0])
+    value = [np.array([0.0, 0.0, 0.7, 0.7]), np.array([0.7, 0.7, 0.0, 0.0]),
+             np.zeros(4), np.zeros(4), np.array([0.7, 0.7, 0.7, 0.7])]
+    assert list(div.moduli_at(time, value, 0.35, [0.5, 1.5])) == [18, 17]
+    with pytest.raises(MeasurementError):
+        div.moduli_at(time, value, 0.35, [2.5])
+    with pytest.raises(MeasurementError):
+        div.moduli_at(time, [], 0.35, [0.5])
+
+
+@pytest.mark.parametrize("counts", [[15, 17, 15, 16], [16, 15, 16, 15]])
+def test_failed_modulus_is_the_expected_one(counts):
+    expected = [15, 16, 15, 16]
+    failed, checked = div.failed_moduli(counts, expected, [15, 16])
+    wrong = {e for c, e in zip(counts, expected) if c != e}
+    assert failed == sorted(wrong)
+    assert checked == {15: 2, 16: 2}
+
+
+def test_unchecked_modulus_fails():
+    failed, checked = div.failed_moduli([15, 15, 16], [15, 15, 16], [15, 16])
+    assert failed == [16]
+    assert checked[16] == 1
+    with pytest.raises(MeasurementError):
+        div.failed_moduli([15, 16], [15], [15, 16])
+
+
+def test_steps_are_directed():
+    expected = [15, 16, 15, 16, 16, 15]
+    assert div.steps(expected, 15, 16) == 2
+    assert div.steps(expected, 16, 15) == 2
+    assert div.steps(expected, 16, 16) == 1

@@ -1,0 +1,141 @@
+import numpy as np
+import pytest
+
+from strobe import dtc
+from strobe.measure import MeasurementError
+
+STEP = 1.5e-12
+BASE = 100e-12
+
+
+def linear(code):
+    return BASE + code * STEP
+
+
+def all_codes(delay):
+    return {code: delay(code) for code in range(dtc.FULL + 1)}
+
+
+def test_linear_transfer():
+    figures = dtc.transfer(all_codes(linear))
+    assert figures["span"] == pytest.approx(1023 * STEP)
+    assert figures["step"] == pytest.approx(STEP)
+    assert figures["weights"] == pytest.approx([(1 << bit) * STEP for bit in range(10)])
+    assert max(abs(e) for e in figures["major_errors"].values()) < 1e-18
+    assert max(abs(e) for e in figures["major_inl"].values()) < 1e-18
+
+
+def test_heavy_msb_gives_known_step_error():
+    extra = 3e-12
+    figures = dtc.transfer(all_codes(lambda c: linear(c) + (extra if c & 512 else 0.0)))
+    step = (1023 * STEP + extra) / 1023
+    assert figures["span"] == pytest.approx(1023 * STEP + extra)
+    assert figures["major_errors"][512] == pytest.approx(STEP + extra - step)
+    assert figures["major_errors"][256] == pytest.approx(STEP - step)
+    assert figures["major_inl"][511] == pytest.approx(511 * (STEP - step))
+
+
+def test_light_msb_has_the_opposite_sign():
+    figures = dtc.transfer(all_codes(lambda c: linear(c) - (3e-12 if c & 512 else 0.0)))
+    assert figures["major_errors"][512] < -2.9e-12
+    assert figures["major_errors"][256] > 0
+
+
+def test_swapped_weight_sign():
+    def swapped(code):
+        return BASE + (code & 511) * STEP - (code >> 9) * 512 * STEP
+
+    figures = dtc.transfer(all_codes(swapped))
+    assert figures["weights"][9] == pytest.approx(-512 * STEP)
+    assert figures["span"] == pytest.approx(-STEP)
+    assert figures["major_errors"][512] == pytest.approx(-512 * STEP - 511 * STEP + STEP / 1023)
+
+
+def test_missing_code_fails():
+    delays = all_codes(linear)
+    del delays[511]
+    with pytest.raises(MeasurementError, match="511"):
+        dtc.transfer(delays)
+
+
+def test_non_finite_delay_fails():
+    delays = all_codes(linear)
+    delays[64] = float("nan")
+    with pytest.raises(MeasurementError):
+        dtc.transfer(delays)
+
+
+def test_sweep_holds_every_needed_code():
+    codes = dtc.sweep_codes()
+    delays = {code: linear(code) for code in codes}
+    assert dtc.transfer(delays)["span"] == pytest.approx(1023 * STEP)
+    assert codes[-2:] == [dtc.FULL, dtc.FULL]
+
+
+def test_code_sequence_checks_range():
+    assert dtc.code_sequence([5, 6])[: dtc.WARMUP + 1] == [5] * (dtc.WARMUP + 1)
+    with pytest.raises(ValueError):
+        dtc.code_sequence([1024])
+    with pytest.raises(ValueError):
+        dtc.code_sequence([])
+
+
+def pulses(time, edges, width, vdd):
+    """Rail-to-rail pulses with 10 ps edges rising at EDGES."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        value += np.interp(time, [edge - 5e-12, edge + 5e-12, edge + width - 5e-12,
+                                  edge + width + 5e-12], [0, vdd, vdd, 0], left=0, right=0)
+    return value
+
+
+def test_edge_delays_known_answer():
+    vdd = 0.7
+    time = np.arange(0, 20e-9, 1e-12)
+    starts = [1e-9 + n * dtc.PERIOD for n in range(4)]
+    wanted = [120e-12, 900e-12, 1.7e-9, 350e-12]
+    vin = pulses(time, starts, dtc.PERIOD / 2, vdd)
+    vout = pulses(time, [s + d for s, d in zip(starts, wanted)], 150e-12, vdd)
+    found, edges = dtc.edge_delays(time, vin, vout, vdd, 4)
+    assert found == pytest.approx(wanted, abs=0.05e-12)
+    assert edges == pytest.approx(starts, abs=0.05e-12)
+
+
+def test_edge_delays_use_the_rising_edge_of_out():
+    vdd = 0.7
+    time = np.arange(0, 10e-9, 1e-12)
+    starts = [1e-9, 5e-9]
+    vin = pulses(time, starts, dtc.PERIOD / 2, vdd)
+    vout = vdd - pulses(time, [s + 300e-12 for s in starts], 150e-12, vdd)
+    found, _ = dtc.edge_delays(time, vin, vout, vdd, 2)
+    assert found == pytest.approx([450e-12, 450e-12], abs=0.05e-12)
+
+
+def test_missing_out_edge_fails():
+    vdd = 0.7
+    time = np.arange(0, 10e-9, 1e-12)
+    starts = [1e-9, 5e-9]
+    vin = pulses(time, starts, dtc.PERIOD / 2, vdd)
+    vout = pulses(time, [starts[0] + 200e-12], 150e-12, vdd)
+    with pytest.raises(MeasurementError, match="cycle 1"):
+        dtc.edge_delays(time, vin, vout, vdd, 2)
+
+
+def test_out_edge_after_the_code_move_fails():
+    vdd = 0.7
+    time = np.arange(0, 10e-9, 1e-12)
+    starts = [1e-9, 5e-9]
+    vin = pulses(time, starts, dtc.PERIOD / 2, vdd)
+    late = dtc.PERIOD - dtc.CODE_LEAD + 50e-12
+    vout = pulses(time, [starts[0] + 200e-12, starts[1] + late], 150e-12, vdd)
+    with pytest.raises(MeasurementError, match="cycle 1"):
+        dtc.edge_delays(time, vin, vout, vdd, 2)
+
+
+def test_too_few_input_edges_fail():
+    vdd = 0.7
+    time = np.arange(0, 10e-9, 1e-12)
+    vin = pulses(time, [1e-9], dtc.PERIOD / 2, vdd)
+    vout = pulses(time, [1.2e-9], 150e-12, vdd)
+    with pytest.raises(MeasurementError, match="expected 2"):
+        dtc.edge_delays(time, vin, vout, vdd, 2)

@@ -1,0 +1,90 @@
+import numpy as np
+import pytest
+
+from strobe import pfd
+from strobe.measure import MeasurementError
+
+PS = 1e-12
+
+
+def pulse_train(starts, widths, step=0.1 * PS, stop=4000 * PS, edge=2 * PS):
+    """Trapezoid pulses of 0.7 V whose half-level widths are WIDTHS."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        rise = np.clip((time - start) / edge + 0.5, 0, 1)
+        fall = np.clip((start + width - time) / edge + 0.5, 0, 1)
+        value = np.maximum(value, 0.7 * np.minimum(rise, fall))
+    return time, value
+
+
+def test_high_time_known_widths():
+    time, value = pulse_train([500 * PS, 2500 * PS], [80 * PS, 150 * PS])
+    assert pfd.high_time(time, value, 0.35, 0, 2000 * PS) == pytest.approx(80 * PS, abs=0.05 * PS)
+    assert pfd.high_time(time, value, 0.35, 2000 * PS, 3999 * PS) == pytest.approx(150 * PS, abs=0.05 * PS)
+
+
+def test_high_time_no_pulse_is_zero():
+    time, value = pulse_train([], [])
+    assert pfd.high_time(time, value, 0.35, 0, 3000 * PS) == 0.0
+
+
+def test_high_time_window_outside_fails():
+    time, value = pulse_train([500 * PS], [80 * PS])
+    with pytest.raises(MeasurementError):
+        pfd.high_time(time, value, 0.35, 0, 5000 * PS)
+
+
+def test_first_crossing_and_missing_edge():
+    time, value = pulse_train([500 * PS], [80 * PS])
+    assert pfd.first_crossing(time, value, 0.35, 0, 4000 * PS) == pytest.approx(500 * PS, abs=0.05 * PS)
+    assert pfd.first_crossing(time, value, 0.35, 0, 4000 * PS, "fall") == pytest.approx(580 * PS, abs=0.05 * PS)
+    with pytest.raises(MeasurementError):
+        pfd.first_crossing(time, value, 0.35, 1000 * PS, 4000 * PS)
+
+
+def test_gain_from_up_minus_dn_and_swapped():
+    offsets = np.array([-200, -100, 0, 100, 200], dtype=float)
+    up = 60 + np.maximum(offsets, 0)
+    dn = 60 + np.maximum(-offsets, 0)
+    slope, intercept = pfd.linear_gain(offsets, up - dn)
+    assert slope == pytest.approx(1.0)
+    assert intercept == pytest.approx(0.0, abs=1e-9)
+    slope, _ = pfd.linear_gain(offsets, dn - up)
+    assert slope == pytest.approx(-1.0)
+
+
+def test_gain_needs_points():
+    with pytest.raises(MeasurementError):
+        pfd.linear_gain([], [])
+    with pytest.raises(MeasurementError):
+        pfd.linear_gain([1.0, 1.0, 1.0], [0.0, 0.0, 0.0])
+
+
+def test_dead_zone():
+    offsets = [-5.0, -2.0, -1.0, 1.0, 2.0, 5.0]
+    assert pfd.dead_zone(offsets, offsets) == 0.0
+    response = [-5.0, 0.0, 0.0, 0.0, 0.0, 5.0]
+    assert pfd.dead_zone(offsets, response) == 2.0
+    assert pfd.dead_zone(offsets[::-1], response[::-1]) == 2.0
+    # a response of the wrong sign is a dead zone too
+    assert pfd.dead_zone(offsets, [5.0, 2.0, 1.0, 1.0, 2.0, 5.0]) == 5.0
+    with pytest.raises(MeasurementError):
+        pfd.dead_zone([], [])
+
+
+def test_flip_point_both_orders_and_directions():
+    offsets = [-6.0, -3.0, 0.0, 3.0, 6.0]
+    states = [True, True, False, False, False]
+    assert pfd.flip_point(offsets, states) == (-1.5, False)
+    assert pfd.flip_point(offsets[::-1], states[::-1]) == (-1.5, False)
+    assert pfd.flip_point(offsets, [not s for s in states]) == (-1.5, True)
+
+
+def test_flip_point_garbled_or_empty_fails():
+    with pytest.raises(MeasurementError):
+        pfd.flip_point([-1.0, 0.0, 1.0, 2.0], [True, False, True, False])
+    with pytest.raises(MeasurementError):
+        pfd.flip_point([-1.0, 1.0], [True, True])
+    with pytest.raises(MeasurementError):
+        pfd.flip_point([], [])

@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from strobe import pump
+from strobe.measure import MeasurementError
+
+FREF = 250e6
+KVCO = 2e9
+
+
+def ripple(amplitude, cycles=4, ramp=0.0, harmonic=0.0, points=4000):
+    time = np.linspace(0, cycles / FREF, points)
+    value = (0.35 + amplitude * np.sin(2 * np.pi * FREF * time + 0.3)
+             + harmonic * np.sin(4 * np.pi * FREF * time) + ramp * time * FREF)
+    return time, value
+
+
+def test_known_ripple_gives_known_spur():
+    time, value = ripple(1e-3)
+    amplitude = pump.ripple_amplitude(time, value, FREF, 0.0, 4)
+    assert amplitude == pytest.approx(1e-3, rel=1e-3)
+    expected = 20 * np.log10(KVCO * 1e-3 / (2 * FREF))
+    assert pump.spur_dbc(amplitude, KVCO, FREF) == pytest.approx(expected, abs=0.1)
+    assert expected == pytest.approx(-47.96, abs=0.01)
+
+
+def test_doubled_ripple_adds_six_db():
+    single = pump.spur_dbc(pump.ripple_amplitude(*ripple(1e-3), FREF, 0.0, 4), KVCO, FREF)
+    double = pump.spur_dbc(pump.ripple_amplitude(*ripple(2e-3), FREF, 0.0, 4), KVCO, FREF)
+    assert double - single == pytest.approx(6.02, abs=0.05)
+
+
+def test_drift_and_harmonic_are_ignored():
+    time, value = ripple(1e-3, ramp=2e-3, harmonic=3e-3)
+    assert pump.ripple_amplitude(time, value, FREF, 0.0, 4) == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_spur_rises_with_gain():
+    low = pump.spur_dbc(1e-3, KVCO, FREF)
+    high = pump.spur_dbc(1e-3, 2 * KVCO, FREF)
+    assert high - low == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([], []),
+    ([0.0], [0.3]),
+    ([0.0, 1e-9, 2e-9], [0.3, np.nan, 0.3]),
+    ([0.0, 2e-9, 1e-9], [0.3, 0.3, 0.3]),
+])
+def test_garbled_waveform_fails(time, value):
+    with pytest.raises(MeasurementError):
+        pump.ripple_amplitude(time, value, FREF, 0.0, 1)
+
+
+def test_window_past_waveform_fails():
+    time, value = ripple(1e-3, cycles=2)
+    with pytest.raises(MeasurementError):
+        pump.ripple_amplitude(time, value, FREF, 0.0, 3)
+
+
+def test_bad_spur_inputs_fail():
+    with pytest.raises(MeasurementError):
+        pump.spur_dbc(1e-3, 0.0, FREF)
+    with pytest.raises(MeasurementError):
+        pump.spur_dbc(np.nan, KVCO, FREF)
+
+
+def test_window_error_finds_worst_end():
+    vctrl = np.linspace(0.1, 0.6, 21)
+    falling_low = np.where(vctrl < 0.325, 50e-6 * (1 - (0.325 - vctrl)), 50e-6)
+    falling_high = np.where(vctrl > 0.325, 50e-6 * (1 - 2 * (vctrl - 0.325)), 50e-6)
+    assert pump.window_error_pct(vctrl, falling_low, 0.15, 0.50) == pytest.approx(17.5, abs=0.01)
+    assert pump.window_error_pct(vctrl, falling_high, 0.15, 0.50) == pytest.approx(35.0, abs=0.01)
+
+
+def test_window_error_of_flat_current_is_zero():
+    vctrl = np.linspace(0.1, 0.6, 51)
+    assert pump.window_error_pct(vctrl, np.full(51, 50e-6), 0.15, 0.50) == pytest.approx(0.0)
+
+
+def test_window_outside_sweep_fails():
+    vctrl = np.linspace(0.2, 0.6, 41)
+    with pytest.raises(MeasurementError):
+        pump.window_error_pct(vctrl, np.full(41, 50e-6), 0.15, 0.50)
+
+
+def test_step_of_the_icp_law():
+    currents = 3.125e-6 * (8 + np.arange(16))
+    assert pump.step_max_pct(currents) == pytest.approx(12.5)
+    assert pump.step_max_pct(currents, reference=currents[8]) == pytest.approx(6.25)
+
+
+def test_step_picks_the_largest_in_either_place():
+    assert pump.step_max_pct([10.0, 11.0, 11.5]) == pytest.approx(10.0)
+    assert pump.step_max_pct([10.0, 10.5, 11.5]) == pytest.approx(100 / 10.5, rel=1e-6)
+
+
+def test_step_that_falls_fails():
+    with pytest.raises(MeasurementError):
+        pump.step_max_pct([10.0, 12.0, 11.0])
+    with pytest.raises(MeasurementError):
+        pump.step_max_pct([10.0])
+
+
+def test_secant_root_in_both_orders():
+    line = [(-10.0, -2.0), (10.0, 6.0)]
+    assert pump.secant_root(line) == pytest.approx(-5.0)
+    assert pump.secant_root(line[::-1]) == pytest.approx(-5.0)
+
+
+def test_secant_root_extrapolates():
+    assert pump.secant_root([(-10.0, 1.0), (10.0, 3.0)]) == pytest.approx(-20.0)
+
+
+def test_secant_root_needs_a_slope():
+    with pytest.raises(MeasurementError):
+        pump.secant_root([(-10.0, 1.0), (10.0, 1.0)])
+    with pytest.raises(MeasurementError):
+        pump.secant_root([(0.0, 1.0)])

@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from strobe import measure
+from strobe import vco
+
+GHZ = 1e9
+
+
+def test_overlap_of_known_table():
+    table = {0: [5.0 * GHZ, 4.0 * GHZ], 1: [4.2 * GHZ, 3.4 * GHZ], 2: [3.5 * GHZ, 3.0 * GHZ]}
+    # 4.0 against 4.2 overlaps by 0.2 GHz, 3.4 against 3.5 by 0.1 GHz
+    expected = min(0.2 / 4.1, 0.1 / 3.45) * 100
+    assert vco.overlap_min_pct(table, 3.2 * GHZ, 4.8 * GHZ) == pytest.approx(expected)
+
+
+def test_overlap_ignores_band_order():
+    forward = {0: [3.0 * GHZ, 3.5 * GHZ], 1: [3.4 * GHZ, 4.2 * GHZ], 2: [4.0 * GHZ, 5.0 * GHZ]}
+    backward = {0: forward[2], 1: forward[1], 2: forward[0]}
+    low = vco.overlap_min_pct(forward, 3.2 * GHZ, 4.8 * GHZ)
+    assert vco.overlap_min_pct(backward, 3.2 * GHZ, 4.8 * GHZ) == pytest.approx(low)
+
+
+def test_overlap_picks_worst_pair_in_either_place():
+    narrow_low = {0: [3.0 * GHZ, 3.5 * GHZ], 1: [3.45 * GHZ, 4.2 * GHZ], 2: [3.9 * GHZ, 5.0 * GHZ]}
+    narrow_high = {0: [3.0 * GHZ, 3.7 * GHZ], 1: [3.4 * GHZ, 4.2 * GHZ], 2: [4.15 * GHZ, 5.0 * GHZ]}
+    assert vco.overlap_min_pct(narrow_low, 3.2 * GHZ, 4.8 * GHZ) == pytest.approx(0.05 / 3.475 * 100)
+    assert vco.overlap_min_pct(narrow_high, 3.2 * GHZ, 4.8 * GHZ) == pytest.approx(0.05 / 4.175 * 100)
+
+
+def test_gap_gives_negative_overlap():
+    table = {0: [3.0 * GHZ, 3.9 * GHZ], 1: [4.1 * GHZ, 5.0 * GHZ]}
+    assert vco.overlap_min_pct(table, 3.2 * GHZ, 4.8 * GHZ) == pytest.approx(-0.2 / 4.0 * 100)
+
+
+def test_pairs_outside_the_range_do_not_count():
+    table = {0: [2.0 * GHZ, 2.4 * GHZ], 1: [2.5 * GHZ, 4.0 * GHZ], 2: [3.8 * GHZ, 5.0 * GHZ]}
+    assert vco.overlap_min_pct(table, 3.2 * GHZ, 4.8 * GHZ) == pytest.approx(0.2 / 3.9 * 100)
+
+
+def test_bad_tables_fail():
+    with pytest.raises(vco.BandTableError):
+        vco.overlap_min_pct({}, 3.2 * GHZ, 4.8 * GHZ)
+    with pytest.raises(vco.BandTableError):
+        vco.overlap_min_pct({0: [3.0 * GHZ, 4.0 * GHZ]}, 3.2 * GHZ, 4.8 * GHZ)
+    with pytest.raises(vco.BandTableError):
+        vco.overlap_min_pct({0: [3.0 * GHZ, float("nan")], 1: [3.5 * GHZ, 4.5 * GHZ]},
+                            3.2 * GHZ, 4.8 * GHZ)
+    with pytest.raises(vco.BandTableError):
+        vco.span({0: [3.0 * GHZ]})
+    with pytest.raises(vco.BandTableError):
+        vco.overlap_min_pct({0: [1.0 * GHZ, 1.1 * GHZ], 1: [1.2 * GHZ, 1.3 * GHZ]},
+                            3.2 * GHZ, 4.8 * GHZ)
+
+
+def test_span_in_both_orders():
+    table = {0: [4.0 * GHZ, 5.1 * GHZ], 1: [2.9 * GHZ, 3.6 * GHZ]}
+    assert vco.span(table) == (2.9 * GHZ, 5.1 * GHZ)
+    assert vco.span({0: table[1], 1: table[0]}) == (2.9 * GHZ, 5.1 * GHZ)
+
+
+def test_settle_time_of_first_order_rise():
+    time = np.linspace(0, 500e-9, 5001)
+    value = 0.4 * (1 - np.exp(-time / 20e-9))
+    # within 1% after 20 ns * ln(100)
+    assert vco.settle_time(time, value, 0.01) == pytest.approx(20e-9 * np.log(100), rel=0.01)
+
+
+def test_settle_time_sees_a_late_dip():
+    time = np.linspace(0, 500e-9, 5001)
+    value = np.full_like(time, 0.4)
+    value[(time > 200e-9) & (time < 210e-9)] = 0.3
+    assert vco.settle_time(time, value, 0.01) == pytest.approx(210e-9, abs=0.2e-9)
+
+
+def test_settle_time_fails_when_still_moving():
+    time = np.linspace(0, 500e-9, 5001)
+    with pytest.raises(measure.MeasurementError):
+        vco.settle_time(time, time * 1e6, 0.01)
+    with pytest.raises(measure.MeasurementError):
+        vco.settle_time(time[:5], time[:5], 0.01)
+
+
+def test_band_bits_are_lsb_first():
+    assert vco.band_bits(1) == ["hi", "0", "0", "0", "0"]
+    assert vco.band_bits(16) == ["0", "0", "0", "0", "hi"]
+    with pytest.raises(ValueError):
+        vco.band_bits(32)
