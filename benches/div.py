@@ -9,16 +9,24 @@ from strobe import measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The ring's top frequency is not measured yet, so the chain runs from a
-# 7 GHz pulse behind a kit inverter pair.
-CLOCK_HZ = 7.0e9
 EDGE = 15e-12
 P_DELAY = 250e-12
 
-WARMUP = [16, 16, 16]
+# The ring runs on its fastest band with vctrl pulled up to the supply, where
+# a start-up with UP held can leave it.
+BAND = 0
+CONTROL_R = "1k"
+CONTROL_C = "1p"
+STEP = 1.5e-12
+
+# Ten warm-up cycles cover the bias start-up, which takes about 20 ns at ss.
+WARMUP = [16] * 10
 MODULI = list(range(11, 22))
 REPEAT = 3
 STEPS = [15, 16, 15, 16, 16, 15, 15, 16, 17, 14, 18, 15, 16, 13, 16]
+TAIL = [16, 16, 16]
+SETTLED_PCT = 1.0
+LOWEST_HZ = 3e9
 
 OBUF_LOAD = 250e-15
 OBUF_FAST_HZ = 4.8e9
@@ -34,43 +42,52 @@ def sequence():
 
 
 def state_file(moduli):
-    """d_state table that steps through MODULI on each div edge.
+    """d_state table that steps through MODULI on each div edge, then raises done.
 
-    The bits are stored inverted because each p pin is driven through one
-    kit inverter.
+    The p bits are stored inverted because each p pin is driven through one
+    kit inverter. The tail states let the last modulus finish its cycle
+    before done stops the run, even when a start-up pulse on div has
+    already moved the sequence on by one state.
     """
+    states = list(moduli) + TAIL
     rows = []
-    last = len(moduli) - 1
-    for state, modulus in enumerate(moduli):
+    last = len(states) - 1
+    for state, modulus in enumerate(states):
         bits = " ".join("0s" if (modulus >> bit) & 1 else "1s" for bit in range(5))
+        done = "1s" if state == last else "0s"
         after = min(state + 1, last)
         for level in ("0", "1"):
-            rows.append(f"{state} {bits} {level} -> {after}")
+            rows.append(f"{state} {bits} {done} {level} -> {after}")
     return "\n".join(rows) + "\n"
 
 
-def divider_deck(corner, stop, step):
+def divider_deck(corner, stop):
     vdd = corner.vdd
-    period = 1.0 / CLOCK_HZ
+    bands = " ".join("vdd" if BAND >> bit & 1 else "0" for bit in range(5))
     p_drivers = "\n".join(
         f"Rp{bit} pdac{bit} pgate{bit} 1k\n"
         f"Np{bit}a p{bit} pgate{bit} vdd vdd pmos_rvt l=20n nfin=2\n"
         f"Np{bit}b p{bit} pgate{bit} 0 0 nmos_rvt l=20n nfin=2"
         for bit in range(5))
-    return f"""* divider chain at {CLOCK_HZ / 1e9:g} GHz, corner {corner.name}
+    return f"""* divider chain on ring band {BAND} with vctrl at the supply, corner {corner.name}
 {corner.includes()}.include {ROOT / 'spice/divider.sp'}
 
 Vsupply vdd 0 {vdd}
+Vring vdd_ring 0 {vdd}
 Vdivider vdd_div 0 {vdd}
 
-* clock
-Vclock source 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE} {period})
-Nclk0p clockb source vdd vdd pmos_rvt l=20n nfin=2
-Nclk0n clockb source 0 0 nmos_rvt l=20n nfin=2
-Nclk1p in clockb vdd vdd pmos_rvt l=20n nfin=4
-Nclk1n in clockb 0 0 nmos_rvt l=20n nfin=4
+* ring with its bias
+Xbias vdd 0 nbias pbias bias
+Vcontrol control 0 {vdd}
+Rcontrol control vctrl {CONTROL_R}
+Ccontrol vctrl 0 {CONTROL_C}
+Xvco vdd_ring 0 vctrl nbias {bands} clock vco
+Cwire_clock clock 0 {{cwire}}
 
-Xdivider vdd_div 0 in p0 p1 p2 p3 p4 div divider
+* the ring's loads, as in the top level
+Xdivider vdd_div 0 clock p0 p1 p2 p3 p4 div divider
+Xobuf vdd 0 clock clk_out obuf
+Ctree clk_out 0 {{{OBUF_LOAD * 1e15:g}f*cscale}}
 
 * div load, one PFD input
 Nloadp divload div vdd vdd pmos_rvt l=20n nfin=4
@@ -81,20 +98,23 @@ Cload div 0 {{2f*cscale}}
 Vzero zero 0 0
 Asense [div zero] [divd zerod] sense
 .model sense adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=1p fall_delay=1p)
-Asequence [zerod] divd zerod [b0 b1 b2 b3 b4] sequencer
+Asequence [zerod] divd zerod [b0 b1 b2 b3 b4 b5] sequencer
 .model sequencer d_state(clk_delay={P_DELAY} reset_delay=1p state_file="moduli.txt" reset_state=0)
-Adrive [b0 b1 b2 b3 b4] [pdac0 pdac1 pdac2 pdac3 pdac4] drive
+Adrive [b0 b1 b2 b3 b4 b5] [pdac0 pdac1 pdac2 pdac3 pdac4 done] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE} t_fall={EDGE})
 {p_drivers}
 
-* Trap stalls on a clock edge at ff at this step, so the run uses gear
+.ic v(xvco.ring1)=0 v(vctrl)={vdd}
+
+* Trap stalls on a clock edge at ff, so the run uses gear
 .option abstol=1e-10
 
-.tran {step} {stop} uic
+.tran {STEP} {stop} uic
 .control
 option method=gear
+stop when v(done) > {vdd / 2}
 run
-wrdata divider.txt v(in) v(div) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdivider)
+wrdata divider.txt v(clock) v(div) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdivider) v(done)
 .endc
 .end
 """
@@ -102,37 +122,65 @@ wrdata divider.txt v(in) v(div) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdivider)
 
 def run_divider(corner):
     moduli = sequence()
-    period = 1.0 / CLOCK_HZ
-    stop = (sum(moduli) + 2 * max(moduli)) * period
+
+    # The run stops on done, so its length is a count of div cycles. The
+    # stop time is only a bound for a ring that never reached LOWEST_HZ.
+    stop = (sum(moduli) + sum(TAIL)) / LOWEST_HZ
     folder = corner.folder / "divider"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "moduli.txt").write_text(state_file(moduli))
-    spice.run(divider_deck(corner, stop, period / 50), folder, "divider")
-    wave = spice.read_wrdata(folder / "divider.txt",
-                             ["in", "div", "p0", "p1", "p2", "p3", "p4", "idd"])
+    spice.run(divider_deck(corner, stop), folder, "divider")
+    return score_divider(corner, folder / "divider.txt")
+
+
+def score_divider(corner, data):
+    wave = spice.read_wrdata(data, ["clock", "div", "p0", "p1", "p2", "p3", "p4", "idd", "done"])
     time = wave["time"]
     level = corner.vdd / 2
+    if wave["done"][-1] < level:
+        raise measure.MeasurementError("the run ended before the modulus sequence did")
 
-    clock = measure.crossings(time, wave["in"], level, "rise")
+    # The uic start can pulse div before the ring runs. No VCO edge launched
+    # such a pulse, so it is dropped and the warm-up absorbs it.
+    clock = measure.crossings(time, wave["clock"], level, "rise")
     div = measure.crossings(time, wave["div"], level, "rise")
-    if div.size < len(WARMUP) + 2:
+    if clock.size < 2:
+        raise measure.MeasurementError(f"only {clock.size} ring edges")
+    div = div[div > clock[1]]
+    if div.size < len(WARMUP) + 4:
         raise measure.MeasurementError(f"only {div.size} div edges")
+
+    # ring frequency over the scored cycles
+    first = len(WARMUP)
+    rate = divcount.frequency_between(clock, div[first], div[-1])
+    head = divcount.frequency_between(clock, div[first], div[first + 2])
+    tail = divcount.frequency_between(clock, div[-3], div[-1])
+    if abs(head / tail - 1) * 100 > SETTLED_PCT:
+        raise measure.MeasurementError(
+            f"ring still settling: {head / 1e9:.3f} GHz at the first scored cycle, "
+            f"{tail / 1e9:.3f} GHz at the last")
+    if rate * STEP * 50 > 1:
+        raise measure.MeasurementError(f"{rate / 1e9:.2f} GHz gets under 50 steps a cycle")
 
     counts = divcount.count_cycles(clock, div)
     expected = divcount.moduli_at(time, [wave[f"p{bit}"] for bit in range(5)], level, div[:-1])
-    scored = slice(len(WARMUP), None)
+    scored = slice(first, None)
     failed, checked = divcount.failed_moduli(counts[scored], expected[scored], MODULI)
     for modulus in failed:
-        print(f"modulus {modulus} failed: {checked[modulus]} cycles checked", file=sys.stderr)
-    for first, second in ((15, 16), (16, 15)):
-        if divcount.steps(expected[scored], first, second) < 2:
-            raise measure.MeasurementError(f"the run has fewer than two steps {first} to {second}")
+        wrong = sorted({int(c) for c, e in zip(counts[scored], expected[scored])
+                        if e == modulus and c != modulus})
+        print(f"modulus {modulus} failed: {checked[modulus]} cycles checked, counts {wrong}",
+              file=sys.stderr)
+    for before, after in ((15, 16), (16, 15)):
+        if divcount.steps(expected[scored], before, after) < 2:
+            raise measure.MeasurementError(f"the run has fewer than two steps {before} to {after}")
 
-    delay, spread = divcount.clock_to_div(clock, div[len(WARMUP):])
-    power = measure.mean_power(time, wave["idd"], corner.vdd, div[len(WARMUP)], div[-1])
+    delay, spread = divcount.clock_to_div(clock, div[first:])
+    power = measure.mean_power(time, wave["idd"], corner.vdd, div[first], div[-1])
     return {
         "moduli_failed": len(failed),
         "cycles_checked": int(sum(checked.values())),
+        "clock_ghz": rate / 1e9,
         "t_clk_to_div_ps": delay * 1e12,
         "t_clk_to_div_spread_ps": spread * 1e12,
         "power_mw": power * 1e3,

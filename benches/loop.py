@@ -23,8 +23,10 @@ TRIM = 16
 START_ERROR = 50e-12
 IN_LOCK_ERROR = 30e-12
 
-SETTLE_CYCLES = 250
-WINDOW = 100
+# A linear model of this loop leaves about 30 ppm in the last 30 of 60 cycles
+# after a 50 ps start, and the transistor blocks cost about 2.5 s of CPU a ns.
+SETTLE_CYCLES = 60
+WINDOW = 30
 TRANSISTOR_CYCLES = 10
 
 EDGE = 20e-12
@@ -32,9 +34,9 @@ SOURCE_OHMS = 1000
 STEP = 1e-12
 MAX_STEP = 2e-12
 
-# The settling run has no ring on transistors; 10 ps holds the DTC and PFD edges,
-# and a longer step fails to converge on the DTC's output pulse.
-SETTLE_MAX_STEP = 10e-12
+# The settling run has no ring on transistors, but the PFD's flip-flops fail to
+# converge at steps over 2 ps.
+SETTLE_MAX_STEP = 2e-12
 LOGIC_DELAY = 100e-12
 
 # d_cosim cannot take back a time step, and it needs a delay of its own to cut the
@@ -220,7 +222,7 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, vctrl, ref_delay, 
         corner.includes().rstrip(),
         BENCH_CELLS.strip(),
         "* trap stalls at the DTC's output pulse, so the settling run uses gear",
-        ".options method=gear rshunt=1e9 abstol=1e-10",
+        ".options method=gear rshunt=1e9 abstol=1e-10 gmin=1e-10",
         f"vdd vdd 0 {vdd}",
         *reference(vdd, ref_delay),
         *static_codes(vdd, band),
@@ -276,7 +278,8 @@ def transistor_deck(corner, logic_lines, band, state, ref_delay, cycles, name):
         f".include {ROOT / 'spice/divider.sp'}",
         f".include {ROOT / 'spice/vista_strobe.sp'}",
         BENCH_CELLS.strip(),
-        ".options method=trap rshunt=1e9 abstol=1e-10",
+        "* the divider chain stalls trap at ff, so gear",
+        ".options method=gear rshunt=1e9 abstol=1e-10 gmin=1e-10",
         f"vdd vdd 0 {vdd}",
         *reference(vdd, ref_delay),
         *static_codes(vdd, band),
@@ -382,6 +385,9 @@ def main():
              for name in ("vctrl", "nbias", "pbias", "c1_top")}
     np.savetxt(folder / "settle_errors.txt", np.column_stack([times, errors]),
                header="refd edge (s), div minus refd (s)")
+    grid = np.linspace(data["time"][0], end, 4001)
+    np.savetxt(folder / "settle_vctrl.txt", np.column_stack([grid, np.interp(grid, data["time"], data["vctrl"])]),
+               header="time (s), vctrl (V)")
     figures.update(start_error_ps=errors[0] * 1e12, settled_error_ps=float(np.mean(errors[-WINDOW:])) * 1e12,
                    settled_spread_ps=float(np.std(errors[-WINDOW:])) * 1e12,
                    vctrl_settled_v=state["vctrl"])
@@ -394,8 +400,7 @@ def main():
     start_state = {"xdut.vctrl": state["vctrl"], "xdut.xlf.c1_top": state["c1_top"],
                    "xdut.nbias": state["nbias"], "xdut.pbias": state["pbias"]}
     probe_delay = 0.1e-9
-    cpu_before = cpu_minutes()
-    spice.run(transistor_deck(corner, logic_lines, band, start_state, probe_delay, 3, "probe"),
+    spice.run(transistor_deck(corner, logic_lines, band, start_state, probe_delay, 1.5, "probe"),
               tran_folder, "probe")
     data = transistor_data(tran_folder / "probe.raw")
     ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
@@ -418,7 +423,7 @@ def main():
     for edge in div_pairs[:-2]:
         at = np.searchsorted(data["time"], edge + 1e-9)
         moduli.append(sum(int(data[f"p{i}"][at] > vdd / 2) << i for i in range(5)))
-    counts = loop.cycle_counts(ring_edges, div_pairs[1:])
+    counts = loop.cycle_counts(ring_edges, div_pairs)
     count_err = loop.count_errors(counts[1:], moduli)
 
     # Charge into the filter over each reference cycle, from its two capacitors

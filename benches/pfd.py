@@ -18,24 +18,30 @@ WARMUP = [0.0] * 2
 POWER = [0.0] * 4
 SWEEP = [float(x) for x in range(-200, 201, 40)]
 FINE = [-5.0, -2.0, -1.0, 1.0, 2.0, 5.0]
-WIDE = [float(s * x) for s in (1, -1) for x in range(105, 196, 15)]
+WIDE = [float(s * x) for s in (1, -1) for x in range(60, 301, 20)]
 SENSE = [float(x) for x in range(-12, 13, 3)]
 SENSE_FINE = [0.1, 0.3, 1.0, 3.0, 10.0]
 PRESET = 60.0
 
+# Pulse widths of refd and div as the DTC and the divider give them
+PULSES = [(60e-12, 500e-12), (60e-12, 1.5e-9), (500e-12, 60e-12)]
+REARM = [-300.0, -150.0, -60.0, -20.0, 0.0, 20.0, 60.0, 150.0, 300.0]
+SETTLE = 200e-12
 
-def clock_source(name, node, edges):
-    """Inverted PWL clock that a kit inverter turns into rising EDGES."""
+
+def clock_source(name, node, edges, width=PERIOD / 2):
+    """Inverted PWL clock that a kit inverter turns into rising EDGES, each WIDTH high."""
     points = ["0 {vdd}"]
     for t in edges:
         for time, level in ((t - EDGE / 2, "{vdd}"), (t + EDGE / 2, "0"),
-                            (t + PERIOD / 2 - EDGE / 2, "0"), (t + PERIOD / 2 + EDGE / 2, "{vdd}")):
+                            (t + width - EDGE / 2, "0"), (t + width + EDGE / 2, "{vdd}")):
             points.append(f"{time * 1e12:.4f}p {level}")
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")\n"
 
 
-def deck(corner, offsets, name):
+def deck(corner, offsets, name, widths=None):
     """Deck with one reference cycle for each offset, div minus refd in ps."""
+    ref_width, div_width = widths or (PERIOD / 2, PERIOD / 2)
     ref_edges = [START + k * PERIOD for k in range(len(offsets))]
     div_edges = [t + x * 1e-12 for t, x in zip(ref_edges, offsets)]
     stop = len(offsets) * PERIOD
@@ -50,8 +56,8 @@ def deck(corner, offsets, name):
     text += "vdd vdd 0 {vdd}\nvss vss 0 0\nvdrv vdrv 0 {vdd}\n"
 
     # Sources behind kit inverters
-    text += clock_source("vref", "ref_src", ref_edges)
-    text += clock_source("vdiv", "div_src", div_edges)
+    text += clock_source("vref", "ref_src", ref_edges, ref_width)
+    text += clock_source("vdiv", "div_src", div_edges, div_width)
     for pin in ("refd", "div"):
         src = "ref_src" if pin == "refd" else "div_src"
         text += f"rs_{pin} {src} {pin}_gate 200\n"
@@ -74,8 +80,8 @@ def deck(corner, offsets, name):
     return text, ref_edges, div_edges
 
 
-def simulate(corner, offsets, name):
-    text, ref_edges, div_edges = deck(corner, offsets, name)
+def simulate(corner, offsets, name, widths=None):
+    text, ref_edges, div_edges = deck(corner, offsets, name, widths)
     folder = corner.folder / name
     run(text, folder, name)
     wave = read_wrdata(folder / f"{name}.dat", SIGNALS)
@@ -123,6 +129,30 @@ def skew(wave, rows, vdd):
                 b = meas.first_crossing(t, wave[comp], vdd / 2, lo, hi, other)
                 worst = max(worst, abs(a - b))
     return worst * 1e12
+
+
+def rearm(corner, figures):
+    """Runs with pulsed inputs in both orders, counting outputs that fail to clear or set again."""
+    failures = 0
+    worst_gain = 0.0
+    for index, widths in enumerate(PULSES):
+        name = f"pulse{index}"
+        offsets = WARMUP + REARM
+        wave, ref_edges = simulate(corner, offsets, name, widths)
+        rows = cycles(wave, ref_edges, corner.vdd)[len(WARMUP):]
+        t = wave["time"]
+        later = [max(r["ref"], r["div"]) for r in rows]
+        stops = [min(r["start"] + PERIOD, t[-1]) for r in rows]
+        for pin in ("up", "dn"):
+            failures += meas.rearm_failures(t, wave[pin], corner.vdd / 2, later, stops, SETTLE)
+
+        # Net width against offset
+        net = np.array([r["up"] - r["dn"] for r in rows])
+        measured = np.array([r["offset"] for r in rows])
+        balance = net[REARM.index(0.0)]
+        worst_gain = max(worst_gain, float(np.max(np.abs(net - balance - measured))))
+    figures["rearm_failures"] = failures
+    figures["pulse_gain_error_ps"] = worst_gain
 
 
 def decision_delay(wave, row, vdd):
@@ -222,6 +252,8 @@ def main():
     close = np.array(delays[:6])
     tau = -np.polyfit(np.log(close[:, 0]), close[:, 1], 1)[0]
     figures["sense_tau_ps"] = float(tau)
+
+    rearm(corner, figures)
 
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

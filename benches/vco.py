@@ -13,9 +13,10 @@ KVCO_STEP = 0.05
 DRIFT_STEP = 10.0
 SEARCH_RESOLUTION_PCT = 1.6
 
-# The slow half of the bands runs longer with a coarser step, so that it
-# still sees several cycles at the slow corner and the deck stays short.
-HALVES = ((range(0, 16), 4e-9, 1.5e-12), (range(16, 32), 8e-9, 3e-12))
+# The first two bands of a sweep have no line to be planned from, so they
+# run long enough for band 1 at ss and fine enough for band 0 at ff.
+FIRST_STOP = 4e-9
+FIRST_STEP = 1.5e-12
 
 
 def bias_deck(corner, analysis, ramp=False):
@@ -94,6 +95,24 @@ def tuning_margin_pct(table, middle):
     return worst
 
 
+def sweep(corner, folder, name, vctrl):
+    """Frequency of every band at VCTRL, one deck a band.
+
+    From the third band on, each run is planned from the periods of the bands
+    just measured, so it lasts a fixed number of cycles at a step to match.
+    """
+    periods = {}
+    for band in range(ring.BANDS):
+        if len(periods) >= 2:
+            stop, step = ring.plan_run(ring.predict_periods(periods, [band]))
+        else:
+            stop, step = FIRST_STOP, FIRST_STEP
+        (freq,), _ = ring.simulate(corner, folder, f"{name}_{band:02d}", [(band, vctrl)],
+                                   stop=stop, max_step=step)
+        periods[band] = 1 / freq
+    return {band: 1 / period for band, period in periods.items()}
+
+
 def main():
     corner = spice.Corner()
     folder = corner.folder / "vco"
@@ -102,14 +121,9 @@ def main():
 
     # every band at both window edges and at vdd/2
     points = (ring.WINDOW[0], half, ring.WINDOW[1])
-    table = {band: [] for band in range(ring.BANDS)}
-    for index, vctrl in enumerate(points):
-        for part, (bands, stop, step) in enumerate(HALVES):
-            freqs, _ = ring.simulate(corner, folder, f"bands{index}{'ab'[part]}",
-                                     [(band, vctrl) for band in bands], stop=stop, max_step=step)
-            for band, freq in zip(bands, freqs):
-                table[band].append(freq)
-    middle = {band: table[band][1] for band in table}
+    sweeps = [sweep(corner, folder, f"bands{index}", vctrl) for index, vctrl in enumerate(points)]
+    table = {band: [found[band] for found in sweeps] for band in range(ring.BANDS)}
+    middle = sweeps[1]
 
     low, high = ring.span(table)
     figures["fmin_ghz"] = low / 1e9
@@ -120,18 +134,20 @@ def main():
     figures["tuning_margin_pct"] = tuning_margin_pct(table, middle)
 
     # gain and ring power at mid band
+    period = 1 / middle[MID_BAND]
+    stop, step = ring.plan_run([0.9 * period, 1.1 * period])
     freqs, powers = ring.simulate(corner, folder, "gain",
                                   [(MID_BAND, half - KVCO_STEP), (MID_BAND, half),
-                                   (MID_BAND, half + KVCO_STEP)])
+                                   (MID_BAND, half + KVCO_STEP)], stop=stop, max_step=step)
     figures["kvco_ratio"] = (freqs[2] - freqs[0]) / (2 * KVCO_STEP) / freqs[1]
     figures["power_mw"] = powers[1] * 1e3
 
     # Drift is the centred difference of two runs 10 K either side of the
     # corner temperature, at fixed vctrl = vdd/2, over the corner frequency.
     (cold,), _ = ring.simulate(corner, folder, "cold", [(MID_BAND, half)],
-                               temp=corner.temp - DRIFT_STEP)
+                               temp=corner.temp - DRIFT_STEP, stop=stop, max_step=step)
     (hot,), _ = ring.simulate(corner, folder, "hot", [(MID_BAND, half)],
-                              temp=corner.temp + DRIFT_STEP)
+                              temp=corner.temp + DRIFT_STEP, stop=stop, max_step=step)
     figures["drift_pct_per_k"] = (hot - cold) / (2 * DRIFT_STEP) / freqs[1] * 100
 
     figures.update(bias_figures(corner, folder / "bias"))

@@ -85,7 +85,8 @@ names the part that will bring the test.
        loop latches up with vctrl near vdd.
      - high
      - The divider must divide correctly at the fastest band with vctrl at vdd, at every corner.
-     - div bench runs at that frequency.
+     - div bench: the ring itself, band 0 with vctrl at vdd, clocks the chain (clock_ghz 7.9 at
+       tt, 6.0 at ss, 10.6 at ff) and moduli_failed must be 0.
    * - C2
      - 0.05%/K over 165 K is 8.25% of frequency, about half of the window's 17.5% of tuning, so a
        band locked at one temperature extreme can run out of range at the other.

@@ -80,16 +80,26 @@ falling edges match and the duty cycle is kept.
 Testbench
 ---------
 
-``benches/div.py`` drives the chain from a 7 GHz pulse with 15 ps edges behind a two-inverter
-driver built from kit devices, until the ring's fastest band can be used instead. A d_state
-machine clocked by div sets p through a dac_bridge, 1 kΩ and one kit inverter per bit, so p
-changes about 265 ps after each div edge. The sequence runs three cycles of each modulus from 11
-to 21 and then steps 15, 16, 15, 16, 16, 15 and a few others, after three warm-up cycles that are
-not scored. The expected modulus of each cycle is read from the p pins at the div edge that
-begins it, and the cycle counts come from ``strobe.div.count_cycles``. A modulus fails when any
-of its cycles has the wrong count or when fewer than two of its cycles were checked.
+``benches/div.py`` clocks the chain from the ring itself, wired as in the top level. The bias
+cell feeds the VCO on band 0, the fastest band, and vctrl is pulled to vdd through 1 kΩ with
+1 pF on the node. That is the highest frequency the ring can reach, and a start-up with UP held
+can take it there, so the divider must count correctly at this frequency or the loop can latch
+up. The VCO output drives the divider and the output buffer with its 250 fF, and the bench
+prints the ring frequency over the scored cycles as ``clock_ghz``.
 
-The output buffer runs in the same bench from a 4.8 GHz clock behind a kit inverter pair into
+A d_state machine clocked by div sets p through a dac_bridge, 1 kΩ and one kit inverter per bit,
+so p changes about 265 ps after each div edge. The sequence runs three cycles of each modulus
+from 11 to 21 and then steps 15, 16, 15, 16, 16, 15 and a few others. Ten warm-up cycles at 16
+are not scored, because the bias cell takes up to about 20 ns to settle at ss. The run fails if
+the ring frequency over the first scored cycles differs from the last by more than 1%. The
+transient stops when the sequencer reaches its last state, so its length is a count of div
+cycles at every corner.
+
+The expected modulus of each cycle is read from the p pins at the div edge that begins it, and
+the cycle counts come from ``strobe.div.count_cycles``. A modulus fails when any of its cycles
+has the wrong count or when fewer than two of its cycles were checked.
+
+The output buffer runs in a separate deck from a 4.8 GHz clock behind a kit inverter pair into
 250 fF. Rise and fall are 10 to 90%, the duty-cycle distortion is the rising-edge delay less the
 falling-edge delay, and the power is taken in a second run at 4 GHz.
 
@@ -106,18 +116,26 @@ From ``signoff sim signoff/vista_strobe.toml div --corner CORNER``, on the schem
      - tt
      - ss
      - ff
-   * - moduli_failed at 7 GHz
+   * - clock_ghz, band 0 with vctrl at vdd
+     - 7.90
+     - 6.04
+     - 10.64
+   * - moduli_failed
      - 0
      - 0
      - 0
+   * - cycles_checked
+     - 48
+     - 48
+     - 48
    * - t_clk_to_div_ps
-     - 43.0
-     - 61.5
-     - 30.9
-   * - power_mw of the divider at 7 GHz
-     - 0.041
-     - 0.035
-     - 0.049
+     - 43.6
+     - 62.8
+     - 31.2
+   * - power_mw of the divider at clock_ghz
+     - 0.046
+     - 0.030
+     - 0.074
    * - obuf_rise_ps / obuf_fall_ps at 4.8 GHz
      - 36.6 / 37.7
      - 67.7 / 65.1
@@ -131,7 +149,9 @@ From ``signoff sim signoff/vista_strobe.toml div --corner CORNER``, on the schem
      - 0.58
      - 0.52
 
-Every corner runs the divider at 7 GHz for now, which is above the ring's reach at ss.
+The chain passes at the ring's top frequency at every corner without a change to the cells.
+The ff run at 10.64 GHz is the hardest case, since the ring gains more speed there than the
+TSPC flops do.
 
 Limits
 ------

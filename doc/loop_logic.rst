@@ -124,3 +124,19 @@ loop around a behavioural divider and DTC at N = 16.3 with 0.2 ps of reference j
    * - K starts 30% high, φ of the next cycle
      - +40%
      - +51%
+
+Control logic still to come
+---------------------------
+
+Band search, lock detection, the sequencer and the register block are not built yet, so the
+benches preset band, icp, trim, K and vctrl. Two rules bind them when they are.
+
+The sequencer starts the pump trim and then LMS a fixed time after it closes the loop, whatever
+lock detection says. At the fast corner with K 30% off, the uncancelled error (about 94 ps) plus
+the reset overlap can outlast the wide threshold on every cycle. Lock would then wait for LMS and
+LMS for lock. The start-up test with K 30% off at the fast corner's wide threshold is on the
+pending list.
+
+Lock detection samples a wide that the PFD holds until the reference domain has read it (see
+``doc/pfd.rst``). A wide pulse that ends before the next reference edge would be missed, and lock
+could be declared with the ring 500 ppm off.

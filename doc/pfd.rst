@@ -4,15 +4,21 @@ Phase-frequency detector
 Design
 ------
 
-The detector is two D flip-flops with D tied high, one clocked by refd and one by div, each
-built as a two-stage dynamic cell. The first stage precharges a node x while the clock is low,
-and the second stage is a NAND of the clock and x, so the rising clock edge sets the flip-flop
-through two series NMOS devices. A weak long-channel PMOS holds x high for as long as the other
-edge is late, which can be most of a cycle during acquisition. When both flip-flops are set, a
-NAND and five inverters drive the reset about 30 ps later. The reset pulse is self-timed, since
-it only ends after both states have fallen and the fall has come back through the delay line, so
-it stays complete at every corner. The overlap this gives (about 78 ps at tt) lets the pump's
-switches turn fully on for equal minimum UP and DN pulses, so there is no dead zone.
+The detector is two D flip-flops with D tied high, one clocked by refd and one by div. Each
+flip-flop has an arm node x and a state node y. x is a small latch that is set while the clock
+is low and cleared by the reset. y is pulled low through two series NMOS devices when the clock
+is high and x is set, and pulled back high by a PMOS on x once the reset has cleared x. Weak
+long-channel keepers hold both nodes between these events. The state therefore stays set after
+its clock falls, however short the clock pulse, and the flip-flop cannot set again until its
+clock has gone low and risen again, however long the pulse. Both cases occur in the loop,
+because refd comes from the DTC as a pulse of 60 to 100 ps and div from the divider as a pulse
+of 500 ps to 1.5 ns (see doc/failures/pfd-rearm-while-clock-high.rst).
+
+When both flip-flops are set, a NAND and five inverters drive the reset about 30 ps later. The
+reset pulse is self-timed, since it only ends after both states have fallen and the fall has
+come back through the delay line, so it stays complete at every corner. The overlap this gives
+(about 86 ps at tt) lets the pump's switches turn fully on for equal minimum UP and DN pulses,
+so there is no dead zone.
 
 Each output has its complement from a separate path of equal depth. The true output is taken
 through a pass gate and one inverter, the complement through two inverters, which keeps up and
@@ -21,10 +27,12 @@ upb (and dn and dnb) within 5 ps of each other for the pump's differential switc
 The sense flip-flop is a static master-slave flip-flop with a clocked-inverter input. It is
 clocked by refd and samples div, so sense is high when div rose before refd. A dummy copy
 clocked by div samples refd, so refd and div see the same load. Its output is left open.
+Because sense samples the level of div, it reads correctly only while div leads by less than
+its own pulse width (500 ps from the divider). That covers the phase errors near lock.
 
 The wide flag delays each state through an RC of 100 kohm and 2 fF and two inverters, ANDs the
 delayed copy with the state itself and ORs the two sides. It is set when the phase error exceeds
-about 157 ps at tt (a pulse of about 235 ps). The RC makes it move with rscale and cscale.
+about 150 ps at tt (a pulse of about 236 ps). The RC makes it move with rscale and cscale.
 wide is a pulse that lasts as long as the excess error. It is not yet held until the reference
 domain samples it.
 
@@ -43,7 +51,7 @@ upb     output     complement of up
 dn      output     high while div leads
 dnb     output     complement of dn
 sense   output     1 when div rose before refd, held for the cycle
-wide    output     pulse while the phase error exceeds about 157 ps
+wide    output     pulse while the phase error exceeds about 150 ps
 ======  =========  ==================================================
 
 Results
@@ -52,21 +60,23 @@ Results
 These figures come from the schematic (pfd bench, tt, 0.7 V, 25 C), with refd and div driven by
 4-fin kit inverters and every pump output loaded with 0.5 fF (8 fins of gate and wire).
 
-==================  =========  ===================================================
-Figure              Value      Meaning
-==================  =========  ===================================================
-min_pulse_ps        77.8       UP and DN width at zero offset
-gain_linear         1.001      slope of UP minus DN width against offset, ±200 ps
-gain_error_ps       0.13       largest departure from that line
-dead_zone_ps        0          offsets of 1 ps and up all reach the output
-skew_ps             4.4        worst time between an output edge and its complement
-sense_offset_ps     -7.4       div minus refd at which sense flips
-sense_delay_ps      16.5       refd to sense, far from the flip point
-sense_tau_ps        13.5       resolution time constant near the flip point
-sense_window_ps     1.4        span in which sense is over 10 ps late
-wide_threshold_ps   157        phase error that sets wide (both sides)
-power_mw            0.0019     at 250 MHz with zero offset, pump loads included
-==================  =========  ===================================================
+====================  =========  ===================================================
+Figure                Value      Meaning
+====================  =========  ===================================================
+min_pulse_ps          86.3       UP and DN width at zero offset
+gain_linear           1.006      slope of UP minus DN width against offset, ±200 ps
+gain_error_ps         0.26       largest departure from that line
+dead_zone_ps          0          offsets of 1 ps and up all reach the output
+skew_ps               4.8        worst time between an output edge and its complement
+sense_offset_ps       -7.0       div minus refd at which sense flips
+sense_delay_ps        16.3       refd to sense, far from the flip point
+sense_tau_ps          2.9        resolution time constant near the flip point
+sense_window_ps       2.4        span in which sense is over 10 ps late
+wide_threshold_ps     150        phase error that sets wide (both sides), ±10 ps
+rearm_failures        0          cycles with up or dn high 200 ps after the later edge
+pulse_gain_error_ps   1.7        UP minus DN against offset with pulsed inputs
+power_mw              0.0026     at 250 MHz with zero offset, pump loads included
+====================  =========  ===================================================
 
 The sense offset is the setup time of the master latch. It appears as a static phase error that
 the pump trim settles out, and the loop model takes it as measured.
@@ -77,5 +87,23 @@ Testbench
 benches/pfd.py runs one transient with one reference cycle for each phase offset and reads every
 cycle on its own, then a second transient around the sense flip point in which each test cycle
 follows a cycle that forces the opposite decision. The deck sets rshunt and abstol to get past
-the operating point and the clock edges (see doc/failures/pfd-operating-point.rst). It runs in
-about 2.5 minutes at tt with `signoff sim signoff/vista_strobe.toml pfd --corner tt`.
+the operating point and the clock edges (see doc/failures/pfd-operating-point.rst). The wide
+sweep runs from 60 to 300 ps of error in 20 ps steps, so the threshold stays inside it at ss and
+ff, and the threshold is known to ±10 ps.
+
+Three more transients drive the inputs as the loop does, with refd a 60 ps pulse against div
+pulses of 500 ps and 1.5 ns, and then refd a 500 ps pulse against a 60 ps div pulse. Each runs
+offsets from -300 to +300 ps. A cycle counts towards rearm_failures when up or dn is above half
+supply at any time from 200 ps after the later input edge to the end of the cycle, which covers
+an output that never clears and one that sets again while its clock is still high. The outputs
+clear about 110 ps after the later edge at tt and 152 ps at ss (pulse runs of the pfd bench),
+so a 150 ps limit would flag every slow clear at ss. The bench
+runs in about 5 minutes at tt with `signoff sim signoff/vista_strobe.toml pfd --corner tt`.
+
+Still to do
+-----------
+
+wide is a pulse today. Before lock detection is built it must be held until the reference
+domain has sampled it, with a clear defined by that domain, and the loop model must drive the
+same waveform. A wide pulse of 150 ps to 1 ns ends long before the next reference edge samples
+it, so with vctrl pinned and the ring 500 ppm slow every pulse would be missed.

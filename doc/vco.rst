@@ -71,15 +71,38 @@ vco    band4  input    band bit 4 (MSB)
 vco    out    output   rail-to-rail clock from a 4 fin inverter
 =====  =====  =======  ==================================================
 
+Testbench
+---------
+
+The vco bench (``benches/vco.py``, decks from ``strobe/vco.py``) gives every
+oscillator its own bias cell and loads out as the top level does. Out drives
+the divider's two-inverter input buffer and its first 2/3 cell, which divides
+by 2 with p low. It also drives obuf into the PHY's 250 fF and carries
+{cwire}. The rest of the chain is left out because out only sees the
+buffer's 2-fin gate. With the whole chain at modulus 16, a deck ran 14 times
+slower and the frequencies moved by under 1 MHz. Out is held low until the
+start, because the restorer holds it at mid-rail in the operating point and
+the 2/3 cell has no operating point there.
+
+Every band is run at vctrl 0.15 V, vdd/2 and 0.50 V, with one oscillator per
+deck. The first two bands of each sweep run for 4 ns at a step of at most
+1.5 ps. After that, each band is planned from a straight line through the
+periods of the three bands just below it. It runs for 20 predicted periods at
+1/60 of a period per step, and never at more than 4 ps. The frequency is taken
+from the rising edges after the first quarter of the run. A run fails if it
+gets fewer than 50 steps per cycle, so a prediction that is more than 20% off
+fails too. The whole bench takes about 7.5 minutes at tt and 9 at ss.
+
 Results
 -------
 
-The figures below come from the schematic (vco bench at tt, ss and ff)
-with 2 fF on out in place of the divider and output buffer. The band sweep
-runs every band at vctrl 0.15 V, vdd/2 and 0.50 V. Kvco is the slope between
-vdd/2 ± 50 mV in band 16, and the drift is the difference between runs 10 K
-either side of the corner temperature at vctrl = vdd/2. The bias ratios are
-taken at each corner's process and supply.
+The figures below come from the schematic, from
+``signoff sim signoff/vista_strobe.toml vco --corner CORNER`` with out loaded
+as described above. Kvco is the slope between vdd/2 ± 50 mV in band 16, and
+the drift is the difference between runs 10 K either side of the corner
+temperature at vctrl = vdd/2. The bias ratios are taken at each corner's
+process and supply. The real load moves no frequency by more than 0.1% from
+the earlier 2 fF stand-in, and the ring power drops by about 2%.
 
 =================  ======  ======  ======  ==========================================
 Figure             tt      ss      ff      Meaning

@@ -49,6 +49,17 @@ def clock_to_div(vco_edges, div_edges):
     return float(np.median(delay)), float(np.max(delay) - np.min(delay))
 
 
+def frequency_between(vco_edges, start, stop):
+    """Mean VCO frequency over the edges from START to STOP."""
+    vco = _edges(vco_edges, "VCO")
+    if not start < stop:
+        raise MeasurementError("start must come before stop")
+    inside = vco[(vco >= start) & (vco <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"only {inside.size} VCO edges between start and stop")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
 def moduli_at(time, bits, level, when):
     """Binary value of the p bits (p0 first) at each time in WHEN."""
     time = np.asarray(time, dtype=float)

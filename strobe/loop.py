@@ -36,11 +36,13 @@ def frequency_error_ppm(errors, tref):
     """Oscillator frequency error from the drift of the phase error, in ppm.
 
     A div period longer than tref by d means the oscillator runs slow by
-    d/tref, so the least-squares slope of the error gives -slope/tref.
+    d/tref, so the least-squares slope of the error gives -slope/tref. A
+    cycle slip wraps the paired error by one period, so it is unwrapped first.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.size < 3 or not np.all(np.isfinite(errors)):
         raise MeasurementError("need three or more finite phase errors")
+    errors = np.unwrap(errors * 2 * np.pi / tref) * tref / (2 * np.pi)
     slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
     return -slope / tref * 1e6
 

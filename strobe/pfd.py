@@ -80,3 +80,21 @@ def flip_point(offsets, states):
         raise MeasurementError(f"decision changes {changes.size} times, not once")
     i = changes[0]
     return float((offsets[i] + offsets[i + 1]) / 2), bool(states[-1])
+
+
+def rearm_failures(time, value, level, edges, stops, settle):
+    """Cycles in which VALUE is above LEVEL between SETTLE after EDGES and STOPS.
+
+    EDGES holds the later input edge of each cycle and STOPS the end of that
+    cycle, so an output that never clears and one that sets again both count.
+    """
+    edges = np.asarray(edges, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if edges.ndim != 1 or edges.shape != stops.shape or edges.size == 0:
+        raise MeasurementError("edges and stops must be equal, non-empty lists")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(stops))):
+        raise MeasurementError("an edge or stop is not finite")
+    if np.any(stops <= edges + settle):
+        raise MeasurementError("a cycle ends before its settling time")
+    return sum(int(high_time(time, value, level, edge + settle, stop) > 0)
+               for edge, stop in zip(edges, stops))

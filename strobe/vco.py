@@ -5,10 +5,28 @@ import numpy as np
 
 from strobe import measure, spice
 
+ROOT = Path(__file__).resolve().parents[1]
+
 WINDOW = (0.15, 0.50)
 BANDS = 32
 STEP = 1e-12
 MAX_STEP = 1.5e-12
+MIN_STEPS_PER_CYCLE = 50
+
+# One oscillator a deck. The operating point of four loaded oscillators in
+# one deck failed at tt in band 16, and a deck of one costs no more per
+# oscillator, since the whole matrix iterates whenever any case has an edge.
+CASES_PER_DECK = 1
+
+# planned runs
+RUN_CYCLES = 20
+PLANNED_STEPS_PER_CYCLE = 60
+FIT_BANDS = 3
+
+# Steps near 9 ps collapsed to nothing in the slow bands at tt, whatever the
+# method, so planned runs never step coarser than this.
+PLANNED_STEP_CAP = 4e-12
+PHY_LOAD = "250f"
 
 
 class BandTableError(ValueError):
@@ -22,15 +40,19 @@ def band_bits(band):
 
 
 def deck(corner, cases, temp=None, title="ring oscillator"):
-    """A deck with one bias cell and one oscillator for each (band, vctrl) case.
+    """A deck with one bias cell and one loaded oscillator for each (band, vctrl) case.
 
     Every oscillator gets its own bias cell and supply source, so the ring
     current of one case can be read alone and no case loads another's nbias.
     """
     temp = corner.temp if temp is None else temp
     lines = [f"* {title}", corner.includes().rstrip(),
+             f".include {ROOT / 'spice/divider.sp'}",
              f".param rscale={corner.rscale} cscale={corner.cscale} cwire={corner.cwire}",
-             f".temp {temp}", ".options method=trap",
+             f".temp {temp}",
+             # The divider cell has no operating point of its own, hence rshunt. The
+             # default 1 uV vntol collapsed the step at random edges of the loaded ring.
+             ".options method=trap rshunt=1e9 vntol=1e-5",
              f"vdd vdd 0 {corner.vdd}",
              # A bare source on the band switch gates stalled the step control at ff,
              # so the high level comes through 100 ohm.
@@ -41,22 +63,55 @@ def deck(corner, cases, temp=None, title="ring oscillator"):
         lines += [
             f"vring{i} vdd{i} 0 {corner.vdd}",
             f"xbias{i} vdd 0 nbias{i} pbias{i} bias",
+
             # vctrl comes through 1 kohm and 1 pF, like the loop filter's output
             f"vset{i} set{i} 0 {vctrl}",
             f"rset{i} set{i} vctrl{i} 1k",
             f"cset{i} vctrl{i} 0 1p",
             f"xvco{i} vdd{i} 0 vctrl{i} nbias{i} {bits} out{i} vco",
-            # 2 fF stands in for the divider's first cell and obuf until they exist
-            f"cload{i} out{i} 0 2f",
+            f"cwire_out{i} out{i} 0 {{cwire}}",
+
+            # The divider's input buffer and first 2/3 cell (dividing by 2) stand
+            # in for the chain at modulus 16. Out sees only the buffer's gate, and
+            # the whole chain made each deck many times slower for the same frequency.
+            # The cell's outputs need a gate load each, since a bare modout slewed
+            # so fast at start-up that the step control gave up.
+            f"xbuffer{i}a out{i} inb{i} vdd 0 divider_inv",
+            f"xbuffer{i}b inb{i} clock{i} vdd 0 divider_inv_wide",
+            f"xcell{i} vdd 0 clock{i} q{i} 0 modout{i} 0 0 div23",
+            f"xnext{i} q{i} qb{i} vdd 0 divider_inv",
+            f"xretime{i} modout{i} modoutb{i} vdd 0 divider_inv",
+            *(f"cwire_{net}{i} {net}{i} 0 {{cwire}}"
+              for net in ("inb", "clock", "q", "qb", "modout", "modoutb")),
+
+            # output buffer into the PHY's clock tree
+            f"xobuf{i} vdd 0 out{i} clk{i} obuf",
+            f"cphy{i} clk{i} 0 {PHY_LOAD}",
         ]
-        starts.append(f"v(xvco{i}.ring1)=0")
+        # Out idles at mid-rail behind the self-biased restorer, which left the
+        # divider cell without an operating point, so it is held low until the
+        # start. Ring1 is held at 50 mV rather than 0, since a first-stage nmos at
+        # exactly zero drain voltage made the operating point singular at ff.
+        starts.append(f"v(xvco{i}.ring1)=0.05 v(out{i})=0")
     lines.append(".ic " + " ".join(starts))
     return "\n".join(lines) + "\n"
 
 
 def simulate(corner, folder, name, cases, stop=4e-9, temp=None, max_step=MAX_STEP):
     """Run CASES and return their frequencies in Hz and ring powers in W."""
-    folder = Path(folder)
+    freqs, powers = [], []
+    for first in range(0, len(cases), CASES_PER_DECK):
+        part = name if len(cases) <= CASES_PER_DECK else f"{name}_{first // CASES_PER_DECK}"
+        more = _simulate_deck(corner, Path(folder), part, cases[first:first + CASES_PER_DECK],
+                              stop, temp, max_step)
+        freqs += more[0]
+        powers += more[1]
+    return freqs, powers
+
+
+def _simulate_deck(corner, folder, name, cases, stop, temp, max_step):
+    # round as the deck prints them, so the power window ends on the last point
+    stop, max_step = float(f"{stop:g}"), float(f"{max_step:g}")
     text = deck(corner, cases, temp, title=name)
     vectors = [f"v(out{i})" for i in range(len(cases))]
     supplies = [f"i(vring{i})" for i in range(len(cases))]
@@ -74,11 +129,47 @@ def simulate(corner, folder, name, cases, stop=4e-9, temp=None, max_step=MAX_STE
     freqs, powers = [], []
     for i in range(len(cases)):
         freq = measure.frequency(wave["time"], wave[f"out{i}"], corner.vdd / 2, start=start)
-        if freq * max_step * 50 > 1:
-            raise measure.MeasurementError(f"{name}: {freq / 1e9:.2f} GHz gets under 50 steps a cycle")
+        if freq * max_step * MIN_STEPS_PER_CYCLE > 1:
+            raise measure.MeasurementError(
+                f"{name}: {freq / 1e9:.2f} GHz gets under {MIN_STEPS_PER_CYCLE} steps a cycle")
         freqs.append(freq)
         powers.append(measure.mean_power(wave["time"], wave[f"ring{i}"], corner.vdd, start, stop))
     return freqs, powers
+
+
+def predict_periods(measured, bands):
+    """Periods of BANDS on the line through the last few measured bands.
+
+    MEASURED maps band codes to periods. The band caps are close to binary, so
+    the period is close to a straight line in the code, and a line through the
+    nearest measured codes predicts the next few to a few percent.
+    """
+    codes = sorted(measured)
+    if len(codes) < 2:
+        raise BandTableError("a period prediction needs two or more measured bands")
+    recent = codes[-FIT_BANDS:]
+    periods = [measured[code] for code in recent]
+    if not all(np.isfinite(periods)) or min(periods) <= 0:
+        raise BandTableError("measured periods must be finite and positive")
+    slope, offset = np.polyfit(recent, periods, 1)
+    predicted = [offset + slope * band for band in bands]
+    if min(predicted) <= 0:
+        raise BandTableError(f"no positive period predicted for bands {list(bands)}")
+    return predicted
+
+
+def plan_run(periods):
+    """Stop time and largest step for a deck whose oscillators have PERIODS.
+
+    The run lasts RUN_CYCLES of the slowest case and steps PLANNED_STEPS_PER_CYCLE
+    times in the fastest one, or finer. The margin over MIN_STEPS_PER_CYCLE
+    absorbs a 20% error in the prediction, and a larger one fails the run.
+    """
+    periods = np.asarray(periods, dtype=float)
+    if periods.size == 0 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise BandTableError("a run plan needs finite, positive periods")
+    step = min(float(periods.min()) / PLANNED_STEPS_PER_CYCLE, PLANNED_STEP_CAP)
+    return RUN_CYCLES * float(periods.max()), step
 
 
 def tuning(corner, folder, band, vctrls):

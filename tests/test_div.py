@@ -90,3 +90,22 @@ def test_steps_are_directed():
     assert div.steps(expected, 15, 16) == 2
     assert div.steps(expected, 16, 15) == 2
     assert div.steps(expected, 16, 16) == 1
+
+
+def test_frequency_between_edges():
+    vco = np.arange(200) * PERIOD
+    assert div.frequency_between(vco, 10 * PERIOD, 150 * PERIOD) == pytest.approx(7e9)
+    slow = np.arange(100) * 2 * PERIOD
+    assert div.frequency_between(slow, 0, 150 * PERIOD) == pytest.approx(3.5e9)
+
+
+def test_frequency_between_follows_the_window():
+    vco = np.concatenate([np.arange(50) * 2 * PERIOD, 100 * PERIOD + np.arange(1, 100) * PERIOD])
+    assert div.frequency_between(vco, 0, 98 * PERIOD) == pytest.approx(3.5e9)
+    assert div.frequency_between(vco, 101 * PERIOD, 190 * PERIOD) == pytest.approx(7e9)
+
+
+@pytest.mark.parametrize("start, stop", [(5 * PERIOD, 6 * PERIOD), (50 * PERIOD, 10 * PERIOD)])
+def test_frequency_between_needs_a_window(start, stop):
+    with pytest.raises(MeasurementError):
+        div.frequency_between(np.arange(100) * PERIOD, start, stop)

@@ -27,6 +27,13 @@ def test_frequency_error_from_drift():
         loop.frequency_error_ppm([1e-12], TREF)
 
 
+def test_slipping_loop_is_not_locked():
+    # 0.8 ns more each cycle, paired back into half a period: a 20% slow ring
+    drift = 0.8e-9 * np.arange(100)
+    wrapped = (drift + TREF / 2) % TREF - TREF / 2
+    assert loop.frequency_error_ppm(wrapped, TREF) == pytest.approx(-2e5, rel=1e-6)
+
+
 def test_cycle_counts_and_errors():
     period = 250e-12
     vco = np.arange(400) * period + 10e-12

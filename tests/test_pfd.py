@@ -88,3 +88,44 @@ def test_flip_point_garbled_or_empty_fails():
         pfd.flip_point([-1.0, 1.0], [True, True])
     with pytest.raises(MeasurementError):
         pfd.flip_point([], [])
+
+
+def test_rearm_clean_train_has_no_failure():
+    time, value = pulse_train([500 * PS, 2500 * PS], [90 * PS, 90 * PS])
+    edges = [520 * PS, 2520 * PS]
+    stops = [2000 * PS, 3999 * PS]
+    assert pfd.rearm_failures(time, value, 0.35, edges, stops, 150 * PS) == 0
+
+
+def test_rearm_counts_set_again_and_never_cleared():
+    # the first cycle clears and sets again while its clock is still high,
+    # the second never clears
+    time, value = pulse_train([500 * PS, 700 * PS, 2500 * PS], [90 * PS, 800 * PS, 1000 * PS])
+    edges = [520 * PS, 2520 * PS]
+    stops = [2000 * PS, 3999 * PS]
+    assert pfd.rearm_failures(time, value, 0.35, edges, stops, 150 * PS) == 2
+    assert pfd.rearm_failures(time, value, 0.35, edges[:1], stops[:1], 150 * PS) == 1
+    assert pfd.rearm_failures(time, value, 0.35, edges[1:], stops[1:], 150 * PS) == 1
+
+
+def test_rearm_pulse_inside_settling_time_is_clean():
+    time, value = pulse_train([500 * PS], [140 * PS])
+    assert pfd.rearm_failures(time, value, 0.35, [500 * PS], [2000 * PS], 150 * PS) == 0
+    assert pfd.rearm_failures(time, value, 0.35, [500 * PS], [2000 * PS], 70 * PS) == 1
+
+
+def test_rearm_garbled_input_fails():
+    time, value = pulse_train([500 * PS], [90 * PS])
+    with pytest.raises(MeasurementError):
+        pfd.rearm_failures(time, value, 0.35, [], [], 150 * PS)
+    with pytest.raises(MeasurementError):
+        pfd.rearm_failures(time, value, 0.35, [520 * PS, 2520 * PS], [2000 * PS], 150 * PS)
+    with pytest.raises(MeasurementError):
+        pfd.rearm_failures(time, value, 0.35, [520 * PS], [600 * PS], 150 * PS)
+    with pytest.raises(MeasurementError):
+        pfd.rearm_failures(time, value, 0.35, [520 * PS], [5000 * PS], 150 * PS)
+    with pytest.raises(MeasurementError):
+        pfd.rearm_failures(time, value, 0.35, [float("nan")], [2000 * PS], 150 * PS)
+    value[10] = np.nan
+    with pytest.raises(MeasurementError):
+        pfd.rearm_failures(time, value, 0.35, [520 * PS], [2000 * PS], 150 * PS)

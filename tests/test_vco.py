@@ -86,3 +86,43 @@ def test_band_bits_are_lsb_first():
     assert vco.band_bits(16) == ["0", "0", "0", "0", "hi"]
     with pytest.raises(ValueError):
         vco.band_bits(32)
+
+
+PS = 1e-12
+
+
+def test_period_prediction_on_a_line():
+    measured = {0: 100 * PS, 1: 110 * PS, 2: 120 * PS}
+    assert vco.predict_periods(measured, [3, 5]) == pytest.approx([130 * PS, 150 * PS])
+
+
+def test_period_prediction_uses_the_nearest_bands():
+    measured = {0: 40 * PS, 1: 100 * PS, 2: 110 * PS, 3: 120 * PS}
+    assert vco.predict_periods(measured, [4]) == pytest.approx([130 * PS])
+
+
+def test_period_prediction_needs_two_good_bands():
+    with pytest.raises(vco.BandTableError):
+        vco.predict_periods({0: 100 * PS}, [1])
+    with pytest.raises(vco.BandTableError):
+        vco.predict_periods({0: 100 * PS, 1: float("nan")}, [2])
+    with pytest.raises(vco.BandTableError):
+        vco.predict_periods({0: 100 * PS, 1: 50 * PS}, [4])
+
+
+def test_run_plan_takes_slowest_for_length_and_fastest_for_step():
+    for periods in ([100 * PS, 200 * PS], [200 * PS, 100 * PS]):
+        stop, step = vco.plan_run(periods)
+        assert stop == pytest.approx(vco.RUN_CYCLES * 200 * PS)
+        assert step == pytest.approx(100 * PS / vco.PLANNED_STEPS_PER_CYCLE)
+
+
+def test_run_plan_caps_the_step():
+    _, step = vco.plan_run([600 * PS])
+    assert step == pytest.approx(vco.PLANNED_STEP_CAP)
+
+
+def test_run_plan_rejects_bad_periods():
+    for periods in ([], [float("nan")], [-100 * PS], [0.0]):
+        with pytest.raises(vco.BandTableError):
+            vco.plan_run(periods)
