@@ -213,7 +213,9 @@ endmodule
 
 # Decks
 
-def settle_deck(corner, vvp, outputs, ring, ring_delay, band, vctrl, ref_delay, cycles, name):
+def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_delay, cycles, name):
+    """Settling deck. With VVP None it is the operating-point deck: the logic's
+    outputs and div sit at their reset levels and no co-simulation runs."""
     vdd = corner.vdd
     cntl, freqs = ring
     digital = " ".join(f"{name}_d" for name in outputs)
@@ -236,6 +238,13 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, vctrl, ref_delay, 
           ("nbias", "pbias", "refd", "up", "upb", "dn", "dnb", "vctrl", "div")],
         "* the logic's flip-flop input on sense",
         "xsense sense sense_load vdd 0 bench_inv",
+        *driven(outputs),
+    ]
+    if vvp is None:
+        lines += ["vdiv_reset div 0 0"]
+        lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
+        return "\n".join(lines + operating_point_tail(name)) + "\n"
+    lines += [
         "* behavioural ring, fitted to the oscillator bench at this band",
         "aring vctrl ring_d ring_model",
         ".model ring_model d_osc(cntl_array=[" + " ".join(f"{v:.4g}" for v in cntl)
@@ -252,12 +261,11 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, vctrl, ref_delay, 
         f".model logic_delay d_buffer rise_delay={LOGIC_DELAY - COSIM_DELAY:.4g} fall_delay={LOGIC_DELAY - COSIM_DELAY:.4g}",
         f"adac [div_d {digital}] [div {' '.join(f'{n}_x' for n in outputs)}] logic_dac",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise={EDGE} t_fall={EDGE}",
-        *driven(outputs),
-        f".ic v(vctrl)={vctrl:.5f} v(xlf.c1_top)={vctrl:.5f}",
+        *ic_lines(state),
         ".save " + " ".join(SETTLE_VECTORS),
         ".control",
         "set filetype=binary",
-        f"tran {STEP:g} {ref_delay + cycles * TREF:.6g} 0 {SETTLE_MAX_STEP:g}",
+        f"tran {STEP:g} {ref_delay + cycles * TREF:.6g} 0 {SETTLE_MAX_STEP:g} uic",
         f"write {name}.raw " + " ".join(SETTLE_VECTORS),
         ".endc",
         ".end",
@@ -265,13 +273,41 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, vctrl, ref_delay, 
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(corner, logic_lines, band, state, ref_delay, cycles, name):
+# ngspice finds no DC operating point for the edge-held PFD latches, so the
+# starting state is the end of a power-up transient with the clocks held low.
+POWER_UP = 40e-9
+
+
+def operating_point_tail(name):
+    return [".control", "set filetype=binary",
+            f"tran 10p {POWER_UP:g} 0 5p uic", f"write {name}.raw all", ".endc", ".end"]
+
+
+def operating_point(deck, folder, name):
+    """Node voltages at the end of DECK's power-up run, for .ic lines.
+
+    Device-internal nodes are left out; uic starts them from their terminals.
+    """
+    spice.run(deck, folder, name)
+    values = spice.read_raw_all(Path(folder) / f"{name}.raw")
+    return {key[2:-1]: float(value[-1]) for key, value in values.items()
+            if key.startswith("v(") and "#" not in key}
+
+
+def ic_lines(state, per_line=12):
+    """The starting state as .ic lines, for a transient from uic."""
+    items = [f"v({node})={value:.6g}" for node, value in state.items()]
+    return [".ic " + " ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
+
+
+def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name):
+    """Whole loop on transistors. With LOGIC_LINES None it is the operating-point deck,
+    with the logic's outputs at their reset levels."""
     vdd = corner.vdd
     outputs = [f"p{i}" for i in range(5)] + [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     ports = (["ref_in", "clk_out", "vdd", "0", "div", "sense", "wide"] + outputs[5:15] + outputs[:5]
              + [f"band{i}" for i in range(5)] + [f"icp{i}" for i in range(4)] + outputs[15:]
              + ["pre0", "pre1"])
-    ic = " ".join(f"v({node})={value:.5f}" for node, value in state.items())
     lines = [
         "* closed loop on transistors, started in lock",
         corner.includes().rstrip(),
@@ -287,13 +323,18 @@ def transistor_deck(corner, logic_lines, band, state, ref_delay, cycles, name):
         "* the PHY's clock tree",
         "cclk clk_out 0 250f",
         "xsense sense sense_load vdd 0 bench_inv",
-        logic_lines.rstrip(),
         *driven(outputs),
-        f".ic {ic} v(xdut.xvco.ring1)=0",
+    ]
+    if logic_lines is None:
+        lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
+        return "\n".join(lines + operating_point_tail(name)) + "\n"
+    lines += [
+        logic_lines.rstrip(),
+        *ic_lines(state),
         ".save " + " ".join(TRANSISTOR_VECTORS),
         ".control",
         "set filetype=binary",
-        f"tran {STEP:g} {ref_delay + cycles * TREF:.6g} 0 {MAX_STEP:g}",
+        f"tran {STEP:g} {ref_delay + cycles * TREF:.6g} 0 {MAX_STEP:g} uic",
         f"write {name}.raw " + " ".join(TRANSISTOR_VECTORS),
         ".endc",
         ".end",
@@ -315,6 +356,15 @@ def transistor_data(path):
 
 def edges(data, name, vdd):
     return measure.crossings(data["time"], data[name], vdd / 2, "rise")
+
+
+def reset_levels(k_steps):
+    """Levels of the logic's outputs after reset: p = nint, trim at its preset, code = K/N."""
+    code = round(k_steps / N_RATIO)
+    levels = {f"p{i}": NINT >> i & 1 for i in range(5)}
+    levels.update({f"code{i}": code >> i & 1 for i in range(10)})
+    levels.update({f"trim{i}": TRIM >> i & 1 for i in range(5)})
+    return levels
 
 
 def place_reference(refd, div, probe_delay, error):
@@ -367,14 +417,21 @@ def main():
     settle_folder.mkdir(parents=True, exist_ok=True)
     vvp, outputs = settle_logic(settle_folder, presets)
     ring = (CVCTRL_POINTS, freqs)
-    probe_delay = 0.1e-9
-    probe = settle_deck(corner, vvp, outputs, ring, ring_delay, band, vctrl, probe_delay, 3, "probe")
+    # The first reference edge waits for the DTC to settle from the power-up state
+    probe_delay = 2e-9
+    reset = reset_levels(k_steps)
+    # Runs start from uic at the powered-up state with the filter moved to its preset;
+    # the reference stays low through the power-up run.
+    start = operating_point(settle_deck(corner, None, outputs, ring, ring_delay, band, reset, None,
+                                        1.0, 0, "settle_op"), settle_folder, "settle_op")
+    start.update({"vctrl": vctrl, "xlf.c1_top": vctrl})
+    probe = settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, probe_delay, 3, "probe")
     spice.run(probe, settle_folder, "probe")
     data = settle_data(settle_folder / "probe.raw")
     ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
                                 START_ERROR)
-    spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, vctrl, ref_delay, SETTLE_CYCLES,
-                          "settle"), settle_folder, "settle")
+    spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, ref_delay,
+                          SETTLE_CYCLES, "settle"), settle_folder, "settle")
     data = settle_data(settle_folder / "settle.raw")
     times, errors = loop.phase_errors(edges(data, "refd", vdd), edges(data, "div", vdd), TREF)
     if errors.size < WINDOW + 10:
@@ -397,17 +454,24 @@ def main():
     tran_folder = folder / "transistor"
     _, logic_lines = cosim.build(tran_folder, presets,
                                  nodes={n: f"{n}_x" for n in [f"p{i}" for i in range(5)] + outputs})
-    start_state = {"xdut.vctrl": state["vctrl"], "xdut.xlf.c1_top": state["c1_top"],
-                   "xdut.nbias": state["nbias"], "xdut.pbias": state["pbias"]}
     probe_delay = 0.1e-9
-    spice.run(transistor_deck(corner, logic_lines, band, start_state, probe_delay, 1.5, "probe"),
+    start_state = operating_point(transistor_deck(corner, None, band, reset, None, 1.0, 0, "top_op"),
+                                  tran_folder, "top_op")
+    start_state.update({"xdut.vctrl": state["vctrl"], "xdut.xlf.c1_top": state["c1_top"],
+                        "xdut.xvco.ring1": 0.0})
+    # The ring and divider run through the power-up while the reference is held low,
+    # so the PFD ends it with DN set; it starts from the idle state of the settling run.
+    start_state.update({f"xdut.{node}": value for node, value in start.items()
+                        if node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb", "wide")})
+    start_state["sense"] = start["sense"]
+    spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, probe_delay, 1.5, "probe"),
               tran_folder, "probe")
     data = transistor_data(tran_folder / "probe.raw")
     ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
                                 IN_LOCK_ERROR)
     cycles = TRANSISTOR_CYCLES + 2
     cpu_before = cpu_minutes()
-    spice.run(transistor_deck(corner, logic_lines, band, start_state, ref_delay, cycles, "cycles"),
+    spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, ref_delay, cycles, "cycles"),
               tran_folder, "cycles")
     transistor_cpu = cpu_minutes() - cpu_before
     data = transistor_data(tran_folder / "cycles.raw")
@@ -443,8 +507,8 @@ def main():
     route = 1 if full_minutes <= ROUTE_LIMIT_MIN else 2
     if route == 1:
         # Cheap enough: settle on transistors alone, from the presets and START_ERROR
-        preset_state = {"xdut.vctrl": vctrl, "xdut.xlf.c1_top": vctrl}
-        spice.run(transistor_deck(corner, logic_lines, band, preset_state,
+        preset_state = dict(start_state, **{"xdut.vctrl": vctrl, "xdut.xlf.c1_top": vctrl})
+        spice.run(transistor_deck(corner, logic_lines, band, reset, preset_state,
                                   ref_delay + IN_LOCK_ERROR - START_ERROR, SETTLE_CYCLES, "full"),
                   tran_folder, "full")
         full = transistor_data(tran_folder / "full.raw")

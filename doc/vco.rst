@@ -90,8 +90,9 @@ deck. The first two bands of each sweep run for 4 ns at a step of at most
 periods of the three bands just below it. It runs for 20 predicted periods at
 1/60 of a period per step, and never at more than 4 ps. The frequency is taken
 from the rising edges after the first quarter of the run. A run fails if it
-gets fewer than 50 steps per cycle, so a prediction that is more than 20% off
-fails too. The whole bench takes about 7.5 minutes at tt and 9 at ss.
+gets fewer than 50 steps per cycle, so a band that runs more than 20% faster
+than predicted fails too. The whole bench takes about 7.5 minutes at tt, 9 at
+ss and 8 at ff.
 
 Results
 -------
@@ -107,15 +108,15 @@ the earlier 2 fF stand-in, and the ring power drops by about 2%.
 =================  ======  ======  ======  ==========================================
 Figure             tt      ss      ff      Meaning
 =================  ======  ======  ======  ==========================================
-fmin_ghz           1.661   1.263   2.414   lowest frequency in the window (band 31)
-fmax_ghz           7.603   5.932   9.981   highest frequency in the window (band 0)
+fmin_ghz           1.661   1.264   2.415   lowest frequency in the window (band 31)
+fmax_ghz           7.604   5.934   9.981   highest frequency in the window (band 0)
 overlap_min_pct    22.4    14.7    27.9    least overlap of neighbours, 3.2 to 4.8 GHz
-fmid_fastest_ghz   6.800   5.417   8.927   band 0 at vdd/2
-fmid_slowest_ghz   2.006   1.461   3.005   band 31 at vdd/2
-tuning_margin_pct  3.58    0.67    4.61    room after one band step plus 1.6% each way
+fmid_fastest_ghz   6.801   5.419   8.928   band 0 at vdd/2
+fmid_slowest_ghz   2.006   1.462   3.005   band 31 at vdd/2
+tuning_margin_pct  3.59    0.62    4.66    room after one band step plus 1.6% each way
 kvco_ratio         0.93    0.75    1.01    Kvco/f at vdd/2 in band 16, per volt
 drift_pct_per_k    0.073   0.093   0.047   band 16 at vdd/2
-power_mw           0.092   0.073   0.124   ring and restorers, band 16
+power_mw           0.090   0.071   0.121   ring and restorers, band 16
 bias_unit_ua       5.01    4.18    6.31    nmos unit current
 bias_ir_m40        0.998   0.986   0.997   unit current times R, -40 C over 25 C
 bias_ir_125        1.013   1.010   1.018   unit current times R, 125 C over 25 C
@@ -141,3 +142,7 @@ frequency as the die warms.
 The ring draws under 0.1 mW of its 2 mW budget. Its noise has not been
 simulated yet. Scaling the current and every cap up together keeps the
 frequencies and lowers the jitter.
+
+The bench runs longer than the 5 minutes per corner we aim for. Most of the
+time goes to the slow bands, whose step is capped at 4 ps, so fewer cycles
+per run are the next thing to try.

@@ -101,11 +101,10 @@ def read_wrdata(path, columns):
     return out
 
 
-def read_raw(path, names):
-    """Read vectors NAMES from a binary ngspice raw file of one real analysis.
+def read_raw_all(path):
+    """Every vector of a binary ngspice raw file of one real analysis, by its listed name.
 
-    Write it from .control with `set filetype=binary` and `write FILE v(a) v(b)`.
-    The time vector comes back as "time".
+    Write it from .control with `set filetype=binary` and `write FILE ...`.
     """
     path = Path(path)
     if not path.exists():
@@ -139,13 +138,18 @@ def read_raw(path, names):
         raise SimulationError(f"{path.name}: {len(variables)} variables listed, {count} declared")
     start = marker + len("Binary:\n")
     body = np.frombuffer(blob, dtype="<f8", offset=start, count=(len(blob) - start) // 8)
-    if body.size < count * points:
+    if body.size < count * points or points < 1:
         raise SimulationError(f"{path.name}: data cut short")
     data = body[:count * points].reshape(points, count)
+    return {name: data[:, index].copy() for index, name in enumerate(variables)}
+
+
+def read_raw(path, names):
+    """Vectors NAMES (and "time") from a binary ngspice raw file of one transient."""
+    vectors = read_raw_all(path)
     out = {}
     for name in ["time"] + list(names):
-        key = name.lower()
-        if key not in variables:
-            raise SimulationError(f"{path.name}: no vector {name}")
-        out[name] = data[:, variables.index(key)].copy()
+        if name.lower() not in vectors:
+            raise SimulationError(f"{Path(path).name}: no vector {name}")
+        out[name] = vectors[name.lower()]
     return out

@@ -50,9 +50,11 @@ def deck(corner, cases, temp=None, title="ring oscillator"):
              f".include {ROOT / 'spice/divider.sp'}",
              f".param rscale={corner.rscale} cscale={corner.cscale} cwire={corner.cwire}",
              f".temp {temp}",
-             # The divider cell has no operating point of its own, hence rshunt. The
-             # default 1 uV vntol collapsed the step at random edges of the loaded ring.
-             ".options method=trap rshunt=1e9 vntol=1e-5",
+             # The divider cell has no operating point of its own, hence rshunt. With
+             # the default solver the operating point failed in 14 of 32 bands at ff,
+             # and with KLU in none. The default 1 uV vntol collapsed the step at
+             # random edges of the loaded ring.
+             ".options method=trap rshunt=1e9 vntol=1e-5 klu",
              f"vdd vdd 0 {corner.vdd}",
              # A bare source on the band switch gates stalled the step control at ff,
              # so the high level comes through 100 ohm.
@@ -90,8 +92,8 @@ def deck(corner, cases, temp=None, title="ring oscillator"):
         ]
         # Out idles at mid-rail behind the self-biased restorer, which left the
         # divider cell without an operating point, so it is held low until the
-        # start. Ring1 is held at 50 mV rather than 0, since a first-stage nmos at
-        # exactly zero drain voltage made the operating point singular at ff.
+        # start. Ring1 is held at 50 mV, since an off first-stage nmos at exactly
+        # zero drain voltage made the matrix singular.
         starts.append(f"v(xvco{i}.ring1)=0.05 v(out{i})=0")
     lines.append(".ic " + " ".join(starts))
     return "\n".join(lines) + "\n"

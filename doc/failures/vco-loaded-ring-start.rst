@@ -19,6 +19,9 @@ The slow bands at tt stopped with "timestep too small" at planned steps near
 capped at 4 ps, and vntol is raised to 10 uV, which let a band 26 run finish
 that failed at the default.
 
-At ff the operating point of band 18 at 0.15 V went singular at the
-first-stage nmos, whose drain was held at exactly 0 V by the start condition.
-Ring1 is now held at 50 mV, and the same deck converges.
+At ff (-40 C) the operating point failed in 14 of the 32 bands at 0.50 V,
+and in a few at the other control voltages. Gmin and source stepping both
+gave up, first near the first-stage nmos, whose drain the start condition
+held at exactly 0 V, and then at the bias cell's core. Holding ring1 at
+50 mV rather than 0 did not cure it. The decks now use the KLU solver, with
+which every band converged at every corner and control voltage.
