@@ -21,6 +21,9 @@ N_RATIO = NINT + FRAC / 2**20
 ICP = 8
 TRIM = 16
 START_ERROR = 50e-12
+PLACE_STEPS = 4
+PLACE_TOLERANCE = 3e-12
+PLACE_GAIN = 0.8
 IN_LOCK_ERROR = 30e-12
 
 # A linear model of this loop leaves about 30 ppm in the last 30 of 60 cycles
@@ -28,6 +31,7 @@ IN_LOCK_ERROR = 30e-12
 SETTLE_CYCLES = 60
 WINDOW = 30
 TRANSISTOR_CYCLES = 10
+SIGN_MARGIN = 5e-12
 
 EDGE = 20e-12
 SOURCE_OHMS = 1000
@@ -367,6 +371,13 @@ def reset_levels(k_steps):
     return levels
 
 
+def settle_data_of(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, folder):
+    """A three-cycle settling run with the reference at DELAY, as edge data."""
+    spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, 3, "probe"),
+              folder, "probe")
+    return settle_data(Path(folder) / "probe.raw")
+
+
 def place_reference(refd, div, probe_delay, error):
     """Delay of the reference source that puts the first refd edge ERROR ahead of the first div edge.
 
@@ -411,8 +422,10 @@ def main():
 
     presets = {"nint": NINT, "frac": FRAC, "k_init": k_steps, "trim_init": TRIM, "vdd": vdd}
 
-    # Settling run, behavioural ring and divider; a short run first places the
-    # reference so that the first compared edges differ by START_ERROR.
+    # Settling run, behavioural ring and divider. The logic's reset state runs the
+    # first divider cycles at nint, off the MASH's grid, so the start error is set on
+    # the second edge pair: short runs move the reference until that pair is START_ERROR
+    # apart, and the first pair is left as the reset makes it.
     settle_folder = folder / "settle"
     settle_folder.mkdir(parents=True, exist_ok=True)
     vvp, outputs = settle_logic(settle_folder, presets)
@@ -425,11 +438,29 @@ def main():
     start = operating_point(settle_deck(corner, None, outputs, ring, ring_delay, band, reset, None,
                                         1.0, 0, "settle_op"), settle_folder, "settle_op")
     start.update({"vctrl": vctrl, "xlf.c1_top": vctrl})
-    probe = settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, probe_delay, 3, "probe")
-    spice.run(probe, settle_folder, "probe")
-    data = settle_data(settle_folder / "probe.raw")
+
+    def second_pair_error(delay, name):
+        spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, 3, name),
+                  settle_folder, name)
+        data = settle_data(settle_folder / f"{name}.raw")
+        refd = edges(data, "refd", vdd)
+        _, errors = loop.phase_errors(refd[refd > delay], edges(data, "div", vdd), TREF)
+        if errors.size < 2:
+            raise LoopError(f"{name}: fewer than two edge pairs")
+        return errors[1]
+
+    data = settle_data_of(corner, vvp, outputs, ring, ring_delay, band, reset, start, probe_delay,
+                          settle_folder)
     ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
                                 START_ERROR)
+    for attempt in range(PLACE_STEPS):
+        error = second_pair_error(ref_delay, f"place{attempt}")
+        if abs(error - START_ERROR) < PLACE_TOLERANCE:
+            break
+        # an earlier reference raises both pairs, the second less the loop's answer to the first
+        ref_delay -= (START_ERROR - error) / PLACE_GAIN
+    else:
+        raise LoopError(f"the second edge pair stayed {error * 1e12:.1f} ps apart")
     spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, ref_delay,
                           SETTLE_CYCLES, "settle"), settle_folder, "settle")
     data = settle_data(settle_folder / "settle.raw")
@@ -445,7 +476,9 @@ def main():
     grid = np.linspace(data["time"][0], end, 4001)
     np.savetxt(folder / "settle_vctrl.txt", np.column_stack([grid, np.interp(grid, data["time"], data["vctrl"])]),
                header="time (s), vctrl (V)")
-    figures.update(start_error_ps=errors[0] * 1e12, settled_error_ps=float(np.mean(errors[-WINDOW:])) * 1e12,
+    settled_offset = float(np.mean(errors[-WINDOW:]))
+    figures.update(first_pair_error_ps=errors[0] * 1e12, start_error_ps=errors[1] * 1e12,
+                   settled_error_ps=float(np.mean(errors[-WINDOW:])) * 1e12,
                    settled_spread_ps=float(np.std(errors[-WINDOW:])) * 1e12,
                    vctrl_settled_v=state["vctrl"])
     settle_cpu = cpu_minutes()
@@ -498,7 +531,10 @@ def main():
         before = np.interp(t - 0.3e-9, data["time"], charge)
         after = np.interp(t + 1.5e-9, data["time"], charge)
         charges.append(after - before)
-    sign_err, judged = loop.sign_errors(errors[:pairs], charges)
+    # The pump and PFD settle the loop at a static phase offset (their mismatch before
+    # trim), so a correction's sign is judged against the settled error, and cycles
+    # closer to it than SIGN_MARGIN, where the offset alone decides the sign, are not.
+    sign_err, judged = loop.sign_errors(errors[:pairs] - settled_offset, charges, SIGN_MARGIN)
     power = measure.mean_power(data["time"], data["idd"], vdd, times[0], times[pairs - 1])
 
     # Route: what the whole settling would cost on transistors, from this run's CPU time

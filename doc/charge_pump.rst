@@ -118,10 +118,12 @@ All figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp 
      - 1.1
    * - pump power, mW
      - 0.073
-   * - reference spur, worst of seeds 1 to 3, dBc
-     - -62.9
 
-The spur uses a VCO gain of 2 GHz/V until the oscillator bench is part of the pump bench.
+The pump bench gave a reference spur of -62.9 dBc (worst of seeds 1 to 3, before trim) with an
+assumed VCO gain of 2 GHz/V and the first PFD, whose flip-flops followed their clocks. It now
+measures the gain from the oscillator, but with the PFD that holds its state its decks find no
+operating point (tt seed 3, ff seed 1), so this release has no spur figure. The loop decks start
+from a power-up transient for the same reason, and the pump bench is to do the same.
 
 Open items
 ----------

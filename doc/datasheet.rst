@@ -181,14 +181,10 @@ Each figure comes from the schematic, from the bench named with
      - 67.7/65.1 ps, 49.6%
      - 20.0/21.8 ps, 50.1%
      - div
-   * - pump
-     - reference spur, worst of seeds 1 to 3, before trim
-     - -59.9 dBc
-     -
-     -
-     - pump
 
-The pump's UP-to-DN spread under 15 mV of threshold mismatch is about 47% (1σ, 20 seeds of the
+No reference spur is given for this release. The pump bench finds no operating point for its
+decks since the PFD's flip-flops hold their state, and it stops before a figure; the row is on
+the pending list. The pump's UP-to-DN spread under 15 mV of threshold mismatch is about 47% (1σ, 20 seeds of the
 cp alone at tt), beyond the ±40% of the trim, so the gain-error rows of the model are not yet
 in reach. The DTC's end-point INL of 12 ps at tt is far above the 1.5 ps goal and will show in
 the fractional spur; the model is to use the measured bit weights.
@@ -196,7 +192,86 @@ the fractional spur; the model is to use the measured bit weights.
 Closed loop
 -----------
 
-LOOP_SECTION
+The loop bench (``benches/loop.py``, ``signoff sim signoff/vista_strobe.toml loop --corner tt``)
+runs N = 16.3 (4.075 GHz) in three steps.
+
+1. Block runs at the corner fit the behavioural parts and the presets. A binary search over the
+   bands at vdd/2 picks the band, seven points of that band's tuning curve (0.05 to 0.65 V)
+   become the behavioural ring's table and give the vctrl preset, nine DTC codes give the DTC
+   step and so K, and a short run of the divider chain at the target frequency gives the delay
+   from a VCO edge to div.
+2. The settling run keeps the bias, DTC, PFD, pump and filter on transistors and the loop logic
+   in Icarus through d_cosim, with the ring as an XSPICE d_osc on the fitted table and the
+   divider as a counter in the co-simulated Verilog, delayed by the fitted clock-to-div time. It
+   starts from the preset band, icp = 8, trim = 16, K and vctrl. The logic's reset state runs the
+   first divider cycles at nint, off the MASH's grid, so the reference is placed by short runs
+   until the second edge pair, the first on that grid, is 50 ps apart (within 3 ps). The run lasts 60
+   reference cycles, and lock_ppm is the oscillator's frequency error from the drift of the
+   phase error over the last 30.
+3. Ten reference cycles then run with every block on transistors, started in lock from the
+   settled filter voltages with div 30 ps behind refd on the first pair. count_err counts the
+   cycles whose VCO edge count differs from the modulus the logic set, and sign_err the cycles
+   whose charge into the filter has the wrong sign for the phase error. power_mw is the mean
+   supply power of the analog blocks over those cycles, with clk_out driving 250 fF. The logic
+   is not in it.
+
+The specification allows this two-run route when a closed loop on transistors would take over
+30 minutes a corner. The bench measures it: the ten transistor cycles cost about 7 minutes of
+CPU, which puts a 60-cycle settling run on transistors at about 34 minutes, so it takes the
+route with the behavioural ring and divider (``route = 2``) and prints both times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 38
+
+   * - Figure
+     - tt
+     - Run
+   * - lock_ppm, frequency error over the last 30 cycles
+     - 28.8 ppm
+     - settling run
+   * - phase error at the second edge pair (start), and at the first
+     - 47.8 ps, 127.5 ps
+     - settling run
+   * - settled phase error, mean and spread over the last 30 cycles
+     - -8.2 ps, 1.4 ps rms
+     - settling run
+   * - count_err, cycles whose VCO count differs from the modulus
+     - 0 of 8
+     - transistor cycles
+   * - sign_err, corrections of the wrong sign
+     - 0 of 9 judged
+     - transistor cycles
+   * - power_mw, analog blocks with clk_out into 250 fF
+     - 0.81 mW
+     - transistor cycles
+   * - band, vctrl preset, DTC step and K
+     - 9, 0.347 V, 1.62 ps, 2476
+     - block runs
+   * - bench time, wall and CPU
+     - 22.9 min, 22.3 min
+     - whole bench
+   * - CPU of the ten transistor cycles, and of a transistor settling run
+     - 7.0 min, 33.5 min (estimate)
+     - transistor cycles
+
+These come from ``signoff sim signoff/vista_strobe.toml loop --corner tt`` on this release. A
+correction's sign is judged against the settled phase error of the settling run, since the
+pump and PFD settle the loop at that static offset before trim, and cycles within 5 ps of it
+are not judged. The transistor cycles start from the logic's reset state, so their second pair
+is 0.3 VCO periods off the first as in the settling run.
+
+At ss and ff the settling runs of the sign-off run lock too (8.4 and 4.3 ppm over the last 30
+cycles, with the reference placed on the first edge pair, before the second-pair placement was
+added). The bench then stops in its transistor phase. At ss the whole loop's divider gives its
+first edge at 0.26 ns, before any reference edge can, and at ff the power-up run of the whole
+loop stops on a time step too small. lock_corners, lock_count and lock_sign stay on the pending
+list until those two are mended.
+
+.. image:: img/lock_transient_tt.png
+
+The lock transient above comes from the settling run at tt (schematic, behavioural ring and
+divider, generated by ``tools/plots.py``).
 
 What is estimated and what is pending
 -------------------------------------

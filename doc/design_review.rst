@@ -78,7 +78,10 @@ names the part that will bring the test.
      - medium
      - The route is chosen from the measured time of the whole loop bench, and the DTC is
        measured by bit weights and major transitions.
-     - loop bench prints its CPU time and the route it took; the datasheet records them.
+     - loop bench prints its CPU and wall time and the route it took (``route``,
+       ``full_transistor_estimate_min``); the datasheet records them. At tt the bench takes
+       about 23 minutes, under the 25-minute budget, and a transistor settling run would take
+       about 34.
    * - C1
      - At ss, 0.665 V, the loop can start with ref and div almost a cycle apart. The pump then
        holds UP, the ring overshoots past the divider's top frequency, div looks slow and the
@@ -93,8 +96,8 @@ names the part that will bring the test.
      - high
      - Every band must tune one band step, 1.6% and the whole temperature drift inside the
        window, which asks for about 0.02%/K.
-     - vco bench prints the drift. A locked band at both temperature extremes is pending
-       (crossings runs).
+     - vco bench prints the drift: 0.073%/K at tt and 0.093%/K at ss, so the case still holds
+       and is on the pending list (locked_band_temperature).
    * - C3
      - At ff with K 30% off, pulses reach about 115 ps while the gate-delay wide threshold
        shrinks to about 105 ps, so wide keeps firing. If the sequencer waits for lock before it
@@ -114,7 +117,7 @@ names the part that will bring the test.
      - In a constant-gm bias I·R goes with absolute temperature, so Icp·R is about 34% high at
        125 °C and 22% low at -40 °C against the ±15% budget.
      - high
-     - A Vgs/R branch is summed with the PTAT current so that I·R is nearly flat over
-       temperature; the pump and the ring's fixed path take their current from it.
-     - bias temperature runs (see the datasheet). The model's bandwidth rows at every corner are
-       pending.
+     - A Vgs/R branch is summed with the PTAT current in the bias cell so that I·R is nearly
+       flat over temperature; the pump and the ring's fixed path mirror it.
+     - vco bench prints bias_ir_m40 and bias_ir_125: I·R stays within 2% of its 25 °C value at
+       every corner. The model's bandwidth rows at every corner are pending.

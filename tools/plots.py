@@ -59,9 +59,11 @@ def tuning_curves(corner):
 
 def main(argv):
     OUT.mkdir(parents=True, exist_ok=True)
-    corner = argv[1] if len(argv) > 1 else "tt"
+    corners = [a for a in argv[1:] if not a.startswith("--")]
+    corner = corners[0] if corners else "tt"
     lock_transient(corner)
-    tuning_curves(corner)
+    if "--tuning" in argv:
+        tuning_curves(corner)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Results table for the README from a finished `signoff run` and signoff/pending.
 
-Usage: tools/results.py [BUILD_FOLDER]  (default build/signoff/vista_strobe)
-Writes the table between the RESULTS markers of README.md.
+Usage: tools/results.py FOLDER [FOLDER ...]
+Each FOLDER is the output of a `signoff run` or `signoff sim` (it holds spec/values.csv);
+a later folder's value for the same row and corner replaces an earlier one.
+Writes the table between the results markers of README.md.
 """
 import csv
 import sys
@@ -37,12 +39,13 @@ def limit_text(row):
     return " and ".join(bounds)
 
 
-def table(values_csv):
+def table(values_csvs):
     limits = tomllib.loads(LIMITS.read_text())
     values = {}
-    with open(values_csv, newline="") as handle:
-        for record in csv.DictReader(handle):
-            values.setdefault(record["row"], {})[record["where"]] = record
+    for values_csv in values_csvs:
+        with open(values_csv, newline="") as handle:
+            for record in csv.DictReader(handle):
+                values.setdefault(record["row"], {})[record["where"]] = record
     reasons = pending_reasons()
     lines = ["| Row | Figure | Limit | tt | ss | ff | From | Status |",
              "|---|---|---|---|---|---|---|---|"]
@@ -68,16 +71,18 @@ def table(values_csv):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "vista_strobe"
-    values_csv = folder / "spec" / "values.csv"
-    if not values_csv.exists():
-        sys.exit(f"{values_csv} is missing: run signoff run first")
+    if len(argv) < 2:
+        sys.exit("usage: tools/results.py FOLDER [FOLDER ...]")
+    values_csvs = [Path(folder) / "spec" / "values.csv" for folder in argv[1:]]
+    missing = [str(path) for path in values_csvs if not path.exists()]
+    if missing:
+        sys.exit("missing: " + ", ".join(missing))
     text = README.read_text()
     if BEGIN not in text or END not in text:
         sys.exit("README.md lacks the results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(head + BEGIN + "\n" + table(values_csv) + "\n" + END + tail)
+    README.write_text(head + BEGIN + "\n" + table(values_csvs) + "\n" + END + tail)
 
 
 if __name__ == "__main__":
