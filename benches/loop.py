@@ -265,7 +265,7 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
         f".model logic_delay d_buffer rise_delay={LOGIC_DELAY - COSIM_DELAY:.4g} fall_delay={LOGIC_DELAY - COSIM_DELAY:.4g}",
         f"adac [div_d {digital}] [div {' '.join(f'{n}_x' for n in outputs)}] logic_dac",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise={EDGE} t_fall={EDGE}",
-        *ic_lines(state),
+        *spice.ic_lines(state),
         ".save " + " ".join(SETTLE_VECTORS),
         ".control",
         "set filetype=binary",
@@ -288,20 +288,9 @@ def operating_point_tail(name):
 
 
 def operating_point(deck, folder, name):
-    """Node voltages at the end of DECK's power-up run, for .ic lines.
-
-    Device-internal nodes are left out; uic starts them from their terminals.
-    """
+    """Node voltages at the end of DECK's power-up run."""
     spice.run(deck, folder, name)
-    values = spice.read_raw_all(Path(folder) / f"{name}.raw")
-    return {key[2:-1]: float(value[-1]) for key, value in values.items()
-            if key.startswith("v(") and "#" not in key}
-
-
-def ic_lines(state, per_line=12):
-    """The starting state as .ic lines, for a transient from uic."""
-    items = [f"v({node})={value:.6g}" for node, value in state.items()]
-    return [".ic " + " ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
+    return spice.final_state(Path(folder) / f"{name}.raw")
 
 
 def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name):
@@ -334,7 +323,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         return "\n".join(lines + operating_point_tail(name)) + "\n"
     lines += [
         logic_lines.rstrip(),
-        *ic_lines(state),
+        *spice.ic_lines(state),
         ".save " + " ".join(TRANSISTOR_VECTORS),
         ".control",
         "set filetype=binary",

@@ -5,7 +5,7 @@ import numpy as np
 
 from strobe import mismatch, pump, vco
 from strobe.measure import MeasurementError
-from strobe.spice import Corner, SimulationError, run
+from strobe.spice import Corner, SimulationError, final_state, ic_lines, run
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -40,11 +40,28 @@ def code_pins(value, width):
     return " ".join("high" if (value >> i) & 1 else "low" for i in range(width))
 
 
-def deck(corner, netlist, offset_ps, name):
+# ngspice finds no DC operating point for the PFD's edge-held latches, so each seed
+# starts from uic at the end of a power-up run with both clocks held low.
+POWER_UP = 40e-9
+
+
+def deck(corner, netlist, offset_ps, name, state=None):
+    """Pump deck at OFFSET_PS; with STATE None, the power-up run that gives the start."""
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
     first = PERIOD / 4
     stop = first + cycles * PERIOD
     start_level = corner.vdd / 2
+    if state is None:
+        clocks = "Vref ref_src 0 {vdd}\nVdiv div_src 0 {vdd}"
+        tail = (".control\nset filetype=binary\n"
+                f"tran 10p {POWER_UP:g} 0 5p uic\nwrite {name}.raw all\n.endc")
+    else:
+        clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"
+                  + clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1))
+        start = dict(state, **{"vctrl": start_level, "xlf.c1_top": start_level})
+        tail = "\n".join(ic_lines(start)) + (
+            f"\n.tran 0.5p {stop:.6e} 0 1p uic\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            f"wrdata {name}.txt v(vctrl) v(xlf.c1_top)\n.endc")
     return f"""* pump bench, {name}
 .include {corner.header}
 .include {netlist}
@@ -61,8 +78,7 @@ Vlow low 0 0
 Xbias vdd vss nbias pbias bias
 
 * refd and div behind kit inverters, div late by the offset
-{clock("ref", "ref_src", first, cycles + 1)}
-{clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1)}
+{clocks}
 Nref_n refd ref_src vss vss nmos_rvt l=20n nfin=4
 Nref_p refd ref_src drive drive pmos_rvt l=20n nfin=4
 Ndiv_n div div_src vss vss nmos_rvt l=20n nfin=4
@@ -78,14 +94,7 @@ Nsense_p sense_load sense vdd vdd pmos_rvt l=20n nfin=2
 Nwide_n wide_load wide vss vss nmos_rvt l=20n nfin=2
 Nwide_p wide_load wide vdd vdd pmos_rvt l=20n nfin=2
 
-.ic v(vctrl)={start_level} v(xlf.c1_top)={start_level}
-.tran 0.5p {stop:.6e} 0 1p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.txt v(vctrl) v(xlf.c1_top)
-.endc
+{tail}
 .end
 """
 
@@ -99,8 +108,13 @@ def read(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def simulate(corner, netlist, offset_ps, folder, name):
-    run(deck(corner, netlist, offset_ps, name), folder, name)
+def power_up(corner, netlist, folder, name):
+    run(deck(corner, netlist, 0.0, name), folder, name)
+    return final_state(folder / f"{name}.raw")
+
+
+def simulate(corner, netlist, offset_ps, folder, name, state):
+    run(deck(corner, netlist, offset_ps, name, state), folder, name)
     time, vctrl, c1_top = read(folder / f"{name}.txt")
 
     # charge per cycle on C1 and C2, sampled just before each refd edge
@@ -114,13 +128,15 @@ def simulate(corner, netlist, offset_ps, folder, name):
 
 def balance(corner, netlist, folder, seed):
     """Offset at which the net charge per cycle is zero, and the waveform there."""
+    state = power_up(corner, netlist, folder, f"seed{seed}_power_up")
     points = []
     for offset in START_PS:
-        charge, *_ = simulate(corner, netlist, offset, folder, f"seed{seed}_{offset:+.0f}ps")
+        charge, *_ = simulate(corner, netlist, offset, folder, f"seed{seed}_{offset:+.0f}ps", state)
         points.append((offset, charge))
     for step in range(REFINE_STEPS):
         offset = pump.secant_root(points)
-        charge, time, vctrl, start = simulate(corner, netlist, offset, folder, f"seed{seed}_step{step}")
+        charge, time, vctrl, start = simulate(corner, netlist, offset, folder, f"seed{seed}_step{step}",
+                                              state)
         points.append((offset, charge))
         if abs(pump.secant_root(points) - offset) < TOLERANCE_PS:
             return offset, charge, time, vctrl, start

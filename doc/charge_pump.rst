@@ -119,11 +119,11 @@ All figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp 
    * - pump power, mW
      - 0.073
 
-The pump bench gave a reference spur of -62.9 dBc (worst of seeds 1 to 3, before trim) with an
-assumed VCO gain of 2 GHz/V and the first PFD, whose flip-flops followed their clocks. It now
-measures the gain from the oscillator, but with the PFD that holds its state its decks find no
-operating point (tt seed 3, ff seed 1), so this release has no spur figure. The loop decks start
-from a power-up transient for the same reason, and the pump bench is to do the same.
+The pump bench measures the VCO gain from the oscillator's middle band and finds, over seeds 1
+to 3 before trim, a worst reference spur of -83.9 dBc at tt, -85.4 dBc at ss and -78.8 dBc at ff
+(``signoff sim signoff/vista_strobe.toml pump --corner C``, schematic). Each seed starts from uic
+at the end of a 40 ns power-up run with both clocks held, because ngspice finds no DC operating
+point once the PFD's flip-flops hold their state.
 
 Open items
 ----------

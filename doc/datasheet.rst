@@ -175,6 +175,12 @@ Each figure comes from the schematic, from the bench named with
      - 62.8 ps
      - 31.2 ps
      - div
+   * - pump
+     - reference spur, worst of seeds 1 to 3, before trim, with the bench's own Kvco
+     - -83.9 dBc
+     - -85.4 dBc
+     - -78.8 dBc
+     - pump
    * - obuf
      - rise and fall into 250 fF at 4.8 GHz, duty cycle
      - 36.6/37.7 ps, 50.2%
@@ -182,9 +188,7 @@ Each figure comes from the schematic, from the bench named with
      - 20.0/21.8 ps, 50.1%
      - div
 
-No reference spur is given for this release. The pump bench finds no operating point for its
-decks since the PFD's flip-flops hold their state, and it stops before a figure; the row is on
-the pending list. The pump's UP-to-DN spread under 15 mV of threshold mismatch is about 47% (1σ, 20 seeds of the
+The pump's UP-to-DN spread under 15 mV of threshold mismatch is about 47% (1σ, 20 seeds of the
 cp alone at tt), beyond the ±40% of the trim, so the gain-error rows of the model are not yet
 in reach. The DTC's end-point INL of 12 ps at tt is far above the 1.5 ps goal and will show in
 the fractional spur; the model is to use the measured bit weights.

@@ -153,3 +153,19 @@ def read_raw(path, names):
             raise SimulationError(f"{Path(path).name}: no vector {name}")
         out[name] = vectors[name.lower()]
     return out
+
+
+def final_state(path):
+    """Node voltages at the last point of a raw file, for .ic lines of a run from uic.
+
+    Device-internal nodes (with '#') are left out; uic starts them from their terminals.
+    """
+    vectors = read_raw_all(path)
+    return {name[2:-1]: float(values[-1]) for name, values in vectors.items()
+            if name.startswith("v(") and "#" not in name}
+
+
+def ic_lines(state, per_line=12):
+    """A starting state as .ic lines."""
+    items = [f"v({node})={value:.6g}" for node, value in state.items()]
+    return [".ic " + " ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
