@@ -220,8 +220,8 @@ runs N = 16.3 (4.075 GHz) in three steps.
    is not in it.
 
 The specification allows this two-run route when a closed loop on transistors would take over
-30 minutes a corner. The bench measures it: the ten transistor cycles cost about 7 minutes of
-CPU, which puts a 60-cycle settling run on transistors at about 34 minutes, so it takes the
+30 minutes a corner. The bench measures it: the ten transistor cycles cost about 8 minutes of
+CPU, which puts a 60-cycle settling run on transistors at about 38 minutes, so it takes the
 route with the behavioural ring and divider (``route = 2``) and prints both times.
 
 .. list-table::
@@ -252,11 +252,11 @@ route with the behavioural ring and divider (``route = 2``) and prints both time
    * - band, vctrl preset, DTC step and K
      - 9, 0.347 V, 1.62 ps, 2476
      - block runs
-   * - bench time, wall and CPU
-     - 22.9 min, 22.3 min
+   * - bench time, wall and CPU (other runs sharing the machine)
+     - 24.9 min, 23.5 min
      - whole bench
    * - CPU of the ten transistor cycles, and of a transistor settling run
-     - 7.0 min, 33.5 min (estimate)
+     - 8.0 min, 38.3 min (estimate)
      - transistor cycles
 
 These come from ``signoff sim signoff/vista_strobe.toml loop --corner tt`` on this release. A

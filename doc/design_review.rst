@@ -80,8 +80,8 @@ names the part that will bring the test.
        measured by bit weights and major transitions.
      - loop bench prints its CPU and wall time and the route it took (``route``,
        ``full_transistor_estimate_min``); the datasheet records them. At tt the bench takes
-       about 23 minutes, under the 25-minute budget, and a transistor settling run would take
-       about 34.
+       23 to 25 minutes, at the edge of the 25-minute budget, and a transistor settling run
+       would take about 38.
    * - C1
      - At ss, 0.665 V, the loop can start with ref and div almost a cycle apart. The pump then
        holds UP, the ring overshoots past the divider's top frequency, div looks slow and the
