@@ -221,8 +221,9 @@ runs N = 16.3 (4.075 GHz) in three steps.
 
 The specification allows this two-run route when a closed loop on transistors would take over
 30 minutes a corner. The bench measures it: the ten transistor cycles cost about 8 minutes of
-CPU, which puts a 60-cycle settling run on transistors at about 38 minutes, so it takes the
-route with the behavioural ring and divider (``route = 2``) and prints both times.
+CPU, which puts a 60-cycle settling run on transistors at about 34 to 38 minutes, so the bench
+takes the route with the behavioural ring and divider (``route = 2``). The route is fixed in
+the bench from that measurement, and every run prints the estimate again.
 
 .. list-table::
    :header-rows: 1
