@@ -1,0 +1,117 @@
+"""Block parameters of the loop model, as measured at one corner."""
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class BlocksError(ValueError):
+    pass
+
+
+@dataclass
+class Ring:
+    vctrl: list              # V, rising, inside the control window
+    freq: dict               # band -> Hz at each vctrl (band 0 fastest)
+    drift_per_k: float       # fractional change of frequency per kelvin at fixed vctrl
+    power_w: float = 0.0
+
+
+@dataclass
+class Dtc:
+    codes: list              # codes measured, rising
+    delay: list              # s, no mismatch, at each code
+    seeds: dict = field(default_factory=dict)   # mismatch seed -> delay at each code
+
+
+@dataclass
+class Pump:
+    unit_a: float            # Iu, so Icp = Iu * (8 + icp)
+    up_a: dict               # mismatch seed -> UP current at icp = 8 (A)
+    dn_a: dict               # mismatch seed -> DN current at icp = 8, trim = 16 (A)
+    trim_step: float         # fractional change of DN current per trim step
+    sense_offset_s: float = 0.0
+
+
+@dataclass
+class Filter:
+    r: float                 # ohm, rscale applied
+    c1: float                # F, cscale applied
+    c2: float                # F, cscale applied
+    precharge_v: dict = field(default_factory=dict)   # pre code -> V
+
+
+@dataclass
+class Divider:
+    delay_s: float           # VCO edge to the div edge it launches
+
+
+@dataclass
+class Noise:
+    """Device-noise estimate, every figure an estimate from .noise and the ring's ISF."""
+    ring_carrier_hz: float = 0.0
+    ring_white_dbc: float = 0.0          # free-running L(1 MHz) from white device noise
+    ring_flicker_corner_hz: float = 0.0  # 1/f^3 corner of the free-running ring
+    pump_a2_per_hz: float = 0.0          # pump output current noise while both sources are on
+    pump_on_fraction: float = 0.0        # share of the reference period that the pump conducts
+    dtc_jitter_s: float = 0.0            # rms white jitter a reference edge, DTC
+    pfd_jitter_s: float = 0.0            # rms white jitter a reference edge, PFD
+    ref_jitter_s: float = 0.0            # rms white jitter a reference edge, reference buffer
+    bias_note: str = ""
+
+
+@dataclass
+class Blocks:
+    corner: str
+    vdd: float
+    temp: float
+    fref: float
+    ring: Ring
+    dtc: Dtc
+    pump: Pump
+    filter: Filter
+    divider: Divider
+    noise: Noise = field(default_factory=Noise)
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1))
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+            ring = data["ring"]
+            ring["freq"] = {int(k): v for k, v in ring["freq"].items()}
+            dtc = data["dtc"]
+            dtc["seeds"] = {int(k): v for k, v in dtc.get("seeds", {}).items()}
+            pump = data["pump"]
+            pump["up_a"] = {int(k): v for k, v in pump["up_a"].items()}
+            pump["dn_a"] = {int(k): v for k, v in pump["dn_a"].items()}
+            filt = data["filter"]
+            filt["precharge_v"] = {int(k): v for k, v in filt.get("precharge_v", {}).items()}
+            blocks = cls(corner=data["corner"], vdd=data["vdd"], temp=data["temp"],
+                         fref=data["fref"], ring=Ring(**ring), dtc=Dtc(**dtc), pump=Pump(**pump),
+                         filter=Filter(**filt), divider=Divider(**data["divider"]),
+                         noise=Noise(**data.get("noise", {})))
+        except (OSError, ValueError, KeyError, TypeError) as exc:
+            raise BlocksError(f"{path}: {exc}") from exc
+        blocks.check()
+        return blocks
+
+    def check(self):
+        vctrl = np.asarray(self.ring.vctrl, float)
+        if vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
+            raise BlocksError("ring vctrl points must rise")
+        for band, freq in self.ring.freq.items():
+            if len(freq) != vctrl.size or not np.all(np.isfinite(freq)) or min(freq) <= 0:
+                raise BlocksError(f"ring band {band}: bad frequencies")
+        if len(self.dtc.codes) != len(self.dtc.delay) or len(self.dtc.codes) < 2:
+            raise BlocksError("DTC codes and delays differ in length")
+        for seed, delay in self.dtc.seeds.items():
+            if len(delay) != len(self.dtc.codes):
+                raise BlocksError(f"DTC seed {seed}: length differs")
+        if self.pump.unit_a <= 0 or set(self.pump.up_a) != set(self.pump.dn_a) or not self.pump.up_a:
+            raise BlocksError("pump currents missing")
+        if min(self.filter.r, self.filter.c1, self.filter.c2) <= 0:
+            raise BlocksError("filter values must be positive")
