@@ -26,16 +26,30 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/xschemrc tools/wire_load.py $(wildcard
 	    -o $(NETLIST_DIR)/raw $< > $(NETLIST_DIR)/raw/$*.xschem.log 2>&1
 	python3 tools/wire_load.py $(NETLIST_DIR)/raw/$*.spice $< $@
 
-# Loop logic: Verilator lint, then Yosys synthesis that fails on any latch
-RTL := rtl/mash11.sv rtl/dtc_lms.sv rtl/pump_trim.sv rtl/loop_logic.sv
+# Logic: Verilator lint of every module, then Yosys synthesis that fails on any latch.
+# loop_logic keeps its own build because the loop bench uses it alone.
+LOOP_RTL := rtl/mash11.sv rtl/dtc_lms.sv rtl/pump_trim.sv rtl/loop_logic.sv
+CONTROL_RTL := rtl/reset_sync.sv rtl/synchroniser.sv rtl/bus_sync.sv rtl/div_counter.sv \
+	rtl/divider.sv rtl/count_window.sv rtl/band_search.sv rtl/kvco_cal.sv rtl/lock_detect.sv \
+	rtl/sequencer.sv rtl/regs.sv
+RTL := $(LOOP_RTL) $(CONTROL_RTL) rtl/vista_logic.sv
+MODULES := $(basename $(notdir $(RTL)))
 RTL_DIR := build/rtl
 
-rtl: $(RTL_DIR)/loop_logic.json
+rtl: $(RTL_DIR)/loop_logic.json $(RTL_DIR)/vista_logic.json
 
-$(RTL_DIR)/loop_logic.json: $(RTL)
+$(RTL_DIR)/lint.ok: $(RTL)
 	@mkdir -p $(RTL_DIR)
-	verilator --lint-only -Wall --top-module loop_logic $(RTL)
-	yosys -q -l $(RTL_DIR)/yosys.log -p "read_slang $(RTL); synth -top loop_logic; \
+	for module in $(MODULES); do \
+	    verilator --lint-only -Wall --top-module $$module $(RTL) || exit 1; \
+	done
+	touch $@
+
+$(RTL_DIR)/loop_logic.json: SOURCES := $(LOOP_RTL)
+$(RTL_DIR)/vista_logic.json: SOURCES := $(RTL)
+
+$(RTL_DIR)/%.json: $(RTL_DIR)/lint.ok
+	yosys -q -l $(RTL_DIR)/$*.yosys.log -p "read_slang --top $* $(SOURCES); synth -top $*; \
 	    select -assert-none t:*latch* t:*LATCH*; stat; write_json $@"
 
 clean:

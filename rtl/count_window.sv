@@ -1,0 +1,63 @@
+`timescale 1ns / 1ps
+
+// Div edges over COUNT_CYCLES reference cycles, after a settling wait
+module count_window #(
+    parameter int unsigned SETTLE_CYCLES = 25,
+    parameter int unsigned COUNT_CYCLES  = 64,
+    parameter int unsigned BITS          = 12
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            start,
+    input  logic [BITS-1:0] div_count,
+    output logic [BITS-1:0] count,
+    output logic            done
+);
+
+    localparam int TIMER_BITS = $clog2((SETTLE_CYCLES > COUNT_CYCLES ? SETTLE_CYCLES
+                                                                     : COUNT_CYCLES) + 1);
+
+    typedef enum logic [1:0] {IDLE, SETTLE, COUNT} phase_t;
+
+    phase_t                phase;
+    logic [TIMER_BITS-1:0] timer;
+    logic [BITS-1:0]       first;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= IDLE;
+            timer <= '0;
+            first <= '0;
+            count <= '0;
+            done  <= 1'b0;
+        end else begin
+            done <= 1'b0;
+
+            if (start) begin
+                phase <= SETTLE;
+                timer <= '0;
+            end else begin
+                case (phase)
+                    SETTLE:
+                        if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
+                            phase <= COUNT;
+                            timer <= '0;
+                            first <= div_count;
+                        end else begin
+                            timer <= timer + 1'b1;
+                        end
+                    COUNT:
+                        if (timer == TIMER_BITS'(COUNT_CYCLES - 1)) begin
+                            phase <= IDLE;
+                            count <= div_count - first;
+                            done  <= 1'b1;
+                        end else begin
+                            timer <= timer + 1'b1;
+                        end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,26 @@
+`timescale 1ns / 1ps
+
+// Two-flop synchroniser for independent level signals
+module synchroniser #(
+    parameter int unsigned   WIDTH = 1,
+    parameter logic [WIDTH-1:0] RESET = '0
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] in,
+    output logic [WIDTH-1:0] out
+);
+
+    logic [WIDTH-1:0] stage;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stage <= RESET;
+            out   <= RESET;
+        end else begin
+            stage <= in;
+            out   <= stage;
+        end
+    end
+
+endmodule

@@ -1,0 +1,288 @@
+`timescale 1ns / 1ps
+
+// Logic top: loop logic on div, control logic on the reference clock.
+// Each domain has its own reset, asserted with rst_n and released on its own clock.
+// Div counts reach the reference domain in Gray code, enables reach the div domain
+// through two-flop synchronisers, and the buses in either direction (profile, 1/N, K
+// preset, mu one way, K and trim the other) go through toggle handshakes.
+module vista_logic #(
+    parameter int unsigned BIAS_CYCLES       = 125,
+    parameter int unsigned SETTLE_CYCLES     = 25,
+    parameter int unsigned BAND_COUNT_CYCLES = 64,
+    parameter int unsigned KVCO_COUNT_CYCLES = 256,
+    parameter int unsigned CAL_NUMERATOR     = 544,
+    parameter int unsigned CALIBRATE_DELAY   = 500,
+    // 2*W/(LOCK_CYCLES*Tref) <= 100 ppm with W = 150 ps and Tref = 4 ns
+    parameter int unsigned LOCK_CYCLES       = 768,
+    parameter int unsigned WIDE_RUN          = 4,
+    parameter int unsigned MU_CYCLES         = 2000,
+    parameter logic [29:0] K_RESET           = 30'(5000 << 16),
+    parameter int unsigned TRIM_WINDOW       = 64,
+    parameter int unsigned REVERSALS         = 3,
+    parameter logic [4:0]  TRIM_RESET        = 5'd16
+) (
+    input  logic        ref_clk,
+    input  logic        div,
+    input  logic        rst_n,
+    input  logic        sense,
+    input  logic        wide,
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [31:0] reg_wdata,
+    output logic [31:0] reg_rdata,
+    output logic [4:0]  p,
+    output logic [9:0]  code,
+    output logic [4:0]  band,
+    output logic [3:0]  icp,
+    output logic [4:0]  trim,
+    output logic [1:0]  pre,
+    output logic        wide_clear,
+    output logic        locked,
+    output logic        cal_fail,
+    output logic        band_fail
+);
+
+    localparam logic [3:0] MU_FAST_RESET = 4'd1;
+    localparam logic [3:0] MU_SLOW_RESET = 4'd4;
+
+    logic ref_rst_n, div_rst_n;
+
+    // Resets
+    reset_sync ref_reset (.clk (ref_clk), .rst_n (rst_n), .rst_sync_n (ref_rst_n));
+    reset_sync div_reset (.clk (div),     .rst_n (rst_n), .rst_sync_n (div_rst_n));
+
+    // Registers
+    logic        enable, rate, lms_allowed, trim_allowed;
+    logic [3:0]  mu_fast, mu_slow;
+    logic [29:0] k_register, k_readback, k_kept, k_init;
+    logic [4:0]  nint, trim_readback;
+    logic [19:0] frac;
+    logic [17:0] recip_n;
+    logic [2:0]  state;
+    logic        kvco_fail, lms_fail_div, lms_fail, fail_held, detector_locked;
+
+    regs #(
+        .K_RESET       (K_RESET),
+        .MU_FAST_RESET (MU_FAST_RESET),
+        .MU_SLOW_RESET (MU_SLOW_RESET)
+    ) registers (
+        .clk       (ref_clk),
+        .rst_n     (ref_rst_n),
+        .we        (reg_we),
+        .addr      (reg_addr),
+        .wdata     (reg_wdata),
+        .rdata     (reg_rdata),
+        .locked    (locked),
+        .cal_fail  (cal_fail),
+        .band_fail (band_fail),
+        .band      (band),
+        .icp       (icp),
+        .trim      (trim_readback),
+        .state     (state),
+        .k         (k_readback),
+        .enable    (enable),
+        .rate      (rate),
+        .lms_en    (lms_allowed),
+        .trim_en   (trim_allowed),
+        .mu_fast   (mu_fast),
+        .mu_slow   (mu_slow),
+        .k_init    (k_register),
+        .nint      (nint),
+        .frac      (frac),
+        .recip_n   (recip_n)
+    );
+
+    // Div edge count
+    logic [11:0] div_count;
+
+    div_counter edges (
+        .div       (div),
+        .div_rst_n (div_rst_n),
+        .ref_clk   (ref_clk),
+        .ref_rst_n (ref_rst_n),
+        .count     (div_count)
+    );
+
+    // Sequence and calibration
+    logic       band_start, band_done, kvco_en, kvco_start, kvco_done;
+    logic       mash_en, calibrate_en, lock_en;
+    logic [1:0] kvco_pre;
+
+    sequencer #(
+        .BIAS_CYCLES     (BIAS_CYCLES),
+        .CALIBRATE_DELAY (CALIBRATE_DELAY)
+    ) sequence_control (
+        .clk          (ref_clk),
+        .rst_n        (ref_rst_n),
+        .enable       (enable),
+        .rate         (rate),
+        .band_done    (band_done),
+        .kvco_done    (kvco_done),
+        .kvco_pre     (kvco_pre),
+        .state        (state),
+        .band_start   (band_start),
+        .kvco_en      (kvco_en),
+        .kvco_start   (kvco_start),
+        .pre          (pre),
+        .mash_en      (mash_en),
+        .calibrate_en (calibrate_en),
+        .lock_en      (lock_en)
+    );
+
+    band_search #(
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .COUNT_CYCLES  (BAND_COUNT_CYCLES)
+    ) search (
+        .clk       (ref_clk),
+        .rst_n     (ref_rst_n),
+        .start     (band_start),
+        .profile   (rate),
+        .nint      (nint),
+        .frac      (frac),
+        .div_count (div_count),
+        .band      (band),
+        .band_fail (band_fail),
+        .done      (band_done)
+    );
+
+    kvco_cal #(
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .COUNT_CYCLES  (KVCO_COUNT_CYCLES),
+        .CAL_NUMERATOR (CAL_NUMERATOR)
+    ) bandwidth (
+        .clk       (ref_clk),
+        .rst_n     (ref_rst_n),
+        .enable    (kvco_en),
+        .start     (kvco_start),
+        .div_count (div_count),
+        .pre       (kvco_pre),
+        .icp       (icp),
+        .cal_fail  (kvco_fail),
+        .done      (kvco_done)
+    );
+
+    lock_detect #(
+        .LOCK_CYCLES (LOCK_CYCLES),
+        .WIDE_RUN    (WIDE_RUN)
+    ) lock (
+        .clk        (ref_clk),
+        .rst_n      (ref_rst_n),
+        .enable     (lock_en),
+        .wide       (wide),
+        .div_count  (div_count),
+        .wide_clear (wide_clear),
+        .locked     (detector_locked)
+    );
+
+    // A failed calibration holds cal_fail and keeps locked low until reset
+    synchroniser lms_fail_synchroniser (
+        .clk   (ref_clk),
+        .rst_n (ref_rst_n),
+        .in    (lms_fail_div),
+        .out   (lms_fail)
+    );
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            fail_held <= 1'b0;
+        else if (kvco_fail || lms_fail)
+            fail_held <= 1'b1;
+    end
+
+    assign cal_fail = fail_held;
+    assign locked   = detector_locked && !fail_held;
+
+    // K from LMS is kept over a rerun: once LMS has run, the preset is the last K seen
+    logic k_kept_valid;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            k_kept       <= K_RESET;
+            k_kept_valid <= 1'b0;
+        end else if (!enable) begin
+            k_kept_valid <= 1'b0;
+        end else if (calibrate_en && lms_allowed) begin
+            k_kept       <= k_readback;
+            k_kept_valid <= 1'b1;
+        end
+    end
+
+    assign k_init = k_kept_valid ? k_kept : k_register;
+
+    // Reference to div domain
+    localparam int PROFILE_BITS = 5 + 20 + 18 + 30 + 4 + 4;
+
+    logic [4:0]  div_nint;
+    logic [19:0] div_frac;
+    logic [17:0] div_recip_n;
+    logic [29:0] div_k_init;
+    logic [3:0]  div_mu_fast, div_mu_slow;
+    logic        div_mash_en, div_trim_en, div_lms_en;
+
+    bus_sync #(
+        .WIDTH (PROFILE_BITS),
+        .RESET ({5'd12, 20'd838861, 18'd163840, K_RESET, MU_FAST_RESET, MU_SLOW_RESET})
+    ) profile_crossing (
+        .source_clk        (ref_clk),
+        .source_rst_n      (ref_rst_n),
+        .source_data       ({nint, frac, recip_n, k_init, mu_fast, mu_slow}),
+        .destination_clk   (div),
+        .destination_rst_n (div_rst_n),
+        .destination_data  ({div_nint, div_frac, div_recip_n, div_k_init, div_mu_fast,
+                             div_mu_slow})
+    );
+
+    synchroniser #(.WIDTH (3)) enable_crossing (
+        .clk   (div),
+        .rst_n (div_rst_n),
+        .in    ({mash_en, calibrate_en && trim_allowed, calibrate_en && lms_allowed}),
+        .out   ({div_mash_en, div_trim_en, div_lms_en})
+    );
+
+    // Div to reference domain
+    logic [29:0] k;
+
+    bus_sync #(
+        .WIDTH (35),
+        .RESET ({K_RESET, TRIM_RESET})
+    ) readback_crossing (
+        .source_clk        (div),
+        .source_rst_n      (div_rst_n),
+        .source_data       ({k, trim}),
+        .destination_clk   (ref_clk),
+        .destination_rst_n (ref_rst_n),
+        .destination_data  ({k_readback, trim_readback})
+    );
+
+    // Loop logic
+    loop_logic #(
+        .MU_CYCLES   (MU_CYCLES),
+        .K_RESET     (K_RESET),
+        .TRIM_WINDOW (TRIM_WINDOW),
+        .REVERSALS   (REVERSALS),
+        .TRIM_RESET  (TRIM_RESET)
+    ) loop (
+        .div          (div),
+        .rst_n        (div_rst_n),
+        .sense        (sense),
+        .mash_en      (div_mash_en),
+        .trim_en      (div_trim_en),
+        .lms_en       (div_lms_en),
+        .nint         (div_nint),
+        .frac         (div_frac),
+        .recip_n      (div_recip_n),
+        .k_init       (div_k_init),
+        .trim_init    (TRIM_RESET),
+        .mu_fast      (div_mu_fast),
+        .mu_slow      (div_mu_slow),
+        .p            (p),
+        .code         (code),
+        .trim         (trim),
+        .k            (k),
+        /* verilator lint_off PINCONNECTEMPTY */  // LMS waits for it inside loop_logic
+        .trim_settled (),
+        /* verilator lint_on PINCONNECTEMPTY */
+        .cal_fail     (lms_fail_div)
+    );
+
+endmodule
