@@ -1,0 +1,83 @@
+`timescale 1ns / 1ps
+
+// Register writes: a rate word, refused or accepted, then 1/N of the active profile
+module tb_regs;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        we = 1'b0;
+    logic [3:0]  addr = 4'd0;
+    logic [31:0] wdata = 32'd0;
+    logic [31:0] rdata;
+    logic        enable, rate, lms_en, trim_en;
+    logic [3:0]  mu_fast, mu_slow;
+    logic [29:0] k_init;
+    logic [4:0]  nint;
+    logic [19:0] frac;
+    logic [17:0] recip_n;
+
+    regs dut (
+        .clk (clk), .rst_n (rst_n), .we (we), .addr (addr), .wdata (wdata), .rdata (rdata),
+        .locked (1'b0), .cal_fail (1'b0), .band_fail (1'b0), .band (5'd7), .icp (4'd9),
+        .trim (5'd16), .state (3'd5), .k (30'd12345),
+        .enable (enable), .rate (rate), .lms_en (lms_en), .trim_en (trim_en),
+        .mu_fast (mu_fast), .mu_slow (mu_slow), .k_init (k_init),
+        .nint (nint), .frac (frac), .recip_n (recip_n)
+    );
+
+    always #2 clk = ~clk;
+
+    task automatic write(input logic [3:0] address, input logic [31:0] data);
+        @(posedge clk) #1;
+        we = 1'b1;
+        addr = address;
+        wdata = data;
+        @(posedge clk) #1;
+        we = 1'b0;
+    endtask
+
+    task automatic read(input logic [3:0] address, output logic [31:0] data);
+        addr = address;
+        #0.1 data = rdata;
+    endtask
+
+    integer      profile, word;
+    logic [31:0] previous, now, status;
+
+    initial begin
+        if (!$value$plusargs("profile=%d", profile)) profile = 0;
+        if (!$value$plusargs("word=%d", word)) word = 32'h0105_0000;
+
+        repeat (3) @(posedge clk);
+        rst_n = 1'b1;
+        repeat (60) @(posedge clk);
+        $display("recip_reset = %0d", recip_n);
+
+        // The chosen profile is made active, then given the word
+        write(4'd0, {28'd0, 2'b11, 1'(profile), 1'b1});
+        read(4'(1 + profile), previous);
+        write(4'(1 + profile), word);
+        read(4'd8, status);
+        read(4'(1 + profile), now);
+        $display("write_refused = %0d", status[3]);
+        $display("changed = %0d", now != previous);
+        repeat (100) @(posedge clk);
+        #1;
+        $display("rate = %0d", rate);
+        $display("n_word = %0d", {nint, frac});
+        $display("recip_n = %0d", recip_n);
+
+        // A read-only address leaves the flag as it is, an accepted write clears it
+        write(4'd9, 32'd0);
+        read(4'd8, status);
+        $display("refused_after_read_only = %0d", status[3]);
+        write(4'd3, 32'h41);
+        read(4'd8, status);
+        $display("refused_after_accepted = %0d", status[3]);
+        $display("status = %0d", status);
+        read(4'd9, now);
+        $display("k = %0d", now);
+        $finish;
+    end
+
+endmodule

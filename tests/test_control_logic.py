@@ -1,0 +1,192 @@
+"""Icarus runs of the control logic: band search, Kvco, lock detection, registers."""
+import math
+import re
+
+import pytest
+
+from tests.test_rtl import ROOT, compile_bench, figures, simulate
+
+RTL = ROOT / "rtl"
+N_A = (12, 838861)
+N_B = (19, 209715)
+
+
+def sources(*names):
+    return [RTL / f"{name}.sv" for name in names]
+
+
+@pytest.fixture(scope="module")
+def band_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("band"), "tb_band_search",
+                         sources("div_counter", "count_window", "band_search"))
+
+
+@pytest.fixture(scope="module")
+def lock_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("lock"), "tb_lock_detect",
+                         sources("div_counter", "lock_detect"))
+
+
+@pytest.fixture(scope="module")
+def kvco_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("kvco"), "tb_kvco_cal",
+                         sources("div_counter", "count_window", "divider", "kvco_cal"))
+
+
+@pytest.fixture(scope="module")
+def regs_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("regs"), "tb_regs", sources("divider", "regs"))
+
+
+# Band search
+
+BAND_NAMES = [f"{name}_{run}" for run in ("a", "b", "again")
+              for name in ("band", "nearest", "band_fail", "error_pct", "cycles")]
+
+
+def test_band_search_picks_the_nearest_band_at_both_rates(band_bench):
+    result = figures(simulate(band_bench), BAND_NAMES)
+    print(", ".join(f"{k} = {v:g}" for k, v in result.items()))
+
+    # 3.2 GHz lies near band 30 and 4.8 GHz near band 5 of this ring
+    for run in ("a", "b"):
+        assert abs(result[f"band_{run}"] - result[f"nearest_{run}"]) <= 1
+        assert abs(result[f"error_pct_{run}"]) < 1.7
+        assert result[f"band_fail_{run}"] == 0
+    assert result["nearest_a"] == 30 and result["nearest_b"] == 5
+
+    # The stored band of profile A is checked with its neighbours only
+    assert result["band_again"] == result["band_a"]
+    assert result["cycles_again"] < 0.6 * result["cycles_a"]
+
+
+@pytest.mark.parametrize("fastest, band", [(3.0, 0), (9.0, 31)])
+def test_band_fail_when_no_band_reaches(band_bench, fastest, band):
+    result = figures(simulate(band_bench, f"fastest={fastest}"), BAND_NAMES)
+    for run in ("a", "b"):
+        assert result[f"band_{run}"] == band
+        assert result[f"band_fail_{run}"] == 1
+
+
+# Bandwidth calibration
+
+def cal_numerator():
+    """(8 + icp)*delta for 4 MHz, from Icp*R*Kvco/(2*pi*N)*(b - 1)/b with nint = N."""
+    unit, resistor, c1, c2 = 3.125e-6, 4e3, 36e-12, 2.8e-12
+    fref, vdd, count_cycles, bandwidth = 250e6, 0.7, 256, 4e6
+    b = 1 + c1 / c2
+    kvco_per_count = fref / (count_cycles * 0.35 * vdd)
+    return 2 * math.pi * bandwidth * b / ((b - 1) * unit * resistor * kvco_per_count)
+
+
+def test_cal_numerator_matches_its_derivation():
+    assert round(cal_numerator()) == 544
+    for name in ("kvco_cal", "vista_logic"):
+        text = (RTL / f"{name}.sv").read_text()
+        assert re.search(r"CAL_NUMERATOR\s*=\s*544\b", text), name
+
+
+def test_kvco_sets_icp_for_4_mhz(kvco_bench):
+    result = figures(simulate(kvco_bench, "gain=0.34", "nint=16", "mid=4.0"),
+                     ["delta", "icp", "cal_fail"])
+
+    # 256 cycles at 0.3 and 0.65 vdd: 4 GHz * 0.34 * 0.35 / 16 / 250 MHz * 256 = 30.5
+    assert abs(result["delta"] - 30.5) <= 1
+    assert result["icp"] == round(544 / result["delta"]) - 8
+    assert result["cal_fail"] == 0
+
+    kvco = 4e9 * 0.34 / 0.7
+    b = 1 + 36 / 2.8
+    bandwidth = 3.125e-6 * (8 + result["icp"]) * 4e3 * kvco / (2 * math.pi * 16) * (b - 1) / b
+    assert abs(bandwidth / 4e6 - 1) < 0.1
+
+
+@pytest.mark.parametrize("gain, icp", [(0.05, 15), (1.2, 0), (-0.3, 15)])
+def test_cal_fail_when_icp_cannot_reach(kvco_bench, gain, icp):
+    result = figures(simulate(kvco_bench, f"gain={gain}"), ["icp", "cal_fail"])
+    assert result["icp"] == icp
+    assert result["cal_fail"] == 1
+
+
+# Lock detection
+
+LOCK_NAMES = ["lock_cycle", "loss_cycle", "clears", "clear_rise_errors", "clear_fall_errors"]
+
+
+def lock_run(bench, *plusargs):
+    result = figures(simulate(bench, *plusargs), LOCK_NAMES)
+    assert result["clear_rise_errors"] == 0 and result["clear_fall_errors"] == 0
+    return result
+
+
+def test_lock_after_768_clean_cycles(lock_bench):
+    result = lock_run(lock_bench)
+    assert 768 <= result["lock_cycle"] <= 771
+    assert result["loss_cycle"] == -1
+    assert result["clears"] == 0
+
+
+def test_no_lock_with_a_wide_every_300_cycles(lock_bench):
+    result = lock_run(lock_bench, "wide_every=300", "cycles=4000")
+    assert result["lock_cycle"] == -1
+    assert result["clears"] == 4000 // 300
+
+
+@pytest.mark.parametrize("ppm, locks", [(90, True), (110, False), (500, False), (-500, False)])
+def test_lock_window_holds_100_ppm(lock_bench, ppm, locks):
+    # The edges cross the whole 300 ps window, in 830 cycles at 90 ppm and 680 at 110
+    result = lock_run(lock_bench, f"ppm={ppm}", f"start={-149 if ppm > 0 else 149}")
+    assert (result["lock_cycle"] > 0) == locks
+
+
+def test_cycle_slip_drops_lock(lock_bench):
+    result = lock_run(lock_bench, "ppm=500", "window=5000", "cycles=6000")
+    assert 0 < result["lock_cycle"] < result["loss_cycle"]
+
+
+@pytest.mark.parametrize("run, lost", [(3, False), (4, True)])
+def test_run_of_wide_drops_lock(lock_bench, run, lost):
+    result = lock_run(lock_bench, "wide_from=1500", f"wide_run={run}")
+    assert result["lock_cycle"] > 0
+    assert result["clears"] == run
+    assert (result["loss_cycle"] > 0) == lost
+
+
+# Registers
+
+REGS_NAMES = ["recip_reset", "write_refused", "changed", "rate", "n_word", "recip_n",
+              "refused_after_read_only", "refused_after_accepted", "status", "k"]
+
+
+def n_word(nint, frac):
+    return nint * 2**20 + frac
+
+
+@pytest.mark.parametrize("profile, word", [(0, n_word(*N_A) - 1), (1, n_word(*N_B) + 1),
+                                           (1, n_word(11, 0)), (0, n_word(25, 0))])
+def test_refused_write_changes_nothing(regs_bench, profile, word):
+    result = figures(simulate(regs_bench, f"profile={profile}", f"word={word}"), REGS_NAMES)
+    assert result["write_refused"] == 1
+    assert result["changed"] == 0
+    assert result["n_word"] == n_word(*(N_B if profile else N_A))
+    assert result["refused_after_read_only"] == 1
+    assert result["refused_after_accepted"] == 0
+
+
+@pytest.mark.parametrize("profile, nint, frac", [(0, *N_A), (1, *N_B), (1, 16, 314573),
+                                                 (0, 15, 0), (1, 13, 1)])
+def test_recip_n_follows_the_active_profile(regs_bench, profile, nint, frac):
+    word = n_word(nint, frac)
+    result = figures(simulate(regs_bench, f"profile={profile}", f"word={word}"), REGS_NAMES)
+    assert result["write_refused"] == 0
+    assert result["rate"] == profile
+    assert result["n_word"] == word
+    assert result["recip_n"] == round(2**21 / (word / 2**20))
+    assert result["recip_reset"] == round(2**21 / 12.8)
+
+
+def test_status_and_k_read_back(regs_bench):
+    result = figures(simulate(regs_bench, "profile=1", f"word={n_word(16, 0)}"), REGS_NAMES)
+    # band 7, icp 9, trim 16, state 5 from the testbench, flags low
+    assert result["status"] == (7 << 4) | (9 << 9) | (16 << 13) | (5 << 18)
+    assert result["k"] == 12345
