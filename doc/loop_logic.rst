@@ -1,16 +1,23 @@
 Loop logic
 ==========
 
-The loop logic runs on the divider output (div). Every rising div edge loads a modulus from the
-MASH and the residue φ at the end of the divider cycle that modulus sets. The divider takes a new
-p one cycle after it is written, so the DTC code follows φ through one more register and comes
-out for the reference edge that meets that cycle's end. The sense flip-flop at the
-PFD changes on the reference edge, close to the rising div edge, so we sample it on the falling
-edge of div. Sign-LMS and the pump trim read it half a cycle later.
+The logic top ``vista_logic`` has two clock domains. The loop logic (``loop_logic``) runs on the
+divider output (div) and holds the MASH, the DTC code with sign-LMS and the pump trim. The control
+logic runs on the 250 MHz reference clock and holds the start-up sequencer, band search, the Kvco
+count that sets the pump current, lock detection and the register block. Everything that passes
+between the two domains goes through one of the crossings listed at the end of this page.
 
-The RTL is in ``rtl/`` (``mash11``, ``dtc_lms``, ``pump_trim`` and the top ``loop_logic``).
-``make rtl`` lints it with Verilator (``-Wall``, nothing waived) and synthesises it with Yosys,
-failing on any latch.
+Every rising div edge loads a modulus from the MASH and the residue φ at the end of the divider
+cycle that modulus sets. The divider takes a new p one cycle after it is written, so the DTC code
+follows φ through one more register and comes out for the reference edge that meets that cycle's
+end. The sense flip-flop at the PFD changes on the reference edge, close to the rising div edge,
+so we sample it on the falling edge of div. Sign-LMS and the pump trim read it half a cycle later.
+
+The RTL is in ``rtl/``, one module a file. ``make rtl`` lints every module with Verilator
+(``-Wall``) and synthesises both ``loop_logic``, which the loop bench uses alone, and
+``vista_logic`` with Yosys (``read_slang``), failing on any latch. Three lint waivers stand, each
+with its reason on the line: bits 31:30 of the write data and the top bits of the 1/N quotient are
+unused, and ``trim_settled`` is used inside ``loop_logic`` only.
 
 Ports of loop_logic
 -------------------
@@ -125,18 +132,339 @@ loop around a behavioural divider and DTC at N = 16.3 with 0.2 ps of reference j
      - +40%
      - +51%
 
-Control logic still to come
----------------------------
 
-Band search, lock detection, the sequencer and the register block are not built yet, so the
-benches preset band, icp, trim, K and vctrl. Two rules bind them when they are.
+Control logic
+-------------
 
-The sequencer starts the pump trim and then LMS a fixed time after it closes the loop, whatever
-lock detection says. At the fast corner with K 30% off, the uncancelled error (about 94 ps) plus
-the reset overlap can outlast the wide threshold on every cycle. Lock would then wait for LMS and
-LMS for lock. The start-up test with K 30% off at the fast corner's wide threshold is on the
-pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
 
-Lock detection samples a wide that the PFD holds until the reference domain has read it (see
-``doc/pfd.rst``). A wide pulse that ends before the next reference edge would be missed, and lock
-could be declared with the ring 500 ppm off.
+   * - Module
+     - Function
+   * - sequencer
+     - start-up and rate-change sequence, drives pre, the MASH, trim and LMS enables
+   * - band_search
+     - binary search over band[4:0] at vdd/2, then a comparison with the neighbours
+   * - kvco_cal
+     - counts at 0.3 and 0.65 vdd, sets icp, raises cal_fail when icp cannot reach
+   * - lock_detect
+     - samples and clears the PFD's held wide, counts clean cycles, flags slips
+   * - regs
+     - register map and round(2^21/N) of the active profile
+   * - count_window, divider
+     - a settling wait and a div edge count over a window, and a serial divider
+   * - div_counter, bus_sync, synchroniser, reset_sync
+     - the crossings
+
+Sequence
+~~~~~~~~
+
+The sequencer leaves IDLE one cycle after reset while ``ctrl.enable`` is set. Its state reads
+back in status[20:18].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 16 8 10 48
+
+   * - State
+     - Code
+     - pre
+     - MASH
+     - Trim, LMS
+     - Time
+   * - IDLE
+     - 0
+     - 2 (vdd/2)
+     - off
+     - off
+     - while ``ctrl.enable`` is low
+   * - BIAS
+     - 1
+     - 2
+     - off
+     - off
+     - BIAS_CYCLES, 125 cycles (0.5 µs), bias settles and the filter precharges
+   * - BAND
+     - 2
+     - 2
+     - off
+     - off
+     - six or more steps of 89 cycles, 555 and 647 cycles in the testbench (2.2 and 2.6 µs),
+       279 cycles from a stored band
+   * - KVCO
+     - 3
+     - 1, then 3
+     - off
+     - off
+     - two windows of 25 + 256 cycles and the division, 587 cycles (2.35 µs)
+   * - CLOSE
+     - 4
+     - 0
+     - on
+     - off
+     - CALIBRATE_DELAY, 500 cycles (2 µs) of acquisition with the preset K
+   * - TRACK
+     - 5
+     - 0
+     - on
+     - on
+     - until a rate change or ``ctrl.enable`` falls
+
+The loop closes about 5.3 µs after reset (125 + 600 + 587 cycles). Lock detection runs in CLOSE
+and TRACK, so the flag can rise 768 cycles after the loop closes at the earliest, about 8.3 µs
+from reset. The pump trim and LMS start when TRACK begins whatever the lock flag says, because with
+K 30% off at the fast corner the uncancelled error can hold wide high on every cycle, and lock
+would wait for LMS while LMS waited for lock. ``loop_logic`` still holds LMS until the trim has
+settled.
+
+A change of ``ctrl.rate`` in BAND or later goes back to BAND for the new profile. Band search
+starts from the band stored for that profile if it has one, and otherwise searches in full.
+While LMS is off ``dtc_lms`` loads its preset, so once TRACK has run the preset handed to
+``loop_logic`` is the last K read back from the div domain instead of ``k_init``. K therefore
+survives the rerun. A write to ``k_init``, or ``ctrl.enable`` going low, makes the register the
+preset again. A failed calibration does not stop the sequence, but cal_fail is held and keeps
+``locked`` low until reset.
+
+Band search
+~~~~~~~~~~~
+
+With the MASH off the divider divides by nint, so COUNT_CYCLES (64) reference cycles hold
+64·N/nint div edges when the ring runs at N·fref. A step sets the band, waits SETTLE_CYCLES (25,
+100 ns) and counts. The count error is kept as count·nint − 64·N in units of 2^-20, which avoids a
+division. The binary search keeps a trial bit when the count reaches the target, since a higher
+code is slower, and ends on the slowest band that is still fast enough. We then count the band
+below and the band above and move to whichever is nearer, one band at a time, until the centre is
+nearest. Counts already taken during the search are reused. The chosen band is stored for the
+profile.
+
+band_fail is set when the choice is band 0 and its count is more than FAIL_MARGIN (1) count below
+the target, or band 31 and more than one count above. One count is 1.5 to 1.6% at these N, about
+the tuning margin that each band has beyond its step.
+
+Kvco and pump current
+~~~~~~~~~~~~~~~~~~~~~
+
+kvco_cal counts 256 cycles at pre = 1 (0.3 vdd) and at pre = 3 (0.65 vdd), each after the
+settling wait. With the divider at nint the difference Δ gives
+
+.. math::
+
+   K_{vco} = \frac{\Delta \cdot n_{int} \cdot f_{ref}}{256 \cdot 0.35\,v_{dd}}
+
+and the crossover is fc = Icp·R·Kvco/(2πN)·(b−1)/b with Icp = Iu·(8 + icp) and b = 1 + C1/C2.
+Taking nint = N, the pump code for fc = 4 MHz is
+
+.. math::
+
+   8 + icp = \frac{2\pi f_c \cdot 256 \cdot 0.35\,v_{dd} \cdot b}{I_u R \, f_{ref} (b-1)}
+             \cdot \frac{1}{\Delta} = \frac{\mathrm{CAL\_NUMERATOR}}{\Delta}
+
+With Iu = 3.125 µA, R = 4 kΩ, C1 = 36 pF, C2 = 2.8 pF (b = 13.86), fref = 250 MHz and
+vdd = 0.7 V this is 2π·4 MHz·256·0.245 V·13.86 / (12.5 mV·250 MHz·12.86) = 543.6, so
+CAL_NUMERATOR = 544. At the plan's Δ of about 33 counts, 8 + icp = 16 (icp = 8). The logic
+computes round(544/Δ) as floor((1088 + Δ)/(2Δ)) with the serial divider.
+
+Note that nint/N is 0.94 at N = 12.8, so the bandwidth set this way sits up to 6% below 4 MHz
+there and within 1% at N = 19.2. A count of 33 is known to ±1 count (3%), and icp moves Icp in
+steps of 4 to 12%.
+
+When round(544/Δ) is below 8 or above 23, or Δ is not positive, icp is clipped to 0 or 15 and
+cal_fail is raised. A cal_fail from ``dtc_lms`` (the code still clips after μ stepped down) is
+synchronised and held the same way.
+
+Lock detection and wide
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The PFD sets ``wide`` when UP or DN outlasts about 150 ps and holds it. lock_detect samples it on
+the falling edge of ref_clk, half a period after the PFD decision, when a locked PFD is idle. If it
+was high, ``wide_clear`` goes high at that falling edge and low at the next rising edge. The clear
+is the XOR of a flip-flop that toggles on the falling edge and a copy of it taken on the rising
+edge, so it has no glitch.
+
+Lock is declared after LOCK_CYCLES consecutive reference cycles with wide low and exactly one div
+edge each. A ring off by δ moves the edges 4 ns·δ a cycle, and it can stay inside the ±150 ps
+window for 768 cycles only when 2·150 ps/(768·4 ns) ≥ δ, so 768 cycles bound δ to 98 ppm. Lock is
+lost after WIDE_RUN (4) cycles of wide in a row or on one cycle slip. The div edges of each
+reference cycle come from the Gray count below, which in lock gives exactly one because the div
+edge falls within the DTC range (under 1 ns) of the rising reference edge, far from the falling
+edge at which the count is sampled.
+
+Registers
+~~~~~~~~~
+
+Words are 32 bits in the reference domain, and ``reg_rdata`` is a combinational read of
+``reg_addr``. Unused bits and addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 58 26
+
+   * - Addr
+     - Name
+     - Bits
+     - Reset
+   * - 0
+     - ctrl
+     - [0] enable, [1] rate (0 profile A, 1 profile B), [2] lms_en, [3] trim_en
+     - enable 1, rate 0, lms_en 1, trim_en 1
+   * - 1
+     - rate_a
+     - [24:20] nint, [19:0] frac, N = nint + frac/2^20
+     - nint 12, frac 838,861 (3.2 GHz)
+   * - 2
+     - rate_b
+     - as rate_a
+     - nint 19, frac 209,715 (4.8 GHz)
+   * - 3
+     - mu
+     - [3:0] mu_fast, [7:4] mu_slow
+     - 1, 4
+   * - 4
+     - k_init
+     - [29:0] K preset, Q14.16 DTC steps per reference period
+     - 5,000·2^16
+   * - 8
+     - status (read only)
+     - [0] locked, [1] cal_fail, [2] band_fail, [3] write_refused, [8:4] band, [12:9] icp,
+       [17:13] trim, [20:18] sequencer state
+     -
+   * - 9
+     - k (read only)
+     - [29:0] K
+     -
+
+A rate word with N outside 12.8 to 19.2 (below 13,421,773 or above 20,132,659 in units of
+2^-20) changes nothing and sets write_refused. The next accepted write to addresses 0 to 4 clears
+it, while writes to the read-only and unused addresses leave it alone. recip_n = round(2^21/N)
+is computed as floor((2^42 + N')/(2N')), with N' = N·2^20, by a 43-cycle serial divider whenever
+the active profile's N changes, so software cannot load a 1/N that disagrees with N.
+
+Clock-domain crossings
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Signal
+     - Direction
+     - Crossing
+   * - rst_n
+     - to both
+     - ``reset_sync`` in each domain, asserted at once and released on the second edge of
+       that domain's clock
+   * - div edge count, 12 bits
+     - div to ref
+     - Gray counter in ``div_counter``, two flip-flops on the falling ref edge, decoded on the
+       rising edge
+   * - wide
+     - PFD to ref
+     - held by the PFD, sampled on the falling ref edge, then two flip-flops
+   * - wide_clear
+     - ref to PFD
+     - toggle pair, set on the falling ref edge and cleared on the next rising edge
+   * - mash_en, trim_en, lms_en
+     - ref to div
+     - two-flop ``synchroniser`` on div
+   * - nint, frac, recip_n, K preset, mu_fast, mu_slow (81 bits)
+     - ref to div
+     - toggle handshake ``bus_sync``, so the div domain always loads a stable word
+   * - K and trim for readback (35 bits)
+     - div to ref
+     - toggle handshake ``bus_sync``
+   * - cal_fail of ``dtc_lms``
+     - div to ref
+     - two-flop ``synchroniser``, then held
+   * - sense
+     - PFD to div
+     - sampled on the falling div edge inside ``loop_logic``
+
+A new profile reaches the div domain within a few cycles of each clock, well inside the 100 ns
+wait before the first band search count. The K preset must not change in the few cycles before
+LMS is enabled, which the sequencer ensures and which a software write to ``k_init`` during CLOSE
+could break for one edge.
+
+Parameters of vista_logic
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Counts are reference cycles (4 ns). A testbench may shorten them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - BIAS_CYCLES
+     - 125
+     - bias settling with the filter at vdd/2
+   * - SETTLE_CYCLES
+     - 25
+     - wait before each band or Kvco count
+   * - BAND_COUNT_CYCLES
+     - 64
+     - band search count window
+   * - KVCO_COUNT_CYCLES
+     - 256
+     - Kvco count window
+   * - CAL_NUMERATOR
+     - 544
+     - 8 + icp = round(CAL_NUMERATOR/Δ)
+   * - CALIBRATE_DELAY
+     - 500
+     - from loop closed to trim and LMS on
+   * - LOCK_CYCLES
+     - 768
+     - clean cycles for lock
+   * - WIDE_RUN
+     - 4
+     - wide cycles in a row that lose lock
+   * - MU_CYCLES, K_RESET, TRIM_WINDOW, REVERSALS, TRIM_RESET
+     - as ``loop_logic``
+     - passed to ``loop_logic``
+
+Control logic tests
+~~~~~~~~~~~~~~~~~~~
+
+``pytest tests/test_control_logic.py tests/test_reset_test.py`` runs Icarus on each block with a
+behavioural ring or PFD in the testbench (no corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Result
+   * - band search, ring 5.2 GHz·0.984^band, 3.2 and 4.8 GHz
+     - bands 30 and 5, the nearest, 0.16% and 0.06% off, no band_fail
+   * - band search again at 3.2 GHz from the stored band
+     - band 30 in 279 cycles against 555
+   * - fastest band 3.0 GHz, slowest band above 5 GHz
+     - band 0 or 31 with band_fail at both rates
+   * - Kvco with Δ of 30 counts
+     - icp 10, round(544/30) − 8, bandwidth within 10% of 4 MHz
+   * - Kvco gain too low, too high, negative
+     - icp 15, 0, 15 with cal_fail
+   * - lock with no wide
+     - after 768 clean cycles
+   * - a wide every 300 cycles
+     - never locks
+   * - ring 90 ppm off, and 110 and 500 ppm off
+     - locks, and never locks
+   * - a cycle slip with wide masked, 3 and 4 wide in a row
+     - lock lost, and lost on 4 only
+   * - rate words outside 12.8 to 19.2
+     - refused, nothing changes, flag held over a read-only write and cleared by the next
+       accepted write
+   * - recip_n at N = 12.8, 19.2, 16.3, 15 and just above 13
+     - equal to round(2^21/N)
+   * - reset test of ``vista_logic``, 200 and 500 cycles
+     - 0 unknown output bits; with ``wide_clear`` left undriven, one at every sample
+
+``strobe.reset_test.unknown_outputs(folder)`` compiles ``vista_logic`` with
+``tests/rtl/tb_vista_logic_reset.sv``, holds reset for 10 cycles, then runs 500 reference cycles
+with div free-running at 5.43 ns and every address read in turn. It samples the outputs on each
+falling ref edge and each falling div edge and returns the number of output bits that are X or Z,
+summed over the samples. A compile or run failure or a missing line raises.

@@ -7,9 +7,8 @@
 // until the centre is nearest. A profile that has been searched before starts with
 // that comparison from its stored band.
 module band_search #(
-    parameter int unsigned SETTLE_CYCLES = 25,
-    parameter int unsigned COUNT_CYCLES  = 64,
-    parameter int unsigned FAIL_MARGIN   = 1
+    parameter int unsigned COUNT_CYCLES = 64,
+    parameter int unsigned FAIL_MARGIN  = 1
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,7 +16,9 @@ module band_search #(
     input  logic        profile,
     input  logic [4:0]  nint,
     input  logic [19:0] frac,
-    input  logic [11:0] div_count,
+    input  logic [11:0] window_count,
+    input  logic        window_done,
+    output logic        window_start,
     output logic [4:0]  band,
     output logic        band_fail,
     output logic        done
@@ -31,25 +32,12 @@ module band_search #(
 
     phase_t                        phase;
     slot_t                         slot;
-    logic                          waiting, window_start, window_done, active_profile;
-    logic [11:0]                   window_count;
+    logic                          waiting, active_profile;
     logic [4:0]                    result, mask, centre;
     logic signed [ERROR_BITS-1:0]  lower_error, centre_error, upper_error;
     logic                          lower_known, centre_known, upper_known;
     logic [4:0]                    stored [2];
     logic [1:0]                    stored_valid;
-
-    count_window #(
-        .SETTLE_CYCLES (SETTLE_CYCLES),
-        .COUNT_CYCLES  (COUNT_CYCLES)
-    ) window (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (window_start),
-        .div_count (div_count),
-        .count     (window_count),
-        .done      (window_done)
-    );
 
     // Count error in units of 2^-20 counts times nint
     logic [24:0]                  n_word;

@@ -1,27 +1,32 @@
 `timescale 1ns / 1ps
 
-// Div edges over COUNT_CYCLES reference cycles, after a settling wait
+// Div edges over a window of reference cycles, after a settling wait
 module count_window #(
     parameter int unsigned SETTLE_CYCLES = 25,
-    parameter int unsigned COUNT_CYCLES  = 64,
+    parameter int unsigned SHORT_CYCLES  = 64,
+    parameter int unsigned LONG_CYCLES   = 256,
     parameter int unsigned BITS          = 12
 ) (
     input  logic            clk,
     input  logic            rst_n,
     input  logic            start,
+    input  logic            long_window,
     input  logic [BITS-1:0] div_count,
     output logic [BITS-1:0] count,
     output logic            done
 );
 
-    localparam int TIMER_BITS = $clog2((SETTLE_CYCLES > COUNT_CYCLES ? SETTLE_CYCLES
-                                                                     : COUNT_CYCLES) + 1);
+    localparam int LONGEST    = SETTLE_CYCLES > LONG_CYCLES ? SETTLE_CYCLES : LONG_CYCLES;
+    localparam int TIMER_BITS = $clog2(LONGEST + 1);
 
     typedef enum logic [1:0] {IDLE, SETTLE, COUNT} phase_t;
 
     phase_t                phase;
     logic [TIMER_BITS-1:0] timer;
     logic [BITS-1:0]       first;
+    logic [TIMER_BITS-1:0] last;
+
+    assign last = long_window ? TIMER_BITS'(LONG_CYCLES - 1) : TIMER_BITS'(SHORT_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -47,7 +52,7 @@ module count_window #(
                             timer <= timer + 1'b1;
                         end
                     COUNT:
-                        if (timer == TIMER_BITS'(COUNT_CYCLES - 1)) begin
+                        if (timer == last) begin
                             phase <= IDLE;
                             count <= div_count - first;
                             done  <= 1'b1;

@@ -1,21 +1,21 @@
 `timescale 1ns / 1ps
 
 // Bandwidth calibration from the ring's gain in the searched band.
-// Div edges are counted over COUNT_CYCLES reference cycles with the filter precharged
+// Div edges are counted over 256 reference cycles with the filter precharged
 // to 0.3 vdd and then to 0.65 vdd. The pump current is set so that Icp*R*Kvco/(2*pi*N)
 // *(b-1)/b lands on 4 MHz, which comes to 8 + icp = round(CAL_NUMERATOR/delta).
 // When that asks for an icp outside 0 to 15, or the count does not rise, icp is clipped
 // and cal_fail is held until reset. Dropping enable abandons a calibration in progress.
 module kvco_cal #(
-    parameter int unsigned SETTLE_CYCLES = 25,
-    parameter int unsigned COUNT_CYCLES  = 256,
     parameter int unsigned CAL_NUMERATOR = 544
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
     input  logic        start,
-    input  logic [11:0] div_count,
+    input  logic [11:0] window_count,
+    input  logic        window_done,
+    output logic        window_start,
     output logic [1:0]  pre,
     output logic [3:0]  icp,
     output logic        cal_fail,
@@ -29,21 +29,8 @@ module kvco_cal #(
     typedef enum logic [2:0] {IDLE, LOW, HIGH, DIVIDE, FINISH} phase_t;
 
     phase_t             phase;
-    logic               window_start, window_done;
-    logic [11:0]        window_count, low_count;
+    logic [11:0]        low_count;
     logic signed [12:0] delta;
-
-    count_window #(
-        .SETTLE_CYCLES (SETTLE_CYCLES),
-        .COUNT_CYCLES  (COUNT_CYCLES)
-    ) window (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (window_start),
-        .div_count (div_count),
-        .count     (window_count),
-        .done      (window_done)
-    );
 
     // round(CAL_NUMERATOR/delta) as floor((2*CAL_NUMERATOR + delta)/(2*delta))
     logic        divide_start, divide_done;

@@ -33,6 +33,7 @@ module regs #(
     output logic [3:0]  mu_fast,
     output logic [3:0]  mu_slow,
     output logic [29:0] k_init,
+    output logic        k_init_written,
     output logic [4:0]  nint,
     output logic [19:0] frac,
     output logic [17:0] recip_n
@@ -57,8 +58,9 @@ module regs #(
     logic        write_refused, rate_write, rate_in_range;
 
     // Writes
-    assign rate_write    = we && (addr == RATE_A || addr == RATE_B);
-    assign rate_in_range = wdata[24:0] >= N_MIN && wdata[24:0] <= N_MAX;
+    assign rate_write     = we && (addr == RATE_A || addr == RATE_B);
+    assign k_init_written = we && addr == K_INIT;
+    assign rate_in_range  = wdata[24:0] >= N_MIN && wdata[24:0] <= N_MAX;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -59,37 +59,38 @@ module vista_logic #(
     logic [19:0] frac;
     logic [17:0] recip_n;
     logic [2:0]  state;
-    logic        kvco_fail, lms_fail_div, lms_fail, fail_held, detector_locked;
+    logic        kvco_fail, lms_fail_div, lms_fail, fail_held, detector_locked, k_written;
 
     regs #(
         .K_RESET       (K_RESET),
         .MU_FAST_RESET (MU_FAST_RESET),
         .MU_SLOW_RESET (MU_SLOW_RESET)
     ) registers (
-        .clk       (ref_clk),
-        .rst_n     (ref_rst_n),
-        .we        (reg_we),
-        .addr      (reg_addr),
-        .wdata     (reg_wdata),
-        .rdata     (reg_rdata),
-        .locked    (locked),
-        .cal_fail  (cal_fail),
-        .band_fail (band_fail),
-        .band      (band),
-        .icp       (icp),
-        .trim      (trim_readback),
-        .state     (state),
-        .k         (k_readback),
-        .enable    (enable),
-        .rate      (rate),
-        .lms_en    (lms_allowed),
-        .trim_en   (trim_allowed),
-        .mu_fast   (mu_fast),
-        .mu_slow   (mu_slow),
-        .k_init    (k_register),
-        .nint      (nint),
-        .frac      (frac),
-        .recip_n   (recip_n)
+        .clk            (ref_clk),
+        .rst_n          (ref_rst_n),
+        .we             (reg_we),
+        .addr           (reg_addr),
+        .wdata          (reg_wdata),
+        .rdata          (reg_rdata),
+        .locked         (locked),
+        .cal_fail       (cal_fail),
+        .band_fail      (band_fail),
+        .band           (band),
+        .icp            (icp),
+        .trim           (trim_readback),
+        .state          (state),
+        .k              (k_readback),
+        .enable         (enable),
+        .rate           (rate),
+        .lms_en         (lms_allowed),
+        .trim_en        (trim_allowed),
+        .mu_fast        (mu_fast),
+        .mu_slow        (mu_slow),
+        .k_init         (k_register),
+        .k_init_written (k_written),
+        .nint           (nint),
+        .frac           (frac),
+        .recip_n        (recip_n)
     );
 
     // Div edge count
@@ -129,36 +130,55 @@ module vista_logic #(
         .lock_en      (lock_en)
     );
 
-    band_search #(
+    // Band search and the Kvco count never run together, so they share one count window
+    logic        band_window_start, kvco_window_start, window_done;
+    logic [11:0] window_count;
+
+    count_window #(
         .SETTLE_CYCLES (SETTLE_CYCLES),
-        .COUNT_CYCLES  (BAND_COUNT_CYCLES)
+        .SHORT_CYCLES  (BAND_COUNT_CYCLES),
+        .LONG_CYCLES   (KVCO_COUNT_CYCLES)
+    ) window (
+        .clk         (ref_clk),
+        .rst_n       (ref_rst_n),
+        .start       (band_window_start || kvco_window_start),
+        .long_window (kvco_en),
+        .div_count   (div_count),
+        .count       (window_count),
+        .done        (window_done)
+    );
+
+    band_search #(
+        .COUNT_CYCLES (BAND_COUNT_CYCLES)
     ) search (
-        .clk       (ref_clk),
-        .rst_n     (ref_rst_n),
-        .start     (band_start),
-        .profile   (rate),
-        .nint      (nint),
-        .frac      (frac),
-        .div_count (div_count),
-        .band      (band),
-        .band_fail (band_fail),
-        .done      (band_done)
+        .clk          (ref_clk),
+        .rst_n        (ref_rst_n),
+        .start        (band_start),
+        .profile      (rate),
+        .nint         (nint),
+        .frac         (frac),
+        .window_count (window_count),
+        .window_done  (window_done),
+        .window_start (band_window_start),
+        .band         (band),
+        .band_fail    (band_fail),
+        .done         (band_done)
     );
 
     kvco_cal #(
-        .SETTLE_CYCLES (SETTLE_CYCLES),
-        .COUNT_CYCLES  (KVCO_COUNT_CYCLES),
         .CAL_NUMERATOR (CAL_NUMERATOR)
     ) bandwidth (
-        .clk       (ref_clk),
-        .rst_n     (ref_rst_n),
-        .enable    (kvco_en),
-        .start     (kvco_start),
-        .div_count (div_count),
-        .pre       (kvco_pre),
-        .icp       (icp),
-        .cal_fail  (kvco_fail),
-        .done      (kvco_done)
+        .clk          (ref_clk),
+        .rst_n        (ref_rst_n),
+        .enable       (kvco_en),
+        .start        (kvco_start),
+        .window_count (window_count),
+        .window_done  (window_done),
+        .window_start (kvco_window_start),
+        .pre          (kvco_pre),
+        .icp          (icp),
+        .cal_fail     (kvco_fail),
+        .done         (kvco_done)
     );
 
     lock_detect #(
@@ -193,13 +213,14 @@ module vista_logic #(
     assign locked   = detector_locked && !fail_held;
 
     // K from LMS is kept over a rerun: once LMS has run, the preset is the last K seen
+    // until k_init is written again
     logic k_kept_valid;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             k_kept       <= K_RESET;
             k_kept_valid <= 1'b0;
-        end else if (!enable) begin
+        end else if (!enable || k_written) begin
             k_kept_valid <= 1'b0;
         end else if (calibrate_en && lms_allowed) begin
             k_kept       <= k_readback;

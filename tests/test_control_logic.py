@@ -34,6 +34,12 @@ def kvco_bench(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def sequence_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("sequence"), "tb_vista_logic_sequence",
+                         sorted(RTL.glob("*.sv")))
+
+
+@pytest.fixture(scope="module")
 def regs_bench(tmp_path_factory):
     return compile_bench(tmp_path_factory.mktemp("regs"), "tb_regs", sources("divider", "regs"))
 
@@ -190,3 +196,44 @@ def test_status_and_k_read_back(regs_bench):
     # band 7, icp 9, trim 16, state 5 from the testbench, flags low
     assert result["status"] == (7 << 4) | (9 << 9) | (16 << 13) | (5 << 18)
     assert result["k"] == 12345
+
+
+# The whole top
+
+SEQUENCE_NAMES = [f"{name}_{run}" for run in ("a", "b")
+                  for name in ("close", "track", "lock", "band", "icp", "cal_fail")]
+SEQUENCE_NAMES += ["k_before", "k_close", "k_init"]
+
+
+def test_start_up_locks_and_a_rate_change_keeps_k(sequence_bench):
+    result = figures(simulate(sequence_bench), SEQUENCE_NAMES)
+    print(", ".join(f"{k} = {v:g}" for k, v in result.items()))
+
+    # Bias, search and Kvco take about 1,300 cycles, then 500 to trim and LMS, 768 to lock
+    for run in ("a", "b"):
+        assert 1000 < result[f"close_{run}"] < 1400
+        assert result[f"track_{run}"] - result[f"close_{run}"] == 500
+        assert 768 <= result[f"lock_{run}"] - result[f"close_{run}"] <= 772
+        assert 8 <= result[f"icp_{run}"] <= 10
+        assert result[f"cal_fail_{run}"] == 0
+    assert abs(result["band_a"] - 30) <= 1 and abs(result["band_b"] - 5) <= 1
+
+    # K that LMS reached, not the preset, is loaded again when the loop closes
+    moved = abs(result["k_before"] - result["k_init"])
+    assert abs(result["k_close"] - result["k_before"]) < moved / 20
+
+
+def test_trim_and_lms_start_while_wide_fires_every_cycle(sequence_bench):
+    result = figures(simulate(sequence_bench, "wide_always=1"), SEQUENCE_NAMES)
+    for run in ("a", "b"):
+        assert result[f"track_{run}"] - result[f"close_{run}"] == 500
+        assert result[f"lock_{run}"] == -1
+
+
+def test_failed_calibration_never_locks(sequence_bench):
+    result = figures(simulate(sequence_bench, "gain=0.1"), SEQUENCE_NAMES)
+    for run in ("a", "b"):
+        assert result[f"icp_{run}"] == 15
+        assert result[f"cal_fail_{run}"] == 1
+        assert result[f"track_{run}"] > 0
+        assert result[f"lock_{run}"] == -1

@@ -14,17 +14,23 @@ module tb_band_search;
     logic [19:0] frac;
     logic [11:0] div_count;
     logic [4:0]  band;
-    logic        band_fail, done;
+    logic [11:0] window_count;
+    logic        window_start, window_done, band_fail, done;
 
     div_counter edges (
         .div (div), .div_rst_n (rst_n), .ref_clk (ref_clk), .ref_rst_n (rst_n),
         .count (div_count)
     );
 
+    count_window window (
+        .clk (ref_clk), .rst_n (rst_n), .start (window_start), .long_window (1'b0),
+        .div_count (div_count), .count (window_count), .done (window_done)
+    );
+
     band_search dut (
         .clk (ref_clk), .rst_n (rst_n), .start (start), .profile (profile),
-        .nint (nint), .frac (frac), .div_count (div_count),
-        .band (band), .band_fail (band_fail), .done (done)
+        .nint (nint), .frac (frac), .window_count (window_count), .window_done (window_done),
+        .window_start (window_start), .band (band), .band_fail (band_fail), .done (done)
     );
 
     real fastest_ghz, ratio;

@@ -11,16 +11,24 @@ module tb_kvco_cal;
     logic [11:0] div_count;
     logic [1:0]  pre;
     logic [3:0]  icp;
-    logic        cal_fail, done;
+    logic [11:0] window_count;
+    logic        window_start, window_done, cal_fail, done;
 
     div_counter edges (
         .div (div), .div_rst_n (rst_n), .ref_clk (ref_clk), .ref_rst_n (rst_n),
         .count (div_count)
     );
 
+    count_window window (
+        .clk (ref_clk), .rst_n (rst_n), .start (window_start), .long_window (1'b1),
+        .div_count (div_count), .count (window_count), .done (window_done)
+    );
+
     kvco_cal dut (
         .clk (ref_clk), .rst_n (rst_n), .enable (enable), .start (start),
-        .div_count (div_count), .pre (pre), .icp (icp), .cal_fail (cal_fail), .done (done)
+        .window_count (window_count), .window_done (window_done),
+        .window_start (window_start), .pre (pre), .icp (icp), .cal_fail (cal_fail),
+        .done (done)
     );
 
     real    mid_ghz, gain, level;

@@ -21,7 +21,7 @@ module tb_regs;
         .locked (1'b0), .cal_fail (1'b0), .band_fail (1'b0), .band (5'd7), .icp (4'd9),
         .trim (5'd16), .state (3'd5), .k (30'd12345),
         .enable (enable), .rate (rate), .lms_en (lms_en), .trim_en (trim_en),
-        .mu_fast (mu_fast), .mu_slow (mu_slow), .k_init (k_init),
+        .mu_fast (mu_fast), .mu_slow (mu_slow), .k_init (k_init), .k_init_written (),
         .nint (nint), .frac (frac), .recip_n (recip_n)
     );
 
