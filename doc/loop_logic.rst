@@ -152,8 +152,11 @@ Control logic
      - samples and clears the PFD's held wide, counts clean cycles, flags slips
    * - regs
      - register map and round(2^21/N) of the active profile
-   * - count_window, divider
-     - a settling wait and a div edge count over a window, and a serial divider
+   * - count_window
+     - a settling wait, then a div edge count over 64 or 256 cycles, shared by band search and
+       kvco_cal since they never run together
+   * - divider
+     - serial divider for round(544/Δ) and 1/N
    * - div_counter, bus_sync, synchroniser, reset_sync
      - the crossings
 
@@ -211,11 +214,14 @@ back in status[20:18].
      - on
      - until a rate change or ``ctrl.enable`` falls
 
-The loop closes about 5.3 µs after reset (125 + 600 + 587 cycles). Lock detection runs in CLOSE
-and TRACK, so the flag can rise 768 cycles after the loop closes at the earliest, about 8.3 µs
-from reset. The pump trim and LMS start when TRACK begins whatever the lock flag says, because with
-K 30% off at the fast corner the uncancelled error can hold wide high on every cycle, and lock
-would wait for LMS while LMS waited for lock. ``loop_logic`` still holds LMS until the trim has
+Lock detection runs in CLOSE and TRACK, so the flag can rise 768 cycles after the loop closes at
+the earliest. In the sequence testbench the loop closes 1,272 cycles (5.1 µs) after reset and the
+flag rises at 2,043 cycles (8.2 µs). The lock time of the specification is taken from the model's
+frequency, not from this flag.
+
+The pump trim and LMS start when TRACK begins whatever the lock flag says, because with K 30% off
+at the fast corner the uncancelled error can hold wide high on every cycle, and lock would wait
+for LMS while LMS waited for lock. ``loop_logic`` still holds LMS until the trim has
 settled.
 
 A change of ``ctrl.rate`` in BAND or later goes back to BAND for the new profile. Band search
@@ -240,7 +246,9 @@ profile.
 
 band_fail is set when the choice is band 0 and its count is more than FAIL_MARGIN (1) count below
 the target, or band 31 and more than one count above. One count is 1.5 to 1.6% at these N, about
-the tuning margin that each band has beyond its step.
+the tuning margin that each band has beyond its step. A count is only known to one count, so with
+bands 1.6% apart the choice can be one band from the nearest. The sequence testbench picks band
+31 at 3.2 GHz, 1.4% slow, where band 30 is 0.2% fast.
 
 Kvco and pump current
 ~~~~~~~~~~~~~~~~~~~~~
@@ -260,8 +268,8 @@ Taking nint = N, the pump code for fc = 4 MHz is
    8 + icp = \frac{2\pi f_c \cdot 256 \cdot 0.35\,v_{dd} \cdot b}{I_u R \, f_{ref} (b-1)}
              \cdot \frac{1}{\Delta} = \frac{\mathrm{CAL\_NUMERATOR}}{\Delta}
 
-With Iu = 3.125 µA, R = 4 kΩ, C1 = 36 pF, C2 = 2.8 pF (b = 13.86), fref = 250 MHz and
-vdd = 0.7 V this is 2π·4 MHz·256·0.245 V·13.86 / (12.5 mV·250 MHz·12.86) = 543.6, so
+With Iu = 3.125 µA, R = 4 kΩ, C1 = 36 pF, C2 = 2.8 pF (b = 13.86), fref = 250 MHz,
+vdd = 0.7 V and the 256-cycle window this is 2π·4 MHz·256·0.245 V·13.86 / (12.5 mV·250 MHz·12.86) = 543.6, so
 CAL_NUMERATOR = 544. At the plan's Δ of about 33 counts, 8 + icp = 16 (icp = 8). The logic
 computes round(544/Δ) as floor((1088 + Δ)/(2Δ)) with the serial divider.
 
@@ -460,6 +468,15 @@ behavioural ring or PFD in the testbench (no corner).
        accepted write
    * - recip_n at N = 12.8, 19.2, 16.3, 15 and just above 13
      - equal to round(2^21/N)
+   * - ``vista_logic`` from reset, ring 5.2 GHz·0.984^band, 34% tuning, ideal closed loop
+     - loop closed at cycle 1,272, trim and LMS 500 cycles later, locked at 2,043
+   * - then a switch to 4.8 GHz
+     - band 5, loop closed 1,236 cycles after the write, K 0.005 DTC steps from its value
+       before the switch (the preset is 18 steps away)
+   * - ``vista_logic`` with wide on every cycle
+     - trim and LMS start 500 cycles after the loop closes, never locks
+   * - ``vista_logic`` with 10% tuning (cal_fail)
+     - icp 15, cal_fail, never locks at either rate
    * - reset test of ``vista_logic``, 200 and 500 cycles
      - 0 unknown output bits; with ``wide_clear`` left undriven, one at every sample
 
