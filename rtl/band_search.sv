@@ -56,6 +56,34 @@ module band_search #(
     assign centre_size = size(centre_error);
     assign upper_size  = size(upper_error);
 
+    // Next count to take, if any
+    logic       measure;
+    logic [4:0] measure_code;
+    slot_t      measure_slot;
+
+    always_comb begin
+        measure      = 1'b0;
+        measure_code = centre;
+        measure_slot = CENTRE;
+        if (phase == SEARCH) begin
+            measure      = 1'b1;
+            measure_code = result | mask;
+            measure_slot = TRIAL;
+        end else if (phase == CHECK) begin
+            if (!centre_known) begin
+                measure = 1'b1;
+            end else if (!lower_known && centre != 5'd0) begin
+                measure      = 1'b1;
+                measure_code = centre - 1'b1;
+                measure_slot = LOWER;
+            end else if (lower_known && !upper_known && centre != 5'd31) begin
+                measure      = 1'b1;
+                measure_code = centre + 1'b1;
+                measure_slot = UPPER;
+            end
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase          <= IDLE;
@@ -131,61 +159,41 @@ module band_search #(
                     endcase
                 end
 
-            end else begin
-                case (phase)
-                    SEARCH: begin
-                        band         <= result | mask;
-                        slot         <= TRIAL;
-                        window_start <= 1'b1;
-                        waiting      <= 1'b1;
-                    end
+            end else if (measure) begin
+                band         <= measure_code;
+                slot         <= measure_slot;
+                window_start <= 1'b1;
+                waiting      <= 1'b1;
 
-                    CHECK:
-                        if (!centre_known) begin
-                            band         <= centre;
-                            slot         <= CENTRE;
-                            window_start <= 1'b1;
-                            waiting      <= 1'b1;
-                        end else if (!lower_known && centre == 5'd0) begin
-                            lower_error <= FARTHEST;
-                            lower_known <= 1'b1;
-                        end else if (!lower_known) begin
-                            band         <= centre - 1'b1;
-                            slot         <= LOWER;
-                            window_start <= 1'b1;
-                            waiting      <= 1'b1;
-                        end else if (!upper_known && centre == 5'd31) begin
-                            upper_error <= FARTHEST;
-                            upper_known <= 1'b1;
-                        end else if (!upper_known) begin
-                            band         <= centre + 1'b1;
-                            slot         <= UPPER;
-                            window_start <= 1'b1;
-                            waiting      <= 1'b1;
+            // A missing neighbour at either end never wins
+            end else if (phase == CHECK) begin
+                if (!lower_known) begin
+                    lower_error <= FARTHEST;
+                    lower_known <= 1'b1;
+                end else if (!upper_known) begin
+                    upper_error <= FARTHEST;
+                    upper_known <= 1'b1;
 
-                        // Step toward a nearer neighbour, or finish
-                        end else if (lower_size < centre_size && lower_size <= upper_size) begin
-                            centre       <= centre - 1'b1;
-                            upper_error  <= centre_error;
-                            centre_error <= lower_error;
-                            lower_known  <= 1'b0;
-                        end else if (upper_size < centre_size) begin
-                            centre       <= centre + 1'b1;
-                            lower_error  <= centre_error;
-                            centre_error <= upper_error;
-                            upper_known  <= 1'b0;
-                        end else begin
-                            band                   <= centre;
-                            band_fail              <= (centre == 5'd0 && centre_error < -margin)
-                                                   || (centre == 5'd31 && centre_error > margin);
-                            stored[active_profile] <= centre;
-                            stored_valid[active_profile] <= 1'b1;
-                            done                   <= 1'b1;
-                            phase                  <= IDLE;
-                        end
-
-                    default: ;
-                endcase
+                // Step toward a nearer neighbour, or finish
+                end else if (lower_size < centre_size && lower_size <= upper_size) begin
+                    centre       <= centre - 1'b1;
+                    upper_error  <= centre_error;
+                    centre_error <= lower_error;
+                    lower_known  <= 1'b0;
+                end else if (upper_size < centre_size) begin
+                    centre       <= centre + 1'b1;
+                    lower_error  <= centre_error;
+                    centre_error <= upper_error;
+                    upper_known  <= 1'b0;
+                end else begin
+                    band                         <= centre;
+                    band_fail                    <= (centre == 5'd0 && centre_error < -margin)
+                                                 || (centre == 5'd31 && centre_error > margin);
+                    stored[active_profile]       <= centre;
+                    stored_valid[active_profile] <= 1'b1;
+                    done                         <= 1'b1;
+                    phase                        <= IDLE;
+                end
             end
         end
     end

@@ -24,9 +24,16 @@ module count_window #(
     phase_t                phase;
     logic [TIMER_BITS-1:0] timer;
     logic [BITS-1:0]       first;
-    logic [TIMER_BITS-1:0] last;
+    logic [TIMER_BITS-1:0] limit;
 
-    assign last = long_window ? TIMER_BITS'(LONG_CYCLES - 1) : TIMER_BITS'(SHORT_CYCLES - 1);
+    always_comb begin
+        if (phase == SETTLE)
+            limit = TIMER_BITS'(SETTLE_CYCLES - 1);
+        else if (long_window)
+            limit = TIMER_BITS'(LONG_CYCLES - 1);
+        else
+            limit = TIMER_BITS'(SHORT_CYCLES - 1);
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -41,26 +48,16 @@ module count_window #(
             if (start) begin
                 phase <= SETTLE;
                 timer <= '0;
-            end else begin
-                case (phase)
-                    SETTLE:
-                        if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
-                            phase <= COUNT;
-                            timer <= '0;
-                            first <= div_count;
-                        end else begin
-                            timer <= timer + 1'b1;
-                        end
-                    COUNT:
-                        if (timer == last) begin
-                            phase <= IDLE;
-                            count <= div_count - first;
-                            done  <= 1'b1;
-                        end else begin
-                            timer <= timer + 1'b1;
-                        end
-                    default: ;
-                endcase
+            end else if (phase != IDLE && timer != limit) begin
+                timer <= timer + 1'b1;
+            end else if (phase == SETTLE) begin
+                phase <= COUNT;
+                timer <= '0;
+                first <= div_count;
+            end else if (phase == COUNT) begin
+                phase <= IDLE;
+                count <= div_count - first;
+                done  <= 1'b1;
             end
         end
     end

@@ -115,7 +115,8 @@ module kvco_cal #(
                             done  <= 1'b1;
                             phase <= IDLE;
                         end
-                    default: ;
+                    default:
+                        phase <= IDLE;
                 endcase
             end
         end
