@@ -5,7 +5,7 @@
 // to 0.3 vdd and then to 0.65 vdd. The pump current is set so that Icp*R*Kvco/(2*pi*N)
 // *(b-1)/b lands on 4 MHz, which comes to 8 + icp = round(CAL_NUMERATOR/delta).
 // When that asks for an icp outside 0 to 15, or the count does not rise, icp is clipped
-// and cal_fail is held until reset. Dropping enable abandons a calibration in progress.
+// and cal_fail is held until reset.
 module kvco_cal #(
     parameter int unsigned CAL_NUMERATOR = 544
 ) (
@@ -69,6 +69,7 @@ module kvco_cal #(
             divide_start <= 1'b0;
             done         <= 1'b0;
 
+            // Abandoned when the sequencer moves on
             if (!enable) begin
                 phase <= IDLE;
                 pre   <= PRE_MID;

@@ -28,7 +28,8 @@ module lock_detect #(
     logic [RUN_BITS-1:0]  clean_cycles;
     logic [WIDE_BITS-1:0] wide_cycles;
 
-    // Wide sample and clear
+    // Wide sample and clear. A wide that rises right at the falling edge can leave the toggle
+    // metastable, but the PFD holds wide, so it is cleared and counted now or one cycle later.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             clear_toggle <= 1'b0;

@@ -4,7 +4,7 @@
 // A rate word whose N lies outside 12.8 to 19.2 is refused and sets write_refused
 // until the next accepted write. recip_n = round(2^21/N) is recomputed by a serial
 // divider whenever the active profile's N changes, so it cannot disagree with N for
-// longer than the 43 cycles of one division.
+// longer than two 43-cycle divisions.
 module regs #(
     parameter logic [29:0] K_RESET       = 30'(5000 << 16),
     parameter logic [3:0]  MU_FAST_RESET = 4'd1,
