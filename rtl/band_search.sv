@@ -41,6 +41,7 @@ module band_search #(
 
     // Count error in units of 2^-20 counts times nint
     logic [24:0]                  n_word;
+    logic [16:0]                  count_nint;
     logic signed [ERROR_BITS-1:0] error, margin;
     logic [ERROR_BITS-2:0]        lower_size, centre_size, upper_size;
 
@@ -49,9 +50,10 @@ module band_search #(
     endfunction
 
     assign n_word      = {nint, frac};
-    assign error       = $signed(ERROR_BITS'(window_count) * ERROR_BITS'({nint, 20'd0}))
+    assign count_nint  = 17'(window_count) * 17'(nint);
+    assign error       = $signed(ERROR_BITS'({count_nint, 20'd0}))
                        - $signed(ERROR_BITS'(COUNT_CYCLES) * ERROR_BITS'(n_word));
-    assign margin      = $signed(ERROR_BITS'(FAIL_MARGIN) * ERROR_BITS'({nint, 20'd0}));
+    assign margin      = $signed(ERROR_BITS'(FAIL_MARGIN * nint) << 20);
     assign lower_size  = size(lower_error);
     assign centre_size = size(centre_error);
     assign upper_size  = size(upper_error);
