@@ -59,6 +59,12 @@ class Noise:
     pfd_jitter_s: float = 0.0            # rms white jitter a reference edge, PFD
     ref_jitter_s: float = 0.0            # rms white jitter a reference edge, reference buffer
     bias_note: str = ""
+    ring_gamma_rms: float = 0.0          # ISF of a stage node, rms including dc
+    ring_gamma_dc: float = 0.0
+    ring_device_corner_hz: float = 0.0   # flicker corner of a stage node's current noise
+    ring_supply_dbc: float = 0.0         # part of ring_white_dbc from the starved supply node
+    pump_flicker_corner_hz: float = 0.0
+    dtc_code: int = 0                    # code at which dtc_jitter_s was taken
 
 
 @dataclass
