@@ -309,7 +309,9 @@ def held_deck(circuit, state, holds, probes, name, cap_probe=None, fmax=NOISE_FS
         if low.startswith(".ic"):
             continue
         if low.startswith(".options"):
-            line = re.sub(r"\s+klu\b", "", line, flags=re.IGNORECASE)
+            # An off band switch leaves its bank node floating at DC, which failed the
+            # operating point at ff, so every node gets 1 Tohm to ground.
+            line = re.sub(r"\s+klu\b", "", line, flags=re.IGNORECASE) + " rshunt=1e12"
         match = SOURCE.match(line)
         if match:
             source, plus, minus = match.group(1), match.group(2).lower(), match.group(3).lower()
@@ -477,7 +479,7 @@ def kick_pwl(times, charge):
 
 
 def kick_plan(targets, period, seed):
-    """Kick times, targets and settling periods: NODE_KICKS on the stage node, then SUPPLY_KICKS on each supply."""
+    """Kick times, targets and settling periods, one kick a window, at seeded phases."""
     rng = np.random.default_rng(seed)
     plan = []
     start = WARMUP + LEAD_PERIODS * period
@@ -537,9 +539,9 @@ def ring_noise(corner, folder, blocks, lock=None, seed=SEED):
         holds = {full: state[full] for full in held}
         probes = [f"xvco.{node}"] + [f"xvco.{s}" for s in supplies]
         _, spectra, cap = run_held(circuit, state, holds, probes, folder / "held",
-                                          f"point{index}", cap_probe=f"xvco.{node}")
+                                   f"point{index}", cap_probe=f"xvco.{node}")
         fits = {held[p]: densities(*spectra[p], carrier) for p in probes}
-        points.append((fits, cap, state))
+        points.append((fits, cap, state, spectra))
 
     # bias cell share of the supply node's noise, nbias held at the first point
     bias_note = ""
@@ -548,8 +550,7 @@ def ring_noise(corner, folder, blocks, lock=None, seed=SEED):
         state = points[0][2]
         holds = {full: state[full] for full in held} | {"nbias": state["nbias"]}
         _, cut, _ = run_held(circuit, state, holds, [supply], folder / "held", "nobias")
-        _, free, _ = run_held(circuit, state, {full: state[full] for full in held}, [supply],
-                              folder / "held", "withbias")
+        free = points[0][3]
         shares = []
         for freq in (1e4, OFFSET):
             with_bias = np.interp(np.log(freq), np.log(free[supply][0]), free[supply][1])
@@ -733,7 +734,7 @@ def edge_noise(corner, folder, blocks, carrier, vctrl, supply_state):
     spice.run("\n".join(deck) + "\n", folder, "chain")
     wave = spice.read_raw_all(folder / "chain.raw")
 
-    header = [f"* local noise of one stage", corner.includes().rstrip(),
+    header = ["* local noise of one stage", corner.includes().rstrip(),
               f".param rscale={corner.rscale} cscale={corner.cscale} cwire={corner.cwire}",
               f".temp {corner.temp}"]
     flat = flatten(circuit, text + BENCH_CELLS)
@@ -751,7 +752,6 @@ def edge_noise(corner, folder, blocks, carrier, vctrl, supply_state):
     state = state_at(wave, stop) | {k: v for k, v in supply_state.items() if k.startswith("xbias.")}
     holds = {"up": vdd, "upb": 0.0, "dn": vdd, "dnb": 0.0}
     pump = [line for line in circuit if not line.lower().startswith(("xdtc", "xpfd", "rcode"))]
-    pump = [line.replace(".options method=trap", ".options method=trap rshunt=1e12") for line in pump]
     _, spectra, _ = run_held(pump, state | holds, holds, ["vlock"], folder / "held", "pump")
     white, flicker = split_noise(*spectra["vlock"], NOISE_FSTOP)
     return {"code": code, "dtc": jitter["dtc"], "ref": jitter["ref"],
