@@ -1,0 +1,297 @@
+"""vista_logic in Icarus under cocotb, closed around the sampled plant."""
+import heapq
+import itertools
+import json
+import os
+import sys
+from collections import deque
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.triggers import Timer
+
+from model import measure
+from model.blocks import Blocks
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "vista_logic"
+PS = 1e-12
+SEED = 1
+
+# Register map
+CTRL, RATE_A, RATE_B, MU, K_INIT, STATUS, K_READ = 0, 1, 2, 3, 4, 8, 9
+ENABLE, RATE, LMS_EN, TRIM_EN = 1, 2, 4, 8
+CTRL_RESET = ENABLE | LMS_EN | TRIM_EN
+K_ONE = 1 << 16
+
+RESET_CYCLES = 4
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def rate_word(n_ratio):
+    nint = int(n_ratio)
+    return (nint << 20) | round((n_ratio - nint) * 2**20)
+
+
+def ratio_of(word):
+    return (word >> 20 & 0x1F) + (word & 0xFFFFF) / 2**20
+
+
+def status_fields(status):
+    status = int(status)
+    return {"locked": status & 1, "cal_fail": status >> 1 & 1, "band_fail": status >> 2 & 1,
+            "write_refused": status >> 3 & 1, "band": status >> 4 & 0x1F,
+            "icp": status >> 9 & 0xF, "trim": status >> 13 & 0x1F, "state": status >> 18 & 7}
+
+
+class Loop:
+    """The logic and the plant, one event list in time order.
+
+    The plant integrates forward to each div edge and reports the reference,
+    refd and wide events on the way. We replay them into the simulator,
+    read the logic's outputs a step after the edge that moves them, and hand
+    them to the plant for the next div edge. A setting from the reference
+    domain (band, icp, pre) therefore reaches the plant up to one div period
+    late, which band search and the Kvco counts, waiting 100 ns before they
+    count, do not see.
+    """
+
+    def __init__(self, dut, plant, actions=None):
+        self.dut = dut
+        self.plant = plant
+        self.tref = plant.tref
+        self.actions = actions or {}
+        self.queue = []
+        self.order = itertools.count()
+        self.moduli = deque()
+        self.cycle = 0
+        self.wide = 0
+        self.write_cycles = 0
+        self.read_addr = K_READ
+        self.k = self.status = 0
+        self.rows = {name: [] for name in measure.FIELDS if name != "error"}
+        self.edges = []
+
+        # Handles, fetched once
+        self.ref_clk, self.div, self.rst_n = dut.ref_clk, dut.div, dut.rst_n
+        self.sense_in, self.wide_in = dut.sense, dut.wide
+        self.reg_we, self.reg_addr, self.reg_wdata = dut.reg_we, dut.reg_addr, dut.reg_wdata
+        self.reg_rdata = dut.reg_rdata
+
+    def _push(self, time, kind, value=0):
+        heapq.heappush(self.queue, (round(time / PS), next(self.order), kind, value))
+
+    def _step_plant(self):
+        if not self.moduli:
+            raise HarnessError("no modulus queued for the next div edge")
+        self.plant.next_div(self.moduli.popleft())
+        for event in self.plant.events:
+            self._push(event.time, event.kind, event.value)
+        self.plant.events.clear()
+
+    def _read_divider_side(self):
+        dut = self.dut
+        modulus = int(dut.p.value)
+        self.plant.code = int(dut.code.value)
+        self.plant.trim = int(dut.trim.value)
+        self.moduli.append(modulus)
+
+    def _read_reference_side(self):
+        dut, plant = self.dut, self.plant
+        plant.band = int(dut.band.value)
+        plant.icp = int(dut.icp.value)
+        plant.pre = int(dut.pre.value)
+        if int(dut.wide_clear.value):
+            self.wide = 0
+            self.wide_in.value = 0
+
+    def _log_row(self):
+        dut, plant, rows = self.dut, self.plant, self.rows
+        if self.write_cycles == 0:
+            word = int(self.reg_rdata.value)
+            if self.read_addr == K_READ:
+                self.k = word & 0x3FFFFFFF
+            else:
+                self.status = word
+        rows["time"].append(self.cycle * self.tref + plant.ref_start)
+        rows["freq"].append(plant.frequency())
+        rows["vctrl"].append(plant.vctrl)
+        rows["code"].append(plant.code)
+        rows["k"].append(self.k / K_ONE)
+        rows["trim"].append(plant.trim)
+        rows["band"].append(plant.band)
+        rows["icp"].append(plant.icp)
+        rows["locked"].append(int(dut.locked.value))
+        rows["cal_fail"].append(int(dut.cal_fail.value))
+        rows["band_fail"].append(int(dut.band_fail.value))
+        rows["status"].append(self.status)
+
+    def _registers(self):
+        """Drive the next write of this cycle's actions, else alternate the two reads."""
+        if self.write_cycles:
+            self.write_cycles -= 1
+            if self.write_cycles:
+                return
+            self.reg_we.value = 0
+        writes = self.pending_writes
+        if writes:
+            addr, data = writes.popleft()
+            self.reg_we.value = 1
+            self.reg_addr.value = addr
+            self.reg_wdata.value = data
+            self.write_cycles = 2
+            return
+        self.read_addr = STATUS if self.read_addr == K_READ else K_READ
+        self.reg_addr.value = self.read_addr
+
+    def _act(self):
+        for action in self.actions.get(self.cycle, ()):
+            if "write" in action:
+                addr, data = action["write"]
+                self.pending_writes.append((addr, data))
+            if "plant" in action:
+                for name, value in action["plant"].items():
+                    if not hasattr(self.plant, name):
+                        raise HarnessError(f"the plant has no setting {name}")
+                    setattr(self.plant, name, value)
+
+    async def run(self, cycles):
+        dut, plant = self.dut, self.plant
+        self.pending_writes = deque()
+        self.ref_clk.value = 0
+        self.div.value = 0
+        self.rst_n.value = 0
+        self.sense_in.value = 0
+        self.wide_in.value = 0
+        self.reg_we.value = 0
+        self.reg_wdata.value = 0
+        self.reg_addr.value = self.read_addr
+        await Timer(1, unit="ps")
+
+        # The divider takes p one cycle late, so two moduli are queued from reset
+        self.moduli.extend([int(dut.p.value)] * 2)
+        self._step_plant()
+        high = DIV_HIGH_PERIODS
+        now = 0
+
+        while self.cycle < cycles:
+            tick, _, kind, value = heapq.heappop(self.queue)
+            if tick > now:
+                await Timer(tick - now, unit="ps")
+                now = tick
+            if kind == "ref":
+                self.ref_clk.value = 1
+                self._push(tick * PS + self.tref / 2, "ref_fall")
+            elif kind == "ref_fall":
+                self.ref_clk.value = 0
+                self._push((tick + 1) * PS, "ref_late")
+            elif kind == "ref_late":
+                if self.cycle == RESET_CYCLES:
+                    self.rst_n.value = 1
+                self._read_reference_side()
+                self._log_row()
+                self.cycle += 1
+                self._act()
+                self._registers()
+            elif kind == "refd":
+                self.sense_in.value = value
+            elif kind == "wide":
+                self.wide = 1
+                self.wide_in.value = 1
+            elif kind == "div":
+                self.div.value = 1
+                self.edges.append((tick * PS, value))
+                self._push((tick + 1) * PS, "div_late")
+                self._push(tick * PS + high / plant.frequency(), "div_fall")
+            elif kind == "div_late":
+                self._read_divider_side()
+                self._step_plant()
+            elif kind == "div_fall":
+                self.div.value = 0
+            elif kind != "reset":
+                raise HarnessError(f"unknown plant event {kind}")
+
+    def log(self):
+        """Per-cycle arrays, with the phase error of each refd edge against the nearest div edge."""
+        rows = {name: np.asarray(values, dtype=float) for name, values in self.rows.items()}
+        count = rows["time"].size
+        refd = np.asarray(self.plant.refd_times[:count], dtype=float)
+        div = np.asarray([time for time, _ in self.edges], dtype=float)
+        error = np.full(count, np.nan)
+        if div.size and refd.size:
+            index = np.clip(np.searchsorted(div, refd), 1, div.size - 1) if div.size > 1 else np.zeros(refd.size, int)
+            before = div[np.maximum(index - 1, 0)]
+            after = div[index]
+            nearest = np.where(np.abs(before - refd) < np.abs(after - refd), before, after)
+            paired = np.abs(nearest - refd) < self.tref / 2
+            error[:refd.size] = np.where(paired, nearest - refd, np.nan)
+        rows["error"] = error
+        rows["edge_time"] = div
+        rows["edge_modulus"] = np.asarray([modulus for _, modulus in self.edges], dtype=float)
+        return rows
+
+
+DIV_HIGH_PERIODS = 2
+
+
+def plant_of(script):
+    from model.plant import Plant
+
+    blocks = Blocks.load(script["blocks"])
+    return Plant(blocks, **script.get("plant", {}))
+
+
+@cocotb.test()
+async def closed_loop(dut):
+    script = json.loads(Path(os.environ["VISTA_SCRIPT"]).read_text())
+    plant = plant_of(script)
+    actions = {}
+    for action in script.get("actions", []):
+        actions.setdefault(int(action["cycle"]), []).append(action)
+    loop = Loop(dut, plant, actions)
+    await loop.run(int(script["cycles"]))
+    measure.save(script["log"], loop.log())
+
+
+# Bench side
+
+def sources():
+    found = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.stem == TOP for path in found):
+        raise HarnessError(f"rtl/{TOP}.sv is missing")
+    return found
+
+
+def build(folder, parameters=None):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=Path(folder),
+                 parameters=parameters or {}, timescale=("1ns", "1ps"), always=True,
+                 log_file=Path(folder) / "build.log")
+    return runner
+
+
+def simulate(runner, folder, name, script):
+    """Run one script in the built simulator and return its log."""
+    from cocotb_tools.check_results import get_results
+
+    folder = Path(folder)
+    case = folder / name
+    case.mkdir(parents=True, exist_ok=True)
+    script = dict(script, log=str(case / "log.npz"))
+    (case / "script.json").write_text(json.dumps(script, indent=1))
+    environment = {"VISTA_SCRIPT": str(case / "script.json"),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path)}
+    results = runner.test(test_module="model.harness", hdl_toplevel=TOP, build_dir=folder,
+                          test_dir=case, seed=SEED, extra_env=environment,
+                          timescale=("1ns", "1ps"), log_file=case / "sim.log")
+    total, failed = get_results(results)
+    if total != 1 or failed:
+        raise HarnessError(f"{name}: the cocotb run failed, see {case / 'sim.log'}")
+    return measure.load(case / "log.npz")

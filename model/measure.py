@@ -1,0 +1,149 @@
+"""Measurements on the per-cycle logs of the logic closed around the plant."""
+from pathlib import Path
+
+import numpy as np
+
+FIELDS = ("time", "freq", "vctrl", "error", "code", "k", "trim", "band", "icp", "locked",
+          "cal_fail", "band_fail", "status")
+EDGE_FIELDS = ("edge_time", "edge_modulus")
+
+# A cycle with no div edge near its refd edge has no phase error
+MAY_LACK = ("error",)
+
+# 4-term Blackman-Harris: sidelobes under -92 dB, main lobe four bins each side
+WINDOW_TERMS = (0.35875, 0.48829, 0.14128, 0.01168)
+LOBE = 4
+
+
+class LogError(ValueError):
+    pass
+
+
+def _equal_arrays(log, names):
+    missing = [name for name in names if name not in log]
+    if missing:
+        raise LogError(f"log lacks {', '.join(missing)}")
+    arrays = {name: np.asarray(log[name], dtype=float) for name in names}
+    length = arrays[names[0]].size
+    for name, values in arrays.items():
+        if values.ndim != 1 or values.size != length:
+            raise LogError(f"log field {name} has {values.size} entries against {length}")
+        if name not in MAY_LACK and not np.all(np.isfinite(values)):
+            raise LogError(f"log field {name} holds a non-finite entry")
+    if np.any(np.diff(arrays[names[0]]) <= 0):
+        raise LogError(f"log field {names[0]} must rise")
+    return arrays
+
+
+def check(log):
+    """Arrays of one log: the cycle fields equal in length, the div edges in their own pair."""
+    arrays = _equal_arrays(log, FIELDS)
+    if arrays["time"].size == 0:
+        raise LogError("log is empty")
+    arrays.update(_equal_arrays(log, EDGE_FIELDS))
+    return arrays
+
+
+def save(path, log):
+    arrays = check(log)
+    with open(path, "wb") as stream:
+        np.savez(stream, **arrays)
+
+
+def load(path):
+    try:
+        with np.load(Path(path)) as data:
+            log = {name: data[name] for name in data.files}
+    except (OSError, ValueError, EOFError) as exc:
+        raise LogError(f"{path}: {exc}") from exc
+    return check(log)
+
+
+def settle_time(time, freq, target, ppm=100.0, start=0.0, hold=500):
+    """Time from start until freq stays within ppm of target to the end of the log.
+
+    A log whose last `hold` entries are not all inside gives infinity, since
+    staying there cannot be shown.
+    """
+    time = np.asarray(time, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if time.size == 0 or time.shape != freq.shape or target <= 0:
+        raise LogError("settle_time needs equal non-empty time and frequency")
+    if not np.all(np.isfinite(freq)):
+        raise LogError("frequency log holds a non-finite entry")
+    after = time >= start
+    if np.count_nonzero(after) < hold:
+        raise LogError(f"fewer than {hold} cycles logged after {start:g} s")
+    inside = np.abs(freq[after] / target - 1) <= ppm * 1e-6
+    if not np.all(inside[-hold:]):
+        return np.inf
+    outside = np.nonzero(~inside)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    return time[after][first] - start
+
+
+def gain_error_pct(k, k_true):
+    """Signed gain error of K against the DTC's true gain, in percent."""
+    k = np.asarray(k, dtype=float)
+    if k.size == 0 or not np.all(np.isfinite(k)) or not k_true > 0:
+        raise LogError("gain error needs finite K values and a positive true gain")
+    return 100.0 * (np.mean(k) / k_true - 1.0)
+
+
+def output_phase(div_time, modulus, f_out):
+    """Output phase error in radians at each div edge against an ideal clock at f_out.
+
+    Div edge n comes after exactly sum(modulus[:n]) ring periods, so an ideal
+    clock reaches the same count at that sum over f_out.
+    """
+    div_time = np.asarray(div_time, dtype=float)
+    modulus = np.asarray(modulus, dtype=float)
+    if div_time.size < 2 or div_time.shape != modulus.shape or not np.all(np.isfinite(div_time)):
+        raise LogError("output phase needs finite div edges and one modulus each")
+    count = np.concatenate(([0.0], np.cumsum(modulus[1:])))
+    error = div_time - div_time[0] - count / f_out
+    return 2 * np.pi * f_out * error
+
+
+def window(length):
+    x = 2 * np.pi * np.arange(length) / length
+    return sum((-1) ** i * a * np.cos(i * x) for i, a in enumerate(WINDOW_TERMS))
+
+
+def spur_dbc(phase):
+    """Largest spur of a sampled phase in dBc, and its frequency as a share of the sample rate.
+
+    The phase is detrended, windowed and transformed. A spur's power is the sum
+    over its main lobe and the lobe's mirror, halved, so a tone close to half
+    the sample rate, whose lobes overlap, is still counted once.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < 16 * LOBE or not np.all(np.isfinite(phase)):
+        raise LogError("spur needs a finite phase record of at least 64 cycles")
+    length = phase.size
+    index = np.arange(length)
+    phase = phase - np.polyval(np.polyfit(index, phase, 1), index)
+    weights = window(length)
+    power = np.abs(np.fft.fft(weights * phase)) ** 2
+
+    half = length // 2
+    candidates = np.arange(LOBE + 2, half + 1)
+    peak = candidates[np.argmax(power[candidates])]
+    lobe = np.arange(peak - LOBE, peak + LOBE + 1) % length
+    bins = np.union1d(lobe, (-lobe) % length)
+    total = power[bins].sum() / 2
+    amplitude = 2 * np.sqrt(total / (length * np.sum(weights ** 2)))
+    if amplitude <= 0:
+        return -np.inf, peak / length
+    return 20 * np.log10(amplitude / 2), peak / length
+
+
+def worst(results, key=lambda value: value):
+    """The (name, value) pair whose key is largest; NaN or nothing raises."""
+    if not results:
+        raise LogError("no results to pick the worst from")
+    for name, value in results.items():
+        if value is None or np.isnan(value):
+            raise LogError(f"result {name} is missing")
+    name = max(results, key=lambda item: key(results[item]))
+    return name, results[name]

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import LogError
+
+FREF = 250e6
+TREF = 1 / FREF
+
+
+def tone(length, share, amplitude, phase=0.3):
+    return amplitude * np.cos(2 * np.pi * share * np.arange(length) + phase)
+
+
+@pytest.mark.parametrize("share", [0.01234, 0.1717, 0.3, 0.4871])
+def test_spur_of_a_known_tone(share):
+    amplitude = 0.02                       # rad, so sidebands at -40 dBc
+    phase = tone(16384, share, amplitude)
+    phase += np.random.default_rng(1).normal(0, 1e-5, phase.size)
+    dbc, found = measure.spur_dbc(phase)
+    assert dbc == pytest.approx(20 * np.log10(amplitude / 2), abs=0.5)
+    assert found == pytest.approx(share, abs=5 / phase.size)
+
+
+def test_spur_scales_with_amplitude_and_ignores_a_ramp():
+    base = tone(8192, 0.2, 0.01)
+    ramp = 1e-3 * np.arange(base.size)
+    low, _ = measure.spur_dbc(base + ramp)
+    high, _ = measure.spur_dbc(2 * base)
+    assert high - low == pytest.approx(20 * np.log10(2), abs=0.1)
+
+
+def test_spur_picks_the_larger_of_two_tones_in_either_order():
+    small = tone(8192, 0.05, 0.001)
+    large = tone(8192, 0.33, 0.004)
+    assert measure.spur_dbc(small + large)[1] == pytest.approx(0.33, abs=1e-3)
+    assert measure.spur_dbc(3 * small + 0.5 * large)[1] == pytest.approx(0.05, abs=1e-3)
+
+
+def test_spur_refuses_short_or_garbled_records():
+    with pytest.raises(LogError):
+        measure.spur_dbc(np.zeros(10))
+    bad = tone(1024, 0.1, 0.01)
+    bad[7] = np.nan
+    with pytest.raises(LogError):
+        measure.spur_dbc(bad)
+
+
+def test_output_phase_of_a_slow_edge():
+    f_out = 16.25 * FREF
+    moduli = np.array([16, 16, 17, 16, 16, 17, 16, 16])
+    ideal = np.concatenate(([0.0], np.cumsum(moduli[1:]))) / f_out
+    late = ideal.copy()
+    late[5] += 10e-12
+    phase = measure.output_phase(late, moduli, f_out)
+    assert phase[5] == pytest.approx(2 * np.pi * f_out * 10e-12)
+    assert np.abs(np.delete(phase, 5)).max() < 1e-9
+    with pytest.raises(LogError):
+        measure.output_phase(late[:-1], moduli, f_out)
+
+
+def test_settle_time_needs_the_frequency_to_stay():
+    time = np.arange(3000) * TREF
+    target = 4e9
+    freq = np.full(time.size, target * (1 + 300e-6))
+    freq[1000:] = target * (1 + 50e-6)
+    freq[1200] = target * (1 - 150e-6)
+    assert measure.settle_time(time, freq, target) == pytest.approx(1201 * TREF)
+    assert measure.settle_time(time, freq, target, start=100 * TREF) == pytest.approx(1101 * TREF)
+    assert measure.settle_time(time, np.full(time.size, target * (1 + 99e-6)), target) == 0.0
+
+    # Too short a stay, and never inside
+    freq[2800] = target * 1.01
+    assert measure.settle_time(time, freq, target) == np.inf
+    assert measure.settle_time(time, freq, 3e9) == np.inf
+    with pytest.raises(LogError):
+        measure.settle_time(time[:100], freq[:100], target)
+
+
+def test_gain_error_sign_and_factor():
+    assert measure.gain_error_pct([1300, 1300], 1000) == pytest.approx(30.0)
+    assert measure.gain_error_pct([700], 1000) == pytest.approx(-30.0)
+    assert measure.gain_error_pct([1010, 1030], 1000) == pytest.approx(2.0)
+    with pytest.raises(LogError):
+        measure.gain_error_pct([], 1000)
+    with pytest.raises(LogError):
+        measure.gain_error_pct([1000], 0)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst({"up": 1.5, "down": -2.5}, key=abs) == ("down", -2.5)
+    assert measure.worst({"down": -2.5, "up": 1.5}, key=abs) == ("down", -2.5)
+    assert measure.worst({"a": -40.0, "b": -35.0}) == ("b", -35.0)
+    assert measure.worst({"b": -35.0, "a": -40.0}) == ("b", -35.0)
+    assert measure.worst({"a": 3.0, "b": np.inf}) == ("b", np.inf)
+    with pytest.raises(LogError):
+        measure.worst({})
+    with pytest.raises(LogError):
+        measure.worst({"a": 1.0, "b": np.nan})
+
+
+def log_of(length):
+    log = {name: np.zeros(length) for name in measure.FIELDS}
+    log["time"] = np.arange(length) * TREF
+    log["error"][:3] = np.nan
+    log["edge_time"] = np.arange(length) * TREF + 0.1e-9
+    log["edge_modulus"] = np.full(length, 16)
+    return log
+
+
+def test_log_round_trip_and_garbled_logs(tmp_path):
+    path = tmp_path / "run.npz"
+    measure.save(path, log_of(50))
+    assert measure.load(path)["time"].size == 50
+
+    with pytest.raises(LogError):
+        measure.check(log_of(0))
+    short = log_of(50)
+    short["k"] = short["k"][:-1]
+    with pytest.raises(LogError):
+        measure.check(short)
+    lacking = log_of(50)
+    del lacking["freq"]
+    with pytest.raises(LogError):
+        measure.check(lacking)
+    backward = log_of(50)
+    backward["time"][10] = 0
+    with pytest.raises(LogError):
+        measure.check(backward)
+    no_edges = log_of(50)
+    del no_edges["edge_modulus"]
+    with pytest.raises(LogError):
+        measure.check(no_edges)
+    garbled = log_of(50)
+    garbled["k"][4] = np.nan
+    with pytest.raises(LogError):
+        measure.check(garbled)
+
+    (tmp_path / "garbled.npz").write_bytes(b"not a log")
+    with pytest.raises(LogError):
+        measure.load(tmp_path / "garbled.npz")
+    with pytest.raises(LogError):
+        measure.load(tmp_path / "missing.npz")
