@@ -1,0 +1,347 @@
+"""Analog part of the loop, stepped edge by edge: DTC, PFD, pump, filter, ring and divider.
+
+Times are seconds from the plant's own zero. Reference edge k (ref_clk, before the DTC) is at
+ref_start + k*Tref. Every call integrates the plant forward in time and never backward.
+
+    plant = Plant(blocks, band=9, icp=8, trim=16, pre=2, vctrl=None, phase=0.0, ref_start=0.0,
+                  pump_seed=None, dtc_seed=None, offset_ppm=0.0, temp=None,
+                  noise=None, seed=1)
+
+    plant.band, plant.icp, plant.trim, plant.pre, plant.code, plant.temp, plant.offset_ppm
+        settings; a change takes effect from plant.time, the time the plant has reached
+    plant.next_div(modulus) -> time of the next rising div edge
+        the divider counts `modulus` ring periods from the ring edge that launched the last div
+        edge and the div edge follows that ring edge by the divider's delay; every reference
+        edge, refd edge and PFD reset before it is applied on the way
+    plant.advance(time)
+        integrates up to `time` without a div edge, to change a setting at that time; if the
+        ring passes the modulus meanwhile, the next next_div raises PlantError
+    plant.events
+        list of Event(time, kind, value) in time order, which a caller may empty:
+        "ref" (value k), "refd" (value: sense after this edge), "div" (value: modulus),
+        "wide" (value 1: UP or DN has run alone for WIDE_S, the PFD holds wide from here)
+    plant.refd_times, plant.div_times
+        every refd and div edge so far
+    plant.vctrl, plant.v_c1, plant.phase, plant.time, plant.frequency()
+        state: filter voltages, ring periods since the last launching ring edge, ring frequency
+
+The code on the DTC is taken at the reference edge, so a caller sets plant.code after each
+div edge as the logic does, and it applies from the next reference edge. With pre != 0 the
+ladder holds vctrl and C1, the pump is ignored, and the ring runs at the ladder voltage, which
+is how band search and the Kvco counts run open loop.
+
+The PFD is a tri-state detector: refd sets UP, div sets DN, and both clear OVERLAP_S after
+the later of the two (its AND reset), so a missing edge gives a cycle slip and not a pairing
+error. sense is sampled at each refd edge: 1 when div rose before refd by more than the
+measured sense offset (a negative offset means div must lead) and is still high.
+
+Noise is off unless `noise` (a model.blocks.Noise) is given. It then adds white jitter on
+every refd edge (ref_jitter_s, dtc_jitter_s and pfd_jitter_s), white pump current noise while
+a source conducts (pump_a2_per_hz), and the ring's white and flicker FM from ring_white_dbc
+at 1 MHz and ring_flicker_corner_hz, all from numpy's default_rng(seed).
+"""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.blocks import BlocksError
+
+PRECHARGE_FRACTION = {1: 0.3, 2: 0.5, 3: 0.65}
+OVERLAP_S = 86e-12
+WIDE_S = 150e-12
+DIV_HIGH_PERIODS = 2
+NEWTON_STEPS = 30
+
+NODES, WEIGHTS = np.polynomial.legendre.leggauss(6)
+
+# Flicker FM as a bank of Lorentzians, two poles an octave
+FLICKER_LOW_HZ = 1e3
+FLICKER_RATIO = 2.0
+
+
+class PlantError(RuntimeError):
+    pass
+
+
+@dataclass
+class Event:
+    time: float
+    kind: str
+    value: int
+
+
+class Filter:
+    """R in series with C1, C2 across, driven by a constant current between events."""
+
+    def __init__(self, r, c1, c2):
+        self.r, self.c1, self.c2 = r, c1, c2
+        self.total = c1 + c2
+        self.tau = r * c1 * c2 / self.total
+
+    def state(self, v_c1, vctrl, current, t):
+        """Voltages (v_c1, vctrl) after t seconds of `current`; t may be an array."""
+        charge = self.c1 * v_c1 + self.c2 * vctrl + current * t
+        settled = current * self.r * self.c1 / self.total
+        if self.c2 > 0:
+            across = settled + (vctrl - v_c1 - settled) * np.exp(-np.asarray(t) / self.tau)
+        else:
+            across = current * self.r + 0 * np.asarray(t)
+        low = (charge - self.c2 * across) / self.total
+        return low, low + across
+
+
+class Plant:
+    def __init__(self, blocks, band=0, icp=8, trim=16, pre=2, vctrl=None, phase=0.0,
+                 ref_start=0.0, pump_seed=None, dtc_seed=None, offset_ppm=0.0, temp=None,
+                 noise=None, seed=1, overlap_s=OVERLAP_S, wide_s=WIDE_S):
+        blocks.check()
+        self.blocks = blocks
+        self.tref = 1 / blocks.fref
+        self.filter = Filter(blocks.filter.r, blocks.filter.c1, blocks.filter.c2)
+        self.ring_vctrl = np.asarray(blocks.ring.vctrl, float)
+        self.curves = {}
+        self.band, self.icp, self.trim, self.pre, self.code = band, icp, trim, pre, 0
+        self.offset_ppm = offset_ppm
+        self.temp = blocks.temp if temp is None else temp
+        self.overlap_s, self.wide_s = overlap_s, wide_s
+
+        # DTC curve
+        self.dtc_codes = np.asarray(blocks.dtc.codes, float)
+        if dtc_seed is None:
+            self.dtc_delay = np.asarray(blocks.dtc.delay, float)
+        elif dtc_seed in blocks.dtc.seeds:
+            self.dtc_delay = np.asarray(blocks.dtc.seeds[dtc_seed], float)
+        else:
+            raise BlocksError(f"no DTC mismatch seed {dtc_seed}")
+
+        # Pump at icp = 8, trim = 16
+        pump = blocks.pump
+        if pump_seed is None:
+            self.up_8 = self.dn_8 = 16 * pump.unit_a
+        elif pump_seed in pump.up_a:
+            self.up_8, self.dn_8 = pump.up_a[pump_seed], pump.dn_a[pump_seed]
+        else:
+            raise BlocksError(f"no pump mismatch seed {pump_seed}")
+
+        # State
+        self.time = 0.0
+        self.phase = phase
+        start = self.precharge_v(pre or 2) if vctrl is None else vctrl
+        self.v_c1 = self.vctrl = start
+        self.ref_start = ref_start
+        self.ref_index = 0
+        self.pending = []
+        self.up = self.dn = False
+        self.on_since = None
+        self.reset_at = None
+        self.wide_at = None
+        self.last_div = -math.inf
+        self.events, self.refd_times, self.div_times = [], [], []
+
+        # Noise
+        self.rng = np.random.default_rng(seed)
+        self.noise = noise
+        self.fm = 0.0
+        self.flicker = np.zeros(0)
+        if noise is not None:
+            self._noise_setup(noise)
+
+    # Block curves
+
+    def precharge_v(self, pre):
+        table = self.blocks.filter.precharge_v
+        if pre in table:
+            return table[pre]
+        return PRECHARGE_FRACTION[pre] * self.blocks.vdd
+
+    def ring(self, vctrl, band=None):
+        """Ring frequency of a band at vctrl, linear beyond the measured points."""
+        x, freq, floor = self._curve(self.band if band is None else band)
+        scale = (1 + self.blocks.ring.drift_per_k * (self.temp - self.blocks.temp)) \
+            * (1 + self.offset_ppm * 1e-6) * (1 + self.fm)
+        return np.maximum(np.interp(vctrl, x, freq), floor) * scale
+
+    def _curve(self, band):
+        if band not in self.curves:
+            x = self.ring_vctrl
+            freq = np.asarray(self.blocks.ring.freq[band], float)
+            # end points a volt out carry the end slopes
+            low = freq[0] - (freq[1] - freq[0]) / (x[1] - x[0])
+            high = freq[-1] + (freq[-1] - freq[-2]) / (x[-1] - x[-2])
+            self.curves[band] = (np.concatenate(([x[0] - 1], x, [x[-1] + 1])),
+                                 np.concatenate(([low], freq, [high])), 0.01 * freq.min())
+        return self.curves[band]
+
+    def frequency(self):
+        return float(self.ring(self.precharge_v(self.pre) if self.pre else self.vctrl))
+
+    def dtc(self, code):
+        return float(np.interp(code, self.dtc_codes, self.dtc_delay))
+
+    def currents(self):
+        scale = (8 + self.icp) / 16
+        return self.up_8 * scale, self.dn_8 * scale * (1 + self.blocks.pump.trim_step * (self.trim - 16))
+
+    # Noise sources
+
+    def _noise_setup(self, noise):
+        self.edge_sigma = math.sqrt(noise.ref_jitter_s ** 2 + noise.dtc_jitter_s ** 2
+                                    + noise.pfd_jitter_s ** 2)
+        carrier = noise.ring_carrier_hz or float(np.median(list(self.blocks.ring.freq.values())))
+        # white FM: L(f) = c*f0^2/f^2, so the ring's timing variance grows as c*t
+        self.jitter_c = 10 ** (noise.ring_white_dbc / 10) * 1e12 / carrier ** 2 \
+            if noise.ring_white_dbc else 0.0
+        self.white_sigma = math.sqrt(self.jitter_c / self.tref)
+        corner = noise.ring_flicker_corner_hz
+        if self.jitter_c and corner:
+            count = int(math.ceil(math.log(self.blocks.fref / 2 / FLICKER_LOW_HZ, FLICKER_RATIO))) + 1
+            self.poles = FLICKER_LOW_HZ * FLICKER_RATIO ** np.arange(count)
+            self.decay = np.exp(-2 * math.pi * self.poles * self.tref)
+            self.flicker_sigma = math.sqrt(2 * self.jitter_c * corner * math.log(FLICKER_RATIO))
+            self.flicker = self.rng.standard_normal(count) * self.flicker_sigma
+
+    def _fm_step(self):
+        """Fractional frequency noise of the ring for the next reference period."""
+        if self.noise is None or not self.jitter_c:
+            return
+        if self.flicker.size:
+            kick = self.rng.standard_normal(self.flicker.size)
+            self.flicker = self.decay * self.flicker + np.sqrt(1 - self.decay ** 2) * self.flicker_sigma * kick
+        self.fm = self.white_sigma * self.rng.standard_normal() + float(np.sum(self.flicker))
+
+    # Integration between events
+
+    def _current(self, span):
+        if self.pre or not (self.up or self.dn):
+            return 0.0
+        up, dn = self.currents()
+        current = up * self.up - dn * self.dn
+        if self.noise is not None and self.noise.pump_a2_per_hz and span > 0:
+            current += self.rng.standard_normal() * math.sqrt(self.noise.pump_a2_per_hz / (2 * span))
+        return current
+
+    def _phase_gain(self, current, span):
+        """Ring periods gained in `span` seconds of `current`, by Gauss-Legendre."""
+        if span <= 0:
+            return 0.0
+        if self.pre:
+            return float(self.ring(self.precharge_v(self.pre))) * span
+        t = span / 2 * (NODES + 1)
+        _, vctrl = self.filter.state(self.v_c1, self.vctrl, current, t)
+        return float(np.dot(WEIGHTS, self.ring(vctrl))) * span / 2
+
+    def _segment(self, span, target=None):
+        """Integrate up to `span` seconds at a constant pump current. With `target`, stop
+        early where the phase reaches it and return the time taken, else None."""
+        current = self._current(span)
+        gain = self._phase_gain(current, span)
+        taken = span
+        reached = None
+        if target is not None and self.phase + gain >= target:
+            need = target - self.phase
+            low, high = 0.0, span
+            t = min(span, need / self.frequency())
+            for _ in range(NEWTON_STEPS):
+                partial = self._phase_gain(current, t)
+                if abs(partial - need) < 1e-9:
+                    break
+                low, high = (t, high) if partial < need else (low, t)
+                _, vctrl = self.filter.state(self.v_c1, self.vctrl, current, t)
+                step = t - (partial - need) / float(self.ring(vctrl))
+                t = step if low < step < high else (low + high) / 2
+            else:
+                raise PlantError("the ring edge was not found")
+            taken = reached = t
+            gain = need
+        self.phase += gain
+        if self.pre:
+            self.v_c1 = self.vctrl = self.precharge_v(self.pre)
+        else:
+            self.v_c1, self.vctrl = (float(v) for v in self.filter.state(self.v_c1, self.vctrl, current, taken))
+        self.time += taken
+        return reached
+
+    # PFD and edges
+
+    def _next_event(self):
+        """(time, kind) of the next reference, refd, reset or wide event."""
+        candidates = [(self.ref_start + self.ref_index * self.tref, "ref")]
+        if self.pending:
+            candidates.append((self.pending[0], "refd"))
+        if self.reset_at is not None:
+            candidates.append((self.reset_at, "reset"))
+        if self.wide_at is not None:
+            candidates.append((self.wide_at, "wide"))
+        return min(candidates)
+
+    def _apply(self, time, kind):
+        if kind == "ref":
+            self._fm_step()
+            refd = time + self.dtc(self.code)
+            if self.noise is not None and self.edge_sigma:
+                refd += self.edge_sigma * self.rng.standard_normal()
+            self.pending.append(max(refd, time))
+            self.pending.sort()
+            self.events.append(Event(time, "ref", self.ref_index))
+            self.ref_index += 1
+        elif kind == "refd":
+            self.pending.pop(0)
+            high = DIV_HIGH_PERIODS / self.frequency()
+            lead = time - self.last_div
+            sense = int(-lead < self.blocks.pump.sense_offset_s and lead < high)
+            self.refd_times.append(time)
+            self.events.append(Event(time, "refd", sense))
+            self._set(up=True)
+        elif kind == "reset":
+            self.up = self.dn = False
+            self.reset_at = self.wide_at = self.on_since = None
+        elif kind == "wide":
+            self.events.append(Event(time, "wide", 1))
+            self.wide_at = None
+
+    def _set(self, up=False, dn=False):
+        if self.reset_at is not None:
+            return
+        was_on = self.up or self.dn
+        self.up |= up
+        self.dn |= dn
+        if self.up and self.dn:
+            self.reset_at = self.time + self.overlap_s
+            self.wide_at = None
+        elif not was_on:
+            self.on_since = self.time
+            self.wide_at = self.time + self.wide_s
+
+    def _run(self, until=None, target=None):
+        """Apply every event up to `until`, or until the phase reaches `target`."""
+        while True:
+            time, kind = self._next_event()
+            if until is not None and time > until:
+                time, kind = until, None
+            reached = self._segment(max(time - self.time, 0.0), target)
+            if reached is not None:
+                return self.time
+            if kind is None:
+                return self.time
+            self._apply(time, kind)
+
+    def advance(self, time):
+        if time < self.time:
+            raise PlantError(f"the plant is at {self.time:.4e} s, past {time:.4e} s")
+        self._run(until=time)
+
+    def next_div(self, modulus):
+        if modulus < 1:
+            raise PlantError(f"modulus {modulus}")
+        if self.phase >= modulus:
+            raise PlantError(f"the ring has run {self.phase:.2f} periods past a modulus of {modulus}")
+        self._run(target=modulus)
+        self.phase -= modulus
+        div = self.time + self.blocks.divider.delay_s
+        self._run(until=div)
+        self.last_div = div
+        self.div_times.append(div)
+        self.events.append(Event(div, "div", modulus))
+        self._set(dn=True)
+        return div

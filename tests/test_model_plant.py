@@ -1,0 +1,95 @@
+"""Sampled plant: filter steps, static offset and sense sign, open-loop counts."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.blocks import Blocks, BlocksError
+from model.plant import OVERLAP_S, Filter, Plant, PlantError
+
+CASE = Path(__file__).parent / "cases" / "blocks_tt.json"
+
+
+@pytest.fixture(scope="module")
+def blocks():
+    return Blocks.load(CASE)
+
+
+def test_filter_relaxes_to_the_shared_voltage():
+    # equal capacitors, C2 at 1 V and C1 at 0: half a volt each, tau = R*C/2
+    filt = Filter(1e3, 1e-12, 1e-12)
+    v_c1, vctrl = filt.state(0.0, 1.0, 0.0, 0.5e-9)
+    assert vctrl == pytest.approx(0.5 + 0.5 * math.exp(-1), rel=1e-12)
+    assert v_c1 == pytest.approx(0.5 - 0.5 * math.exp(-1), rel=1e-12)
+
+
+def test_filter_step_under_current():
+    # 1 uA into 1 pF + 1 pF through 1 kohm: the charge ramps, the drop settles at I*R*C1/(C1+C2)
+    filt = Filter(1e3, 1e-12, 1e-12)
+    t = 2e-9
+    v_c1, vctrl = filt.state(0.0, 0.0, 1e-6, t)
+    tau = 0.5e-9
+    across = 0.5e-3 * (1 - math.exp(-t / tau))
+    assert v_c1 + vctrl == pytest.approx(1e-6 * t / 1e-12, rel=1e-12)
+    assert vctrl - v_c1 == pytest.approx(across, rel=1e-12)
+
+
+def test_filter_without_c2_steps_by_ir():
+    filt = Filter(4e3, 36e-12, 0.0)
+    v_c1, vctrl = filt.state(0.3, 0.3, 50e-6, 100e-12)
+    assert v_c1 == pytest.approx(0.3 + 50e-6 * 100e-12 / 36e-12)
+    assert vctrl - v_c1 == pytest.approx(50e-6 * 4e3)
+
+
+def settle(plant, modulus, cycles):
+    plant.code = 100
+    for _ in range(cycles):
+        plant.next_div(modulus)
+    div = np.array(plant.div_times[-21:-1])
+    refd = np.array(plant.refd_times)
+    paired = np.array([refd[np.argmin(abs(refd - d))] for d in div])
+    senses = [e.value for e in plant.events if e.kind == "refd"][-20:]
+    return float(np.mean(div - paired)), senses
+
+
+@pytest.mark.parametrize("trim, sign, sense", [(20, 1, 0), (12, -1, 1)])
+def test_stronger_dn_leaves_div_late(blocks, trim, sign, sense):
+    plant = Plant(blocks, band=9, icp=1, trim=trim, pre=0, vctrl=0.34, phase=-0.9)
+    error, senses = settle(plant, 16, 1500)
+    # the longer side carries the error on top of the overlap, and the charges cancel
+    ratio = 1 + blocks.pump.trim_step * (trim - 16)
+    expected = OVERLAP_S * (ratio - 1) if ratio > 1 else -OVERLAP_S * (1 / ratio - 1)
+    assert error == pytest.approx(expected, rel=0.02)
+    assert np.sign(error) == sign
+    assert set(senses) == {sense}
+
+
+def test_precharge_runs_the_ring_open_loop(blocks):
+    plant = Plant(blocks, band=9, pre=3)
+    first = plant.next_div(16)
+    second = plant.next_div(16)
+    frequency = float(plant.ring(0.65 * blocks.vdd))
+    assert second - first == pytest.approx(16 / frequency, rel=1e-9)
+    assert plant.vctrl == pytest.approx(0.65 * blocks.vdd)
+
+
+def test_missed_modulus_raises(blocks):
+    plant = Plant(blocks, band=9, pre=2)
+    plant.advance(10e-9)
+    with pytest.raises(PlantError):
+        plant.next_div(16)
+
+
+def test_unknown_seed_raises(blocks):
+    with pytest.raises(BlocksError):
+        Plant(blocks, pump_seed=99)
+
+
+def test_garbled_record_raises(tmp_path):
+    text = CASE.read_text().replace('"filter"', '"filtre"')
+    (tmp_path / "bad.json").write_text(text)
+    with pytest.raises(BlocksError):
+        Blocks.load(tmp_path / "bad.json")
+    with pytest.raises(BlocksError):
+        Blocks.load(tmp_path / "missing.json")
