@@ -14,6 +14,7 @@ from cocotb.triggers import Timer
 
 from model import measure
 from model.blocks import Blocks
+from model.plant import DIV_HIGH_PERIODS, Plant
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "vista_logic"
@@ -53,12 +54,12 @@ class Loop:
     """The logic and the plant, one event list in time order.
 
     The plant integrates forward to each div edge and reports the reference,
-    refd and wide events on the way. We replay them into the simulator,
-    read the logic's outputs a step after the edge that moves them, and hand
-    them to the plant for the next div edge. A setting from the reference
-    domain (band, icp, pre) therefore reaches the plant up to one div period
-    late, which band search and the Kvco counts, waiting 100 ns before they
-    count, do not see.
+    refd and wide events on the way. We replay them into the simulator, read
+    the logic's outputs a step after the edge that moves them, and hand them
+    to the plant for the next div edge. A setting from the reference domain
+    (band, icp, pre) therefore reaches the plant up to one div period late,
+    which band search and the Kvco counts, settling 100 ns before they count,
+    do not see.
     """
 
     def __init__(self, dut, plant, actions=None):
@@ -70,12 +71,15 @@ class Loop:
         self.order = itertools.count()
         self.moduli = deque()
         self.cycle = 0
-        self.wide = 0
-        self.write_cycles = 0
+        self.ref_time = 0.0
+        self.closed_at = None
+        self.operations = deque()
+        self.operation = None
         self.read_addr = K_READ
         self.k = self.status = 0
         self.rows = {name: [] for name in measure.FIELDS if name != "error"}
         self.edges = []
+        self.reads = []
 
         # Handles, fetched once
         self.ref_clk, self.div, self.rst_n = dut.ref_clk, dut.div, dut.rst_n
@@ -87,8 +91,6 @@ class Loop:
         heapq.heappush(self.queue, (round(time / PS), next(self.order), kind, value))
 
     def _step_plant(self):
-        if not self.moduli:
-            raise HarnessError("no modulus queued for the next div edge")
         self.plant.next_div(self.moduli.popleft())
         for event in self.plant.events:
             self._push(event.time, event.kind, event.value)
@@ -96,29 +98,30 @@ class Loop:
 
     def _read_divider_side(self):
         dut = self.dut
-        modulus = int(dut.p.value)
         self.plant.code = int(dut.code.value)
         self.plant.trim = int(dut.trim.value)
-        self.moduli.append(modulus)
+        self.moduli.append(int(dut.p.value))
 
     def _read_reference_side(self):
         dut, plant = self.dut, self.plant
         plant.band = int(dut.band.value)
         plant.icp = int(dut.icp.value)
+        was_open = plant.pre != 0
         plant.pre = int(dut.pre.value)
+        if was_open and plant.pre == 0 and self.cycle > RESET_CYCLES:
+            self.closed_at = self.cycle
         if int(dut.wide_clear.value):
-            self.wide = 0
             self.wide_in.value = 0
 
     def _log_row(self):
         dut, plant, rows = self.dut, self.plant, self.rows
-        if self.write_cycles == 0:
+        if self.operation is None:
             word = int(self.reg_rdata.value)
             if self.read_addr == K_READ:
                 self.k = word & 0x3FFFFFFF
             else:
                 self.status = word
-        rows["time"].append(self.cycle * self.tref + plant.ref_start)
+        rows["time"].append(self.ref_time)
         rows["freq"].append(plant.frequency())
         rows["vctrl"].append(plant.vctrl)
         rows["code"].append(plant.code)
@@ -132,37 +135,62 @@ class Loop:
         rows["status"].append(self.status)
 
     def _registers(self):
-        """Drive the next write of this cycle's actions, else alternate the two reads."""
-        if self.write_cycles:
-            self.write_cycles -= 1
-            if self.write_cycles:
-                return
-            self.reg_we.value = 0
-        writes = self.pending_writes
-        if writes:
-            addr, data = writes.popleft()
-            self.reg_we.value = 1
+        """Finish last cycle's register operation, start the next, else alternate K and status."""
+        if self.operation is not None:
+            kind, addr, _ = self.operation
+            if kind == "read":
+                self.reads.append((self.cycle, addr, int(self.reg_rdata.value)))
+            else:
+                self.reg_we.value = 0
+            self.operation = None
+        if self.operations:
+            self.operation = kind, addr, data = self.operations.popleft()
             self.reg_addr.value = addr
-            self.reg_wdata.value = data
-            self.write_cycles = 2
+            if kind == "write":
+                self.reg_wdata.value = data
+                self.reg_we.value = 1
             return
         self.read_addr = STATUS if self.read_addr == K_READ else K_READ
         self.reg_addr.value = self.read_addr
 
     def _act(self):
-        for action in self.actions.get(self.cycle, ()):
+        due = list(self.actions.get(self.cycle, ()))
+        if self.closed_at == self.cycle:
+            due += self.actions.get("closed", [])
+        for action in due:
             if "write" in action:
                 addr, data = action["write"]
-                self.pending_writes.append((addr, data))
+                self.operations.append(("write", addr, data))
+            if "read" in action:
+                self.operations.append(("read", action["read"], 0))
             if "plant" in action:
                 for name, value in action["plant"].items():
                     if not hasattr(self.plant, name):
                         raise HarnessError(f"the plant has no setting {name}")
                     setattr(self.plant, name, value)
+            if "pin" in action:
+                self._pin(**action["pin"])
+
+    def _pin(self, ppm, ratio):
+        """Hold vctrl and set the ring exactly `ppm` off ratio*fref.
+
+        The pump's currents are set to zero and the filter to its shared
+        voltage. A filter merely reset to a voltage after each cycle would
+        still pass the kick of every pump pulse through R to the ring, and the
+        loop would pull the offset in.
+        """
+        plant = self.plant
+        if not (hasattr(plant, "up_8") and hasattr(plant, "dn_8")):
+            raise HarnessError("the plant has no pump currents to switch off")
+        plant.up_8 = plant.dn_8 = 0.0
+        c1, c2 = plant.filter.c1, plant.filter.c2
+        plant.v_c1 = plant.vctrl = (c1 * plant.v_c1 + c2 * plant.vctrl) / (c1 + c2)
+        bare = plant.frequency() / (1 + plant.offset_ppm * 1e-6)
+        target = ratio * plant.blocks.fref * (1 + ppm * 1e-6)
+        plant.offset_ppm = (target / bare - 1) * 1e6
 
     async def run(self, cycles):
         dut, plant = self.dut, self.plant
-        self.pending_writes = deque()
         self.ref_clk.value = 0
         self.div.value = 0
         self.rst_n.value = 0
@@ -176,7 +204,6 @@ class Loop:
         # The divider takes p one cycle late, so two moduli are queued from reset
         self.moduli.extend([int(dut.p.value)] * 2)
         self._step_plant()
-        high = DIV_HIGH_PERIODS
         now = 0
 
         while self.cycle < cycles:
@@ -186,7 +213,8 @@ class Loop:
                 now = tick
             if kind == "ref":
                 self.ref_clk.value = 1
-                self._push(tick * PS + self.tref / 2, "ref_fall")
+                self.ref_time = tick * PS
+                self._push(self.ref_time + self.tref / 2, "ref_fall")
             elif kind == "ref_fall":
                 self.ref_clk.value = 0
                 self._push((tick + 1) * PS, "ref_late")
@@ -201,13 +229,12 @@ class Loop:
             elif kind == "refd":
                 self.sense_in.value = value
             elif kind == "wide":
-                self.wide = 1
                 self.wide_in.value = 1
             elif kind == "div":
                 self.div.value = 1
                 self.edges.append((tick * PS, value))
                 self._push((tick + 1) * PS, "div_late")
-                self._push(tick * PS + high / plant.frequency(), "div_fall")
+                self._push(tick * PS + DIV_HIGH_PERIODS / plant.frequency(), "div_fall")
             elif kind == "div_late":
                 self._read_divider_side()
                 self._step_plant()
@@ -224,24 +251,20 @@ class Loop:
         div = np.asarray([time for time, _ in self.edges], dtype=float)
         error = np.full(count, np.nan)
         if div.size and refd.size:
-            index = np.clip(np.searchsorted(div, refd), 1, div.size - 1) if div.size > 1 else np.zeros(refd.size, int)
-            before = div[np.maximum(index - 1, 0)]
-            after = div[index]
-            nearest = np.where(np.abs(before - refd) < np.abs(after - refd), before, after)
-            paired = np.abs(nearest - refd) < self.tref / 2
-            error[:refd.size] = np.where(paired, nearest - refd, np.nan)
+            after = np.clip(np.searchsorted(div, refd), 0, div.size - 1)
+            before = np.maximum(after - 1, 0)
+            nearest = np.where(np.abs(div[before] - refd) < np.abs(div[after] - refd),
+                               div[before], div[after])
+            error[:refd.size] = np.where(np.abs(nearest - refd) < self.tref / 2, nearest - refd, np.nan)
         rows["error"] = error
         rows["edge_time"] = div
         rows["edge_modulus"] = np.asarray([modulus for _, modulus in self.edges], dtype=float)
+        reads = np.asarray(self.reads, dtype=float).reshape(-1, 3)
+        rows["read_cycle"], rows["read_addr"], rows["read_value"] = reads.T
         return rows
 
 
-DIV_HIGH_PERIODS = 2
-
-
 def plant_of(script):
-    from model.plant import Plant
-
     blocks = Blocks.load(script["blocks"])
     return Plant(blocks, **script.get("plant", {}))
 
@@ -252,7 +275,8 @@ async def closed_loop(dut):
     plant = plant_of(script)
     actions = {}
     for action in script.get("actions", []):
-        actions.setdefault(int(action["cycle"]), []).append(action)
+        when = action["cycle"]
+        actions.setdefault(when if when == "closed" else int(when), []).append(action)
     loop = Loop(dut, plant, actions)
     await loop.run(int(script["cycles"]))
     measure.save(script["log"], loop.log())

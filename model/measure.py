@@ -41,6 +41,8 @@ def check(log):
     if arrays["time"].size == 0:
         raise LogError("log is empty")
     arrays.update(_equal_arrays(log, EDGE_FIELDS))
+    for name in set(log) - set(arrays):
+        arrays[name] = np.asarray(log[name])
     return arrays
 
 
@@ -80,6 +82,25 @@ def settle_time(time, freq, target, ppm=100.0, start=0.0, hold=500):
     outside = np.nonzero(~inside)[0]
     first = outside[-1] + 1 if outside.size else 0
     return time[after][first] - start
+
+
+def mean_frequency(edge_time, edge_modulus, window=128):
+    """Ring frequency averaged over the last `window` divider cycles, at each div edge.
+
+    Div edges fall on whole ring periods, so the count over the time between
+    two of them is exact. A correction of a few ps moves the ring by hundreds
+    of ppm within one cycle through the filter's resistor, so lock is judged
+    on this average and not on the frequency at an instant.
+    """
+    edge_time = np.asarray(edge_time, dtype=float)
+    edge_modulus = np.asarray(edge_modulus, dtype=float)
+    if edge_time.shape != edge_modulus.shape or edge_time.size <= window or window < 1:
+        raise LogError(f"mean frequency needs more than {window} div edges")
+    if not np.all(np.isfinite(edge_time)) or np.any(np.diff(edge_time) <= 0):
+        raise LogError("div edges must be finite and rise")
+    count = np.concatenate(([0.0], np.cumsum(edge_modulus[1:])))
+    periods = count[window:] - count[:-window]
+    return edge_time[window:], periods / (edge_time[window:] - edge_time[:-window])
 
 
 def gain_error_pct(k, k_true):

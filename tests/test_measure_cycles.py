@@ -59,6 +59,19 @@ def test_output_phase_of_a_slow_edge():
         measure.output_phase(late[:-1], moduli, f_out)
 
 
+def test_mean_frequency_counts_whole_periods():
+    f_out = 16.3 * FREF * (1 + 250e-6)
+    moduli = np.tile([16, 17, 16, 16, 17, 16, 16, 17, 16, 16], 50)
+    time = np.concatenate(([0.0], np.cumsum(moduli[1:]))) / f_out
+    time = time + 5e-12 * np.sin(np.arange(time.size))
+    at, freq = measure.mean_frequency(time, moduli, window=100)
+    assert at[0] == time[100]
+    assert np.abs(freq / f_out - 1).max() < 1e-12 / (100 * TREF) * 10
+    assert freq.mean() / (16.3 * FREF) - 1 == pytest.approx(250e-6, abs=3e-6)
+    with pytest.raises(LogError):
+        measure.mean_frequency(time[:50], moduli[:50], window=100)
+
+
 def test_settle_time_needs_the_frequency_to_stay():
     time = np.arange(3000) * TREF
     target = 4e9
