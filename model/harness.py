@@ -72,6 +72,7 @@ class Loop:
         self.moduli = deque()
         self.cycle = 0
         self.ref_time = 0.0
+        self.opened = False
         self.closed_at = None
         self.operations = deque()
         self.operation = None
@@ -106,10 +107,11 @@ class Loop:
         dut, plant = self.dut, self.plant
         plant.band = int(dut.band.value)
         plant.icp = int(dut.icp.value)
-        was_open = plant.pre != 0
         plant.pre = int(dut.pre.value)
-        if was_open and plant.pre == 0 and self.cycle > RESET_CYCLES:
-            self.closed_at = self.cycle
+        if plant.pre and self.cycle > RESET_CYCLES:
+            self.opened = True
+        elif self.opened and self.closed_at is None:
+            self.closed_at = self.cycle + 1
         if int(dut.wide_clear.value):
             self.wide_in.value = 0
 
@@ -244,24 +246,30 @@ class Loop:
                 raise HarnessError(f"unknown plant event {kind}")
 
     def log(self):
-        """Per-cycle arrays, with the phase error of each refd edge against the nearest div edge."""
         rows = {name: np.asarray(values, dtype=float) for name, values in self.rows.items()}
         count = rows["time"].size
-        refd = np.asarray(self.plant.refd_times[:count], dtype=float)
         div = np.asarray([time for time, _ in self.edges], dtype=float)
         error = np.full(count, np.nan)
-        if div.size and refd.size:
-            after = np.clip(np.searchsorted(div, refd), 0, div.size - 1)
-            before = np.maximum(after - 1, 0)
-            nearest = np.where(np.abs(div[before] - refd) < np.abs(div[after] - refd),
-                               div[before], div[after])
-            error[:refd.size] = np.where(np.abs(nearest - refd) < self.tref / 2, nearest - refd, np.nan)
+        paired = phase_errors(self.plant.refd_times[:count], div, self.tref)
+        error[:paired.size] = paired
         rows["error"] = error
         rows["edge_time"] = div
         rows["edge_modulus"] = np.asarray([modulus for _, modulus in self.edges], dtype=float)
         reads = np.asarray(self.reads, dtype=float).reshape(-1, 3)
         rows["read_cycle"], rows["read_addr"], rows["read_value"] = reads.T
         return rows
+
+
+def phase_errors(refd, div, tref):
+    """Div minus refd for the div edge nearest each refd edge, NaN where none is within Tref/2."""
+    refd = np.asarray(refd, dtype=float)
+    div = np.asarray(div, dtype=float)
+    if not div.size:
+        return np.full(refd.size, np.nan)
+    after = np.clip(np.searchsorted(div, refd), 0, div.size - 1)
+    before = np.maximum(after - 1, 0)
+    nearest = np.where(np.abs(div[before] - refd) < np.abs(div[after] - refd), div[before], div[after])
+    return np.where(np.abs(nearest - refd) < tref / 2, nearest - refd, np.nan)
 
 
 def plant_of(script):

@@ -1,4 +1,5 @@
 """Model rows that need the logic: lock, LMS gain, fractional spur and the rate switch."""
+import sys
 import time
 from pathlib import Path
 
@@ -11,6 +12,9 @@ from model.harness import CTRL, CTRL_RESET, K_INIT, K_ONE, RATE, RATE_B, RESET_C
 RATE_A_RATIO = 12 + 838861 / 2**20
 RATE_B_RATIO = 19 + 209715 / 2**20
 LOCK_PPM = 100.0
+
+# Registers leave reset two reference edges after rst_n, so writes wait a little longer
+WRITE_CYCLE = RESET_CYCLES + 8
 FREQUENCY_WINDOW = 128
 
 # Lock: 20 us from reset, the last 2 us must stay inside
@@ -97,7 +101,7 @@ def band_at_half_supply(blocks, ratio):
     return min(blocks.ring.freq, key=lambda band: abs(np.interp(half, vctrl, blocks.ring.freq[band]) - target))
 
 
-def rate_actions(ratio, cycle=RESET_CYCLES + 2):
+def rate_actions(ratio, cycle=WRITE_CYCLE + 1):
     """Register writes that run profile B at `ratio` from `cycle`, or nothing for rate A."""
     if ratio == RATE_A_RATIO:
         return []
@@ -108,7 +112,7 @@ def rate_actions(ratio, cycle=RESET_CYCLES + 2):
     return actions
 
 
-def k_action(k, cycle=RESET_CYCLES + 1):
+def k_action(k, cycle=WRITE_CYCLE):
     return {"cycle": cycle, "write": [K_INIT, int(round(k * K_ONE))]}
 
 
@@ -123,6 +127,7 @@ class Runner:
         blocks.save(self.blocks_path)
         self.simulator = harness.build(self.folder / "sim")
         self.seconds = {}
+        self.results = {}
 
     def run(self, name, cycles, actions=(), plant=None, blocks_path=None):
         script = {"blocks": str(blocks_path or self.blocks_path), "cycles": cycles,
@@ -136,7 +141,7 @@ class Runner:
 def lock_time(log, ratio, fref, start_cycle=RESET_CYCLES, until=None):
     """Seconds from `start_cycle` until the averaged ring frequency stays within 100 ppm."""
     at, freq = measure.mean_frequency(log["edge_time"], log["edge_modulus"], FREQUENCY_WINDOW)
-    if until is not None:
+    if until is not None and until < log["time"].size:
         keep = at < log["time"][until]
         at, freq = at[keep], freq[keep]
     return measure.settle_time(at, freq, exact_ratio(ratio) * fref, LOCK_PPM,
@@ -149,6 +154,7 @@ def lock_us(runner):
     for ratio in (RATE_A_RATIO, RATE_B_RATIO):
         log = runner.run(f"lock_{ratio:.1f}", LOCK_CYCLES, rate_actions(ratio))
         results[ratio] = lock_time(log, ratio, runner.blocks.fref) * 1e6
+    runner.results["lock_us"] = results
     return measure.worst(results)[1]
 
 
@@ -164,6 +170,7 @@ def gain_err_pct(runner):
                              rate_actions(ratio) + [k_action(start * k)],
                              {"pump_seed": pump_seed, "dtc_seed": dtc_seed})
             results[(ratio, start)] = measure.gain_error_pct(log["k"][-GAIN_AVERAGE:], k)
+    runner.results["gain_err_pct"] = results
     return abs(measure.worst(results, key=abs)[1])
 
 
@@ -185,6 +192,7 @@ def frac_spur_dbc(runner):
                          rate_actions(ratio) + [k_action(k)],
                          {"pump_seed": pump_seed, "dtc_seed": dtc_seed})
         results[ratio] = spur_of(log, ratio, blocks.fref)
+    runner.results["frac_spur_dbc"] = results
     return measure.worst(results)[1]
 
 
@@ -209,13 +217,19 @@ def rate_switch(runner):
         settled = min(settled, end - GAIN_AVERAGE)
         window = log["k"][settled:settled + GAIN_AVERAGE]
         gain[ratio] = measure.gain_error_pct(window, true_k(blocks, ratio, dtc_seed))
+    runner.results["relock_us"], runner.results["switch_gain_err_pct"] = relock, gain
     return measure.worst(relock)[1], abs(measure.worst(gain, key=abs)[1])
 
 
 def rows(blocks, folder):
-    """Every model row that runs the logic, with the wall time each run took."""
+    """Every model row that runs the logic. Each run's result and wall time go to stderr."""
     runner = Runner(blocks, folder)
     figures = {"lock_us": lock_us(runner), "gain_err_pct": gain_err_pct(runner),
                "frac_spur_dbc": frac_spur_dbc(runner)}
     figures["relock_us"], figures["switch_gain_err_pct"] = rate_switch(runner)
-    return figures, runner.seconds
+    for row, results in runner.results.items():
+        for case, value in results.items():
+            print(f"{row} {case}: {value:.4g}", file=sys.stderr)
+    for name, seconds in runner.seconds.items():
+        print(f"run {name}: {seconds:.1f} s", file=sys.stderr)
+    return figures

@@ -1,0 +1,136 @@
+import copy
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import harness, measure, runs
+from model.blocks import Blocks, BlocksError
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "tests" / "cases" / "blocks_tt.json"
+TREF = 4e-9
+
+
+@pytest.fixture(scope="module")
+def blocks():
+    return Blocks.load(RECORD)
+
+
+def test_phase_error_pairs_the_nearest_div_edge():
+    refd = np.arange(6) * TREF + 0.3e-9
+    div = refd + np.array([20e-12, -35e-12, 0.0, 1e-9, -1.9e-9, 5e-12])
+    error = harness.phase_errors(refd, div, TREF)
+    assert error == pytest.approx([20e-12, -35e-12, 0.0, 1e-9, -1.9e-9, 5e-12])
+
+    # A missing div edge pairs with no neighbour more than Tref/2 away
+    lonely = harness.phase_errors(refd, np.delete(div, 3), TREF)
+    assert np.isnan(lonely[3]) and np.isfinite(np.delete(lonely, 3)).all()
+    assert np.isnan(harness.phase_errors(refd, [], TREF)).all()
+
+
+def test_rate_words_and_status_fields():
+    assert runs.rate_word(runs.RATE_A_RATIO) == (12 << 20) | 838861
+    assert runs.rate_word(runs.RATE_B_RATIO) == (19 << 20) | 209715
+    assert harness.ratio_of(runs.rate_word(16.3)) == pytest.approx(16.3, abs=1e-6)
+    status = 1 | 1 << 3 | 21 << 4 | 9 << 9 | 30 << 13 | 5 << 18
+    assert harness.status_fields(status) == {"locked": 1, "cal_fail": 0, "band_fail": 0,
+                                             "write_refused": 1, "band": 21, "icp": 9,
+                                             "trim": 30, "state": 5}
+
+
+def test_true_k_of_a_straight_and_a_bowed_dtc(blocks):
+    straight = copy.deepcopy(blocks)
+    straight.dtc.delay = [40e-12 + 1.6e-12 * code for code in straight.dtc.codes]
+    assert runs.true_k(straight, 12.8) == pytest.approx(TREF / 1.6e-12, rel=1e-9)
+    assert runs.true_k(straight, 19.2) == pytest.approx(TREF / 1.6e-12, rel=1e-9)
+
+    # Codes stay under 2K/N, where a bow that sags at mid-code makes the slope steeper
+    bowed = runs.true_k(blocks, 12.8)
+    assert 0.8 * TREF / 1.62e-12 < bowed < TREF / 1.62e-12
+    with pytest.raises(BlocksError):
+        backward = copy.deepcopy(straight)
+        backward.dtc.delay = backward.dtc.delay[::-1]
+        runs.true_k(backward, 12.8)
+
+
+def test_worst_seeds_in_both_orders(blocks):
+    record = copy.deepcopy(blocks)
+    record.pump.up_a = {1: 50e-6, 2: 50e-6, 3: 50e-6}
+    record.pump.dn_a = {1: 48e-6, 2: 58e-6, 3: 51e-6}
+    assert runs.worst_pump_seed(record) == 2
+    record.pump.up_a = {3: 50e-6, 2: 50e-6, 1: 50e-6}
+    record.pump.dn_a = {3: 51e-6, 2: 58e-6, 1: 48e-6}
+    assert runs.worst_pump_seed(record) == 2
+
+    codes = np.asarray(record.dtc.codes, float)
+    line = 40e-12 + 1.6e-12 * codes
+    hump = np.sin(np.pi * codes / codes[-1])
+    record.dtc.seeds = {5: list(line + 2e-12 * hump), 6: list(line + 6e-12 * hump), 7: list(line)}
+    assert runs.worst_dtc_seed(record) == 6
+    record.dtc.seeds = dict(reversed(list(record.dtc.seeds.items())))
+    assert runs.worst_dtc_seed(record) == 6
+
+    record.dtc.seeds = {}
+    with pytest.raises(BlocksError):
+        runs.worst_dtc_seed(record)
+
+
+def test_band_nearest_the_rate_at_half_supply(blocks):
+    vctrl = np.asarray(blocks.ring.vctrl)
+    half = {band: np.interp(blocks.vdd / 2, vctrl, freq) for band, freq in blocks.ring.freq.items()}
+    for ratio in (runs.RATE_A_RATIO, runs.RATE_B_RATIO):
+        band = runs.band_at_half_supply(blocks, ratio)
+        error = abs(half[band] - ratio * blocks.fref)
+        assert all(error <= abs(f - ratio * blocks.fref) for f in half.values())
+    assert runs.band_at_half_supply(blocks, 19.2) < runs.band_at_half_supply(blocks, 12.8)
+
+
+def synthetic_log(ppm, switch, cycles, fref=250e6):
+    """Div edges at N = 16.25 of a ring `ppm` fast until cycle `switch`, then on frequency."""
+    moduli = np.tile([16.0, 16.0, 16.0, 17.0], cycles // 4)
+    fast = np.where(np.arange(moduli.size) < switch, 1 + ppm * 1e-6, 1.0)
+    log = {name: np.zeros(moduli.size) for name in measure.FIELDS}
+    log["time"] = np.arange(moduli.size) / fref
+    log["edge_time"] = np.cumsum(moduli / (16.25 * fref * fast))
+    log["edge_modulus"] = moduli
+    return log
+
+
+def test_lock_time_from_the_averaged_frequency():
+    log = synthetic_log(400, 1500, 3000)
+    seconds = runs.lock_time(log, 16.25, 250e6, start_cycle=0)
+
+    # The 128-cycle average is inside 100 ppm once a quarter of it or less is 400 ppm fast
+    assert seconds == pytest.approx((1500 + 96) * TREF, abs=3 * TREF)
+    later = runs.lock_time(log, 16.25, 250e6, start_cycle=1000)
+    assert later == pytest.approx(seconds - 1000 * TREF, abs=TREF / 10)
+    assert runs.lock_time(synthetic_log(-400, 1500, 3000), 16.25, 250e6, start_cycle=0) == \
+        pytest.approx(seconds, abs=3 * TREF)
+    assert runs.lock_time(synthetic_log(400, 2800, 3000), 16.25, 250e6) == np.inf
+
+
+def test_spur_of_a_log_with_a_known_phase_tone():
+    amplitude = 0.01
+    log = synthetic_log(0, 0, 8192)
+    wobble = amplitude / (2 * np.pi * 16.25 * 250e6) * np.sin(2 * np.pi * 0.137 * np.arange(8192))
+    log["edge_time"] = log["edge_time"] + wobble
+    spur = runs.spur_of(log, 16.25, 250e6, record=8192)
+    assert spur == pytest.approx(20 * np.log10(amplitude / 2), abs=0.5)
+    assert runs.spur_of(synthetic_log(0, 0, 8192), 16.25, 250e6, record=8192) < -150
+
+
+def test_smoke_a_few_hundred_cycles(blocks, tmp_path):
+    runner = runs.Runner(blocks, tmp_path)
+    start = time.time()
+    log = runner.run("smoke", 400, [{"cycle": 20, "read": harness.RATE_A}])
+    assert time.time() - start < 30
+
+    assert log["time"].size == 400
+    assert np.diff(log["time"]) == pytest.approx(np.full(399, TREF))
+    assert log["read_value"].tolist() == [runs.rate_word(runs.RATE_A_RATIO)]
+
+    # Band search has begun: div edges come from the ring at the ladder voltage
+    assert log["edge_time"].size > 100
+    assert np.all(np.isin(log["edge_modulus"], np.arange(11, 22)))
