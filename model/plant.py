@@ -40,6 +40,7 @@ every refd edge (ref_jitter_s, dtc_jitter_s and pfd_jitter_s), white pump curren
 a source conducts (pump_a2_per_hz), and the ring's white and flicker FM from ring_white_dbc
 at 1 MHz and ring_flicker_corner_hz, all from numpy's default_rng(seed).
 """
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -95,7 +96,9 @@ class Plant:
     def __init__(self, blocks, band=0, icp=8, trim=16, pre=2, vctrl=None, phase=0.0,
                  ref_start=0.0, pump_seed=None, dtc_seed=None, offset_ppm=0.0, temp=None,
                  noise=None, seed=1, overlap_s=OVERLAP_S, wide_s=WIDE_S):
-        blocks.check()
+        # the record's check wants C2 > 0, but the plant also runs in its second-order form
+        second_order = dataclasses.replace(blocks.filter, c2=blocks.filter.c1)
+        (dataclasses.replace(blocks, filter=second_order) if blocks.filter.c2 == 0 else blocks).check()
         self.blocks = blocks
         self.tref = 1 / blocks.fref
         self.filter = Filter(blocks.filter.r, blocks.filter.c1, blocks.filter.c2)

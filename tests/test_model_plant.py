@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import Blocks, BlocksError
+from model.blocks import Blocks, BlocksError, Noise
 from model.plant import OVERLAP_S, Filter, Plant, PlantError
 
 CASE = Path(__file__).parent / "cases" / "blocks_tt.json"
@@ -93,3 +93,38 @@ def test_garbled_record_raises(tmp_path):
         Blocks.load(tmp_path / "bad.json")
     with pytest.raises(BlocksError):
         Blocks.load(tmp_path / "missing.json")
+
+
+def test_noise_is_off_by_default_and_seeded(blocks):
+    def edges(**options):
+        plant = Plant(blocks, band=9, pre=2, **options)
+        for _ in range(50):
+            plant.next_div(16)
+        return np.array(plant.refd_times), np.array(plant.div_times)
+
+    quiet = edges()
+    assert np.all(np.diff(quiet[0]) == pytest.approx(4e-9, abs=1e-18))
+    loud = Noise(ref_jitter_s=1e-12, ring_carrier_hz=4e9, ring_white_dbc=-80, ring_flicker_corner_hz=1e5)
+    first, second = edges(noise=loud, seed=5), edges(noise=loud, seed=5)
+    assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
+    assert not np.array_equal(first[0], edges(noise=loud, seed=6)[0])
+
+
+def test_reference_jitter_has_its_sigma(blocks):
+    plant = Plant(blocks, band=9, pre=2, noise=Noise(dtc_jitter_s=2e-12), seed=2)
+    plant.advance(4e-9 * 4000)
+    refd = np.array(plant.refd_times)
+    deviation = refd - 4e-9 * np.arange(refd.size) - plant.dtc(0)
+    assert np.std(deviation) == pytest.approx(2e-12, rel=0.05)
+
+
+def test_white_fm_accumulates_as_c_t(blocks):
+    # L(1 MHz) = -80 dBc/Hz at 4 GHz: c = 1e-8 * 1e12 / 16e18, timing variance c*t
+    plant = Plant(blocks, band=9, pre=2, noise=Noise(ring_carrier_hz=4e9, ring_white_dbc=-80), seed=4)
+    for _ in range(30001):
+        plant.next_div(16)
+    div = np.array(plant.div_times)
+    span = 100
+    windows = np.diff(div[::span])
+    c = 1e-8 * 1e12 / 4e9 ** 2
+    assert np.var(windows) == pytest.approx(c * np.mean(windows), rel=0.3)

@@ -1,0 +1,239 @@
+"""Continuous loop gain, calibration law, noise bandwidth and MASH spectrum in closed form."""
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import mash
+from model.blocks import BlocksError, Noise
+from model.plant import Plant
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_HZ = 4e6
+BAND_CYCLES = 64
+KVCO_CYCLES = 256
+KVCO_LOW, KVCO_HIGH = 0.3, 0.65
+BW_LIMITS_MHZ = (2.5, 6.0)
+
+
+# Loop gain
+
+def impedance(s, r, c1, c2):
+    """R in series with C1, C2 across."""
+    series = r + 1 / (s * c1)
+    return series if c2 == 0 else series / (1 + s * c2 * series)
+
+
+def open_loop(f, icp_a, kvco_hz, n, r, c1, c2):
+    """G = Icp/(2 pi) * Z * 2 pi Kvco/(N s), Kvco in Hz/V."""
+    s = 2j * math.pi * np.asarray(f, float)
+    return icp_a / (2 * math.pi) * impedance(s, r, c1, c2) * 2 * math.pi * kvco_hz / (n * s)
+
+
+def crossover(icp_a, kvco_hz, n, r, c1, c2):
+    """Unity crossover of the open loop (Hz) and the phase margin there (degrees)."""
+    low, high = 1e3, 1e11
+    if not abs(open_loop(low, icp_a, kvco_hz, n, r, c1, c2)) > 1 > abs(open_loop(high, icp_a, kvco_hz, n, r, c1, c2)):
+        raise ValueError("no unity crossover between 1 kHz and 100 GHz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(open_loop(middle, icp_a, kvco_hz, n, r, c1, c2)) > 1:
+            low = middle
+        else:
+            high = middle
+    f = math.sqrt(low * high)
+    margin = 180 + math.degrees(np.angle(open_loop(f, icp_a, kvco_hz, n, r, c1, c2)))
+    return f, margin
+
+
+# Second-order loop (R and C1 only)
+
+def second_order(icp_a, kvco_hz, n, r, c1):
+    """Damping and natural frequency (rad/s) of the loop with C2 removed."""
+    omega_n = math.sqrt(icp_a * kvco_hz / (n * c1))
+    return omega_n * r * c1 / 2, omega_n
+
+
+def noise_bandwidth(zeta, omega_n):
+    """Bl = zeta*omega_n/2*(1 + 1/(4 zeta^2)) in Hz, one-sided, of a second-order loop
+    ("A New Process to Measure the Jitter of a System", section IV.C)."""
+    return zeta * omega_n / 2 * (1 + 1 / (4 * zeta ** 2))
+
+
+# Calibration as the logic runs it
+
+def cal_numerator(root=ROOT):
+    """CAL_NUMERATOR of rtl/kvco_cal.sv."""
+    text = (Path(root) / "rtl" / "kvco_cal.sv").read_text()
+    match = re.search(r"\bCAL_NUMERATOR\s*=\s*(?:\d*'[dD])?(\d+)", text)
+    if not match:
+        raise ValueError("rtl/kvco_cal.sv has no CAL_NUMERATOR")
+    return int(match.group(1))
+
+
+def derived_cal_numerator(fref=250e6, vdd=0.7, unit_a=3.125e-6, r=4e3, c1=36e-12, c2=2.8e-12,
+                          target_hz=TARGET_HZ):
+    """Numerator of 8 + icp = round(numerator/delta) that puts the crossover on target_hz.
+
+    A count difference delta over KVCO_CYCLES reference cycles at modulus nint means
+    Kvco/nint = delta*fref/(KVCO_CYCLES*(KVCO_HIGH - KVCO_LOW)*vdd), and with nint taken for N
+    the crossover condition Icp*|Z|*Kvco/(N*omega) = 1 gives the rest.
+    """
+    omega = 2 * math.pi * target_hz
+    z = abs(impedance(1j * omega, r, c1, c2))
+    return omega * (KVCO_HIGH - KVCO_LOW) * vdd * KVCO_CYCLES / fref / (z * unit_a)
+
+
+def div_count(blocks, band, vctrl, nint, cycles):
+    """Div edges counted over CYCLES reference periods with the filter held at vctrl."""
+    plant = Plant(blocks, band=band)
+    return int(math.floor(float(plant.ring(vctrl)) * cycles / blocks.fref / nint))
+
+
+def band_search(blocks, nint, frac):
+    """Band that the logic's search leaves: a binary search keeping the slowest band still
+    fast enough at vdd/2, then steps to the neighbour whose count is nearer the target."""
+    n_ratio = nint + frac / 2 ** 20
+    half = blocks.vdd / 2
+    target = BAND_CYCLES * n_ratio / nint
+
+    def error(band):
+        return abs(div_count(blocks, band, half, nint, BAND_CYCLES) - target)
+
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | 1 << bit
+        if trial in blocks.ring.freq and div_count(blocks, trial, half, nint, BAND_CYCLES) >= target:
+            band = trial
+    while True:
+        neighbours = [b for b in (band - 1, band + 1) if b in blocks.ring.freq]
+        best = min(neighbours, key=error)
+        if error(best) >= error(band):
+            return band
+        band = best
+
+
+def icp_code(blocks, band, nint, numerator):
+    """icp from the Kvco counts at 0.3 and 0.65 vdd, clipped to 0 to 15."""
+    low = div_count(blocks, band, KVCO_LOW * blocks.vdd, nint, KVCO_CYCLES)
+    high = div_count(blocks, band, KVCO_HIGH * blocks.vdd, nint, KVCO_CYCLES)
+    delta = high - low
+    if delta <= 0:
+        raise ValueError(f"band {band}: the Kvco count does not rise ({low} to {high})")
+    return min(max(math.floor(numerator / delta + 0.5) - 8, 0), 15), delta
+
+
+def lock_point(blocks, band, frequency):
+    """vctrl where the band reaches FREQUENCY, and the ring's gain there (Hz/V)."""
+    plant = Plant(blocks, band=band)
+    grid = np.linspace(0.0, blocks.vdd, 1401)
+    freqs = plant.ring(grid)
+    if np.any(np.diff(freqs) <= 0):
+        raise BlocksError(f"band {band}: frequency does not rise with vctrl")
+    if not freqs[0] <= frequency <= freqs[-1]:
+        raise ValueError(f"band {band} does not reach {frequency / 1e9:.4f} GHz between 0 and vdd")
+    vctrl = float(np.interp(frequency, freqs, grid))
+    step = 5e-3
+    kvco = float(plant.ring(vctrl + step) - plant.ring(vctrl - step)) / (2 * step)
+    return vctrl, kvco
+
+
+def rate(n_ratio):
+    """(nint, frac) of a division ratio, as the rate registers hold it."""
+    nint = int(math.floor(n_ratio))
+    return nint, int(round((n_ratio - nint) * 2 ** 20))
+
+
+def loop_at(blocks, n_ratio, numerator):
+    """Band, icp, lock point and the continuous loop figures at one N."""
+    nint, frac = rate(n_ratio)
+    n_ratio = nint + frac / 2 ** 20
+    band = band_search(blocks, nint, frac)
+    icp, delta = icp_code(blocks, band, nint, numerator)
+    vctrl, kvco = lock_point(blocks, band, n_ratio * blocks.fref)
+    icp_a = blocks.pump.unit_a * (8 + icp)
+    f, margin = crossover(icp_a, kvco, n_ratio, blocks.filter.r, blocks.filter.c1, blocks.filter.c2)
+    return {"n": n_ratio, "nint": nint, "frac": frac, "band": band, "icp": icp, "delta_count": delta,
+            "vctrl": vctrl, "kvco": kvco, "icp_a": icp_a, "bw_mhz": f / 1e6, "pm_deg": margin}
+
+
+# Worst of several loops
+
+def worst_margin(margins):
+    return min(margins)
+
+
+def worst_bandwidth(bandwidths, limits=BW_LIMITS_MHZ):
+    """The bandwidth farthest outside, or nearest, either limit."""
+    low, high = limits
+    return min(bandwidths, key=lambda bw: min(bw - low, high - bw))
+
+
+# Noise bandwidth of the sampled plant
+
+def second_order_blocks(blocks):
+    return dataclasses.replace(blocks, filter=dataclasses.replace(blocks.filter, c2=0.0),
+                               noise=Noise())
+
+
+def model_noise_bandwidth(blocks, band, icp, nint, cycles=40000, settle=1000, sigma_s=1e-12, seed=7):
+    """Bl of the sampled plant from white jitter on its refd edges, and the ring's gain at
+    the lock point.
+
+    The plant runs at integer N with the pump balanced, and its output is the div edge's
+    deviation from the reference grid. For white input of variance s^2 sampled at fref, the
+    output variance is s^2*Bl*2/fref.
+    """
+    vctrl, kvco = lock_point(blocks, band, nint * blocks.fref)
+    tref = 1 / blocks.fref
+    plant = Plant(blocks, band=band, icp=icp, pre=0, vctrl=vctrl, ref_start=tref,
+                  noise=Noise(ref_jitter_s=sigma_s), seed=seed)
+    # the first div edge meets the first refd edge
+    plant.phase = nint - (tref + plant.dtc(0) - blocks.divider.delay_s) * plant.frequency()
+    for _ in range(settle + cycles + 1):
+        plant.next_div(nint)
+    refd = np.array(plant.refd_times[settle:settle + cycles])
+    div = np.array(plant.div_times[settle:settle + cycles])
+    grid = tref * np.arange(settle + 1, settle + cycles + 1)
+    jitter = refd - grid
+    output = div - grid
+    if np.max(np.abs(output - jitter)) > tref / 4:
+        raise ValueError("the plant did not stay locked to its own reference edges")
+    return np.var(output) / np.var(jitter) * blocks.fref / 2, kvco
+
+
+def noise_bandwidth_error(blocks, loop, **options):
+    """Sampled plant with C2 removed against the closed form: error in %, closed form (Hz),
+    model (Hz) and damping."""
+    second = second_order_blocks(blocks)
+    nint = loop["nint"]
+    sampled, kvco = model_noise_bandwidth(second, loop["band"], loop["icp"], nint, **options)
+    zeta, omega_n = second_order(loop["icp_a"], kvco, nint, blocks.filter.r, blocks.filter.c1)
+    closed = noise_bandwidth(zeta, omega_n)
+    return 100 * (sampled / closed - 1), closed, sampled, zeta
+
+
+# MASH spectrum
+
+def mash_psd(f):
+    """One-sided PSD of the MASH 1-1 error per unit normalised frequency, |1 - z^-1|^4 D^2/12 with D = 1."""
+    return 2 * (2 * np.sin(math.pi * np.asarray(f))) ** 4 / 12
+
+
+def mash_error(nint, frac, cycles=1 << 18, segment=4096, lowest=1 / 32):
+    """Worst error (%) of the model MASH's error power in octaves from LOWEST to 1/2
+    against the closed form, and the error over the whole span."""
+    moduli, _ = mash.sequence(nint, frac, cycles)
+    f, psd = mash.welch(moduli - nint - frac / 2 ** 20, segment)
+    theory = mash_psd(f)
+    errors = []
+    edge = lowest
+    while edge < 0.5:
+        band = (f >= edge) & (f < 2 * edge)
+        errors.append(100 * (psd[band].sum() / theory[band].sum() - 1))
+        edge *= 2
+    band = (f >= lowest) & (f < 0.5)
+    whole = 100 * (psd[band].sum() / theory[band].sum() - 1)
+    return max(errors, key=abs), whole
