@@ -105,10 +105,10 @@ def band_search(blocks, nint, frac):
     band = 0
     for bit in reversed(range(5)):
         trial = band | 1 << bit
-        if trial in blocks.ring.freq and div_count(blocks, trial, half, nint, BAND_CYCLES) >= target:
+        if div_count(blocks, trial, half, nint, BAND_CYCLES) >= target:
             band = trial
     while True:
-        neighbours = [b for b in (band - 1, band + 1) if b in blocks.ring.freq]
+        neighbours = [b for b in (band - 1, band + 1) if 0 <= b < 32]
         best = min(neighbours, key=error)
         if error(best) >= error(band):
             return band

@@ -167,6 +167,8 @@ class Plant:
 
     def _curve(self, band):
         if band not in self.curves:
+            if band not in self.blocks.ring.freq:
+                raise BlocksError(f"band {band} is not in the block record")
             x = self.ring_vctrl
             freq = np.asarray(self.blocks.ring.freq[band], float)
             # end points a volt out carry the end slopes

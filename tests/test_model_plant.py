@@ -128,3 +128,9 @@ def test_white_fm_accumulates_as_c_t(blocks):
     windows = np.diff(div[::span])
     c = 1e-8 * 1e12 / 4e9 ** 2
     assert np.var(windows) == pytest.approx(c * np.mean(windows), rel=0.3)
+
+
+def test_band_missing_from_the_record_raises(blocks):
+    plant = Plant(blocks, band=9)
+    with pytest.raises(BlocksError):
+        plant.ring(0.35, band=40)

@@ -1,0 +1,189 @@
+Loop model
+==========
+
+The model steps the analog part of the loop from edge to edge, one reference cycle at a time,
+and leaves the logic to Icarus (``model/harness.py``) or to a Python copy of the loop logic
+(``model/step.py``). Every block comes in through the record of ``model/blocks.py``, which the
+block runs fill at the corner being signed off. Beside the sampled plant, ``model/linear.py``
+gives the continuous loop gain, and ``model/noise.py`` gives the random jitter estimate.
+
+Sampled plant
+-------------
+
+``model/plant.py`` keeps the two filter voltages, the ring's phase since the edge that launched
+the last div edge, and the PFD's state. Between two events the pump current is constant, so the
+filter is solved exactly. The charge on C1 and C2 ramps with the current, and the voltage across
+R relaxes towards I·R·C1/(C1+C2) with τ = R·C1·C2/(C1+C2). With C2 = 0 it is I·R at once. The
+ring's phase is the integral of its frequency over the filter's trajectory, taken by six-point
+Gauss-Legendre, and a div edge falls where the phase reaches the modulus, found by Newton steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - What the plant does with the record
+   * - ring
+     - frequency of the band interpolated in vctrl (straight beyond the measured points), times
+       1 + drift·(T - T0) and an optional offset in ppm
+   * - divider
+     - div follows the ring edge that ends ``modulus`` periods by the measured delay
+   * - DTC
+     - refd is the reference edge plus the delay of the code, interpolated over the measured
+       codes, from the nominal curve or a mismatch seed
+   * - PFD
+     - refd sets UP, div sets DN, both clear 86 ps after the later one; wide is flagged when one
+       side runs alone for 150 ps
+   * - pump
+     - Iup = up_a·(8+icp)/16 and Idn = dn_a·(8+icp)/16·(1 + trim_step·(trim-16)), from a
+       mismatch seed or from 16·unit_a on both sides
+   * - filter
+     - exact steps as above; pre ≠ 0 holds C1 and vctrl at the ladder voltage and the pump is
+       ignored
+   * - sense
+     - sampled at refd: 1 when div rose more than the sense offset earlier and is still high
+       (two ring periods)
+
+The PFD is a state machine, not a pairing of edges, so the plant runs through cycle slips
+during acquisition and runs open loop under precharge (band search and the Kvco counts) with
+no change. The DTC code is taken at the reference edge, as the DTC does.
+
+Noise is off unless a ``Noise`` record is passed. It adds white jitter on refd (reference, DTC
+and PFD together), pump current noise while a source conducts, and the ring's white and flicker
+FM. The FM is a fractional frequency held over each reference period, white with variance
+c/Tref for L(f) = c·f0²/f², and a bank of Lorentzians, two poles an octave from 1 kHz, for the
+flicker part. Every source draws from ``numpy.random.default_rng(seed)``.
+
+The calls a testbench uses are these (times in seconds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Call
+     - Effect
+   * - ``Plant(blocks, band, icp, trim, pre, vctrl, phase, ref_start, pump_seed, dtc_seed, offset_ppm, temp, noise, seed)``
+     - a plant with reference edge k at ref_start + k·Tref
+   * - ``band``, ``icp``, ``trim``, ``pre``, ``code``, ``temp``, ``offset_ppm``
+     - settings, applied from ``plant.time``
+   * - ``next_div(modulus)``
+     - integrates through every reference, refd, reset and wide event up to the next div edge
+       and returns its time
+   * - ``advance(time)``
+     - integrates up to a time before the next div edge, to change a setting there
+   * - ``events``
+     - ``Event(time, kind, value)`` for ``ref``, ``refd`` (sense), ``div`` (modulus) and
+       ``wide``, in time order
+   * - ``refd_times``, ``div_times``, ``vctrl``, ``v_c1``, ``frequency()``
+     - edges so far and the present state
+
+Continuous loop
+---------------
+
+The open loop is G(s) = Icp/(2π)·Z(s)·2πKvco/(N·s), with Z of R in series with C1 and C2 across.
+The bandwidth is the unity crossover and the margin is 180° plus the phase of G there. The loop
+at each end of N is set up as the logic would do it. The band comes from an emulation of
+``band_search`` (binary search at vdd/2 over 64 cycles, then the nearest neighbour), and icp
+from the Kvco counts at 0.3 and 0.65 vdd over 256 cycles at modulus nint, whole counts, through
+8 + icp = round(CAL_NUMERATOR/Δcount). Kvco is the slope of the band's curve where it meets
+N·fref.
+
+CAL_NUMERATOR is read from ``rtl/kvco_cal.sv`` and a file without it fails the bench. While that
+file is not in the tree, the bench derives the value from the nominal pump and filter. It asks
+for |G| = 1 at 4 MHz with nint taken for N, which gives 542. The logic uses 544 from the
+(b-1)/b approximation. Because the counts run at nint, the calibrated loop gain falls as nint/N,
+about 6% low at N = 12.8.
+
+Random jitter estimate
+----------------------
+
+Each source reaches the output through its own transfer function. Reference, DTC and PFD jitter
+and the pump's current noise (referred to the input as i·Tref/Icp) are low-pass, G/(1+G). The
+thermal noise of R drives vctrl through its own branch, Z/(R + 1/sC1), and the ring's
+free-running noise is high-pass, 1/(1+G). The sum is integrated from 10 kHz to 100 MHz at both
+ends of N, and the worse one is rj_ps. ``noise.plot`` draws L(f) by source. Every jitter figure
+is an estimate, since the device noise comes from .noise and the ring's impulse sensitivity and
+not from a noisy transient.
+
+Model checks
+------------
+
+The noise bandwidth of the second-order loop, Bl = ζωn/2·(1 + 1/(4ζ²)) ("A New Process to
+Measure the Jitter of a System", section IV.C), is checked against the plant with C2 removed,
+the pump balanced and the calibrated icp at N = 16. White jitter of 1 ps rms is put on the refd
+edges for 300,000 cycles, and Bl = fref/2 times the variance of the div edges over that of the
+input. The sampled loop sits about 7% above the continuous closed form at ζ ≈ 1 and Bl/fref ≈
+3.3% (see ``doc/failures/model-noise-bandwidth-scatter.rst``).
+
+The MASH check runs ``model/mash.py``, which matches ``rtl/mash11.sv`` bit for bit
+(``tests/test_model_mash.py`` compares 3,000 cycles with Icarus at four words). The one-sided
+spectrum of y - F/2^20 over 2^18 cycles (Welch, 4,096 points) is compared with
+2·|1 - z^-1|^4/12 in octaves from fref/32 to fref/2, and mash_err_pct is the worst octave. The
+closed form assumes white quantisation in the second stage. The fractions of the product rates
+(0.8, 0.3 and 0.2) are close to simple ratios and their spectra are tonal, so the check runs at
+frac = 123,457 (N = 16.118). The octave errors at the three product rates are printed beside it.
+
+Phase step for the loop bench
+-----------------------------
+
+``model.step.phase_step(blocks, band, icp, trim, vctrl0, start_error_s, cycles, nint, frac,
+k_steps)`` returns div minus refd for edge pairs 0 to cycles-1. It runs the plant closed by a
+copy of ``loop_logic`` without LMS or trim. The copy holds the MASH, the residue register one
+edge behind it and the DTC code as ``dtc_lms`` computes it. It starts from reset, with the
+divider's first cycles at nint, and places the ring's starting phase so that pair 1 is
+start_error_s apart, as the settling run does. C1 and vctrl both start at vctrl0. Optional
+``pump_seed`` and ``dtc_seed`` pick mismatch seeds, and the nominal curves are used otherwise.
+
+Results
+-------
+
+The figures below come from ``python3 -m benches.model --blocks tests/cases/blocks_tt.json``.
+That record is a hand-made test case built from the datasheet's tt figures, not a block run,
+so these rows are not sign-off figures. Its only noise sources are the ring's white FM from the
+design review's -80 dBc/Hz at 1 MHz and the resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - N = 12.8
+     - N = 19.2
+   * - band, icp, Δcount
+     - 15, 1, 61
+     - 5, 1, 60
+   * - Kvco at the lock point
+     - 2.96 GHz/V
+     - 4.54 GHz/V
+   * - bandwidth
+     - 3.84 MHz
+     - 3.92 MHz
+   * - phase margin
+     - 59.9°
+     - 59.9°
+   * - random jitter estimate (ring, resistor)
+     - 4.14 ps (4.08, 0.74)
+     - 4.11 ps (4.04, 0.75)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Closed form
+     - Model
+     - Error
+   * - noise bandwidth, N = 16, ζ = 0.97
+     - 8.26 MHz
+     - 8.87 MHz
+     - 7.4%
+   * - MASH spectrum, worst octave, frac = 123,457
+     -
+     -
+     - 1.6%
+   * - MASH spectrum, worst octave, N = 12.8, 16.3, 19.2
+     -
+     -
+     - 56%, 1.3%, 56%
+
+The bench takes about 45 s here, most of it the noise-bandwidth run. The rows that need the
+logic (lock_us, frac_spur_dbc, gain_err_pct, relock_us, switch_gain_err_pct) come from
+``model/runs.py`` when that is in the tree.
