@@ -116,7 +116,7 @@ input. The sampled loop sits about 7% above the continuous closed form at ζ ≈
 3.3% (see ``doc/failures/model-noise-bandwidth-scatter.rst``).
 
 The MASH check runs ``model/mash.py``, which matches ``rtl/mash11.sv`` bit for bit
-(``tests/test_model_mash.py`` compares 3,000 cycles with Icarus at four words). The one-sided
+(``tests/test_model_mash.py`` compares 3,000 cycles of ``tests/rtl/tb_mash11.sv`` in Icarus at four words). The one-sided
 spectrum of y - F/2^20 over 2^18 cycles (Welch, 4,096 points) is compared with
 2·|1 - z^-1|^4/12 in octaves from fref/32 to fref/2, and mash_err_pct is the worst octave. The
 closed form assumes white quantisation in the second stage. The fractions of the product rates

@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 def test_python_mash_matches_the_rtl(tmp_path, nint, frac):
     cycles = 3000
     vvp = tmp_path / "trace.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "tests/rtl/tb_mash11_trace.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "tests/rtl/tb_mash11.sv"),
                     str(ROOT / "rtl/mash11.sv")], check=True, capture_output=True)
-    run = subprocess.run(["vvp", "-n", str(vvp), f"+cycles={cycles}", f"+nint={nint}", f"+frac={frac}"],
-                         check=True, capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+cycles={cycles}", f"+nint={nint}", f"+frac={frac}",
+                          "+trace"], check=True, capture_output=True, text=True, timeout=60)
     rows = [line.split() for line in run.stdout.splitlines() if line[:1].isdigit() or line[:1] == "-"]
     rtl = np.array(rows, dtype=np.int64)
     assert rtl.shape == (cycles, 2)

@@ -43,6 +43,7 @@ module tb_mash11;
             sum = sum + (longint'(p) - nint_value) * 1048576 - frac_value;
             modulus_sum = modulus_sum + p;
             if (sum != longint'(phi)) errors++;
+            if ($test$plusargs("trace")) $display("%0d %0d", p, phi);
             if (p < p_min) p_min = p;
             if (p > p_max) p_max = p;
         end
