@@ -62,15 +62,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     wall = time.monotonic()
 
+    folder = args.folder if args.blocks else spice.Corner().folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
     if args.blocks:
-        folder = args.folder
         blocks = Blocks.load(args.blocks)
         print(f"note: blocks from {args.blocks}, not from block runs", file=sys.stderr)
     else:
-        folder = spice.Corner().folder / "model"
         blocks = measured(folder)
         blocks.save(folder / "blocks.json")
-    folder.mkdir(parents=True, exist_ok=True)
     figures = {}
 
     # Continuous loop at both ends of N

@@ -51,7 +51,7 @@ no change. The DTC code is taken at the reference edge, as the DTC does.
 Noise is off unless a ``Noise`` record is passed. It adds white jitter on refd (reference, DTC
 and PFD together), pump current noise while a source conducts, and the ring's white and flicker
 FM. The FM is a fractional frequency held over each reference period, white with variance
-c/Tref for L(f) = c·f0²/f², and a bank of Lorentzians, two poles an octave from 1 kHz, for the
+c/Tref for L(f) = c·f0²/f², and a bank of Lorentzians, one pole an octave from 1 kHz, for the
 flicker part. Every source draws from ``numpy.random.default_rng(seed)``.
 
 The calls a testbench uses are these (times in seconds).
@@ -116,12 +116,13 @@ input. The sampled loop sits about 7% above the continuous closed form at ζ ≈
 3.3% (see ``doc/failures/model-noise-bandwidth-scatter.rst``).
 
 The MASH check runs ``model/mash.py``, which matches ``rtl/mash11.sv`` bit for bit
-(``tests/test_model_mash.py`` compares 3,000 cycles of ``tests/rtl/tb_mash11.sv`` in Icarus at four words). The one-sided
-spectrum of y - F/2^20 over 2^18 cycles (Welch, 4,096 points) is compared with
-2·|1 - z^-1|^4/12 in octaves from fref/32 to fref/2, and mash_err_pct is the worst octave. The
-closed form assumes white quantisation in the second stage. The fractions of the product rates
-(0.8, 0.3 and 0.2) are close to simple ratios and their spectra are tonal, so the check runs at
-frac = 123,457 (N = 16.118). The octave errors at the three product rates are printed beside it.
+(``tests/test_model_mash.py`` compares 3,000 cycles of ``tests/rtl/tb_mash11.sv`` in Icarus at
+four words). The one-sided spectrum of y - F/2^20 over 2^18 cycles (Welch, 4,096 points) is
+compared with 2·|1 - z^-1|^4/12 in octaves from fref/32 to fref/2, and mash_err_pct is the worst
+octave. The closed form assumes white quantisation in the second stage. The fractions of the
+product rates (0.8, 0.3 and 0.2) are close to simple ratios and their spectra are tonal, so the
+check runs at frac = 123,457 (N = 16.118). The octave errors at the three product rates are
+printed beside it.
 
 Phase step for the loop bench
 -----------------------------

@@ -56,7 +56,7 @@ NEWTON_STEPS = 30
 
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(6)
 
-# Flicker FM as a bank of Lorentzians, two poles an octave
+# Flicker FM as a bank of Lorentzians, one pole an octave
 FLICKER_LOW_HZ = 1e3
 FLICKER_RATIO = 2.0
 
@@ -136,7 +136,6 @@ class Plant:
         self.ref_index = 0
         self.pending = []
         self.up = self.dn = False
-        self.on_since = None
         self.reset_at = None
         self.wide_at = None
         self.last_div = -math.inf
@@ -300,7 +299,7 @@ class Plant:
             self._set(up=True)
         elif kind == "reset":
             self.up = self.dn = False
-            self.reset_at = self.wide_at = self.on_since = None
+            self.reset_at = self.wide_at = None
         elif kind == "wide":
             self.events.append(Event(time, "wide", 1))
             self.wide_at = None
@@ -315,7 +314,6 @@ class Plant:
             self.reset_at = self.time + self.overlap_s
             self.wide_at = None
         elif not was_on:
-            self.on_since = self.time
             self.wide_at = self.time + self.wide_s
 
     def _run(self, until=None, target=None):

@@ -134,3 +134,13 @@ def test_band_missing_from_the_record_raises(blocks):
     plant = Plant(blocks, band=9)
     with pytest.raises(BlocksError):
         plant.ring(0.35, band=40)
+
+
+@pytest.mark.parametrize("start", [0.2, 0.5])
+def test_acquires_through_cycle_slips(blocks, start):
+    plant = Plant(blocks, band=9, icp=1, pre=0, vctrl=start)
+    plant.code = 100
+    for _ in range(400):
+        plant.next_div(16)
+    assert plant.frequency() == pytest.approx(16 * blocks.fref, rel=100e-6)
+    assert sum(event.kind == "wide" for event in plant.events) > 10
