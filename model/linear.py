@@ -34,18 +34,17 @@ def open_loop(f, icp_a, kvco_hz, n, r, c1, c2):
 
 def crossover(icp_a, kvco_hz, n, r, c1, c2):
     """Unity crossover of the open loop (Hz) and the phase margin there (degrees)."""
+    def gain(f):
+        return open_loop(f, icp_a, kvco_hz, n, r, c1, c2)
+
     low, high = 1e3, 1e11
-    if not abs(open_loop(low, icp_a, kvco_hz, n, r, c1, c2)) > 1 > abs(open_loop(high, icp_a, kvco_hz, n, r, c1, c2)):
+    if not abs(gain(low)) > 1 > abs(gain(high)):
         raise ValueError("no unity crossover between 1 kHz and 100 GHz")
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(open_loop(middle, icp_a, kvco_hz, n, r, c1, c2)) > 1:
-            low = middle
-        else:
-            high = middle
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
     f = math.sqrt(low * high)
-    margin = 180 + math.degrees(np.angle(open_loop(f, icp_a, kvco_hz, n, r, c1, c2)))
-    return f, margin
+    return f, 180 + math.degrees(np.angle(gain(f)))
 
 
 # Second-order loop (R and C1 only)
