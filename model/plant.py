@@ -40,6 +40,7 @@ every refd edge (ref_jitter_s, dtc_jitter_s and pfd_jitter_s), white pump curren
 a source conducts (pump_a2_per_hz), and the ring's white and flicker FM from ring_white_dbc
 at 1 MHz and ring_flicker_corner_hz, all from numpy's default_rng(seed).
 """
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -55,7 +56,7 @@ NEWTON_STEPS = 30
 
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(6)
 
-# Flicker FM as a bank of Lorentzians, two poles an octave
+# Flicker FM as a bank of Lorentzians, one pole an octave
 FLICKER_LOW_HZ = 1e3
 FLICKER_RATIO = 2.0
 
@@ -95,7 +96,9 @@ class Plant:
     def __init__(self, blocks, band=0, icp=8, trim=16, pre=2, vctrl=None, phase=0.0,
                  ref_start=0.0, pump_seed=None, dtc_seed=None, offset_ppm=0.0, temp=None,
                  noise=None, seed=1, overlap_s=OVERLAP_S, wide_s=WIDE_S):
-        blocks.check()
+        # the record's check wants C2 > 0, but the plant also runs in its second-order form
+        second_order = dataclasses.replace(blocks.filter, c2=blocks.filter.c1)
+        (dataclasses.replace(blocks, filter=second_order) if blocks.filter.c2 == 0 else blocks).check()
         self.blocks = blocks
         self.tref = 1 / blocks.fref
         self.filter = Filter(blocks.filter.r, blocks.filter.c1, blocks.filter.c2)
@@ -133,7 +136,6 @@ class Plant:
         self.ref_index = 0
         self.pending = []
         self.up = self.dn = False
-        self.on_since = None
         self.reset_at = None
         self.wide_at = None
         self.last_div = -math.inf
@@ -164,6 +166,8 @@ class Plant:
 
     def _curve(self, band):
         if band not in self.curves:
+            if band not in self.blocks.ring.freq:
+                raise BlocksError(f"band {band} is not in the block record")
             x = self.ring_vctrl
             freq = np.asarray(self.blocks.ring.freq[band], float)
             # end points a volt out carry the end slopes
@@ -295,7 +299,7 @@ class Plant:
             self._set(up=True)
         elif kind == "reset":
             self.up = self.dn = False
-            self.reset_at = self.wide_at = self.on_since = None
+            self.reset_at = self.wide_at = None
         elif kind == "wide":
             self.events.append(Event(time, "wide", 1))
             self.wide_at = None
@@ -310,7 +314,6 @@ class Plant:
             self.reset_at = self.time + self.overlap_s
             self.wide_at = None
         elif not was_on:
-            self.on_since = self.time
             self.wide_at = self.time + self.wide_s
 
     def _run(self, until=None, target=None):
