@@ -302,6 +302,7 @@ def sources():
 def build(folder, parameters=None):
     from cocotb_tools.runner import get_runner
 
+    folder = Path(folder).resolve()
     runner = get_runner("icarus")
     runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=Path(folder),
                  parameters=parameters or {}, timescale=("1ns", "1ps"), always=True,
@@ -313,13 +314,16 @@ def simulate(runner, folder, name, script):
     """Run one script in the built simulator and return its log."""
     from cocotb_tools.check_results import get_results
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     case = folder / name
     case.mkdir(parents=True, exist_ok=True)
     script = dict(script, log=str(case / "log.npz"))
     (case / "script.json").write_text(json.dumps(script, indent=1))
-    environment = {"VISTA_SCRIPT": str(case / "script.json"),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path)}
+    environment = {"VISTA_SCRIPT": str(case / "script.json")}
+
+    # The runner hands this process's sys.path to the simulator as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     results = runner.test(test_module="model.harness", hdl_toplevel=TOP, build_dir=folder,
                           test_dir=case, seed=SEED, extra_env=environment,
                           timescale=("1ns", "1ps"), log_file=case / "sim.log")

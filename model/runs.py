@@ -120,7 +120,7 @@ class Runner:
     """One Icarus build shared by every run of a bench, with the wall time of each run."""
 
     def __init__(self, blocks, folder):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.blocks = blocks
         self.blocks_path = self.folder / "blocks.json"
@@ -222,7 +222,10 @@ def rate_switch(runner):
 
 
 def rows(blocks, folder):
-    """Every model row that runs the logic. Each run's result and wall time go to stderr."""
+    """Every model row that runs the logic, and the wall time of each run.
+
+    Each run's own result goes to stderr.
+    """
     runner = Runner(blocks, folder)
     figures = {"lock_us": lock_us(runner), "gain_err_pct": gain_err_pct(runner),
                "frac_spur_dbc": frac_spur_dbc(runner)}
@@ -232,4 +235,4 @@ def rows(blocks, folder):
             print(f"{row} {case}: {value:.4g}", file=sys.stderr)
     for name, seconds in runner.seconds.items():
         print(f"run {name}: {seconds:.1f} s", file=sys.stderr)
-    return figures
+    return figures, runner.seconds
