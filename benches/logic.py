@@ -94,9 +94,12 @@ def lock_at_both_rates(runner, checks):
 
 
 def offset_ring(runner, checks):
+    # K starts at the DTC's own gain, so the error walks through the window cleanly
+    # and only the length of the clean run can keep lock away
     ratio = runs.RATE_A_RATIO
+    k = runs.true_k(runner.blocks, ratio)
     log = runner.run("offset_500ppm", 6000,
-                     [{"cycle": "closed", "pin": {"ppm": OFFSET_PPM, "ratio": ratio}}])
+                     [runs.k_action(k), {"cycle": "closed", "pin": {"ppm": OFFSET_PPM, "ratio": ratio}}])
     error = mean_ppm(log, ratio, runner.blocks.fref, log["time"].size - 1)
     checks.expect("offset_applied", abs(error - OFFSET_PPM) < 20, f"ring {error:+.0f} ppm off at the end")
     checks.expect("offset_never_locked", not log["locked"].any(),
