@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, runs
+from model import harness, measure, runs
 from model.blocks import Blocks, BlocksError
 from model.harness import (CTRL, CTRL_RESET, RATE, RATE_A, RATE_B, RESET_CYCLES, STATUS, HarnessError,
                            status_fields)
@@ -28,8 +28,8 @@ SMALL_KVCO = 0.05
 # Words just outside 12.8 and 19.2, and inside
 BELOW_RANGE = (12 << 20) | 838860
 ABOVE_RANGE = (19 << 20) | 209716
-RATE_A_RESET = runs.rate_word(runs.RATE_A_RATIO)
-RATE_B_RESET = runs.rate_word(runs.RATE_B_RATIO)
+RATE_A_RESET = harness.rate_word(runs.RATE_A_RATIO)
+RATE_B_RESET = harness.rate_word(runs.RATE_B_RATIO)
 
 
 class Checks:

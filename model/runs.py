@@ -7,15 +7,16 @@ import numpy as np
 
 from model import harness, measure
 from model.blocks import BlocksError
-from model.harness import CTRL, CTRL_RESET, K_INIT, K_ONE, RATE, RATE_B, RESET_CYCLES
+from model.harness import (CTRL, CTRL_RESET, K_INIT, K_ONE, RATE, RATE_B, RESET_CYCLES, rate_word,
+                           ratio_of)
 
 RATE_A_RATIO = 12 + 838861 / 2**20
 RATE_B_RATIO = 19 + 209715 / 2**20
 LOCK_PPM = 100.0
+FREQUENCY_WINDOW = 128
 
 # Registers leave reset two reference edges after rst_n, so writes wait a little longer
 WRITE_CYCLE = RESET_CYCLES + 8
-FREQUENCY_WINDOW = 128
 
 # Lock: 20 us from reset, the last 2 us must stay inside
 LOCK_CYCLES = 5000
@@ -39,14 +40,8 @@ SWITCH_CYCLES = 28000
 SWITCH_START = 1.1
 
 
-def rate_word(ratio):
-    nint = int(ratio)
-    return (nint << 20) | round((ratio - nint) * 2**20)
-
-
 def exact_ratio(ratio):
-    word = rate_word(ratio)
-    return (word >> 20) + (word & 0xFFFFF) / 2**20
+    return ratio_of(rate_word(ratio))
 
 
 def worst_pump_seed(blocks):

@@ -31,9 +31,9 @@ def test_phase_error_pairs_the_nearest_div_edge():
 
 
 def test_rate_words_and_status_fields():
-    assert runs.rate_word(runs.RATE_A_RATIO) == (12 << 20) | 838861
-    assert runs.rate_word(runs.RATE_B_RATIO) == (19 << 20) | 209715
-    assert harness.ratio_of(runs.rate_word(16.3)) == pytest.approx(16.3, abs=1e-6)
+    assert harness.rate_word(runs.RATE_A_RATIO) == (12 << 20) | 838861
+    assert harness.rate_word(runs.RATE_B_RATIO) == (19 << 20) | 209715
+    assert harness.ratio_of(harness.rate_word(16.3)) == pytest.approx(16.3, abs=1e-6)
     status = 1 | 1 << 3 | 21 << 4 | 9 << 9 | 30 << 13 | 5 << 18
     assert harness.status_fields(status) == {"locked": 1, "cal_fail": 0, "band_fail": 0,
                                              "write_refused": 1, "band": 21, "icp": 9,
@@ -129,7 +129,7 @@ def test_smoke_a_few_hundred_cycles(blocks, tmp_path):
 
     assert log["time"].size == 400
     assert np.diff(log["time"]) == pytest.approx(np.full(399, TREF))
-    assert log["read_value"].tolist() == [runs.rate_word(runs.RATE_A_RATIO)]
+    assert log["read_value"].tolist() == [harness.rate_word(runs.RATE_A_RATIO)]
 
     # Band search has begun: div edges come from the ring at the ladder voltage
     assert log["edge_time"].size > 100

@@ -121,33 +121,33 @@ def log_of(length):
     return log
 
 
-def test_log_round_trip_and_garbled_logs(tmp_path):
+def shortened(log):
+    log["k"] = log["k"][:-1]
+
+
+def backward(log):
+    log["time"][10] = 0
+
+
+def non_finite(log):
+    log["k"][4] = np.nan
+
+
+@pytest.mark.parametrize("spoil", [shortened, backward, non_finite,
+                                   lambda log: log.pop("freq"), lambda log: log.pop("edge_modulus")])
+def test_garbled_logs_raise(spoil):
+    log = log_of(50)
+    spoil(log)
+    with pytest.raises(LogError):
+        measure.check(log)
+
+
+def test_log_round_trip_and_unreadable_logs(tmp_path):
     path = tmp_path / "run.npz"
     measure.save(path, log_of(50))
     assert measure.load(path)["time"].size == 50
-
     with pytest.raises(LogError):
         measure.check(log_of(0))
-    short = log_of(50)
-    short["k"] = short["k"][:-1]
-    with pytest.raises(LogError):
-        measure.check(short)
-    lacking = log_of(50)
-    del lacking["freq"]
-    with pytest.raises(LogError):
-        measure.check(lacking)
-    backward = log_of(50)
-    backward["time"][10] = 0
-    with pytest.raises(LogError):
-        measure.check(backward)
-    no_edges = log_of(50)
-    del no_edges["edge_modulus"]
-    with pytest.raises(LogError):
-        measure.check(no_edges)
-    garbled = log_of(50)
-    garbled["k"][4] = np.nan
-    with pytest.raises(LogError):
-        measure.check(garbled)
 
     (tmp_path / "garbled.npz").write_bytes(b"not a log")
     with pytest.raises(LogError):
