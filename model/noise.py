@@ -36,7 +36,8 @@ def output_noise(blocks, noise, loop, f):
     }
 
     # pump noise while a source conducts, referred to the input as i*Tref/Icp
-    pump = noise.pump_a2_per_hz * noise.pump_on_fraction
+    pump_corner = getattr(noise, "pump_flicker_corner_hz", 0.0)
+    pump = noise.pump_a2_per_hz * noise.pump_on_fraction * (1 + pump_corner / f)
     sources["pump"] = to_phase * pump * (tref / icp_a) ** 2 * low_pass
 
     # R's thermal noise drives vctrl through its own branch

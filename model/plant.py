@@ -184,8 +184,14 @@ class Plant:
         return float(np.interp(code, self.dtc_codes, self.dtc_delay))
 
     def currents(self):
+        """UP and DN currents; DN follows the measured trim curve where the record has one."""
         scale = (8 + self.icp) / 16
-        return self.up_8 * scale, self.dn_8 * scale * (1 + self.blocks.pump.trim_step * (self.trim - 16))
+        curve = getattr(self.blocks.pump, "trim_a", None)
+        if curve:
+            trim = curve[self.trim] / curve[16]
+        else:
+            trim = 1 + self.blocks.pump.trim_step * (self.trim - 16)
+        return self.up_8 * scale, self.dn_8 * scale * trim
 
     # Noise sources
 

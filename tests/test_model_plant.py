@@ -144,3 +144,12 @@ def test_acquires_through_cycle_slips(blocks, start):
         plant.next_div(16)
     assert plant.frequency() == pytest.approx(16 * blocks.fref, rel=100e-6)
     assert sum(event.kind == "wide" for event in plant.events) > 10
+
+
+def test_measured_trim_curve_sets_dn(blocks):
+    plant = Plant(blocks, icp=8, trim=20, pump_seed=0)
+    assert plant.currents()[1] == pytest.approx(blocks.pump.dn_a[0] * 1.1)
+    blocks_with_curve = Blocks.load(CASE)
+    blocks_with_curve.pump.trim_a = [1e-6 * (30 + code) for code in range(32)]
+    plant = Plant(blocks_with_curve, icp=8, trim=20, pump_seed=0)
+    assert plant.currents()[1] == pytest.approx(blocks.pump.dn_a[0] * 50 / 46)
