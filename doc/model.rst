@@ -36,7 +36,8 @@ Gauss-Legendre, and a div edge falls where the phase reaches the modulus, found 
        side runs alone for 150 ps
    * - pump
      - Iup = up_a·(8+icp)/16 and Idn = dn_a·(8+icp)/16·(1 + trim_step·(trim-16)), from a
-       mismatch seed or from 16·unit_a on both sides
+       mismatch seed or from 16·unit_a on both sides; a measured DN trim curve replaces the
+       straight trim law where the record has one
    * - filter
      - exact steps as above; pre ≠ 0 holds C1 and vctrl at the ladder voltage and the pump is
        ignored
