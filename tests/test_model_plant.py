@@ -1,0 +1,155 @@
+"""Sampled plant: filter steps, static offset and sense sign, open-loop counts."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.blocks import Blocks, BlocksError, Noise
+from model.plant import OVERLAP_S, Filter, Plant, PlantError
+
+CASE = Path(__file__).parent / "cases" / "blocks_tt.json"
+
+
+@pytest.fixture(scope="module")
+def blocks():
+    return Blocks.load(CASE)
+
+
+def test_filter_relaxes_to_the_shared_voltage():
+    # equal capacitors, C2 at 1 V and C1 at 0: half a volt each, tau = R*C/2
+    filt = Filter(1e3, 1e-12, 1e-12)
+    v_c1, vctrl = filt.state(0.0, 1.0, 0.0, 0.5e-9)
+    assert vctrl == pytest.approx(0.5 + 0.5 * math.exp(-1), rel=1e-12)
+    assert v_c1 == pytest.approx(0.5 - 0.5 * math.exp(-1), rel=1e-12)
+
+
+def test_filter_step_under_current():
+    # 1 uA into 1 pF + 1 pF through 1 kohm: the charge ramps, the drop settles at I*R*C1/(C1+C2)
+    filt = Filter(1e3, 1e-12, 1e-12)
+    t = 2e-9
+    v_c1, vctrl = filt.state(0.0, 0.0, 1e-6, t)
+    tau = 0.5e-9
+    across = 0.5e-3 * (1 - math.exp(-t / tau))
+    assert v_c1 + vctrl == pytest.approx(1e-6 * t / 1e-12, rel=1e-12)
+    assert vctrl - v_c1 == pytest.approx(across, rel=1e-12)
+
+
+def test_filter_without_c2_steps_by_ir():
+    filt = Filter(4e3, 36e-12, 0.0)
+    v_c1, vctrl = filt.state(0.3, 0.3, 50e-6, 100e-12)
+    assert v_c1 == pytest.approx(0.3 + 50e-6 * 100e-12 / 36e-12)
+    assert vctrl - v_c1 == pytest.approx(50e-6 * 4e3)
+
+
+def settle(plant, modulus, cycles):
+    plant.code = 100
+    for _ in range(cycles):
+        plant.next_div(modulus)
+    div = np.array(plant.div_times[-21:-1])
+    refd = np.array(plant.refd_times)
+    paired = np.array([refd[np.argmin(abs(refd - d))] for d in div])
+    senses = [e.value for e in plant.events if e.kind == "refd"][-20:]
+    return float(np.mean(div - paired)), senses
+
+
+@pytest.mark.parametrize("trim, sign, sense", [(20, 1, 0), (12, -1, 1)])
+def test_stronger_dn_leaves_div_late(blocks, trim, sign, sense):
+    plant = Plant(blocks, band=9, icp=1, trim=trim, pre=0, vctrl=0.34, phase=-0.9)
+    error, senses = settle(plant, 16, 1500)
+    # the longer side carries the error on top of the overlap, and the charges cancel
+    ratio = 1 + blocks.pump.trim_step * (trim - 16)
+    expected = OVERLAP_S * (ratio - 1) if ratio > 1 else -OVERLAP_S * (1 / ratio - 1)
+    assert error == pytest.approx(expected, rel=0.02)
+    assert np.sign(error) == sign
+    assert set(senses) == {sense}
+
+
+def test_precharge_runs_the_ring_open_loop(blocks):
+    plant = Plant(blocks, band=9, pre=3)
+    first = plant.next_div(16)
+    second = plant.next_div(16)
+    frequency = float(plant.ring(0.65 * blocks.vdd))
+    assert second - first == pytest.approx(16 / frequency, rel=1e-9)
+    assert plant.vctrl == pytest.approx(0.65 * blocks.vdd)
+
+
+def test_missed_modulus_raises(blocks):
+    plant = Plant(blocks, band=9, pre=2)
+    plant.advance(10e-9)
+    with pytest.raises(PlantError):
+        plant.next_div(16)
+
+
+def test_unknown_seed_raises(blocks):
+    with pytest.raises(BlocksError):
+        Plant(blocks, pump_seed=99)
+
+
+def test_garbled_record_raises(tmp_path):
+    text = CASE.read_text().replace('"filter"', '"filtre"')
+    (tmp_path / "bad.json").write_text(text)
+    with pytest.raises(BlocksError):
+        Blocks.load(tmp_path / "bad.json")
+    with pytest.raises(BlocksError):
+        Blocks.load(tmp_path / "missing.json")
+
+
+def test_noise_is_off_by_default_and_seeded(blocks):
+    def edges(**options):
+        plant = Plant(blocks, band=9, pre=2, **options)
+        for _ in range(50):
+            plant.next_div(16)
+        return np.array(plant.refd_times), np.array(plant.div_times)
+
+    quiet = edges()
+    assert np.all(np.diff(quiet[0]) == pytest.approx(4e-9, abs=1e-18))
+    loud = Noise(ref_jitter_s=1e-12, ring_carrier_hz=4e9, ring_white_dbc=-80, ring_flicker_corner_hz=1e5)
+    first, second = edges(noise=loud, seed=5), edges(noise=loud, seed=5)
+    assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
+    assert not np.array_equal(first[0], edges(noise=loud, seed=6)[0])
+
+
+def test_reference_jitter_has_its_sigma(blocks):
+    plant = Plant(blocks, band=9, pre=2, noise=Noise(dtc_jitter_s=2e-12), seed=2)
+    plant.advance(4e-9 * 4000)
+    refd = np.array(plant.refd_times)
+    deviation = refd - 4e-9 * np.arange(refd.size) - plant.dtc(0)
+    assert np.std(deviation) == pytest.approx(2e-12, rel=0.05)
+
+
+def test_white_fm_accumulates_as_c_t(blocks):
+    # L(1 MHz) = -80 dBc/Hz at 4 GHz: c = 1e-8 * 1e12 / 16e18, timing variance c*t
+    plant = Plant(blocks, band=9, pre=2, noise=Noise(ring_carrier_hz=4e9, ring_white_dbc=-80), seed=4)
+    for _ in range(30001):
+        plant.next_div(16)
+    div = np.array(plant.div_times)
+    span = 100
+    windows = np.diff(div[::span])
+    c = 1e-8 * 1e12 / 4e9 ** 2
+    assert np.var(windows) == pytest.approx(c * np.mean(windows), rel=0.3)
+
+
+def test_band_missing_from_the_record_raises(blocks):
+    plant = Plant(blocks, band=9)
+    with pytest.raises(BlocksError):
+        plant.ring(0.35, band=40)
+
+
+@pytest.mark.parametrize("start", [0.2, 0.5])
+def test_acquires_through_cycle_slips(blocks, start):
+    plant = Plant(blocks, band=9, icp=1, pre=0, vctrl=start)
+    plant.code = 100
+    for _ in range(400):
+        plant.next_div(16)
+    assert plant.frequency() == pytest.approx(16 * blocks.fref, rel=100e-6)
+    assert sum(event.kind == "wide" for event in plant.events) > 10
+
+
+def test_measured_trim_curve_sets_dn(blocks):
+    plant = Plant(blocks, icp=8, trim=20, pump_seed=0)
+    assert plant.currents()[1] == pytest.approx(blocks.pump.dn_a[0] * 1.1)
+    blocks_with_curve = Blocks.load(CASE)
+    blocks_with_curve.pump.trim_a = [1e-6 * (30 + code) for code in range(32)]
+    plant = Plant(blocks_with_curve, icp=8, trim=20, pump_seed=0)
+    assert plant.currents()[1] == pytest.approx(blocks.pump.dn_a[0] * 50 / 46)
