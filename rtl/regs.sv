@@ -6,7 +6,7 @@
 // divider whenever the active profile's N changes, so it cannot disagree with N for
 // longer than two 43-cycle divisions.
 module regs #(
-    parameter logic [29:0] K_RESET       = 30'(5000 << 16),
+    parameter logic [29:0] K_RESET       = 30'(2470 << 16),
     parameter logic [3:0]  MU_FAST_RESET = 4'd1,
     parameter logic [3:0]  MU_SLOW_RESET = 4'd4
 ) (

@@ -16,7 +16,8 @@ module vista_logic #(
     parameter int unsigned LOCK_CYCLES       = 768,
     parameter int unsigned WIDE_RUN          = 4,
     parameter int unsigned MU_CYCLES         = 2000,
-    parameter logic [29:0] K_RESET           = 30'(5000 << 16),
+    // K starts at the typical DTC's gain, 4 ns over 1.62 ps a code
+    parameter logic [29:0] K_RESET           = 30'(2470 << 16),
     parameter int unsigned TRIM_WINDOW       = 64,
     parameter int unsigned REVERSALS         = 3,
     parameter logic [4:0]  TRIM_RESET        = 5'd16
