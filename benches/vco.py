@@ -8,10 +8,13 @@ from strobe import vco as ring
 
 LOCK_LOW = 3.2e9
 LOCK_HIGH = 4.8e9
-MID_BAND = 16
 KVCO_STEP = 0.05
 DRIFT_STEP = 10.0
 SEARCH_RESOLUTION_PCT = 1.6
+
+# the loop's design point, N = 16.3 at 250 MHz
+LOCK_POINT = 4.075e9
+DIE_TEMPS = (-40.0, 125.0)
 
 # The first two bands of a sweep have no line to be planned from, so they
 # run long enough for band 1 at ss and fine enough for band 0 at ff.
@@ -75,26 +78,6 @@ def bias_figures(corner, folder):
     return figures
 
 
-def tuning_margin_pct(table, middle):
-    """Least room left in the window after a band step plus search resolution.
-
-    Each band must reach one band step plus the search resolution above and
-    below its vdd/2 frequency, and the step is taken to the nearer-spaced
-    neighbour on either side.
-    """
-    order = sorted(table, key=lambda band: middle[band])
-    worst = None
-    for position, band in enumerate(order):
-        centre = middle[band]
-        steps = [abs(middle[other] - centre) / centre * 100
-                 for other in order[max(position - 1, 0):position + 2] if other != band]
-        need = max(steps) + SEARCH_RESOLUTION_PCT
-        low, high = min(table[band]), max(table[band])
-        room = min((centre - low) / centre * 100, (high - centre) / centre * 100) - need
-        worst = room if worst is None else min(worst, room)
-    return worst
-
-
 def sweep(corner, folder, name, vctrl):
     """Frequency of every band at VCTRL, one deck a band.
 
@@ -131,24 +114,35 @@ def main():
     figures["overlap_min_pct"] = ring.overlap_min_pct(table, LOCK_LOW, LOCK_HIGH)
     figures["fmid_fastest_ghz"] = max(middle.values()) / 1e9
     figures["fmid_slowest_ghz"] = min(middle.values()) / 1e9
-    figures["tuning_margin_pct"] = tuning_margin_pct(table, middle)
+    figures["tuning_margin_pct"] = ring.tuning_margin_pct(table, middle, SEARCH_RESOLUTION_PCT)
 
-    # gain and ring power at mid band
-    period = 1 / middle[MID_BAND]
+    # gain, power and drift in the band nearest the design point
+    lock_band = min(middle, key=lambda band: abs(middle[band] - LOCK_POINT))
+    period = 1 / middle[lock_band]
     stop, step = ring.plan_run([0.9 * period, 1.1 * period])
     freqs, powers = ring.simulate(corner, folder, "gain",
-                                  [(MID_BAND, half - KVCO_STEP), (MID_BAND, half),
-                                   (MID_BAND, half + KVCO_STEP)], stop=stop, max_step=step)
-    figures["kvco_ratio"] = (freqs[2] - freqs[0]) / (2 * KVCO_STEP) / freqs[1]
+                                  [(lock_band, half - KVCO_STEP), (lock_band, half),
+                                   (lock_band, half + KVCO_STEP)], stop=stop, max_step=step)
+    kvco = (freqs[2] - freqs[0]) / (2 * KVCO_STEP)
+    figures["lock_band"] = lock_band
+    figures["kvco_ghz_per_v"] = kvco / 1e9
+    figures["kvco_ratio"] = kvco / freqs[1]
     figures["power_mw"] = powers[1] * 1e3
 
     # Drift is the centred difference of two runs 10 K either side of the
     # corner temperature, at fixed vctrl = vdd/2, over the corner frequency.
-    (cold,), _ = ring.simulate(corner, folder, "cold", [(MID_BAND, half)],
+    (cold,), _ = ring.simulate(corner, folder, "cold", [(lock_band, half)],
                                temp=corner.temp - DRIFT_STEP, stop=stop, max_step=step)
-    (hot,), _ = ring.simulate(corner, folder, "hot", [(MID_BAND, half)],
+    (hot,), _ = ring.simulate(corner, folder, "hot", [(lock_band, half)],
                               temp=corner.temp + DRIFT_STEP, stop=stop, max_step=step)
-    figures["drift_pct_per_k"] = (hot - cold) / (2 * DRIFT_STEP) / freqs[1] * 100
+    drift = (hot - cold) / (2 * DRIFT_STEP) / freqs[1] * 100
+    figures["drift_pct_per_k"] = drift
+
+    # room in the bands that serve the lock range, once the die has drifted
+    above, below = ring.drift_needs_pct(drift, corner.temp, DIE_TEMPS)
+    serving = ring.serving_bands(middle, LOCK_LOW, LOCK_HIGH)
+    figures["lock_margin_pct"] = ring.tuning_margin_pct(table, middle, SEARCH_RESOLUTION_PCT,
+                                                        serving, above, below)
 
     figures.update(bias_figures(corner, folder / "bias"))
 

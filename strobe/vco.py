@@ -249,3 +249,70 @@ def overlap_min_pct(table, low, high):
     if worst is None:
         raise BandTableError(f"no pair of bands meets between {low:g} and {high:g}")
     return worst
+
+
+def serving_bands(middle, low, high):
+    """Bands that band search can lock between LOW and HIGH, from their vdd/2 frequencies.
+
+    These are the bands whose vdd/2 frequency lies between LOW and HIGH, and
+    the nearest band outside each end, since the search may settle one step out.
+    """
+    order = _checked_middle(middle)
+    inside = [i for i, band in enumerate(order) if low <= middle[band] <= high]
+    below = [i for i, band in enumerate(order) if middle[band] < low]
+    above = [i for i, band in enumerate(order) if middle[band] > high]
+    first = below[-1] if below else (inside[0] if inside else None)
+    last = above[0] if above else (inside[-1] if inside else None)
+    if first is None or last is None:
+        raise BandTableError(f"no band between {low:g} and {high:g}")
+    return order[first:last + 1]
+
+
+def tuning_margin_pct(table, middle, resolution_pct, bands=None, above_pct=0.0, below_pct=0.0):
+    """Least room in percent left in the window after a band step plus the search resolution.
+
+    Each band must reach one band step plus RESOLUTION_PCT above and below its
+    vdd/2 frequency, the step being the larger one to its neighbours in
+    frequency. ABOVE_PCT and BELOW_PCT are further needs on each side, such as
+    the drift over temperature. BANDS limits the bands judged (default all).
+    """
+    order = _checked_middle(middle)
+    _checked_table({band: table.get(band) for band in order})
+    judged = order if bands is None else list(bands)
+    if not judged or any(band not in middle for band in judged):
+        raise BandTableError("the judged bands must all have a vdd/2 frequency")
+    worst = None
+    for band in judged:
+        position = order.index(band)
+        centre = middle[band]
+        steps = [abs(middle[other] - centre) / centre * 100
+                 for other in order[max(position - 1, 0):position + 2] if other != band]
+        need = max(steps) + resolution_pct
+        low, high = min(table[band]), max(table[band])
+        room = min((high - centre) / centre * 100 - need - above_pct,
+                   (centre - low) / centre * 100 - need - below_pct)
+        worst = room if worst is None else min(worst, room)
+    return worst
+
+
+def _checked_middle(middle):
+    if not middle or len(middle) < 2:
+        raise BandTableError("a band step needs two or more bands")
+    values = np.asarray(list(middle.values()), dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BandTableError("vdd/2 frequencies must be finite and positive")
+    return sorted(middle, key=lambda band: middle[band])
+
+
+
+def drift_needs_pct(drift_pct_per_k, temp, die_temps):
+    """Window a locked band needs above and below its frequency for the die to reach DIE_TEMPS.
+
+    A positive drift slows the ring as the die cools, and the loop makes that
+    up by raising vctrl, so cooling needs room above and warming room below.
+    """
+    coldest, hottest = die_temps
+    if not (np.isfinite(drift_pct_per_k) and coldest <= temp <= hottest):
+        raise ValueError(f"drift {drift_pct_per_k} or temperature {temp} out of range")
+    moves = [drift_pct_per_k * (end - temp) for end in (coldest, hottest)]
+    return max([0.0] + [-move for move in moves]), max([0.0] + moves)

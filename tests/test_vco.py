@@ -126,3 +126,71 @@ def test_run_plan_rejects_bad_periods():
     for periods in ([], [float("nan")], [-100 * PS], [0.0]):
         with pytest.raises(vco.BandTableError):
             vco.plan_run(periods)
+
+
+def margin_table():
+    # vdd/2 frequencies 3.0, 3.3, 3.6 GHz, each band tuning +-12% and -8%/+10%
+    middle = {0: 3.6 * GHZ, 1: 3.3 * GHZ, 2: 3.0 * GHZ}
+    table = {band: [f * 0.88, f, f * 1.12] for band, f in middle.items()}
+    table[1] = [3.3 * GHZ * 0.92, 3.3 * GHZ, 3.3 * GHZ * 1.10]
+    return table, middle
+
+
+def test_tuning_margin_of_known_table():
+    table, middle = margin_table()
+    # band 1: steps 0.3/3.3 each way, room 8% below
+    expected = 8 - (0.3 / 3.3 * 100 + 1.6)
+    assert vco.tuning_margin_pct(table, middle, 1.6) == pytest.approx(expected)
+
+
+def test_tuning_margin_adds_the_side_needs():
+    table, middle = margin_table()
+    plain = vco.tuning_margin_pct(table, middle, 1.6, bands=[1])
+    assert vco.tuning_margin_pct(table, middle, 1.6, [1], below_pct=1.0) == pytest.approx(plain - 1.0)
+    # 10% above against 8% below, so 1% more above still leaves the low side worst
+    assert vco.tuning_margin_pct(table, middle, 1.6, [1], above_pct=1.0) == pytest.approx(plain)
+    assert vco.tuning_margin_pct(table, middle, 1.6, [1], above_pct=3.0) == pytest.approx(plain - 1.0)
+
+
+def test_tuning_margin_ignores_band_order():
+    table, middle = margin_table()
+    flipped = {2 - band: value for band, value in table.items()}
+    flipped_middle = {2 - band: value for band, value in middle.items()}
+    assert vco.tuning_margin_pct(flipped, flipped_middle, 1.6) == pytest.approx(
+        vco.tuning_margin_pct(table, middle, 1.6))
+
+
+def test_tuning_margin_bad_input_fails():
+    table, middle = margin_table()
+    with pytest.raises(vco.BandTableError):
+        vco.tuning_margin_pct(table, {0: middle[0]}, 1.6)
+    with pytest.raises(vco.BandTableError):
+        vco.tuning_margin_pct({0: table[0], 1: table[1]}, middle, 1.6)
+    with pytest.raises(vco.BandTableError):
+        vco.tuning_margin_pct(table, middle, 1.6, bands=[7])
+    with pytest.raises(vco.BandTableError):
+        vco.tuning_margin_pct(table, {**middle, 1: float("nan")}, 1.6)
+
+
+def test_serving_bands_take_one_band_beyond_each_end():
+    middle = {band: (2.0 + 0.25 * band) * GHZ for band in range(12)}
+    # 3.2 to 4.8 GHz holds 2.0 + 0.25 * (5 to 11); band 4 at 3.0 GHz lies one step below
+    assert vco.serving_bands(middle, 3.2 * GHZ, 4.8 * GHZ) == list(range(4, 12))
+    reversed_middle = {11 - band: value for band, value in middle.items()}
+    assert vco.serving_bands(reversed_middle, 3.2 * GHZ, 4.8 * GHZ) == list(range(7, -1, -1))
+
+
+def test_serving_bands_fail_without_a_band_in_reach():
+    with pytest.raises(vco.BandTableError):
+        vco.serving_bands({0: 1.0 * GHZ}, 3.2 * GHZ, 4.8 * GHZ)
+
+
+def test_drift_needs_by_sign():
+    # 0.02 %/K at 25 C: cooling to -40 loses 1.3%, warming to 125 gains 2%
+    assert vco.drift_needs_pct(0.02, 25.0, (-40.0, 125.0)) == pytest.approx((1.3, 2.0))
+    assert vco.drift_needs_pct(-0.02, 25.0, (-40.0, 125.0)) == pytest.approx((2.0, 1.3))
+    assert vco.drift_needs_pct(0.02, 125.0, (-40.0, 125.0)) == pytest.approx((3.3, 0.0))
+    with pytest.raises(ValueError):
+        vco.drift_needs_pct(float("nan"), 25.0, (-40.0, 125.0))
+    with pytest.raises(ValueError):
+        vco.drift_needs_pct(0.02, 150.0, (-40.0, 125.0))
