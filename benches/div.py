@@ -21,6 +21,7 @@ STEP = 1.5e-12
 
 # Ten warm-up cycles cover the bias start-up, which takes about 20 ns at ss.
 WARMUP = [16] * 10
+WARMUP_SLIP = 3
 MODULI = list(range(11, 22))
 REPEAT = 3
 STEPS = [15, 16, 15, 16, 16, 15, 15, 16, 17, 14, 18, 15, 16, 13, 16]
@@ -150,8 +151,11 @@ def score_divider(corner, data):
     if div.size < len(WARMUP) + 4:
         raise measure.MeasurementError(f"only {div.size} div edges")
 
+    counts = divcount.count_cycles(clock, div)
+    expected = divcount.moduli_at(time, [wave[f"p{bit}"] for bit in range(5)], level, div[:-1])
+    first = divcount.first_scored(expected, MODULI[0], len(WARMUP) - WARMUP_SLIP)
+
     # ring frequency over the scored cycles
-    first = len(WARMUP)
     rate = divcount.frequency_between(clock, div[first], div[-1])
     head = divcount.frequency_between(clock, div[first], div[first + 2])
     tail = divcount.frequency_between(clock, div[-3], div[-1])
@@ -162,8 +166,6 @@ def score_divider(corner, data):
     if rate * STEP * 50 > 1:
         raise measure.MeasurementError(f"{rate / 1e9:.2f} GHz gets under 50 steps a cycle")
 
-    counts = divcount.count_cycles(clock, div)
-    expected = divcount.moduli_at(time, [wave[f"p{bit}"] for bit in range(5)], level, div[:-1])
     scored = slice(first, None)
     failed, checked = divcount.failed_moduli(counts[scored], expected[scored], MODULI)
     for modulus in failed:

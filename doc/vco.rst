@@ -34,20 +34,42 @@ pbias  pmos_rvt l=40n nfin=2, drain below vdd-0.15   4.8 uA sourced
 Oscillator
 ----------
 
-The ring is three inverters (24 fin lvt, l=40n) that take their supply from
-one current-fed node, vring, so the current into vring sets the speed. That
-current is twice the current of the diode N3, which is the sum of a fixed
-30 uA from nbias (N1, six units) and a vctrl path. The vctrl path is one slvt
-nmos with 15 kohm in its source. It is nearly off at 0.15 V and adds current
-almost linearly above 0.25 V, so frequency rises with vctrl.
+The ring is three slvt inverters (160 fins each, l=40n) that take their supply
+from one current-fed node, vring, so the current into vring sets the speed.
+That current is eight times the current of the pmos diode N3, which is the sum
+of a fixed 130 uA from nbias (N1, 26 units) and a vctrl path. The vctrl path is
+one 256 fin slvt nmos with 5.25 kohm in its source. The device is wide enough
+to stay linear down to about 0.2 V, and the resistor sets the slope, so the
+fixed path carries most of the current and Kvco/f sits near 0.6 per volt at
+tt.
 
-Every ring node carries 4 fF, five band caps through rvt switches to vss, and
+The inverters run at about 7 uA a fin. At that density the inverter pair sits
+close to its zero-temperature-coefficient point, so vring no longer falls much
+as the die warms and the ring barely speeds up at a fixed current. This
+cancels most of the drift that the vctrl path adds, because that path's gate
+voltage does fall with temperature. We use slvt rather than lvt to keep vring
+near 0.49 V at ss, where the source N4 still needs about 0.16 V
+(``doc/failures/vco-dense-ring-headroom.rst``). N3 and N4 run at about
+1 uA a fin for the same reason.
+
+Every ring node carries 94 fF, five band caps through rvt switches to vss, and
 the input of an AC-coupled restoring inverter. The third stage's restorer
-drives the output inverter. The restorers on the other two stages are
-dummies that keep the three loads equal. Band code 0 is the fastest and 31
-the slowest. The band caps are 1.15, 2.2, 4.2, 8.2 and 16 units of 0.7 fF
-rather than plain binary values, because an off switch holds back a larger
-share of a small cap.
+drives the output inverter. The restorers on the other two stages are dummies
+that keep the three loads equal. Band code 0 is the fastest and 31 the
+slowest. The band caps are 1.15, 2.2, 4.2, 8.2 and 16 units of 10.9 fF rather
+than plain binary values, because an off switch holds back a larger share of a
+small cap.
+
+Every ring device and cap, the restorers and the ring current are 16 times
+the first cut's, and the fixed cap and band unit were then retuned for the
+band plan below. The ring draws about 1.1 mW at tt, 12 times the first cut,
+so its thermal phase-noise floor is about 11 dB lower. Scaling the 0.09 mW
+ring's -80 dBc/Hz at 1 MHz from 4 GHz gives an estimate of about -91 dBc/Hz,
+and a Hajimiri white-noise estimate with the ring's power, a 0.47 V swing
+and a characteristic voltage of 0.1 to 0.2 V gives -91 to -94 dBc/Hz. Both
+are hand estimates that leave out flicker noise. The
+output inverter keeps its 4 fins, so the divider and obuf see the same drive
+and load as before.
 
 Ports
 -----
@@ -62,7 +84,7 @@ bias   pbias  output   gate line of the pmos unit
 vco    vdd    supply   0.7 V
 vco    vss    supply   ground
 vco    vctrl  input    control voltage, window 0.15 to 0.50 V
-vco    nbias  input    from bias, loads it with 12 fins of gate
+vco    nbias  input    from bias, loads it with 52 fins of gate
 vco    band0  input    band bit 0 (LSB), high adds cap and slows the ring
 vco    band1  input    band bit 1
 vco    band2  input    band bit 2
@@ -91,7 +113,7 @@ periods of the three bands just below it. It runs for 20 predicted periods at
 1/60 of a period per step, and never at more than 4 ps. The frequency is taken
 from the rising edges after the first quarter of the run. A run fails if it
 gets fewer than 50 steps per cycle, so a band that runs more than 20% faster
-than predicted fails too. The whole bench takes about 7.5 minutes at tt, 9 at
+than predicted fails too. The whole bench takes about 8 minutes at tt, 9 at
 ss and 8 at ff.
 
 Results
@@ -99,24 +121,31 @@ Results
 
 The figures below come from the schematic, from
 ``signoff sim signoff/vista_strobe.toml vco --corner CORNER`` with out loaded
-as described above. Kvco is the slope between vdd/2 ± 50 mV in band 16, and
-the drift is the difference between runs 10 K either side of the corner
-temperature at vctrl = vdd/2. The bias ratios are taken at each corner's
-process and supply. The real load moves no frequency by more than 0.1% from
-the earlier 2 fF stand-in, and the ring power drops by about 2%.
+as described above. Kvco, power and drift are taken in the lock band, the
+band whose vdd/2 frequency is nearest the loop's design point of 4.075 GHz
+(N = 16.3). Kvco is the slope between vdd/2 ± 50 mV, and the drift is the
+difference between runs 10 K either side of the corner temperature at
+vctrl = vdd/2. The tuning margin is the room left in the window after one band
+step plus 1.6% either way, over every band. The lock margin takes only the
+bands that serve 3.2 to 4.8 GHz and also counts the drift over the rest of
+-40 to 125 C on the side it uses. The bias ratios are taken at each corner's
+process and supply.
 
 =================  ======  ======  ======  ==========================================
 Figure             tt      ss      ff      Meaning
 =================  ======  ======  ======  ==========================================
-fmin_ghz           1.661   1.264   2.415   lowest frequency in the window (band 31)
-fmax_ghz           7.604   5.934   9.981   highest frequency in the window (band 0)
-overlap_min_pct    22.4    14.7    27.9    least overlap of neighbours, 3.2 to 4.8 GHz
-fmid_fastest_ghz   6.801   5.419   8.928   band 0 at vdd/2
-fmid_slowest_ghz   2.006   1.462   3.005   band 31 at vdd/2
-tuning_margin_pct  3.59    0.62    4.66    room after one band step plus 1.6% each way
-kvco_ratio         0.93    0.75    1.01    Kvco/f at vdd/2 in band 16, per volt
-drift_pct_per_k    0.073   0.093   0.047   band 16 at vdd/2
-power_mw           0.090   0.071   0.121   ring and restorers, band 16
+fmin_ghz           1.711   1.197   2.617   lowest frequency in the window (band 31)
+fmax_ghz           7.515   5.238   10.86   highest frequency in the window (band 0)
+overlap_min_pct    12.7    5.0     17.9    least overlap of neighbours, 3.2 to 4.8 GHz
+fmid_fastest_ghz   6.991   4.963   10.10   band 0 at vdd/2
+fmid_slowest_ghz   1.941   1.309   3.042   band 31 at vdd/2
+tuning_margin_pct  -2.3    -4.6    -1.5    room after one band step plus 1.6% each way
+lock_band          9       3       20      band nearest 4.075 GHz at vdd/2
+kvco_ghz_per_v     2.33    1.65    2.74    Kvco in the lock band at vdd/2
+kvco_ratio         0.58    0.42    0.66    Kvco/f in the lock band, per volt
+drift_pct_per_k    0.018   0.016   0.006   lock band at vdd/2
+lock_margin_pct    -1.5    -7.1    2.8     as tuning margin, lock bands, drift added
+power_mw           1.125   0.893   1.492   ring and restorers, lock band
 bias_unit_ua       5.01    4.18    6.31    nmos unit current
 bias_ir_m40        0.998   0.986   0.997   unit current times R, -40 C over 25 C
 bias_ir_125        1.013   1.010   1.018   unit current times R, 125 C over 25 C
@@ -124,25 +153,27 @@ bias_power_uw      25.1    20.7    32.3    bias cell alone
 bias_settle_ns     20.1    29.7    12.7    nbias, pbias within 1% after a 1 ns ramp
 =================  ======  ======  ======  ==========================================
 
+With R = 4 kohm, C1/C2 = 36/2.8 and Icp·R held by the bias, the measured
+Kvco puts the 4 MHz crossover at icp = 7.0 at tt, 12.7 at ss and 5.0 at ff.
+The first cut needed icp = 0 at tt.
+
 The tt span is much wider than the 3.2 to 4.8 GHz the loop needs because the
 ring's frequency follows 1/(rscale·cscale). The fixed current scales with
-1/rscale and the band caps with cscale, so at vdd/2 band 0 at ss runs at 0.80
-of tt and band 31 at ff at 1.50 of tt. The targets at vdd/2 hold with some
-margin (5.42 GHz against 4.88 at ss, 3.01 GHz against 3.15 at ff).
+1/rscale and the band caps with cscale, so band 0 at ss runs at 0.71 of tt
+and band 31 at ff at 1.57 of tt at vdd/2. The R6 targets hold with 1.7% to
+spare at ss (4.96 GHz against 4.88) and 3.4% at ff (3.04 GHz against 3.15).
 
 Open points
 -----------
 
-The drift is 0.073 %/K at tt and 0.093 %/K at ss against a goal of
-0.05 %/K. It has not been split into its causes yet. The likely ones are the
-ring's supply voltage, which falls with temperature at a fixed current, and
-the gate voltage of the vctrl device, which falls too. Both raise the
-frequency as the die warms.
+The band step is too coarse at the fast end for a locked band to keep a band
+step, 1.6% and its drift inside the window at ss and tt
+(``doc/failures/vco-band-step.rst``). The bank needs finer steps there, which
+takes a sixth band bit or a different bank.
 
-The ring draws under 0.1 mW of its 2 mW budget. Its noise has not been
-simulated yet. Scaling the current and every cap up together keeps the
-frequencies and lowers the jitter.
+The phase-noise figures above are hand estimates. The device-noise estimate
+(ISF kicks and .noise at the cycle's bias points) has not been run on this
+ring.
 
-The bench runs longer than the 5 minutes per corner we aim for. Most of the
-time goes to the slow bands, whose step is capped at 4 ps, so fewer cycles
-per run are the next thing to try.
+The bench runs longer than the 5 minutes per corner we aim for. Most of the time goes to the slow bands, whose step is
+capped at 4 ps, so fewer cycles per run are the next thing to try.

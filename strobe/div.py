@@ -102,3 +102,22 @@ def steps(expected, first, second):
     """Number of consecutive cycle pairs going from modulus FIRST to SECOND."""
     expected = np.asarray(expected, dtype=int)
     return int(np.sum((expected[:-1] == first) & (expected[1:] == second)))
+
+
+def first_scored(expected, modulus, least_before):
+    """Index of the first cycle that expects MODULUS, with LEAST_BEFORE cycles or more ahead of it.
+
+    The sequence starts on div, so a start-up pulse can move it on by a state
+    or two before the ring runs. Scoring starts where the sequence reaches its
+    first scored modulus rather than at a fixed count.
+    """
+    expected = np.asarray(expected, dtype=int)
+    if expected.ndim != 1:
+        raise MeasurementError("expected moduli must be a 1-D array")
+    found = np.nonzero(expected == modulus)[0]
+    if found.size == 0:
+        raise MeasurementError(f"no cycle expects modulus {modulus}")
+    if found[0] < least_before:
+        raise MeasurementError(f"only {found[0]} warm-up cycles before modulus {modulus}")
+    return int(found[0])
+

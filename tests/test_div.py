@@ -109,3 +109,19 @@ def test_frequency_between_follows_the_window():
 def test_frequency_between_needs_a_window(start, stop):
     with pytest.raises(MeasurementError):
         div.frequency_between(np.arange(100) * PERIOD, start, stop)
+
+
+def test_first_scored_follows_a_slipped_sequence():
+    on_time = [16] * 10 + [11, 11, 11, 12]
+    slipped = [16] * 8 + [11, 11, 11, 12]
+    assert div.first_scored(on_time, 11, 7) == 10
+    assert div.first_scored(slipped, 11, 7) == 8
+
+
+def test_first_scored_fails_on_a_short_warmup_or_a_missing_modulus():
+    with pytest.raises(MeasurementError):
+        div.first_scored([16] * 5 + [11, 11], 11, 7)
+    with pytest.raises(MeasurementError):
+        div.first_scored([16] * 10 + [12, 12], 11, 7)
+    with pytest.raises(MeasurementError):
+        div.first_scored([[16, 11]], 11, 0)
