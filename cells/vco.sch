@@ -51,7 +51,7 @@ C {lab_pin.sym} 1780 70 0 0 {name=l21 lab=ring1}
 C {lab_pin.sym} 1740 100 0 0 {name=l22 lab=ring3}
 C {lab_pin.sym} 1780 130 0 0 {name=l23 lab=vring}
 C {lab_pin.sym} 1780 100 0 0 {name=l24 lab=vring}
-T {dense enough to cancel the drift} 1740 145 0 0 0.2 0.2 {}
+T {about 7 uA a fin, near zero drift} 1740 145 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 2020 100 0 0 {name=N6 model=nmos_slvt l=40n nfin=160}
 C {lab_pin.sym} 2040 70 0 0 {name=l25 lab=ring1}
 C {lab_pin.sym} 2000 100 0 0 {name=l26 lab=ring3}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 2040 470 0 0 {name=l73 lab=ring2}
 C {lab_pin.sym} 2000 500 0 0 {name=l74 lab=ring1}
 C {lab_pin.sym} 2040 530 0 0 {name=l75 lab=vring}
 C {lab_pin.sym} 2040 500 0 0 {name=l76 lab=vring}
-T {dense enough to cancel the drift} 2000 545 0 0 0.2 0.2 {}
+T {about 7 uA a fin, near zero drift} 2000 545 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 200 700 0 0 {name=N15 model=nmos_slvt l=40n nfin=160}
 C {lab_pin.sym} 220 670 0 0 {name=l77 lab=ring2}
 C {lab_pin.sym} 180 700 0 0 {name=l78 lab=ring1}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 220 1070 0 0 {name=l125 lab=ring3}
 C {lab_pin.sym} 180 1100 0 0 {name=l126 lab=ring2}
 C {lab_pin.sym} 220 1130 0 0 {name=l127 lab=vring}
 C {lab_pin.sym} 220 1100 0 0 {name=l128 lab=vring}
-T {dense enough to cancel the drift} 180 1145 0 0 0.2 0.2 {}
+T {about 7 uA a fin, near zero drift} 180 1145 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 460 1100 0 0 {name=N24 model=nmos_slvt l=40n nfin=160}
 C {lab_pin.sym} 480 1070 0 0 {name=l129 lab=ring3}
 C {lab_pin.sym} 440 1100 0 0 {name=l130 lab=ring2}
