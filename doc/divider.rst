@@ -90,7 +90,9 @@ prints the ring frequency over the scored cycles as ``clock_ghz``.
 A d_state machine clocked by div sets p through a dac_bridge, 1 kΩ and one kit inverter per bit,
 so p changes about 265 ps after each div edge. The sequence runs three cycles of each modulus
 from 11 to 21 and then steps 15, 16, 15, 16, 16, 15 and a few others. Ten warm-up cycles at 16
-are not scored, because the bias cell takes up to about 20 ns to settle at ss. The run fails if
+are not scored, because the bias cell takes up to about 20 ns to settle at ss. A start-up pulse
+on div can move the sequence on by a state or two before the ring runs, so scoring begins at the
+first cycle that expects 11, and at least seven warm-up cycles must come before it. The run fails if
 the ring frequency over the first scored cycles differs from the last by more than 1%. The
 transient stops when the sequencer reaches its last state, so its length is a count of div
 cycles at every corner.
@@ -117,25 +119,25 @@ From ``signoff sim signoff/vista_strobe.toml div --corner CORNER``, on the schem
      - ss
      - ff
    * - clock_ghz, band 0 with vctrl at vdd
-     - 7.90
-     - 6.04
-     - 10.64
+     - 7.69
+     - 5.28
+     - 11.33
    * - moduli_failed
      - 0
      - 0
      - 0
    * - cycles_checked
-     - 48
-     - 48
-     - 48
+     - 49
+     - 49
+     - 49
    * - t_clk_to_div_ps
-     - 43.6
-     - 62.8
+     - 43.4
+     - 62.6
      - 31.2
    * - power_mw of the divider at clock_ghz
-     - 0.046
-     - 0.030
-     - 0.074
+     - 0.044
+     - 0.027
+     - 0.079
    * - obuf_rise_ps / obuf_fall_ps at 4.8 GHz
      - 36.6 / 37.7
      - 67.7 / 65.1
@@ -150,7 +152,7 @@ From ``signoff sim signoff/vista_strobe.toml div --corner CORNER``, on the schem
      - 0.52
 
 The chain passes at the ring's top frequency at every corner without a change to the cells.
-The ff run at 10.64 GHz is the hardest case, since the ring gains more speed there than the
+The ff run at 11.3 GHz is the hardest case, since the ring gains more speed there than the
 TSPC flops do.
 
 Limits
