@@ -10,8 +10,9 @@ from strobe import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Both ends of N
+# Both ends of N, and the loop bench's rate for the device-noise runs
 RATES = (12 + 838861 / 2 ** 20, 19 + 209715 / 2 ** 20)
+NOISE_RATE = 16 + 314573 / 2 ** 20
 
 # Noise bandwidth: integer N next to the loop bench's rate, 300,000 cycles of 1 ps input
 BL_RATE = 16.0
@@ -31,13 +32,17 @@ def numerator():
 
 
 def measured(folder):
-    """Block record and device noise from this corner's own runs."""
+    """Block record and device noise from this corner's own runs, the noise at the lock
+    point of the loop bench's rate."""
     from strobe import blocks as block_runs
     from strobe import noise as device_noise
 
     corner = spice.Corner()
     blocks = block_runs.measure(corner, folder / "blocks")
-    blocks.noise = device_noise.estimate(corner, folder / "noise", blocks)
+    nint, frac = linear.rate(NOISE_RATE)
+    band = linear.band_search(blocks, nint, frac)
+    vctrl, _ = linear.lock_point(blocks, band, (nint + frac / 2 ** 20) * blocks.fref)
+    blocks.noise = device_noise.estimate(corner, folder / "noise", blocks, lock=(band, vctrl))
     return blocks
 
 
