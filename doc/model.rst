@@ -139,53 +139,62 @@ start_error_s apart, as the settling run does. C1 and vctrl both start at vctrl0
 Results
 -------
 
-The figures below come from ``python3 -m benches.model --blocks tests/cases/blocks_tt.json``.
-That record is a hand-made test case built from the datasheet's tt figures, not a block run,
-so these rows are not sign-off figures. Its only noise sources are the ring's white FM from the
-design review's -80 dBc/Hz at 1 MHz and the resistor.
+These come from ``signoff sim signoff/vista_strobe.toml model --corner C`` with the block runs,
+the device-noise estimate and the logic in the tree. Every figure is the model's, from schematic
+block runs, and the jitter is an estimate. At ff the block runs stopped on a time step too small
+in the ring's band 18, so there is no ff column yet. The same bench prints the rows that run
+the logic (lock_us, frac_spur_dbc, gain_err_pct, relock_us and switch_gain_err_pct) from
+``model/runs.py``, which are described with the logic bench.
 
 .. list-table::
    :header-rows: 1
+   :widths: 46 27 27
 
    * - Figure
-     - N = 12.8
-     - N = 19.2
-   * - band, icp, Δcount
-     - 15, 1, 61
-     - 5, 1, 60
-   * - Kvco at the lock point
-     - 2.96 GHz/V
-     - 4.54 GHz/V
-   * - bandwidth
-     - 3.84 MHz
-     - 3.92 MHz
-   * - phase margin
-     - 59.9°
-     - 59.9°
-   * - random jitter estimate (ring, resistor)
-     - 4.14 ps (4.08, 0.74)
-     - 4.11 ps (4.04, 0.75)
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Closed form
-     - Model
-     - Error
-   * - noise bandwidth, N = 16, ζ = 0.97
-     - 8.26 MHz
-     - 8.87 MHz
-     - 7.4%
-   * - MASH spectrum, worst octave, frac = 123,457
-     -
-     -
+     - tt
+     - ss
+   * - band, icp, Δcount at N = 12.8
+     - 15, 1, 60
+     - 8, 4, 46
+   * - band, icp, Δcount at N = 19.2
+     - 6, 2, 54
+     - 1, 5, 42
+   * - Kvco at the lock point, N = 12.8 and 19.2
+     - 2.88, 4.14 GHz/V
+     - 2.37, 3.41 GHz/V
+   * - bandwidth, N = 12.8 and 19.2 (bw_mhz is the lower here)
+     - 3.80, 4.01 MHz
+     - 4.00, 4.15 MHz
+   * - phase margin, worst (pm_deg)
+     - 59.8°
+     - 58.2°
+   * - random jitter estimate, worst end (rj_ps)
+     - 21.2 ps
+     - 20.6 ps
+   * - ring, resistor, pump, DTC, PFD, reference at N = 12.8
+     - 21.1, 0.73, 0.40, 0.21, 0.10, 0.01 ps
+     - 20.6, 0.71, 0.37, 0.37, 0.17, 0.02 ps
+   * - noise bandwidth, closed form and model (ζ)
+     - 8.71, 9.38 MHz (1.00)
+     - 8.75, 8.91 MHz (1.25)
+   * - bl_err_pct
+     - 7.7%
+     - 1.8%
+   * - mash_err_pct (worst octave, frac = 123,457)
      - 1.6%
-   * - MASH spectrum, worst octave, N = 12.8, 16.3, 19.2
-     -
-     -
+     - 1.6%
+   * - worst octave at N = 12.8, 16.3, 19.2
      - 56%, 1.3%, 56%
+     - 56%, 1.3%, 56%
+   * - bench time
+     - 9.5 min
+     - 8.9 min
 
-The bench takes about 45 s here, most of it the noise-bandwidth run. The rows that need the
-logic (lock_us, frac_spur_dbc, gain_err_pct, relock_us, switch_gain_err_pct) come from
-``model/runs.py`` when that is in the tree.
+The ring's free-running noise sets the jitter. The noise estimate puts L(1 MHz) at -66 dBc/Hz
+at tt, most of it through the ring's supply node, so the 5 ps limit is missed by four times
+at both corners. The sampled loop's noise bandwidth moves closer to the closed form as the
+damping rises (ζ = 1.25 at ss).
+
+``tests/cases/blocks_tt.json`` is a hand-made record built from the datasheet's tt figures for
+the tests. It is not a block run. ``python3 -m benches.model --blocks FILE`` runs the model on
+any saved record, such as the ``blocks.json`` that every bench run leaves in its folder.
