@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from strobe import pump
+from strobe.pump import alter, bits, drivers, pump_state
 from strobe.measure import MeasurementError
 from strobe.spice import Corner, SimulationError, run
 
@@ -12,27 +13,6 @@ SWEEP = (0.10, 0.60, 0.01)
 ICP_MID = 8
 TRIM_MID = 16
 PRECHARGE = {1: 0.30, 2: 0.50, 3: 0.65}
-
-
-def bits(name, value, width):
-    return {f"{name}{i}": (value >> i) & 1 for i in range(width)}
-
-
-def drivers(names):
-    # static levels through 1k, as from a register output
-    lines = []
-    for name in names:
-        lines.append(f"V{name} {name}_drive 0 0")
-        lines.append(f"R{name} {name}_drive {name} 1k")
-    return "\n".join(lines)
-
-
-def alter(levels, vdd):
-    return "\n".join(f"alter V{name} dc = {vdd if bit else 0}" for name, bit in levels.items())
-
-
-def pump_state(up, dn):
-    return {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
 
 
 def dc_deck(corner):

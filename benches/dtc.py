@@ -4,8 +4,6 @@ import sys
 
 from strobe import dtc, measure, spice
 
-SEEDS = (101, 102, 103)
-
 
 def main():
     corner = spice.Corner()
@@ -13,7 +11,7 @@ def main():
     results = []
     power = None
 
-    for seed in SEEDS:
+    for seed in dtc.SEEDS:
         found, starts, data = dtc.simulate(corner, corner.folder / f"seed{seed}", codes, seed)
         results.append((seed, dtc.transfer(dict(zip(codes, found)))))
 

@@ -4,15 +4,9 @@ import sys
 import numpy as np
 
 from strobe import pfd as meas
+from strobe.pfd import PERIOD, SIGNALS, deck
 from strobe.measure import MeasurementError, mean_power
 from strobe.spice import Corner, SimulationError, read_wrdata, run
-
-PERIOD = 4e-9
-EDGE = 15e-12
-START = PERIOD / 4
-LOAD_SWITCH = 0.5e-15
-LOAD_LOGIC = 0.3e-15
-SIGNALS = ["refd", "div", "up", "upb", "dn", "dnb", "sense", "wide", "supply"]
 
 WARMUP = [0.0] * 2
 POWER = [0.0] * 4
@@ -27,57 +21,6 @@ PRESET = 60.0
 PULSES = [(60e-12, 500e-12), (60e-12, 1.5e-9), (500e-12, 60e-12)]
 REARM = [-300.0, -150.0, -60.0, -20.0, 0.0, 20.0, 60.0, 150.0, 300.0]
 SETTLE = 200e-12
-
-
-def clock_source(name, node, edges, width=PERIOD / 2):
-    """Inverted PWL clock that a kit inverter turns into rising EDGES, each WIDTH high."""
-    points = ["0 {vdd}"]
-    for t in edges:
-        for time, level in ((t - EDGE / 2, "{vdd}"), (t + EDGE / 2, "0"),
-                            (t + width - EDGE / 2, "0"), (t + width + EDGE / 2, "{vdd}")):
-            points.append(f"{time * 1e12:.4f}p {level}")
-    return f"{name} {node} 0 pwl(" + " ".join(points) + ")\n"
-
-
-def deck(corner, offsets, name, widths=None):
-    """Deck with one reference cycle for each offset, div minus refd in ps."""
-    ref_width, div_width = widths or (PERIOD / 2, PERIOD / 2)
-    ref_edges = [START + k * PERIOD for k in range(len(offsets))]
-    div_edges = [t + x * 1e-12 for t, x in zip(ref_edges, offsets)]
-    stop = len(offsets) * PERIOD
-    text = f"* pfd bench, {name}\n"
-    text += corner.includes()
-    text += f".param vdd={corner.vdd}\n.temp {corner.temp}\n"
-
-    # The stacked mid-nodes of the clocked inverters float at DC and stall the
-    # operating point, so every node gets 1 Gohm to ground (under 1 nA each).
-    # With the default abstol of 1 pA the supply branches stall the time step.
-    text += ".option rshunt=1e9 abstol=1e-10\n"
-    text += "vdd vdd 0 {vdd}\nvss vss 0 0\nvdrv vdrv 0 {vdd}\n"
-
-    # Sources behind kit inverters
-    text += clock_source("vref", "ref_src", ref_edges, ref_width)
-    text += clock_source("vdiv", "div_src", div_edges, div_width)
-    for pin in ("refd", "div"):
-        src = "ref_src" if pin == "refd" else "div_src"
-        text += f"rs_{pin} {src} {pin}_gate 200\n"
-        text += f"Nd{pin} {pin} {pin}_gate vss vss nmos_rvt l=20n nfin=4\n"
-        text += f"Nu{pin} {pin} {pin}_gate vdrv vdrv pmos_rvt l=20n nfin=4\n"
-
-    text += "xpfd vdd vss refd div up upb dn dnb sense wide pfd\n"
-
-    # Pump switch gates and logic inputs
-    for pin in ("up", "upb", "dn", "dnb"):
-        text += f"cl_{pin} {pin} 0 {LOAD_SWITCH}\n"
-    for pin in ("sense", "wide"):
-        text += f"cl_{pin} {pin} 0 {LOAD_LOGIC}\n"
-
-    vectors = " ".join(f"v({s})" for s in SIGNALS[:-1]) + " i(vdd)"
-    text += (f".tran 0.5p {stop * 1e12:.1f}p 0 2p\n"
-             ".control\nrun\n"
-             f"wrdata {name}.dat {vectors}\n"
-             ".endc\n.end\n")
-    return text, ref_edges, div_edges
 
 
 def simulate(corner, offsets, name, widths=None):

@@ -32,6 +32,8 @@ class Pump:
     dn_a: dict               # mismatch seed -> DN current at icp = 8, trim = 16 (A)
     trim_step: float         # fractional change of DN current per trim step
     sense_offset_s: float = 0.0
+    held_v: float = 0.0      # vctrl at which the currents are taken
+    trim_a: list = field(default_factory=list)   # DN current at each trim code, no mismatch (A)
 
 
 @dataclass
@@ -45,6 +47,7 @@ class Filter:
 @dataclass
 class Divider:
     delay_s: float           # VCO edge to the div edge it launches
+    frequency_hz: float = 0.0   # clock frequency of that run
 
 
 @dataclass

@@ -1,7 +1,13 @@
-"""Divider cycle counts from edge times, for the div and loop benches."""
+"""Divider cycle counts from edge times, for the div and loop benches, and the divider's delay."""
+from pathlib import Path
+
 import numpy as np
 
-from strobe.measure import MeasurementError
+from strobe.measure import MeasurementError, crossings
+from strobe.spice import read_wrdata, run
+
+ROOT = Path(__file__).resolve().parents[1]
+DELAY_EDGE = 20e-12
 
 
 def _edges(values, name):
@@ -102,3 +108,46 @@ def steps(expected, first, second):
     """Number of consecutive cycle pairs going from modulus FIRST to SECOND."""
     expected = np.asarray(expected, dtype=int)
     return int(np.sum((expected[:-1] == first) & (expected[1:] == second)))
+
+
+def delay_deck(corner, frequency, cycles, modulus=16):
+    """The divider chain clocked at FREQUENCY through two inverters, div with one PFD input's load."""
+    vdd = corner.vdd
+    period = 1 / frequency
+    pins = " ".join("high" if modulus >> bit & 1 else "0" for bit in range(5))
+    return "\n".join([
+        "* divider chain, VCO edge to div edge",
+        corner.includes().rstrip(),
+        f".include {ROOT / 'spice/divider.sp'}",
+        # the chain has no operating point, so the run starts from uic
+        ".options method=gear abstol=1e-10",
+        f"vdd vdd 0 {vdd}",
+        f"vhigh high 0 {vdd}",
+        f"vsource source 0 PULSE(0 {vdd} 0 {DELAY_EDGE} {DELAY_EDGE} "
+        f"{period / 2 - DELAY_EDGE:.6g} {period:.6g})",
+        "xshape source clockb vdd 0 divider_inv_wide",
+        "xclock clockb clock vdd 0 divider_inv_wide",
+        f"xdivider vdd 0 clock {pins} div divider",
+        "xload div divload vdd 0 divider_inv_wide",
+        "cload div 0 {2f*cscale}",
+        ".control",
+        f"tran 1p {cycles * period:.6g} 0 2p uic",
+        "wrdata delay.dat v(clock) v(div)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def delay(corner, folder, frequency, cycles=None, modulus=16):
+    """Median time from a clock edge at the divider's input to the div edge it launches.
+
+    The first div edge comes out of the start-up state and is not counted.
+    """
+    cycles = cycles or 2 * modulus + 8
+    run(delay_deck(corner, frequency, cycles, modulus), folder, "delay")
+    data = read_wrdata(Path(folder) / "delay.dat", ["clock", "div"])
+    clock = crossings(data["time"], data["clock"], corner.vdd / 2, "rise")
+    div = crossings(data["time"], data["div"], corner.vdd / 2, "rise")
+    if div.size < 2:
+        raise MeasurementError(f"the divider gave {div.size} div edges in {cycles} clock cycles")
+    return clock_to_div(clock, div[1:])[0]

@@ -25,6 +25,10 @@ LOAD_FARADS = 1e-15
 
 MAJOR = (256, 512, 768)
 
+# mismatch seeds of the dtc bench and the block runs
+SEEDS = (101, 102, 103)
+MAX_STEP = 1e-12
+
 
 def code_sequence(codes):
     """The code of every simulated cycle, warm-up cycles first."""
@@ -49,7 +53,7 @@ def _pwl(levels, vdd):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def deck(corner, netlist, sequence, wave="dtc_wave.txt"):
+def deck(corner, netlist, sequence, wave="dtc_wave.txt", max_step=MAX_STEP):
     """ngspice deck that runs the DTC through SEQUENCE, one code per cycle of in."""
     vdd = corner.vdd
     stop = FIRST_EDGE + len(sequence) * PERIOD
@@ -85,7 +89,7 @@ def deck(corner, netlist, sequence, wave="dtc_wave.txt"):
         f"Cload out 0 {LOAD_FARADS}",
         "",
         ".control",
-        f"tran 1p {stop:.6g} 0 1p",
+        f"tran 1p {stop:.6g} 0 {max_step:g}",
         f"wrdata {wave} v(in) v(out) i(vdd)",
         ".endc",
         ".end",
@@ -116,7 +120,7 @@ def edge_delays(time, vin, vout, vdd, cycles):
     return np.array(delays), starts[:cycles]
 
 
-def simulate(corner, folder, codes, seed=None, name="dtc"):
+def simulate(corner, folder, codes, seed=None, name="dtc", max_step=MAX_STEP):
     """Run CODES through the cell and return the delays, edge times and waveform."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -127,7 +131,7 @@ def simulate(corner, folder, codes, seed=None, name="dtc"):
         netlist.write_text(text)
     sequence = code_sequence(codes)
     wave = f"{name}_wave.txt"
-    spice.run(deck(corner, netlist, sequence, wave), folder, name)
+    spice.run(deck(corner, netlist, sequence, wave, max_step), folder, name)
     data = spice.read_wrdata(folder / wave, ["in", "out", "idd"])
     delays, starts = edge_delays(data["time"], data["in"], data["out"], corner.vdd,
                                  len(sequence))

@@ -1,7 +1,78 @@
-"""Measurements on phase detector waveforms, one reference cycle at a time."""
+"""Phase detector decks, and measurements on its waveforms one reference cycle at a time."""
+from pathlib import Path
+
 import numpy as np
 
 from strobe.measure import MeasurementError, crossings, _checked
+from strobe.spice import read_wrdata, run
+
+PERIOD = 4e-9
+EDGE = 15e-12
+LOAD_SWITCH = 0.5e-15
+LOAD_LOGIC = 0.3e-15
+SIGNALS = ["refd", "div", "up", "upb", "dn", "dnb", "sense", "wide", "supply"]
+
+# Sense runs use a 1 ns cycle, since a decision settles within 200 ps and
+# the 4 ns of the reference would only cost time.
+SENSE_PERIOD = 1e-9
+SENSE_PRESET = 60.0
+SENSE_COARSE = [float(x) for x in range(-16, 9, 2)]
+SENSE_FINE = 0.5
+SENSE_FINE_TESTS = 3
+
+
+def clock_source(name, node, edges, width=PERIOD / 2):
+    """Inverted PWL clock that a kit inverter turns into rising EDGES, each WIDTH high."""
+    points = ["0 {vdd}"]
+    for t in edges:
+        for time, level in ((t - EDGE / 2, "{vdd}"), (t + EDGE / 2, "0"),
+                            (t + width - EDGE / 2, "0"), (t + width + EDGE / 2, "{vdd}")):
+            points.append(f"{time * 1e12:.4f}p {level}")
+    return f"{name} {node} 0 pwl(" + " ".join(points) + ")\n"
+
+
+def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None):
+    """Deck with one reference cycle for each offset, div minus refd in ps.
+
+    NETLIST replaces the corner's cells, for a copy with mismatch.
+    """
+    ref_width, div_width = widths or (period / 2, period / 2)
+    ref_edges = [period / 4 + k * period for k in range(len(offsets))]
+    div_edges = [t + x * 1e-12 for t, x in zip(ref_edges, offsets)]
+    stop = len(offsets) * period
+    text = f"* pfd bench, {name}\n"
+    text += f".include {corner.header}\n.include {netlist or corner.netlist}\n"
+    text += f".param vdd={corner.vdd}\n.temp {corner.temp}\n"
+
+    # The stacked mid-nodes of the clocked inverters float at DC and stall the
+    # operating point, so every node gets 1 Gohm to ground (under 1 nA each).
+    # With the default abstol of 1 pA the supply branches stall the time step.
+    text += ".option rshunt=1e9 abstol=1e-10\n"
+    text += "vdd vdd 0 {vdd}\nvss vss 0 0\nvdrv vdrv 0 {vdd}\n"
+
+    # Sources behind kit inverters
+    text += clock_source("vref", "ref_src", ref_edges, ref_width)
+    text += clock_source("vdiv", "div_src", div_edges, div_width)
+    for pin in ("refd", "div"):
+        src = "ref_src" if pin == "refd" else "div_src"
+        text += f"rs_{pin} {src} {pin}_gate 200\n"
+        text += f"Nd{pin} {pin} {pin}_gate vss vss nmos_rvt l=20n nfin=4\n"
+        text += f"Nu{pin} {pin} {pin}_gate vdrv vdrv pmos_rvt l=20n nfin=4\n"
+
+    text += "xpfd vdd vss refd div up upb dn dnb sense wide pfd\n"
+
+    # Pump switch gates and logic inputs
+    for pin in ("up", "upb", "dn", "dnb"):
+        text += f"cl_{pin} {pin} 0 {LOAD_SWITCH}\n"
+    for pin in ("sense", "wide"):
+        text += f"cl_{pin} {pin} 0 {LOAD_LOGIC}\n"
+
+    vectors = " ".join(f"v({s})" for s in SIGNALS[:-1]) + " i(vdd)"
+    text += (f".tran 0.5p {stop * 1e12:.1f}p 0 2p\n"
+             ".control\nrun\n"
+             f"wrdata {name}.dat {vectors}\n"
+             ".endc\n.end\n")
+    return text, ref_edges, div_edges
 
 
 def high_time(time, value, level, start, stop):
@@ -98,3 +169,30 @@ def rearm_failures(time, value, level, edges, stops, settle):
         raise MeasurementError("a cycle ends before its settling time")
     return sum(int(high_time(time, value, level, edge + settle, stop) > 0)
                for edge, stop in zip(edges, stops))
+
+
+def sense_offset(corner, folder, netlist=None, name="sense"):
+    """Div minus refd in seconds at which the sense flip-flop's decision flips.
+
+    A coarse sweep finds the flip and a fine one places it within
+    SENSE_FINE / 2. In the fine run each test cycle follows a preset cycle
+    that forces the decision the test is expected to overturn.
+    """
+    coarse = _sense_flip(corner, folder, [0.0] * 2 + SENSE_COARSE, 2, 1, f"{name}_coarse", netlist)
+    offsets = [0.0] * 2
+    for side in (-1, 1):
+        for k in range(SENSE_FINE_TESTS):
+            offsets += [-side * SENSE_PRESET, coarse + side * SENSE_FINE * (k + 0.5)]
+    return _sense_flip(corner, folder, offsets, 3, 2, f"{name}_fine", netlist) * 1e-12
+
+
+def _sense_flip(corner, folder, offsets, first, stride, name, netlist):
+    text, ref_edges, div_edges = deck(corner, offsets, name, period=SENSE_PERIOD, netlist=netlist)
+    run(text, folder, name)
+    wave = read_wrdata(Path(folder) / f"{name}.dat", SIGNALS)
+    late = [max(ref, div) + SENSE_PERIOD / 4 for ref, div in zip(ref_edges, div_edges)]
+    states = np.interp(late, wave["time"], wave["sense"]) > corner.vdd / 2
+    point, high = flip_point(offsets[first::stride], states[first::stride])
+    if high:
+        raise MeasurementError("sense is set when refd leads")
+    return point

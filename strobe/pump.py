@@ -1,7 +1,10 @@
-"""Measurements for the charge pump, loop filter and reference spur."""
+"""Charge pump and loop filter decks, and measurements for them and the reference spur."""
+import re
+
 import numpy as np
 
 from strobe.measure import MeasurementError
+from strobe.spice import measures, run
 
 
 def _curve(x, y):
@@ -98,3 +101,162 @@ def ripple_amplitude(time, value, frequency, start, cycles):
     ends = np.interp([start, stop], time, value)
     line = ends[0] + (ends[1] - ends[0]) * (time - start) / (stop - start)
     return fourier_amplitude(time, value - line, frequency, start, cycles)
+
+
+def bits(name, value, width):
+    return {f"{name}{i}": (value >> i) & 1 for i in range(width)}
+
+
+def drivers(names):
+    # static levels through 1k, as from a register output
+    lines = []
+    for name in names:
+        lines.append(f"V{name} {name}_drive 0 0")
+        lines.append(f"R{name} {name}_drive {name} 1k")
+    return "\n".join(lines)
+
+
+def alter(levels, vdd):
+    return "\n".join(f"alter V{name} dc = {vdd if bit else 0}" for name, bit in levels.items())
+
+
+def pump_state(up, dn):
+    return {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
+
+
+CONTROLS = (["up", "upb", "dn", "dnb"] + [f"icp{i}" for i in range(4)]
+            + [f"trim{i}" for i in range(5)])
+
+
+def currents_deck(corner, netlist, held, cases):
+    """DC deck that prints the pump's current into vctrl, held at HELD, for each case.
+
+    CASES maps a name to the control levels of that case (see pump_state and
+    bits). The bias cell feeds nbias, as in the loop.
+    """
+    vdd = corner.vdd
+    body = []
+    for name, levels in cases.items():
+        body += [alter(levels, vdd), "op", f"let {name} = i(Vctrl)", f"print {name}"]
+    body = "\n".join(body)
+    return f"""* pump currents into a held vctrl
+.include {corner.header}
+.include {netlist}
+
+* A deselected leg leaves a node floating between two off devices, which stalls the operating point.
+.option rshunt=1e12
+
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Xbias vdd vss nbias pbias bias
+Vctrl vctrl 0 {held}
+{drivers(CONTROLS)}
+Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 cp
+
+.control
+{body}
+.endc
+.end
+"""
+
+
+def currents(corner, netlist, folder, name, held, cases):
+    """Current in A into vctrl for each case of currents_deck, by case name."""
+    log = run(currents_deck(corner, netlist, held, cases), folder, name)
+    return measures(log, list(cases))
+
+
+def precharge_deck(corner, codes):
+    """DC deck that prints the filter's vctrl for each precharge code, the pump idle."""
+    vdd = corner.vdd
+    body = []
+    for code in codes:
+        body += [alter(bits("pre", code, 2), vdd), "op", f"let pre{code} = v(vctrl)", f"print pre{code}"]
+    body = "\n".join(body)
+    return f"""* filter precharge levels
+{corner.includes()}.option rshunt=1e12
+
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Xbias vdd vss nbias pbias bias
+{drivers(CONTROLS + ["pre0", "pre1"])}
+Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 cp
+Xlf vctrl vss vdd pre0 pre1 lf
+
+.control
+{alter(pump_state(0, 0) | bits("icp", 8, 4) | bits("trim", 16, 5), vdd)}
+{body}
+.endc
+.end
+"""
+
+
+def precharge_levels(corner, folder, codes=(1, 2, 3)):
+    """vctrl in V that each precharge code gives, from one DC run."""
+    log = run(precharge_deck(corner, codes), folder, "precharge")
+    found = measures(log, [f"pre{code}" for code in codes])
+    return {code: found[f"pre{code}"] for code in codes}
+
+
+def trim_step(codes, currents, middle):
+    """Least-squares change of current per trim step, as a fraction of the current at MIDDLE."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if codes.ndim != 1 or codes.shape != currents.shape or codes.size < 2 or np.ptp(codes) == 0:
+        raise MeasurementError("a trim step needs two or more distinct codes, one current each")
+    if not np.all(np.isfinite(currents)) or middle not in codes:
+        raise MeasurementError("trim currents must be finite and include the middle code")
+    reference = currents[int(np.nonzero(codes == middle)[0][0])]
+    if reference <= 0:
+        raise MeasurementError("no current at the middle trim code")
+    return float(np.polyfit(codes, currents, 1)[0] / reference)
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 4k, 36p or 2.8e-12."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def filter_values(netlist, rscale, cscale):
+    """R, C1 and C2 of the lf cell in NETLIST, with the corner's passive scales applied.
+
+    R runs from vctrl to the node of C1, and C2 sits on vctrl itself; wire
+    loads (Cwire_*) are left out.
+    """
+    inside = False
+    parts = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "lf"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0][0].lower() in "rc" and not words[0].lower().startswith("cwire"):
+            parts.append(words)
+    resistors = [w for w in parts if w[0][0].lower() == "r" and "vctrl" in w[1:3]]
+    if len(resistors) != 1:
+        raise MeasurementError(f"lf: {len(resistors)} resistors on vctrl, one expected")
+    r_words = resistors[0]
+    series = r_words[2] if r_words[1] == "vctrl" else r_words[1]
+    values = {}
+    for name, node in (("c1", series), ("c2", "vctrl")):
+        found = [w for w in parts if w[0][0].lower() == "c" and node in w[1:3] and "vss" in w[1:3]]
+        if len(found) != 1:
+            raise MeasurementError(f"lf: {len(found)} capacitors from {node} to vss, one expected")
+        values[name] = _scaled(found[0][3], {"cscale": cscale})
+    return _scaled(r_words[3], {"rscale": rscale}), values["c1"], values["c2"]
+
+
+def _scaled(text, scales):
+    # {4k*rscale} as xschem writes it
+    body = text.strip("{}")
+    value, _, scale = body.partition("*")
+    if scale and scale not in scales:
+        raise MeasurementError(f"lf: unknown scale {scale!r} in {text}")
+    return spice_number(value) * (scales[scale] if scale else 1.0)

@@ -28,6 +28,26 @@ FIT_BANDS = 3
 PLANNED_STEP_CAP = 4e-12
 PHY_LOAD = "250f"
 
+# vctrl staircases, several control voltages in one run
+STARTUP_CYCLES = 6
+STAIR_EDGE = 20e-12
+
+# At the 5 ps step cap an edge of out is placed to about 0.2 ps, so a hold
+# measures four periods and its two halves may differ by that much.
+HOLD_SETTLE = 4
+HOLD_CYCLES = 4
+HOLD_SETTLED = 2e-3
+STAIR_STEP_CAP = 5e-12
+
+# With nothing measured yet, the first band's holds are planned from
+# FIRST_PERIOD and FIRST_STEP, the second from the first stretched, and the
+# rest from the bands just measured with a margin.
+FIRST_PERIOD = 260e-12
+FIRST_STEP = 2.5e-12
+NEXT_STRETCH = 1.15
+PLAN_MARGIN = 1.05
+RETRY_STRETCH = 1.4
+
 
 class BandTableError(ValueError):
     pass
@@ -39,11 +59,14 @@ def band_bits(band):
     return ["hi" if band >> bit & 1 else "0" for bit in range(5)]
 
 
-def deck(corner, cases, temp=None, title="ring oscillator"):
+def deck(corner, cases, temp=None, title="ring oscillator", lean=False):
     """A deck with one bias cell and one loaded oscillator for each (band, vctrl) case.
 
     Every oscillator gets its own bias cell and supply source, so the ring
     current of one case can be read alone and no case loads another's nbias.
+    A vctrl given as a list of (time, volts) points is a PWL source. A lean
+    deck keeps the gates that out sees (the divider's input inverter and obuf)
+    but drops the divider cell behind them, which halves the cost of a run.
     """
     temp = corner.temp if temp is None else temp
     lines = [f"* {title}", corner.includes().rstrip(),
@@ -65,31 +88,37 @@ def deck(corner, cases, temp=None, title="ring oscillator"):
         lines += [
             f"vring{i} vdd{i} 0 {corner.vdd}",
             f"xbias{i} vdd 0 nbias{i} pbias{i} bias",
-
-            # vctrl comes through 1 kohm and 1 pF, like the loop filter's output
-            f"vset{i} set{i} 0 {vctrl}",
-            f"rset{i} set{i} vctrl{i} 1k",
-            f"cset{i} vctrl{i} 0 1p",
             f"xvco{i} vdd{i} 0 vctrl{i} nbias{i} {bits} out{i} vco",
             f"cwire_out{i} out{i} 0 {{cwire}}",
-
-            # The divider's input buffer and first 2/3 cell (dividing by 2) stand
-            # in for the chain at modulus 16. Out sees only the buffer's gate, and
-            # the whole chain made each deck many times slower for the same frequency.
-            # The cell's outputs need a gate load each, since a bare modout slewed
-            # so fast at start-up that the step control gave up.
-            f"xbuffer{i}a out{i} inb{i} vdd 0 divider_inv",
-            f"xbuffer{i}b inb{i} clock{i} vdd 0 divider_inv_wide",
-            f"xcell{i} vdd 0 clock{i} q{i} 0 modout{i} 0 0 div23",
-            f"xnext{i} q{i} qb{i} vdd 0 divider_inv",
-            f"xretime{i} modout{i} modoutb{i} vdd 0 divider_inv",
-            *(f"cwire_{net}{i} {net}{i} 0 {{cwire}}"
-              for net in ("inb", "clock", "q", "qb", "modout", "modoutb")),
-
-            # output buffer into the PHY's clock tree
-            f"xobuf{i} vdd 0 out{i} clk{i} obuf",
-            f"cphy{i} clk{i} 0 {PHY_LOAD}",
         ]
+        if isinstance(vctrl, (list, tuple)):
+            # no 1 pF here, since it would take nanoseconds to settle each step
+            points = " ".join(f"{t:.6g} {v:.6g}" for t, v in vctrl)
+            lines += [f"vset{i} set{i} 0 pwl({points})", f"rset{i} set{i} vctrl{i} 1k"]
+        else:
+            # vctrl comes through 1 kohm and 1 pF, like the loop filter's output
+            lines += [f"vset{i} set{i} 0 {vctrl}", f"rset{i} set{i} vctrl{i} 1k",
+                      f"cset{i} vctrl{i} 0 1p"]
+        if lean:
+            lines += [f"xbuffer{i}a out{i} inb{i} vdd 0 divider_inv", f"cwire_inb{i} inb{i} 0 {{cwire}}"]
+        else:
+            lines += [
+                # The divider's input buffer and first 2/3 cell (dividing by 2) stand
+                # in for the chain at modulus 16. Out sees only the buffer's gate, and
+                # the whole chain made each deck many times slower for the same frequency.
+                # The cell's outputs need a gate load each, since a bare modout slewed
+                # so fast at start-up that the step control gave up.
+                f"xbuffer{i}a out{i} inb{i} vdd 0 divider_inv",
+                f"xbuffer{i}b inb{i} clock{i} vdd 0 divider_inv_wide",
+                f"xcell{i} vdd 0 clock{i} q{i} 0 modout{i} 0 0 div23",
+                f"xnext{i} q{i} qb{i} vdd 0 divider_inv",
+                f"xretime{i} modout{i} modoutb{i} vdd 0 divider_inv",
+                *(f"cwire_{net}{i} {net}{i} 0 {{cwire}}"
+                  for net in ("inb", "clock", "q", "qb", "modout", "modoutb")),
+            ]
+
+        # output buffer into the PHY's clock tree
+        lines += [f"xobuf{i} vdd 0 out{i} clk{i} obuf", f"cphy{i} clk{i} 0 {PHY_LOAD}"]
         # Out idles at mid-rail behind the self-biased restorer, which left the
         # divider cell without an operating point, so it is held low until the
         # start. Ring1 is held at 50 mV, since an off first-stage nmos at exactly
@@ -137,6 +166,110 @@ def _simulate_deck(corner, folder, name, cases, stop, temp, max_step):
         freqs.append(freq)
         powers.append(measure.mean_power(wave["time"], wave[f"ring{i}"], corner.vdd, start, stop))
     return freqs, powers
+
+
+def hold_frequencies(time, value, level, holds, settled=HOLD_SETTLED):
+    """Frequency over each (start, stop) window of HOLDS, from the rising edges inside it.
+
+    The mean period of the later half of the edges must match the earlier half
+    within SETTLED, or the window caught the ring still moving.
+    """
+    edges = measure.crossings(time, value, level, "rise")
+    freqs = []
+    for start, stop in holds:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < HOLD_CYCLES + 1:
+            raise measure.MeasurementError(f"{inside.size} rising edges between {start:.4g} and "
+                                           f"{stop:.4g} s, {HOLD_CYCLES + 1} needed")
+        periods = np.diff(inside)
+        half = periods.size // 2
+        early, late = periods[:half].mean(), periods[-half:].mean()
+        if abs(late / early - 1) > settled:
+            raise measure.MeasurementError(f"period still moving by {(late / early - 1) * 100:.3f}% "
+                                           f"between {start:.4g} and {stop:.4g} s")
+        freqs.append(float((inside.size - 1) / (inside[-1] - inside[0])))
+    return freqs
+
+
+def staircase_plan(periods):
+    """PWL times of a vctrl staircase and the measured window of each hold.
+
+    Every hold lasts HOLD_SETTLE then HOLD_CYCLES + 1 of its expected period, and
+    the first one STARTUP_CYCLES more, for the ring's start. Returns the times
+    at which each hold starts, the (start, stop) windows and the stop time.
+    """
+    periods = np.asarray(periods, dtype=float)
+    if periods.size == 0 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise BandTableError("a staircase needs finite, positive periods")
+    begins, holds = [], []
+    time = 0.0
+    for index, period in enumerate(periods):
+        begins.append(time)
+        settle = HOLD_SETTLE + (STARTUP_CYCLES if index == 0 else 0)
+        # one period more than measured, so the window holds HOLD_CYCLES + 1 edges
+        time += (settle + HOLD_CYCLES + 1) * period
+        holds.append((time - (HOLD_CYCLES + 1) * period, time))
+    return begins, holds, time
+
+
+def staircase(corner, folder, name, band, vctrls, periods, temp=None, step=None):
+    """Frequency in Hz and ring power in W of BAND at each of VCTRLS, held in turn in one run.
+
+    PERIODS are the expected periods at each point. A shorter one only costs
+    time, while one too long leaves too few edges in its hold, which raises.
+    """
+    if len(vctrls) != len(periods) or not vctrls:
+        raise BandTableError("one expected period is needed for each control voltage")
+    begins, holds, stop = staircase_plan(periods)
+    wave = [(0.0, vctrls[0])]
+    for begin, before, after in zip(begins[1:], vctrls, vctrls[1:]):
+        wave += [(begin, before), (begin + STAIR_EDGE, after)]
+    step = step or min(min(periods) / PLANNED_STEPS_PER_CYCLE, STAIR_STEP_CAP)
+    stop, step = float(f"{stop:g}"), float(f"{step:g}")
+    text = deck(corner, [(band, wave)], temp, title=name, lean=True)
+    text += (".control\n"
+             f"tran {STEP:g} {stop:g} 0 {step:g}\n"
+             f"wrdata {name}.dat v(out0) i(vring0)\n"
+             ".endc\n.end\n")
+    folder = Path(folder)
+    spice.run(text, folder, name)
+    data = spice.read_wrdata(folder / f"{name}.dat", ["out", "ring"])
+    freqs = hold_frequencies(data["time"], data["out"], corner.vdd / 2, holds)
+    powers = [measure.mean_power(data["time"], data["ring"], corner.vdd, start, min(end, data["time"][-1]))
+              for start, end in holds]
+    return freqs, powers
+
+
+def band_table(corner, folder, vctrls, bands=range(BANDS), temp=None, first=None):
+    """Frequency of each band at every one of VCTRLS, one staircase a band.
+
+    FIRST, when given, holds the expected periods of the first band. Returns
+    {band: [Hz, ...]} and {band: [W, ...]}. A staircase whose holds came out
+    too short runs once more with every hold RETRY_STRETCH longer.
+    """
+    folder = Path(folder)
+    periods, table, powers = {}, {}, {}
+    for band in bands:
+        if len(periods) >= 2:
+            expected = [PLAN_MARGIN * predict_periods({b: p[k] for b, p in periods.items()}, [band])[0]
+                        for k in range(len(vctrls))]
+        elif periods:
+            expected = [NEXT_STRETCH * p for p in next(iter(periods.values()))]
+        else:
+            expected = list(first or [FIRST_PERIOD] * len(vctrls))
+        name = f"band{band:02d}"
+        # a retry keeps the step, since a coarser one adds its own period jitter
+        step = min(min(expected) / PLANNED_STEPS_PER_CYCLE, STAIR_STEP_CAP)
+        if not periods and first is None:
+            step = FIRST_STEP
+        try:
+            freqs, watts = staircase(corner, folder, name, band, vctrls, expected, temp, step)
+        except measure.MeasurementError:
+            freqs, watts = staircase(corner, folder, f"{name}_long", band, vctrls,
+                                     [RETRY_STRETCH * p for p in expected], temp, step)
+        periods[band] = [1 / f for f in freqs]
+        table[band], powers[band] = freqs, watts
+    return table, powers
 
 
 def predict_periods(measured, bands):

@@ -1,0 +1,174 @@
+"""Block runs at one corner for the loop model."""
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model.blocks import Blocks, Divider, Dtc, Filter, Pump, Ring
+from strobe import div, dtc, mismatch, pfd, pump, spice, vco
+from strobe.measure import MeasurementError
+
+FREF = 250e6
+LOCK_FREQUENCY = (16 + 314573 / 2**20) * FREF
+ICP = 8
+TRIM = 16
+TRIM_CODES = range(32)
+PUMP_SEEDS = tuple(range(1, 21))
+PUMP_CELLS = ["cp", "pfd"]
+DRIFT_BAND = 16
+DRIFT_STEP = 20.0
+DRIFT_MARGIN = 1.1
+TEMP_RANGE = (-40.0, 125.0)
+# 3 ps reads every delay about 0.3 ps later than 1 ps, and the steps between
+# codes within 0.1 ps. At 4 ps the step control gave up at a code move, so a
+# run that fails at 3 ps is run again at 2 ps.
+DTC_MAX_STEPS = (3e-12, 2e-12)
+
+# Points closer than this are one point
+SAME_VOLTS = 1e-3
+
+
+def control_points(vdd):
+    """The window's ends and 0.3, 0.5 and 0.65 of vdd, rising."""
+    points = []
+    for volts in sorted([*vco.WINDOW, 0.3 * vdd, 0.5 * vdd, 0.65 * vdd]):
+        if not points or volts - points[-1] > SAME_VOLTS:
+            points.append(round(volts, 4))
+    return points
+
+
+def drift_per_kelvin(freqs, temp, other_freqs, other_temp):
+    """Fractional change of frequency per kelvin at each point, against the frequency at TEMP."""
+    base = np.asarray(freqs, dtype=float)
+    other = np.asarray(other_freqs, dtype=float)
+    if base.ndim != 1 or base.shape != other.shape or base.size == 0:
+        raise MeasurementError("drift needs two equal, non-empty frequency sets")
+    both = np.concatenate([base, other])
+    if not np.all(np.isfinite(both) & (both > 0)) or other_temp == temp:
+        raise MeasurementError("drift needs finite, positive frequencies at two temperatures")
+    return (other - base) / (other_temp - temp) / base
+
+
+def drift_temperature(temp):
+    """DRIFT_STEP away from TEMP, towards the middle of the temperature range."""
+    other = temp + DRIFT_STEP
+    return other if other <= TEMP_RANGE[1] else temp - DRIFT_STEP
+
+
+def worst_seed(up, dn):
+    """Seed whose UP to DN ratio lies furthest from one, either way."""
+    if not up or set(up) != set(dn):
+        raise MeasurementError("UP and DN currents must cover the same seeds")
+    if min(*up.values(), *dn.values()) <= 0:
+        raise MeasurementError("pump currents must be positive")
+    return max(up, key=lambda seed: abs(np.log(up[seed] / dn[seed])))
+
+
+def pump_cases(trims=(TRIM,)):
+    cases = {"up": pump.pump_state(1, 0) | pump.bits("icp", ICP, 4) | pump.bits("trim", TRIM, 5)}
+    for code in trims:
+        cases[f"dn{code}"] = pump.pump_state(0, 1) | pump.bits("icp", ICP, 4) | pump.bits("trim", code, 5)
+    return cases
+
+
+def ring(corner, folder):
+    vctrls = control_points(corner.vdd)
+    table, powers = vco.band_table(corner, folder, vctrls)
+    other = drift_temperature(corner.temp)
+    expected = [DRIFT_MARGIN / freq for freq in table[DRIFT_BAND]]
+    moved, _ = vco.band_table(corner, folder / f"temp{other:g}", vctrls, [DRIFT_BAND], other, expected)
+    drift = drift_per_kelvin(table[DRIFT_BAND], corner.temp, moved[DRIFT_BAND], other)
+    middle = vctrls.index(round(0.5 * corner.vdd, 4))
+    return Ring(vctrl=vctrls, freq=table, drift_per_k=float(drift[middle]),
+                power_w=float(powers[DRIFT_BAND][middle]))
+
+
+def dtc_codes():
+    """Zero, every bit, full code and both sides of each major transition, in the bench's order."""
+    return list(dict.fromkeys(dtc.sweep_codes()))
+
+
+def dtc_delays(corner, folder, seed=None):
+    codes = dtc_codes()
+    name = "nominal" if seed is None else f"seed{seed}"
+    for step in DTC_MAX_STEPS:
+        try:
+            found, _, _ = dtc.simulate(corner, folder / f"{name}_{step * 1e12:g}ps", codes, seed,
+                                       max_step=step)
+            break
+        except spice.SimulationError:
+            if step == DTC_MAX_STEPS[-1]:
+                raise
+    order = np.argsort(codes)
+    return [int(codes[i]) for i in order], [float(found[i]) for i in order]
+
+
+def delay_line(corner, folder):
+    codes, delay = dtc_delays(corner, folder)
+    seeds = {seed: dtc_delays(corner, folder, seed)[1] for seed in dtc.SEEDS}
+    for values in [delay, *seeds.values()]:
+        dtc.transfer(dict(zip(codes, values)))
+    return Dtc(codes=codes, delay=delay, seeds=seeds)
+
+
+def charge_pump(corner, folder):
+    held = sum(vco.WINDOW) / 2
+    nominal = pump.currents(corner, corner.netlist, folder, "nominal", held, pump_cases(TRIM_CODES))
+    up = nominal["up"]
+    trims = [-nominal[f"dn{code}"] for code in TRIM_CODES]
+    source = corner.netlist.read_text()
+    folder.mkdir(parents=True, exist_ok=True)
+    up_a, dn_a = {}, {}
+    for seed in PUMP_SEEDS:
+        text, _ = mismatch.apply(source, PUMP_CELLS, seed)
+        netlist = folder / f"cells_seed{seed}.spice"
+        netlist.write_text(text)
+        found = pump.currents(corner, netlist, folder, f"seed{seed}", held, pump_cases())
+        up_a[seed], dn_a[seed] = found["up"], -found[f"dn{TRIM}"]
+    for name, value in [("up", up), *((f"seed {s} up", v) for s, v in up_a.items()),
+                        *((f"seed {s} dn", v) for s, v in dn_a.items())]:
+        if not value > 0:
+            raise MeasurementError(f"pump {name} current {value:.3g} A is not positive")
+    return Pump(unit_a=(up + trims[TRIM]) / 2 / (8 + ICP), up_a=up_a, dn_a=dn_a,
+                trim_step=pump.trim_step(list(TRIM_CODES), trims, TRIM),
+                sense_offset_s=pfd.sense_offset(corner, folder / "sense"),
+                held_v=held, trim_a=trims)
+
+
+def loop_filter(corner, folder):
+    r, c1, c2 = pump.filter_values(corner.netlist.read_text(), corner.rscale, corner.cscale)
+    return Filter(r=r, c1=c1, c2=c2, precharge_v=pump.precharge_levels(corner, folder))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure_blocks(corner, folder):
+    """Blocks record of CORNER from its block runs in FOLDER, with the CPU each run took."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+    parts = {}
+    for name, run in (("ring", ring), ("dtc", delay_line), ("pump", charge_pump),
+                      ("filter", loop_filter)):
+        before = cpu_seconds()
+        parts[name] = run(corner, folder / name)
+        cpu[name] = cpu_seconds() - before
+    before = cpu_seconds()
+    parts["divider"] = Divider(delay_s=div.delay(corner, folder / "divider", LOCK_FREQUENCY),
+                               frequency_hz=LOCK_FREQUENCY)
+    cpu["divider"] = cpu_seconds() - before
+    blocks = Blocks(corner=corner.name, vdd=corner.vdd, temp=corner.temp, fref=FREF, **parts)
+    blocks.check()
+    return blocks, cpu
+
+
+def measure(corner, folder):
+    """The loop model's block parameters at CORNER, noise left at its default."""
+    blocks, cpu = measure_blocks(corner, folder)
+    print("blocks cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items())
+          + f", total {sum(cpu.values()):.1f} s", file=sys.stderr)
+    return blocks

@@ -1,0 +1,255 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.blocks import Blocks, BlocksError
+from strobe import blocks, dtc, pfd, pump, vco
+from strobe.measure import MeasurementError
+from strobe.spice import SimulationError
+
+VDD = 0.7
+
+
+class Corner:
+    name = "tt"
+    vdd = VDD
+    temp = 25.0
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def square(holds, freqs, step=0.5e-12):
+    """A clock whose frequency is FREQS[k] from the start of hold k on."""
+    stop = holds[-1][1] + 50e-12
+    time = np.arange(0.0, stop, step)
+    rate = np.full(time.size, freqs[0])
+    for (start, _), freq in zip(holds[1:], freqs[1:]):
+        rate[time >= start - 200e-12] = freq
+    phase = np.cumsum(rate) * step
+    return time, VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+
+
+# ring staircase
+
+def test_hold_frequencies_of_a_known_staircase():
+    freqs = [3.0e9, 3.5e9, 4.2e9]
+    _, holds, _ = vco.staircase_plan([1 / f for f in freqs])
+    time, value = square(holds, freqs)
+    found = vco.hold_frequencies(time, value, VDD / 2, holds)
+    assert found == pytest.approx(freqs, rel=1e-4)
+
+
+def test_hold_that_catches_the_ring_moving_raises():
+    holds = [(0.2e-9, 2.2e-9)]
+    time = np.arange(0.0, 2.4e-9, 0.5e-12)
+    chirp = 3e9 * (1 + 0.05 * time / 2.4e-9)
+    value = VDD / 2 * (1 + np.sin(2 * np.pi * np.cumsum(chirp) * 0.5e-12))
+    with pytest.raises(MeasurementError, match="still moving"):
+        vco.hold_frequencies(time, value, VDD / 2, holds)
+
+
+def test_hold_with_too_few_edges_raises():
+    time, value = square([(0.0, 1e-9)], [3e9])
+    with pytest.raises(MeasurementError, match="rising edges"):
+        vco.hold_frequencies(time, value, VDD / 2, [(0.1e-9, 0.6e-9)])
+
+
+def test_staircase_plan_gives_each_hold_its_cycles():
+    begins, holds, stop = vco.staircase_plan([100e-12, 200e-12])
+    first = (vco.STARTUP_CYCLES + vco.HOLD_SETTLE + vco.HOLD_CYCLES + 1) * 100e-12
+    second = (vco.HOLD_SETTLE + vco.HOLD_CYCLES + 1) * 200e-12
+    assert begins == pytest.approx([0.0, first])
+    assert stop == pytest.approx(first + second)
+    assert holds[1] == pytest.approx((stop - (vco.HOLD_CYCLES + 1) * 200e-12, stop))
+
+
+@pytest.mark.parametrize("periods", [[], [100e-12, 0.0], [np.nan]])
+def test_staircase_plan_refuses_bad_periods(periods):
+    with pytest.raises(vco.BandTableError):
+        vco.staircase_plan(periods)
+
+
+def test_control_points_of_tt():
+    assert blocks.control_points(0.7) == pytest.approx([0.15, 0.21, 0.35, 0.455, 0.5])
+
+
+def test_control_points_merge_a_repeated_voltage():
+    # 0.65 vdd lands on the window's top
+    assert blocks.control_points(0.5 / 0.65) == pytest.approx([0.15, 0.2308, 0.3846, 0.5])
+
+
+# drift
+
+def test_drift_of_a_ring_that_speeds_up_when_hot():
+    cold = [3.0e9, 4.0e9]
+    hot = [3.0e9 * 1.02, 4.0e9 * 0.99]
+    drift = blocks.drift_per_kelvin(cold, 25.0, hot, 45.0)
+    assert drift == pytest.approx([0.001, -0.0005])
+
+
+def test_drift_keeps_its_sign_from_the_colder_side():
+    hot = [3.0e9, 4.0e9]
+    cold = [3.0e9 / 1.02, 4.0e9 / 0.99]
+    drift = blocks.drift_per_kelvin(hot, 125.0, cold, 105.0)
+    assert drift[0] > 0 and drift[1] < 0
+    assert drift == pytest.approx([(1 - 1 / 1.02) / 20, (1 - 1 / 0.99) / 20])
+
+
+@pytest.mark.parametrize("other, other_temp", [([3e9], 45.0), ([3e9, 4e9], 25.0),
+                                               ([3e9, 0.0], 45.0), ([3e9, np.nan], 45.0)])
+def test_drift_refuses_bad_input(other, other_temp):
+    with pytest.raises(MeasurementError):
+        blocks.drift_per_kelvin([3e9, 4e9], 25.0, other, other_temp)
+
+
+def test_drift_temperature_stays_inside_the_range():
+    assert blocks.drift_temperature(25.0) == 45.0
+    assert blocks.drift_temperature(-40.0) == -20.0
+    assert blocks.drift_temperature(125.0) == 105.0
+
+
+# pump
+
+def test_trim_step_of_a_known_ladder():
+    codes = list(range(32))
+    currents = [50e-6 * (24 + code) / 40 for code in codes]
+    assert pump.trim_step(codes, currents, 16) == pytest.approx(1 / 40)
+
+
+@pytest.mark.parametrize("codes, currents", [([0, 1], [1e-6, 2e-6]), ([16], [1e-6]),
+                                             ([15, 16], [1e-6, np.nan]), ([15, 16], [1e-6, 0.0])])
+def test_trim_step_refuses_bad_input(codes, currents):
+    with pytest.raises(MeasurementError):
+        pump.trim_step(codes, currents, 16)
+
+
+def test_pump_currents_read_from_the_log(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump, "run", lambda *args: "up = 5.1e-05\ndn16 = -4.9e-05\n")
+    found = pump.currents(Corner(), "cells.spice", tmp_path, "seed1", 0.325, blocks.pump_cases())
+    assert found == {"up": pytest.approx(51e-6), "dn16": pytest.approx(-49e-6)}
+
+
+def test_pump_currents_missing_from_the_log_raise(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump, "run", lambda *args: "up = 5.1e-05\n")
+    with pytest.raises(SimulationError, match="dn16"):
+        pump.currents(Corner(), "cells.spice", tmp_path, "seed1", 0.325, blocks.pump_cases())
+
+
+def test_worst_seed_in_either_direction():
+    up = {1: 50e-6, 2: 60e-6, 3: 50e-6}
+    dn = {1: 49e-6, 2: 50e-6, 3: 45e-6}
+    assert blocks.worst_seed(up, dn) == 2
+    assert blocks.worst_seed(dn, up) == 2
+    assert blocks.worst_seed({1: 50e-6, 2: 40e-6}, {1: 49e-6, 2: 50e-6}) == 2
+
+
+def test_worst_seed_refuses_unequal_seeds():
+    with pytest.raises(MeasurementError):
+        blocks.worst_seed({1: 50e-6}, {2: 50e-6})
+
+
+# sense offset
+
+def sense_run(flip_ps, vdd=VDD):
+    """A stand-in for ngspice that writes a sense flip-flop flipping at FLIP_PS."""
+    def run(text, folder, name):
+        times = []
+        for line in text.splitlines():
+            if line.startswith("vdiv"):
+                times = [float(p[:-1]) * 1e-12 for p in line.split("(")[1].split()[0::2] if p.endswith("p")]
+        div_edges = [time + pfd.EDGE / 2 for time in times[0::4]]
+        ref_edges = [pfd.SENSE_PERIOD / 4 + k * pfd.SENSE_PERIOD for k in range(len(div_edges))]
+        time = np.arange(0.0, len(ref_edges) * pfd.SENSE_PERIOD, 5e-12)
+        sense = np.zeros(time.size)
+        for ref, edge in zip(ref_edges, div_edges):
+            offset = (edge - ref) * 1e12
+            sense[time >= ref + 50e-12] = vdd if offset < flip_ps else 0.0
+        columns = [time if k % 2 == 0 else sense for k in range(2 * len(pfd.SIGNALS))]
+        np.savetxt(folder / f"{name}.dat", np.column_stack(columns))
+        return ""
+    return run
+
+
+@pytest.mark.parametrize("flip", [-7.1, 3.3])
+def test_sense_offset_of_a_known_flip(monkeypatch, tmp_path, flip):
+    monkeypatch.setattr(pfd, "run", sense_run(flip))
+    found = pfd.sense_offset(Corner(), tmp_path)
+    assert found == pytest.approx(flip * 1e-12, abs=pfd.SENSE_FINE / 2 * 1e-12)
+
+
+def test_sense_that_never_flips_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(pfd, "run", sense_run(100.0))
+    with pytest.raises(MeasurementError):
+        pfd.sense_offset(Corner(), tmp_path)
+
+
+def test_sense_missing_data_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(pfd, "run", lambda *args: "")
+    with pytest.raises(SimulationError, match="no data"):
+        pfd.sense_offset(Corner(), tmp_path)
+
+
+# filter
+
+LF = """.subckt lf vctrl vss vdd pre0 pre1
+R1 vctrl c1_top {4k*rscale}
+C1 c1_top vss {36p*cscale}
+C2 vctrl vss {2.8p*cscale}
+R2 ladder_top tap65 {1.32k*rscale}
+Cwire_c1_top c1_top vss {cwire}
+.ends
+"""
+
+
+def test_filter_values_with_passive_scales():
+    r, c1, c2 = pump.filter_values(LF, 1.2, 0.8)
+    assert (r, c1, c2) == pytest.approx((4.8e3, 28.8e-12, 2.24e-12))
+
+
+def test_filter_values_with_the_resistor_drawn_backwards():
+    text = LF.replace("R1 vctrl c1_top", "R1 c1_top vctrl")
+    assert pump.filter_values(text, 1.0, 1.0) == pytest.approx((4e3, 36e-12, 2.8e-12))
+
+
+@pytest.mark.parametrize("old, new", [("C2 vctrl vss {2.8p*cscale}\n", ""),
+                                      ("{36p*cscale}", "{36p*kscale}"),
+                                      ("{4k*rscale}", "{four*rscale}"),
+                                      (".subckt lf", ".subckt filter")])
+def test_filter_values_refuse_a_garbled_cell(old, new):
+    with pytest.raises(MeasurementError):
+        pump.filter_values(LF.replace(old, new), 1.0, 1.0)
+
+
+@pytest.mark.parametrize("text, value", [("4k", 4e3), ("36p", 36e-12), ("2.8e-12", 2.8e-12),
+                                         ("1meg", 1e6), ("15", 15.0)])
+def test_spice_numbers(text, value):
+    assert pump.spice_number(text) == pytest.approx(value)
+
+
+# record
+
+def test_dtc_codes_hold_what_the_transfer_needs():
+    codes = blocks.dtc_codes()
+    assert len(codes) == len(set(codes)) == 16
+    dtc.transfer({code: code * 1.5e-12 for code in codes})
+
+
+CASE = Path(__file__).parent / "cases" / "blocks_tt.json"
+
+
+def test_saved_record_loads_with_its_added_fields(tmp_path):
+    blocks_tt = Blocks.load(CASE)
+    path = tmp_path / "again.json"
+    blocks_tt.save(path)
+    again = Blocks.load(path)
+    assert again == blocks_tt
+    assert len(again.pump.trim_a) == 32 and again.pump.held_v > 0 and again.divider.frequency_hz > 0
+    assert len(again.ring.freq) == vco.BANDS
+
+
+def test_garbled_record_raises(tmp_path):
+    path = tmp_path / "bad.json"
+    path.write_text(CASE.read_text().replace('"ring"', '"rung"'))
+    with pytest.raises(BlocksError):
+        Blocks.load(path)
