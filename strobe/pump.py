@@ -167,7 +167,11 @@ def currents(corner, netlist, folder, name, held, cases):
 
 
 def precharge_deck(corner, codes):
-    """DC deck that prints the filter's vctrl for each precharge code, the pump idle."""
+    """DC deck that prints the filter's vctrl for each precharge code.
+
+    The filter stands alone, since the pump adds only gates and sub-nA leakage
+    on vctrl, and with the bias cell the operating point failed at ff.
+    """
     vdd = corner.vdd
     body = []
     for code in codes:
@@ -177,14 +181,10 @@ def precharge_deck(corner, codes):
 {corner.includes()}.option rshunt=1e12
 
 Vsupply vdd 0 {vdd}
-Vground vss 0 0
-Xbias vdd vss nbias pbias bias
-{drivers(CONTROLS + ["pre0", "pre1"])}
-Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 cp
-Xlf vctrl vss vdd pre0 pre1 lf
+{drivers(["pre0", "pre1"])}
+Xlf vctrl 0 vdd pre0 pre1 lf
 
 .control
-{alter(pump_state(0, 0) | bits("icp", 8, 4) | bits("trim", 16, 5), vdd)}
 {body}
 .endc
 .end

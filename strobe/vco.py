@@ -48,6 +48,10 @@ NEXT_STRETCH = 1.15
 PLAN_MARGIN = 1.05
 RETRY_STRETCH = 1.4
 
+# At ff one band stopped on "timestep too small" at a 3.7 ps step, so a run
+# that stops is run again at a finer step.
+RETRY_STEP = 0.7
+
 
 class BandTableError(ValueError):
     pass
@@ -245,7 +249,8 @@ def band_table(corner, folder, vctrls, bands=range(BANDS), temp=None, first=None
 
     FIRST, when given, holds the expected periods of the first band. Returns
     {band: [Hz, ...]} and {band: [W, ...]}. A staircase whose holds came out
-    too short runs once more with every hold RETRY_STRETCH longer.
+    too short runs once more with every hold RETRY_STRETCH longer, and one
+    that ngspice stops runs once more at RETRY_STEP of its step.
     """
     folder = Path(folder)
     periods, table, powers = {}, {}, {}
@@ -267,6 +272,9 @@ def band_table(corner, folder, vctrls, bands=range(BANDS), temp=None, first=None
         except measure.MeasurementError:
             freqs, watts = staircase(corner, folder, f"{name}_long", band, vctrls,
                                      [RETRY_STRETCH * p for p in expected], temp, step)
+        except spice.SimulationError:
+            freqs, watts = staircase(corner, folder, f"{name}_fine", band, vctrls, expected, temp,
+                                     RETRY_STEP * step)
         periods[band] = [1 / f for f in freqs]
         table[band], powers[band] = freqs, watts
     return table, powers

@@ -70,6 +70,34 @@ def test_staircase_plan_refuses_bad_periods(periods):
         vco.staircase_plan(periods)
 
 
+def fake_staircase(failure, calls):
+    def staircase(corner, folder, name, band, vctrls, periods, temp=None, step=None):
+        calls.append((name, list(periods), step))
+        if len(calls) == 1:
+            raise failure
+        return [1 / p for p in periods], [1e-4] * len(periods)
+    return staircase
+
+
+def test_band_table_runs_a_stopped_band_again_finer(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(vco, "staircase", fake_staircase(SimulationError("stopped"), calls))
+    vco.band_table(Corner(), tmp_path, [0.2, 0.3], bands=[5], first=[300e-12, 250e-12])
+    assert [c[0] for c in calls] == ["band05", "band05_fine"]
+    assert calls[1][1] == calls[0][1]
+    assert calls[1][2] == pytest.approx(vco.RETRY_STEP * calls[0][2])
+
+
+def test_band_table_runs_a_short_band_again_longer(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(vco, "staircase", fake_staircase(MeasurementError("short"), calls))
+    table, _ = vco.band_table(Corner(), tmp_path, [0.2, 0.3], bands=[5], first=[300e-12, 250e-12])
+    assert [c[0] for c in calls] == ["band05", "band05_long"]
+    assert calls[1][1] == pytest.approx([vco.RETRY_STRETCH * p for p in calls[0][1]])
+    assert calls[1][2] == calls[0][2]
+    assert table[5] == pytest.approx([1 / p for p in calls[1][1]])
+
+
 def test_control_points_of_tt():
     assert blocks.control_points(0.7) == pytest.approx([0.15, 0.21, 0.35, 0.455, 0.5])
 

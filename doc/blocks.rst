@@ -1,0 +1,94 @@
+Block runs for the loop model
+=============================
+
+The loop model takes its block parameters from short transistor runs at the
+corner it models. ``strobe.blocks.measure(corner, folder)`` makes those runs in
+a command bench (it reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` through
+``strobe.spice.Corner``) and returns a ``model.blocks.Blocks`` record, which
+``Blocks.save`` writes as JSON. The noise part of the record is left at its
+default, since the noise estimate fills it. The model and loop benches both
+call it at every corner, so the runs are kept to a few minutes of one thread,
+and the CPU time of each part is printed to stderr.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 52 36
+
+   * - Block
+     - Run
+     - Record
+   * - ring
+     - Every band at 0.15 V, 0.3 vdd, 0.5 vdd, 0.65 vdd and 0.50 V. One transient a band
+       steps vctrl through the points, and band 16 runs again 20 K towards the middle of
+       -40 to 125 °C.
+     - ``vctrl``, ``freq`` by band, ``drift_per_k`` of band 16 at vdd/2, ``power_w`` of
+       band 16 at vdd/2
+   * - dtc
+     - Code 0, every single bit, full code and both sides of 256, 512 and 768 (16 codes),
+       one code a reference cycle, without mismatch and for seeds 101 to 103 of the dtc
+       bench
+     - ``codes``, ``delay``, ``seeds``
+   * - pump
+     - DC runs into vctrl held at 0.325 V with the bias cell on nbias, icp = 8: UP and DN
+       at trim 16 for seeds 1 to 20 (15 mV σ on every cp and pfd device, as in the pump
+       bench), DN at every trim code without mismatch. Two short PFD runs place the sense
+       flip-flop's flip point without mismatch.
+     - ``unit_a``, ``up_a``, ``dn_a``, ``trim_step``, ``trim_a``, ``held_v``,
+       ``sense_offset_s``
+   * - filter
+     - R1, C1 and C2 read from the lf cell with rscale and cscale, and one DC run for the
+       precharge levels
+     - ``r``, ``c1``, ``c2``, ``precharge_v``
+   * - divider
+     - The chain at modulus 16, clocked at 4.075 GHz through two inverters, as the loop
+       bench's own fit
+     - ``delay_s``, ``frequency_hz``
+
+Ring
+~~~~
+
+The oscillator decks are those of the vco bench with one change: out keeps the
+gates it sees in the chip (the divider's input inverter and obuf into 250 fF),
+but the 2/3 cell behind the inverter is dropped, which halves the cost. Each
+hold lasts four periods to settle and five to measure, and the first hold six
+more for the start. We plan the holds of each band from the periods of the
+bands before it, so a run lasts about 50 cycles whatever the band. A hold whose
+first two periods differ from its last two by more than 0.2% raises, and the
+band runs once more with longer holds. A band that ngspice stops on "timestep
+too small" runs once more at 0.7 of its step.
+
+Against the vco bench's single-point decks at vdd/2 at tt, the staircase reads
+0.15% low in band 0, falling to 0.05% at band 16 and under 0.01% at band 31.
+The fast bands have the most switches off, and their floating bank nodes keep
+moving the period by a few parts in 10^4 for nanoseconds after each change, so
+neither run is fully settled there. The step is 1/60 of a period and at most
+5 ps, which reads about 2·10^-4 low at every point alike.
+
+Drift is the change of band 16's frequency at each point between the corner's
+temperature and 20 K away, per kelvin, over the frequency at the corner. It is
+positive when the ring speeds up as it warms.
+
+DTC and pump
+~~~~~~~~~~~~
+
+The DTC runs at a 3 ps largest step rather than the dtc bench's 1 ps. Every
+delay reads about 0.3 ps later, and the steps between codes agree within
+0.1 ps. The model builds any code from the bit weights and the major
+transitions.
+
+Iu is the mean of UP and DN without mismatch at icp = 8, divided by 16. The
+trim step is the least-squares slope of DN over all 32 trim codes as a fraction
+of DN at trim 16. The sense offset is the div-minus-refd time at which sense
+flips, from a coarse sweep in 2 ps steps and a fine one in 0.5 ps steps. Its
+runs use a 1 ns cycle rather than the reference's 4 ns, and at tt they give the
+pfd bench's -7.0 ps. Per-seed sense offsets are not measured, since each seed
+would cost about 20 s.
+
+Results
+-------
+
+``tests/cases/blocks_tt.json``, ``blocks_ss.json`` and ``blocks_ff.json`` hold
+the records of the three corners.
