@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from strobe.measure import MeasurementError
-from strobe.spice import measures, run
+from strobe.spice import SimulationError, measures, run
 
 
 def _curve(x, y):
@@ -124,11 +124,12 @@ def pump_state(up, dn):
     return {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
 
 
+FALLBACK_SHUNT = 1e9
 CONTROLS = (["up", "upb", "dn", "dnb"] + [f"icp{i}" for i in range(4)]
             + [f"trim{i}" for i in range(5)])
 
 
-def currents_deck(corner, netlist, held, cases):
+def currents_deck(corner, netlist, held, cases, shunt=1e12):
     """DC deck that prints the pump's current into vctrl, held at HELD, for each case.
 
     CASES maps a name to the control levels of that case (see pump_state and
@@ -144,7 +145,7 @@ def currents_deck(corner, netlist, held, cases):
 .include {netlist}
 
 * A deselected leg leaves a node floating between two off devices, which stalls the operating point.
-.option rshunt=1e12
+.option rshunt={shunt:g}
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
@@ -163,6 +164,12 @@ Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim
 def currents(corner, netlist, folder, name, held, cases):
     """Current in A into vctrl for each case of currents_deck, by case name."""
     log = run(currents_deck(corner, netlist, held, cases), folder, name)
+    if "singular matrix" in log.lower():
+        # At ff one seed's operating point went singular and left 3 A of UP
+        # current. 1 Gohm shunts cure it and leak under 1 nA against tens of uA.
+        log = run(currents_deck(corner, netlist, held, cases, FALLBACK_SHUNT), folder, f"{name}_shunt")
+        if "singular matrix" in log.lower():
+            raise SimulationError(f"{name}: singular matrix in the operating point")
     return measures(log, list(cases))
 
 

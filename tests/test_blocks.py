@@ -164,6 +164,20 @@ def test_pump_currents_missing_from_the_log_raise(monkeypatch, tmp_path):
         pump.currents(Corner(), "cells.spice", tmp_path, "seed1", 0.325, blocks.pump_cases())
 
 
+def test_pump_currents_after_a_singular_matrix_come_from_the_shunted_run(monkeypatch, tmp_path):
+    logs = {"seed1": "Warning: singular matrix: check nodes a and b\nup = 3.1\ndn16 = -4.9e-05\n",
+            "seed1_shunt": "up = 5.1e-05\ndn16 = -4.9e-05\n"}
+    monkeypatch.setattr(pump, "run", lambda text, folder, name: logs[name])
+    found = pump.currents(Corner(), "cells.spice", tmp_path, "seed1", 0.325, blocks.pump_cases())
+    assert found["up"] == pytest.approx(51e-6)
+
+
+def test_pump_currents_singular_twice_raise(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump, "run", lambda *args: "Warning: singular matrix\nup = 3.1\ndn16 = -4.9e-05\n")
+    with pytest.raises(SimulationError, match="singular"):
+        pump.currents(Corner(), "cells.spice", tmp_path, "seed1", 0.325, blocks.pump_cases())
+
+
 def test_worst_seed_in_either_direction():
     up = {1: 50e-6, 2: 60e-6, 3: 50e-6}
     dn = {1: 49e-6, 2: 50e-6, 3: 45e-6}
