@@ -164,13 +164,31 @@ Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim
 def currents(corner, netlist, folder, name, held, cases):
     """Current in A into vctrl for each case of currents_deck, by case name."""
     log = run(currents_deck(corner, netlist, held, cases), folder, name)
-    if "singular matrix" in log.lower():
+    found = measures(log, list(cases))
+    singular = singular_cases(log, list(cases))
+    if singular:
         # At ff one seed's operating point went singular and left 3 A of UP
         # current. 1 Gohm shunts cure it and leak under 1 nA against tens of uA.
-        log = run(currents_deck(corner, netlist, held, cases, FALLBACK_SHUNT), folder, f"{name}_shunt")
-        if "singular matrix" in log.lower():
+        again = {case: cases[case] for case in singular}
+        log = run(currents_deck(corner, netlist, held, again, FALLBACK_SHUNT), folder, f"{name}_shunt")
+        if singular_cases(log, list(again)):
             raise SimulationError(f"{name}: singular matrix in the operating point")
-    return measures(log, list(cases))
+        found.update(measures(log, list(again)))
+    return found
+
+
+def singular_cases(log, names):
+    """Cases whose operating point ngspice reported singular, from the order of the log."""
+    singular, warned = [], False
+    for line in log.splitlines():
+        if "singular matrix" in line.lower():
+            warned = True
+        name = line.split("=")[0].strip()
+        if "=" in line and name in names:
+            if warned:
+                singular.append(name)
+            warned = False
+    return singular
 
 
 def precharge_deck(corner, codes):
