@@ -81,7 +81,9 @@ transitions.
 
 Iu is the mean of UP and DN without mismatch at icp = 8, divided by 16. The
 trim step is the least-squares slope of DN over all 32 trim codes as a fraction
-of DN at trim 16. The sense offset is the div-minus-refd time at which sense
+of DN at trim 16. The DC runs put 1 Tohm from every node to ground, but an
+operating point that ngspice reports singular is run again alone with 1 Gohm,
+since at ff one seed's singular point came out as 3 A of UP current. The sense offset is the div-minus-refd time at which sense
 flips, from a coarse sweep in 2 ps steps and a fine one in 0.5 ps steps. Its
 runs use a 1 ns cycle rather than the reference's 4 ns, and at tt they give the
 pfd bench's -7.0 ps. Per-seed sense offsets are not measured, since each seed
@@ -92,3 +94,35 @@ Results
 
 ``tests/cases/blocks_tt.json``, ``blocks_ss.json`` and ``blocks_ff.json`` hold
 the records of the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - CPU of one run, machine loaded by other runs
+     - 337 s
+     - 389 s
+     - 338 s
+   * - band nearest 4.075 GHz at vdd/2, Kvco/f there
+     - 9, 0.87 /V
+     - 4, 0.71 /V
+     - 19, 0.99 /V
+   * - drift of band 16 at vdd/2
+     - 0.077 %/K
+     - 0.091 %/K
+     - 0.050 %/K
+   * - DTC step and end-point bow at the majors, no mismatch
+     - 1.59 ps, 11.8 ps
+     - 2.64 ps, 19.6 ps
+     - 0.95 ps, 6.6 ps
+   * - sense offset, no mismatch
+     - -7.0 ps
+     - -10.0 ps
+     - -5.5 ps
+
+The tt run took 279 s on a quieter machine. At ff six bands and four pump runs
+took their retries.
