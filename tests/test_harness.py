@@ -9,7 +9,7 @@ from model import harness, measure, runs
 from model.blocks import Blocks, BlocksError
 
 ROOT = Path(__file__).resolve().parent.parent
-RECORD = ROOT / "tests" / "cases" / "blocks_tt.json"
+RECORD = ROOT / "tests" / "cases" / "model_record.json"
 TREF = 4e-9
 
 

@@ -8,7 +8,7 @@ import pytest
 from model import linear, noise
 from model.blocks import Blocks, Noise
 
-CASE = Path(__file__).parent / "cases" / "blocks_tt.json"
+CASE = Path(__file__).parent / "cases" / "model_record.json"
 
 
 def test_crossover_without_c2():

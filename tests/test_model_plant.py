@@ -8,7 +8,7 @@ import pytest
 from model.blocks import Blocks, BlocksError, Noise
 from model.plant import OVERLAP_S, Filter, Plant, PlantError
 
-CASE = Path(__file__).parent / "cases" / "blocks_tt.json"
+CASE = Path(__file__).parent / "cases" / "model_record.json"
 
 
 @pytest.fixture(scope="module")

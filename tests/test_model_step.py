@@ -7,7 +7,7 @@ import pytest
 from model import linear, step
 from model.blocks import Blocks
 
-CASE = Path(__file__).parent / "cases" / "blocks_tt.json"
+CASE = Path(__file__).parent / "cases" / "model_record.json"
 
 
 @pytest.mark.parametrize("phi", [-(1 << 20) + 1, -314573, 0, 123457, (1 << 20) - 1])

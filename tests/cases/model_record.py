@@ -1,4 +1,4 @@
-"""Writes blocks_tt.json, a hand-made block record for the model's tests (python3 tests/cases/blocks_tt.py)."""
+"""Writes model_record.json, a hand-made block record for the model's tests (python3 tests/cases/model_record.py)."""
 import json
 from pathlib import Path
 
