@@ -155,3 +155,39 @@ stages' own. At ss and tt most of it comes from the bias cell, at ff from the mi
 vctrl path. With that path filtered the stage floor would still leave only 3.3 to 4.3 ps, so
 the ring's current and capacitors must grow as well. The reference-side blocks add about
 0.2 to 0.3 ps inside the loop.
+
+Scaled ring
+-----------
+
+The table above is for the first-cut ring (0.09 mW). The ring scaled 16 times
+(``doc/vco.rst``) was run through the ring part of the estimate alone, in a command bench
+outside the sign-off benches, at its lock band at vdd/2 (band 9 at tt, 3 at ss) and at band 20
+and 0.30 V at ff, where 0.35 V failed an operating point in the held decks. The edge blocks
+were not rerun. Every figure is an estimate.
+
+=========================================  =======  =======  ========
+Figure                                     ss       tt       ff
+=========================================  =======  =======  ========
+carrier (GHz)                              3.96     4.04     3.93
+ring L(1 MHz), all sources (dBc/Hz)        -69.8    -67.3    -67.8
+part from the three stage nodes            -90.0    -91.4    -92.9
+part from the supply node vring            -69.8    -67.4    -67.8
+ring 1/f³ corner (kHz)                     158      145      136
+Γ_rms, Γ_dc of a stage node                1.45,    1.42,    1.37,
+                                           0.61     0.71     0.79
+bias cell's share of vring noise at 1 MHz  95%      54%      92%
+L(4 MHz), density at 4 MHz (dBc/Hz)        -81.6    -79.2    -79.7
+ring jitter, 4 to 100 MHz (ps rms)         9.0      11.8     11.5
+the same, stage nodes alone                0.9      0.7      0.6
+=========================================  =======  =======  ========
+
+The stage nodes gained about 14 dB, but the supply node moved by only 1.5 to 4.6 dB, so the
+ring still misses 5 ps by about a factor of two. The jitter here takes the supply node's density
+at each offset rather than its white fit, which matters once that density has a pole in the
+band. An RC filter on the nbias mirror's gate that meets the bias settling does not help
+enough (``doc/failures/vco-bias-filter.rst``).
+
+At tt the held deck of one bias point, where the second stage switches, gives its supply
+current noise at 1 MHz as 54% bias cell and 43% the switching stage's own nmos and pmos. That
+stage's channel noise also reaches its output node, which the stage term counts, so the two
+terms may count part of it twice.
