@@ -176,8 +176,9 @@ device-noise estimate, run on the ring part only (``doc/noise.rst``), puts the
 stage nodes at -90 to -93 dBc/Hz at 1 MHz, close to the hand figure, but the
 supply node vring at -67 to -70 dBc/Hz, which gives 9 to 12 ps of jitter
 outside a 4 MHz loop. Half of that current noise at tt and over 90% at ss and ff
-is the bias cell's noise on nbias, mirrored into vring without a filter. A filter on N1's gate that settles within the sequencer's 0.5 us bias wait
-is too small to fix it (``doc/failures/vco-bias-filter.rst``).
+is the bias cell's noise on nbias, mirrored into vring without a filter. A
+filter on N1's gate that settles within the sequencer's 0.5 us bias wait is too
+small to fix it (``doc/failures/vco-bias-filter.rst``).
 
 The bench runs longer than the 5 minutes per corner we aim for. Most of the time goes to the slow bands, whose step is
 capped at 4 ps, so fewer cycles per run are the next thing to try.
