@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and who got only the
 requirements and the plan. They worked concrete cases through it by hand and reported each fault
-with its failing case. A second reading of the plan and the specification added cases C1 to C5.
-The table keeps each fault, its severity, the fix and the run or test that covers it. "Pending"
-names the part that will bring the test.
+with its failing case. A second reading of the plan and the specification added cases C1 to C5, and a review of the
+first whole loop, from the figures of its sign-off run, added L1 to L5. The table keeps each
+fault, its severity, the fix and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -23,42 +23,48 @@ names the part that will bring the test.
      - high
      - LMS takes φ from a register one cycle behind, the residue that set the judged edge's code.
      - ``tests/test_rtl.py``: dtc_lms driven with a DTC gain +30% and -30% off, K must move toward
-       the true gain in both. The logic bench around the model is pending.
+       the true gain in both. The model bench's gain_err_pct runs the RTL from +30% and -30%
+       under cocotb; with the worst pump seed it stalls at its start (see L3).
    * - R2
      - With ±12% pump trim, a 1σ pump seed leaves about 10 ps of static offset, and sign-LMS stalls
        at 3.5 to 5% gain error against the 2% row.
      - high
      - trim[4:0] covers about ±40% in steps of 3% or less and settles before LMS starts.
-     - cp bench prints the trim range and step. The model's gain-error run with the worst pump
-       seed is pending (model).
+     - cp bench prints the trim range and step and the UP-to-DN spread over 20 seeds. The model's
+       gain_err_pct uses the worst of 20 pump seeds and is still missed (L3).
    * - R3
      - 1,024 slip-free cycles bound the frequency error to 977 ppm, not 100, so lock could be
        asserted with vctrl pinned and the ring 500 ppm off.
      - high
      - The PFD gives a window output (wide, about 150 ps) and lock needs 768 cycles inside it.
-     - pfd bench prints the wide threshold. The logic bench case with a 500 ppm offset is pending
-       (lock_detect is not built).
+     - pfd bench prints the wide threshold. Logic bench case ``offset_never_locked`` (ring held
+       500 ppm off, locked never rises) and ``tests/test_control_logic.py`` (110 ppm never locks,
+       90 ppm locks).
    * - R4
      - A 128-cycle Kvco count is too coarse, so at ff with passives -20% the loop reaches
        2.50 MHz and 49.4°, and 5.87 MHz at ss.
      - high
      - 256-cycle counts at 0.3 and 0.65 vdd, 4-bit icp in steps of 12% or less, Icp·R within
        ±15% over the corners.
-     - cp bench prints the icp step. The model's bandwidth and margin rows are pending (model).
+     - cp bench prints the icp step. Model bench at tt, ss and ff with icp from the RTL's count
+       law and integer counts: bandwidth 3.88, 4.05 and 4.02 MHz and phase margin 59.9, 57.9 and
+       57.2° (worst of N = 12.8 and 19.2).
    * - R5
      - A span of exactly 650 ps at ff makes a +30% LMS start ask for code 1,280, which clips.
      - high
      - The DTC spans at least 820 ps at ff, and cal_fail is raised only if clipping persists
        after μ steps down.
-     - dtc bench range_ps at every corner. The gain-error rows from ±30% are pending (model).
+     - dtc bench range_ps at every corner, and the model's gain_err_pct from +30% and -30% at
+       every corner (missed through the pump seed, L3). Logic bench case
+       ``cal_fail_small_kvco`` keeps a calibration that cannot succeed.
    * - R6
      - A fastest band that just meets 4.8 GHz at 0.50 V runs at about 4.42 GHz at vdd/2 at ss, so
        band search at N = 19.2 finds no band.
      - high
      - VCO targets are set at vdd/2: fastest band at ss above 4.88 GHz, slowest at ff below
        3.15 GHz, each band tuning one step plus 1.6% either side inside the window.
-     - vco bench (fmin_ghz, fmax_ghz, overlap_min_pct at every corner). Lock rows at both ends of
-       N are pending (model).
+     - vco bench (fmin_ghz, fmax_ghz, overlap_min_pct at every corner), and the model's band
+       search and lock_us at N = 12.8 and 19.2 at every corner.
    * - R7
      - At N = 16.3 modulus 15 bypasses the fourth 2/3 cell, which runs free and re-enters in an
        arbitrary phase, so a cycle can be up to 8 VCO periods wrong.
@@ -71,7 +77,8 @@ names the part that will bring the test.
        fixed vctrl and runs out of the window after 22 to 31 K of warming.
      - high
      - The ring's fixed path is made flat enough in temperature that drift stays under 0.05%/K.
-     - vco bench prints drift_pct_per_k at its corner. The model's temperature ramp is pending.
+     - vco bench prints the drift at its corner (0.018, 0.016, 0.006 %/K after L1). The model's
+       temperature ramp is not run yet (locked_band_temperature on the pending list).
    * - R9
      - A 15-minute transistor loop plus a full DTC sweep over three seeds takes the loop bench past
        40 minutes a corner.
@@ -96,23 +103,31 @@ names the part that will bring the test.
      - high
      - Every band must tune one band step, 1.6% and the whole temperature drift inside the
        window, which asks for about 0.02%/K.
-     - vco bench prints the drift: 0.073%/K at tt and 0.093%/K at ss, so the case still holds
-       and is on the pending list (locked_band_temperature).
+     - vco bench prints the drift at the lock band: 0.018, 0.016 and 0.006 %/K at tt, ss and ff
+       after the ring was rescaled (L1), and lock_margin_pct, the room a locked band keeps after
+       one band step, 1.6% and the drift over -40 to 125 °C: -1.5, -7.1 and +2.8%. The case
+       still holds at tt and ss and stays on the pending list (locked_band_temperature).
    * - C3
      - At ff with K 30% off, pulses reach about 115 ps while the gate-delay wide threshold
        shrinks to about 105 ps, so wide keeps firing. If the sequencer waits for lock before it
        starts trim and LMS, neither lock nor calibration ever happens.
      - high
      - Trim and LMS start a fixed time after the loop closes, whatever locked says.
-     - Pending (sequencer and lock_detect are not built): start-up with K 30% off at the fast
-       corner's wide threshold.
+     - ``tests/test_control_logic.py``: with wide on every cycle, trim and LMS still start 500
+       reference cycles after the loop closes. Logic bench cases ``fast_wide_k_high`` and
+       ``fast_wide_k_low``: K 30% high and 30% low with a 96 ps wide threshold, trim and LMS
+       start before lock and the loop locks (logic.failures = 0).
    * - C4
      - A wide pulse that ends before the next reference edge samples it is missed, so lock can be
        declared with the ring 500 ppm off.
      - high
      - Hold wide in the PFD until the reference domain has sampled it, with a defined clear, and
        make the model drive the same waveform.
-     - Pending (lock_detect is not built; wide is still a pulse).
+     - pfd bench: wide sets for pulses over the threshold, stays held after the pulse ends and
+       is cleared by wide_clear (wide_held = 1, wide_cleared = 1 at tt). lock_detect samples
+       it on the falling reference edge and drives wide_clear; the model's plant holds wide
+       the same way. Logic bench case ``offset_never_locked``: with the ring held 500 ppm off,
+       locked never rises.
    * - C5
      - In a constant-gm bias I·R goes with absolute temperature, so Icp·R is about 34% high at
        125 °C and 22% low at -40 °C against the ±15% budget.
@@ -120,4 +135,37 @@ names the part that will bring the test.
      - A Vgs/R branch is summed with the PTAT current in the bias cell so that I·R is nearly
        flat over temperature; the pump and the ring's fixed path mirror it.
      - vco bench prints bias_ir_m40 and bias_ir_125: I·R stays within 2% of its 25 °C value at
-       every corner. The model's bandwidth rows at every corner are pending.
+       every corner. The model's bandwidth rows are met at every corner (see R4).
+   * - L1
+     - Kvco of 0.93·f/V puts the crossover at 6.9 MHz with icp = 8, so the 4 MHz design needs
+       icp = 0. The tuning margin after one band step and 1.6% is 0.62% at ss and the drift of
+       0.073 to 0.093 %/K is not covered.
+     - high
+     - The ring was rescaled: slvt inverters at a current density near their zero-temperature
+       point, a larger fixed share and a source-degenerated vctrl path. Kvco/f at the lock band
+       is 0.58, 0.42 and 0.66 /V and the drift 0.018, 0.016 and 0.006 %/K at tt, ss and ff.
+       A locked band still lacks room at tt and ss, because the 5-bit binary bank steps by 7 to
+       9% at the fast end (``doc/failures/vco-band-step.rst``).
+     - vco bench (kvco_ghz_per_v, drift, lock_margin_pct -1.5, -7.1 and +2.8%). Model bench:
+       icp from the count calibration is 6 and 7 at tt, 12 and 15 at ss, 4 and 5 at ff (N = 12.8
+       and 19.2), bandwidth 3.88, 4.05 and 4.02 MHz. At ss the code reaches the top of its range
+       at N = 19.2. The locked band from -40 to 125 °C stays open.
+   * - L2
+     - A 0.09 mW ring cannot meet 5 ps of random jitter.
+     - high
+     - The ring's devices and capacitors were scaled 16 times (1.1 mW at tt). The device-noise
+       estimate then showed the ring's supply node, fed by the mirrored bias current, 20 dB
+       above the three stages. An RC filter on the mirror's gate cut the jitter to about 4.5 ps
+       but took 1.1 to 1.7 µs to settle against the 0.5 µs bias wait, so it was not kept
+       (``doc/failures/vco-bias-filter.rst``).
+     - Device-noise estimate (``strobe/noise.py``) through the model: rj_ps 17.5, 16.0 and
+       16.3 ps at tt, ss and ff, almost all from the ring. Still missed (random_jitter).
+   * - L3
+     - A 47% (1σ) UP-to-DN spread outruns the ±40% trim, so sign-LMS stalls above 2%.
+     - high
+     - Stacked, degenerated mirrors cut the spread to 13.6% (1σ, 20 seeds) in the cp bench, but
+       their gate area slowed the pump's start-up past the pump bench's settling cycles, and the
+       cell was not adopted (``doc/failures/cp-stacked-mirrors.rst``).
+     - cp bench: updn_spread_pct 48.8% with 8 of 20 seeds outside the trim. Model bench
+       gain_err_pct with the worst of 20 seeds: 30.0, 30.0 and 30.5% (LMS stalls at its start).
+       Still missed (dtc_gain_error).
