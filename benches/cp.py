@@ -1,10 +1,7 @@
 """Charge pump and loop filter characterisation."""
-import sys
-
 import numpy as np
 
-from strobe import pump
-from strobe.measure import MeasurementError
+from strobe import bench, pump
 from strobe.spice import Corner, SimulationError, run
 
 WINDOW = (0.15, 0.50)
@@ -152,10 +149,9 @@ def read_wrdata_named(path, columns):
     return {"scale": data[:, 0]} | {name: data[:, i + 1] for i, name in enumerate(columns)}
 
 
-def main():
+def main(figures):
     corner = Corner()
     folder = corner.folder / "cp"
-    figures = {}
 
     log = run(dc_deck(corner), folder, "currents")
     power = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith("power_w")]
@@ -218,15 +214,6 @@ def main():
     figures["hold_leak_na"] = abs(slope) * total * 1e9
     figures["hold_level_v"] = float(vctrl[-1])
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}")
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError, OSError, ValueError) as error:
-        print(f"cp bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main("cp", main)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from strobe import div as divcount
-from strobe import measure, spice
+from strobe import bench, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -259,9 +259,9 @@ def run_obuf(corner, frequency, name):
     }
 
 
-def main():
+def main(figures):
     corner = spice.Corner()
-    figures = run_divider(corner)
+    figures.update(run_divider(corner))
     fast = run_obuf(corner, OBUF_FAST_HZ, "obuf_fast")
     slow = run_obuf(corner, OBUF_POWER_HZ, "obuf_power")
     figures.update({
@@ -271,13 +271,7 @@ def main():
         "obuf_duty_pct": fast["duty_pct"],
         "obuf_power_mw": slow["power_mw"],
     })
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"div: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main("div", main)

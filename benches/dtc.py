@@ -1,13 +1,12 @@
 """DTC bit weights and major transitions with threshold mismatch over fixed seeds."""
 import csv
-import sys
 
-from strobe import dtc, measure, spice
+from strobe import bench, dtc, measure, spice
 
 SEEDS = (101, 102, 103)
 
 
-def main():
+def main(figures):
     corner = spice.Corner()
     codes = dtc.sweep_codes()
     results = []
@@ -26,26 +25,20 @@ def main():
     with open(corner.folder / "dtc_weights.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["seed", "bit", "weight_ps", "weight_lsb"])
-        for seed, figures in results:
-            for bit, weight in enumerate(figures["weights"]):
+        for seed, transfer in results:
+            for bit, weight in enumerate(transfer["weights"]):
                 writer.writerow([seed, bit, f"{weight * 1e12:.4f}",
-                                 f"{weight / figures['step']:.4f}"])
+                                 f"{weight / transfer['step']:.4f}"])
 
-    spans = [figures["span"] for _, figures in results]
-    steps = [figures["step"] for _, figures in results]
-    errors = [error for _, figures in results for error in figures["major_errors"].values()]
-    inl = [error for _, figures in results for error in figures["major_inl"].values()]
-    print(f"range_ps = {min(spans) * 1e12:.2f}")
-    print(f"range_max_ps = {max(spans) * 1e12:.2f}")
-    print(f"lsb_ps = {sum(steps) / len(steps) * 1e12:.4f}")
-    print(f"dnl_major_ps = {max(abs(e) for e in errors) * 1e12:.3f}")
-    print(f"inl_major_ps = {max(abs(e) for e in inl) * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    spans = [transfer["span"] for _, transfer in results]
+    steps = [transfer["step"] for _, transfer in results]
+    errors = [error for _, transfer in results for error in transfer["major_errors"].values()]
+    inl = [error for _, transfer in results for error in transfer["major_inl"].values()]
+    figures.update(range_ps=min(spans) * 1e12, range_max_ps=max(spans) * 1e12,
+                   lsb_ps=sum(steps) / len(steps) * 1e12,
+                   dnl_major_ps=max(abs(e) for e in errors) * 1e12,
+                   inl_major_ps=max(abs(e) for e in inl) * 1e12, power_mw=power * 1e3)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, ValueError, OSError) as exc:
-        print(f"dtc bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.main("dtc", main)

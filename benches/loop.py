@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from strobe import cosim, dtc, loop, measure, spice, vco
+from strobe import bench, cosim, dtc, loop, measure, spice, vco
 from strobe import div as divcount
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,11 +26,17 @@ PLACE_TOLERANCE = 3e-12
 PLACE_GAIN = 0.8
 IN_LOCK_ERROR = 30e-12
 
-# A linear model of this loop leaves about 30 ppm in the last 30 of 60 cycles
-# after a 50 ps start, and the transistor blocks cost about 2.5 s of CPU a ns.
-SETTLE_CYCLES = 60
-WINDOW = 30
+# The settling run pauses every CHECK_CYCLES reference cycles and ends once the
+# last WINDOW phase errors lie within SETTLED_SPREAD rms of their fitted line and
+# that line drifts less than SETTLED_DRIFT across the window, or at SETTLE_CAP.
+WINDOW = 24
+CHECK_CYCLES = 8
+SETTLE_CAP = 100
+SETTLED_SPREAD = 3e-12
+SETTLED_DRIFT = 4e-12
 TRANSISTOR_CYCLES = 10
+TRANSISTOR_RUN_CYCLES = TRANSISTOR_CYCLES + 2
+STEP_CYCLES = 16
 SIGN_MARGIN = 5e-12
 
 EDGE = 20e-12
@@ -47,7 +53,10 @@ LOGIC_DELAY = 100e-12
 # analog step short of an output event; the rest of each delay is an XSPICE buffer.
 COSIM_DELAY = 30e-12
 
-# Settling with a behavioural ring and divider, then ten cycles on transistors
+# Settling with a behavioural ring and divider, then ten cycles on transistors. The
+# route was chosen from the measured cost of a transistor settling run at tt (about 34
+# to 38 minutes against the 30 allowed). Every run prints the estimate again, and the
+# route stays fixed so that the machine's load cannot change what CI runs.
 ROUTE = 2
 
 CVCTRL_POINTS = (0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65)
@@ -218,7 +227,8 @@ endmodule
 
 def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_delay, cycles, name):
     """Settling deck. With VVP None it is the operating-point deck: the logic's
-    outputs and div sit at their reset levels and no co-simulation runs."""
+    outputs and div sit at their reset levels and no co-simulation runs. With
+    CYCLES None the deck has no control block."""
     vdd = corner.vdd
     cntl, freqs = ring
     digital = " ".join(f"{name}_d" for name in outputs)
@@ -246,7 +256,7 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
     if vvp is None:
         lines += ["vdiv_reset div 0 0"]
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
-        return "\n".join(lines + operating_point_tail(name)) + "\n"
+        return "\n".join(lines + spice.power_up_lines(name)) + "\n"
     lines += [
         "* behavioural ring, fitted to the oscillator bench at this band",
         "aring vctrl ring_d ring_model",
@@ -265,25 +275,11 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
         f"adac [div_d {digital}] [div {' '.join(f'{n}_x' for n in outputs)}] logic_dac",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise={EDGE} t_fall={EDGE}",
         *spice.ic_lines(state),
-        ".save " + " ".join(SETTLE_VECTORS),
-        ".control",
-        "set filetype=binary",
-        f"tran {STEP:g} {ref_delay + cycles * TREF:.6g} 0 {SETTLE_MAX_STEP:g} uic",
-        f"write {name}.raw " + " ".join(SETTLE_VECTORS),
-        ".endc",
-        ".end",
     ]
+    if cycles is None:
+        return "\n".join(lines + [".save " + " ".join(SETTLE_VECTORS), ".end"]) + "\n"
+    lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, SETTLE_MAX_STEP, SETTLE_VECTORS)
     return "\n".join(lines) + "\n"
-
-
-# ngspice finds no DC operating point for the edge-held PFD latches, so the
-# starting state is the end of a power-up transient with the clocks held low.
-POWER_UP = 40e-9
-
-
-def operating_point_tail(name):
-    return [".control", "set filetype=binary",
-            f"tran 10p {POWER_UP:g} 0 5p uic", f"write {name}.raw all", ".endc", ".end"]
 
 
 def operating_point(deck, folder, name):
@@ -293,8 +289,8 @@ def operating_point(deck, folder, name):
 
 
 def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name):
-    """Whole loop on transistors. With LOGIC_LINES None it is the operating-point deck,
-    with the logic's outputs at their reset levels."""
+    """Whole loop on transistors. With LOGIC_LINES None it is the power-up deck,
+    with the logic's outputs at their reset levels and the filter started at STATE."""
     vdd = corner.vdd
     outputs = [f"p{i}" for i in range(5)] + [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     ports = (["ref_in", "clk_out", "vdd", "0", "div", "sense", "wide"] + outputs[5:15] + outputs[:5]
@@ -319,18 +315,11 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
     ]
     if logic_lines is None:
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
-        return "\n".join(lines + operating_point_tail(name)) + "\n"
-    lines += [
-        logic_lines.rstrip(),
-        *spice.ic_lines(state),
-        ".save " + " ".join(TRANSISTOR_VECTORS),
-        ".control",
-        "set filetype=binary",
-        f"tran {STEP:g} {ref_delay + cycles * TREF:.6g} 0 {MAX_STEP:g} uic",
-        f"write {name}.raw " + " ".join(TRANSISTOR_VECTORS),
-        ".endc",
-        ".end",
-    ]
+        lines += spice.ic_lines(state)
+        # at ff the chain stops the power-up on a tiny step at a 5 ps cap
+        return "\n".join(lines + spice.power_up_lines(name, MAX_STEP)) + "\n"
+    lines += [logic_lines.rstrip(), *spice.ic_lines(state)]
+    lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, MAX_STEP, TRANSISTOR_VECTORS)
     return "\n".join(lines) + "\n"
 
 
@@ -386,14 +375,52 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def main():
+def settle_errors(path, vdd, ref_delay):
+    """Settling data and its phase errors from the first reference edge on."""
+    data = settle_data(path)
+    refd = edges(data, "refd", vdd)
+    times, errors = loop.phase_errors(refd[refd > ref_delay], edges(data, "div", vdd), TREF)
+    return data, times, errors
+
+
+# The transistor run starts from the power-up state START_LEAD ring cycles before a
+# div edge, so that its first div edge comes after the first reference edge can.
+START_LEAD = 8
+
+
+def start_time(path, vdd):
+    """A time in the whole loop's power-up run START_LEAD ring cycles before its last div edge."""
+    data = spice.read_raw(path, ["v(div)", "v(xdut.vco_out)"])
+    div = measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise")
+    ring = measure.crossings(data["time"], data["v(xdut.vco_out)"], vdd / 2, "rise")
+    if div.size < 3:
+        raise LoopError(f"the power-up run gave only {div.size} div edges")
+    between = ring[(ring > div[-2]) & (ring < div[-1])]
+    if between.size < START_LEAD + 2:
+        raise LoopError(f"only {between.size} ring edges between the last two div edges of the power-up")
+    at = (between[-START_LEAD - 1] + between[-START_LEAD]) / 2
+    if np.interp(at, data["time"], data["v(div)"]) > vdd / 2:
+        raise LoopError(f"div is high at {at * 1e9:.3f} ns of the power-up")
+    return at
+
+
+def step_response_error(errors, offset, cycles):
+    """step_err_pct: the model's answer to the settling run's phase step against the run's own."""
+    try:
+        from model.step import phase_step
+    except ImportError as error:
+        raise LoopError(f"no model to compare the phase step with: {error}") from error
+    measured = errors[1:1 + cycles] - offset
+    return loop.step_error_pct(measured, np.asarray(phase_step(measured[0], cycles)), measured[0])
+
+
+def run(figures):
     corner = spice.Corner()
     folder = corner.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
     target = N_RATIO * FREF
     wall = time.monotonic()
-    figures = {}
 
     # Block runs
     band, _ = pick_band(corner, folder / "band", target)
@@ -427,12 +454,12 @@ def main():
                                         1.0, 0, "settle_op"), settle_folder, "settle_op")
     start.update({"vctrl": vctrl, "xlf.c1_top": vctrl})
 
+    def deck(delay, cycles, name):
+        return settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, cycles, name)
+
     def second_pair_error(delay, name):
-        spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, 3, name),
-                  settle_folder, name)
-        data = settle_data(settle_folder / f"{name}.raw")
-        refd = edges(data, "refd", vdd)
-        _, errors = loop.phase_errors(refd[refd > delay], edges(data, "div", vdd), TREF)
+        spice.run(deck(delay, 3, name), settle_folder, name)
+        _, _, errors = settle_errors(settle_folder / f"{name}.raw", vdd, delay)
         if errors.size < 2:
             raise LoopError(f"{name}: fewer than two edge pairs")
         return errors[1]
@@ -449,13 +476,24 @@ def main():
         ref_delay -= (START_ERROR - error) / PLACE_GAIN
     else:
         raise LoopError(f"the second edge pair stayed {error * 1e12:.1f} ps apart")
-    spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, ref_delay,
-                          SETTLE_CYCLES, "settle"), settle_folder, "settle")
-    data = settle_data(settle_folder / "settle.raw")
-    times, errors = loop.phase_errors(edges(data, "refd", vdd), edges(data, "div", vdd), TREF)
-    if errors.size < WINDOW + 10:
+
+    # The run pauses half a period after each check's last reference edge. The first
+    # pair, off the MASH's grid, is not in any window.
+    def settled(path):
+        _, _, errors = settle_errors(path, vdd, ref_delay)
+        return loop.is_settled(errors[1:], TREF, WINDOW, SETTLED_SPREAD, SETTLED_DRIFT)
+
+    checks = [ref_delay + (cycles + 0.5) * TREF for cycles in range(WINDOW + CHECK_CYCLES, SETTLE_CAP,
+                                                                     CHECK_CYCLES)]
+    tran = f"{STEP:g} {ref_delay + SETTLE_CAP * TREF:.6g} 0 {SETTLE_MAX_STEP:g} uic"
+    spice.run_in_pieces(deck(ref_delay, None, "settle"), settle_folder, "settle", tran, SETTLE_VECTORS,
+                        checks, settled)
+    data, times, errors = settle_errors(settle_folder / "settle.raw", vdd, ref_delay)
+    if errors.size < WINDOW + 2:
         raise LoopError(f"settling run paired only {errors.size} edges")
-    lock_ppm = loop.frequency_error_ppm(errors[-WINDOW:], TREF)
+    window = errors[-WINDOW:]
+    spread, drift = loop.window_figures(window, TREF)
+    lock_ppm = loop.frequency_error_ppm(window, TREF)
     end = data["time"][-1]
     state = {name: float(np.interp(end, data["time"], data[name]))
              for name in ("vctrl", "nbias", "pbias", "c1_top")}
@@ -464,40 +502,55 @@ def main():
     grid = np.linspace(data["time"][0], end, 4001)
     np.savetxt(folder / "settle_vctrl.txt", np.column_stack([grid, np.interp(grid, data["time"], data["vctrl"])]),
                header="time (s), vctrl (V)")
-    settled_offset = float(np.mean(errors[-WINDOW:]))
+    settled_offset = float(np.mean(window))
+    settle_cycles = errors.size
     figures.update(first_pair_error_ps=errors[0] * 1e12, start_error_ps=errors[1] * 1e12,
-                   settled_error_ps=float(np.mean(errors[-WINDOW:])) * 1e12,
-                   settled_spread_ps=float(np.std(errors[-WINDOW:])) * 1e12,
-                   vctrl_settled_v=state["vctrl"])
+                   settle_cycles=settle_cycles,
+                   settled=int(loop.is_settled(errors[1:], TREF, WINDOW, SETTLED_SPREAD, SETTLED_DRIFT)),
+                   settle_spread_ps=spread * 1e12, settle_drift_ps=drift * 1e12,
+                   settled_error_ps=settled_offset * 1e12, vctrl_settled_v=state["vctrl"])
     settle_cpu = cpu_minutes()
 
-    # Ten cycles on transistors, started in lock from the settled state
-    tran_folder = folder / "transistor"
+    transistor_cycles(corner, folder / "transistor", presets, band, reset, start, state, settled_offset,
+                      figures)
+    transistor_cpu = figures["transistor_cpu_min"]
+    figures.update(full_transistor_estimate_min=transistor_cpu * settle_cycles / TRANSISTOR_RUN_CYCLES,
+                   route=ROUTE, settle_cpu_min=settle_cpu, bench_cpu_min=cpu_minutes(),
+                   bench_wall_min=(time.monotonic() - wall) / 60, lock_ppm=abs(lock_ppm))
+    figures["step_err_pct"] = step_response_error(errors, settled_offset, STEP_CYCLES)
+
+
+def transistor_cycles(corner, tran_folder, presets, band, reset, start, state, settled_offset, figures):
+    """Whole loop on transistors: a power-up run with the filter at its settled level
+    gives the start state, a short probe run places the reference, then the cycles."""
+    vdd = corner.vdd
+    outputs = [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     _, logic_lines = cosim.build(tran_folder, presets,
                                  nodes={n: f"{n}_x" for n in [f"p{i}" for i in range(5)] + outputs})
-    probe_delay = 0.1e-9
-    start_state = operating_point(transistor_deck(corner, None, band, reset, None, 1.0, 0, "top_op"),
-                                  tran_folder, "top_op")
-    start_state.update({"xdut.vctrl": state["vctrl"], "xdut.xlf.c1_top": state["c1_top"],
-                        "xdut.xvco.ring1": 0.0})
-    # The ring and divider run through the power-up while the reference is held low,
-    # so the PFD ends it with DN set; it starts from the idle state of the settling run.
+    filter_state = {"xdut.vctrl": state["vctrl"], "xdut.xlf.c1_top": state["c1_top"]}
+    spice.run(transistor_deck(corner, None, band, reset, filter_state, 1.0, 0, "top_op"),
+              tran_folder, "top_op")
+    begin = start_time(tran_folder / "top_op.raw", vdd)
+    start_state = spice.final_state(tran_folder / "top_op.raw", at=begin)
+    start_state.update(filter_state)
+    # The PFD ends the power-up with DN set, since div edges come while the reference
+    # is held low, so it starts from the idle state of the settling run's power-up.
     start_state.update({f"xdut.{node}": value for node, value in start.items()
                         if node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb", "wide")})
     start_state["sense"] = start["sense"]
+    probe_delay = 0.1e-9
     spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, probe_delay, 1.5, "probe"),
               tran_folder, "probe")
     data = transistor_data(tran_folder / "probe.raw")
     ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
                                 IN_LOCK_ERROR)
-    cycles = TRANSISTOR_CYCLES + 2
     cpu_before = cpu_minutes()
-    spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, ref_delay, cycles, "cycles"),
-              tran_folder, "cycles")
+    spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, ref_delay, TRANSISTOR_RUN_CYCLES,
+                              "cycles"), tran_folder, "cycles")
     transistor_cpu = cpu_minutes() - cpu_before
     data = transistor_data(tran_folder / "cycles.raw")
     refd, div, ring_edges = edges(data, "refd", vdd), edges(data, "div", vdd), edges(data, "vco", vdd)
-    times, errors = loop.phase_errors(refd, div, TREF)
+    times, errors_on = loop.phase_errors(refd, div, TREF)
     pairs = min(TRANSISTOR_CYCLES, times.size)
     if pairs < TRANSISTOR_CYCLES:
         raise LoopError(f"transistor run paired only {times.size} edges")
@@ -522,31 +575,13 @@ def main():
     # The pump and PFD settle the loop at a static phase offset (their mismatch before
     # trim), so a correction's sign is judged against the settled error, and cycles
     # closer to it than SIGN_MARGIN, where the offset alone decides the sign, are not.
-    sign_err, judged = loop.sign_errors(errors[:pairs] - settled_offset, charges, SIGN_MARGIN)
+    sign_err, judged = loop.sign_errors(errors_on[:pairs] - settled_offset, charges, SIGN_MARGIN)
     power = measure.mean_power(data["time"], data["idd"], vdd, times[0], times[pairs - 1])
 
-    # Route: the two-run route was chosen from the measured cost of a transistor settling run
-    # at tt (about 34 to 38 minutes against the 30 allowed); the estimate is printed on every
-    # run, and the route stays fixed so that the machine's load cannot change what CI runs.
-    settle_time = SETTLE_CYCLES * TREF
-    full_minutes = transistor_cpu * settle_time / (cycles * TREF + ref_delay)
-    route = ROUTE
-
-    figures.update(first_error_ps=errors[0] * 1e12, count_judged=len(moduli), sign_judged=judged,
-                   transistor_cpu_min=transistor_cpu, full_transistor_estimate_min=full_minutes,
-                   route=route, settle_cpu_min=settle_cpu, bench_cpu_min=cpu_minutes(),
-                   bench_wall_min=(time.monotonic() - wall) / 60)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"lock_ppm = {abs(lock_ppm):.6g}")
-    print(f"count_err = {count_err}")
-    print(f"sign_err = {sign_err}")
-    print(f"power_mw = {power * 1e3:.6g}")
+    figures.update(first_error_ps=errors_on[0] * 1e12, count_judged=len(moduli), sign_judged=judged,
+                   transistor_cpu_min=transistor_cpu, count_err=count_err, sign_err=sign_err,
+                   power_mw=power * 1e3)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, LoopError, cosim.CosimError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.main("loop", run, (LoopError, cosim.CosimError))

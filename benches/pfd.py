@@ -1,11 +1,10 @@
 """Characterisation bench of the phase detector cell (pfd)."""
-import sys
-
 import numpy as np
 
+from strobe import bench
 from strobe import pfd as meas
 from strobe.measure import MeasurementError, mean_power
-from strobe.spice import Corner, SimulationError, read_wrdata, run
+from strobe.spice import Corner, read_wrdata, run
 
 PERIOD = 4e-9
 EDGE = 15e-12
@@ -163,9 +162,8 @@ def decision_delay(wave, row, vdd):
             - row["ref"]) * 1e12
 
 
-def main():
+def main(figures):
     corner = Corner()
-    figures = {}
 
     # Main sweep
     offsets = WARMUP + POWER + SWEEP + FINE + WIDE + SENSE
@@ -255,13 +253,6 @@ def main():
 
     rearm(corner, figures)
 
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError) as exc:
-        print(f"pfd bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.main("pfd", main)

@@ -1,11 +1,9 @@
 """Reference spur of the phase detector, pump and filter with mismatch, before trim."""
-import sys
-
 import numpy as np
 
-from strobe import mismatch, pump, vco
+from strobe import bench, mismatch, pump, vco
 from strobe.measure import MeasurementError
-from strobe.spice import Corner, SimulationError, final_state, ic_lines, run
+from strobe.spice import Corner, SimulationError, final_state, ic_lines, power_up_lines, run
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -40,11 +38,6 @@ def code_pins(value, width):
     return " ".join("high" if (value >> i) & 1 else "low" for i in range(width))
 
 
-# ngspice finds no DC operating point for the PFD's edge-held latches, so each seed
-# starts from uic at the end of a power-up run with both clocks held low.
-POWER_UP = 40e-9
-
-
 def deck(corner, netlist, offset_ps, name, state=None):
     """Pump deck at OFFSET_PS; with STATE None, the power-up run that gives the start."""
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
@@ -53,15 +46,15 @@ def deck(corner, netlist, offset_ps, name, state=None):
     start_level = corner.vdd / 2
     if state is None:
         clocks = "Vref ref_src 0 {vdd}\nVdiv div_src 0 {vdd}"
-        tail = (".control\nset filetype=binary\n"
-                f"tran 10p {POWER_UP:g} 0 5p uic\nwrite {name}.raw all\n.endc")
+        # each seed starts from uic at the end of a power-up run with both clocks held low
+        tail = "\n".join(power_up_lines(name))
     else:
         clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"
                   + clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1))
         start = dict(state, **{"vctrl": start_level, "xlf.c1_top": start_level})
         tail = "\n".join(ic_lines(start)) + (
             f"\n.tran 0.5p {stop:.6e} 0 1p uic\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            f"wrdata {name}.txt v(vctrl) v(xlf.c1_top)\n.endc")
+            f"wrdata {name}.txt v(vctrl) v(xlf.c1_top)\n.endc\n.end")
     return f"""* pump bench, {name}
 .include {corner.header}
 .include {netlist}
@@ -95,7 +88,6 @@ Nwide_n wide_load wide vss vss nmos_rvt l=20n nfin=2
 Nwide_p wide_load wide vdd vdd pmos_rvt l=20n nfin=2
 
 {tail}
-.end
 """
 
 
@@ -143,12 +135,11 @@ def balance(corner, netlist, folder, seed):
     raise MeasurementError(f"seed {seed}: net charge did not settle to zero in {REFINE_STEPS} steps")
 
 
-def main():
+def main(figures):
     corner = Corner()
     folder = corner.folder / "pump"
     folder.mkdir(parents=True, exist_ok=True)
     source = corner.netlist.read_text()
-    figures = {}
     spurs = []
     half = corner.vdd / 2
     low, high = vco.tuning(corner, folder / "kvco", KVCO_BAND, [half - KVCO_SPAN, half + KVCO_SPAN])
@@ -170,15 +161,6 @@ def main():
     figures["kvco_ghz_per_v"] = kvco / 1e9
     figures["ref_spur_dbc"] = max(spurs)
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}")
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError, OSError, ValueError) as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main("pump", main)

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from strobe import measure, spice
+from strobe import bench, spice
 from strobe import vco as ring
 
 LOCK_LOW = 3.2e9
@@ -113,11 +113,10 @@ def sweep(corner, folder, name, vctrl):
     return {band: 1 / period for band, period in periods.items()}
 
 
-def main():
+def main(figures):
     corner = spice.Corner()
     folder = corner.folder / "vco"
     half = corner.vdd / 2
-    figures = {}
 
     # every band at both window edges and at vdd/2
     points = (ring.WINDOW[0], half, ring.WINDOW[1])
@@ -152,16 +151,10 @@ def main():
 
     figures.update(bias_figures(corner, folder / "bias"))
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     for band in range(ring.BANDS):
         print(f"# band {band:2d}: " + " ".join(f"{f / 1e9:.3f}" for f in table[band]) + " GHz",
               file=sys.stderr)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, ring.BandTableError, ValueError) as exc:
-        print(f"vco bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.main("vco", main)

@@ -75,3 +75,43 @@ def sign_errors(errors, charges, least=1e-12):
     judged = np.abs(errors) >= least
     wrong = judged & (np.sign(errors) != np.sign(charges))
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def _unwrapped(errors, tref, least):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < least or not np.all(np.isfinite(errors)):
+        raise MeasurementError(f"need {least} or more finite phase errors")
+    return np.unwrap(errors * 2 * np.pi / tref) * tref / (2 * np.pi)
+
+
+def window_figures(errors, tref):
+    """Spread and drift of a window of phase errors, in seconds.
+
+    The spread is the rms distance from the least-squares line, and the drift
+    is that line's change from the first cycle of the window to the last.
+    """
+    errors = _unwrapped(errors, tref, 3)
+    cycles = np.arange(errors.size)
+    slope, offset = np.polyfit(cycles, errors, 1)
+    spread = float(np.sqrt(np.mean((errors - (offset + slope * cycles)) ** 2)))
+    return spread, float(slope * (errors.size - 1))
+
+
+def is_settled(errors, tref, window, spread, drift):
+    """True when the last WINDOW errors lie within SPREAD and DRIFT (seconds)."""
+    if len(errors) < window:
+        return False
+    found_spread, found_drift = window_figures(np.asarray(errors)[-window:], tref)
+    return found_spread <= spread and abs(found_drift) <= drift
+
+
+def step_error_pct(measured, modelled, step):
+    """Rms difference of two per-cycle phase-error responses to a phase step, as % of STEP."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if (measured.ndim != 1 or measured.size < 2 or measured.shape != modelled.shape
+            or not np.all(np.isfinite(measured)) or not np.all(np.isfinite(modelled))):
+        raise MeasurementError("need two equal, finite per-cycle responses")
+    if not np.isfinite(step) or step == 0:
+        raise MeasurementError("the step must be finite and non-zero")
+    return float(np.sqrt(np.mean((measured - modelled) ** 2)) / abs(step) * 100)

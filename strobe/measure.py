@@ -6,15 +6,16 @@ class MeasurementError(ValueError):
     pass
 
 
-def _checked(time, value):
+def checked(time, value, axis="time"):
+    """TIME and VALUE as float arrays; unequal, short, non-finite or unsorted input raises."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and value must be equal 1-D arrays of two or more points")
+        raise MeasurementError(f"{axis} and values must be equal 1-D arrays of two or more points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds a non-finite point")
+        raise MeasurementError(f"a point of the {axis} or its values is not finite")
     if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must rise strictly")
+        raise MeasurementError(f"{axis} must rise strictly")
     return time, value
 
 
@@ -25,7 +26,7 @@ def crossings(time, value, level, edge="rise"):
     """
     if edge not in ("rise", "fall", "both"):
         raise MeasurementError(f"unknown edge {edge!r}")
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     above = value >= level
     index = np.nonzero(above[1:] != above[:-1])[0]
     if edge == "rise":
@@ -61,7 +62,7 @@ def mean_power(time, current, vdd, start, stop):
     ngspice gives a voltage source's current flowing into its positive node,
     so a supply that delivers power shows a negative current.
     """
-    time, current = _checked(time, current)
+    time, current = checked(time, current)
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasurementError("power window lies outside the waveform")
     grid = np.linspace(start, stop, 20001)

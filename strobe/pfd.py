@@ -1,12 +1,12 @@
 """Measurements on phase detector waveforms, one reference cycle at a time."""
 import numpy as np
 
-from strobe.measure import MeasurementError, crossings, _checked
+from strobe.measure import MeasurementError, checked, crossings
 
 
 def high_time(time, value, level, start, stop):
     """Time VALUE spends above LEVEL between START and STOP."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasurementError("window lies outside the waveform")
     inside = (time > start) & (time < stop)

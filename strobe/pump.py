@@ -1,24 +1,12 @@
 """Measurements for the charge pump, loop filter and reference spur."""
 import numpy as np
 
-from strobe.measure import MeasurementError
-
-
-def _curve(x, y):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
-        raise MeasurementError("sweep and values must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasurementError("sweep holds a non-finite point")
-    if np.any(np.diff(x) <= 0):
-        raise MeasurementError("sweep must rise strictly")
-    return x, y
+from strobe.measure import MeasurementError, checked
 
 
 def window_error_pct(vctrl, current, low, high):
     """Worst deviation of CURRENT over vctrl LOW to HIGH from its value at the window centre."""
-    vctrl, current = _curve(vctrl, current)
+    vctrl, current = checked(vctrl, current, "sweep")
     if not (vctrl[0] <= low < high <= vctrl[-1]):
         raise MeasurementError("window lies outside the sweep")
     centre = np.interp(0.5 * (low + high), vctrl, current)
@@ -48,7 +36,7 @@ def step_max_pct(currents, reference=None):
 
 def fourier_amplitude(time, value, frequency, start, cycles):
     """Amplitude of VALUE's component at FREQUENCY over whole CYCLES from START."""
-    time, value = _curve(time, value)
+    time, value = checked(time, value)
     if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
         raise MeasurementError("need a positive frequency and a whole number of cycles")
     stop = start + cycles / frequency
@@ -91,7 +79,7 @@ def ripple_amplitude(time, value, frequency, start, cycles):
     component at every harmonic of the window, so the straight line through
     the two ends is removed first.
     """
-    time, value = _curve(time, value)
+    time, value = checked(time, value)
     stop = start + cycles / frequency
     if start < time[0] or stop > time[-1] * (1 + 1e-12):
         raise MeasurementError("the cycles run past the waveform")

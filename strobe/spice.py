@@ -1,7 +1,9 @@
 """Run ngspice decks for the benches and read back what they wrote."""
 import os
+import queue
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -48,10 +50,7 @@ def run(deck, folder, name, timeout=1800):
     A run that ngspice aborts, or whose log reports an error, raises
     SimulationError; ASAP7 runs can abort with exit code 0, so the log is read.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hs\nosdi {OSDI}\n")
-    (folder / f"{name}.sp").write_text(deck)
+    folder = prepare(deck, folder, name)
     log_path = folder / f"{name}.log"
     try:
         proc = subprocess.run(["ngspice", "-b", "-o", log_path.name, f"{name}.sp"], cwd=folder,
@@ -61,12 +60,90 @@ def run(deck, folder, name, timeout=1800):
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     log += proc.stdout + proc.stderr
-    bad = [line for line in log.splitlines() if FATAL.search(line)
-           and not line.lower().lstrip().startswith("warning")]
+    bad = fatal_lines(log)
     if proc.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed (exit {proc.returncode}): "
                               + " | ".join(bad[:5]))
     return log
+
+
+def prepare(deck, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hs\nosdi {OSDI}\n")
+    (folder / f"{name}.sp").write_text(deck)
+    return folder
+
+
+def fatal_lines(log):
+    return [line for line in log.splitlines() if FATAL.search(line)
+            and not line.lower().lstrip().startswith("warning")]
+
+
+def run_in_pieces(deck, folder, name, tran, vectors, stops, settled, timeout=1800):
+    """Run DECK's transient in ngspice's pipe mode, pausing at each time in STOPS.
+
+    TRAN holds the tran command's arguments and DECK has no control block. At
+    each pause NAME.raw is written with VECTORS, and the run ends at the first
+    pause where settled(path) is true, or once the transient is done. Returns
+    the number of pauses run. TIMEOUT is a guard on each piece.
+    """
+    folder = prepare(deck, folder, name)
+    raw = folder / f"{name}.raw"
+    proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    lines = queue.Queue()
+
+    def read():
+        for line in proc.stdout:
+            lines.put(line)
+        lines.put(None)
+
+    threading.Thread(target=read, daemon=True).start()
+    log = []
+
+    # each batch of commands ends with an echo of a marker, so its output is complete
+    def send(commands, marker):
+        proc.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        proc.stdin.flush()
+        while True:
+            try:
+                line = lines.get(timeout=timeout)
+            except queue.Empty:
+                raise SimulationError(f"{name}: ngspice gave no answer in {timeout} s") from None
+            if line is None:
+                raise SimulationError(f"{name}: ngspice quit before {marker}: "
+                                      + " | ".join(fatal_lines("".join(log))[:5]))
+            log.append(line)
+            if line.strip() == marker:
+                break
+        bad = fatal_lines("".join(log))
+        if bad:
+            raise SimulationError(f"{name}: ngspice failed: " + " | ".join(bad[:5]))
+
+    write = f"write {name}.raw " + " ".join(vectors)
+    try:
+        pauses = 0
+        for index, stop in enumerate(stops):
+            start = (["set filetype=binary", f"stop when time > {stop:.6g}", "tran " + tran]
+                     if index == 0 else ["delete all", f"stop when time > {stop:.6g}", "resume"])
+            send(start + [write], f"piece{index}")
+            pauses += 1
+            if settled(raw):
+                break
+        else:
+            send(["delete all", "resume", write], "last")
+        return pauses
+    finally:
+        (folder / f"{name}.log").write_text("".join(log))
+        if proc.poll() is None:
+            proc.stdin.write("quit\n")
+            proc.stdin.close()
+            try:
+                proc.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                proc.kill()
+                proc.wait()
 
 
 def measures(log, names):
@@ -155,13 +232,19 @@ def read_raw(path, names):
     return out
 
 
-def final_state(path):
-    """Node voltages at the last point of a raw file, for .ic lines of a run from uic.
+def final_state(path, at=None):
+    """Node voltages at the last point of a raw file, or at its first point from time AT on,
+    for .ic lines of a run from uic.
 
     Device-internal nodes (with '#') are left out; uic starts them from their terminals.
     """
     vectors = read_raw_all(path)
-    return {name[2:-1]: float(values[-1]) for name, values in vectors.items()
+    index = -1
+    if at is not None:
+        if "time" not in vectors or not vectors["time"][0] <= at <= vectors["time"][-1]:
+            raise SimulationError(f"{Path(path).name}: no point at {at:.4g} s")
+        index = int(np.searchsorted(vectors["time"], at))
+    return {name[2:-1]: float(values[index]) for name, values in vectors.items()
             if name.startswith("v(") and "#" not in name}
 
 
@@ -169,3 +252,20 @@ def ic_lines(state, per_line=12):
     """A starting state as .ic lines."""
     items = [f"v({node})={value:.6g}" for node, value in state.items()]
     return [".ic " + " ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
+
+
+def transient_lines(name, stop, step, max_step, vectors=None):
+    """Deck end that runs a transient from uic and writes NAME.raw, with every vector when VECTORS is None."""
+    saved = "all" if vectors is None else " ".join(vectors)
+    return ([] if vectors is None else [".save " + saved]) + [
+        ".control", "set filetype=binary", f"tran {step:g} {stop:.6g} 0 {max_step:g} uic",
+        f"write {name}.raw {saved}", ".endc", ".end"]
+
+
+# ngspice finds no DC operating point for the PFD's edge-held latches, so decks that
+# hold it start from uic at the end of a power-up run with its clocks held low.
+POWER_UP = 40e-9
+
+
+def power_up_lines(name, max_step=5e-12):
+    return transient_lines(name, POWER_UP, 10e-12, max_step)

@@ -65,3 +65,43 @@ def test_garbled_edges_fail():
         loop.phase_errors([1e-9], [3.5e-9], TREF)
     with pytest.raises(MeasurementError):
         loop.cycle_counts([], [1e-9, 2e-9])
+
+
+# +1 -1 -1 +1 has no mean and no slope over every four cycles
+RIPPLE = np.tile([1.0, -1.0, -1.0, 1.0], 6) * 1e-12
+
+
+def test_window_spread_and_drift():
+    k = np.arange(24)
+    spread, drift = loop.window_figures(2e-12 + 0.1e-12 * k + RIPPLE, TREF)
+    assert spread == pytest.approx(1e-12, rel=1e-6)
+    assert drift == pytest.approx(2.3e-12, rel=1e-6)
+    spread, drift = loop.window_figures(2e-12 - 0.2e-12 * k + 3 * RIPPLE, TREF)
+    assert spread == pytest.approx(3e-12, rel=1e-6)
+    assert drift == pytest.approx(-4.6e-12, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        loop.window_figures([1e-12, np.nan, 2e-12], TREF)
+
+
+def test_settled_needs_both_bounds_and_a_full_window():
+    k = np.arange(24)
+    errors = np.concatenate([np.full(10, 50e-12), -8e-12 + 0.1e-12 * k + RIPPLE])
+    assert loop.is_settled(errors, TREF, 24, 1.5e-12, 3e-12)
+    assert not loop.is_settled(errors, TREF, 24, 0.5e-12, 3e-12)
+    assert not loop.is_settled(errors, TREF, 24, 1.5e-12, 2e-12)
+    falling = np.concatenate([errors[:10], -8e-12 - 0.1e-12 * k + RIPPLE])
+    assert not loop.is_settled(falling, TREF, 24, 1.5e-12, 2e-12)
+    assert not loop.is_settled(errors[-20:], TREF, 24, 1.5e-12, 3e-12)
+    # the window includes the start error
+    assert not loop.is_settled(errors, TREF, 30, 1.5e-12, 3e-12)
+
+
+def test_step_error_against_the_step():
+    modelled = 50e-12 * np.exp(-np.arange(12) / 4)
+    assert loop.step_error_pct(modelled + 5e-12, modelled, 50e-12) == pytest.approx(10.0)
+    assert loop.step_error_pct(modelled, modelled + 5e-12, -25e-12) == pytest.approx(20.0)
+    assert loop.step_error_pct(modelled, modelled, 50e-12) == 0
+    with pytest.raises(MeasurementError):
+        loop.step_error_pct(modelled, modelled[:-1], 50e-12)
+    with pytest.raises(MeasurementError):
+        loop.step_error_pct(modelled, modelled, 0.0)

@@ -1,0 +1,51 @@
+import io
+
+import numpy as np
+import pytest
+
+from strobe import bench
+from strobe.measure import MeasurementError
+from strobe.spice import SimulationError
+
+
+def test_show_prints_integers_and_floats():
+    out = io.StringIO()
+    bench.show({"count_err": 0, "lock_ppm": 28.81234567, "cycles": np.int64(32)}, out)
+    assert out.getvalue().splitlines() == ["count_err = 0", "lock_ppm = 28.8123", "cycles = 32"]
+
+
+def test_show_refuses_a_figure_that_is_not_finite():
+    with pytest.raises(MeasurementError):
+        bench.show({"power_mw": float("nan")}, io.StringIO())
+
+
+def test_main_prints_figures(capsys):
+    bench.main("check", lambda figures: figures.update(power_mw=0.81))
+    assert capsys.readouterr().out == "power_mw = 0.81\n"
+
+
+class OwnError(RuntimeError):
+    pass
+
+
+@pytest.mark.parametrize("error", [SimulationError("ngspice stopped"), MeasurementError("no edge"),
+                                   OwnError("no lock")])
+def test_main_exits_one_on_a_known_error(capsys, error):
+    def run(figures):
+        figures["band"] = 9
+        raise error
+
+    with pytest.raises(SystemExit) as stop:
+        bench.main("check", run, (OwnError,))
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "band = 9" in captured.err and f"check bench failed: {error}" in captured.err
+
+
+def test_main_lets_an_unknown_error_through():
+    def run(figures):
+        raise KeyError("code")
+
+    with pytest.raises(KeyError):
+        bench.main("check", run)
