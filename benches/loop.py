@@ -30,10 +30,10 @@ IN_LOCK_ERROR = 30e-12
 # last WINDOW phase errors lie within SETTLED_SPREAD rms of their fitted line and
 # that line drifts less than SETTLED_DRIFT across the window, or at SETTLE_CAP.
 WINDOW = 24
-CHECK_CYCLES = 8
+CHECK_CYCLES = 4
 SETTLE_CAP = 100
-SETTLED_SPREAD = 3e-12
-SETTLED_DRIFT = 4e-12
+SETTLED_SPREAD = 2e-12
+SETTLED_DRIFT = 3e-12
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_RUN_CYCLES = TRANSISTOR_CYCLES + 2
 STEP_CYCLES = 16
@@ -371,8 +371,9 @@ def place_reference(refd, div, probe_delay, error):
 
 
 def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+    """CPU time of the bench and the runs it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))) / 60
 
 
 def settle_errors(path, vdd, ref_delay):
@@ -391,14 +392,9 @@ START_LEAD = 8
 def start_time(path, vdd):
     """A time in the whole loop's power-up run START_LEAD ring cycles before its last div edge."""
     data = spice.read_raw(path, ["v(div)", "v(xdut.vco_out)"])
-    div = measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise")
-    ring = measure.crossings(data["time"], data["v(xdut.vco_out)"], vdd / 2, "rise")
-    if div.size < 3:
-        raise LoopError(f"the power-up run gave only {div.size} div edges")
-    between = ring[(ring > div[-2]) & (ring < div[-1])]
-    if between.size < START_LEAD + 2:
-        raise LoopError(f"only {between.size} ring edges between the last two div edges of the power-up")
-    at = (between[-START_LEAD - 1] + between[-START_LEAD]) / 2
+    at = loop.lead_point(measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise"),
+                         measure.crossings(data["time"], data["v(xdut.vco_out)"], vdd / 2, "rise"),
+                         START_LEAD)
     if np.interp(at, data["time"], data["v(div)"]) > vdd / 2:
         raise LoopError(f"div is high at {at * 1e9:.3f} ns of the power-up")
     return at

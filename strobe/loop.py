@@ -115,3 +115,17 @@ def step_error_pct(measured, modelled, step):
     if not np.isfinite(step) or step == 0:
         raise MeasurementError("the step must be finite and non-zero")
     return float(np.sqrt(np.mean((measured - modelled) ** 2)) / abs(step) * 100)
+
+
+def lead_point(div, ring, lead):
+    """Time midway between the ring edges LEAD + 1 and LEAD before the last div edge.
+
+    A run started from that instant has LEAD ring edges to go before its next
+    div edge. The point must lie after the div edge before the last one.
+    """
+    div = _edges("div", div, 2)
+    ring = _edges("ring", ring, 2)
+    between = ring[(ring > div[-2]) & (ring < div[-1])]
+    if between.size < lead + 1:
+        raise MeasurementError(f"only {between.size} ring edges between the last two div edges")
+    return float((between[-lead - 1] + between[-lead]) / 2)

@@ -105,3 +105,15 @@ def test_step_error_against_the_step():
         loop.step_error_pct(modelled, modelled[:-1], 50e-12)
     with pytest.raises(MeasurementError):
         loop.step_error_pct(modelled, modelled, 0.0)
+
+
+def test_lead_point_before_the_last_div_edge():
+    period = 250e-12
+    ring = np.arange(100) * period + 10e-12
+    div = ring[[16, 32, 48]] + 40e-12
+    assert loop.lead_point(div, ring, 8) == pytest.approx(ring[40] + period / 2)
+    assert loop.lead_point(div, ring, 3) == pytest.approx(ring[45] + period / 2)
+    with pytest.raises(MeasurementError):
+        loop.lead_point(div, ring, 16)
+    with pytest.raises(MeasurementError):
+        loop.lead_point(div[:1], ring, 8)
