@@ -138,15 +138,23 @@ def fit_ring(corner, folder, band, target):
 
 
 def fit_dtc(corner, folder):
+    return dtc_step(DTC_CODES, dtc.delays(corner, folder, list(DTC_CODES)))
+
+
+def dtc_step(codes, delays):
     """DTC step from a straight line over the codes the loop uses (code <= 2K/N)."""
-    delays = np.array(dtc.delays(corner, folder, list(DTC_CODES)))
-    codes = np.array(DTC_CODES)
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
     step = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    if step <= 0:
+        raise LoopError("DTC delay does not grow with code")
     used = codes <= 2 * TREF / step / N_RATIO + 128
+    if np.count_nonzero(used) < 2:
+        raise LoopError("fewer than two DTC codes lie in the range the loop uses")
     step = np.polyfit(codes[used], delays[used], 1)[0]
     if step <= 0:
         raise LoopError("DTC delay does not grow with code")
-    return step, delays
+    return step
 
 
 def fit_divider(corner, folder, frequency):
@@ -421,7 +429,7 @@ def run(figures):
     # Block runs
     band, _ = pick_band(corner, folder / "band", target)
     freqs, vctrl = fit_ring(corner, folder / "ring", band, target)
-    step, _ = fit_dtc(corner, folder / "dtc")
+    step = fit_dtc(corner, folder / "dtc")
     ring_delay = fit_divider(corner, folder / "divider", target)
     k_steps = TREF / step
     if 2 * k_steps / N_RATIO > 1023:
