@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.step import phase_step
 from strobe import bench, cosim, dtc, loop, measure, spice, vco
 from strobe import div as divcount
 
@@ -408,14 +409,21 @@ def start_time(path, vdd):
     return at
 
 
-def step_response_error(errors, offset, cycles):
-    """step_err_pct: the model's answer to the settling run's phase step against the run's own."""
+def step_response_error(blocks, band, vctrl, k_steps, errors):
+    """step_err_pct: the model's answer to the settling run's phase step against the run's own.
+
+    The model starts at the run's pair-1 error and runs as many pairs. Each response is
+    taken about the mean of its own last WINDOW pairs, so that the static offset (pump
+    mismatch, sense offset) does not enter, and pairs 1 to STEP_CYCLES are compared.
+    """
     try:
-        from model.step import phase_step
-    except ImportError as error:
-        raise LoopError(f"no model to compare the phase step with: {error}") from error
-    measured = errors[1:1 + cycles] - offset
-    return loop.step_error_pct(measured, np.asarray(phase_step(measured[0], cycles)), measured[0])
+        modelled = phase_step(blocks, band, ICP, TRIM, vctrl, errors[1], errors.size, NINT, FRAC, k_steps)
+    except (RuntimeError, ValueError) as error:
+        raise LoopError(f"model phase step: {error}") from error
+    measured = errors - np.mean(errors[-WINDOW:])
+    modelled = modelled - np.mean(modelled[-WINDOW:])
+    compared = slice(1, 1 + STEP_CYCLES)
+    return loop.step_error_pct(measured[compared], modelled[compared], measured[1])
 
 
 def run(figures):
@@ -521,7 +529,12 @@ def run(figures):
     figures.update(full_transistor_estimate_min=transistor_cpu * settle_cycles / TRANSISTOR_RUN_CYCLES,
                    route=ROUTE, settle_cpu_min=settle_cpu, bench_cpu_min=cpu_minutes(),
                    bench_wall_min=(time.monotonic() - wall) / 60, lock_ppm=abs(lock_ppm))
-    figures["step_err_pct"] = step_response_error(errors, settled_offset, STEP_CYCLES)
+    try:
+        from strobe.blocks import measure as measure_blocks
+    except ImportError as error:
+        raise LoopError(f"no block record for the model's phase step: {error}") from error
+    blocks = measure_blocks(corner, folder / "blocks")
+    figures["step_err_pct"] = step_response_error(blocks, band, vctrl, k_steps, errors)
 
 
 def transistor_cycles(corner, tran_folder, presets, band, reset, start, state, settled_offset, figures):
