@@ -3,8 +3,6 @@ import csv
 
 from strobe import bench, dtc, measure, spice
 
-SEEDS = (101, 102, 103)
-
 
 def main(figures):
     corner = spice.Corner()
@@ -12,7 +10,7 @@ def main(figures):
     results = []
     power = None
 
-    for seed in SEEDS:
+    for seed in dtc.SEEDS:
         found, starts, data = dtc.simulate(corner, corner.folder / f"seed{seed}", codes, seed)
         results.append((seed, dtc.transfer(dict(zip(codes, found)))))
 
