@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from model.step import phase_step
-from strobe import bench, cosim, dtc, loop, measure, spice, vco
-from strobe import div as divcount
+from strobe import bench, cosim, loop, measure, spice
+from strobe.blocks import measure as measure_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 250e6
@@ -60,9 +60,6 @@ COSIM_DELAY = 30e-12
 # route stays fixed so that the machine's load cannot change what CI runs.
 ROUTE = 2
 
-CVCTRL_POINTS = (0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65)
-DTC_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
-
 SETTLE_VECTORS = ["v(refd)", "v(div)", "v(vctrl)", "v(nbias)", "v(pbias)", "v(xlf.c1_top)"]
 TRANSISTOR_VECTORS = (["v(xdut.refd)", "v(div)", "v(xdut.vco_out)", "v(xdut.vctrl)", "v(xdut.xlf.c1_top)",
                        "i(vdd)"] + [f"v(p{i})" for i in range(5)])
@@ -106,18 +103,10 @@ def reference(vdd, delay):
     ]
 
 
-# Block runs at the corner
+# Block figures from the model's block record
 
-def pick_band(corner, folder, target):
-    """Binary search over the bands at vdd/2, as band search does, then the nearer neighbour."""
-    half = corner.vdd / 2
-    cache = {}
-
-    def freq(band):
-        if band not in cache:
-            cache[band] = vco.tuning(corner, folder, band, [half])[0]
-        return cache[band]
-
+def pick_band(freq, target):
+    """Binary search on FREQ(band) at vdd/2, as band search does, then the nearer neighbour."""
     slow_end = freq(31) < freq(0)
     band = 0
     for bit in reversed(range(5)):
@@ -126,20 +115,17 @@ def pick_band(corner, folder, target):
         if (freq(trial) >= target) == slow_end:
             band = trial
     neighbours = [b for b in (band - 1, band, band + 1) if 0 <= b < 32]
-    return min(neighbours, key=lambda b: abs(freq(b) - target)), cache
+    return min(neighbours, key=lambda b: abs(freq(b) - target))
 
 
-def fit_ring(corner, folder, band, target):
-    freqs = np.array(vco.tuning(corner, folder, band, list(CVCTRL_POINTS)))
+def ring_curve(points, freqs, band, target):
+    """The band's tuning curve and the control voltage at TARGET."""
+    freqs = np.asarray(freqs, dtype=float)
     if np.any(np.diff(freqs) <= 0):
         raise LoopError(f"band {band}: frequency does not rise with vctrl: {freqs}")
     if not freqs[0] < target < freqs[-1]:
         raise LoopError(f"band {band} does not reach {target / 1e9:.4f} GHz")
-    return freqs, float(np.interp(target, freqs, CVCTRL_POINTS))
-
-
-def fit_dtc(corner, folder):
-    return dtc_step(DTC_CODES, dtc.delays(corner, folder, list(DTC_CODES)))
+    return freqs, float(np.interp(target, freqs, points))
 
 
 def dtc_step(codes, delays):
@@ -158,42 +144,18 @@ def dtc_step(codes, delays):
     return step
 
 
-def fit_divider(corner, folder, frequency):
-    """Delay from a VCO edge to the div edge it launches, from the chain at the ring's frequency."""
-    vdd = corner.vdd
-    period = 1 / frequency
-    cycles = 3 * NINT + 4
-    deck = "\n".join([
-        "* divider chain clock-to-div delay",
-        corner.includes().rstrip(),
-        f".include {ROOT / 'spice/divider.sp'}",
-        BENCH_CELLS.strip(),
-        f"vdd vdd 0 {vdd}",
-        f"vclock source 0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})",
-        "xclock1 source clockb vdd 0 bench_inv",
-        "xclock2 clockb clock vdd 0 bench_inv",
-        "xdivider vdd 0 clock 0 0 0 0 high div divider",
-        "vhigh high 0 " + str(vdd),
-        "* one PFD input",
-        "xload div divload vdd 0 bench_inv",
-        "cload div 0 {2f*cscale}",
-        "* the chain has no operating point, so the run starts from uic",
-        ".options method=gear abstol=1e-10",
-        ".control",
-        "set filetype=binary",
-        f"tran {STEP:g} {cycles * period:.6g} 0 {MAX_STEP:g} uic",
-        "write divider.raw v(clock) v(div)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    spice.run(deck, folder, "divider")
-    raw = spice.read_raw(Path(folder) / "divider.raw", ["v(clock)", "v(div)"])
-    clock = measure.crossings(raw["time"], raw["v(clock)"], vdd / 2, "rise")
-    div = measure.crossings(raw["time"], raw["v(div)"], vdd / 2, "rise")
-    if div.size < 3:
-        raise LoopError(f"the divider gave {div.size} div edges in {cycles} clock cycles")
-    delay, _ = divcount.clock_to_div(clock, div[1:])
-    return delay
+def block_figures(blocks, vdd, target):
+    """Band, tuning curve, vctrl preset, DTC step and clock-to-div delay from the record."""
+    points = np.asarray(blocks.ring.vctrl, dtype=float)
+    missing = set(range(32)) - set(blocks.ring.freq)
+    if missing:
+        raise LoopError(f"the block record lacks bands {sorted(missing)}")
+    band = pick_band(lambda b: float(np.interp(vdd / 2, points, blocks.ring.freq[b])), target)
+    freqs, vctrl = ring_curve(points, blocks.ring.freq[band], band, target)
+    if not blocks.divider.delay_s > 0:
+        raise LoopError("the block record has no clock-to-div delay")
+    step = dtc_step(blocks.dtc.codes, blocks.dtc.delay)
+    return band, (tuple(points), freqs), vctrl, step, blocks.divider.delay_s
 
 
 # Logic
@@ -267,7 +229,7 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
         return "\n".join(lines + spice.power_up_lines(name)) + "\n"
     lines += [
-        "* behavioural ring, fitted to the oscillator bench at this band",
+        "* behavioural ring on the block record's tuning curve of this band",
         "aring vctrl ring_d ring_model",
         ".model ring_model d_osc(cntl_array=[" + " ".join(f"{v:.4g}" for v in cntl)
         + "] freq_array=[" + " ".join(f"{f:.6e}" for f in freqs)
@@ -434,11 +396,10 @@ def run(figures):
     target = N_RATIO * FREF
     wall = time.monotonic()
 
-    # Block runs
-    band, _ = pick_band(corner, folder / "band", target)
-    freqs, vctrl = fit_ring(corner, folder / "ring", band, target)
-    step = fit_dtc(corner, folder / "dtc")
-    ring_delay = fit_divider(corner, folder / "divider", target)
+    # The model's block runs give the presets and the behavioural parts
+    blocks = measure_blocks(corner, folder / "blocks")
+    band, ring, vctrl, step, ring_delay = block_figures(blocks, vdd, target)
+    blocks_cpu = cpu_minutes()
     k_steps = TREF / step
     if 2 * k_steps / N_RATIO > 1023:
         raise LoopError(f"the DTC step of {step * 1e12:.3f} ps cannot span two periods")
@@ -456,7 +417,6 @@ def run(figures):
     settle_folder = folder / "settle"
     settle_folder.mkdir(parents=True, exist_ok=True)
     vvp, outputs = settle_logic(settle_folder, presets)
-    ring = (CVCTRL_POINTS, freqs)
     # The first reference edge waits for the DTC to settle from the power-up state
     probe_delay = 2e-9
     reset = reset_levels(k_steps)
@@ -527,13 +487,9 @@ def run(figures):
                       figures)
     transistor_cpu = figures["transistor_cpu_min"]
     figures.update(full_transistor_estimate_min=transistor_cpu * settle_cycles / TRANSISTOR_RUN_CYCLES,
-                   route=ROUTE, settle_cpu_min=settle_cpu, bench_cpu_min=cpu_minutes(),
+                   route=ROUTE, blocks_cpu_min=blocks_cpu, settle_cpu_min=settle_cpu - blocks_cpu,
+                   bench_cpu_min=cpu_minutes(),
                    bench_wall_min=(time.monotonic() - wall) / 60, lock_ppm=abs(lock_ppm))
-    try:
-        from strobe.blocks import measure as measure_blocks
-    except ImportError as error:
-        raise LoopError(f"no block record for the model's phase step: {error}") from error
-    blocks = measure_blocks(corner, folder / "blocks")
     figures["step_err_pct"] = step_response_error(blocks, band, vctrl, k_steps, errors)
 
 
