@@ -44,6 +44,7 @@ EDGE = 20e-12
 SOURCE_OHMS = 1000
 STEP = 1e-12
 MAX_STEP = 2e-12
+RETRY_MAX_STEP = 1e-12
 
 # The settling run has no ring on transistors, but the PFD's flip-flops fail to
 # converge at steps over 2 ps.
@@ -259,7 +260,7 @@ def operating_point(deck, folder, name):
     return spice.final_state(Path(folder) / f"{name}.raw")
 
 
-def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name):
+def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name, max_step=MAX_STEP):
     """Whole loop on transistors. With LOGIC_LINES None it is the power-up deck,
     with the logic's outputs at their reset levels and the filter started at STATE."""
     vdd = corner.vdd
@@ -290,7 +291,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         # at ff the chain stops the power-up on a tiny step at a 5 ps cap
         return "\n".join(lines + spice.power_up_lines(name, MAX_STEP)) + "\n"
     lines += [logic_lines.rstrip(), *spice.ic_lines(state)]
-    lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, MAX_STEP, TRANSISTOR_VECTORS)
+    lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, max_step, TRANSISTOR_VECTORS)
     return "\n".join(lines) + "\n"
 
 
@@ -511,15 +512,27 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, state, s
     start_state.update({f"xdut.{node}": value for node, value in start.items()
                         if node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb", "wide")})
     start_state["sense"] = start["sense"]
+
+    # At ff the PFD's reset after a pair with div first once stopped the run on a tiny
+    # step at the 2 ps cap, so a run that stops that way is run again at RETRY_MAX_STEP.
+    def run_cycles(delay, cycles, name):
+        for max_step in (MAX_STEP, RETRY_MAX_STEP):
+            try:
+                spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, delay, cycles, name,
+                                          max_step), tran_folder, name)
+                return max_step
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or max_step == RETRY_MAX_STEP:
+                    raise
+                print(f"{name}: rerun at a {RETRY_MAX_STEP * 1e12:g} ps step: {error}", file=sys.stderr)
+
     probe_delay = 0.1e-9
-    spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, probe_delay, 1.5, "probe"),
-              tran_folder, "probe")
+    run_cycles(probe_delay, 1.5, "probe")
     data = transistor_data(tran_folder / "probe.raw")
     ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
                                 IN_LOCK_ERROR)
     cpu_before = cpu_minutes()
-    spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, ref_delay, TRANSISTOR_RUN_CYCLES,
-                              "cycles"), tran_folder, "cycles")
+    cycles_step = run_cycles(ref_delay, TRANSISTOR_RUN_CYCLES, "cycles")
     transistor_cpu = cpu_minutes() - cpu_before
     data = transistor_data(tran_folder / "cycles.raw")
     refd, div, ring_edges = edges(data, "refd", vdd), edges(data, "div", vdd), edges(data, "vco", vdd)
@@ -552,7 +565,8 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, state, s
     power = measure.mean_power(data["time"], data["idd"], vdd, times[0], times[pairs - 1])
 
     figures.update(first_error_ps=errors_on[0] * 1e12, count_judged=len(moduli), sign_judged=judged,
-                   transistor_cpu_min=transistor_cpu, count_err=count_err, sign_err=sign_err,
+                   transistor_cpu_min=transistor_cpu, cycles_max_step_ps=cycles_step * 1e12,
+                   count_err=count_err, sign_err=sign_err,
                    power_mw=power * 1e3)
 
 
