@@ -28,8 +28,10 @@ PLACE_GAIN = 0.8
 IN_LOCK_ERROR = 30e-12
 
 # The settling run pauses every CHECK_CYCLES reference cycles and ends once the
-# last WINDOW phase errors lie within SETTLED_SPREAD rms of their fitted line and
-# that line drifts less than SETTLED_DRIFT across the window, or at SETTLE_CAP.
+# last WINDOW phase errors lie within SETTLED_SPREAD rms of their fitted line, that
+# line drifts less than SETTLED_DRIFT across the window, and the window's mean lies
+# within SETTLED_DRIFT of the window before it, or at SETTLE_CAP. The last test keeps
+# the run from ending on the flat bottom of the undershoot, as it once did at ff.
 WINDOW = 24
 CHECK_CYCLES = 4
 SETTLE_CAP = 100
@@ -454,9 +456,9 @@ def run(figures):
     # pair, off the MASH's grid, is not in any window.
     def settled(path):
         _, _, errors = settle_errors(path, vdd, ref_delay)
-        return loop.is_settled(errors[1:], TREF, WINDOW, SETTLED_SPREAD, SETTLED_DRIFT)
+        return loop.is_settled(errors[1:], TREF, WINDOW, SETTLED_SPREAD, SETTLED_DRIFT, level=True)
 
-    checks = [ref_delay + (cycles + 0.5) * TREF for cycles in range(WINDOW + CHECK_CYCLES, SETTLE_CAP,
+    checks = [ref_delay + (cycles + 0.5) * TREF for cycles in range(2 * WINDOW, SETTLE_CAP,
                                                                      CHECK_CYCLES)]
     tran = f"{STEP:g} {ref_delay + SETTLE_CAP * TREF:.6g} 0 {SETTLE_MAX_STEP:g} uic"
     spice.run_in_pieces(deck(ref_delay, None, "settle"), settle_folder, "settle", tran, SETTLE_VECTORS,
@@ -479,7 +481,7 @@ def run(figures):
     settle_cycles = errors.size
     figures.update(first_pair_error_ps=errors[0] * 1e12, start_error_ps=errors[1] * 1e12,
                    settle_cycles=settle_cycles,
-                   settled=int(loop.is_settled(errors[1:], TREF, WINDOW, SETTLED_SPREAD, SETTLED_DRIFT)),
+                   settled=int(settled(settle_folder / "settle.raw")),
                    settle_spread_ps=spread * 1e12, settle_drift_ps=drift * 1e12,
                    settled_error_ps=settled_offset * 1e12, vctrl_settled_v=state["vctrl"])
     settle_cpu = cpu_minutes()
@@ -524,7 +526,8 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, state, s
             except spice.SimulationError as error:
                 if "timestep too small" not in str(error).lower() or max_step == RETRY_MAX_STEP:
                     raise
-                print(f"{name}: rerun at a {RETRY_MAX_STEP * 1e12:g} ps step: {error}", file=sys.stderr)
+                print(f"{name}: ngspice stopped on a tiny time step, so it runs again at a "
+                      f"{RETRY_MAX_STEP * 1e12:g} ps cap", file=sys.stderr)
 
     probe_delay = 0.1e-9
     run_cycles(probe_delay, 1.5, "probe")

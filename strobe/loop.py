@@ -97,12 +97,21 @@ def window_figures(errors, tref):
     return spread, float(slope * (errors.size - 1))
 
 
-def is_settled(errors, tref, window, spread, drift):
-    """True when the last WINDOW errors lie within SPREAD and DRIFT (seconds)."""
-    if len(errors) < window:
+def is_settled(errors, tref, window, spread, drift, level=False):
+    """True when the last WINDOW errors lie within SPREAD and DRIFT (seconds).
+
+    With LEVEL, the mean of the last WINDOW errors must also lie within DRIFT of
+    the mean of the WINDOW before them, which a turning point does not pass.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < (2 if level else 1) * window:
         return False
-    found_spread, found_drift = window_figures(np.asarray(errors)[-window:], tref)
-    return found_spread <= spread and abs(found_drift) <= drift
+    found_spread, found_drift = window_figures(errors[-window:], tref)
+    settled = found_spread <= spread and abs(found_drift) <= drift
+    if level:
+        last = _unwrapped(errors[-2 * window:], tref, 2 * window)
+        settled = settled and abs(np.mean(last[window:]) - np.mean(last[:window])) <= drift
+    return settled
 
 
 def step_error_pct(measured, modelled, step):

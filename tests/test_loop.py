@@ -117,3 +117,14 @@ def test_lead_point_before_the_last_div_edge():
         loop.lead_point(div, ring, 16)
     with pytest.raises(MeasurementError):
         loop.lead_point(div[:1], ring, 8)
+
+
+def test_settled_level_rejects_a_turning_point():
+    # a slow undershoot whose bottom sits in the middle of the last window
+    k = np.arange(48)
+    undershoot = -16e-12 + 0.02e-12 * (k - 35.5) ** 2
+    assert loop.is_settled(undershoot, TREF, 24, 2e-12, 3e-12)
+    assert not loop.is_settled(undershoot, TREF, 24, 2e-12, 3e-12, level=True)
+    flat = -8e-12 + np.tile(RIPPLE, 2)
+    assert loop.is_settled(flat, TREF, 24, 2e-12, 3e-12, level=True)
+    assert not loop.is_settled(flat[-40:], TREF, 24, 2e-12, 3e-12, level=True)
