@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from strobe import cosim, dtc, loop, measure, spice, vco
-from strobe import div as divcount
+from model.step import phase_step
+from strobe import bench, cosim, loop, measure, spice
+from strobe.blocks import measure as measure_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 250e6
@@ -26,17 +27,26 @@ PLACE_TOLERANCE = 3e-12
 PLACE_GAIN = 0.8
 IN_LOCK_ERROR = 30e-12
 
-# A linear model of this loop leaves about 30 ppm in the last 30 of 60 cycles
-# after a 50 ps start, and the transistor blocks cost about 2.5 s of CPU a ns.
-SETTLE_CYCLES = 60
-WINDOW = 30
+# The settling run pauses every CHECK_CYCLES reference cycles and ends once the
+# last WINDOW phase errors lie within SETTLED_SPREAD rms of their fitted line, that
+# line drifts less than SETTLED_DRIFT across the window, and the window's mean lies
+# within SETTLED_DRIFT of the window before it, or at SETTLE_CAP. The last test keeps
+# the run from ending on the flat bottom of the undershoot, as it once did at ff.
+WINDOW = 24
+CHECK_CYCLES = 4
+SETTLE_CAP = 100
+SETTLED_SPREAD = 2e-12
+SETTLED_DRIFT = 3e-12
 TRANSISTOR_CYCLES = 10
+TRANSISTOR_RUN_CYCLES = TRANSISTOR_CYCLES + 2
+STEP_CYCLES = 16
 SIGN_MARGIN = 5e-12
 
 EDGE = 20e-12
 SOURCE_OHMS = 1000
 STEP = 1e-12
 MAX_STEP = 2e-12
+RETRY_MAX_STEP = 1e-12
 
 # The settling run has no ring on transistors, but the PFD's flip-flops fail to
 # converge at steps over 2 ps.
@@ -47,11 +57,11 @@ LOGIC_DELAY = 100e-12
 # analog step short of an output event; the rest of each delay is an XSPICE buffer.
 COSIM_DELAY = 30e-12
 
-# Settling with a behavioural ring and divider, then ten cycles on transistors
+# Settling with a behavioural ring and divider, then ten cycles on transistors. The
+# route was chosen from the measured cost of a transistor settling run at tt (about 34
+# to 38 minutes against the 30 allowed). Every run prints the estimate again, and the
+# route stays fixed so that the machine's load cannot change what CI runs.
 ROUTE = 2
-
-CVCTRL_POINTS = (0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65)
-DTC_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 
 SETTLE_VECTORS = ["v(refd)", "v(div)", "v(vctrl)", "v(nbias)", "v(pbias)", "v(xlf.c1_top)"]
 TRANSISTOR_VECTORS = (["v(xdut.refd)", "v(div)", "v(xdut.vco_out)", "v(xdut.vctrl)", "v(xdut.xlf.c1_top)",
@@ -96,18 +106,10 @@ def reference(vdd, delay):
     ]
 
 
-# Block runs at the corner
+# Block figures from the model's block record
 
-def pick_band(corner, folder, target):
-    """Binary search over the bands at vdd/2, as band search does, then the nearer neighbour."""
-    half = corner.vdd / 2
-    cache = {}
-
-    def freq(band):
-        if band not in cache:
-            cache[band] = vco.tuning(corner, folder, band, [half])[0]
-        return cache[band]
-
+def pick_band(freq, target):
+    """Binary search on FREQ(band) at vdd/2, as band search does, then the nearer neighbour."""
     slow_end = freq(31) < freq(0)
     band = 0
     for bit in reversed(range(5)):
@@ -116,66 +118,47 @@ def pick_band(corner, folder, target):
         if (freq(trial) >= target) == slow_end:
             band = trial
     neighbours = [b for b in (band - 1, band, band + 1) if 0 <= b < 32]
-    return min(neighbours, key=lambda b: abs(freq(b) - target)), cache
+    return min(neighbours, key=lambda b: abs(freq(b) - target))
 
 
-def fit_ring(corner, folder, band, target):
-    freqs = np.array(vco.tuning(corner, folder, band, list(CVCTRL_POINTS)))
+def ring_curve(points, freqs, band, target):
+    """The band's tuning curve and the control voltage at TARGET."""
+    freqs = np.asarray(freqs, dtype=float)
     if np.any(np.diff(freqs) <= 0):
         raise LoopError(f"band {band}: frequency does not rise with vctrl: {freqs}")
     if not freqs[0] < target < freqs[-1]:
         raise LoopError(f"band {band} does not reach {target / 1e9:.4f} GHz")
-    return freqs, float(np.interp(target, freqs, CVCTRL_POINTS))
+    return freqs, float(np.interp(target, freqs, points))
 
 
-def fit_dtc(corner, folder):
+def dtc_step(codes, delays):
     """DTC step from a straight line over the codes the loop uses (code <= 2K/N)."""
-    delays = np.array(dtc.delays(corner, folder, list(DTC_CODES)))
-    codes = np.array(DTC_CODES)
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
     step = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    if step <= 0:
+        raise LoopError("DTC delay does not grow with code")
     used = codes <= 2 * TREF / step / N_RATIO + 128
+    if np.count_nonzero(used) < 2:
+        raise LoopError("fewer than two DTC codes lie in the range the loop uses")
     step = np.polyfit(codes[used], delays[used], 1)[0]
     if step <= 0:
         raise LoopError("DTC delay does not grow with code")
-    return step, delays
+    return step
 
 
-def fit_divider(corner, folder, frequency):
-    """Delay from a VCO edge to the div edge it launches, from the chain at the ring's frequency."""
-    vdd = corner.vdd
-    period = 1 / frequency
-    cycles = 3 * NINT + 4
-    deck = "\n".join([
-        "* divider chain clock-to-div delay",
-        corner.includes().rstrip(),
-        f".include {ROOT / 'spice/divider.sp'}",
-        BENCH_CELLS.strip(),
-        f"vdd vdd 0 {vdd}",
-        f"vclock source 0 PULSE(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})",
-        "xclock1 source clockb vdd 0 bench_inv",
-        "xclock2 clockb clock vdd 0 bench_inv",
-        "xdivider vdd 0 clock 0 0 0 0 high div divider",
-        "vhigh high 0 " + str(vdd),
-        "* one PFD input",
-        "xload div divload vdd 0 bench_inv",
-        "cload div 0 {2f*cscale}",
-        "* the chain has no operating point, so the run starts from uic",
-        ".options method=gear abstol=1e-10",
-        ".control",
-        "set filetype=binary",
-        f"tran {STEP:g} {cycles * period:.6g} 0 {MAX_STEP:g} uic",
-        "write divider.raw v(clock) v(div)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    spice.run(deck, folder, "divider")
-    raw = spice.read_raw(Path(folder) / "divider.raw", ["v(clock)", "v(div)"])
-    clock = measure.crossings(raw["time"], raw["v(clock)"], vdd / 2, "rise")
-    div = measure.crossings(raw["time"], raw["v(div)"], vdd / 2, "rise")
-    if div.size < 3:
-        raise LoopError(f"the divider gave {div.size} div edges in {cycles} clock cycles")
-    delay, _ = divcount.clock_to_div(clock, div[1:])
-    return delay
+def block_figures(blocks, vdd, target):
+    """Band, tuning curve, vctrl preset, DTC step and clock-to-div delay from the record."""
+    points = np.asarray(blocks.ring.vctrl, dtype=float)
+    missing = set(range(32)) - set(blocks.ring.freq)
+    if missing:
+        raise LoopError(f"the block record lacks bands {sorted(missing)}")
+    band = pick_band(lambda b: float(np.interp(vdd / 2, points, blocks.ring.freq[b])), target)
+    freqs, vctrl = ring_curve(points, blocks.ring.freq[band], band, target)
+    if not blocks.divider.delay_s > 0:
+        raise LoopError("the block record has no clock-to-div delay")
+    step = dtc_step(blocks.dtc.codes, blocks.dtc.delay)
+    return band, (tuple(points), freqs), vctrl, step, blocks.divider.delay_s
 
 
 # Logic
@@ -218,7 +201,8 @@ endmodule
 
 def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_delay, cycles, name):
     """Settling deck. With VVP None it is the operating-point deck: the logic's
-    outputs and div sit at their reset levels and no co-simulation runs."""
+    outputs and div sit at their reset levels and no co-simulation runs. With
+    CYCLES None the deck has no control block."""
     vdd = corner.vdd
     cntl, freqs = ring
     digital = " ".join(f"{name}_d" for name in outputs)
@@ -246,9 +230,9 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
     if vvp is None:
         lines += ["vdiv_reset div 0 0"]
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
-        return "\n".join(lines + operating_point_tail(name)) + "\n"
+        return "\n".join(lines + spice.power_up_lines(name)) + "\n"
     lines += [
-        "* behavioural ring, fitted to the oscillator bench at this band",
+        "* behavioural ring on the block record's tuning curve of this band",
         "aring vctrl ring_d ring_model",
         ".model ring_model d_osc(cntl_array=[" + " ".join(f"{v:.4g}" for v in cntl)
         + "] freq_array=[" + " ".join(f"{f:.6e}" for f in freqs)
@@ -265,25 +249,11 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
         f"adac [div_d {digital}] [div {' '.join(f'{n}_x' for n in outputs)}] logic_dac",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise={EDGE} t_fall={EDGE}",
         *spice.ic_lines(state),
-        ".save " + " ".join(SETTLE_VECTORS),
-        ".control",
-        "set filetype=binary",
-        f"tran {STEP:g} {ref_delay + cycles * TREF:.6g} 0 {SETTLE_MAX_STEP:g} uic",
-        f"write {name}.raw " + " ".join(SETTLE_VECTORS),
-        ".endc",
-        ".end",
     ]
+    if cycles is None:
+        return "\n".join(lines + [".save " + " ".join(SETTLE_VECTORS), ".end"]) + "\n"
+    lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, SETTLE_MAX_STEP, SETTLE_VECTORS)
     return "\n".join(lines) + "\n"
-
-
-# ngspice finds no DC operating point for the edge-held PFD latches, so the
-# starting state is the end of a power-up transient with the clocks held low.
-POWER_UP = 40e-9
-
-
-def operating_point_tail(name):
-    return [".control", "set filetype=binary",
-            f"tran 10p {POWER_UP:g} 0 5p uic", f"write {name}.raw all", ".endc", ".end"]
 
 
 def operating_point(deck, folder, name):
@@ -292,9 +262,9 @@ def operating_point(deck, folder, name):
     return spice.final_state(Path(folder) / f"{name}.raw")
 
 
-def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name):
-    """Whole loop on transistors. With LOGIC_LINES None it is the operating-point deck,
-    with the logic's outputs at their reset levels."""
+def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name, max_step=MAX_STEP):
+    """Whole loop on transistors. With LOGIC_LINES None it is the power-up deck,
+    with the logic's outputs at their reset levels and the filter started at STATE."""
     vdd = corner.vdd
     outputs = [f"p{i}" for i in range(5)] + [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     ports = (["ref_in", "clk_out", "vdd", "0", "div", "sense", "wide"] + outputs[5:15] + outputs[:5]
@@ -319,18 +289,11 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
     ]
     if logic_lines is None:
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
-        return "\n".join(lines + operating_point_tail(name)) + "\n"
-    lines += [
-        logic_lines.rstrip(),
-        *spice.ic_lines(state),
-        ".save " + " ".join(TRANSISTOR_VECTORS),
-        ".control",
-        "set filetype=binary",
-        f"tran {STEP:g} {ref_delay + cycles * TREF:.6g} 0 {MAX_STEP:g} uic",
-        f"write {name}.raw " + " ".join(TRANSISTOR_VECTORS),
-        ".endc",
-        ".end",
-    ]
+        lines += spice.ic_lines(state)
+        # at ff the chain stops the power-up on a tiny step at a 5 ps cap
+        return "\n".join(lines + spice.power_up_lines(name, MAX_STEP)) + "\n"
+    lines += [logic_lines.rstrip(), *spice.ic_lines(state)]
+    lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, max_step, TRANSISTOR_VECTORS)
     return "\n".join(lines) + "\n"
 
 
@@ -382,24 +345,64 @@ def place_reference(refd, div, probe_delay, error):
 
 
 def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+    """CPU time of the bench and the runs it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))) / 60
 
 
-def main():
+def settle_errors(path, vdd, ref_delay):
+    """Settling data and its phase errors from the first reference edge on."""
+    data = settle_data(path)
+    refd = edges(data, "refd", vdd)
+    times, errors = loop.phase_errors(refd[refd > ref_delay], edges(data, "div", vdd), TREF)
+    return data, times, errors
+
+
+# The transistor run starts from the power-up state START_LEAD ring cycles before a
+# div edge, so that its first div edge comes after the first reference edge can.
+START_LEAD = 8
+
+
+def start_time(path, vdd):
+    """A time in the whole loop's power-up run START_LEAD ring cycles before its last div edge."""
+    data = spice.read_raw(path, ["v(div)", "v(xdut.vco_out)"])
+    at = loop.lead_point(measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise"),
+                         measure.crossings(data["time"], data["v(xdut.vco_out)"], vdd / 2, "rise"),
+                         START_LEAD)
+    if np.interp(at, data["time"], data["v(div)"]) > vdd / 2:
+        raise LoopError(f"div is high at {at * 1e9:.3f} ns of the power-up")
+    return at
+
+
+def step_response_error(blocks, band, vctrl, k_steps, errors):
+    """step_err_pct: the model's answer to the settling run's phase step against the run's own.
+
+    The model starts at the run's pair-1 error and runs as many pairs. Each response is
+    taken about the mean of its own last WINDOW pairs, so that the static offset (pump
+    mismatch, sense offset) does not enter, and pairs 1 to STEP_CYCLES are compared.
+    """
+    try:
+        modelled = phase_step(blocks, band, ICP, TRIM, vctrl, errors[1], errors.size, NINT, FRAC, k_steps)
+    except (RuntimeError, ValueError) as error:
+        raise LoopError(f"model phase step: {error}") from error
+    measured = errors - np.mean(errors[-WINDOW:])
+    modelled = modelled - np.mean(modelled[-WINDOW:])
+    compared = slice(1, 1 + STEP_CYCLES)
+    return loop.step_error_pct(measured[compared], modelled[compared], measured[1])
+
+
+def run(figures):
     corner = spice.Corner()
     folder = corner.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
     target = N_RATIO * FREF
     wall = time.monotonic()
-    figures = {}
 
-    # Block runs
-    band, _ = pick_band(corner, folder / "band", target)
-    freqs, vctrl = fit_ring(corner, folder / "ring", band, target)
-    step, _ = fit_dtc(corner, folder / "dtc")
-    ring_delay = fit_divider(corner, folder / "divider", target)
+    # The model's block runs give the presets and the behavioural parts
+    blocks = measure_blocks(corner, folder / "blocks")
+    band, ring, vctrl, step, ring_delay = block_figures(blocks, vdd, target)
+    blocks_cpu = cpu_minutes()
     k_steps = TREF / step
     if 2 * k_steps / N_RATIO > 1023:
         raise LoopError(f"the DTC step of {step * 1e12:.3f} ps cannot span two periods")
@@ -417,7 +420,6 @@ def main():
     settle_folder = folder / "settle"
     settle_folder.mkdir(parents=True, exist_ok=True)
     vvp, outputs = settle_logic(settle_folder, presets)
-    ring = (CVCTRL_POINTS, freqs)
     # The first reference edge waits for the DTC to settle from the power-up state
     probe_delay = 2e-9
     reset = reset_levels(k_steps)
@@ -427,12 +429,12 @@ def main():
                                         1.0, 0, "settle_op"), settle_folder, "settle_op")
     start.update({"vctrl": vctrl, "xlf.c1_top": vctrl})
 
+    def deck(delay, cycles, name):
+        return settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, cycles, name)
+
     def second_pair_error(delay, name):
-        spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, 3, name),
-                  settle_folder, name)
-        data = settle_data(settle_folder / f"{name}.raw")
-        refd = edges(data, "refd", vdd)
-        _, errors = loop.phase_errors(refd[refd > delay], edges(data, "div", vdd), TREF)
+        spice.run(deck(delay, 3, name), settle_folder, name)
+        _, _, errors = settle_errors(settle_folder / f"{name}.raw", vdd, delay)
         if errors.size < 2:
             raise LoopError(f"{name}: fewer than two edge pairs")
         return errors[1]
@@ -449,13 +451,24 @@ def main():
         ref_delay -= (START_ERROR - error) / PLACE_GAIN
     else:
         raise LoopError(f"the second edge pair stayed {error * 1e12:.1f} ps apart")
-    spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, ref_delay,
-                          SETTLE_CYCLES, "settle"), settle_folder, "settle")
-    data = settle_data(settle_folder / "settle.raw")
-    times, errors = loop.phase_errors(edges(data, "refd", vdd), edges(data, "div", vdd), TREF)
-    if errors.size < WINDOW + 10:
+
+    # The run pauses half a period after each check's last reference edge. The first
+    # pair, off the MASH's grid, is not in any window.
+    def settled(path):
+        _, _, errors = settle_errors(path, vdd, ref_delay)
+        return loop.is_settled(errors[1:], TREF, WINDOW, SETTLED_SPREAD, SETTLED_DRIFT, level=True)
+
+    checks = [ref_delay + (cycles + 0.5) * TREF for cycles in range(2 * WINDOW, SETTLE_CAP,
+                                                                     CHECK_CYCLES)]
+    tran = f"{STEP:g} {ref_delay + SETTLE_CAP * TREF:.6g} 0 {SETTLE_MAX_STEP:g} uic"
+    spice.run_in_pieces(deck(ref_delay, None, "settle"), settle_folder, "settle", tran, SETTLE_VECTORS,
+                        checks, settled)
+    data, times, errors = settle_errors(settle_folder / "settle.raw", vdd, ref_delay)
+    if errors.size < WINDOW + 2:
         raise LoopError(f"settling run paired only {errors.size} edges")
-    lock_ppm = loop.frequency_error_ppm(errors[-WINDOW:], TREF)
+    window = errors[-WINDOW:]
+    spread, drift = loop.window_figures(window, TREF)
+    lock_ppm = loop.frequency_error_ppm(window, TREF)
     end = data["time"][-1]
     state = {name: float(np.interp(end, data["time"], data[name]))
              for name in ("vctrl", "nbias", "pbias", "c1_top")}
@@ -464,40 +477,69 @@ def main():
     grid = np.linspace(data["time"][0], end, 4001)
     np.savetxt(folder / "settle_vctrl.txt", np.column_stack([grid, np.interp(grid, data["time"], data["vctrl"])]),
                header="time (s), vctrl (V)")
-    settled_offset = float(np.mean(errors[-WINDOW:]))
+    settled_offset = float(np.mean(window))
+    settle_cycles = errors.size
     figures.update(first_pair_error_ps=errors[0] * 1e12, start_error_ps=errors[1] * 1e12,
-                   settled_error_ps=float(np.mean(errors[-WINDOW:])) * 1e12,
-                   settled_spread_ps=float(np.std(errors[-WINDOW:])) * 1e12,
-                   vctrl_settled_v=state["vctrl"])
+                   settle_cycles=settle_cycles,
+                   settled=int(settled(settle_folder / "settle.raw")),
+                   settle_spread_ps=spread * 1e12, settle_drift_ps=drift * 1e12,
+                   settled_error_ps=settled_offset * 1e12, vctrl_settled_v=state["vctrl"])
     settle_cpu = cpu_minutes()
 
-    # Ten cycles on transistors, started in lock from the settled state
-    tran_folder = folder / "transistor"
+    transistor_cycles(corner, folder / "transistor", presets, band, reset, start, state, settled_offset,
+                      figures)
+    transistor_cpu = figures["transistor_cpu_min"]
+    figures.update(full_transistor_estimate_min=transistor_cpu * settle_cycles / TRANSISTOR_RUN_CYCLES,
+                   route=ROUTE, blocks_cpu_min=blocks_cpu, settle_cpu_min=settle_cpu - blocks_cpu,
+                   bench_cpu_min=cpu_minutes(),
+                   bench_wall_min=(time.monotonic() - wall) / 60, lock_ppm=abs(lock_ppm))
+    figures["step_err_pct"] = step_response_error(blocks, band, vctrl, k_steps, errors)
+
+
+def transistor_cycles(corner, tran_folder, presets, band, reset, start, state, settled_offset, figures):
+    """Whole loop on transistors: a power-up run with the filter at its settled level
+    gives the start state, a short probe run places the reference, then the cycles."""
+    vdd = corner.vdd
+    outputs = [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     _, logic_lines = cosim.build(tran_folder, presets,
                                  nodes={n: f"{n}_x" for n in [f"p{i}" for i in range(5)] + outputs})
-    probe_delay = 0.1e-9
-    start_state = operating_point(transistor_deck(corner, None, band, reset, None, 1.0, 0, "top_op"),
-                                  tran_folder, "top_op")
-    start_state.update({"xdut.vctrl": state["vctrl"], "xdut.xlf.c1_top": state["c1_top"],
-                        "xdut.xvco.ring1": 0.0})
-    # The ring and divider run through the power-up while the reference is held low,
-    # so the PFD ends it with DN set; it starts from the idle state of the settling run.
+    filter_state = {"xdut.vctrl": state["vctrl"], "xdut.xlf.c1_top": state["c1_top"]}
+    spice.run(transistor_deck(corner, None, band, reset, filter_state, 1.0, 0, "top_op"),
+              tran_folder, "top_op")
+    begin = start_time(tran_folder / "top_op.raw", vdd)
+    start_state = spice.final_state(tran_folder / "top_op.raw", at=begin)
+    start_state.update(filter_state)
+    # The PFD ends the power-up with DN set, since div edges come while the reference
+    # is held low, so it starts from the idle state of the settling run's power-up.
     start_state.update({f"xdut.{node}": value for node, value in start.items()
                         if node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb", "wide")})
     start_state["sense"] = start["sense"]
-    spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, probe_delay, 1.5, "probe"),
-              tran_folder, "probe")
+
+    # At ff the PFD's reset after a pair with div first once stopped the run on a tiny
+    # step at the 2 ps cap, so a run that stops that way is run again at RETRY_MAX_STEP.
+    def run_cycles(delay, cycles, name):
+        for max_step in (MAX_STEP, RETRY_MAX_STEP):
+            try:
+                spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, delay, cycles, name,
+                                          max_step), tran_folder, name)
+                return max_step
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or max_step == RETRY_MAX_STEP:
+                    raise
+                print(f"{name}: ngspice stopped on a tiny time step, so it runs again at a "
+                      f"{RETRY_MAX_STEP * 1e12:g} ps cap", file=sys.stderr)
+
+    probe_delay = 0.1e-9
+    run_cycles(probe_delay, 1.5, "probe")
     data = transistor_data(tran_folder / "probe.raw")
     ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
                                 IN_LOCK_ERROR)
-    cycles = TRANSISTOR_CYCLES + 2
     cpu_before = cpu_minutes()
-    spice.run(transistor_deck(corner, logic_lines, band, reset, start_state, ref_delay, cycles, "cycles"),
-              tran_folder, "cycles")
+    cycles_step = run_cycles(ref_delay, TRANSISTOR_RUN_CYCLES, "cycles")
     transistor_cpu = cpu_minutes() - cpu_before
     data = transistor_data(tran_folder / "cycles.raw")
     refd, div, ring_edges = edges(data, "refd", vdd), edges(data, "div", vdd), edges(data, "vco", vdd)
-    times, errors = loop.phase_errors(refd, div, TREF)
+    times, errors_on = loop.phase_errors(refd, div, TREF)
     pairs = min(TRANSISTOR_CYCLES, times.size)
     if pairs < TRANSISTOR_CYCLES:
         raise LoopError(f"transistor run paired only {times.size} edges")
@@ -522,31 +564,14 @@ def main():
     # The pump and PFD settle the loop at a static phase offset (their mismatch before
     # trim), so a correction's sign is judged against the settled error, and cycles
     # closer to it than SIGN_MARGIN, where the offset alone decides the sign, are not.
-    sign_err, judged = loop.sign_errors(errors[:pairs] - settled_offset, charges, SIGN_MARGIN)
+    sign_err, judged = loop.sign_errors(errors_on[:pairs] - settled_offset, charges, SIGN_MARGIN)
     power = measure.mean_power(data["time"], data["idd"], vdd, times[0], times[pairs - 1])
 
-    # Route: the two-run route was chosen from the measured cost of a transistor settling run
-    # at tt (about 34 to 38 minutes against the 30 allowed); the estimate is printed on every
-    # run, and the route stays fixed so that the machine's load cannot change what CI runs.
-    settle_time = SETTLE_CYCLES * TREF
-    full_minutes = transistor_cpu * settle_time / (cycles * TREF + ref_delay)
-    route = ROUTE
-
-    figures.update(first_error_ps=errors[0] * 1e12, count_judged=len(moduli), sign_judged=judged,
-                   transistor_cpu_min=transistor_cpu, full_transistor_estimate_min=full_minutes,
-                   route=route, settle_cpu_min=settle_cpu, bench_cpu_min=cpu_minutes(),
-                   bench_wall_min=(time.monotonic() - wall) / 60)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"lock_ppm = {abs(lock_ppm):.6g}")
-    print(f"count_err = {count_err}")
-    print(f"sign_err = {sign_err}")
-    print(f"power_mw = {power * 1e3:.6g}")
+    figures.update(first_error_ps=errors_on[0] * 1e12, count_judged=len(moduli), sign_judged=judged,
+                   transistor_cpu_min=transistor_cpu, cycles_max_step_ps=cycles_step * 1e12,
+                   count_err=count_err, sign_err=sign_err,
+                   power_mw=power * 1e3)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, LoopError, cosim.CosimError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.main("loop", run, (LoopError, cosim.CosimError))

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from strobe.measure import MeasurementError, crossings, _checked
+from strobe.measure import MeasurementError, checked, crossings
 from strobe.spice import read_wrdata, run
 
 PERIOD = 4e-9
@@ -77,7 +77,7 @@ def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None):
 
 def high_time(time, value, level, start, stop):
     """Time VALUE spends above LEVEL between START and STOP."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasurementError("window lies outside the waveform")
     inside = (time > start) & (time < stop)
