@@ -76,7 +76,7 @@ def bits(prefix, value, width):
 def static_codes(vdd, band):
     """Preset control words, each through a source resistance like a register output."""
     lines = [f"vhigh high 0 {vdd}"]
-    for name, level in bits("band", band, 5) + bits("icp", ICP, 4) + [("pre0", 0), ("pre1", 0)]:
+    for name, level in bits("band", band, 5) + bits("icp", ICP, 4) + [("pre0", 0), ("pre1", 0), ("wide_clear", 0)]:
         lines.append(f"r{name} {name} {'high' if level else '0'} {SOURCE_OHMS}")
     return lines
 
@@ -233,7 +233,7 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
         *static_codes(vdd, band),
         "xbias vdd 0 nbias pbias bias",
         "xdtc vdd 0 ref_in refd " + " ".join(f"code{i}" for i in range(10)) + " dtc",
-        "xpfd vdd 0 refd div up upb dn dnb sense wide pfd",
+        "xpfd vdd 0 refd div up upb dn dnb sense wide wide_clear pfd",
         "xcp vdd 0 up upb dn dnb vctrl nbias " + " ".join(f"icp{i}" for i in range(4)) + " "
         + " ".join(f"trim{i}" for i in range(5)) + " cp",
         "xlf vctrl 0 vdd pre0 pre1 lf",
@@ -297,7 +297,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
     with the logic's outputs at their reset levels."""
     vdd = corner.vdd
     outputs = [f"p{i}" for i in range(5)] + [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
-    ports = (["ref_in", "clk_out", "vdd", "0", "div", "sense", "wide"] + outputs[5:15] + outputs[:5]
+    ports = (["ref_in", "clk_out", "vdd", "0", "div", "sense", "wide", "wide_clear"] + outputs[5:15] + outputs[:5]
              + [f"band{i}" for i in range(5)] + [f"icp{i}" for i in range(4)] + outputs[15:]
              + ["pre0", "pre1"])
     lines = [

@@ -10,9 +10,9 @@ from strobe.spice import Corner, SimulationError, read_wrdata, run
 PERIOD = 4e-9
 EDGE = 15e-12
 START = PERIOD / 4
-LOAD_SWITCH = 0.5e-15
+LOAD_SWITCH = 1.5e-15
 LOAD_LOGIC = 0.3e-15
-SIGNALS = ["refd", "div", "up", "upb", "dn", "dnb", "sense", "wide", "supply"]
+SIGNALS = ["refd", "div", "up", "upb", "dn", "dnb", "sense", "wide", "wide_clear", "supply"]
 
 WARMUP = [0.0] * 2
 POWER = [0.0] * 4
@@ -28,18 +28,39 @@ PULSES = [(60e-12, 500e-12), (60e-12, 1.5e-9), (500e-12, 60e-12)]
 REARM = [-300.0, -150.0, -60.0, -20.0, 0.0, 20.0, 60.0, 150.0, 300.0]
 SETTLE = 200e-12
 
+# Hold and clear: a long UP cycle, then a long DN cycle, each left uncleared for
+# one cycle and cleared in the next
+HOLD = [0.0, 0.0, 300.0, 0.0, 0.0, 0.0, -300.0, 0.0, 0.0, 0.0, 0.0]
+HOLD_CLEARS = [True, True, False, False, True, True, False, False, True, True, True]
+HOLD_CASES = [(2, 4), (6, 8)]
 
-def clock_source(name, node, edges, width=PERIOD / 2):
-    """Inverted PWL clock that a kit inverter turns into rising EDGES, each WIDTH high."""
-    points = ["0 {vdd}"]
-    for t in edges:
-        for time, level in ((t - EDGE / 2, "{vdd}"), (t + EDGE / 2, "0"),
-                            (t + width - EDGE / 2, "0"), (t + width + EDGE / 2, "{vdd}")):
+
+def pulse_source(name, node, pulses):
+    """Inverted PWL that a kit inverter turns into high pulses, each a (start, width) pair.
+    A pulse that starts at zero is high from the operating point on."""
+    points = ["0 0" if pulses and pulses[0][0] == 0 else "0 {vdd}"]
+    for t, width in pulses:
+        steps = ((t - EDGE / 2, "{vdd}"), (t + EDGE / 2, "0"),
+                 (t + width - EDGE / 2, "0"), (t + width + EDGE / 2, "{vdd}"))
+        for time, level in steps[2:] if t == 0 else steps:
             points.append(f"{time * 1e12:.4f}p {level}")
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")\n"
 
 
-def deck(corner, offsets, name, widths=None):
+def clock_source(name, node, edges, width=PERIOD / 2):
+    return pulse_source(name, node, [(t, width) for t in edges])
+
+
+def clear_pulses(ref_edges, clears):
+    """wide_clear as the logic drives it, high from half a period after each reference
+    edge whose CLEARS entry is set to the next reference edge. The latch is bistable
+    at DC, so the clear is also high from the operating point to before the first edge."""
+    clears = [True] * len(ref_edges) if clears is None else clears
+    return [(0.0, START - 2 * EDGE)] + [(t + PERIOD / 2, PERIOD / 2)
+                                         for t, clear in zip(ref_edges, clears) if clear]
+
+
+def deck(corner, offsets, name, widths=None, clears=None):
     """Deck with one reference cycle for each offset, div minus refd in ps."""
     ref_width, div_width = widths or (PERIOD / 2, PERIOD / 2)
     ref_edges = [START + k * PERIOD for k in range(len(offsets))]
@@ -58,13 +79,13 @@ def deck(corner, offsets, name, widths=None):
     # Sources behind kit inverters
     text += clock_source("vref", "ref_src", ref_edges, ref_width)
     text += clock_source("vdiv", "div_src", div_edges, div_width)
-    for pin in ("refd", "div"):
-        src = "ref_src" if pin == "refd" else "div_src"
+    text += pulse_source("vclear", "wide_clear_src", clear_pulses(ref_edges, clears))
+    for pin, src in (("refd", "ref_src"), ("div", "div_src"), ("wide_clear", "wide_clear_src")):
         text += f"rs_{pin} {src} {pin}_gate 200\n"
         text += f"Nd{pin} {pin} {pin}_gate vss vss nmos_rvt l=20n nfin=4\n"
         text += f"Nu{pin} {pin} {pin}_gate vdrv vdrv pmos_rvt l=20n nfin=4\n"
 
-    text += "xpfd vdd vss refd div up upb dn dnb sense wide pfd\n"
+    text += "xpfd vdd vss refd div up upb dn dnb sense wide wide_clear pfd\n"
 
     # Pump switch gates and logic inputs
     for pin in ("up", "upb", "dn", "dnb"):
@@ -80,8 +101,8 @@ def deck(corner, offsets, name, widths=None):
     return text, ref_edges, div_edges
 
 
-def simulate(corner, offsets, name, widths=None):
-    text, ref_edges, div_edges = deck(corner, offsets, name, widths)
+def simulate(corner, offsets, name, widths=None, clears=None):
+    text, ref_edges, div_edges = deck(corner, offsets, name, widths, clears)
     folder = corner.folder / name
     run(text, folder, name)
     wave = read_wrdata(folder / f"{name}.dat", SIGNALS)
@@ -155,6 +176,28 @@ def rearm(corner, figures):
     figures["pulse_gain_error_ps"] = worst_gain
 
 
+def hold(corner, figures):
+    """Long UP and DN cycles left uncleared for a cycle, then cleared, then short cycles."""
+    wave, ref_edges = simulate(corner, HOLD, "hold", clears=HOLD_CLEARS)
+    t, wide, clear = wave["time"], wave["wide"], wave["wide_clear"]
+    half = corner.vdd / 2
+    rows = cycles(wave, ref_edges, corner.vdd)
+    figures["wide_power_up"] = int(not meas.held_low(t, wide, half, START / 2, START))
+    held, cleared, delays = True, True, []
+    for long_cycle, clear_cycle in HOLD_CASES:
+        row = rows[long_cycle]
+        clear_rise = ref_edges[clear_cycle] + PERIOD / 2
+        held &= meas.held_high(t, wide, half, max(row["ref"], row["div"]) + SETTLE, clear_rise)
+        rise = meas.first_crossing(t, clear, half, clear_rise - PERIOD / 4, clear_rise + PERIOD / 4)
+        fall = meas.first_crossing(t, wide, half, rise, rise + PERIOD / 4, "fall")
+        delays.append(fall - rise)
+        # low from just after the clear through the next short cycle
+        cleared &= meas.held_low(t, wide, half, fall + SETTLE, ref_edges[clear_cycle + 1] + 3 * PERIOD / 4)
+    figures["wide_held"] = int(held)
+    figures["wide_cleared"] = int(cleared)
+    figures["wide_clear_delay_ps"] = max(delays) * 1e12
+
+
 def decision_delay(wave, row, vdd):
     """Time from the refd edge to the sense change in this cycle."""
     t = wave["time"]
@@ -215,6 +258,13 @@ def main():
         raise MeasurementError("wide is set near zero phase error")
     figures["wide_threshold_ps"] = min(figures["wide_threshold_up_ps"],
                                        figures["wide_threshold_dn_ps"])
+    set_widths = []
+    for side, sign in (("up", 1), ("dn", -1)):
+        chosen = [r for r in wide if np.sign(r["offset"]) == sign]
+        set_widths.append(meas.width_at([abs(r["offset"]) for r in chosen], [r[side] for r in chosen],
+                                        figures[f"wide_threshold_{side}_ps"]))
+    figures["wide_set_ps"] = min(set_widths)
+    hold(corner, figures)
 
     # Sense decisions
     sense = tagged["sense"]

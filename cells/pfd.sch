@@ -14,6 +14,7 @@ C {opin.sym} 40 280 0 0 {name=p7 lab=dn}
 C {opin.sym} 40 320 0 0 {name=p8 lab=dnb}
 C {opin.sym} 40 360 0 0 {name=p9 lab=sense}
 C {opin.sym} 40 400 0 0 {name=p10 lab=wide}
+C {ipin.sym} 40 440 0 0 {name=p11 lab=wide_clear}
 T {ref edge flip-flop} 360 -80 0 0 0.4 0.4 {}
 C {sym/pfet.sym} 400 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 420 -30 0 1 {name=l1 lab=ref_pmid}
@@ -658,8 +659,6 @@ C {lab_pin.sym} 2820 3710 0 1 {name=l423 lab=vdd}
 C {lab_pin.sym} 2820 3680 0 1 {name=l424 lab=vdd}
 T {output buffer} 2890 3660 0 0 0.2 0.2 {}
 T {wide detect} 3160 -80 0 0 0.4 0.4 {}
-T {wide is a pulse that lasts as long as the excess error.
-It is not yet held until the reference domain samples it.} 3160 -140 0 0 0.25 0.25 {}
 C {sym/res.sym} 3200 0 0 0 {name=R1 value="\{100k*rscale\}"}
 C {lab_pin.sym} 3200 -30 0 1 {name=l425 lab=ref_q}
 C {lab_pin.sym} 3200 30 0 1 {name=l426 lab=ref_rc}
@@ -773,19 +772,19 @@ C {lab_pin.sym} 3220 3070 0 1 {name=l495 lab=vss}
 C {lab_pin.sym} 3220 3040 0 1 {name=l496 lab=vss}
 T {state outlasts delay} 3290 3020 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 3200 3200 0 0 {name=N123 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 3220 3170 0 1 {name=l497 lab=wide}
+C {lab_pin.sym} 3220 3170 0 1 {name=l497 lab=wide_set}
 C {lab_pin.sym} 3180 3200 0 0 {name=l498 lab=ref_long}
 C {lab_pin.sym} 3220 3230 0 1 {name=l499 lab=vdd}
 C {lab_pin.sym} 3220 3200 0 1 {name=l500 lab=vdd}
-T {either side too long} 3290 3180 0 0 0.2 0.2 {}
+T {either side too long sets the latch} 3290 3180 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 3200 3360 0 0 {name=N124 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 3220 3330 0 1 {name=l501 lab=wide}
+C {lab_pin.sym} 3220 3330 0 1 {name=l501 lab=wide_set}
 C {lab_pin.sym} 3180 3360 0 0 {name=l502 lab=div_long}
 C {lab_pin.sym} 3220 3390 0 1 {name=l503 lab=vdd}
 C {lab_pin.sym} 3220 3360 0 1 {name=l504 lab=vdd}
 T {either side too long} 3290 3340 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 3200 3520 0 0 {name=N125 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 3220 3490 0 1 {name=l505 lab=wide}
+C {lab_pin.sym} 3220 3490 0 1 {name=l505 lab=wide_set}
 C {lab_pin.sym} 3180 3520 0 0 {name=l506 lab=ref_long}
 C {lab_pin.sym} 3220 3550 0 1 {name=l507 lab=wide_mid}
 C {lab_pin.sym} 3220 3520 0 1 {name=l508 lab=vss}
@@ -796,3 +795,52 @@ C {lab_pin.sym} 3180 3680 0 0 {name=l510 lab=div_long}
 C {lab_pin.sym} 3220 3710 0 1 {name=l511 lab=vss}
 C {lab_pin.sym} 3220 3680 0 1 {name=l512 lab=vss}
 T {either side too long} 3290 3660 0 0 0.2 0.2 {}
+T {wide latch, clear dominant} 3560 -80 0 0 0.4 0.4 {}
+C {sym/pfet.sym} 3600 0 0 0 {name=N127 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 3620 -30 0 1 {name=l513 lab=wide_pmid}
+C {lab_pin.sym} 3580 0 0 0 {name=l514 lab=wide_clear}
+C {lab_pin.sym} 3620 30 0 1 {name=l515 lab=vdd}
+C {lab_pin.sym} 3620 0 0 1 {name=l516 lab=vdd}
+T {2 fins, two in series} 3690 -20 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3600 160 0 0 {name=N128 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 3620 130 0 1 {name=l517 lab=wide}
+C {lab_pin.sym} 3580 160 0 0 {name=l518 lab=wide_hold_b}
+C {lab_pin.sym} 3620 190 0 1 {name=l519 lab=wide_pmid}
+C {lab_pin.sym} 3620 160 0 1 {name=l520 lab=vdd}
+T {2 fins, two in series} 3690 140 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3600 320 0 0 {name=N129 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 3620 290 0 1 {name=l521 lab=wide}
+C {lab_pin.sym} 3580 320 0 0 {name=l522 lab=wide_clear}
+C {lab_pin.sym} 3620 350 0 1 {name=l523 lab=vss}
+C {lab_pin.sym} 3620 320 0 1 {name=l524 lab=vss}
+T {2 fins, clear wins over the feedback} 3690 300 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3600 480 0 0 {name=N130 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 3620 450 0 1 {name=l525 lab=wide}
+C {lab_pin.sym} 3580 480 0 0 {name=l526 lab=wide_hold_b}
+C {lab_pin.sym} 3620 510 0 1 {name=l527 lab=vss}
+C {lab_pin.sym} 3620 480 0 1 {name=l528 lab=vss}
+T {holds wide low} 3690 460 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3600 640 0 0 {name=N131 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 3620 610 0 1 {name=l529 lab=wide_hold_pmid}
+C {lab_pin.sym} 3580 640 0 0 {name=l530 lab=wide_set}
+C {lab_pin.sym} 3620 670 0 1 {name=l531 lab=vdd}
+C {lab_pin.sym} 3620 640 0 1 {name=l532 lab=vdd}
+T {2 fins, two in series} 3690 620 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 3600 800 0 0 {name=N132 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 3620 770 0 1 {name=l533 lab=wide_hold_b}
+C {lab_pin.sym} 3580 800 0 0 {name=l534 lab=wide}
+C {lab_pin.sym} 3620 830 0 1 {name=l535 lab=wide_hold_pmid}
+C {lab_pin.sym} 3620 800 0 1 {name=l536 lab=vdd}
+T {2 fins, two in series} 3690 780 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3600 960 0 0 {name=N133 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 3620 930 0 1 {name=l537 lab=wide_hold_b}
+C {lab_pin.sym} 3580 960 0 0 {name=l538 lab=wide_set}
+C {lab_pin.sym} 3620 990 0 1 {name=l539 lab=vss}
+C {lab_pin.sym} 3620 960 0 1 {name=l540 lab=vss}
+T {2 fins, sets on a narrow pulse} 3690 940 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3600 1120 0 0 {name=N134 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 3620 1090 0 1 {name=l541 lab=wide_hold_b}
+C {lab_pin.sym} 3580 1120 0 0 {name=l542 lab=wide}
+C {lab_pin.sym} 3620 1150 0 1 {name=l543 lab=vss}
+C {lab_pin.sym} 3620 1120 0 1 {name=l544 lab=vss}
+T {holds wide high} 3690 1100 0 0 0.2 0.2 {}

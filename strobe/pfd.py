@@ -98,3 +98,30 @@ def rearm_failures(time, value, level, edges, stops, settle):
         raise MeasurementError("a cycle ends before its settling time")
     return sum(int(high_time(time, value, level, edge + settle, stop) > 0)
                for edge, stop in zip(edges, stops))
+
+
+def held_high(time, value, level, start, stop):
+    """True when VALUE stays above LEVEL all the way from START to STOP."""
+    return high_time(time, value, level, start, stop) >= (stop - start) * (1 - 1e-9)
+
+
+def held_low(time, value, level, start, stop):
+    """True when VALUE stays below LEVEL all the way from START to STOP."""
+    return high_time(time, value, level, start, stop) == 0.0
+
+
+def width_at(offsets, widths, point):
+    """Pulse width at offset POINT, interpolated between the measured offsets around it."""
+    offsets = np.asarray(offsets, dtype=float)
+    widths = np.asarray(widths, dtype=float)
+    if offsets.shape != widths.shape or offsets.size < 2:
+        raise MeasurementError("offsets and widths must be equal lists of two or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(widths)) and np.isfinite(point)):
+        raise MeasurementError("an offset or width is not finite")
+    order = np.argsort(offsets)
+    offsets, widths = offsets[order], widths[order]
+    if np.any(np.diff(offsets) == 0):
+        raise MeasurementError("repeated offset")
+    if not offsets[0] <= point <= offsets[-1]:
+        raise MeasurementError(f"offset {point:.4g} lies outside the sweep")
+    return float(np.interp(point, offsets, widths))

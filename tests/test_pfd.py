@@ -129,3 +129,39 @@ def test_rearm_garbled_input_fails():
     value[10] = np.nan
     with pytest.raises(MeasurementError):
         pfd.rearm_failures(time, value, 0.35, [520 * PS], [2000 * PS], 150 * PS)
+
+
+def test_held_high_and_low_follow_a_known_pulse():
+    time, value = pulse_train([1000 * PS], [1500 * PS])
+    assert pfd.held_high(time, value, 0.35, 1100 * PS, 2400 * PS)
+    assert not pfd.held_high(time, value, 0.35, 1100 * PS, 2600 * PS)
+    assert not pfd.held_high(time, value, 0.35, 900 * PS, 2400 * PS)
+    assert pfd.held_low(time, value, 0.35, 2600 * PS, 3900 * PS)
+    assert not pfd.held_low(time, value, 0.35, 2400 * PS, 3900 * PS)
+
+
+def test_held_outside_the_waveform_fails():
+    time, value = pulse_train([1000 * PS], [1500 * PS])
+    with pytest.raises(MeasurementError):
+        pfd.held_high(time, value, 0.35, 1000 * PS, 5000 * PS)
+    with pytest.raises(MeasurementError):
+        pfd.held_low(time, value, 0.35, 3000 * PS, 2000 * PS)
+
+
+def test_width_at_interpolates_in_either_order():
+    offsets = [60.0, 100.0, 140.0, 180.0]
+    widths = [146.0, 186.0, 226.0, 266.0]
+    assert pfd.width_at(offsets, widths, 150.0) == pytest.approx(236.0)
+    assert pfd.width_at(offsets[::-1], widths[::-1], 150.0) == pytest.approx(236.0)
+
+
+@pytest.mark.parametrize("offsets, widths, point", [
+    ([60.0, 100.0], [146.0, 186.0], 200.0),
+    ([60.0, 60.0], [146.0, 186.0], 60.0),
+    ([60.0], [146.0], 60.0),
+    ([60.0, 100.0], [146.0, np.nan], 80.0),
+    ([60.0, 100.0, 140.0], [146.0, 186.0], 80.0),
+])
+def test_width_at_bad_input_fails(offsets, widths, point):
+    with pytest.raises(MeasurementError):
+        pfd.width_at(offsets, widths, point)
