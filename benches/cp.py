@@ -1,9 +1,10 @@
 """Charge pump and loop filter characterisation."""
+import re
 import sys
 
 import numpy as np
 
-from strobe import pump
+from strobe import mismatch, pump
 from strobe.measure import MeasurementError
 from strobe.spice import Corner, SimulationError, run
 
@@ -12,6 +13,7 @@ SWEEP = (0.10, 0.60, 0.01)
 ICP_MID = 8
 TRIM_MID = 16
 PRECHARGE = {1: 0.30, 2: 0.50, 3: 0.65}
+SPREAD_SEEDS = range(1, 21)
 
 
 def bits(name, value, width):
@@ -66,7 +68,8 @@ Vground vss 0 0
 Vref_supply ref_supply 0 {vdd}
 
 * A deselected leg leaves a node floating between two off devices, which stalls the DC sweeps.
-.option rshunt=1e12
+* 1 Tohm no longer carries the degenerated legs through every sweep; 100 Gohm moves under 10 pA.
+.option rshunt=1e11
 
 * nbias from a diode-connected unit device at 5 uA
 Ibias ref_supply nbias 5u
@@ -83,6 +86,69 @@ set wr_vecnames
 .endc
 .end
 """
+
+
+def spread_deck(corner, netlist):
+    """UP at mid trim, then DN at every trim code, at the window centre with one seed's mismatch."""
+    vdd = corner.vdd
+    controls = ["up", "upb", "dn", "dnb"] + [f"icp{i}" for i in range(4)] + [f"trim{i}" for i in range(5)]
+    steps = [alter(pump_state(1, 0) | bits("icp", ICP_MID, 4) | bits("trim", TRIM_MID, 5), vdd),
+             "op\nprint i(Vctrl)"]
+    for code in range(32):
+        steps.append(alter(pump_state(0, 1) | bits("trim", code, 5), vdd))
+        steps.append("op\nprint i(Vctrl)")
+    body = "\n".join(steps)
+    return f"""* cp UP to DN with mismatch
+.include {corner.header}
+.include {netlist}
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Vref_supply ref_supply 0 {vdd}
+
+* The long mirror stacks with offsets need more than 1 Tohm to find their operating points;
+* 1 Gohm moves a trim leg's current by under 0.3%.
+.option rshunt=1e9
+
+Ibias ref_supply nbias 5u
+Nbias_unit nbias nbias vss vss nmos_rvt l=40n nfin=2
+
+Vctrl vctrl 0 {sum(WINDOW) / 2}
+{drivers(controls)}
+Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 cp
+
+.control
+{body}
+.endc
+.end
+"""
+
+
+def spread(corner, folder, figures):
+    """UP to DN ratio over fixed seeds before trim, and the trim code each seed needs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    source = corner.netlist.read_text()
+    ratios, codes, uncovered, reversals = [], [], 0, 0
+    for seed in SPREAD_SEEDS:
+        text, _ = mismatch.apply(source, ["cp"], seed)
+        netlist = folder / f"cells_seed{seed}.spice"
+        netlist.write_text(text)
+        log = run(spread_deck(corner, netlist), folder, f"spread_seed{seed}")
+        currents = [float(value) for value in
+                    re.findall(r"^\s*i\(vctrl\)\s*=\s*(\S+)", log, re.IGNORECASE | re.MULTILINE)]
+        if len(currents) != 33:
+            raise SimulationError(f"spread seed {seed}: {len(currents)} of 33 currents in the log")
+        up, dn = currents[0], -np.array(currents[1:])
+        ratios.append(up / dn[TRIM_MID])
+        code, covered = pump.trim_code(up, dn)
+        codes.append(code)
+        uncovered += not covered
+        reversals += bool(np.any(np.diff(dn) <= 0))
+    figures["updn_spread_pct"] = pump.spread_pct(ratios)
+    figures["updn_mean_pct"] = (np.mean(ratios) - 1) * 100
+    figures["updn_worst_pct"] = float(np.max(np.abs(np.array(ratios) - 1)) * 100)
+    figures["trim_code_worst"] = max(codes, key=lambda code: abs(code - TRIM_MID))
+    figures["trim_uncovered_seeds"] = uncovered
+    figures["trim_reversal_seeds"] = reversals
 
 
 def precharge_deck(corner):
@@ -196,6 +262,8 @@ def main():
     inside = (idle["scale"] >= WINDOW[0] - 1e-9) & (idle["scale"] <= WINDOW[1] + 1e-9)
     figures["follower_offset_mv"] = float(np.max(np.abs(idle["dump"] - idle["scale"])[inside])) * 1e3
     figures["cp_leak_na"] = float(np.max(np.abs(idle["i"][inside]))) * 1e9
+
+    spread(corner, folder / "spread", figures)
 
     run(precharge_deck(corner), folder, "precharge")
     wave = read_wrdata_named(folder / "precharge.txt", ["vctrl", "c1"])

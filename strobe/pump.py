@@ -98,3 +98,28 @@ def ripple_amplitude(time, value, frequency, start, cycles):
     ends = np.interp([start, stop], time, value)
     line = ends[0] + (ends[1] - ends[0]) * (time - start) / (stop - start)
     return fourier_amplitude(time, value - line, frequency, start, cycles)
+
+
+def spread_pct(ratios):
+    """1-sigma spread in percent of UP/DN current RATIOS taken over seeds."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or ratios.size < 3 or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise MeasurementError("need three or more positive, finite UP/DN ratios")
+    return float(np.std(ratios - 1, ddof=1) * 100)
+
+
+def trim_code(up, dn_by_code):
+    """DN trim code whose current comes closest to UP, and whether UP lies inside the trim range.
+
+    DN_BY_CODE holds the DN current at every code in order. With mismatch a
+    carry can step back, so only the ends of the range must lie in order.
+    """
+    dn = np.asarray(dn_by_code, dtype=float)
+    if not np.isfinite(up) or up <= 0 or dn.ndim != 1 or dn.size < 2 or not np.all(np.isfinite(dn)):
+        raise MeasurementError("need a positive UP current and a DN current for every trim code")
+    if dn[-1] <= dn[0]:
+        raise MeasurementError("DN current does not rise over the trim range")
+    code = int(np.argmin(np.abs(dn - up)))
+    half_step = 0.5 * (dn[-1] - dn[0]) / (dn.size - 1)
+    covered = dn.min() - half_step <= up <= dn.max() + half_step
+    return code, bool(covered)

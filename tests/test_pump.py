@@ -117,3 +117,46 @@ def test_secant_root_needs_a_slope():
         pump.secant_root([(-10.0, 1.0), (10.0, 1.0)])
     with pytest.raises(MeasurementError):
         pump.secant_root([(0.0, 1.0)])
+
+
+def test_spread_of_known_ratios():
+    ratios = [0.9, 1.0, 1.1]
+    assert pump.spread_pct(ratios) == pytest.approx(10.0)
+    assert pump.spread_pct([1.2, 1.0, 0.8]) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("ratios", [[1.0, 1.1], [1.0, np.nan, 1.1], [1.0, -0.2, 1.1], [[1.0, 1.1, 1.2]]])
+def test_bad_spread_input_fails(ratios):
+    with pytest.raises(MeasurementError):
+        pump.spread_pct(ratios)
+
+
+TRIM = 50e-6 * (24 + np.arange(32)) / 40
+
+
+def test_trim_code_finds_the_nearest_code():
+    assert pump.trim_code(50e-6, TRIM) == (16, True)
+    assert pump.trim_code(50e-6 * 1.10, TRIM) == (20, True)
+    assert pump.trim_code(50e-6 * 0.75, TRIM) == (6, True)
+
+
+def test_trim_code_flags_a_seed_outside_the_range():
+    assert pump.trim_code(50e-6 * 1.45, TRIM) == (31, False)
+    assert pump.trim_code(50e-6 * 0.50, TRIM) == (0, False)
+    assert pump.trim_code(50e-6 * 1.38, TRIM) == (31, True)
+
+
+def test_trim_code_takes_a_carry_that_steps_back():
+    dn = TRIM.copy()
+    dn[16] = dn[15] - 0.5e-6
+    code, covered = pump.trim_code(dn[16], dn)
+    assert code == 16 and covered
+
+
+@pytest.mark.parametrize("up, dn", [
+    (0.0, TRIM), (np.nan, TRIM), (50e-6, TRIM[::-1]), (50e-6, TRIM[:1]),
+    (50e-6, np.where(np.arange(32) == 3, np.nan, TRIM)),
+])
+def test_bad_trim_input_fails(up, dn):
+    with pytest.raises(MeasurementError):
+        pump.trim_code(up, dn)
