@@ -37,9 +37,39 @@ def pump_state(up, dn):
     return {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
 
 
+CONTROLS = ["up", "upb", "dn", "dnb"] + [f"icp{i}" for i in range(4)] + [f"trim{i}" for i in range(5)]
+
+
+def pump_deck(title, includes, vdd, body):
+    """The cp alone with vctrl forced, nbias from a diode-connected unit device at 5 uA,
+    static controls and BODY as its control block."""
+    return f"""* {title}
+{includes}
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Vref_supply ref_supply 0 {vdd}
+
+* A deselected leg leaves a node floating between two off devices, which stalls the DC sweeps.
+.option rshunt=1e12
+
+Ibias ref_supply nbias 5u
+Nbias_unit nbias nbias vss vss nmos_rvt l=40n nfin=2
+
+Vctrl vctrl 0 {sum(WINDOW) / 2}
+{drivers(CONTROLS)}
+Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 cp
+
+.control
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
 def dc_deck(corner):
     vdd = corner.vdd
-    controls = ["up", "upb", "dn", "dnb"] + [f"icp{i}" for i in range(4)] + [f"trim{i}" for i in range(5)]
     start, stop, step = SWEEP
     sweeps = []
 
@@ -60,67 +90,19 @@ def dc_deck(corner):
         sweeps.append(alter(pump_state(0, 1) | bits("icp", ICP_MID, 4) | bits("trim", code, 5), vdd))
         sweeps.append(f"dc Vctrl {start} {stop} {step}\nwrdata dn_trim{code}.txt i(Vctrl)")
 
-    body = "\n".join(sweeps)
-    return f"""* cp currents, trim and follower
-{corner.includes()}
-Vsupply vdd 0 {vdd}
-Vground vss 0 0
-Vref_supply ref_supply 0 {vdd}
-
-* A deselected leg leaves a node floating between two off devices, which stalls the DC sweeps.
-* 1 Tohm no longer carries the degenerated legs through every sweep; 100 Gohm moves under 10 pA.
-.option rshunt=1e11
-
-* nbias from a diode-connected unit device at 5 uA
-Ibias ref_supply nbias 5u
-Nbias_unit nbias nbias vss vss nmos_rvt l=40n nfin=2
-
-Vctrl vctrl 0 {sum(WINDOW) / 2}
-{drivers(controls)}
-Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 cp
-
-.control
-set wr_singlescale
-set wr_vecnames
-{body}
-.endc
-.end
-"""
+    return pump_deck("cp currents, trim and follower", corner.includes().rstrip(), vdd, "\n".join(sweeps))
 
 
 def spread_deck(corner, netlist):
     """UP at mid trim, then DN at every trim code, at the window centre with one seed's mismatch."""
     vdd = corner.vdd
-    controls = ["up", "upb", "dn", "dnb"] + [f"icp{i}" for i in range(4)] + [f"trim{i}" for i in range(5)]
     steps = [alter(pump_state(1, 0) | bits("icp", ICP_MID, 4) | bits("trim", TRIM_MID, 5), vdd),
              "op\nprint i(Vctrl)"]
     for code in range(32):
         steps.append(alter(pump_state(0, 1) | bits("trim", code, 5), vdd))
         steps.append("op\nprint i(Vctrl)")
-    body = "\n".join(steps)
-    return f"""* cp UP to DN with mismatch
-.include {corner.header}
-.include {netlist}
-Vsupply vdd 0 {vdd}
-Vground vss 0 0
-Vref_supply ref_supply 0 {vdd}
-
-* The long mirror stacks with offsets need more than 1 Tohm to find their operating points;
-* 1 Gohm moves a trim leg's current by under 0.3%.
-.option rshunt=1e9
-
-Ibias ref_supply nbias 5u
-Nbias_unit nbias nbias vss vss nmos_rvt l=40n nfin=2
-
-Vctrl vctrl 0 {sum(WINDOW) / 2}
-{drivers(controls)}
-Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 cp
-
-.control
-{body}
-.endc
-.end
-"""
+    return pump_deck("cp UP to DN with mismatch", f".include {corner.header}\n.include {netlist}", vdd,
+                     "\n".join(steps))
 
 
 def spread(corner, folder, figures):

@@ -10,7 +10,7 @@ from strobe.spice import Corner, SimulationError, read_wrdata, run
 PERIOD = 4e-9
 EDGE = 15e-12
 START = PERIOD / 4
-LOAD_SWITCH = 1.5e-15
+LOAD_SWITCH = 0.5e-15
 LOAD_LOGIC = 0.3e-15
 SIGNALS = ["refd", "div", "up", "upb", "dn", "dnb", "sense", "wide", "wide_clear", "supply"]
 

@@ -52,9 +52,7 @@ def deck(corner, netlist, offset_ps, name, state=None):
     stop = first + cycles * PERIOD
     start_level = corner.vdd / 2
     if state is None:
-        # vctrl is held at its start level, so the pump's dump and source nodes settle where
-        # the run begins; from 0 V the stacked sources took eight cycles to recover
-        clocks = f"Vref ref_src 0 {{vdd}}\nVdiv div_src 0 {{vdd}}\nVhold vctrl 0 {start_level}"
+        clocks = "Vref ref_src 0 {vdd}\nVdiv div_src 0 {vdd}"
         tail = (".control\nset filetype=binary\n"
                 f"tran 10p {POWER_UP:g} 0 5p uic\nwrite {name}.raw all\n.endc")
     else:

@@ -128,8 +128,14 @@ point once the PFD's flip-flops hold their state.
 Open items
 ----------
 
-Threshold mismatch of 15 mV on every pump device gives a UP to DN spread of about 47% (1 sigma, in an
-operating-point run of 20 seeds on the cp alone at tt, not yet part of the cp bench) and moves the pump current itself by about as much. The trim covers only
--40 to +37.5%, and the pump current must hold its value much more closely for the loop
-bandwidth. The reference chain has five mirror hops in weak inversion, and each device adds its
-own offset. The window check at ss and the ff corner have not been run.
+Threshold mismatch of 15 mV on every pump device gives a UP to DN spread of SPREAD% (1 sigma over
+seeds 1 to 20, cp bench at tt), and the pump current itself moves by about as much. The trim
+covers only -40 to +37.5%, so UNCOVERED of the 20 seeds need a code past an end of the range. The
+reference chain has five mirror hops in weak inversion, and each device adds its own offset.
+
+At ss the UP current falls 15.7% from its centre value at vctrl = 0.50 V and DN 10.3% at 0.15 V
+(operating-point sweeps of the cp alone), because the 8-fin steering switch drops 73 mV there.
+The cp bench has not been run at ss or ff.
+
+doc/failures/cp-stacked-mirrors.rst records a redesign that cut the spread to 13.6% and fixed
+the ss window, and why the pump bench has not accepted it yet.

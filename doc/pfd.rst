@@ -31,51 +31,61 @@ Because sense samples the level of div, it reads correctly only while div leads 
 its own pulse width (500 ps from the divider). That covers the phase errors near lock.
 
 The wide flag delays each state through an RC of 100 kohm and 2 fF and two inverters, ANDs the
-delayed copy with the state itself and ORs the two sides. It is set when the phase error exceeds
-about 150 ps at tt (a pulse of about 236 ps). The RC makes it move with rscale and cscale.
-wide is a pulse that lasts as long as the excess error. It is not yet held until the reference
-domain samples it.
+delayed copy with the state itself and ORs the two sides into wide_set. It fires when the phase
+error exceeds about 150 ps at tt (an UP or DN pulse of about 236 ps). The RC makes it move with
+rscale and cscale. wide_set is only as long as the excess error, so it sets a latch of two
+cross-coupled NOR gates, and wide stays high until the logic raises wide_clear. The clear wins
+while it is high, so the latch has a defined state whenever the clear is asserted, including at
+power-up. The logic samples wide on the falling edge of the reference and, if it was high, holds
+wide_clear from that edge to the next rising one. The clear is therefore low again before the
+next PFD decision, and a long pulse in the following cycle sets wide again.
 
 Ports
 -----
 
-======  =========  ==================================================
-Port    Direction  Function
-======  =========  ==================================================
-vdd     supply     0.7 V
-vss     supply     ground
-refd    input      delayed reference from the DTC, rising edge active
-div     input      divider output, rising edge active
-up      output     high while refd leads
-upb     output     complement of up
-dn      output     high while div leads
-dnb     output     complement of dn
-sense   output     1 when div rose before refd, held for the cycle
-wide    output     pulse while the phase error exceeds about 150 ps
-======  =========  ==================================================
+==========  =========  ==================================================
+Port        Direction  Function
+==========  =========  ==================================================
+vdd         supply     0.7 V
+vss         supply     ground
+refd        input      delayed reference from the DTC, rising edge active
+div         input      divider output, rising edge active
+up          output     high while refd leads
+upb         output     complement of up
+dn          output     high while div leads
+dnb         output     complement of dn
+sense       output     1 when div rose before refd, held for the cycle
+wide        output     set once the phase error exceeds about 150 ps, held until wide_clear
+wide_clear  input      clears wide while high, active high
+==========  =========  ==================================================
 
 Results
 -------
 
-These figures come from the schematic (pfd bench, tt, 0.7 V, 25 C), with refd and div driven by
-4-fin kit inverters and every pump output loaded with 0.5 fF (8 fins of gate and wire).
+These figures come from the schematic (pfd bench, tt, 0.7 V, 25 C), with refd, div and wide_clear
+driven by 4-fin kit inverters and every pump output loaded with 0.5 fF (8 fins of gate and wire).
 
 ====================  =========  ===================================================
 Figure                Value      Meaning
 ====================  =========  ===================================================
 min_pulse_ps          86.3       UP and DN width at zero offset
-gain_linear           1.006      slope of UP minus DN width against offset, ±200 ps
-gain_error_ps         0.26       largest departure from that line
+gain_linear           1.007      slope of UP minus DN width against offset, ±200 ps
+gain_error_ps         0.27       largest departure from that line
 dead_zone_ps          0          offsets of 1 ps and up all reach the output
-skew_ps               4.8        worst time between an output edge and its complement
+skew_ps               3.6        worst time between an output edge and its complement
 sense_offset_ps       -7.0       div minus refd at which sense flips
 sense_delay_ps        16.3       refd to sense, far from the flip point
 sense_tau_ps          2.9        resolution time constant near the flip point
 sense_window_ps       2.4        span in which sense is over 10 ps late
 wide_threshold_ps     150        phase error that sets wide (both sides), ±10 ps
+wide_set_ps           236        UP or DN width at that threshold
+wide_held             1          wide stays high after a 300 ps error until the clear
+wide_cleared          1          the clear drops wide, and a short cycle after it leaves it low
+wide_clear_delay_ps   5.3        wide_clear rising to wide falling
+wide_power_up         0          wide at the end of the clear held from power-up
 rearm_failures        0          cycles with up or dn high 200 ps after the later edge
-pulse_gain_error_ps   1.7        UP minus DN against offset with pulsed inputs
-power_mw              0.0026     at 250 MHz with zero offset, pump loads included
+pulse_gain_error_ps   1.9        UP minus DN against offset with pulsed inputs
+power_mw              0.0031     at 250 MHz with zero offset, pump loads included
 ====================  =========  ===================================================
 
 The sense offset is the setup time of the master latch. It appears as a static phase error that
@@ -86,8 +96,11 @@ Testbench
 
 benches/pfd.py runs one transient with one reference cycle for each phase offset and reads every
 cycle on its own, then a second transient around the sense flip point in which each test cycle
-follows a cycle that forces the opposite decision. The deck sets rshunt and abstol to get past
-the operating point and the clock edges (see doc/failures/pfd-operating-point.rst). The wide
+follows a cycle that forces the opposite decision. wide_clear is driven in every cycle as the
+logic drives it, so each cycle of the sweeps starts with wide low. The deck sets rshunt and
+abstol to get past the operating point and the clock edges (see
+doc/failures/pfd-operating-point.rst). The clear is also high from the operating point to the
+first edge, because the wide latch has two stable states at DC and ngspice found neither. The wide
 sweep runs from 60 to 300 ps of error in 20 ps steps, so the threshold stays inside it at ss and
 ff, and the threshold is known to ±10 ps.
 
@@ -97,13 +110,15 @@ offsets from -300 to +300 ps. A cycle counts towards rearm_failures when up or d
 supply at any time from 200 ps after the later input edge to the end of the cycle, which covers
 an output that never clears and one that sets again while its clock is still high. The outputs
 clear about 110 ps after the later edge at tt and 152 ps at ss (pulse runs of the pfd bench),
-so a 150 ps limit would flag every slow clear at ss. The bench
-runs in about 5 minutes at tt with `signoff sim signoff/vista_strobe.toml pfd --corner tt`.
+so a 150 ps limit would flag every slow clear at ss.
 
-Still to do
------------
+The hold run gives a 300 ps UP error and later a 300 ps DN error, each followed by a cycle without
+the clear and then a cleared one. wide_held needs wide high from 200 ps after the long cycle's
+later edge to the clear, and wide_cleared needs it low from 200 ps after it falls to the end of
+the short cycle after the clear. The bench runs in about 6 minutes at tt with
+`signoff sim signoff/vista_strobe.toml pfd --corner tt`.
 
-wide is a pulse today. Before lock detection is built it must be held until the reference
-domain has sampled it, with a clear defined by that domain, and the loop model must drive the
-same waveform. A wide pulse of 150 ps to 1 ns ends long before the next reference edge samples
-it, so with vctrl pinned and the ring 500 ppm slow every pulse would be missed.
+Open items
+----------
+
+The loop model must drive wide with the same hold and clear. That is not checked here.

@@ -5,7 +5,3 @@ A deselected icp or trim leg leaves its drain node between an off PMOS and an of
 ngspice could not find an operating point for the first UP sweep at icp = 0 and aborted with
 "timestep too small" on the bias node. The cp bench now sets rshunt to 1 Tohm, which gives
 each floating node a path to ground and moves no current by more than 1 pA.
-
-Once the legs had source resistors and the mirrors became stacks of eight, one of the 65 sweeps
-(DN at trim = 29) again failed at its first point with 1 Tohm. The bench now uses 100 Gohm, which
-moves no current by more than 10 pA, and all sweeps complete.
