@@ -40,7 +40,7 @@ def pump_state(up, dn):
 CONTROLS = ["up", "upb", "dn", "dnb"] + [f"icp{i}" for i in range(4)] + [f"trim{i}" for i in range(5)]
 
 
-def pump_deck(title, includes, vdd, body):
+def pump_deck(title, includes, vdd, body, shunt=1e12):
     """The cp alone with vctrl forced, nbias from a diode-connected unit device at 5 uA,
     static controls and BODY as its control block."""
     return f"""* {title}
@@ -50,7 +50,7 @@ Vground vss 0 0
 Vref_supply ref_supply 0 {vdd}
 
 * A deselected leg leaves a node floating between two off devices, which stalls the DC sweeps.
-.option rshunt=1e12
+.option rshunt={shunt:g}
 
 Ibias ref_supply nbias 5u
 Nbias_unit nbias nbias vss vss nmos_rvt l=40n nfin=2
@@ -101,8 +101,9 @@ def spread_deck(corner, netlist):
     for code in range(32):
         steps.append(alter(pump_state(0, 1) | bits("trim", code, 5), vdd))
         steps.append("op\nprint i(Vctrl)")
+    # Some seeds' operating points stall at 1 Tohm; 1 Gohm moves a trim leg by under 0.3%.
     return pump_deck("cp UP to DN with mismatch", f".include {corner.header}\n.include {netlist}", vdd,
-                     "\n".join(steps))
+                     "\n".join(steps), shunt=1e9)
 
 
 def spread(corner, folder, figures):

@@ -53,7 +53,8 @@ def deck(corner, netlist, offset_ps, name, state=None):
     start_level = corner.vdd / 2
     if state is None:
         clocks = "Vref ref_src 0 {vdd}\nVdiv div_src 0 {vdd}"
-        tail = (".control\nset filetype=binary\n"
+        # trap stalled on the bias core in the first ps of a power-up at ff, so it uses gear
+        tail = (".option method=gear\n.control\nset filetype=binary\n"
                 f"tran 10p {POWER_UP:g} 0 5p uic\nwrite {name}.raw all\n.endc")
     else:
         clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"

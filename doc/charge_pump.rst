@@ -118,19 +118,30 @@ All figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp 
      - 1.1
    * - pump power, mW
      - 0.073
+   * - UP to DN spread with 15 mV mismatch, seeds 1 to 20, 1 sigma, %
+     - 48.8
+   * - worst seed's UP to DN, %
+     - 136
+   * - seeds outside the trim range
+     - 8
+   * - seeds whose DN current steps back at a carry
+     - 13
 
-The pump bench measures the VCO gain from the oscillator's middle band and finds, over seeds 1
-to 3 before trim, a worst reference spur of -83.9 dBc at tt, -85.4 dBc at ss and -78.8 dBc at ff
-(``signoff sim signoff/vista_strobe.toml pump --corner C``, schematic). Each seed starts from uic
-at the end of a 40 ns power-up run with both clocks held, because ngspice finds no DC operating
-point once the PFD's flip-flops hold their state.
+The spread run sets the operating point of the cp alone at vctrl = 0.325 V for each seed, UP at
+trim = 16 and then DN at every trim code, and takes the code whose DN current comes closest to
+UP. With the held wide latch in the PFD the pump bench finds, over seeds 1 to 3 before trim, a
+worst reference spur of -73.8 dBc at tt (``signoff sim signoff/vista_strobe.toml pump --corner
+tt``, schematic). Each seed starts from uic at the end of a 40 ns power-up run with both clocks
+held, because ngspice finds no DC operating point once the PFD's flip-flops hold their state. The
+power-up run uses gear (see doc/failures/pump-power-up-trap.rst).
 
 Open items
 ----------
 
-Threshold mismatch of 15 mV on every pump device gives a UP to DN spread of SPREAD% (1 sigma over
+Threshold mismatch of 15 mV on every pump device gives a UP to DN spread of 48.8% (1 sigma over
 seeds 1 to 20, cp bench at tt), and the pump current itself moves by about as much. The trim
-covers only -40 to +37.5%, so UNCOVERED of the 20 seeds need a code past an end of the range. The
+covers only -40 to +37.5%, so 8 of the 20 seeds need a code past an end of the range, and the
+worst seed's UP current is 136% above its DN current. The
 reference chain has five mirror hops in weak inversion, and each device adds its own offset.
 
 At ss the UP current falls 15.7% from its centre value at vctrl = 0.50 V and DN 10.3% at 0.15 V
