@@ -63,7 +63,9 @@ Results
 -------
 
 These figures come from the schematic (pfd bench, tt, 0.7 V, 25 C), with refd, div and wide_clear
-driven by 4-fin kit inverters and every pump output loaded with 0.5 fF (8 fins of gate and wire).
+driven by 4-fin kit inverters and every pump output loaded with 1.5 fF. That load was set for a
+pump with 24-fin switches (see doc/failures/cp-stacked-mirrors.rst). The bench is back at 0.5 fF
+(8 fins of gate and wire) and has not been rerun since.
 
 ====================  =========  ===================================================
 Figure                Value      Meaning
