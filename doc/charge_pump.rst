@@ -130,8 +130,9 @@ All figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp 
 The spread run sets the operating point of the cp alone at vctrl = 0.325 V for each seed, UP at
 trim = 16 and then DN at every trim code, and takes the code whose DN current comes closest to
 UP. With the held wide latch in the PFD the pump bench finds, over seeds 1 to 3 before trim, a
-worst reference spur of -73.8 dBc at tt (``signoff sim signoff/vista_strobe.toml pump --corner
-tt``, schematic). Each seed starts from uic at the end of a 40 ns power-up run with both clocks
+worst reference spur of -73.8 dBc at tt, -79.9 dBc at ss and -68.3 dBc at ff (``signoff sim
+signoff/vista_strobe.toml pump --corner C``, schematic). The seeds balance between -38 and +47 ps
+at every corner. Each seed starts from uic at the end of a 40 ns power-up run with both clocks
 held, because ngspice finds no DC operating point once the PFD's flip-flops hold their state. The
 power-up run uses gear (see doc/failures/pump-power-up-trap.rst).
 
