@@ -53,7 +53,8 @@ def deck(corner, netlist, offset_ps, name, state=None):
     start_level = corner.vdd / 2
     if state is None:
         clocks = "Vref ref_src 0 {vdd}\nVdiv div_src 0 {vdd}"
-        tail = (".control\nset filetype=binary\n"
+        # trap stalled on the bias core in the first ps of a power-up at ff, so it uses gear
+        tail = (".option method=gear\n.control\nset filetype=binary\n"
                 f"tran 10p {POWER_UP:g} 0 5p uic\nwrite {name}.raw all\n.endc")
     else:
         clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"
@@ -84,7 +85,7 @@ Nref_p refd ref_src drive drive pmos_rvt l=20n nfin=4
 Ndiv_n div div_src vss vss nmos_rvt l=20n nfin=4
 Ndiv_p div div_src drive drive pmos_rvt l=20n nfin=4
 
-Xpfd vdd vss refd div up upb dn dnb sense wide pfd
+Xpfd vdd vss refd div up upb dn dnb sense wide low pfd
 Xcp vdd vss up upb dn dnb vctrl nbias {code_pins(ICP_CODE, 4)} {code_pins(TRIM_CODE, 5)} cp
 Xlf vctrl vss vdd low low lf
 

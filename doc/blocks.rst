@@ -85,9 +85,9 @@ of DN at trim 16. The DC runs put 1 Tohm from every node to ground, but an
 operating point that ngspice reports singular is run again alone with 1 Gohm,
 since at ff one seed's singular point came out as 3 A of UP current. The sense offset is the div-minus-refd time at which sense
 flips, from a coarse sweep in 2 ps steps and a fine one in 0.5 ps steps. Its
-runs use a 1 ns cycle rather than the reference's 4 ns, and at tt they give the
-pfd bench's -7.0 ps. Per-seed sense offsets are not measured, since each seed
-would cost about 20 s.
+runs use a 1 ns cycle rather than the reference's 4 ns and drive wide_clear in every
+cycle as the pfd bench does, and at tt they give the pfd bench's -7.0 ps. Per-seed
+sense offsets are not measured, since each seed would cost about 20 s.
 
 Results
 -------
