@@ -3,7 +3,7 @@ import numpy as np
 
 from strobe import bench
 from strobe import pfd as meas
-from strobe.pfd import PERIOD, SIGNALS, deck
+from strobe.pfd import PERIOD, SIGNALS, START, deck
 from strobe.measure import MeasurementError, mean_power
 from strobe.spice import Corner, read_wrdata, run
 
@@ -21,9 +21,15 @@ PULSES = [(60e-12, 500e-12), (60e-12, 1.5e-9), (500e-12, 60e-12)]
 REARM = [-300.0, -150.0, -60.0, -20.0, 0.0, 20.0, 60.0, 150.0, 300.0]
 SETTLE = 200e-12
 
+# Hold and clear: a long UP cycle, then a long DN cycle, each left uncleared for
+# one cycle and cleared in the next
+HOLD = [0.0, 0.0, 300.0, 0.0, 0.0, 0.0, -300.0, 0.0, 0.0, 0.0, 0.0]
+HOLD_CLEARS = [True, True, False, False, True, True, False, False, True, True, True]
+HOLD_CASES = [(2, 4), (6, 8)]
 
-def simulate(corner, offsets, name, widths=None):
-    text, ref_edges, div_edges = deck(corner, offsets, name, widths)
+
+def simulate(corner, offsets, name, widths=None, clears=None):
+    text, ref_edges, div_edges = deck(corner, offsets, name, widths, clears=clears)
     folder = corner.folder / name
     run(text, folder, name)
     wave = read_wrdata(folder / f"{name}.dat", SIGNALS)
@@ -97,6 +103,28 @@ def rearm(corner, figures):
     figures["pulse_gain_error_ps"] = worst_gain
 
 
+def hold(corner, figures):
+    """Long UP and DN cycles left uncleared for a cycle, then cleared, then short cycles."""
+    wave, ref_edges = simulate(corner, HOLD, "hold", clears=HOLD_CLEARS)
+    t, wide, clear = wave["time"], wave["wide"], wave["wide_clear"]
+    half = corner.vdd / 2
+    rows = cycles(wave, ref_edges, corner.vdd)
+    figures["wide_power_up"] = int(not meas.held_low(t, wide, half, START / 2, START))
+    held, cleared, delays = True, True, []
+    for long_cycle, clear_cycle in HOLD_CASES:
+        row = rows[long_cycle]
+        clear_rise = ref_edges[clear_cycle] + PERIOD / 2
+        held &= meas.held_high(t, wide, half, max(row["ref"], row["div"]) + SETTLE, clear_rise)
+        rise = meas.first_crossing(t, clear, half, clear_rise - PERIOD / 4, clear_rise + PERIOD / 4)
+        fall = meas.first_crossing(t, wide, half, rise, rise + PERIOD / 4, "fall")
+        delays.append(fall - rise)
+        # low from just after the clear through the next short cycle
+        cleared &= meas.held_low(t, wide, half, fall + SETTLE, ref_edges[clear_cycle + 1] + 3 * PERIOD / 4)
+    figures["wide_held"] = int(held)
+    figures["wide_cleared"] = int(cleared)
+    figures["wide_clear_delay_ps"] = max(delays) * 1e12
+
+
 def decision_delay(wave, row, vdd):
     """Time from the refd edge to the sense change in this cycle."""
     t = wave["time"]
@@ -156,6 +184,13 @@ def main(figures):
         raise MeasurementError("wide is set near zero phase error")
     figures["wide_threshold_ps"] = min(figures["wide_threshold_up_ps"],
                                        figures["wide_threshold_dn_ps"])
+    set_widths = []
+    for side, sign in (("up", 1), ("dn", -1)):
+        chosen = [r for r in wide if np.sign(r["offset"]) == sign]
+        set_widths.append(meas.width_at([abs(r["offset"]) for r in chosen], [r[side] for r in chosen],
+                                        figures[f"wide_threshold_{side}_ps"]))
+    figures["wide_set_ps"] = min(set_widths)
+    hold(corner, figures)
 
     # Sense decisions
     sense = tagged["sense"]

@@ -46,8 +46,9 @@ def deck(corner, netlist, offset_ps, name, state=None):
     start_level = corner.vdd / 2
     if state is None:
         clocks = "Vref ref_src 0 {vdd}\nVdiv div_src 0 {vdd}"
-        # each seed starts from uic at the end of a power-up run with both clocks held low
-        tail = "\n".join(power_up_lines(name))
+        # Each seed starts from uic at the end of a power-up run with both clocks held low.
+        # Trap stalled on the bias core in the first ps of a power-up at ff, so it uses gear.
+        tail = "\n".join([".option method=gear"] + power_up_lines(name))
     else:
         clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"
                   + clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1))
@@ -77,7 +78,7 @@ Nref_p refd ref_src drive drive pmos_rvt l=20n nfin=4
 Ndiv_n div div_src vss vss nmos_rvt l=20n nfin=4
 Ndiv_p div div_src drive drive pmos_rvt l=20n nfin=4
 
-Xpfd vdd vss refd div up upb dn dnb sense wide pfd
+Xpfd vdd vss refd div up upb dn dnb sense wide low pfd
 Xcp vdd vss up upb dn dnb vctrl nbias {code_pins(ICP_CODE, 4)} {code_pins(TRIM_CODE, 5)} cp
 Xlf vctrl vss vdd low low lf
 

@@ -54,7 +54,8 @@ Edge blocks and pump
 One transient runs the reference path of the loop bench (a 200 ohm source and two kit
 inverters), the DTC at the code whose delay is one carrier period above code 0, the PFD and
 the pump with the bias cell. div reaches the PFD with refd, as in lock, and the second
-reference edge is read.
+reference edge is read. wide_clear is held high through the supply ramp and falls just before
+the first reference edge, so the wide latch starts low and stays low in lock.
 
 Each stage on the edge's path is read at its decision: its own vdd/2 crossing, or the next
 stage's crossing while its output still moves then (the DTC ramp decides at the sharpening

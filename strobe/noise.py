@@ -634,7 +634,12 @@ def chain_circuit(corner, code, vctrl, dtc_delay):
              "xdiv2 div_mid div vdd 0 bench_inv",
              "xbias vdd 0 nbias pbias bias",
              f"xdtc vdd 0 ref_in refd {' '.join(f'code{i}' for i in range(10))} dtc",
-             "xpfd vdd 0 refd div up upb dn dnb sense wide pfd",
+             # The wide latch has two stable states at power-up, so the clear holds it low
+             # until just before the first reference edge.
+             f"vclear wide_clear_src 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd} {FIRST_EDGE - 2 * EDGE:.6g} {vdd} "
+             f"{FIRST_EDGE - EDGE:.6g} 0)",
+             "rwide_clear wide_clear_src wide_clear 200",
+             "xpfd vdd 0 refd div up upb dn dnb sense wide wide_clear pfd",
              "xcp vdd 0 up upb dn dnb vctrl nbias " + " ".join(
                  [f"icp{i}" for i in range(4)] + [f"trim{i}" for i in range(5)]) + " cp"]
     for name, value, width in (("code", code, 10), ("icp", ICP, 4), ("trim", TRIM, 5)):
@@ -723,7 +728,7 @@ def edge_noise(corner, folder, blocks, carrier, vctrl, supply_state):
     circuit = chain_circuit(corner, code, vctrl, dtc_delay)
     saved = [f"v({n})" for n in ("vdd", "ref_src", "ref_gate", "ref_mid", "ref_in", "div_src", "div_gate",
                                  "div_mid", "div", "refd", "up", "upb", "dn", "dnb", "vctrl",
-                                 "nbias", "pbias", "high")]
+                                 "nbias", "pbias", "high", "wide_clear_src", "wide_clear")]
     for cell, name in (("xdtc", "dtc"), ("xpfd", "pfd"), ("xcp", "cp"), ("xbias", "bias")):
         saved += [f"v({cell}.{n})" for n in internal_nodes(text, name)]
     edge = FIRST_EDGE + TREF

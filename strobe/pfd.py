@@ -8,9 +8,10 @@ from strobe.spice import read_wrdata, run
 
 PERIOD = 4e-9
 EDGE = 15e-12
+START = PERIOD / 4
 LOAD_SWITCH = 0.5e-15
 LOAD_LOGIC = 0.3e-15
-SIGNALS = ["refd", "div", "up", "upb", "dn", "dnb", "sense", "wide", "supply"]
+SIGNALS = ["refd", "div", "up", "upb", "dn", "dnb", "sense", "wide", "wide_clear", "supply"]
 
 # Sense runs use a 1 ns cycle, since a decision settles within 200 ps and
 # the 4 ns of the reference would only cost time.
@@ -21,20 +22,36 @@ SENSE_FINE = 0.5
 SENSE_FINE_TESTS = 3
 
 
-def clock_source(name, node, edges, width=PERIOD / 2):
-    """Inverted PWL clock that a kit inverter turns into rising EDGES, each WIDTH high."""
-    points = ["0 {vdd}"]
-    for t in edges:
-        for time, level in ((t - EDGE / 2, "{vdd}"), (t + EDGE / 2, "0"),
-                            (t + width - EDGE / 2, "0"), (t + width + EDGE / 2, "{vdd}")):
+def pulse_source(name, node, pulses):
+    """Inverted PWL that a kit inverter turns into high pulses, each a (start, width) pair.
+    A pulse that starts at zero is high from the operating point on."""
+    points = ["0 0" if pulses and pulses[0][0] == 0 else "0 {vdd}"]
+    for t, width in pulses:
+        steps = ((t - EDGE / 2, "{vdd}"), (t + EDGE / 2, "0"),
+                 (t + width - EDGE / 2, "0"), (t + width + EDGE / 2, "{vdd}"))
+        for time, level in steps[2:] if t == 0 else steps:
             points.append(f"{time * 1e12:.4f}p {level}")
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")\n"
 
 
-def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None):
+def clock_source(name, node, edges, width=PERIOD / 2):
+    return pulse_source(name, node, [(t, width) for t in edges])
+
+
+def clear_pulses(ref_edges, clears, period=PERIOD):
+    """wide_clear as the logic drives it, high from half a period after each reference
+    edge whose CLEARS entry is set to the next reference edge. The latch is bistable
+    at DC, so the clear is also high from the operating point to before the first edge."""
+    clears = [True] * len(ref_edges) if clears is None else clears
+    return [(0.0, period / 4 - 2 * EDGE)] + [(t + period / 2, period / 2)
+                                              for t, clear in zip(ref_edges, clears) if clear]
+
+
+def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears=None):
     """Deck with one reference cycle for each offset, div minus refd in ps.
 
-    NETLIST replaces the corner's cells, for a copy with mismatch.
+    NETLIST replaces the corner's cells, for a copy with mismatch. CLEARS
+    picks the cycles after which wide_clear rises, every cycle when left out.
     """
     ref_width, div_width = widths or (period / 2, period / 2)
     ref_edges = [period / 4 + k * period for k in range(len(offsets))]
@@ -53,13 +70,13 @@ def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None):
     # Sources behind kit inverters
     text += clock_source("vref", "ref_src", ref_edges, ref_width)
     text += clock_source("vdiv", "div_src", div_edges, div_width)
-    for pin in ("refd", "div"):
-        src = "ref_src" if pin == "refd" else "div_src"
+    text += pulse_source("vclear", "wide_clear_src", clear_pulses(ref_edges, clears, period))
+    for pin, src in (("refd", "ref_src"), ("div", "div_src"), ("wide_clear", "wide_clear_src")):
         text += f"rs_{pin} {src} {pin}_gate 200\n"
         text += f"Nd{pin} {pin} {pin}_gate vss vss nmos_rvt l=20n nfin=4\n"
         text += f"Nu{pin} {pin} {pin}_gate vdrv vdrv pmos_rvt l=20n nfin=4\n"
 
-    text += "xpfd vdd vss refd div up upb dn dnb sense wide pfd\n"
+    text += "xpfd vdd vss refd div up upb dn dnb sense wide wide_clear pfd\n"
 
     # Pump switch gates and logic inputs
     for pin in ("up", "upb", "dn", "dnb"):
@@ -169,6 +186,33 @@ def rearm_failures(time, value, level, edges, stops, settle):
         raise MeasurementError("a cycle ends before its settling time")
     return sum(int(high_time(time, value, level, edge + settle, stop) > 0)
                for edge, stop in zip(edges, stops))
+
+
+def held_high(time, value, level, start, stop):
+    """True when VALUE stays above LEVEL all the way from START to STOP."""
+    return high_time(time, value, level, start, stop) >= (stop - start) * (1 - 1e-9)
+
+
+def held_low(time, value, level, start, stop):
+    """True when VALUE stays below LEVEL all the way from START to STOP."""
+    return high_time(time, value, level, start, stop) == 0.0
+
+
+def width_at(offsets, widths, point):
+    """Pulse width at offset POINT, interpolated between the measured offsets around it."""
+    offsets = np.asarray(offsets, dtype=float)
+    widths = np.asarray(widths, dtype=float)
+    if offsets.shape != widths.shape or offsets.size < 2:
+        raise MeasurementError("offsets and widths must be equal lists of two or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(widths)) and np.isfinite(point)):
+        raise MeasurementError("an offset or width is not finite")
+    order = np.argsort(offsets)
+    offsets, widths = offsets[order], widths[order]
+    if np.any(np.diff(offsets) == 0):
+        raise MeasurementError("repeated offset")
+    if not offsets[0] <= point <= offsets[-1]:
+        raise MeasurementError(f"offset {point:.4g} lies outside the sweep")
+    return float(np.interp(point, offsets, widths))
 
 
 def sense_offset(corner, folder, netlist=None, name="sense"):
