@@ -8,10 +8,13 @@ MASH error before the phase detector. A sense flip-flop beside the detector give
 residual error, which sign-LMS correlates with the MASH residue to hold the DTC gain, and a trim
 loop centres the pump's UP/DN balance.
 
-This is the first cut of the whole loop. Every analog block is a transistor schematic on the
-ASAP7 predictive models with 0.15 fF on every local net. Nothing is drawn, so every figure below
-comes from the schematic unless it says model. The loop model, band search, lock detection, the
-sequencer and the register block are not built yet, and their rows are pending.
+Every analog block is a transistor schematic on the ASAP7 predictive models with 0.15 fF on
+every local net. Nothing is drawn, so every figure below comes from the schematic unless it says
+model or estimate. The control logic (band search, Kvco and icp calibration, lock detection, the
+sequencer and the register block) is SystemVerilog in ``rtl/`` and is described, with its
+registers, in ``doc/loop_logic.rst``. The sampled loop model is in ``model/`` and
+``doc/model.rst``. Random jitter and phase noise are estimates from device noise
+(``doc/noise.rst``).
 
 Interface
 ---------
@@ -31,7 +34,11 @@ Interface
      - 3.2 to 4.8 GHz clock into the PHY's clock tree (250 fF)
    * - div, sense, wide
      - out
-     - divider output, sign of the residual phase error (1: div led), long-pulse flag
+     - divider output, sign of the residual phase error (1: div led), long-pulse flag held until
+       wide_clear
+   * - wide_clear
+     - in
+     - clears the held wide flag (clear dominates while high)
    * - code[9:0]
      - in
      - DTC code from the loop logic
@@ -110,16 +117,28 @@ Each figure comes from the schematic, from the bench named with
      - 0.997, 1.018
      - vco
    * - vco
-     - Kvco/f at vdd/2, band 16
-     - 0.93 /V
-     - 0.75 /V
-     - 1.01 /V
+     - Kvco/f at the lock band (band 9, 3 and 20) near 4.075 GHz
+     - 0.58 /V
+     - 0.42 /V
+     - 0.66 /V
      - vco
    * - vco
-     - drift at fixed vctrl, band 16 (corner ±10 K)
-     - 0.073 %/K
-     - 0.093 %/K
-     - 0.047 %/K
+     - drift at fixed vctrl, lock band
+     - 0.018 %/K
+     - 0.016 %/K
+     - 0.006 %/K
+     - vco
+   * - vco
+     - room of a locked band after one band step, 1.6% and the drift over -40 to 125 °C
+     - -1.5%
+     - -7.1%
+     - +2.8%
+     - vco
+   * - vco
+     - ring power at the lock band
+     - 1.13 mW
+     - 0.89 mW
+     - 1.49 mW
      - vco
    * - dtc
      - span, worst of seeds 101 to 103 (15 mV σ)
@@ -163,11 +182,17 @@ Each figure comes from the schematic, from the bench named with
      -
      -
      - cp
+   * - cp
+     - UP-to-DN spread before trim, 1σ and worst of seeds 1 to 20 (15 mV σ)
+     - 48.8%, +136%
+     -
+     -
+     - cp
    * - div
      - clock from the ring's band 0 with vctrl at vdd; moduli 11 to 21 failed
-     - 7.90 GHz, 0
-     - 6.04 GHz, 0
-     - 10.64 GHz, 0
+     - 7.69 GHz, 0
+     - 5.28 GHz, 0
+     - 11.33 GHz, 0
      - div
    * - div
      - VCO edge to div edge
@@ -177,9 +202,9 @@ Each figure comes from the schematic, from the bench named with
      - div
    * - pump
      - reference spur, worst of seeds 1 to 3, before trim, with the bench's own Kvco
-     - -83.9 dBc
-     - -85.4 dBc
-     - -78.8 dBc
+     - -73.8 dBc
+     - -79.9 dBc
+     - -68.3 dBc
      - pump
    * - obuf
      - rise and fall into 250 fF at 4.8 GHz, duty cycle
@@ -188,42 +213,148 @@ Each figure comes from the schematic, from the bench named with
      - 20.0/21.8 ps, 50.1%
      - div
 
-The pump's UP-to-DN spread under 15 mV of threshold mismatch is about 47% (1σ, 20 seeds of the
-cp alone at tt), beyond the ±40% of the trim, so the gain-error rows of the model are not yet
-in reach. The DTC's end-point INL of 12 ps at tt is far above the 1.5 ps goal and will show in
-the fractional spur; the model is to use the measured bit weights.
+The pump's UP-to-DN spread under 15 mV of threshold mismatch is 48.8% (1σ, 20 seeds of the cp
+alone at tt), and 8 of the 20 seeds lie outside the ±40% trim. The worst seed's static offset
+stalls sign-LMS, so the model's gain-error, fractional-spur and rate-switch rows are missed with
+it (see Model). The DTC's end-point INL of 12 ps at tt is far above the 1.5 ps goal, and the
+model takes the measured curve with its bow.
+
+Model
+-----
+
+The model bench (``benches/model.py``, ``signoff sim signoff/vista_strobe.toml model --corner
+C``) measures every block at the corner (``strobe/blocks.py``: ring curves of all 32 bands,
+DTC codes with three mismatch seeds, pump currents for 20 seeds, sense offset, filter and divider
+delay) and the device noise (``strobe/noise.py``), then runs the model. The bandwidth and
+margin come from the loop gain with icp from the RTL's count law on integer counts, at N = 12.8
+and 19.2. The rows that need the logic (lock, gain error, spur, rate switch) run vista_logic in
+Icarus under cocotb, closed around the sampled plant, with the worst of the 20 pump seeds and
+the worst DTC seed. Every figure below is a model figure on schematic block runs, and the jitter
+is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - bw_mhz, worst of N = 12.8 and 19.2
+     - 3.88
+     - 4.05
+     - 4.02
+     - 2.5 to 6
+   * - icp from the count calibration, N = 12.8 and 19.2
+     - 6, 7
+     - 12, 15
+     - 4, 5
+     -
+   * - pm_deg
+     - 59.9
+     - 57.9
+     - 57.2
+     - ≥ 50
+   * - lock_us, reset to 100 ppm, band search included
+     - 6.73
+     - 6.08
+     - 6.21
+     - ≤ 10
+   * - rj_ps, 10 kHz to 100 MHz (estimate)
+     - 17.5
+     - 16.0
+     - 16.3
+     - ≤ 5
+   * - frac_spur_dbc, worst word after LMS
+     - -7.3
+     - -41.7
+     - -3.1
+     - ≤ -32
+   * - gain_err_pct, worst of +30% and -30% starts
+     - 30.0
+     - 30.0
+     - 30.5
+     - ≤ 2
+   * - bl_err_pct, noise bandwidth against the closed form
+     - 4.5
+     - 1.9
+     - 6.2
+     - ≤ 10
+   * - mash_err_pct, MASH spectrum against the closed form
+     - 1.6
+     - 1.6
+     - 1.6
+     - ≤ 10
+   * - relock_us, 3.2 to 4.8 GHz and back
+     - none
+     - 5.96
+     - none
+     - ≤ 10
+   * - switch_gain_err_pct
+     - 11.2
+     - 11.3
+     - 10.5
+     - ≤ 2
+
+These come from ``signoff sim signoff/vista_strobe.toml model --corner C`` at each corner, run
+on the rescaled ring before the held-wide PFD was merged. The bandwidth, margin, lock time, noise
+bandwidth and MASH rows are met at every corner. The gain error stays at its start because the
+worst pump seed (UP about 5 times DN at tt) lies outside the trim, so its static offset holds
+the sense bit on one side and sign-LMS cannot move K. The fractional spur and the rate switch
+follow from that, and at tt and ff the loop does not return to 100 ppm after the switch, so no
+relock time is printed. At ss the same seed stays inside the trim and the spur is met.
+
+Phase noise (estimate)
+----------------------
+
+.. image:: img/phase_noise_tt.png
+
+Phase noise by source at tt, N = 12.8, from the model bench's run above (``model/noise.py``
+through the loop's transfer functions, sources from ``strobe/noise.py``). It is an estimate:
+ngspice has no periodic noise analysis and its devices are silent in transient, and the ASAP7
+cards carry no noise parameters, so BSIM-CMG's default coefficients stand. The ring dominates
+the 17.5 ps. Its stages alone would give about 0.7 ps outside the loop after the 16-times
+scaling, but the supply node of the ring carries the mirrored bias current's noise, about 20 dB
+above them (``doc/noise.rst``).
 
 Closed loop
 -----------
 
-The loop bench (``benches/loop.py``, ``signoff sim signoff/vista_strobe.toml loop --corner tt``)
+The loop bench (``benches/loop.py``, ``signoff sim signoff/vista_strobe.toml loop --corner C``)
 runs N = 16.3 (4.075 GHz) in three steps.
 
-1. Block runs at the corner fit the behavioural parts and the presets. A binary search over the
-   bands at vdd/2 picks the band, seven points of that band's tuning curve (0.05 to 0.65 V)
-   become the behavioural ring's table and give the vctrl preset, nine DTC codes give the DTC
-   step and so K, and a short run of the divider chain at the target frequency gives the delay
-   from a VCO edge to div.
+1. The block runs of the model bench (``strobe/blocks.py``) give the band (binary search at
+   vdd/2, then the nearer neighbour), that band's tuning curve and the vctrl preset, the DTC
+   step and so K, and the delay from a VCO edge to div.
 2. The settling run keeps the bias, DTC, PFD, pump and filter on transistors and the loop logic
-   in Icarus through d_cosim, with the ring as an XSPICE d_osc on the fitted table and the
-   divider as a counter in the co-simulated Verilog, delayed by the fitted clock-to-div time. It
-   starts from the preset band, icp = 8, trim = 16, K and vctrl. The logic's reset state runs the
-   first divider cycles at nint, off the MASH's grid, so the reference is placed by short runs
-   until the second edge pair, the first on that grid, is 50 ps apart (within 3 ps). The run lasts 60
-   reference cycles, and lock_ppm is the oscillator's frequency error from the drift of the
-   phase error over the last 30.
+   in Icarus through d_cosim, with the ring as an XSPICE d_osc on the measured curve and the
+   divider as a counter in the co-simulated Verilog, delayed by the measured clock-to-div time.
+   It starts from the preset band, icp = 8, trim = 16, K and vctrl. The reference is placed by
+   short runs until the second edge pair, the first on the MASH's grid, is 50 ps apart (within
+   3 ps). The run goes on in pieces of four reference cycles (ngspice pipe mode) until it has
+   settled: the last 24 phase errors lie within 2 ps rms of their fitted line, drift by under
+   3 ps across the window (about 31 ppm), and the means of the last two 24-cycle windows agree
+   within 3 ps. It stops at 100 cycles if that never happens. lock_ppm is the frequency error
+   from the phase drift over the last window, and the bench prints how many cycles it ran.
 3. Ten reference cycles then run with every block on transistors, started in lock from the
-   settled filter voltages with div 30 ps behind refd on the first pair. count_err counts the
-   cycles whose VCO edge count differs from the modulus the logic set, and sign_err the cycles
-   whose charge into the filter has the wrong sign for the phase error. power_mw is the mean
-   supply power of the analog blocks over those cycles, with clk_out driving 250 fF. The logic
-   is not in it.
+   settled filter voltages, with the power-up state taken eight ring cycles before a div edge so
+   that the first div edge follows the first reference edge. count_err counts the cycles whose
+   VCO edge count differs from the modulus the logic set, and sign_err the cycles whose charge
+   into the filter has the wrong sign for the phase error, judged against the settled error.
+   power_mw is the mean supply power of the analog blocks over those cycles, with clk_out
+   driving 250 fF. The logic is not in it.
+
+step_err_pct compares the model with the settling run. ``model/step.py`` runs the sampled plant
+with a Python copy of the loop logic from the same blocks and start, and the figure is the rms
+difference of the per-cycle phase errors over pairs 1 to 16, each taken about its own settled
+mean, as a percentage of the step.
 
 The specification allows this two-run route when a closed loop on transistors would take over
-30 minutes a corner. The bench measures it: the ten transistor cycles cost about 8 minutes of
-CPU, which puts a 60-cycle settling run on transistors at about 34 to 38 minutes, so the bench
-takes the route with the behavioural ring and divider (``route = 2``). The route is fixed in
-the bench from that measurement, and every run prints the estimate again.
+30 minutes a corner. The bench measures it: the ten transistor cycles cost 5 to 9 minutes of
+CPU, which puts a settling run of 50 to 60 cycles on transistors at 25 to 45 minutes, so the
+bench takes the route with the behavioural ring and divider (``route = 2``). The route is fixed in
+the bench, and every run prints the estimate again.
 
 .. list-table::
    :header-rows: 1
