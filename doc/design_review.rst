@@ -169,3 +169,20 @@ fault, its severity, the fix and the run or test that covers it.
      - cp bench: updn_spread_pct 48.8% with 8 of 20 seeds outside the trim. Model bench
        gain_err_pct with the worst of 20 seeds: 30.0, 30.0 and 30.5% (LMS stalls at its start).
        Still missed (dtc_gain_error).
+   * - L4
+     - The loop bench takes 22 minutes at tt before the model bench and the corners are added, so
+       CI is at its 30 minutes.
+     - medium
+     - The model bench and the loop bench share one set of block runs (``strobe/blocks.py``,
+       about 5 minutes of one thread a corner), the DTC is measured at 16 codes, and the loop
+       bench runs the model's phase step rather than the whole model.
+     - ``.ci/run`` on a clean clone: 44.6 minutes (2,674 s) of wall time on 8 cores, recorded in the datasheet.
+   * - L5
+     - Sixty reference cycles end the settling run before a 4 MHz loop has settled, and lock_ppm
+       is taken while the error still moves.
+     - medium
+     - The settling run goes on in pieces of four cycles until the last 24 errors lie within
+       2 ps rms of their line, drift under 3 ps, and agree with the window before within 3 ps,
+       with a cap of 100 cycles; the bench prints the cycles run and the criterion's figures.
+     - Loop bench at every corner (settle_cycles, settled, settle_spread_ps, settle_drift_ps):
+       93 cycles, settled, 1.43 ps rms and 1.46 ps drift at tt; 89 cycles, settled, 0.79 and 0.61 ps at ff; at ss the run reached its 100-cycle cap with 1.14 ps rms and 2.13 ps drift but means 3 ps or more apart, so it is printed as not settled (settled = 0) and lock_ppm (23.2) is taken over its last window.
