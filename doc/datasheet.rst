@@ -267,14 +267,14 @@ is an estimate.
      - 16.3
      - ≤ 5
    * - frac_spur_dbc, worst word after LMS
-     - -7.3
-     - -41.7
-     - -3.1
+     - -26.6
+     - -41.8
+     - -4.2
      - ≤ -32
    * - gain_err_pct, worst of +30% and -30% starts
      - 30.0
      - 30.0
-     - 30.5
+     - 30.0
      - ≤ 2
    * - bl_err_pct, noise bandwidth against the closed form
      - 4.5
@@ -287,8 +287,8 @@ is an estimate.
      - 1.6
      - ≤ 10
    * - relock_us, 3.2 to 4.8 GHz and back
-     - none
-     - 5.96
+     - 6.74
+     - 6.01
      - none
      - ≤ 10
    * - switch_gain_err_pct
@@ -297,12 +297,13 @@ is an estimate.
      - 10.5
      - ≤ 2
 
-These come from ``signoff sim signoff/vista_strobe.toml model --corner C`` at each corner, run
-on the rescaled ring before the held-wide PFD was merged. The bandwidth, margin, lock time, noise
+These come from the ``signoff run`` of the clean-clone ``.ci/run`` described under Closed loop.
+relock_us at tt and ss is from ``signoff sim signoff/vista_strobe.toml model --corner C`` on the
+same tree, since sign-off does not print a row's values while one corner has none. The bandwidth, margin, lock time, noise
 bandwidth and MASH rows are met at every corner. The gain error stays at its start because the
 worst pump seed (UP about 5 times DN at tt) lies outside the trim, so its static offset holds
 the sense bit on one side and sign-LMS cannot move K. The fractional spur and the rate switch
-follow from that, and at tt and ff the loop does not return to 100 ppm after the switch, so no
+follow from that, and at ff the loop does not return to 100 ppm after the switch, so no
 relock time is printed. At ss the same seed stays inside the trim and the spur is met.
 
 Phase noise (estimate)

@@ -9,6 +9,6 @@ that the bench was first run on has a smaller bow and passed.
 The cause is the DTC's bow, not the logic. Sign-LMS finds the K that best fits the codes in
 use, which run up to 2K/N, and the measured curve sags at mid-code, so the best K at N = 12.8
 and at N = 19.2 differs by about 1%. The logic keeps K across the switch as it should, and LMS
-then moves it to the new rate's best fit. Not mended yet. A second LMS coefficient for the bow,
-or a bound on the case that follows the measured difference of the two best K, would each
-remove the miss; until then ``logic_bench`` stays on the pending list with its figure.
+then moves it to the new rate's best fit. Not mended yet. A second LMS coefficient that
+cancels the bow would bring the two best values together. Until then ``logic_bench`` stays on
+the pending list with its figure.
