@@ -1,5 +1,6 @@
 """Divider chain and output buffer testbench."""
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -19,11 +20,15 @@ CONTROL_R = "1k"
 CONTROL_C = "1p"
 STEP = 1.5e-12
 
-# Ten warm-up cycles cover the bias start-up, which takes about 20 ns at ss.
-WARMUP = [16] * 10
+# Seven warm-up cycles cover the bias start-up. The ring is within 0.1% of its
+# final frequency after five at every corner (about 20 ns at ss).
+WARMUP = [16] * 7
 WARMUP_SLIP = 3
 MODULI = list(range(11, 22))
-REPEAT = 3
+
+# Each modulus runs twice, once entered from the modulus below and once from
+# itself. A third cycle would repeat the second from the same state.
+REPEAT = 2
 STEPS = [15, 16, 15, 16, 16, 15, 15, 16, 17, 14, 18, 15, 16, 13, 16]
 TAIL = [16, 16, 16]
 SETTLED_PCT = 1.0
@@ -179,6 +184,16 @@ def score_divider(corner, data):
 
     delay, spread = divcount.clock_to_div(clock, div[first:])
     power = measure.mean_power(time, wave["idd"], corner.vdd, div[first], div[-1])
+
+    # share of the run in each part of the sequence
+    steps_from = first + len(MODULI) * REPEAT
+    tail_from = steps_from + len(STEPS)
+    if tail_from >= div.size:
+        raise measure.MeasurementError(f"only {div.size} div edges, the steps end at edge {tail_from}")
+    shares = divcount.point_shares(time, [time[0], div[first], div[steps_from], div[tail_from], time[-1]])
+    print("divider run by part: " + ", ".join(
+        f"{part} {share * 100:.0f}%" for part, share in zip(("warm-up", "moduli", "steps", "tail"), shares)),
+        file=sys.stderr)
     return {
         "moduli_failed": len(failed),
         "cycles_checked": int(sum(checked.values())),
@@ -261,11 +276,21 @@ def run_obuf(corner, frequency, name):
     }
 
 
+def timed(seconds, name, run, *args):
+    start = clock.monotonic()
+    result = run(*args)
+    seconds[name] = clock.monotonic() - start
+    return result
+
+
 def main(figures):
     corner = spice.Corner()
-    figures.update(run_divider(corner))
-    fast = run_obuf(corner, OBUF_FAST_HZ, "obuf_fast")
-    slow = run_obuf(corner, OBUF_POWER_HZ, "obuf_power")
+    seconds = {}
+    figures.update(timed(seconds, "divider", run_divider, corner))
+    fast = timed(seconds, "obuf_fast", run_obuf, corner, OBUF_FAST_HZ, "obuf_fast")
+    slow = timed(seconds, "obuf_power", run_obuf, corner, OBUF_POWER_HZ, "obuf_power")
+    print("div runs: " + ", ".join(f"{name} {value:.1f} s" for name, value in seconds.items()),
+          file=sys.stderr)
     figures.update({
         "obuf_rise_ps": fast["rise_ps"],
         "obuf_fall_ps": fast["fall_ps"],

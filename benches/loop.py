@@ -9,7 +9,7 @@ import numpy as np
 
 from model.step import phase_step
 from strobe import bench, cosim, loop, measure, spice
-from strobe.blocks import measure as measure_blocks
+from strobe.blocks import loop_measure
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 250e6
@@ -57,7 +57,7 @@ LOGIC_DELAY = 100e-12
 # analog step short of an output event; the rest of each delay is an XSPICE buffer.
 COSIM_DELAY = 30e-12
 
-# Settling with a behavioural ring and divider, then ten cycles on transistors. The
+# Settling with a behavioural ring and divider, and ten cycles on transistors. The
 # route was chosen from the measured cost of a transistor settling run at tt (about 34
 # to 38 minutes against the 30 allowed). Every run prints the estimate again, and the
 # route stays fixed so that the machine's load cannot change what CI runs.
@@ -322,13 +322,6 @@ def reset_levels(k_steps):
     return levels
 
 
-def settle_data_of(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, folder):
-    """A three-cycle settling run with the reference at DELAY, as edge data."""
-    spice.run(settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, 3, "probe"),
-              folder, "probe")
-    return settle_data(Path(folder) / "probe.raw")
-
-
 def place_reference(refd, div, probe_delay, error):
     """Delay of the reference source that puts the first refd edge ERROR ahead of the first div edge.
 
@@ -399,8 +392,8 @@ def run(figures):
     target = N_RATIO * FREF
     wall = time.monotonic()
 
-    # The model's block runs give the presets and the behavioural parts
-    blocks = measure_blocks(corner, folder / "blocks")
+    # Block runs give the presets and the behavioural parts
+    blocks = loop_measure(corner, folder / "blocks")
     band, ring, vctrl, step, ring_delay = block_figures(blocks, vdd, target)
     blocks_cpu = cpu_minutes()
     k_steps = TREF / step
@@ -408,6 +401,7 @@ def run(figures):
         raise LoopError(f"the DTC step of {step * 1e12:.3f} ps cannot span two periods")
     figures.update(band=band, vctrl_preset_v=vctrl, dtc_step_ps=step * 1e12, k_preset=k_steps,
                    clock_to_div_ps=ring_delay * 1e12)
+    walls = {"blocks": time.monotonic() - wall}
     print(f"blocks: band {band}, vctrl {vctrl:.4f} V, DTC step {step * 1e12:.3f} ps, K {k_steps:.1f}",
           file=sys.stderr)
 
@@ -432,6 +426,41 @@ def run(figures):
     def deck(delay, cycles, name):
         return settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, cycles, name)
 
+    # The transistor run starts from the same preset, not from the settled filter, so it
+    # runs beside the settling run. The settled vctrl lay within 0.06 mV of the preset at
+    # every corner, and the settled error is needed only to judge the signs afterwards.
+    worker = bench.Worker(transistor_cycles, corner, folder / "transistor", presets, band, reset, start,
+                          {"xdut.vctrl": vctrl, "xdut.xlf.c1_top": vctrl})
+    forked = time.monotonic()
+    try:
+        errors, settled_offset = settle(deck, vdd, folder, probe_delay, figures)
+        settle_cpu = cpu_minutes()
+        walls["settling"] = time.monotonic() - forked
+        transistor = worker.result()
+    finally:
+        worker.stop()
+    walls["transistor"] = transistor.pop("wall_s")
+    print("wall: " + ", ".join(f"{name} {seconds / 60:.1f} min" for name, seconds in walls.items())
+          + ", the last two side by side", file=sys.stderr)
+
+    # The pump and PFD settle the loop at a static phase offset (their mismatch before
+    # trim), so a correction's sign is judged against the settled error, and cycles
+    # closer to it than SIGN_MARGIN, where the offset alone decides the sign, are not.
+    sign_err, judged = loop.sign_errors(transistor.pop("errors") - settled_offset, transistor.pop("charges"),
+                                        SIGN_MARGIN)
+    figures.update(transistor, sign_judged=judged, sign_err=sign_err)
+    transistor_cpu = figures["transistor_cpu_min"]
+    figures.update(full_transistor_estimate_min=transistor_cpu * figures["settle_cycles"] / TRANSISTOR_RUN_CYCLES,
+                   route=ROUTE, blocks_cpu_min=blocks_cpu, settle_cpu_min=settle_cpu - blocks_cpu,
+                   bench_cpu_min=cpu_minutes(),
+                   bench_wall_min=(time.monotonic() - wall) / 60)
+    figures["step_err_pct"] = step_response_error(blocks, band, vctrl, k_steps, errors)
+
+
+def settle(deck, vdd, folder, probe_delay, figures):
+    """Place the reference, run until settled, and return the phase errors and the settled error."""
+    settle_folder = folder / "settle"
+
     def second_pair_error(delay, name):
         spice.run(deck(delay, 3, name), settle_folder, name)
         _, _, errors = settle_errors(settle_folder / f"{name}.raw", vdd, delay)
@@ -439,8 +468,8 @@ def run(figures):
             raise LoopError(f"{name}: fewer than two edge pairs")
         return errors[1]
 
-    data = settle_data_of(corner, vvp, outputs, ring, ring_delay, band, reset, start, probe_delay,
-                          settle_folder)
+    spice.run(deck(probe_delay, 3, "probe"), settle_folder, "probe")
+    data = settle_data(settle_folder / "probe.raw")
     ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
                                 START_ERROR)
     for attempt in range(PLACE_STEPS):
@@ -470,40 +499,31 @@ def run(figures):
     spread, drift = loop.window_figures(window, TREF)
     lock_ppm = loop.frequency_error_ppm(window, TREF)
     end = data["time"][-1]
-    state = {name: float(np.interp(end, data["time"], data[name]))
-             for name in ("vctrl", "nbias", "pbias", "c1_top")}
     np.savetxt(folder / "settle_errors.txt", np.column_stack([times, errors]),
                header="refd edge (s), div minus refd (s)")
     grid = np.linspace(data["time"][0], end, 4001)
     np.savetxt(folder / "settle_vctrl.txt", np.column_stack([grid, np.interp(grid, data["time"], data["vctrl"])]),
                header="time (s), vctrl (V)")
     settled_offset = float(np.mean(window))
-    settle_cycles = errors.size
     figures.update(first_pair_error_ps=errors[0] * 1e12, start_error_ps=errors[1] * 1e12,
-                   settle_cycles=settle_cycles,
+                   settle_cycles=errors.size,
                    settled=int(settled(settle_folder / "settle.raw")),
                    settle_spread_ps=spread * 1e12, settle_drift_ps=drift * 1e12,
-                   settled_error_ps=settled_offset * 1e12, vctrl_settled_v=state["vctrl"])
-    settle_cpu = cpu_minutes()
-
-    transistor_cycles(corner, folder / "transistor", presets, band, reset, start, state, settled_offset,
-                      figures)
-    transistor_cpu = figures["transistor_cpu_min"]
-    figures.update(full_transistor_estimate_min=transistor_cpu * settle_cycles / TRANSISTOR_RUN_CYCLES,
-                   route=ROUTE, blocks_cpu_min=blocks_cpu, settle_cpu_min=settle_cpu - blocks_cpu,
-                   bench_cpu_min=cpu_minutes(),
-                   bench_wall_min=(time.monotonic() - wall) / 60, lock_ppm=abs(lock_ppm))
-    figures["step_err_pct"] = step_response_error(blocks, band, vctrl, k_steps, errors)
+                   settled_error_ps=settled_offset * 1e12, vctrl_settled_v=float(data["vctrl"][-1]),
+                   lock_ppm=abs(lock_ppm))
+    return errors, settled_offset
 
 
-def transistor_cycles(corner, tran_folder, presets, band, reset, start, state, settled_offset, figures):
-    """Whole loop on transistors: a power-up run with the filter at its settled level
-    gives the start state, a short probe run places the reference, then the cycles."""
+def transistor_cycles(corner, tran_folder, presets, band, reset, start, filter_state):
+    """Whole loop on transistors: a power-up run with the filter at FILTER_STATE gives the
+    start state, a short probe run places the reference, then the cycles. Returns the
+    figures, and the phase errors and filter charges whose signs are judged against the
+    settled error."""
+    wall = time.monotonic()
     vdd = corner.vdd
     outputs = [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     _, logic_lines = cosim.build(tran_folder, presets,
                                  nodes={n: f"{n}_x" for n in [f"p{i}" for i in range(5)] + outputs})
-    filter_state = {"xdut.vctrl": state["vctrl"], "xdut.xlf.c1_top": state["c1_top"]}
     spice.run(transistor_deck(corner, None, band, reset, filter_state, 1.0, 0, "top_op"),
               tran_folder, "top_op")
     begin = start_time(tran_folder / "top_op.raw", vdd)
@@ -561,16 +581,11 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, state, s
         before = np.interp(t - 0.3e-9, data["time"], charge)
         after = np.interp(t + 1.5e-9, data["time"], charge)
         charges.append(after - before)
-    # The pump and PFD settle the loop at a static phase offset (their mismatch before
-    # trim), so a correction's sign is judged against the settled error, and cycles
-    # closer to it than SIGN_MARGIN, where the offset alone decides the sign, are not.
-    sign_err, judged = loop.sign_errors(errors_on[:pairs] - settled_offset, charges, SIGN_MARGIN)
     power = measure.mean_power(data["time"], data["idd"], vdd, times[0], times[pairs - 1])
-
-    figures.update(first_error_ps=errors_on[0] * 1e12, count_judged=len(moduli), sign_judged=judged,
-                   transistor_cpu_min=transistor_cpu, cycles_max_step_ps=cycles_step * 1e12,
-                   count_err=count_err, sign_err=sign_err,
-                   power_mw=power * 1e3)
+    return {"first_error_ps": errors_on[0] * 1e12, "count_judged": len(moduli),
+            "transistor_cpu_min": transistor_cpu, "cycles_max_step_ps": cycles_step * 1e12,
+            "count_err": count_err, "power_mw": power * 1e3,
+            "errors": errors_on[:pairs], "charges": charges, "wall_s": time.monotonic() - wall}
 
 
 if __name__ == "__main__":

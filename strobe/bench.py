@@ -1,4 +1,6 @@
-"""Figure printing and exit status of the command benches."""
+"""Figure printing, exit status and a second worker for the command benches."""
+import multiprocessing
+import signal
 import sys
 
 import numpy as np
@@ -36,3 +38,53 @@ def main(name, run, errors=()):
             print(f"found before the failure: {figure} = {value}", file=sys.stderr)
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+class Worker:
+    """FUNCTION(*ARGS) in a forked process, so that a bench keeps two ngspice runs going.
+
+    result() waits for its return value or raises its error; stop() ends a worker whose
+    result is no longer wanted. Fork it before the bench starts a thread of its own.
+    """
+
+    def __init__(self, function, *args):
+        context = multiprocessing.get_context("fork")
+        self.receive, send = context.Pipe(duplex=False)
+        self.process = context.Process(target=_work, args=(send, function, args))
+        self.process.start()
+        send.close()
+
+    def result(self):
+        try:
+            kind, value = self.receive.recv()
+        except EOFError:
+            self.process.join()
+            raise RuntimeError(f"worker quit with exit code {self.process.exitcode} and no result") from None
+        self.process.join()
+        if kind == "error":
+            raise value
+        return value
+
+    def stop(self):
+        if self.process.is_alive():
+            self.process.terminate()
+        self.process.join()
+        self.receive.close()
+
+
+def _quit(number, frame):
+    raise SystemExit(1)
+
+
+def _work(send, function, args):
+    # SIGTERM becomes SystemExit, so subprocess.run kills the ngspice run it is waiting on
+    signal.signal(signal.SIGTERM, _quit)
+    try:
+        message = ("result", function(*args))
+    except Exception as error:
+        message = ("error", error)
+    try:
+        send.send(message)
+    except Exception:
+        send.send(("error", RuntimeError(f"{type(message[1]).__name__}: {message[1]}")))
+    send.close()

@@ -7,6 +7,7 @@ import numpy as np
 
 from model.blocks import Blocks, Divider, Dtc, Filter, Pump, Ring
 from strobe import div, dtc, mismatch, pfd, pump, spice, vco
+from strobe.bench import Worker
 from strobe.measure import MeasurementError
 
 FREF = 250e6
@@ -104,15 +105,17 @@ def dtc_delays(corner, folder, seed=None):
     return [int(codes[i]) for i in order], [float(found[i]) for i in order]
 
 
-def delay_line(corner, folder):
+def delay_line(corner, folder, seeds=dtc.SEEDS):
     codes, delay = dtc_delays(corner, folder)
-    seeds = {seed: dtc_delays(corner, folder, seed)[1] for seed in dtc.SEEDS}
+    seeds = {seed: dtc_delays(corner, folder, seed)[1] for seed in seeds}
     for values in [delay, *seeds.values()]:
         dtc.transfer(dict(zip(codes, values)))
     return Dtc(codes=codes, delay=delay, seeds=seeds)
 
 
-def charge_pump(corner, folder):
+def charge_pump(corner, folder, seeds=PUMP_SEEDS, sense=True):
+    """Pump record from the trim sweep without mismatch, the mismatch SEEDS and, with
+    SENSE, the sense flip-flop's offset (left at the record's default otherwise)."""
     held = sum(vco.WINDOW) / 2
     nominal = pump.currents(corner, corner.netlist, folder, "nominal", held, pump_cases(TRIM_CODES))
     up = nominal["up"]
@@ -120,7 +123,7 @@ def charge_pump(corner, folder):
     source = corner.netlist.read_text()
     folder.mkdir(parents=True, exist_ok=True)
     up_a, dn_a = {}, {}
-    for seed in PUMP_SEEDS:
+    for seed in seeds:
         text, _ = mismatch.apply(source, PUMP_CELLS, seed)
         netlist = folder / f"cells_seed{seed}.spice"
         netlist.write_text(text)
@@ -130,15 +133,19 @@ def charge_pump(corner, folder):
                         *((f"seed {s} dn", v) for s, v in dn_a.items())]:
         if not value > 0:
             raise MeasurementError(f"pump {name} current {value:.3g} A is not positive")
+    offset = {"sense_offset_s": pfd.sense_offset(corner, folder / "sense")} if sense else {}
     return Pump(unit_a=(up + trims[TRIM]) / 2 / (8 + ICP), up_a=up_a, dn_a=dn_a,
                 trim_step=pump.trim_step(list(TRIM_CODES), trims, TRIM),
-                sense_offset_s=pfd.sense_offset(corner, folder / "sense"),
-                held_v=held, trim_a=trims)
+                held_v=held, trim_a=trims, **offset)
 
 
 def loop_filter(corner, folder):
     r, c1, c2 = pump.filter_values(corner.netlist.read_text(), corner.rscale, corner.cscale)
     return Filter(r=r, c1=c1, c2=c2, precharge_v=pump.precharge_levels(corner, folder))
+
+
+def divider(corner, folder):
+    return Divider(delay_s=div.delay(corner, folder, LOCK_FREQUENCY), frequency_hz=LOCK_FREQUENCY)
 
 
 def cpu_seconds():
@@ -158,8 +165,7 @@ def measure_blocks(corner, folder):
         parts[name] = run(corner, folder / name)
         cpu[name] = cpu_seconds() - before
     before = cpu_seconds()
-    parts["divider"] = Divider(delay_s=div.delay(corner, folder / "divider", LOCK_FREQUENCY),
-                               frequency_hz=LOCK_FREQUENCY)
+    parts["divider"] = divider(corner, folder / "divider")
     cpu["divider"] = cpu_seconds() - before
     blocks = Blocks(corner=corner.name, vdd=corner.vdd, temp=corner.temp, fref=FREF, **parts)
     blocks.check()
@@ -171,4 +177,29 @@ def measure(corner, folder):
     blocks, cpu = measure_blocks(corner, folder)
     print("blocks cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items())
           + f", total {sum(cpu.values()):.1f} s", file=sys.stderr)
+    return blocks
+
+
+def loop_measure(corner, folder):
+    """The block runs that the loop bench reads, the ring's band table in a second process.
+
+    The loop takes its presets from the ring, the DTC without mismatch and the divider, and
+    its model step response runs the plant without mismatch, where the sense offset only
+    reaches the LMS that the step response leaves out. So the DTC seeds, the sense run and
+    all but one pump seed are left out. The one seed is there because the record's check
+    wants a pump seed.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    worker = Worker(ring, corner, folder / "ring")
+    try:
+        parts = {"dtc": delay_line(corner, folder / "dtc", seeds=()),
+                 "pump": charge_pump(corner, folder / "pump", seeds=PUMP_SEEDS[:1], sense=False),
+                 "filter": loop_filter(corner, folder / "filter"),
+                 "divider": divider(corner, folder / "divider")}
+        parts["ring"] = worker.result()
+    finally:
+        worker.stop()
+    blocks = Blocks(corner=corner.name, vdd=corner.vdd, temp=corner.temp, fref=FREF, **parts)
+    blocks.check()
     return blocks

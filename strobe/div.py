@@ -128,6 +128,24 @@ def first_scored(expected, modulus, least_before):
     return int(found[0])
 
 
+def point_shares(time, bounds):
+    """Share of a run's time points in each span between successive BOUNDS.
+
+    The solver's cost goes with its time points, so this splits a run's wall
+    time between the parts of its stimulus.
+    """
+    time = np.asarray(time, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise MeasurementError("time points must be finite and in order")
+    if bounds.ndim != 1 or bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasurementError("span bounds must rise strictly")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise MeasurementError("a span bound lies outside the run")
+    points = np.diff(np.searchsorted(time, bounds))
+    return points / points.sum()
+
+
 def delay_deck(corner, frequency, cycles, modulus=16):
     """The divider chain clocked at FREQUENCY through two inverters, div with one PFD input's load."""
     vdd = corner.vdd

@@ -1,4 +1,5 @@
 import io
+import os
 
 import numpy as np
 import pytest
@@ -49,3 +50,42 @@ def test_main_lets_an_unknown_error_through():
 
     with pytest.raises(KeyError):
         bench.main("check", run)
+
+
+def _twice(value):
+    return 2 * value
+
+
+def _fail(message):
+    raise MeasurementError(message)
+
+
+def _sleep():
+    import time
+    time.sleep(60)
+
+
+def test_worker_returns_its_result():
+    worker = bench.Worker(_twice, np.arange(3))
+    assert list(worker.result()) == [0, 2, 4]
+    worker.stop()
+
+
+def test_worker_raises_its_error():
+    worker = bench.Worker(_fail, "no edges")
+    with pytest.raises(MeasurementError, match="no edges"):
+        worker.result()
+    worker.stop()
+
+
+def test_stopped_worker_ends_at_once():
+    worker = bench.Worker(_sleep)
+    worker.stop()
+    assert worker.process.exitcode not in (None, 0)
+
+
+def test_worker_that_dies_raises():
+    worker = bench.Worker(os._exit, 3)
+    with pytest.raises(RuntimeError, match="exit code 3"):
+        worker.result()
+    worker.stop()

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -295,3 +296,56 @@ def test_garbled_record_raises(tmp_path):
     path.write_text(CASE.read_text().replace('"ring"', '"rung"'))
     with pytest.raises(BlocksError):
         Blocks.load(path)
+
+
+# the loop bench's own block runs
+
+def test_loop_record_leaves_out_what_the_loop_does_not_read(monkeypatch, tmp_path):
+    record = Blocks.load(CASE)
+    asked = {}
+
+    def delay_line(corner, folder, seeds):
+        asked["dtc seeds"] = tuple(seeds)
+        return dataclasses.replace(record.dtc, seeds={})
+
+    def charge_pump(corner, folder, seeds, sense):
+        asked["pump seeds"], asked["sense"] = tuple(seeds), sense
+        return record.pump
+
+    monkeypatch.setattr(blocks, "ring", lambda corner, folder: record.ring)
+    monkeypatch.setattr(blocks, "delay_line", delay_line)
+    monkeypatch.setattr(blocks, "charge_pump", charge_pump)
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner, folder: record.filter)
+    monkeypatch.setattr(blocks, "divider", lambda corner, folder: record.divider)
+    found = blocks.loop_measure(Corner(), tmp_path)
+    assert asked == {"dtc seeds": (), "pump seeds": (1,), "sense": False}
+    assert found.ring == record.ring and found.dtc.delay == record.dtc.delay and not found.dtc.seeds
+
+
+def test_loop_record_fails_with_its_ring_run(monkeypatch, tmp_path):
+    def broken(corner, folder):
+        raise SimulationError("band07: ngspice failed")
+
+    monkeypatch.setattr(blocks, "ring", broken)
+    monkeypatch.setattr(blocks, "delay_line", lambda *args, **kwargs: None)
+    monkeypatch.setattr(blocks, "charge_pump", lambda *args, **kwargs: None)
+    monkeypatch.setattr(blocks, "loop_filter", lambda *args: None)
+    monkeypatch.setattr(blocks, "divider", lambda *args: None)
+    with pytest.raises(SimulationError, match="band07"):
+        blocks.loop_measure(Corner(), tmp_path)
+
+
+def test_pump_record_without_the_sense_run(monkeypatch, tmp_path):
+    corner = Corner()
+    corner.netlist = tmp_path / "cells.spice"
+    corner.netlist.write_text(".subckt cp a b\nN1 a b 0 0 nmos_rvt\n.ends\n.subckt pfd a\nN2 a 0 0 0 nmos_rvt\n.ends\n")
+    lines = "up = 5.1e-05\n" + "".join(f"dn{code} = -{(4.5 + 0.05 * code) * 1e-5:.6g}\n" for code in range(32))
+    monkeypatch.setattr(pump, "run", lambda *args: lines)
+
+    def no_sense(*args):
+        raise AssertionError("the sense run was asked for")
+
+    monkeypatch.setattr(pfd, "sense_offset", no_sense)
+    found = blocks.charge_pump(corner, tmp_path, seeds=(1,), sense=False)
+    assert found.sense_offset_s == 0.0 and list(found.up_a) == [1]
+    assert found.unit_a == pytest.approx((5.1e-5 + 5.3e-5) / 2 / 16)
