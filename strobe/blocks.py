@@ -153,20 +153,30 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure_blocks(corner, folder):
-    """Blocks record of CORNER from its block runs in FOLDER, with the CPU each run took."""
+def timed(run, *args):
+    """RUN(*ARGS) and the CPU seconds of the ngspice runs it waited for."""
+    before = cpu_seconds()
+    result = run(*args)
+    return result, cpu_seconds() - before
+
+
+def measure_blocks(corner, folder, dtc_seeds=dtc.SEEDS, pump_seeds=PUMP_SEEDS, sense=True):
+    """Blocks record of CORNER from its block runs in FOLDER, with the CPU each run took.
+
+    The ring's band table runs in a second process beside the others.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cpu = {}
-    parts = {}
-    for name, run in (("ring", ring), ("dtc", delay_line), ("pump", charge_pump),
-                      ("filter", loop_filter)):
-        before = cpu_seconds()
-        parts[name] = run(corner, folder / name)
-        cpu[name] = cpu_seconds() - before
-    before = cpu_seconds()
-    parts["divider"] = divider(corner, folder / "divider")
-    cpu["divider"] = cpu_seconds() - before
+    worker = Worker(timed, ring, corner, folder / "ring")
+    try:
+        parts, cpu = {}, {}
+        parts["dtc"], cpu["dtc"] = timed(delay_line, corner, folder / "dtc", dtc_seeds)
+        parts["pump"], cpu["pump"] = timed(charge_pump, corner, folder / "pump", pump_seeds, sense)
+        parts["filter"], cpu["filter"] = timed(loop_filter, corner, folder / "filter")
+        parts["divider"], cpu["divider"] = timed(divider, corner, folder / "divider")
+        parts["ring"], cpu["ring"] = worker.result()
+    finally:
+        worker.stop()
     blocks = Blocks(corner=corner.name, vdd=corner.vdd, temp=corner.temp, fref=FREF, **parts)
     blocks.check()
     return blocks, cpu
@@ -174,14 +184,11 @@ def measure_blocks(corner, folder):
 
 def measure(corner, folder):
     """The loop model's block parameters at CORNER, noise left at its default."""
-    blocks, cpu = measure_blocks(corner, folder)
-    print("blocks cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items())
-          + f", total {sum(cpu.values()):.1f} s", file=sys.stderr)
-    return blocks
+    return logged(*measure_blocks(corner, folder))
 
 
 def loop_measure(corner, folder):
-    """The block runs that the loop bench reads, the ring's band table in a second process.
+    """The block runs that the loop bench reads.
 
     The loop takes its presets from the ring, the DTC without mismatch and the divider, and
     its model step response runs the plant without mismatch, where the sense offset only
@@ -189,17 +196,10 @@ def loop_measure(corner, folder):
     all but one pump seed are left out. The one seed is there because the record's check
     wants a pump seed.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    worker = Worker(ring, corner, folder / "ring")
-    try:
-        parts = {"dtc": delay_line(corner, folder / "dtc", seeds=()),
-                 "pump": charge_pump(corner, folder / "pump", seeds=PUMP_SEEDS[:1], sense=False),
-                 "filter": loop_filter(corner, folder / "filter"),
-                 "divider": divider(corner, folder / "divider")}
-        parts["ring"] = worker.result()
-    finally:
-        worker.stop()
-    blocks = Blocks(corner=corner.name, vdd=corner.vdd, temp=corner.temp, fref=FREF, **parts)
-    blocks.check()
+    return logged(*measure_blocks(corner, folder, dtc_seeds=(), pump_seeds=PUMP_SEEDS[:1], sense=False))
+
+
+def logged(blocks, cpu):
+    print("blocks cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items())
+          + f", total {sum(cpu.values()):.1f} s", file=sys.stderr)
     return blocks

@@ -125,3 +125,23 @@ def test_first_scored_fails_on_a_short_warmup_or_a_missing_modulus():
         div.first_scored([16] * 10 + [12, 12], 11, 7)
     with pytest.raises(MeasurementError):
         div.first_scored([[16, 11]], 11, 0)
+
+
+def test_point_shares_follow_the_step_density():
+    # coarse steps for the first 10 ns, four times finer for the next 10 ns
+    time = np.concatenate([np.arange(0, 10e-9, 1e-12), np.arange(10e-9, 20e-9 + 1e-15, 0.25e-12)])
+    shares = div.point_shares(time, [0.0, 10e-9, 20e-9])
+    assert shares == pytest.approx([0.2, 0.8], abs=1e-3)
+    assert div.point_shares(time, [0.0, 5e-9, 20e-9]) == pytest.approx([0.1, 0.9], abs=1e-3)
+
+
+@pytest.mark.parametrize("time, bounds", [
+    (np.linspace(0, 1e-9, 11), [0.0, 2e-9]),
+    (np.linspace(0, 1e-9, 11), [0.5e-9, 0.2e-9]),
+    (np.linspace(0, 1e-9, 11), [0.5e-9]),
+    (np.array([0.0, 2e-10, 1e-10, 1e-9]), [0.0, 1e-9]),
+    (np.array([0.0, np.nan, 1e-9]), [0.0, 1e-9]),
+])
+def test_point_shares_refuse_bad_spans(time, bounds):
+    with pytest.raises(MeasurementError):
+        div.point_shares(time, bounds)
