@@ -8,7 +8,19 @@ a command bench (it reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` through
 ``Blocks.save`` writes as JSON. The noise part of the record is left at its
 default, since the noise estimate fills it. The model and loop benches both
 call it at every corner, so the runs are kept to a few minutes of one thread,
-and the CPU time of each part is printed to stderr.
+and the CPU time of each part is printed to stderr. The ring's band table runs
+in a second process beside the other parts, since it takes about half of the
+CPU time, and two ngspice runs go on at once.
+
+The loop bench calls ``strobe.blocks.loop_measure(corner, folder)`` instead,
+which makes only the runs it reads. It takes its band, vctrl preset and
+behavioural ring from the ring, K from the DTC without mismatch and the
+clock-to-div delay from the divider, and its model step response runs the
+plant without mismatch and without LMS, where the sense offset would only
+reach the LMS. So the DTC seeds, the sense runs and 19 of the 20 pump seeds
+are left out. One pump seed stays because the record's check wants one. At tt
+this cuts the runs from about 300 s to about 200 s of CPU, and the wall time
+to that of the ring.
 
 Runs
 ----

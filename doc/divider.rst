@@ -88,14 +88,23 @@ up. The VCO output drives the divider and the output buffer with its 250 fF, and
 prints the ring frequency over the scored cycles as ``clock_ghz``.
 
 A d_state machine clocked by div sets p through a dac_bridge, 1 kΩ and one kit inverter per bit,
-so p changes about 265 ps after each div edge. The sequence runs three cycles of each modulus
-from 11 to 21 and then steps 15, 16, 15, 16, 16, 15 and a few others. Ten warm-up cycles at 16
-are not scored, because the bias cell takes up to about 20 ns to settle at ss. A start-up pulse
+so p changes about 265 ps after each div edge. The sequence runs two cycles of each modulus
+from 11 to 21 and then steps 15, 16, 15, 16, 16, 15 and a few others. The first cycle of each
+modulus is entered from the modulus below and the second from itself, and a third would repeat
+the second from the same state, so the run has no third. Seven warm-up cycles at 16 are not
+scored, because the bias cell takes up to about 20 ns to settle at ss. In the earlier runs with
+ten, the ring was within 0.1% of its final frequency after five at every corner. A start-up pulse
 on div can move the sequence on by a state or two before the ring runs, so scoring begins at the
-first cycle that expects 11, and at least seven warm-up cycles must come before it. The run fails if
+first cycle that expects 11, and at least four warm-up cycles must come before it. The run fails if
 the ring frequency over the first scored cycles differs from the last by more than 1%. The
 transient stops when the sequencer reaches its last state, so its length is a count of div
 cycles at every corner.
+
+Almost all of the bench's time is the divider run. Its cost goes with the number of ring cycles,
+since the solver takes about 115 points a cycle at tt and ff and 140 at ss. The bench prints the wall time
+of each run and the share of the divider run's time points in the warm-up, the moduli, the steps
+and the tail. At tt the shorter sequence takes 82,563 points against 108,037 before, and the
+shares are 17, 49, 32 and 2%.
 
 The expected modulus of each cycle is read from the p pins at the div edge that begins it, and
 the cycle counts come from ``strobe.div.count_cycles``. A modulus fails when any of its cycles
@@ -127,11 +136,11 @@ From ``signoff sim signoff/vista_strobe.toml div --corner CORNER``, on the schem
      - 0
      - 0
    * - cycles_checked
-     - 49
+     - 38
      - 49
      - 49
    * - t_clk_to_div_ps
-     - 43.4
+     - 43.2
      - 62.6
      - 31.2
    * - power_mw of the divider at clock_ghz
@@ -150,6 +159,10 @@ From ``signoff sim signoff/vista_strobe.toml div --corner CORNER``, on the schem
      - 0.56
      - 0.58
      - 0.52
+
+The tt column comes from the two-cycle sequence with seven warm-up cycles (466 s of wall time
+on a machine shared with other runs). The ss and ff columns come from the earlier three-cycle
+sequence with ten warm-up cycles and have not been run again.
 
 The chain passes at the ring's top frequency at every corner without a change to the cells.
 The ff run at 11.3 GHz is the hardest case, since the ring gains more speed there than the
