@@ -103,8 +103,33 @@ cycles at every corner.
 Almost all of the bench's time is the divider run. Its cost goes with the number of ring cycles,
 since the solver takes about 115 points a cycle at tt and ff and 140 at ss. The bench prints the wall time
 of each run and the share of the divider run's time points in the warm-up, the moduli, the steps
-and the tail. At tt the shorter sequence takes 82,563 points against 108,037 before, and the
-shares are 17, 49, 32 and 2%.
+and the tail. The shorter sequence takes 0.76 of the points of the earlier one (three cycles of
+each modulus and ten warm-up cycles) at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Divider run
+     - tt
+     - ss
+     - ff
+   * - time points, earlier sequence
+     - 108,037
+     - 128,801
+     - 106,048
+   * - time points, present sequence
+     - 82,563
+     - 98,487
+     - 80,462
+   * - warm-up, moduli, steps, tail
+     - 17, 49, 32, 2%
+     - 17, 48, 32, 2%
+     - 14, 50, 33, 3%
+   * - wall time on a machine shared with other runs
+     - 466 s
+     - 518 s
+     - 550 s
 
 The expected modulus of each cycle is read from the p pins at the div edge that begins it, and
 the cycle counts come from ``strobe.div.count_cycles``. A modulus fails when any of its cycles
@@ -137,12 +162,12 @@ From ``signoff sim signoff/vista_strobe.toml div --corner CORNER``, on the schem
      - 0
    * - cycles_checked
      - 38
-     - 49
-     - 49
+     - 38
+     - 38
    * - t_clk_to_div_ps
      - 43.2
-     - 62.6
-     - 31.2
+     - 62.2
+     - 31.0
    * - power_mw of the divider at clock_ghz
      - 0.044
      - 0.027
@@ -159,10 +184,6 @@ From ``signoff sim signoff/vista_strobe.toml div --corner CORNER``, on the schem
      - 0.56
      - 0.58
      - 0.52
-
-The tt column comes from the two-cycle sequence with seven warm-up cycles (466 s of wall time
-on a machine shared with other runs). The ss and ff columns come from the earlier three-cycle
-sequence with ten warm-up cycles and have not been run again.
 
 The chain passes at the ring's top frequency at every corner without a change to the cells.
 The ff run at 11.3 GHz is the hardest case, since the ring gains more speed there than the
