@@ -75,6 +75,16 @@ def secant_root(points):
     return x1 - q1 * (x1 - x0) / (q1 - q0)
 
 
+def secant_slope(points):
+    """Change of net charge per ps of offset between the last two (offset, charge) points."""
+    if len(points) < 2:
+        raise MeasurementError("need two or more (offset, charge) points")
+    (x0, q0), (x1, q1) = [(float(x), float(q)) for x, q in points[-2:]]
+    if not all(np.isfinite([x0, q0, x1, q1])) or x0 == x1:
+        raise MeasurementError("need two distinct, finite offsets")
+    return (q1 - q0) / (x1 - x0)
+
+
 def ripple_amplitude(time, value, frequency, start, cycles):
     """Fundamental of VALUE at FREQUENCY after the drift between the window's ends is taken out.
 
