@@ -10,7 +10,7 @@ PERIOD = 1 / FREF
 EDGE = 15e-12
 # The pump's mirror gates settle over several cycles once the PFD runs, so the power-up
 # ends with the PFD clocked at zero offset and each offset run needs one cycle to settle.
-POWER_UP_CYCLES = 8
+POWER_UP_CYCLES = 10
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 3
 SEEDS = (1, 2, 3)
@@ -57,17 +57,18 @@ def deck(corner, netlist, offset_ps, name, state=None, warm=False):
     clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"
               + clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1))
     start = dict(state, **{"vctrl": start_level, "xlf.c1_top": start_level})
-    # Without uic the .ic lines clamp every node in an operating point. With uic the kit's
-    # devices kept no charge from their .ic, so a run started off its state and the mirror
-    # gates moved by up to 0.5 V in the first cycle.
     lines = ic_lines(start)
     if warm:
-        # Gear lost the bias core at the first clock edge, so this run uses trap.
+        # Gear, and trap from an operating point, each lost the bias core at the first clock
+        # edge at tt, so this run starts from uic and its first cycles settle the jump.
         clocks += f"\nVhold vctrl 0 {start_level}"
         stop = cycles * PERIOD
-        lines += [f".tran 1p {stop:.6e} 0 5p", ".control", "set filetype=binary", "run",
+        lines += [f".tran 1p {stop:.6e} 0 5p uic", ".control", "set filetype=binary", "run",
                   f"write {name}.raw all", ".endc", ".end"]
     else:
+        # Without uic the .ic lines clamp every node in an operating point. From uic the kit's
+        # devices kept no charge from their .ic, so a run started off its state and the
+        # mirror gates moved by up to 0.5 V in the first cycle.
         lines += [f".tran 0.5p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
                   "run", f"wrdata {name}.txt v(vctrl) v(xlf.c1_top)", ".endc", ".end"]
     return body(corner, netlist, name, clocks, "\n".join(lines))

@@ -8,13 +8,56 @@ voltage and charge sharing stays small. The follower is two five-transistor OTAs
 with an NMOS slvt pair and one with a PMOS slvt pair, since neither pair alone covers vctrl from
 0.15 to 0.50 V at 0.665 V.
 
-The sources have about 0.15 V of headroom at the window edges. We run them at about 0.3 uA per fin
-as stacks of two 40 nm devices, which keeps the current flat to within 6% over the window at tt.
+The sources have about 0.15 V of headroom at the window edges, so they run in weak inversion,
+where a threshold offset moves the current most. Every mirror that sets the UP to DN ratio is
+therefore a stack of devices in series with a resistor at its foot that drops 30 mV. Our
+mismatch model draws one offset for each device, and a stack averages its devices' offsets much
+as a longer channel would. The resistor cuts the effective gm/Id of each stack. The PMOS side
+(UP diode, UP source and DN trim legs) uses stacks of eight and the NMOS side (DN diode and DN
+source) stacks of sixteen, with twice the fins per device of the old two-device stacks, so the
+current per fin is the same in every mirror. The DN diode and source are slvt. With rvt the DN
+diode sat high enough that the trim legs and their select switches lost their headroom once a
+seed's current rose past about 1.5 times nominal, and the ratio compressed
+(doc/failures/cp-dn-path-compression.rst).
+
+The UP diode carries 12.5 uA, a quarter of the UP source, so the large up_gate node settles in
+about a cycle after a kick from the switches. The steering switches are 24-fin lvt, which keeps
+their drop near 25 mV at ss and leaves the sources their headroom at the window edges.
 
 Currents are set in the reference chain, not at the outputs, so the output devices carry no
 select switches. The chain copies nbias into a 5 uA PMOS diode, scales it by icp in a bank of
-selectable PMOS legs, and copies the result into the UP diode. A second bank of legs from the UP
-diode, selected by trim, feeds the DN diode.
+selectable PMOS legs, and copies the result, scaled up by 2.5, into the UP diode. A second bank
+of legs from the UP diode, selected by trim, feeds the DN diode. Only the UP source, the trim
+legs, the DN diode and the DN source set the UP to DN ratio. The UP diode's own offset moves UP
+and DN together, and the reference chain's offsets move the pump current but not the ratio.
+
+.. list-table:: Mirror devices
+   :header-rows: 1
+
+   * - Device
+     - Stack
+     - Fins a device
+     - Current, uA
+   * - UP diode (pmos_rvt)
+     - 8
+     - 80
+     - 12.5
+   * - UP source (pmos_rvt)
+     - 8
+     - 320
+     - 50
+   * - DN trim legs (pmos_rvt)
+     - 8
+     - 2 a unit, 24 units fixed plus 1, 2, 4, 8 and 16 units
+     - 0.3125 a unit
+   * - DN diode (nmos_slvt)
+     - 16
+     - 80
+     - 12.5
+   * - DN source (nmos_slvt)
+     - 16
+     - 320
+     - 50
 
 .. list-table:: Current laws (nominal devices)
    :header-rows: 1
@@ -86,70 +129,130 @@ header is off and the ladder draws only the header's leakage.
 Results
 -------
 
-All figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp --corner tt`` and
-``pump`` at tt), with nbias from a diode-connected unit device fed by 5 uA in the testbench.
+All figures come from the schematic with the cp bench (``signoff sim signoff/vista_strobe.toml
+cp --corner tt``, and ``--corner ss``), with nbias from a diode-connected unit device fed by
+5 uA in the testbench. The cp bench has not been run at ff.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
    * - icp at mid code, uA
-     - 49.6
+     - 49.5
+     - 49.5
    * - icp at codes 0 and 15, uA
-     - 25.4, 70.1
+     - 25.2, 70.3
+     - 25.4, 69.3
    * - largest icp step, %
+     - 12.2
      - 12.1
    * - worst deviation over 0.15 to 0.50 V at mid code, %
-     - 5.8
+     - 4.1
+     - 13.0
+   * - worst deviation over 0.15 to 0.50 V at any code, %
+     - 8.6
+     - 21.2
    * - UP to DN at trim = 16, no mismatch, %
-     - -0.3
+     - -0.2
+     - -0.4
    * - trim range, %
-     - -39.5 to +36.5
+     - -39.9 to +37.2
+     - -39.7 to +36.7
    * - largest trim step, % of nominal
      - 2.5
+     - 2.5
    * - follower offset over the window, mV
-     - 22
-   * - precharge error, %
-     - 0.4
-   * - precharge settling to 1%, ns
-     - 340
-   * - vctrl hold leakage with the pump idle, nA
-     - 1.1
+     - 16
+     - 34
+   * - pump leakage into vctrl, idle, nA
+     - 0.04
+     - 0.18
    * - pump power, mW
-     - 0.073
+     - 0.078
+     - 0.074
    * - UP to DN spread with 15 mV mismatch, seeds 1 to 20, 1 sigma, %
-     - 48.8
+     - 9.2
+     - 6.8
+   * - mean UP to DN over the seeds, %
+     - +1.0
+     - +0.7
    * - worst seed's UP to DN, %
-     - 136
+     - 25.8
+     - 18.9
+   * - trim code of the worst seed
+     - 26
+     - 23
    * - seeds outside the trim range
-     - 8
+     - 0
+     - 0
    * - seeds whose DN current steps back at a carry
-     - 13
+     - 5
+     - 2
 
 The spread run sets the operating point of the cp alone at vctrl = 0.325 V for each seed, UP at
 trim = 16 and then DN at every trim code, and takes the code whose DN current comes closest to UP.
-With the held wide latch in the PFD and the scaled ring (Kvco 1.79 GHz/V in band 16), the pump
-bench finds, over seeds 1 to 3 before trim, a worst reference spur of -77.7 dBc at tt (``signoff
-sim signoff/vista_strobe.toml pump --corner tt``, schematic), and the seeds balance between -38
-and +45 ps. With the earlier ring it gave -73.8 dBc at tt, -79.9 dBc at ss and -68.3 dBc at ff.
-The ss and ff corners have not been run with the scaled ring. Each seed starts from uic at the end
-of a 40 ns power-up run with both clocks held, because ngspice finds no DC operating point once
-the PFD's flip-flops hold their state. The power-up run uses gear (see
-doc/failures/pump-power-up-trap.rst).
+The worst of the 20 seeds needs 10 codes from the middle at tt, so every seed has five codes or
+more to spare at the ends of the range. At ss the UP current falls 13.0% from its centre value at
+vctrl = 0.50 V and DN 11.2% at 0.15 V (the old two-device cell lost 15.7% and 10.3% there).
+
+The pump bench (``signoff sim signoff/vista_strobe.toml pump``) closes the PFD, pump and filter
+with 15 mV mismatch on the PFD and pump devices, seeds 1 to 3, before trim. For each seed it
+finds the div offset at which the net charge per cycle is zero and takes the reference spur from
+the vctrl ripple there, with Kvco from band 16.
+
+.. list-table:: Pump bench, seeds 1 to 3
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - worst reference spur, dBc
+     - -95.2
+     - SS_SPUR
+     - -91.9
+   * - balance offsets, ps
+     - 4.0, 7.0, 10.9
+     - SS_OFFSETS
+     - 2.9, 6.5, 7.1
+   * - charge slope at the balance, fC/ps
+     - 0.095, 0.055, 0.091
+     - SS_SLOPES
+     - 0.127, 0.072, 0.128
+   * - Kvco in band 16, GHz/V
+     - 1.79
+     - 0.92
+     - 3.08
+   * - wall time, min
+     - 11.2
+     - SS_WALL
+     - 12.8
+
+Each seed first runs a 40 ns power-up from zero with both clocks held (gear, see
+doc/failures/pump-power-up-trap.rst). It then runs 10 reference cycles with both clocks running
+at zero offset and vctrl held at vdd/2, so the mirror gates, the dump node and the switch nodes
+reach their periodic state. From uic the large gates start up to 0.55 V away, and they settle to
+within 0.1 mV by the fifth cycle at tt and by the fourth at ff. Every offset run starts from the
+state at the end of those 10 cycles, with the .ic lines clamping an operating point rather than
+from uic (doc/failures/cp-pump-run-start.rst). It runs one cycle to settle and three to measure,
+and the charge of the settling cycle already matches the measured ones within 0.01 fC. The slope
+is the pump current of that seed, which the reference chain's mismatch moves between about 20 and
+130 uA.
+
+Before the clocked power-up the runs started from a state the devices did not hold, and the
+spur figures included that start transient (-77.7 dBc at tt with the old cell).
 
 Open items
 ----------
 
-Threshold mismatch of 15 mV on every pump device gives a UP to DN spread of 48.8% (1 sigma over
-seeds 1 to 20, cp bench at tt), and the pump current itself moves by about as much. The trim
-covers only -40 to +37.5%, so 8 of the 20 seeds need a code past an end of the range, and the
-worst seed's UP current is 136% above its DN current. The
-reference chain has five mirror hops in weak inversion, and each device adds its own offset.
+The reference chain still has single and two-device mirrors in weak inversion, so with 15 mV
+mismatch the pump current at icp = 8 ranges from 21 to 132 uA over seeds 1 to 20 (cp bench at
+tt, 66% at 1 sigma), much as with the old cell. The trim does not see this, and the loop
+bandwidth moves with it. A shift of 15 mV on the copy of nbias alone (N1, two fins) moves the current by 26% at tt.
 
-At ss the UP current falls 15.7% from its centre value at vctrl = 0.50 V and DN 10.3% at 0.15 V
-(operating-point sweeps of the cp alone), because the 8-fin steering switch drops 73 mV there.
-The cp bench has not been run at ss or ff.
+The cp bench has not been run at ff, and the pump bench only at the corners in the table.
 
-doc/failures/cp-stacked-mirrors.rst records a redesign that cut the spread to 13.6% and fixed
-the ss window, and why the pump bench has not accepted it yet.
+doc/failures/cp-stacked-mirrors.rst records an earlier stacked cell with four times the fins,
+whose gates were too slow for the pump bench of that time.
