@@ -53,7 +53,8 @@ def deck(corner, netlist, offset_ps, name, state=None, warm=False):
 
     cycles = POWER_UP_CYCLES if warm else SETTLE_CYCLES + MEASURE_CYCLES
     first = PERIOD / 4
-    stop = first + cycles * PERIOD
+    # the warm run stops a quarter period before a refd edge, where the offset runs start
+    stop = cycles * PERIOD if warm else first + cycles * PERIOD
     clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"
               + clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1))
     start = dict(state, **{"vctrl": start_level, "xlf.c1_top": start_level})
@@ -62,7 +63,6 @@ def deck(corner, netlist, offset_ps, name, state=None, warm=False):
         # Gear, and trap from an operating point, each lost the bias core at the first clock
         # edge at tt, so this run starts from uic and its first cycles settle the jump.
         clocks += f"\nVhold vctrl 0 {start_level}"
-        stop = cycles * PERIOD
         lines += [f".tran 1p {stop:.6e} 0 5p uic", ".control", "set filetype=binary", "run",
                   f"write {name}.raw all", ".endc", ".end"]
     else:
