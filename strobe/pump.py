@@ -188,24 +188,40 @@ def currents(corner, netlist, folder, name, held, cases):
     """Current in A into vctrl for each case of currents_deck, by case name."""
     log = run(currents_deck(corner, netlist, held, cases), folder, name)
     found = measures(log, list(cases))
-    singular = singular_cases(log, list(cases))
-    if singular:
+    suspect = singular_cases(log, list(cases)) + implausible_cases(found)
+    if suspect:
         # At ff one seed's operating point went singular and left 3 A of UP
         # current. 1 Gohm shunts cure it and leak under 1 nA against tens of uA.
-        again = {case: cases[case] for case in singular}
+        again = {case: cases[case] for case in dict.fromkeys(suspect)}
         log = run(currents_deck(corner, netlist, held, again, FALLBACK_SHUNT), folder, f"{name}_shunt")
-        if singular_cases(log, list(again)):
+        retried = measures(log, list(again))
+        if singular_cases(log, list(again)) or implausible_cases(retried):
             raise SimulationError(f"{name}: singular matrix in the operating point")
-        found.update(measures(log, list(again)))
+        found.update(retried)
     return found
 
 
+# No pump current comes near this; a value past it is a lost operating point
+MAX_CURRENT_A = 1e-3
+
+
+def implausible_cases(found):
+    return [name for name, value in found.items() if not abs(value) < MAX_CURRENT_A]
+
+
 def singular_cases(log, names):
-    """Cases whose operating point ngspice reported singular, from the order of the log."""
+    """Cases whose operating point ngspice reported singular, from the order of the log.
+
+    A singular step inside gmin or source stepping that the stepping then
+    completes leaves a converged point, so the warning is cleared there.
+    """
     singular, warned = [], False
     for line in log.splitlines():
-        if "singular matrix" in line.lower():
+        low = line.lower()
+        if "singular matrix" in low:
             warned = True
+        elif "stepping completed" in low:
+            warned = False
         name = line.split("=")[0].strip()
         if "=" in line and name in names:
             if warned:
