@@ -14,14 +14,14 @@ therefore a stack of devices in series with a resistor at its foot that drops 30
 mismatch model draws one offset for each device, and a stack averages its devices' offsets much
 as a longer channel would. The resistor cuts the effective gm/Id of each stack. The PMOS side
 (UP diode, UP source and DN trim legs) uses stacks of eight and the NMOS side (DN diode and DN
-source) stacks of sixteen, with twice the fins per device of the old two-device stacks, so the
-current per fin is the same in every mirror. The DN diode and source are slvt. With rvt the DN
+source) stacks of sixteen, and every mirror device carries 0.16 uA a fin, half the density of
+the old two-device stacks. The DN diode and source are slvt. With rvt the DN
 diode sat high enough that the trim legs and their select switches lost their headroom once a
 seed's current rose past about 1.5 times nominal, and the ratio compressed
 (doc/failures/cp-dn-path-compression.rst).
 
-The UP diode carries 12.5 uA, a quarter of the UP source, so the large up_gate node settles in
-about a cycle after a kick from the switches. The steering switches are 24-fin lvt, which keeps
+The UP diode carries 12.5 uA, a quarter of the UP source rather than a tenth, to speed up the
+large up_gate node. The steering switches are 24-fin lvt, which keeps
 their drop near 25 mV at ss and leaves the sources their headroom at the window edges.
 
 Currents are set in the reference chain, not at the outputs, so the output devices carry no
@@ -73,6 +73,11 @@ and DN together, and the reference chain's offsets move the pump current but not
 
 Raising trim raises the DN current. The first icp step is 12.5% by the law, and every later step
 is smaller.
+
+The logic's trim (``rtl/pump_trim.sv``) steps by whole codes until it settles and then tracks in
+eighths of a code, and a first-order sigma-delta dithers the code between the two codes around
+that level. A trim that stepped by whole codes in lock put a spur at fref/128 on the output
+(doc/failures/cp-trim-limit-cycle.rst).
 
 Ports
 -----
@@ -211,15 +216,15 @@ the vctrl ripple there, with Kvco from band 16.
      - ff
    * - worst reference spur, dBc
      - -95.2
-     - SS_SPUR
+     - -91.1
      - -91.9
    * - balance offsets, ps
      - 4.0, 7.0, 10.9
-     - SS_OFFSETS
+     - 7.4, 10.1, 21.3
      - 2.9, 6.5, 7.1
    * - charge slope at the balance, fC/ps
      - 0.095, 0.055, 0.091
-     - SS_SLOPES
+     - 0.070, 0.045, 0.063
      - 0.127, 0.072, 0.128
    * - Kvco in band 16, GHz/V
      - 1.79
@@ -227,22 +232,62 @@ the vctrl ripple there, with Kvco from band 16.
      - 3.08
    * - wall time, min
      - 11.2
-     - SS_WALL
+     - 11.6
      - 12.8
 
 Each seed first runs a 40 ns power-up from zero with both clocks held (gear, see
 doc/failures/pump-power-up-trap.rst). It then runs 10 reference cycles with both clocks running
 at zero offset and vctrl held at vdd/2, so the mirror gates, the dump node and the switch nodes
-reach their periodic state. From uic the large gates start up to 0.55 V away, and they settle to
-within 0.1 mV by the fifth cycle at tt and by the fourth at ff. Every offset run starts from the
-state at the end of those 10 cycles, with the .ic lines clamping an operating point rather than
-from uic (doc/failures/cp-pump-run-start.rst). It runs one cycle to settle and three to measure,
-and the charge of the settling cycle already matches the measured ones within 0.01 fC. The slope
-is the pump current of that seed, which the reference chain's mismatch moves between about 20 and
-130 uA.
+reach their periodic state. From uic the large gates start up to 0.55 V away, and for seed 1 they
+settle to within 0.1 mV by the fifth cycle at tt, the seventh at ss and the fourth at ff. Every
+offset run starts from the state at the end of those 10 cycles, with the .ic lines clamping an
+operating point rather than from uic (doc/failures/cp-pump-run-start.rst). It runs one cycle to
+settle and three to measure, and the charge of the settling cycle already matches the measured
+ones within 0.01 fC. The slope is the UP current of that seed, which the reference chain's
+mismatch moves between about 20 and 130 uA. The wall times were taken on this machine with two
+benches running at once, where the old bench took 12.6 minutes at tt.
 
 Before the clocked power-up the runs started from a state the devices did not hold, and the
 spur figures included that start transient (-77.7 dBc at tt with the old cell).
+
+With this cell the model bench (``signoff sim signoff/vista_strobe.toml model``, the worst of 20
+pump seeds, dithered trim) gives the figures below.
+
+.. list-table:: Model bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - gain_err_pct, %
+     - 0.54
+     - MSS_GAIN
+     - MFF_GAIN
+   * - frac_spur_dbc, dBc
+     - -38.4
+     - MSS_SPUR
+     - MFF_SPUR
+   * - switch_gain_err_pct, %
+     - 1.59
+     - MSS_SWITCH
+     - MFF_SWITCH
+   * - relock_us, us
+     - 6.22
+     - MSS_RELOCK
+     - MFF_RELOCK
+   * - bw_mhz, MHz
+     - 3.88
+     - MSS_BW
+     - MFF_BW
+   * - pm_deg, degrees
+     - 59.9
+     - MSS_PM
+     - MFF_PM
+   * - lock_us, us
+     - 6.73
+     - MSS_LOCK
+     - MFF_LOCK
 
 Open items
 ----------
@@ -252,7 +297,9 @@ mismatch the pump current at icp = 8 ranges from 21 to 132 uA over seeds 1 to 20
 tt, 66% at 1 sigma), much as with the old cell. The trim does not see this, and the loop
 bandwidth moves with it. A shift of 15 mV on the copy of nbias alone (N1, two fins) moves the current by 26% at tt.
 
-The cp bench has not been run at ff, and the pump bench only at the corners in the table.
+The cp bench has not been run at ff. The dithered trim switches trim legs from one cycle to the
+next, which kicks dn_gate through the select switches. The model takes the DN current of each
+code as it stands, and no transistor run has clocked the trim yet.
 
 doc/failures/cp-stacked-mirrors.rst records an earlier stacked cell with four times the fins,
 whose gates were too slow for the pump bench of that time.
