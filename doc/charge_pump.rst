@@ -262,32 +262,37 @@ pump seeds, dithered trim) gives the figures below.
      - ff
    * - gain_err_pct, %
      - 0.54
-     - MSS_GAIN
-     - MFF_GAIN
+     - 0.60
+     - 0.27
    * - frac_spur_dbc, dBc
      - -38.4
-     - MSS_SPUR
-     - MFF_SPUR
+     - -36.7
+     - -40.4
    * - switch_gain_err_pct, %
      - 1.59
-     - MSS_SWITCH
-     - MFF_SWITCH
+     - 1.74
+     - 0.80
    * - relock_us, us
      - 6.22
-     - MSS_RELOCK
-     - MFF_RELOCK
+     - 5.47
+     - 5.69
    * - bw_mhz, MHz
      - 3.88
-     - MSS_BW
-     - MFF_BW
+     - 4.03
+     - 4.02
    * - pm_deg, degrees
      - 59.9
-     - MSS_PM
-     - MFF_PM
+     - 57.9
+     - 57.2
    * - lock_us, us
      - 6.73
-     - MSS_LOCK
-     - MFF_LOCK
+     - 6.08
+     - 6.21
+
+The model's block runs measure UP and DN at trim = 16 for the same 20 seeds with the PFD's
+devices drawn too, with nbias from the bias cell. Their UP to DN spread is 8.5% at tt, 7.2% at ss
+and 9.5% at ff (1 sigma), and every seed's balance lies between codes 9 and 22, so the worst seed
+(ratio 0.83 to 0.86) still has about nine codes to spare.
 
 Open items
 ----------
