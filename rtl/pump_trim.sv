@@ -1,13 +1,11 @@
 `timescale 1ns / 1ps
 
-// Charge pump offset trim, clocked by the divider output.
-// The sense bit is summed as +1 (div led) or -1 (refd led) over WINDOW cycles,
-// and the trim level steps toward the side that balances the sum, so a higher trim
-// must give more DN current. Steps are whole codes until the step has reversed
-// REVERSALS times, or been blocked at a rail as often; settled is then asserted,
-// sign-LMS may start, and the level keeps tracking in steps of 1/2^FINE_BITS code.
-// The output code is the level's whole part plus the carry of a first-order
-// sigma-delta on its fraction, so the DN current averages the level every few cycles.
+// Charge pump offset trim, clocked by the divider output. The sense bit is summed as +1
+// (div led) or -1 (refd led) over WINDOW cycles, and the trim level steps toward the side
+// that balances the sum, so a higher trim must give more DN current. Steps are whole codes
+// until they have reversed REVERSALS times, or been blocked at a rail as often; settled is
+// then asserted and the level keeps tracking in steps of 1/2^FINE_BITS code. The output is
+// the level's whole part plus the carry of a first-order sigma-delta on its fraction.
 module pump_trim #(
     parameter int unsigned WINDOW     = 64,
     parameter int unsigned REVERSALS  = 3,
@@ -51,7 +49,7 @@ module pump_trim #(
         reverse    = have_step && ((step_up && !last_up) || (step_down && last_up));
     end
 
-    // Sigma-delta on the fraction; the level never passes 31, so the sum fits in five bits
+    // The level stops at 31 with no fraction, so the carry never lifts the code past 31.
     logic [FINE_BITS:0] dither;
 
     always_comb dither = {1'b0, residue} + {1'b0, level[FINE_BITS-1:0]};
