@@ -136,7 +136,7 @@ Results
 
 All figures come from the schematic with the cp bench (``signoff sim signoff/vista_strobe.toml
 cp --corner tt``, and ``--corner ss``), with nbias from a diode-connected unit device fed by
-5 uA in the testbench. The cp bench has not been run at ff.
+5 uA in the testbench. At ff the cp bench does not finish (see Open items).
 
 .. list-table::
    :header-rows: 1
@@ -300,9 +300,13 @@ Open items
 The reference chain still has single and two-device mirrors in weak inversion, so with 15 mV
 mismatch the pump current at icp = 8 ranges from 21 to 132 uA over seeds 1 to 20 (cp bench at
 tt, 66% at 1 sigma), much as with the old cell. The trim does not see this, and the loop
-bandwidth moves with it. A shift of 15 mV on the copy of nbias alone (N1, two fins) moves the current by 26% at tt.
+bandwidth moves with it. A shift of 15 mV on the copy of nbias alone (N1, two fins) moves the
+current by 26% at tt.
 
-The cp bench has not been run at ff. The dithered trim switches trim legs from one cycle to the
+The cp bench fails at ff (``signoff sim signoff/vista_strobe.toml cp --corner ff``). Of its 65
+DC sweeps, the DN sweep at icp = 3 finds no operating point at vctrl = 0.10 V (timestep too small
+at nbias), while the same deck with the old cell runs through. The spread at ff is known only
+from the model's block runs above. The dithered trim switches trim legs from one cycle to the
 next, which kicks dn_gate through the select switches. The model takes the DN current of each
 code as it stands, and no transistor run has clocked the trim yet.
 
