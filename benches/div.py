@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from strobe import div as divcount
-from strobe import bench, measure, spice
+from strobe import bench, measure, spice, vco
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -62,7 +62,7 @@ def state_file(moduli):
     return "\n".join(rows) + "\n"
 
 
-def divider_deck(corner, stop):
+def divider_deck(corner, stop, bias):
     vdd = corner.vdd
     bands = " ".join("vdd" if BAND >> bit & 1 else "0" for bit in range(5))
     p_drivers = "\n".join(
@@ -82,7 +82,7 @@ Xbias vdd 0 nbias pbias bias
 Vcontrol control 0 {vdd}
 Rcontrol control vctrl {CONTROL_R}
 Ccontrol vctrl 0 {CONTROL_C}
-Xvco vdd_ring 0 vctrl nbias {bands} clock vco
+Xvco vdd_ring 0 vctrl nbias {bands} 0 0 clock vco
 Cwire_clock clock 0 {{cwire}}
 
 * the ring's loads, as in the top level
@@ -106,6 +106,8 @@ Adrive [b0 b1 b2 b3 b4 b5] [pdac0 pdac1 pdac2 pdac3 pdac4 done] drive
 {p_drivers}
 
 .ic v(xvco.ring1)=0 v(vctrl)={vdd}
+* bias and ring filter start settled, as after the sequencer's bias wait
+{chr(10).join(spice.ic_lines(bias))}
 
 * Trap stalls on a clock edge at ff, so the run uses gear
 .option abstol=1e-10
@@ -130,7 +132,7 @@ def run_divider(corner):
     folder = corner.folder / "divider"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "moduli.txt").write_text(state_file(moduli))
-    spice.run(divider_deck(corner, stop), folder, "divider")
+    spice.run(divider_deck(corner, stop, vco.bias_state(corner, folder)), folder, "divider")
     return score_divider(corner, folder / "divider.txt")
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model.step import phase_step
-from strobe import bench, cosim, loop, measure, spice
+from strobe import bench, cosim, loop, measure, spice, vco
 from strobe.blocks import measure as measure_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,9 @@ N_RATIO = NINT + FRAC / 2**20
 # Presets: mid pump current and trim, no precharge while the loop runs
 ICP = 8
 TRIM = 16
+
+# The sequencer's precharge code before the loop closes (0.5 vdd)
+POWER_UP_PRE = 2
 START_ERROR = 50e-12
 PLACE_STEPS = 4
 PLACE_TOLERANCE = 3e-12
@@ -83,10 +86,10 @@ def bits(prefix, value, width):
     return [(f"{prefix}{i}", value >> i & 1) for i in range(width)]
 
 
-def static_codes(vdd, band):
+def static_codes(vdd, band, pre=0):
     """Preset control words, each through a source resistance like a register output."""
     lines = [f"vhigh high 0 {vdd}"]
-    for name, level in bits("band", band, 5) + bits("icp", ICP, 4) + [("pre0", 0), ("pre1", 0), ("wide_clear", 0)]:
+    for name, level in bits("band", band, 5) + bits("icp", ICP, 4) + bits("pre", pre, 2) + [("wide_clear", 0)]:
         lines.append(f"r{name} {name} {'high' if level else '0'} {SOURCE_OHMS}")
     return lines
 
@@ -264,7 +267,8 @@ def operating_point(deck, folder, name):
 
 def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name, max_step=MAX_STEP):
     """Whole loop on transistors. With LOGIC_LINES None it is the power-up deck,
-    with the logic's outputs at their reset levels and the filter started at STATE."""
+    with the logic's outputs at their reset levels, pre set as before the loop closes,
+    and the filter started at STATE."""
     vdd = corner.vdd
     outputs = [f"p{i}" for i in range(5)] + [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     ports = (["ref_in", "clk_out", "vdd", "0", "div", "sense", "wide", "wide_clear"] + outputs[5:15] + outputs[:5]
@@ -280,7 +284,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         ".options method=gear rshunt=1e9 abstol=1e-10 gmin=1e-10",
         f"vdd vdd 0 {vdd}",
         *reference(vdd, ref_delay),
-        *static_codes(vdd, band),
+        *static_codes(vdd, band, POWER_UP_PRE if logic_lines is None else 0),
         "xdut " + " ".join(ports) + " vista_strobe",
         "* the PHY's clock tree",
         "cclk clk_out 0 250f",
@@ -504,7 +508,10 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, state, s
     _, logic_lines = cosim.build(tran_folder, presets,
                                  nodes={n: f"{n}_x" for n in [f"p{i}" for i in range(5)] + outputs})
     filter_state = {"xdut.vctrl": state["vctrl"], "xdut.xlf.c1_top": state["c1_top"]}
-    spice.run(transistor_deck(corner, None, band, reset, filter_state, 1.0, 0, "top_op"),
+    # The ring's bias filter needs the sequencer's bias wait, far longer than the power-up
+    # run, so the bias cell and that filter start at their operating point.
+    bias = {f"xdut.{node}": value for node, value in vco.bias_state(corner, tran_folder).items()}
+    spice.run(transistor_deck(corner, None, band, reset, filter_state | bias, 1.0, 0, "top_op"),
               tran_folder, "top_op")
     begin = start_time(tran_folder / "top_op.raw", vdd)
     start_state = spice.final_state(tran_folder / "top_op.raw", at=begin)

@@ -80,24 +80,24 @@ C {lab_pin.sym} 1220 300 0 0 {name=l44 lab=ctat}
 C {lab_pin.sym} 1260 330 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1260 300 0 0 {name=l46 lab=vdd}
 T {CTAT mirror input} 1220 345 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1500 300 0 0 {name=N11 model=pmos_lvt l=40n nfin=2}
+C {sym/pfet.sym} 1500 300 0 0 {name=N11 model=pmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 1520 270 0 0 {name=l47 lab=nbias}
 C {lab_pin.sym} 1480 300 0 0 {name=l48 lab=pgate}
 C {lab_pin.sym} 1520 330 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1520 300 0 0 {name=l50 lab=vdd}
-T {PTAT share into the output diode} 1480 345 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1760 300 0 0 {name=N12 model=pmos_lvt l=40n nfin=4}
+T {PTAT share into the output diode, 8:1} 1480 345 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1760 300 0 0 {name=N12 model=pmos_lvt l=40n nfin=32}
 C {lab_pin.sym} 1780 270 0 0 {name=l51 lab=nbias}
 C {lab_pin.sym} 1740 300 0 0 {name=l52 lab=ctat}
 C {lab_pin.sym} 1780 330 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1780 300 0 0 {name=l54 lab=vdd}
-T {CTAT share, 1:1 with N10} 1740 345 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2020 300 0 0 {name=N13 model=nmos_rvt l=40n nfin=4}
+T {CTAT share, 8:1 with N10} 1740 345 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2020 300 0 0 {name=N13 model=nmos_rvt l=40n nfin=32}
 C {lab_pin.sym} 2040 270 0 0 {name=l55 lab=nbias}
 C {lab_pin.sym} 2000 300 0 0 {name=l56 lab=nbias}
 C {lab_pin.sym} 2040 330 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 2040 300 0 0 {name=l58 lab=vss}
-T {10 uA, twice the published 5 uA unit} 2000 345 0 0 0.2 0.2 {}
+T {80 uA, charges the ring's 13 pF filter in the bias wait} 2000 345 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 200 500 0 0 {name=N14 model=nmos_rvt l=40n nfin=4}
 C {lab_pin.sym} 220 470 0 0 {name=l59 lab=pbias}
 C {lab_pin.sym} 180 500 0 0 {name=l60 lab=nbias}

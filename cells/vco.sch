@@ -13,10 +13,12 @@ C {ipin.sym} -200 200 0 0 {name=p6 lab=band1}
 C {ipin.sym} -200 240 0 0 {name=p7 lab=band2}
 C {ipin.sym} -200 280 0 0 {name=p8 lab=band3}
 C {ipin.sym} -200 320 0 0 {name=p9 lab=band4}
+C {ipin.sym} -200 360 0 0 {name=p11 lab=pre0}
+C {ipin.sym} -200 400 0 0 {name=p12 lab=pre1}
 C {opin.sym} -100 0 0 0 {name=p10 lab=out}
 C {sym/nfet.sym} 200 100 0 0 {name=N1 model=nmos_rvt l=40n nfin=52}
 C {lab_pin.sym} 220 70 0 0 {name=l1 lab=pdiode}
-C {lab_pin.sym} 180 100 0 0 {name=l2 lab=nbias}
+C {lab_pin.sym} 180 100 0 0 {name=l2 lab=nfiltered}
 C {lab_pin.sym} 220 130 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
 T {26 units, 130 uA fixed path} 180 145 0 0 0.2 0.2 {}
@@ -316,3 +318,23 @@ C {lab_pin.sym} 700 1500 0 0 {name=l182 lab=tap}
 C {lab_pin.sym} 740 1530 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 740 1500 0 0 {name=l184 lab=vss}
 T {drives the divider and obuf} 700 1545 0 0 0.2 0.2 {}
+C {sym/res.sym} 980 1500 0 0 {name=R5 value="\{5k*rscale\}"}
+C {lab_pin.sym} 980 1470 0 0 {name=l185 lab=nbias}
+C {lab_pin.sym} 980 1530 0 0 {name=l186 lab=nfiltered}
+T {with C23, a 65 ns pole on N1's gate} 960 1545 0 0 0.2 0.2 {}
+C {sym/cap.sym} 1240 1500 0 0 {name=C23 value="\{13p*cscale\}"}
+C {lab_pin.sym} 1240 1470 0 0 {name=l187 lab=nfiltered}
+C {lab_pin.sym} 1240 1530 0 0 {name=l188 lab=vss}
+T {cuts the bias cell's noise above 2.4 MHz} 1220 1545 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1500 1500 0 0 {name=N34 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1520 1470 0 0 {name=l189 lab=nbias}
+C {lab_pin.sym} 1480 1500 0 0 {name=l190 lab=pre0}
+C {lab_pin.sym} 1520 1530 0 0 {name=l191 lab=nfiltered}
+C {lab_pin.sym} 1520 1500 0 0 {name=l192 lab=vss}
+T {shorts R5 while pre is nonzero, about 1 kohm} 1480 1545 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1760 1500 0 0 {name=N35 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1780 1470 0 0 {name=l193 lab=nbias}
+C {lab_pin.sym} 1740 1500 0 0 {name=l194 lab=pre1}
+C {lab_pin.sym} 1780 1530 0 0 {name=l195 lab=nfiltered}
+C {lab_pin.sym} 1780 1500 0 0 {name=l196 lab=vss}
+T {parallel with N34, so pre0 or pre1 closes it} 1740 1545 0 0 0.2 0.2 {}

@@ -68,6 +68,8 @@ class Noise:
     ring_supply_dbc: float = 0.0         # part of ring_white_dbc from the starved supply node
     pump_flicker_corner_hz: float = 0.0
     dtc_code: int = 0                    # code at which dtc_jitter_s was taken
+    ring_offsets_hz: list = field(default_factory=list)
+    ring_offsets_dbc: list = field(default_factory=list)   # white L at each offset, densities taken there
 
 
 @dataclass

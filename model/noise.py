@@ -47,14 +47,29 @@ def output_noise(blocks, noise, loop, f):
     sources["resistor"] = thermal * np.abs(2 * math.pi * kvco * branch / s) ** 2 * high_pass
 
     # free-running ring, white and flicker FM, scaled to this carrier
-    if noise.ring_white_dbc:
-        scale = (carrier / (noise.ring_carrier_hz or carrier)) ** 2
-        free = 10 ** (noise.ring_white_dbc / 10) * scale * (1e6 / f) ** 2 \
-            * (1 + noise.ring_flicker_corner_hz / f)
-    else:
-        free = np.zeros_like(f)
+    scale = (carrier / (noise.ring_carrier_hz or carrier)) ** 2
+    free = ring_white(noise, f) * scale * (1 + noise.ring_flicker_corner_hz / f)
     sources["ring"] = 2 * free * high_pass
     return sources
+
+
+def ring_white(noise, f):
+    """Free-running white L(f) of the ring, linear.
+
+    With offsets in the record, L·f² runs log-linear between them and holds its end values
+    outside, so a filtered source falls as measured. Without them L(1 MHz) falls as 1/f².
+    """
+    f = np.asarray(f, float)
+    if noise.ring_offsets_hz:
+        offsets = np.asarray(noise.ring_offsets_hz, float)
+        levels = np.asarray(noise.ring_offsets_dbc, float)
+        if offsets.size != levels.size or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+            raise ValueError("the ring's offset record is garbled")
+        shape = np.interp(np.log(f), np.log(offsets), levels / 10 * math.log(10) + 2 * np.log(offsets))
+        return np.exp(shape) / f ** 2
+    if noise.ring_white_dbc:
+        return 10 ** (noise.ring_white_dbc / 10) * (1e6 / f) ** 2
+    return np.zeros_like(f)
 
 
 def frequencies(band=BAND_HZ, points=POINTS):

@@ -20,7 +20,7 @@ Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim
 Xlf vctrl vss vdd pre0 pre1 lf
 
 * oscillator, feedback divider, output
-Xvco vdd vss vctrl nbias band0 band1 band2 band3 band4 vco_out vco
+Xvco vdd vss vctrl nbias band0 band1 band2 band3 band4 pre0 pre1 vco_out vco
 Xdivider vdd vss vco_out p0 p1 p2 p3 p4 div divider
 Xobuf vdd vss vco_out clk_out obuf
 

@@ -38,6 +38,7 @@ NOISE_FSTART = 1e3
 NOISE_FSTOP = 2e10
 NOISE_PER_DECADE = 5
 LOW_TOP = 3e7
+RING_OFFSETS = np.logspace(5, 8, 13)
 CAP_FREQUENCY = 1e9
 
 # edge chain: reference buffer, DTC, PFD and pump
@@ -164,13 +165,20 @@ def split_noise(freq, density, top):
     return float(white), max(float(flicker), 0.0)
 
 
+def at_frequency(freq, density, frequency):
+    """A noise density at FREQUENCY, log-log between the record's points."""
+    freq = np.asarray(freq, float)
+    if not freq[0] <= frequency <= freq[-1]:
+        raise NoiseError(f"noise record does not reach {frequency:.3g} Hz")
+    return float(np.exp(np.interp(np.log(frequency), np.log(freq), np.log(density))))
+
+
 def densities(freq, density, carrier):
     """White level near dc, flicker coefficient and the level at the carrier of a current noise."""
     white, flicker = split_noise(freq, density, LOW_TOP)
     if not freq[0] <= carrier <= freq[-1]:
         raise NoiseError(f"noise record does not reach the carrier at {carrier:.3g} Hz")
-    high = float(np.exp(np.interp(np.log(carrier), np.log(freq), np.log(density))))
-    return white, flicker, high
+    return white, flicker, at_frequency(freq, density, carrier)
 
 
 def phase_noise_dbc(weighted, offset):
@@ -460,7 +468,7 @@ def ring_circuit(corner, band, vctrl, title):
             f"vdd vdd 0 {vdd}", f"vhi high 0 {vdd}", "rhi high hi 100",
             "xbias vdd 0 nbias pbias bias",
             f"vset set 0 {vctrl}", "rset set vctrl 1k", "cset vctrl 0 1p",
-            f"xvco vdd 0 vctrl nbias {' '.join(ring.band_bits(band))} out vco",
+            f"xvco vdd 0 vctrl nbias {' '.join(ring.band_bits(band))} 0 0 out vco",
             "cwire_out out 0 {cwire}",
 
             # out drives the divider's input buffer and the output buffer, as on the chip
@@ -569,6 +577,7 @@ def combine_ring(shape, plan, steps, phases, hold_phases, points, carrier, swing
     stages = len(shape["loop"])
     targets = [shape["node"]] + list(shape["supplies"])
     white_sum = flicker_sum = 0.0
+    offset_sums = np.zeros(RING_OFFSETS.size)
     figures = {}
     for target in targets:
         chosen = np.array([where == target for _, where, _ in plan])
@@ -584,6 +593,14 @@ def combine_ring(shape, plan, steps, phases, hold_phases, points, carrier, swing
         dc_part = np.mean(fit(grid) * np.sqrt(white_x)) ** 2
         harmonics = np.mean(fit(grid) ** 2 * high_x) - np.mean(fit(grid) * np.sqrt(high_x)) ** 2
         white_sum += count * (dc_part + harmonics)
+
+        # The same with the density at each offset, less its flicker fit, for a source
+        # whose noise is filtered (the ring's nbias filter puts a pole near 2.4 MHz).
+        for index, offset in enumerate(RING_OFFSETS):
+            level = np.array([max(at_frequency(*p[3][f"xvco.{target}"], offset) - p[0][target][1] / offset, 0.0)
+                              for p in points])
+            level_x = np.interp(grid, hold_phases, level, period=2 * np.pi)
+            offset_sums[index] += count * (np.mean(fit(grid) * np.sqrt(level_x)) ** 2 + harmonics)
         flicker_sum += count * np.mean(fit(grid) * np.sqrt(flicker_x)) ** 2
         figures.setdefault("parts", []).append(
             (target, count, phase_noise_dbc(count * (dc_part + harmonics), OFFSET),
@@ -599,6 +616,9 @@ def combine_ring(shape, plan, steps, phases, hold_phases, points, carrier, swing
               f"{corner / 1e3:.0f} kHz", file=sys.stderr)
     supplies = [10 ** (dbc / 10) for target, _, dbc, _ in figures["parts"] if target != shape["node"]]
     figures["supply_dbc"] = float(10 * np.log10(sum(supplies))) if supplies else -np.inf
+    figures["offsets_dbc"] = [phase_noise_dbc(total, offset) for total, offset in zip(offset_sums, RING_OFFSETS)]
+    print("# ring white L at offsets (Hz: dBc/Hz): " + " ".join(
+        f"{offset:.3g}: {dbc:.1f}" for offset, dbc in zip(RING_OFFSETS, figures["offsets_dbc"])), file=sys.stderr)
     figures.update(carrier=carrier, white_dbc=phase_noise_dbc(white_sum, OFFSET),
                    cubic_corner=float(flicker_sum / white_sum), bias_note=bias_note,
                    samples=int(len(plan)))
@@ -791,4 +811,5 @@ def estimate(corner, folder, blocks, lock=None):
                  bias_note=ring_figures["bias_note"], ring_gamma_rms=ring_figures["gamma_rms"],
                  ring_gamma_dc=ring_figures["gamma_dc"], ring_supply_dbc=ring_figures["supply_dbc"],
                  ring_device_corner_hz=ring_figures["device_corner"],
-                 pump_flicker_corner_hz=edges["pump_corner"], dtc_code=edges["code"])
+                 pump_flicker_corner_hz=edges["pump_corner"], dtc_code=edges["code"],
+                 ring_offsets_hz=[float(f) for f in RING_OFFSETS], ring_offsets_dbc=ring_figures["offsets_dbc"])

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import Blocks, Dtc, Divider, Filter, Pump, Ring
+from model import noise as device_noise
+from model.blocks import Blocks, Dtc, Divider, Filter, Noise, Pump, Ring
 from strobe import noise
 
 CASES = Path(__file__).parent / "cases"
@@ -166,3 +167,31 @@ def test_lock_point_and_dtc_code():
     blocks.dtc.delay = [1100e-12, 100e-12]
     with pytest.raises(noise.NoiseError):
         noise.dtc_point(blocks, 4e9)
+
+
+def test_density_between_record_points():
+    freq = np.array([1e3, 1e5, 1e7])
+    density = np.array([1e-20, 1e-22, 1e-24])
+    assert noise.at_frequency(freq, density, 1e4) == pytest.approx(1e-21, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.at_frequency(freq, density, 1e8)
+
+
+def test_ring_offsets_follow_a_filtered_source():
+    plain = Noise(ring_white_dbc=-90.0)
+    f = np.array([1e6, 1e7])
+    assert device_noise.ring_white(plain, f) == pytest.approx([1e-9, 1e-11])
+
+    # a record 20 dB under the 1/f^2 line at 10 MHz and beyond
+    filtered = Noise(ring_white_dbc=-90.0, ring_offsets_hz=[1e6, 1e7, 1e8],
+                     ring_offsets_dbc=[-90.0, -130.0, -150.0])
+    assert device_noise.ring_white(filtered, np.array([1e6, 1e7, 1e8, 1e9])) == pytest.approx(
+        [1e-9, 1e-13, 1e-15, 1e-17])
+    between = device_noise.ring_white(filtered, np.array([10 ** 6.5]))[0]
+    assert between == pytest.approx(10 ** -11, rel=1e-9)
+
+    garbled = Noise(ring_white_dbc=-90.0, ring_offsets_hz=[1e7, 1e6], ring_offsets_dbc=[-90.0, -110.0])
+    with pytest.raises(ValueError):
+        device_noise.ring_white(garbled, f)
+    with pytest.raises(ValueError):
+        device_noise.ring_white(Noise(ring_offsets_hz=[1e6, 1e7], ring_offsets_dbc=[-90.0]), f)
