@@ -118,3 +118,5 @@ C {sym/cap.sym} 980 500 0 0 {name=C2 value="\{200f*cscale\}"}
 C {lab_pin.sym} 980 470 0 0 {name=l69 lab=pbias}
 C {lab_pin.sym} 980 530 0 0 {name=l70 lab=vdd}
 T {holds pbias against mirror gate kickback} 960 545 0 0 0.2 0.2 {}
+C {code_shown.sym} 200 700 0 0 {name=s1 only_toplevel=false value=".nodeset v(nbias)=0.3935 v(pgate)=0.3845 v(ctat)=0.3701 v(core)=0.2969 v(loop)=0.48 v(vgs)=0.2617 v(ptat)=0.0751 v(pbias)=0.2885"}
+T {With the 80 uA output branch some operating points (pump decks at tt) no longer converged on the core, so the cell carries its tt operating point as a guess.} 200 760 0 0 0.2 0.2 {}

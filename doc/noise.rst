@@ -45,6 +45,13 @@ shared by all stages counts once. The 1/f³ corner is the ratio of the flicker s
 to the white sum, which for a single source is the device's flicker corner times
 (Γ_dc/Γ_rms)².
 
+The ring's bias filter puts a pole near 2.4 MHz in the supply node's noise, which a white
+level cannot describe. The estimate therefore also gives the ring's white L at 13 offsets
+from 100 kHz to 100 MHz, where the dc part of the ISF takes each density at the offset itself,
+less its flicker fit, and the harmonics still take the density at the carrier. The loop model
+(``model/noise.py``) runs L·f² log-linearly between these points and holds its end values
+outside them. Without them it falls as 1/f² from ``ring_white_dbc``.
+
 The bias cell's share of the supply node's noise comes from a second run at the first bias
 point with nbias held, and is given in ``bias_note``.
 
@@ -104,6 +111,8 @@ ring_flicker_corner_hz     Hz        1/f³ corner of L
 ring_gamma_rms             1         Γ_rms of a stage node, dc included
 ring_gamma_dc              1         Γ_dc of a stage node
 ring_device_corner_hz      Hz        flicker corner of the stage node's current noise
+ring_offsets_hz            Hz        offsets of the table below, 100 kHz to 100 MHz
+ring_offsets_dbc           dBc/Hz    white L at each offset, densities taken there
 dtc_jitter_s               s         rms white jitter a reference edge, DTC at dtc_code
 pfd_jitter_s               s         rms white jitter a reference edge, UP and DN paths
 ref_jitter_s               s         rms white jitter a reference edge, reference buffer

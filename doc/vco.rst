@@ -18,8 +18,11 @@ pmos gate line. Once the core runs, N5 pulls kick low and N6 turns off.
 The CTAT part is the gate voltage of N8, a 20 fin rvt device at about 1.5 uA,
 held across R2 (35.8 kohm) by the slvt follower N9. N8 has to sit in deep
 subthreshold, since at moderate density an ASAP7 gate voltage hardly moves
-with temperature. The two parts are mirrored into the 4 fin diode N13, which
-carries 10 uA at tt. nbias and pbias each carry a 200 fF decoupling cap.
+with temperature. The two parts are mirrored into the 32 fin diode N13, which
+carries 80 uA at tt, and N14 copies 10 uA of it into the pbias diode. The
+nbias branch is eight times what the mirrors need, because it must charge the
+ring's 13 pF bias filter within the sequencer's 0.5 us bias wait. nbias and
+pbias each carry a 200 fF decoupling cap.
 
 A mirror device with the published size and its gate on the bias line gives
 the unit current:
@@ -42,6 +45,18 @@ one 256 fin slvt nmos with 5.25 kohm in its source. The device is wide enough
 to stay linear down to about 0.2 V, and the resistor sets the slope, so the
 fixed path carries most of the current and Kvco/f sits near 0.6 per volt at
 tt.
+
+N1's gate takes nbias through R5 (5 kohm) and C23 (13 pF), a 65 ns pole at
+2.4 MHz. Without it the bias cell's noise reaches vring unfiltered and sets
+the ring's phase noise outside the loop (``doc/noise.rst``). Two 8 fin lvt
+switches in parallel, N34 on pre0 and N35 on pre1, short R5 whenever the
+filter precharge code pre is nonzero. The sequencer keeps pre nonzero through
+the bias wait, band search and the Kvco counts, so the cap charges straight
+from nbias, and the filter only acts once the loop is closed with pre = 0.
+With the bias cell's 80 uA output, N1's current is within 1% of its final
+value 198 ns after a 1 ns supply ramp at tt and 315 ns at ss. Opening the
+switches moves the ring current by under 0.1%
+(``doc/failures/vco-bias-filter.rst``).
 
 The inverters run at about 7 uA a fin. At that density the inverter pair sits
 close to its zero-temperature-coefficient point, so vring no longer falls much
@@ -84,12 +99,14 @@ bias   pbias  output   gate line of the pmos unit
 vco    vdd    supply   0.7 V
 vco    vss    supply   ground
 vco    vctrl  input    control voltage, window 0.15 to 0.50 V
-vco    nbias  input    from bias, loads it with 52 fins of gate
+vco    nbias  input    from bias, through the filter to 52 fins of gate
 vco    band0  input    band bit 0 (LSB), high adds cap and slows the ring
 vco    band1  input    band bit 1
 vco    band2  input    band bit 2
 vco    band3  input    band bit 3
 vco    band4  input    band bit 4 (MSB)
+vco    pre0   input    precharge bit 0, high shorts the bias filter
+vco    pre1   input    precharge bit 1, high shorts the bias filter
 vco    out    output   rail-to-rail clock from a 4 fin inverter
 =====  =====  =======  ==================================================
 
@@ -104,7 +121,9 @@ by 2 with p low. It also drives obuf into the PHY's 250 fF and carries
 buffer's 2-fin gate. With the whole chain at modulus 16, a deck ran 14 times
 slower and the frequencies moved by under 1 MHz. Out is held low until the
 start, because the restorer holds it at mid-rail in the operating point and
-the 2/3 cell has no operating point there.
+the 2/3 cell has no operating point there. The rings run with pre = 0, as in
+lock, and every deck carries a .nodeset of the bias cell's operating point at
+its temperature, without which the 15 C run lost its operating point.
 
 Every band is run at vctrl 0.15 V, vdd/2 and 0.50 V, with one oscillator per
 deck. The first two bands of each sweep run for 4 ns at a step of at most
@@ -149,8 +168,8 @@ power_mw           1.125   0.893   1.492   ring and restorers, lock band
 bias_unit_ua       5.01    4.18    6.31    nmos unit current
 bias_ir_m40        0.998   0.986   0.997   unit current times R, -40 C over 25 C
 bias_ir_125        1.013   1.010   1.018   unit current times R, 125 C over 25 C
-bias_power_uw      25.1    20.7    32.3    bias cell alone
-bias_settle_ns     20.1    29.7    12.7    nbias, pbias within 1% after a 1 ns ramp
+bias_power_uw      74.8    60.2    97.8    bias cell alone
+bias_settle_ns     13.7    20.8    10.7    nbias, pbias within 1% after a 1 ns ramp
 =================  ======  ======  ======  ==========================================
 
 With R = 4 kohm, C1/C2 = 36/2.8 and Icp·R held by the bias, the measured

@@ -50,8 +50,27 @@ With the 65 ns filter, the supply node's current noise at 10 MHz in the quiet pa
 cycle comes from the pmos diode N3 (about 35%), N1 (25%), the bias cell (23%) and the filter
 resistor (6%). Where a stage switches, that stage's own devices give about 90% of it.
 
-A filter large enough to help needs a charge path that does not come from the bias cell. One
-option is a switch across the resistor that is closed during the sequencer's bias wait, which
-needs a port on the ring and a logic output. Another is a stronger nbias output in the bias
-cell, which changes every block that mirrors nbias. A bias wait of about 2 us would
-also do, but the loop bench's power-up would have to grow to match.
+A filter large enough to help needs a charge path that does not come from the bias cell's
+10 uA alone.
+
+Fix
+---
+
+A switch across the resistor, closed while the precharge code pre is nonzero, does not help
+on its own. The same deck, with two 8 fin lvt switches across 5 kohm and the cap at 13 pF,
+still took 931 ns at tt and 1414 ns at ss for N1's current to stay within 1%, because the
+bias cell's output still has to carry the whole charge. At ss the current was 87% low at the
+end of the 0.5 us bias wait, where band search starts counting.
+
+We therefore kept the switches and gave the bias cell an output branch eight times larger
+(N11, N12 and N13 at 16, 32 and 32 fins, 80 uA into N13 at tt). The current density in N13 is
+the same, so nbias sits at the same voltage and every block that mirrors it sees the same
+unit current. With the switches closed, N1's current was within 1% after 198 ns at tt and
+315 ns at ss. Opening the switches moved it by less than 0.04% in the same deck. The bias cell
+now draws about 75 uW at tt instead of 25 uW.
+
+Benches that start from uic (the divider bench and the loop bench's transistor power-up)
+start the bias cell and the filter node at the bias cell's operating point, since the
+filter still takes longer than their 40 ns power-up. With the filter in, the vco bench's
+15 C run again failed its transient operating point with KLU, this time on the bias core.
+A .nodeset of the bias cell's operating point at each deck's temperature cures it.
