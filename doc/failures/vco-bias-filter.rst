@@ -72,5 +72,7 @@ now draws about 75 uW at tt instead of 25 uW.
 Benches that start from uic (the divider bench and the loop bench's transistor power-up)
 start the bias cell and the filter node at the bias cell's operating point, since the
 filter still takes longer than their 40 ns power-up. With the filter in, the vco bench's
-15 C run again failed its transient operating point with KLU, this time on the bias core.
-A .nodeset of the bias cell's operating point at each deck's temperature cures it.
+15 C run again failed its transient operating point with KLU, this time on the bias core,
+and with the larger output branch so did one of the pump decks at tt. The bias cell now
+carries its tt operating point as a .nodeset, which cures both. A guess of only four of its
+nodes, rounded to 10 mV, cured those two but lost a different pump deck.
