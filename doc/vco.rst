@@ -22,7 +22,9 @@ with temperature. The two parts are mirrored into the 32 fin diode N13, which
 carries 80 uA at tt, and N14 copies 10 uA of it into the pbias diode. The
 nbias branch is eight times what the mirrors need, because it must charge the
 ring's 13 pF bias filter within the sequencer's 0.5 us bias wait. nbias and
-pbias each carry a 200 fF decoupling cap.
+pbias each carry a 200 fF decoupling cap. The cell carries its tt operating
+point as a .nodeset, because with the larger branch some decks no longer found
+their operating point on the core.
 
 A mirror device with the published size and its gate on the bias line gives
 the unit current:
