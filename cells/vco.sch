@@ -318,20 +318,20 @@ C {lab_pin.sym} 700 1500 0 0 {name=l182 lab=tap}
 C {lab_pin.sym} 740 1530 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 740 1500 0 0 {name=l184 lab=vss}
 T {drives the divider and obuf} 700 1545 0 0 0.2 0.2 {}
-C {sym/res.sym} 980 1500 0 0 {name=R5 value="\{5k*rscale\}"}
+C {sym/res.sym} 980 1500 0 0 {name=R5 value="\{50k*rscale\}"}
 C {lab_pin.sym} 980 1470 0 0 {name=l185 lab=nbias}
 C {lab_pin.sym} 980 1530 0 0 {name=l186 lab=nfiltered}
-T {with C23, a 65 ns pole on N1's gate} 960 1545 0 0 0.2 0.2 {}
+T {with C23, a 650 ns pole on N1's gate} 960 1545 0 0 0.2 0.2 {}
 C {sym/cap.sym} 1240 1500 0 0 {name=C23 value="\{13p*cscale\}"}
 C {lab_pin.sym} 1240 1470 0 0 {name=l187 lab=nfiltered}
 C {lab_pin.sym} 1240 1530 0 0 {name=l188 lab=vss}
-T {cuts the bias cell's noise above 2.4 MHz} 1220 1545 0 0 0.2 0.2 {}
+T {cuts the bias cell's noise above 245 kHz} 1220 1545 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1500 1500 0 0 {name=N34 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1520 1470 0 0 {name=l189 lab=nbias}
 C {lab_pin.sym} 1480 1500 0 0 {name=l190 lab=pre0}
 C {lab_pin.sym} 1520 1530 0 0 {name=l191 lab=nfiltered}
 C {lab_pin.sym} 1520 1500 0 0 {name=l192 lab=vss}
-T {shorts R5 while pre is nonzero, about 1 kohm} 1480 1545 0 0 0.2 0.2 {}
+T {shorts R5 while pre is nonzero} 1480 1545 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1760 1500 0 0 {name=N35 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1780 1470 0 0 {name=l193 lab=nbias}
 C {lab_pin.sym} 1740 1500 0 0 {name=l194 lab=pre1}
