@@ -69,6 +69,16 @@ unit current. With the switches closed, N1's current was within 1% after 198 ns 
 315 ns at ss. Opening the switches moved it by less than 0.04% in the same deck. The bias cell
 now draws about 75 uW at tt instead of 25 uW.
 
+Since the switches carry the charge, the resistor no longer sets the settling time, and the
+model bench showed that the 2.4 MHz pole sat too high. With 5 kohm its random jitter at tt
+came to 11.1 ps, because the real loop still passes much of the ring's noise between 1 and
+4 MHz, which the 4 to 100 MHz sum above leaves out. R5 is now 50 kohm, a 245 kHz pole. Above
+the pole the resistor's own noise falls as 1/(R·(ωC)²), so it is quieter there too. The
+deck above gave 236 ns at tt and 394 ns at ss with the switches closed, and after they
+opened N1's current held within 0.01% for 1.5 us. N1's gate leakage through 50 kohm moves its
+gate by under 0.1 mV. The model bench then gave 6.9 ps at tt
+(``doc/failures/vco-supply-noise-floor.rst``).
+
 Benches that start from uic (the divider bench and the loop bench's transistor power-up)
 start the bias cell and the filter node at the bias cell's operating point, since the
 filter still takes longer than their 40 ns power-up. With the filter in, the vco bench's
