@@ -201,3 +201,39 @@ At tt the held deck of one bias point, where the second stage switches, gives it
 current noise at 1 MHz as 54% bias cell and 43% the switching stage's own nmos and pmos. That
 stage's channel noise also reaches its output node, which the stage term counts, so the two
 terms may count part of it twice.
+
+Ring with the bias filter
+-------------------------
+
+The ring now takes N1's gate through a 50 kohm, 13 pF filter, shorted while pre is nonzero
+(``doc/vco.rst``). The figures below come from
+``signoff sim signoff/vista_strobe.toml model --corner CORNER`` (the block runs, this
+estimate at the loop's lock point and the loop model), at the worst end of N (12.8). Every
+figure is an estimate.
+
+=========================================  =======  =======  ========
+Figure                                     ss       tt       ff
+=========================================  =======  =======  ========
+carrier (GHz)                              4.09     4.08     FFCAR
+ring L(1 MHz), white fit (dBc/Hz)          -82.9    -77.4    FFWHITE
+part from the three stage nodes            -88.9    -91.2    FFSTAGE
+part from the supply node vring            -84.1    -77.6    FFSUPPLY
+ring L at 1, 3.16, 10 MHz, density there   -86.2,   -74.8,   FFL1,
+                                           -94.8,   -88.0,   FFL3,
+                                           -102.4   -97.7    FFL10
+ring 1/f³ corner (kHz)                     3517     1156     FFCORNER
+bias cell's share of vring noise at 1 MHz  14%      3%       FFSHARE
+random jitter, ring (ps rms)               4.68     6.86     FFRING
+random jitter, every source (ps rms)       4.72     6.89     FFRJ
+=========================================  =======  =======  ========
+
+The other sources add little: at tt the loop filter's resistor gives 0.47 ps, the pump
+0.26 ps, the DTC 0.22 ps and the PFD 0.11 ps. Without the filter the same bench gave 17.5,
+16.0 and 16.3 ps at tt, ss and ff. The ring at tt is still above 5 ps, and what is left on
+vring is no longer the bias cell (``doc/failures/vco-supply-noise-floor.rst``).
+
+The 1/f³ corners sit far above those of the unfiltered ring, because the white-plus-flicker
+fit up to 30 MHz does not describe a density with a pole in it, so part of the filtered
+density is taken as flicker. The offset table leaves that part out of its white level and
+the loop model adds it back through the corner, so their product at each offset only
+approximates the density there.

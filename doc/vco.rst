@@ -194,13 +194,12 @@ step, 1.6% and its drift inside the window at ss and tt
 takes a sixth band bit or a different bank.
 
 The phase-noise figures above are hand estimates for the stages alone. The
-device-noise estimate, run on the ring part only (``doc/noise.rst``), puts the
-stage nodes at -90 to -93 dBc/Hz at 1 MHz, close to the hand figure, but the
-supply node vring at -67 to -70 dBc/Hz, which gives 9 to 12 ps of jitter
-outside a 4 MHz loop. Half of that current noise at tt and over 90% at ss and ff
-is the bias cell's noise on nbias, mirrored into vring without a filter. A
-filter on N1's gate that settles within the sequencer's 0.5 us bias wait is too
-small to fix it (``doc/failures/vco-bias-filter.rst``).
+device-noise estimate (``doc/noise.rst``) puts the stage nodes at -89 to
+-91 dBc/Hz at 1 MHz, close to the hand figure. With the bias filter in, the
+bias cell gives only 3% of vring's current noise at 1 MHz at tt, but vring
+still sits about 14 dB above the stages there, and the model bench's random
+jitter is 6.9 ps at tt against the 5 ps limit
+(``doc/failures/vco-supply-noise-floor.rst``).
 
 The bench runs longer than the 5 minutes per corner we aim for. Most of the time goes to the slow bands, whose step is
 capped at 4 ps, so fewer cycles per run are the next thing to try.
