@@ -194,3 +194,32 @@ def test_drift_needs_by_sign():
         vco.drift_needs_pct(float("nan"), 25.0, (-40.0, 125.0))
     with pytest.raises(ValueError):
         vco.drift_needs_pct(0.02, 150.0, (-40.0, 125.0))
+
+
+class BiasCorner:
+    name = "tt"
+    vdd = 0.7
+    temp = 25.0
+    rscale = cscale = 1.0
+    cwire = 0.15e-15
+
+    def includes(self):
+        return "* models\n"
+
+
+def test_bias_state_names_nodes_for_the_deck(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco.spice, "run", lambda *args: "")
+    monkeypatch.setattr(vco.spice, "final_state", lambda path: {
+        "vdd": 0.7, "nbias": 0.39, "pbias": 0.29, "xbias.core": 0.30})
+    state = vco.bias_state(BiasCorner(), tmp_path, prefix="xdut.xbias.")
+    assert state == {"nbias": 0.39, "pbias": 0.29, "xdut.xbias.core": 0.30, "xvco.nfiltered": 0.39}
+
+
+def test_bias_state_refuses_the_zero_current_state(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco.spice, "run", lambda *args: "")
+    monkeypatch.setattr(vco.spice, "final_state", lambda path: {"vdd": 0.7, "nbias": 0.01, "pbias": 0.69})
+    with pytest.raises(vco.spice.SimulationError):
+        vco.bias_state(BiasCorner(), tmp_path)
+    monkeypatch.setattr(vco.spice, "final_state", lambda path: {"vdd": 0.7, "pbias": 0.3})
+    with pytest.raises(vco.spice.SimulationError):
+        vco.bias_state(BiasCorner(), tmp_path)
