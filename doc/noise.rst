@@ -214,23 +214,23 @@ figure is an estimate.
 =========================================  =======  =======  ========
 Figure                                     ss       tt       ff
 =========================================  =======  =======  ========
-carrier (GHz)                              4.09     4.08     FFCAR
-ring L(1 MHz), white fit (dBc/Hz)          -82.9    -77.4    FFWHITE
-part from the three stage nodes            -88.9    -91.2    FFSTAGE
-part from the supply node vring            -84.1    -77.6    FFSUPPLY
-ring L at 1, 3.16, 10 MHz, density there   -86.2,   -74.8,   FFL1,
-                                           -94.8,   -88.0,   FFL3,
-                                           -102.4   -97.7    FFL10
-ring 1/f³ corner (kHz)                     3517     1156     FFCORNER
-bias cell's share of vring noise at 1 MHz  14%      3%       FFSHARE
-random jitter, ring (ps rms)               4.68     6.86     FFRING
-random jitter, every source (ps rms)       4.72     6.89     FFRJ
+carrier (GHz)                              4.09     4.08     4.08
+ring L(1 MHz), white fit (dBc/Hz)          -82.9    -77.4    -80.8
+part from the three stage nodes            -88.9    -91.2    -92.7
+part from the supply node vring            -84.1    -77.6    -81.1
+ring L at 1, 3.16, 10 MHz, density there   -86.2,   -74.8,   -71.7,
+                                           -94.8,   -88.0,   -89.3,
+                                           -102.4   -97.7    -101.5
+ring 1/f³ corner (kHz)                     3517     1156     2075
+bias cell's share of vring noise at 1 MHz  14%      3%       15%
+random jitter, ring (ps rms)               4.68     6.86     7.45
+random jitter, every source (ps rms)       4.72     6.89     7.47
 =========================================  =======  =======  ========
 
 The other sources add little: at tt the loop filter's resistor gives 0.47 ps, the pump
 0.26 ps, the DTC 0.22 ps and the PFD 0.11 ps. Without the filter the same bench gave 17.5,
-16.0 and 16.3 ps at tt, ss and ff. The ring at tt is still above 5 ps, and what is left on
-vring is no longer the bias cell (``doc/failures/vco-supply-noise-floor.rst``).
+16.0 and 16.3 ps at tt, ss and ff. The ring at tt and ff is still above 5 ps, and what is
+left on vring is no longer mainly the bias cell (``doc/failures/vco-supply-noise-floor.rst``).
 
 The 1/f³ corners sit far above those of the unfiltered ring, because the white-plus-flicker
 fit up to 30 MHz does not describe a density with a pole in it, so part of the filtered

@@ -195,10 +195,10 @@ takes a sixth band bit or a different bank.
 
 The phase-noise figures above are hand estimates for the stages alone. The
 device-noise estimate (``doc/noise.rst``) puts the stage nodes at -89 to
--91 dBc/Hz at 1 MHz, close to the hand figure. With the bias filter in, the
+-93 dBc/Hz at 1 MHz, close to the hand figure. With the bias filter in, the
 bias cell gives only 3% of vring's current noise at 1 MHz at tt, but vring
-still sits about 14 dB above the stages there, and the model bench's random
-jitter is 6.9 ps at tt against the 5 ps limit
+still sits about 14 dB above the stages there. The model bench's random
+jitter is 6.9 ps at tt, 4.7 ps at ss and 7.5 ps at ff against the 5 ps limit
 (``doc/failures/vco-supply-noise-floor.rst``).
 
 The bench runs longer than the 5 minutes per corner we aim for. Most of the time goes to the slow bands, whose step is

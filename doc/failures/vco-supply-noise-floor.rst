@@ -1,9 +1,9 @@
-Ring still misses 5 ps at tt with its bias filter in
-=====================================================
+Ring still misses 5 ps at tt and ff with its bias filter in
+============================================================
 
 With the 50 kohm, 13 pF filter on N1's gate (``doc/failures/vco-bias-filter.rst``) the
-model bench's random jitter fell from 17.5 to 6.9 ps at tt and from 16.0 to 4.7 ps at ss.
-Every figure is an estimate.
+model bench's random jitter fell from 17.5 to 6.9 ps at tt, from 16.0 to 4.7 ps at ss and
+from 16.3 to 7.5 ps at ff. Every figure is an estimate.
 
 The bias cell is no longer the cause. Its share of vring's current noise at 1 MHz fell from
 54% to 3% at tt. What is left on vring at tt is about 1e-19 A²/Hz at 1 MHz and 5e-20 A²/Hz at
