@@ -5,11 +5,12 @@ With the 50 kohm, 13 pF filter on N1's gate (``doc/failures/vco-bias-filter.rst`
 model bench's random jitter fell from 17.5 to 6.9 ps at tt, from 16.0 to 4.7 ps at ss and
 from 16.3 to 7.5 ps at ff. Every figure is an estimate.
 
-The bias cell is no longer the cause. Its share of vring's current noise at 1 MHz fell from
-54% to 3% at tt. What is left on vring at tt is about 1e-19 A²/Hz at 1 MHz and 5e-20 A²/Hz at
-100 MHz, from the mirror (N1 to N4) and from the channel noise of the stage that switches at
-that bias point, which the stage term may already count in part (``doc/noise.rst``). It
-still gives L about 14 dB above the three stage nodes at 1 MHz.
+The bias cell is no longer the main cause. Its share of vring's current noise at 1 MHz fell
+from 54% to 3% at tt and from 92% to 15% at ff. What is left on vring at tt is about
+1e-19 A²/Hz at 1 MHz and 5e-20 A²/Hz at 100 MHz, from the mirror (N1 to N4) and from the
+channel noise of the stage that switches at that bias point, which the stage term may
+already count in part (``doc/noise.rst``). It still gives L about 14 dB above the three
+stage nodes at 1 MHz.
 
 The loop passes a fair share of the ring's noise below its 4 MHz bandwidth. At tt the ring's
 6.86 ps spreads over the whole band:
