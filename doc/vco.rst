@@ -60,7 +60,9 @@ from nbias, and the filter only acts once the loop is closed with pre = 0.
 With the bias cell's 80 uA output, N1's current is within 1% of its final
 value 236 ns after a 1 ns supply ramp at tt and 394 ns at ss. Opening the
 switches moves it by under 0.01%, and it then holds within 0.01% for 1.5 us
-(``doc/failures/vco-bias-filter.rst``).
+(``doc/failures/vco-bias-filter.rst``). The loop bench drives pre as the
+sequencer does, set through its power-up and zero once the loop runs, and at
+tt it still locks to 17 ppm with no count or sign errors.
 
 The inverters run at about 7 uA a fin. At that density the inverter pair sits
 close to its zero-temperature-coefficient point, so vring no longer falls much
