@@ -194,8 +194,9 @@ the same, stage nodes alone                0.9      0.7      0.6
 The stage nodes gained about 14 dB, but the supply node moved by only 1.5 to 4.6 dB, so the
 ring still misses 5 ps by about a factor of two. The jitter here takes the supply node's density
 at each offset rather than its white fit, which matters once that density has a pole in the
-band. An RC filter on the nbias mirror's gate that meets the bias settling does not help
-enough (``doc/failures/vco-bias-filter.rst``).
+band. An RC filter alone on the nbias mirror's gate that meets the bias settling does not
+help enough (``doc/failures/vco-bias-filter.rst``), so the filter below is shorted while pre
+is set.
 
 At tt the held deck of one bias point, where the second stage switches, gives its supply
 current noise at 1 MHz as 54% bias cell and 43% the switching stage's own nmos and pmos. That
