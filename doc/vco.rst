@@ -128,7 +128,9 @@ buffer's 2-fin gate. With the whole chain at modulus 16, a deck ran 14 times
 slower and the frequencies moved by under 1 MHz. Out is held low until the
 start, because the restorer holds it at mid-rail in the operating point and
 the 2/3 cell has no operating point there. The rings run with pre = 0, as in
-lock.
+lock. Every deck carries a .nodeset of the bias cell's operating point at its
+corner and temperature, without which the transient's operating point failed
+at ff and in the 15 C run at tt.
 
 Every band is run at vctrl 0.15 V, vdd/2 and 0.50 V, with one oscillator per
 deck. The first two bands of each sweep run for 4 ns at a step of at most

@@ -63,7 +63,7 @@ def band_bits(band):
     return ["hi" if band >> bit & 1 else "0" for bit in range(5)]
 
 
-def bias_state(corner, folder, prefix="xbias."):
+def bias_state(corner, folder, prefix="xbias.", temp=None):
     """The bias cell's node voltages at its operating point, for .ic lines of a deck run
     from uic, with the ring's filter node (xvco.nfiltered) at nbias.
 
@@ -73,7 +73,7 @@ def bias_state(corner, folder, prefix="xbias."):
     deck = "\n".join([
         "* bias cell operating point", corner.includes().rstrip(),
         f".param rscale={corner.rscale} cscale={corner.cscale} cwire={corner.cwire}",
-        f".temp {corner.temp}", f"vdd vdd 0 {corner.vdd}", "xbias vdd 0 nbias pbias bias",
+        f".temp {corner.temp if temp is None else temp}", f"vdd vdd 0 {corner.vdd}", "xbias vdd 0 nbias pbias bias",
         ".control", "set filetype=binary", "op", "write bias_op.raw", ".endc", ".end"]) + "\n"
     spice.run(deck, folder, "bias_op")
     state = spice.final_state(Path(folder) / "bias_op.raw")
@@ -86,6 +86,17 @@ def bias_state(corner, folder, prefix="xbias."):
     return held
 
 
+_guesses = {}
+
+
+def bias_guess(corner, temp):
+    """bias_state at TEMP, run once for each corner and temperature."""
+    key = (str(corner.folder), corner.name, temp)
+    if key not in _guesses:
+        _guesses[key] = bias_state(corner, Path(corner.folder) / "bias_guess", temp=temp)
+    return _guesses[key]
+
+
 def deck(corner, cases, temp=None, title="ring oscillator", lean=False):
     """A deck with one bias cell and one loaded oscillator for each (band, vctrl) case.
 
@@ -96,6 +107,7 @@ def deck(corner, cases, temp=None, title="ring oscillator", lean=False):
     but drops the divider cell behind them, which halves the cost of a run.
     """
     temp = corner.temp if temp is None else temp
+    guess = bias_guess(corner, temp)
     lines = [f"* {title}", corner.includes().rstrip(),
              f".include {ROOT / 'spice/divider.sp'}",
              f".param rscale={corner.rscale} cscale={corner.cscale} cwire={corner.cwire}",
@@ -118,6 +130,11 @@ def deck(corner, cases, temp=None, title="ring oscillator", lean=False):
             # pre low, so the ring runs with its bias filter as in lock
             f"xvco{i} vdd{i} 0 vctrl{i} nbias{i} {bits} 0 0 out{i} vco",
             f"cwire_out{i} out{i} 0 {{cwire}}",
+            # The bias cell's own nodeset holds its tt point, with which the transient's
+            # operating point failed at ff (KLU), so each deck guesses its own corner.
+            ".nodeset " + " ".join(f"v({node.replace('xbias.', f'xbias{i}.').replace('xvco.', f'xvco{i}.')}"
+                                   f"{i if node in ('nbias', 'pbias') else ''})={value:.5g}"
+                                   for node, value in guess.items()),
         ]
         if isinstance(vctrl, (list, tuple)):
             # no 1 pF here, since it would take nanoseconds to settle each step

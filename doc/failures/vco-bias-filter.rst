@@ -85,4 +85,6 @@ filter still takes longer than their 40 ns power-up. With the filter in, the vco
 15 C run again failed its transient operating point with KLU, this time on the bias core,
 and with the larger output branch so did one of the pump decks at tt. The bias cell now
 carries its tt operating point as a .nodeset, which cures both. A guess of only four of its
-nodes, rounded to 10 mV, cured those two but lost a different pump deck.
+nodes, rounded to 10 mV, cured those two but lost a different pump deck. The tt guess in
+turn lost the vco bench's first deck at ff, so every vco deck also carries the bias cell's
+operating point at its own corner and temperature, from a DC run of the cell alone.
