@@ -160,23 +160,23 @@ process and supply.
 =================  ======  ======  ======  ==========================================
 Figure             tt      ss      ff      Meaning
 =================  ======  ======  ======  ==========================================
-fmin_ghz           1.711   1.197   2.617   lowest frequency in the window (band 31)
-fmax_ghz           7.515   5.238   10.86   highest frequency in the window (band 0)
+fmin_ghz           1.710   1.197   2.616   lowest frequency in the window (band 31)
+fmax_ghz           7.513   5.237   10.86   highest frequency in the window (band 0)
 overlap_min_pct    12.7    5.0     17.9    least overlap of neighbours, 3.2 to 4.8 GHz
-fmid_fastest_ghz   6.991   4.963   10.10   band 0 at vdd/2
-fmid_slowest_ghz   1.941   1.309   3.042   band 31 at vdd/2
-tuning_margin_pct  -2.3    -4.6    -1.5    room after one band step plus 1.6% each way
+fmid_fastest_ghz   6.988   4.962   10.09   band 0 at vdd/2
+fmid_slowest_ghz   1.940   1.309   3.040   band 31 at vdd/2
+tuning_margin_pct  -2.3    -4.5    -1.5    room after one band step plus 1.6% each way
 lock_band          9       3       20      band nearest 4.075 GHz at vdd/2
 kvco_ghz_per_v     2.33    1.65    2.74    Kvco in the lock band at vdd/2
-kvco_ratio         0.58    0.42    0.66    Kvco/f in the lock band, per volt
+kvco_ratio         0.58    0.42    0.67    Kvco/f in the lock band, per volt
 drift_pct_per_k    0.018   0.016   0.006   lock band at vdd/2
 lock_margin_pct    -1.5    -7.1    2.8     as tuning margin, lock bands, drift added
-power_mw           1.125   0.893   1.492   ring and restorers, lock band
+power_mw           1.124   0.892   1.491   ring and restorers, lock band
 bias_unit_ua       5.01    4.18    6.31    nmos unit current
 bias_ir_m40        0.998   0.986   0.997   unit current times R, -40 C over 25 C
 bias_ir_125        1.013   1.010   1.018   unit current times R, 125 C over 25 C
 bias_power_uw      74.8    60.2    97.8    bias cell alone
-bias_settle_ns     13.7    20.8    10.7    nbias, pbias within 1% after a 1 ns ramp
+bias_settle_ns     13.7    20.8    8.5     nbias, pbias within 1% after a 1 ns ramp
 =================  ======  ======  ======  ==========================================
 
 With R = 4 kohm, C1/C2 = 36/2.8 and Icp·R held by the bias, the measured
