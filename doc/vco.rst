@@ -20,8 +20,9 @@ held across R2 (35.8 kohm) by the slvt follower N9. N8 has to sit in deep
 subthreshold, since at moderate density an ASAP7 gate voltage hardly moves
 with temperature. The two parts are mirrored into the 32 fin diode N13, which
 carries 80 uA at tt, and N14 copies 10 uA of it into the pbias diode. The
-nbias branch is eight times what the mirrors need, because it must charge the
-ring's 13 pF bias filter within the sequencer's 0.5 us bias wait. nbias and
+nbias branch is eight times its first size, at the same density, because it
+must charge the ring's 13 pF bias filter within the sequencer's 0.5 us bias
+wait. nbias and
 pbias each carry a 200 fF decoupling cap. The cell carries its tt operating
 point as a .nodeset, because with the larger branch some decks no longer found
 their operating point on the core.
@@ -50,10 +51,10 @@ tt.
 
 N1's gate takes nbias through R5 (50 kohm) and C23 (13 pF), a 650 ns pole
 at 245 kHz, well inside the 4 MHz loop. Without it the bias cell's noise
-reaches vring unfiltered and sets the ring's phase noise
-(``doc/noise.rst``). Above the pole the resistor's own noise falls as
-1/(R·(ωC)²), so a larger R is quieter there. Two 8 fin lvt
-switches in parallel, N34 on pre0 and N35 on pre1, short R5 whenever the
+reaches vring unfiltered and sets the ring's phase noise (``doc/noise.rst``).
+Above the pole the resistor's own noise falls as 1/(R·(ωC)²), so a larger R
+is quieter there. Two 8 fin lvt switches in parallel, N34 on pre0 and N35 on
+pre1, short R5 whenever the
 filter precharge code pre is nonzero. The sequencer keeps pre nonzero through
 the bias wait, band search and the Kvco counts, so the cap charges straight
 from nbias, and the filter only acts once the loop is closed with pre = 0.
