@@ -54,10 +54,10 @@ at 245 kHz, well inside the 4 MHz loop. Without it the bias cell's noise
 reaches vring unfiltered and sets the ring's phase noise (``doc/noise.rst``).
 Above the pole the resistor's own noise falls as 1/(R·(ωC)²), so a larger R
 is quieter there. Two 8 fin lvt switches in parallel, N34 on pre0 and N35 on
-pre1, short R5 whenever the
-filter precharge code pre is nonzero. The sequencer keeps pre nonzero through
-the bias wait, band search and the Kvco counts, so the cap charges straight
-from nbias, and the filter only acts once the loop is closed with pre = 0.
+pre1, short R5 whenever the filter precharge code pre is nonzero. The
+sequencer keeps pre nonzero through the bias wait, band search and the Kvco
+counts, so the cap charges straight from nbias, and the filter only acts once
+the loop is closed with pre = 0.
 With the bias cell's 80 uA output, N1's current is within 1% of its final
 value 236 ns after a 1 ns supply ramp at tt and 394 ns at ss. Opening the
 switches moves it by under 0.01%, and it then holds within 0.01% for 1.5 us
