@@ -45,6 +45,13 @@ shared by all stages counts once. The 1/f³ corner is the ratio of the flicker s
 to the white sum, which for a single source is the device's flicker corner times
 (Γ_dc/Γ_rms)².
 
+The ring's bias filter puts a pole near 2.4 MHz in the supply node's noise, which a white
+level cannot describe. The estimate therefore also gives the ring's white L at 13 offsets
+from 100 kHz to 100 MHz, where the dc part of the ISF takes each density at the offset itself,
+less its flicker fit, and the harmonics still take the density at the carrier. The loop model
+(``model/noise.py``) runs L·f² log-linearly between these points and holds its end values
+outside them. Without them it falls as 1/f² from ``ring_white_dbc``.
+
 The bias cell's share of the supply node's noise comes from a second run at the first bias
 point with nbias held, and is given in ``bias_note``.
 
@@ -104,6 +111,8 @@ ring_flicker_corner_hz     Hz        1/f³ corner of L
 ring_gamma_rms             1         Γ_rms of a stage node, dc included
 ring_gamma_dc              1         Γ_dc of a stage node
 ring_device_corner_hz      Hz        flicker corner of the stage node's current noise
+ring_offsets_hz            Hz        offsets of the table below, 100 kHz to 100 MHz
+ring_offsets_dbc           dBc/Hz    white L at each offset, densities taken there
 dtc_jitter_s               s         rms white jitter a reference edge, DTC at dtc_code
 pfd_jitter_s               s         rms white jitter a reference edge, UP and DN paths
 ref_jitter_s               s         rms white jitter a reference edge, reference buffer
@@ -185,10 +194,47 @@ the same, stage nodes alone                0.9      0.7      0.6
 The stage nodes gained about 14 dB, but the supply node moved by only 1.5 to 4.6 dB, so the
 ring still misses 5 ps by about a factor of two. The jitter here takes the supply node's density
 at each offset rather than its white fit, which matters once that density has a pole in the
-band. An RC filter on the nbias mirror's gate that meets the bias settling does not help
-enough (``doc/failures/vco-bias-filter.rst``).
+band. An RC filter alone on the nbias mirror's gate that meets the bias settling does not
+help enough (``doc/failures/vco-bias-filter.rst``), so the filter below is shorted while pre
+is set.
 
 At tt the held deck of one bias point, where the second stage switches, gives its supply
 current noise at 1 MHz as 54% bias cell and 43% the switching stage's own nmos and pmos. That
 stage's channel noise also reaches its output node, which the stage term counts, so the two
 terms may count part of it twice.
+
+Ring with the bias filter
+-------------------------
+
+The ring now takes N1's gate through a 50 kohm, 13 pF filter, shorted while pre is nonzero
+(``doc/vco.rst``). The figures below come from
+``signoff sim signoff/vista_strobe.toml model --corner CORNER`` (the block runs, this
+estimate at the loop's lock point and the loop model), at the worst end of N (12.8). Every
+figure is an estimate.
+
+=========================================  =======  =======  ========
+Figure                                     ss       tt       ff
+=========================================  =======  =======  ========
+carrier (GHz)                              4.09     4.08     4.08
+ring L(1 MHz), white fit (dBc/Hz)          -82.9    -77.4    -80.8
+part from the three stage nodes            -88.9    -91.2    -92.7
+part from the supply node vring            -84.1    -77.6    -81.1
+ring L at 1, 3.16, 10 MHz, density there   -86.2,   -74.8,   -71.7,
+                                           -94.8,   -88.0,   -89.3,
+                                           -102.4   -97.7    -101.5
+ring 1/f³ corner (kHz)                     3517     1156     2075
+bias cell's share of vring noise at 1 MHz  14%      3%       15%
+random jitter, ring (ps rms)               4.68     6.86     7.45
+random jitter, every source (ps rms)       4.72     6.89     7.47
+=========================================  =======  =======  ========
+
+The other sources add little: at tt the loop filter's resistor gives 0.47 ps, the pump
+0.26 ps, the DTC 0.22 ps and the PFD 0.11 ps. Without the filter the same bench gave 17.5,
+16.0 and 16.3 ps at tt, ss and ff. The ring at tt and ff is still above 5 ps, and what is
+left on vring is no longer mainly the bias cell (``doc/failures/vco-supply-noise-floor.rst``).
+
+The 1/f³ corners sit far above those of the unfiltered ring, because the white-plus-flicker
+fit up to 30 MHz does not describe a density with a pole in it, so part of the filtered
+density is taken as flicker. The offset table leaves that part out of its white level and
+the loop model adds it back through the corner, so their product at each offset only
+approximates the density there.

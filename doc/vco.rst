@@ -18,8 +18,14 @@ pmos gate line. Once the core runs, N5 pulls kick low and N6 turns off.
 The CTAT part is the gate voltage of N8, a 20 fin rvt device at about 1.5 uA,
 held across R2 (35.8 kohm) by the slvt follower N9. N8 has to sit in deep
 subthreshold, since at moderate density an ASAP7 gate voltage hardly moves
-with temperature. The two parts are mirrored into the 4 fin diode N13, which
-carries 10 uA at tt. nbias and pbias each carry a 200 fF decoupling cap.
+with temperature. The two parts are mirrored into the 32 fin diode N13, which
+carries 80 uA at tt, and N14 copies 10 uA of it into the pbias diode. The
+nbias branch is eight times its first size, at the same density, because it
+must charge the ring's 13 pF bias filter within the sequencer's 0.5 us bias
+wait. nbias and
+pbias each carry a 200 fF decoupling cap. The cell carries its tt operating
+point as a .nodeset, because with the larger branch some decks no longer found
+their operating point on the core.
 
 A mirror device with the published size and its gate on the bias line gives
 the unit current:
@@ -42,6 +48,22 @@ one 256 fin slvt nmos with 5.25 kohm in its source. The device is wide enough
 to stay linear down to about 0.2 V, and the resistor sets the slope, so the
 fixed path carries most of the current and Kvco/f sits near 0.6 per volt at
 tt.
+
+N1's gate takes nbias through R5 (50 kohm) and C23 (13 pF), a 650 ns pole
+at 245 kHz, well inside the 4 MHz loop. Without it the bias cell's noise
+reaches vring unfiltered and sets the ring's phase noise (``doc/noise.rst``).
+Above the pole the resistor's own noise falls as 1/(R·(ωC)²), so a larger R
+is quieter there. Two 8 fin lvt switches in parallel, N34 on pre0 and N35 on
+pre1, short R5 whenever the filter precharge code pre is nonzero. The
+sequencer keeps pre nonzero through the bias wait, band search and the Kvco
+counts, so the cap charges straight from nbias, and the filter only acts once
+the loop is closed with pre = 0.
+With the bias cell's 80 uA output, N1's current is within 1% of its final
+value 236 ns after a 1 ns supply ramp at tt and 394 ns at ss. Opening the
+switches moves it by under 0.01%, and it then holds within 0.01% for 1.5 us
+(``doc/failures/vco-bias-filter.rst``). The loop bench drives pre as the
+sequencer does, set through its power-up and zero once the loop runs, and at
+tt it still locks to 17 ppm with no count or sign errors.
 
 The inverters run at about 7 uA a fin. At that density the inverter pair sits
 close to its zero-temperature-coefficient point, so vring no longer falls much
@@ -84,12 +106,14 @@ bias   pbias  output   gate line of the pmos unit
 vco    vdd    supply   0.7 V
 vco    vss    supply   ground
 vco    vctrl  input    control voltage, window 0.15 to 0.50 V
-vco    nbias  input    from bias, loads it with 52 fins of gate
+vco    nbias  input    from bias, through the filter to 52 fins of gate
 vco    band0  input    band bit 0 (LSB), high adds cap and slows the ring
 vco    band1  input    band bit 1
 vco    band2  input    band bit 2
 vco    band3  input    band bit 3
 vco    band4  input    band bit 4 (MSB)
+vco    pre0   input    precharge bit 0, high shorts the bias filter
+vco    pre1   input    precharge bit 1, high shorts the bias filter
 vco    out    output   rail-to-rail clock from a 4 fin inverter
 =====  =====  =======  ==================================================
 
@@ -104,7 +128,10 @@ by 2 with p low. It also drives obuf into the PHY's 250 fF and carries
 buffer's 2-fin gate. With the whole chain at modulus 16, a deck ran 14 times
 slower and the frequencies moved by under 1 MHz. Out is held low until the
 start, because the restorer holds it at mid-rail in the operating point and
-the 2/3 cell has no operating point there.
+the 2/3 cell has no operating point there. The rings run with pre = 0, as in
+lock. Every deck carries a .nodeset of the bias cell's operating point at its
+corner and temperature, without which the transient's operating point failed
+at ff and in the 15 C run at tt.
 
 Every band is run at vctrl 0.15 V, vdd/2 and 0.50 V, with one oscillator per
 deck. The first two bands of each sweep run for 4 ns at a step of at most
@@ -134,23 +161,23 @@ process and supply.
 =================  ======  ======  ======  ==========================================
 Figure             tt      ss      ff      Meaning
 =================  ======  ======  ======  ==========================================
-fmin_ghz           1.711   1.197   2.617   lowest frequency in the window (band 31)
-fmax_ghz           7.515   5.238   10.86   highest frequency in the window (band 0)
+fmin_ghz           1.710   1.197   2.616   lowest frequency in the window (band 31)
+fmax_ghz           7.513   5.237   10.86   highest frequency in the window (band 0)
 overlap_min_pct    12.7    5.0     17.9    least overlap of neighbours, 3.2 to 4.8 GHz
-fmid_fastest_ghz   6.991   4.963   10.10   band 0 at vdd/2
-fmid_slowest_ghz   1.941   1.309   3.042   band 31 at vdd/2
-tuning_margin_pct  -2.3    -4.6    -1.5    room after one band step plus 1.6% each way
+fmid_fastest_ghz   6.988   4.962   10.09   band 0 at vdd/2
+fmid_slowest_ghz   1.940   1.309   3.040   band 31 at vdd/2
+tuning_margin_pct  -2.3    -4.5    -1.5    room after one band step plus 1.6% each way
 lock_band          9       3       20      band nearest 4.075 GHz at vdd/2
 kvco_ghz_per_v     2.33    1.65    2.74    Kvco in the lock band at vdd/2
-kvco_ratio         0.58    0.42    0.66    Kvco/f in the lock band, per volt
+kvco_ratio         0.58    0.42    0.67    Kvco/f in the lock band, per volt
 drift_pct_per_k    0.018   0.016   0.006   lock band at vdd/2
 lock_margin_pct    -1.5    -7.1    2.8     as tuning margin, lock bands, drift added
-power_mw           1.125   0.893   1.492   ring and restorers, lock band
+power_mw           1.124   0.892   1.491   ring and restorers, lock band
 bias_unit_ua       5.01    4.18    6.31    nmos unit current
 bias_ir_m40        0.998   0.986   0.997   unit current times R, -40 C over 25 C
 bias_ir_125        1.013   1.010   1.018   unit current times R, 125 C over 25 C
-bias_power_uw      25.1    20.7    32.3    bias cell alone
-bias_settle_ns     20.1    29.7    12.7    nbias, pbias within 1% after a 1 ns ramp
+bias_power_uw      74.8    60.2    97.8    bias cell alone
+bias_settle_ns     13.7    20.8    8.5     nbias, pbias within 1% after a 1 ns ramp
 =================  ======  ======  ======  ==========================================
 
 With R = 4 kohm, C1/C2 = 36/2.8 and Icp·R held by the bias, the measured
@@ -172,13 +199,12 @@ step, 1.6% and its drift inside the window at ss and tt
 takes a sixth band bit or a different bank.
 
 The phase-noise figures above are hand estimates for the stages alone. The
-device-noise estimate, run on the ring part only (``doc/noise.rst``), puts the
-stage nodes at -90 to -93 dBc/Hz at 1 MHz, close to the hand figure, but the
-supply node vring at -67 to -70 dBc/Hz, which gives 9 to 12 ps of jitter
-outside a 4 MHz loop. Half of that current noise at tt and over 90% at ss and ff
-is the bias cell's noise on nbias, mirrored into vring without a filter. A
-filter on N1's gate that settles within the sequencer's 0.5 us bias wait is too
-small to fix it (``doc/failures/vco-bias-filter.rst``).
+device-noise estimate (``doc/noise.rst``) puts the stage nodes at -89 to
+-93 dBc/Hz at 1 MHz, close to the hand figure. With the bias filter in, the
+bias cell gives only 3% of vring's current noise at 1 MHz at tt, but vring
+still sits about 14 dB above the stages there. The model bench's random
+jitter is 6.9 ps at tt, 4.7 ps at ss and 7.5 ps at ff against the 5 ps limit
+(``doc/failures/vco-supply-noise-floor.rst``).
 
 The bench runs longer than the 5 minutes per corner we aim for. Most of the time goes to the slow bands, whose step is
 capped at 4 ps, so fewer cycles per run are the next thing to try.
