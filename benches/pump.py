@@ -8,10 +8,7 @@ from strobe.spice import Corner, SimulationError, final_state, ic_lines, power_u
 FREF = 250e6
 PERIOD = 1 / FREF
 EDGE = 15e-12
-# The pump's mirror gates settle over several cycles once the PFD runs, so the power-up
-# ends with the PFD clocked at zero offset and each offset run needs one cycle to settle.
-POWER_UP_CYCLES = 10
-SETTLE_CYCLES = 1
+SETTLE_CYCLES = 2
 MEASURE_CYCLES = 3
 SEEDS = (1, 2, 3)
 START_PS = (-10.0, 10.0)
@@ -41,40 +38,24 @@ def code_pins(value, width):
     return " ".join("high" if (value >> i) & 1 else "low" for i in range(width))
 
 
-def deck(corner, netlist, offset_ps, name, state=None, warm=False):
-    """Pump deck at OFFSET_PS from STATE; with STATE None, the power-up run with the clocks held,
-    and with WARM, the clocked run at zero offset and vctrl held that follows it."""
+def deck(corner, netlist, offset_ps, name, state=None):
+    """Pump deck at OFFSET_PS; with STATE None, the power-up run that gives the start."""
+    cycles = SETTLE_CYCLES + MEASURE_CYCLES
+    first = PERIOD / 4
+    stop = first + cycles * PERIOD
     start_level = corner.vdd / 2
     if state is None:
         clocks = "Vref ref_src 0 {vdd}\nVdiv div_src 0 {vdd}"
+        # Each seed starts from uic at the end of a power-up run with both clocks held low.
         # Trap stalled on the bias core in the first ps of a power-up at ff, so it uses gear.
         tail = "\n".join([".option method=gear"] + power_up_lines(name))
-        return body(corner, netlist, name, clocks, tail)
-
-    cycles = POWER_UP_CYCLES if warm else SETTLE_CYCLES + MEASURE_CYCLES
-    first = PERIOD / 4
-    # the warm run stops a quarter period before a refd edge, where the offset runs start
-    stop = cycles * PERIOD if warm else first + cycles * PERIOD
-    clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"
-              + clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1))
-    start = dict(state, **{"vctrl": start_level, "xlf.c1_top": start_level})
-    lines = ic_lines(start)
-    if warm:
-        # Gear, and trap from an operating point, each lost the bias core at the first clock
-        # edge at tt, so this run starts from uic and its first cycles settle the jump.
-        clocks += f"\nVhold vctrl 0 {start_level}"
-        lines += [f".tran 1p {stop:.6e} 0 5p uic", ".control", "set filetype=binary", "run",
-                  f"write {name}.raw all", ".endc", ".end"]
     else:
-        # Without uic the .ic lines clamp every node in an operating point. From uic the kit's
-        # devices kept no charge from their .ic, so a run started off its state and the
-        # mirror gates moved by up to 0.5 V in the first cycle.
-        lines += [f".tran 0.5p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "run", f"wrdata {name}.txt v(vctrl) v(xlf.c1_top)", ".endc", ".end"]
-    return body(corner, netlist, name, clocks, "\n".join(lines))
-
-
-def body(corner, netlist, name, clocks, tail):
+        clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"
+                  + clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1))
+        start = dict(state, **{"vctrl": start_level, "xlf.c1_top": start_level})
+        tail = "\n".join(ic_lines(start)) + (
+            f"\n.tran 0.5p {stop:.6e} 0 1p uic\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            f"wrdata {name}.txt v(vctrl) v(xlf.c1_top)\n.endc\n.end")
     return f"""* pump bench, {name}
 .include {corner.header}
 .include {netlist}
@@ -121,13 +102,8 @@ def read(path):
 
 
 def power_up(corner, netlist, folder, name):
-    """State after the held power-up and POWER_UP_CYCLES of clocks, a quarter period before
-    a refd edge, as the offset runs start."""
     run(deck(corner, netlist, 0.0, name), folder, name)
-    held = final_state(folder / f"{name}.raw")
-    warm = f"{name}_clocked"
-    run(deck(corner, netlist, 0.0, warm, held, warm=True), folder, warm)
-    return final_state(folder / f"{warm}.raw")
+    return final_state(folder / f"{name}.raw")
 
 
 def simulate(corner, netlist, offset_ps, folder, name, state):
@@ -156,7 +132,7 @@ def balance(corner, netlist, folder, seed):
                                               state)
         points.append((offset, charge))
         if abs(pump.secant_root(points) - offset) < TOLERANCE_PS:
-            return offset, charge, pump.secant_slope(points), time, vctrl, start
+            return offset, charge, time, vctrl, start
     raise MeasurementError(f"seed {seed}: net charge did not settle to zero in {REFINE_STEPS} steps")
 
 
@@ -175,7 +151,7 @@ def main(figures):
         text, _ = mismatch.apply(source, ["cp", "pfd"], seed)
         netlist = folder / f"cells_seed{seed}.spice"
         netlist.write_text(text)
-        offset, charge, slope, time, vctrl, start = balance(corner, netlist, folder, seed)
+        offset, charge, time, vctrl, start = balance(corner, netlist, folder, seed)
         ripple = pump.ripple_amplitude(time, vctrl, FREF, start, MEASURE_CYCLES)
         spur = pump.spur_dbc(ripple, kvco, FREF)
         spurs.append(spur)
@@ -183,7 +159,6 @@ def main(figures):
         figures[f"ripple_seed{seed}_uv"] = ripple * 1e6
         figures[f"spur_seed{seed}_dbc"] = spur
         figures[f"residual_seed{seed}_fc"] = charge * 1e15
-        figures[f"slope_seed{seed}_fc_per_ps"] = slope * 1e15
     figures["kvco_ghz_per_v"] = kvco / 1e9
     figures["ref_spur_dbc"] = max(spurs)
 

@@ -75,16 +75,6 @@ def secant_root(points):
     return x1 - q1 * (x1 - x0) / (q1 - q0)
 
 
-def secant_slope(points):
-    """Change of net charge per ps of offset between the last two (offset, charge) points."""
-    if len(points) < 2:
-        raise MeasurementError("need two or more (offset, charge) points")
-    (x0, q0), (x1, q1) = [(float(x), float(q)) for x, q in points[-2:]]
-    if not all(np.isfinite([x0, q0, x1, q1])) or x0 == x1:
-        raise MeasurementError("need two distinct, finite offsets")
-    return (q1 - q0) / (x1 - x0)
-
-
 def ripple_amplitude(time, value, frequency, start, cycles):
     """Fundamental of VALUE at FREQUENCY after the drift between the window's ends is taken out.
 
@@ -188,40 +178,24 @@ def currents(corner, netlist, folder, name, held, cases):
     """Current in A into vctrl for each case of currents_deck, by case name."""
     log = run(currents_deck(corner, netlist, held, cases), folder, name)
     found = measures(log, list(cases))
-    suspect = singular_cases(log, list(cases)) + implausible_cases(found)
-    if suspect:
+    singular = singular_cases(log, list(cases))
+    if singular:
         # At ff one seed's operating point went singular and left 3 A of UP
         # current. 1 Gohm shunts cure it and leak under 1 nA against tens of uA.
-        again = {case: cases[case] for case in dict.fromkeys(suspect)}
+        again = {case: cases[case] for case in singular}
         log = run(currents_deck(corner, netlist, held, again, FALLBACK_SHUNT), folder, f"{name}_shunt")
-        retried = measures(log, list(again))
-        if singular_cases(log, list(again)) or implausible_cases(retried):
+        if singular_cases(log, list(again)):
             raise SimulationError(f"{name}: singular matrix in the operating point")
-        found.update(retried)
+        found.update(measures(log, list(again)))
     return found
 
 
-# No pump current comes near this; a value past it is a lost operating point
-MAX_CURRENT_A = 1e-3
-
-
-def implausible_cases(found):
-    return [name for name, value in found.items() if not abs(value) < MAX_CURRENT_A]
-
-
 def singular_cases(log, names):
-    """Cases whose operating point ngspice reported singular, from the order of the log.
-
-    A singular step inside gmin or source stepping that the stepping then
-    completes leaves a converged point, so the warning is cleared there.
-    """
+    """Cases whose operating point ngspice reported singular, from the order of the log."""
     singular, warned = [], False
     for line in log.splitlines():
-        low = line.lower()
-        if "singular matrix" in low:
+        if "singular matrix" in line.lower():
             warned = True
-        elif "stepping completed" in low:
-            warned = False
         name = line.split("=")[0].strip()
         if "=" in line and name in names:
             if warned:

@@ -179,30 +179,6 @@ def test_pump_currents_singular_twice_raise(monkeypatch, tmp_path):
         pump.currents(Corner(), "cells.spice", tmp_path, "seed1", 0.325, blocks.pump_cases())
 
 
-def test_pump_currents_keep_a_point_that_gmin_stepping_completed(monkeypatch, tmp_path):
-    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix: check node a\n"
-           "Note: Dynamic gmin stepping completed\nup = 5.1e-05\n"
-           "Warning: singular matrix: check node b\ndn16 = -4.9e-05\n")
-    names = []
-    monkeypatch.setattr(pump, "run", lambda text, folder, name: names.append(name) or log)
-    with pytest.raises(SimulationError, match="singular"):
-        pump.currents(Corner(), "cells.spice", tmp_path, "seed1", 0.325, blocks.pump_cases())
-    assert pump.singular_cases(log, ["up", "dn16"]) == ["dn16"]
-
-
-def test_pump_currents_past_a_milliamp_come_from_the_shunted_run(monkeypatch, tmp_path):
-    logs = {"seed1": "up = 5.1e-05\ndn16 = -3.2\n", "seed1_shunt": "dn16 = -4.9e-05\n"}
-    monkeypatch.setattr(pump, "run", lambda text, folder, name: logs[name])
-    found = pump.currents(Corner(), "cells.spice", tmp_path, "seed1", 0.325, blocks.pump_cases())
-    assert found == {"up": pytest.approx(51e-6), "dn16": pytest.approx(-49e-6)}
-
-
-def test_pump_currents_past_a_milliamp_twice_raise(monkeypatch, tmp_path):
-    monkeypatch.setattr(pump, "run", lambda *args: "up = 5.1e-05\ndn16 = 2.5e-03\n")
-    with pytest.raises(SimulationError):
-        pump.currents(Corner(), "cells.spice", tmp_path, "seed1", 0.325, blocks.pump_cases())
-
-
 def test_worst_seed_in_either_direction():
     up = {1: 50e-6, 2: 60e-6, 3: 50e-6}
     dn = {1: 49e-6, 2: 50e-6, 3: 45e-6}

@@ -119,21 +119,6 @@ def test_secant_root_needs_a_slope():
         pump.secant_root([(0.0, 1.0)])
 
 
-def test_secant_slope_of_a_known_line():
-    assert pump.secant_slope([(-10.0, -2.0), (10.0, 6.0)]) == pytest.approx(0.4)
-    assert pump.secant_slope([(10.0, 6.0), (-10.0, -2.0)]) == pytest.approx(0.4)
-    assert pump.secant_slope([(0.0, 9.0), (-10.0, 1.0), (10.0, -3.0)]) == pytest.approx(-0.2)
-
-
-def test_secant_slope_needs_two_offsets():
-    with pytest.raises(MeasurementError):
-        pump.secant_slope([(5.0, 1.0), (5.0, 2.0)])
-    with pytest.raises(MeasurementError):
-        pump.secant_slope([(5.0, 1.0)])
-    with pytest.raises(MeasurementError):
-        pump.secant_slope([(5.0, 1.0), (np.nan, 2.0)])
-
-
 def test_spread_of_known_ratios():
     ratios = [0.9, 1.0, 1.1]
     assert pump.spread_pct(ratios) == pytest.approx(10.0)
