@@ -262,9 +262,9 @@ is an estimate.
      - 6.21
      - ≤ 10
    * - rj_ps, 10 kHz to 100 MHz (estimate)
-     - 17.5
-     - 16.0
-     - 16.3
+     - 6.9
+     - 4.7
+     - 7.5
      - ≤ 5
    * - frac_spur_dbc, worst word after LMS
      - -26.6
@@ -314,10 +314,12 @@ Phase noise (estimate)
 Phase noise by source at tt, N = 12.8, from the model bench's run above (``model/noise.py``
 through the loop's transfer functions, sources from ``strobe/noise.py``). It is an estimate:
 ngspice has no periodic noise analysis and its devices are silent in transient, and the ASAP7
-cards carry no noise parameters, so BSIM-CMG's default coefficients stand. The ring dominates
-the 17.5 ps. Its stages alone would give about 0.7 ps outside the loop after the 16-times
-scaling, but the supply node of the ring carries the mirrored bias current's noise, about 20 dB
-above them (``doc/noise.rst``).
+cards carry no noise parameters, so BSIM-CMG's default coefficients stand. The ring gives
+almost all of the 6.9 ps at tt (6.86 ps), and the loop filter's resistor, the DTC, the pump and
+the PFD 0.1 to 0.5 ps each. The ring's nbias mirror gate sits behind a 50 kΩ, 13 pF filter that
+is shorted while the filter precharge is set, so it charges within the bias wait and filters
+once the loop is closed. What is left on the ring's supply node comes from the mirror and the
+switching stage and spreads over the whole band (``doc/failures/vco-supply-noise-floor.rst``).
 
 Closed loop
 -----------

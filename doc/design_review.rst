@@ -157,15 +157,24 @@ fault, its severity, the fix and the run or test that covers it.
        estimate then showed the ring's supply node, fed by the mirrored bias current, 20 dB
        above the three stages. An RC filter on the mirror's gate cut the jitter to about 4.5 ps
        but took 1.1 to 1.7 µs to settle against the 0.5 µs bias wait, so it was not kept
-       (``doc/failures/vco-bias-filter.rst``).
+       (``doc/failures/vco-bias-filter.rst``). The filter is now 50 kΩ and 13 pF with two
+       switches across the resistor that are closed while the filter precharge is set, and the
+       bias cell's output branch is eight times wider, so N1 settles within 1% in 236 ns (tt)
+       and 394 ns (ss). What is left comes from the mirror and the switching stage
+       (``doc/failures/vco-supply-noise-floor.rst``).
      - Device-noise estimate (``strobe/noise.py``) through the model: rj_ps 17.5, 16.0 and
-       16.3 ps at tt, ss and ff, almost all from the ring. Still missed (random_jitter).
+       16.3 ps at tt, ss and ff with the ring scaled, 6.9, 4.7 and 7.5 ps with the switched
+       filter. Still missed at tt and ff (random_jitter).
    * - L3
      - A 47% (1σ) UP-to-DN spread outruns the ±40% trim, so sign-LMS stalls above 2%.
      - high
      - Stacked, degenerated mirrors cut the spread to 13.6% (1σ, 20 seeds) in the cp bench, but
        their gate area slowed the pump's start-up past the pump bench's settling cycles, and the
-       cell was not adopted (``doc/failures/cp-stacked-mirrors.rst``).
+       cell was not adopted (``doc/failures/cp-stacked-mirrors.rst``). A second cell of
+       stacks at half the current density cut the spread to 9.2% and met the model's gain-error,
+       spur and rate-switch rows, but on transistors its first charges in the loop came late
+       and of the wrong sign, so it was not adopted either
+       (``doc/failures/cp-stacked-loop-response.rst``).
      - cp bench: updn_spread_pct 48.8% with 8 of 20 seeds outside the trim. Model bench
        gain_err_pct with the worst of 20 seeds: 30.0, 30.0 and 30.5% (LMS stalls at its start).
        Still missed (dtc_gain_error).
