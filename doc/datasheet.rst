@@ -202,9 +202,9 @@ Each figure comes from the schematic, from the bench named with
      - div
    * - pump
      - reference spur, worst of seeds 1 to 3, before trim, with the bench's own Kvco
-     - -77.7 dBc
-     - -85.3 dBc
-     - -71.6 dBc
+     - -77.6 dBc
+     - -85.2 dBc
+     - -71.8 dBc
      - pump
    * - obuf
      - rise and fall into 250 fF at 4.8 GHz, duty cycle
@@ -243,23 +243,23 @@ is an estimate.
      - Limit
    * - bw_mhz, worst of N = 12.8 and 19.2
      - 3.88
-     - 4.05
-     - 4.02
+     - 4.04
+     - 3.74
      - 2.5 to 6
    * - icp from the count calibration, N = 12.8 and 19.2
      - 6, 7
      - 12, 15
-     - 4, 5
+     - 3, 5
      -
    * - pm_deg
      - 59.9
      - 57.9
-     - 57.2
+     - 56.3
      - ≥ 50
    * - lock_us, reset to 100 ppm, band search included
-     - 6.73
-     - 6.08
-     - 6.21
+     - 6.32
+     - 6.14
+     - 6.26
      - ≤ 10
    * - rj_ps, 10 kHz to 100 MHz (estimate)
      - 6.9
@@ -267,7 +267,7 @@ is an estimate.
      - 7.5
      - ≤ 5
    * - frac_spur_dbc, worst word after LMS
-     - -26.6
+     - -26.9
      - -41.8
      - -4.2
      - ≤ -32
@@ -277,7 +277,7 @@ is an estimate.
      - 30.0
      - ≤ 2
    * - bl_err_pct, noise bandwidth against the closed form
-     - 4.5
+     - 4.4
      - 1.9
      - 6.2
      - ≤ 10
@@ -287,9 +287,9 @@ is an estimate.
      - 1.6
      - ≤ 10
    * - relock_us, 3.2 to 4.8 GHz and back
-     - 6.74
-     - 6.01
-     - none
+     - 6.79
+     - 6.00
+     - inf
      - ≤ 10
    * - switch_gain_err_pct
      - 11.2
@@ -369,18 +369,18 @@ the bench, and every run prints the estimate again.
      - ff
      - Run
    * - lock_ppm, frequency error over the last 24 cycles
-     - 15.9 ppm
-     - 23.2 ppm
-     - 6.6 ppm
+     - 17.3 ppm
+     - 23.0 ppm
+     - 6.7 ppm
      - settling run
    * - cycles run, settled, spread and drift over the last window
-     - 93, yes, 1.43 ps, 1.46 ps
-     - 100, no (cap), 1.14 ps, 2.13 ps
+     - 93, yes, 1.43 ps, 1.59 ps
+     - 100, no (cap), 1.13 ps, 2.12 ps
      - 89, yes, 0.79 ps, 0.61 ps
      - settling run
    * - settled phase error
-     - -6.2 ps
-     - -7.2 ps
+     - -6.3 ps
+     - -7.1 ps
      - -5.7 ps
      - settling run
    * - count_err, cycles whose VCO count differs from the modulus
@@ -391,17 +391,17 @@ the bench, and every run prints the estimate again.
    * - sign_err, corrections of the wrong sign
      - 0 of 10
      - 0 of 10
-     - 0 of 10
+     - 0 of 9
      - transistor cycles
    * - step_err_pct, model against the settling run
-     - 7.2%
+     - 6.9%
      - 6.2%
      - 6.2%
      - model and settling run
    * - power_mw, analog blocks with clk_out into 250 fF
-     - 1.87 mW
-     - 1.47 mW
-     - 2.31 mW
+     - 1.91 mW
+     - 1.51 mW
+     - 2.38 mW
      - transistor cycles
    * - band, vctrl preset, DTC step and K
      - 9, 0.367 V, 1.63 ps, 2457
@@ -409,14 +409,15 @@ the bench, and every run prints the estimate again.
      - 20, 0.352 V, 0.965 ps, 4146
      - block runs
    * - bench wall time (CI, other benches sharing the 8 cores)
-     - 27.0 min
-     - 27.0 min
-     - 28.3 min
+     - 17.2 min
+     - 16.8 min
+     - 15.6 min
      - whole bench
 
-These come from the ``signoff run`` of a clean-clone ``.ci/run`` of this release (2,674 s of
-wall time on 8 cores, SIGNOFF FAIL only through the logic bench's two rate-switch checks listed
-in ``signoff/pending``). At ss the settling run reached its cap of 100 cycles without meeting the
+These come from the ``signoff run`` of a clean-clone ``.ci/run`` of this release (1,988 s, or
+33.1 minutes, of wall time on 8 cores, of which the spec check took 1,886 s; SIGNOFF OPEN, with
+every failing item listed in ``signoff/pending``). The loop bench now runs its transistor
+cycles beside the settling run, so its wall time is about half its CPU time. At ss the settling run reached its cap of 100 cycles without meeting the
 two-window test, so it prints settled = 0 and lock_ppm is taken over its last 24 cycles. A
 correction's sign is judged against the settled phase error, since the pump and PFD settle the
 loop at that static offset before trim, and cycles within 5 ps of it are not judged. The power

@@ -87,8 +87,7 @@ fault, its severity, the fix and the run or test that covers it.
        measured by bit weights and major transitions.
      - loop bench prints its CPU and wall time and the route it took (``route``,
        ``full_transistor_estimate_min``); the datasheet records them. At tt the bench takes
-       23 to 25 minutes, at the edge of the 25-minute budget, and a transistor settling run
-       would take about 38.
+       17 minutes of wall time in CI, and a transistor settling run would take about 46.
    * - C1
      - At ss, 0.665 V, the loop can start with ref and div almost a cycle apart. The pump then
        holds UP, the ring overshoots past the divider's top frequency, div looks slow and the
@@ -185,7 +184,10 @@ fault, its severity, the fix and the run or test that covers it.
      - The model bench and the loop bench share one set of block runs (``strobe/blocks.py``,
        about 5 minutes of one thread a corner), the DTC is measured at 16 codes, and the loop
        bench runs the model's phase step rather than the whole model.
-     - ``.ci/run`` on a clean clone: 44.6 minutes (2,674 s) of wall time on 8 cores, recorded in the datasheet.
+     - ``.ci/run`` on a clean clone: 44.6 minutes (2,674 s) of wall time on 8 cores before,
+       33.1 minutes (1,988 s) once the loop bench measured only the block runs it reads and ran
+       its transistor cycles beside the settling run (loop bench 17.2, 16.8 and 15.6 minutes at
+       tt, ss and ff), recorded in the datasheet.
    * - L5
      - Sixty reference cycles end the settling run before a 4 MHz loop has settled, and lock_ppm
        is taken while the error still moves.
