@@ -289,7 +289,7 @@ is an estimate.
    * - relock_us, 3.2 to 4.8 GHz and back
      - 6.79
      - 6.00
-     - inf
+     - none
      - ≤ 10
    * - switch_gain_err_pct
      - 11.2
@@ -298,8 +298,8 @@ is an estimate.
      - ≤ 2
 
 These come from the ``signoff run`` of the clean-clone ``.ci/run`` described under Closed loop.
-relock_us at tt and ss is from ``signoff sim signoff/vista_strobe.toml model --corner C`` on the
-same tree, since sign-off does not print a row's values while one corner has none. The bandwidth, margin, lock time, noise
+relock_us at tt and ss is read from the model bench's own log in that run, since sign-off does
+not print a row's values while one corner has none. The bandwidth, margin, lock time, noise
 bandwidth and MASH rows are met at every corner. The gain error stays at its start because the
 worst pump seed (UP about 5 times DN at tt) lies outside the trim, so its static offset holds
 the sense bit on one side and sign-LMS cannot move K. The fractional spur and the rate switch
