@@ -590,18 +590,19 @@ def combine_ring(shape, plan, steps, phases, hold_phases, points, carrier, swing
 
         # The dc part of the ISF takes the noise near dc and the harmonics take it near the
         # carrier's multiples, which differ where the bias chain's noise rolls off.
-        dc_part = np.mean(fit(grid) * np.sqrt(white_x)) ** 2
-        harmonics = np.mean(fit(grid) ** 2 * high_x) - np.mean(fit(grid) * np.sqrt(high_x)) ** 2
+        gamma = fit(grid)
+        dc_part = np.mean(gamma * np.sqrt(white_x)) ** 2
+        harmonics = np.mean(gamma ** 2 * high_x) - np.mean(gamma * np.sqrt(high_x)) ** 2
         white_sum += count * (dc_part + harmonics)
 
         # The same with the density at each offset, less its flicker fit, for a source
-        # whose noise is filtered (the ring's nbias filter puts a pole near 2.4 MHz).
+        # whose noise is filtered (the ring's nbias filter puts a pole near 245 kHz).
         for index, offset in enumerate(RING_OFFSETS):
             level = np.array([max(at_frequency(*p[3][f"xvco.{target}"], offset) - p[0][target][1] / offset, 0.0)
                               for p in points])
             level_x = np.interp(grid, hold_phases, level, period=2 * np.pi)
-            offset_sums[index] += count * (np.mean(fit(grid) * np.sqrt(level_x)) ** 2 + harmonics)
-        flicker_sum += count * np.mean(fit(grid) * np.sqrt(flicker_x)) ** 2
+            offset_sums[index] += count * (np.mean(gamma * np.sqrt(level_x)) ** 2 + harmonics)
+        flicker_sum += count * np.mean(gamma * np.sqrt(flicker_x)) ** 2
         figures.setdefault("parts", []).append(
             (target, count, phase_noise_dbc(count * (dc_part + harmonics), OFFSET),
              float(flicker.mean() / white.mean())))
