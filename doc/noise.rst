@@ -45,7 +45,7 @@ shared by all stages counts once. The 1/f³ corner is the ratio of the flicker s
 to the white sum, which for a single source is the device's flicker corner times
 (Γ_dc/Γ_rms)².
 
-The ring's bias filter puts a pole near 2.4 MHz in the supply node's noise, which a white
+The ring's bias filter puts a pole near 245 kHz in the supply node's noise, which a white
 level cannot describe. The estimate therefore also gives the ring's white L at 13 offsets
 from 100 kHz to 100 MHz, where the dc part of the ISF takes each density at the offset itself,
 less its flicker fit, and the harmonics still take the density at the carrier. The loop model
