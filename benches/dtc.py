@@ -31,11 +31,17 @@ def main(figures):
     spans = [transfer["span"] for _, transfer in results]
     steps = [transfer["step"] for _, transfer in results]
     errors = [error for _, transfer in results for error in transfer["major_errors"].values()]
-    inl = [error for _, transfer in results for error in transfer["major_inl"].values()]
+
+    def worst(key):
+        return max(abs(e) for _, transfer in results for e in transfer[key].values()) * 1e12
+
     figures.update(range_ps=min(spans) * 1e12, range_max_ps=max(spans) * 1e12,
                    lsb_ps=sum(steps) / len(steps) * 1e12,
                    dnl_major_ps=max(abs(e) for e in errors) * 1e12,
-                   inl_major_ps=max(abs(e) for e in inl) * 1e12, power_mw=power * 1e3)
+                   inl_major_ps=worst("major_inl"), inl_ps=worst("inl"),
+                   inl_used_ps=worst("used_inl"),
+                   used_top_code=min(transfer["used_top"] for _, transfer in results),
+                   power_mw=power * 1e3)
 
 
 if __name__ == "__main__":

@@ -25,6 +25,12 @@ LOAD_FARADS = 1e-15
 
 MAJOR = (256, 512, 768)
 
+# The loop uses codes up to 2K/N, which is two output periods at 3.2 GHz in delay
+USED_SPAN = 2 / 3.2e9
+
+# Codes through the used span at every corner, since it ends near code 220 at ss and 560 at ff
+SPAN_CODES = (48, 96, 160, 192, 224, 288, 320, 352, 384, 416, 448, 480, 544, 576, 608, 640)
+
 # mismatch seeds of the dtc bench and the block runs
 SEEDS = (101, 102, 103)
 MAX_STEP = 1e-12
@@ -149,15 +155,18 @@ def transfer(delay_of):
 
     DELAY_OF maps codes to delays in seconds and must hold 0, every single bit, FULL and
     the code below each major transition. Returns the bit weights, the span, the mean
-    step, the step error at each major transition and the error against the end-point
-    line at the codes on either side of it, all in seconds.
+    step, the step error at each major transition, the error against the end-point line
+    at the codes on either side of it and at every code given, and the error over the
+    used span, all in seconds. The used span ends at the highest code given whose delay
+    lies within USED_SPAN of code 0, and its errors are taken against the line through
+    code 0 and that code.
     """
     needed = [0, FULL] + [1 << bit for bit in range(BITS)] + [m - 1 for m in MAJOR] + list(MAJOR)
     missing = sorted({c for c in needed if c not in delay_of})
     if missing:
         raise measure.MeasurementError(f"transfer lacks codes {missing}")
-    values = [delay_of[c] for c in needed]
-    if not np.all(np.isfinite(values)):
+    codes = sorted(delay_of)
+    if not np.all(np.isfinite([delay_of[c] for c in codes])):
         raise measure.MeasurementError("transfer holds a non-finite delay")
     base = delay_of[0]
     span = delay_of[FULL] - base
@@ -165,8 +174,16 @@ def transfer(delay_of):
     weights = [delay_of[1 << bit] - base for bit in range(BITS)]
     errors = {m: delay_of[m] - delay_of[m - 1] - step for m in MAJOR}
     inl = {c: delay_of[c] - base - c * step for c in sorted({m - 1 for m in MAJOR} | set(MAJOR))}
+    whole = {c: delay_of[c] - base - c * step for c in codes}
+
+    # used span
+    top = max(c for c in codes if delay_of[c] - base <= USED_SPAN)
+    if top == 0:
+        raise measure.MeasurementError("no code above 0 lies within the used span")
+    used_step = (delay_of[top] - base) / top
+    used_inl = {c: delay_of[c] - base - c * used_step for c in codes if c <= top}
     return {"weights": weights, "span": span, "step": step, "major_errors": errors,
-            "major_inl": inl}
+            "major_inl": inl, "inl": whole, "used_top": top, "used_inl": used_inl}
 
 
 def sweep_codes():
@@ -176,5 +193,6 @@ def sweep_codes():
         codes += [1 << bit]
     for m in MAJOR:
         codes += [m - 1, m]
+    codes += list(SPAN_CODES)
     codes += [0, FULL, FULL]
     return codes
