@@ -51,6 +51,48 @@ def test_swapped_weight_sign():
     assert figures["major_errors"][512] == pytest.approx(-512 * STEP - 511 * STEP + STEP / 1023)
 
 
+def bump(height, top):
+    def delay(code):
+        extra = height * np.sin(np.pi * code / top) if code <= top else 0.0
+        return linear(code) + extra
+    return delay
+
+
+def test_used_span_ends_at_the_last_code_within_it():
+    figures = dtc.transfer(all_codes(linear))
+    assert figures["used_top"] == 416
+    assert max(abs(e) for e in figures["used_inl"].values()) < 1e-18
+    assert max(abs(e) for e in figures["inl"].values()) < 1e-18
+
+
+def test_bow_in_the_used_span_has_its_height_and_sign():
+    for height in (2e-12, -0.7e-12):
+        figures = dtc.transfer(all_codes(bump(height, 416)))
+        assert figures["used_top"] == 416
+        assert figures["used_inl"][208] == pytest.approx(height)
+        assert figures["inl"][208] == pytest.approx(height)
+        assert max(figures["used_inl"]) == 416
+
+
+def test_used_span_follows_the_step():
+    figures = dtc.transfer(all_codes(lambda c: BASE + c * 2 * STEP))
+    assert figures["used_top"] == 208
+
+
+def test_bow_beyond_the_used_span_is_left_out():
+    def late(code):
+        return linear(code) + (3e-12 * np.sin(np.pi * (code - 500) / 400) if 500 <= code <= 900 else 0.0)
+
+    figures = dtc.transfer(all_codes(late))
+    assert max(abs(e) for e in figures["used_inl"].values()) < 1e-18
+    assert figures["inl"][700] == pytest.approx(3e-12)
+
+
+def test_no_code_within_the_used_span_fails():
+    with pytest.raises(MeasurementError, match="used span"):
+        dtc.transfer(all_codes(lambda c: BASE + c * 1e-9))
+
+
 def test_missing_code_fails():
     delays = all_codes(linear)
     del delays[511]
@@ -70,6 +112,14 @@ def test_sweep_holds_every_needed_code():
     delays = {code: linear(code) for code in codes}
     assert dtc.transfer(delays)["span"] == pytest.approx(1023 * STEP)
     assert codes[-2:] == [dtc.FULL, dtc.FULL]
+    assert set(dtc.SPAN_CODES) <= set(codes)
+
+
+def test_sweep_finds_a_bow_in_the_used_span():
+    codes = dtc.sweep_codes()
+    figures = dtc.transfer({code: bump(1e-12, 416)(code) for code in codes})
+    assert figures["used_top"] == 416
+    assert max(figures["used_inl"].values()) > 0.9e-12
 
 
 def test_code_sequence_checks_range():
