@@ -173,7 +173,7 @@ C {lab_pin.sym} 2520 70 0 0 {name=l101 lab=sharp}
 C {lab_pin.sym} 2480 100 0 0 {name=l102 lab=ramp}
 C {lab_pin.sym} 2520 130 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2520 100 0 0 {name=l104 lab=vss}
-T {8 fins slvt, senses the ramp near 0.35 V} 2540 110 0 0 0.2 0.2 {}
+T {8 fins slvt, senses the ramp near 0.33 V} 2540 110 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2700 0 0 0 {name=Ns2p model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 2720 -30 0 0 {name=l105 lab=fire_b}
 C {lab_pin.sym} 2680 0 0 0 {name=l106 lab=sharp}

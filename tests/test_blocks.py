@@ -273,7 +273,7 @@ def test_spice_numbers(text, value):
 
 def test_dtc_codes_hold_what_the_transfer_needs():
     codes = blocks.dtc_codes()
-    assert len(codes) == len(set(codes)) == 16
+    assert len(codes) == len(set(codes)) == 16 + len(dtc.SPAN_CODES)
     dtc.transfer({code: code * 1.5e-12 for code in codes})
 
 
