@@ -99,7 +99,16 @@ power_mw            0.105     0.112     0.099
 
 range_ps is the smallest span over the seeds and lsb_ps the mean step. dnl_major_ps is the worst step error at a major transition, inl_major_ps the worst error against the end-point line at the codes next to a major transition and inl_ps the worst at any code measured. inl_used_ps is the worst error over the used span against the line through code 0 and used_top_code, the highest measured code within 625 ps of code 0. Power is taken over one reference period at full code. The per-seed bit weights are written to dtc_weights.csv in the run folder.
 
-With the nominal cell the used-span bow is under 1.3 ps at every corner, and the figures above are set by mismatch. At ff the used span crosses the major transition at 512, so inl_used_ps there is the step at 512.
+With the nominal cell the used-span bow is under 1.3 ps at every corner, and the figures above are set by mismatch. At ff the used span crosses the major transition at 512, so inl_used_ps there is the step at 512. The first cell, run through the same sweep and seeds, gives the figures below (a seed draws different offsets in the two cells, since their device lists differ).
+
+==========================  ========  ========  ========
+inl_used_ps, worst seed     tt        ss        ff
+==========================  ========  ========  ========
+first cell                  6.6       8.0       4.8
+this cell                   2.2       3.1       5.5
+==========================  ========  ========  ========
+
+On a tt block record made with this cell, the logic bench's rate-switch case moves K by at most 0.38% going to 4.8 GHz and 0.24% coming back, within its 1% bound, where the first cell's curve moved it by 1.15% and 1.18%. K is 2244.5 before the first switch, settles at 2242.5 at 4.8 GHz and returns to 2244.9. The model bench at tt gives frac_spur_dbc = -24.8 dBc, against -26.6 dBc with the first cell's curve in the same record. The spur runs take the worst pump seed, whose offset stalls sign-LMS, and the worst DTC seed, whose bit steps now count for more than the bow.
 
 Known limits
 ------------
