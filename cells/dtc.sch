@@ -155,7 +155,7 @@ C {lab_pin.sym} 1920 70 0 0 {name=l89 lab=ramp}
 C {lab_pin.sym} 1880 100 0 0 {name=l90 lab=gate}
 C {lab_pin.sym} 1920 130 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1920 100 0 0 {name=l92 lab=vss}
-T {6 fins slvt, sets the ramp current and so the range} 1940 110 0 0 0.2 0.2 {}
+T {6 fins slvt, a long ramp keeps the sense stage's bow small} 1940 110 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1900 -100 0 0 {name=Npre model=pmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 1920 -130 0 0 {name=l93 lab=ramp}
 C {lab_pin.sym} 1880 -100 0 0 {name=l94 lab=gate}
@@ -222,12 +222,12 @@ C {lab_pin.sym} -20 1150 0 0 {name=l134 lab=sel_b0}
 C {lab_pin.sym} 20 1180 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 20 1150 0 0 {name=l136 lab=vss}
 T {1 fin, drives the switch gate} 40 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1300 0 0 {name=Nsw0 model=nmos_slvt l=20n nfin=1}
+C {sym/nfet.sym} 0 1300 0 0 {name=Nsw0 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 1270 0 0 {name=l137 lab=ramp}
 C {lab_pin.sym} -20 1300 0 0 {name=l138 lab=sel0}
 C {lab_pin.sym} 20 1330 0 0 {name=l139 lab=bank0}
 C {lab_pin.sym} 20 1300 0 0 {name=l140 lab=vss}
-T {1 fins slvt, one per unit, passes the low end of the ramp} 40 1310 0 0 0.2 0.2 {}
+T {2 fins slvt, two per unit so every bit has the same RC} 40 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 1450 0 0 {name=Nbp0 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 1420 0 0 {name=l141 lab=bank0}
 C {lab_pin.sym} -20 1450 0 0 {name=l142 lab=gate}
@@ -262,12 +262,12 @@ C {lab_pin.sym} 180 1150 0 0 {name=l160 lab=sel_b1}
 C {lab_pin.sym} 220 1180 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 220 1150 0 0 {name=l162 lab=vss}
 T {1 fin, drives the switch gate} 240 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 200 1300 0 0 {name=Nsw1 model=nmos_slvt l=20n nfin=2}
+C {sym/nfet.sym} 200 1300 0 0 {name=Nsw1 model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 220 1270 0 0 {name=l163 lab=ramp}
 C {lab_pin.sym} 180 1300 0 0 {name=l164 lab=sel1}
 C {lab_pin.sym} 220 1330 0 0 {name=l165 lab=bank1}
 C {lab_pin.sym} 220 1300 0 0 {name=l166 lab=vss}
-T {2 fins slvt, one per unit, passes the low end of the ramp} 240 1310 0 0 0.2 0.2 {}
+T {4 fins slvt, two per unit so every bit has the same RC} 240 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 200 1450 0 0 {name=Nbp1 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 220 1420 0 0 {name=l167 lab=bank1}
 C {lab_pin.sym} 180 1450 0 0 {name=l168 lab=gate}
@@ -302,12 +302,12 @@ C {lab_pin.sym} 380 1150 0 0 {name=l186 lab=sel_b2}
 C {lab_pin.sym} 420 1180 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 420 1150 0 0 {name=l188 lab=vss}
 T {1 fin, drives the switch gate} 440 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 1300 0 0 {name=Nsw2 model=nmos_slvt l=20n nfin=4}
+C {sym/nfet.sym} 400 1300 0 0 {name=Nsw2 model=nmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 420 1270 0 0 {name=l189 lab=ramp}
 C {lab_pin.sym} 380 1300 0 0 {name=l190 lab=sel2}
 C {lab_pin.sym} 420 1330 0 0 {name=l191 lab=bank2}
 C {lab_pin.sym} 420 1300 0 0 {name=l192 lab=vss}
-T {4 fins slvt, one per unit, passes the low end of the ramp} 440 1310 0 0 0.2 0.2 {}
+T {8 fins slvt, two per unit so every bit has the same RC} 440 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 400 1450 0 0 {name=Nbp2 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 420 1420 0 0 {name=l193 lab=bank2}
 C {lab_pin.sym} 380 1450 0 0 {name=l194 lab=gate}
@@ -342,12 +342,12 @@ C {lab_pin.sym} 580 1150 0 0 {name=l212 lab=sel_b3}
 C {lab_pin.sym} 620 1180 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 620 1150 0 0 {name=l214 lab=vss}
 T {1 fin, drives the switch gate} 640 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 600 1300 0 0 {name=Nsw3 model=nmos_slvt l=20n nfin=8}
+C {sym/nfet.sym} 600 1300 0 0 {name=Nsw3 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 620 1270 0 0 {name=l215 lab=ramp}
 C {lab_pin.sym} 580 1300 0 0 {name=l216 lab=sel3}
 C {lab_pin.sym} 620 1330 0 0 {name=l217 lab=bank3}
 C {lab_pin.sym} 620 1300 0 0 {name=l218 lab=vss}
-T {8 fins slvt, one per unit, passes the low end of the ramp} 640 1310 0 0 0.2 0.2 {}
+T {16 fins slvt, two per unit so every bit has the same RC} 640 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 600 1450 0 0 {name=Nbp3 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 620 1420 0 0 {name=l219 lab=bank3}
 C {lab_pin.sym} 580 1450 0 0 {name=l220 lab=gate}
@@ -382,12 +382,12 @@ C {lab_pin.sym} 780 1150 0 0 {name=l238 lab=sel_b4}
 C {lab_pin.sym} 820 1180 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 820 1150 0 0 {name=l240 lab=vss}
 T {1 fin, drives the switch gate} 840 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 800 1300 0 0 {name=Nsw4 model=nmos_slvt l=20n nfin=16}
+C {sym/nfet.sym} 800 1300 0 0 {name=Nsw4 model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 820 1270 0 0 {name=l241 lab=ramp}
 C {lab_pin.sym} 780 1300 0 0 {name=l242 lab=sel4}
 C {lab_pin.sym} 820 1330 0 0 {name=l243 lab=bank4}
 C {lab_pin.sym} 820 1300 0 0 {name=l244 lab=vss}
-T {16 fins slvt, one per unit, passes the low end of the ramp} 840 1310 0 0 0.2 0.2 {}
+T {32 fins slvt, two per unit so every bit has the same RC} 840 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 800 1450 0 0 {name=Nbp4 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 820 1420 0 0 {name=l245 lab=bank4}
 C {lab_pin.sym} 780 1450 0 0 {name=l246 lab=gate}
@@ -422,12 +422,12 @@ C {lab_pin.sym} 980 1150 0 0 {name=l264 lab=sel_b5}
 C {lab_pin.sym} 1020 1180 0 0 {name=l265 lab=vss}
 C {lab_pin.sym} 1020 1150 0 0 {name=l266 lab=vss}
 T {1 fin, drives the switch gate} 1040 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1000 1300 0 0 {name=Nsw5 model=nmos_slvt l=20n nfin=32}
+C {sym/nfet.sym} 1000 1300 0 0 {name=Nsw5 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 1020 1270 0 0 {name=l267 lab=ramp}
 C {lab_pin.sym} 980 1300 0 0 {name=l268 lab=sel5}
 C {lab_pin.sym} 1020 1330 0 0 {name=l269 lab=bank5}
 C {lab_pin.sym} 1020 1300 0 0 {name=l270 lab=vss}
-T {32 fins slvt, one per unit, passes the low end of the ramp} 1040 1310 0 0 0.2 0.2 {}
+T {64 fins slvt, two per unit so every bit has the same RC} 1040 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1000 1450 0 0 {name=Nbp5 model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1020 1420 0 0 {name=l271 lab=bank5}
 C {lab_pin.sym} 980 1450 0 0 {name=l272 lab=gate}
@@ -462,12 +462,12 @@ C {lab_pin.sym} 1180 1150 0 0 {name=l290 lab=sel_b6}
 C {lab_pin.sym} 1220 1180 0 0 {name=l291 lab=vss}
 C {lab_pin.sym} 1220 1150 0 0 {name=l292 lab=vss}
 T {2 fins, drives the switch gate} 1240 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1200 1300 0 0 {name=Nsw6 model=nmos_slvt l=20n nfin=64}
+C {sym/nfet.sym} 1200 1300 0 0 {name=Nsw6 model=nmos_slvt l=20n nfin=128}
 C {lab_pin.sym} 1220 1270 0 0 {name=l293 lab=ramp}
 C {lab_pin.sym} 1180 1300 0 0 {name=l294 lab=sel6}
 C {lab_pin.sym} 1220 1330 0 0 {name=l295 lab=bank6}
 C {lab_pin.sym} 1220 1300 0 0 {name=l296 lab=vss}
-T {64 fins slvt, one per unit, passes the low end of the ramp} 1240 1310 0 0 0.2 0.2 {}
+T {128 fins slvt, two per unit so every bit has the same RC} 1240 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 1450 0 0 {name=Nbp6 model=pmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 1220 1420 0 0 {name=l297 lab=bank6}
 C {lab_pin.sym} 1180 1450 0 0 {name=l298 lab=gate}
@@ -502,12 +502,12 @@ C {lab_pin.sym} 1380 1150 0 0 {name=l316 lab=sel_b7}
 C {lab_pin.sym} 1420 1180 0 0 {name=l317 lab=vss}
 C {lab_pin.sym} 1420 1150 0 0 {name=l318 lab=vss}
 T {4 fins, drives the switch gate} 1440 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1400 1300 0 0 {name=Nsw7 model=nmos_slvt l=20n nfin=128}
+C {sym/nfet.sym} 1400 1300 0 0 {name=Nsw7 model=nmos_slvt l=20n nfin=256}
 C {lab_pin.sym} 1420 1270 0 0 {name=l319 lab=ramp}
 C {lab_pin.sym} 1380 1300 0 0 {name=l320 lab=sel7}
 C {lab_pin.sym} 1420 1330 0 0 {name=l321 lab=bank7}
 C {lab_pin.sym} 1420 1300 0 0 {name=l322 lab=vss}
-T {128 fins slvt, one per unit, passes the low end of the ramp} 1440 1310 0 0 0.2 0.2 {}
+T {256 fins slvt, two per unit so every bit has the same RC} 1440 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1400 1450 0 0 {name=Nbp7 model=pmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 1420 1420 0 0 {name=l323 lab=bank7}
 C {lab_pin.sym} 1380 1450 0 0 {name=l324 lab=gate}
@@ -542,12 +542,12 @@ C {lab_pin.sym} 1580 1150 0 0 {name=l342 lab=sel_b8}
 C {lab_pin.sym} 1620 1180 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 1620 1150 0 0 {name=l344 lab=vss}
 T {8 fins, drives the switch gate} 1640 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1600 1300 0 0 {name=Nsw8 model=nmos_slvt l=20n nfin=256}
+C {sym/nfet.sym} 1600 1300 0 0 {name=Nsw8 model=nmos_slvt l=20n nfin=512}
 C {lab_pin.sym} 1620 1270 0 0 {name=l345 lab=ramp}
 C {lab_pin.sym} 1580 1300 0 0 {name=l346 lab=sel8}
 C {lab_pin.sym} 1620 1330 0 0 {name=l347 lab=bank8}
 C {lab_pin.sym} 1620 1300 0 0 {name=l348 lab=vss}
-T {256 fins slvt, one per unit, passes the low end of the ramp} 1640 1310 0 0 0.2 0.2 {}
+T {512 fins slvt, two per unit so every bit has the same RC} 1640 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1600 1450 0 0 {name=Nbp8 model=pmos_rvt l=20n nfin=32}
 C {lab_pin.sym} 1620 1420 0 0 {name=l349 lab=bank8}
 C {lab_pin.sym} 1580 1450 0 0 {name=l350 lab=gate}
@@ -582,12 +582,12 @@ C {lab_pin.sym} 1780 1150 0 0 {name=l368 lab=sel_b9}
 C {lab_pin.sym} 1820 1180 0 0 {name=l369 lab=vss}
 C {lab_pin.sym} 1820 1150 0 0 {name=l370 lab=vss}
 T {16 fins, drives the switch gate} 1840 1160 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1800 1300 0 0 {name=Nsw9 model=nmos_slvt l=20n nfin=512}
+C {sym/nfet.sym} 1800 1300 0 0 {name=Nsw9 model=nmos_slvt l=20n nfin=1024}
 C {lab_pin.sym} 1820 1270 0 0 {name=l371 lab=ramp}
 C {lab_pin.sym} 1780 1300 0 0 {name=l372 lab=sel9}
 C {lab_pin.sym} 1820 1330 0 0 {name=l373 lab=bank9}
 C {lab_pin.sym} 1820 1300 0 0 {name=l374 lab=vss}
-T {512 fins slvt, one per unit, passes the low end of the ramp} 1840 1310 0 0 0.2 0.2 {}
+T {1024 fins slvt, two per unit so every bit has the same RC} 1840 1310 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1800 1450 0 0 {name=Nbp9 model=pmos_rvt l=20n nfin=64}
 C {lab_pin.sym} 1820 1420 0 0 {name=l375 lab=bank9}
 C {lab_pin.sym} 1780 1450 0 0 {name=l376 lab=gate}
@@ -598,63 +598,19 @@ C {sym/cap.sym} 1800 1600 0 0 {name=C9 value=\{(512*1.2f-0.2f)*cscale\}}
 C {lab_pin.sym} 1800 1570 0 0 {name=l379 lab=bank9}
 C {lab_pin.sym} 1800 1630 0 0 {name=l380 lab=vss}
 T {512 units of 1.2f, less 0.2f for the wire and junctions of its bank node} 1840 1610 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 1750 0 0 {name=Nswp0 model=pmos_sram l=20n nfin=2}
-C {lab_pin.sym} 20 1720 0 0 {name=lsp0a lab=ramp}
-C {lab_pin.sym} -20 1750 0 0 {name=lsp0b lab=sel_b0}
-C {lab_pin.sym} 20 1780 0 0 {name=lsp0c lab=bank0}
-C {lab_pin.sym} 20 1750 0 0 {name=lsp0d lab=vdd}
-T {2 fins sram, two per unit, passes the top of the ramp} 40 1760 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 200 1750 0 0 {name=Nswp1 model=pmos_sram l=20n nfin=4}
-C {lab_pin.sym} 220 1720 0 0 {name=lsp1a lab=ramp}
-C {lab_pin.sym} 180 1750 0 0 {name=lsp1b lab=sel_b1}
-C {lab_pin.sym} 220 1780 0 0 {name=lsp1c lab=bank1}
-C {lab_pin.sym} 220 1750 0 0 {name=lsp1d lab=vdd}
-T {4 fins sram, two per unit, passes the top of the ramp} 240 1760 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 1750 0 0 {name=Nswp2 model=pmos_sram l=20n nfin=8}
-C {lab_pin.sym} 420 1720 0 0 {name=lsp2a lab=ramp}
-C {lab_pin.sym} 380 1750 0 0 {name=lsp2b lab=sel_b2}
-C {lab_pin.sym} 420 1780 0 0 {name=lsp2c lab=bank2}
-C {lab_pin.sym} 420 1750 0 0 {name=lsp2d lab=vdd}
-T {8 fins sram, two per unit, passes the top of the ramp} 440 1760 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 600 1750 0 0 {name=Nswp3 model=pmos_sram l=20n nfin=16}
-C {lab_pin.sym} 620 1720 0 0 {name=lsp3a lab=ramp}
-C {lab_pin.sym} 580 1750 0 0 {name=lsp3b lab=sel_b3}
-C {lab_pin.sym} 620 1780 0 0 {name=lsp3c lab=bank3}
-C {lab_pin.sym} 620 1750 0 0 {name=lsp3d lab=vdd}
-T {16 fins sram, two per unit, passes the top of the ramp} 640 1760 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 1750 0 0 {name=Nswp4 model=pmos_sram l=20n nfin=32}
-C {lab_pin.sym} 820 1720 0 0 {name=lsp4a lab=ramp}
-C {lab_pin.sym} 780 1750 0 0 {name=lsp4b lab=sel_b4}
-C {lab_pin.sym} 820 1780 0 0 {name=lsp4c lab=bank4}
-C {lab_pin.sym} 820 1750 0 0 {name=lsp4d lab=vdd}
-T {32 fins sram, two per unit, passes the top of the ramp} 840 1760 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1000 1750 0 0 {name=Nswp5 model=pmos_sram l=20n nfin=64}
-C {lab_pin.sym} 1020 1720 0 0 {name=lsp5a lab=ramp}
-C {lab_pin.sym} 980 1750 0 0 {name=lsp5b lab=sel_b5}
-C {lab_pin.sym} 1020 1780 0 0 {name=lsp5c lab=bank5}
-C {lab_pin.sym} 1020 1750 0 0 {name=lsp5d lab=vdd}
-T {64 fins sram, two per unit, passes the top of the ramp} 1040 1760 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 1750 0 0 {name=Nswp6 model=pmos_sram l=20n nfin=128}
-C {lab_pin.sym} 1220 1720 0 0 {name=lsp6a lab=ramp}
-C {lab_pin.sym} 1180 1750 0 0 {name=lsp6b lab=sel_b6}
-C {lab_pin.sym} 1220 1780 0 0 {name=lsp6c lab=bank6}
-C {lab_pin.sym} 1220 1750 0 0 {name=lsp6d lab=vdd}
-T {128 fins sram, two per unit, passes the top of the ramp} 1240 1760 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1400 1750 0 0 {name=Nswp7 model=pmos_sram l=20n nfin=256}
-C {lab_pin.sym} 1420 1720 0 0 {name=lsp7a lab=ramp}
-C {lab_pin.sym} 1380 1750 0 0 {name=lsp7b lab=sel_b7}
-C {lab_pin.sym} 1420 1780 0 0 {name=lsp7c lab=bank7}
-C {lab_pin.sym} 1420 1750 0 0 {name=lsp7d lab=vdd}
-T {256 fins sram, two per unit, passes the top of the ramp} 1440 1760 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 1750 0 0 {name=Nswp8 model=pmos_sram l=20n nfin=512}
-C {lab_pin.sym} 1620 1720 0 0 {name=lsp8a lab=ramp}
-C {lab_pin.sym} 1580 1750 0 0 {name=lsp8b lab=sel_b8}
-C {lab_pin.sym} 1620 1780 0 0 {name=lsp8c lab=bank8}
-C {lab_pin.sym} 1620 1750 0 0 {name=lsp8d lab=vdd}
-T {512 fins sram, two per unit, passes the top of the ramp} 1640 1760 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1800 1750 0 0 {name=Nswp9 model=pmos_sram l=20n nfin=1024}
-C {lab_pin.sym} 1820 1720 0 0 {name=lsp9a lab=ramp}
-C {lab_pin.sym} 1780 1750 0 0 {name=lsp9b lab=sel_b9}
-C {lab_pin.sym} 1820 1780 0 0 {name=lsp9c lab=bank9}
-C {lab_pin.sym} 1820 1750 0 0 {name=lsp9d lab=vdd}
-T {1024 fins sram, two per unit, passes the top of the ramp} 1840 1760 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2000 1300 0 0 {name=Nswfix model=nmos_slvt l=20n nfin=64}
+C {lab_pin.sym} 2020 1270 0 0 {name=lfx1 lab=ramp}
+C {lab_pin.sym} 1980 1300 0 0 {name=lfx2 lab=vdd}
+C {lab_pin.sym} 2020 1330 0 0 {name=lfx3 lab=bank_fixed}
+C {lab_pin.sym} 2020 1300 0 0 {name=lfx4 lab=vss}
+T {64 fins slvt, always on, two per unit as in the bank} 2040 1310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 1450 0 0 {name=Nbpfix model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 2020 1420 0 0 {name=lfx5 lab=bank_fixed}
+C {lab_pin.sym} 1980 1450 0 0 {name=lfx6 lab=gate}
+C {lab_pin.sym} 2020 1480 0 0 {name=lfx7 lab=vdd}
+C {lab_pin.sym} 2020 1450 0 0 {name=lfx8 lab=vdd}
+T {4 fins, one per 8 units as in the bank} 2040 1460 0 0 0.2 0.2 {}
+C {sym/cap.sym} 2000 1600 0 0 {name=Cfix value=\{(32*1.2f-0.2f)*cscale\}}
+C {lab_pin.sym} 2000 1570 0 0 {name=lfx9 lab=bank_fixed}
+C {lab_pin.sym} 2000 1630 0 0 {name=lfx10 lab=vss}
+T {32 units always on, so at code 0 the ramp no longer falls alone through the sense threshold before the banks join} 2040 1610 0 0 0.2 0.2 {}
