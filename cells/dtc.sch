@@ -173,7 +173,7 @@ C {lab_pin.sym} 2520 70 0 0 {name=l101 lab=sharp}
 C {lab_pin.sym} 2480 100 0 0 {name=l102 lab=ramp}
 C {lab_pin.sym} 2520 130 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2520 100 0 0 {name=l104 lab=vss}
-T {8 fins slvt, senses the ramp near 0.33 V} 2540 110 0 0 0.2 0.2 {}
+T {8 fins slvt, senses the ramp near 0.31 V} 2540 110 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2700 0 0 0 {name=Ns2p model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 2720 -30 0 0 {name=l105 lab=fire_b}
 C {lab_pin.sym} 2680 0 0 0 {name=l106 lab=sharp}
@@ -613,4 +613,4 @@ T {4 fins, one per 8 units as in the bank} 2040 1460 0 0 0.2 0.2 {}
 C {sym/cap.sym} 2000 1600 0 0 {name=Cfix value=\{(32*1.2f-0.2f)*cscale\}}
 C {lab_pin.sym} 2000 1570 0 0 {name=lfx9 lab=bank_fixed}
 C {lab_pin.sym} 2000 1630 0 0 {name=lfx10 lab=vss}
-T {32 units always on, so at code 0 the ramp no longer falls alone through the sense threshold before the banks join} 2040 1610 0 0 0.2 0.2 {}
+T {32 units always on, so even at code 0 the ramp plateaus above the sense threshold} 2040 1610 0 0 0.2 0.2 {}
