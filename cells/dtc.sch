@@ -150,42 +150,42 @@ C {lab_pin.sym} 1680 100 0 0 {name=l86 lab=run_b}
 C {lab_pin.sym} 1720 130 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1720 100 0 0 {name=l88 lab=vss}
 T {16 fins, drives about 250 fins of driver and precharge gates} 1740 110 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1900 100 0 0 {name=Ndrv0 model=nmos_slvt l=20n nfin=9}
+C {sym/nfet.sym} 1900 100 0 0 {name=Ndrv0 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 1920 70 0 0 {name=l89 lab=ramp}
 C {lab_pin.sym} 1880 100 0 0 {name=l90 lab=gate}
 C {lab_pin.sym} 1920 130 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1920 100 0 0 {name=l92 lab=vss}
-T {9 fins slvt, sets the ramp current and so the range} 1940 110 0 0 0.2 0.2 {}
+T {6 fins slvt, a long ramp keeps the sense stage's bow small} 1940 110 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1900 -100 0 0 {name=Npre model=pmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 1920 -130 0 0 {name=l93 lab=ramp}
 C {lab_pin.sym} 1880 -100 0 0 {name=l94 lab=gate}
 C {lab_pin.sym} 1920 -70 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1920 -100 0 0 {name=l96 lab=vdd}
 T {96 fins, recharges the ramp within 1 ns at ss} 1940 -90 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2500 0 0 0 {name=Ns1p model=pmos_rvt l=20n nfin=1}
+C {sym/pfet.sym} 2500 0 0 0 {name=Ns1p model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2520 -30 0 0 {name=l97 lab=sharp}
 C {lab_pin.sym} 2480 0 0 0 {name=l98 lab=ramp}
 C {lab_pin.sym} 2520 30 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 2520 0 0 0 {name=l100 lab=vdd}
-T {one fin, weak so the ramp is sensed low where the switches conduct well} 2540 10 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2500 100 0 0 {name=Ns1n model=nmos_slvt l=20n nfin=4}
+T {8 fins slvt, fast sense keeps its delay nearly independent of the ramp slope} 2540 10 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2500 100 0 0 {name=Ns1n model=nmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2520 70 0 0 {name=l101 lab=sharp}
 C {lab_pin.sym} 2480 100 0 0 {name=l102 lab=ramp}
 C {lab_pin.sym} 2520 130 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2520 100 0 0 {name=l104 lab=vss}
-T {4 fins slvt, high gain on the slow ramp} 2540 110 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2700 0 0 0 {name=Ns2p model=pmos_rvt l=20n nfin=1}
+T {8 fins slvt, senses the ramp near 0.31 V} 2540 110 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2700 0 0 0 {name=Ns2p model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 2720 -30 0 0 {name=l105 lab=fire_b}
 C {lab_pin.sym} 2680 0 0 0 {name=l106 lab=sharp}
 C {lab_pin.sym} 2720 30 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 2720 0 0 0 {name=l108 lab=vdd}
-T {one fin, light load on the sensing stage} 2740 10 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2700 100 0 0 {name=Ns2n model=nmos_rvt l=20n nfin=1}
+T {2 fins slvt, light and fast load on the sense stage} 2740 10 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2700 100 0 0 {name=Ns2n model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 2720 70 0 0 {name=l109 lab=fire_b}
 C {lab_pin.sym} 2680 100 0 0 {name=l110 lab=sharp}
 C {lab_pin.sym} 2720 130 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 2720 100 0 0 {name=l112 lab=vss}
-T {one fin, light load on the sensing stage} 2740 110 0 0 0.2 0.2 {}
+T {2 fins slvt, light and fast load on the sense stage} 2740 110 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2900 0 0 0 {name=Ns3p model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 2920 -30 0 0 {name=l113 lab=out}
 C {lab_pin.sym} 2880 0 0 0 {name=l114 lab=fire_b}
@@ -598,3 +598,19 @@ C {sym/cap.sym} 1800 1600 0 0 {name=C9 value=\{(512*1.2f-0.2f)*cscale\}}
 C {lab_pin.sym} 1800 1570 0 0 {name=l379 lab=bank9}
 C {lab_pin.sym} 1800 1630 0 0 {name=l380 lab=vss}
 T {512 units of 1.2f, less 0.2f for the wire and junctions of its bank node} 1840 1610 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2000 1300 0 0 {name=Nswfix model=nmos_slvt l=20n nfin=64}
+C {lab_pin.sym} 2020 1270 0 0 {name=lfx1 lab=ramp}
+C {lab_pin.sym} 1980 1300 0 0 {name=lfx2 lab=vdd}
+C {lab_pin.sym} 2020 1330 0 0 {name=lfx3 lab=bank_fixed}
+C {lab_pin.sym} 2020 1300 0 0 {name=lfx4 lab=vss}
+T {64 fins slvt, always on, two per unit as in the bank} 2040 1310 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 1450 0 0 {name=Nbpfix model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 2020 1420 0 0 {name=lfx5 lab=bank_fixed}
+C {lab_pin.sym} 1980 1450 0 0 {name=lfx6 lab=gate}
+C {lab_pin.sym} 2020 1480 0 0 {name=lfx7 lab=vdd}
+C {lab_pin.sym} 2020 1450 0 0 {name=lfx8 lab=vdd}
+T {4 fins, one per 8 units as in the bank} 2040 1460 0 0 0.2 0.2 {}
+C {sym/cap.sym} 2000 1600 0 0 {name=Cfix value=\{(32*1.2f-0.2f)*cscale\}}
+C {lab_pin.sym} 2000 1570 0 0 {name=lfx9 lab=bank_fixed}
+C {lab_pin.sym} 2000 1630 0 0 {name=lfx10 lab=vss}
+T {32 units always on, so even at code 0 the ramp plateaus above the sense threshold} 2040 1610 0 0 0.2 0.2 {}
