@@ -233,7 +233,7 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
     if vvp is None:
         lines += ["vdiv_reset div 0 0"]
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
-        return "\n".join(lines + spice.power_up_lines(name)) + "\n"
+        return "\n".join(lines + spice.power_up_lines(name, SETTLE_MAX_STEP)) + "\n"
     lines += [
         "* behavioural ring on the block record's tuning curve of this band",
         "aring vctrl ring_d ring_model",
