@@ -22,8 +22,11 @@ N_RATIO = NINT + FRAC / 2**20
 ICP = 8
 TRIM = 16
 
-# The sequencer's precharge code before the loop closes (0.5 vdd)
-POWER_UP_PRE = 2
+# The pump runs through band search and calibration before the loop closes, so the
+# power-up runs clock the PFD from WARM_START with the filter started at its preset.
+# Ref ends low 1 ns before WARM_STOP.
+WARM_START = 17e-9
+WARM_STOP = 80e-9
 START_ERROR = 50e-12
 PLACE_STEPS = 4
 PLACE_TOLERANCE = 3e-12
@@ -203,9 +206,9 @@ endmodule
 # Decks
 
 def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_delay, cycles, name):
-    """Settling deck. With VVP None it is the operating-point deck: the logic's
-    outputs and div sit at their reset levels and no co-simulation runs. With
-    CYCLES None the deck has no control block."""
+    """Settling deck. With VVP None it is the power-up deck: the logic's outputs sit
+    at their reset levels, div follows refd, the filter starts at STATE and no
+    co-simulation runs. With CYCLES None the deck has no control block."""
     vdd = corner.vdd
     cntl, freqs = ring
     digital = " ".join(f"{name}_d" for name in outputs)
@@ -216,7 +219,7 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
         "* trap stalls at the DTC's output pulse, so the settling run uses gear",
         ".options method=gear rshunt=1e9 abstol=1e-10 gmin=1e-10",
         f"vdd vdd 0 {vdd}",
-        *reference(vdd, ref_delay),
+        *reference(vdd, WARM_START if vvp is None else ref_delay),
         *static_codes(vdd, band),
         "xbias vdd 0 nbias pbias bias",
         "xdtc vdd 0 ref_in refd " + " ".join(f"code{i}" for i in range(10)) + " dtc",
@@ -231,9 +234,11 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
         *driven(outputs),
     ]
     if vvp is None:
-        lines += ["vdiv_reset div 0 0"]
+        # div follows refd through two inverters, so the PFD runs as in lock
+        lines += ["xwarm1 refd warm vdd 0 bench_inv", "xwarm2 warm div vdd 0 bench_inv"]
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
-        return "\n".join(lines + spice.power_up_lines(name, SETTLE_MAX_STEP)) + "\n"
+        lines += spice.ic_lines(state)
+        return "\n".join(lines + spice.transient_lines(name, WARM_STOP, 10e-12, SETTLE_MAX_STEP)) + "\n"
     lines += [
         "* behavioural ring on the block record's tuning curve of this band",
         "aring vctrl ring_d ring_model",
@@ -266,9 +271,9 @@ def operating_point(deck, folder, name):
 
 
 def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name, max_step=MAX_STEP):
-    """Whole loop on transistors. With LOGIC_LINES None it is the power-up deck,
-    with the logic's outputs at their reset levels, pre set as before the loop closes,
-    and the filter started at STATE."""
+    """Whole loop on transistors. With LOGIC_LINES None it is the power-up deck, with
+    the logic's outputs at their reset levels, the reference clocking the PFD from
+    WARM_START and the filter started at STATE."""
     vdd = corner.vdd
     outputs = [f"p{i}" for i in range(5)] + [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     ports = (["ref_in", "clk_out", "vdd", "0", "div", "sense", "wide", "wide_clear"] + outputs[5:15] + outputs[:5]
@@ -283,8 +288,8 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         "* the divider chain stalls trap at ff, so gear",
         ".options method=gear rshunt=1e9 abstol=1e-10 gmin=1e-10",
         f"vdd vdd 0 {vdd}",
-        *reference(vdd, ref_delay),
-        *static_codes(vdd, band, POWER_UP_PRE if logic_lines is None else 0),
+        *reference(vdd, WARM_START if logic_lines is None else ref_delay),
+        *static_codes(vdd, band),
         "xdut " + " ".join(ports) + " vista_strobe",
         "* the PHY's clock tree",
         "cclk clk_out 0 250f",
@@ -295,7 +300,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
         lines += spice.ic_lines(state)
         # at ff the chain stops the power-up on a tiny step at a 5 ps cap
-        return "\n".join(lines + spice.power_up_lines(name, MAX_STEP)) + "\n"
+        return "\n".join(lines + spice.transient_lines(name, WARM_STOP, 10e-12, MAX_STEP)) + "\n"
     lines += [logic_lines.rstrip(), *spice.ic_lines(state)]
     lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, max_step, TRANSISTOR_VECTORS)
     return "\n".join(lines) + "\n"
@@ -358,17 +363,23 @@ def settle_errors(path, vdd, ref_delay):
 # The transistor run starts from the power-up state START_LEAD ring cycles before a
 # div edge, so that its first div edge comes after the first reference edge can.
 START_LEAD = 8
+REF_QUIET = 0.5e-9
 
 
 def start_time(path, vdd):
-    """A time in the whole loop's power-up run START_LEAD ring cycles before its last div edge."""
-    data = spice.read_raw(path, ["v(div)", "v(xdut.vco_out)"])
-    at = loop.lead_point(measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise"),
-                         measure.crossings(data["time"], data["v(xdut.vco_out)"], vdd / 2, "rise"),
-                         START_LEAD)
-    if np.interp(at, data["time"], data["v(div)"]) > vdd / 2:
-        raise LoopError(f"div is high at {at * 1e9:.3f} ns of the power-up")
-    return at
+    """A time in the whole loop's power-up run START_LEAD ring cycles before one of its
+    last div edges, the latest at which the clocked reference has been low for REF_QUIET."""
+    data = spice.read_raw(path, ["v(div)", "v(xdut.vco_out)", "v(ref_src)"])
+    div = measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise")
+    ring = measure.crossings(data["time"], data["v(xdut.vco_out)"], vdd / 2, "rise")
+    ref_falls = measure.crossings(data["time"], data["v(ref_src)"], vdd / 2, "fall")
+    for last in range(div.size, 2, -1):
+        at = loop.lead_point(div[:last], ring, START_LEAD)
+        quiet = ref_falls[ref_falls < at]
+        if (quiet.size and at - quiet[-1] >= REF_QUIET and np.interp(at, data["time"], data["v(ref_src)"]) < vdd / 2
+                and np.interp(at, data["time"], data["v(div)"]) < vdd / 2):
+            return at
+    raise LoopError("no div edge in the power-up has the reference low before it")
 
 
 def step_response_error(blocks, band, vctrl, k_steps, errors):
@@ -421,10 +432,13 @@ def run(figures):
     # The first reference edge waits for the DTC to settle from the power-up state
     probe_delay = 2e-9
     reset = reset_levels(k_steps)
-    # Runs start from uic at the powered-up state with the filter moved to its preset;
-    # the reference stays low through the power-up run.
-    start = operating_point(settle_deck(corner, None, outputs, ring, ring_delay, band, reset, None,
+    # Runs start from uic at the powered-up state with the filter at its preset. The
+    # power-up run starts the filter there too, so the pump's output nodes settle at that
+    # vctrl, and clocks the PFD with div following refd, ending with both low.
+    preset = {"vctrl": vctrl, "xlf.c1_top": vctrl}
+    start = operating_point(settle_deck(corner, None, outputs, ring, ring_delay, band, reset, preset,
                                         1.0, 0, "settle_op"), settle_folder, "settle_op")
+    start.pop("warm")
     start.update({"vctrl": vctrl, "xlf.c1_top": vctrl})
 
     def deck(delay, cycles, name):
