@@ -1,13 +1,15 @@
 `timescale 1ns / 1ps
 
 // Ring band search at vdd/2 with the MASH off, so div runs at fvco/nint.
-// A binary search over band[4:0] (0 fastest) keeps each trial bit whose count reaches
-// the target COUNT_CYCLES*N/nint, which leaves the slowest band that is still fast
-// enough. The band and its neighbours are then compared, moving one band at a time
-// until the centre is nearest. A profile that has been searched before starts with
-// that comparison from its stored band.
+// A binary search over band[4:0] (0 fastest) over COUNT_CYCLES windows leaves the slowest
+// band still fast enough, with the next slower band's count from its failed trial. The
+// pair that brackets the target is then settled by those counts, or, when their distances
+// are within CLOSE_COUNTS counts, by one LONG_CYCLES window that runs the slower band for
+// its middle half, so its count measures the pair's mean against the target.
 module band_search #(
     parameter int unsigned COUNT_CYCLES = 64,
+    parameter int unsigned LONG_CYCLES  = 256,
+    parameter int unsigned CLOSE_COUNTS = 2,
     parameter int unsigned FAIL_MARGIN  = 1
 ) (
     input  logic        clk,
@@ -18,45 +20,54 @@ module band_search #(
     input  logic [19:0] frac,
     input  logic [11:0] window_count,
     input  logic        window_done,
+    input  logic        window_middle,
     output logic        window_start,
+    output logic        long_window,
     output logic [4:0]  band,
     output logic        band_fail,
     output logic        done
 );
 
-    typedef enum logic [1:0] {IDLE, SEARCH, CHECK} phase_t;
-    typedef enum logic [1:0] {TRIAL, LOWER, CENTRE, UPPER} slot_t;
+    typedef enum logic [1:0] {IDLE, SEARCH, WALK, COMPARE} phase_t;
+    typedef enum logic [1:0] {TRIAL, CENTRE, UPPER, SPLIT} slot_t;
 
     localparam int ERROR_BITS = 40;
-    localparam logic signed [ERROR_BITS-1:0] FARTHEST = {1'b0, {(ERROR_BITS - 1){1'b1}}};
 
     phase_t                        phase;
     slot_t                         slot;
     logic                          waiting, active_profile;
     logic [4:0]                    result, mask, centre;
-    logic signed [ERROR_BITS-1:0]  lower_error, centre_error, upper_error;
-    logic                          lower_known, centre_known, upper_known;
+    logic signed [ERROR_BITS-1:0]  centre_error, upper_error;
+    logic                          centre_known, upper_known, decided;
     logic [4:0]                    stored [2];
     logic [1:0]                    stored_valid;
 
     // Count error in units of 2^-20 counts times nint
     logic [24:0]                  n_word;
     logic [16:0]                  count_nint;
+    logic [ERROR_BITS-1:0]        cycles;
     logic signed [ERROR_BITS-1:0] error, margin;
-    logic [ERROR_BITS-2:0]        lower_size, centre_size, upper_size;
+    logic [ERROR_BITS-2:0]        centre_size, upper_size, close_size;
 
     function automatic logic [ERROR_BITS-2:0] size(input logic signed [ERROR_BITS-1:0] value);
         return value < 0 ? (ERROR_BITS - 1)'(-value) : (ERROR_BITS - 1)'(value);
     endfunction
 
+    assign long_window = phase == COMPARE;
+    assign cycles      = long_window ? ERROR_BITS'(LONG_CYCLES) : ERROR_BITS'(COUNT_CYCLES);
     assign n_word      = {nint, frac};
     assign count_nint  = 17'(window_count) * 17'(nint);
-    assign error       = $signed(ERROR_BITS'({count_nint, 20'd0}))
-                       - $signed(ERROR_BITS'(COUNT_CYCLES) * ERROR_BITS'(n_word));
+    assign error       = $signed(ERROR_BITS'({count_nint, 20'd0})) - $signed(cycles * ERROR_BITS'(n_word));
     assign margin      = $signed(ERROR_BITS'(FAIL_MARGIN * nint) << 20);
-    assign lower_size  = size(lower_error);
     assign centre_size = size(centre_error);
     assign upper_size  = size(upper_error);
+    assign close_size  = (ERROR_BITS - 1)'(CLOSE_COUNTS * nint) << 20;
+
+    // Distances of the bracketing pair within CLOSE_COUNTS counts of each other
+    logic close_call;
+
+    assign close_call = (centre_size > upper_size ? centre_size - upper_size
+                                                  : upper_size - centre_size) < close_size;
 
     // Next count to take, if any
     logic       measure;
@@ -67,23 +78,27 @@ module band_search #(
         measure      = 1'b0;
         measure_code = centre;
         measure_slot = CENTRE;
-        if (phase == SEARCH) begin
-            measure      = 1'b1;
-            measure_code = result | mask;
-            measure_slot = TRIAL;
-        end else if (phase == CHECK) begin
-            if (!centre_known) begin
-                measure = 1'b1;
-            end else if (!lower_known && centre != 5'd0) begin
+        case (phase)
+            SEARCH: begin
                 measure      = 1'b1;
-                measure_code = centre - 1'b1;
-                measure_slot = LOWER;
-            end else if (lower_known && !upper_known && centre != 5'd31) begin
-                measure      = 1'b1;
-                measure_code = centre + 1'b1;
-                measure_slot = UPPER;
+                measure_code = result | mask;
+                measure_slot = TRIAL;
             end
-        end
+            WALK: begin
+                if (!centre_known) begin
+                    measure = 1'b1;
+                end else if (centre_error >= 0 && !upper_known && centre != 5'd31) begin
+                    measure      = 1'b1;
+                    measure_code = centre + 1'b1;
+                    measure_slot = UPPER;
+                end
+            end
+            COMPARE: begin
+                measure      = 1'b1;
+                measure_slot = SPLIT;
+            end
+            default: ;
+        endcase
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -99,12 +114,11 @@ module band_search #(
             result         <= '0;
             mask           <= '0;
             centre         <= 5'd16;
-            lower_error    <= '0;
             centre_error   <= '0;
             upper_error    <= '0;
-            lower_known    <= 1'b0;
             centre_known   <= 1'b0;
             upper_known    <= 1'b0;
+            decided        <= 1'b0;
             stored[0]      <= 5'd16;
             stored[1]      <= 5'd16;
             stored_valid   <= '0;
@@ -119,44 +133,52 @@ module band_search #(
                 result         <= '0;
                 mask           <= 5'b10000;
                 centre         <= stored[profile];
-                lower_known    <= 1'b0;
                 centre_known   <= 1'b0;
                 upper_known    <= 1'b0;
+                decided        <= 1'b0;
                 if (stored_valid[profile])
-                    phase <= CHECK;
+                    phase <= WALK;
                 else
                     phase <= SEARCH;
 
             end else if (waiting) begin
+                if (slot == SPLIT)
+                    band <= window_middle ? centre + 1'b1 : centre;
+
                 if (window_done) begin
                     waiting <= 1'b0;
                     case (slot)
+                        // The last failed trial is always the band just slower than the result
                         TRIAL: begin
                             if (error >= 0) begin
                                 result       <= band;
                                 centre_error <= error;
                                 centre_known <= 1'b1;
-                            end else if (mask == 5'b00001) begin
+                            end else begin
                                 upper_error <= error;
                                 upper_known <= 1'b1;
                             end
                             mask <= mask >> 1;
                             if (mask == 5'b00001) begin
                                 centre <= error >= 0 ? band : result;
-                                phase  <= CHECK;
+                                phase  <= WALK;
                             end
-                        end
-                        LOWER: begin
-                            lower_error <= error;
-                            lower_known <= 1'b1;
                         end
                         CENTRE: begin
                             centre_error <= error;
                             centre_known <= 1'b1;
                         end
-                        default: begin
+                        UPPER: begin
                             upper_error <= error;
                             upper_known <= 1'b1;
+                        end
+                        default: begin
+                            if (error > 0) begin
+                                centre       <= centre + 1'b1;
+                                centre_error <= upper_error;
+                            end
+                            decided <= 1'b1;
+                            phase   <= WALK;
                         end
                     endcase
                 end
@@ -167,27 +189,8 @@ module band_search #(
                 window_start <= 1'b1;
                 waiting      <= 1'b1;
 
-            // A missing neighbour at either end never wins
-            end else if (phase == CHECK) begin
-                if (!lower_known) begin
-                    lower_error <= FARTHEST;
-                    lower_known <= 1'b1;
-                end else if (!upper_known) begin
-                    upper_error <= FARTHEST;
-                    upper_known <= 1'b1;
-
-                // Step toward a nearer neighbour, or finish
-                end else if (lower_size < centre_size && lower_size <= upper_size) begin
-                    centre       <= centre - 1'b1;
-                    upper_error  <= centre_error;
-                    centre_error <= lower_error;
-                    lower_known  <= 1'b0;
-                end else if (upper_size < centre_size) begin
-                    centre       <= centre + 1'b1;
-                    lower_error  <= centre_error;
-                    centre_error <= upper_error;
-                    upper_known  <= 1'b0;
-                end else begin
+            end else if (phase == WALK) begin
+                if (decided) begin
                     band                         <= centre;
                     band_fail                    <= (centre == 5'd0 && centre_error < -margin)
                                                  || (centre == 5'd31 && centre_error > margin);
@@ -195,6 +198,29 @@ module band_search #(
                     stored_valid[active_profile] <= 1'b1;
                     done                         <= 1'b1;
                     phase                        <= IDLE;
+
+                // Walk one band at a time until the pair brackets the target
+                end else if (centre_error < 0 && centre != 5'd0) begin
+                    centre       <= centre - 1'b1;
+                    upper_error  <= centre_error;
+                    upper_known  <= 1'b1;
+                    centre_known <= 1'b0;
+                end else if (centre_error >= 0 && upper_known && upper_error >= 0) begin
+                    centre       <= centre + 1'b1;
+                    centre_error <= upper_error;
+                    upper_known  <= 1'b0;
+
+                // Band 0 still slow or band 31 still fast, a clear pair, or a close one
+                end else if (centre_error < 0 || !upper_known) begin
+                    decided <= 1'b1;
+                end else if (!close_call) begin
+                    if (upper_size < centre_size) begin
+                        centre       <= centre + 1'b1;
+                        centre_error <= upper_error;
+                    end
+                    decided <= 1'b1;
+                end else begin
+                    phase <= COMPARE;
                 end
             end
         end

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Div edges over a window of reference cycles, after a settling wait
+// Div edges over a window of reference cycles, after a settling wait. middle is high over
+// the middle half of the count, for a search that runs a second band there.
 module count_window #(
     parameter int unsigned SETTLE_CYCLES = 25,
     parameter int unsigned SHORT_CYCLES  = 64,
@@ -13,6 +14,7 @@ module count_window #(
     input  logic            long_window,
     input  logic [BITS-1:0] div_count,
     output logic [BITS-1:0] count,
+    output logic            middle,
     output logic            done
 );
 
@@ -24,7 +26,7 @@ module count_window #(
     phase_t                phase;
     logic [TIMER_BITS-1:0] timer;
     logic [BITS-1:0]       first;
-    logic [TIMER_BITS-1:0] limit;
+    logic [TIMER_BITS-1:0] limit, quarter;
 
     always_comb begin
         if (phase == SETTLE)
@@ -34,6 +36,9 @@ module count_window #(
         else
             limit = TIMER_BITS'(SHORT_CYCLES - 1);
     end
+
+    assign quarter = TIMER_BITS'(({1'b0, limit} + 1'b1) >> 2);
+    assign middle  = phase == COUNT && timer >= quarter && timer < limit + 1'b1 - quarter;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -132,7 +132,8 @@ module vista_logic #(
     );
 
     // Band search and the Kvco count never run together, so they share one count window
-    logic        band_window_start, kvco_window_start, window_done;
+    logic        band_window_start, band_long_window, kvco_window_start, window_done;
+    logic        window_middle;
     logic [11:0] window_count;
 
     count_window #(
@@ -143,27 +144,31 @@ module vista_logic #(
         .clk         (ref_clk),
         .rst_n       (ref_rst_n),
         .start       (band_window_start || kvco_window_start),
-        .long_window (kvco_en),
+        .long_window (kvco_en || band_long_window),
         .div_count   (div_count),
         .count       (window_count),
+        .middle      (window_middle),
         .done        (window_done)
     );
 
     band_search #(
-        .COUNT_CYCLES (BAND_COUNT_CYCLES)
+        .COUNT_CYCLES (BAND_COUNT_CYCLES),
+        .LONG_CYCLES  (KVCO_COUNT_CYCLES)
     ) search (
-        .clk          (ref_clk),
-        .rst_n        (ref_rst_n),
-        .start        (band_start),
-        .profile      (rate),
-        .nint         (nint),
-        .frac         (frac),
-        .window_count (window_count),
-        .window_done  (window_done),
-        .window_start (band_window_start),
-        .band         (band),
-        .band_fail    (band_fail),
-        .done         (band_done)
+        .clk           (ref_clk),
+        .rst_n         (ref_rst_n),
+        .start         (band_start),
+        .profile       (rate),
+        .nint          (nint),
+        .frac          (frac),
+        .window_count  (window_count),
+        .window_done   (window_done),
+        .window_middle (window_middle),
+        .window_start  (band_window_start),
+        .long_window   (band_long_window),
+        .band          (band),
+        .band_fail     (band_fail),
+        .done          (band_done)
     );
 
     kvco_cal #(

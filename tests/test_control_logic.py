@@ -1,10 +1,11 @@
 """Icarus runs of the control logic: band search, Kvco, lock detection, registers."""
 import math
 import re
+import subprocess
 
 import pytest
 
-from tests.test_rtl import ROOT, compile_bench, figures, simulate
+from tests.test_rtl import BENCHES, ROOT, compile_bench, figures, simulate
 
 RTL = ROOT / "rtl"
 N_A = (12, 838861)
@@ -15,10 +16,22 @@ def sources(*names):
     return [RTL / f"{name}.sv" for name in names]
 
 
+BAND_SOURCES = ("div_counter", "count_window", "band_search")
+
+
 @pytest.fixture(scope="module")
 def band_bench(tmp_path_factory):
-    return compile_bench(tmp_path_factory.mktemp("band"), "tb_band_search",
-                         sources("div_counter", "count_window", "band_search"))
+    return compile_bench(tmp_path_factory.mktemp("band"), "tb_band_search", sources(*BAND_SOURCES))
+
+
+@pytest.fixture(scope="module")
+def short_band_bench(tmp_path_factory):
+    """Band search with the long comparison switched off (CLOSE_COUNTS = 0)."""
+    vvp = tmp_path_factory.mktemp("band_short") / "tb_band_search.vvp"
+    subprocess.run(["iverilog", "-g2012", "-P", "tb_band_search.CLOSE_COUNTS=0", "-o", str(vvp),
+                    str(BENCHES / "tb_band_search.sv")] + [str(path) for path in sources(*BAND_SOURCES)],
+                   check=True, capture_output=True)
+    return vvp
 
 
 @pytest.fixture(scope="module")
@@ -56,14 +69,56 @@ def test_band_search_picks_the_nearest_band_at_both_rates(band_bench):
 
     # 3.2 GHz lies near band 30 and 4.8 GHz near band 5 of this ring
     for run in ("a", "b"):
-        assert abs(result[f"band_{run}"] - result[f"nearest_{run}"]) <= 1
-        assert abs(result[f"error_pct_{run}"]) < 1.7
+        assert result[f"band_{run}"] == result[f"nearest_{run}"]
+        assert abs(result[f"error_pct_{run}"]) < 0.2
         assert result[f"band_fail_{run}"] == 0
     assert result["nearest_a"] == 30 and result["nearest_b"] == 5
 
-    # The stored band of profile A is checked with its neighbours only
+    # The stored band of profile A skips the binary search, five short windows for two
     assert result["band_again"] == result["band_a"]
-    assert result["cycles_again"] < 0.6 * result["cycles_a"]
+    assert result["cycles_a"] - result["cycles_again"] > 3 * (25 + 64)
+
+
+# Bands 5.8% apart with 4.8 GHz 3.19% below band 5 and 2.59% above band 6 at vdd/2, and the
+# mirror image. The two distances differ by 0.6%, under half a count of a 64-cycle window.
+CLOSE_RINGS = {"band_6_nearer": (6.607683, 0.943987, 6), "band_5_nearer": (6.580673, 0.943659, 5)}
+RING_OFFSETS_NS = [0.5 * step for step in range(8)]
+
+
+def band_b(bench, fastest, ratio, offset):
+    return figures(simulate(bench, f"fastest={fastest}", f"ratio={ratio}", f"offset_ns={offset}"),
+                   BAND_NAMES)
+
+
+@pytest.mark.parametrize("ring", CLOSE_RINGS)
+def test_close_pair_is_settled_by_the_long_window(band_bench, ring):
+    fastest, ratio, nearest = CLOSE_RINGS[ring]
+    for offset in RING_OFFSETS_NS:
+        result = band_b(band_bench, fastest, ratio, offset)
+        assert result["nearest_b"] == nearest
+        assert result["band_b"] == nearest, f"ring offset {offset} ns"
+
+
+def test_short_windows_alone_get_the_tie_wrong(short_band_bench):
+    fastest, ratio, nearest = CLOSE_RINGS["band_6_nearer"]
+    picks = [band_b(short_band_bench, fastest, ratio, offset)["band_b"] for offset in RING_OFFSETS_NS]
+    assert set(picks) == {nearest - 1, nearest}
+
+
+def test_long_comparison_costs_one_long_window(band_bench, short_band_bench):
+    fastest, ratio, _ = CLOSE_RINGS["band_6_nearer"]
+    long = band_b(band_bench, fastest, ratio, 0)["cycles_b"]
+    short = band_b(short_band_bench, fastest, ratio, 0)["cycles_b"]
+    assert 25 + 256 < long - short <= 25 + 256 + 4
+
+
+def test_clear_pick_takes_no_long_window(band_bench, short_band_bench):
+    # 4.8 GHz on band 5 itself, its neighbours 5.8% off
+    ratio = 0.943987
+    fastest = 4.8 / ratio**5
+    result = band_b(band_bench, fastest, ratio, 0)
+    assert result["band_b"] == 5 and abs(result["error_pct_b"]) < 0.01
+    assert result["cycles_b"] == band_b(short_band_bench, fastest, ratio, 0)["cycles_b"]
 
 
 @pytest.mark.parametrize("fastest, band", [(3.0, 0), (9.0, 31)])
@@ -209,18 +264,21 @@ def test_start_up_locks_and_a_rate_change_keeps_k(sequence_bench):
     result = figures(simulate(sequence_bench), SEQUENCE_NAMES)
     print(", ".join(f"{k} = {v:g}" for k, v in result.items()))
 
-    # Bias, search and Kvco take about 1,300 cycles, then 500 to trim and LMS, 768 to lock
+    # Bias, search and Kvco take about 1,400 cycles, 284 of them for the long window that
+    # every search on this ring ends with, then 500 to trim and LMS, 768 to lock
     for run in ("a", "b"):
-        assert 1000 < result[f"close_{run}"] < 1400
+        assert 1300 < result[f"close_{run}"] < 1550
         assert result[f"track_{run}"] - result[f"close_{run}"] == 500
         assert 768 <= result[f"lock_{run}"] - result[f"close_{run}"] <= 772
         assert 8 <= result[f"icp_{run}"] <= 10
         assert result[f"cal_fail_{run}"] == 0
-    assert abs(result["band_a"] - 30) <= 1 and abs(result["band_b"] - 5) <= 1
+    assert result["band_a"] == 30 and result["band_b"] == 5
 
-    # K that LMS reached, not the preset, is loaded again when the loop closes
+    # K that LMS reached, not the preset, is loaded again when the loop closes. The random
+    # sense walks K by about a DTC step (2^16) from cycle to cycle, and the kept value
+    # crosses from the div domain a few cycles late, so it is compared within three steps.
     moved = abs(result["k_before"] - result["k_init"])
-    assert abs(result["k_close"] - result["k_before"]) < moved / 20
+    assert abs(result["k_close"] - result["k_before"]) < 3 * 2**16 < moved / 5
 
 
 def test_trim_and_lms_start_while_wide_fires_every_cycle(sequence_bench):

@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 // Band search around a behavioural ring, f = fastest * ratio^band at vdd/2
-module tb_band_search;
+module tb_band_search #(
+    parameter int unsigned CLOSE_COUNTS = 2
+);
 
     localparam real TREF_NS = 4.0;
 
@@ -15,7 +17,7 @@ module tb_band_search;
     logic [11:0] div_count;
     logic [4:0]  band;
     logic [11:0] window_count;
-    logic        window_start, window_done, band_fail, done;
+    logic        window_start, window_done, window_middle, long_window, band_fail, done;
 
     div_counter edges (
         .div (div), .div_rst_n (rst_n), .ref_clk (ref_clk), .ref_rst_n (rst_n),
@@ -23,24 +25,32 @@ module tb_band_search;
     );
 
     count_window window (
-        .clk (ref_clk), .rst_n (rst_n), .start (window_start), .long_window (1'b0),
-        .div_count (div_count), .count (window_count), .done (window_done)
+        .clk (ref_clk), .rst_n (rst_n), .start (window_start), .long_window (long_window),
+        .div_count (div_count), .count (window_count), .middle (window_middle),
+        .done (window_done)
     );
 
-    band_search dut (
+    band_search #(.CLOSE_COUNTS (CLOSE_COUNTS)) dut (
         .clk (ref_clk), .rst_n (rst_n), .start (start), .profile (profile),
         .nint (nint), .frac (frac), .window_count (window_count), .window_done (window_done),
-        .window_start (window_start), .band (band), .band_fail (band_fail), .done (done)
+        .window_middle (window_middle), .window_start (window_start),
+        .long_window (long_window), .band (band),
+        .band_fail (band_fail), .done (done)
     );
 
-    real fastest_ghz, ratio;
+    real fastest_ghz, ratio, offset_ns;
 
     function automatic real ring_ghz(input integer code);
         return fastest_ghz * (ratio ** code);
     endfunction
 
     always #(TREF_NS / 2) ref_clk = ~ref_clk;
-    always #(nint / ring_ghz(band) / 2) div = ~div;
+    // The ring starts offset_ns late, which shifts its phase against every count window
+    initial begin
+        if (!$value$plusargs("offset_ns=%f", offset_ns)) offset_ns = 0.0;
+        #(offset_ns);
+        forever #(nint / ring_ghz(band) / 2) div = ~div;
+    end
 
     // One search at the given N; prints its figures with a suffix
     task automatic search(input integer profile_value, input integer nint_value,
