@@ -145,7 +145,8 @@ Control logic
    * - sequencer
      - start-up and rate-change sequence, drives pre, the MASH, trim and LMS enables
    * - band_search
-     - binary search over band[4:0] at vdd/2, then a comparison with the neighbours
+     - binary search over band[4:0] at vdd/2, then a choice within the pair that brackets the
+       target, by one long window when the short counts are too close to tell
    * - kvco_cal
      - counts at 0.3 and 0.65 vdd, sets icp, raises cal_fail when icp cannot reach
    * - lock_detect
@@ -154,7 +155,7 @@ Control logic
      - register map and round(2^21/N) of the active profile
    * - count_window
      - a settling wait, then a div edge count over 64 or 256 cycles, shared by band search and
-       kvco_cal since they never run together
+       kvco_cal since they never run together, with a flag over the middle half of the count
    * - divider
      - serial divider for round(544/Δ) and 1/N
    * - div_counter, bus_sync, synchroniser, reset_sync
@@ -193,8 +194,8 @@ back in status[20:18].
      - 2
      - off
      - off
-     - six or more steps of 89 cycles, 555 and 647 cycles in the testbench (2.2 and 2.6 µs),
-       279 cycles from a stored band
+     - five counts of about 90 cycles, and one of 284 cycles when the pair is close, 748
+       cycles at both rates in the testbench (3.0 µs), 473 cycles from a stored band
    * - KVCO
      - 3
      - 1, then 3
@@ -215,8 +216,8 @@ back in status[20:18].
      - until a rate change or ``ctrl.enable`` falls
 
 Lock detection runs in CLOSE and TRACK, so the flag can rise 768 cycles after the loop closes at
-the earliest. In the sequence testbench the loop closes 1,272 cycles (5.1 µs) after reset and the
-flag rises at 2,043 cycles (8.2 µs). The lock time of the specification is taken from the model's
+the earliest. In the sequence testbench the loop closes 1,463 cycles (5.9 µs) after reset and the
+flag rises at 2,234 cycles (8.9 µs). The lock time of the specification is taken from the model's
 frequency, not from this flag.
 
 The pump trim and LMS start when TRACK begins whatever the lock flag says, because with K 30% off
@@ -239,16 +240,37 @@ With the MASH off the divider divides by nint, so COUNT_CYCLES (64) reference cy
 64·N/nint div edges when the ring runs at N·fref. A step sets the band, waits SETTLE_CYCLES (25,
 100 ns) and counts. The count error is kept as count·nint − 64·N in units of 2^-20, which avoids a
 division. The binary search keeps a trial bit when the count reaches the target, since a higher
-code is slower, and ends on the slowest band that is still fast enough. We then count the band
-below and the band above and move to whichever is nearer, one band at a time, until the centre is
-nearest. Counts already taken during the search are reused. The chosen band is stored for the
-profile.
+code is slower, and ends on the slowest band that is still fast enough. The last trial that
+failed is always the band just slower than that one, so the search ends with the counts of a pair
+of bands on either side of the target and needs no further short count.
+
+A window's count is only known to within one count, because the ring's phase at the two edges of
+the window is unknown, and one count is 1.5 to 1.6% of frequency at these N. The pair's distances
+from the target are therefore compared directly only when they differ by CLOSE_COUNTS (2) counts
+or more. Otherwise one long window of 256 cycles settles it. The faster band runs for the first
+and last quarter of the window and the slower band for its middle half (count_window's
+``middle``), so the count measures the mean of the two frequencies against the target with a
+single pair of window edges. If the mean lies above the target, the slower band is nearer. The
+mean is known to one count in about 260, 0.4% of frequency, so a pick can only go wrong when the
+two distances differ by less than 0.8%. Two separate 256-cycle windows, one a band, would give
+the same resolution in twice the time.
+
+For example, on the tt block record band 5 runs 3.19% above 4.8 GHz at vdd/2 and band 6 2.59%
+below it. The target is 64.67 counts, band 5 reads 66 or 67 and band 6 reads 63, so the short
+counts cannot tell the two apart. The pair's mean lies 0.30% above the target, which is 0.78
+counts of the long window's 259, and band 6 is picked.
+
+The band changes inside the window are late by the same amount at both switches, so the slower
+band still runs for exactly half the window. The ring's settling after the two switches errs in
+opposite directions, so to first order it cancels as well.
+
+A profile that has been searched before starts from its stored band instead. That band is counted
+and the search walks one band at a time toward the target until it holds a bracketing pair, which
+is then settled in the same way. The chosen band is stored for the profile.
 
 band_fail is set when the choice is band 0 and its count is more than FAIL_MARGIN (1) count below
 the target, or band 31 and more than one count above. One count is 1.5 to 1.6% at these N, about
-the tuning margin that each band has beyond its step. A count is only known to one count, so with
-bands 1.6% apart the choice can be one band from the nearest. The sequence testbench picks band
-31 at 3.2 GHz, 1.4% slow, where band 30 is 0.2% fast.
+the tuning margin that each band has beyond its step.
 
 Kvco and pump current
 ~~~~~~~~~~~~~~~~~~~~~
@@ -416,7 +438,7 @@ Counts are reference cycles (4 ns). A testbench may shorten them.
      - band search count window
    * - KVCO_COUNT_CYCLES
      - 256
-     - Kvco count window
+     - Kvco count window, and band search's long window
    * - CAL_NUMERATOR
      - 544
      - 8 + icp = round(CAL_NUMERATOR/Δ)
@@ -448,7 +470,14 @@ behavioural ring or PFD in the testbench (no corner).
    * - band search, ring 5.2 GHz·0.984^band, 3.2 and 4.8 GHz
      - bands 30 and 5, the nearest, 0.16% and 0.06% off, no band_fail
    * - band search again at 3.2 GHz from the stored band
-     - band 30 in 279 cycles against 555
+     - band 30 in 473 cycles against 748
+   * - bands 5.8% apart, 4.8 GHz 3.19% below band 5 and 2.59% above band 6, and the mirror
+       image, eight ring phases each
+     - the nearer band at every phase, and the long window adds 284 cycles
+   * - the same without the long window (CLOSE_COUNTS = 0)
+     - band 5 at some phases and band 6 at others
+   * - 4.8 GHz on band 5, neighbours 5.8% off
+     - band 5 with no long window
    * - fastest band 3.0 GHz, slowest band above 5 GHz
      - band 0 or 31 with band_fail at both rates
    * - Kvco with Δ of 30 counts
@@ -469,10 +498,10 @@ behavioural ring or PFD in the testbench (no corner).
    * - recip_n at N = 12.8, 19.2, 16.3, 15 and just above 13
      - equal to round(2^21/N)
    * - ``vista_logic`` from reset, ring 5.2 GHz·0.984^band, 34% tuning, ideal closed loop
-     - loop closed at cycle 1,272, trim and LMS 500 cycles later, locked at 2,043
+     - band 30, loop closed at cycle 1,463, trim and LMS 500 cycles later, locked at 2,234
    * - then a switch to 4.8 GHz
-     - band 5, loop closed 1,236 cycles after the write, K 0.005 DTC steps from its value
-       before the switch (the preset is 18 steps away)
+     - band 5, loop closed 1,336 cycles after the write, K 1.6 DTC steps from its value
+       before the switch (the preset is 27 steps away)
    * - ``vista_logic`` with wide on every cycle
      - trim and LMS start 500 cycles after the loop closes, never locks
    * - ``vista_logic`` with 10% tuning (cal_fail)
