@@ -23,9 +23,9 @@ The search now spends less. The binary search keeps the count of its last failed
 is always the band just slower than its result, so it ends with the pair that brackets the
 target and counts no neighbour. When the pair's short distances differ by less than two counts,
 one 256-cycle window runs the faster band for its first and last quarter and the slower band
-for its middle half. Its count is the pair's mean against the target, to one count in about
-260 (0.4%), and a mean above the target picks the slower band. On this record the mean lies
-0.78 counts above the target, so the count stays above it at any phase of the ring. The long window
+for its middle half. Its count is the pair's mean against the target, to one count in about 260
+(0.4%), and a mean above the target picks the slower band. On this record the mean lies 0.78
+counts above the target, so the count stays above it at any phase of the ring. The long window
 costs 284 cycles (1.14 us) when it runs, less the neighbour counts no longer taken. The Icarus
 tests in ``tests/test_control_logic.py`` hold a ring with this pair and its mirror image at
 eight phases, and the same search without the long window picks band 5 at some of them.
