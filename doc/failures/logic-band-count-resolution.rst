@@ -30,9 +30,10 @@ costs 284 cycles (1.14 us) when it runs, less the neighbour counts no longer tak
 tests in ``tests/test_control_logic.py`` hold a ring with this pair and its mirror image at
 eight phases, and the same search without the long window picks band 5 at some of them.
 
-The logic bench (``signoff sim signoff/vista_strobe.toml logic --corner tt``) was run on this
-record before and after, and the model bench at tt on a record measured with the same cells
-(the model's lock rows were rerun with the earlier logic on that record for the left column).
+The logic bench was run on this record with the earlier logic (``python3 -m benches.logic``)
+and with this one (``signoff sim signoff/vista_strobe.toml logic --corner tt``). The model bench
+ran at tt on a record measured with the same cells, and its lock and relock runs were repeated
+with the earlier logic on that record for the left column.
 
 .. list-table::
    :header-rows: 1
