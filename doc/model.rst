@@ -84,7 +84,8 @@ Continuous loop
 The open loop is G(s) = Icp/(2π)·Z(s)·2πKvco/(N·s), with Z of R in series with C1 and C2 across.
 The bandwidth is the unity crossover and the margin is 180° plus the phase of G there. The loop
 at each end of N is set up as the logic would do it. The band comes from an emulation of
-``band_search`` (binary search at vdd/2 over 64 cycles, then the nearest neighbour), and icp
+``band_search`` (binary search at vdd/2 over 64 cycles, then the nearer of the bracketing pair,
+with one 256-cycle count over both bands when their short counts are within two of a tie), and icp
 from the Kvco counts at 0.3 and 0.65 vdd over 256 cycles at modulus nint, whole counts, through
 8 + icp = round(CAL_NUMERATOR/Δcount). Kvco is the slope of the band's curve where it meets
 N·fref.

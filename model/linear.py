@@ -13,6 +13,8 @@ from model.plant import Plant
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 4e6
 BAND_CYCLES = 64
+LONG_CYCLES = 256
+CLOSE_COUNTS = 2
 KVCO_CYCLES = 256
 KVCO_LOW, KVCO_HIGH = 0.3, 0.65
 BW_LIMITS_MHZ = (2.5, 6.0)
@@ -92,26 +94,33 @@ def div_count(blocks, band, vctrl, nint, cycles):
 
 
 def band_search(blocks, nint, frac):
-    """Band that the logic's search leaves: a binary search keeping the slowest band still
-    fast enough at vdd/2, then steps to the neighbour whose count is nearer the target."""
+    """Band that the logic's search leaves: a binary search for the slowest band still fast
+    enough at vdd/2, then the nearer of it and the next slower band by their short counts.
+    A pair whose distances from the target lie within CLOSE_COUNTS of each other is settled
+    by one LONG_CYCLES count over both bands, whose mean above the target picks the slower."""
     n_ratio = nint + frac / 2 ** 20
     half = blocks.vdd / 2
     target = BAND_CYCLES * n_ratio / nint
 
-    def error(band):
-        return abs(div_count(blocks, band, half, nint, BAND_CYCLES) - target)
+    def count(band, cycles=BAND_CYCLES):
+        return div_count(blocks, band, half, nint, cycles)
 
     band = 0
     for bit in reversed(range(5)):
         trial = band | 1 << bit
-        if div_count(blocks, trial, half, nint, BAND_CYCLES) >= target:
+        if count(trial) >= target:
             band = trial
-    while True:
-        neighbours = [b for b in (band - 1, band + 1) if 0 <= b < 32]
-        best = min(neighbours, key=error)
-        if error(best) >= error(band):
-            return band
-        band = best
+    if band == 31:
+        return band
+
+    # bracketing pair
+    faster, slower = count(band) - target, target - count(band + 1)
+    if abs(faster - slower) >= CLOSE_COUNTS:
+        return band if faster < slower else band + 1
+    plant_fast, plant_slow = Plant(blocks, band=band), Plant(blocks, band=band + 1)
+    mean = (float(plant_fast.ring(half)) + float(plant_slow.ring(half))) / 2
+    long_count = math.floor(mean * LONG_CYCLES / blocks.fref / nint)
+    return band + 1 if long_count >= LONG_CYCLES * n_ratio / nint else band
 
 
 def icp_code(blocks, band, nint, numerator):

@@ -132,3 +132,16 @@ def test_jitter_of_white_ring_noise_scales_with_its_level():
     _, loud = noise.random_jitter(blocks, Noise(ring_carrier_hz=4e9, ring_white_dbc=-80), loop)
     assert loud["ring"] / quiet["ring"] == pytest.approx(10, rel=1e-6)
     assert loud["resistor"] == pytest.approx(quiet["resistor"])
+
+
+def test_band_search_picks_the_nearer_band():
+    blocks = Blocks.load(CASE)
+    half = blocks.vdd / 2
+    for n_ratio in np.linspace(12.8, 19.2, 161):
+        nint = int(n_ratio)
+        frac = round((n_ratio - nint) * 2 ** 20)
+        band = linear.band_search(blocks, nint, frac)
+        error = {b: abs(linear.Plant(blocks, band=b).ring(half) / (n_ratio * blocks.fref) - 1)
+                 for b in (band - 1, band, band + 1) if 0 <= b < 32}
+        # one long count resolves about 0.4% of frequency between the pair
+        assert error[band] <= min(error.values()) + 0.008, n_ratio
