@@ -3,7 +3,7 @@ CELLS := bias dtc pfd cp lf vco div23 obuf
 NETLIST_DIR := build/netlist
 XSCHEM_HOME := build/xschem-home
 
-.PHONY: all deps netlists rtl test loop clean
+.PHONY: all deps netlists rtl test loop wireload crossings clean
 all: netlists rtl
 
 # Packages the build and benches use
@@ -51,6 +51,31 @@ $(RTL_DIR)/vista_logic.json: SOURCES := $(RTL)
 $(RTL_DIR)/%.json: $(RTL_DIR)/lint.ok
 	yosys -q -l $(RTL_DIR)/$*.yosys.log -p "read_slang --top $* $(SOURCES); synth -top $*; \
 	    select -assert-none t:*latch* t:*LATCH*; stat; write_json $@"
+
+# Every bench that carries a row, at 0.15 fF and at 0.3 fF of wire load a local net.
+# A bench that fails leaves its figures out of the table, which shows them as missing.
+LOAD_BENCHES := vco dtc div pump model
+wireload: deps all
+	-signoff sim signoff/vista_strobe.toml $(LOAD_BENCHES) --corner tt,ss,ff --out build/signoff/wireload-base
+	-signoff sim signoff/vista_strobe.toml $(LOAD_BENCHES) --corner tt,ss,ff --at cwire=0.3e-15 \
+	    --out build/signoff/wireload-double
+	python3 tools/margins.py load build/signoff/wireload-base build/signoff/wireload-double \
+	    > doc/tables/wireload.rst
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES := vco dtc div cp pump
+crossings: deps all
+	-signoff sim signoff/vista_strobe.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 \
+	    --out build/signoff/crossing-slow-cold
+	-signoff sim signoff/vista_strobe.toml $(CROSSING_BENCHES) --corner ff --at vdd=0.665 --at temp=125 \
+	    --out build/signoff/crossing-fast-hot
+	-signoff sim signoff/vista_strobe.toml $(CROSSING_BENCHES) --corner ff --at rscale=1.2 --at cscale=1.2 \
+	    --out build/signoff/crossing-fast-passives-high
+	-signoff sim signoff/vista_strobe.toml $(CROSSING_BENCHES) --corner ss --at rscale=0.8 --at cscale=0.8 \
+	    --out build/signoff/crossing-slow-passives-low
+	python3 tools/margins.py crossings build/signoff/crossing-slow-cold build/signoff/crossing-fast-hot \
+	    build/signoff/crossing-fast-passives-high build/signoff/crossing-slow-passives-low \
+	    > doc/tables/crossings.rst
 
 clean:
 	rm -rf build
