@@ -63,7 +63,7 @@ wireload: deps all
 	    > doc/tables/wireload.rst
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
-CROSSING_BENCHES := vco dtc div cp pump
+CROSSING_BENCHES := vco dtc div pfd cp
 crossings: deps all
 	-signoff sim signoff/vista_strobe.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 \
 	    --out build/signoff/crossing-slow-cold

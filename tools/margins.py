@@ -38,7 +38,8 @@ LOAD_FIGURES = (
 )
 
 # Figures the crossing table carries besides the rows
-CROSSING_FIGURES = ("vco.lock_margin_pct", "vco.kvco_ghz_per_v", "dtc.inl_used_ps", "cp.icp_window_err_pct",
+CROSSING_FIGURES = ("vco.lock_margin_pct", "vco.kvco_ghz_per_v", "dtc.inl_used_ps", "pfd.rearm_failures",
+                    "pfd.wide_held", "pfd.wide_cleared", "pfd.min_pulse_ps", "cp.icp_window_err_pct",
                     "cp.updn_spread_pct", "cp.trim_uncovered_seeds")
 
 
