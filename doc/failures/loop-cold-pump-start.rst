@@ -20,7 +20,19 @@ capacitance and need about five to seven clocked cycles to reach their periodic 
 is what the pump bench's own clocked power-up showed (``doc/charge_pump.rst``). In the IP the
 pump is clocked through band search and calibration, so it is warm when the loop closes.
 
-Both power-up runs now start the filter at the preset with the precharge off and clock the PFD
-from 17 to 80 ns: the settling run with div following refd through two inverters, the
-transistor run with the ring's own div. The transistor run starts at a div edge where the
-reference has been low for 0.5 ns.
+The settling run's power-up now starts the filter at the preset and clocks the PFD from 17 to
+80 ns, with div following refd through two inverters, so the PFD fires equal pulses and vctrl
+stays at the preset.
+
+The same warm start did not work for the whole loop's power-up, where div comes from the ring.
+With the precharge off, div ran for 17 ns before the first reference edge, the PFD held DN and
+pulled vctrl, and the loop was still pulling in at 80 ns, with div 0.15 ns behind the reference.
+No point 8 ring cycles before a div edge then had the reference low for 0.5 ns, and the bench
+stopped. Allowing 4 to 8 ring cycles found a start, but the first measured cycle at tt gave
+-0.3 fC against a +29 ps error with the current-steering pump, because the follower's dump node had followed
+the sagging vctrl and the start state moved only vctrl and C1 back to the preset. Holding the
+filter by the precharge during that power-up fixed tt, but at ss the precharge's 0.5 vdd lies
+85 mV above the preset (0.248 V) and the first cycle gave -0.13 fC against +20 ps (sign_err 1,
+``signoff sim ... loop --corner ss`` with the DTC's fixed bank). The whole loop's
+power-up therefore holds the reference low as before, with the precharge set, and only the
+settling run's power-up is clocked.
