@@ -95,7 +95,11 @@ CI (`.ci/run`) runs `make test`, then `signoff run` on each configuration in `si
 Other targets: `make netlists` builds `build/netlist/*.spice` from `cells/*.sch` with xschem and
 adds the 0.15 fF wire load to every local net (`tools/wire_load.py`). `make rtl` lints the RTL
 with Verilator and synthesises it with Yosys. One bench at one corner runs with
-`signoff sim signoff/vista_strobe.toml BENCH --corner tt`.
+`signoff sim signoff/vista_strobe.toml BENCH --corner tt`. Two longer sweeps run outside CI and
+write tables that `doc/datasheet.rst` includes: `make wireload` runs every bench that carries a row
+at 0.15 fF and at 0.3 fF a local net (`doc/tables/wireload.rst`), and `make crossings` runs each
+block's shortest bench at slow and cold, fast and hot at low supply, and with the passives against
+the transistors (`doc/tables/crossings.rst`).
 
 ## Layout
 
@@ -103,9 +107,10 @@ with Verilator and synthesises it with Yosys. One bench at one corner runs with
 |---|---|
 | `cells/` | leaf cells as xschem schematics, project symbols for the ASAP7 devices |
 | `spice/` | divider chain (`divider.sp`) and the top subcircuit `vista_strobe` |
-| `rtl/` | `mash11`, `dtc_lms`, `pump_trim` and the top `loop_logic` |
+| `rtl/` | the logic, one module a file, under the top `vista_logic` |
 | `benches/` | command benches run by `signoff`, one per bench name of the limits |
 | `strobe/` | ngspice runner, waveform measurements and co-simulation support used by the benches |
-| `tests/` | pytest tests of the measurements, the RTL and the co-simulation |
+| `tests/` | pytest tests of the measurements, the RTL and the co-simulation, and the fault patches |
 | `doc/` | datasheet, block notes, design review and notes on design failures |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tools/` | set-up, netlist wire load, README results and datasheet tables and plots |
