@@ -12,6 +12,7 @@ BANDS = 32
 STEP = 1e-12
 MAX_STEP = 1.5e-12
 MIN_STEPS_PER_CYCLE = 50
+RETRY_MARGIN = 1.25
 
 # One oscillator a deck. The operating point of four loaded oscillators in
 # one deck failed at tt in band 16, and a deck of one costs no more per
@@ -51,6 +52,14 @@ RETRY_STRETCH = 1.4
 # At ff one band stopped on "timestep too small" at a 3.7 ps step, so a run
 # that stops is run again at a finer step.
 RETRY_STEP = 0.7
+
+
+class StepTooLong(measure.MeasurementError):
+    """A case ran too fast for the deck's time step; FREQUENCY is the deck's fastest."""
+
+    def __init__(self, message, frequency):
+        super().__init__(message)
+        self.frequency = frequency
 
 
 class BandTableError(ValueError):
@@ -178,8 +187,14 @@ def simulate(corner, folder, name, cases, stop=4e-9, temp=None, max_step=MAX_STE
     freqs, powers = [], []
     for first in range(0, len(cases), CASES_PER_DECK):
         part = name if len(cases) <= CASES_PER_DECK else f"{name}_{first // CASES_PER_DECK}"
-        more = _simulate_deck(corner, Path(folder), part, cases[first:first + CASES_PER_DECK],
-                              stop, temp, max_step)
+        try:
+            more = _simulate_deck(corner, Path(folder), part, cases[first:first + CASES_PER_DECK],
+                                  stop, temp, max_step)
+        except StepTooLong as slow:
+            # The plan's period guess was too long for a case of this deck (a band bank
+            # far from its usual law), so the deck runs again at a step from its fastest case.
+            more = _simulate_deck(corner, Path(folder), part, cases[first:first + CASES_PER_DECK],
+                                  stop, temp, 1 / (slow.frequency * MIN_STEPS_PER_CYCLE * RETRY_MARGIN))
         freqs += more[0]
         powers += more[1]
     return freqs, powers
@@ -206,8 +221,10 @@ def _simulate_deck(corner, folder, name, cases, stop, temp, max_step):
     for i in range(len(cases)):
         freq = measure.frequency(wave["time"], wave[f"out{i}"], corner.vdd / 2, start=start)
         if freq * max_step * MIN_STEPS_PER_CYCLE > 1:
-            raise measure.MeasurementError(
-                f"{name}: {freq / 1e9:.2f} GHz gets under {MIN_STEPS_PER_CYCLE} steps a cycle")
+            fastest = max(measure.frequency(wave["time"], wave[f"out{j}"], corner.vdd / 2, start=start)
+                          for j in range(len(cases)))
+            raise StepTooLong(f"{name}: {freq / 1e9:.2f} GHz gets under {MIN_STEPS_PER_CYCLE} steps a cycle",
+                              fastest)
         freqs.append(freq)
         powers.append(measure.mean_power(wave["time"], wave[f"ring{i}"], corner.vdd, start, stop))
     return freqs, powers

@@ -223,3 +223,28 @@ def test_bias_state_refuses_the_zero_current_state(monkeypatch, tmp_path):
     monkeypatch.setattr(vco.spice, "final_state", lambda path: {"vdd": 0.7, "pbias": 0.3})
     with pytest.raises(vco.spice.SimulationError):
         vco.bias_state(BiasCorner(), tmp_path)
+
+
+def test_deck_too_fast_for_its_step_runs_again_at_a_shorter_one(monkeypatch, tmp_path):
+    steps = []
+
+    def deck(corner, folder, name, cases, stop, temp, max_step):
+        steps.append(max_step)
+        if len(steps) == 1:
+            raise vco.StepTooLong("too fast", 5e9)
+        return [4e9] * len(cases), [1e-3] * len(cases)
+
+    monkeypatch.setattr(vco, "_simulate_deck", deck)
+    freqs, _ = vco.simulate(None, tmp_path, "tuning", [1, 2], max_step=5e-12)
+    assert freqs == [4e9, 4e9]
+    assert steps[0] == 5e-12
+    assert steps[1] == pytest.approx(1 / (5e9 * vco.MIN_STEPS_PER_CYCLE * vco.RETRY_MARGIN))
+
+
+def test_deck_still_too_fast_fails(monkeypatch, tmp_path):
+    def deck(corner, folder, name, cases, stop, temp, max_step):
+        raise vco.StepTooLong("too fast", 5e9)
+
+    monkeypatch.setattr(vco, "_simulate_deck", deck)
+    with pytest.raises(measure.MeasurementError):
+        vco.simulate(None, tmp_path, "tuning", [1, 2])
