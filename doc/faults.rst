@@ -1,0 +1,85 @@
+Planted faults
+==============
+
+Each fault is a slip a designer could make in one part of the project, kept as a patch in
+``tests/faults`` and listed as a ``[[fault]]`` in ``signoff/vista_strobe.toml``. Sign-off applies
+the patch to a copy, rebuilds what it touches and reruns the row named in ``fails`` at every
+corner. The fault counts as caught when that row, which passes on the clean tree, fails.
+
+There is one fault in the logic, two in the circuits (one of them seen by the model) and one in
+the wire-load estimate. The wire load stands in for a layout fault, because no analog block is
+drawn on ASAP7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 14 16 16
+
+   * - Fault
+     - Slip
+     - Row
+     - Clean
+     - With the fault
+   * - ``lock_window_short``
+     - ``LOCK_CYCLES`` is 76 instead of 768, so lock is declared with the ring up to about
+       990 ppm off
+     - logic_bench
+     - 2 failures
+     - 5 failures
+   * - ``filter_resistor_half``
+     - the filter's R1 is drawn at 2k instead of 4k in ``cells/lf.sch``
+     - phase_margin
+     - 59.9° at tt
+     - 44.3° at tt
+   * - ``band_bit3_capacitor``
+     - bit 3 of the band bank carries bit 4's 174f instead of 89.1f in all three stages of
+       ``cells/vco.sch``
+     - band_overlap
+     - 12.7% at tt
+     - −14.2% at tt
+   * - ``wire_load_decimal``
+     - ``tools/wire_load.py`` writes a fixed 1.5f on every local net instead of ``{cwire}``
+       (0.15 fF)
+     - divider_moduli
+     - 0 at ss
+     - 9 at ss
+
+The clean figures are those of the results table in ``README.md``, except for logic_bench, whose
+two failures are the rate-switch K checks listed in ``signoff/pending``. The figures with the
+fault come from one bench at one corner on a patched copy, after ``make all``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Fault
+     - Run
+   * - ``lock_window_short``
+     - logic bench at tt; the 500 ppm case is among the failed checks (from ``signoff/pending``,
+       not rerun here)
+   * - ``filter_resistor_half``
+     - ``signoff sim signoff/vista_strobe.toml model --corner tt``
+   * - ``band_bit3_capacitor``
+     - ``signoff sim signoff/vista_strobe.toml vco --corner tt``
+   * - ``wire_load_decimal``
+     - ``signoff sim signoff/vista_strobe.toml div --corner ss`` and ``vco --corner ss``
+
+How each one shows
+------------------
+
+With R1 halved the zero moves from 1.1 to 2.2 MHz while the bandwidth falls from 3.89 to
+2.54 MHz, so the phase margin drops below 50°. The bandwidth itself stays just inside its 2.5 MHz
+floor, and lock time grows only from 6.32 to 6.95 µs, so phase margin is the row that catches it.
+
+With bit 3 at bit 4's value, codes 8 to 15 nearly repeat codes 16 to 23 and nothing lies between
+code 7 and code 8. At tt band 7 reaches down to 3.93 GHz and band 8 up to 3.41 GHz, a gap of
+14.2% inside 3.2 to 4.8 GHz. The lowest frequency drops from 1.71 to 1.44 GHz and the highest stays at
+7.52 GHz, so only band_overlap sees the fault.
+
+Ten times the wire load leaves the ring within its rows at ss (highest frequency 4.96 GHz against
+5.24 GHz clean, least overlap 6.1%), but the TSPC 2/3 cells then miss 9 of the 11 moduli with the
+ring on band 0 at 5.00 GHz. The divider is the block with the least room for wire load.
+
+A picofarad slip (0.15p on every net, a thousand times the estimate) was tried first and is not
+used. It stops the benches instead of failing a row. The vco bench found its highest frequency at
+1.91 GHz and then ended with "no pair of bands meets between 3.2e+09 and 4.8e+09", and the dtc
+bench saw no output edge at tt or ff. Sign-off counts a bench that stops as no catch.
