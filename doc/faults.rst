@@ -23,7 +23,7 @@ drawn on ASAP7.
      - ``LOCK_CYCLES`` is 76 instead of 768, so lock is declared with the ring up to about
        990 ppm off
      - logic_bench
-     - 2 failures
+     - 0 failures
      - 5 failures
    * - ``filter_resistor_half``
      - the filter's R1 is drawn at 2k instead of 4k in ``cells/lf.sch``
@@ -43,9 +43,9 @@ drawn on ASAP7.
      - 0 at ss
      - 9 at ss
 
-The clean figures are those of the results table in ``README.md``, except for logic_bench, whose
-two failures are the rate-switch K checks listed in ``signoff/pending``. The figures with the
-fault come from one bench at one corner on a patched copy, after ``make all``:
+The clean circuit figures are those of the results table in ``README.md``. The clean logic figure
+is a logic bench run at tt on the same tree as this note, in which every case passes. The figures
+with the fault come from one bench at one corner on a patched copy, after ``make all``:
 
 .. list-table::
    :header-rows: 1
@@ -54,8 +54,7 @@ fault come from one bench at one corner on a patched copy, after ``make all``:
    * - Fault
      - Run
    * - ``lock_window_short``
-     - logic bench at tt; the 500 ppm case is among the failed checks (from ``signoff/pending``,
-       not rerun here)
+     - logic bench at tt in the faults check of ``signoff run --only faults``
    * - ``filter_resistor_half``
      - ``signoff sim signoff/vista_strobe.toml model --corner tt``
    * - ``band_bit3_capacitor``
@@ -65,6 +64,10 @@ fault come from one bench at one corner on a patched copy, after ``make all``:
 
 How each one shows
 ------------------
+
+With the short lock window, locked rises with the ring 3,803 ppm off at rate A and 1,901 ppm off
+at rate B, it is high for 92 cycles in the case that holds the ring 500 ppm off, and in both
+start-up cases with K 30% off it rises before trim has moved. That makes five failed checks.
 
 With R1 halved the zero moves from 1.1 to 2.2 MHz while the bandwidth falls from 3.89 to
 2.54 MHz, so the phase margin drops below 50°. The bandwidth itself stays just inside its 2.5 MHz
