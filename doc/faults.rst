@@ -75,8 +75,8 @@ floor, and lock time grows only from 6.32 to 6.95 µs, so phase margin is the ro
 
 With bit 3 at bit 4's value, codes 8 to 15 nearly repeat codes 16 to 23 and nothing lies between
 code 7 and code 8. At tt band 7 reaches down to 3.93 GHz and band 8 up to 3.41 GHz, a gap of
-14.2% inside 3.2 to 4.8 GHz. The lowest frequency drops from 1.71 to 1.44 GHz and the highest stays at
-7.52 GHz, so only band_overlap sees the fault.
+14.2% inside 3.2 to 4.8 GHz. The lowest frequency drops from 1.71 to 1.44 GHz and the highest
+stays at 7.52 GHz, so only band_overlap sees the fault.
 
 Ten times the wire load leaves the ring within its rows at ss (highest frequency 4.96 GHz against
 5.24 GHz clean, least overlap 6.1%), but the TSPC 2/3 cells then miss 9 of the 11 moduli with the
