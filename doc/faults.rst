@@ -40,8 +40,8 @@ drawn on ASAP7.
      - ``tools/wire_load.py`` writes a fixed 1.5f on every local net instead of ``{cwire}``
        (0.15 fF)
      - divider_moduli
-     - 0 at ss
-     - 9 at ss
+     - 0 at tt and ss
+     - 8 at tt, 9 at ss
 
 The clean circuit figures are those of the results table in ``README.md``. The clean logic figure
 is a logic bench run at tt on the same tree as this note, in which every case passes. The figures
@@ -60,7 +60,8 @@ with the fault come from one bench at one corner on a patched copy, after ``make
    * - ``band_bit3_capacitor``
      - ``signoff sim signoff/vista_strobe.toml vco --corner tt``
    * - ``wire_load_decimal``
-     - ``signoff sim signoff/vista_strobe.toml div --corner ss`` and ``vco --corner ss``
+     - ``signoff sim signoff/vista_strobe.toml div --corner tt``, the same at ss, and
+       ``vco --corner ss``
 
 How each one shows
 ------------------
@@ -69,20 +70,51 @@ With the short lock window, locked rises with the ring 3,803 ppm off at rate A a
 at rate B, it is high for 92 cycles in the case that holds the ring 500 ppm off, and in both
 start-up cases with K 30% off it rises before trim has moved. That makes five failed checks.
 
-With R1 halved the zero moves from 1.1 to 2.2 MHz while the bandwidth falls from 3.89 to
-2.54 MHz, so the phase margin drops below 50°. The bandwidth itself stays just inside its 2.5 MHz
-floor, and lock time grows only from 6.32 to 6.95 µs, so phase margin is the row that catches it.
+With R1 halved the zero moves from 1.1 to 2.2 MHz while the bandwidth falls towards it, and the
+phase margin drops below 50° at tt and ff. At ss the margin holds but the bandwidth falls just
+under its floor. Lock time grows by about 0.7 µs and still meets its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - model.bw_mhz
+     - model.pm_deg
+     - model.lock_us
+   * - tt
+     - 3.89 clean, 2.54 fault
+     - 59.9 clean, 44.3 fault
+     - 6.32 clean, 6.95 fault
+   * - ss
+     - 4.04 clean, 2.48 fault
+     - 57.9 clean, 51.6 fault
+     - 6.14 clean, 7.00 fault
+   * - ff
+     - 3.74 clean, 2.75 fault
+     - 56.3 clean, 35.3 fault
+     - 6.27 clean, 7.01 fault
+
+The tt run is the ``signoff sim`` run above. The ss and ff runs are those of the faults check.
 
 With bit 3 at bit 4's value, codes 8 to 15 nearly repeat codes 16 to 23 and nothing lies between
 code 7 and code 8. At tt band 7 reaches down to 3.93 GHz and band 8 up to 3.41 GHz, a gap of
 14.2% inside 3.2 to 4.8 GHz. The lowest frequency drops from 1.71 to 1.44 GHz and the highest
-stays at 7.52 GHz, so only band_overlap sees the fault.
+stays at 7.52 GHz, so only band_overlap sees the fault. At ff the vco bench stops on this bank
+("bands2_16: 5.11 GHz gets under 50 steps a cycle"), because it plans each band's run from a
+straight line through the three bands before it, and band 16 is far faster than that line.
 
 Ten times the wire load leaves the ring within its rows at ss (highest frequency 4.96 GHz against
-5.24 GHz clean, least overlap 6.1%), but the TSPC 2/3 cells then miss 9 of the 11 moduli with the
-ring on band 0 at 5.00 GHz. The divider is the block with the least room for wire load.
+5.24 GHz clean, least overlap 6.1%), but the TSPC 2/3 cells then miss 8 of the 11 moduli at tt
+(ring on band 0 at 7.24 GHz) and 9 at ss (5.00 GHz). The divider is the block with the least
+room for wire load.
 
 A picofarad slip (0.15p on every net, a thousand times the estimate) was tried first and is not
 used. It stops the benches instead of failing a row. The vco bench found its highest frequency at
 1.91 GHz and then ended with "no pair of bands meets between 3.2e+09 and 4.8e+09", and the dtc
 bench saw no output edge at tt or ff. Sign-off counts a bench that stops as no catch.
+
+The faults check itself (``signoff run signoff/vista_strobe.toml --only faults -j 1``) ran the
+lock window fault at tt and the filter fault at tt, ss and ff, with the figures above. It then
+began a clean run of the specification's rows to compare with, and was stopped there, so sign-off
+has not yet judged the band and wire-load faults.
