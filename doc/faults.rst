@@ -115,6 +115,6 @@ used. It stops the benches instead of failing a row. The vco bench found its hig
 bench saw no output edge at tt or ff. Sign-off counts a bench that stops as no catch.
 
 The faults check itself (``signoff run signoff/vista_strobe.toml --only faults -j 1``) ran the
-lock window fault at tt and the filter fault at tt, ss and ff, with the figures above. It then
-began a clean run of the specification's rows to compare with, and was stopped there, so sign-off
-has not yet judged the band and wire-load faults.
+lock window fault at tt and the filter fault at tt, ss and ff, with the figures above. After them
+it started a clean run of the specification's rows to compare with, which was not run to the end,
+so sign-off has not yet judged the band and wire-load faults.
