@@ -89,3 +89,8 @@ def test_load_table_reads_corner_folders_named_with_their_sweep(tmp_path):
         assert "- 3.5" in table and "- 40%" in table
     finally:
         margins.LOAD_FIGURES = original
+
+
+def test_figures_found_before_a_failure_are_kept(tmp_path):
+    write_log(tmp_path, "vco", "ff", "found before the failure: fmin_ghz = 2.69\nvco bench failed: cold\n")
+    assert margins.figures(tmp_path) == {("vco.fmin_ghz", "ff"): 2.69}

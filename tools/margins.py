@@ -16,7 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vista_strobe.limits.toml"
 CORNERS = ("tt", "ss", "ff")
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+# a bench that stops prints what it found before the failure
+FIGURE_LINE = re.compile(r"^(?:found before the failure: )?([a-z][a-z0-9_]*) = (\S+)$")
 
 # Figures the wire-load table carries besides the rows
 LOAD_FIGURES = (
