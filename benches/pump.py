@@ -19,16 +19,21 @@ C2 = 2.8e-12
 ICP_CODE = 8
 TRIM_CODE = 16
 
+# Charge per pulse: a warm periodic state at zero error, then single cycles at each
+# error, each followed by a cycle at zero error that catches charge delivered late
+WARM_CYCLES = 16
+CHARGE_ERRORS_PS = (-60.0, -30.0, -10.0, 10.0, 30.0, 60.0)
+CHARGE_HOLD = 0.325
+
 # Oscillator gain from the middle band, over 0.1 V either side of vdd/2
 KVCO_BAND = 16
 KVCO_SPAN = 0.1
 
 
-def clock(name, node, first, count):
-    """PWL clock, inverted, that a kit inverter turns into rising edges at FIRST + k * PERIOD."""
+def clock(name, node, edges):
+    """PWL clock, inverted, that a kit inverter turns into rising edges at the times EDGES."""
     points = ["0 {vdd}"]
-    for k in range(count):
-        t = first + k * PERIOD
+    for t in edges:
         points += [f"{t - EDGE / 2:.6e} {{vdd}}", f"{t + EDGE / 2:.6e} 0",
                    f"{t + PERIOD / 2 - EDGE / 2:.6e} 0", f"{t + PERIOD / 2 + EDGE / 2:.6e} {{vdd}}"]
     return f"V{name} {node} 0 pwl(" + " ".join(points) + ")"
@@ -50,12 +55,16 @@ def deck(corner, netlist, offset_ps, name, state=None):
         # Trap stalled on the bias core in the first ps of a power-up at ff, so it uses gear.
         tail = "\n".join([".option method=gear"] + power_up_lines(name))
     else:
-        clocks = (clock("ref", "ref_src", first, cycles + 1) + "\n"
-                  + clock("div", "div_src", first + offset_ps * 1e-12, cycles + 1))
+        edges = first + PERIOD * np.arange(cycles + 1)
+        clocks = clock("ref", "ref_src", edges) + "\n" + clock("div", "div_src", edges + offset_ps * 1e-12)
         start = dict(state, **{"vctrl": start_level, "xlf.c1_top": start_level})
         tail = "\n".join(ic_lines(start)) + (
             f"\n.tran 0.5p {stop:.6e} 0 1p uic\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
             f"wrdata {name}.txt v(vctrl) v(xlf.c1_top)\n.endc\n.end")
+    return body(corner, netlist, name, clocks, tail)
+
+
+def body(corner, netlist, name, clocks, tail):
     return f"""* pump bench, {name}
 .include {corner.header}
 .include {netlist}
@@ -136,6 +145,62 @@ def balance(corner, netlist, folder, seed):
     raise MeasurementError(f"seed {seed}: net charge did not settle to zero in {REFINE_STEPS} steps")
 
 
+def charge_deck(corner, netlist, name, state):
+    """Clocked run with vctrl held by Vhold: WARM_CYCLES at zero error, then each error of
+    CHARGE_ERRORS_PS for one cycle followed by one at zero, and a last cycle at zero."""
+    offsets = [0.0] * WARM_CYCLES
+    for error in CHARGE_ERRORS_PS:
+        offsets += [error * 1e-12, 0.0]
+    offsets.append(0.0)
+    first = PERIOD / 4
+    edges = first + PERIOD * np.arange(len(offsets) + 1)
+    clocks = (clock("ref", "ref_src", edges) + "\n" + clock("div", "div_src", edges + np.append(offsets, 0.0))
+              + f"\nVhold vctrl 0 {CHARGE_HOLD}")
+    start = dict(state, **{"vctrl": CHARGE_HOLD, "xlf.c1_top": CHARGE_HOLD})
+    stop = edges[-1] - PERIOD / 8
+    # From uic, as the clocked start lost the bias core from an operating point
+    tail = ic_lines(start) + [
+        f".tran 0.5p {stop:.6e} 0 1p uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt i(Vhold)", ".endc", ".end"]
+    return body(corner, netlist, name, clocks, "\n".join(tail)), edges[:-1], np.array(offsets)
+
+
+def charge_per_pulse(corner, netlist, folder, figures):
+    """Charge of single cycles against the DC current times the phase error, from a warm state."""
+    cases = {side: pump.pump_state(side == "up", side == "dn") | pump.bits("icp", ICP_CODE, 4)
+             | pump.bits("trim", TRIM_CODE, 5) for side in ("up", "dn")}
+    dc = pump.currents(corner, netlist, folder, "charge_dc", CHARGE_HOLD, cases)
+    up, dn = dc["up"], -dc["dn"]
+
+    state = power_up(corner, netlist, folder, "charge_power_up")
+    text, edges, offsets = charge_deck(corner, netlist, "charge", state)
+    run(text, folder, "charge")
+    path = folder / "charge.txt"
+    if not path.exists():
+        raise SimulationError("charge.txt: no data written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 100:
+        raise SimulationError(f"charge.txt: unexpected shape {data.shape}")
+
+    # Vhold's current runs into its positive node, so it is the pump's current into vctrl
+    per_cycle = pump.cycle_charges(data[:, 0], data[:, 1], edges, PERIOD / 8)
+    base = per_cycle[WARM_CYCLES - 1]
+    tested = np.nonzero(offsets)[0]
+    charges = per_cycle[tested] - base
+    tails = per_cycle[tested + 1] - base
+    cycles, slope = pump.charge_gain_errors(offsets[tested], charges, up, dn)
+    figures["charge_up_ua"] = up * 1e6
+    figures["charge_dn_ua"] = dn * 1e6
+    figures["charge_warm_drift_fc"] = (per_cycle[WARM_CYCLES - 1] - per_cycle[WARM_CYCLES - 2]) * 1e15
+    for error, charge in zip(CHARGE_ERRORS_PS, charges):
+        figures[f"charge_{'m' if error < 0 else 'p'}{abs(error):.0f}ps_fc"] = charge * 1e15
+    figures["charge_first_fc"] = charges[0] * 1e15
+    figures["charge_first_err_pct"] = cycles[0] * 100
+    figures["charge_slope_err_pct"] = slope * 100
+    figures["charge_tail_fc"] = float(tails[np.argmax(np.abs(tails))]) * 1e15
+    figures["charge_gain_err_pct"] = max(np.max(np.abs(cycles)), abs(slope)) * 100
+
+
 def main(figures):
     corner = Corner()
     folder = corner.folder / "pump"
@@ -147,6 +212,7 @@ def main(figures):
     kvco = (high - low) / (2 * KVCO_SPAN)
     if kvco <= 0:
         raise MeasurementError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
+    charge_per_pulse(corner, corner.netlist, folder / "charge", figures)
     for seed in SEEDS:
         text, _ = mismatch.apply(source, ["cp", "pfd"], seed)
         netlist = folder / f"cells_seed{seed}.spice"

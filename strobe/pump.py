@@ -91,6 +91,43 @@ def ripple_amplitude(time, value, frequency, start, cycles):
     return fourier_amplitude(time, value - line, frequency, start, cycles)
 
 
+def cycle_charges(time, current, edges, lead):
+    """Charge of CURRENT in each reference cycle, taken from LEAD before one edge to LEAD before the next."""
+    time, current = checked(time, current)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("need two or more rising edge times")
+    bounds = edges - lead
+    if bounds[0] < time[0] or bounds[-1] > time[-1] * (1 + 1e-12):
+        raise MeasurementError("the cycles run past the waveform")
+    running = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    return np.diff(np.interp(bounds, time, running))
+
+
+def charge_gain_errors(errors, charges, up, dn):
+    """Relative error of each cycle's charge, and of the charge-to-error slope, against the DC currents.
+
+    ERRORS are phase errors in s, positive where div is late and UP fires;
+    CHARGES are the charges those cycles put into vctrl beyond a cycle at zero
+    error. UP and DN are the DC currents in A. The slope is a least-squares
+    line through every point against the same line through UP x error and
+    DN x error. Returns the errors of the cycles and of the slope as fractions.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise MeasurementError("need one charge for each of two or more phase errors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))) or np.any(errors == 0):
+        raise MeasurementError("phase errors must be finite and non-zero, charges finite")
+    if not (errors.min() < 0 < errors.max()):
+        raise MeasurementError("phase errors must include both signs")
+    if not (np.isfinite(up) and np.isfinite(dn) and up > 0 and dn > 0):
+        raise MeasurementError("need positive UP and DN currents")
+    expected = np.where(errors > 0, up, dn) * errors
+    slope = np.polyfit(errors, charges, 1)[0] / np.polyfit(errors, expected, 1)[0]
+    return charges / expected - 1, float(slope - 1)
+
+
 def spread_pct(ratios):
     """1-sigma spread in percent of UP/DN current RATIOS taken over seeds."""
     ratios = np.asarray(ratios, dtype=float)

@@ -160,3 +160,73 @@ def test_trim_code_takes_a_carry_that_steps_back():
 def test_bad_trim_input_fails(up, dn):
     with pytest.raises(MeasurementError):
         pump.trim_code(up, dn)
+
+
+PERIOD = 1 / FREF
+ERRORS = np.array([-60e-12, -30e-12, -10e-12, 10e-12, 30e-12, 60e-12])
+UP_A, DN_A = 50e-6, 48e-6
+
+
+def exact_charges(up=UP_A, dn=DN_A):
+    return np.where(ERRORS > 0, up, dn) * ERRORS
+
+
+def test_cycle_charges_of_known_pulses():
+    time = np.linspace(0, 4 * PERIOD, 40001)
+    current = np.zeros_like(time)
+    for cycle, width in enumerate([0.0, 40e-12, 100e-12]):
+        start = cycle * PERIOD + PERIOD / 4
+        current[(time >= start) & (time < start + width)] = 50e-6
+    edges = PERIOD / 4 + PERIOD * np.arange(4)
+    charges = pump.cycle_charges(time, current, edges, PERIOD / 8)
+    assert charges == pytest.approx([0.0, 2e-15, 5e-15], abs=0.02e-15)
+
+
+def test_cycle_charges_past_the_waveform_fail():
+    time = np.linspace(0, 2 * PERIOD, 2001)
+    with pytest.raises(MeasurementError):
+        pump.cycle_charges(time, np.zeros_like(time), [PERIOD, 2 * PERIOD, 3 * PERIOD], PERIOD / 8)
+    with pytest.raises(MeasurementError):
+        pump.cycle_charges(time, np.zeros_like(time), [PERIOD], PERIOD / 8)
+
+
+def test_exact_charge_has_no_gain_error():
+    cycles, slope = pump.charge_gain_errors(ERRORS, exact_charges(), UP_A, DN_A)
+    assert np.max(np.abs(cycles)) == pytest.approx(0.0, abs=1e-12)
+    assert slope == pytest.approx(0.0, abs=1e-12)
+
+
+def test_short_up_charge_is_found_on_either_side():
+    low_up = exact_charges(up=0.9 * UP_A)
+    cycles, slope = pump.charge_gain_errors(ERRORS, low_up, UP_A, DN_A)
+    assert cycles[-1] == pytest.approx(-0.10) and cycles[0] == pytest.approx(0.0)
+    low_dn = exact_charges(dn=0.9 * DN_A)
+    cycles, _ = pump.charge_gain_errors(ERRORS, low_dn, UP_A, DN_A)
+    assert cycles[0] == pytest.approx(-0.10) and cycles[-1] == pytest.approx(0.0)
+    assert -0.07 < slope < -0.03
+
+
+def test_doubled_current_reads_as_half():
+    cycles, slope = pump.charge_gain_errors(ERRORS, exact_charges(), 2 * UP_A, 2 * DN_A)
+    assert cycles == pytest.approx(np.full(6, -0.5))
+    assert slope == pytest.approx(-0.5)
+
+
+def test_swapped_sign_gives_a_full_error():
+    cycles, slope = pump.charge_gain_errors(ERRORS, -exact_charges(), UP_A, DN_A)
+    assert cycles == pytest.approx(np.full(6, -2.0))
+    assert slope == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("errors, charges, up, dn", [
+    (ERRORS, exact_charges()[:5], UP_A, DN_A),
+    (ERRORS[3:], exact_charges()[3:], UP_A, DN_A),
+    (np.where(ERRORS == 10e-12, 0.0, ERRORS), exact_charges(), UP_A, DN_A),
+    (ERRORS, np.where(ERRORS == 30e-12, np.nan, exact_charges()), UP_A, DN_A),
+    (ERRORS, exact_charges(), 0.0, DN_A),
+    (ERRORS, exact_charges(), UP_A, np.nan),
+    ([], [], UP_A, DN_A),
+])
+def test_missing_or_garbled_charge_input_fails(errors, charges, up, dn):
+    with pytest.raises(MeasurementError):
+        pump.charge_gain_errors(errors, charges, up, dn)
