@@ -360,25 +360,30 @@ def settle_errors(path, vdd, ref_delay):
     return data, times, errors
 
 
-# The transistor run starts from the power-up state START_LEAD ring cycles before a
-# div edge, so that its first div edge comes after the first reference edge can.
-START_LEAD = 8
+# The transistor run starts from the power-up state LEADS ring cycles before a div edge,
+# so that its first div edge comes after the first reference edge can. The reference
+# path needs about 0.5 ns, and near lock div follows the reference's rise, so the
+# quiet part of the clocked power-up may leave fewer than the first lead.
+LEADS = (8, 7, 6, 5, 4)
 REF_QUIET = 0.5e-9
 
 
 def start_time(path, vdd):
-    """A time in the whole loop's power-up run START_LEAD ring cycles before one of its
-    last div edges, the latest at which the clocked reference has been low for REF_QUIET."""
+    """A time in the whole loop's power-up run one of LEADS ring cycles before one of its
+    last div edges, the latest at which the clocked reference has been low for REF_QUIET
+    and div is low, with the longest lead that allows."""
     data = spice.read_raw(path, ["v(div)", "v(xdut.vco_out)", "v(ref_src)"])
     div = measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise")
     ring = measure.crossings(data["time"], data["v(xdut.vco_out)"], vdd / 2, "rise")
     ref_falls = measure.crossings(data["time"], data["v(ref_src)"], vdd / 2, "fall")
     for last in range(div.size, 2, -1):
-        at = loop.lead_point(div[:last], ring, START_LEAD)
-        quiet = ref_falls[ref_falls < at]
-        if (quiet.size and at - quiet[-1] >= REF_QUIET and np.interp(at, data["time"], data["v(ref_src)"]) < vdd / 2
-                and np.interp(at, data["time"], data["v(div)"]) < vdd / 2):
-            return at
+        for lead in LEADS:
+            at = loop.lead_point(div[:last], ring, lead)
+            quiet = ref_falls[ref_falls < at]
+            if (quiet.size and at - quiet[-1] >= REF_QUIET
+                    and np.interp(at, data["time"], data["v(ref_src)"]) < vdd / 2
+                    and np.interp(at, data["time"], data["v(div)"]) < vdd / 2):
+                return at
     raise LoopError("no div edge in the power-up has the reference low before it")
 
 
