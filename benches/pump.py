@@ -1,9 +1,9 @@
-"""Reference spur of the phase detector, pump and filter with mismatch, before trim."""
+"""Reference spur of the phase detector, pump and filter with mismatch, before trim, and the pump's charge per pulse."""
 import numpy as np
 
 from strobe import bench, mismatch, pump, vco
 from strobe.measure import MeasurementError
-from strobe.spice import Corner, SimulationError, final_state, ic_lines, power_up_lines, run
+from strobe.spice import Corner, SimulationError, final_state, ic_lines, power_up_lines, read_raw, run
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -19,8 +19,8 @@ C2 = 2.8e-12
 ICP_CODE = 8
 TRIM_CODE = 16
 
-# Charge per pulse: a warm periodic state at zero error, then single cycles at each
-# error, each followed by a cycle at zero error that catches charge delivered late
+# Charge per pulse: each error for one cycle from a warm periodic state, followed by a
+# cycle at zero error that catches charge delivered late
 WARM_CYCLES = 16
 CHARGE_ERRORS_PS = (-60.0, -30.0, -10.0, 10.0, 30.0, 60.0)
 CHARGE_HOLD = 0.325
@@ -145,35 +145,50 @@ def balance(corner, netlist, folder, seed):
     raise MeasurementError(f"seed {seed}: net charge did not settle to zero in {REFINE_STEPS} steps")
 
 
-def charge_deck(corner, netlist, name, state):
-    """Clocked run with vctrl held by Vhold: WARM_CYCLES at zero error, then each error of
-    CHARGE_ERRORS_PS for one cycle followed by one at zero, and a last cycle at zero."""
-    offsets = [0.0] * WARM_CYCLES
-    for error in CHARGE_ERRORS_PS:
-        offsets += [error * 1e-12, 0.0]
-    offsets.append(0.0)
+def charge_deck(corner, netlist, name, state, offsets, warm):
+    """Clocked run from uic at STATE with vctrl held by Vhold, div late by OFFSETS (s) in
+    turn, ending a quarter period before the next refd edge. The WARM run writes every
+    vector for the next start, the others Vhold's current."""
     first = PERIOD / 4
-    edges = first + PERIOD * np.arange(len(offsets) + 1)
-    clocks = (clock("ref", "ref_src", edges) + "\n" + clock("div", "div_src", edges + np.append(offsets, 0.0))
+    edges = first + PERIOD * np.arange(len(offsets))
+    clocks = (clock("ref", "ref_src", edges) + "\n" + clock("div", "div_src", edges + np.asarray(offsets))
               + f"\nVhold vctrl 0 {CHARGE_HOLD}")
     start = dict(state, **{"vctrl": CHARGE_HOLD, "xlf.c1_top": CHARGE_HOLD})
-    stop = edges[-1] - PERIOD / 8
-    # From uic, as the clocked start lost the bias core from an operating point
-    tail = ic_lines(start) + [
-        f".tran 0.5p {stop:.6e} 0 1p uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {name}.txt i(Vhold)", ".endc", ".end"]
-    return body(corner, netlist, name, clocks, "\n".join(tail)), edges[:-1], np.array(offsets)
+    stop = len(offsets) * PERIOD
+    if warm:
+        output = ["set filetype=binary", "run", f"write {name}.raw all"]
+    else:
+        output = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt i(Vhold)"]
+    tail = ic_lines(start) + [f".tran 0.5p {stop:.6e} 0 1p uic", ".control"] + output + [".endc", ".end"]
+    return body(corner, netlist, name, clocks, "\n".join(tail)), edges
 
 
 def charge_per_pulse(corner, netlist, folder, figures):
-    """Charge of single cycles against the DC current times the phase error, from a warm state."""
+    """Charge of single cycles against the DC current times the phase error.
+
+    A warm run clocks the PFD at zero error from the held power-up. The charge run starts
+    from its end state, as every run of the loop bench starts from a saved state, and
+    gives two cycles at zero error, then each error for one cycle followed by one at zero.
+    """
     cases = {side: pump.pump_state(side == "up", side == "dn") | pump.bits("icp", ICP_CODE, 4)
              | pump.bits("trim", TRIM_CODE, 5) for side in ("up", "dn")}
     dc = pump.currents(corner, netlist, folder, "charge_dc", CHARGE_HOLD, cases)
     up, dn = dc["up"], -dc["dn"]
 
-    state = power_up(corner, netlist, folder, "charge_power_up")
-    text, edges, offsets = charge_deck(corner, netlist, "charge", state)
+    held = power_up(corner, netlist, folder, "charge_power_up")
+    text, edges = charge_deck(corner, netlist, "charge_warm", held, [0.0] * WARM_CYCLES, warm=True)
+    run(text, folder, "charge_warm")
+    warm = read_raw(folder / "charge_warm.raw", ["i(vhold)"])
+    # Vhold's current runs into its positive node, so it is the pump's current into vctrl
+    warm_cycles = pump.cycle_charges(warm["time"], warm["i(vhold)"], edges, PERIOD / 8)
+    base = warm_cycles[-1]
+
+    offsets = [0.0, 0.0]
+    for error in CHARGE_ERRORS_PS:
+        offsets += [error * 1e-12, 0.0]
+    offsets = np.array(offsets + [0.0])
+    text, edges = charge_deck(corner, netlist, "charge", final_state(folder / "charge_warm.raw"), offsets,
+                              warm=False)
     run(text, folder, "charge")
     path = folder / "charge.txt"
     if not path.exists():
@@ -181,22 +196,23 @@ def charge_per_pulse(corner, netlist, folder, figures):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != 2 or data.shape[0] < 100:
         raise SimulationError(f"charge.txt: unexpected shape {data.shape}")
-
-    # Vhold's current runs into its positive node, so it is the pump's current into vctrl
-    per_cycle = pump.cycle_charges(data[:, 0], data[:, 1], edges, PERIOD / 8)
-    base = per_cycle[WARM_CYCLES - 1]
+    per_cycle = pump.cycle_charges(data[:, 0], data[:, 1], edges, PERIOD / 8) - base
     tested = np.nonzero(offsets)[0]
-    charges = per_cycle[tested] - base
-    tails = per_cycle[tested + 1] - base
+    charges = per_cycle[tested]
     cycles, slope = pump.charge_gain_errors(offsets[tested], charges, up, dn)
+
     figures["charge_up_ua"] = up * 1e6
     figures["charge_dn_ua"] = dn * 1e6
-    figures["charge_warm_drift_fc"] = (per_cycle[WARM_CYCLES - 1] - per_cycle[WARM_CYCLES - 2]) * 1e15
+    figures["charge_warm_fc"] = base * 1e15
+    figures["charge_warm_drift_fc"] = (warm_cycles[-1] - warm_cycles[-2]) * 1e15
+    figures["charge_restart_fc"] = per_cycle[0] * 1e15
+    figures["charge_restart_next_fc"] = per_cycle[1] * 1e15
     for error, charge in zip(CHARGE_ERRORS_PS, charges):
         figures[f"charge_{'m' if error < 0 else 'p'}{abs(error):.0f}ps_fc"] = charge * 1e15
     figures["charge_first_fc"] = charges[0] * 1e15
     figures["charge_first_err_pct"] = cycles[0] * 100
     figures["charge_slope_err_pct"] = slope * 100
+    tails = per_cycle[tested + 1]
     figures["charge_tail_fc"] = float(tails[np.argmax(np.abs(tails))]) * 1e15
     figures["charge_gain_err_pct"] = max(np.max(np.abs(cycles)), abs(slope)) * 100
 
