@@ -24,7 +24,10 @@ TRIM = 16
 
 # The pump runs through band search and calibration before the loop closes, so the
 # power-up runs clock the PFD from WARM_START with the filter started at its preset.
-# Ref ends low 1 ns before WARM_STOP.
+# Ref ends low 1 ns before WARM_STOP. The whole loop's power-up also holds the filter
+# by its precharge (0.5 vdd), since div runs before the reference does and the PFD would
+# otherwise pull vctrl, and the follower's dump node with it, far from the preset.
+POWER_UP_PRE = 2
 WARM_START = 17e-9
 WARM_STOP = 80e-9
 START_ERROR = 50e-12
@@ -273,7 +276,7 @@ def operating_point(deck, folder, name):
 def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name, max_step=MAX_STEP):
     """Whole loop on transistors. With LOGIC_LINES None it is the power-up deck, with
     the logic's outputs at their reset levels, the reference clocking the PFD from
-    WARM_START and the filter started at STATE."""
+    WARM_START and the filter started at STATE and held by its precharge."""
     vdd = corner.vdd
     outputs = [f"p{i}" for i in range(5)] + [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     ports = (["ref_in", "clk_out", "vdd", "0", "div", "sense", "wide", "wide_clear"] + outputs[5:15] + outputs[:5]
@@ -289,7 +292,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         ".options method=gear rshunt=1e9 abstol=1e-10 gmin=1e-10",
         f"vdd vdd 0 {vdd}",
         *reference(vdd, WARM_START if logic_lines is None else ref_delay),
-        *static_codes(vdd, band),
+        *static_codes(vdd, band, POWER_UP_PRE if logic_lines is None else 0),
         "xdut " + " ".join(ports) + " vista_strobe",
         "* the PHY's clock tree",
         "cclk clk_out 0 250f",
