@@ -22,7 +22,7 @@ TRIM_CODE = 16
 # Charge per pulse: each error for one cycle from a warm periodic state, followed by a
 # cycle at zero error that catches charge delivered late
 WARM_CYCLES = 16
-CHARGE_ERRORS_PS = (-60.0, -30.0, -10.0, 10.0, 30.0, 60.0)
+CHARGE_ERRORS_PS = (30.0, -30.0, 60.0, -60.0, 10.0, -10.0)
 CHARGE_HOLD = 0.325
 
 # Oscillator gain from the middle band, over 0.1 V either side of vdd/2
@@ -159,7 +159,10 @@ def charge_deck(corner, netlist, name, state, offsets, warm):
         output = ["set filetype=binary", "run", f"write {name}.raw all"]
     else:
         output = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt i(Vhold)"]
-    tail = ic_lines(start) + [f".tran 0.5p {stop:.6e} 0 1p uic", ".control"] + output + [".endc", ".end"]
+    # The loop bench's runs use gear, and the kick that a start from uic gives the pump's
+    # mirror gates depends on the method, so the charge run uses it too.
+    method = [] if warm else [".option method=gear"]
+    tail = method + ic_lines(start) + [f".tran 0.5p {stop:.6e} 0 1p uic", ".control"] + output + [".endc", ".end"]
     return body(corner, netlist, name, clocks, "\n".join(tail)), edges
 
 
@@ -168,7 +171,8 @@ def charge_per_pulse(corner, netlist, folder, figures):
 
     A warm run clocks the PFD at zero error from the held power-up. The charge run starts
     from its end state, as every run of the loop bench starts from a saved state, and
-    gives two cycles at zero error, then each error for one cycle followed by one at zero.
+    gives each error for one cycle followed by one at zero, so its first cycle shows how
+    the pump answers straight after a start.
     """
     cases = {side: pump.pump_state(side == "up", side == "dn") | pump.bits("icp", ICP_CODE, 4)
              | pump.bits("trim", TRIM_CODE, 5) for side in ("up", "dn")}
@@ -183,7 +187,7 @@ def charge_per_pulse(corner, netlist, folder, figures):
     warm_cycles = pump.cycle_charges(warm["time"], warm["i(vhold)"], edges, PERIOD / 8)
     base = warm_cycles[-1]
 
-    offsets = [0.0, 0.0]
+    offsets = []
     for error in CHARGE_ERRORS_PS:
         offsets += [error * 1e-12, 0.0]
     offsets = np.array(offsets + [0.0])
@@ -205,8 +209,6 @@ def charge_per_pulse(corner, netlist, folder, figures):
     figures["charge_dn_ua"] = dn * 1e6
     figures["charge_warm_fc"] = base * 1e15
     figures["charge_warm_drift_fc"] = (warm_cycles[-1] - warm_cycles[-2]) * 1e15
-    figures["charge_restart_fc"] = per_cycle[0] * 1e15
-    figures["charge_restart_next_fc"] = per_cycle[1] * 1e15
     for error, charge in zip(CHARGE_ERRORS_PS, charges):
         figures[f"charge_{'m' if error < 0 else 'p'}{abs(error):.0f}ps_fc"] = charge * 1e15
     figures["charge_first_fc"] = charges[0] * 1e15
