@@ -22,12 +22,12 @@ N_RATIO = NINT + FRAC / 2**20
 ICP = 8
 TRIM = 16
 
-# The pump runs through band search and calibration before the loop closes, so the
-# power-up runs clock the PFD from WARM_START with the filter started at its preset.
-# Ref ends low 1 ns before WARM_STOP. The whole loop's power-up also holds the filter
-# by its precharge (0.5 vdd), since div runs before the reference does and the PFD would
-# otherwise pull vctrl, and the follower's dump node with it, far from the preset.
+# The sequencer's precharge code before the loop closes (0.5 vdd)
 POWER_UP_PRE = 2
+
+# The pump runs through band search and calibration before the loop closes, so the
+# settling run's power-up clocks the PFD from WARM_START, with div following refd and
+# the filter at its preset. Ref ends low 1 ns before WARM_STOP.
 WARM_START = 17e-9
 WARM_STOP = 80e-9
 START_ERROR = 50e-12
@@ -274,9 +274,9 @@ def operating_point(deck, folder, name):
 
 
 def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, name, max_step=MAX_STEP):
-    """Whole loop on transistors. With LOGIC_LINES None it is the power-up deck, with
-    the logic's outputs at their reset levels, the reference clocking the PFD from
-    WARM_START and the filter started at STATE and held by its precharge."""
+    """Whole loop on transistors. With LOGIC_LINES None it is the power-up deck,
+    with the logic's outputs at their reset levels, pre set as before the loop closes,
+    and the filter started at STATE."""
     vdd = corner.vdd
     outputs = [f"p{i}" for i in range(5)] + [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
     ports = (["ref_in", "clk_out", "vdd", "0", "div", "sense", "wide", "wide_clear"] + outputs[5:15] + outputs[:5]
@@ -291,7 +291,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         "* the divider chain stalls trap at ff, so gear",
         ".options method=gear rshunt=1e9 abstol=1e-10 gmin=1e-10",
         f"vdd vdd 0 {vdd}",
-        *reference(vdd, WARM_START if logic_lines is None else ref_delay),
+        *reference(vdd, ref_delay),
         *static_codes(vdd, band, POWER_UP_PRE if logic_lines is None else 0),
         "xdut " + " ".join(ports) + " vista_strobe",
         "* the PHY's clock tree",
@@ -303,7 +303,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
         lines += spice.ic_lines(state)
         # at ff the chain stops the power-up on a tiny step at a 5 ps cap
-        return "\n".join(lines + spice.transient_lines(name, WARM_STOP, 10e-12, MAX_STEP)) + "\n"
+        return "\n".join(lines + spice.power_up_lines(name, MAX_STEP)) + "\n"
     lines += [logic_lines.rstrip(), *spice.ic_lines(state)]
     lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, max_step, TRANSISTOR_VECTORS)
     return "\n".join(lines) + "\n"
@@ -363,31 +363,20 @@ def settle_errors(path, vdd, ref_delay):
     return data, times, errors
 
 
-# The transistor run starts from the power-up state LEADS ring cycles before a div edge,
-# so that its first div edge comes after the first reference edge can. The reference
-# path needs about 0.5 ns, and near lock div follows the reference's rise, so the
-# quiet part of the clocked power-up may leave fewer than the first lead.
-LEADS = (8, 7, 6, 5, 4)
-REF_QUIET = 0.5e-9
+# The transistor run starts from the power-up state START_LEAD ring cycles before a
+# div edge, so that its first div edge comes after the first reference edge can.
+START_LEAD = 8
 
 
 def start_time(path, vdd):
-    """A time in the whole loop's power-up run one of LEADS ring cycles before one of its
-    last div edges, the latest at which the clocked reference has been low for REF_QUIET
-    and div is low, with the longest lead that allows."""
-    data = spice.read_raw(path, ["v(div)", "v(xdut.vco_out)", "v(ref_src)"])
-    div = measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise")
-    ring = measure.crossings(data["time"], data["v(xdut.vco_out)"], vdd / 2, "rise")
-    ref_falls = measure.crossings(data["time"], data["v(ref_src)"], vdd / 2, "fall")
-    for last in range(div.size, 2, -1):
-        for lead in LEADS:
-            at = loop.lead_point(div[:last], ring, lead)
-            quiet = ref_falls[ref_falls < at]
-            if (quiet.size and at - quiet[-1] >= REF_QUIET
-                    and np.interp(at, data["time"], data["v(ref_src)"]) < vdd / 2
-                    and np.interp(at, data["time"], data["v(div)"]) < vdd / 2):
-                return at
-    raise LoopError("no div edge in the power-up has the reference low before it")
+    """A time in the whole loop's power-up run START_LEAD ring cycles before its last div edge."""
+    data = spice.read_raw(path, ["v(div)", "v(xdut.vco_out)"])
+    at = loop.lead_point(measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise"),
+                         measure.crossings(data["time"], data["v(xdut.vco_out)"], vdd / 2, "rise"),
+                         START_LEAD)
+    if np.interp(at, data["time"], data["v(div)"]) > vdd / 2:
+        raise LoopError(f"div is high at {at * 1e9:.3f} ns of the power-up")
+    return at
 
 
 def step_response_error(blocks, band, vctrl, k_steps, errors):
