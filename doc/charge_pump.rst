@@ -8,13 +8,71 @@ voltage and charge sharing stays small. The follower is two five-transistor OTAs
 with an NMOS slvt pair and one with a PMOS slvt pair, since neither pair alone covers vctrl from
 0.15 to 0.50 V at 0.665 V.
 
-The sources have about 0.15 V of headroom at the window edges. We run them at about 0.3 uA per fin
-as stacks of two 40 nm devices, which keeps the current flat to within 6% over the window at tt.
+The sources have about 0.15 V of headroom at the window edges, so they run in weak inversion,
+where a threshold offset moves the current most. We run them at about 0.3 uA per fin as stacks
+of two 40 nm devices, which keeps the current flat to within 5% over the window at tt.
+
+Every mirror that sets the UP to DN ratio is drawn as units in parallel, each unit a stack of
+two, with the middle node shared by all units of a mirror. Our mismatch model draws one
+threshold offset for each device instance whatever its size, so a 160-fin source drawn as one
+device carries the offset of a single small device, while in silicon the offset falls with the
+area. Drawn as 16 units of 10 fins, the source averages 32 offsets. The total fins, the current
+density and the nodes are those of the single devices, so the pump answers as fast as one built
+from them. Stacks of eight or sixteen in series averaged as well but put up to 16 times the gate
+area on the mirror gates (doc/failures/cp-stacked-loop-response.rst).
+
+.. list-table:: Mirror devices (each unit a stack of two, l = 40 nm)
+   :header-rows: 1
+
+   * - Mirror
+     - Units
+     - Fins a device
+     - Current, uA
+   * - UP diode (pmos_rvt)
+     - 8
+     - 2
+     - 5
+   * - UP source (pmos_rvt)
+     - 16
+     - 10
+     - 50
+   * - DN trim, fixed (pmos_rvt)
+     - 12
+     - 2
+     - 7.5
+   * - DN trim, bits 0 to 4 (pmos_rvt)
+     - 1, 1, 2, 4, 8
+     - 1, 2, 2, 2, 2
+     - 0.3125 a fin
+   * - DN diode (nmos_rvt)
+     - 20
+     - 2
+     - 12.5
+   * - DN source (nmos_rvt)
+     - 16
+     - 10
+     - 50
+
+The steering switches are 16-fin lvt. At ss (0.665 V, 125 C) the UP current at vctrl = 0.50 V
+fell 15.7% from its centre value with 8 fins, 10.9% with 12 and 8.9% with 16 (DC sweeps of the
+cp alone), so 16 is the narrowest width that holds the window.
+
+ref_p and up_gate each carry 1 pF to vss. They hold the PMOS mirror gates when a simulation
+starts from uic at a saved state, as every run of the loop bench does. From uic the kit's
+compiled devices do not start with the charges of their .ic voltages, so at the first step each
+PMOS gate jumps towards vdd (from 0.365 to 0.93 V without the capacitors) and the pump is off for
+a nanosecond or more (doc/failures/cp-restart-kick.rst). The capacitors go to vss, not vdd,
+because in a cold power-up from 0 V a gate capacitor to vdd starts at vdd, and only the 5 uA
+reference copy would pull it down, which took longer than the 40 ns power-up. To vss, the diodes
+pull the gates up in a few nanoseconds, and they settle to within 5 mV in 40 ns.
 
 Currents are set in the reference chain, not at the outputs, so the output devices carry no
 select switches. The chain copies nbias into a 5 uA PMOS diode, scales it by icp in a bank of
 selectable PMOS legs, and copies the result into the UP diode. A second bank of legs from the UP
-diode, selected by trim, feeds the DN diode.
+diode, selected by trim, feeds the DN diode. Only the UP source, the trim legs, the DN diode
+and the DN source set the UP to DN ratio. The UP diode's offset moves UP and DN together, and the
+reference chain's offsets move the pump current but not the ratio, so the chain keeps its single
+stacks.
 
 .. list-table:: Current laws (nominal devices)
    :header-rows: 1
@@ -86,70 +144,147 @@ header is off and the ladder draws only the header's leakage.
 Results
 -------
 
-All figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp --corner tt`` and
-``pump`` at tt), with nbias from a diode-connected unit device fed by 5 uA in the testbench.
+The cp figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp --corner tt``
+and ``--corner ss``), with nbias from a diode-connected unit device fed by 5 uA in the
+testbench. The tt run was made before the two gate capacitors went in. They carry no DC
+current, and every tt figure but the precharge settling is a DC one.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
    * - icp at mid code, uA
-     - 49.6
+     - 49.9
+     - 50.1
    * - icp at codes 0 and 15, uA
-     - 25.4, 70.1
+     - 25.5, 70.7
+     - 25.9, 70.5
    * - largest icp step, %
      - 12.1
+     - 12.0
    * - worst deviation over 0.15 to 0.50 V at mid code, %
-     - 5.8
+     - 4.8
+     - 8.9
+   * - the same at every icp code, %
+     - 5.5
+     - 13.5
    * - UP to DN at trim = 16, no mismatch, %
-     - -0.3
+     - 0.0
+     - -0.6
    * - trim range, %
-     - -39.5 to +36.5
+     - -39.6 to +36.8
+     - -39.4 to +36.4
    * - largest trim step, % of nominal
+     - 2.5
      - 2.5
    * - follower offset over the window, mV
      - 22
+     - 33
    * - precharge error, %
      - 0.4
+     - 0.2
    * - precharge settling to 1%, ns
-     - 340
+     - 335
+     - 504
    * - vctrl hold leakage with the pump idle, nA
      - 1.1
+     - 32.9
    * - pump power, mW
      - 0.073
+     - 0.070
    * - UP to DN spread with 15 mV mismatch, seeds 1 to 20, 1 sigma, %
-     - 48.8
+     - 10.6
+     - 8.0
    * - worst seed's UP to DN, %
-     - 136
+     - 22.9
+     - 17.0
+   * - trim code of the worst seed
+     - 26
+     - 9
    * - seeds outside the trim range
-     - 8
+     - 0
+     - 0
    * - seeds whose DN current steps back at a carry
-     - 13
+     - 9
+     - 5
 
 The spread run sets the operating point of the cp alone at vctrl = 0.325 V for each seed, UP at
 trim = 16 and then DN at every trim code, and takes the code whose DN current comes closest to UP.
-With the held wide latch in the PFD and the scaled ring (Kvco 1.79 GHz/V in band 16), the pump
-bench finds, over seeds 1 to 3 before trim, a worst reference spur of -77.7 dBc at tt (``signoff
-sim signoff/vista_strobe.toml pump --corner tt``, schematic), and the seeds balance between -38
-and +45 ps. With the earlier ring it gave -73.8 dBc at tt, -79.9 dBc at ss and -68.3 dBc at ff.
-The ss and ff corners have not been run with the scaled ring. Each seed starts from uic at the end
-of a 40 ns power-up run with both clocks held, because ngspice finds no DC operating point once
-the PFD's flip-flops hold their state. The power-up run uses gear (see
-doc/failures/pump-power-up-trap.rst).
+The cell before this one spread by 48.8% at tt, with 8 seeds outside the trim and the worst at
+136%.
+
+The pump bench (``signoff sim signoff/vista_strobe.toml pump --corner tt``) balances seeds 1 to 3
+before trim at -2.3, +23.7 and -14.3 ps, and their worst reference spur is -87.5 dBc (Kvco
+1.79 GHz/V in band 16). Each seed starts from uic at the end of a 40 ns power-up run with both
+clocks held, because ngspice finds no DC operating point once the PFD's flip-flops hold their
+state. The power-up run uses gear (see doc/failures/pump-power-up-trap.rst). The pump bench has
+not been run at ss or ff with this cell.
+
+Charge per pulse
+----------------
+
+The pump bench (``benches/pump.py``) measures the charge of single pulses against the DC current.
+A warm run clocks the PFD for 16 cycles at zero error from the held power-up, with vctrl held at
+0.325 V by a source whose current is integrated. A second run starts from the warm run's end
+state, as the loop bench's runs do, and gives each error for one cycle, followed by a cycle at
+zero error. Each cycle's charge, less the warm run's last cycle, is set against the DC UP or DN
+current times the error.
+
+.. list-table:: Charge per pulse at tt, in the order of the run (fC)
+   :header-rows: 1
+
+   * - Error, ps
+     - DC current x error
+     - This cell
+     - Without the gate capacitors
+   * - +30
+     - +1.515
+     - +1.222 (-19.4%)
+     - -0.577 (-138.0%)
+   * - -30
+     - -1.516
+     - -1.435 (-5.3%)
+     - -1.526 (+0.7%)
+   * - +60
+     - +3.031
+     - +2.880 (-5.0%)
+     - +2.978 (-1.7%)
+   * - -60
+     - -3.031
+     - -2.983 (-1.6%)
+     - -3.041 (+0.3%)
+   * - +10
+     - +0.505
+     - +0.505 (-0.1%)
+     - +0.519 (+2.8%)
+   * - -10
+     - -0.505
+     - -0.518 (+2.5%)
+     - -0.520 (+3.0%)
+
+The first pulse is still 19% short, because the mirror gates still move a little at the start
+and return over a few nanoseconds. From the second pulse on every charge lies within 5.3% of its
+DC value, and the least-squares slope within 5.0% (charge_gain_err_pct 19.4, the worst single
+cycle). Measured within one clocked run, after 16 warm cycles and with no start in between, the
+cell without the capacitors came within 3.0% on every pulse.
 
 Open items
 ----------
 
-Threshold mismatch of 15 mV on every pump device gives a UP to DN spread of 48.8% (1 sigma over
-seeds 1 to 20, cp bench at tt), and the pump current itself moves by about as much. The trim
-covers only -40 to +37.5%, so 8 of the 20 seeds need a code past an end of the range, and the
-worst seed's UP current is 136% above its DN current. The
-reference chain has five mirror hops in weak inversion, and each device adds its own offset.
+The averaging rests on our mismatch model, which draws one offset for each device instance.
+Units in parallel average their offsets as units in series do, which is what the area of a wide
+device does in silicon, but the 15 mV figure has not been tied to a device size.
 
-At ss the UP current falls 15.7% from its centre value at vctrl = 0.50 V and DN 10.3% at 0.15 V
-(operating-point sweeps of the cp alone), because the 8-fin steering switch drops 73 mV there.
-The cp bench has not been run at ss or ff.
+The loop bench at tt (``signoff sim signoff/vista_strobe.toml loop --corner tt``) with the units
+in parallel and no gate capacitors gave lock_ppm 21.1, count_err 0, step_err_pct 5.0 and
+sign_err 1, the one wrong sign being its first cycle (doc/failures/cp-restart-kick.rst). With
+the capacitors the bench stopped in its whole-loop power-up (no div edge with the reference low
+before it), in the version of the bench that clocked that power-up. The loop bench has not been
+run at ss or ff with this cell, the model bench has not been run with it, and the cp bench has
+not been run at ff.
 
-doc/failures/cp-stacked-mirrors.rst records a redesign that cut the spread to 13.6% and fixed
-the ss window, and why the pump bench has not accepted it yet.
+The first pulse after a start from a saved state is still 19% short in the pump bench's charge
+run. A larger capacitor would hold the gates better but slows the power-up, since up_gate
+settles on the 5 uA diode.

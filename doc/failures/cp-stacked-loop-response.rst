@@ -31,17 +31,17 @@ charge than its DC currents promise on the long first pulses. Its large source d
 wide switches are the likely cause, and the model, which integrates the DC currents, does not
 see them.
 
-The pump bench's charge run later found the cause. Each run of the loop bench starts from uic
-at a saved state, and from uic the kit's compiled devices do not start with the charges of their
-.ic voltages, so every node loaded by device capacitance is kicked at the first step. Restarted
-that way from a warm clocked state with vctrl held at 0.325 V (the charge run of
-``benches/pump.py`` at tt, on this cell's netlist outside signoff), the stacked cell put -8.4 fC
-into vctrl in its first cycle and -1.1 fC in its second, where its periodic cycle gives
-+0.15 fC, and its first measured pulse (-60 ps) gave -1.46 fC against the -3.01 fC its DC
-current promises. Within one clocked run, after 16 warm cycles, every pulse came within 3.5%
-of the DC current. The cell that replaced it (``doc/charge_pump.rst``), with 462 gate fins on up_gate and 400 on
-dn_gate against 4080 and 6400, gave -0.58 and +0.01 fC in the same two cycles. The stacked cell is
-slow to recover from a kick on its mirror gates, not slow to deliver charge.
+A charge run like the pump bench's later found the cause (at tt, on this cell's netlist outside
+signoff, vctrl held at 0.325 V). Every run of the loop bench starts from uic at a saved state, and
+from uic the kit's compiled devices do not start with the charges of their .ic voltages, so the
+mirror gates are kicked at the first step (doc/failures/cp-restart-kick.rst). Restarted that way
+from a warm clocked state, the stacked cell put -8.4 fC into vctrl in its first cycle and -1.1 fC
+in its second, both at zero error, where its periodic cycle gives +0.15 fC, and the -60 ps pulse
+that followed gave -1.46 fC against the -3.01 fC of its DC current. Within one clocked run, after
+16 warm cycles, every pulse came within 3.5% of the DC current. The cell with units in parallel,
+which has 462 gate fins on up_gate and 400 on dn_gate against 4080 and 6400, gave -0.58 and +0.01
+fC in the same two cycles. The stacked cell is slow to recover from a kick on its mirror gates, not
+slow to deliver charge.
 
 A next attempt should keep the averaging where it sets the ratio, in the diodes and the trim
 legs, and give the output sources a small drain node: short stacks or a cascode whose
