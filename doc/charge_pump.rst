@@ -146,8 +146,7 @@ Results
 
 The cp figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp --corner tt``
 and ``--corner ss``), with nbias from a diode-connected unit device fed by 5 uA in the
-testbench. The tt run was made before the two gate capacitors went in. They carry no DC
-current, and every tt figure but the precharge settling is a DC one.
+testbench.
 
 .. list-table::
    :header-rows: 1
