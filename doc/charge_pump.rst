@@ -281,8 +281,12 @@ in parallel and no gate capacitors gave lock_ppm 21.1, count_err 0, step_err_pct
 sign_err 1, the one wrong sign being its first cycle (doc/failures/cp-restart-kick.rst). With
 the capacitors the bench stopped in its whole-loop power-up (no div edge with the reference low
 before it), in the version of the bench that clocked that power-up. The loop bench has not been
-run at ss or ff with this cell, the model bench has not been run with it, and the cp bench has
-not been run at ff.
+run at ss or ff with this cell, and the model bench has not been run with it.
+
+At ff the cp bench's DC sweeps all converged (icp_mid 50.4 uA, window 4.1%, spread 13.1% over
+seeds 1 to 20 with the worst at 27.8% and code 28, no seed outside the trim), but its precharge
+transient found no operating point (timestep too small at nbias), so the bench printed no
+figures at ff (``signoff sim signoff/vista_strobe.toml cp --corner ff``).
 
 The first pulse after a start from a saved state is still 19% short in the pump bench's charge
 run. A larger capacitor would hold the gates better but slows the power-up, since up_gate
