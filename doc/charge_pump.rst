@@ -282,8 +282,8 @@ sign_err 1, the one wrong sign being its first cycle (doc/failures/cp-restart-ki
 the capacitors the bench stopped in its whole-loop power-up (no div edge with the reference low
 before it), in the version of the bench that clocked that power-up. With the bench's power-up
 holding the reference low again, the transistor run at tt put +2.51 fC into the filter on its
-first cycle (+35.0 ps) and charge of the error's sign on each of the next nine, at about
-0.045 fC/ps (read from that run's cycles.raw before the settling run ended, so before the bench
+first cycle (+35.0 ps) and charge of the error's sign on each of the next nine
+(read from that run's cycles.raw before the settling run ended, so before the bench
 printed its figures). The loop bench has not been run at ss or ff with this cell, and the model
 bench has not been run with it.
 
