@@ -281,10 +281,9 @@ in parallel and no gate capacitors gave lock_ppm 21.1, count_err 0, step_err_pct
 sign_err 1, the one wrong sign being its first cycle (doc/failures/cp-restart-kick.rst). With
 the capacitors the bench stopped in its whole-loop power-up (no div edge with the reference low
 before it), in the version of the bench that clocked that power-up. With the bench's power-up
-holding the reference low again, the transistor run at tt put +2.51 fC into the filter on its
-first cycle (+35.0 ps) and charge of the error's sign on each of the next nine
-(read from that run's cycles.raw before the settling run ended, so before the bench
-printed its figures). The loop bench has not been run at ss or ff with this cell, and the model
+holding the reference low again, the loop bench at tt gave lock_ppm 21.6, count_err 0,
+sign_err 0 and step_err_pct 7.5, with +2.51 fC on the first transistor cycle (+35.0 ps).
+The loop bench has not been run at ss or ff with this cell, and the model
 bench has not been run with it.
 
 At ff the cp bench's DC sweeps all converged (icp_mid 50.4 uA, window 4.1%, spread 13.1% over
