@@ -35,3 +35,6 @@ With the capacitors in, the loop bench at tt stopped in its whole-loop power-up 
 the reference low before it). That run used the version of the bench whose whole-loop power-up
 clocked the PFD with the filter held by its precharge, which has since gone back to holding the
 reference low.
+With the whole-loop power-up holding the reference low again, the loop bench at tt gave
+lock_ppm 21.6, count_err 0, sign_err 0 and step_err_pct 7.5, and the first transistor cycle
+put +2.51 fC into the filter against +35.0 ps.
