@@ -41,7 +41,7 @@ drawn on ASAP7.
        (0.15 fF)
      - divider_moduli
      - 0 at tt and ss
-     - 8 at tt, 9 at ss
+     - 8 at tt, 9 at ss and ff
 
 The clean circuit figures are those of the results table in ``README.md``. The clean logic figure
 is a logic bench run at tt on the same tree as this note, in which every case passes. The figures
@@ -60,7 +60,7 @@ with the fault come from one bench at one corner on a patched copy, after ``make
    * - ``band_bit3_capacitor``
      - ``signoff sim signoff/vista_strobe.toml vco --corner tt``
    * - ``wire_load_decimal``
-     - ``signoff sim signoff/vista_strobe.toml div --corner tt``, the same at ss, and
+     - ``signoff sim signoff/vista_strobe.toml div --corner tt``, the same at ss and ff, and
        ``vco --corner ss``
 
 How each one shows
@@ -100,13 +100,16 @@ The tt run is the ``signoff sim`` run above. The ss and ff runs are those of the
 With bit 3 at bit 4's value, codes 8 to 15 nearly repeat codes 16 to 23 and nothing lies between
 code 7 and code 8. At tt band 7 reaches down to 3.93 GHz and band 8 up to 3.41 GHz, a gap of
 14.2% inside 3.2 to 4.8 GHz. The lowest frequency drops from 1.71 to 1.44 GHz and the highest
-stays at 7.52 GHz, so only band_overlap sees the fault. At ff the vco bench stops on this bank
+stays at 7.52 GHz, so only band_overlap sees the fault. At ff the vco bench first stopped on this bank
 ("bands2_16: 5.11 GHz gets under 50 steps a cycle"), because it plans each band's run from a
-straight line through the three bands before it, and band 16 is far faster than that line.
+straight line through the three bands before it, and band 16 is far faster than that line. The
+bench now runs such a deck again at a step from its fastest case, and at ff the fault then gives
+a least overlap of 2.2%, met, with tuning_low 2.21 GHz and tuning_high 10.86 GHz (``signoff sim
+signoff/vista_strobe.toml vco --corner ff`` on a patched copy), so tt is the corner that catches it.
 
 Ten times the wire load leaves the ring within its rows at ss (highest frequency 4.96 GHz against
 5.24 GHz clean, least overlap 6.1%), but the TSPC 2/3 cells then miss 8 of the 11 moduli at tt
-(ring on band 0 at 7.24 GHz) and 9 at ss (5.00 GHz). The divider is the block with the least
+(ring on band 0 at 7.24 GHz), 9 at ss (5.00 GHz) and 9 at ff (10.61 GHz). The divider is the block with the least
 room for wire load.
 
 A picofarad slip (0.15p on every net, a thousand times the estimate) was tried first and is not
