@@ -7,6 +7,6 @@ the bank at bit 4's capacitor) band 16 runs far faster than that line at ff, and
 stopped with "bands2_16: 5.11 GHz gets under 50 steps a cycle". The bench then gave no band
 overlap at ff, so a fault that tt catches could have counted as a crash at ff.
 
-A deck whose fastest case gets under 50 steps a cycle now runs once more, at a step of a 1.25th
-of that case's period over 50. A deck that is still too fast fails as before. With the fault the
+A deck with a case under 50 steps a cycle now runs once more, with its step set to the fastest
+case's period over 62.5 (50 steps and a 25% margin). A deck that is still too fast fails as before. With the fault the
 ff run then gives a least overlap of 2.2%, and a clean bank never takes the second run.
