@@ -8,5 +8,6 @@ stopped with "bands2_16: 5.11 GHz gets under 50 steps a cycle". The bench then g
 overlap at ff, so a fault that tt catches could have counted as a crash at ff.
 
 A deck with a case under 50 steps a cycle now runs once more, with its step set to the fastest
-case's period over 62.5 (50 steps and a 25% margin). A deck that is still too fast fails as before. With the fault the
-ff run then gives a least overlap of 2.2%, and a clean bank never takes the second run.
+case's period over 62.5 (50 steps and a 25% margin). A deck that is still too fast fails as before.
+With the fault the ff run then gives a least overlap of 2.2%, and a clean bank never takes the
+second run.
