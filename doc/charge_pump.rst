@@ -224,7 +224,8 @@ not been run at ss or ff with this cell.
 Charge per pulse
 ----------------
 
-The pump bench (``benches/pump.py``) measures the charge of single pulses against the DC current.
+The charge bench (``benches/charge.py``, ``signoff sim signoff/vista_strobe.toml charge --corner tt``)
+measures the charge of single pulses against the DC current. It has no row, so CI does not run it.
 A warm run clocks the PFD for 16 cycles at zero error from the held power-up, with vctrl held at
 0.325 V by a source whose current is integrated. A second run starts from the warm run's end
 state, as the loop bench's runs do, and gives each error for one cycle, followed by a cycle at
@@ -291,6 +292,5 @@ seeds 1 to 20 with the worst at 27.8% and code 28, no seed outside the trim), bu
 transient found no operating point (timestep too small at nbias), so the bench printed no
 figures at ff (``signoff sim signoff/vista_strobe.toml cp --corner ff``).
 
-The first pulse after a start from a saved state is still 19% short in the pump bench's charge
-run. A larger capacitor would hold the gates better but slows the power-up, since up_gate
+The first pulse after a start from a saved state is still 19% short in the charge bench. A larger capacitor would hold the gates better but slows the power-up, since up_gate
 settles on the 5 uA diode.
