@@ -59,7 +59,7 @@ wireload: deps all
 	-signoff sim signoff/vista_strobe.toml $(LOAD_BENCHES) --corner tt,ss,ff --out build/signoff/wireload-base
 	-signoff sim signoff/vista_strobe.toml $(LOAD_BENCHES) --corner tt,ss,ff --at cwire=0.3e-15 \
 	    --out build/signoff/wireload-double
-	python3 tools/margins.py load build/signoff/wireload-base build/signoff/wireload-double \
+	python3 -m tools.margins load build/signoff/wireload-base build/signoff/wireload-double \
 	    > doc/tables/wireload.rst
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
@@ -73,7 +73,7 @@ crossings: deps all
 	    --out build/signoff/crossing-fast-passives-high
 	-signoff sim signoff/vista_strobe.toml $(CROSSING_BENCHES) --corner ss --at rscale=0.8 --at cscale=0.8 \
 	    --out build/signoff/crossing-slow-passives-low
-	python3 tools/margins.py crossings build/signoff/crossing-slow-cold build/signoff/crossing-fast-hot \
+	python3 -m tools.margins crossings build/signoff/crossing-slow-cold build/signoff/crossing-fast-hot \
 	    build/signoff/crossing-fast-passives-high build/signoff/crossing-slow-passives-low \
 	    > doc/tables/crossings.rst
 

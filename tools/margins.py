@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Tables of figures and their margins from `signoff sim` folders, for the datasheet.
 
-Usage:
-  tools/margins.py load BASE LOADED      each row at 0.15 fF (BASE) and 0.3 fF (LOADED)
-  tools/margins.py crossings FOLDER ...  each block row at the crossing runs
+Usage, from the project's root:
+  python3 -m tools.margins load BASE LOADED      each row at 0.15 fF (BASE) and 0.3 fF (LOADED)
+  python3 -m tools.margins crossings FOLDER ...  each block row at the crossing runs
 Writes reStructuredText to standard output.
 """
 import csv
@@ -12,6 +12,8 @@ import re
 import sys
 import tomllib
 from pathlib import Path
+
+from tools.results import limit_text
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vista_strobe.limits.toml"
@@ -95,15 +97,6 @@ def margin_pct(value, bound):
     if ("min" in bound and bound["min"] == 0 and value < 0) or ("max" in bound and bound["max"] == 0 and value > 0):
         margins.append(-math.inf)
     return min(margins) if margins else None
-
-
-def limit_text(bound):
-    parts = []
-    if "min" in bound:
-        parts.append(f">= {bound['min']:g}")
-    if "max" in bound:
-        parts.append(f"<= {bound['max']:g}")
-    return ", ".join(parts)
 
 
 def number(value):
