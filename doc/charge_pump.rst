@@ -280,17 +280,47 @@ device does in silicon, but the 15 mV figure has not been tied to a device size.
 The loop bench at tt (``signoff sim signoff/vista_strobe.toml loop --corner tt``) with the units
 in parallel and no gate capacitors gave lock_ppm 21.1, count_err 0, step_err_pct 5.0 and
 sign_err 1, the one wrong sign being its first cycle (doc/failures/cp-restart-kick.rst). With
-the capacitors the bench stopped in its whole-loop power-up (no div edge with the reference low
-before it), in the version of the bench that clocked that power-up. With the bench's power-up
-holding the reference low again, the loop bench at tt gave lock_ppm 21.6, count_err 0,
-sign_err 0 and step_err_pct 7.5, with +2.51 fC on the first transistor cycle (+35.0 ps).
-The loop bench has not been run at ss or ff with this cell, and the model
-bench has not been run with it.
+the capacitors and the bench's whole-loop power-up holding the reference low, the loop bench
+gave the figures below, and the model bench met the gain-error, fractional-spur and rate-switch
+rows at every corner with the worst of the 20 pump seeds.
+
+.. list-table:: Loop and model with the units in parallel (schematic, model on schematic block runs)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - loop: lock_ppm, count_err, sign_err, step_err_pct
+     - 21.6, 0, 0, 7.5%
+     - 23.1, 0, 0, 4.7%
+     - 9.0, 0, 0, 8.2%
+   * - pump: ref_spur_dbc, worst of seeds 1 to 3
+     - -87.5
+     - -88.5
+     - -83.0
+   * - model: gain_err_pct
+     - 0.07%
+     - 0.20%
+     - 0.16%
+   * - model: frac_spur_dbc
+     - -42.2
+     - -45.8
+     - -45.9
+   * - model: switch_gain_err_pct, relock_us
+     - 0.40%, 6.28 us
+     - 0.42%, 6.79 us
+     - 0.35%, 6.16 us
+
+Each comes from ``signoff sim signoff/vista_strobe.toml BENCH --corner C`` on the tree with this
+cell, the DTC's fixed bank and the band search's long window, before the clean-clone sign-off
+run of the release, whose figures are in the datasheet.
 
 At ff the cp bench's DC sweeps all converged (icp_mid 50.4 uA, window 4.1%, spread 13.1% over
 seeds 1 to 20 with the worst at 27.8% and code 28, no seed outside the trim), but its precharge
 transient found no operating point (timestep too small at nbias), so the bench printed no
 figures at ff (``signoff sim signoff/vista_strobe.toml cp --corner ff``).
 
-The first pulse after a start from a saved state is still 19% short in the charge bench. A larger capacitor would hold the gates better but slows the power-up, since up_gate
-settles on the 5 uA diode.
+The first pulse after a start from a saved state is still 19% short in the charge bench. A
+larger capacitor would hold the gates better but slows the power-up, since up_gate settles on
+the 5 uA diode.

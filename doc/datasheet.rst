@@ -142,15 +142,21 @@ Each figure comes from the schematic, from the bench named with
      - vco
    * - dtc
      - span, worst of seeds 101 to 103 (15 mV σ)
-     - 1635 ps
-     - 2724 ps
-     - 984 ps
+     - 1739 ps
+     - 2778 ps
+     - 1054 ps
      - dtc
    * - dtc
      - step (LSB), and end-point INL at the major transitions
-     - 1.62 ps, 12.3 ps
-     - 2.71 ps, 20.3 ps
-     - 0.97 ps, 6.7 ps
+     - 1.72 ps, 4.4 ps
+     - 2.76 ps, 8.7 ps
+     - 1.05 ps, 2.8 ps
+     - dtc
+   * - dtc
+     - INL over the used span (codes to 2K/N) and its top code, worst seed
+     - 1.94 ps, 352
+     - 1.37 ps, 192
+     - 2.06 ps, 576
      - dtc
    * - pfd
      - UP and DN width at zero phase error
@@ -172,21 +178,21 @@ Each figure comes from the schematic, from the bench named with
      - pfd
    * - cp
      - Icp at icp = 8, and its worst change over vctrl 0.15 to 0.50 V
-     - 49.6 µA, 5.8%
-     -
-     -
+     - 49.9 µA, 4.8%
+     - 8.9%
+     - 50.4 µA, 4.1%
      - cp
    * - cp
      - DN trim range and largest step
-     - -39.5 to +36.5%, 2.5%
+     - -39.6 to +36.8%, 2.5%
      -
      -
      - cp
    * - cp
-     - UP-to-DN spread before trim, 1σ and worst of seeds 1 to 20 (15 mV σ)
-     - 48.8%, +136%
-     -
-     -
+     - UP-to-DN spread before trim, 1σ and worst of seeds 1 to 20 (15 mV σ), seeds outside the trim
+     - 10.6%, 22.9%, 0
+     - 8.0%, 17.0%, 0
+     - 13.1%, 27.8%, 0
      - cp
    * - div
      - clock from the ring's band 0 with vctrl at vdd; moduli 11 to 21 failed
@@ -213,11 +219,15 @@ Each figure comes from the schematic, from the bench named with
      - 20.0/21.8 ps, 50.1%
      - div
 
-The pump's UP-to-DN spread under 15 mV of threshold mismatch is 48.8% (1σ, 20 seeds of the cp
-alone at tt), and 8 of the 20 seeds lie outside the ±40% trim. The worst seed's static offset
-stalls sign-LMS, so the model's gain-error, fractional-spur and rate-switch rows are missed with
-it (see Model). The DTC's end-point INL of 12 ps at tt is far above the 1.5 ps goal, and the
-model takes the measured curve with its bow.
+Every mirror that sets the pump's UP-to-DN ratio is drawn as units in parallel, so with 15 mV
+of threshold mismatch on each device its spread is 10.6% (1σ, 20 seeds of the cp alone at tt) and every
+seed lies inside the ±40% trim. The averaging rests on the mismatch model's one offset for each
+device instance (``doc/charge_pump.rst``). The cp figures above come from runs of the cp bench
+on the release's cell before its sign-off run (the cp bench has no row, so CI does not run it).
+At ff the bench's DC sweeps converged but its precharge transient found no operating point, so
+the ff column comes from its sweeps alone. The DTC's fixed 32-unit bank keeps the INL over the
+span the loop uses at 2.1 ps or less at every corner, and the model takes the measured curve
+with its bow.
 
 Model
 -----
@@ -242,44 +252,44 @@ is an estimate.
      - ff
      - Limit
    * - bw_mhz, worst of N = 12.8 and 19.2
-     - 3.88
-     - 4.04
-     - 3.74
+     - 3.91
+     - 4.08
+     - 3.76
      - 2.5 to 6
    * - icp from the count calibration, N = 12.8 and 19.2
-     - 6, 7
+     - 6, 8
      - 12, 15
      - 3, 5
      -
    * - pm_deg
      - 59.9
-     - 57.9
-     - 56.3
+     - 57.8
+     - 56.4
      - ≥ 50
    * - lock_us, reset to 100 ppm, band search included
-     - 6.32
-     - 6.14
-     - 6.26
+     - 6.78
+     - 6.55
+     - 6.66
      - ≤ 10
    * - rj_ps, 10 kHz to 100 MHz (estimate)
-     - 6.9
+     - 6.8
      - 4.7
-     - 7.5
+     - 7.4
      - ≤ 5
    * - frac_spur_dbc, worst word after LMS
-     - -26.9
-     - -41.8
-     - -4.2
+     - -42.2
+     - -45.8
+     - -45.9
      - ≤ -32
    * - gain_err_pct, worst of +30% and -30% starts
-     - 30.0
-     - 30.0
-     - 30.0
+     - 0.07
+     - 0.20
+     - 0.16
      - ≤ 2
    * - bl_err_pct, noise bandwidth against the closed form
      - 4.4
      - 1.9
-     - 6.2
+     - 7.6
      - ≤ 10
    * - mash_err_pct, MASH spectrum against the closed form
      - 1.6
@@ -287,24 +297,22 @@ is an estimate.
      - 1.6
      - ≤ 10
    * - relock_us, 3.2 to 4.8 GHz and back
+     - 6.28
      - 6.79
-     - 6.00
-     - none
+     - 6.16
      - ≤ 10
    * - switch_gain_err_pct
-     - 11.2
-     - 11.3
-     - 10.5
+     - 0.40
+     - 0.42
+     - 0.35
      - ≤ 2
 
 These come from the ``signoff run`` of the clean-clone ``.ci/run`` described under Closed loop.
-relock_us at tt and ss is read from the model bench's own log in that run, since sign-off does
-not print a row's values while one corner has none. The bandwidth, margin, lock time, noise
-bandwidth and MASH rows are met at every corner. The gain error stays at its start because the
-worst pump seed (UP about 5 times DN at tt) lies outside the trim, so its static offset holds
-the sense bit on one side and sign-LMS cannot move K. The fractional spur and the rate switch
-follow from that, and at ff the loop does not return to 100 ppm after the switch, so no
-relock time is printed. At ss the same seed stays inside the trim and the spur is met.
+Every row but random jitter is met at every corner, with the worst of the 20 pump seeds inside
+the trim, so sign-LMS reaches the DTC's gain from either start and holds it across the rate
+switch. Band search now settles a close pair with one 256-cycle count, which adds about 0.46 us
+to the lock time (``doc/failures/logic-band-count-resolution.rst``) and picks band 6 at
+N = 19.2 at tt. Random jitter is missed at tt and ff (estimate, see Phase noise).
 
 Phase noise (estimate)
 ----------------------
@@ -328,12 +336,14 @@ The loop bench (``benches/loop.py``, ``signoff sim signoff/vista_strobe.toml loo
 runs N = 16.3 (4.075 GHz) in three steps.
 
 1. The block runs of the model bench (``strobe/blocks.py``) give the band (binary search at
-   vdd/2, then the nearer neighbour), that band's tuning curve and the vctrl preset, the DTC
+   vdd/2, then the nearer of the bracketing pair), that band's tuning curve and the vctrl preset, the DTC
    step and so K, and the delay from a VCO edge to div.
 2. The settling run keeps the bias, DTC, PFD, pump and filter on transistors and the loop logic
    in Icarus through d_cosim, with the ring as an XSPICE d_osc on the measured curve and the
    divider as a counter in the co-simulated Verilog, delayed by the measured clock-to-div time.
-   It starts from the preset band, icp = 8, trim = 16, K and vctrl. The reference is placed by
+   It starts from the preset band, icp = 8, trim = 16, K and vctrl, from the end of a power-up
+   run that clocks the PFD for 16 cycles at the preset with div following refd, as the pump
+   runs through band search and calibration before the loop closes. The reference is placed by
    short runs until the second edge pair, the first on the MASH's grid, is 50 ps apart (within
    3 ps). The run goes on in pieces of four reference cycles (ngspice pipe mode) until it has
    settled: the last 24 phase errors lie within 2 ps rms of their fitted line, drift by under
@@ -369,19 +379,19 @@ the bench, and every run prints the estimate again.
      - ff
      - Run
    * - lock_ppm, frequency error over the last 24 cycles
-     - 17.3 ppm
-     - 23.0 ppm
-     - 6.7 ppm
+     - 21.6 ppm
+     - 23.1 ppm
+     - 9.0 ppm
      - settling run
    * - cycles run, settled, spread and drift over the last window
-     - 93, yes, 1.43 ps, 1.59 ps
-     - 100, no (cap), 1.13 ps, 2.12 ps
-     - 89, yes, 0.79 ps, 0.61 ps
+     - 93, yes, 0.69 ps, 1.99 ps
+     - 100, no (cap), 1.01 ps, 2.12 ps
+     - 89, yes, 0.35 ps, 0.82 ps
      - settling run
    * - settled phase error
-     - -6.3 ps
-     - -7.1 ps
-     - -5.7 ps
+     - -5.4 ps
+     - -6.8 ps
+     - -5.0 ps
      - settling run
    * - count_err, cycles whose VCO count differs from the modulus
      - 0 of 8
@@ -391,27 +401,27 @@ the bench, and every run prints the estimate again.
    * - sign_err, corrections of the wrong sign
      - 0 of 10
      - 0 of 10
-     - 0 of 9
+     - 0 of 7
      - transistor cycles
    * - step_err_pct, model against the settling run
-     - 6.9%
-     - 6.2%
-     - 6.2%
+     - 7.5%
+     - 4.7%
+     - 8.2%
      - model and settling run
    * - power_mw, analog blocks with clk_out into 250 fF
      - 1.91 mW
-     - 1.51 mW
-     - 2.38 mW
+     - 1.52 mW
+     - 2.37 mW
      - transistor cycles
    * - band, vctrl preset, DTC step and K
-     - 9, 0.367 V, 1.63 ps, 2457
-     - 2, 0.247 V, 2.71 ps, 1475
-     - 20, 0.352 V, 0.965 ps, 4146
+     - 9, 0.368 V, 1.71 ps, 2339
+     - 2, 0.248 V, 2.74 ps, 1460
+     - 20, 0.353 V, 1.04 ps, 3856
      - block runs
    * - bench wall time (CI, other benches sharing the 8 cores)
-     - 17.2 min
-     - 16.8 min
-     - 15.6 min
+     - 31.0 min
+     - 30.5 min
+     - 27.8 min
      - whole bench
 
 These come from the ``signoff run`` of a clean-clone ``.ci/run`` of this release (1,988 s, or
@@ -428,6 +438,43 @@ tt and has not been regenerated for the rescaled ring.
 
 The lock transient above comes from the settling run at tt (schematic, behavioural ring and
 divider, generated by ``tools/plots.py``).
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossings of the ranges: slow and
+cold (ss process, 0.665 V, -40 °C), fast and hot at low supply (ff process, 0.665 V, 125 °C), and
+the passives against the transistors (R and C at +20% on the ff process, at -20% on the ss
+process). The table below is its output (schematic). The vco, dtc, div and pfd columns come from
+the target's run at 74d8518, and the cp figures from the cp bench rerun at the same crossings
+with the pump's units in parallel (755236e), which replaced the cp of that run.
+
+.. include:: tables/crossings.rst
+
+Every row that ran is met at every crossing. Three benches stopped, and those crossings are on the
+pending list. At fast and hot the vco bench stopped in its -40 °C drift run, whose operating point
+at 0.665 V on the ff process did not converge, so the tuning rows have no value there (the figures
+shown came before the stop). At ss with the passives at -20% the pfd bench stopped on a time step
+in its first pulse run. The cp bench stopped in its precharge or spread runs at slow and cold,
+and its window error of 8.9% at ss with the passives at -20% is the largest, inside the 10% the
+plan allows. The model and band search have not been run at the crossings.
+
+Doubled wire loads
+------------------
+
+``make wireload`` runs every bench that carries a row at 0.15 fF and at 0.3 fF a local net, the
+model bench on those runs included, and writes its table to ``doc/tables/wireload.rst``. It has
+not been run yet, so the doubled-load margins are not known. The wire-load fault
+(``doc/faults.rst``) shows that the TSPC divider misses 8 to 9 of its moduli at ten times the
+estimate, so the divider at the ring's top is the first row to watch.
+
+Faults
+------
+
+Four planted faults come with the parts they test (``doc/faults.rst``): the lock window cut to 76
+cycles (logic bench), the filter's R1 drawn at half its value (phase margin in the model), bit 3
+of the ring's band bank at bit 4's capacitor (band overlap) and the wire load written ten times
+too large (divider moduli).
 
 What is estimated and what is pending
 -------------------------------------

@@ -24,14 +24,14 @@ fault, its severity, the fix and the run or test that covers it.
      - LMS takes φ from a register one cycle behind, the residue that set the judged edge's code.
      - ``tests/test_rtl.py``: dtc_lms driven with a DTC gain +30% and -30% off, K must move toward
        the true gain in both. The model bench's gain_err_pct runs the RTL from +30% and -30%
-       under cocotb; with the worst pump seed it stalls at its start (see L3).
+       under cocotb with the worst pump seed and meets the 2% row at every corner (see L3).
    * - R2
      - With ±12% pump trim, a 1σ pump seed leaves about 10 ps of static offset, and sign-LMS stalls
        at 3.5 to 5% gain error against the 2% row.
      - high
      - trim[4:0] covers about ±40% in steps of 3% or less and settles before LMS starts.
      - cp bench prints the trim range and step and the UP-to-DN spread over 20 seeds. The model's
-       gain_err_pct uses the worst of 20 pump seeds and is still missed (L3).
+       gain_err_pct uses the worst of 20 pump seeds, all inside the trim since L3.
    * - R3
      - 1,024 slip-free cycles bound the frequency error to 977 ppm, not 100, so lock could be
        asserted with vctrl pinned and the ring 500 ppm off.
@@ -55,7 +55,7 @@ fault, its severity, the fix and the run or test that covers it.
      - The DTC spans at least 820 ps at ff, and cal_fail is raised only if clipping persists
        after μ steps down.
      - dtc bench range_ps at every corner, and the model's gain_err_pct from +30% and -30% at
-       every corner (missed through the pump seed, L3). Logic bench case
+       every corner. Logic bench case
        ``cal_fail_small_kvco`` keeps a calibration that cannot succeed.
    * - R6
      - A fastest band that just meets 4.8 GHz at 0.50 V runs at about 4.42 GHz at vdd/2 at ss, so
@@ -167,16 +167,17 @@ fault, its severity, the fix and the run or test that covers it.
    * - L3
      - A 47% (1σ) UP-to-DN spread outruns the ±40% trim, so sign-LMS stalls above 2%.
      - high
-     - Stacked, degenerated mirrors cut the spread to 13.6% (1σ, 20 seeds) in the cp bench, but
-       their gate area slowed the pump's start-up past the pump bench's settling cycles, and the
-       cell was not adopted (``doc/failures/cp-stacked-mirrors.rst``). A second cell of
-       stacks at half the current density cut the spread to 9.2% and met the model's gain-error,
-       spur and rate-switch rows, but on transistors its first charges in the loop came late
-       and of the wrong sign, so it was not adopted either
-       (``doc/failures/cp-stacked-loop-response.rst``).
-     - cp bench: updn_spread_pct 48.8% with 8 of 20 seeds outside the trim. Model bench
-       gain_err_pct with the worst of 20 seeds: 30.0, 30.0 and 30.5% (LMS stalls at its start).
-       Still missed (dtc_gain_error).
+     - Every mirror that sets the ratio is drawn as units in parallel at the old cell's fins,
+       current density and nodes, so its offsets average without the gate area that slowed two
+       earlier cells (``doc/failures/cp-stacked-mirrors.rst``,
+       ``doc/failures/cp-stacked-loop-response.rst``), with 16-fin steering switches for the
+       window at ss and 1 pF on two mirror gates against the kick of a saved-state start
+       (``doc/charge_pump.rst``). The trim tracks in eighths of a code once settled, so its
+       limit cycle no longer sets the fractional spur (``doc/failures/cp-trim-limit-cycle.rst``).
+     - cp bench: updn_spread_pct 10.6, 8.0 and 13.1% at tt, ss and ff, no seed outside the
+       trim. Model bench with the worst of 20 seeds, gain_err_pct at every corner and the loop
+       bench's sign and step rows at every corner: see the datasheet's Model and Closed loop
+       tables (clean-clone sign-off run).
    * - L4
      - The loop bench takes 22 minutes at tt before the model bench and the corners are added, so
        CI is at its 30 minutes.

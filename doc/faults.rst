@@ -104,8 +104,9 @@ stays at 7.52 GHz, so only band_overlap sees the fault. At ff the vco bench firs
 ("bands2_16: 5.11 GHz gets under 50 steps a cycle"), because it plans each band's run from a
 straight line through the three bands before it, and band 16 is far faster than that line. The
 bench now runs such a deck again at a step from its fastest case, and at ff the fault then gives
-a least overlap of 2.2%, met, with tuning_low 2.21 GHz and tuning_high 10.86 GHz (``signoff sim
-signoff/vista_strobe.toml vco --corner ff`` on a patched copy), so tt is the corner that catches it.
+a least overlap of 2.2%, met, with tuning_low 2.21 GHz and tuning_high 10.86 GHz, and at ss 5.0%,
+also met (``signoff sim signoff/vista_strobe.toml vco --corner C`` on a patched copy), so tt is
+the corner that catches it.
 
 Ten times the wire load leaves the ring within its rows at ss (highest frequency 4.96 GHz against
 5.24 GHz clean, least overlap 6.1%), but the TSPC 2/3 cells then miss 8 of the 11 moduli at tt

@@ -45,27 +45,27 @@ transistors, and step_err_pct from the model against the settling run. Rows list
 | tuning_low | vco.fmin_ghz GHz | ≤ 3.2 | 1.71 | 1.196 | 2.616 | schematic | met |
 | tuning_high | vco.fmax_ghz GHz | ≥ 4.8 | 7.513 | 5.237 | 10.86 | schematic | met |
 | band_overlap | vco.overlap_min_pct % | ≥ 0 | 12.71 | 5.017 | 17.92 | schematic | met |
-| dtc_range | dtc.range_ps ps | ≥ 650 | 1635 | 2724 | 984 | schematic | met |
+| dtc_range | dtc.range_ps ps | ≥ 650 | 1739 | 2778 | 1054 | schematic | met |
 | divider_moduli | div.moduli_failed moduli | ≤ 0 | 0 | 0 | 0 | schematic | met |
-| reference_spur | pump.ref_spur_dbc dBc | ≤ -32 | -77.58 | -85.21 | -71.76 | schematic | met |
-| reference_spur_stretch | pump.ref_spur_dbc dBc | ≤ -35 | -77.58 | -85.21 | -71.76 | schematic | stretch, printed only |
-| bandwidth | model.bw_mhz MHz | ≥ 2.5 and ≤ 6 | 3.885 | 4.042 | 3.738 | schematic | met |
-| phase_margin | model.pm_deg deg | ≥ 50 | 59.89 | 57.88 | 56.32 | schematic | met |
-| lock_time | model.lock_us us | ≤ 10 | 6.324 | 6.14 | 6.265 | schematic | met |
-| random_jitter | model.rj_ps ps | ≤ 5 | 6.856 | 4.722 | 7.456 | schematic | pending: missed at tt and ff (6.9 and 7.5 ps), met at ss (4.7 ps) in the model bench, an estimate from device noise; the ring's supply node still carries its mirror's and switching stage's noise, spread over 10 kHz to 100 MHz; three attempts: the ring scaled 16 times (doc/vco.rst, 17.5 ps at tt), an RC filter on the mirror gate that settled too slowly (doc/failures/vco-bias-filter.rst), and that filter switched past during the bias wait (doc/failures/vco-supply-noise-floor.rst, 6.9 ps at tt) |
-| fractional_spur | model.frac_spur_dbc dBc | ≤ -32 | -26.95 | -41.84 | -4.204 | schematic | pending: missed at tt and ff (-26.9 and -4.2 dBc), met at ss (-41.8 dBc) in the model bench: with the worst of 20 pump seeds the static offset lies outside the trim and stalls sign-LMS (see dtc_gain_error) |
-| dtc_gain_error | model.gain_err_pct % | ≤ 2 | 30.01 | 30 | 30 | schematic | pending: missed: 30.0% at tt, ss and ff (model bench, worst of 20 pump seeds): the pump's UP-to-DN spread (48.8% 1 sigma, 8 of 20 seeds outside the +-40% trim, cp bench at tt) leaves a static offset that stalls sign-LMS; two attempts recorded: doc/failures/cp-stacked-mirrors.rst, and doc/failures/cp-stacked-loop-response.rst, whose cell met this row (0.54, 0.61 and 0.28%) but answered the transistor loop too slowly to keep lock_sign and model_agreement |
-| noise_bandwidth | model.bl_err_pct % | ≤ 10 | 4.413 | 1.873 | 6.242 | schematic | met |
+| reference_spur | pump.ref_spur_dbc dBc | ≤ -32 | -87.54 | -88.47 | -83.03 | schematic | met |
+| reference_spur_stretch | pump.ref_spur_dbc dBc | ≤ -35 | -87.54 | -88.47 | -83.03 | schematic | stretch, printed only |
+| bandwidth | model.bw_mhz MHz | ≥ 2.5 and ≤ 6 | 3.907 | 4.079 | 3.755 | schematic | met |
+| phase_margin | model.pm_deg deg | ≥ 50 | 59.89 | 57.79 | 56.38 | schematic | met |
+| lock_time | model.lock_us us | ≤ 10 | 6.78 | 6.549 | 6.665 | schematic | met |
+| random_jitter | model.rj_ps ps | ≤ 5 | 6.829 | 4.69 | 7.419 | schematic | pending: missed at tt and ff (6.8 and 7.4 ps), met at ss (4.7 ps) in the model bench, an estimate from device noise; the ring's supply node still carries its mirror's and switching stage's noise, spread over 10 kHz to 100 MHz; three attempts: the ring scaled 16 times (doc/vco.rst, 17.5 ps at tt), an RC filter on the mirror gate that settled too slowly (doc/failures/vco-bias-filter.rst), and that filter switched past during the bias wait (doc/failures/vco-supply-noise-floor.rst, 6.9 ps at tt) |
+| fractional_spur | model.frac_spur_dbc dBc | ≤ -32 | -42.22 | -45.77 | -45.89 | schematic | met |
+| dtc_gain_error | model.gain_err_pct % | ≤ 2 | 0.07081 | 0.1963 | 0.1641 | schematic | met |
+| noise_bandwidth | model.bl_err_pct % | ≤ 10 | 4.403 | 1.873 | 7.624 | schematic | met |
 | mash_spectrum | model.mash_err_pct % | ≤ 10 | 1.576 | 1.576 | 1.576 | schematic | met |
-| rate_switch_relock | model.relock_us us | ≤ 10 |  |  |  |  | pending: met at tt and ss (6.74 and 6.01 us); at ff the worst pump seed's static offset keeps the loop from 100 ppm after the switch, so relock_us has no value |
-| rate_switch_gain | model.switch_gain_err_pct % | ≤ 2 | 11.23 | 11.34 | 10.54 | schematic | pending: missed: 11.2, 11.3 and 10.5% at tt, ss and ff (model bench), LMS stalled by the worst pump seed as in dtc_gain_error |
-| lock_typical | loop.lock_ppm ppm | ≤ 100 | 17.3 |  |  | schematic | met |
-| lock_corners | loop.lock_ppm ppm | ≤ 100 | 17.3 | 23.05 | 6.666 | schematic | met |
+| rate_switch_relock | model.relock_us us | ≤ 10 | 6.276 | 6.788 | 6.156 | schematic | met |
+| rate_switch_gain | model.switch_gain_err_pct % | ≤ 2 | 0.3963 | 0.4179 | 0.3475 | schematic | met |
+| lock_typical | loop.lock_ppm ppm | ≤ 100 | 21.58 |  |  | schematic | met |
+| lock_corners | loop.lock_ppm ppm | ≤ 100 | 21.58 | 23.07 | 8.961 | schematic | met |
 | lock_count | loop.count_err cycles | ≤ 0 | 0 | 0 | 0 | schematic | met |
 | lock_sign | loop.sign_err cycles | ≤ 0 | 0 | 0 | 0 | schematic | met |
-| model_agreement | loop.step_err_pct % | ≤ 20 | 6.882 | 6.23 | 6.21 | schematic | met |
-| power | loop.power_mw mW | ≤ 32 | 1.914 |  |  | schematic | met |
-| logic_bench | logic.failures checks | ≤ 0 | 2 |  |  | configured | pending: 2 of the logic bench's checks miss on the measured tt block record: across the rate switch K moves 1.15% (to 4.8 GHz) and 1.18% (back) against the case's 1% bound, because the DTC's measured bow gives a different best K at N = 12.8 and 19.2; every other case passes and the reset test gives 0 unknown outputs |
+| model_agreement | loop.step_err_pct % | ≤ 20 | 7.493 | 4.719 | 8.238 | schematic | met |
+| power | loop.power_mw mW | ≤ 32 | 1.913 |  |  | schematic | met |
+| logic_bench | logic.failures checks | ≤ 0 | 0 |  |  | configured | met |
 | logic_reset | logic.unknown_outputs outputs | ≤ 0 | 0 |  |  | configured | met |
 | flow_routing | flow.route_violations violations | ≤ 0 |  |  |  |  | pending: the OpenROAD flow script for the logic is not written yet |
 | flow_setup | flow.setup_slack_ns ns | ≥ 0 |  |  |  |  | pending: the OpenROAD flow script for the logic is not written yet |
