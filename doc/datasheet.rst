@@ -424,10 +424,14 @@ the bench, and every run prints the estimate again.
      - 27.8 min
      - whole bench
 
-These come from the ``signoff run`` of a clean-clone ``.ci/run`` of this release (1,988 s, or
-33.1 minutes, of wall time on 8 cores, of which the spec check took 1,886 s; SIGNOFF OPEN, with
-every failing item listed in ``signoff/pending``). The loop bench now runs its transistor
-cycles beside the settling run, so its wall time is about half its CPU time. At ss the settling run reached its cap of 100 cycles without meeting the
+These come from the ``signoff run`` of a clean-clone ``.ci/run`` of this release (4,264 s, or
+71.1 minutes, of wall time on 8 cores, of which the spec check took 3,092 s and the four faults
+1,126 s; SIGNOFF OPEN, 23 of 27 spec items passed, every failing item listed in
+``signoff/pending``). That is far over the 30 minutes CI aims at: the loop bench took 28 to 31
+minutes a corner (17 before the pump's units in parallel, which add about 200 device instances
+to its transistor runs), the pump bench about 20, and the filter fault reruns the model bench at
+every corner. The loop bench runs its transistor cycles beside the settling run, so its wall
+time is about half its CPU time. At ss the settling run reached its cap of 100 cycles without meeting the
 two-window test, so it prints settled = 0 and lock_ppm is taken over its last 24 cycles. A
 correction's sign is judged against the settled phase error, since the pump and PFD settle the
 loop at that static offset before trim, and cycles within 5 ps of it are not judged. The power

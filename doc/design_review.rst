@@ -188,7 +188,9 @@ fault, its severity, the fix and the run or test that covers it.
      - ``.ci/run`` on a clean clone: 44.6 minutes (2,674 s) of wall time on 8 cores before,
        33.1 minutes (1,988 s) once the loop bench measured only the block runs it reads and ran
        its transistor cycles beside the settling run (loop bench 17.2, 16.8 and 15.6 minutes at
-       tt, ss and ff), recorded in the datasheet.
+       tt, ss and ff), recorded in the datasheet. With the pump's units in parallel and the four
+       faults the same run took 71.1 minutes (4,264 s; loop bench 28 to 31 minutes a corner,
+       faults 1,126 s), so L4 is open again.
    * - L5
      - Sixty reference cycles end the settling run before a 4 MHz loop has settled, and lock_ppm
        is taken while the error still moves.
