@@ -3,7 +3,7 @@ CELLS := bias dtc pfd cp lf vco div23 obuf
 NETLIST_DIR := build/netlist
 XSCHEM_HOME := build/xschem-home
 
-.PHONY: all deps netlists rtl test loop wireload crossings clean
+.PHONY: all deps netlists rtl flow test loop wireload crossings clean
 all: netlists rtl
 
 # Packages the build and benches use
@@ -51,6 +51,10 @@ $(RTL_DIR)/vista_logic.json: SOURCES := $(RTL)
 $(RTL_DIR)/%.json: $(RTL_DIR)/lint.ok
 	yosys -q -l $(RTL_DIR)/$*.yosys.log -p "read_slang --top $* $(SOURCES); synth -top $*; \
 	    select -assert-none t:*latch* t:*LATCH*; stat; write_json $@"
+
+# The logic through the kit's stock OpenROAD flow, with sign-off timing at slow and fast
+flow: rtl
+	bash flow/flow.sh build/flow
 
 # Every bench that carries a row, at 0.15 fF and at 0.3 fF of wire load a local net.
 # A bench that fails leaves its figures out of the table, which shows them as missing.

@@ -472,6 +472,18 @@ not been run yet, so the doubled-load margins are not known. The wire-load fault
 (``doc/faults.rst``) shows that the TSPC divider misses 8 to 9 of its moduli at ten times the
 estimate, so the divider at the ring's top is the first row to watch.
 
+Logic flow
+----------
+
+The logic goes through the kit's stock OpenROAD flow for ASAP7 by ``make flow`` (the flow bench
+in CI), with timing at the slow and fast Liberty corners and a 5% derate. The clocks, port
+budgets and crossings of its SDC are described in ``doc/loop_logic.rst``. On the RTL of this
+release ``make flow`` gave 0 route violations, a worst setup slack of 111 ps (slow corner) and a
+worst hold slack of 14 ps (fast corner) on the routed logic's extracted parasitics, in 1,551 µm²
+of standard cells. The flow's first run found the DTC code 1.22 ns late at the slow corner, and
+the code is now registered (``doc/failures/rtl-dtc-code-timing.rst``). The logic's power is not
+yet estimated and is not part of the power row.
+
 Faults
 ------
 

@@ -84,7 +84,9 @@ Div edge n is late by φ[n]·Tvco against an ideal grid of N·Tvco, and the DTC 
 edge n by (φ[n]+1)·Tvco, which puts refd on the same grid. The p that sets the cycle ending at
 edge n is written at edge n-2, since the divider chain samples p near the end of the cycle before
 the one it sets (see ``spice/divider.sp``). φ[n] is registered with it and copied to ``phi_dtc``
-at edge n-1, which is when the code for reference edge n appears. The sense bit for edge n is sampled at the falling edge after edge n, and the LMS
+at edge n-1, which is when the code for reference edge n appears. The code itself is a register
+loaded at edge n-1 from the MASH's φ[n], through a registered K/N, so that each path has one
+multiply and a whole div cycle (``doc/failures/rtl-dtc-code-timing.rst``). The sense bit for edge n is sampled at the falling edge after edge n, and the LMS
 update at edge n+1 pairs it with φ[n] from the register ``phi_judged``. The residue register
 holds φ[n+1] by then, and pairing with it drives K the wrong way (R1 in the design review). The
 diagram is in the header of ``rtl/dtc_lms.sv``.
@@ -414,6 +416,88 @@ A new profile reaches the div domain within a few cycles of each clock, well ins
 wait before the first band search count. The K preset must not change in the few cycles before
 LMS is enabled, which the sequencer ensures and which a software write to ``k_init`` during CLOSE
 could break for one edge.
+
+Timing and the flow
+~~~~~~~~~~~~~~~~~~~
+
+``make flow`` runs ``flow/flow.sh``, which takes ``vista_logic`` through the kit's stock
+OpenROAD flow for ASAP7 (``flow/config.mk``: synthesis at the slow corner, repair at the slow and
+fast Liberty corners, 45% utilisation) and then times the routed design on its extracted
+parasitics with one corner loaded at a time (``flow/sta.tcl``). The flow bench prints the route
+violations (detailed-route DRC after the last iteration plus antenna nets) and the worst setup
+and hold slack of the two corners. It fails when a log or report is missing or unread, and when
+a timed path crosses between div and ref_clk anywhere but at the crossings below.
+
+The SDC (``flow/constraint.sdc``) gives div 2 ns, the shortest cycle of any sequencer state. The
+worst is a switch from 4.8 to 3.2 GHz, where modulus 11 can meet the ring still in its 4.8 GHz
+band for a cycle (at most 5.3 GHz once the filter is back at vdd/2, 2.08 ns). Band search at ff
+runs at most 4.71 GHz over 12 (band 16 at vdd/2, 2.55 ns). The ring frequencies are from the vco
+bench at ff. Div is a pulse of two ring periods, which the SDC takes as 380 ps. The reference is
+4 ns. Every constraint has a 5% derate on cell and net delays and 20 ps of setup uncertainty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 58
+
+   * - Ports
+     - Clock
+     - Budget
+   * - p
+     - div
+     - settled 900 ps after div (N − 8 ring periods at 3.2 GHz), not before 100 ps
+   * - code, trim
+     - div
+     - settled 1.86 ns after div, 0.7 ns before the reference edge in lock at 3.2 GHz
+       and modulus 11, not before 100 ps
+   * - sense
+     - div, falling
+     - arrives up to 250 ps after div (the widest wide threshold and the sense flip-flop)
+   * - wide
+     - ref_clk, falling
+     - arrives up to 1.2 ns after ref_clk (code-0 delay, the DTC's used span, the threshold)
+   * - reg_we, reg_addr, reg_wdata, reg_rdata
+     - ref_clk
+     - 40% of the reference period outside the block
+   * - band, icp, pre, wide_clear, locked, cal_fail, band_fail
+     - ref_clk
+     - within one reference period
+   * - rst_n
+     - none
+     - asynchronous into each reset synchroniser
+
+The Gray count and the two handshake buses carry a maximum delay of one div period from register
+to register, without clock latency and with hold not checked, and the first stages of the
+two-flop synchronisers are false paths. The 100 ps floor on p and code is the delay at which the
+loop bench runs the logic.
+
+The figures below are from ``make flow`` on the RTL of this release, timed on the routed logic's
+extracted parasitics. The standard cells take 1,551 µm² at 49% utilisation. The CI run's
+figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow
+     - fast
+     - limit
+   * - setup slack
+     - 111 ps
+     - 161 ps
+     - ≥ 0
+   * - hold slack
+     - 44 ps
+     - 14 ps
+     - ≥ 0
+   * - route violations
+     - 0
+     -
+     - 0
+   * - crossing endpoints timed, unlisted
+     - 128, 0
+     - 128, 0
+     - 0 unlisted
 
 Parameters of vista_logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~

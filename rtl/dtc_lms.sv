@@ -8,18 +8,24 @@
 //
 // Pipeline, one column per rising div edge. The divider takes a p written after
 // edge n-1 for the cycle that begins at edge n, so loop_logic hands this module
-// the residue one register behind the MASH (phi below is that delayed copy).
+// the residue one register behind the MASH (phi below is that delayed copy), and
+// phi_next, the MASH's own register, from which the code is registered an edge early.
 //
 //   div rising edge        n-2            n-1                n                  n+1
 //                           |              |                 |                   |
 //   mash11 registers        p[n], phi[n]   p[n+1]
 //   divider cycle                          counts p[n] VCO periods, ends at edge n
+//   phi_next                phi[n]
+//   code (registered)                      from phi[n] ----> delays ref edge n
 //   phi (delayed)                          phi[n]
-//   code (combinational)                   from phi[n] ----> delays ref edge n
 //   PFD sense flip-flop                                      refd n samples div n
 //   sense_held (falling div)                                    sense[n]
 //   phi_judged                             phi[n-1]          phi[n]
 //   K update                                                                    uses sense[n], phi[n]
+//
+// The code is a register because two multiplies in series from phi do not settle
+// in a div cycle at the slow corner. K/N is registered too, so the code uses K
+// from two edges before; sign-LMS moves K by a fraction of a code step an edge.
 //
 // At edge n+1 the residue input already holds phi[n+1], one cycle past the edge
 // that sense[n] judged. Pairing sense[n] with phi[n+1] correlates to -1/6
@@ -31,13 +37,16 @@
 // raises K when the DTC is too short. mu = 4 * 2^-mu_fast (or mu_slow) in DTC
 // steps of K per unit of phi.
 module dtc_lms #(
-    parameter int unsigned MU_CYCLES = 2000,
-    parameter logic [29:0] K_RESET   = 30'(5000 << 16)
+    parameter int unsigned MU_CYCLES     = 2000,
+    parameter logic [29:0] K_RESET       = 30'(5000 << 16),
+    // 1/N at reset, so that the code after reset is K_RESET's at phi = 0
+    parameter logic [17:0] RECIP_N_RESET = 18'd131072
 ) (
     input  logic               div,
     input  logic               rst_n,
     input  logic               enable,
     input  logic               sense_held,
+    input  logic signed [20:0] phi_next,
     input  logic signed [20:0] phi,
     input  logic [17:0]        recip_n,
     input  logic [29:0]        k_init,
@@ -56,19 +65,43 @@ module dtc_lms #(
     logic                  clip;
 
     // Code from K, 1/N and phi
-    logic [37:0] k_over_n_full;
-    logic [23:0] k_over_n;
-    logic [20:0] phi_plus_one;
-    logic [44:0] code_full;
-    logic [11:0] code_rounded;
+    // K's ten fraction bits below 2^-6 do not reach the code
+    function automatic logic [23:0] k_over_n_of(input logic [19:0] gain_top, input logic [17:0] recip);
+        logic [37:0] product;
+        product = 38'(gain_top) * 38'(recip);
+        return 24'(product >> 14);
+    endfunction
 
-    assign k_over_n_full = 38'(k[29:10]) * 38'(recip_n);
-    assign k_over_n      = 24'(k_over_n_full >> 14);
-    assign phi_plus_one  = unsigned'(phi) + 21'h100000;
-    assign code_full     = 45'(k_over_n) * 45'(phi_plus_one) + (45'(1) << 32);
-    assign code_rounded  = 12'(code_full >> 33);
-    assign clip          = code_rounded > 12'd1023;
-    assign code          = clip ? 10'd1023 : code_rounded[9:0];
+    function automatic logic [11:0] code_of(input logic [23:0] gain_over_n,
+                                            input logic signed [20:0] residue);
+        logic [20:0] residue_plus_one;
+        logic [44:0] product;
+        residue_plus_one = unsigned'(residue) + 21'h100000;
+        product = 45'(gain_over_n) * 45'(residue_plus_one) + (45'(1) << 32);
+        return 12'(product >> 33);
+    endfunction
+
+    localparam logic [23:0] K_OVER_N_RESET = k_over_n_of(K_RESET[29:10], RECIP_N_RESET);
+    localparam logic [11:0] CODE_RESET     = code_of(K_OVER_N_RESET, '0);
+
+    logic [23:0] k_over_n;
+    logic [11:0] code_next;
+    logic        clip_next;
+
+    assign code_next = code_of(k_over_n, phi_next);
+    assign clip_next = code_next > 12'd1023;
+
+    always_ff @(posedge div or negedge rst_n) begin
+        if (!rst_n) begin
+            k_over_n <= K_OVER_N_RESET;
+            code     <= CODE_RESET > 12'd1023 ? 10'd1023 : CODE_RESET[9:0];
+            clip     <= CODE_RESET > 12'd1023;
+        end else begin
+            k_over_n <= k_over_n_of(k[29:10], recip_n);
+            code     <= clip_next ? 10'd1023 : code_next[9:0];
+            clip     <= clip_next;
+        end
+    end
 
     // Sign-LMS step
     logic [3:0]         mu;

@@ -6,11 +6,12 @@
 // trim read it half a cycle later. LMS waits for the trim to settle when both
 // are enabled.
 module loop_logic #(
-    parameter int unsigned MU_CYCLES   = 2000,
-    parameter logic [29:0] K_RESET     = 30'(5000 << 16),
-    parameter int unsigned TRIM_WINDOW = 64,
-    parameter int unsigned REVERSALS   = 3,
-    parameter logic [4:0]  TRIM_RESET  = 5'd16
+    parameter int unsigned MU_CYCLES     = 2000,
+    parameter logic [29:0] K_RESET       = 30'(5000 << 16),
+    parameter logic [17:0] RECIP_N_RESET = 18'd131072,
+    parameter int unsigned TRIM_WINDOW   = 64,
+    parameter int unsigned REVERSALS     = 3,
+    parameter logic [4:0]  TRIM_RESET    = 5'd16
 ) (
     input  logic        div,
     input  logic        rst_n,
@@ -68,13 +69,15 @@ module loop_logic #(
     );
 
     dtc_lms #(
-        .MU_CYCLES (MU_CYCLES),
-        .K_RESET   (K_RESET)
+        .MU_CYCLES     (MU_CYCLES),
+        .K_RESET       (K_RESET),
+        .RECIP_N_RESET (RECIP_N_RESET)
     ) lms (
         .div        (div),
         .rst_n      (rst_n),
         .enable     (lms_run),
         .sense_held (sense_held),
+        .phi_next   (phi),
         .phi        (phi_dtc),
         .recip_n    (recip_n),
         .k_init     (k_init),

@@ -43,8 +43,9 @@ module vista_logic #(
     output logic        band_fail
 );
 
-    localparam logic [3:0] MU_FAST_RESET = 4'd1;
-    localparam logic [3:0] MU_SLOW_RESET = 4'd4;
+    localparam logic [3:0]  MU_FAST_RESET = 4'd1;
+    localparam logic [3:0]  MU_SLOW_RESET = 4'd4;
+    localparam logic [17:0] RECIP_N_RESET = 18'd163840;
 
     logic ref_rst_n, div_rst_n;
 
@@ -248,7 +249,7 @@ module vista_logic #(
 
     bus_sync #(
         .WIDTH (PROFILE_BITS),
-        .RESET ({5'd12, 20'd838861, 18'd163840, K_RESET, MU_FAST_RESET, MU_SLOW_RESET})
+        .RESET ({5'd12, 20'd838861, RECIP_N_RESET, K_RESET, MU_FAST_RESET, MU_SLOW_RESET})
     ) profile_crossing (
         .source_clk        (ref_clk),
         .source_rst_n      (ref_rst_n),
@@ -283,11 +284,12 @@ module vista_logic #(
 
     // Loop logic
     loop_logic #(
-        .MU_CYCLES   (MU_CYCLES),
-        .K_RESET     (K_RESET),
-        .TRIM_WINDOW (TRIM_WINDOW),
-        .REVERSALS   (REVERSALS),
-        .TRIM_RESET  (TRIM_RESET)
+        .MU_CYCLES     (MU_CYCLES),
+        .K_RESET       (K_RESET),
+        .RECIP_N_RESET (RECIP_N_RESET),
+        .TRIM_WINDOW   (TRIM_WINDOW),
+        .REVERSALS     (REVERSALS),
+        .TRIM_RESET    (TRIM_RESET)
     ) loop (
         .div          (div),
         .rst_n        (div_rst_n),

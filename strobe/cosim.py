@@ -74,11 +74,12 @@ module cosim_top (
     end
 
     loop_logic #(
-        .MU_CYCLES   ({values['mu_cycles']}),
-        .K_RESET     (30'd{values['k_word']}),
-        .TRIM_WINDOW ({values['trim_window']}),
-        .REVERSALS   ({values['reversals']}),
-        .TRIM_RESET  (5'd{values['trim_init']})
+        .MU_CYCLES     ({values['mu_cycles']}),
+        .K_RESET       (30'd{values['k_word']}),
+        .RECIP_N_RESET (18'd{values['recip_n']}),
+        .TRIM_WINDOW   ({values['trim_window']}),
+        .REVERSALS     ({values['reversals']}),
+        .TRIM_RESET    (5'd{values['trim_init']})
     ) logic_core (
         .div (div), .rst_n (rst_n), .sense (sense),
         .mash_en (1'b{values['mash_en']}), .trim_en (1'b{values['trim_en']}),

@@ -94,7 +94,9 @@ CI (`.ci/run`) runs `make test`, then `signoff run` on each configuration in `si
 
 Other targets: `make netlists` builds `build/netlist/*.spice` from `cells/*.sch` with xschem and
 adds the 0.15 fF wire load to every local net (`tools/wire_load.py`). `make rtl` lints the RTL
-with Verilator and synthesises it with Yosys. One bench at one corner runs with
+with Verilator and synthesises it with Yosys. `make flow` takes `vista_logic` through the kit's
+stock OpenROAD flow for ASAP7 and times it at the slow and fast Liberty corners (`flow/`); the
+flow bench runs the same script in CI. One bench at one corner runs with
 `signoff sim signoff/vista_strobe.toml BENCH --corner tt`. Two longer sweeps run outside CI and
 write tables that `doc/datasheet.rst` includes: `make wireload` runs every bench that carries a row
 at 0.15 fF and at 0.3 fF a local net (`doc/tables/wireload.rst`), and `make crossings` runs each
@@ -108,6 +110,7 @@ the transistors (`doc/tables/crossings.rst`).
 | `cells/` | leaf cells as xschem schematics, project symbols for the ASAP7 devices |
 | `spice/` | divider chain (`divider.sp`) and the top subcircuit `vista_strobe` |
 | `rtl/` | the logic, one module a file, under the top `vista_logic` |
+| `flow/` | the OpenROAD flow's configuration, SDC, script and sign-off timing script for the logic |
 | `benches/` | command benches run by `signoff`, one per bench name of the limits |
 | `strobe/` | ngspice runner, waveform measurements and co-simulation support used by the benches |
 | `tests/` | pytest tests of the measurements, the RTL and the co-simulation, and the fault patches |
