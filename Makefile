@@ -31,7 +31,7 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/xschemrc tools/wire_load.py $(wildcard
 LOOP_RTL := rtl/mash11.sv rtl/dtc_lms.sv rtl/pump_trim.sv rtl/loop_logic.sv
 CONTROL_RTL := rtl/reset_sync.sv rtl/synchroniser.sv rtl/bus_sync.sv rtl/div_counter.sv \
 	rtl/divider.sv rtl/count_window.sv rtl/band_search.sv rtl/kvco_cal.sv rtl/lock_detect.sv \
-	rtl/sequencer.sv rtl/regs.sv
+	rtl/lock_monitor.sv rtl/k_estimate.sv rtl/sequencer.sv rtl/regs.sv
 RTL := $(LOOP_RTL) $(CONTROL_RTL) rtl/vista_logic.sv
 MODULES := $(basename $(notdir $(RTL)))
 RTL_DIR := build/rtl

@@ -1,29 +1,68 @@
-"""Logic bench: vista_logic closed around the plant at the typical corner's block record."""
+"""Logic bench: vista_logic closed around the plant at the block records of tt, ss and ff.
+
+Each case is one or more runs of the plant and the logic, and the runs go to worker
+processes, one run folder each, that share one Icarus build.
+"""
+import multiprocessing
 import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from model import harness, measure, runs
 from model.blocks import Blocks, BlocksError
-from model.harness import (CTRL, CTRL_RESET, RATE, RATE_A, RATE_B, RESET_CYCLES, STATUS, HarnessError,
-                           status_fields)
+from model.harness import (CTRL, CTRL_RESET, MU, RATE, RATE_A, RATE_B, RESET_CYCLES, STATUS,
+                           HarnessError, status_fields)
 from model.plant import PlantError
 
 ROOT = Path(__file__).resolve().parent.parent
-RECORD = ROOT / "tests" / "cases" / "blocks_tt.json"
+CASES_DIR = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
 
 LOCK_LIMIT_S = 10e-6
 OFFSET_PPM = 500
 K_KEPT_PCT = 1.0
+K_RELOCK_PCT = 2.0
 
-# The wide delay is an RC, so at ff (rscale and cscale 0.8) it is 0.64 of its 150 ps
-FAST_WIDE_S = 150e-12 * 0.8 * 0.8
+# PFD wide threshold and reset overlap of each corner, from the pfd bench at that corner
+# (wide_threshold_ps, known to 10 ps, and min_pulse_ps). The wide delay is an RC of the
+# passives, so it follows rscale*cscale.
+PFD = {"tt": (150e-12, 86e-12), "ss": (210e-12, 122e-12), "ff": (90e-12, 63e-12)}
+
+# The tt record with the wide threshold cut to ff's, K started 30% off
+FAST_WIDE_S = PFD["ff"][0]
 
 # Ring gain cut to a twentieth about vdd/2, far below what icp can make up
 SMALL_KVCO = 0.05
+
+# A ring that leaves its band in TRACK, and a reference phase hit
+RING_STEP_PPM = -250000
+PHASE_HIT_S = 1e-9
+EVENT_CYCLE = 5000
+
+# The lock bound at the widest threshold: a ring held this far off, fast, with div starting
+# just inside the window on the side from which the drift crosses all of it. The PFD must
+# pair refd first there, so div is moved late by BOUND_PHASE_S, then into the reset overlap,
+# where a div edge is lost and the pairing turns refd first whatever it was, then back.
+BOUND_PPM = {"locks": 90, "never_locks": 110}
+BOUND_CYCLES = 6000
+BOUND_PHASE_S = PFD["ss"][0] - 10e-12
+BOUND_FLIP_S = 40e-12
+BOUND_MOVES = ((100, BOUND_PHASE_S), (150, BOUND_FLIP_S), (200, BOUND_PHASE_S))
+
+# The DTC's delays scaled so that its whole range is 434 ps: at N = 16.3 the loop then needs
+# codes past 1,023
+SHORT_DTC_PS = 434.0
+CLIP_RATIO = 16.3
+
+# Control window of vctrl at lock
+VCTRL_WINDOW = (0.15, 0.50)
+
+# Sequencer states
+BAND, KVCO, TRACK = 2, 3, 5
 
 # Words just outside 12.8 and 19.2, and inside
 BELOW_RANGE = (12 << 20) | 838860
@@ -31,24 +70,27 @@ ABOVE_RANGE = (19 << 20) | 209716
 RATE_A_RESET = harness.rate_word(runs.RATE_A_RATIO)
 RATE_B_RESET = harness.rate_word(runs.RATE_B_RATIO)
 
+# Set in the parent before the workers fork
+RUNNER = {}
+
 
 class Checks:
+    """Named pass/fail results of one task, with the line printed for each."""
+
     def __init__(self):
-        self.results = {}
+        self.items = []
 
     def expect(self, name, passed, detail=""):
-        self.results[name] = bool(passed)
-        mark = "pass" if passed else "FAIL"
-        print(f"{mark} {name} {detail}".rstrip(), file=sys.stderr)
+        self.items.append((name, bool(passed), detail))
 
-    @property
-    def failures(self):
-        return sum(not passed for passed in self.results.values())
+    def lines(self):
+        return [f"{'pass' if passed else 'FAIL'} {name} {detail}".rstrip()
+                for name, passed, detail in self.items]
 
 
-def first(condition):
-    index = np.nonzero(condition)[0]
-    return int(index[0]) if index.size else None
+def first(condition, start=0):
+    index = np.nonzero(condition[start:])[0]
+    return int(index[0]) + start if index.size else None
 
 
 def seconds_between(log, start, stop):
@@ -67,60 +109,118 @@ def read_values(log, addr):
     return log["read_cycle"][chosen].astype(int), log["read_value"][chosen].astype(int)
 
 
-def check_lock(checks, log, blocks, ratio, tag, start=RESET_CYCLES):
-    band = runs.band_at_half_supply(blocks, ratio)
+def searches(log, start=0):
+    """Times the sequencer entered band search from cycle `start` on."""
+    state = log["state"][start:]
+    return int(np.sum((state[1:] == BAND) & (state[:-1] != BAND)) + (state[0] == BAND))
+
+
+def plant_of(corner):
+    wide, overlap = PFD[corner]
+    return {"wide_s": wide, "overlap_s": overlap}
+
+
+def blocks_of(corner):
+    return Blocks.load(CASES_DIR / f"blocks_{corner}.json")
+
+
+def check_lock(checks, log, blocks, ratio, tag, start=RESET_CYCLES, band=None, limit=LOCK_LIMIT_S):
+    """Band, the lock flag within `limit` of `start` (or only its time, with no limit) and held,
+    the ring within 100 ppm when the flag rose, vctrl inside the control window, no failure
+    flag."""
+    band = runs.band_at_half_supply(blocks, ratio) if band is None else band
     checks.expect(f"{tag}_band", log["band"][-1] == band,
                   f"band {log['band'][-1]:.0f}, ring curve nearest {band}")
-
-    locked = first(log["locked"][start:] > 0)
+    # the first rise of the flag after `start`, once it has fallen
+    fell = first(log["locked"] == 0, start)
+    locked = None if fell is None else first(log["locked"] > 0, fell)
     if locked is None:
         checks.expect(f"{tag}_lock_flag", False, "locked never asserted")
-        return
-    locked += start
+        return None
     flag = seconds_between(log, start, locked)
-    checks.expect(f"{tag}_lock_flag", flag <= LOCK_LIMIT_S, f"{flag * 1e6:.2f} us")
-    held = np.all(log["locked"][locked:] > 0)
-    checks.expect(f"{tag}_lock_held", held, "locked stays high to the end of the run")
+    checks.expect(f"{tag}_lock_flag", limit is None or flag <= limit, f"{flag * 1e6:.2f} us")
+    checks.expect(f"{tag}_lock_held", np.all(log["locked"][locked:] > 0),
+                  "locked stays high to the end of the run")
     error = mean_ppm(log, ratio, blocks.fref, locked)
-    checks.expect(f"{tag}_lock_true", abs(error) <= runs.LOCK_PPM,
-                  f"{error:+.1f} ppm when locked rose")
-    checks.expect(f"{tag}_no_fail", not (log["cal_fail"].any() or log["band_fail"].any()))
+    checks.expect(f"{tag}_lock_true", abs(error) <= runs.LOCK_PPM, f"{error:+.1f} ppm when locked rose")
+    vctrl = log["vctrl"][locked]
+    checks.expect(f"{tag}_vctrl", VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1],
+                  f"vctrl {vctrl:.3f} V when locked rose")
+    checks.expect(f"{tag}_no_fail", not (log["cal_fail"][start:].any() or log["band_fail"][start:].any()))
+    return locked
 
 
-def lock_at_both_rates(runner, checks):
-    for ratio, tag in ((runs.RATE_A_RATIO, "lock_a"), (runs.RATE_B_RATIO, "lock_b")):
-        log = runner.run(tag, 4000, runs.rate_actions(ratio))
-        check_lock(checks, log, runner.blocks, ratio, tag)
+# Cases. Each task returns its Checks; RUNNER["runner"] is the shared Runner.
+
+def corner_startup(corner, ratio, tag):
+    """From reset with the K preset that the logic derives, at the corner's own PFD timing."""
+    runner, checks = RUNNER["runner"], Checks()
+    blocks = blocks_of(corner)
+    path = runner.folder / f"blocks_{corner}.json"
+    log = runner.run(tag, 4500, runs.rate_actions(ratio), plant_of(corner), blocks_path=path)
+    check_lock(checks, log, blocks, ratio, tag)
+    checks.expect(f"{tag}_one_search", searches(log) == 1 and not log["lock_lost"].any(),
+                  f"{searches(log)} band searches, lock_lost {int(log['lock_lost'][-1])}")
+    k = runs.true_k(blocks, ratio)
+    closed = first(log["state"] >= 4)
+    preset = log["k"][closed + 20] if closed is not None else np.nan
+    checks.expect(f"{tag}_k_preset", abs(preset / k - 1) <= 0.10,
+                  f"K preset {preset:.0f} against the DTC's {k:.0f} ({100 * (preset / k - 1):+.1f}%)")
+    return checks
 
 
-def offset_ring(runner, checks):
-    # K starts at the DTC's own gain, so the error walks through the window cleanly
-    # and only the length of the clean run can keep lock away
+def offset_ring(ppm, tag, plant=None, cycles=6000, phase_s=None):
+    """vctrl held from the close with the ring `ppm` off and K at the DTC's gain."""
+    runner, checks = RUNNER["runner"], Checks()
     ratio = runs.RATE_A_RATIO
     k = runs.true_k(runner.blocks, ratio)
-    log = runner.run("offset_500ppm", 6000,
-                     [runs.k_action(k), {"cycle": "closed", "pin": {"ppm": OFFSET_PPM, "ratio": ratio}}])
+    actions = [runs.k_action(k), {"cycle": "closed", "pin": {"ppm": ppm, "ratio": ratio}}]
+    if phase_s is not None:
+        # once the MASH's error is cancelled, the reference is moved to put div phase_s late
+        actions += [{"cycle": "closed", "after": after, "phase": phase}
+                    for after, phase in BOUND_MOVES]
+    log = runner.run(tag, cycles, actions, plant or {})
     error = mean_ppm(log, ratio, runner.blocks.fref, log["time"].size - 1)
-    checks.expect("offset_applied", abs(error - OFFSET_PPM) < 20, f"ring {error:+.0f} ppm off at the end")
-    checks.expect("offset_never_locked", not log["locked"].any(),
+    checks.expect(f"{tag}_applied", abs(error - ppm) < 20, f"ring {error:+.0f} ppm off at the end")
+    return checks, log
+
+
+def offset_500ppm():
+    checks, log = offset_ring(OFFSET_PPM, "offset_500ppm")
+    checks.expect("offset_500ppm_never_locked", not log["locked"].any(),
                   f"locked high for {int(log['locked'].sum())} cycles")
+    return checks
 
 
-def startup_fast_wide(runner, checks):
-    blocks = runner.blocks
+def lock_bound(kind):
+    """At ss's threshold, 110 ppm must never lock and 90 ppm must."""
+    ppm = BOUND_PPM[kind]
+    tag = f"bound_{ppm}ppm"
+    checks, log = offset_ring(ppm, tag, plant_of("ss"), BOUND_CYCLES, BOUND_PHASE_S)
+    cycles = int(log["locked"].sum())
+    if kind == "locks":
+        checks.expect(f"{tag}_locked", cycles > 0, f"locked high for {cycles} cycles")
+    else:
+        checks.expect(f"{tag}_never_locked", cycles == 0, f"locked high for {cycles} cycles")
+    return checks
+
+
+def startup_fast_wide(start):
+    runner, checks = RUNNER["runner"], Checks()
     ratio = runs.RATE_A_RATIO
-    k = runs.true_k(blocks, ratio)
-    for start, tag in ((1.3, "fast_wide_k_high"), (0.7, "fast_wide_k_low")):
-        log = runner.run(tag, 12000, [runs.k_action(start * k)], {"wide_s": FAST_WIDE_S})
-        locked = first(log["locked"] > 0)
-        checks.expect(f"{tag}_locks", locked is not None and np.all(log["locked"][locked:] > 0),
-                      "never locked" if locked is None else f"locked at {log['time'][locked] * 1e6:.2f} us")
-        until = log["time"].size if locked is None else locked
-        settled = RESET_CYCLES + 10
-        trim_moved = first(log["trim"][settled:until] != log["trim"][settled])
-        k_moved = first(np.abs(log["k"][settled:until] / (start * k) - 1) > 0.01)
-        checks.expect(f"{tag}_trim_before_lock", trim_moved is not None, "trim moved before locked rose")
-        checks.expect(f"{tag}_lms_before_lock", k_moved is not None, "K moved 1% before locked rose")
+    k = runs.true_k(runner.blocks, ratio)
+    tag = "fast_wide_k_high" if start > 1 else "fast_wide_k_low"
+    log = runner.run(tag, 12000, [runs.k_action(start * k)], {"wide_s": FAST_WIDE_S})
+    locked = first(log["locked"] > 0)
+    checks.expect(f"{tag}_locks", locked is not None and np.all(log["locked"][locked:] > 0),
+                  "never locked" if locked is None else f"locked at {log['time'][locked] * 1e6:.2f} us")
+    until = log["time"].size if locked is None else locked
+    settled = RESET_CYCLES + 10
+    trim_moved = first(log["trim"][settled:until] != log["trim"][settled])
+    k_moved = first(np.abs(log["k"][settled:until] / (start * k) - 1) > 0.01)
+    checks.expect(f"{tag}_trim_before_lock", trim_moved is not None, "trim moved before locked rose")
+    checks.expect(f"{tag}_lms_before_lock", k_moved is not None, "K moved 1% before locked rose")
+    return checks
 
 
 def flattened(blocks, factor):
@@ -133,20 +233,24 @@ def flattened(blocks, factor):
     return blocks
 
 
-def calibration_fails(runner, checks):
+def calibration_fails():
+    runner, checks = RUNNER["runner"], Checks()
     blocks = flattened(Blocks.load(runner.blocks_path), SMALL_KVCO)
     path = runner.folder / "blocks_small_kvco.json"
     blocks.save(path)
-    log = runner.run("cal_fail_small_kvco", 5000,
-                     [{"cycle": 4000, "read": STATUS}], blocks_path=path)
+    log = runner.run("cal_fail_small_kvco", 5000, [{"cycle": 4000, "read": STATUS}], blocks_path=path)
     checks.expect("cal_fail_raised", log["cal_fail"][-1] > 0)
     _, status = read_values(log, STATUS)
     checks.expect("cal_fail_in_status", status.size == 1 and status_fields(status[0])["cal_fail"] == 1)
     checks.expect("cal_fail_never_locked", not log["locked"].any(),
                   f"locked high for {int(log['locked'].sum())} cycles")
+    checks.expect("cal_fail_no_rerun", searches(log) == 1 and not log["lock_lost"].any(),
+                  f"{searches(log)} band searches, lock_lost {int(log['lock_lost'][-1])}")
+    return checks
 
 
-def rate_switch(runner, checks):
+def rate_switch():
+    runner, checks = RUNNER["runner"], Checks()
     blocks = runner.blocks
     k = runs.true_k(blocks, runs.RATE_A_RATIO)
     start_k = 1.1 * k
@@ -163,19 +267,20 @@ def rate_switch(runner, checks):
                                      (second_switch, end, runs.RATE_A_RATIO, "switch_to_a")):
         relock = runs.lock_time(log, ratio, blocks.fref, start_cycle=switch, until=stop)
         checks.expect(f"{tag}_relock", relock <= LOCK_LIMIT_S, f"{relock * 1e6:.2f} us to 100 ppm")
-        flag = first(log["locked"][switch + 2:stop] > 0)
-        flag_s = np.inf if flag is None else seconds_between(log, switch, switch + 2 + flag)
+        flag = first(log["locked"][:stop] > 0, switch + 2)
+        flag_s = np.inf if flag is None else seconds_between(log, switch, flag)
         checks.expect(f"{tag}_lock_flag", flag_s <= LOCK_LIMIT_S, f"{flag_s * 1e6:.2f} us")
         band = runs.band_at_half_supply(blocks, ratio)
         checks.expect(f"{tag}_band", log["band"][stop - 1] == band,
                       f"band {log['band'][stop - 1]:.0f}, ring curve nearest {band}")
         kept = np.mean(log["k"][switch - 200:switch])
-        after = log["k"][switch:stop]
-        drift = 100 * np.abs(after / kept - 1).max()
+        drift = 100 * np.abs(log["k"][switch:stop] / kept - 1).max()
         checks.expect(f"{tag}_k_kept", drift <= K_KEPT_PCT, f"K within {drift:.2f}% of its value before")
+    return checks
 
 
-def refused_writes(runner, checks):
+def refused_writes():
+    runner, checks = RUNNER["runner"], Checks()
     ratio = runs.RATE_A_RATIO
     at = 5000
     actions = [{"cycle": at, "write": [RATE_A, BELOW_RANGE]},
@@ -192,7 +297,7 @@ def refused_writes(runner, checks):
     _, status = read_values(log, STATUS)
     if rate_a.size != 1 or rate_b.size != 1 or status.size != 3:
         checks.expect("refused_reads", False, "register reads missing from the log")
-        return
+        return checks
     flags = [status_fields(word)["write_refused"] for word in status]
     checks.expect("refused_rate_a_kept", rate_a[0] == RATE_A_RESET, f"rate_a reads {rate_a[0]:#x}")
     checks.expect("refused_rate_b_kept", rate_b[0] == RATE_B_RESET, f"rate_b reads {rate_b[0]:#x}")
@@ -201,29 +306,190 @@ def refused_writes(runner, checks):
     error = mean_ppm(log, ratio, runner.blocks.fref, log["time"].size - 1)
     checks.expect("refused_loop_undisturbed", np.all(log["locked"][at:] > 0) and abs(error) <= runs.LOCK_PPM,
                   f"{error:+.1f} ppm at the end")
+    return checks
 
 
-CASES = (lock_at_both_rates, offset_ring, startup_fast_wide, calibration_fails, rate_switch,
-         refused_writes)
+def stepped(blocks, ppm):
+    """The record with every band scaled by 1 + ppm, to find the band search should pick."""
+    for band, freq in blocks.ring.freq.items():
+        blocks.ring.freq[band] = list(np.asarray(freq) * (1 + ppm * 1e-6))
+    return blocks
+
+
+def loss_in_track():
+    """The ring leaves its band in TRACK: one rerun, relocked, lock_lost set, K kept within 2%.
+
+    CTRL is written with today's word before the step, so relock must still be on, and mu is
+    written after the loss, which must leave lock_lost set.
+    """
+    runner, checks = RUNNER["runner"], Checks()
+    blocks, ratio, at = runner.blocks, runs.RATE_A_RATIO, EVENT_CYCLE
+    log = runner.run("loss_in_track", at + 5000, [
+        {"cycle": at - 1000, "write": [CTRL, CTRL_RESET]},
+        {"cycle": at, "plant": {"offset_ppm": RING_STEP_PPM}},
+        {"cycle": at + 40, "write": [MU, 0x41]},
+        {"cycle": at + 4990, "read": STATUS}])
+    lost = first(log["locked"] == 0, at)
+    checks.expect("loss_flag_fell", lost is not None and lost < at + 20,
+                  "locked still high" if lost is None else f"locked fell {lost - at} cycles after the step")
+    checks.expect("loss_one_rerun", searches(log, at) == 1, f"{searches(log, at)} band searches after the step")
+    held = log["k"][at:first(log["state"] == BAND, at) or at + 1]
+    kept = np.mean(log["k"][at - 200:at])
+    checks.expect("loss_k_frozen", held.size > 0 and np.abs(held / kept - 1).max() < 0.005,
+                  f"K within {100 * np.abs(held / kept - 1).max():.2f}% from the step to the rerun")
+    band = runs.band_at_half_supply(stepped(Blocks.load(runner.blocks_path), RING_STEP_PPM), ratio)
+    check_lock(checks, log, stepped(Blocks.load(runner.blocks_path), RING_STEP_PPM), ratio, "loss_relock",
+               start=at, band=band, limit=None)
+    after = np.mean(log["k"][-200:])
+    checks.expect("loss_k_kept", abs(after / kept - 1) * 100 <= K_RELOCK_PCT,
+                  f"K {100 * (after / kept - 1):+.2f}% from its value before the step")
+    _, status = read_values(log, STATUS)
+    checks.expect("loss_status_set", status.size == 1 and status_fields(status[0])["lock_lost"] == 1,
+                  "lock_lost read after relock, with mu written after the loss")
+    return checks
+
+
+def phase_hit():
+    """A 1 ns step of the reference phase in TRACK recovers with no rerun."""
+    runner, checks = RUNNER["runner"], Checks()
+    blocks, ratio, at = runner.blocks, runs.RATE_A_RATIO, EVENT_CYCLE
+    log = runner.run("phase_hit", at + 3000, [{"cycle": at, "plant": {"ref_start": PHASE_HIT_S}}])
+    checks.expect("hit_no_rerun", searches(log, at) == 0 and np.all(log["state"][at:] == TRACK),
+                  f"{searches(log, at)} band searches after the hit")
+    fell = first(log["locked"] == 0, at)
+    back = None if fell is None else first(log["locked"] > 0, fell)
+    detail = "locked never fell" if fell is None else (
+        "locked did not return" if back is None else
+        f"locked fell for {(back - fell) * 4e-3:.2f} us, lock_lost {int(log['lock_lost'][-1])}")
+    checks.expect("hit_relocked", log["locked"][-1] > 0, detail)
+    error = mean_ppm(log, ratio, blocks.fref, log["time"].size - 1)
+    checks.expect("hit_on_frequency", abs(error) <= runs.LOCK_PPM, f"{error:+.1f} ppm at the end")
+    return checks
+
+
+def profile_write(which):
+    """A rewritten profile is searched in full: the active one at once (3.2 to 4.8 GHz into
+    rate_a), the inactive one when it is next selected."""
+    runner, checks = RUNNER["runner"], Checks()
+    blocks = runner.blocks
+    if which == "active":
+        at, ratio, tag = EVENT_CYCLE, runs.RATE_B_RATIO, "active_write"
+        actions = [{"cycle": at, "write": [RATE_A, RATE_B_RESET]}]
+        cycles = at + 3200
+    else:
+        # B searched once and stored, then rewritten while A runs, then selected
+        at, ratio, tag = 13000, 16.3, "inactive_write"
+        actions = [{"cycle": 5000, "write": [CTRL, CTRL_RESET | RATE]},
+                   {"cycle": 9000, "write": [CTRL, CTRL_RESET]},
+                   {"cycle": at - 20, "write": [RATE_B, harness.rate_word(ratio)]},
+                   {"cycle": at, "write": [CTRL, CTRL_RESET | RATE]}]
+        cycles = at + 3200
+    log = runner.run(tag, cycles, actions)
+    check_lock(checks, log, blocks, ratio, tag, start=at)
+    relock = runs.lock_time(log, ratio, blocks.fref, start_cycle=at)
+    checks.expect(f"{tag}_relock", relock <= LOCK_LIMIT_S, f"{relock * 1e6:.2f} us to 100 ppm")
+    return checks
+
+
+def clip_path():
+    """The DTC too short for N = 16.3: the code clips, locked must not stand while it does,
+    and cal_fail follows once mu has stepped down."""
+    runner, checks = RUNNER["runner"], Checks()
+    blocks = Blocks.load(runner.blocks_path)
+    delay = np.asarray(blocks.dtc.delay, float)
+    scale = SHORT_DTC_PS * 1e-12 / (delay[-1] - delay[0])
+    blocks.dtc.delay = list(delay[0] + scale * (delay - delay[0]))
+    path = runner.folder / "blocks_short_dtc.json"
+    blocks.save(path)
+    # K preset to this DTC's own gain, so that the code needs up to 2K/N from the close
+    k = runs.true_k(blocks, CLIP_RATIO)
+    log = runner.run("clip_path", 9000, runs.rate_actions(CLIP_RATIO) + [runs.k_action(k)], blocks_path=path)
+    clipped = np.nonzero(log["code"] >= 1023)[0]
+    checks.expect("clip_reached", clipped.size > 0, f"{clipped.size} cycles with the code at 1,023")
+    # the clip reaches lock detection through a register and a two-flop synchroniser
+    late = clipped[clipped + 6 < log["locked"].size] + 6
+    standing = int(np.sum(log["locked"][late] > 0))
+    checks.expect("clip_no_lock", standing == 0, f"locked high 6 cycles after {standing} clipped codes")
+    checks.expect("clip_cal_fail", log["cal_fail"][-1] > 0, "cal_fail at the end of the run")
+    return checks
+
+
+def rate_write_at(cycle, window):
+    """A rate change written at one cycle of a count window must still end in B's band, locked."""
+    runner, checks = RUNNER["runner"], Checks()
+    ratio = runs.RATE_B_RATIO
+    log = runner.run(f"write_{window}_{cycle}", cycle + 3000, [{"cycle": cycle, "write": [CTRL, CTRL_RESET | RATE]}])
+    band = runs.band_at_half_supply(runner.blocks, ratio)
+    error = mean_ppm(log, ratio, runner.blocks.fref, log["time"].size - 1)
+    ok = log["band"][-1] == band and log["locked"][-1] > 0 and abs(error) <= runs.LOCK_PPM
+    checks.expect(f"write_{window}_{cycle}", ok,
+                  f"band {log['band'][-1]:.0f} of {band}, locked {int(log['locked'][-1])}, {error:+.0f} ppm")
+    return checks
+
+
+def window_cycles(runner):
+    """Cycles of the first band-search window and the first Kvco window of start-up at A."""
+    log = runner.run("window_reference", 1500)
+    band, kvco = first(log["state"] == BAND), first(log["state"] == KVCO)
+    if band is None or kvco is None:
+        raise HarnessError("the reference run never reached band search and the Kvco count")
+    settle = 25
+    return {"band": range(band, band + settle + 64 + 2), "kvco": range(kvco, kvco + settle + 128 + 2)}
+
+
+def _task(item):
+    function, args = item
+    start = time.time()
+    try:
+        checks = function(*args)
+    except (HarnessError, measure.LogError, BlocksError, PlantError) as exc:
+        checks = Checks()
+        checks.expect(function.__name__, False, f"could not run: {exc}")
+    return function.__name__, args, checks, time.time() - start
+
+
+def tasks():
+    items = [(corner_startup, (corner, ratio, f"startup_{corner}_{tag}")) for corner in CORNERS
+              for ratio, tag in ((runs.RATE_A_RATIO, "a"), (runs.RATE_B_RATIO, "b"))]
+    items += [(offset_500ppm, ()), (lock_bound, ("locks",)), (lock_bound, ("never_locks",)),
+              (startup_fast_wide, (1.3,)), (startup_fast_wide, (0.7,)), (calibration_fails, ()),
+              (rate_switch, ()), (refused_writes, ()), (loss_in_track, ()), (phase_hit, ()),
+              (profile_write, ("active",)), (profile_write, ("inactive",)), (clip_path, ())]
+    return items
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
-    checks = Checks()
-    blocks = Blocks.load(RECORD)
-    runner = runs.Runner(blocks, folder)
-    for case in CASES:
-        start = time.time()
-        try:
-            case(runner, checks)
-        except (HarnessError, measure.LogError, BlocksError, PlantError) as exc:
-            checks.expect(case.__name__, False, f"could not run: {exc}")
-        print(f"case {case.__name__}: {time.time() - start:.1f} s", file=sys.stderr)
+    runner = runs.Runner(blocks_of("tt"), folder)
+    for corner in CORNERS:
+        blocks_of(corner).save(runner.folder / f"blocks_{corner}.json")
+    RUNNER["runner"] = runner
+    windows = window_cycles(runner)
+    items = tasks() + [(rate_write_at, (cycle, window)) for window, span in windows.items() for cycle in span]
+
+    failures = 0
+    sweep = {window: [] for window in windows}
+    workers = min(8, os.cpu_count() or 1)
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        for name, args, checks, seconds in pool.map(_task, items):
+            failures += sum(not passed for _, passed, _ in checks.items)
+            if name == "rate_write_at":
+                sweep[args[1]].append((args[0], checks))
+                continue
+            for line in checks.lines():
+                print(line, file=sys.stderr)
+            print(f"case {name}{args}: {seconds:.1f} s", file=sys.stderr)
+    for window, results in sweep.items():
+        missed = [cycle for cycle, checks in results if not all(passed for _, passed, _ in checks.items)]
+        print(f"{'pass' if not missed else 'FAIL'} rate_write_{window}_window: {len(results) - len(missed)} of "
+              f"{len(results)} writes, one a cycle from cycle {results[0][0]}, ended in B's band and locked"
+              + (f"; missed at cycles {missed}" if missed else ""), file=sys.stderr)
 
     from strobe import reset_test
     unknown = reset_test.unknown_outputs(folder / "reset")
 
-    print(f"failures = {checks.failures}")
+    print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 
 

@@ -478,8 +478,8 @@ Logic flow
 The logic goes through the kit's stock OpenROAD flow for ASAP7 by ``make flow`` (the flow bench
 in CI), with timing at the slow and fast Liberty corners and a 5% derate. The clocks, port
 budgets and crossings of its SDC are described in ``doc/loop_logic.rst``. On the RTL of this
-release ``make flow`` gave 0 route violations, a worst setup slack of 111 ps (slow corner) and a
-worst hold slack of 14 ps (fast corner) on the routed logic's extracted parasitics, in 1,551 µm²
+release ``make flow`` gave 0 route violations, a worst setup slack of 78 ps (slow corner) and a
+worst hold slack of 16 ps (fast corner) on the routed logic's extracted parasitics, in 1,783 µm²
 of standard cells. The flow's first run found the DTC code 1.22 ns late at the slow corner, and
 the code is now registered (``doc/failures/rtl-dtc-code-timing.rst``). The logic's power is not
 yet estimated and is not part of the power row.
@@ -487,7 +487,7 @@ yet estimated and is not part of the power row.
 Faults
 ------
 
-Four planted faults come with the parts they test (``doc/faults.rst``): the lock window cut to 76
+Four planted faults come with the parts they test (``doc/faults.rst``): the lock window cut to 110
 cycles (logic bench), the filter's R1 drawn at half its value (phase margin in the model), bit 3
 of the ring's band bank at bit 4's capacitor (band overlap) and the wire load written ten times
 too large (divider moduli).

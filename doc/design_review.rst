@@ -4,8 +4,13 @@ Design review
 The plan was reviewed before design work by readers who had no part in it and who got only the
 requirements and the plan. They worked concrete cases through it by hand and reported each fault
 with its failing case. A second reading of the plan and the specification added cases C1 to C5, and a review of the
-first whole loop, from the figures of its sign-off run, added L1 to L5. The table keeps each
-fault, its severity, the fix and the run or test that covers it.
+first whole loop, from the figures of its sign-off run, added L1 to L5. A review of the logic, the
+model and the corners (at 9c48f16) added V1 to V21; the rows below carry those of the logic (V1,
+V2, V3, V5 for the detector, V13, V14 and V17 to V21), and the model's and the benches' V rows
+are still to come. The table keeps each fault, its severity, the fix and the run or test that
+covers it. For the V rows, "before" is the logic bench's new case run on the RTL of ffe20aa
+(the logic as reviewed, with the code registered for timing) and "after" the same case on this
+RTL, both ``python3 -m benches.logic``.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +205,96 @@ fault, its severity, the fix and the run or test that covers it.
        with a cap of 100 cycles; the bench prints the cycles run and the criterion's figures.
      - Loop bench at every corner (settle_cycles, settled, settle_spread_ps, settle_drift_ps):
        93 cycles, settled, 1.43 ps rms and 1.46 ps drift at tt; 89 cycles, settled, 0.79 and 0.61 ps at ff; at ss the run reached its 100-cycle cap with 1.14 ps rms and 2.13 ps drift but means 3 ps or more apart, so it is printed as not settled (settled = 0) and lock_ppm (23.2) is taken over its last window.
+   * - V1
+     - Loss of lock gets no response: with the ring stepped 25% slow in TRACK, locked falls, the
+       sequencer stays in TRACK, and trim and LMS adapt on a loop that has let go.
+     - high
+     - ``lock_monitor``: a sticky lock_lost status bit, trim and LMS held after a held lock is
+       lost, and a rerun from the stored band when the loss persists, under ctrl.relock_off.
+     - Logic bench ``loss_in_track``. Before: no rerun, the loop never relocks, lock_lost does not
+       exist. After: one rerun, relocked in band 8 (the slowed ring's), flag 9.77 µs after the
+       step, K +0.04% from its value before, lock_lost set.
+   * - V2
+     - A write to the active rate profile changes N live with no band search.
+     - high
+     - An accepted write to the active profile starts the rate-change sequence
+       (doc/loop_logic.rst says why it is not refused).
+     - Logic bench ``active_write`` (19.2 into rate_a while it runs at 12.8). Before: band 14
+       kept, never locked. After: band 6, flag 8.96 µs after the write, 5.14 µs to 100 ppm.
+   * - V3
+     - Band search can take a count left over from the window before a rate change.
+     - high
+     - band_search and kvco_cal raise the count window's start in the cycle in which they begin
+       to wait, and a start aborts the window in flight and clears done.
+     - Logic bench ``rate_write_band_window`` and ``rate_write_kvco_window``, a rate write at
+       every cycle of each window. Before: 90 of 91 in the band window (the write at cycle 221
+       ended in the wrong band), 155 of 155 in the Kvco window. After: 91 of 91 and 155 of 155.
+   * - V5 (detector)
+     - The lock bound follows the wide threshold: with ss's 210 ps, 768 cycles bound the error
+       only to 137 ppm.
+     - high
+     - LOCK_CYCLES = 1,100, sized for a crossing of ±220 ps (ss's 210 ps and its 10 ps of
+       resolution). The model's own use of each corner's PFD timing stays with the model's V5.
+     - Logic bench ``lock_bound`` at ss's threshold and overlap, div set at the side of the
+       window from which the drift crosses all of it. Before: 110 ppm locked for 212 cycles.
+       After: 110 ppm never locks, 90 ppm locks. ``tests/test_control_logic.py`` does the same
+       on lock_detect alone with a tri-state PFD model.
+   * - V13
+     - locked is claimed while the DTC code clips.
+     - medium
+     - A clipped code, stretched over four div edges and synchronised, resets the lock count
+       and drops locked; cal_fail keeps its persistence rule.
+     - Logic bench ``clip_path`` (DTC range cut to 434 ps, N = 16.3). Before: locked high six
+       cycles after 84 clipped codes. After: never, and cal_fail raised.
+       ``tests/test_control_logic.py``: one clipped cycle drops lock and restarts the count.
+   * - V14
+     - Cases that a user would expect are missing from the logic bench, and the lock flag's own
+       time is never held to 10 µs.
+     - medium
+     - The cases of V1 to V21 below and in doc/logic_bench.rst, each self-checking, with the flag
+       held to 10 µs in every start-up and rate-change case.
+     - Logic bench: 19 cases and 246 sweep runs; 15 failed checks before, 0 after.
+   * - V17
+     - A LOCK_CYCLES sized for the widest threshold puts the lock flag past 10 µs.
+     - high
+     - The Kvco counts are 128 cycles instead of 256 (258 cycles saved) and K is preset from the
+       band, so acquisition is tens of cycles; the Start-up budget in doc/loop_logic.rst.
+     - Logic bench ``corner_startup`` with each corner's record and PFD: flag at 9.31 and
+       9.51 µs (tt), 9.31 and 8.56 µs (ss), 9.49 and 9.46 µs (ff) at N = 12.8 and 19.2.
+   * - V18
+     - At ff, start-up from K_RESET leaves a residual at the wide threshold, so the flag waits
+       for LMS and misses 10 µs.
+     - high
+     - ``k_estimate``: K preset from the band that search found at N, fitted to the DTC's gain at
+       tt, ss and ff within 3.3%; k_init, once written, replaces it.
+     - Logic bench ``startup_ff_a``. Before: flag 12.52 µs, preset 36% low. After: 9.49 µs,
+       preset +0.1%; every corner's preset within 2.3%. At the crossings the preset is worked
+       from the crossing table only (about ±22% with the passives against the transistors), not
+       run, and stays in the crossings row of signoff/pending.
+   * - V19
+     - A loss-of-lock rule armed before lock fires at every close, and one judged on locked
+       reruns forever or turns a phase hit into a rerun.
+     - high
+     - Armed once locked has risen in the sequence, disarmed outside CLOSE and TRACK and while
+       cal_fail or band_fail holds; a rerun only when wide or slips are still arriving 256 cycles
+       into an episode that no 32 quiet cycles have ended.
+     - Logic bench ``phase_hit`` (1 ns at cycle 5,000): no rerun, locked back after 4.58 µs.
+       Every start-up case: one band search and lock_lost never set. ``cal_fail_small_kvco``: no
+       rerun.
+   * - V20
+     - A profile written keeps its stale stored band, so its next search walks one band a count.
+     - high
+     - An accepted write to a profile drops its stored band.
+     - Logic bench ``active_write`` (above) and ``inactive_write`` (rate_b rewritten to 16.3
+       after B was searched, then selected): band 9, flag 7.89 µs. Before, the inactive case also
+       passed (8.35 µs), since the walk there is three bands.
+   * - V21
+     - A sticky bit cleared by any write is lost to unrelated writes, and a relock enable that
+       resets to 1 is cleared by today's CTRL words.
+     - medium
+     - lock_lost is cleared only by a write of 1 to its bit, and a set wins in the same cycle;
+       relock sits under ctrl.relock_off, which resets to 0.
+     - ``tests/test_control_logic.py`` (regs: mu and a write of 0 leave the bit set, 1 clears it,
+       a loss in the cycle of the clear leaves it set, CTRL written as today leaves relock on).
+       Logic bench ``loss_in_track``: CTRL written before the step, mu after the loss, the rerun
+       happens and lock_lost reads 1.

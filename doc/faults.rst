@@ -20,11 +20,11 @@ drawn on ASAP7.
      - Clean
      - With the fault
    * - ``lock_window_short``
-     - ``LOCK_CYCLES`` is 76 instead of 768, so lock is declared with the ring up to about
-       990 ppm off
+     - ``LOCK_CYCLES`` is 110 instead of 1,100, so lock is declared with the ring up to about
+       680 ppm off at tt's threshold
      - logic_bench
      - 0 failures
-     - 5 failures
+     - 15 failures
    * - ``filter_resistor_half``
      - the filter's R1 is drawn at 2k instead of 4k in ``cells/lf.sch``
      - phase_margin
@@ -54,7 +54,8 @@ with the fault come from one bench at one corner on a patched copy, after ``make
    * - Fault
      - Run
    * - ``lock_window_short``
-     - logic bench at tt in the faults check of ``signoff run --only faults``
+     - ``python3 -m benches.logic`` on a copy of the tree with the patch applied (the faults
+       check of ``signoff run`` runs the same bench)
    * - ``filter_resistor_half``
      - ``signoff sim signoff/vista_strobe.toml model --corner tt``
    * - ``band_bit3_capacitor``
@@ -66,9 +67,12 @@ with the fault come from one bench at one corner on a patched copy, after ``make
 How each one shows
 ------------------
 
-With the short lock window, locked rises with the ring 3,803 ppm off at rate A and 1,901 ppm off
-at rate B, it is high for 92 cycles in the case that holds the ring 500 ppm off, and in both
-start-up cases with K 30% off it rises before trim has moved. That makes five failed checks.
+With the short lock window, locked rises with the ring 560 to 3,020 ppm off in all six start-up
+cases at tt, ss and ff and in the relocks after a loss and after both profile writes, it is
+high for 50 cycles in the case that holds the ring 500 ppm off and for 1,163 cycles at 110 ppm
+at ss's threshold, and in both start-up cases with K 30% off it rises before trim has moved. An
+early lock also arms the loss-of-lock monitor, whose hold and rerun then disturb the two held
+rings. That makes 15 failed checks.
 
 With R1 halved the zero moves from 1.1 to 2.2 MHz while the bandwidth falls towards it, and the
 phase margin drops below 50° at tt and ff. At ss the margin holds but the bandwidth falls just

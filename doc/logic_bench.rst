@@ -10,13 +10,14 @@ back to the plant: code, trim and p after every div edge, band, icp and pre afte
 reference edge. The divider takes p one cycle late, so two moduli are queued from reset.
 
 sense is driven at each refd edge with the value the plant's sense flip-flop samples there.
-wide is set when the plant reports UP or DN alone for 150 ps and is held until the logic raises
-wide_clear, as the PFD does. A setting from the reference domain reaches the plant up to one
+wide is set when the plant reports UP or DN alone for its wide threshold (150 ps unless a case
+gives its corner's) and is held until the logic raises wide_clear, as the PFD does. A setting from the reference domain reaches the plant up to one
 div period late. Band search and the Kvco counts settle for 100 ns before they count, so they
 do not see it.
 
 Every run writes a log with one row a reference cycle (time, ring frequency, vctrl, phase
-error, code, K, trim, band, icp, locked, cal_fail, band_fail, status) and every div edge with
+error, code, K, trim, band, icp, locked, cal_fail, band_fail, status, and from inside the
+logic the sequencer state, lock_lost and the hold of trim and LMS) and every div edge with
 its modulus. Lock is judged on the ring frequency averaged over 128 divider cycles, because a
 correction of a few ps moves the ring by hundreds of ppm within one cycle through the filter's
 resistor. The spur is taken from the output phase at each div edge against an ideal clock at
@@ -27,44 +28,79 @@ A run of 20,000 reference cycles takes about 9 s of one core.
 Logic bench
 -----------
 
-``python3 -m benches.logic`` runs the cases below on ``tests/cases/blocks_tt.json`` and prints
-``failures`` (checks that failed, each named on stderr) and ``unknown_outputs`` (the Icarus
-reset test). Writes wait eight cycles after rst_n, since the registers leave reset two
-reference edges after it.
+``python3 -m benches.logic`` runs the cases below and prints ``failures`` (checks that failed,
+each named on stderr, a sweep run counting as one check) and ``unknown_outputs`` (the Icarus
+reset test). The runs go to one worker process each, up to eight at a time, and share one Icarus
+build. Each corner's case uses that corner's block record (``tests/cases/blocks_tt.json``,
+``blocks_ss.json``, ``blocks_ff.json``) and that corner's PFD: a wide threshold of 150, 210 and
+90 ps and a reset overlap of 86, 122 and 63 ps at tt, ss and ff (pfd bench, ``wide_threshold_ps``
+and ``min_pulse_ps``; the ss and ff figures from ``signoff sim signoff/vista_strobe.toml pfd
+--corner ss`` and ``--corner ff``, where the ff run stopped on a time step in its third
+transient after printing them). The other cases run on the tt record with tt's PFD. Writes wait
+eight cycles after rst_n, since the registers leave reset two reference edges after it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 48 30
+   :widths: 20 44 36
 
    * - Case
      - Checks
-     - Result at tt
-   * - lock at rate A and B
-     - band is the ring curve's nearest at vdd/2, locked within 10 µs of reset and held, ring
-       within 100 ppm when locked rises, no cal_fail or band_fail
-     - bands 15 and 5 as expected; locked at 15.2 and 13.9 µs, so both flag checks fail
+     - Result
+   * - start-up at tt, ss and ff, N = 12.8 and 19.2 (V14, V17, V18)
+     - no K written, so the loop closes on the preset from the band; band is the ring curve's
+       nearest at vdd/2, locked within 10 µs of reset and held, ring within 100 ppm and vctrl
+       inside 0.15 to 0.50 V when locked rises, no cal_fail or band_fail, one band search and
+       lock_lost never set; the preset within 10% of the record's gain
+     - flag at 9.31, 9.51 µs (tt), 9.31, 8.56 µs (ss), 9.49, 9.46 µs (ff); preset −2.3 to +2.1%
    * - ring 500 ppm off
-     - vctrl held from the moment the loop closes, K at the DTC's gain; locked never rises
-     - never locked (ring 498 ppm off)
-   * - K 30% high and low, wide at 96 ps
+     - vctrl held from the close, K at the DTC's gain; locked never rises
+     - never locked
+   * - lock bound at ss's threshold (V5)
+     - ring held 90 and 110 ppm fast with ss's PFD, div moved 205 ps late once the MASH's error is
+       cancelled so that the drift crosses the whole window; 90 ppm must lock, 110 ppm never
+     - 90 ppm locked for 135 cycles, 110 ppm never
+   * - K 30% high and low, wide at 90 ps
      - trim and K move before locked rises, and lock is reached
-     - locked at 9.0 and 12.2 µs
+     - locked at about 9.6 µs
    * - Kvco a twentieth
-     - cal_fail raised and in status, locked never rises
+     - cal_fail raised and in status, locked never rises, no rerun and lock_lost clear
      - as expected
    * - rate switch A to B and back
      - relock to 100 ppm and locked within 10 µs, band as expected, K within 1% of its value
        before the switch
-     - 5.8 and 4.3 µs to 100 ppm, K within 0.6%
+     - 5.21 and 4.02 µs to 100 ppm, flag at 9.01 and 7.70 µs
    * - refused writes
      - N just below 12.8 and just above 19.2 leave rate_a and rate_b as they were and set
        write_refused, an accepted write clears it, and the loop stays locked
      - as expected
+   * - loss of lock in TRACK (V1, V19, V21)
+     - CTRL written with today's word, then the ring stepped 25% slow at cycle 5,000, mu written
+       after the loss; locked falls, K held until the rerun, exactly one rerun, relocked in the
+       band nearest the slowed ring, K within 2% of its value before, lock_lost read set
+     - one rerun, band 8, flag 9.77 µs after the step, K +0.04%
+   * - reference phase hit in TRACK (V19)
+     - 1 ns step of the reference at cycle 5,000; no rerun, locked again and on frequency
+     - locked fell for 4.58 µs, no rerun
+   * - write to the active profile (V2, V20)
+     - 19.2 written into rate_a while it runs at 12.8; full search, band and flag within 10 µs
+     - band 6, flag 8.96 µs, 5.14 µs to 100 ppm
+   * - write to the inactive profile (V20)
+     - B searched and stored, rate_b rewritten to 16.3 while A runs, then selected; full search,
+       band and flag within 10 µs
+     - band 9, flag 7.89 µs
+   * - clipped code (V13)
+     - the DTC's delays scaled to a 434 ps range and K set to its gain, N = 16.3, so the code
+       needs more than 1,023; locked low 6 cycles after every clipped code, cal_fail raised
+     - 284 clipped cycles, locked never high after one, cal_fail raised
+   * - rate write during a count (V3)
+     - a write of ctrl.rate = 1 at each cycle of the first band-search window (91 cycles) and of
+       the first Kvco window (155 cycles) of start-up at A, each a run of its own; each must end
+       in B's band, locked and within 100 ppm
+     - 91 of 91 and 155 of 155
 
-The wide threshold of 96 ps is 150 ps scaled by rscale·cscale at ff, since the PFD's wide delay
-is an RC. The lock-flag misses come from K_RESET (see
-``doc/failures/logic-k-reset-lock-time.rst``). With k_init written to the DTC's gain, the same
-runs assert locked at 8.9 and 8.6 µs.
+The runs take about 11 minutes of one core, 1.6 minutes on eight. The figures are from the
+bench's run on this RTL; doc/design_review.rst gives for each V row what the same cases gave on
+the RTL before these repairs.
 
 Model rows
 ----------

@@ -152,12 +152,18 @@ Control logic
    * - kvco_cal
      - counts at 0.3 and 0.65 vdd, sets icp, raises cal_fail when icp cannot reach
    * - lock_detect
-     - samples and clears the PFD's held wide, counts clean cycles, flags slips
+     - samples and clears the PFD's held wide, counts clean cycles, flags slips and clipped codes
+   * - lock_monitor
+     - loss of lock: arms once locked has risen, freezes trim and LMS after a loss, reruns the
+       sequence when the loss persists
+   * - k_estimate
+     - the K preset from the band that search found at N
    * - regs
      - register map and round(2^21/N) of the active profile
    * - count_window
-     - a settling wait, then a div edge count over 64 or 256 cycles, shared by band search and
-       kvco_cal since they never run together, with a flag over the middle half of the count
+     - a settling wait, then a div edge count over 64, 128 or 256 cycles, shared by band search
+       and kvco_cal since they never run together, with a flag over the middle half of the
+       count; a start aborts the window in flight
    * - divider
      - serial divider for round(544/Δ) and 1/N
    * - div_counter, bus_sync, synchroniser, reset_sync
@@ -196,14 +202,14 @@ back in status[20:18].
      - 2
      - off
      - off
-     - five counts of about 90 cycles, and one of 284 cycles when the pair is close, 748
-       cycles at both rates in the testbench (3.0 µs), 473 cycles from a stored band
+     - five counts of about 90 cycles, and one of 281 cycles when the pair is close, 742
+       cycles at both rates on the tt record (3.0 µs), fewer from a stored band near the target
    * - KVCO
      - 3
      - 1, then 3
      - off
      - off
-     - two windows of 25 + 256 cycles and the division, 587 cycles (2.35 µs)
+     - two windows of 25 + 128 cycles and the division, 329 cycles (1.3 µs)
    * - CLOSE
      - 4
      - 0
@@ -215,25 +221,169 @@ back in status[20:18].
      - 0
      - on
      - on
-     - until a rate change or ``ctrl.enable`` falls
+     - until a rate change, a write to the active profile, a rerun after a lost lock, or
+       ``ctrl.enable`` falls
 
-Lock detection runs in CLOSE and TRACK, so the flag can rise 768 cycles after the loop closes at
-the earliest. In the sequence testbench the loop closes 1,463 cycles (5.9 µs) after reset and the
-flag rises at 2,234 cycles (8.9 µs). The lock time of the specification is taken from the model's
-frequency, not from this flag.
+Lock detection runs in CLOSE and TRACK, so the flag can rise LOCK_CYCLES (1,100) cycles after the
+loop closes at the earliest. The lock time of the specification is taken from the model's
+frequency, not from this flag, but a user waits for the flag, so the sequence is budgeted to
+raise it within 10 µs of reset at every corner.
+
+Start-up budget
+^^^^^^^^^^^^^^^
+
+The figures are cycles of the 250 MHz reference from the logic bench (``python3 -m
+benches.logic``, the RTL closed around the model on the block records of tt, ss and ff, each
+with its own PFD threshold and reset overlap), starting at reset. Acquisition is the time from
+the close to the first of the 1,100 clean cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Step
+     - tt, 12.8
+     - tt, 19.2
+     - ss, 12.8
+     - ss, 19.2
+     - ff, 12.8
+     - ff, 19.2
+   * - reset synchronisers and IDLE
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
+   * - BIAS
+     - 125
+     - 125
+     - 125
+     - 125
+     - 125
+     - 125
+   * - BAND (full search)
+     - 742
+     - 742
+     - 742
+     - 550
+     - 742
+     - 742
+   * - KVCO
+     - 329
+     - 329
+     - 329
+     - 329
+     - 329
+     - 329
+   * - acquisition
+     - 28
+     - 79
+     - 29
+     - 33
+     - 73
+     - 67
+   * - lock count
+     - 1,100
+     - 1,100
+     - 1,100
+     - 1,100
+     - 1,100
+     - 1,100
+   * - flag from reset
+     - 9.31 µs
+     - 9.51 µs
+     - 9.31 µs
+     - 8.56 µs
+     - 9.49 µs
+     - 9.46 µs
+
+The widest threshold is ss's 210 ps, and with it the lock count alone takes 4.4 µs. Two changes
+made room for it: the Kvco counts are 128 cycles, not 256 (258 cycles saved, and the bandwidth
+still known to about 6% at 4.8 GHz), and K is preset from the band found, so that at ff and ss
+the loop closes with the DTC's error already cancelled and acquisition is tens of cycles. With K
+at the typical gain (K_RESET, 36% below ff's gain and 69% above ss's) the residual error at ff
+is near the 90 ps threshold, and the flag waited for LMS (V18 of the design review).
+
+K preset
+^^^^^^^^
+
+The ring and the DTC are chains of the same kit inverters, so the DTC's gain follows the ring's
+speed, and band search measures that speed: it picks the band whose curve brings the ring to
+N·fref at vdd/2, so N·fref/F(band), with F the typical ring's frequency of that band, is the
+ring's speed against typical. 1/F(band) is close to a straight line in the band, and the DTC's
+gain over the codes in use follows the speed s as K = Kt·(1 − g + g·s) with g about 1.19 at ss
+and ff. Together these give ``k_estimate``:
+
+.. math::
+
+   K = K_{BASE} + N \cdot (K_{PER\_N} + K_{PER\_N\_BAND} \cdot band)/256
+
+with K_BASE = −431, K_PER_N = 24,914 and K_PER_N_BAND = 2,104, fitted by least squares to the
+gain over the codes in use against the nearest band at vdd/2 for N = 12.8, 14, 16.3, 18 and 19.2
+on the block records of tt, ss and ff (``tests/cases/blocks_*.json``). The fit holds every point
+within 3.3%. The logic bench's start-up cases print the preset against each record's gain: −2.3
+and +2.1% at tt, −0.9 and −1.2% at ss, +0.1 and −1.2% at ff.
+
+The estimate is the preset until software writes ``k_init``, after which the written value is.
+Once LMS has run, the preset is the last K read back, as before, since K (the reference period
+in DTC steps) does not depend on N. The passives are not in the estimate: the DTC's capacitors
+follow cscale and the ring's do not, so at the crossings of the passives against the transistors
+the estimate is off by more. From the crossing runs of the dtc and vco benches
+(``doc/tables/crossings.rst``), taking the ring's speed from its top frequency and the DTC's gain
+from its range, the estimate is about 22% low at ff with passives +20%, 22% high at ss with
+passives −20%, and within 6% at slow-cold and fast-hot, inside the ±30% from which LMS is shown
+to converge. This is worked from the table, not run: the logic has not been run on records of
+the crossings.
+
+Trim, LMS and the sequence after lock
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The pump trim and LMS start when TRACK begins whatever the lock flag says, because with K 30% off
 at the fast corner the uncancelled error can hold wide high on every cycle, and lock would wait
-for LMS while LMS waited for lock. ``loop_logic`` still holds LMS until the trim has
-settled.
+for LMS while LMS waited for lock. ``loop_logic`` still holds LMS until the trim has settled.
+They stop only after a held lock is lost (below).
 
 A change of ``ctrl.rate`` in BAND or later goes back to BAND for the new profile. Band search
 starts from the band stored for that profile if it has one, and otherwise searches in full.
 While LMS is off ``dtc_lms`` loads its preset, so once TRACK has run the preset handed to
-``loop_logic`` is the last K read back from the div domain instead of ``k_init``. K therefore
-survives the rerun. A write to ``k_init``, or ``ctrl.enable`` going low, makes the register the
-preset again. A failed calibration does not stop the sequence, but cal_fail is held and keeps
-``locked`` low until reset.
+``loop_logic`` is the last K read back from the div domain. K therefore survives the rerun. A
+write to ``k_init``, or ``ctrl.enable`` going low, ends that. A failed calibration does not stop
+the sequence, but cal_fail is held and keeps ``locked`` low until reset.
+
+An accepted write to the active profile (``rate_a`` while ctrl.rate is 0, ``rate_b`` while it
+is 1) starts the same rate-change sequence at once, from BAND or later. It is not refused: a user
+retunes a running synthesiser with one write, as with a switch of profile, and the relock costs
+the same (the logic bench's ``active_write`` case writes 4.8 GHz into the running 3.2 GHz
+profile and has the flag 8.96 µs after the write). Refusing would make software write the other
+profile and switch, and poll a status bit to learn that a write had been ignored. A write in
+IDLE or BIAS needs no restart, since the search has not begun. Any accepted write to a profile
+drops that profile's stored band, so its next search is a full binary search and not a walk of
+one band a count from a band stored for another N.
+
+Loss of lock
+^^^^^^^^^^^^
+
+``lock_monitor`` arms once locked has risen in the current sequence. It is disarmed whenever the
+sequence is outside CLOSE and TRACK (so at every start and rerun) and while cal_fail or band_fail
+is held, so the wide cycles and slips of a loop that has just closed, after div ran free through
+band search and the Kvco count, are never taken for a loss. When an armed lock falls:
+
+- ``status.lock_lost`` is set. It is sticky: only a write of 1 to its bit clears it, and a loss
+  in the same cycle as the clear leaves it set, so no other register write can lose it.
+- Trim and LMS hold their values (``hold``, through the enable synchroniser to ``loop_logic``)
+  until locked rises again, so they do not adapt on a loop that has let go. The DTC code goes on
+  following φ with the held K.
+- A cycle with wide or a slip is evidence. Evidence that stops for QUIET_CYCLES (32) cycles in a
+  row ends an episode: the loop has pulled back in, as after a phase hit, and the flag returns
+  after its 1,100 clean cycles with no rerun. Evidence still arriving RECOVERY_CYCLES (256
+  cycles, about seven R·C1 of the filter) after its episode began means the loop cannot pull in
+  (the ring has left its band), and the sequence reruns from band search, starting from the
+  band stored for the profile, with K kept.
+
+The rerun is on unless ``ctrl.relock_off`` (bit 4) is 1. It resets to 0, so the CTRL words that
+software writes today, with bit 4 clear, leave it on. With relock off, trim and LMS stay held
+until the lock returns or software restarts the sequence.
 
 Band search
 ~~~~~~~~~~~
@@ -277,50 +427,64 @@ the tuning margin that each band has beyond its step.
 Kvco and pump current
 ~~~~~~~~~~~~~~~~~~~~~
 
-kvco_cal counts 256 cycles at pre = 1 (0.3 vdd) and at pre = 3 (0.65 vdd), each after the
+kvco_cal counts 128 cycles at pre = 1 (0.3 vdd) and at pre = 3 (0.65 vdd), each after the
 settling wait. With the divider at nint the difference Δ gives
 
 .. math::
 
-   K_{vco} = \frac{\Delta \cdot n_{int} \cdot f_{ref}}{256 \cdot 0.35\,v_{dd}}
+   K_{vco} = \frac{\Delta \cdot n_{int} \cdot f_{ref}}{128 \cdot 0.35\,v_{dd}}
 
 and the crossover is fc = Icp·R·Kvco/(2πN)·(b−1)/b with Icp = Iu·(8 + icp) and b = 1 + C1/C2.
 Taking nint = N, the pump code for fc = 4 MHz is
 
 .. math::
 
-   8 + icp = \frac{2\pi f_c \cdot 256 \cdot 0.35\,v_{dd} \cdot b}{I_u R \, f_{ref} (b-1)}
+   8 + icp = \frac{2\pi f_c \cdot 128 \cdot 0.35\,v_{dd} \cdot b}{I_u R \, f_{ref} (b-1)}
              \cdot \frac{1}{\Delta} = \frac{\mathrm{CAL\_NUMERATOR}}{\Delta}
 
 With Iu = 3.125 µA, R = 4 kΩ, C1 = 36 pF, C2 = 2.8 pF (b = 13.86), fref = 250 MHz,
-vdd = 0.7 V and the 256-cycle window this is 2π·4 MHz·256·0.245 V·13.86 / (12.5 mV·250 MHz·12.86) = 543.6, so
-CAL_NUMERATOR = 544. At the plan's Δ of about 33 counts, 8 + icp = 16 (icp = 8). The logic
-computes round(544/Δ) as floor((1088 + Δ)/(2Δ)) with the serial divider.
+vdd = 0.7 V and the 128-cycle window this is 2π·4 MHz·128·0.245 V·13.86 / (12.5 mV·250 MHz·12.86) = 271.8, so
+CAL_NUMERATOR = 272. At the plan's Δ of about 16 counts, 8 + icp = 17. The logic computes
+round(272/Δ) as floor((544 + Δ)/(2Δ)) with the serial divider.
 
 Note that nint/N is 0.94 at N = 12.8, so the bandwidth set this way sits up to 6% below 4 MHz
-there and within 1% at N = 19.2. A count of 33 is known to ±1 count (3%), and icp moves Icp in
-steps of 4 to 12%.
+there and within 1% at N = 19.2. A count of 16 is known to ±1 count (6%), and icp moves Icp in
+steps of 4 to 12%, well inside the bandwidth row's 2.5 to 6 MHz. The counts were 256 cycles until
+the lock flag's budget needed the time (Start-up budget above).
 
-When round(544/Δ) is below 8 or above 23, or Δ is not positive, icp is clipped to 0 or 15 and
-cal_fail is raised. A cal_fail from ``dtc_lms`` (the code still clips after μ stepped down) is
-synchronised and held the same way.
+An icp outside 0 to 15 is clipped, and the bandwidth is then 4 MHz·(8 + icp)/round(272/Δ).
+cal_fail is raised when that leaves the specification's 2.5 to 6 MHz, that is when round(272/Δ)
+is below 6 or above 36, or when Δ is not positive. At ss and N = 19.2 the ring's gain in band 0
+asks for 8 + icp of about 23, so a count one low asks for 24 and is clipped to 23 at a bandwidth
+4% low; the earlier rule, cal_fail whenever icp clipped, failed that start-up
+(``doc/failures/logic-kvco-clip-at-ss.rst``). A cal_fail from ``dtc_lms`` (the code still clips
+after μ stepped down) is synchronised and held the same way.
 
 Lock detection and wide
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The PFD sets ``wide`` when UP or DN outlasts about 150 ps and holds it. lock_detect samples it on
-the falling edge of ref_clk, half a period after the PFD decision, when a locked PFD is idle. If it
-was high, ``wide_clear`` goes high at that falling edge and low at the next rising edge. The clear
-is the XOR of a flip-flop that toggles on the falling edge and a copy of it taken on the rising
-edge, so it has no glitch.
+The PFD sets ``wide`` when UP or DN outlasts its threshold W and holds it. W is an RC of the
+passives: the pfd bench gives 150, 210 and 90 ps at tt, ss and ff (``wide_threshold_ps``, known to
+10 ps). lock_detect samples wide on the falling edge of ref_clk, half a period after the PFD
+decision, when a locked PFD is idle. If it was high, ``wide_clear`` goes high at that falling edge
+and low at the next rising edge. The clear is the XOR of a flip-flop that toggles on the falling
+edge and a copy of it taken on the rising edge, so it has no glitch.
 
-Lock is declared after LOCK_CYCLES consecutive reference cycles with wide low and exactly one div
-edge each. A ring off by δ moves the edges 4 ns·δ a cycle, and it can stay inside the ±150 ps
-window for 768 cycles only when 2·150 ps/(768·4 ns) ≥ δ, so 768 cycles bound δ to 98 ppm. Lock is
-lost after WIDE_RUN (4) cycles of wide in a row or on one cycle slip. The div edges of each
-reference cycle come from the Gray count below, which in lock gives exactly one because the div
-edge falls within the DTC range (under 1 ns) of the rising reference edge, far from the falling
-edge at which the count is sampled.
+Lock is declared after LOCK_CYCLES (1,100) consecutive reference cycles with wide low, exactly one
+div edge each and no clipped DTC code. A ring off by δ moves the edges 4 ns·δ a cycle, and on its
+first pass it can cross the whole window from −W to +W, so the count bounds δ to
+2W/(LOCK_CYCLES·4 ns) = 100 ppm at W = 220 ps, ss's threshold with its 10 ps of resolution. After
+the first pass the tri-state PFD pairs the drifting edges so that the window runs only from the
+reset overlap on one side to W on the other, and a ring near the bound no longer locks at all.
+Lock is lost after WIDE_RUN (4) cycles of wide in a row, on one cycle slip, or on a clipped code.
+
+A clipped code reaches the reference domain from ``dtc_lms`` held for four div edges and through
+a two-flop synchroniser, so locked falls four to six reference cycles after it and cannot rise
+while the code clips. cal_fail keeps its own rule: the code still clips once μ has stepped down.
+
+The div edges of each reference cycle come from the Gray count below, which in lock gives exactly
+one because the div edge falls within the DTC range (under 1 ns) of the rising reference edge,
+far from the falling edge at which the count is sampled.
 
 Registers
 ~~~~~~~~~
@@ -338,8 +502,9 @@ Words are 32 bits in the reference domain, and ``reg_rdata`` is a combinational 
      - Reset
    * - 0
      - ctrl
-     - [0] enable, [1] rate (0 profile A, 1 profile B), [2] lms_en, [3] trim_en
-     - enable 1, rate 0, lms_en 1, trim_en 1
+     - [0] enable, [1] rate (0 profile A, 1 profile B), [2] lms_en, [3] trim_en,
+       [4] relock_off (1: no rerun after a lost lock)
+     - enable 1, rate 0, lms_en 1, trim_en 1, relock_off 0
    * - 1
      - rate_a
      - [24:20] nint, [19:0] frac, N = nint + frac/2^20
@@ -354,13 +519,15 @@ Words are 32 bits in the reference domain, and ``reg_rdata`` is a combinational 
      - 1, 4
    * - 4
      - k_init
-     - [29:0] K preset, Q14.16 DTC steps per reference period
-     - 5,000·2^16
+     - [29:0] K preset, Q14.16 DTC steps per reference period; once written it replaces the
+       estimate from the band until reset
+     - 2,470·2^16 (not the preset until written)
    * - 8
-     - status (read only)
+     - status
      - [0] locked, [1] cal_fail, [2] band_fail, [3] write_refused, [8:4] band, [12:9] icp,
-       [17:13] trim, [20:18] sequencer state
-     -
+       [17:13] trim, [20:18] sequencer state, [21] lock_lost (sticky, write 1 to clear); the
+       other bits are read only
+     - lock_lost 0
    * - 9
      - k (read only)
      - [29:0] K
@@ -368,7 +535,8 @@ Words are 32 bits in the reference domain, and ``reg_rdata`` is a combinational 
 
 A rate word with N outside 12.8 to 19.2 (below 13,421,773 or above 20,132,659 in units of
 2^-20) changes nothing and sets write_refused. The next accepted write to addresses 0 to 4 clears
-it, while writes to the read-only and unused addresses leave it alone. recip_n = round(2^21/N)
+it, while writes to status, k and the unused addresses leave it alone. An accepted rate word
+drops its profile's stored band and, for the active profile, restarts the sequence. recip_n = round(2^21/N)
 is computed as floor((2^42 + N')/(2N')), with N' = N·2^20, by a 43-cycle serial divider whenever
 the active profile's N changes, so software cannot load a 1/N that disagrees with N.
 
@@ -396,7 +564,7 @@ Clock-domain crossings
    * - wide_clear
      - ref to PFD
      - toggle pair, set on the falling ref edge and cleared on the next rising edge
-   * - mash_en, trim_en, lms_en
+   * - mash_en, trim_en, lms_en, hold
      - ref to div
      - two-flop ``synchroniser`` on div
    * - nint, frac, recip_n, K preset, mu_fast, mu_slow (81 bits)
@@ -408,6 +576,9 @@ Clock-domain crossings
    * - cal_fail of ``dtc_lms``
      - div to ref
      - two-flop ``synchroniser``, then held
+   * - clipped code of ``dtc_lms``
+     - div to ref
+     - held for four div edges, then a two-flop ``synchroniser``
    * - sense
      - PFD to div
      - sampled on the falling div edge inside ``loop_logic``
@@ -471,8 +642,8 @@ two-flop synchronisers are false paths. The 100 ps floor on p and code is the de
 loop bench runs the logic.
 
 The figures below are from ``make flow`` on the RTL of this release, timed on the routed logic's
-extracted parasitics. The standard cells take 1,551 µm² at 49% utilisation. The CI run's
-figures are in the README.
+extracted parasitics. The standard cells take 1,783 µm² at 49% utilisation (1,551 µm² before the
+loss-of-lock monitor, the K estimate and the clip path). The CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -483,12 +654,12 @@ figures are in the README.
      - fast
      - limit
    * - setup slack
-     - 111 ps
-     - 161 ps
+     - 78 ps
+     - 169 ps
      - ≥ 0
    * - hold slack
-     - 44 ps
-     - 14 ps
+     - 50 ps
+     - 16 ps
      - ≥ 0
    * - route violations
      - 0

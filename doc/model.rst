@@ -24,7 +24,7 @@ Gauss-Legendre, and a div edge falls where the phase reaches the modulus, found 
    * - Block
      - What the plant does with the record
    * - ring
-     - frequency of the band interpolated in vctrl (straight beyond the measured points), times
+     - frequency of the band interpolated in vctrl (held at the measured ends beyond them), times
        1 + drift·(T - T0) and an optional offset in ppm
    * - divider
      - div follows the ring edge that ends ``modulus`` periods by the measured delay
@@ -86,13 +86,13 @@ The bandwidth is the unity crossover and the margin is 180° plus the phase of G
 at each end of N is set up as the logic would do it. The band comes from an emulation of
 ``band_search`` (binary search at vdd/2 over 64 cycles, then the nearer of the bracketing pair,
 with one 256-cycle count over both bands when their short counts are within two of a tie), and icp
-from the Kvco counts at 0.3 and 0.65 vdd over 256 cycles at modulus nint, whole counts, through
+from the Kvco counts at 0.3 and 0.65 vdd over 128 cycles at modulus nint, whole counts, through
 8 + icp = round(CAL_NUMERATOR/Δcount). Kvco is the slope of the band's curve where it meets
 N·fref.
 
 CAL_NUMERATOR is read from ``rtl/kvco_cal.sv`` and a file without it fails the bench. While that
 file is not in the tree, the bench derives the value from the nominal pump and filter. It asks
-for |G| = 1 at 4 MHz with nint taken for N, which gives 542. The logic uses 544 from the
+for |G| = 1 at 4 MHz with nint taken for N, which gives 271. The logic uses 272 from the
 (b-1)/b approximation. Because the counts run at nint, the calibrated loop gain falls as nint/N,
 about 6% low at N = 12.8.
 
@@ -112,7 +112,11 @@ Model checks
 
 The noise bandwidth of the second-order loop, Bl = ζωn/2·(1 + 1/(4ζ²)) ("A New Process to
 Measure the Jitter of a System", section IV.C), is checked against the plant with C2 removed,
-the pump balanced and the calibrated icp at N = 16. White jitter of 1 ps rms is put on the refd
+the pump balanced and the calibrated icp at N = 16, and with the ring's curve continued at its
+end slopes past the measured span (``linear_ends``), since with C2 gone each pulse kicks vctrl by
+Icp·R, up to 0.3 V at ss, and the closed form takes the ring's gain as constant. (With the curve
+held at its ends, as everywhere else, the kicks run off it and the model read 17.8% under the
+closed form at ss.) White jitter of 1 ps rms is put on the refd
 edges for 300,000 cycles, and Bl = fref/2 times the variance of the div edges over that of the
 input. The sampled loop sits about 7% above the continuous closed form at ζ ≈ 1 and Bl/fref ≈
 3.3% (see ``doc/failures/model-noise-bandwidth-scatter.rst``).

@@ -29,6 +29,10 @@ K_ONE = 1 << 16
 
 RESET_CYCLES = 4
 
+# Logged each cycle beside measure.FIELDS, read from inside vista_logic: the sequencer state,
+# the sticky loss-of-lock bit and the freeze of trim and LMS
+INNER = {"state": ("state",), "lock_lost": ("registers", "lock_lost"), "hold": ("hold",)}
+
 
 class HarnessError(RuntimeError):
     pass
@@ -47,7 +51,8 @@ def status_fields(status):
     status = int(status)
     return {"locked": status & 1, "cal_fail": status >> 1 & 1, "band_fail": status >> 2 & 1,
             "write_refused": status >> 3 & 1, "band": status >> 4 & 0x1F,
-            "icp": status >> 9 & 0xF, "trim": status >> 13 & 0x1F, "state": status >> 18 & 7}
+            "icp": status >> 9 & 0xF, "trim": status >> 13 & 0x1F, "state": status >> 18 & 7,
+            "lock_lost": status >> 21 & 1}
 
 
 class Loop:
@@ -79,6 +84,7 @@ class Loop:
         self.read_addr = K_READ
         self.k = self.status = 0
         self.rows = {name: [] for name in measure.FIELDS if name != "error"}
+        self.rows.update({name: [] for name in INNER})
         self.edges = []
         self.reads = []
 
@@ -87,6 +93,12 @@ class Loop:
         self.sense_in, self.wide_in = dut.sense, dut.wide
         self.reg_we, self.reg_addr, self.reg_wdata = dut.reg_we, dut.reg_addr, dut.reg_wdata
         self.reg_rdata = dut.reg_rdata
+        self.inner = {}
+        for name, path in INNER.items():
+            handle = dut
+            for part in path:
+                handle = getattr(handle, part)
+            self.inner[name] = handle
 
     def _push(self, time, kind, value=0):
         heapq.heappush(self.queue, (round(time / PS), next(self.order), kind, value))
@@ -135,6 +147,8 @@ class Loop:
         rows["cal_fail"].append(int(dut.cal_fail.value))
         rows["band_fail"].append(int(dut.band_fail.value))
         rows["status"].append(self.status)
+        for name, handle in self.inner.items():
+            rows[name].append(int(handle.value))
 
     def _registers(self):
         """Finish last cycle's register operation, start the next, else alternate K and status."""
@@ -157,8 +171,10 @@ class Loop:
 
     def _act(self):
         due = list(self.actions.get(self.cycle, ()))
-        if self.closed_at == self.cycle:
-            due += self.actions.get("closed", [])
+        if self.closed_at is not None:
+            # an action at "closed" may wait `after` cycles more
+            due += [action for action in self.actions.get("closed", [])
+                    if self.closed_at + action.get("after", 0) == self.cycle]
         for action in due:
             if "write" in action:
                 addr, data = action["write"]
@@ -172,6 +188,8 @@ class Loop:
                     setattr(self.plant, name, value)
             if "pin" in action:
                 self._pin(**action["pin"])
+            if "phase" in action:
+                self._phase(action["phase"])
 
     def _pin(self, ppm, ratio):
         """Hold vctrl and set the ring exactly `ppm` off ratio*fref.
@@ -190,6 +208,23 @@ class Loop:
         bare = plant.frequency() / (1 + plant.offset_ppm * 1e-6)
         target = ratio * plant.blocks.fref * (1 + ppm * 1e-6)
         plant.offset_ppm = (target / bare - 1) * 1e6
+
+    def _phase(self, phase_s):
+        """Move the reference so that div follows refd by phase_s.
+
+        The phase now is the median of div minus refd over the last 16 reference cycles. A
+        move of more than a quarter period is made as a delay, so that no reference edge is
+        moved before the time the plant has reached. After a large move the DTC's code meets
+        a different divider cycle and the phase lands a few hundred ps off, so a second,
+        small move finishes the job.
+        """
+        plant = self.plant
+        errors = phase_errors(plant.refd_times[-16:], plant.div_times[-40:], self.tref)
+        errors = errors[np.isfinite(errors)]
+        if errors.size < 8:
+            raise HarnessError("too few paired edges to set the phase from")
+        shift = float(np.median(errors)) - phase_s
+        plant.ref_start += shift if abs(shift) < self.tref / 4 else shift % self.tref
 
     async def run(self, cycles):
         dut, plant = self.dut, self.plant
@@ -325,7 +360,8 @@ def simulate(runner, folder, name, script):
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     results = runner.test(test_module="model.harness", hdl_toplevel=TOP, build_dir=folder,
-                          test_dir=case, seed=SEED, extra_env=environment,
+                          test_dir=case, results_xml=str(case / "results.xml"), seed=SEED,
+                          extra_env=environment,
                           timescale=("1ns", "1ps"), log_file=case / "sim.log")
     total, failed = get_results(results)
     if total != 1 or failed:

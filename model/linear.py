@@ -15,7 +15,7 @@ TARGET_HZ = 4e6
 BAND_CYCLES = 64
 LONG_CYCLES = 256
 CLOSE_COUNTS = 2
-KVCO_CYCLES = 256
+KVCO_CYCLES = 128
 KVCO_LOW, KVCO_HIGH = 0.3, 0.65
 BW_LIMITS_MHZ = (2.5, 6.0)
 
@@ -136,12 +136,12 @@ def icp_code(blocks, band, nint, numerator):
 def lock_point(blocks, band, frequency):
     """vctrl where the band reaches FREQUENCY, and the ring's gain there (Hz/V)."""
     plant = Plant(blocks, band=band)
-    grid = np.linspace(0.0, blocks.vdd, 1401)
+    grid = np.linspace(blocks.ring.vctrl[0], blocks.ring.vctrl[-1], 1401)
     freqs = plant.ring(grid)
     if np.any(np.diff(freqs) <= 0):
         raise BlocksError(f"band {band}: frequency does not rise with vctrl")
     if not freqs[0] <= frequency <= freqs[-1]:
-        raise ValueError(f"band {band} does not reach {frequency / 1e9:.4f} GHz between 0 and vdd")
+        raise ValueError(f"band {band} does not reach {frequency / 1e9:.4f} GHz over its measured vctrl")
     vctrl = float(np.interp(frequency, freqs, grid))
     step = 5e-3
     kvco = float(plant.ring(vctrl + step) - plant.ring(vctrl - step)) / (2 * step)
@@ -196,8 +196,10 @@ def model_noise_bandwidth(blocks, band, icp, nint, cycles=40000, settle=1000, si
     """
     vctrl, kvco = lock_point(blocks, band, nint * blocks.fref)
     tref = 1 / blocks.fref
+    # C2 is removed and the ring's gain taken as constant, as in the closed form, so the
+    # kicks of I*R on vctrl may run past the measured curve
     plant = Plant(blocks, band=band, icp=icp, pre=0, vctrl=vctrl, ref_start=tref,
-                  noise=Noise(ref_jitter_s=sigma_s), seed=seed)
+                  noise=Noise(ref_jitter_s=sigma_s), seed=seed, linear_ends=True)
     # the first div edge meets the first refd edge
     plant.phase = nint - (tref + plant.dtc(0) - blocks.divider.delay_s) * plant.frequency()
     for _ in range(settle + cycles + 1):

@@ -5,7 +5,11 @@ ref_start + k*Tref. Every call integrates the plant forward in time and never ba
 
     plant = Plant(blocks, band=9, icp=8, trim=16, pre=2, vctrl=None, phase=0.0, ref_start=0.0,
                   pump_seed=None, dtc_seed=None, offset_ppm=0.0, temp=None,
-                  noise=None, seed=1)
+                  noise=None, seed=1, linear_ends=False)
+
+The ring's curve is held at its measured ends, so a ring pushed past them cannot reach a
+frequency that its band does not make. linear_ends continues the end slopes instead, for a
+comparison of the sampled loop with a linear closed form, which assumes a constant gain.
 
     plant.band, plant.icp, plant.trim, plant.pre, plant.code, plant.temp, plant.offset_ppm
         settings; a change takes effect from plant.time, the time the plant has reached
@@ -95,7 +99,7 @@ class Filter:
 class Plant:
     def __init__(self, blocks, band=0, icp=8, trim=16, pre=2, vctrl=None, phase=0.0,
                  ref_start=0.0, pump_seed=None, dtc_seed=None, offset_ppm=0.0, temp=None,
-                 noise=None, seed=1, overlap_s=OVERLAP_S, wide_s=WIDE_S):
+                 noise=None, seed=1, overlap_s=OVERLAP_S, wide_s=WIDE_S, linear_ends=False):
         # the record's check wants C2 > 0, but the plant also runs in its second-order form
         second_order = dataclasses.replace(blocks.filter, c2=blocks.filter.c1)
         (dataclasses.replace(blocks, filter=second_order) if blocks.filter.c2 == 0 else blocks).check()
@@ -108,6 +112,7 @@ class Plant:
         self.offset_ppm = offset_ppm
         self.temp = blocks.temp if temp is None else temp
         self.overlap_s, self.wide_s = overlap_s, wide_s
+        self.linear_ends = linear_ends
 
         # DTC curve
         self.dtc_codes = np.asarray(blocks.dtc.codes, float)
@@ -158,7 +163,7 @@ class Plant:
         return PRECHARGE_FRACTION[pre] * self.blocks.vdd
 
     def ring(self, vctrl, band=None):
-        """Ring frequency of a band at vctrl, linear beyond the measured points."""
+        """Ring frequency of a band at vctrl, held at the measured ends beyond them."""
         x, freq, floor = self._curve(self.band if band is None else band)
         scale = (1 + self.blocks.ring.drift_per_k * (self.temp - self.blocks.temp)) \
             * (1 + self.offset_ppm * 1e-6) * (1 + self.fm)
@@ -168,13 +173,16 @@ class Plant:
         if band not in self.curves:
             if band not in self.blocks.ring.freq:
                 raise BlocksError(f"band {band} is not in the block record")
+            # np.interp holds the end values; with linear_ends, points a volt out carry the
+            # end slopes
             x = self.ring_vctrl
             freq = np.asarray(self.blocks.ring.freq[band], float)
-            # end points a volt out carry the end slopes
-            low = freq[0] - (freq[1] - freq[0]) / (x[1] - x[0])
-            high = freq[-1] + (freq[-1] - freq[-2]) / (x[-1] - x[-2])
-            self.curves[band] = (np.concatenate(([x[0] - 1], x, [x[-1] + 1])),
-                                 np.concatenate(([low], freq, [high])), 0.01 * freq.min())
+            if self.linear_ends:
+                low = freq[0] - (freq[1] - freq[0]) / (x[1] - x[0])
+                high = freq[-1] + (freq[-1] - freq[-2]) / (x[-1] - x[-2])
+                x = np.concatenate(([x[0] - 1], x, [x[-1] + 1]))
+                freq = np.concatenate(([low], freq, [high]))
+            self.curves[band] = (x, freq, 0.01 * freq.min())
         return self.curves[band]
 
     def frequency(self):

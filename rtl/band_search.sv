@@ -6,6 +6,10 @@
 // pair that brackets the target is then settled by those counts, or, when their distances
 // are within CLOSE_COUNTS counts, by one LONG_CYCLES window that runs the slower band for
 // its middle half, so its count measures the pair's mean against the target.
+// window_start is raised in the cycle in which the search begins to wait, so that the shared
+// count window, which aborts on a start, cannot hand it a count from an earlier window.
+// An accepted write to a profile (forget) drops that profile's stored band, so its next
+// search is a full binary search.
 module band_search #(
     parameter int unsigned COUNT_CYCLES = 64,
     parameter int unsigned LONG_CYCLES  = 256,
@@ -16,6 +20,7 @@ module band_search #(
     input  logic        rst_n,
     input  logic        start,
     input  logic        profile,
+    input  logic [1:0]  forget,
     input  logic [4:0]  nint,
     input  logic [19:0] frac,
     input  logic [11:0] window_count,
@@ -101,12 +106,13 @@ module band_search #(
         endcase
     end
 
+    assign window_start = !start && !waiting && measure;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase          <= IDLE;
             slot           <= TRIAL;
             waiting        <= 1'b0;
-            window_start   <= 1'b0;
             active_profile <= 1'b0;
             band           <= 5'd16;
             band_fail      <= 1'b0;
@@ -123,8 +129,7 @@ module band_search #(
             stored[1]      <= 5'd16;
             stored_valid   <= '0;
         end else begin
-            window_start <= 1'b0;
-            done         <= 1'b0;
+            done <= 1'b0;
 
             if (start) begin
                 active_profile <= profile;
@@ -186,7 +191,6 @@ module band_search #(
             end else if (measure) begin
                 band         <= measure_code;
                 slot         <= measure_slot;
-                window_start <= 1'b1;
                 waiting      <= 1'b1;
 
             end else if (phase == WALK) begin
@@ -223,6 +227,12 @@ module band_search #(
                     phase <= COMPARE;
                 end
             end
+
+            // A write to a profile in the cycle its band is stored still drops it
+            if (forget[0])
+                stored_valid[0] <= 1'b0;
+            if (forget[1])
+                stored_valid[1] <= 1'b0;
         end
     end
 

@@ -2,15 +2,19 @@
 
 // Div edges over a window of reference cycles, after a settling wait. middle is high over
 // the middle half of the count, for a search that runs a second band there.
+// A start aborts any window in flight and clears done, and each user raises start in the
+// cycle in which it begins to wait, so a done always answers the user's own last start.
 module count_window #(
     parameter int unsigned SETTLE_CYCLES = 25,
     parameter int unsigned SHORT_CYCLES  = 64,
+    parameter int unsigned KVCO_CYCLES   = 128,
     parameter int unsigned LONG_CYCLES   = 256,
     parameter int unsigned BITS          = 12
 ) (
     input  logic            clk,
     input  logic            rst_n,
     input  logic            start,
+    input  logic            kvco_window,
     input  logic            long_window,
     input  logic [BITS-1:0] div_count,
     output logic [BITS-1:0] count,
@@ -33,6 +37,8 @@ module count_window #(
             limit = TIMER_BITS'(SETTLE_CYCLES - 1);
         else if (long_window)
             limit = TIMER_BITS'(LONG_CYCLES - 1);
+        else if (kvco_window)
+            limit = TIMER_BITS'(KVCO_CYCLES - 1);
         else
             limit = TIMER_BITS'(SHORT_CYCLES - 1);
     end

@@ -32,6 +32,10 @@
 // instead of +1/3 for a MASH 1-1 and drives K the wrong way, so the update takes
 // phi from phi_judged.
 //
+// While freeze is high (a held lock was lost) K and the mu count keep their values, and
+// the code goes on following phi with that K. clipped is high from a clipped code for
+// four div edges, long enough for a two-flop synchroniser on the reference clock.
+//
 // Formats: phi is signed with 20 fraction bits, K is unsigned Q14.16 (k), and
 // recip_n is 1/N in units of 2^-21. s is +1 when refd led div (sense = 0), which
 // raises K when the DTC is too short. mu = 4 * 2^-mu_fast (or mu_slow) in DTC
@@ -45,6 +49,7 @@ module dtc_lms #(
     input  logic               div,
     input  logic               rst_n,
     input  logic               enable,
+    input  logic               freeze,
     input  logic               sense_held,
     input  logic signed [20:0] phi_next,
     input  logic signed [20:0] phi,
@@ -54,6 +59,7 @@ module dtc_lms #(
     input  logic [3:0]         mu_slow,
     output logic [9:0]         code,
     output logic [29:0]        k,
+    output logic               clipped,
     output logic               cal_fail
 );
 
@@ -87,19 +93,32 @@ module dtc_lms #(
     logic [23:0] k_over_n;
     logic [11:0] code_next;
     logic        clip_next;
+    logic [1:0]  clip_left;
 
     assign code_next = code_of(k_over_n, phi_next);
     assign clip_next = code_next > 12'd1023;
 
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
-            k_over_n <= K_OVER_N_RESET;
-            code     <= CODE_RESET > 12'd1023 ? 10'd1023 : CODE_RESET[9:0];
-            clip     <= CODE_RESET > 12'd1023;
+            k_over_n  <= K_OVER_N_RESET;
+            code      <= CODE_RESET > 12'd1023 ? 10'd1023 : CODE_RESET[9:0];
+            clip      <= CODE_RESET > 12'd1023;
+            clipped   <= 1'b0;
+            clip_left <= '0;
         end else begin
             k_over_n <= k_over_n_of(k[29:10], recip_n);
             code     <= clip_next ? 10'd1023 : code_next[9:0];
             clip     <= clip_next;
+
+            // Stretched so that the reference domain sees every clip
+            if (clip) begin
+                clipped   <= 1'b1;
+                clip_left <= 2'd3;
+            end else if (clip_left != 2'd0) begin
+                clip_left <= clip_left - 1'b1;
+            end else begin
+                clipped <= 1'b0;
+            end
         end
     end
 
@@ -131,18 +150,21 @@ module dtc_lms #(
                 slow     <= 1'b0;
                 cal_fail <= 1'b0;
             end else begin
-                if (k_next < 0)
-                    k <= '0;
-                else if (k_next > 32'sh3fffffff)
-                    k <= '1;
-                else
-                    k <= k_next[29:0];
+                if (!freeze) begin
+                    if (k_next < 0)
+                        k <= '0;
+                    else if (k_next > 32'sh3fffffff)
+                        k <= '1;
+                    else
+                        k <= k_next[29:0];
 
-                if (!slow) begin
-                    count <= count + 1'b1;
-                    slow  <= count == COUNT_BITS'(MU_CYCLES - 1);
+                    if (!slow) begin
+                        count <= count + 1'b1;
+                        slow  <= count == COUNT_BITS'(MU_CYCLES - 1);
+                    end
                 end
 
+                // A code that still clips once mu has stepped down fails, frozen or not
                 if (slow && clip)
                     cal_fail <= 1'b1;
             end

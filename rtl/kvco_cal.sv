@@ -1,13 +1,18 @@
 `timescale 1ns / 1ps
 
 // Bandwidth calibration from the ring's gain in the searched band.
-// Div edges are counted over 256 reference cycles with the filter precharged
+// Div edges are counted over 128 reference cycles with the filter precharged
 // to 0.3 vdd and then to 0.65 vdd. The pump current is set so that Icp*R*Kvco/(2*pi*N)
 // *(b-1)/b lands on 4 MHz, which comes to 8 + icp = round(CAL_NUMERATOR/delta).
-// When that asks for an icp outside 0 to 15, or the count does not rise, icp is clipped
-// and cal_fail is held until reset.
+// An icp outside 0 to 15 is clipped, and the bandwidth is then 4 MHz*(8 + icp)/quotient.
+// When that leaves the specification's 2.5 to 6 MHz (quotient under QUOTIENT_LOW or over
+// QUOTIENT_HIGH), or the count does not rise, cal_fail is held until reset. window_start is raised in the cycle in which the
+// calibration begins to wait for a count, as band_search does.
 module kvco_cal #(
-    parameter int unsigned CAL_NUMERATOR = 544
+    parameter int unsigned CAL_NUMERATOR = 272,
+    // 4 MHz*8/6 = 5.3 MHz and 4 MHz*23/36 = 2.56 MHz
+    parameter int unsigned QUOTIENT_LOW  = 6,
+    parameter int unsigned QUOTIENT_HIGH = 36
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -38,6 +43,7 @@ module kvco_cal #(
     logic [12:0] divisor;
 
     assign dividend = 16'(2 * CAL_NUMERATOR) + 16'(unsigned'(delta));
+    assign window_start = enable && (start || (phase == LOW && window_done));
     assign divisor  = 13'(unsigned'(delta)) << 1;
 
     divider #(
@@ -60,12 +66,10 @@ module kvco_cal #(
             icp          <= 4'd8;
             cal_fail     <= 1'b0;
             done         <= 1'b0;
-            window_start <= 1'b0;
             divide_start <= 1'b0;
             low_count    <= '0;
             delta        <= '0;
         end else begin
-            window_start <= 1'b0;
             divide_start <= 1'b0;
             done         <= 1'b0;
 
@@ -74,17 +78,15 @@ module kvco_cal #(
                 phase <= IDLE;
                 pre   <= PRE_MID;
             end else if (start) begin
-                phase        <= LOW;
-                pre          <= PRE_LOW;
-                window_start <= 1'b1;
+                phase <= LOW;
+                pre   <= PRE_LOW;
             end else begin
                 case (phase)
                     LOW:
                         if (window_done) begin
-                            low_count    <= window_count;
-                            phase        <= HIGH;
-                            pre          <= PRE_HIGH;
-                            window_start <= 1'b1;
+                            low_count <= window_count;
+                            phase     <= HIGH;
+                            pre       <= PRE_HIGH;
                         end
                     HIGH:
                         if (window_done) begin
@@ -104,15 +106,15 @@ module kvco_cal #(
                         end
                     FINISH:
                         if (divide_done) begin
-                            if (quotient < 16'd8) begin
-                                icp      <= 4'd0;
-                                cal_fail <= 1'b1;
-                            end else if (quotient > 16'd23) begin
-                                icp      <= 4'd15;
-                                cal_fail <= 1'b1;
-                            end else begin
+                            if (quotient < 16'd8)
+                                icp <= 4'd0;
+                            else if (quotient > 16'd23)
+                                icp <= 4'd15;
+                            else
                                 icp <= 4'(quotient - 16'd8);
-                            end
+
+                            if (quotient < 16'(QUOTIENT_LOW) || quotient > 16'(QUOTIENT_HIGH))
+                                cal_fail <= 1'b1;
                             done  <= 1'b1;
                             phase <= IDLE;
                         end

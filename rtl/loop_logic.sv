@@ -4,7 +4,8 @@
 // The sense flip-flop at the PFD changes on the reference edge, close to the
 // rising div edge, so it is sampled here on the falling edge and the LMS and
 // trim read it half a cycle later. LMS waits for the trim to settle when both
-// are enabled.
+// are enabled. hold freezes both after a held lock is lost, and clipped reports a
+// clipped DTC code to lock detection.
 module loop_logic #(
     parameter int unsigned MU_CYCLES     = 2000,
     parameter logic [29:0] K_RESET       = 30'(5000 << 16),
@@ -19,6 +20,7 @@ module loop_logic #(
     input  logic        mash_en,
     input  logic        trim_en,
     input  logic        lms_en,
+    input  logic        hold,
     input  logic [4:0]  nint,
     input  logic [19:0] frac,
     input  logic [17:0] recip_n,
@@ -31,6 +33,7 @@ module loop_logic #(
     output logic [4:0]  trim,
     output logic [29:0] k,
     output logic        trim_settled,
+    output logic        clipped,
     output logic        cal_fail
 );
 
@@ -76,6 +79,7 @@ module loop_logic #(
         .div        (div),
         .rst_n      (rst_n),
         .enable     (lms_run),
+        .freeze     (hold),
         .sense_held (sense_held),
         .phi_next   (phi),
         .phi        (phi_dtc),
@@ -85,6 +89,7 @@ module loop_logic #(
         .mu_slow    (mu_slow),
         .code       (code),
         .k          (k),
+        .clipped    (clipped),
         .cal_fail   (cal_fail)
     );
 
@@ -96,6 +101,7 @@ module loop_logic #(
         .div        (div),
         .rst_n      (rst_n),
         .enable     (trim_en),
+        .freeze     (hold),
         .sense_held (sense_held),
         .trim_init  (trim_init),
         .trim       (trim),

@@ -6,6 +6,7 @@
 // until they have reversed REVERSALS times, or been blocked at a rail as often; settled is
 // then asserted and the level keeps tracking in steps of 1/2^FINE_BITS code. The output is
 // the level's whole part plus the carry of a first-order sigma-delta on its fraction.
+// While freeze is high (a held lock was lost) the level holds and the window starts again.
 module pump_trim #(
     parameter int unsigned WINDOW     = 64,
     parameter int unsigned REVERSALS  = 3,
@@ -15,6 +16,7 @@ module pump_trim #(
     input  logic       div,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       freeze,
     input  logic       sense_held,
     input  logic [4:0] trim_init,
     output logic [4:0] trim,
@@ -74,6 +76,11 @@ module pump_trim #(
             have_step <= 1'b0;
             events    <= '0;
             settled   <= 1'b0;
+        end else if (freeze) begin
+            count   <= '0;
+            sum     <= '0;
+            residue <= dither[FINE_BITS-1:0];
+            trim    <= level[LEVEL_BITS-1:FINE_BITS] + 5'(dither[FINE_BITS]);
         end else begin
             count   <= window_end ? '0 : count + 1'b1;
             sum     <= window_end ? '0 : sum_next;

@@ -5,6 +5,10 @@
 // until the next accepted write. recip_n = round(2^21/N) is recomputed by a serial
 // divider whenever the active profile's N changes, so it cannot disagree with N for
 // longer than two 43-cycle divisions.
+// lock_lost is sticky: a loss of an armed lock sets it, writing 1 to its bit of status
+// clears it, and a loss in the same cycle as the clear leaves it set. Relock after a loss
+// is on unless ctrl.relock_off is written 1. An accepted rate word pulses profile_written
+// for its profile, and active_written when that profile is the one running.
 module regs #(
     parameter logic [29:0] K_RESET       = 30'(2470 << 16),
     parameter logic [3:0]  MU_FAST_RESET = 4'd1,
@@ -19,6 +23,7 @@ module regs #(
     /* verilator lint_on UNUSEDSIGNAL */
     output logic [31:0] rdata,
     input  logic        locked,
+    input  logic        lock_loss,
     input  logic        cal_fail,
     input  logic        band_fail,
     input  logic [4:0]  band,
@@ -28,12 +33,16 @@ module regs #(
     input  logic [29:0] k,
     output logic        enable,
     output logic        rate,
+    output logic        relock_en,
     output logic        lms_en,
     output logic        trim_en,
     output logic [3:0]  mu_fast,
     output logic [3:0]  mu_slow,
     output logic [29:0] k_init,
     output logic        k_init_written,
+    output logic        k_init_set,
+    output logic [1:0]  profile_written,
+    output logic        active_written,
     output logic [4:0]  nint,
     output logic [19:0] frac,
     output logic [17:0] recip_n
@@ -55,12 +64,16 @@ module regs #(
         18'(((43'd1 << 42) + 43'(N_MIN)) / (43'(N_MIN) << 1));
 
     logic [24:0] rate_a, rate_b, active_n, divided_n;
-    logic        write_refused, rate_write, rate_in_range;
+    logic        write_refused, rate_write, rate_in_range, relock_off, lock_lost;
 
     // Writes
-    assign rate_write     = we && (addr == RATE_A || addr == RATE_B);
-    assign k_init_written = we && addr == K_INIT;
-    assign rate_in_range  = wdata[24:0] >= N_MIN && wdata[24:0] <= N_MAX;
+    assign rate_write      = we && (addr == RATE_A || addr == RATE_B);
+    assign k_init_written  = we && addr == K_INIT;
+    assign rate_in_range   = wdata[24:0] >= N_MIN && wdata[24:0] <= N_MAX;
+    assign profile_written = {rate_write && rate_in_range && addr == RATE_B,
+                              rate_write && rate_in_range && addr == RATE_A};
+    assign active_written  = profile_written[rate];
+    assign relock_en       = !relock_off;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -68,6 +81,8 @@ module regs #(
             rate          <= 1'b0;
             lms_en        <= 1'b1;
             trim_en       <= 1'b1;
+            relock_off    <= 1'b0;
+            k_init_set    <= 1'b0;
             rate_a        <= N_MIN;
             rate_b        <= N_MAX;
             mu_fast       <= MU_FAST_RESET;
@@ -76,11 +91,14 @@ module regs #(
             write_refused <= 1'b0;
         end else if (we) begin
             case (addr)
-                CTRL:   {trim_en, lms_en, rate, enable} <= wdata[3:0];
+                CTRL:   {relock_off, trim_en, lms_en, rate, enable} <= wdata[4:0];
                 RATE_A: if (rate_in_range) rate_a <= wdata[24:0];
                 RATE_B: if (rate_in_range) rate_b <= wdata[24:0];
                 MU:     {mu_slow, mu_fast} <= wdata[7:0];
-                K_INIT: k_init <= wdata[29:0];
+                K_INIT: begin
+                    k_init     <= wdata[29:0];
+                    k_init_set <= 1'b1;
+                end
                 default: ;
             endcase
 
@@ -90,6 +108,16 @@ module regs #(
             else if (addr <= K_INIT)
                 write_refused <= 1'b0;
         end
+    end
+
+    // Sticky loss of lock, write 1 to clear, a set in the same cycle wins
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lock_lost <= 1'b0;
+        else if (lock_loss)
+            lock_lost <= 1'b1;
+        else if (we && addr == STATUS && wdata[21])
+            lock_lost <= 1'b0;
     end
 
     // Reciprocal of the active N
@@ -137,12 +165,12 @@ module regs #(
     // Reads
     always_comb begin
         case (addr)
-            CTRL:    rdata = {28'd0, trim_en, lms_en, rate, enable};
+            CTRL:    rdata = {27'd0, relock_off, trim_en, lms_en, rate, enable};
             RATE_A:  rdata = {7'd0, rate_a};
             RATE_B:  rdata = {7'd0, rate_b};
             MU:      rdata = {24'd0, mu_slow, mu_fast};
             K_INIT:  rdata = {2'd0, k_init};
-            STATUS:  rdata = {11'd0, state, trim, icp, band, write_refused, band_fail,
+            STATUS:  rdata = {10'd0, lock_lost, state, trim, icp, band, write_refused, band_fail,
                               cal_fail, locked};
             K:       rdata = {2'd0, k};
             default: rdata = '0;

@@ -4,8 +4,9 @@
 // After the bias settles with the filter at vdd/2, band search and the Kvco count run
 // open loop, then the loop is closed with the MASH on. Pump trim and LMS are enabled
 // CALIBRATE_DELAY cycles later whatever lock detection says, because with K far off
-// the PFD window can fire on every cycle until LMS has run. A change of rate goes back
-// to band search, which starts from the band stored for the new profile.
+// the PFD window can fire on every cycle until LMS has run. A change of rate, an accepted
+// write to the active profile (restart) and a rerun after a lost lock go back to band
+// search, which starts from the band stored for the profile if it still has one.
 module sequencer #(
     parameter int unsigned BIAS_CYCLES     = 125,
     parameter int unsigned CALIBRATE_DELAY = 500
@@ -14,6 +15,8 @@ module sequencer #(
     input  logic       rst_n,
     input  logic       enable,
     input  logic       rate,
+    input  logic       restart,
+    input  logic       rerun,
     input  logic       band_done,
     input  logic       kvco_done,
     input  logic [1:0] kvco_pre,
@@ -39,16 +42,16 @@ module sequencer #(
 
     logic [2:0]            state_next;
     logic [TIMER_BITS-1:0] timer;
-    logic                  rate_seen, rate_change, timer_end;
+    logic                  rate_seen, new_search, timer_end;
 
-    assign rate_change = rate != rate_seen && state >= BAND;
+    assign new_search = (rate != rate_seen || restart || rerun) && state >= BAND;
     assign timer_end   = timer == TIMER_BITS'((state == BIAS ? BIAS_CYCLES : CALIBRATE_DELAY) - 1);
 
     always_comb begin
         state_next = state;
         if (!enable)
             state_next = IDLE;
-        else if (rate_change)
+        else if (new_search)
             state_next = BAND;
         else
             case (state)
@@ -77,7 +80,7 @@ module sequencer #(
             state      <= state_next;
             timer      <= state_next != state ? '0 : timer + 1'b1;
             rate_seen  <= rate;
-            band_start <= state_next == BAND && (state != BAND || rate_change);
+            band_start <= state_next == BAND && (state != BAND || new_search);
             kvco_en    <= state_next == KVCO;
             kvco_start <= state_next == KVCO && state != KVCO;
 

@@ -2,22 +2,35 @@
 
 // Logic top: loop logic on div, control logic on the reference clock.
 // Each domain has its own reset, asserted with rst_n and released on its own clock.
-// Div counts reach the reference domain in Gray code, enables reach the div domain
-// through two-flop synchronisers, and the buses in either direction (profile, 1/N, K
-// preset, mu one way, K and trim the other) go through toggle handshakes.
+// Div counts reach the reference domain in Gray code, enables and the hold after a lost
+// lock reach the div domain through two-flop synchronisers, a clipped code comes back
+// through another, and the buses in either direction (profile, 1/N, K preset, mu one way,
+// K and trim the other) go through toggle handshakes.
 module vista_logic #(
     parameter int unsigned BIAS_CYCLES       = 125,
     parameter int unsigned SETTLE_CYCLES     = 25,
     parameter int unsigned BAND_COUNT_CYCLES = 64,
-    parameter int unsigned KVCO_COUNT_CYCLES = 256,
-    parameter int unsigned CAL_NUMERATOR     = 544,
+    // Two 128-cycle counts know the ring's gain to about 6% at 4.8 GHz, inside the bandwidth's
+    // 2.5 to 6 MHz, and leave room for the lock flag inside 10 us
+    parameter int unsigned KVCO_COUNT_CYCLES = 128,
+    parameter int unsigned COMPARE_CYCLES    = 256,
+    parameter int unsigned CAL_NUMERATOR     = 272,
     parameter int unsigned CALIBRATE_DELAY   = 500,
-    // 2*W/(LOCK_CYCLES*Tref) <= 100 ppm with W = 150 ps and Tref = 4 ns
-    parameter int unsigned LOCK_CYCLES       = 768,
+    // 2*W/(LOCK_CYCLES*Tref) <= 100 ppm with the widest wide threshold W = 220 ps (210 ps
+    // at ss, known to 10 ps) and Tref = 4 ns
+    parameter int unsigned LOCK_CYCLES       = 1100,
     parameter int unsigned WIDE_RUN          = 4,
+    parameter int unsigned RECOVERY_CYCLES   = 256,
+    parameter int unsigned QUIET_CYCLES      = 32,
     parameter int unsigned MU_CYCLES         = 2000,
-    // K starts at the typical DTC's gain, 4 ns over 1.62 ps a code
+    // K before the first band search, the typical DTC's gain, 4 ns over 1.62 ps a code
     parameter logic [29:0] K_RESET           = 30'(2470 << 16),
+    // K preset from the band found at N: K_BASE + N*(K_PER_N + K_PER_N_BAND*band)/256,
+    // fitted to the DTC's gain over the codes in use against the band picked at N = 12.8,
+    // 14, 16.3, 18 and 19.2 in the block records at tt, ss and ff, within 3.3%
+    parameter int          K_BASE            = -431,
+    parameter int unsigned K_PER_N           = 24914,
+    parameter int unsigned K_PER_N_BAND      = 2104,
     parameter int unsigned TRIM_WINDOW       = 64,
     parameter int unsigned REVERSALS         = 3,
     parameter logic [4:0]  TRIM_RESET        = 5'd16
@@ -54,9 +67,11 @@ module vista_logic #(
     reset_sync div_reset (.clk (div),     .rst_n (rst_n), .rst_sync_n (div_rst_n));
 
     // Registers
-    logic        enable, rate, lms_allowed, trim_allowed;
+    logic        enable, rate, lms_allowed, trim_allowed, relock_en, active_written;
+    logic        lock_loss, k_set;
+    logic [1:0]  profile_written;
     logic [3:0]  mu_fast, mu_slow;
-    logic [29:0] k_register, k_readback, k_kept, k_init;
+    logic [29:0] k_register, k_readback, k_kept, k_init, k_guess;
     logic [4:0]  nint, trim_readback;
     logic [19:0] frac;
     logic [17:0] recip_n;
@@ -75,6 +90,7 @@ module vista_logic #(
         .wdata          (reg_wdata),
         .rdata          (reg_rdata),
         .locked         (locked),
+        .lock_loss      (lock_loss),
         .cal_fail       (cal_fail),
         .band_fail      (band_fail),
         .band           (band),
@@ -84,12 +100,16 @@ module vista_logic #(
         .k              (k_readback),
         .enable         (enable),
         .rate           (rate),
+        .relock_en      (relock_en),
         .lms_en         (lms_allowed),
         .trim_en        (trim_allowed),
         .mu_fast        (mu_fast),
         .mu_slow        (mu_slow),
         .k_init         (k_register),
         .k_init_written (k_written),
+        .k_init_set     (k_set),
+        .profile_written(profile_written),
+        .active_written (active_written),
         .nint           (nint),
         .frac           (frac),
         .recip_n        (recip_n)
@@ -108,7 +128,7 @@ module vista_logic #(
 
     // Sequence and calibration
     logic       band_start, band_done, kvco_en, kvco_start, kvco_done;
-    logic       mash_en, calibrate_en, lock_en;
+    logic       mash_en, calibrate_en, lock_en, rerun;
     logic [1:0] kvco_pre;
 
     sequencer #(
@@ -119,6 +139,8 @@ module vista_logic #(
         .rst_n        (ref_rst_n),
         .enable       (enable),
         .rate         (rate),
+        .restart      (active_written),
+        .rerun        (rerun),
         .band_done    (band_done),
         .kvco_done    (kvco_done),
         .kvco_pre     (kvco_pre),
@@ -140,12 +162,14 @@ module vista_logic #(
     count_window #(
         .SETTLE_CYCLES (SETTLE_CYCLES),
         .SHORT_CYCLES  (BAND_COUNT_CYCLES),
-        .LONG_CYCLES   (KVCO_COUNT_CYCLES)
+        .KVCO_CYCLES   (KVCO_COUNT_CYCLES),
+        .LONG_CYCLES   (COMPARE_CYCLES)
     ) window (
         .clk         (ref_clk),
         .rst_n       (ref_rst_n),
         .start       (band_window_start || kvco_window_start),
-        .long_window (kvco_en || band_long_window),
+        .kvco_window (kvco_en),
+        .long_window (band_long_window),
         .div_count   (div_count),
         .count       (window_count),
         .middle      (window_middle),
@@ -154,12 +178,13 @@ module vista_logic #(
 
     band_search #(
         .COUNT_CYCLES (BAND_COUNT_CYCLES),
-        .LONG_CYCLES  (KVCO_COUNT_CYCLES)
+        .LONG_CYCLES  (COMPARE_CYCLES)
     ) search (
         .clk           (ref_clk),
         .rst_n         (ref_rst_n),
         .start         (band_start),
         .profile       (rate),
+        .forget        (profile_written),
         .nint          (nint),
         .frac          (frac),
         .window_count  (window_count),
@@ -188,6 +213,15 @@ module vista_logic #(
         .done         (kvco_done)
     );
 
+    logic clipped_div, clipped, evidence, hold;
+
+    synchroniser clip_synchroniser (
+        .clk   (ref_clk),
+        .rst_n (ref_rst_n),
+        .in    (clipped_div),
+        .out   (clipped)
+    );
+
     lock_detect #(
         .LOCK_CYCLES (LOCK_CYCLES),
         .WIDE_RUN    (WIDE_RUN)
@@ -196,9 +230,27 @@ module vista_logic #(
         .rst_n      (ref_rst_n),
         .enable     (lock_en),
         .wide       (wide),
+        .clip       (clipped),
         .div_count  (div_count),
         .wide_clear (wide_clear),
+        .evidence   (evidence),
         .locked     (detector_locked)
+    );
+
+    lock_monitor #(
+        .RECOVERY_CYCLES (RECOVERY_CYCLES),
+        .QUIET_CYCLES    (QUIET_CYCLES)
+    ) loss (
+        .clk       (ref_clk),
+        .rst_n     (ref_rst_n),
+        .enable    (lock_en),
+        .fail      (fail_held || band_fail),
+        .relock_en (relock_en),
+        .locked    (locked),
+        .evidence  (evidence),
+        .hold      (hold),
+        .lost      (lock_loss),
+        .rerun     (rerun)
     );
 
     // A failed calibration holds cal_fail and keeps locked low until reset
@@ -219,9 +271,24 @@ module vista_logic #(
     assign cal_fail = fail_held;
     assign locked   = detector_locked && !fail_held;
 
+    // K preset: the estimate from the band found at N, or k_init once it has been written.
     // K from LMS is kept over a rerun: once LMS has run, the preset is the last K seen
     // until k_init is written again
     logic k_kept_valid;
+
+    k_estimate #(
+        .K_BASE       (K_BASE),
+        .K_PER_N      (K_PER_N),
+        .K_PER_N_BAND (K_PER_N_BAND),
+        .K_RESET      (K_RESET)
+    ) gain_guess (
+        .clk   (ref_clk),
+        .rst_n (ref_rst_n),
+        .nint  (nint),
+        .frac  (frac),
+        .band  (band),
+        .k     (k_guess)
+    );
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
@@ -235,7 +302,7 @@ module vista_logic #(
         end
     end
 
-    assign k_init = k_kept_valid ? k_kept : k_register;
+    assign k_init = k_kept_valid ? k_kept : k_set ? k_register : k_guess;
 
     // Reference to div domain
     localparam int PROFILE_BITS = 5 + 20 + 18 + 30 + 4 + 4;
@@ -245,7 +312,7 @@ module vista_logic #(
     logic [17:0] div_recip_n;
     logic [29:0] div_k_init;
     logic [3:0]  div_mu_fast, div_mu_slow;
-    logic        div_mash_en, div_trim_en, div_lms_en;
+    logic        div_mash_en, div_trim_en, div_lms_en, div_hold;
 
     bus_sync #(
         .WIDTH (PROFILE_BITS),
@@ -260,11 +327,11 @@ module vista_logic #(
                              div_mu_slow})
     );
 
-    synchroniser #(.WIDTH (3)) enable_crossing (
+    synchroniser #(.WIDTH (4)) enable_crossing (
         .clk   (div),
         .rst_n (div_rst_n),
-        .in    ({mash_en, calibrate_en && trim_allowed, calibrate_en && lms_allowed}),
-        .out   ({div_mash_en, div_trim_en, div_lms_en})
+        .in    ({mash_en, calibrate_en && trim_allowed, calibrate_en && lms_allowed, hold}),
+        .out   ({div_mash_en, div_trim_en, div_lms_en, div_hold})
     );
 
     // Div to reference domain
@@ -297,6 +364,7 @@ module vista_logic #(
         .mash_en      (div_mash_en),
         .trim_en      (div_trim_en),
         .lms_en       (div_lms_en),
+        .hold         (div_hold),
         .nint         (div_nint),
         .frac         (div_frac),
         .recip_n      (div_recip_n),
@@ -311,6 +379,7 @@ module vista_logic #(
         /* verilator lint_off PINCONNECTEMPTY */  // LMS waits for it inside loop_logic
         .trim_settled (),
         /* verilator lint_on PINCONNECTEMPTY */
+        .clipped      (clipped_div),
         .cal_fail     (lms_fail_div)
     );
 

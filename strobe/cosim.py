@@ -83,12 +83,12 @@ module cosim_top (
     ) logic_core (
         .div (div), .rst_n (rst_n), .sense (sense),
         .mash_en (1'b{values['mash_en']}), .trim_en (1'b{values['trim_en']}),
-        .lms_en (1'b{values['lms_en']}),
+        .lms_en (1'b{values['lms_en']}), .hold (1'b0),
         .nint (5'd{values['nint']}), .frac (20'd{values['frac']}),
         .recip_n (18'd{values['recip_n']}), .k_init (30'd{values['k_word']}),
         .trim_init (5'd{values['trim_init']}),
         .mu_fast (4'd{values['mu_fast']}), .mu_slow (4'd{values['mu_slow']}),
-        .p (p), .code (code), .trim (trim), .k (), .trim_settled (), .cal_fail ()
+        .p (p), .code (code), .trim (trim), .k (), .trim_settled (), .clipped (), .cal_fail ()
     );
 
 {chr(10).join(f"    assign p{i} = p[{i}];" for i in range(5))}

@@ -53,6 +53,11 @@ def sequence_bench(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def monitor_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("monitor"), "tb_lock_monitor", sources("lock_monitor"))
+
+
+@pytest.fixture(scope="module")
 def regs_bench(tmp_path_factory):
     return compile_bench(tmp_path_factory.mktemp("regs"), "tb_regs", sources("divider", "regs"))
 
@@ -134,26 +139,26 @@ def test_band_fail_when_no_band_reaches(band_bench, fastest, band):
 def cal_numerator():
     """(8 + icp)*delta for 4 MHz, from Icp*R*Kvco/(2*pi*N)*(b - 1)/b with nint = N."""
     unit, resistor, c1, c2 = 3.125e-6, 4e3, 36e-12, 2.8e-12
-    fref, vdd, count_cycles, bandwidth = 250e6, 0.7, 256, 4e6
+    fref, vdd, count_cycles, bandwidth = 250e6, 0.7, 128, 4e6
     b = 1 + c1 / c2
     kvco_per_count = fref / (count_cycles * 0.35 * vdd)
     return 2 * math.pi * bandwidth * b / ((b - 1) * unit * resistor * kvco_per_count)
 
 
 def test_cal_numerator_matches_its_derivation():
-    assert round(cal_numerator()) == 544
+    assert round(cal_numerator()) == 272
     for name in ("kvco_cal", "vista_logic"):
         text = (RTL / f"{name}.sv").read_text()
-        assert re.search(r"CAL_NUMERATOR\s*=\s*544\b", text), name
+        assert re.search(r"CAL_NUMERATOR\s*=\s*272\b", text), name
 
 
 def test_kvco_sets_icp_for_4_mhz(kvco_bench):
     result = figures(simulate(kvco_bench, "gain=0.34", "nint=16", "mid=4.0"),
                      ["delta", "icp", "cal_fail"])
 
-    # 256 cycles at 0.3 and 0.65 vdd: 4 GHz * 0.34 * 0.35 / 16 / 250 MHz * 256 = 30.5
-    assert abs(result["delta"] - 30.5) <= 1
-    assert result["icp"] == round(544 / result["delta"]) - 8
+    # 128 cycles at 0.3 and 0.65 vdd: 4 GHz * 0.34 * 0.35 / 16 / 250 MHz * 128 = 15.2
+    assert abs(result["delta"] - 15.2) <= 1
+    assert result["icp"] == round(272 / result["delta"]) - 8
     assert result["cal_fail"] == 0
 
     kvco = 4e9 * 0.34 / 0.7
@@ -180,9 +185,9 @@ def lock_run(bench, *plusargs):
     return result
 
 
-def test_lock_after_768_clean_cycles(lock_bench):
+def test_lock_after_1100_clean_cycles(lock_bench):
     result = lock_run(lock_bench)
-    assert 768 <= result["lock_cycle"] <= 771
+    assert 1100 <= result["lock_cycle"] <= 1103
     assert result["loss_cycle"] == -1
     assert result["clears"] == 0
 
@@ -193,10 +198,18 @@ def test_no_lock_with_a_wide_every_300_cycles(lock_bench):
     assert result["clears"] == 4000 // 300
 
 
-@pytest.mark.parametrize("ppm, locks", [(90, True), (110, False), (500, False), (-500, False)])
-def test_lock_window_holds_100_ppm(lock_bench, ppm, locks):
-    # The edges cross the whole 300 ps window, in 830 cycles at 90 ppm and 680 at 110
-    result = lock_run(lock_bench, f"ppm={ppm}", f"start={-149 if ppm > 0 else 149}")
+SS_PFD = ("window=210", "overlap=122")
+
+
+@pytest.mark.parametrize("ppm, locks", [(90, True), (110, False), (500, False), (-500, False),
+                                        (-90, True), (-110, False)])
+def test_lock_window_holds_100_ppm_at_the_widest_threshold(lock_bench, ppm, locks):
+    # With ss's 210 ps threshold, an edge that starts at one side of the window crosses all
+    # 420 ps of it in 1,167 cycles at 90 ppm and in 955 at 110. The tri-state PFD lets a
+    # drifting edge cross the whole window on its first pass only; after that, it pairs the
+    # edges so that the window runs from the reset overlap to the threshold.
+    result = lock_run(lock_bench, *SS_PFD, f"ppm={ppm}", f"start={-209 if ppm > 0 else 209}",
+                      "cycles=4000")
     assert (result["lock_cycle"] > 0) == locks
 
 
@@ -211,6 +224,50 @@ def test_run_of_wide_drops_lock(lock_bench, run, lost):
     assert result["lock_cycle"] > 0
     assert result["clears"] == run
     assert (result["loss_cycle"] > 0) == lost
+
+
+def test_clipped_code_drops_lock_and_restarts_the_count(lock_bench):
+    # One clipped cycle after lock drops it, and the count starts again from there
+    result = lock_run(lock_bench, "clip_from=1500", "clip_run=1", "cycles=4000")
+    assert 1100 <= result["lock_cycle"] <= 1103
+    assert result["loss_cycle"] == 1501 or result["loss_cycle"] == 1502
+    locked_again = lock_run(lock_bench, "clip_from=500", "clip_run=300", "cycles=4000")
+    assert 800 + 1100 <= locked_again["lock_cycle"] <= 800 + 1103
+
+
+# Loss of lock
+
+MONITOR_NAMES = ["losses", "reruns", "rerun_after", "held", "hold_now"]
+
+
+def test_lasting_loss_reruns_once_after_the_recovery_window(monitor_bench):
+    result = figures(simulate(monitor_bench, "scenario=persist"), MONITOR_NAMES)
+    # wide and slips before the first lock counted for nothing
+    assert result["losses"] == 1 and result["reruns"] == 1
+    assert 256 <= result["rerun_after"] <= 262
+    assert result["hold_now"] == 0
+
+
+def test_phase_hit_recovers_with_no_rerun(monitor_bench):
+    result = figures(simulate(monitor_bench, "scenario=hit"), MONITOR_NAMES)
+    assert result["losses"] == 1 and result["reruns"] == 0
+    # trim and LMS held from the loss until locked returns, then released
+    assert 820 <= result["held"] <= 830 and result["hold_now"] == 0
+
+
+def test_bursts_with_quiet_gaps_never_rerun(monitor_bench):
+    result = figures(simulate(monitor_bench, "scenario=bursts"), MONITOR_NAMES)
+    assert result["losses"] == 1 and result["reruns"] == 0 and result["hold_now"] == 1
+
+
+def test_relock_off_holds_with_no_rerun(monitor_bench):
+    result = figures(simulate(monitor_bench, "scenario=relock_off"), MONITOR_NAMES)
+    assert result["losses"] == 1 and result["reruns"] == 0 and result["hold_now"] == 1
+
+
+def test_calibration_failure_disarms(monitor_bench):
+    result = figures(simulate(monitor_bench, "scenario=fail"), MONITOR_NAMES)
+    assert result["losses"] == 0 and result["reruns"] == 0 and result["held"] == 0
 
 
 # Registers
@@ -246,6 +303,23 @@ def test_recip_n_follows_the_active_profile(regs_bench, profile, nint, frac):
     assert result["recip_reset"] == round(2**21 / 12.8)
 
 
+STICKY_NAMES = ["relock_at_reset", "relock_after_ctrl", "lost_set", "lost_after_writes",
+                "lost_after_clear", "lost_set_wins", "relock_after_off", "ctrl_read", "written_a",
+                "written_b", "written_active"]
+
+
+def test_lock_lost_is_sticky_and_relock_stays_on_for_todays_ctrl_words(regs_bench):
+    result = figures(simulate(regs_bench, "sticky"), STICKY_NAMES)
+    assert result["relock_at_reset"] == 1 and result["relock_after_ctrl"] == 1
+    assert result["lost_set"] == 1
+    # a write of mu and a write of 0 to the bit leave it set, a 1 clears it
+    assert result["lost_after_writes"] == 1 and result["lost_after_clear"] == 0
+    assert result["lost_set_wins"] == 1
+    assert result["relock_after_off"] == 0 and result["ctrl_read"] == 0x1D
+    # RATE_A is active; of the two words to RATE_B the second (N = 25) is refused
+    assert (result["written_a"], result["written_b"], result["written_active"]) == (1, 1, 1)
+
+
 def test_status_and_k_read_back(regs_bench):
     result = figures(simulate(regs_bench, "profile=1", f"word={n_word(16, 0)}"), REGS_NAMES)
     # band 7, icp 9, trim 16, state 5 from the testbench, flags low
@@ -264,12 +338,12 @@ def test_start_up_locks_and_a_rate_change_keeps_k(sequence_bench):
     result = figures(simulate(sequence_bench), SEQUENCE_NAMES)
     print(", ".join(f"{k} = {v:g}" for k, v in result.items()))
 
-    # Bias, search and Kvco take about 1,400 cycles, 284 of them for the long window that
-    # every search on this ring ends with, then 500 to trim and LMS, 768 to lock
+    # Bias, search and Kvco take about 1,200 cycles, 284 of them for the long window that
+    # every search on this ring ends with, then 500 to trim and LMS, 1,100 to lock
     for run in ("a", "b"):
-        assert 1300 < result[f"close_{run}"] < 1550
+        assert 1000 < result[f"close_{run}"] < 1250
         assert result[f"track_{run}"] - result[f"close_{run}"] == 500
-        assert 768 <= result[f"lock_{run}"] - result[f"close_{run}"] <= 772
+        assert 1100 <= result[f"lock_{run}"] - result[f"close_{run}"] <= 1104
         assert 8 <= result[f"icp_{run}"] <= 10
         assert result[f"cal_fail_{run}"] == 0
     assert result["band_a"] == 30 and result["band_b"] == 5

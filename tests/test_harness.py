@@ -37,7 +37,9 @@ def test_rate_words_and_status_fields():
     status = 1 | 1 << 3 | 21 << 4 | 9 << 9 | 30 << 13 | 5 << 18
     assert harness.status_fields(status) == {"locked": 1, "cal_fail": 0, "band_fail": 0,
                                              "write_refused": 1, "band": 21, "icp": 9,
-                                             "trim": 30, "state": 5}
+                                             "trim": 30, "state": 5, "lock_lost": 0}
+    assert harness.status_fields(status | 1 << 21)["lock_lost"] == 1
+    assert harness.status_fields(1 << 22)["lock_lost"] == 0
 
 
 def test_true_k_of_a_straight_and_a_bowed_dtc(blocks):

@@ -71,9 +71,9 @@ def test_worst_margin_in_both_orders(values):
 
 def test_derived_numerator_puts_the_crossover_on_target():
     numerator = linear.derived_cal_numerator()
-    # a count difference of 40 over 256 cycles at nint = 16, with N = nint
-    delta, nint = 40, 16
-    kvco = delta * 250e6 * nint / (256 * 0.35 * 0.7)
+    # a count difference of 20 over 128 cycles at nint = 16, with N = nint
+    delta, nint = 20, 16
+    kvco = delta * 250e6 * nint / (128 * 0.35 * 0.7)
     f, _ = linear.crossover(3.125e-6 * numerator / delta, kvco, nint, 4e3, 36e-12, 2.8e-12)
     assert f == pytest.approx(4e6, rel=1e-9)
 
@@ -91,15 +91,15 @@ def test_numerator_is_read_from_the_rtl(tmp_path):
 
 def test_icp_follows_the_counts():
     blocks = Blocks.load(CASE)
-    icp, delta = linear.icp_code(blocks, 9, 16, 544)
-    assert icp == math.floor(544 / delta + 0.5) - 8
-    # twice the numerator asks for more current, clipped at 15
-    assert linear.icp_code(blocks, 9, 16, 4 * 544)[0] == 15
+    icp, delta = linear.icp_code(blocks, 9, 16, 272)
+    assert icp == math.floor(272 / delta + 0.5) - 8
+    # four times the numerator asks for more current, clipped at 15
+    assert linear.icp_code(blocks, 9, 16, 4 * 272)[0] == 15
 
 
 def test_loop_at_tt_lands_near_target():
     blocks = Blocks.load(CASE)
-    loop = linear.loop_at(blocks, 16.3, 544)
+    loop = linear.loop_at(blocks, 16.3, 272)
     assert 2.5 < loop["bw_mhz"] < 6
     assert loop["pm_deg"] > 55
     assert blocks.ring.freq[loop["band"]][0] < 16.3 * 250e6 < blocks.ring.freq[loop["band"]][-1]
@@ -118,7 +118,7 @@ def test_resistor_noise_sits_on_vctrl():
 
 def test_reference_jitter_passes_in_band():
     blocks = Blocks.load(CASE)
-    loop = linear.loop_at(blocks, 16.0, 544)
+    loop = linear.loop_at(blocks, 16.0, 272)
     f = np.array([1e4])
     density = noise.output_noise(blocks, Noise(ref_jitter_s=1e-12), loop, f)["reference"]
     expected = (2 * math.pi * 4e9) ** 2 * 2 * 1e-24 / 250e6
@@ -127,7 +127,7 @@ def test_reference_jitter_passes_in_band():
 
 def test_jitter_of_white_ring_noise_scales_with_its_level():
     blocks = Blocks.load(CASE)
-    loop = linear.loop_at(blocks, 16.0, 544)
+    loop = linear.loop_at(blocks, 16.0, 272)
     _, quiet = noise.random_jitter(blocks, Noise(ring_carrier_hz=4e9, ring_white_dbc=-100), loop)
     _, loud = noise.random_jitter(blocks, Noise(ring_carrier_hz=4e9, ring_white_dbc=-80), loop)
     assert loud["ring"] / quiet["ring"] == pytest.approx(10, rel=1e-6)

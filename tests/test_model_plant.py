@@ -153,3 +153,15 @@ def test_measured_trim_curve_sets_dn(blocks):
     blocks_with_curve.pump.trim_a = [1e-6 * (30 + code) for code in range(32)]
     plant = Plant(blocks_with_curve, icp=8, trim=20, pump_seed=0)
     assert plant.currents()[1] == pytest.approx(blocks.pump.dn_a[0] * 50 / 46)
+
+
+def test_ring_held_at_its_measured_ends_unless_linear(blocks):
+    vctrl = np.asarray(blocks.ring.vctrl, float)
+    freq = np.asarray(blocks.ring.freq[9], float)
+    held = Plant(blocks, band=9)
+    assert held.ring(vctrl[-1] + 0.2) == pytest.approx(freq[-1])
+    assert held.ring(vctrl[0] - 0.1) == pytest.approx(freq[0])
+    linear = Plant(blocks, band=9, linear_ends=True)
+    slope = (freq[-1] - freq[-2]) / (vctrl[-1] - vctrl[-2])
+    assert linear.ring(vctrl[-1] + 0.2) == pytest.approx(freq[-1] + 0.2 * slope)
+    assert linear.ring(vctrl[1]) == pytest.approx(held.ring(vctrl[1]))

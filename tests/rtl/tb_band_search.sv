@@ -25,13 +25,14 @@ module tb_band_search #(
     );
 
     count_window window (
-        .clk (ref_clk), .rst_n (rst_n), .start (window_start), .long_window (long_window),
+        .clk (ref_clk), .rst_n (rst_n), .start (window_start), .kvco_window (1'b0),
+        .long_window (long_window),
         .div_count (div_count), .count (window_count), .middle (window_middle),
         .done (window_done)
     );
 
     band_search #(.CLOSE_COUNTS (CLOSE_COUNTS)) dut (
-        .clk (ref_clk), .rst_n (rst_n), .start (start), .profile (profile),
+        .clk (ref_clk), .rst_n (rst_n), .start (start), .profile (profile), .forget (2'b00),
         .nint (nint), .frac (frac), .window_count (window_count), .window_done (window_done),
         .window_middle (window_middle), .window_start (window_start),
         .long_window (long_window), .band (band),

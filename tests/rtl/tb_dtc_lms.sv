@@ -25,11 +25,11 @@ module tb_dtc_lms;
 
     loop_logic dut (
         .div (div), .rst_n (rst_n), .sense (sense),
-        .mash_en (1'b1), .trim_en (trim_en), .lms_en (lms_en),
+        .mash_en (1'b1), .trim_en (trim_en), .lms_en (lms_en), .hold (1'b0),
         .nint (nint), .frac (frac), .recip_n (recip_n), .k_init (k_init),
         .trim_init (5'd16), .mu_fast (mu_fast), .mu_slow (mu_slow),
         .p (p), .code (code), .trim (trim), .k (k),
-        .trim_settled (trim_settled), .cal_fail (cal_fail)
+        .trim_settled (trim_settled), .clipped (), .cal_fail (cal_fail)
     );
 
     always #2 div = ~div;

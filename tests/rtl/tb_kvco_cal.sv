@@ -20,7 +20,8 @@ module tb_kvco_cal;
     );
 
     count_window window (
-        .clk (ref_clk), .rst_n (rst_n), .start (window_start), .long_window (1'b1),
+        .clk (ref_clk), .rst_n (rst_n), .start (window_start), .kvco_window (1'b1),
+        .long_window (1'b0),
         .div_count (div_count), .count (window_count), .done (window_done)
     );
 

@@ -11,7 +11,7 @@ module tb_lock_detect;
     logic        enable = 1'b0;
     logic        wide = 1'b0;
     logic [11:0] div_count;
-    logic        wide_clear, locked;
+    logic        wide_clear, locked, clip = 1'b0;
 
     div_counter edges (
         .div (div), .div_rst_n (rst_n), .ref_clk (ref_clk), .ref_rst_n (rst_n),
@@ -19,12 +19,12 @@ module tb_lock_detect;
     );
 
     lock_detect dut (
-        .clk (ref_clk), .rst_n (rst_n), .enable (enable), .wide (wide),
-        .div_count (div_count), .wide_clear (wide_clear), .locked (locked)
+        .clk (ref_clk), .rst_n (rst_n), .enable (enable), .wide (wide), .clip (clip),
+        .div_count (div_count), .wide_clear (wide_clear), .evidence (), .locked (locked)
     );
 
-    real    ppm, start_ps, window_ps, t_ref, t_div, error_ps;
-    integer wide_every, wide_from, wide_run, cycles, pfd_cycle;
+    real    ppm, start_ps, window_ps, overlap_ps;
+    integer wide_every, wide_from, wide_run, clip_from, clip_run, cycles, pfd_cycle;
     integer lock_cycle, loss_cycle, clears, clear_rise_errors, clear_fall_errors;
 
     always #(TREF_NS / 2) ref_clk = ~ref_clk;
@@ -37,24 +37,51 @@ module tb_lock_detect;
         forever #(TREF_NS * (1.0 + ppm * 1e-6) / 2) div = ~div;
     end
 
-    always @(posedge ref_clk) t_ref = $realtime;
-    always @(posedge div) t_div = $realtime;
+    // Tri-state PFD against ref delayed by 1 ns: the first edge sets UP or DN, the second
+    // sets the other, both clear overlap_ps later, and an edge during that clear is lost.
+    // wide is set when UP or DN has run alone for window_ps, and held until cleared.
+    logic   refd = 1'b0, up = 1'b0, dn = 1'b0, clearing = 1'b0;
+    integer pulse = 0;
 
-    // PFD: wide set when the edges are more than window_ps apart, or when asked, and held
-    // until cleared
+    always @(ref_clk) refd <= #1.0 ref_clk;
+
+    always @(posedge refd) if (enable && !clearing) up = 1'b1;
+    always @(posedge div) if (enable && !clearing) dn = 1'b1;
+
+    always @(posedge up or posedge dn) begin
+        if (up && dn) begin
+            clearing = 1'b1;
+            pulse++;
+            #(overlap_ps / 1000.0);
+            up = 1'b0;
+            dn = 1'b0;
+            clearing = 1'b0;
+        end
+    end
+
+    always @(posedge up or posedge dn) begin : alone
+        integer seen;
+        seen = pulse;
+        if (up ^ dn) begin
+            #(window_ps / 1000.0);
+            if (pulse == seen && (up ^ dn)) wide = 1'b1;
+        end
+    end
+
+    // Forced wide cycles
     always @(posedge ref_clk) begin
         #1.5;
-        error_ps = (t_div - t_ref - 1.0) * 1000.0;
-        if (error_ps > 2000.0) error_ps -= 4000.0;
-        if (error_ps < -2000.0) error_ps += 4000.0;
-        if (enable && (error_ps > window_ps || error_ps < -window_ps
-                       || (wide_every > 0 && pfd_cycle % wide_every == wide_every - 1)
+        if (enable && ((wide_every > 0 && pfd_cycle % wide_every == wide_every - 1)
                        || (pfd_cycle >= wide_from && pfd_cycle < wide_from + wide_run)))
             wide = 1'b1;
         if (enable) pfd_cycle++;
     end
 
     always @(posedge wide_clear) wide <= #0.05 1'b0;
+
+    // A clipped code, as the synchroniser hands it over, for clip_run cycles
+    always @(posedge ref_clk)
+        clip <= #0.1 enable && pfd_cycle >= clip_from && pfd_cycle < clip_from + clip_run;
 
     // The clear must rise on a falling ref edge and fall on a rising one
     always @(posedge wide_clear) begin
@@ -74,8 +101,11 @@ module tb_lock_detect;
         if (!$value$plusargs("wide_every=%d", wide_every)) wide_every = 0;
         if (!$value$plusargs("wide_from=%d", wide_from)) wide_from = 1 << 30;
         if (!$value$plusargs("wide_run=%d", wide_run)) wide_run = 0;
+        if (!$value$plusargs("clip_from=%d", clip_from)) clip_from = 1 << 30;
+        if (!$value$plusargs("clip_run=%d", clip_run)) clip_run = 0;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 3000;
         if (!$value$plusargs("window=%f", window_ps)) window_ps = 150.0;
+        if (!$value$plusargs("overlap=%f", overlap_ps)) overlap_ps = 86.0;
         lock_cycle = -1;
         loss_cycle = -1;
         clears = 0;

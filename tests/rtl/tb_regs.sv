@@ -9,7 +9,9 @@ module tb_regs;
     logic [3:0]  addr = 4'd0;
     logic [31:0] wdata = 32'd0;
     logic [31:0] rdata;
-    logic        enable, rate, lms_en, trim_en;
+    logic        enable, rate, lms_en, trim_en, relock_en, active_written, lock_loss = 1'b0;
+    logic [1:0]  profile_written;
+    integer      written_a = 0, written_b = 0, written_active = 0;
     logic [3:0]  mu_fast, mu_slow;
     logic [29:0] k_init;
     logic [4:0]  nint;
@@ -18,14 +20,68 @@ module tb_regs;
 
     regs dut (
         .clk (clk), .rst_n (rst_n), .we (we), .addr (addr), .wdata (wdata), .rdata (rdata),
-        .locked (1'b0), .cal_fail (1'b0), .band_fail (1'b0), .band (5'd7), .icp (4'd9),
+        .locked (1'b0), .lock_loss (lock_loss), .cal_fail (1'b0), .band_fail (1'b0), .band (5'd7), .icp (4'd9),
         .trim (5'd16), .state (3'd5), .k (30'd12345),
-        .enable (enable), .rate (rate), .lms_en (lms_en), .trim_en (trim_en),
-        .mu_fast (mu_fast), .mu_slow (mu_slow), .k_init (k_init), .k_init_written (),
+        .enable (enable), .rate (rate), .relock_en (relock_en), .lms_en (lms_en),
+        .trim_en (trim_en), .mu_fast (mu_fast), .mu_slow (mu_slow), .k_init (k_init),
+        .k_init_written (), .k_init_set (), .profile_written (profile_written),
+        .active_written (active_written),
         .nint (nint), .frac (frac), .recip_n (recip_n)
     );
 
     always #2 clk = ~clk;
+
+    always @(posedge clk) if (rst_n) begin
+        written_a      += profile_written[0];
+        written_b      += profile_written[1];
+        written_active += active_written;
+    end
+
+    // One reference cycle of lock_loss, optionally in the cycle of a write of 1 to its bit
+    task automatic loss(input logic with_clear);
+        @(posedge clk) #1;
+        lock_loss = 1'b1;
+        if (with_clear) begin
+            we = 1'b1;
+            addr = 4'd8;
+            wdata = 32'd1 << 21;
+        end
+        @(posedge clk) #1;
+        lock_loss = 1'b0;
+        we = 1'b0;
+    endtask
+
+    // The sticky loss-of-lock bit, relock_off and the profile write pulses
+    task automatic sticky_run();
+        logic [31:0] word;
+        $display("relock_at_reset = %0d", relock_en);
+        write(4'd0, 32'hD);
+        $display("relock_after_ctrl = %0d", relock_en);
+        loss(1'b0);
+        read(4'd8, word);
+        $display("lost_set = %0d", word[21]);
+        write(4'd3, 32'h41);
+        write(4'd8, 32'hFFDF_FFFF);
+        read(4'd8, word);
+        $display("lost_after_writes = %0d", word[21]);
+        write(4'd8, 32'd1 << 21);
+        read(4'd8, word);
+        $display("lost_after_clear = %0d", word[21]);
+        loss(1'b1);
+        read(4'd8, word);
+        $display("lost_set_wins = %0d", word[21]);
+        write(4'd0, 32'h1D);
+        read(4'd0, word);
+        $display("relock_after_off = %0d", relock_en);
+        $display("ctrl_read = %0d", word);
+        write(4'd1, 32'h0100_0000);
+        write(4'd2, 32'h0110_0000);
+        write(4'd2, 32'h0190_0000);
+        $display("written_a = %0d", written_a);
+        $display("written_b = %0d", written_b);
+        $display("written_active = %0d", written_active);
+        $finish;
+    endtask
 
     task automatic write(input logic [3:0] address, input logic [31:0] data);
         @(posedge clk) #1;
@@ -50,6 +106,7 @@ module tb_regs;
 
         repeat (3) @(posedge clk);
         rst_n = 1'b1;
+        if ($test$plusargs("sticky")) sticky_run();
         repeat (60) @(posedge clk);
         $display("recip_reset = %0d", recip_n);
 
