@@ -253,12 +253,12 @@ is an estimate.
      - Limit
    * - bw_mhz, worst of N = 12.8 and 19.2
      - 3.91
-     - 4.08
+     - 4.33
      - 3.76
      - 2.5 to 6
    * - icp from the count calibration, N = 12.8 and 19.2
      - 6, 8
-     - 12, 15
+     - 13, 15
      - 3, 5
      -
    * - pm_deg
@@ -267,29 +267,29 @@ is an estimate.
      - 56.4
      - ≥ 50
    * - lock_us, reset to 100 ppm, band search included
-     - 6.78
-     - 6.55
-     - 6.66
+     - 5.71
+     - 5.58
+     - 5.61
      - ≤ 10
    * - rj_ps, 10 kHz to 100 MHz (estimate)
      - 6.8
-     - 4.7
+     - 4.5
      - 7.4
      - ≤ 5
    * - frac_spur_dbc, worst word after LMS
      - -42.2
-     - -45.8
-     - -45.9
+     - -45.3
+     - -46.0
      - ≤ -32
    * - gain_err_pct, worst of +30% and -30% starts
-     - 0.07
-     - 0.20
+     - 0.05
+     - 0.18
      - 0.16
      - ≤ 2
    * - bl_err_pct, noise bandwidth against the closed form
      - 4.4
      - 1.9
-     - 7.6
+     - 7.5
      - ≤ 10
    * - mash_err_pct, MASH spectrum against the closed form
      - 1.6
@@ -297,17 +297,20 @@ is an estimate.
      - 1.6
      - ≤ 10
    * - relock_us, 3.2 to 4.8 GHz and back
-     - 6.28
-     - 6.79
-     - 6.16
+     - 5.23
+     - 5.63
+     - 5.00
      - ≤ 10
    * - switch_gain_err_pct
-     - 0.40
-     - 0.42
-     - 0.35
+     - 0.39
+     - 0.17
+     - 0.32
      - ≤ 2
 
-These come from the ``signoff run`` of the clean-clone ``.ci/run`` described under Closed loop.
+These come from the ``signoff run`` of the clean-clone ``.ci/run`` of ce592dc. The lock and
+relock times are about 1 µs shorter than in the release before, since the Kvco counts are now 128
+cycles and the loop closes on a K preset from the band (``doc/loop_logic.rst``); the lock flag
+itself rises 8.6 to 9.5 µs after reset at every corner (logic bench).
 Every row but random jitter is met at every corner, with the worst of the 20 pump seeds inside
 the trim, so sign-LMS reaches the DTC's gain from either start and holds it across the rate
 switch. Band search now settles a close pair with one 256-cycle count, which adds about 0.46 us
@@ -424,10 +427,13 @@ the bench, and every run prints the estimate again.
      - 27.8 min
      - whole bench
 
-These come from the ``signoff run`` of a clean-clone ``.ci/run`` of this release (4,264 s, or
-71.1 minutes, of wall time on 8 cores, of which the spec check took 3,092 s and the four faults
-1,126 s; SIGNOFF OPEN, 23 of 27 spec items passed, every failing item listed in
-``signoff/pending``). That is far over the 30 minutes CI aims at: the loop bench took 28 to 31
+These come from the ``signoff run`` of a clean-clone ``.ci/run`` of an earlier release (4,264 s,
+or 71.1 minutes, of wall time on 8 cores, of which the spec check took 3,092 s and the four
+faults 1,126 s; SIGNOFF OPEN, 23 of 27 spec items passed). The loop bench's figures and its
+logic are unchanged since, and the clean-clone run of ce592dc gave the same lock_ppm, count_err,
+sign_err, step_err_pct and power at every corner. That run took 4,666 s (77.8 minutes) on 8
+cores, of which the spec check took 3,257 s and the four faults 1,376 s (SIGNOFF OPEN, 26 of 27
+spec items passed, random jitter pending). Both are far over the 30 minutes CI aims at: the loop bench took 28 to 31
 minutes a corner (17 before the pump's units in parallel, which add about 200 device instances
 to its transistor runs), the pump bench about 20, and the filter fault reruns the model bench at
 every corner. The loop bench runs its transistor cycles beside the settling run, so its wall
