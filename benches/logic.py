@@ -115,7 +115,7 @@ def searches(log, start=0):
     return int(np.sum((state[1:] == BAND) & (state[:-1] != BAND)) + (state[0] == BAND))
 
 
-def plant_of(corner):
+def pfd_of(corner):
     wide, overlap = PFD[corner]
     return {"wide_s": wide, "overlap_s": overlap}
 
@@ -124,11 +124,11 @@ def blocks_of(corner):
     return Blocks.load(CASES_DIR / f"blocks_{corner}.json")
 
 
-def check_lock(checks, log, blocks, ratio, tag, start=RESET_CYCLES, band=None, limit=LOCK_LIMIT_S):
+def check_lock(checks, log, blocks, ratio, tag, start=RESET_CYCLES, limit=LOCK_LIMIT_S):
     """Band, the lock flag within `limit` of `start` (or only its time, with no limit) and held,
     the ring within 100 ppm when the flag rose, vctrl inside the control window, no failure
     flag."""
-    band = runs.band_at_half_supply(blocks, ratio) if band is None else band
+    band = runs.band_at_half_supply(blocks, ratio)
     checks.expect(f"{tag}_band", log["band"][-1] == band,
                   f"band {log['band'][-1]:.0f}, ring curve nearest {band}")
     # the first rise of the flag after `start`, once it has fallen
@@ -157,7 +157,7 @@ def corner_startup(corner, ratio, tag):
     runner, checks = RUNNER["runner"], Checks()
     blocks = blocks_of(corner)
     path = runner.folder / f"blocks_{corner}.json"
-    log = runner.run(tag, 4500, runs.rate_actions(ratio), plant_of(corner), blocks_path=path)
+    log = runner.run(tag, 4500, runs.rate_actions(ratio), pfd_of(corner), blocks_path=path)
     check_lock(checks, log, blocks, ratio, tag)
     checks.expect(f"{tag}_one_search", searches(log) == 1 and not log["lock_lost"].any(),
                   f"{searches(log)} band searches, lock_lost {int(log['lock_lost'][-1])}")
@@ -196,7 +196,7 @@ def lock_bound(kind):
     """At ss's threshold, 110 ppm must never lock and 90 ppm must."""
     ppm = BOUND_PPM[kind]
     tag = f"bound_{ppm}ppm"
-    checks, log = offset_ring(ppm, tag, plant_of("ss"), BOUND_CYCLES, BOUND_PHASE_S)
+    checks, log = offset_ring(ppm, tag, pfd_of("ss"), BOUND_CYCLES, BOUND_PHASE_S)
     cycles = int(log["locked"].sum())
     if kind == "locks":
         checks.expect(f"{tag}_locked", cycles > 0, f"locked high for {cycles} cycles")
@@ -337,9 +337,8 @@ def loss_in_track():
     kept = np.mean(log["k"][at - 200:at])
     checks.expect("loss_k_frozen", held.size > 0 and np.abs(held / kept - 1).max() < 0.005,
                   f"K within {100 * np.abs(held / kept - 1).max():.2f}% from the step to the rerun")
-    band = runs.band_at_half_supply(stepped(Blocks.load(runner.blocks_path), RING_STEP_PPM), ratio)
-    check_lock(checks, log, stepped(Blocks.load(runner.blocks_path), RING_STEP_PPM), ratio, "loss_relock",
-               start=at, band=band, limit=None)
+    slowed = stepped(Blocks.load(runner.blocks_path), RING_STEP_PPM)
+    check_lock(checks, log, slowed, ratio, "loss_relock", start=at, limit=None)
     after = np.mean(log["k"][-200:])
     checks.expect("loss_k_kept", abs(after / kept - 1) * 100 <= K_RELOCK_PCT,
                   f"K {100 * (after / kept - 1):+.2f}% from its value before the step")

@@ -141,7 +141,8 @@ def lock_point(blocks, band, frequency):
     if np.any(np.diff(freqs) <= 0):
         raise BlocksError(f"band {band}: frequency does not rise with vctrl")
     if not freqs[0] <= frequency <= freqs[-1]:
-        raise ValueError(f"band {band} does not reach {frequency / 1e9:.4f} GHz over its measured vctrl")
+        raise ValueError(f"band {band} does not reach {frequency / 1e9:.4f} GHz "
+                         "over its measured vctrl")
     vctrl = float(np.interp(frequency, freqs, grid))
     step = 5e-3
     kvco = float(plant.ring(vctrl + step) - plant.ring(vctrl - step)) / (2 * step)

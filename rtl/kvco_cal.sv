@@ -6,8 +6,9 @@
 // *(b-1)/b lands on 4 MHz, which comes to 8 + icp = round(CAL_NUMERATOR/delta).
 // An icp outside 0 to 15 is clipped, and the bandwidth is then 4 MHz*(8 + icp)/quotient.
 // When that leaves the specification's 2.5 to 6 MHz (quotient under QUOTIENT_LOW or over
-// QUOTIENT_HIGH), or the count does not rise, cal_fail is held until reset. window_start is raised in the cycle in which the
-// calibration begins to wait for a count, as band_search does.
+// QUOTIENT_HIGH), or the count does not rise, cal_fail is held until reset. window_start
+// is raised in the cycle in which the calibration begins to wait for a count, as
+// band_search does.
 module kvco_cal #(
     parameter int unsigned CAL_NUMERATOR = 272,
     // 4 MHz*8/6 = 5.3 MHz and 4 MHz*23/36 = 2.56 MHz
@@ -43,8 +44,9 @@ module kvco_cal #(
     logic [12:0] divisor;
 
     assign dividend = 16'(2 * CAL_NUMERATOR) + 16'(unsigned'(delta));
-    assign window_start = enable && (start || (phase == LOW && window_done));
     assign divisor  = 13'(unsigned'(delta)) << 1;
+
+    assign window_start = enable && (start || (phase == LOW && window_done));
 
     divider #(
         .DIVIDEND_BITS (16),

@@ -45,7 +45,7 @@ module sequencer #(
     logic                  rate_seen, new_search, timer_end;
 
     assign new_search = (rate != rate_seen || restart || rerun) && state >= BAND;
-    assign timer_end   = timer == TIMER_BITS'((state == BIAS ? BIAS_CYCLES : CALIBRATE_DELAY) - 1);
+    assign timer_end  = timer == TIMER_BITS'((state == BIAS ? BIAS_CYCLES : CALIBRATE_DELAY) - 1);
 
     always_comb begin
         state_next = state;
