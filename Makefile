@@ -3,7 +3,7 @@ CELLS := bias dtc pfd cp lf vco div23 obuf
 NETLIST_DIR := build/netlist
 XSCHEM_HOME := build/xschem-home
 
-.PHONY: all deps netlists rtl flow test loop wireload crossings clean
+.PHONY: all deps netlists rtl flow test loop wireload crossings mismatch clean
 all: netlists rtl
 
 # Packages the build and benches use
@@ -80,6 +80,11 @@ crossings: deps all
 	python3 -m tools.margins crossings build/signoff/crossing-slow-cold build/signoff/crossing-fast-hot \
 	    build/signoff/crossing-fast-passives-high build/signoff/crossing-slow-passives-low \
 	    > doc/tables/crossings.rst
+
+# The model's ten mismatch dies at every corner, where CI runs them at tt alone
+mismatch: deps all
+	MODEL_DIES_AT=tt,ss,ff signoff sim signoff/vista_strobe.toml model --corner ss,ff \
+	    --out build/signoff/mismatch
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from model import harness, measure, runs
-from model.blocks import Blocks, BlocksError
+from model.blocks import Blocks, BlocksError, Pfd
 from model.harness import (CTRL, CTRL_RESET, MU, RATE, RATE_A, RATE_B, RESET_CYCLES, STATUS,
                            HarnessError, status_fields)
 from model.plant import PlantError
@@ -121,7 +121,12 @@ def pfd_of(corner):
 
 
 def blocks_of(corner):
-    return Blocks.load(CASES_DIR / f"blocks_{corner}.json")
+    """The corner's record, which was written before the block runs measured the PFD's timing,
+    with the pfd bench's figures for it."""
+    blocks = Blocks.load(CASES_DIR / f"blocks_{corner}.json")
+    wide, overlap = PFD[corner]
+    blocks.pfd = Pfd(overlap_s=overlap, wide_s=wide)
+    return blocks
 
 
 def check_lock(checks, log, blocks, ratio, tag, start=RESET_CYCLES, limit=LOCK_LIMIT_S):
@@ -143,11 +148,14 @@ def check_lock(checks, log, blocks, ratio, tag, start=RESET_CYCLES, limit=LOCK_L
                   "locked stays high to the end of the run")
     error = mean_ppm(log, ratio, blocks.fref, locked)
     checks.expect(f"{tag}_lock_true", abs(error) <= runs.LOCK_PPM, f"{error:+.1f} ppm when locked rose")
-    vctrl = log["vctrl"][locked]
-    checks.expect(f"{tag}_vctrl", VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1],
-                  f"vctrl {vctrl:.3f} V when locked rose")
+    check_vctrl(checks, log, tag, locked, "when locked rose")
     checks.expect(f"{tag}_no_fail", not (log["cal_fail"][start:].any() or log["band_fail"][start:].any()))
     return locked
+
+
+def check_vctrl(checks, log, tag, cycle, when):
+    vctrl = log["vctrl"][cycle]
+    checks.expect(f"{tag}_vctrl", VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1], f"vctrl {vctrl:.3f} V {when}")
 
 
 # Cases. Each task returns its Checks; RUNNER["runner"] is the shared Runner.
@@ -200,6 +208,8 @@ def lock_bound(kind):
     cycles = int(log["locked"].sum())
     if kind == "locks":
         checks.expect(f"{tag}_locked", cycles > 0, f"locked high for {cycles} cycles")
+        if cycles:
+            check_vctrl(checks, log, tag, first(log["locked"] > 0), "when locked rose")
     else:
         checks.expect(f"{tag}_never_locked", cycles == 0, f"locked high for {cycles} cycles")
     return checks
@@ -214,6 +224,8 @@ def startup_fast_wide(start):
     locked = first(log["locked"] > 0)
     checks.expect(f"{tag}_locks", locked is not None and np.all(log["locked"][locked:] > 0),
                   "never locked" if locked is None else f"locked at {log['time'][locked] * 1e6:.2f} us")
+    if locked is not None:
+        check_vctrl(checks, log, tag, locked, "when locked rose")
     until = log["time"].size if locked is None else locked
     settled = RESET_CYCLES + 10
     trim_moved = first(log["trim"][settled:until] != log["trim"][settled])
@@ -270,6 +282,7 @@ def rate_switch():
         flag = first(log["locked"][:stop] > 0, switch + 2)
         flag_s = np.inf if flag is None else seconds_between(log, switch, flag)
         checks.expect(f"{tag}_lock_flag", flag_s <= LOCK_LIMIT_S, f"{flag_s * 1e6:.2f} us")
+        check_vctrl(checks, log, tag, stop - 1, "at the end")
         band = runs.band_at_half_supply(blocks, ratio)
         checks.expect(f"{tag}_band", log["band"][stop - 1] == band,
                       f"band {log['band'][stop - 1]:.0f}, ring curve nearest {band}")
@@ -306,6 +319,7 @@ def refused_writes():
     error = mean_ppm(log, ratio, runner.blocks.fref, log["time"].size - 1)
     checks.expect("refused_loop_undisturbed", np.all(log["locked"][at:] > 0) and abs(error) <= runs.LOCK_PPM,
                   f"{error:+.1f} ppm at the end")
+    check_vctrl(checks, log, "refused", -1, "at the end")
     return checks
 
 
@@ -363,6 +377,7 @@ def phase_hit():
     checks.expect("hit_relocked", log["locked"][-1] > 0, detail)
     error = mean_ppm(log, ratio, blocks.fref, log["time"].size - 1)
     checks.expect("hit_on_frequency", abs(error) <= runs.LOCK_PPM, f"{error:+.1f} ppm at the end")
+    check_vctrl(checks, log, "hit", -1, "at the end")
     return checks
 
 
@@ -420,9 +435,11 @@ def rate_write_at(cycle, window):
     log = runner.run(f"write_{window}_{cycle}", cycle + 3000, [{"cycle": cycle, "write": [CTRL, CTRL_RESET | RATE]}])
     band = runs.band_at_half_supply(runner.blocks, ratio)
     error = mean_ppm(log, ratio, runner.blocks.fref, log["time"].size - 1)
-    ok = log["band"][-1] == band and log["locked"][-1] > 0 and abs(error) <= runs.LOCK_PPM
-    checks.expect(f"write_{window}_{cycle}", ok,
-                  f"band {log['band'][-1]:.0f} of {band}, locked {int(log['locked'][-1])}, {error:+.0f} ppm")
+    vctrl = log["vctrl"][-1]
+    ok = (log["band"][-1] == band and log["locked"][-1] > 0 and abs(error) <= runs.LOCK_PPM
+          and VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1])
+    checks.expect(f"write_{window}_{cycle}", ok, f"band {log['band'][-1]:.0f} of {band}, locked "
+                  f"{int(log['locked'][-1])}, {error:+.0f} ppm, vctrl {vctrl:.3f} V")
     return checks
 
 
@@ -482,7 +499,8 @@ def main():
     for window, results in sweep.items():
         missed = [cycle for cycle, checks in results if not all(passed for _, passed, _ in checks.items)]
         print(f"{'pass' if not missed else 'FAIL'} rate_write_{window}_window: {len(results) - len(missed)} of "
-              f"{len(results)} writes, one a cycle from cycle {results[0][0]}, ended in B's band and locked"
+              f"{len(results)} writes, one a cycle from cycle {results[0][0]}, ended in B's band, locked and "
+              "with vctrl inside the control window"
               + (f"; missed at cycles {missed}" if missed else ""), file=sys.stderr)
 
     from strobe import reset_test

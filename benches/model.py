@@ -1,5 +1,6 @@
 """Loop model at one corner: block runs, the continuous loop, the noise estimate and the model checks."""
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -13,6 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # Both ends of N, and the loop bench's rate for the device-noise runs
 RATES = (12 + 838861 / 2 ** 20, 19 + 209715 / 2 ** 20)
 NOISE_RATE = 16 + 314573 / 2 ** 20
+
+# The DTC and sense mismatch seeds run at the typical corner alone in CI, as a short
+# fixed-seed mismatch run, and the other corners run the nominal cells; make mismatch names
+# every corner here
+MISMATCH_CORNERS = os.environ.get("MODEL_DIES_AT", "tt").split(",")
 
 # Noise bandwidth: integer N next to the loop bench's rate, 300,000 cycles of 1 ps input
 BL_RATE = 16.0
@@ -38,7 +44,11 @@ def measured(folder):
     from strobe import noise as device_noise
 
     corner = spice.Corner()
-    blocks = block_runs.measure(corner, folder / "blocks")
+    if corner.name in MISMATCH_CORNERS:
+        blocks = block_runs.measure(corner, folder / "blocks")
+    else:
+        blocks = block_runs.logged(*block_runs.measure_blocks(corner, folder / "blocks", dtc_seeds=(),
+                                                              sense_seeds=()))
     nint, frac = linear.rate(NOISE_RATE)
     band = linear.band_search(blocks, nint, frac)
     vctrl, _ = linear.lock_point(blocks, band, (nint + frac / 2 ** 20) * blocks.fref)

@@ -3,9 +3,9 @@ import numpy as np
 
 from strobe import bench
 from strobe import pfd as meas
-from strobe.pfd import PERIOD, SIGNALS, START, deck
+from strobe.pfd import PERIOD, START, cycles, deck
 from strobe.measure import MeasurementError, mean_power
-from strobe.spice import Corner, read_wrdata, run
+from strobe.spice import Corner, run
 
 WARMUP = [0.0] * 2
 POWER = [0.0] * 4
@@ -32,36 +32,7 @@ def simulate(corner, offsets, name, widths=None, clears=None):
     text, ref_edges, div_edges = deck(corner, offsets, name, widths, clears=clears)
     folder = corner.folder / name
     run(text, folder, name)
-    wave = read_wrdata(folder / f"{name}.dat", SIGNALS)
-
-    # ngspice can write a breakpoint twice
-    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
-    wave = {key: value[keep] for key, value in wave.items()}
-    return wave, ref_edges
-
-
-def cycles(wave, ref_edges, vdd):
-    """Per-cycle edge times, pulse widths and decisions."""
-    t = wave["time"]
-    half = vdd / 2
-    rows = []
-    for start in ref_edges:
-        lo, hi = start - PERIOD / 4, start + 3 * PERIOD / 4
-        hi = min(hi, t[-1])
-        ref = meas.first_crossing(t, wave["refd"], half, lo, hi)
-        div = meas.first_crossing(t, wave["div"], half, lo, hi)
-        late = max(ref, div) + PERIOD / 4
-        rows.append({
-            "offset": (div - ref) * 1e12,
-            "up": meas.high_time(t, wave["up"], half, lo, late) * 1e12,
-            "dn": meas.high_time(t, wave["dn"], half, lo, late) * 1e12,
-            "wide": meas.high_time(t, wave["wide"], half, lo, late) > 0,
-            "sense": np.interp(late, t, wave["sense"]) > half,
-            "start": lo,
-            "ref": ref,
-            "div": div,
-        })
-    return rows
+    return meas.read_wave(folder / f"{name}.dat"), ref_edges
 
 
 def skew(wave, rows, vdd):

@@ -234,13 +234,17 @@ Model
 
 The model bench (``benches/model.py``, ``signoff sim signoff/vista_strobe.toml model --corner
 C``) measures every block at the corner (``strobe/blocks.py``: ring curves of all 32 bands,
-DTC codes with three mismatch seeds, pump currents for 20 seeds, sense offset, filter and divider
-delay) and the device noise (``strobe/noise.py``), then runs the model. The bandwidth and
-margin come from the loop gain with icp from the RTL's count law on integer counts, at N = 12.8
-and 19.2. The rows that need the logic (lock, gain error, spur, rate switch) run vista_logic in
-Icarus under cocotb, closed around the sampled plant, with the worst of the 20 pump seeds and
-the worst DTC seed. Every figure below is a model figure on schematic block runs, and the jitter
-is an estimate.
+DTC codes, pump currents for 20 seeds, sense offset, the PFD's reset overlap and wide
+threshold, the pump's compliance, filter and divider delay, and at tt ten DTC seeds and the
+sense offset of ten pump seeds) and the device noise (``strobe/noise.py``), then runs the model.
+The bandwidth and margin come from the loop gain with icp from the RTL's count law on integer
+counts, at N = 12.8 and 19.2. The rows that need the logic (lock, gain error, spur, rate switch)
+run vista_logic in Icarus under cocotb, closed around the sampled plant. At tt they run ten
+mismatch dies (a DTC seed, and a pump seed with its sense offset) through the spur and gain
+figures and keep the worst, and at ss and ff the nominal cells (``doc/model.rst``). Every spur
+word starts from the logic's own K preset, and the worst die's also from ±30%, and records
+after the 20,000-cycle LMS budget. Every figure below is a model figure on schematic block
+runs, and the jitter is an estimate.
 
 .. list-table::
    :header-rows: 1

@@ -6,11 +6,15 @@ requirements and the plan. They worked concrete cases through it by hand and rep
 with its failing case. A second reading of the plan and the specification added cases C1 to C5, and a review of the
 first whole loop, from the figures of its sign-off run, added L1 to L5. A review of the logic, the
 model and the corners (at 9c48f16) added V1 to V21; the rows below carry those of the logic (V1,
-V2, V3, V5 for the detector, V13, V14 and V17 to V21), and the model's and the benches' V rows
-are still to come. The table keeps each fault, its severity, the fix and the run or test that
-covers it. For the V rows, "before" is the logic bench's new case run on the RTL of ffe20aa
-(the logic as reviewed, with the code registered for timing) and "after" the same case on this
-RTL, both ``python3 -m benches.logic``.
+V2, V3, V5 for the detector, V13, V14 and V17 to V21) and of the model (V4, V5 for the model, V7,
+V8 and V10), and the benches' V rows are still to come. The table keeps each fault, its
+severity, the fix and the run or test that covers it. For the logic's V rows, "before" is the
+logic bench's new case run on the RTL of ffe20aa (the logic as reviewed, with the code
+registered for timing) and "after" the same case on this RTL, both ``python3 -m benches.logic``.
+For the model's, "before" is the plant or protocol of 444fe8c and "after" this one. The model
+runs named there are ``python3 -m benches.model --blocks`` on block records that
+``strobe/blocks.py`` measure() wrote at tt, ss and ff from this tree (the sign-off run's own
+figures are in the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +233,18 @@ RTL, both ``python3 -m benches.logic``.
      - Logic bench ``rate_write_band_window`` and ``rate_write_kvco_window``, a rate write at
        every cycle of each window. Before: 90 of 91 in the band window (the write at cycle 221
        ended in the wrong band), 155 of 155 in the Kvco window. After: 91 of 91 and 155 of 155.
+   * - V4
+     - The model's vctrl has no rail, so a wrong band still locks in the model, at 1.32 V on a
+       0.7 V supply.
+     - high
+     - The ring's curve is held at its measured ends, and vctrl and C1 are held inside the pump's
+       compliance, which the block runs measure (UP or DN at half its current at the window's
+       centre: 0.034 to 0.658 V at tt, 0.042 to 0.610 V at ss, 0.030 to 0.700 V at ff). Every
+       model run and every logic bench case that locks checks vctrl inside 0.15 to 0.50 V.
+     - ``tests/test_model_plant.py``: band 31 driven at 16·fref. Before: vctrl ran to 21.9 V in
+       3,000 cycles (band 0 to -6.3 V). After: held at the compliance, or at the supply where
+       the record has none. Model at tt: vctrl 0.332 and 0.398 V at lock, 0.331 to 0.398 V over
+       every spur record. Logic bench: 0.258 to 0.398 V in every case that locks.
    * - V5 (detector)
      - The lock bound follows the wide threshold: with ss's 210 ps, 768 cycles bound the error
        only to 137 ppm.
@@ -239,6 +255,54 @@ RTL, both ``python3 -m benches.logic``.
        window from which the drift crosses all of it. Before: 110 ppm locked for 212 cycles.
        After: 110 ppm never locks, 90 ppm locks. ``tests/test_control_logic.py`` does the same
        on lock_detect alone with a tri-state PFD model.
+   * - V5 (model)
+     - The model holds tt's reset overlap (86 ps) and wide threshold (150 ps) at every corner.
+     - high
+     - The block record carries the corner's PFD timing, measured on the pfd cell by
+       ``strobe/pfd.py`` timing(), and the plant takes it from there; a record without it needs
+       both figures given, or the first PFD edge fails.
+     - Block runs: overlap and wide threshold 86.4 and 144.7 ps at tt, 122.1 and 214.6 ps at ss,
+       62.9 and 94.7 ps at ff (pfd bench: 86, 122 and 63 ps; 150, 210 and 90 ps on its 20 ps
+       grid). ``tests/test_model_plant.py``: the static offset follows the record's overlap, and
+       a record without timing fails.
+   * - V7
+     - The fractional-spur runs start LMS at the fitted true gain, so the row never shows LMS
+       reaching it.
+     - high
+     - Every word starts from the logic's own K preset (nothing written to k_init), and the worst
+       die also from 30% high and 30% low. Each run records only after the 20,000-cycle budget,
+       and the bench prints K's error there at each word (``k_err_pct_<N>``).
+     - Model at tt (ten dies): K within 0.46% of each die's gain at the end of the budget at
+       every word and start, frac_spur_dbc -40.3 dBc (die 102, N = 18 + 2^-6). At ss (nominal
+       cells) LMS settles K 0.53% above the DTC's line at N = 16.3 from every start, and the
+       spur there is -36.3 dBc, where the same word from the fitted gain gave -45.3 dBc in the
+       sign-off run of ce592dc: sign-LMS holds the gain that zeroes its own correlation, which
+       on a bowed DTC is not the line's. The row is met with 4.3 dB to spare. Before, every word
+       started at the fitted gain and recorded after 8,000 cycles.
+   * - V8
+     - The sense flip-flop carries no mismatch, and the DTC has three seeds, ranked by a bow
+       outside the used span.
+     - high
+     - Ten dies at tt, each the i-th of ten DTC seeds (101 to 110) and the i-th pump seed, whose
+       cells give the sense offset. Every die runs through the spur (every word) and the gain
+       (both ends, ±30%) figures, and the worst result of each row is kept; the worst spur die
+       then runs every word from ±30%. A run that takes trim to an end of its range prints no
+       figure. At ss and ff CI runs the nominal cells alone, to keep inside its time, and
+       ``make mismatch`` runs the ten dies there.
+     - Block runs at tt: sense offsets -6.0 to -8.0 ps over the ten seeds (nominal -7.0 ps).
+       Model at tt: spur per die -47.4 to -40.3 dBc (worst die 102; the bow over all codes, the
+       proxy of 444fe8c, ranks seed 105 first of the ten, whose die gives -42.6 dBc), gain error
+       per die 0.03 to 0.46% (worst die 110), trim 7 to 25 over every record. Ten dies at ss
+       and ff, outside CI: worst spur -37.0 and -42.2 dBc, worst gain error 0.65 and 0.35%,
+       trim 8 to 22 and 7 to 27.
+   * - V10
+     - Reference jitter is clamped at the undelayed reference edge in the model.
+     - medium
+     - Reference jitter moves the reference edge itself, ahead of the DTC, with no bound; the
+       DTC's and the PFD's jitter go on refd.
+     - ``tests/test_model_linear.py`` and ``tests/test_model_plant.py``: white reference jitter
+       at four times the DTC's code-0 delay. Output variance per unit input against that at
+       1 ps: before -57%, after -0.09%.
    * - V13
      - locked is claimed while the DTC code clips.
      - medium

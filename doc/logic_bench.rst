@@ -36,8 +36,11 @@ build. Each corner's case uses that corner's block record (``tests/cases/blocks_
 90 ps and a reset overlap of 86, 122 and 63 ps at tt, ss and ff (pfd bench, ``wide_threshold_ps``
 and ``min_pulse_ps``; the ss and ff figures from ``signoff sim signoff/vista_strobe.toml pfd
 --corner ss`` and ``--corner ff``, where the ff run stopped on a time step in its third
-transient after printing them). The other cases run on the tt record with tt's PFD. Writes wait
-eight cycles after rst_n, since the registers leave reset two reference edges after it.
+transient after printing them). These records were written before the block runs measured the
+PFD's timing, so the bench adds those figures to each. The other cases run on the tt record with
+tt's PFD. Every case that locks also checks vctrl inside the control window (0.15 to 0.50 V)
+where locked rises, or at the end of the run. Writes wait eight cycles after rst_n, since the
+registers leave reset two reference edges after it.
 
 .. list-table::
    :header-rows: 1

@@ -32,26 +32,34 @@ Gauss-Legendre, and a div edge falls where the phase reaches the modulus, found 
      - refd is the reference edge plus the delay of the code, interpolated over the measured
        codes, from the nominal curve or a mismatch seed
    * - PFD
-     - refd sets UP, div sets DN, both clear 86 ps after the later one; wide is flagged when one
-       side runs alone for 150 ps
+     - refd sets UP, div sets DN, both clear the reset overlap after the later one; wide is
+       flagged when one side runs alone for the wide threshold. Both are the record's, measured
+       on the pfd cell at the record's corner
    * - pump
      - Iup = up_a·(8+icp)/16 and Idn = dn_a·(8+icp)/16·(1 + trim_step·(trim-16)), from a
        mismatch seed or from 16·unit_a on both sides; a measured DN trim curve replaces the
        straight trim law where the record has one
    * - filter
-     - exact steps as above; pre ≠ 0 holds C1 and vctrl at the ladder voltage and the pump is
-       ignored
+     - exact steps as above, with vctrl and C1 held inside the pump's compliance (the supply
+       where the record has none); pre ≠ 0 holds C1 and vctrl at the ladder voltage and the
+       pump is ignored
    * - sense
      - sampled at refd: 1 when div rose more than the sense offset earlier and is still high
-       (two ring periods)
+       (two ring periods); the offset is the nominal cell's, or that of a pump seed's cells
 
 The PFD is a state machine, not a pairing of edges, so the plant runs through cycle slips
 during acquisition and runs open loop under precharge (band search and the Kvco counts) with
 no change. The DTC code is taken at the reference edge, as the DTC does.
 
-Noise is off unless a ``Noise`` record is passed. It adds white jitter on refd (reference, DTC
-and PFD together), pump current noise while a source conducts, and the ring's white and flicker
-FM. The FM is a fractional frequency held over each reference period, white with variance
+The pump's compliance is the vctrl range over which it can still drive: the block runs sweep
+vctrl across the supply with UP alone and DN alone at icp = 8 and take the points where each
+falls to half its current at the control window's centre. Without it a wrong band could lock in
+the model at a vctrl the pump cannot reach (1.3 V on a 0.7 V supply was seen), and a run would
+still count as locked.
+
+Noise is off unless a ``Noise`` record is passed. It moves each reference edge by white jitter
+before the DTC, with no bound, adds the DTC's and the PFD's white jitter on refd, pump current
+noise while a source conducts, and the ring's white and flicker FM. The FM is a fractional frequency held over each reference period, white with variance
 c/Tref for L(f) = c·f0²/f², and a bank of Lorentzians, one pole an octave from 1 kHz, for the
 flicker part. Every source draws from ``numpy.random.default_rng(seed)``.
 
@@ -63,8 +71,9 @@ The calls a testbench uses are these (times in seconds).
 
    * - Call
      - Effect
-   * - ``Plant(blocks, band, icp, trim, pre, vctrl, phase, ref_start, pump_seed, dtc_seed, offset_ppm, temp, noise, seed)``
-     - a plant with reference edge k at ref_start + k·Tref
+   * - ``Plant(blocks, band, icp, trim, pre, vctrl, phase, ref_start, pump_seed, dtc_seed, sense_seed, offset_ppm, temp, noise, seed, overlap_s, wide_s)``
+     - a plant with reference edge k at ref_start + k·Tref; overlap_s and wide_s replace the
+       record's PFD timing
    * - ``band``, ``icp``, ``trim``, ``pre``, ``code``, ``temp``, ``offset_ppm``
      - settings, applied from ``plant.time``
    * - ``next_div(modulus)``
@@ -116,9 +125,12 @@ the pump balanced and the calibrated icp at N = 16, and with the ring's curve co
 end slopes past the measured span (``linear_ends``), since with C2 gone each pulse kicks vctrl by
 Icp·R, up to 0.3 V at ss, and the closed form takes the ring's gain as constant. (With the curve
 held at its ends, as everywhere else, the kicks run off it and the model read 17.8% under the
-closed form at ss.) White jitter of 1 ps rms is put on the refd
+closed form at ss.) White jitter of 1 ps rms is put on the reference
 edges for 300,000 cycles, and Bl = fref/2 times the variance of the div edges over that of the
-input. The sampled loop sits about 7% above the continuous closed form at ζ ≈ 1 and Bl/fref ≈
+input. The jitter goes on the reference edge ahead of the DTC, so no part of it is cut at the
+undelayed edge. ``tests/test_model_linear.py`` drives four times the DTC's code-0 delay and holds
+the output variance per unit input within 5% of that at 1 ps. An earlier plant added the jitter
+to refd and kept refd after its reference edge, which cut about 40% of the edges at that level. The sampled loop sits about 7% above the continuous closed form at ζ ≈ 1 and Bl/fref ≈
 3.3% (see ``doc/failures/model-noise-bandwidth-scatter.rst``).
 
 The MASH check runs ``model/mash.py``, which matches ``rtl/mash11.sv`` bit for bit
@@ -129,6 +141,51 @@ octave. The closed form assumes white quantisation in the second stage. The frac
 product rates (0.8, 0.3 and 0.2) are close to simple ratios and their spectra are tonal, so the
 check runs at frac = 123,457 (N = 16.118). The octave errors at the three product rates are
 printed beside it.
+
+Rows that run the logic
+-----------------------
+
+``model/runs.py`` closes ``vista_logic`` in Icarus around the plant for the rows that need the
+logic, and spreads the runs over four forked workers, each run in its own folder. A die is a
+pair of mismatch seeds, the i-th DTC seed and the i-th pump seed, whose cells also give the
+sense flip-flop's offset. At the typical corner the block runs measure ten DTC seeds and the
+sense offset of ten pump seeds, and the model runs ten dies. That is the specification's short
+fixed-seed mismatch run, and each die goes through the figures it stands for, with the worst
+result kept. At ss and ff the block runs leave the seeds out and the same runs are made on the
+nominal cells, as one die, which keeps CI inside its time (a die costs about 4 CPU-minutes of
+logic runs, and CI runs the model bench twice at each corner, once for the filter fault).
+``make mismatch`` runs the ten dies at ss and ff as well (``MODEL_DIES_AT``). Mismatch matters
+most at ss: ten dies on block records measured with the seeds at ss and ff gave a worst
+fractional spur of -37.0 dBc at ss and -42.2 dBc at ff and a worst gain error of 0.65% and
+0.35% (``python3 -m benches.model --blocks``, outside CI, with every run inside its criteria).
+The nominal cells at ss gave -36.3 dBc and 0.08% on the same record, so there the spur that CI
+prints is not below the dies' worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - Runs
+   * - lock_us
+     - from reset at N = 12.8 and 19.2 without mismatch, band search included; the time to stay
+       within 100 ppm (128-cycle mean)
+   * - gain_err_pct
+     - every die at N = 12.8 and 19.2 with K written 30% high and 30% low, 20,000 cycles; K's
+       mean over cycles 19,000 to 20,000 against the die's own DTC line over the codes the loop
+       uses
+   * - frac_spur_dbc
+     - every die at the eight fractional words from the logic's own K preset (no K written); then
+       the die with the highest spur from 30% high and 30% low at every word. Each run records
+       16,384 div edges after 20,000 cycles of LMS, and the row is the highest spur of all runs
+   * - relock_us, switch_gain_err_pct
+     - 12.8 to 19.2 and back on the die with the largest gain error, K written 10% high
+
+A run that lost lock during its record, left the control window (0.15 to 0.50 V), or took trim
+to either end of its range prints no figure for its row, and the reason goes to the log.
+``k_err_pct_<N>`` is K's worst error at the end of the budget at each word, over dies and
+starts, and ``vctrl_low_v``, ``vctrl_high_v``, ``trim_low`` and ``trim_high`` are the extremes
+over every spur record.
 
 Phase step for the loop bench
 -----------------------------

@@ -34,6 +34,14 @@ class Pump:
     sense_offset_s: float = 0.0
     held_v: float = 0.0      # vctrl at which the currents are taken
     trim_a: list = field(default_factory=list)   # DN current at each trim code, no mismatch (A)
+    sense_s: dict = field(default_factory=dict)  # mismatch seed -> sense offset on that seed's cells (s)
+    compliance_v: list = field(default_factory=list)  # [low, high]: vctrl range the pump can drive (V)
+
+
+@dataclass
+class Pfd:
+    overlap_s: float         # both pump sources on for this long after the later edge (AND reset)
+    wide_s: float            # UP or DN alone this long sets the wide flag
 
 
 @dataclass
@@ -84,6 +92,7 @@ class Blocks:
     filter: Filter
     divider: Divider
     noise: Noise = field(default_factory=Noise)
+    pfd: Pfd = None          # None in a record written before the PFD timing was measured
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1))
@@ -99,12 +108,14 @@ class Blocks:
             pump = data["pump"]
             pump["up_a"] = {int(k): v for k, v in pump["up_a"].items()}
             pump["dn_a"] = {int(k): v for k, v in pump["dn_a"].items()}
+            pump["sense_s"] = {int(k): v for k, v in pump.get("sense_s", {}).items()}
             filt = data["filter"]
             filt["precharge_v"] = {int(k): v for k, v in filt.get("precharge_v", {}).items()}
             blocks = cls(corner=data["corner"], vdd=data["vdd"], temp=data["temp"],
                          fref=data["fref"], ring=Ring(**ring), dtc=Dtc(**dtc), pump=Pump(**pump),
                          filter=Filter(**filt), divider=Divider(**data["divider"]),
-                         noise=Noise(**data.get("noise", {})))
+                         noise=Noise(**data.get("noise", {})),
+                         pfd=Pfd(**data["pfd"]) if data.get("pfd") else None)
         except (OSError, ValueError, KeyError, TypeError) as exc:
             raise BlocksError(f"{path}: {exc}") from exc
         blocks.check()
@@ -126,3 +137,10 @@ class Blocks:
             raise BlocksError("pump currents missing")
         if min(self.filter.r, self.filter.c1, self.filter.c2) <= 0:
             raise BlocksError("filter values must be positive")
+        if set(self.pump.sense_s) - set(self.pump.up_a):
+            raise BlocksError("a sense offset names a seed without pump currents")
+        low_high = self.pump.compliance_v
+        if low_high and not (len(low_high) == 2 and 0 <= low_high[0] < low_high[1] <= self.vdd):
+            raise BlocksError(f"pump compliance {low_high} is not a range inside the supply")
+        if self.pfd is not None and not (self.pfd.overlap_s > 0 and self.pfd.wide_s > self.pfd.overlap_s):
+            raise BlocksError("PFD overlap and wide threshold must be positive, wide the longer")

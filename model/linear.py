@@ -187,18 +187,14 @@ def second_order_blocks(blocks):
                                noise=Noise())
 
 
-def model_noise_bandwidth(blocks, band, icp, nint, cycles=40000, settle=1000, sigma_s=1e-12, seed=7):
-    """Bl of the sampled plant from white jitter on its refd edges, and the ring's gain at
-    the lock point.
-
-    The plant runs at integer N with the pump balanced, and its output is the div edge's
-    deviation from the reference grid. For white input of variance s^2 sampled at fref, the
-    output variance is s^2*Bl*2/fref.
-    """
+def reference_response(blocks, band, icp, nint, cycles=40000, settle=1000, sigma_s=1e-12, seed=7):
+    """Reference jitter and the div edges' deviation, each from the reference grid, of the
+    sampled plant run at integer N with white jitter of sigma_s on its reference edges, and
+    the ring's gain at the lock point."""
     vctrl, kvco = lock_point(blocks, band, nint * blocks.fref)
     tref = 1 / blocks.fref
-    # C2 is removed and the ring's gain taken as constant, as in the closed form, so the
-    # kicks of I*R on vctrl may run past the measured curve
+    # the ring's gain is taken as constant, as in the closed form, so the kicks of I*R on
+    # vctrl may run past the measured curve
     plant = Plant(blocks, band=band, icp=icp, pre=0, vctrl=vctrl, ref_start=tref,
                   noise=Noise(ref_jitter_s=sigma_s), seed=seed, linear_ends=True)
     # the first div edge meets the first refd edge
@@ -212,6 +208,16 @@ def model_noise_bandwidth(blocks, band, icp, nint, cycles=40000, settle=1000, si
     output = div - grid
     if np.max(np.abs(output - jitter)) > tref / 4:
         raise ValueError("the plant did not stay locked to its own reference edges")
+    return jitter, output, kvco
+
+
+def model_noise_bandwidth(blocks, band, icp, nint, **options):
+    """Bl of the sampled plant from white jitter on its reference edges, and the ring's gain
+    at the lock point.
+
+    For white input of variance s^2 sampled at fref, the output variance is s^2*Bl*2/fref.
+    """
+    jitter, output, kvco = reference_response(blocks, band, icp, nint, **options)
     return np.var(output) / np.var(jitter) * blocks.fref / 2, kvco
 
 

@@ -4,12 +4,20 @@ Times are seconds from the plant's own zero. Reference edge k (ref_clk, before t
 ref_start + k*Tref. Every call integrates the plant forward in time and never backward.
 
     plant = Plant(blocks, band=9, icp=8, trim=16, pre=2, vctrl=None, phase=0.0, ref_start=0.0,
-                  pump_seed=None, dtc_seed=None, offset_ppm=0.0, temp=None,
-                  noise=None, seed=1, linear_ends=False)
+                  pump_seed=None, dtc_seed=None, sense_seed=None, offset_ppm=0.0, temp=None,
+                  noise=None, seed=1, overlap_s=None, wide_s=None, linear_ends=False)
 
 The ring's curve is held at its measured ends, so a ring pushed past them cannot reach a
-frequency that its band does not make. linear_ends continues the end slopes instead, for a
+frequency that its band does not make, and vctrl and C1 stay inside the pump's measured
+compliance (the supply where the record has none), so a wrong band cannot lock at a voltage
+the pump cannot drive. linear_ends continues the end slopes and lifts the compliance, for a
 comparison of the sampled loop with a linear closed form, which assumes a constant gain.
+
+The PFD's reset overlap and wide threshold come from the record's pfd entry, measured at the
+record's corner. overlap_s and wide_s replace them, and a record without one needs both once
+an edge reaches the PFD.
+pump_seed, dtc_seed and sense_seed pick mismatch seeds of the record: the pump's currents, the
+DTC's curve and the sense flip-flop's offset measured on that seed's cells.
 
     plant.band, plant.icp, plant.trim, plant.pre, plant.code, plant.temp, plant.offset_ppm
         settings; a change takes effect from plant.time, the time the plant has reached
@@ -39,8 +47,9 @@ the later of the two (its AND reset), so a missing edge gives a cycle slip and n
 error. sense is sampled at each refd edge: 1 when div rose before refd by more than the
 measured sense offset (a negative offset means div must lead) and is still high.
 
-Noise is off unless `noise` (a model.blocks.Noise) is given. It then adds white jitter on
-every refd edge (ref_jitter_s, dtc_jitter_s and pfd_jitter_s), white pump current noise while
+Noise is off unless `noise` (a model.blocks.Noise) is given. It then moves every reference
+edge by white jitter (ref_jitter_s), ahead of the DTC and with no bound, adds white jitter on
+every refd edge (dtc_jitter_s and pfd_jitter_s), white pump current noise while
 a source conducts (pump_a2_per_hz), and the ring's white and flicker FM from ring_white_dbc
 at 1 MHz and ring_flicker_corner_hz, all from numpy's default_rng(seed).
 """
@@ -53,8 +62,6 @@ import numpy as np
 from model.blocks import BlocksError
 
 PRECHARGE_FRACTION = {1: 0.3, 2: 0.5, 3: 0.65}
-OVERLAP_S = 86e-12
-WIDE_S = 150e-12
 DIV_HIGH_PERIODS = 2
 NEWTON_STEPS = 30
 
@@ -89,7 +96,8 @@ class Filter:
         charge = self.c1 * v_c1 + self.c2 * vctrl + current * t
         settled = current * self.r * self.c1 / self.total
         if self.c2 > 0:
-            across = settled + (vctrl - v_c1 - settled) * np.exp(-np.asarray(t) / self.tau)
+            decay = math.exp(-t / self.tau) if isinstance(t, float) else np.exp(-np.asarray(t) / self.tau)
+            across = settled + (vctrl - v_c1 - settled) * decay
         else:
             across = current * self.r + 0 * np.asarray(t)
         low = (charge - self.c2 * across) / self.total
@@ -98,8 +106,8 @@ class Filter:
 
 class Plant:
     def __init__(self, blocks, band=0, icp=8, trim=16, pre=2, vctrl=None, phase=0.0,
-                 ref_start=0.0, pump_seed=None, dtc_seed=None, offset_ppm=0.0, temp=None,
-                 noise=None, seed=1, overlap_s=OVERLAP_S, wide_s=WIDE_S, linear_ends=False):
+                 ref_start=0.0, pump_seed=None, dtc_seed=None, sense_seed=None, offset_ppm=0.0,
+                 temp=None, noise=None, seed=1, overlap_s=None, wide_s=None, linear_ends=False):
         # the record's check wants C2 > 0, but the plant also runs in its second-order form
         second_order = dataclasses.replace(blocks.filter, c2=blocks.filter.c1)
         (dataclasses.replace(blocks, filter=second_order) if blocks.filter.c2 == 0 else blocks).check()
@@ -111,8 +119,24 @@ class Plant:
         self.band, self.icp, self.trim, self.pre, self.code = band, icp, trim, pre, 0
         self.offset_ppm = offset_ppm
         self.temp = blocks.temp if temp is None else temp
-        self.overlap_s, self.wide_s = overlap_s, wide_s
         self.linear_ends = linear_ends
+
+        # PFD timing of the record's corner, checked where the PFD first acts
+        pfd = blocks.pfd
+        self.overlap_s = overlap_s if overlap_s is not None else pfd and pfd.overlap_s
+        self.wide_s = wide_s if wide_s is not None else pfd and pfd.wide_s
+
+        # Pump compliance
+        low_high = blocks.pump.compliance_v or (0.0, blocks.vdd)
+        self.rails = (-np.inf, np.inf) if linear_ends else tuple(low_high)
+
+        # Sense offset
+        if sense_seed is None:
+            self.sense_offset_s = blocks.pump.sense_offset_s
+        elif sense_seed in blocks.pump.sense_s:
+            self.sense_offset_s = blocks.pump.sense_s[sense_seed]
+        else:
+            raise BlocksError(f"no sense offset for mismatch seed {sense_seed}")
 
         # DTC curve
         self.dtc_codes = np.asarray(blocks.dtc.codes, float)
@@ -149,6 +173,7 @@ class Plant:
         # Noise
         self.rng = np.random.default_rng(seed)
         self.noise = noise
+        self.ref_shift = 0.0
         self.fm = 0.0
         self.flicker = np.zeros(0)
         if noise is not None:
@@ -204,8 +229,9 @@ class Plant:
     # Noise sources
 
     def _noise_setup(self, noise):
-        self.edge_sigma = math.sqrt(noise.ref_jitter_s ** 2 + noise.dtc_jitter_s ** 2
-                                    + noise.pfd_jitter_s ** 2)
+        self.ref_sigma = noise.ref_jitter_s
+        self.edge_sigma = math.sqrt(noise.dtc_jitter_s ** 2 + noise.pfd_jitter_s ** 2)
+        self.ref_shift = self._ref_jitter()
         carrier = noise.ring_carrier_hz or float(np.median(list(self.blocks.ring.freq.values())))
         # white FM: L(f) = c*f0^2/f^2, so the ring's timing variance grows as c*t
         self.jitter_c = 10 ** (noise.ring_white_dbc / 10) * 1e12 / carrier ** 2 \
@@ -218,6 +244,9 @@ class Plant:
             self.decay = np.exp(-2 * math.pi * self.poles * self.tref)
             self.flicker_sigma = math.sqrt(2 * self.jitter_c * corner * math.log(FLICKER_RATIO))
             self.flicker = self.rng.standard_normal(count) * self.flicker_sigma
+
+    def _ref_jitter(self):
+        return self.ref_sigma * self.rng.standard_normal() if self.ref_sigma else 0.0
 
     def _fm_step(self):
         """Fractional frequency noise of the ring for the next reference period."""
@@ -247,7 +276,11 @@ class Plant:
             return float(self.ring(self.precharge_v(self.pre))) * span
         t = span / 2 * (NODES + 1)
         _, vctrl = self.filter.state(self.v_c1, self.vctrl, current, t)
-        return float(np.dot(WEIGHTS, self.ring(vctrl))) * span / 2
+        return float(np.dot(WEIGHTS, self.ring(np.clip(vctrl, *self.rails)))) * span / 2
+
+    def _railed(self, volts):
+        low, high = self.rails
+        return float(min(max(volts, low), high))
 
     def _segment(self, span, target=None):
         """Integrate up to `span` seconds at a constant pump current. With `target`, stop
@@ -265,8 +298,8 @@ class Plant:
                 if abs(partial - need) < 1e-9:
                     break
                 low, high = (t, high) if partial < need else (low, t)
-                _, vctrl = self.filter.state(self.v_c1, self.vctrl, current, t)
-                step = t - (partial - need) / float(self.ring(vctrl))
+                _, vctrl = self.filter.state(self.v_c1, self.vctrl, current, float(t))
+                step = t - (partial - need) / float(self.ring(self._railed(vctrl)))
                 t = step if low < step < high else (low + high) / 2
             else:
                 raise PlantError("the ring edge was not found")
@@ -276,7 +309,8 @@ class Plant:
         if self.pre:
             self.v_c1 = self.vctrl = self.precharge_v(self.pre)
         else:
-            self.v_c1, self.vctrl = (float(v) for v in self.filter.state(self.v_c1, self.vctrl, current, taken))
+            v_c1, vctrl = self.filter.state(self.v_c1, self.vctrl, current, float(taken))
+            self.v_c1, self.vctrl = self._railed(v_c1), self._railed(vctrl)
         self.time += taken
         return reached
 
@@ -284,7 +318,7 @@ class Plant:
 
     def _next_event(self):
         """(time, kind) of the next reference, refd, reset or wide event."""
-        candidates = [(self.ref_start + self.ref_index * self.tref, "ref")]
+        candidates = [(self.ref_start + self.ref_index * self.tref + self.ref_shift, "ref")]
         if self.pending:
             candidates.append((self.pending[0], "refd"))
         if self.reset_at is not None:
@@ -297,9 +331,12 @@ class Plant:
         if kind == "ref":
             self._fm_step()
             refd = time + self.dtc(self.code)
-            if self.noise is not None and self.edge_sigma:
-                refd += self.edge_sigma * self.rng.standard_normal()
-            self.pending.append(max(refd, time))
+            if self.noise is not None:
+                if self.edge_sigma:
+                    # a fraction of a ps against the DTC's code-0 delay of 100 ps or more
+                    refd = max(refd + self.edge_sigma * self.rng.standard_normal(), time)
+                self.ref_shift = self._ref_jitter()
+            self.pending.append(refd)
             self.pending.sort()
             self.events.append(Event(time, "ref", self.ref_index))
             self.ref_index += 1
@@ -307,7 +344,7 @@ class Plant:
             self.pending.pop(0)
             high = DIV_HIGH_PERIODS / self.frequency()
             lead = time - self.last_div
-            sense = int(-lead < self.blocks.pump.sense_offset_s and lead < high)
+            sense = int(-lead < self.sense_offset_s and lead < high)
             self.refd_times.append(time)
             self.events.append(Event(time, "refd", sense))
             self._set(up=True)
@@ -321,6 +358,8 @@ class Plant:
     def _set(self, up=False, dn=False):
         if self.reset_at is not None:
             return
+        if not (self.overlap_s and self.wide_s):
+            raise PlantError("the block record has no PFD timing, and overlap_s and wide_s were not given")
         was_on = self.up or self.dn
         self.up |= up
         self.dn |= dn

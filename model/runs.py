@@ -1,6 +1,8 @@
 """Model rows that need the logic: lock, LMS gain, fractional spur and the rate switch."""
+import multiprocessing
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,8 @@ RATE_A_RATIO = 12 + 838861 / 2**20
 RATE_B_RATIO = 19 + 209715 / 2**20
 LOCK_PPM = 100.0
 FREQUENCY_WINDOW = 128
+CONTROL_WINDOW = (0.15, 0.50)
+TRIM_CODES = (0, 31)
 
 # Registers leave reset two reference edges after rst_n, so writes wait a little longer
 WRITE_CYCLE = RESET_CYCLES + 8
@@ -22,49 +26,140 @@ WRITE_CYCLE = RESET_CYCLES + 8
 LOCK_CYCLES = 5000
 HOLD_CYCLES = 500
 
-# Gain: 20,000 cycles from reset, K averaged over the last 1,000
+# LMS budget from reset, K averaged over its last 1,000 cycles, then a spur record of 2^14
+# div edges. A start of None leaves K at the logic's own preset from the band.
 GAIN_CYCLES = 20000
 GAIN_AVERAGE = 1000
-GAIN_STARTS = (1.3, 0.7)
-
-# Spur: LMS from the true gain, then a record of 2^14 div edges
-SPUR_SETTLE = 8000
 SPUR_RECORD = 16384
+STARTS = {"reset": None, "high": 1.3, "low": 0.7}
 SPUR_RATIOS = (RATE_A_RATIO, RATE_B_RATIO, 16.3,
                13 + 2**-10, 16 - 2**-8, 18 + 2**-6,
                14.5 + 2**-10, 17.5 - 2**-8)
+GAIN_RATIOS = (RATE_A_RATIO, RATE_B_RATIO)
+
+# Mismatch: the i-th DTC seed and the i-th pump seed with a sense offset make die i
+DIES = 10
 
 # Rate switch: K starts 10% high so a reload of the preset shows
 SWITCH_AT = (12000, 20000)
 SWITCH_CYCLES = 28000
 SWITCH_START = 1.1
 
+WORKERS = 4
+
 
 def exact_ratio(ratio):
     return ratio_of(rate_word(ratio))
 
 
-def worst_pump_seed(blocks):
-    """Seed with the largest UP to DN mismatch before trim."""
-    pump = blocks.pump
-    if not pump.up_a:
-        raise BlocksError("the block record has no pump mismatch seeds")
-    return max(pump.up_a, key=lambda seed: abs(pump.up_a[seed] / pump.dn_a[seed] - 1))
+def dies(blocks, count=DIES):
+    """(DTC seed, pump seed) of each die, in seed order, or [None] for a record without
+    mismatch seeds, which runs the nominal cells alone."""
+    dtc, pump = sorted(blocks.dtc.seeds), sorted(blocks.pump.sense_s)
+    if not dtc and not pump:
+        return [None]
+    if len(dtc) < count or len(pump) < count:
+        raise BlocksError(f"the block record has {len(dtc)} DTC seeds and {len(pump)} pump seeds "
+                          f"with a sense offset, and the model runs {count} dies")
+    return list(zip(dtc[:count], pump[:count]))
 
 
-def worst_dtc_seed(blocks):
-    """Seed whose delay departs furthest from its own straight line."""
-    seeds = blocks.dtc.seeds
-    if not seeds:
-        raise BlocksError("the block record has no DTC mismatch seeds")
-    codes = np.asarray(blocks.dtc.codes, float)
+def die_plant(die):
+    if die is None:
+        return {}
+    dtc_seed, pump_seed = die
+    return {"dtc_seed": dtc_seed, "pump_seed": pump_seed, "sense_seed": pump_seed}
 
-    def bow(seed):
-        delay = np.asarray(seeds[seed], float)
-        fit = np.polyval(np.polyfit(codes, delay, 1), codes)
-        return np.abs(delay - fit).max()
 
-    return max(seeds, key=bow)
+def die_name(die):
+    return "nominal" if die is None else f"die{die[0]}_{die[1]}"
+
+
+def rate_actions(ratio, cycle=WRITE_CYCLE + 1):
+    """Register writes that run profile B at `ratio` from `cycle`, or nothing for rate A."""
+    if ratio == RATE_A_RATIO:
+        return []
+    actions = []
+    if ratio != RATE_B_RATIO:
+        actions.append({"cycle": cycle, "write": [RATE_B, rate_word(ratio)]})
+    actions.append({"cycle": cycle, "write": [CTRL, CTRL_RESET | RATE]})
+    return actions
+
+
+def k_action(k, cycle=WRITE_CYCLE):
+    return {"cycle": cycle, "write": [K_INIT, int(round(k * K_ONE))]}
+
+
+class Runner:
+    """One build of the logic shared by every run of a bench, with the wall time of each run.
+
+    many() spreads runs over forked workers, each run in its own folder, and hands back what
+    a reducing function makes of each log, so that the logs stay in the workers.
+    """
+
+    def __init__(self, blocks, folder, workers=WORKERS):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.blocks = blocks
+        self.blocks_path = self.folder / "blocks.json"
+        blocks.save(self.blocks_path)
+        self.simulator = harness.build(self.folder / "sim")
+        self.workers = workers
+        self.seconds = {}
+        self.results = {}
+
+    def run(self, name, cycles, actions=(), plant=None, blocks_path=None):
+        script = {"blocks": str(blocks_path or self.blocks_path), "cycles": cycles,
+                  "actions": list(actions), "plant": plant or {}}
+        wall = time.time()
+        log = harness.simulate(self.simulator, self.folder / "sim", name, script)
+        self.seconds[name] = time.time() - wall
+        return log
+
+    def many(self, jobs):
+        """{name: reduce(log, *arguments)} of each job (name, cycles, actions, plant, reduce,
+        arguments)."""
+        # the workers fork with the runner, so only the jobs are pickled
+        FORKED["runner"] = self
+        context = multiprocessing.get_context("fork")
+        results = {}
+        with ProcessPoolExecutor(max_workers=self.workers, mp_context=context) as pool:
+            for name, seconds, result in pool.map(_job, jobs):
+                self.seconds[name] = seconds
+                results[name] = result
+        return results
+
+
+FORKED = {}
+
+
+def _job(job):
+    name, cycles, actions, plant, reduce, arguments = job
+    runner = FORKED["runner"]
+    log = runner.run(name, cycles, actions, plant)
+    return name, runner.seconds[name], reduce(log, *arguments)
+
+
+def lock_time(log, ratio, fref, start_cycle=RESET_CYCLES, until=None):
+    """Seconds from `start_cycle` until the averaged ring frequency stays within 100 ppm."""
+    at, freq = measure.mean_frequency(log["edge_time"], log["edge_modulus"], FREQUENCY_WINDOW)
+    if until is not None and until < log["time"].size:
+        keep = at < log["time"][until]
+        at, freq = at[keep], freq[keep]
+    return measure.settle_time(at, freq, exact_ratio(ratio) * fref, LOCK_PPM,
+                               start=log["time"][start_cycle], hold=HOLD_CYCLES)
+
+
+def vctrl_at(log, seconds, start_cycle=RESET_CYCLES):
+    """vctrl at the cycle where a lock time of `seconds` from `start_cycle` ends."""
+    if not np.isfinite(seconds):
+        return np.nan
+    cycle = np.searchsorted(log["time"], log["time"][start_cycle] + seconds)
+    return float(log["vctrl"][min(cycle, log["vctrl"].size - 1)])
+
+
+def inside_window(vctrl):
+    return bool(CONTROL_WINDOW[0] <= vctrl <= CONTROL_WINDOW[1])
 
 
 def true_k(blocks, ratio, dtc_seed=None):
@@ -96,79 +191,6 @@ def band_at_half_supply(blocks, ratio):
     return min(blocks.ring.freq, key=lambda band: abs(np.interp(half, vctrl, blocks.ring.freq[band]) - target))
 
 
-def rate_actions(ratio, cycle=WRITE_CYCLE + 1):
-    """Register writes that run profile B at `ratio` from `cycle`, or nothing for rate A."""
-    if ratio == RATE_A_RATIO:
-        return []
-    actions = []
-    if ratio != RATE_B_RATIO:
-        actions.append({"cycle": cycle, "write": [RATE_B, rate_word(ratio)]})
-    actions.append({"cycle": cycle, "write": [CTRL, CTRL_RESET | RATE]})
-    return actions
-
-
-def k_action(k, cycle=WRITE_CYCLE):
-    return {"cycle": cycle, "write": [K_INIT, int(round(k * K_ONE))]}
-
-
-class Runner:
-    """One Icarus build shared by every run of a bench, with the wall time of each run."""
-
-    def __init__(self, blocks, folder):
-        self.folder = Path(folder).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.blocks = blocks
-        self.blocks_path = self.folder / "blocks.json"
-        blocks.save(self.blocks_path)
-        self.simulator = harness.build(self.folder / "sim")
-        self.seconds = {}
-        self.results = {}
-
-    def run(self, name, cycles, actions=(), plant=None, blocks_path=None):
-        script = {"blocks": str(blocks_path or self.blocks_path), "cycles": cycles,
-                  "actions": list(actions), "plant": plant or {}}
-        wall = time.time()
-        log = harness.simulate(self.simulator, self.folder / "sim", name, script)
-        self.seconds[name] = time.time() - wall
-        return log
-
-
-def lock_time(log, ratio, fref, start_cycle=RESET_CYCLES, until=None):
-    """Seconds from `start_cycle` until the averaged ring frequency stays within 100 ppm."""
-    at, freq = measure.mean_frequency(log["edge_time"], log["edge_modulus"], FREQUENCY_WINDOW)
-    if until is not None and until < log["time"].size:
-        keep = at < log["time"][until]
-        at, freq = at[keep], freq[keep]
-    return measure.settle_time(at, freq, exact_ratio(ratio) * fref, LOCK_PPM,
-                               start=log["time"][start_cycle], hold=HOLD_CYCLES)
-
-
-def lock_us(runner):
-    """Worst lock time from reset over both ends of N, band search included."""
-    results = {}
-    for ratio in (RATE_A_RATIO, RATE_B_RATIO):
-        log = runner.run(f"lock_{ratio:.1f}", LOCK_CYCLES, rate_actions(ratio))
-        results[ratio] = lock_time(log, ratio, runner.blocks.fref) * 1e6
-    runner.results["lock_us"] = results
-    return measure.worst(results)[1]
-
-
-def gain_err_pct(runner):
-    """Worst residual gain error after 20,000 cycles from K 30% high and 30% low."""
-    blocks = runner.blocks
-    pump_seed, dtc_seed = worst_pump_seed(blocks), worst_dtc_seed(blocks)
-    results = {}
-    for ratio in (RATE_A_RATIO, RATE_B_RATIO):
-        k = true_k(blocks, ratio, dtc_seed)
-        for start in GAIN_STARTS:
-            log = runner.run(f"gain_{ratio:.1f}_{start:.1f}", GAIN_CYCLES,
-                             rate_actions(ratio) + [k_action(start * k)],
-                             {"pump_seed": pump_seed, "dtc_seed": dtc_seed})
-            results[(ratio, start)] = measure.gain_error_pct(log["k"][-GAIN_AVERAGE:], k)
-    runner.results["gain_err_pct"] = results
-    return abs(measure.worst(results, key=abs)[1])
-
-
 def spur_of(log, ratio, fref, record=SPUR_RECORD):
     edge_time = log["edge_time"][-record:]
     modulus = log["edge_modulus"][-record:]
@@ -176,58 +198,176 @@ def spur_of(log, ratio, fref, record=SPUR_RECORD):
     return measure.spur_dbc(phase)[0]
 
 
-def frac_spur_dbc(runner):
-    """Worst spur of the output phase over the fractional words, LMS settled."""
-    blocks = runner.blocks
-    pump_seed, dtc_seed = worst_pump_seed(blocks), worst_dtc_seed(blocks)
-    results = {}
-    for ratio in SPUR_RATIOS:
-        k = true_k(blocks, ratio, dtc_seed)
-        log = runner.run(f"spur_{ratio:.6f}", SPUR_SETTLE + SPUR_RECORD,
-                         rate_actions(ratio) + [k_action(k)],
-                         {"pump_seed": pump_seed, "dtc_seed": dtc_seed})
-        results[ratio] = spur_of(log, ratio, blocks.fref)
-    runner.results["frac_spur_dbc"] = results
-    return measure.worst(results)[1]
+# Reductions, run in the workers
+
+def reduce_lock(log, ratio, fref):
+    seconds = lock_time(log, ratio, fref)
+    return {"lock_us": seconds * 1e6, "vctrl": vctrl_at(log, seconds)}
 
 
-def rate_switch(runner):
-    """Relock time and gain error of K after switching 3.2 to 4.8 GHz and back."""
-    blocks = runner.blocks
-    dtc_seed = worst_dtc_seed(blocks)
-    k_a = true_k(blocks, RATE_A_RATIO, dtc_seed)
+def reduce_spur(log, ratio, fref, k):
+    """K's error at the end of the LMS budget, and the spur, trim and vctrl over the record
+    after it; a run as long as the budget alone has no spur, and its last 1,000 cycles
+    stand for the record."""
+    budget = log["k"][GAIN_CYCLES - GAIN_AVERAGE:GAIN_CYCLES]
+    record = slice(GAIN_CYCLES, None) if log["k"].size > GAIN_CYCLES else slice(-GAIN_AVERAGE, None)
+    spur = spur_of(log, ratio, fref) if log["k"].size > GAIN_CYCLES else None
+    return {"gain_err_pct": measure.gain_error_pct(budget, k), "spur_dbc": spur,
+            "locked": bool(np.all(log["locked"][record] > 0)),
+            "vctrl_low": float(log["vctrl"][record].min()), "vctrl_high": float(log["vctrl"][record].max()),
+            "trim_low": int(log["trim"][record].min()), "trim_high": int(log["trim"][record].max())}
+
+
+def reduce_switch(log, fref, k_of):
     first, second = SWITCH_AT
-    actions = [k_action(SWITCH_START * k_a),
-               {"cycle": first, "write": [CTRL, CTRL_RESET | RATE]},
-               {"cycle": second, "write": [CTRL, CTRL_RESET]}]
-    log = runner.run("switch", SWITCH_CYCLES, actions,
-                     {"pump_seed": worst_pump_seed(blocks), "dtc_seed": dtc_seed})
-    relock, gain = {}, {}
+    relock, gain, vctrl = {}, {}, {}
     for switch, end, ratio in ((first, second, RATE_B_RATIO), (second, SWITCH_CYCLES, RATE_A_RATIO)):
-        seconds = lock_time(log, ratio, blocks.fref, start_cycle=switch, until=end)
+        seconds = lock_time(log, ratio, fref, start_cycle=switch, until=end)
         relock[ratio] = seconds * 1e6
+        vctrl[ratio] = vctrl_at(log, seconds, switch)
 
         # K over the first 1,000 cycles after relock, before LMS could win back a lost gain
-        settled = switch + int(np.ceil(seconds * blocks.fref)) if np.isfinite(seconds) else end
+        settled = switch + int(np.ceil(seconds * fref)) if np.isfinite(seconds) else end
         settled = min(settled, end - GAIN_AVERAGE)
-        window = log["k"][settled:settled + GAIN_AVERAGE]
-        gain[ratio] = measure.gain_error_pct(window, true_k(blocks, ratio, dtc_seed))
-    runner.results["relock_us"], runner.results["switch_gain_err_pct"] = relock, gain
-    return measure.worst(relock)[1], abs(measure.worst(gain, key=abs)[1])
+        gain[ratio] = measure.gain_error_pct(log["k"][settled:settled + GAIN_AVERAGE], k_of[ratio])
+    return {"relock_us": relock, "switch_gain_err_pct": gain, "vctrl": vctrl}
+
+
+# Jobs
+
+def spur_job(blocks, die, ratio, start, record=True):
+    """A run from reset at RATIO with K from START, through the LMS budget and, with RECORD,
+    the spur record."""
+    k = true_k(blocks, ratio, None if die is None else die[0])
+    scale = STARTS[start]
+    actions = rate_actions(ratio) + ([] if scale is None else [k_action(scale * k)])
+    kind = "spur" if record else "gain"
+    name = f"{die_name(die)}_{ratio:.6f}_{start}_{kind}"
+    cycles = GAIN_CYCLES + (SPUR_RECORD if record else 0)
+    return (name, cycles, actions, die_plant(die), reduce_spur, (ratio, blocks.fref, k)), \
+        (die, ratio, start, kind)
+
+
+def spur_rows(runner):
+    """Every die through every word from the logic's own K preset with a spur record, and
+    through both ends of N from 30% high and low for the gain; then the die with the highest
+    spur from 30% high and low at every word with a spur record. Results are keyed (die,
+    ratio, start, kind), kind "spur" or "gain"."""
+    blocks = runner.blocks
+    every = dies(blocks)
+    first = [spur_job(blocks, die, ratio, "reset") for die in every for ratio in SPUR_RATIOS]
+    first += [spur_job(blocks, die, ratio, start, record=False) for die in every
+              for ratio in GAIN_RATIOS for start in ("high", "low")]
+    results = keyed(runner, first)
+    worst = worst_die_by(results, "spur_dbc")
+    second = [spur_job(blocks, worst, ratio, start) for ratio in SPUR_RATIOS for start in ("high", "low")]
+    results.update(keyed(runner, second))
+    return results
+
+
+def keyed(runner, jobs):
+    found = runner.many([job for job, _ in jobs])
+    return {key: found[job[0]] for job, key in jobs}
+
+
+def worst_die_by(results, figure, key=lambda value: value):
+    """Die whose worst run gives the largest key(figure), over the runs that have it."""
+    by_die = {}
+    for (die, _, _, _), result in results.items():
+        if result[figure] is not None:
+            by_die[die] = max(by_die.get(die, -np.inf), key(result[figure]))
+    return measure.worst(by_die)[0]
+
+
+def spur_figures(runs):
+    """Figures of the spur and gain runs, keyed (die, ratio, start, kind); no figure from a
+    run that lost lock, left the control window or took trim to an end of its range."""
+    figures, notes = {}, []
+    for (die, ratio, start, kind), result in runs.items():
+        tag = f"{die_name(die)}, N = {ratio:.6f}, K from {start}, {kind} run"
+        if not result["locked"]:
+            notes.append(f"{tag}: locked fell during the record")
+        if not (inside_window(result["vctrl_low"]) and inside_window(result["vctrl_high"])):
+            notes.append(f"{tag}: vctrl {result['vctrl_low']:.3f} to {result['vctrl_high']:.3f} V, "
+                         "outside the control window")
+        if result["trim_low"] <= TRIM_CODES[0] or result["trim_high"] >= TRIM_CODES[1]:
+            notes.append(f"{tag}: trim reached the end of its range ({result['trim_low']} to "
+                         f"{result['trim_high']})")
+    for ratio in SPUR_RATIOS:
+        errors = {key: abs(result["gain_err_pct"]) for key, result in runs.items() if key[1] == ratio}
+        figures[f"k_err_pct_{tag_of(ratio)}"] = measure.worst(errors)[1]
+    gains = {key: abs(result["gain_err_pct"]) for key, result in runs.items()
+             if key[1] in GAIN_RATIOS and key[2] != "reset"}
+    spurs = {key: result["spur_dbc"] for key, result in runs.items() if result["spur_dbc"] is not None}
+    figures["vctrl_low_v"] = min(result["vctrl_low"] for result in runs.values())
+    figures["vctrl_high_v"] = max(result["vctrl_high"] for result in runs.values())
+    figures["trim_low"] = min(result["trim_low"] for result in runs.values())
+    figures["trim_high"] = max(result["trim_high"] for result in runs.values())
+    if not notes:
+        figures["gain_err_pct"] = measure.worst(gains)[1]
+        figures["frac_spur_dbc"] = measure.worst(spurs)[1]
+    worst_gain = measure.worst(gains)[0][0]
+    return figures, notes, worst_gain
+
+
+def tag_of(ratio):
+    return f"{ratio:.4f}".replace(".", "p")
+
+
+def lock_rows(runner):
+    """Lock time from reset at both ends of N, band search included, without mismatch."""
+    jobs = [(f"lock_{ratio:.1f}", LOCK_CYCLES, rate_actions(ratio), {}, reduce_lock,
+             (ratio, runner.blocks.fref)) for ratio in GAIN_RATIOS]
+    return dict(zip(GAIN_RATIOS, runner.many(jobs).values()))
+
+
+def rate_switch(runner, die):
+    """Relock time and gain error of K after switching 3.2 to 4.8 GHz and back, on one die."""
+    blocks = runner.blocks
+    k_of = {ratio: true_k(blocks, ratio, None if die is None else die[0]) for ratio in GAIN_RATIOS}
+    first, second = SWITCH_AT
+    actions = [k_action(SWITCH_START * k_of[RATE_A_RATIO]),
+               {"cycle": first, "write": [CTRL, CTRL_RESET | RATE]},
+               {"cycle": second, "write": [CTRL, CTRL_RESET]}]
+    job = ("switch", SWITCH_CYCLES, actions, die_plant(die), reduce_switch, (blocks.fref, k_of))
+    return runner.many([job])["switch"]
 
 
 def rows(blocks, folder):
     """Every model row that runs the logic, and the wall time of each run.
 
-    Each run's own result goes to stderr.
+    Each run's own result goes to stderr, and a row whose runs missed their own criteria
+    (lock held over the record, vctrl inside the control window) prints no figure.
     """
     runner = Runner(blocks, folder)
-    figures = {"lock_us": lock_us(runner), "gain_err_pct": gain_err_pct(runner),
-               "frac_spur_dbc": frac_spur_dbc(runner)}
-    figures["relock_us"], figures["switch_gain_err_pct"] = rate_switch(runner)
-    for row, results in runner.results.items():
-        for case, value in results.items():
-            print(f"{row} {case}: {value:.4g}", file=sys.stderr)
+    figures, notes = {}, []
+
+    locks = lock_rows(runner)
+    for ratio, result in locks.items():
+        print(f"lock_us {ratio:.6f}: {result['lock_us']:.4g}, vctrl {result['vctrl']:.3f} V", file=sys.stderr)
+        if not inside_window(result["vctrl"]):
+            notes.append(f"lock at N = {ratio:.6f}: vctrl {result['vctrl']:.3f} V at lock")
+    if not any(note.startswith("lock at") for note in notes):
+        figures["lock_us"] = measure.worst({ratio: result["lock_us"] for ratio, result in locks.items()})[1]
+
+    spurs = spur_rows(runner)
+    for (die, ratio, start, kind), result in sorted(spurs.items(), key=str):
+        print(f"{kind} {die_name(die)} N {ratio:.6f} from {start}: " + ", ".join(
+            f"{name} {value}" for name, value in result.items()), file=sys.stderr)
+    spur_part, spur_notes, gain_die = spur_figures(spurs)
+    figures.update(spur_part)
+    notes += spur_notes
+
+    switch = rate_switch(runner, gain_die)
+    print(f"switch on {die_name(gain_die)}: {switch}", file=sys.stderr)
+    outside = [ratio for ratio, vctrl in switch["vctrl"].items() if not inside_window(vctrl)]
+    notes += [f"relock at N = {ratio:.6f}: vctrl {switch['vctrl'][ratio]:.3f} V at lock" for ratio in outside]
+    if not outside:
+        figures["relock_us"] = measure.worst(switch["relock_us"])[1]
+        figures["switch_gain_err_pct"] = abs(measure.worst(switch["switch_gain_err_pct"], key=abs)[1])
+
+    for note in notes:
+        print(f"no figure: {note}", file=sys.stderr)
     for name, seconds in runner.seconds.items():
         print(f"run {name}: {seconds:.1f} s", file=sys.stderr)
     return figures, runner.seconds

@@ -1,5 +1,6 @@
-"""Figure printing, exit status and a second worker for the command benches."""
+"""Figure printing, exit status and forked workers for the command benches."""
 import multiprocessing
+import multiprocessing.connection
 import signal
 import sys
 
@@ -70,6 +71,32 @@ class Worker:
             self.process.terminate()
         self.process.join()
         self.receive.close()
+
+
+def run_all(calls, workers):
+    """Results of CALLS, a dict of (function, *args) tuples, by the same keys in the same order.
+
+    Each call runs in a Worker of its own, WORKERS at a time, started in the
+    order of CALLS. The first error stops the running workers and is raised.
+    """
+    waiting = list(calls.items())
+    running, results = {}, {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < workers:
+                key, (function, *args) = waiting.pop(0)
+                worker = Worker(function, *args)
+                running[worker.receive] = key, worker
+            for ready in multiprocessing.connection.wait(list(running)):
+                key, worker = running.pop(ready)
+                try:
+                    results[key] = worker.result()
+                finally:
+                    worker.stop()
+    finally:
+        for _, worker in running.values():
+            worker.stop()
+    return {key: results[key] for key in calls}
 
 
 def _quit(number, frame):

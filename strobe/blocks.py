@@ -1,13 +1,14 @@
 """Block runs at one corner for the loop model."""
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from model.blocks import Blocks, Divider, Dtc, Filter, Pump, Ring
+from model.blocks import Blocks, Divider, Dtc, Filter, Pfd, Pump, Ring
 from strobe import div, dtc, mismatch, pfd, pump, spice, vco
-from strobe.bench import Worker
+from strobe.bench import Worker, run_all
 from strobe.measure import MeasurementError
 
 FREF = 250e6
@@ -17,6 +18,9 @@ TRIM = 16
 TRIM_CODES = range(32)
 PUMP_SEEDS = tuple(range(1, 21))
 PUMP_CELLS = ["cp", "pfd"]
+SENSE_SEEDS = PUMP_SEEDS[:10]
+DTC_SEEDS = tuple(range(101, 111))
+COMPLIANCE_STEP = 2e-3
 DRIFT_BAND = 16
 DRIFT_STEP = 20.0
 DRIFT_MARGIN = 1.1
@@ -28,6 +32,9 @@ DTC_MAX_STEPS = (3e-12, 2e-12)
 
 # Points closer than this are one point
 SAME_VOLTS = 1e-3
+
+# Processes for the runs beside the ring's, each run in a folder of its own
+WORKERS = 4
 
 
 def control_points(vdd):
@@ -105,38 +112,49 @@ def dtc_delays(corner, folder, seed=None):
     return [int(codes[i]) for i in order], [float(found[i]) for i in order]
 
 
-def delay_line(corner, folder, seeds=dtc.SEEDS):
-    codes, delay = dtc_delays(corner, folder)
-    seeds = {seed: dtc_delays(corner, folder, seed)[1] for seed in seeds}
+def delay_line(codes, delay, seeds):
+    """DTC record from the delays without mismatch and those of each seed, each checked as a transfer."""
     for values in [delay, *seeds.values()]:
         dtc.transfer(dict(zip(codes, values)))
     return Dtc(codes=codes, delay=delay, seeds=seeds)
 
 
-def charge_pump(corner, folder, seeds=PUMP_SEEDS, sense=True):
-    """Pump record from the trim sweep without mismatch, the mismatch SEEDS and, with
-    SENSE, the sense flip-flop's offset (left at the record's default otherwise)."""
+def pump_netlists(corner, folder, seeds):
+    """Copies of the corner's cells with the pump cells' mismatch of each seed, by seed."""
+    source = corner.netlist.read_text()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlists = {}
+    for seed in seeds:
+        text, _ = mismatch.apply(source, PUMP_CELLS, seed)
+        netlists[seed] = folder / f"cells_seed{seed}.spice"
+        netlists[seed].write_text(text)
+    return netlists
+
+
+def charge_pump(corner, folder, netlists):
+    """Pump record from the trim sweep without mismatch and the currents on each of NETLISTS,
+    by seed; sense offsets and compliance are left at the record's defaults."""
     held = sum(vco.WINDOW) / 2
     nominal = pump.currents(corner, corner.netlist, folder, "nominal", held, pump_cases(TRIM_CODES))
     up = nominal["up"]
     trims = [-nominal[f"dn{code}"] for code in TRIM_CODES]
-    source = corner.netlist.read_text()
-    folder.mkdir(parents=True, exist_ok=True)
     up_a, dn_a = {}, {}
-    for seed in seeds:
-        text, _ = mismatch.apply(source, PUMP_CELLS, seed)
-        netlist = folder / f"cells_seed{seed}.spice"
-        netlist.write_text(text)
+    for seed, netlist in netlists.items():
         found = pump.currents(corner, netlist, folder, f"seed{seed}", held, pump_cases())
         up_a[seed], dn_a[seed] = found["up"], -found[f"dn{TRIM}"]
     for name, value in [("up", up), *((f"seed {s} up", v) for s, v in up_a.items()),
                         *((f"seed {s} dn", v) for s, v in dn_a.items())]:
         if not value > 0:
             raise MeasurementError(f"pump {name} current {value:.3g} A is not positive")
-    offset = {"sense_offset_s": pfd.sense_offset(corner, folder / "sense")} if sense else {}
     return Pump(unit_a=(up + trims[TRIM]) / 2 / (8 + ICP), up_a=up_a, dn_a=dn_a,
                 trim_step=pump.trim_step(list(TRIM_CODES), trims, TRIM),
-                held_v=held, trim_a=trims, **offset)
+                held_v=held, trim_a=trims)
+
+
+def compliance(corner, folder):
+    """[low, high] vctrl at which DN and UP fall to half their current at the window's centre."""
+    found = pump.sweep(corner, corner.netlist, folder, "compliance", pump_cases(), COMPLIANCE_STEP)
+    return pump.compliance(found["up"], found[f"dn{TRIM}"], sum(vco.WINDOW) / 2)
 
 
 def loop_filter(corner, folder):
@@ -154,32 +172,62 @@ def cpu_seconds():
 
 
 def timed(run, *args):
-    """RUN(*ARGS) and the CPU seconds of the ngspice runs it waited for."""
-    before = cpu_seconds()
+    """RUN(*ARGS), the CPU seconds of the ngspice runs it waited for, and its start and end
+    on the monotonic clock, which every process shares."""
+    before, start = cpu_seconds(), time.monotonic()
     result = run(*args)
-    return result, cpu_seconds() - before
+    return result, cpu_seconds() - before, (start, time.monotonic())
 
 
-def measure_blocks(corner, folder, dtc_seeds=dtc.SEEDS, pump_seeds=PUMP_SEEDS, sense=True):
-    """Blocks record of CORNER from its block runs in FOLDER, with the CPU each run took.
+def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, sense_seeds=SENSE_SEEDS,
+                   sense=True):
+    """Blocks record of CORNER from its block runs in FOLDER, with the CPU seconds and the
+    start and end of each part. SENSE_SEEDS must be pump seeds; without SENSE no sense run
+    is made and the record keeps its defaults.
 
-    The ring's band table runs in a second process beside the others.
+    The ring's band table runs in a Worker of its own beside WORKERS for the other runs.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    netlists = pump_netlists(corner, folder / "pump", pump_seeds)
+
+    # Longest runs first, so that the short ones fill in at the end
+    calls = {("pfd", None): (pfd.timing, corner, folder / "pfd")}
+    calls |= {("dtc", seed): (dtc_delays, corner, folder / "dtc", seed) for seed in (None, *dtc_seeds)}
+    calls[("pump", None)] = (charge_pump, corner, folder / "pump", netlists)
+    if sense:
+        calls[("sense", None)] = (pfd.sense_offset, corner, folder / "sense" / "nominal")
+        calls |= {("sense", seed): (pfd.sense_offset, corner, folder / "sense" / f"seed{seed}",
+                                    netlists[seed]) for seed in sense_seeds}
+    calls[("divider", None)] = (divider, corner, folder / "divider")
+    calls[("compliance", None)] = (compliance, corner, folder / "compliance")
+    calls[("filter", None)] = (loop_filter, corner, folder / "filter")
+
     worker = Worker(timed, ring, corner, folder / "ring")
     try:
-        parts, cpu = {}, {}
-        parts["dtc"], cpu["dtc"] = timed(delay_line, corner, folder / "dtc", dtc_seeds)
-        parts["pump"], cpu["pump"] = timed(charge_pump, corner, folder / "pump", pump_seeds, sense)
-        parts["filter"], cpu["filter"] = timed(loop_filter, corner, folder / "filter")
-        parts["divider"], cpu["divider"] = timed(divider, corner, folder / "divider")
-        parts["ring"], cpu["ring"] = worker.result()
+        runs = run_all({key: (timed, *call) for key, call in calls.items()}, WORKERS)
+        runs[("ring", None)] = worker.result()
     finally:
         worker.stop()
-    blocks = Blocks(corner=corner.name, vdd=corner.vdd, temp=corner.temp, fref=FREF, **parts)
+
+    found = {key: result for key, (result, _, _) in runs.items()}
+    codes, delay = found[("dtc", None)]
+    line = delay_line(codes, delay, {seed: found[("dtc", seed)][1] for seed in dtc_seeds})
+    charge = found[("pump", None)]
+    charge.compliance_v = found[("compliance", None)]
+    if sense:
+        charge.sense_offset_s = found[("sense", None)]
+        charge.sense_s = {seed: found[("sense", seed)] for seed in sense_seeds}
+    blocks = Blocks(corner=corner.name, vdd=corner.vdd, temp=corner.temp, fref=FREF,
+                    ring=found[("ring", None)], dtc=line, pump=charge, filter=found[("filter", None)],
+                    divider=found[("divider", None)], pfd=Pfd(*found[("pfd", None)]))
     blocks.check()
-    return blocks, cpu
+
+    parts = {}
+    for (part, _), (_, seconds, (start, end)) in runs.items():
+        cpu, first, last = parts.get(part, (0.0, start, end))
+        parts[part] = (cpu + seconds, min(first, start), max(last, end))
+    return blocks, parts
 
 
 def measure(corner, folder):
@@ -192,14 +240,21 @@ def loop_measure(corner, folder):
 
     The loop takes its presets from the ring, the DTC without mismatch and the divider, and
     its model step response runs the plant without mismatch, where the sense offset only
-    reaches the LMS that the step response leaves out. So the DTC seeds, the sense run and
+    reaches the LMS that the step response leaves out. So the DTC seeds, the sense runs and
     all but one pump seed are left out. The one seed is there because the record's check
-    wants a pump seed.
+    wants a pump seed. The plant needs the PFD timing, which runs beside the ring.
     """
-    return logged(*measure_blocks(corner, folder, dtc_seeds=(), pump_seeds=PUMP_SEEDS[:1], sense=False))
+    return logged(*measure_blocks(corner, folder, dtc_seeds=(), pump_seeds=PUMP_SEEDS[:1], sense_seeds=(),
+                                  sense=False))
 
 
-def logged(blocks, cpu):
-    print("blocks cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items())
-          + f", total {sum(cpu.values()):.1f} s", file=sys.stderr)
+def logged(blocks, parts):
+    """BLOCKS, after a line on stderr with the CPU seconds of each part and the wall seconds
+    from its first run's start to its last run's end."""
+    begin = min(first for _, first, _ in parts.values())
+    end = max(last for _, _, last in parts.values())
+    print("blocks: " + ", ".join(f"{name} {cpu:.1f} s cpu in {last - first:.1f} s"
+                                 for name, (cpu, first, last) in parts.items())
+          + f", total {sum(cpu for cpu, _, _ in parts.values()):.1f} s cpu in {end - begin:.1f} s",
+          file=sys.stderr)
     return blocks

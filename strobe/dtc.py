@@ -28,10 +28,11 @@ MAJOR = (256, 512, 768)
 # The loop uses codes up to 2K/N, which is two output periods at 3.2 GHz in delay
 USED_SPAN = 2 / 3.2e9
 
-# Codes through the used span at every corner, since it ends near code 220 at ss and 560 at ff
+# Codes through the used span at every corner, since it ends near code 230 at ss, 365 at tt
+# and 600 at ff
 SPAN_CODES = (48, 96, 160, 192, 224, 288, 320, 352, 384, 416, 448, 480, 544, 576, 608, 640)
 
-# mismatch seeds of the dtc bench and the block runs
+# mismatch seeds of the dtc bench
 SEEDS = (101, 102, 103)
 MAX_STEP = 1e-12
 

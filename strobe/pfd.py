@@ -21,6 +21,12 @@ SENSE_COARSE = [float(x) for x in range(-16, 9, 2)]
 SENSE_FINE = 0.5
 SENSE_FINE_TESTS = 3
 
+# Timing for the loop model: cycles at zero offset after a warm-up, then the
+# phase error on each side from 40 to 320 ps in 10 ps steps
+TIMING_WARMUP = 2
+TIMING_ZERO = 4
+TIMING_WIDE = [float(side * x) for side in (1, -1) for x in range(40, 321, 10)]
+
 
 def pulse_source(name, node, pulses):
     """Inverted PWL that a kit inverter turns into high pulses, each a (start, width) pair.
@@ -47,11 +53,12 @@ def clear_pulses(ref_edges, clears, period=PERIOD):
                                               for t, clear in zip(ref_edges, clears) if clear]
 
 
-def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears=None):
+def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears=None, uic=False):
     """Deck with one reference cycle for each offset, div minus refd in ps.
 
     NETLIST replaces the corner's cells, for a copy with mismatch. CLEARS
     picks the cycles after which wide_clear rises, every cycle when left out.
+    UIC starts the run with the supplies on and every node at zero.
     """
     ref_width, div_width = widths or (period / 2, period / 2)
     ref_edges = [period / 4 + k * period for k in range(len(offsets))]
@@ -85,11 +92,88 @@ def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears
         text += f"cl_{pin} {pin} 0 {LOAD_LOGIC}\n"
 
     vectors = " ".join(f"v({s})" for s in SIGNALS[:-1]) + " i(vdd)"
-    text += (f".tran 0.5p {stop * 1e12:.1f}p 0 2p\n"
+    text += (f".tran 0.5p {stop * 1e12:.1f}p 0 2p{' uic' if uic else ''}\n"
              ".control\nrun\n"
              f"wrdata {name}.dat {vectors}\n"
              ".endc\n.end\n")
     return text, ref_edges, div_edges
+
+
+def read_wave(path):
+    """The deck's signals from its wrdata file, each time written once."""
+    wave = read_wrdata(path, SIGNALS)
+
+    # ngspice can write a breakpoint twice
+    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
+    return {key: value[keep] for key, value in wave.items()}
+
+
+def cycles(wave, ref_edges, vdd):
+    """Per-cycle edge times, pulse widths in ps and decisions."""
+    t = wave["time"]
+    half = vdd / 2
+    rows = []
+    for start in ref_edges:
+        lo, hi = start - PERIOD / 4, start + 3 * PERIOD / 4
+        hi = min(hi, t[-1])
+        ref = first_crossing(t, wave["refd"], half, lo, hi)
+        div = first_crossing(t, wave["div"], half, lo, hi)
+        late = max(ref, div) + PERIOD / 4
+        rows.append({
+            "offset": (div - ref) * 1e12,
+            "up": high_time(t, wave["up"], half, lo, late) * 1e12,
+            "dn": high_time(t, wave["dn"], half, lo, late) * 1e12,
+            "wide": high_time(t, wave["wide"], half, lo, late) > 0,
+            "sense": np.interp(late, t, wave["sense"]) > half,
+            "start": lo,
+            "ref": ref,
+            "div": div,
+        })
+    return rows
+
+
+def overlap(rows):
+    """Mean width in ps of the UP and DN pulses of ROWS, cycles at zero offset.
+
+    Both pulses last until the reset, so each is the overlap; a missing pulse
+    or a wide flag in these cycles raises.
+    """
+    if not rows:
+        raise MeasurementError("no cycles at zero offset")
+    widths = np.array([[row["up"], row["dn"]] for row in rows], dtype=float)
+    if not np.all(np.isfinite(widths)) or widths.min() <= 0:
+        raise MeasurementError("an UP or DN pulse is missing at zero offset")
+    if any(row["wide"] for row in rows):
+        raise MeasurementError("wide is set at zero offset")
+    return float(widths.mean())
+
+
+def wide_threshold(rows):
+    """Smaller over the UP and DN sides of the phase error in ps at which wide first sets.
+
+    ROWS hold cycles on both sides of zero. On each side the pulse of that
+    side must be the longer one, so swapped inputs raise.
+    """
+    points = []
+    for side, other, sign in (("up", "dn", 1), ("dn", "up", -1)):
+        chosen = [row for row in rows if np.sign(row["offset"]) == sign]
+        if any(row[side] <= row[other] for row in chosen):
+            raise MeasurementError(f"{side.upper()} is not the longer pulse on its side")
+        point, high = flip_point([abs(row["offset"]) for row in chosen], [row["wide"] for row in chosen])
+        if not high:
+            raise MeasurementError(f"wide falls as the {side} error grows")
+        points.append(point)
+    return min(points)
+
+
+def timing(corner, folder):
+    """Reset overlap and wide flag threshold in seconds, from one deck of reference cycles
+    without mismatch, started as the pfd bench starts its own."""
+    offsets = [0.0] * (TIMING_WARMUP + TIMING_ZERO) + TIMING_WIDE
+    text, ref_edges, _ = deck(corner, offsets, "timing")
+    run(text, folder, "timing")
+    rows = cycles(read_wave(Path(folder) / "timing.dat"), ref_edges, corner.vdd)[TIMING_WARMUP:]
+    return overlap(rows[:TIMING_ZERO]) * 1e-12, wide_threshold(rows[TIMING_ZERO:]) * 1e-12
 
 
 def high_time(time, value, level, start, stop):
@@ -221,6 +305,10 @@ def sense_offset(corner, folder, netlist=None, name="sense"):
     A coarse sweep finds the flip and a fine one places it within
     SENSE_FINE / 2. In the fine run each test cycle follows a preset cycle
     that forces the decision the test is expected to overturn.
+
+    The runs start from uic: with mismatch ngspice finds no operating point
+    for the latches of many seeds (11 of pump seeds 1 to 20 at tt), and the
+    warm-up cycles set them. Without mismatch both starts give the same flip.
     """
     coarse = _sense_flip(corner, folder, [0.0] * 2 + SENSE_COARSE, 2, 1, f"{name}_coarse", netlist)
     offsets = [0.0] * 2
@@ -231,7 +319,7 @@ def sense_offset(corner, folder, netlist=None, name="sense"):
 
 
 def _sense_flip(corner, folder, offsets, first, stride, name, netlist):
-    text, ref_edges, div_edges = deck(corner, offsets, name, period=SENSE_PERIOD, netlist=netlist)
+    text, ref_edges, div_edges = deck(corner, offsets, name, period=SENSE_PERIOD, netlist=netlist, uic=True)
     run(text, folder, name)
     wave = read_wrdata(Path(folder) / f"{name}.dat", SIGNALS)
     late = [max(ref, div) + SENSE_PERIOD / 4 for ref, div in zip(ref_edges, div_edges)]

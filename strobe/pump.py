@@ -1,10 +1,11 @@
 """Charge pump and loop filter decks, and measurements for them and the reference spur."""
 import re
+from pathlib import Path
 
 import numpy as np
 
 from strobe.measure import MeasurementError, checked
-from strobe.spice import SimulationError, measures, run
+from strobe.spice import SimulationError, measures, read_wrdata, run
 
 
 def window_error_pct(vctrl, current, low, high):
@@ -185,12 +186,26 @@ def currents_deck(corner, netlist, held, cases, shunt=1e12):
     CASES maps a name to the control levels of that case (see pump_state and
     bits). The bias cell feeds nbias, as in the loop.
     """
-    vdd = corner.vdd
     body = []
     for name, levels in cases.items():
-        body += [alter(levels, vdd), "op", f"let {name} = i(Vctrl)", f"print {name}"]
+        body += [alter(levels, corner.vdd), "op", f"let {name} = i(Vctrl)", f"print {name}"]
+    return pump_deck("pump currents into a held vctrl", corner, netlist, held, body, shunt)
+
+
+def sweep_deck(corner, netlist, cases, step):
+    """DC deck that writes the pump's current into vctrl, swept from 0 to vdd, for each
+    case to NAME.txt, set up as in currents_deck."""
+    body = []
+    for name, levels in cases.items():
+        body += [alter(levels, corner.vdd), f"dc Vctrl 0 {corner.vdd} {step:g}",
+                 f"wrdata {name}.txt i(Vctrl)"]
+    return pump_deck("pump currents against vctrl", corner, netlist, corner.vdd / 2, body)
+
+
+def pump_deck(title, corner, netlist, held, body, shunt=1e12):
+    vdd = corner.vdd
     body = "\n".join(body)
-    return f"""* pump currents into a held vctrl
+    return f"""* {title}
 .include {corner.header}
 .include {netlist}
 
@@ -209,6 +224,43 @@ Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim
 .endc
 .end
 """
+
+
+def sweep(corner, netlist, folder, name, cases, step):
+    """vctrl and the current in A into it for each case of sweep_deck, by case name."""
+    run(sweep_deck(corner, netlist, cases, step), folder, name)
+    found = {}
+    for case in cases:
+        data = read_wrdata(Path(folder) / f"{case}.txt", ["current"])
+        found[case] = (data["time"], data["current"])
+    return found
+
+
+def half_current_point(vctrl, current, centre, rising):
+    """vctrl at which CURRENT first falls to half its value at CENTRE, going up from CENTRE
+    when RISING and down otherwise, interpolated between the sweep's points."""
+    vctrl, current = checked(vctrl, current, "sweep")
+    if not vctrl[0] <= centre <= vctrl[-1]:
+        raise MeasurementError(f"centre {centre:g} V lies outside the sweep")
+    at_centre = np.interp(centre, vctrl, current)
+    if at_centre == 0:
+        raise MeasurementError("no current at the centre")
+    side = vctrl > centre if rising else vctrl < centre
+    outward = 1 if rising else -1
+    points = np.concatenate(([centre], vctrl[side][::outward]))
+    ratios = np.concatenate(([1.0], (current[side] / at_centre)[::outward]))
+    below = np.nonzero(ratios <= 0.5)[0]
+    if below.size == 0:
+        raise MeasurementError(f"current stays above half its centre value to {points[-1]:g} V")
+    k = below[0]
+    return float(points[k - 1] + (0.5 - ratios[k - 1]) * (points[k] - points[k - 1])
+                 / (ratios[k] - ratios[k - 1]))
+
+
+def compliance(up, dn, centre):
+    """[low, high]: vctrl at which the DN current falls to half its value at CENTRE going
+    down, and the UP current going up. UP and DN are (vctrl, current) sweeps."""
+    return [half_current_point(*dn, centre, False), half_current_point(*up, centre, True)]
 
 
 def currents(corner, netlist, folder, name, held, cases):

@@ -89,3 +89,37 @@ def test_worker_that_dies_raises():
     with pytest.raises(RuntimeError, match="exit code 3"):
         worker.result()
     worker.stop()
+
+
+
+def _interval(folder, name, seconds):
+    import time
+    start = time.monotonic()
+    time.sleep(seconds)
+    (folder / name).write_text(f"{start} {time.monotonic()}")
+    return name
+
+
+def test_run_all_gives_each_result_by_its_key_in_order(tmp_path):
+    calls = {"slow": (_interval, tmp_path, "slow", 0.3)} | {k: (_twice, k) for k in range(6)}
+    found = bench.run_all(calls, 3)
+    assert found == {"slow": "slow"} | {k: 2 * k for k in range(6)}
+    assert list(found) == list(calls)
+
+
+def test_run_all_keeps_to_its_workers(tmp_path):
+    calls = {f"run{k}": (_interval, tmp_path, f"run{k}", 0.3) for k in range(5)}
+    assert bench.run_all(calls, 2) == {name: name for name in calls}
+    spans = [[float(x) for x in (tmp_path / name).read_text().split()] for name in calls]
+    running = [sum(start <= moment < end for start, end in spans) for moment, _ in spans]
+    assert max(running) == 2
+
+
+def test_run_all_stops_the_others_on_an_error(tmp_path):
+    import time
+    start = time.monotonic()
+    calls = {"slow": (_sleep,), "broken": (_fail, "no edges"), "never": (_interval, tmp_path, "never", 0.0)}
+    with pytest.raises(MeasurementError, match="no edges"):
+        bench.run_all(calls, 2)
+    assert time.monotonic() - start < 20
+    assert not (tmp_path / "never").exists()

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.blocks import Blocks, BlocksError
-from strobe import blocks, dtc, pfd, pump, vco
+from strobe import bench, blocks, dtc, pfd, pump, vco
 from strobe.measure import MeasurementError
 from strobe.spice import SimulationError
 
@@ -227,6 +227,16 @@ def test_sense_that_never_flips_raises(monkeypatch, tmp_path):
         pfd.sense_offset(Corner(), tmp_path)
 
 
+def test_sense_runs_the_netlist_it_is_given(monkeypatch, tmp_path):
+    decks = []
+    flip = sense_run(3.3)
+    monkeypatch.setattr(pfd, "run", lambda text, folder, name: decks.append(text) or flip(text, folder, name))
+    pfd.sense_offset(Corner(), tmp_path, netlist=tmp_path / "cells_seed4.spice")
+    assert len(decks) == 2
+    assert all(f".include {tmp_path / 'cells_seed4.spice'}\n" in deck and ".include cells.spice" not in deck
+               and " 0 2p uic\n" in deck for deck in decks)
+
+
 def test_sense_missing_data_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(pfd, "run", lambda *args: "")
     with pytest.raises(SimulationError, match="no data"):
@@ -298,54 +308,129 @@ def test_garbled_record_raises(tmp_path):
         Blocks.load(path)
 
 
-# the loop bench's own block runs
+# the block runs
+
+CELLS = ".subckt cp a b\nN1 a b 0 0 nmos_rvt\n.ends\n.subckt pfd a\nN2 a 0 0 0 nmos_rvt\n.ends\n"
+
+
+def fake_runs(monkeypatch, tmp_path, record):
+    """Block runs that give RECORD's parts, one after another in this process, and the
+    (part, seed, netlist) of each run asked for."""
+    corner = Corner()
+    corner.netlist = tmp_path / "cells.spice"
+    corner.netlist.write_text(CELLS)
+    asked = []
+
+    def dtc_delays(corner, folder, seed=None):
+        asked.append(("dtc", seed, None))
+        return record.dtc.codes, record.dtc.seeds.get(seed, record.dtc.delay)
+
+    def charge_pump(corner, folder, netlists):
+        asked.extend(("pump", seed, netlist.name) for seed, netlist in netlists.items())
+        return dataclasses.replace(record.pump, up_a={s: 5e-5 for s in netlists},
+                                   dn_a={s: 5e-5 for s in netlists}, sense_offset_s=0.0)
+
+    def sense_offset(corner, folder, netlist=None):
+        asked.append(("sense", folder.name, netlist and netlist.name))
+        return -7e-12 if netlist is None else int(netlist.stem.removeprefix("cells_seed")) * 1e-12
+
+    def pfd_timing(corner, folder):
+        asked.append(("pfd", None, None))
+        return 86e-12, 150e-12
+
+    class Here:
+        def __init__(self, function, *args):
+            self.value = function(*args)
+
+        def result(self):
+            return self.value
+
+        def stop(self):
+            pass
+
+    def in_turn(calls, workers):
+        return {key: function(*args) for key, (function, *args) in calls.items()}
+
+    monkeypatch.setattr(blocks, "Worker", Here)
+    monkeypatch.setattr(blocks, "run_all", in_turn)
+    monkeypatch.setattr(blocks, "ring", lambda corner, folder: record.ring)
+    monkeypatch.setattr(blocks, "dtc_delays", dtc_delays)
+    monkeypatch.setattr(blocks, "charge_pump", charge_pump)
+    monkeypatch.setattr(blocks, "compliance", lambda corner, folder: [0.034, 0.658])
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner, folder: record.filter)
+    monkeypatch.setattr(blocks, "divider", lambda corner, folder: record.divider)
+    monkeypatch.setattr(pfd, "sense_offset", sense_offset)
+    monkeypatch.setattr(pfd, "timing", pfd_timing)
+    return corner, asked
+
+
+def test_block_record_holds_every_seed_and_the_new_parts(monkeypatch, tmp_path):
+    record = Blocks.load(CASE)
+    record.dtc.seeds = {seed: [d + seed * 1e-15 for d in record.dtc.delay] for seed in blocks.DTC_SEEDS}
+    corner, asked = fake_runs(monkeypatch, tmp_path, record)
+    found = blocks.measure(corner, tmp_path)
+    assert found.dtc.seeds == record.dtc.seeds and len(found.dtc.seeds) == 10
+    assert found.dtc.delay == record.dtc.delay
+    assert sorted(found.pump.up_a) == list(blocks.PUMP_SEEDS)
+    assert found.pump.sense_s == {seed: pytest.approx(seed * 1e-12) for seed in range(1, 11)}
+    assert found.pump.sense_offset_s == -7e-12
+    assert found.pump.compliance_v == [0.034, 0.658]
+    assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
+    senses = {folder: netlist for part, folder, netlist in asked if part == "sense"}
+    assert senses == {"nominal": None} | {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
+    assert ("pfd", None, None) in asked
+
 
 def test_loop_record_leaves_out_what_the_loop_does_not_read(monkeypatch, tmp_path):
     record = Blocks.load(CASE)
-    asked = {}
-
-    def delay_line(corner, folder, seeds):
-        asked["dtc seeds"] = tuple(seeds)
-        return dataclasses.replace(record.dtc, seeds={})
-
-    def charge_pump(corner, folder, seeds, sense):
-        asked["pump seeds"], asked["sense"] = tuple(seeds), sense
-        return record.pump
-
-    monkeypatch.setattr(blocks, "ring", lambda corner, folder: record.ring)
-    monkeypatch.setattr(blocks, "delay_line", delay_line)
-    monkeypatch.setattr(blocks, "charge_pump", charge_pump)
-    monkeypatch.setattr(blocks, "loop_filter", lambda corner, folder: record.filter)
-    monkeypatch.setattr(blocks, "divider", lambda corner, folder: record.divider)
-    found = blocks.loop_measure(Corner(), tmp_path)
-    assert asked == {"dtc seeds": (), "pump seeds": (1,), "sense": False}
+    corner, asked = fake_runs(monkeypatch, tmp_path, record)
+    found = blocks.loop_measure(corner, tmp_path)
+    assert sorted(asked, key=str) == [("dtc", None, None), ("pfd", None, None),
+                                      ("pump", 1, "cells_seed1.spice")]
     assert found.ring == record.ring and found.dtc.delay == record.dtc.delay and not found.dtc.seeds
+    assert found.pump.sense_offset_s == 0.0 and not found.pump.sense_s
+    assert found.pfd is not None and found.pump.compliance_v
 
 
-def test_loop_record_fails_with_its_ring_run(monkeypatch, tmp_path):
+def test_block_runs_fail_with_the_ring_run(monkeypatch, tmp_path):
     def broken(corner, folder):
         raise SimulationError("band07: ngspice failed")
 
-    monkeypatch.setattr(blocks, "ring", broken)
-    monkeypatch.setattr(blocks, "delay_line", lambda *args, **kwargs: None)
-    monkeypatch.setattr(blocks, "charge_pump", lambda *args, **kwargs: None)
-    monkeypatch.setattr(blocks, "loop_filter", lambda *args: None)
-    monkeypatch.setattr(blocks, "divider", lambda *args: None)
-    with pytest.raises(SimulationError, match="band07"):
-        blocks.loop_measure(Corner(), tmp_path)
-
-
-def test_pump_record_without_the_sense_run(monkeypatch, tmp_path):
     corner = Corner()
     corner.netlist = tmp_path / "cells.spice"
-    corner.netlist.write_text(".subckt cp a b\nN1 a b 0 0 nmos_rvt\n.ends\n.subckt pfd a\nN2 a 0 0 0 nmos_rvt\n.ends\n")
+    corner.netlist.write_text(CELLS)
+    monkeypatch.setattr(blocks, "ring", broken)
+    for name in ("dtc_delays", "charge_pump", "compliance", "loop_filter", "divider"):
+        monkeypatch.setattr(blocks, name, lambda *args: None)
+    monkeypatch.setattr(pfd, "timing", lambda *args: None)
+    with pytest.raises(SimulationError, match="band07"):
+        blocks.loop_measure(corner, tmp_path)
+
+
+def test_block_runs_fail_with_any_other_run(monkeypatch, tmp_path):
+    def broken(corner, folder, netlist=None):
+        raise MeasurementError("sense is set when refd leads")
+
+    record = Blocks.load(CASE)
+    corner, _ = fake_runs(monkeypatch, tmp_path, record)
+    monkeypatch.setattr(blocks, "run_all", bench.run_all)
+    monkeypatch.setattr(pfd, "sense_offset", broken)
+    with pytest.raises(MeasurementError, match="refd leads"):
+        blocks.measure(corner, tmp_path)
+
+
+def test_pump_record_from_the_seeds_netlists(monkeypatch, tmp_path):
+    corner = Corner()
+    corner.netlist = tmp_path / "cells.spice"
+    corner.netlist.write_text(CELLS)
     lines = "up = 5.1e-05\n" + "".join(f"dn{code} = -{(4.5 + 0.05 * code) * 1e-5:.6g}\n" for code in range(32))
-    monkeypatch.setattr(pump, "run", lambda *args: lines)
-
-    def no_sense(*args):
-        raise AssertionError("the sense run was asked for")
-
-    monkeypatch.setattr(pfd, "sense_offset", no_sense)
-    found = blocks.charge_pump(corner, tmp_path, seeds=(1,), sense=False)
-    assert found.sense_offset_s == 0.0 and list(found.up_a) == [1]
+    decks = []
+    monkeypatch.setattr(pump, "run", lambda text, folder, name: decks.append(text) or lines)
+    netlists = blocks.pump_netlists(corner, tmp_path, (1, 2))
+    found = blocks.charge_pump(corner, tmp_path, netlists)
+    assert sorted(found.up_a) == [1, 2] and found.sense_offset_s == 0.0 and not found.sense_s
     assert found.unit_a == pytest.approx((5.1e-5 + 5.3e-5) / 2 / 16)
+    assert all("N2 a 0 0 0 nmos_rvt delvtrand=" in netlist.read_text() for netlist in netlists.values())
+    assert netlists[1].read_text() != netlists[2].read_text()
+    assert len(decks) == 3
+    assert all(f".include {netlist}\n" in deck for deck, netlist in zip(decks, [corner.netlist, *netlists.values()]))

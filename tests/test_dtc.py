@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from model.blocks import Blocks
 from strobe import dtc
 from strobe.measure import MeasurementError
 
@@ -120,6 +123,13 @@ def test_sweep_finds_a_bow_in_the_used_span():
     figures = dtc.transfer({code: bump(1e-12, 416)(code) for code in codes})
     assert figures["used_top"] == 416
     assert max(figures["used_inl"].values()) > 0.9e-12
+
+
+@pytest.mark.parametrize("corner", ["ss", "tt", "ff"])
+def test_span_codes_run_past_the_used_span_of_each_saved_record(corner):
+    record = Blocks.load(Path(__file__).parent / "cases" / f"blocks_{corner}.json")
+    figures = dtc.transfer(dict(zip(record.dtc.codes, record.dtc.delay)))
+    assert figures["used_top"] in dtc.SPAN_CODES and figures["used_top"] < max(dtc.SPAN_CODES)
 
 
 def test_code_sequence_checks_range():

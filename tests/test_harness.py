@@ -57,26 +57,91 @@ def test_true_k_of_a_straight_and_a_bowed_dtc(blocks):
         runs.true_k(backward, 12.8)
 
 
-def test_worst_seeds_in_both_orders(blocks):
+def test_dies_pair_the_seeds_in_order(blocks):
     record = copy.deepcopy(blocks)
-    record.pump.up_a = {1: 50e-6, 2: 50e-6, 3: 50e-6}
-    record.pump.dn_a = {1: 48e-6, 2: 58e-6, 3: 51e-6}
-    assert runs.worst_pump_seed(record) == 2
-    record.pump.up_a = {3: 50e-6, 2: 50e-6, 1: 50e-6}
-    record.pump.dn_a = {3: 51e-6, 2: 58e-6, 1: 48e-6}
-    assert runs.worst_pump_seed(record) == 2
-
-    codes = np.asarray(record.dtc.codes, float)
-    line = 40e-12 + 1.6e-12 * codes
-    hump = np.sin(np.pi * codes / codes[-1])
-    record.dtc.seeds = {5: list(line + 2e-12 * hump), 6: list(line + 6e-12 * hump), 7: list(line)}
-    assert runs.worst_dtc_seed(record) == 6
-    record.dtc.seeds = dict(reversed(list(record.dtc.seeds.items())))
-    assert runs.worst_dtc_seed(record) == 6
-
-    record.dtc.seeds = {}
+    assert runs.dies(record) == [None]
+    assert runs.die_plant(None) == {}
+    record.dtc.seeds = {seed: list(record.dtc.delay) for seed in (105, 101, 103)}
+    record.pump.up_a = {seed: 50e-6 for seed in (2, 1, 3)}
+    record.pump.dn_a = dict(record.pump.up_a)
+    record.pump.sense_s = {3: 1e-12, 1: -2e-12, 2: 0.0}
+    assert runs.dies(record, count=3) == [(101, 1), (103, 2), (105, 3)]
+    assert runs.die_plant((103, 2)) == {"dtc_seed": 103, "pump_seed": 2, "sense_seed": 2}
     with pytest.raises(BlocksError):
-        runs.worst_dtc_seed(record)
+        runs.dies(record, count=4)
+    record.pump.sense_s = {}
+    with pytest.raises(BlocksError):
+        runs.dies(record, count=3)
+
+
+def spur_result(spur=-50.0, gain=0.1, locked=True, vctrl=(0.30, 0.31), trim=(12, 14)):
+    return {"gain_err_pct": gain, "spur_dbc": spur, "locked": locked,
+            "vctrl_low": vctrl[0], "vctrl_high": vctrl[1], "trim_low": trim[0], "trim_high": trim[1]}
+
+
+def test_worst_die_by_its_own_runs_in_both_orders():
+    results = {((1, 1), 12.8, "reset", "spur"): spur_result(-60), ((1, 1), 16.3, "reset", "spur"): spur_result(-41),
+               ((2, 2), 12.8, "reset", "spur"): spur_result(-45), ((2, 2), 16.3, "reset", "spur"): spur_result(-44),
+               ((2, 2), 12.8, "high", "gain"): spur_result(None)}
+    assert runs.worst_die_by(results, "spur_dbc") == (1, 1)
+    assert runs.worst_die_by(dict(reversed(list(results.items()))), "spur_dbc") == (1, 1)
+    results[((2, 2), 16.3, "reset", "spur")] = spur_result(-40)
+    assert runs.worst_die_by(results, "spur_dbc") == (2, 2)
+
+
+def spur_runs(**change):
+    runs_by_key = {}
+    for die in ((101, 1), (102, 2)):
+        for ratio in runs.SPUR_RATIOS:
+            runs_by_key[(die, ratio, "reset", "spur")] = spur_result()
+        for ratio in runs.GAIN_RATIOS:
+            for start in ("high", "low"):
+                runs_by_key[(die, ratio, start, "gain")] = spur_result(None)
+    runs_by_key[((102, 2), runs.RATE_B_RATIO, "low", "gain")] = spur_result(None, gain=-1.5)
+    runs_by_key[((102, 2), runs.RATE_B_RATIO, "low", "spur")] = spur_result(-38.0, gain=-1.5)
+    runs_by_key[((101, 1), 16.3, "reset", "spur")] = spur_result(**change) if change else spur_result(-47.0, 0.9)
+    return runs_by_key
+
+
+def test_spur_figures_take_the_worst_run():
+    figures, notes, gain_die = runs.spur_figures(spur_runs())
+    assert notes == []
+    assert figures["frac_spur_dbc"] == -38.0
+    assert figures["gain_err_pct"] == pytest.approx(1.5)
+    assert gain_die == (102, 2)
+    assert figures[f"k_err_pct_{runs.tag_of(16.3)}"] == pytest.approx(0.9)
+    assert figures[f"k_err_pct_{runs.tag_of(runs.RATE_B_RATIO)}"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("change", [{"locked": False}, {"vctrl": (0.14, 0.30)}, {"vctrl": (0.30, 0.52)},
+                                    {"trim": (0, 5)}, {"trim": (20, 31)}])
+def test_spur_figures_print_nothing_from_a_run_that_missed_its_criteria(change):
+    figures, notes, _ = runs.spur_figures(spur_runs(**change))
+    assert len(notes) == 1
+    assert "frac_spur_dbc" not in figures and "gain_err_pct" not in figures
+
+
+def test_reduce_spur_reads_the_budget_then_the_record():
+    cycles = runs.GAIN_CYCLES + runs.SPUR_RECORD
+    log = synthetic_log(0, 0, cycles)
+    log["k"] = np.where(np.arange(cycles) < runs.GAIN_CYCLES - runs.GAIN_AVERAGE, 500.0, 1010.0)
+    log["k"][-runs.GAIN_AVERAGE:] = 1000.0
+    log["locked"] = np.ones(cycles)
+    log["vctrl"] = np.full(cycles, 0.3)
+    log["vctrl"][runs.GAIN_CYCLES + 5] = 0.45
+    log["vctrl"][runs.GAIN_CYCLES - 5] = 0.6
+    log["trim"] = np.full(cycles, 16.0)
+    result = runs.reduce_spur(log, 16.25, 250e6, 1000.0)
+    assert result["gain_err_pct"] == pytest.approx(1.0)
+    assert (result["vctrl_low"], result["vctrl_high"]) == (0.3, 0.45)
+    assert result["spur_dbc"] < -120
+
+    # the budget alone: no spur, and its last 1,000 cycles are judged
+    short = {name: values[:runs.GAIN_CYCLES] for name, values in log.items()}
+    result = runs.reduce_spur(short, 16.25, 250e6, 1000.0)
+    assert result["spur_dbc"] is None
+    assert result["gain_err_pct"] == pytest.approx(1.0)
+    assert (result["vctrl_low"], result["vctrl_high"]) == (0.3, 0.6)
 
 
 def test_band_nearest_the_rate_at_half_supply(blocks):

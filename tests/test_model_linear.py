@@ -145,3 +145,18 @@ def test_band_search_picks_the_nearer_band():
                  for b in (band - 1, band, band + 1) if 0 <= b < 32}
         # one long count resolves about 0.4% of frequency between the pair
         assert error[band] <= min(error.values()) + 0.008, n_ratio
+
+
+def test_output_variance_stays_linear_in_reference_jitter():
+    # four times the DTC's code-0 delay, so a bound at the undelayed edge would cut 40% of
+    # the edges; the same seed draws the same normals at both levels
+    blocks = Blocks.load(CASE)
+    blocks.noise = Noise()
+    loop = linear.loop_at(blocks, 16.0, 272)
+    large = 4 * blocks.dtc.delay[0]
+    gains = []
+    for sigma in (1e-12, large):
+        _, output, _ = linear.reference_response(blocks, loop["band"], loop["icp"], 16, cycles=20000,
+                                                 sigma_s=sigma)
+        gains.append(np.var(output) / sigma ** 2)
+    assert gains[1] == pytest.approx(gains[0], rel=0.05)

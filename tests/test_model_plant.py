@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.blocks import Blocks, BlocksError, Noise
-from model.plant import OVERLAP_S, Filter, Plant, PlantError
+from model.plant import Filter, Plant, PlantError
 
 CASE = Path(__file__).parent / "cases" / "model_record.json"
 
@@ -59,7 +59,8 @@ def test_stronger_dn_leaves_div_late(blocks, trim, sign, sense):
     error, senses = settle(plant, 16, 1500)
     # the longer side carries the error on top of the overlap, and the charges cancel
     ratio = 1 + blocks.pump.trim_step * (trim - 16)
-    expected = OVERLAP_S * (ratio - 1) if ratio > 1 else -OVERLAP_S * (1 / ratio - 1)
+    overlap = blocks.pfd.overlap_s
+    expected = overlap * (ratio - 1) if ratio > 1 else -overlap * (1 / ratio - 1)
     assert error == pytest.approx(expected, rel=0.02)
     assert np.sign(error) == sign
     assert set(senses) == {sense}
@@ -165,3 +166,48 @@ def test_ring_held_at_its_measured_ends_unless_linear(blocks):
     slope = (freq[-1] - freq[-2]) / (vctrl[-1] - vctrl[-2])
     assert linear.ring(vctrl[-1] + 0.2) == pytest.approx(freq[-1] + 0.2 * slope)
     assert linear.ring(vctrl[1]) == pytest.approx(held.ring(vctrl[1]))
+
+
+def test_reference_jitter_moves_the_reference_edge_unbounded(blocks):
+    # ten times the DTC's code-0 delay, with no DTC or PFD jitter: refd follows its own edge
+    sigma = 10 * blocks.dtc.delay[0]
+    plant = Plant(blocks, band=9, pre=2, noise=Noise(ref_jitter_s=sigma), seed=3)
+    plant.advance(4e-9 * 4000)
+    ref = np.array([event.time for event in plant.events if event.kind == "ref"])
+    refd = np.array(plant.refd_times[:ref.size])
+    assert np.allclose(refd - ref, plant.dtc(0), atol=1e-18)
+    deviation = ref - 4e-9 * np.arange(ref.size)
+    assert np.std(deviation) == pytest.approx(sigma, rel=0.05)
+    assert np.min(deviation) < -3 * blocks.dtc.delay[0]
+
+
+def test_vctrl_stays_inside_the_pump_compliance(blocks):
+    # band 31 cannot reach 16 x fref, so the loop drives vctrl up until the pump runs out
+    railed = Blocks.load(CASE)
+    railed.pump.compliance_v = [0.12, 0.52]
+    for record, high in ((railed, 0.52), (blocks, blocks.vdd)):
+        plant = Plant(record, band=31, icp=8, pre=0, vctrl=0.35)
+        for _ in range(3000):
+            plant.next_div(16)
+        assert plant.vctrl == pytest.approx(high, abs=1e-9)
+        assert plant.v_c1 <= high + 1e-12
+
+
+def test_pfd_timing_comes_from_the_record_or_the_caller(blocks):
+    bare = Blocks.load(CASE)
+    bare.pfd = None
+    with pytest.raises(PlantError):
+        Plant(bare, band=9, pre=0, vctrl=0.34).next_div(16)
+    plant = Plant(bare, band=9, pre=0, vctrl=0.34, overlap_s=60e-12, wide_s=200e-12)
+    plant.next_div(16)
+    assert (plant.overlap_s, plant.wide_s) == (60e-12, 200e-12)
+    assert Plant(blocks).overlap_s == blocks.pfd.overlap_s
+
+
+def test_sense_offset_follows_the_seed(blocks):
+    seeded = Blocks.load(CASE)
+    seeded.pump.sense_s = {0: 3e-12}
+    assert Plant(seeded, sense_seed=0).sense_offset_s == 3e-12
+    assert Plant(seeded).sense_offset_s == blocks.pump.sense_offset_s
+    with pytest.raises(BlocksError):
+        Plant(seeded, sense_seed=4)

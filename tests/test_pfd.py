@@ -3,6 +3,7 @@ import pytest
 
 from strobe import pfd
 from strobe.measure import MeasurementError
+from strobe.spice import SimulationError
 
 PS = 1e-12
 
@@ -184,3 +185,120 @@ def test_clear_ends_before_the_first_edge_and_at_each_next_one():
         assert pulses[0][0] == 0.0 and sum(pulses[0]) < edges[0]
         for (start, width), edge, following in zip(pulses[1:], edges, edges[1:] + [edges[-1] + period]):
             assert start > edge and start + width == pytest.approx(following)
+
+
+# timing for the loop model
+
+class Corner:
+    vdd = 0.7
+    temp = 25.0
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def timing_rows(up_flip, dn_flip, overlap=86.0):
+    """Cycles on both sides whose wide flag sets past UP_FLIP and DN_FLIP ps."""
+    rows = []
+    for offset in pfd.TIMING_WIDE:
+        error = abs(offset)
+        late, early = error + overlap, overlap
+        up, dn = (late, early) if offset > 0 else (early, late)
+        rows.append({"offset": offset, "up": up, "dn": dn,
+                     "wide": error > (up_flip if offset > 0 else dn_flip)})
+    return rows
+
+
+def test_overlap_is_the_mean_of_both_pulses():
+    rows = [{"up": 80.0, "dn": 90.0, "wide": False}, {"up": 84.0, "dn": 90.0, "wide": False}]
+    assert pfd.overlap(rows) == pytest.approx(86.0)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [{"up": 80.0, "dn": 0.0, "wide": False}],
+    [{"up": 80.0, "dn": np.nan, "wide": False}],
+    [{"up": 80.0, "dn": 90.0, "wide": True}],
+])
+def test_overlap_refuses_a_missing_pulse_or_a_wide_flag(rows):
+    with pytest.raises(MeasurementError):
+        pfd.overlap(rows)
+
+
+def test_wide_threshold_takes_the_smaller_side_in_either_order():
+    assert pfd.wide_threshold(timing_rows(147.0, 203.0)) == pytest.approx(145.0)
+    assert pfd.wide_threshold(timing_rows(203.0, 147.0)) == pytest.approx(145.0)
+    assert pfd.wide_threshold(timing_rows(203.0, 147.0)[::-1]) == pytest.approx(145.0)
+
+
+def test_wide_threshold_of_swapped_inputs_raises():
+    rows = [row | {"up": row["dn"], "dn": row["up"]} for row in timing_rows(147.0, 203.0)]
+    with pytest.raises(MeasurementError, match="longer"):
+        pfd.wide_threshold(rows)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    timing_rows(147.0, 400.0),
+    [row | {"wide": not row["wide"]} for row in timing_rows(147.0, 203.0)],
+    [row for row in timing_rows(147.0, 203.0) if row["offset"] > 0],
+])
+def test_wide_threshold_without_one_flip_a_side_raises(rows):
+    with pytest.raises(MeasurementError):
+        pfd.wide_threshold(rows)
+
+
+def corners_wave(pulses, stop, edge=2 * PS):
+    """Signals of 0.7 V trapezoid PULSES, (start, width) lists by name, on one time axis
+    holding every corner, so that each signal is exact between the points."""
+    corners = {}
+    for name, spans in pulses.items():
+        times, levels = [0.0], [0.0]
+        for start, width in spans:
+            times += [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2]
+            levels += [0.0, 0.7, 0.7, 0.0]
+        corners[name] = (times + [stop], levels + [0.0])
+    time = np.unique(np.concatenate([times for times, _ in corners.values()]))
+    return {"time": time} | {name: np.interp(time, *corners[name]) for name in corners}
+
+
+def timing_wave(offsets, up_flip, dn_flip, overlap=86 * PS):
+    """What the detector does for OFFSETS in ps: both pulses end OVERLAP after the later
+    edge, and wide sets when the error passes UP_FLIP or DN_FLIP ps."""
+    pulses = {name: [] for name in pfd.SIGNALS}
+    for k, offset in enumerate(offsets):
+        ref = pfd.PERIOD / 4 + k * pfd.PERIOD
+        div = ref + offset * PS
+        end = max(ref, div) + overlap
+        pulses["refd"].append((ref, pfd.PERIOD / 2))
+        pulses["div"].append((div, pfd.PERIOD / 2))
+        pulses["up"].append((ref, end - ref))
+        pulses["dn"].append((div, end - div))
+        if abs(offset) > (up_flip if offset > 0 else dn_flip):
+            pulses["wide"].append((end - 10 * PS, ref + pfd.PERIOD / 2 - end))
+    return corners_wave(pulses, len(offsets) * pfd.PERIOD)
+
+
+def test_cycles_of_a_known_waveform():
+    wave = timing_wave([0.0, 100.0, -50.0], 60.0, 60.0)
+    rows = pfd.cycles(wave, [pfd.PERIOD / 4 + k * pfd.PERIOD for k in range(3)], 0.7)
+    assert [row["offset"] for row in rows] == pytest.approx([0.0, 100.0, -50.0], abs=1e-6)
+    assert [row["up"] for row in rows] == pytest.approx([86.0, 186.0, 86.0], abs=1e-6)
+    assert [row["dn"] for row in rows] == pytest.approx([86.0, 86.0, 136.0], abs=1e-6)
+    assert [row["wide"] for row in rows] == [False, True, False]
+
+
+def test_timing_of_a_known_detector(monkeypatch, tmp_path):
+    decks = []
+    offsets = [0.0] * (pfd.TIMING_WARMUP + pfd.TIMING_ZERO) + pfd.TIMING_WIDE
+    monkeypatch.setattr(pfd, "run", lambda text, folder, name: decks.append(text))
+    monkeypatch.setattr(pfd, "read_wave", lambda path: timing_wave(offsets, 203.0, 147.0))
+    overlap, wide = pfd.timing(Corner(), tmp_path)
+    assert overlap == pytest.approx(86 * PS, abs=1e-3 * PS)
+    assert wide == pytest.approx(145 * PS, abs=1e-3 * PS)
+    assert ".include cells.spice" in decks[0] and " uic" not in decks[0]
+
+
+def test_timing_without_its_waveform_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(pfd, "run", lambda *args: "")
+    with pytest.raises(SimulationError, match="no data"):
+        pfd.timing(Corner(), tmp_path)

@@ -3,6 +3,7 @@ import pytest
 
 from strobe import pump
 from strobe.measure import MeasurementError
+from strobe.spice import SimulationError
 
 FREF = 250e6
 KVCO = 2e9
@@ -230,3 +231,77 @@ def test_swapped_sign_gives_a_full_error():
 def test_missing_or_garbled_charge_input_fails(errors, charges, up, dn):
     with pytest.raises(MeasurementError):
         pump.charge_gain_errors(errors, charges, up, dn)
+
+
+# compliance
+
+class Corner:
+    vdd = 0.7
+    header = "header.spice"
+
+
+def headroom(vctrl, knee_low=0.05, knee_high=0.62, amps=50e-6):
+    """UP current that falls linearly from KNEE_HIGH to zero 80 mV higher, and DN current,
+    negative, that falls linearly from KNEE_LOW to zero at 0 V."""
+    up = amps * np.clip((knee_high + 0.08 - vctrl) / 0.08, 0, 1)
+    dn = -amps * np.clip(vctrl / knee_low, 0, 1)
+    return up, dn
+
+
+def test_compliance_of_known_knees():
+    vctrl = np.linspace(0.0, 0.7, 351)
+    up, dn = headroom(vctrl)
+    assert pump.compliance((vctrl, up), (vctrl, dn), 0.325) == pytest.approx([0.025, 0.66], abs=1e-9)
+
+
+def test_half_current_point_goes_the_way_it_is_told():
+    vctrl = np.linspace(0.0, 0.7, 351)
+    current = 50e-6 * np.clip(1 - abs(vctrl - 0.3) / 0.2, 0, 1)
+    assert pump.half_current_point(vctrl, current, 0.3, True) == pytest.approx(0.4)
+    assert pump.half_current_point(vctrl, current, 0.3, False) == pytest.approx(0.2)
+
+
+def test_swapped_currents_never_halve_and_raise():
+    vctrl = np.linspace(0.0, 0.7, 351)
+    up, dn = headroom(vctrl)
+    with pytest.raises(MeasurementError, match="above half"):
+        pump.compliance((vctrl, dn), (vctrl, up), 0.325)
+
+
+def test_current_that_stays_up_to_the_sweep_end_raises():
+    vctrl = np.linspace(0.0, 0.6, 301)
+    up, _ = headroom(vctrl)
+    with pytest.raises(MeasurementError, match="above half"):
+        pump.half_current_point(vctrl, up, 0.325, True)
+
+
+@pytest.mark.parametrize("vctrl, current, centre", [
+    ([], [], 0.325),
+    ([0.0, 0.35, 0.7], [1e-6, 1e-6], 0.325),
+    ([0.0, 0.35, 0.7], [1e-6, np.nan, 0.0], 0.325),
+    ([0.0, 0.7, 0.35], [1e-6, 0.0, 1e-6], 0.325),
+    ([0.0, 0.35, 0.7], [1e-6, 1e-6, 0.0], 0.8),
+    ([0.0, 0.35, 0.7], [0.0, 0.0, 0.0], 0.325),
+])
+def test_garbled_sweep_raises(vctrl, current, centre):
+    with pytest.raises(MeasurementError):
+        pump.half_current_point(vctrl, current, centre, True)
+
+
+def test_sweep_reads_each_case(monkeypatch, tmp_path):
+    def run(text, folder, name):
+        assert "Xbias vdd vss nbias pbias bias" in text and "dc Vctrl 0 0.7 0.002" in text
+        vctrl = np.linspace(0.0, 0.7, 351)
+        for case, current in zip(("up", "dn16"), headroom(vctrl)):
+            np.savetxt(folder / f"{case}.txt", np.column_stack([vctrl, current]))
+
+    monkeypatch.setattr(pump, "run", run)
+    cases = {"up": pump.pump_state(1, 0), "dn16": pump.pump_state(0, 1)}
+    found = pump.sweep(Corner(), "cells.spice", tmp_path, "compliance", cases, 2e-3)
+    assert pump.compliance(found["up"], found["dn16"], 0.325) == pytest.approx([0.025, 0.66])
+
+
+def test_sweep_without_its_data_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump, "run", lambda *args: "")
+    with pytest.raises(SimulationError, match="no data"):
+        pump.sweep(Corner(), "cells.spice", tmp_path, "compliance", {"up": pump.pump_state(1, 0)}, 2e-3)

@@ -29,7 +29,7 @@ def dtc_delay(code):
 record = {
     "note": ("Hand-made test case, not a block run. Figures are the datasheet's at tt "
              "(fmin, fmax, Kvco/f, drift, DTC step and bow, Icp, trim step, sense offset, divider "
-             "delay) and the design review's L(1 MHz) of -80 dBc/Hz for the present ring; the "
+             "delay, the PFD's reset overlap and wide threshold) and the design review's L(1 MHz) of -80 dBc/Hz for the present ring; the "
              "curve shapes are straight lines, the DTC offset is a placeholder, there are no "
              "mismatch seeds, and the noise sources not named here are zero."),
     "corner": "tt", "vdd": VDD, "temp": 25.0, "fref": 250e6,
@@ -41,6 +41,7 @@ record = {
     "filter": {"r": 4000.0, "c1": 36e-12, "c2": 2.8e-12,
                "precharge_v": {"1": 0.3 * VDD, "2": 0.5 * VDD, "3": 0.65 * VDD}},
     "divider": {"delay_s": 43.6e-12},
+    "pfd": {"overlap_s": 86e-12, "wide_s": 150e-12},
     "noise": {"ring_carrier_hz": 4.075e9, "ring_white_dbc": -80.0,
               "bias_note": "hand-made: ring white FM only"},
 }
