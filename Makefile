@@ -81,9 +81,9 @@ crossings: deps all
 	    build/signoff/crossing-fast-passives-high build/signoff/crossing-slow-passives-low \
 	    > doc/tables/crossings.rst
 
-# The model's ten mismatch dies at every corner, where CI runs them at tt alone
+# The model's ten mismatch dies at every corner, outside CI
 mismatch: deps all
-	MODEL_DIES_AT=tt,ss,ff signoff sim signoff/vista_strobe.toml model --corner ss,ff \
+	MODEL_DIES_AT=tt,ss,ff signoff sim signoff/vista_strobe.toml model --corner tt,ss,ff \
 	    --out build/signoff/mismatch
 
 clean:

@@ -15,10 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 RATES = (12 + 838861 / 2 ** 20, 19 + 209715 / 2 ** 20)
 NOISE_RATE = 16 + 314573 / 2 ** 20
 
-# The DTC and sense mismatch seeds run at the typical corner alone in CI, as a short
-# fixed-seed mismatch run, and the other corners run the nominal cells; make mismatch names
-# every corner here
-MISMATCH_CORNERS = os.environ.get("MODEL_DIES_AT", "tt").split(",")
+# The ten DTC and sense mismatch dies cost about 45 CPU-minutes of logic runs a corner, which
+# brought CI close to its two hours with the filter fault rerunning this bench, so CI runs the
+# nominal cells and make mismatch names the corners that run the dies
+MISMATCH_CORNERS = [name for name in os.environ.get("MODEL_DIES_AT", "").split(",") if name]
 
 # Noise bandwidth: integer N next to the loop bench's rate, 300,000 cycles of 1 ps input
 BL_RATE = 16.0

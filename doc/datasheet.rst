@@ -235,15 +235,16 @@ Model
 The model bench (``benches/model.py``, ``signoff sim signoff/vista_strobe.toml model --corner
 C``) measures every block at the corner (``strobe/blocks.py``: ring curves of all 32 bands,
 DTC codes, pump currents for 20 seeds, sense offset, the PFD's reset overlap and wide
-threshold, the pump's compliance, filter and divider delay, and at tt ten DTC seeds and the
-sense offset of ten pump seeds) and the device noise (``strobe/noise.py``), then runs the model.
+threshold, the pump's compliance, filter and divider delay, and with ``make mismatch`` ten DTC
+seeds and the sense offset of ten pump seeds) and the device noise (``strobe/noise.py``), then
+runs the model.
 The bandwidth and margin come from the loop gain with icp from the RTL's count law on integer
 counts, at N = 12.8 and 19.2. The rows that need the logic (lock, gain error, spur, rate switch)
-run vista_logic in Icarus under cocotb, closed around the sampled plant. At tt they run ten
-mismatch dies (a DTC seed, and a pump seed with its sense offset) through the spur and gain
-figures and keep the worst, and at ss and ff the nominal cells (``doc/model.rst``). Every spur
-word starts from the logic's own K preset, and the worst die's also from ±30%, and records
-after the 20,000-cycle LMS budget. Every figure below is a model figure on schematic block
+run vista_logic in Icarus under cocotb, closed around the sampled plant. In CI they run the
+nominal cells, and ``make mismatch`` runs ten mismatch dies (a DTC seed, and a pump seed with its
+sense offset) through the spur and gain figures and keeps the worst (``doc/model.rst``, whose
+table gives the dies' figures at every corner). Every spur word starts from the logic's own K
+preset and from ±30%, and records after the 20,000-cycle LMS budget. Every figure below is a model figure on schematic block
 runs, and the jitter is an estimate.
 
 .. list-table::
@@ -280,16 +281,21 @@ runs, and the jitter is an estimate.
      - 4.5
      - 7.4
      - ≤ 5
-   * - frac_spur_dbc, worst word after LMS
-     - -42.2
-     - -45.3
-     - -46.0
+   * - frac_spur_dbc, worst word and start after the LMS budget (tt: worst of ten dies)
+     - -40.3
+     - -36.3
+     - -49.5
      - ≤ -32
-   * - gain_err_pct, worst of +30% and -30% starts
-     - 0.05
-     - 0.18
-     - 0.16
+   * - gain_err_pct, worst of +30% and -30% starts (tt: worst of ten dies)
+     - 0.46
+     - 0.08
+     - 0.03
      - ≤ 2
+   * - K's error at the end of the budget, worst word and start
+     - 0.46
+     - 0.53
+     - 0.07
+     -
    * - bl_err_pct, noise bandwidth against the closed form
      - 4.4
      - 1.9
@@ -301,25 +307,51 @@ runs, and the jitter is an estimate.
      - 1.6
      - ≤ 10
    * - relock_us, 3.2 to 4.8 GHz and back
-     - 5.23
-     - 5.63
+     - 5.21
+     - 5.62
      - 5.00
      - ≤ 10
    * - switch_gain_err_pct
-     - 0.39
-     - 0.17
-     - 0.32
+     - 0.34
+     - 0.42
+     - 0.25
      - ≤ 2
+   * - vctrl over every spur record
+     - 0.331 to 0.398 V
+     - 0.258 to 0.432 V
+     - 0.350 to 0.380 V
+     - 0.15 to 0.50
+   * - PFD reset overlap and wide threshold (block runs)
+     - 86.4, 144.7 ps
+     - 122.1, 214.6 ps
+     - 62.9, 94.7 ps
+     -
+   * - pump compliance (block runs)
+     - 0.034 to 0.658 V
+     - 0.042 to 0.610 V
+     - 0.030 to 0.700 V
+     -
+   * - model bench wall time (CI, other benches sharing the 8 cores)
+     - 32.9 min
+     - 15.0 min
+     - 15.8 min
+     -
 
-These come from the ``signoff run`` of the clean-clone ``.ci/run`` of ce592dc. The lock and
-relock times are about 1 µs shorter than in the release before, since the Kvco counts are now 128
-cycles and the loop closes on a K preset from the band (``doc/loop_logic.rst``); the lock flag
-itself rises 8.6 to 9.5 µs after reset at every corner (logic bench).
-Every row but random jitter is met at every corner, with the worst of the 20 pump seeds inside
-the trim, so sign-LMS reaches the DTC's gain from either start and holds it across the rate
-switch. Band search now settles a close pair with one 256-cycle count, which adds about 0.46 us
-to the lock time (``doc/failures/logic-band-count-resolution.rst``) and picks band 6 at
-N = 19.2 at tt. Random jitter is missed at tt and ff (estimate, see Phase noise).
+These come from the model benches of the ``signoff run`` in a clean-clone ``.ci/run`` of
+d2af7d1, which ran the ten dies at tt (its pump bench ran past its 30 minutes at every corner
+beside them). CI now runs the nominal cells at tt as well, and the ss column shows what they
+give. The lock and
+relock times are those of the release before, since the Kvco counts are 128 cycles and the loop
+closes on a K preset from the band (``doc/loop_logic.rst``); the lock flag itself rises 8.6 to
+9.5 µs after reset at every corner (logic bench). Every row but random jitter is met at every
+corner. The spur and gain rows now start LMS where the logic starts it and from ±30%, and the
+spur is taken after the 20,000-cycle budget. At ss this costs 9 dB at N = 16.3: LMS settles K
+0.53% above the DTC's line from every start, and the spur there is -36.3 dBc against -45.3 dBc
+from the fitted gain in the release before. The row keeps 4.3 dB. The dies run outside CI
+(signoff/pending, model_mismatch).
+Band search settles a close pair with one 256-cycle count, which adds about 0.46 us to the lock
+time (``doc/failures/logic-band-count-resolution.rst``) and picks band 6 at N = 19.2 at tt.
+Random jitter is missed at tt and ff (estimate, see Phase noise).
 
 Phase noise (estimate)
 ----------------------

@@ -272,7 +272,7 @@ figures are in the datasheet).
      - Every word starts from the logic's own K preset (nothing written to k_init), and the worst
        die also from 30% high and 30% low. Each run records only after the 20,000-cycle budget,
        and the bench prints K's error there at each word (``k_err_pct_<N>``).
-     - Model at tt (ten dies): K within 0.46% of each die's gain at the end of the budget at
+     - Model at tt (ten dies, CI run of d2af7d1): K within 0.46% of each die's gain at the end of the budget at
        every word and start, frac_spur_dbc -40.3 dBc (die 102, N = 18 + 2^-6). At ss (nominal
        cells) LMS settles K 0.53% above the DTC's line at N = 16.3 from every start, and the
        spur there is -36.3 dBc, where the same word from the fitted gain gave -45.3 dBc in the
@@ -283,18 +283,20 @@ figures are in the datasheet).
      - The sense flip-flop carries no mismatch, and the DTC has three seeds, ranked by a bow
        outside the used span.
      - high
-     - Ten dies at tt, each the i-th of ten DTC seeds (101 to 110) and the i-th pump seed, whose
-       cells give the sense offset. Every die runs through the spur (every word) and the gain
-       (both ends, ±30%) figures, and the worst result of each row is kept; the worst spur die
-       then runs every word from ±30%. A run that takes trim to an end of its range prints no
-       figure. At ss and ff CI runs the nominal cells alone, to keep inside its time, and
-       ``make mismatch`` runs the ten dies there.
+     - Ten dies, each the i-th of ten DTC seeds (101 to 110) and the i-th pump seed, whose cells
+       give the sense offset. Every die runs through the spur (every word) and the gain (both
+       ends, ±30%) figures, and the worst result of each row is kept; the worst spur die then
+       runs every word from ±30%. A run that takes trim to an end of its range prints no
+       figure. ``make mismatch`` runs the dies at tt, ss and ff. CI runs the nominal cells: with
+       the dies at tt the spec check took 78 minutes and the loop bench 56 of its 60 (CI run of
+       90aca82), close to the two hours in which a run must land (signoff/pending,
+       model_mismatch).
      - Block runs at tt: sense offsets -6.0 to -8.0 ps over the ten seeds (nominal -7.0 ps).
-       Model at tt: spur per die -47.4 to -40.3 dBc (worst die 102; the bow over all codes, the
+       Model at tt (also in the clean-clone CI run of d2af7d1): spur per die -47.4 to -40.3 dBc (worst die 102; the bow over all codes, the
        proxy of 444fe8c, ranks seed 105 first of the ten, whose die gives -42.6 dBc), gain error
        per die 0.03 to 0.46% (worst die 110), trim 7 to 25 over every record. Ten dies at ss
        and ff, outside CI: worst spur -37.0 and -42.2 dBc, worst gain error 0.65 and 0.35%,
-       trim 8 to 22 and 7 to 27.
+       trim 8 to 22 and 7 to 27. Nominal cells at ss: -36.3 dBc.
    * - V10
      - Reference jitter is clamped at the undelayed reference edge in the model.
      - medium

@@ -148,18 +148,46 @@ Rows that run the logic
 ``model/runs.py`` closes ``vista_logic`` in Icarus around the plant for the rows that need the
 logic, and spreads the runs over four forked workers, each run in its own folder. A die is a
 pair of mismatch seeds, the i-th DTC seed and the i-th pump seed, whose cells also give the
-sense flip-flop's offset. At the typical corner the block runs measure ten DTC seeds and the
-sense offset of ten pump seeds, and the model runs ten dies. That is the specification's short
-fixed-seed mismatch run, and each die goes through the figures it stands for, with the worst
-result kept. At ss and ff the block runs leave the seeds out and the same runs are made on the
-nominal cells, as one die, which keeps CI inside its time (a die costs about 4 CPU-minutes of
-logic runs, and CI runs the model bench twice at each corner, once for the filter fault).
-``make mismatch`` runs the ten dies at ss and ff as well (``MODEL_DIES_AT``). Mismatch matters
-most at ss: ten dies on block records measured with the seeds at ss and ff gave a worst
-fractional spur of -37.0 dBc at ss and -42.2 dBc at ff and a worst gain error of 0.65% and
-0.35% (``python3 -m benches.model --blocks``, outside CI, with every run inside its criteria).
-The nominal cells at ss gave -36.3 dBc and 0.08% on the same record, so there the spur that CI
-prints is not below the dies' worst.
+sense flip-flop's offset. With ``MODEL_DIES_AT`` naming a corner (``make mismatch`` names tt, ss
+and ff), the block runs there measure ten DTC seeds and the sense offset of ten pump seeds, and
+the model runs ten dies, each through the figures it stands for, with the worst result kept.
+Without it the block runs leave the seeds out and the same runs are made on the nominal cells,
+as one die, and that is what CI runs. The dies cost about 45 CPU-minutes of logic runs at a
+corner, and CI runs this bench twice at each corner (once for the filter fault). With the dies
+at tt, the spec check of a clean-clone CI run (90aca82) took 78 minutes, the loop bench ran 56
+of its 60 minutes at tt beside them, and the whole run came close to the two hours in which a
+run must land.
+
+Ten dies on block records that ``strobe/blocks.py`` measured with the seeds from this tree gave
+these figures (``python3 -m benches.model --blocks``, outside CI; at tt also the model bench in
+the clean-clone CI run of d2af7d1, with the same figures). Mismatch matters most at ss, where the
+nominal cells gave -36.3 dBc on the same record, so the spur that CI prints there is not below
+the dies' worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Ten dies
+     - tt
+     - ss
+     - ff
+   * - frac_spur_dbc, worst run
+     - -40.3 (die 102)
+     - -37.0 (die 108)
+     - -42.2 (die 107)
+   * - gain_err_pct, worst run
+     - 0.46 (die 110)
+     - 0.65
+     - 0.35
+   * - trim over every record
+     - 7 to 25
+     - 8 to 22
+     - 7 to 27
+
+The ss and ff columns come from the protocol before the worst die ran every word from ±30%, in
+which every die ran both ends of N from ±30% with a spur record and the worst die the six other
+words.
 
 .. list-table::
    :header-rows: 1
