@@ -289,8 +289,8 @@ figures are in the datasheet).
        runs every word from ±30%. A run that takes trim to an end of its range prints no
        figure. ``make mismatch`` runs the dies at tt, ss and ff. CI runs the nominal cells: with
        the dies at tt the spec check took 78 minutes and the loop bench 56 of its 60 (CI run of
-       90aca82), close to the two hours in which a run must land (signoff/pending,
-       model_mismatch).
+       90aca82), and the whole run 100.6 minutes, close to the two hours in which a run must
+       land (signoff/pending, model_mismatch).
      - Block runs at tt: sense offsets -6.0 to -8.0 ps over the ten seeds (nominal -7.0 ps).
        Model at tt (also in the clean-clone CI run of d2af7d1): spur per die -47.4 to -40.3 dBc (worst die 102; the bow over all codes, the
        proxy of 444fe8c, ranks seed 105 first of the ten, whose die gives -42.6 dBc), gain error

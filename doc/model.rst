@@ -155,8 +155,8 @@ Without it the block runs leave the seeds out and the same runs are made on the 
 as one die, and that is what CI runs. The dies cost about 45 CPU-minutes of logic runs at a
 corner, and CI runs this bench twice at each corner (once for the filter fault). With the dies
 at tt, the spec check of a clean-clone CI run (90aca82) took 78 minutes, the loop bench ran 56
-of its 60 minutes at tt beside them, and the whole run came close to the two hours in which a
-run must land.
+of its 60 minutes at tt beside them, and the whole run took 100.6 minutes of the two hours in which a run
+must land.
 
 Ten dies on block records that ``strobe/blocks.py`` measured with the seeds from this tree gave
 these figures (``python3 -m benches.model --blocks``, outside CI; at tt also the model bench in
