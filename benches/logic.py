@@ -58,9 +58,6 @@ BOUND_MOVES = ((100, BOUND_PHASE_S), (150, BOUND_FLIP_S), (200, BOUND_PHASE_S))
 SHORT_DTC_PS = 434.0
 CLIP_RATIO = 16.3
 
-# Control window of vctrl at lock
-VCTRL_WINDOW = (0.15, 0.50)
-
 # Sequencer states
 BAND, KVCO, TRACK = 2, 3, 5
 
@@ -155,7 +152,7 @@ def check_lock(checks, log, blocks, ratio, tag, start=RESET_CYCLES, limit=LOCK_L
 
 def check_vctrl(checks, log, tag, cycle, when):
     vctrl = log["vctrl"][cycle]
-    checks.expect(f"{tag}_vctrl", VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1], f"vctrl {vctrl:.3f} V {when}")
+    checks.expect(f"{tag}_vctrl", runs.inside_window(vctrl), f"vctrl {vctrl:.3f} V {when}")
 
 
 # Cases. Each task returns its Checks; RUNNER["runner"] is the shared Runner.
@@ -437,7 +434,7 @@ def rate_write_at(cycle, window):
     error = mean_ppm(log, ratio, runner.blocks.fref, log["time"].size - 1)
     vctrl = log["vctrl"][-1]
     ok = (log["band"][-1] == band and log["locked"][-1] > 0 and abs(error) <= runs.LOCK_PPM
-          and VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1])
+          and runs.inside_window(vctrl))
     checks.expect(f"write_{window}_{cycle}", ok, f"band {log['band'][-1]:.0f} of {band}, locked "
                   f"{int(log['locked'][-1])}, {error:+.0f} ppm, vctrl {vctrl:.3f} V")
     return checks

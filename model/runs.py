@@ -270,12 +270,12 @@ def keyed(runner, jobs):
     return {key: found[job[0]] for job, key in jobs}
 
 
-def worst_die_by(results, figure, key=lambda value: value):
-    """Die whose worst run gives the largest key(figure), over the runs that have it."""
+def worst_die_by(results, figure):
+    """Die whose worst run gives the largest figure, over the runs that have it."""
     by_die = {}
     for (die, _, _, _), result in results.items():
         if result[figure] is not None:
-            by_die[die] = max(by_die.get(die, -np.inf), key(result[figure]))
+            by_die[die] = max(by_die.get(die, -np.inf), result[figure])
     return measure.worst(by_die)[0]
 
 
