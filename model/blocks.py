@@ -42,6 +42,7 @@ class Pump:
 class Pfd:
     overlap_s: float         # both pump sources on for this long after the later edge (AND reset)
     wide_s: float            # UP or DN alone this long sets the wide flag
+    overlap_seeds: dict = field(default_factory=dict)   # pump mismatch seed -> overlap on that seed's cells (s)
 
 
 @dataclass
@@ -109,13 +110,16 @@ class Blocks:
             pump["up_a"] = {int(k): v for k, v in pump["up_a"].items()}
             pump["dn_a"] = {int(k): v for k, v in pump["dn_a"].items()}
             pump["sense_s"] = {int(k): v for k, v in pump.get("sense_s", {}).items()}
+            pfd = data.get("pfd")
+            if pfd:
+                pfd["overlap_seeds"] = {int(k): v for k, v in pfd.get("overlap_seeds", {}).items()}
             filt = data["filter"]
             filt["precharge_v"] = {int(k): v for k, v in filt.get("precharge_v", {}).items()}
             blocks = cls(corner=data["corner"], vdd=data["vdd"], temp=data["temp"],
                          fref=data["fref"], ring=Ring(**ring), dtc=Dtc(**dtc), pump=Pump(**pump),
                          filter=Filter(**filt), divider=Divider(**data["divider"]),
                          noise=Noise(**data.get("noise", {})),
-                         pfd=Pfd(**data["pfd"]) if data.get("pfd") else None)
+                         pfd=Pfd(**pfd) if pfd else None)
         except (OSError, ValueError, KeyError, TypeError) as exc:
             raise BlocksError(f"{path}: {exc}") from exc
         blocks.check()
@@ -144,3 +148,9 @@ class Blocks:
             raise BlocksError(f"pump compliance {low_high} is not a range inside the supply")
         if self.pfd is not None and not (self.pfd.overlap_s > 0 and self.pfd.wide_s > self.pfd.overlap_s):
             raise BlocksError("PFD overlap and wide threshold must be positive, wide the longer")
+        if self.pfd is not None:
+            for seed, overlap in self.pfd.overlap_seeds.items():
+                if seed not in self.pump.up_a:
+                    raise BlocksError(f"a PFD overlap names seed {seed}, which has no pump currents")
+                if not 0 < overlap < self.pfd.wide_s:
+                    raise BlocksError(f"PFD overlap of seed {seed} is not between zero and the wide threshold")

@@ -17,7 +17,9 @@ The PFD's reset overlap and wide threshold come from the record's pfd entry, mea
 record's corner. overlap_s and wide_s replace them, and a record without one needs both once
 an edge reaches the PFD.
 pump_seed, dtc_seed and sense_seed pick mismatch seeds of the record: the pump's currents, the
-DTC's curve and the sense flip-flop's offset measured on that seed's cells.
+DTC's curve and the sense flip-flop's offset measured on that seed's cells. Where the record holds
+PFD overlaps by seed, pump_seed picks the PFD's overlap too, since the pump seed's offsets sit on
+the PFD's devices as well.
 
     plant.band, plant.icp, plant.trim, plant.pre, plant.code, plant.temp, plant.offset_ppm
         settings; a change takes effect from plant.time, the time the plant has reached
@@ -124,6 +126,10 @@ class Plant:
         # PFD timing of the record's corner, checked where the PFD first acts
         pfd = blocks.pfd
         self.overlap_s = overlap_s if overlap_s is not None else pfd and pfd.overlap_s
+        if overlap_s is None and pump_seed is not None and pfd and pfd.overlap_seeds:
+            if pump_seed not in pfd.overlap_seeds:
+                raise BlocksError(f"no PFD overlap for mismatch seed {pump_seed}")
+            self.overlap_s = pfd.overlap_seeds[pump_seed]
         self.wide_s = wide_s if wide_s is not None else pfd and pfd.wide_s
 
         # Pump compliance

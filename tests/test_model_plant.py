@@ -211,3 +211,28 @@ def test_sense_offset_follows_the_seed(blocks):
     assert Plant(seeded).sense_offset_s == blocks.pump.sense_offset_s
     with pytest.raises(BlocksError):
         Plant(seeded, sense_seed=4)
+
+
+def test_pfd_overlap_follows_the_pump_seed(tmp_path):
+    seeded = Blocks.load(CASE)
+    seeded.pump.up_a[1], seeded.pump.dn_a[1] = seeded.pump.up_a[0], seeded.pump.dn_a[0]
+    seeded.pfd.overlap_seeds = {0: 70e-12, 1: 95e-12}
+    seeded.save(tmp_path / "seeded.json")
+    loaded = Blocks.load(tmp_path / "seeded.json")
+    assert Plant(loaded, pump_seed=0).overlap_s == 70e-12
+    assert Plant(loaded, pump_seed=1).overlap_s == 95e-12
+    assert Plant(loaded).overlap_s == seeded.pfd.overlap_s
+    assert Plant(loaded, pump_seed=1, overlap_s=60e-12).overlap_s == 60e-12
+
+    # a record with overlaps by seed must hold the seed asked for, and each inside the wide threshold
+    del loaded.pump.up_a[1], loaded.pump.dn_a[1]
+    loaded.pfd.overlap_seeds = {0: 70e-12}
+    loaded.pump.up_a[2] = loaded.pump.dn_a[2] = loaded.pump.up_a[0]
+    with pytest.raises(BlocksError):
+        Plant(loaded, pump_seed=2)
+    loaded.pfd.overlap_seeds = {0: 2 * seeded.pfd.wide_s}
+    with pytest.raises(BlocksError):
+        loaded.check()
+    loaded.pfd.overlap_seeds = {5: 70e-12}
+    with pytest.raises(BlocksError):
+        loaded.check()
