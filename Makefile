@@ -3,7 +3,7 @@ CELLS := bias dtc pfd cp lf vco div23 obuf
 NETLIST_DIR := build/netlist
 XSCHEM_HOME := build/xschem-home
 
-.PHONY: all deps netlists rtl flow test loop wireload crossings mismatch clean
+.PHONY: all deps netlists rtl flow test loop wireload crossings clean
 all: netlists rtl
 
 # Packages the build and benches use
@@ -58,7 +58,7 @@ flow: rtl
 
 # Every bench that carries a row, at 0.15 fF and at 0.3 fF of wire load a local net.
 # A bench that fails leaves its figures out of the table, which shows them as missing.
-LOAD_BENCHES := vco dtc div pump model
+LOAD_BENCHES := vco dtc div pump model lms
 wireload: deps all
 	-signoff sim signoff/vista_strobe.toml $(LOAD_BENCHES) --corner tt,ss,ff --out build/signoff/wireload-base
 	-signoff sim signoff/vista_strobe.toml $(LOAD_BENCHES) --corner tt,ss,ff --at cwire=0.3e-15 \
@@ -80,11 +80,6 @@ crossings: deps all
 	python3 -m tools.margins crossings build/signoff/crossing-slow-cold build/signoff/crossing-fast-hot \
 	    build/signoff/crossing-fast-passives-high build/signoff/crossing-slow-passives-low \
 	    > doc/tables/crossings.rst
-
-# The model's ten mismatch dies at every corner, outside CI
-mismatch: deps all
-	MODEL_DIES_AT=tt,ss,ff signoff sim signoff/vista_strobe.toml model --corner tt,ss,ff \
-	    --out build/signoff/mismatch
 
 clean:
 	rm -rf build

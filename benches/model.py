@@ -1,6 +1,5 @@
 """Loop model at one corner: block runs, the continuous loop, the noise estimate and the model checks."""
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -14,11 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # Both ends of N, and the loop bench's rate for the device-noise runs
 RATES = (12 + 838861 / 2 ** 20, 19 + 209715 / 2 ** 20)
 NOISE_RATE = 16 + 314573 / 2 ** 20
-
-# The ten DTC and sense mismatch dies cost about 45 CPU-minutes of logic runs a corner, which
-# brought CI close to its two hours with the filter fault rerunning this bench, so CI runs the
-# nominal cells and make mismatch names the corners that run the dies
-MISMATCH_CORNERS = [name for name in os.environ.get("MODEL_DIES_AT", "").split(",") if name]
 
 # Noise bandwidth: integer N next to the loop bench's rate, 300,000 cycles of 1 ps input
 BL_RATE = 16.0
@@ -43,12 +37,10 @@ def measured(folder):
     from strobe import blocks as block_runs
     from strobe import noise as device_noise
 
+    # Nominal cells: the mismatch dies run in the lms bench, and the record's check wants one pump seed
     corner = spice.Corner()
-    if corner.name in MISMATCH_CORNERS:
-        blocks = block_runs.measure(corner, folder / "blocks")
-    else:
-        blocks = block_runs.logged(*block_runs.measure_blocks(corner, folder / "blocks", dtc_seeds=(),
-                                                              sense_seeds=()))
+    blocks = block_runs.logged(*block_runs.measure_blocks(corner, folder / "blocks", dtc_seeds=(),
+                                                          pump_seeds=block_runs.PUMP_SEEDS[:1], sense_seeds=()))
     nint, frac = linear.rate(NOISE_RATE)
     band = linear.band_search(blocks, nint, frac)
     vctrl, _ = linear.lock_point(blocks, band, (nint + frac / 2 ** 20) * blocks.fref)
@@ -63,8 +55,8 @@ def logic_rows(blocks, folder):
     except ModuleNotFoundError as exc:
         if exc.name != "model.runs":
             raise
-        print("note: model/runs.py is not in this tree, so lock_us, frac_spur_dbc, gain_err_pct, "
-              "relock_us and switch_gain_err_pct are not printed", file=sys.stderr)
+        print("note: model/runs.py is not in this tree, so lock_us, relock_us and switch_gain_err_pct "
+              "are not printed", file=sys.stderr)
         return {}
     figures, _ = runs.rows(blocks, folder / "logic")
     return figures

@@ -146,48 +146,9 @@ Rows that run the logic
 -----------------------
 
 ``model/runs.py`` closes ``vista_logic`` in Icarus around the plant for the rows that need the
-logic, and spreads the runs over four forked workers, each run in its own folder. A die is a
-pair of mismatch seeds, the i-th DTC seed and the i-th pump seed, whose cells also give the
-sense flip-flop's offset. With ``MODEL_DIES_AT`` naming a corner (``make mismatch`` names tt, ss
-and ff), the block runs there measure ten DTC seeds and the sense offset of ten pump seeds, and
-the model runs ten dies, each through the figures it stands for, with the worst result kept.
-Without it the block runs leave the seeds out and the same runs are made on the nominal cells,
-as one die, and that is what CI runs. The dies cost about 45 CPU-minutes of logic runs at a
-corner, and CI runs this bench twice at each corner (once for the filter fault). With the dies
-at tt, the spec check of a clean-clone CI run (90aca82) took 78 minutes, the loop bench ran 56
-of its 60 minutes at tt beside them, and the whole run took 100.6 minutes of the two hours in which a run
-must land.
-
-Ten dies on block records that ``strobe/blocks.py`` measured with the seeds from this tree gave
-these figures (``python3 -m benches.model --blocks``, outside CI; at tt also the model bench in
-the clean-clone CI run of d2af7d1, with the same figures). Mismatch matters most at ss, where the
-nominal cells gave -36.3 dBc on the same record, so the spur that CI prints there is not below
-the dies' worst.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Ten dies
-     - tt
-     - ss
-     - ff
-   * - frac_spur_dbc, worst run
-     - -40.3 (die 102)
-     - -37.0 (die 108)
-     - -42.2 (die 107)
-   * - gain_err_pct, worst run
-     - 0.46 (die 110)
-     - 0.65
-     - 0.35
-   * - trim over every record
-     - 7 to 25
-     - 8 to 22
-     - 7 to 27
-
-The ss and ff columns come from the protocol before the worst die ran every word from ±30%, in
-which every die ran both ends of N from ±30% with a spur record and the worst die the six other
-words.
+logic, and spreads the runs over forked workers, each run in its own folder. The model bench
+runs the nominal cells: lock from reset and the rate switch. The fractional-spur and gain-error
+rows belong to the lms bench, which runs the ten mismatch dies at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -195,25 +156,48 @@ words.
 
    * - Row
      - Runs
-   * - lock_us
-     - from reset at N = 12.8 and 19.2 without mismatch, band search included; the time to stay
-       within 100 ppm (128-cycle mean)
-   * - gain_err_pct
-     - every die at N = 12.8 and 19.2 with K written 30% high and 30% low, 20,000 cycles; K's
-       mean over cycles 19,000 to 20,000 against the die's own DTC line over the codes the loop
-       uses
-   * - frac_spur_dbc
-     - every die at the eight fractional words from the logic's own K preset (no K written); then
-       the die with the highest spur from 30% high and 30% low at every word. Each run records
-       16,384 div edges after 20,000 cycles of LMS, and the row is the highest spur of all runs
-   * - relock_us, switch_gain_err_pct
-     - 12.8 to 19.2 and back on the die with the largest gain error, K written 10% high
+   * - lock_us (model)
+     - from reset at N = 12.8 and 19.2 on the nominal cells, band search included; the time to
+       stay within 100 ppm (128-cycle mean)
+   * - relock_us, switch_gain_err_pct (model)
+     - 12.8 to 19.2 and back on the nominal cells, K written 10% high
+   * - frac_spur_dbc (lms)
+     - every die at the eight fractional words from the logic's own K preset, and at N = 12.8 and
+       19.2 from 30% above and 30% below the die's own gain. Each run records 16,384 div edges
+       after the 20,000-cycle LMS budget, and the row is the highest spur of all 120 runs
+   * - gain_err_pct (lms)
+     - every die at N = 12.8 and 19.2 from 30% above and below its own gain; K's mean over cycles
+       19,000 to 20,000 against the die's own DTC line over the codes the loop uses, worst of 40
+       runs
 
 A run that lost lock during its record, left the control window (0.15 to 0.50 V), or took trim
 to either end of its range prints no figure for its row, and the reason goes to the log.
 ``k_err_pct_<N>`` is K's worst error at the end of the budget at each word, over dies and
 starts, and ``vctrl_low_v``, ``vctrl_high_v``, ``trim_low`` and ``trim_high`` are the extremes
-over every spur record.
+over every record. The lms bench prints the die, the word and the start of each worst
+(``frac_spur_die``, ``frac_spur_n``, ``frac_spur_k_start_pct`` and the same for ``gain_err``,
+with 0 for the preset).
+
+Mismatch dies
+~~~~~~~~~~~~~
+
+A die is the i-th DTC seed (101 to 110) with the i-th pump seed (1 to 10). The pump seed's
+netlist carries the 15 mV offsets on the pump and the PFD cells, so it gives the die's UP and
+DN currents, its sense flip-flop's offset and its PFD reset overlap. The lms bench measures
+those with the seeds (``strobe.blocks.lms_measure``), and the plant of die i takes its DTC curve,
+pump currents, sense offset and overlap from the record by seed. The ring, filter, divider and
+the wide threshold are the nominal cells'.
+
+The ten dies run side by side in one simulation. ``model/dies.sv`` holds ten ``vista_logic``
+instances on one reference clock and reset, each with its own div, sense, wide and register
+port, and the harness keeps one plant and one register script a die. Since every die writes its
+own k_init, a 30% start is 30% off that die's own gain (the seeds' gains spread by about 5%).
+The dies share nothing but the reference, so a die's logic sees the same thing whatever the
+others do. The harness uses that to apply the next event of every die in one simulator step,
+keeping each die's own events in order against the shared reference edges, so the simulator's
+time is a step count and the logs carry the plant's times. ``tests/test_dies.py`` runs ten dies
+with different seeds and starts for 5,000 cycles and three of them alone, and holds K, trim,
+the code, locked, the div edges and the phase error equal cycle for cycle.
 
 Phase step for the loop bench
 -----------------------------
@@ -232,9 +216,9 @@ Results
 These come from ``signoff sim signoff/vista_strobe.toml model --corner C`` with the block runs,
 the device-noise estimate and the logic in the tree. Every figure is the model's, from schematic
 block runs, and the jitter is an estimate. At ff the block runs stopped on a time step too small
-in the ring's band 18, so there is no ff column yet. The same bench prints the rows that run
-the logic (lock_us, frac_spur_dbc, gain_err_pct, relock_us and switch_gain_err_pct) from
-``model/runs.py``, which are described with the logic bench.
+in the ring's band 18, so there is no ff column yet. The same bench prints lock_us, relock_us and
+switch_gain_err_pct from ``model/runs.py`` (above), and the spur and gain rows are the lms
+bench's.
 
 .. list-table::
    :header-rows: 1

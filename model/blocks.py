@@ -134,6 +134,8 @@ class Blocks:
                 raise BlocksError(f"ring band {band}: bad frequencies")
         if len(self.dtc.codes) != len(self.dtc.delay) or len(self.dtc.codes) < 2:
             raise BlocksError("DTC codes and delays differ in length")
+        if np.any(np.diff(np.asarray(self.dtc.codes, float)) <= 0):
+            raise BlocksError("DTC codes must rise")
         for seed, delay in self.dtc.seeds.items():
             if len(delay) != len(self.dtc.codes):
                 raise BlocksError(f"DTC seed {seed}: length differs")

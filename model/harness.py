@@ -1,5 +1,6 @@
-"""vista_logic in Icarus under cocotb, closed around the sampled plant."""
+"""vista_logic in Icarus under cocotb, closed around the sampled plant, one die or several side by side."""
 import heapq
+import inspect
 import itertools
 import json
 import os
@@ -18,6 +19,7 @@ from model.plant import DIV_HIGH_PERIODS, Plant
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "vista_logic"
+ARRAY_TOP = "vista_dies"
 PS = 1e-12
 SEED = 1
 
@@ -32,6 +34,9 @@ RESET_CYCLES = 4
 # Logged each cycle beside measure.FIELDS, read from inside vista_logic: the sequencer state,
 # the sticky loss-of-lock bit and the freeze of trim and LMS
 INNER = {"state": ("state",), "lock_lost": ("registers", "lock_lost"), "hold": ("hold",)}
+
+# What a die of a script with dies may hold
+DIE_KEYS = ("actions", "plant", "blocks")
 
 
 class HarnessError(RuntimeError):
@@ -55,28 +60,54 @@ def status_fields(status):
             "lock_lost": status >> 21 & 1}
 
 
-class Loop:
-    """The logic and the plant, one event list in time order.
+# Die of the reference events, which every die sees
+SHARED = -1
 
-    The plant integrates forward to each div edge and reports the reference,
-    refd and wide events on the way. We replay them into the simulator, read
-    the logic's outputs a step after the edge that moves them, and hand them
-    to the plant for the next div edge. A setting from the reference domain
-    (band, icp, pre) therefore reaches the plant up to one div period late,
-    which band search and the Kvco counts, settling 100 ns before they count,
-    do not see.
+
+class Bus:
+    """One port of every die, die d in bits [d*width, (d+1)*width) of the handle.
+
+    Writes collect in a word that is driven once a step, and a read is taken once a step.
     """
 
-    def __init__(self, dut, plant, actions=None):
-        self.dut = dut
+    def __init__(self, handle, count):
+        self.handle = handle
+        self.width = len(handle) // count
+        self.mask = (1 << self.width) - 1
+        self.word = 0
+        self.dirty = True
+        self.cached = None
+
+    def __getitem__(self, die):
+        if self.cached is None:
+            self.cached = int(self.handle.value)
+        return self.cached >> die * self.width & self.mask
+
+    def __setitem__(self, die, value):
+        if not 0 <= value <= self.mask:
+            raise HarnessError(f"{value} does not fit a port of {self.width} bits")
+        shift = die * self.width
+        self.word = self.word & ~(self.mask << shift) | value << shift
+        self.dirty = True
+
+    def flush(self):
+        if not self.dirty:
+            return False
+        self.handle.value = self.word
+        self.dirty = False
+        return True
+
+
+class Lane:
+    """One die: its plant, the moduli on their way to it, its register traffic and its log."""
+
+    def __init__(self, index, plant, actions=None):
+        self.index = index
         self.plant = plant
         self.tref = plant.tref
         self.actions = actions or {}
-        self.queue = []
-        self.order = itertools.count()
         self.moduli = deque()
-        self.cycle = 0
-        self.ref_time = 0.0
+        self.refs = deque()
         self.opened = False
         self.closed_at = None
         self.operations = deque()
@@ -88,93 +119,12 @@ class Loop:
         self.edges = []
         self.reads = []
 
-        # Handles, fetched once
-        self.ref_clk, self.div, self.rst_n = dut.ref_clk, dut.div, dut.rst_n
-        self.sense_in, self.wide_in = dut.sense, dut.wide
-        self.reg_we, self.reg_addr, self.reg_wdata = dut.reg_we, dut.reg_addr, dut.reg_wdata
-        self.reg_rdata = dut.reg_rdata
-        self.inner = {}
-        for name, path in INNER.items():
-            handle = dut
-            for part in path:
-                handle = getattr(handle, part)
-            self.inner[name] = handle
-
-    def _push(self, time, kind, value=0):
-        heapq.heappush(self.queue, (round(time / PS), next(self.order), kind, value))
-
-    def _step_plant(self):
-        self.plant.next_div(self.moduli.popleft())
-        for event in self.plant.events:
-            self._push(event.time, event.kind, event.value)
-        self.plant.events.clear()
-
-    def _read_divider_side(self):
-        dut = self.dut
-        self.plant.code = int(dut.code.value)
-        self.plant.trim = int(dut.trim.value)
-        self.moduli.append(int(dut.p.value))
-
-    def _read_reference_side(self):
-        dut, plant = self.dut, self.plant
-        plant.band = int(dut.band.value)
-        plant.icp = int(dut.icp.value)
-        plant.pre = int(dut.pre.value)
-        if plant.pre and self.cycle > RESET_CYCLES:
-            self.opened = True
-        elif self.opened and self.closed_at is None:
-            self.closed_at = self.cycle + 1
-        if int(dut.wide_clear.value):
-            self.wide_in.value = 0
-
-    def _log_row(self):
-        dut, plant, rows = self.dut, self.plant, self.rows
-        if self.operation is None:
-            word = int(self.reg_rdata.value)
-            if self.read_addr == K_READ:
-                self.k = word & 0x3FFFFFFF
-            else:
-                self.status = word
-        rows["time"].append(self.ref_time)
-        rows["freq"].append(plant.frequency())
-        rows["vctrl"].append(plant.vctrl)
-        rows["code"].append(plant.code)
-        rows["k"].append(self.k / K_ONE)
-        rows["trim"].append(plant.trim)
-        rows["band"].append(plant.band)
-        rows["icp"].append(plant.icp)
-        rows["locked"].append(int(dut.locked.value))
-        rows["cal_fail"].append(int(dut.cal_fail.value))
-        rows["band_fail"].append(int(dut.band_fail.value))
-        rows["status"].append(self.status)
-        for name, handle in self.inner.items():
-            rows[name].append(int(handle.value))
-
-    def _registers(self):
-        """Finish last cycle's register operation, start the next, else alternate K and status."""
-        if self.operation is not None:
-            kind, addr, _ = self.operation
-            if kind == "read":
-                self.reads.append((self.cycle, addr, int(self.reg_rdata.value)))
-            else:
-                self.reg_we.value = 0
-            self.operation = None
-        if self.operations:
-            self.operation = kind, addr, data = self.operations.popleft()
-            self.reg_addr.value = addr
-            if kind == "write":
-                self.reg_wdata.value = data
-                self.reg_we.value = 1
-            return
-        self.read_addr = STATUS if self.read_addr == K_READ else K_READ
-        self.reg_addr.value = self.read_addr
-
-    def _act(self):
-        due = list(self.actions.get(self.cycle, ()))
+    def act(self, cycle):
+        due = list(self.actions.get(cycle, ()))
         if self.closed_at is not None:
             # an action at "closed" may wait `after` cycles more
             due += [action for action in self.actions.get("closed", [])
-                    if self.closed_at + action.get("after", 0) == self.cycle]
+                    if self.closed_at + action.get("after", 0) == cycle]
         for action in due:
             if "write" in action:
                 addr, data = action["write"]
@@ -187,11 +137,11 @@ class Loop:
                         raise HarnessError(f"the plant has no setting {name}")
                     setattr(self.plant, name, value)
             if "pin" in action:
-                self._pin(**action["pin"])
+                self.pin(**action["pin"])
             if "phase" in action:
-                self._phase(action["phase"])
+                self.phase(action["phase"])
 
-    def _pin(self, ppm, ratio):
+    def pin(self, ppm, ratio):
         """Hold vctrl and set the ring exactly `ppm` off ratio*fref.
 
         The pump's currents are set to zero and the filter to its shared
@@ -209,7 +159,7 @@ class Loop:
         target = ratio * plant.blocks.fref * (1 + ppm * 1e-6)
         plant.offset_ppm = (target / bare - 1) * 1e6
 
-    def _phase(self, phase_s):
+    def phase(self, phase_s):
         """Move the reference so that div follows refd by phase_s.
 
         The phase now is the median of div minus refd over the last 16 reference cycles. A
@@ -226,60 +176,6 @@ class Loop:
         shift = float(np.median(errors)) - phase_s
         plant.ref_start += shift if abs(shift) < self.tref / 4 else shift % self.tref
 
-    async def run(self, cycles):
-        dut, plant = self.dut, self.plant
-        self.ref_clk.value = 0
-        self.div.value = 0
-        self.rst_n.value = 0
-        self.sense_in.value = 0
-        self.wide_in.value = 0
-        self.reg_we.value = 0
-        self.reg_wdata.value = 0
-        self.reg_addr.value = self.read_addr
-        await Timer(1, unit="ps")
-
-        # The divider takes p one cycle late, so two moduli are queued from reset
-        self.moduli.extend([int(dut.p.value)] * 2)
-        self._step_plant()
-        now = 0
-
-        while self.cycle < cycles:
-            tick, _, kind, value = heapq.heappop(self.queue)
-            if tick > now:
-                await Timer(tick - now, unit="ps")
-                now = tick
-            if kind == "ref":
-                self.ref_clk.value = 1
-                self.ref_time = tick * PS
-                self._push(self.ref_time + self.tref / 2, "ref_fall")
-            elif kind == "ref_fall":
-                self.ref_clk.value = 0
-                self._push((tick + 1) * PS, "ref_late")
-            elif kind == "ref_late":
-                if self.cycle == RESET_CYCLES:
-                    self.rst_n.value = 1
-                self._read_reference_side()
-                self._log_row()
-                self.cycle += 1
-                self._act()
-                self._registers()
-            elif kind == "refd":
-                self.sense_in.value = value
-            elif kind == "wide":
-                self.wide_in.value = 1
-            elif kind == "div":
-                self.div.value = 1
-                self.edges.append((tick * PS, value))
-                self._push((tick + 1) * PS, "div_late")
-                self._push(tick * PS + DIV_HIGH_PERIODS / plant.frequency(), "div_fall")
-            elif kind == "div_late":
-                self._read_divider_side()
-                self._step_plant()
-            elif kind == "div_fall":
-                self.div.value = 0
-            elif kind != "reset":
-                raise HarnessError(f"unknown plant event {kind}")
-
     def log(self):
         rows = {name: np.asarray(values, dtype=float) for name, values in self.rows.items()}
         count = rows["time"].size
@@ -295,6 +191,231 @@ class Loop:
         return rows
 
 
+class Loop:
+    """The logic and one plant a die, with an event list for each die and one for the
+    reference, all in plant time.
+
+    Each plant integrates forward to its next div edge and reports its refd,
+    wide and div events on the way, and the reference comes from one schedule
+    for every die. We replay the events into the simulator, read the logic's
+    outputs a step after the edge that moves them, and hand them to the plant
+    for the next div edge. A setting from the reference domain (band, icp, pre)
+    therefore reaches the plant up to one div period late, which band search and
+    the Kvco counts, settling 100 ns before they count, do not see.
+
+    The top is vista_logic for one die, or vista_dies with every port packed die
+    by die.
+    """
+
+    def __init__(self, dut, lanes, packed=False):
+        self.lanes = lanes
+        self.queues = [[] for _ in lanes]
+        self.reference = []
+        self.order = itertools.count()
+        self.cycle = 0
+        self.ref_time = 0.0
+        self.ref_tick = 0
+
+        first = lanes[0].plant
+        self.tref = first.tref
+        for lane in lanes:
+            if lane.plant.tref != first.tref or lane.plant.ref_start != first.ref_start:
+                raise HarnessError(f"die {lane.index} has a reference of its own; the dies share one")
+
+        # Ports
+        count = len(lanes)
+        if packed and len(dut.div) != count:
+            raise HarnessError(f"the simulator holds {len(dut.div)} dies and the script {count}")
+        self.ref_clk, self.rst_n = Bus(dut.ref_clk, 1), Bus(dut.rst_n, 1)
+        for name in ("div", "sense", "wide", "reg_we", "reg_addr", "reg_wdata", "reg_rdata", "p",
+                     "code", "band", "icp", "trim", "pre", "wide_clear", "locked", "cal_fail",
+                     "band_fail"):
+            setattr(self, name, Bus(getattr(dut, name), count))
+        self.inputs = [self.ref_clk, self.rst_n, self.div, self.sense, self.wide, self.reg_we,
+                       self.reg_addr, self.reg_wdata]
+        self.inner = {}
+        for name, path in INNER.items():
+            handle = dut
+            for part in (name,) if packed else path:
+                handle = getattr(handle, part)
+            self.inner[name] = Bus(handle, count)
+        self.outputs = [self.reg_rdata, self.p, self.code, self.band, self.icp, self.trim,
+                        self.pre, self.wide_clear, self.locked, self.cal_fail, self.band_fail,
+                        *self.inner.values()]
+
+    def _push(self, time, die, kind, value=0):
+        queue = self.reference if die == SHARED else self.queues[die]
+        heapq.heappush(queue, (round(time / PS), next(self.order), kind, value))
+
+    def _schedule_ref(self, index):
+        """Push reference edge INDEX. An edge the plant has already passed keeps the time it
+        had there; a later one follows any move of ref_start made by this cycle's actions."""
+        lane = self.lanes[0]
+        if lane.refs:
+            tick = lane.refs[0]
+        else:
+            tick = round((lane.plant.ref_start + index * lane.plant.tref) / PS)
+        heapq.heappush(self.reference, (tick, next(self.order), "ref", index))
+
+    def _step_plant(self, lane):
+        try:
+            lane.plant.next_div(lane.moduli.popleft())
+        except Exception as exc:
+            if len(self.lanes) > 1:
+                exc.add_note(f"in the plant of die {lane.index}")
+            raise
+        for event in lane.plant.events:
+            if event.kind == "ref":
+                lane.refs.append(round(event.time / PS))
+            else:
+                self._push(event.time, lane.index, event.kind, event.value)
+        lane.plant.events.clear()
+
+    def _read_divider_side(self, lane):
+        die, plant = lane.index, lane.plant
+        plant.code = self.code[die]
+        plant.trim = self.trim[die]
+        lane.moduli.append(self.p[die])
+
+    def _read_reference_side(self, lane):
+        die, plant = lane.index, lane.plant
+
+        # The plant's own reference must meet the shared one
+        if not lane.refs or lane.refs.popleft() != self.ref_tick:
+            raise HarnessError(f"die {die}: the plant's reference edge {self.cycle} is off the "
+                               "shared reference")
+
+        plant.band = self.band[die]
+        plant.icp = self.icp[die]
+        plant.pre = self.pre[die]
+        if plant.pre and self.cycle > RESET_CYCLES:
+            lane.opened = True
+        elif lane.opened and lane.closed_at is None:
+            lane.closed_at = self.cycle + 1
+        if self.wide_clear[die]:
+            self.wide[die] = 0
+
+    def _log_row(self, lane):
+        die, plant, rows = lane.index, lane.plant, lane.rows
+        if lane.operation is None:
+            word = self.reg_rdata[die]
+            if lane.read_addr == K_READ:
+                lane.k = word & 0x3FFFFFFF
+            else:
+                lane.status = word
+        rows["time"].append(self.ref_time)
+        rows["freq"].append(plant.frequency())
+        rows["vctrl"].append(plant.vctrl)
+        rows["code"].append(plant.code)
+        rows["k"].append(lane.k / K_ONE)
+        rows["trim"].append(plant.trim)
+        rows["band"].append(plant.band)
+        rows["icp"].append(plant.icp)
+        rows["locked"].append(self.locked[die])
+        rows["cal_fail"].append(self.cal_fail[die])
+        rows["band_fail"].append(self.band_fail[die])
+        rows["status"].append(lane.status)
+        for name, bus in self.inner.items():
+            rows[name].append(bus[die])
+
+    def _registers(self, lane):
+        """Finish last cycle's register operation, start the next, else alternate K and status."""
+        die = lane.index
+        if lane.operation is not None:
+            kind, addr, _ = lane.operation
+            if kind == "read":
+                lane.reads.append((self.cycle, addr, self.reg_rdata[die]))
+            else:
+                self.reg_we[die] = 0
+            lane.operation = None
+        if lane.operations:
+            lane.operation = kind, addr, data = lane.operations.popleft()
+            self.reg_addr[die] = addr
+            if kind == "write":
+                self.reg_wdata[die] = data
+                self.reg_we[die] = 1
+            return
+        lane.read_addr = STATUS if lane.read_addr == K_READ else K_READ
+        self.reg_addr[die] = lane.read_addr
+
+    async def _settle(self):
+        """Drive what the last group wrote and let the logic settle for a step. A group that
+        only read needs no step."""
+        written = [bus.flush() for bus in self.inputs]
+        if any(written):
+            await Timer(1, unit="ps")
+            for bus in self.outputs:
+                bus.cached = None
+
+    def _shared(self, tick, kind, value):
+        if kind == "ref":
+            self.ref_clk[0] = 1
+            self.ref_time, self.ref_tick = tick * PS, tick
+            self._push(self.ref_time + self.tref / 2, SHARED, "ref_fall")
+        elif kind == "ref_fall":
+            self.ref_clk[0] = 0
+            self._push((tick + 1) * PS, SHARED, "ref_late")
+        elif kind == "ref_late":
+            if self.cycle == RESET_CYCLES:
+                self.rst_n[0] = 1
+            for lane in self.lanes:
+                self._read_reference_side(lane)
+                self._log_row(lane)
+            self.cycle += 1
+            for lane in self.lanes:
+                lane.act(self.cycle)
+                self._registers(lane)
+            self._schedule_ref(self.cycle)
+
+    def _own(self, tick, lane, kind, value):
+        die = lane.index
+        if kind == "refd":
+            self.sense[die] = value
+        elif kind == "wide":
+            self.wide[die] = 1
+        elif kind == "div":
+            self.div[die] = 1
+            lane.edges.append((tick * PS, value))
+            self._push((tick + 1) * PS, die, "div_late")
+            self._push(tick * PS + DIV_HIGH_PERIODS / lane.plant.frequency(), die, "div_fall")
+        elif kind == "div_late":
+            self._read_divider_side(lane)
+            self._step_plant(lane)
+        elif kind == "div_fall":
+            self.div[die] = 0
+        else:
+            raise HarnessError(f"unknown plant event {kind}")
+
+    async def run(self, cycles):
+        for lane in self.lanes:
+            self.reg_addr[lane.index] = lane.read_addr
+        await self._settle()
+
+        # The divider takes p one cycle late, so two moduli are queued from reset
+        for lane in self.lanes:
+            lane.moduli.extend([self.p[lane.index]] * 2)
+        self._schedule_ref(0)
+        for lane in self.lanes:
+            self._step_plant(lane)
+
+        # One simulation step takes the next event of every die that comes before the next
+        # reference event, or else that reference event alone, so simulation time counts steps
+        # and only the logs keep plant time. The logic has no delays and the dies share nothing
+        # but the reference, so every die still meets its own edges and the reference in the
+        # order of plant time (tick, then the order pushed), as it would alone.
+        while self.cycle < cycles:
+            head = self.reference[0]
+            due = [lane for lane, queue in zip(self.lanes, self.queues) if queue and queue[0] < head]
+            if due:
+                for lane in due:
+                    tick, _, kind, value = heapq.heappop(self.queues[lane.index])
+                    self._own(tick, lane, kind, value)
+            else:
+                tick, _, kind, value = heapq.heappop(self.reference)
+                self._shared(tick, kind, value)
+            await self._settle()
+
+
 def phase_errors(refd, div, tref):
     """Div minus refd for the div edge nearest each refd edge, NaN where none is within Tref/2."""
     refd = np.asarray(refd, dtype=float)
@@ -307,22 +428,30 @@ def phase_errors(refd, div, tref):
     return np.where(np.abs(nearest - refd) < tref / 2, nearest - refd, np.nan)
 
 
-def plant_of(script):
-    blocks = Blocks.load(script["blocks"])
-    return Plant(blocks, **script.get("plant", {}))
+def plant_of(script, blocks=None):
+    """Plant of a script or of one die of it, whose own block record replaces BLOCKS."""
+    return Plant(Blocks.load(script.get("blocks", blocks)), **script.get("plant", {}))
+
+
+def actions_of(script):
+    actions = {}
+    for action in script.get("actions", []):
+        when = action["cycle"]
+        actions.setdefault(when if when == "closed" else int(when), []).append(action)
+    return actions
 
 
 @cocotb.test()
 async def closed_loop(dut):
     script = json.loads(Path(os.environ["VISTA_SCRIPT"]).read_text())
-    plant = plant_of(script)
-    actions = {}
-    for action in script.get("actions", []):
-        when = action["cycle"]
-        actions.setdefault(when if when == "closed" else int(when), []).append(action)
-    loop = Loop(dut, plant, actions)
+    dies = script.get("dies")
+    parts = [script] if dies is None else dies
+    lanes = [Lane(index, plant_of(part, script.get("blocks")), actions_of(part))
+             for index, part in enumerate(parts)]
+    loop = Loop(dut, lanes, packed=dies is not None)
     await loop.run(int(script["cycles"]))
-    measure.save(script["log"], loop.log())
+    for lane, part in zip(lanes, parts):
+        measure.save(part["log"], lane.log())
 
 
 # Bench side
@@ -334,36 +463,86 @@ def sources():
     return found
 
 
-def build(folder, parameters=None):
+def build(folder, parameters=None, dies=None):
+    """Icarus build of vista_logic, or with DIES of vista_dies holding that many copies."""
     from cocotb_tools.runner import get_runner
 
+    top, files, parameters = TOP, sources(), dict(parameters or {})
+    if dies is not None:
+        if parameters:
+            raise HarnessError("the dies run vista_logic with its own parameters")
+        if int(dies) < 1:
+            raise HarnessError(f"{dies} dies")
+        top, parameters = ARRAY_TOP, {"DIES": int(dies)}
+        files.append(ROOT / "model" / "dies.sv")
     folder = Path(folder).resolve()
     runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=Path(folder),
-                 parameters=parameters or {}, timescale=("1ns", "1ps"), always=True,
-                 log_file=Path(folder) / "build.log")
+    runner.build(sources=files, hdl_toplevel=top, build_dir=folder,
+                 parameters=parameters, timescale=("1ns", "1ps"), always=True,
+                 log_file=folder / "build.log")
     return runner
 
 
+def check_script(script, dies):
+    """Refuse a script that does not fit a build of DIES dies (None for vista_logic alone)."""
+    parts = script.get("dies")
+    if parts is None and dies is not None:
+        raise HarnessError(f"the simulator holds {dies} dies and the script none")
+    if parts is not None:
+        if not isinstance(parts, list) or not parts:
+            raise HarnessError("the script's dies must be a list of one die or more")
+        if dies is None:
+            raise HarnessError("the script has dies and the simulator holds vista_logic alone")
+        if len(parts) != dies:
+            raise HarnessError(f"the script has {len(parts)} dies and the simulator {dies}")
+        for index, part in enumerate(parts):
+            if not isinstance(part, dict) or set(part) - set(DIE_KEYS):
+                raise HarnessError(f"die {index} must be a mapping of {', '.join(DIE_KEYS)}")
+    for index, part in enumerate(parts or [script]):
+        if "blocks" not in part and "blocks" not in script:
+            raise HarnessError(f"die {index} names no block record")
+        unknown = set(part.get("plant", {})) - set(inspect.signature(Plant).parameters)
+        if unknown:
+            raise HarnessError(f"die {index}: the plant has no setting {', '.join(sorted(unknown))}")
+
+
 def simulate(runner, folder, name, script):
-    """Run one script in the built simulator and return its log."""
+    """Run one script in the built simulator and return its log, or for a script with dies
+    the log of every die in die order."""
     from cocotb_tools.check_results import get_results
+
+    top = runner.hdl_toplevel
+    dies = runner.parameters.get("DIES") if top == ARRAY_TOP else None
+    check_script(script, dies)
 
     folder = Path(folder).resolve()
     case = folder / name
     case.mkdir(parents=True, exist_ok=True)
-    script = dict(script, log=str(case / "log.npz"))
+    if dies is None:
+        script = dict(script, log=str(case / "log.npz"))
+        logs = [case / "log.npz"]
+    else:
+        logs = [case / f"log{index}.npz" for index in range(dies)]
+        script = dict(script, dies=[dict(part, log=str(log)) for part, log in zip(script["dies"], logs)])
     (case / "script.json").write_text(json.dumps(script, indent=1))
     environment = {"VISTA_SCRIPT": str(case / "script.json")}
 
     # The runner hands this process's sys.path to the simulator as PYTHONPATH
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
-    results = runner.test(test_module="model.harness", hdl_toplevel=TOP, build_dir=folder,
-                          test_dir=case, results_xml=str(case / "results.xml"), seed=SEED,
-                          extra_env=environment,
-                          timescale=("1ns", "1ps"), log_file=case / "sim.log")
+    failure = HarnessError(f"{name}: the cocotb run failed, see {case / 'sim.log'}")
+
+    # Under pytest, and on a simulator error, the runner exits instead of returning
+    try:
+        results = runner.test(test_module="model.harness", hdl_toplevel=top, build_dir=folder,
+                              test_dir=case, results_xml=str(case / "results.xml"), seed=SEED,
+                              extra_env=environment,
+                              timescale=("1ns", "1ps"), log_file=case / "sim.log")
+    except SystemExit as exc:
+        raise failure from exc
     total, failed = get_results(results)
     if total != 1 or failed:
-        raise HarnessError(f"{name}: the cocotb run failed, see {case / 'sim.log'}")
-    return measure.load(case / "log.npz")
+        raise failure
+    if dies is None:
+        return measure.load(logs[0])
+    return [measure.load(log) for log in logs]

@@ -57,6 +57,7 @@ at 1 MHz and ring_flicker_corner_hz, all from numpy's default_rng(seed).
 """
 import dataclasses
 import math
+from bisect import bisect_right
 from dataclasses import dataclass
 
 import numpy as np
@@ -68,6 +69,7 @@ DIV_HIGH_PERIODS = 2
 NEWTON_STEPS = 30
 
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(6)
+GAUSS_POINTS = tuple((float(node) + 1, float(weight)) for node, weight in zip(NODES, WEIGHTS))
 
 # Flicker FM as a bank of Lorentzians, one pole an octave
 FLICKER_LOW_HZ = 1e3
@@ -83,6 +85,35 @@ class Event:
     time: float
     kind: str
     value: int
+
+
+class Interpolation:
+    """np.interp at one point, on lists and with np.interp's arithmetic, so the result is the
+    same to the bit. An infinite point gives NaN where np.interp gives the end value."""
+
+    def __init__(self, x, y):
+        xs, ys = [float(value) for value in x], [float(value) for value in y]
+        self.xs = xs
+
+        # Indexed by bisect_right(xs, point): the flat end below, each interval, the flat end
+        # above. A flat end gives 0 * (point - knot) + value, which is exactly the end value.
+        self.knots = [xs[0]] + xs[:-1] + [xs[-1]]
+        self.values = [ys[0]] + ys[:-1] + [ys[-1]]
+        self.slopes = [0.0] + [(ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j])
+                               for j in range(len(xs) - 1)] + [0.0]
+
+    def at(self, point):
+        j = bisect_right(self.xs, point)
+        return self.slopes[j] * (point - self.knots[j]) + self.values[j]
+
+
+class Curve(Interpolation):
+    """One band's ring curve, with its arrays for np.interp and the floor under it."""
+
+    def __init__(self, x, freq):
+        super().__init__(x, freq)
+        self.x, self.freq = x, freq
+        self.floor = float(0.01 * freq.min())
 
 
 class Filter:
@@ -152,6 +183,7 @@ class Plant:
             self.dtc_delay = np.asarray(blocks.dtc.seeds[dtc_seed], float)
         else:
             raise BlocksError(f"no DTC mismatch seed {dtc_seed}")
+        self.dtc_curve = Interpolation(self.dtc_codes, self.dtc_delay)
 
         # Pump at icp = 8, trim = 16
         pump = blocks.pump
@@ -195,10 +227,17 @@ class Plant:
 
     def ring(self, vctrl, band=None):
         """Ring frequency of a band at vctrl, held at the measured ends beyond them."""
-        x, freq, floor = self._curve(self.band if band is None else band)
-        scale = (1 + self.blocks.ring.drift_per_k * (self.temp - self.blocks.temp)) \
+        curve = self._curve(self.band if band is None else band)
+        if isinstance(vctrl, (float, int)):
+            frequency = curve.at(vctrl)
+            if frequency < curve.floor:
+                frequency = curve.floor
+            return frequency * self._ring_scale()
+        return np.maximum(np.interp(vctrl, curve.x, curve.freq), curve.floor) * self._ring_scale()
+
+    def _ring_scale(self):
+        return (1 + self.blocks.ring.drift_per_k * (self.temp - self.blocks.temp)) \
             * (1 + self.offset_ppm * 1e-6) * (1 + self.fm)
-        return np.maximum(np.interp(vctrl, x, freq), floor) * scale
 
     def _curve(self, band):
         if band not in self.curves:
@@ -213,14 +252,14 @@ class Plant:
                 high = freq[-1] + (freq[-1] - freq[-2]) / (x[-1] - x[-2])
                 x = np.concatenate(([x[0] - 1], x, [x[-1] + 1]))
                 freq = np.concatenate(([low], freq, [high]))
-            self.curves[band] = (x, freq, 0.01 * freq.min())
+            self.curves[band] = Curve(x, freq)
         return self.curves[band]
 
     def frequency(self):
         return float(self.ring(self.precharge_v(self.pre) if self.pre else self.vctrl))
 
     def dtc(self, code):
-        return float(np.interp(code, self.dtc_codes, self.dtc_delay))
+        return float(self.dtc_curve.at(code))
 
     def currents(self):
         """UP and DN currents; DN follows the measured trim curve where the record has one."""
@@ -280,13 +319,49 @@ class Plant:
             return 0.0
         if self.pre:
             return float(self.ring(self.precharge_v(self.pre))) * span
-        t = span / 2 * (NODES + 1)
-        _, vctrl = self.filter.state(self.v_c1, self.vctrl, current, t)
-        return float(np.dot(WEIGHTS, self.ring(np.clip(vctrl, *self.rails)))) * span / 2
+        filt = self.filter
+        if filt.c2 == 0:
+            t = span / 2 * (NODES + 1)
+            _, vctrl = filt.state(self.v_c1, self.vctrl, current, t)
+            return float(np.dot(WEIGHTS, self.ring(np.clip(vctrl, *self.rails)))) * span / 2
+
+        # The same with C2, node by node on floats, because this loop takes most of the
+        # plant's time. The operations and their order are those of the array form above,
+        # np.dot included, so the sum is the same to the bit.
+        c1, c2, total, tau = filt.c1, filt.c2, filt.total, filt.tau
+        charge = c1 * self.v_c1 + c2 * self.vctrl
+        settled = current * filt.r * c1 / total
+        gap = self.vctrl - self.v_c1 - settled
+        curve = self._curve(self.band)
+        xs, knots, values, slopes = curve.xs, curve.knots, curve.values, curve.slopes
+        floor, scale = curve.floor, self._ring_scale()
+        low, high = self.rails
+        half = span / 2
+        exp = math.exp
+        gain = 0.0
+        for node, weight in GAUSS_POINTS:
+            t = half * node
+            across = settled + gap * exp(-t / tau)
+            vctrl = (charge + current * t - c2 * across) / total + across
+            if vctrl < low:
+                vctrl = low
+            if vctrl > high:
+                vctrl = high
+
+            j = bisect_right(xs, vctrl)
+            frequency = slopes[j] * (vctrl - knots[j]) + values[j]
+            if frequency < floor:
+                frequency = floor
+            gain += weight * (frequency * scale)
+        return gain * span / 2
 
     def _railed(self, volts):
         low, high = self.rails
-        return float(min(max(volts, low), high))
+        if volts < low:
+            volts = low
+        if volts > high:
+            volts = high
+        return float(volts)
 
     def _segment(self, span, target=None):
         """Integrate up to `span` seconds at a constant pump current. With `target`, stop
@@ -324,14 +399,16 @@ class Plant:
 
     def _next_event(self):
         """(time, kind) of the next reference, refd, reset or wide event."""
-        candidates = [(self.ref_start + self.ref_index * self.tref + self.ref_shift, "ref")]
-        if self.pending:
-            candidates.append((self.pending[0], "refd"))
-        if self.reset_at is not None:
-            candidates.append((self.reset_at, "reset"))
-        if self.wide_at is not None:
-            candidates.append((self.wide_at, "wide"))
-        return min(candidates)
+        # A tie goes to the kind checked first. The order is alphabetical, as a min() over
+        # (time, kind) pairs would give.
+        time, kind = self.ref_start + self.ref_index * self.tref + self.ref_shift, "ref"
+        if self.pending and self.pending[0] < time:
+            time, kind = self.pending[0], "refd"
+        if self.reset_at is not None and self.reset_at < time:
+            time, kind = self.reset_at, "reset"
+        if self.wide_at is not None and self.wide_at < time:
+            time, kind = self.wide_at, "wide"
+        return time, kind
 
     def _apply(self, time, kind):
         if kind == "ref":

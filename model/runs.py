@@ -1,5 +1,6 @@
 """Model rows that need the logic: lock, LMS gain, fractional spur and the rate switch."""
 import multiprocessing
+import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -37,8 +38,12 @@ SPUR_RATIOS = (RATE_A_RATIO, RATE_B_RATIO, 16.3,
                14.5 + 2**-10, 17.5 - 2**-8)
 GAIN_RATIOS = (RATE_A_RATIO, RATE_B_RATIO)
 
-# Mismatch: the i-th DTC seed and the i-th pump seed with a sense offset make die i
+# Mismatch: the i-th DTC seed and the i-th pump seed make die i, the pump seed's netlist giving
+# its pump currents, sense offset and PFD overlap
 DIES = 10
+
+# K's start of an lms run, as a percentage off the die's own gain (0 for the logic's preset)
+START_PCT = {"reset": 0, "high": 30, "low": -30}
 
 # Rate switch: K starts 10% high so a reload of the preset shows
 SWITCH_AT = (12000, 20000)
@@ -97,13 +102,13 @@ class Runner:
     a reducing function makes of each log, so that the logs stay in the workers.
     """
 
-    def __init__(self, blocks, folder, workers=WORKERS):
+    def __init__(self, blocks, folder, workers=WORKERS, dies=None):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.blocks = blocks
         self.blocks_path = self.folder / "blocks.json"
         blocks.save(self.blocks_path)
-        self.simulator = harness.build(self.folder / "sim")
+        self.simulator = harness.build(self.folder / "sim", dies=dies)
         self.workers = workers
         self.seconds = {}
         self.results = {}
@@ -115,6 +120,14 @@ class Runner:
         log = harness.simulate(self.simulator, self.folder / "sim", name, script)
         self.seconds[name] = time.time() - wall
         return log
+
+    def run_dies(self, name, cycles, lanes):
+        """Logs of one run of every die side by side, LANES a list of {"actions", "plant"}."""
+        script = {"blocks": str(self.blocks_path), "cycles": cycles, "dies": list(lanes)}
+        wall = time.time()
+        logs = harness.simulate(self.simulator, self.folder / "sim", name, script)
+        self.seconds[name] = time.time() - wall
+        return logs
 
     def many(self, jobs):
         """{name: reduce(log, *arguments)} of each job (name, cycles, actions, plant, reduce,
@@ -136,6 +149,10 @@ FORKED = {}
 def _job(job):
     name, cycles, actions, plant, reduce, arguments = job
     runner = FORKED["runner"]
+    if plant is None:
+        # a side-by-side run: ACTIONS holds the lanes, ARGUMENTS the reduction's arguments of each
+        logs = runner.run_dies(name, cycles, actions)
+        return name, runner.seconds[name], [reduce(log, *lane) for log, lane in zip(logs, arguments)]
     log = runner.run(name, cycles, actions, plant)
     return name, runner.seconds[name], reduce(log, *arguments)
 
@@ -235,48 +252,30 @@ def reduce_switch(log, fref, k_of):
 
 # Jobs
 
-def spur_job(blocks, die, ratio, start, record=True):
-    """A run from reset at RATIO with K from START, through the LMS budget and, with RECORD,
-    the spur record."""
-    k = true_k(blocks, ratio, None if die is None else die[0])
-    scale = STARTS[start]
-    actions = rate_actions(ratio) + ([] if scale is None else [k_action(scale * k)])
-    kind = "spur" if record else "gain"
-    name = f"{die_name(die)}_{ratio:.6f}_{start}_{kind}"
-    cycles = GAIN_CYCLES + (SPUR_RECORD if record else 0)
-    return (name, cycles, actions, die_plant(die), reduce_spur, (ratio, blocks.fref, k)), \
-        (die, ratio, start, kind)
+def lms_job(blocks, every, ratio, start):
+    """One side-by-side run of every die from reset at RATIO, K from START (its preset, or 30%
+    off the die's own gain), through the LMS budget and the spur record."""
+    lanes, arguments = [], []
+    for die in every:
+        k = true_k(blocks, ratio, die[0])
+        scale = STARTS[start]
+        lanes.append({"actions": rate_actions(ratio) + ([] if scale is None else [k_action(scale * k)]),
+                      "plant": die_plant(die)})
+        arguments.append((ratio, blocks.fref, k))
+    job = (f"dies_{ratio:.6f}_{start}", GAIN_CYCLES + SPUR_RECORD, lanes, None, reduce_spur, arguments)
+    return job, [(die, ratio, start, "spur") for die in every]
 
 
-def spur_rows(runner):
-    """Every die through every word from the logic's own K preset with a spur record, and
-    through both ends of N from 30% high and low for the gain; then the die with the highest
-    spur from 30% high and low at every word with a spur record. Results are keyed (die,
-    ratio, start, kind), kind "spur" or "gain"."""
-    blocks = runner.blocks
-    every = dies(blocks)
-    first = [spur_job(blocks, die, ratio, "reset") for die in every for ratio in SPUR_RATIOS]
-    first += [spur_job(blocks, die, ratio, start, record=False) for die in every
-              for ratio in GAIN_RATIOS for start in ("high", "low")]
-    results = keyed(runner, first)
-    worst = worst_die_by(results, "spur_dbc")
-    second = [spur_job(blocks, worst, ratio, start) for ratio in SPUR_RATIOS for start in ("high", "low")]
-    results.update(keyed(runner, second))
-    return results
-
-
-def keyed(runner, jobs):
+def lms_runs(runner):
+    """Every die from its preset at every spur word and from 30% above and below its own gain at
+    both rate words, each run through the spur record; results keyed (die, ratio, start, kind)."""
+    every = dies(runner.blocks, DIES)
+    if every == [None]:
+        raise BlocksError("the block record holds no mismatch seeds, and the lms runs need the dies")
+    jobs = [lms_job(runner.blocks, every, ratio, "reset") for ratio in SPUR_RATIOS]
+    jobs += [lms_job(runner.blocks, every, ratio, start) for ratio in GAIN_RATIOS for start in ("high", "low")]
     found = runner.many([job for job, _ in jobs])
-    return {key: found[job[0]] for job, key in jobs}
-
-
-def worst_die_by(results, figure):
-    """Die whose worst run gives the largest figure, over the runs that have it."""
-    by_die = {}
-    for (die, _, _, _), result in results.items():
-        if result[figure] is not None:
-            by_die[die] = max(by_die.get(die, -np.inf), result[figure])
-    return measure.worst(by_die)[0]
+    return {key: result for job, keys in jobs for key, result in zip(keys, found[job[0]])}
 
 
 def spur_figures(runs):
@@ -298,7 +297,7 @@ def spur_figures(runs):
         figures[f"k_err_pct_{tag_of(ratio)}"] = measure.worst(errors)[1]
     gains = {key: abs(result["gain_err_pct"]) for key, result in runs.items()
              if key[1] in GAIN_RATIOS and key[2] != "reset"}
-    spurs = {key: result["spur_dbc"] for key, result in runs.items() if result["spur_dbc"] is not None}
+    spurs = {key: result["spur_dbc"] for key, result in runs.items()}
     figures["vctrl_low_v"] = min(result["vctrl_low"] for result in runs.values())
     figures["vctrl_high_v"] = max(result["vctrl_high"] for result in runs.values())
     figures["trim_low"] = min(result["trim_low"] for result in runs.values())
@@ -306,8 +305,7 @@ def spur_figures(runs):
     if not notes:
         figures["gain_err_pct"] = measure.worst(gains)[1]
         figures["frac_spur_dbc"] = measure.worst(spurs)[1]
-    worst_gain = measure.worst(gains)[0][0]
-    return figures, notes, worst_gain
+    return figures, notes, {"gain_err": measure.worst(gains)[0], "frac_spur": measure.worst(spurs)[0]}
 
 
 def tag_of(ratio):
@@ -334,7 +332,7 @@ def rate_switch(runner, die):
 
 
 def rows(blocks, folder):
-    """Every model row that runs the logic, and the wall time of each run.
+    """The model bench's rows that run the logic, on the nominal cells, and the wall time of each run.
 
     Each run's own result goes to stderr, and a row whose runs missed their own criteria
     (lock held over the record, vctrl inside the control window) prints no figure.
@@ -350,22 +348,44 @@ def rows(blocks, folder):
     if not any(note.startswith("lock at") for note in notes):
         figures["lock_us"] = measure.worst({ratio: result["lock_us"] for ratio, result in locks.items()})[1]
 
-    spurs = spur_rows(runner)
-    for (die, ratio, start, kind), result in sorted(spurs.items(), key=str):
-        print(f"{kind} {die_name(die)} N {ratio:.6f} from {start}: " + ", ".join(
-            f"{name} {value}" for name, value in result.items()), file=sys.stderr)
-    spur_part, spur_notes, gain_die = spur_figures(spurs)
-    figures.update(spur_part)
-    notes += spur_notes
-
-    switch = rate_switch(runner, gain_die)
-    print(f"switch on {die_name(gain_die)}: {switch}", file=sys.stderr)
+    switch = rate_switch(runner, None)
+    print(f"switch: {switch}", file=sys.stderr)
     outside = [ratio for ratio, vctrl in switch["vctrl"].items() if not inside_window(vctrl)]
     notes += [f"relock at N = {ratio:.6f}: vctrl {switch['vctrl'][ratio]:.3f} V at lock" for ratio in outside]
     if not outside:
         figures["relock_us"] = measure.worst(switch["relock_us"])[1]
         figures["switch_gain_err_pct"] = abs(measure.worst(switch["switch_gain_err_pct"], key=abs)[1])
 
+    for note in notes:
+        print(f"no figure: {note}", file=sys.stderr)
+    for name, seconds in runner.seconds.items():
+        print(f"run {name}: {seconds:.1f} s", file=sys.stderr)
+    return figures, runner.seconds
+
+
+def lms_workers():
+    """Worker processes for the side-by-side runs: the cores this bench finds, at most WORKERS."""
+    return max(1, min(WORKERS, len(os.sched_getaffinity(0))))
+
+
+def lms_rows(blocks, folder):
+    """The fractional-spur and gain-error rows over the mismatch dies, every word and every start,
+    with the die, word and start of each worst, and the wall time of each run.
+
+    A row whose runs missed their own criteria (lock held over the record, vctrl inside the
+    control window, trim inside its range) prints no figure.
+    """
+    runner = Runner(blocks, folder, workers=lms_workers(), dies=DIES)
+    results = lms_runs(runner)
+    every = dies(blocks, DIES)
+    for (die, ratio, start, kind), result in sorted(results.items(), key=str):
+        print(f"die {every.index(die)} ({die_name(die)}) N {ratio:.6f} from {start}: " + ", ".join(
+            f"{name} {value}" for name, value in result.items()), file=sys.stderr)
+    figures, notes, worst = spur_figures(results)
+    for row, (die, ratio, start, _) in worst.items():
+        figures.update({f"{row}_die": every.index(die), f"{row}_n": ratio, f"{row}_k_start_pct": START_PCT[start]})
+        print(f"worst {row}: die {every.index(die)} ({die_name(die)}), N = {ratio:.6f}, K from {start}",
+              file=sys.stderr)
     for note in notes:
         print(f"no figure: {note}", file=sys.stderr)
     for name, seconds in runner.seconds.items():

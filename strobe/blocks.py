@@ -30,6 +30,18 @@ TEMP_RANGE = (-40.0, 125.0)
 # run that fails at 3 ps is run again at 2 ps.
 DTC_MAX_STEPS = (3e-12, 2e-12)
 
+# The lms dies reach codes up to 1.3 times two output periods at 3.2 GHz, since K can
+# start 30% high. 10% on top covers the seeds' spread in gain. At tt the cut sweep
+# ends at code 544, and every code it kept read within 0.003 ps of the whole sweep.
+# The two div edges after reset still run on K's reset value and can ask for codes
+# up to about 780, which the plant reads off the line from the top code to 1023.
+DTC_REACH = 1.3 * 1.1 * dtc.USED_SPAN
+
+# The PFD timing of the lms bench runs 2 ns cycles. At tt this gave the same wide
+# threshold as 4 ns and an overlap 0.03 ps shorter, for 124 s of CPU against 218 s.
+# At ss the 2 ns run stopped on a time step too small, so a failed run goes again at 4 ns.
+LMS_PFD_PERIODS = (2e-9, pfd.PERIOD)
+
 # Points closer than this are one point
 SAME_VOLTS = 1e-3
 
@@ -97,8 +109,26 @@ def dtc_codes():
     return list(dict.fromkeys(dtc.sweep_codes()))
 
 
-def dtc_delays(corner, folder, seed=None):
-    codes = dtc_codes()
+def reach_codes(codes, delay, span=DTC_REACH):
+    """Codes of the sweep whose delay lies within SPAN of code 0's, the first code past
+    SPAN and the full code, in the bench's order.
+
+    Each code keeps its place in the sweep, so most keep the code before them too. The
+    full code stays to hold the line's far end for the plant's interpolation.
+    """
+    if len(codes) != len(delay) or not codes or sorted(set(codes)) != list(codes):
+        raise MeasurementError("reach needs rising codes, each with one delay")
+    if codes[0] != 0 or not np.all(np.isfinite(delay)):
+        raise MeasurementError("reach needs code 0 and finite delays")
+    above = np.asarray(delay, dtype=float) - delay[0]
+    past = [code for code, rise in zip(codes, above) if rise > span]
+    top = past[0] if past else codes[-1]
+    return [code for code in dtc_codes() if code in codes and (code <= top or code == dtc.FULL)]
+
+
+def dtc_delays(corner, folder, seed=None, codes=None):
+    """Rising codes and their delays. CODES picks part of the sweep, in the bench's order."""
+    codes = dtc_codes() if codes is None else list(codes)
     name = "nominal" if seed is None else f"seed{seed}"
     for step in DTC_MAX_STEPS:
         try:
@@ -112,11 +142,27 @@ def dtc_delays(corner, folder, seed=None):
     return [int(codes[i]) for i in order], [float(found[i]) for i in order]
 
 
-def delay_line(codes, delay, seeds):
-    """DTC record from the delays without mismatch and those of each seed, each checked as a transfer."""
+def delay_line(codes, delay, seeds, whole=True):
+    """DTC record from the delays without mismatch and those of each seed, each checked as
+    a transfer. A sweep that is not WHOLE lacks codes that the transfer needs, so its
+    curves are checked as finite and rising from code 0 to the full code instead."""
     for values in [delay, *seeds.values()]:
-        dtc.transfer(dict(zip(codes, values)))
+        if whole:
+            dtc.transfer(dict(zip(codes, values)))
+        elif (len(values) != len(codes) or codes[0] != 0 or codes[-1] != dtc.FULL
+              or not np.all(np.isfinite(values)) or values[-1] <= values[0]):
+            raise MeasurementError("a DTC curve is not finite and rising from code 0 to the full code")
     return Dtc(codes=codes, delay=delay, seeds=seeds)
+
+
+def pfd_timing(corner, folder, periods=(pfd.PERIOD,)):
+    """PFD overlap and wide threshold from the first of PERIODS whose run goes through."""
+    for period in periods:
+        try:
+            return pfd.timing(corner, folder / f"{period * 1e9:g}ns", period)
+        except spice.SimulationError:
+            if period == periods[-1]:
+                raise
 
 
 def pump_netlists(corner, folder, seeds):
@@ -180,10 +226,14 @@ def timed(run, *args):
 
 
 def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, sense_seeds=SENSE_SEEDS,
-                   sense=True):
+                   sense=True, overlap_seeds=(), dtc_reach=None, pfd_periods=(pfd.PERIOD,)):
     """Blocks record of CORNER from its block runs in FOLDER, with the CPU seconds and the
-    start and end of each part. SENSE_SEEDS must be pump seeds; without SENSE no sense run
-    is made and the record keeps its defaults.
+    start and end of each part. SENSE_SEEDS and OVERLAP_SEEDS must be pump seeds; without
+    SENSE no sense run is made and the record keeps its defaults.
+
+    With DTC_REACH the DTC seeds run only the codes of reach_codes() on the nominal curve,
+    so they wait for it, and the record holds those codes alone. The PFD timing deck runs
+    at the first of PFD_PERIODS that goes through.
 
     The ring's band table runs in a Worker of its own beside WORKERS for the other runs.
     """
@@ -192,13 +242,18 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     netlists = pump_netlists(corner, folder / "pump", pump_seeds)
 
     # Longest runs first, so that the short ones fill in at the end
-    calls = {("pfd", None): (pfd.timing, corner, folder / "pfd")}
-    calls |= {("dtc", seed): (dtc_delays, corner, folder / "dtc", seed) for seed in (None, *dtc_seeds)}
+    dtc_calls = {("dtc", seed): (dtc_delays, corner, folder / "dtc", seed) for seed in (None, *dtc_seeds)}
+    calls = {("dtc", None): dtc_calls.pop(("dtc", None))} if dtc_reach else {}
+    calls[("pfd", None)] = (pfd_timing, corner, folder / "pfd", pfd_periods)
+    if not dtc_reach:
+        calls |= dtc_calls
     calls[("pump", None)] = (charge_pump, corner, folder / "pump", netlists)
     if sense:
         calls[("sense", None)] = (pfd.sense_offset, corner, folder / "sense" / "nominal")
         calls |= {("sense", seed): (pfd.sense_offset, corner, folder / "sense" / f"seed{seed}",
                                     netlists[seed]) for seed in sense_seeds}
+    calls |= {("overlap", seed): (pfd.reset_overlap, corner, folder / "overlap" / f"seed{seed}",
+                                  netlists[seed]) for seed in overlap_seeds}
     calls[("divider", None)] = (divider, corner, folder / "divider")
     calls[("compliance", None)] = (compliance, corner, folder / "compliance")
     calls[("filter", None)] = (loop_filter, corner, folder / "filter")
@@ -206,21 +261,31 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     worker = Worker(timed, ring, corner, folder / "ring")
     try:
         runs = run_all({key: (timed, *call) for key, call in calls.items()}, WORKERS)
+        if dtc_reach:
+            codes, delay = runs[("dtc", None)][0]
+            reach = reach_codes(codes, delay, dtc_reach)
+            runs |= run_all({key: (timed, *call, reach) for key, call in dtc_calls.items()}, WORKERS)
         runs[("ring", None)] = worker.result()
     finally:
         worker.stop()
 
     found = {key: result for key, (result, _, _) in runs.items()}
     codes, delay = found[("dtc", None)]
-    line = delay_line(codes, delay, {seed: found[("dtc", seed)][1] for seed in dtc_seeds})
+    if dtc_reach:
+        delay = [value for code, value in zip(codes, delay) if code in reach]
+        codes = sorted(reach)
+    line = delay_line(codes, delay, {seed: found[("dtc", seed)][1] for seed in dtc_seeds},
+                      whole=not dtc_reach)
     charge = found[("pump", None)]
     charge.compliance_v = found[("compliance", None)]
     if sense:
         charge.sense_offset_s = found[("sense", None)]
         charge.sense_s = {seed: found[("sense", seed)] for seed in sense_seeds}
+    overlaps = {seed: found[("overlap", seed)] for seed in overlap_seeds}
+    timing = Pfd(*found[("pfd", None)], overlap_seeds=overlaps)
     blocks = Blocks(corner=corner.name, vdd=corner.vdd, temp=corner.temp, fref=FREF,
                     ring=found[("ring", None)], dtc=line, pump=charge, filter=found[("filter", None)],
-                    divider=found[("divider", None)], pfd=Pfd(*found[("pfd", None)]))
+                    divider=found[("divider", None)], pfd=timing)
     blocks.check()
 
     parts = {}
@@ -246,6 +311,18 @@ def loop_measure(corner, folder):
     """
     return logged(*measure_blocks(corner, folder, dtc_seeds=(), pump_seeds=PUMP_SEEDS[:1], sense_seeds=(),
                                   sense=False))
+
+
+def lms_measure(corner, folder):
+    """The block runs that the lms bench reads, for its ten mismatch dies.
+
+    Die i takes DTC seed 101 + i and pump seed 1 + i, whose cells give the pump currents,
+    the sense offset and the PFD overlap. The DTC seeds run only the codes the dies reach.
+    """
+    dies = len(DTC_SEEDS)
+    return logged(*measure_blocks(corner, folder, pump_seeds=PUMP_SEEDS[:dies], sense_seeds=PUMP_SEEDS[:dies],
+                                  overlap_seeds=PUMP_SEEDS[:dies], dtc_reach=DTC_REACH,
+                                  pfd_periods=LMS_PFD_PERIODS))
 
 
 def logged(blocks, parts):

@@ -27,6 +27,12 @@ TIMING_WARMUP = 2
 TIMING_ZERO = 4
 TIMING_WIDE = [float(side * x) for side in (1, -1) for x in range(40, 321, 10)]
 
+# Overlap alone, on a seed's cells. The reset path does not see the
+# reference period, so these runs use the sense runs' short cycle. At tt on
+# the nominal cells this gave 86.30 ps against 86.36 ps from timing().
+OVERLAP_WARMUP = 2
+OVERLAP_ZERO = 2
+
 
 def pulse_source(name, node, pulses):
     """Inverted PWL that a kit inverter turns into high pulses, each a (start, width) pair.
@@ -108,17 +114,17 @@ def read_wave(path):
     return {key: value[keep] for key, value in wave.items()}
 
 
-def cycles(wave, ref_edges, vdd):
-    """Per-cycle edge times, pulse widths in ps and decisions."""
+def cycles(wave, ref_edges, vdd, period=PERIOD):
+    """Per-cycle edge times, pulse widths in ps and decisions, for a deck of PERIOD."""
     t = wave["time"]
     half = vdd / 2
     rows = []
     for start in ref_edges:
-        lo, hi = start - PERIOD / 4, start + 3 * PERIOD / 4
-        hi = min(hi, t[-1])
+        # a run from uic writes its first point after zero
+        lo, hi = max(start - period / 4, t[0]), min(start + 3 * period / 4, t[-1])
         ref = first_crossing(t, wave["refd"], half, lo, hi)
         div = first_crossing(t, wave["div"], half, lo, hi)
-        late = max(ref, div) + PERIOD / 4
+        late = max(ref, div) + period / 4
         rows.append({
             "offset": (div - ref) * 1e12,
             "up": high_time(t, wave["up"], half, lo, late) * 1e12,
@@ -166,14 +172,28 @@ def wide_threshold(rows):
     return min(points)
 
 
-def timing(corner, folder):
+def timing(corner, folder, period=PERIOD):
     """Reset overlap and wide flag threshold in seconds, from one deck of reference cycles
-    without mismatch, started as the pfd bench starts its own."""
+    of PERIOD without mismatch, started as the pfd bench starts its own."""
     offsets = [0.0] * (TIMING_WARMUP + TIMING_ZERO) + TIMING_WIDE
-    text, ref_edges, _ = deck(corner, offsets, "timing")
+    text, ref_edges, _ = deck(corner, offsets, "timing", period=period)
     run(text, folder, "timing")
-    rows = cycles(read_wave(Path(folder) / "timing.dat"), ref_edges, corner.vdd)[TIMING_WARMUP:]
+    rows = cycles(read_wave(Path(folder) / "timing.dat"), ref_edges, corner.vdd, period)[TIMING_WARMUP:]
     return overlap(rows[:TIMING_ZERO]) * 1e-12, wide_threshold(rows[TIMING_ZERO:]) * 1e-12
+
+
+def reset_overlap(corner, folder, netlist=None, name="overlap"):
+    """Reset overlap in seconds on NETLIST (the corner's cells when left out), from a few
+    cycles at zero offset after a warm-up.
+
+    The run starts from uic as the sense runs do, since the latches of a seed's cells
+    can leave ngspice without an operating point.
+    """
+    offsets = [0.0] * (OVERLAP_WARMUP + OVERLAP_ZERO)
+    text, ref_edges, _ = deck(corner, offsets, name, period=SENSE_PERIOD, netlist=netlist, uic=True)
+    run(text, folder, name)
+    rows = cycles(read_wave(Path(folder) / f"{name}.dat"), ref_edges, corner.vdd, SENSE_PERIOD)
+    return overlap(rows[OVERLAP_WARMUP:]) * 1e-12
 
 
 def high_time(time, value, level, start, stop):

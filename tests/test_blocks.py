@@ -288,6 +288,40 @@ def test_dtc_codes_hold_what_the_transfer_needs():
     dtc.transfer({code: code * 1.5e-12 for code in codes})
 
 
+def test_reach_codes_of_a_known_line():
+    codes = sorted(blocks.dtc_codes())
+    delay = [100e-12 + 2e-12 * code for code in codes]
+    reach = blocks.reach_codes(codes, delay, span=500e-12)
+    assert reach == [code for code in blocks.dtc_codes() if code <= 255 or code == dtc.FULL]
+    assert reach[:3] == [0, dtc.FULL, 1]
+    assert blocks.reach_codes(codes, delay, span=2100e-12) == blocks.dtc_codes()
+
+
+@pytest.mark.parametrize("codes, delay", [
+    ([], []),
+    ([0, 1, 2], [1e-10, 2e-10]),
+    ([1, 2, 4], [1e-10, 2e-10, 3e-10]),
+    ([0, 2, 1], [1e-10, 2e-10, 3e-10]),
+    ([0, 1, 2], [1e-10, np.nan, 3e-10]),
+])
+def test_reach_codes_refuse_garbled_curves(codes, delay):
+    with pytest.raises(MeasurementError):
+        blocks.reach_codes(codes, delay)
+
+
+def test_cut_delay_line_needs_a_rising_curve_to_the_full_code():
+    codes = [0, 1, 2, 4, dtc.FULL]
+    delay = [100e-12 + 2e-12 * code for code in codes]
+    line = blocks.delay_line(codes, delay, {101: delay}, whole=False)
+    assert line.codes == codes and line.seeds == {101: delay}
+    with pytest.raises(MeasurementError):
+        blocks.delay_line(codes, delay, {101: delay[::-1]}, whole=False)
+    with pytest.raises(MeasurementError):
+        blocks.delay_line(codes[:-1], delay[:-1], {}, whole=False)
+    with pytest.raises(MeasurementError):
+        blocks.delay_line(codes, delay, {})
+
+
 CASE = Path(__file__).parent / "cases" / "blocks_tt.json"
 
 
@@ -321,9 +355,10 @@ def fake_runs(monkeypatch, tmp_path, record):
     corner.netlist.write_text(CELLS)
     asked = []
 
-    def dtc_delays(corner, folder, seed=None):
-        asked.append(("dtc", seed, None))
-        return record.dtc.codes, record.dtc.seeds.get(seed, record.dtc.delay)
+    def dtc_delays(corner, folder, seed=None, codes=None):
+        asked.append(("dtc", seed, codes and tuple(codes)))
+        delay = dict(zip(record.dtc.codes, record.dtc.seeds.get(seed, record.dtc.delay)))
+        return sorted(codes or delay), [delay[code] for code in sorted(codes or delay)]
 
     def charge_pump(corner, folder, netlists):
         asked.extend(("pump", seed, netlist.name) for seed, netlist in netlists.items())
@@ -334,9 +369,13 @@ def fake_runs(monkeypatch, tmp_path, record):
         asked.append(("sense", folder.name, netlist and netlist.name))
         return -7e-12 if netlist is None else int(netlist.stem.removeprefix("cells_seed")) * 1e-12
 
-    def pfd_timing(corner, folder):
-        asked.append(("pfd", None, None))
+    def pfd_timing(corner, folder, period=pfd.PERIOD):
+        asked.append(("pfd", None, period))
         return 86e-12, 150e-12
+
+    def reset_overlap(corner, folder, netlist=None):
+        asked.append(("overlap", folder.name, netlist and netlist.name))
+        return 80e-12 + int(netlist.stem.removeprefix("cells_seed")) * 1e-12
 
     class Here:
         def __init__(self, function, *args):
@@ -361,6 +400,7 @@ def fake_runs(monkeypatch, tmp_path, record):
     monkeypatch.setattr(blocks, "divider", lambda corner, folder: record.divider)
     monkeypatch.setattr(pfd, "sense_offset", sense_offset)
     monkeypatch.setattr(pfd, "timing", pfd_timing)
+    monkeypatch.setattr(pfd, "reset_overlap", reset_overlap)
     return corner, asked
 
 
@@ -378,18 +418,70 @@ def test_block_record_holds_every_seed_and_the_new_parts(monkeypatch, tmp_path):
     assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
     senses = {folder: netlist for part, folder, netlist in asked if part == "sense"}
     assert senses == {"nominal": None} | {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
-    assert ("pfd", None, None) in asked
+    assert ("pfd", None, pfd.PERIOD) in asked
 
 
 def test_loop_record_leaves_out_what_the_loop_does_not_read(monkeypatch, tmp_path):
     record = Blocks.load(CASE)
     corner, asked = fake_runs(monkeypatch, tmp_path, record)
     found = blocks.loop_measure(corner, tmp_path)
-    assert sorted(asked, key=str) == [("dtc", None, None), ("pfd", None, None),
+    assert sorted(asked, key=str) == [("dtc", None, None), ("pfd", None, pfd.PERIOD),
                                       ("pump", 1, "cells_seed1.spice")]
     assert found.ring == record.ring and found.dtc.delay == record.dtc.delay and not found.dtc.seeds
     assert found.pump.sense_offset_s == 0.0 and not found.pump.sense_s
     assert found.pfd is not None and found.pump.compliance_v
+
+
+def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_path):
+    record = Blocks.load(CASE)
+    record.dtc.seeds = {seed: [d + seed * 1e-15 for d in record.dtc.delay] for seed in blocks.DTC_SEEDS}
+    corner, asked = fake_runs(monkeypatch, tmp_path, record)
+    found = blocks.lms_measure(corner, tmp_path)
+    reach = blocks.reach_codes(record.dtc.codes, record.dtc.delay)
+    assert dtc.FULL in reach and 640 not in reach and len(reach) < len(record.dtc.codes)
+    assert found.dtc.codes == sorted(reach)
+    kept = [record.dtc.codes.index(code) for code in found.dtc.codes]
+    assert found.dtc.delay == [record.dtc.delay[i] for i in kept]
+    assert found.dtc.seeds == {seed: [delay[i] for i in kept] for seed, delay in record.dtc.seeds.items()}
+    dtc_runs = {seed: codes for part, seed, codes in asked if part == "dtc"}
+    assert dtc_runs == {None: None} | {seed: tuple(reach) for seed in blocks.DTC_SEEDS}
+    assert sorted(found.pump.up_a) == sorted(found.pump.sense_s) == list(range(1, 11))
+    assert found.pfd.overlap_seeds == {seed: pytest.approx(80e-12 + seed * 1e-12) for seed in range(1, 11)}
+    assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
+    assert ("pfd", None, 2e-9) in asked
+    overlaps = {folder: netlist for part, folder, netlist in asked if part == "overlap"}
+    assert overlaps == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
+    assert found.pump.sense_offset_s == -7e-12 and found.pump.compliance_v == [0.034, 0.658]
+
+
+def test_pfd_timing_runs_again_at_the_next_period(monkeypatch, tmp_path):
+    tried = []
+
+    def timing(corner, folder, period):
+        tried.append((folder.name, period))
+        if period < 3e-9:
+            raise SimulationError("timing: ngspice failed: Timestep too small")
+        return 86e-12, 150e-12
+
+    monkeypatch.setattr(pfd, "timing", timing)
+    assert blocks.pfd_timing(Corner(), tmp_path, (2e-9, 4e-9)) == (86e-12, 150e-12)
+    assert tried == [("2ns", 2e-9), ("4ns", 4e-9)]
+    tried.clear()
+    with pytest.raises(SimulationError, match="Timestep"):
+        blocks.pfd_timing(Corner(), tmp_path, (1e-9, 2e-9))
+    assert tried == [("1ns", 1e-9), ("2ns", 2e-9)]
+
+
+def test_lms_runs_fail_with_a_seed_overlap_run(monkeypatch, tmp_path):
+    def broken(corner, folder, netlist=None):
+        if folder.name == "seed7":
+            raise SimulationError("overlap: ngspice failed")
+        return 80e-12
+
+    corner, _ = fake_runs(monkeypatch, tmp_path, Blocks.load(CASE))
+    monkeypatch.setattr(pfd, "reset_overlap", broken)
+    with pytest.raises(SimulationError, match="overlap"):
+        blocks.lms_measure(corner, tmp_path)
 
 
 def test_block_runs_fail_with_the_ring_run(monkeypatch, tmp_path):

@@ -79,16 +79,6 @@ def spur_result(spur=-50.0, gain=0.1, locked=True, vctrl=(0.30, 0.31), trim=(12,
             "vctrl_low": vctrl[0], "vctrl_high": vctrl[1], "trim_low": trim[0], "trim_high": trim[1]}
 
 
-def test_worst_die_by_its_own_runs_in_both_orders():
-    results = {((1, 1), 12.8, "reset", "spur"): spur_result(-60), ((1, 1), 16.3, "reset", "spur"): spur_result(-41),
-               ((2, 2), 12.8, "reset", "spur"): spur_result(-45), ((2, 2), 16.3, "reset", "spur"): spur_result(-44),
-               ((2, 2), 12.8, "high", "gain"): spur_result(None)}
-    assert runs.worst_die_by(results, "spur_dbc") == (1, 1)
-    assert runs.worst_die_by(dict(reversed(list(results.items()))), "spur_dbc") == (1, 1)
-    results[((2, 2), 16.3, "reset", "spur")] = spur_result(-40)
-    assert runs.worst_die_by(results, "spur_dbc") == (2, 2)
-
-
 def spur_runs(**change):
     runs_by_key = {}
     for die in ((101, 1), (102, 2)):
@@ -96,19 +86,18 @@ def spur_runs(**change):
             runs_by_key[(die, ratio, "reset", "spur")] = spur_result()
         for ratio in runs.GAIN_RATIOS:
             for start in ("high", "low"):
-                runs_by_key[(die, ratio, start, "gain")] = spur_result(None)
-    runs_by_key[((102, 2), runs.RATE_B_RATIO, "low", "gain")] = spur_result(None, gain=-1.5)
+                runs_by_key[(die, ratio, start, "spur")] = spur_result()
     runs_by_key[((102, 2), runs.RATE_B_RATIO, "low", "spur")] = spur_result(-38.0, gain=-1.5)
     runs_by_key[((101, 1), 16.3, "reset", "spur")] = spur_result(**change) if change else spur_result(-47.0, 0.9)
     return runs_by_key
 
 
 def test_spur_figures_take_the_worst_run():
-    figures, notes, gain_die = runs.spur_figures(spur_runs())
+    figures, notes, worst = runs.spur_figures(spur_runs())
     assert notes == []
     assert figures["frac_spur_dbc"] == -38.0
     assert figures["gain_err_pct"] == pytest.approx(1.5)
-    assert gain_die == (102, 2)
+    assert worst["gain_err"] == ((102, 2), runs.RATE_B_RATIO, "low", "spur")
     assert figures[f"k_err_pct_{runs.tag_of(16.3)}"] == pytest.approx(0.9)
     assert figures[f"k_err_pct_{runs.tag_of(runs.RATE_B_RATIO)}"] == pytest.approx(1.5)
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.blocks import Blocks, BlocksError, Noise
-from model.plant import Filter, Plant, PlantError
+from model.plant import Filter, Interpolation, Plant, PlantError
 
 CASE = Path(__file__).parent / "cases" / "model_record.json"
 
@@ -40,6 +40,41 @@ def test_filter_without_c2_steps_by_ir():
     v_c1, vctrl = filt.state(0.3, 0.3, 50e-6, 100e-12)
     assert v_c1 == pytest.approx(0.3 + 50e-6 * 100e-12 / 36e-12)
     assert vctrl - v_c1 == pytest.approx(50e-6 * 4e3)
+
+
+def test_scalar_interpolation_matches_np_interp(blocks):
+    line = Interpolation([0.0, 1.0, 3.0], [10.0, 20.0, 0.0])
+    for x, expected in ((-1.0, 10.0), (0.0, 10.0), (0.5, 15.0), (1.0, 20.0), (2.0, 10.0),
+                        (3.0, 0.0), (4.0, 0.0)):
+        assert line.at(x) == expected
+    assert math.isnan(line.at(math.nan))
+    assert Interpolation([0, 2], [5.0, 1.0]).at(1) == 3.0
+
+    # a measured curve, to the bit, inside, on the points and past both ends
+    vctrl, freq = blocks.ring.vctrl, blocks.ring.freq[9]
+    points = np.concatenate((np.random.default_rng(3).uniform(-0.1, 0.8, 500), vctrl))
+    curve = Interpolation(vctrl, freq)
+    assert [curve.at(x) for x in points.tolist()] == np.interp(points, vctrl, freq).tolist()
+
+
+@pytest.mark.parametrize("linear_ends", [False, True])
+def test_phase_gain_matches_the_array_form(blocks, linear_ends):
+    railed = Blocks.load(CASE)
+    railed.pump.compliance_v = [0.12, 0.52]
+    nodes, weights = np.polynomial.legendre.leggauss(6)
+    for record, vctrl in ((blocks, 0.34), (railed, 0.51), (blocks, 0.66), (blocks, 0.06)):
+        plant = Plant(record, band=9, pre=0, vctrl=vctrl, offset_ppm=300.0, temp=record.temp + 20,
+                      linear_ends=linear_ends)
+        plant.v_c1 = vctrl - 0.01
+        for current, span in ((40e-6, 150e-12), (-40e-6, 4e-9), (400e-6, 2e-9), (0.0, 1e-9)):
+            times = span / 2 * (nodes + 1)
+            _, volts = plant.filter.state(plant.v_c1, plant.vctrl, current, times)
+            expected = float(np.dot(weights, plant.ring(np.clip(volts, *plant.rails)))) * span / 2
+            assert plant._phase_gain(current, span) == expected
+
+    # a settled filter with no current gains f*span
+    plant = Plant(blocks, band=9, pre=0, vctrl=0.3)
+    assert plant._phase_gain(0.0, 1e-9) == pytest.approx(plant.frequency() * 1e-9, rel=1e-12)
 
 
 def settle(plant, modulus, cycles):
@@ -94,6 +129,12 @@ def test_garbled_record_raises(tmp_path):
         Blocks.load(tmp_path / "bad.json")
     with pytest.raises(BlocksError):
         Blocks.load(tmp_path / "missing.json")
+
+    # a DTC code measured twice has no slope between its two delays
+    repeated = Blocks.load(CASE)
+    repeated.dtc.codes[2] = repeated.dtc.codes[1]
+    with pytest.raises(BlocksError):
+        repeated.check()
 
 
 def test_noise_is_off_by_default_and_seeded(blocks):

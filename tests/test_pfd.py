@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -261,21 +263,21 @@ def corners_wave(pulses, stop, edge=2 * PS):
     return {"time": time} | {name: np.interp(time, *corners[name]) for name in corners}
 
 
-def timing_wave(offsets, up_flip, dn_flip, overlap=86 * PS):
+def timing_wave(offsets, up_flip, dn_flip, overlap=86 * PS, period=pfd.PERIOD):
     """What the detector does for OFFSETS in ps: both pulses end OVERLAP after the later
     edge, and wide sets when the error passes UP_FLIP or DN_FLIP ps."""
     pulses = {name: [] for name in pfd.SIGNALS}
     for k, offset in enumerate(offsets):
-        ref = pfd.PERIOD / 4 + k * pfd.PERIOD
+        ref = period / 4 + k * period
         div = ref + offset * PS
         end = max(ref, div) + overlap
-        pulses["refd"].append((ref, pfd.PERIOD / 2))
-        pulses["div"].append((div, pfd.PERIOD / 2))
+        pulses["refd"].append((ref, period / 2))
+        pulses["div"].append((div, period / 2))
         pulses["up"].append((ref, end - ref))
         pulses["dn"].append((div, end - div))
         if abs(offset) > (up_flip if offset > 0 else dn_flip):
-            pulses["wide"].append((end - 10 * PS, ref + pfd.PERIOD / 2 - end))
-    return corners_wave(pulses, len(offsets) * pfd.PERIOD)
+            pulses["wide"].append((end - 10 * PS, ref + period / 2 - end))
+    return corners_wave(pulses, len(offsets) * period)
 
 
 def test_cycles_of_a_known_waveform():
@@ -287,6 +289,53 @@ def test_cycles_of_a_known_waveform():
     assert [row["wide"] for row in rows] == [False, True, False]
 
 
+def test_cycles_of_a_short_period():
+    period = pfd.SENSE_PERIOD
+    wave = timing_wave([0.0, 60.0, -40.0, 0.0], 500.0, 500.0, overlap=31 * PS, period=period)
+    rows = pfd.cycles(wave, [period / 4 + k * period for k in range(4)], 0.7, period)
+    assert [row["offset"] for row in rows] == pytest.approx([0.0, 60.0, -40.0, 0.0], abs=1e-6)
+    assert [row["up"] for row in rows] == pytest.approx([31.0, 91.0, 31.0, 31.0], abs=1e-6)
+    assert [row["dn"] for row in rows] == pytest.approx([31.0, 31.0, 71.0, 31.0], abs=1e-6)
+
+
+def test_reset_overlap_of_a_known_detector(monkeypatch, tmp_path):
+    decks = []
+    cycles = pfd.OVERLAP_WARMUP + pfd.OVERLAP_ZERO
+    monkeypatch.setattr(pfd, "run", lambda text, folder, name: decks.append(text))
+
+    # the warm-up cycles come out of uic and are left out, and the first point is after zero
+    def wave(path):
+        settled = timing_wave([0.0] * cycles, 500.0, 500.0, overlap=31 * PS, period=pfd.SENSE_PERIOD)
+        cold = timing_wave([0.0] * cycles, 500.0, 500.0, overlap=55 * PS, period=pfd.SENSE_PERIOD)
+        early = settled["time"] < pfd.OVERLAP_WARMUP * pfd.SENSE_PERIOD
+        wave = {name: np.where(early, np.interp(settled["time"], cold["time"], cold[name]), values)
+                for name, values in settled.items()} | {"time": settled["time"]}
+        after_zero = wave["time"] > 0
+        return {name: values[after_zero] for name, values in wave.items()}
+
+    monkeypatch.setattr(pfd, "read_wave", wave)
+    overlap = pfd.reset_overlap(Corner(), tmp_path, Path("cells_seed3.spice"))
+    assert overlap == pytest.approx(31 * PS, abs=1e-3 * PS)
+    assert ".include cells_seed3.spice" in decks[0] and " uic" in decks[0]
+    assert f" {cycles * pfd.SENSE_PERIOD * 1e12:.1f}p " in decks[0]
+
+
+def test_reset_overlap_without_a_pulse_raises(monkeypatch, tmp_path):
+    cycles = pfd.OVERLAP_WARMUP + pfd.OVERLAP_ZERO
+    wave = timing_wave([0.0] * cycles, 500.0, 500.0, overlap=31 * PS, period=pfd.SENSE_PERIOD)
+    wave["dn"] = np.zeros_like(wave["dn"])
+    monkeypatch.setattr(pfd, "run", lambda *args: "")
+    monkeypatch.setattr(pfd, "read_wave", lambda path: wave)
+    with pytest.raises(MeasurementError, match="missing"):
+        pfd.reset_overlap(Corner(), tmp_path)
+
+
+def test_reset_overlap_without_its_waveform_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(pfd, "run", lambda *args: "")
+    with pytest.raises(SimulationError, match="no data"):
+        pfd.reset_overlap(Corner(), tmp_path)
+
+
 def test_timing_of_a_known_detector(monkeypatch, tmp_path):
     decks = []
     offsets = [0.0] * (pfd.TIMING_WARMUP + pfd.TIMING_ZERO) + pfd.TIMING_WIDE
@@ -296,6 +345,18 @@ def test_timing_of_a_known_detector(monkeypatch, tmp_path):
     assert overlap == pytest.approx(86 * PS, abs=1e-3 * PS)
     assert wide == pytest.approx(145 * PS, abs=1e-3 * PS)
     assert ".include cells.spice" in decks[0] and " uic" not in decks[0]
+
+
+def test_timing_at_a_shorter_period(monkeypatch, tmp_path):
+    decks = []
+    offsets = [0.0] * (pfd.TIMING_WARMUP + pfd.TIMING_ZERO) + pfd.TIMING_WIDE
+    period = 2e-9
+    monkeypatch.setattr(pfd, "run", lambda text, folder, name: decks.append(text))
+    monkeypatch.setattr(pfd, "read_wave", lambda path: timing_wave(offsets, 147.0, 203.0, period=period))
+    overlap, wide = pfd.timing(Corner(), tmp_path, period)
+    assert overlap == pytest.approx(86 * PS, abs=1e-3 * PS)
+    assert wide == pytest.approx(145 * PS, abs=1e-3 * PS)
+    assert f" {len(offsets) * period * 1e12:.1f}p " in decks[0]
 
 
 def test_timing_without_its_waveform_raises(monkeypatch, tmp_path):

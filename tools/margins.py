@@ -32,12 +32,12 @@ LOAD_FIGURES = (
     ("dtc.inl_used_ps", "DTC bow over the used span", "ps"),
     ("div.moduli_failed", "Moduli failed at the ring's top", ""),
     ("pump.ref_spur_dbc", "Reference spur", "dBc"),
-    ("model.frac_spur_dbc", "Fractional spur", "dBc"),
+    ("lms.frac_spur_dbc", "Fractional spur", "dBc"),
     ("model.rj_ps", "Random jitter (estimate)", "ps"),
     ("model.bw_mhz", "Bandwidth", "MHz"),
     ("model.pm_deg", "Phase margin", "deg"),
     ("model.lock_us", "Lock time", "us"),
-    ("model.gain_err_pct", "DTC gain error", "%"),
+    ("lms.gain_err_pct", "DTC gain error", "%"),
 )
 
 # Figures the crossing table carries besides the rows

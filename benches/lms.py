@@ -1,0 +1,57 @@
+"""Calibration rows over the mismatch dies: block runs with the seeds, then the ten dies side by side."""
+import argparse
+import resource
+import sys
+import time
+from pathlib import Path
+
+from model import runs
+from model.blocks import Blocks, BlocksError
+from model.harness import HarnessError
+from strobe import spice
+from strobe.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", type=Path, help="a saved block record in place of the block runs")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "lms")
+    args = parser.parse_args(argv)
+    wall = time.monotonic()
+
+    if args.blocks:
+        folder = args.folder
+        blocks = Blocks.load(args.blocks)
+        print(f"note: blocks from {args.blocks}, not from block runs", file=sys.stderr)
+    else:
+        from strobe import blocks as block_runs
+
+        corner = spice.Corner()
+        folder = corner.folder / "lms"
+        blocks = block_runs.lms_measure(corner, folder / "blocks")
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks.save(folder / "blocks.json")
+    blocks_minutes = cpu_minutes()
+
+    figures, _ = runs.lms_rows(blocks, folder / "logic")
+    figures["blocks_cpu_min"] = blocks_minutes
+    figures["lms_cpu_min"] = cpu_minutes()
+    figures["lms_wall_min"] = (time.monotonic() - wall) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BlocksError, HarnessError, MeasurementError, ValueError, spice.SimulationError, OSError) as exc:
+        print(f"lms bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

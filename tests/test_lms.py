@@ -1,0 +1,124 @@
+"""The lms runs: every die from its own starts, and the worst over dies, words and starts."""
+from pathlib import Path
+
+import pytest
+
+from model import runs
+from model.blocks import Blocks, BlocksError
+from model.harness import K_INIT, K_ONE
+
+RECORD = Path(__file__).resolve().parent / "cases" / "model_record.json"
+
+
+@pytest.fixture(scope="module")
+def seeded():
+    """The test record with three dies whose DTC gains differ by a few percent."""
+    record = Blocks.load(RECORD)
+    record.dtc.seeds = {seed: [delay * scale for delay in record.dtc.delay]
+                        for seed, scale in ((101, 1.0), (102, 1.04), (103, 0.95))}
+    record.pump.up_a = {seed: record.pump.unit_a * 16 for seed in (1, 2, 3)}
+    record.pump.dn_a = dict(record.pump.up_a)
+    record.pump.sense_s = {1: 1e-12, 2: -2e-12, 3: 0.0}
+    return record
+
+
+def k_written(lane):
+    writes = [action["write"][1] for action in lane["actions"] if "write" in action and action["write"][0] == K_INIT]
+    return writes[0] / K_ONE if writes else None
+
+
+def test_each_die_starts_30_percent_off_its_own_gain(seeded):
+    every = runs.dies(seeded, count=3)
+    for start, scale in (("high", 1.3), ("low", 0.7)):
+        job, keys = runs.lms_job(seeded, every, runs.RATE_B_RATIO, start)
+        name, cycles, lanes, _, _, arguments = job
+        assert cycles == runs.GAIN_CYCLES + runs.SPUR_RECORD
+        assert keys == [(die, runs.RATE_B_RATIO, start, "spur") for die in every]
+        for die, lane, (ratio, _, k) in zip(every, lanes, arguments):
+            own = runs.true_k(seeded, runs.RATE_B_RATIO, die[0])
+            assert k == pytest.approx(own)
+            assert k_written(lane) == pytest.approx(scale * own, abs=1 / K_ONE)
+            assert lane["plant"] == runs.die_plant(die)
+        gains = [k for _, _, k in arguments]
+        assert max(gains) / min(gains) > 1.08
+
+
+def test_preset_runs_write_no_k(seeded):
+    every = runs.dies(seeded, count=3)
+    job, _ = runs.lms_job(seeded, every, 16.3, "reset")
+    assert all(k_written(lane) is None for lane in job[2])
+    assert all(any("write" in action for action in lane["actions"]) for lane in job[2])
+
+
+class FakeRunner:
+    """Stands in for Runner: each side-by-side job gives each lane a result named after it."""
+
+    def __init__(self, blocks):
+        self.blocks = blocks
+        self.jobs = []
+
+    def many(self, jobs):
+        self.jobs += jobs
+        return {job[0]: [f"{job[0]}:{index}" for index, _ in enumerate(job[2])] for job in jobs}
+
+
+def test_lms_runs_cover_every_die_word_and_start(seeded, monkeypatch):
+    monkeypatch.setattr(runs, "DIES", 3)
+    runner = FakeRunner(seeded)
+    found = runs.lms_runs(runner)
+    every = runs.dies(seeded, count=3)
+    expected = {(die, ratio, "reset", "spur") for die in every for ratio in runs.SPUR_RATIOS}
+    expected |= {(die, ratio, start, "spur") for die in every for ratio in runs.GAIN_RATIOS
+                 for start in ("high", "low")}
+    assert set(found) == expected
+    assert len(runner.jobs) == len(runs.SPUR_RATIOS) + 2 * len(runs.GAIN_RATIOS)
+
+    # each result belongs to its own lane
+    die, ratio = every[2], runs.RATE_A_RATIO
+    assert found[(die, ratio, "low", "spur")] == f"dies_{ratio:.6f}_low:2"
+
+
+def test_lms_runs_need_the_dies():
+    with pytest.raises(BlocksError):
+        runs.lms_runs(FakeRunner(Blocks.load(RECORD)))
+
+
+def result(spur=-50.0, gain=0.1):
+    return {"gain_err_pct": gain, "spur_dbc": spur, "locked": True, "vctrl_low": 0.3, "vctrl_high": 0.31,
+            "trim_low": 12, "trim_high": 14}
+
+
+def every_run(**changes):
+    results = {}
+    for die in ((101, 1), (102, 2)):
+        for ratio in runs.SPUR_RATIOS:
+            results[(die, ratio, "reset", "spur")] = result()
+        for ratio in runs.GAIN_RATIOS:
+            for start in ("high", "low"):
+                results[(die, ratio, start, "spur")] = result()
+    results.update(changes)
+    return results
+
+
+def test_worst_is_found_over_every_run_in_both_orders():
+    # the worst spur from a 30% start on one die, the worst gain error on the other
+    results = every_run(**{})
+    results[((102, 2), runs.RATE_A_RATIO, "high", "spur")] = result(spur=-37.0)
+    results[((101, 1), runs.RATE_B_RATIO, "low", "spur")] = result(gain=-1.4)
+    results[((101, 1), 16.3, "reset", "spur")] = result(spur=-40.0, gain=3.0)
+    for order in (list(results.items()), list(reversed(list(results.items())))):
+        figures, notes, worst = runs.spur_figures(dict(order))
+        assert notes == []
+        assert figures["frac_spur_dbc"] == -37.0
+        assert worst["frac_spur"] == ((102, 2), runs.RATE_A_RATIO, "high", "spur")
+        # a preset start counts for K's error at its word, not for the gain row
+        assert figures["gain_err_pct"] == pytest.approx(1.4)
+        assert worst["gain_err"] == ((101, 1), runs.RATE_B_RATIO, "low", "spur")
+        assert figures[f"k_err_pct_{runs.tag_of(16.3)}"] == pytest.approx(3.0)
+
+
+def test_a_run_without_its_spur_fails():
+    results = every_run()
+    results[((101, 1), runs.RATE_A_RATIO, "high", "spur")] = result(spur=None)
+    with pytest.raises(ValueError, match="missing"):
+        runs.spur_figures(results)
