@@ -8,8 +8,7 @@ from pathlib import Path
 from model import runs
 from model.blocks import Blocks, BlocksError
 from model.harness import HarnessError
-from strobe import spice
-from strobe.measure import MeasurementError
+from strobe import bench, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,17 +19,11 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--blocks", type=Path, help="a saved block record in place of the block runs")
-    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "lms")
-    args = parser.parse_args(argv)
+def run(figures, saved=None, folder=None):
     wall = time.monotonic()
-
-    if args.blocks:
-        folder = args.folder
-        blocks = Blocks.load(args.blocks)
-        print(f"note: blocks from {args.blocks}, not from block runs", file=sys.stderr)
+    if saved:
+        blocks = Blocks.load(saved)
+        print(f"note: blocks from {saved}, not from block runs", file=sys.stderr)
     else:
         from strobe import blocks as block_runs
 
@@ -41,17 +34,16 @@ def main(argv=None):
     blocks.save(folder / "blocks.json")
     blocks_minutes = cpu_minutes()
 
-    figures, _ = runs.lms_rows(blocks, folder / "logic")
+    found, _ = runs.lms_rows(blocks, folder / "logic")
+    figures.update(found)
     figures["blocks_cpu_min"] = blocks_minutes
     figures["lms_cpu_min"] = cpu_minutes()
     figures["lms_wall_min"] = (time.monotonic() - wall) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BlocksError, HarnessError, MeasurementError, ValueError, spice.SimulationError, OSError) as exc:
-        print(f"lms bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", type=Path, help="a saved block record in place of the block runs")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "lms")
+    args = parser.parse_args()
+    bench.main("lms", lambda figures: run(figures, args.blocks, args.folder), errors=(BlocksError, HarnessError))

@@ -233,19 +233,15 @@ Model
 -----
 
 The model bench (``benches/model.py``, ``signoff sim signoff/vista_strobe.toml model --corner
-C``) measures every block at the corner (``strobe/blocks.py``: ring curves of all 32 bands,
-DTC codes, pump currents for 20 seeds, sense offset, the PFD's reset overlap and wide
-threshold, the pump's compliance, filter and divider delay, and with ``make mismatch`` ten DTC
-seeds and the sense offset of ten pump seeds) and the device noise (``strobe/noise.py``), then
-runs the model.
+C``) measures every block at the corner on the nominal cells (``strobe/blocks.py``: ring curves
+of all 32 bands, DTC codes, pump currents, sense offset, the PFD's reset overlap and wide
+threshold, the pump's compliance, filter and divider delay) and the device noise
+(``strobe/noise.py``), then runs the model.
 The bandwidth and margin come from the loop gain with icp from the RTL's count law on integer
-counts, at N = 12.8 and 19.2. The rows that need the logic (lock, gain error, spur, rate switch)
-run vista_logic in Icarus under cocotb, closed around the sampled plant. In CI they run the
-nominal cells, and ``make mismatch`` runs ten mismatch dies (a DTC seed, and a pump seed with its
-sense offset) through the spur and gain figures and keeps the worst (``doc/model.rst``, whose
-table gives the dies' figures at every corner). Every spur word starts from the logic's own K
-preset and from ±30%, and records after the 20,000-cycle LMS budget. Every figure below is a model figure on schematic block
-runs, and the jitter is an estimate.
+counts, at N = 12.8 and 19.2. Lock from reset and the rate switch run vista_logic in Icarus
+under cocotb, closed around the sampled plant. The fractional-spur and gain-error rows belong to
+the lms bench (next section). Every figure below is a model figure on schematic block runs, and
+the jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -281,21 +277,6 @@ runs, and the jitter is an estimate.
      - 4.5
      - 7.4
      - ≤ 5
-   * - frac_spur_dbc, worst word and start after the LMS budget (tt: worst of ten dies)
-     - -40.3
-     - -36.3
-     - -49.5
-     - ≤ -32
-   * - gain_err_pct, worst of +30% and -30% starts (tt: worst of ten dies)
-     - 0.46
-     - 0.08
-     - 0.03
-     - ≤ 2
-   * - K's error at the end of the budget, worst word and start
-     - 0.46
-     - 0.53
-     - 0.07
-     -
    * - bl_err_pct, noise bandwidth against the closed form
      - 4.4
      - 1.9
@@ -316,11 +297,6 @@ runs, and the jitter is an estimate.
      - 0.42
      - 0.25
      - ≤ 2
-   * - vctrl over every spur record
-     - 0.331 to 0.398 V
-     - 0.258 to 0.432 V
-     - 0.350 to 0.380 V
-     - 0.15 to 0.50
    * - PFD reset overlap and wide threshold (block runs)
      - 86.4, 144.7 ps
      - 122.1, 214.6 ps
@@ -344,14 +320,70 @@ give. The lock and
 relock times are those of the release before, since the Kvco counts are 128 cycles and the loop
 closes on a K preset from the band (``doc/loop_logic.rst``); the lock flag itself rises 8.6 to
 9.5 µs after reset at every corner (logic bench). Every row but random jitter is met at every
-corner. The spur and gain rows now start LMS where the logic starts it and from ±30%, and the
-spur is taken after the 20,000-cycle budget. At ss this costs 9 dB at N = 16.3: LMS settles K
-0.53% above the DTC's line from every start, and the spur there is -36.3 dBc against -45.3 dBc
-from the fitted gain in the release before. The row keeps 4.3 dB. The dies run outside CI
-(signoff/pending, model_mismatch).
+corner.
 Band search settles a close pair with one 256-cycle count, which adds about 0.46 us to the lock
 time (``doc/failures/logic-band-count-resolution.rst``) and picks band 6 at N = 19.2 at tt.
 Random jitter is missed at tt and ff (estimate, see Phase noise).
+
+Calibration over the mismatch dies
+----------------------------------
+
+The lms bench (``benches/lms.py``, ``signoff sim signoff/vista_strobe.toml lms --corner C``)
+holds the fractional-spur and gain-error rows. It measures its own blocks with the mismatch
+seeds (``strobe.blocks.lms_measure``): ten DTC seeds over the codes the dies can reach, and the
+UP and DN currents, sense offset and PFD reset overlap of ten pump seeds, beside the nominal
+ring, filter, divider and PFD timing. Die i is DTC seed 101 + i with pump seed 1 + i. The ten
+dies then run side by side in one Icarus simulation (``model/dies.sv``), each closed around its
+own plant and with its own register port. Every die runs from the logic's own K preset at the
+eight spur words, and from 30% above and 30% below its own gain at N = 12.8 and 19.2, each
+through the 20,000-cycle LMS budget and then a record of 16,384 div edges. The spur row is the
+highest spur of all 120 runs, and the gain row the largest error of K at the end of the budget
+over the 40 runs from ±30%. The pump's trim and the sense offset act in every run, so the spur
+and gain figures are after trim. Every figure is the model's on schematic block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - frac_spur_dbc, worst of 120 runs (limit ≤ -32)
+     - -39.7 (die 6, N = 15.996, preset)
+     - -36.9 (die 2, N = 16.3, preset)
+     - -41.8 (die 0, N = 15.996, preset)
+   * - gain_err_pct, worst of 40 runs (limit ≤ 2)
+     - 0.46 (die 9, N = 19.2, -30%)
+     - 0.64 (die 8, N = 19.2, -30%)
+     - 0.35 (die 8, N = 19.2, +30%)
+   * - K's error at the end of the budget, worst word, die and start
+     - 0.46
+     - 0.65
+     - 0.35
+   * - trim over every record
+     - 7 to 25
+     - 8 to 22
+     - 7 to 27
+   * - PFD reset overlap of the ten pump seeds
+     - 82.9 to 89.1 ps
+     - 117.4 to 126.3 ps
+     - 60.5 to 64.6 ps
+   * - sense offset of the ten pump seeds
+     - -8.0 to -6.0 ps
+     - -11.0 to -8.5 ps
+     - -6.0 to -5.0 ps
+
+The tt column comes from ``signoff sim signoff/vista_strobe.toml lms --corner tt`` on this
+release, the ss column from ``python3 -m benches.lms --blocks`` on the record that
+``lms_measure`` wrote at ss from the same tree, and the ff column from ``signoff sim ... lms
+--corner ff``. At tt the bench took 28.8 CPU-minutes (16.9 in its block runs and 11.9 in the
+dies' logic runs, 436,608 cycles of ten dies) and 7.5 minutes of wall time, and at ff 32.6
+CPU-minutes (20.3 and 12.4) and 8.0 minutes, against the 12 CPU-minutes it aims at. The DTC
+seeds (about 500 CPU-seconds), the sense runs (280) and the ring (200) take most of the block
+runs. The worst spur comes from a preset start at every corner, where LMS on
+the bowed DTC creeps and then steps (a figure of its own is still to come), and the ±30% starts
+settle within the budget on every die.
 
 Phase noise (estimate)
 ----------------------

@@ -11,7 +11,9 @@ V8 and V10), and the benches' V rows are still to come. The table keeps each fau
 severity, the fix and the run or test that covers it. For the logic's V rows, "before" is the
 logic bench's new case run on the RTL of ffe20aa (the logic as reviewed, with the code
 registered for timing) and "after" the same case on this RTL, both ``python3 -m benches.logic``.
-For the model's, "before" is the plant or protocol of 444fe8c and "after" this one. The model
+For the model's, "before" is the plant or protocol of 444fe8c and "after" this one. A review
+of the logic and model repairs (at d239c02) added W1 to W7, and a review of the plan for the CI
+budget and the LMS added X1 to X5; W2, W7, X2 and X3, which the lms bench answers, are below. The model
 runs named there are ``python3 -m benches.model --blocks`` on block records that
 ``strobe/blocks.py`` measure() wrote at tt, ss and ff from this tree (the sign-off run's own
 figures are in the datasheet).
@@ -364,3 +366,40 @@ figures are in the datasheet).
        a loss in the cycle of the clear leaves it set, CTRL written as today leaves relock on).
        Logic bench ``loss_in_track``: CTRL written before the step, mu after the loss, the rerun
        happens and lock_lost reads 1.
+   * - W2
+     - The die that got the ±30% starts was picked by its spur from the preset, a figure set by
+       whether a K jump falls in the record, so the ranking followed transients and not mismatch.
+     - medium
+     - No ranking: every die runs from the preset at every spur word and from 30% above and
+       below its own gain at both rate words, and each row is the worst over all 120 runs.
+     - ``tests/test_lms.py`` (every die, word and start is a run; the worst in both orders). lms
+       bench, ``signoff sim ... lms --corner tt``: the worst spur came from die 6 at N = 15.996
+       from the preset (-39.7 dBc) and the worst gain error from die 9 at 19.2 from -30%
+       (0.46%). At ss (``python3 -m benches.lms --blocks`` on the ss record): die 2 at 16.3 from
+       the preset (-36.9 dBc), die 8 at 19.2 from -30% (0.64%).
+   * - W7
+     - CI ran the model on the nominal cells, so the spur and gain rows carried neither the DTC's
+       nor the sense flip-flop's mismatch; ten dies as ten runs cost about 46 CPU-minutes a corner.
+     - high
+     - The rows read the lms bench, which measures its blocks with the seeds (ten DTC seeds over
+       the codes the dies reach, and the currents, sense offset and PFD overlap of ten pump seeds)
+       and runs the ten dies side by side on ``model/dies.sv``, one simulator step for the next
+       event of every die.
+     - ``tests/test_dies.py``: three dies alone match the ten-die run cycle for cycle over 5,000
+       cycles (K, trim, code, locked, div edges, phase error). lms bench at tt: the dies' logic
+       runs took 11.9 CPU-minutes for 436,608 cycles of ten dies, about 1.6 ms a cycle.
+   * - X2
+     - With the dies inside the model bench, the fault that moves the phase margin reruns them at
+       three corners.
+     - high
+     - The spur and gain rows are the lms bench's, so the model bench runs the nominal cells only
+       (lock and the rate switch) and the filter fault reruns that lean bench.
+     - The filter fault's CPU in the CI time table of the datasheet.
+   * - X3
+     - A shared register bus writes one k_init to every die, so a 30% start is 30% off the
+       nominal gain, not the die's own (at ff the seeds' gains run from 3,709.7 to 3,879.6).
+     - medium
+     - Each die has its own register port and writes 1.3 or 0.7 times its own gain, from its own
+       DTC seed's curve.
+     - ``tests/test_lms.py`` (each lane writes 1.3 or 0.7 times its die's own K, on a record whose
+       dies differ by 9%). ``tests/test_dies.py`` runs ten dies with different writes.
