@@ -38,6 +38,10 @@ INNER = {"state": ("state",), "lock_lost": ("registers", "lock_lost"), "hold": (
 # What a die of a script with dies may hold
 DIE_KEYS = ("actions", "plant", "blocks")
 
+# Fields of a log row, in the order a row is kept
+ROW = ("time", "freq", "vctrl", "code", "k", "trim", "band", "icp", "locked", "cal_fail",
+       "band_fail", "status", *INNER)
+
 
 class HarnessError(RuntimeError):
     pass
@@ -67,34 +71,38 @@ SHARED = -1
 class Bus:
     """One port of every die, die d in bits [d*width, (d+1)*width) of the handle.
 
-    Writes collect in a word that is driven once a step, and a read is taken once a step.
+    Writes collect in a word that is driven once a step, and only if it changed, and a read
+    is taken once a step and split into the value of every die.
     """
 
     def __init__(self, handle, count):
         self.handle = handle
         self.width = len(handle) // count
         self.mask = (1 << self.width) - 1
+        self.shifts = [die * self.width for die in range(count)]
         self.word = 0
-        self.dirty = True
+        self.driven = None
         self.cached = None
 
-    def __getitem__(self, die):
+    def values(self):
         if self.cached is None:
-            self.cached = int(self.handle.value)
-        return self.cached >> die * self.width & self.mask
+            word, mask = int(self.handle.value), self.mask
+            self.cached = [word >> shift & mask for shift in self.shifts]
+        return self.cached
+
+    def __getitem__(self, die):
+        return self.values()[die]
 
     def __setitem__(self, die, value):
         if not 0 <= value <= self.mask:
             raise HarnessError(f"{value} does not fit a port of {self.width} bits")
-        shift = die * self.width
+        shift = self.shifts[die]
         self.word = self.word & ~(self.mask << shift) | value << shift
-        self.dirty = True
 
     def flush(self):
-        if not self.dirty:
+        if self.word == self.driven:
             return False
-        self.handle.value = self.word
-        self.dirty = False
+        self.handle.value = self.driven = self.word
         return True
 
 
@@ -114,8 +122,7 @@ class Lane:
         self.operation = None
         self.read_addr = K_READ
         self.k = self.status = 0
-        self.rows = {name: [] for name in measure.FIELDS if name != "error"}
-        self.rows.update({name: [] for name in INNER})
+        self.rows = []
         self.edges = []
         self.reads = []
 
@@ -177,8 +184,9 @@ class Lane:
         plant.ref_start += shift if abs(shift) < self.tref / 4 else shift % self.tref
 
     def log(self):
-        rows = {name: np.asarray(values, dtype=float) for name, values in self.rows.items()}
-        count = rows["time"].size
+        table = np.asarray(self.rows, dtype=float).reshape(-1, len(ROW))
+        rows = {name: table[:, column].copy() for column, name in enumerate(ROW)}
+        count = len(self.rows)
         div = np.asarray([time for time, _ in self.edges], dtype=float)
         error = np.full(count, np.nan)
         paired = phase_errors(self.plant.refd_times[:count], div, self.tref)
@@ -215,6 +223,7 @@ class Loop:
         self.cycle = 0
         self.ref_time = 0.0
         self.ref_tick = 0
+        self.step = Timer(1, unit="ps")
 
         first = lanes[0].plant
         self.tref = first.tref
@@ -277,46 +286,37 @@ class Loop:
         plant.trim = self.trim[die]
         lane.moduli.append(self.p[die])
 
-    def _read_reference_side(self, lane):
-        die, plant = lane.index, lane.plant
+    def _reference_side(self):
+        """Hand each plant the reference domain's settings and log each die's row."""
+        band, icp, pre, wide_clear = (self.band.values(), self.icp.values(), self.pre.values(),
+                                      self.wide_clear.values())
+        rdata, locked, cal_fail, band_fail = (self.reg_rdata.values(), self.locked.values(),
+                                              self.cal_fail.values(), self.band_fail.values())
+        inner = [bus.values() for bus in self.inner.values()]
+        for lane in self.lanes:
+            die, plant = lane.index, lane.plant
 
-        # The plant's own reference must meet the shared one
-        if not lane.refs or lane.refs.popleft() != self.ref_tick:
-            raise HarnessError(f"die {die}: the plant's reference edge {self.cycle} is off the "
-                               "shared reference")
+            # The plant's own reference must meet the shared one
+            if not lane.refs or lane.refs.popleft() != self.ref_tick:
+                raise HarnessError(f"die {die}: the plant's reference edge {self.cycle} is off the "
+                                   "shared reference")
 
-        plant.band = self.band[die]
-        plant.icp = self.icp[die]
-        plant.pre = self.pre[die]
-        if plant.pre and self.cycle > RESET_CYCLES:
-            lane.opened = True
-        elif lane.opened and lane.closed_at is None:
-            lane.closed_at = self.cycle + 1
-        if self.wide_clear[die]:
-            self.wide[die] = 0
+            plant.band, plant.icp, plant.pre = band[die], icp[die], pre[die]
+            if plant.pre and self.cycle > RESET_CYCLES:
+                lane.opened = True
+            elif lane.opened and lane.closed_at is None:
+                lane.closed_at = self.cycle + 1
+            if wide_clear[die]:
+                self.wide[die] = 0
 
-    def _log_row(self, lane):
-        die, plant, rows = lane.index, lane.plant, lane.rows
-        if lane.operation is None:
-            word = self.reg_rdata[die]
-            if lane.read_addr == K_READ:
-                lane.k = word & 0x3FFFFFFF
-            else:
-                lane.status = word
-        rows["time"].append(self.ref_time)
-        rows["freq"].append(plant.frequency())
-        rows["vctrl"].append(plant.vctrl)
-        rows["code"].append(plant.code)
-        rows["k"].append(lane.k / K_ONE)
-        rows["trim"].append(plant.trim)
-        rows["band"].append(plant.band)
-        rows["icp"].append(plant.icp)
-        rows["locked"].append(self.locked[die])
-        rows["cal_fail"].append(self.cal_fail[die])
-        rows["band_fail"].append(self.band_fail[die])
-        rows["status"].append(lane.status)
-        for name, bus in self.inner.items():
-            rows[name].append(bus[die])
+            if lane.operation is None:
+                if lane.read_addr == K_READ:
+                    lane.k = rdata[die] & 0x3FFFFFFF
+                else:
+                    lane.status = rdata[die]
+            lane.rows.append((self.ref_time, plant.frequency(), plant.vctrl, plant.code, lane.k / K_ONE,
+                              plant.trim, plant.band, plant.icp, locked[die], cal_fail[die],
+                              band_fail[die], lane.status, *[values[die] for values in inner]))
 
     def _registers(self, lane):
         """Finish last cycle's register operation, start the next, else alternate K and status."""
@@ -339,11 +339,11 @@ class Loop:
         self.reg_addr[die] = lane.read_addr
 
     async def _settle(self):
-        """Drive what the last group wrote and let the logic settle for a step. A group that
-        only read needs no step."""
+        """Drive what the last group changed and let the logic settle for a step. A group that
+        only read, or wrote what the ports already held, needs no step."""
         written = [bus.flush() for bus in self.inputs]
         if any(written):
-            await Timer(1, unit="ps")
+            await self.step
             for bus in self.outputs:
                 bus.cached = None
 
@@ -358,9 +358,7 @@ class Loop:
         elif kind == "ref_late":
             if self.cycle == RESET_CYCLES:
                 self.rst_n[0] = 1
-            for lane in self.lanes:
-                self._read_reference_side(lane)
-                self._log_row(lane)
+            self._reference_side()
             self.cycle += 1
             for lane in self.lanes:
                 lane.act(self.cycle)
@@ -526,6 +524,11 @@ def simulate(runner, folder, name, script):
         script = dict(script, dies=[dict(part, log=str(log)) for part, log in zip(script["dies"], logs)])
     (case / "script.json").write_text(json.dumps(script, indent=1))
     environment = {"VISTA_SCRIPT": str(case / "script.json")}
+
+    # Writes go straight to the simulator instead of waiting for a ReadWrite callback each
+    # step. A step never moves a clock together with an input that clock samples, and the
+    # logic has no delays, so the order within a step does not matter.
+    environment["COCOTB_TRUST_INERTIAL_WRITES"] = "1"
 
     # The runner hands this process's sys.path to the simulator as PYTHONPATH
     if str(ROOT) not in sys.path:

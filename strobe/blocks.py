@@ -126,18 +126,31 @@ def reach_codes(codes, delay, span=DTC_REACH):
     return [code for code in dtc_codes() if code in codes and (code <= top or code == dtc.FULL)]
 
 
-def dtc_delays(corner, folder, seed=None, codes=None):
-    """Rising codes and their delays. CODES picks part of the sweep, in the bench's order."""
-    codes = dtc_codes() if codes is None else list(codes)
-    name = "nominal" if seed is None else f"seed{seed}"
+def dtc_run(corner, folder, name, codes, seed, pace):
+    """Delays of CODES from the first of DTC_MAX_STEPS whose run goes through."""
     for step in DTC_MAX_STEPS:
         try:
             found, _, _ = dtc.simulate(corner, folder / f"{name}_{step * 1e12:g}ps", codes, seed,
-                                       max_step=step)
-            break
+                                       max_step=step, pace=pace)
+            return found
         except spice.SimulationError:
             if step == DTC_MAX_STEPS[-1]:
                 raise
+
+
+def dtc_delays(corner, folder, seed=None, codes=None, pace=None):
+    """Rising codes and their delays. CODES picks part of the sweep, in the bench's order.
+    PACE, the delays without mismatch by code, paces the cycles by dtc.paced_periods()."""
+    codes = dtc_codes() if codes is None else list(codes)
+    name = "nominal" if seed is None else f"seed{seed}"
+    if pace is None:
+        found = dtc_run(corner, folder, name, codes, seed, None)
+    else:
+        try:
+            found = dtc_run(corner, folder, f"{name}_paced", codes, seed, pace)
+        except MeasurementError:
+            # A seed too slow for its paced cycles runs again on full cycles
+            found = dtc_run(corner, folder, name, codes, seed, None)
     order = np.argsort(codes)
     return [int(codes[i]) for i in order], [float(found[i]) for i in order]
 
@@ -226,17 +239,20 @@ def timed(run, *args):
 
 
 def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, sense_seeds=SENSE_SEEDS,
-                   sense=True, overlap_seeds=(), dtc_reach=None, pfd_periods=(pfd.PERIOD,)):
+                   sense=True, overlap_seeds=(), dtc_reach=None, dtc_pace=False, pfd_periods=(pfd.PERIOD,)):
     """Blocks record of CORNER from its block runs in FOLDER, with the CPU seconds and the
     start and end of each part. SENSE_SEEDS and OVERLAP_SEEDS must be pump seeds; without
     SENSE no sense run is made and the record keeps its defaults.
 
     With DTC_REACH the DTC seeds run only the codes of reach_codes() on the nominal curve,
-    so they wait for it, and the record holds those codes alone. The PFD timing deck runs
-    at the first of PFD_PERIODS that goes through.
+    so they wait for it, and the record holds those codes alone. DTC_PACE, which needs
+    DTC_REACH, also paces the seeds' cycles by that curve. The PFD timing deck runs at the
+    first of PFD_PERIODS that goes through.
 
     The ring's band table runs in a Worker of its own beside WORKERS for the other runs.
     """
+    if dtc_pace and not dtc_reach:
+        raise ValueError("paced DTC seeds need the reach of the nominal curve")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlists = pump_netlists(corner, folder / "pump", pump_seeds)
@@ -264,7 +280,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
         if dtc_reach:
             codes, delay = runs[("dtc", None)][0]
             reach = reach_codes(codes, delay, dtc_reach)
-            runs |= run_all({key: (timed, *call, reach) for key, call in dtc_calls.items()}, WORKERS)
+            pace = dict(zip(codes, delay)) if dtc_pace else None
+            runs |= run_all({key: (timed, *call, reach, pace) for key, call in dtc_calls.items()}, WORKERS)
         runs[("ring", None)] = worker.result()
     finally:
         worker.stop()
@@ -317,11 +334,12 @@ def lms_measure(corner, folder):
     """The block runs that the lms bench reads, for its ten mismatch dies.
 
     Die i takes DTC seed 101 + i and pump seed 1 + i, whose cells give the pump currents,
-    the sense offset and the PFD overlap. The DTC seeds run only the codes the dies reach.
+    the sense offset and the PFD overlap. The DTC seeds run only the codes the dies reach,
+    in cycles paced by the nominal curve.
     """
     dies = len(DTC_SEEDS)
     return logged(*measure_blocks(corner, folder, pump_seeds=PUMP_SEEDS[:dies], sense_seeds=PUMP_SEEDS[:dies],
-                                  overlap_seeds=PUMP_SEEDS[:dies], dtc_reach=DTC_REACH,
+                                  overlap_seeds=PUMP_SEEDS[:dies], dtc_reach=DTC_REACH, dtc_pace=True,
                                   pfd_periods=LMS_PFD_PERIODS))
 
 

@@ -1,4 +1,5 @@
 """Delay of the DTC against its code, and the figures taken from it."""
+import math
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,16 @@ SPAN_CODES = (48, 96, 160, 192, 224, 288, 320, 352, 384, 416, 448, 480, 544, 576
 SEEDS = (101, 102, 103)
 MAX_STEP = 1e-12
 
+# Paced cycles of the lms bench's seeds. A cycle holds its code's delay with 10% on top
+# for the seeds' spread, then 4.5 delays of code 0 for the cell to recover, then CODE_LEAD.
+# With 0.1 ns in place of the recovery the ss delays read up to 0.96 ps short, because the
+# cell had not recovered from the cycle before, and 0.6 ns still left 0.04 ps. On the reach
+# codes of the nominal cell and of seed 101 at tt, ss and ff the paced deck reads every
+# delay within 0.02 ps of full cycles, in 46% to 62% of the time points.
+PACE_STEP = 0.25e-9
+PACE_SPREAD = 0.1
+PACE_RECOVERY = 4.5
+
 
 def code_sequence(codes):
     """The code of every simulated cycle, warm-up cycles first."""
@@ -48,22 +59,81 @@ def code_sequence(codes):
     return [codes[0]] * WARMUP + codes
 
 
-def _pwl(levels, vdd):
-    """PWL text for one code bit, moving CODE_LEAD before each edge of in."""
+def paced_periods(sequence, delay_of):
+    """Period of each cycle of SEQUENCE, from DELAY_OF, the delay of each code without
+    mismatch. A cycle lasts the delay of its code with PACE_SPREAD on top for the seeds,
+    PACE_RECOVERY times the delay of code 0 and CODE_LEAD, rounded up to PACE_STEP, and at
+    most PERIOD. A code whose delay leaves no time before the code moves in a full cycle
+    raises ValueError.
+    """
+    if not 0 < delay_of.get(0, 0) < PERIOD:
+        raise ValueError("pacing needs the delay of code 0")
+    recovery = PACE_RECOVERY * delay_of[0]
+    periods = []
+    for code in sequence:
+        delay = delay_of.get(code)
+        if delay is None or not math.isfinite(delay) or delay <= 0:
+            raise ValueError(f"code {code} has no delay to pace its cycle")
+        if delay + CODE_LEAD >= PERIOD:
+            raise ValueError(f"code {code} delays {delay * 1e9:.3g} ns, which ends after its code moves")
+        need = delay * (1 + PACE_SPREAD) + recovery + CODE_LEAD
+        periods.append(min(math.ceil(round(need / PACE_STEP, 6)) * PACE_STEP, PERIOD))
+    return periods
+
+
+def edge_times(count, periods=None):
+    """Rising edge of in in each of COUNT cycles, every PERIOD or after each of PERIODS."""
+    if periods is None:
+        return [FIRST_EDGE + cycle * PERIOD for cycle in range(count)]
+    if len(periods) != count:
+        raise ValueError(f"{len(periods)} periods for {count} cycles")
+    return list(FIRST_EDGE + np.concatenate(([0.0], np.cumsum(periods[:-1]))))
+
+
+def _text(points):
+    return " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
+
+
+def _pwl(levels, vdd, edges):
+    """PWL text for one code bit, moving CODE_LEAD before each of EDGES."""
     points = [(0.0, levels[0] * vdd)]
     for cycle in range(1, len(levels)):
         if levels[cycle] == levels[cycle - 1]:
             continue
-        move = FIRST_EDGE + cycle * PERIOD - CODE_LEAD
+        move = edges[cycle] - CODE_LEAD
         points.append((move, levels[cycle - 1] * vdd))
         points.append((move + EDGE, levels[cycle] * vdd))
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return _text(points)
 
 
-def deck(corner, netlist, sequence, wave="dtc_wave.txt", max_step=MAX_STEP):
-    """ngspice deck that runs the DTC through SEQUENCE, one code per cycle of in."""
+def _reference(vdd, edges, periods):
+    """Reference source of paced cycles, high half of PERIOD where the cycle allows and
+    otherwise until its code moves, in the same shape as the PULSE of full cycles."""
+    points = [(0.0, vdd)]
+    for edge, period in zip(edges, periods):
+        start = edge - 30e-12
+        high = min(PERIOD / 2, period - CODE_LEAD)
+
+        # The flat corner restarts the time step 30 ps before the ramp, so the steps over
+        # the ramp do not hang on the cycle before. Without it code 512 of seed 101 at ff
+        # read 0.095 ps later than on full cycles, after a step cut just before the ramp.
+        points.append((start - 30e-12, vdd))
+        points += [(start, vdd), (start + EDGE, 0.0), (start + high, 0.0), (start + high + EDGE, vdd)]
+    return f"PWL({_text(points)})"
+
+
+def deck(corner, netlist, sequence, wave="dtc_wave.txt", max_step=MAX_STEP, periods=None):
+    """ngspice deck that runs the DTC through SEQUENCE, one code per cycle of in, each
+    cycle PERIOD long or as long as PERIODS gives."""
     vdd = corner.vdd
-    stop = FIRST_EDGE + len(sequence) * PERIOD
+    edges = edge_times(len(sequence), periods)
+    if periods is None:
+        stop = FIRST_EDGE + len(sequence) * PERIOD
+        reference = (f"PULSE({vdd} 0 {FIRST_EDGE - 30e-12:.6g} {EDGE} {EDGE} "
+                     f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})")
+    else:
+        stop = edges[-1] + periods[-1]
+        reference = _reference(vdd, edges, periods)
     lines = [
         "* dtc delay against code",
         f".include {corner.header}",
@@ -77,8 +147,7 @@ def deck(corner, netlist, sequence, wave="dtc_wave.txt", max_step=MAX_STEP):
         f"Vbench vbench 0 PWL(0 0 {SUPPLY_RAMP} {vdd})",
         "",
         "* reference through a kit inverter, so in has a real edge",
-        f"Vref ref_src 0 PULSE({vdd} 0 {FIRST_EDGE - 30e-12:.6g} {EDGE} {EDGE} "
-        f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+        f"Vref ref_src 0 {reference}",
         f"Rref ref_src ref_gate {SOURCE_OHMS}",
         "Nrefp in ref_gate vbench vbench pmos_rvt l=20n nfin=4",
         "Nrefn in ref_gate 0 0 nmos_rvt l=20n nfin=4",
@@ -87,7 +156,7 @@ def deck(corner, netlist, sequence, wave="dtc_wave.txt", max_step=MAX_STEP):
     ]
     for bit in range(BITS):
         levels = [(code >> bit) & 1 for code in sequence]
-        lines.append(f"Vcode{bit} code_src{bit} 0 PWL({_pwl(levels, vdd)})")
+        lines.append(f"Vcode{bit} code_src{bit} 0 PWL({_pwl(levels, vdd, edges)})")
         lines.append(f"Rcode{bit} code_src{bit} code{bit} {SOURCE_OHMS}")
     ports = " ".join(f"code{bit}" for bit in range(BITS))
     lines += [
@@ -104,12 +173,15 @@ def deck(corner, netlist, sequence, wave="dtc_wave.txt", max_step=MAX_STEP):
     return "\n".join(lines) + "\n"
 
 
-def edge_delays(time, vin, vout, vdd, cycles):
+def edge_delays(time, vin, vout, vdd, cycles, periods=None):
     """Delay from each rising edge of in to the next rising edge of out, at vdd/2.
 
     CYCLES counts the edges of in that must be found. The out edge must come before the
-    code moves for the next cycle; a missing or late edge raises MeasurementError.
+    code moves for the next cycle, PERIOD or the cycle's own of PERIODS after its edge;
+    a missing or late edge raises MeasurementError.
     """
+    if periods is not None and len(periods) != cycles:
+        raise ValueError(f"{len(periods)} periods for {cycles} cycles")
     level = vdd / 2
     starts = measure.crossings(time, vin, level, "rise")
     stops = measure.crossings(time, vout, level, "rise")
@@ -118,7 +190,7 @@ def edge_delays(time, vin, vout, vdd, cycles):
                                        f"expected {cycles}")
     delays = []
     for index, start in enumerate(starts[:cycles]):
-        deadline = start + PERIOD - CODE_LEAD
+        deadline = start + (PERIOD if periods is None else periods[index]) - CODE_LEAD
         after = stops[(stops > start) & (stops < deadline)]
         if after.size != 1:
             raise measure.MeasurementError(f"cycle {index}: {after.size} rising edges of out "
@@ -127,8 +199,9 @@ def edge_delays(time, vin, vout, vdd, cycles):
     return np.array(delays), starts[:cycles]
 
 
-def simulate(corner, folder, codes, seed=None, name="dtc", max_step=MAX_STEP):
-    """Run CODES through the cell and return the delays, edge times and waveform."""
+def simulate(corner, folder, codes, seed=None, name="dtc", max_step=MAX_STEP, pace=None):
+    """Run CODES through the cell and return the delays, edge times and waveform. With
+    PACE, the delay of each code without mismatch, each cycle lasts paced_periods()."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = corner.netlist
@@ -137,11 +210,12 @@ def simulate(corner, folder, codes, seed=None, name="dtc", max_step=MAX_STEP):
         netlist = folder / f"{name}_cell.spice"
         netlist.write_text(text)
     sequence = code_sequence(codes)
+    periods = None if pace is None else paced_periods(sequence, pace)
     wave = f"{name}_wave.txt"
-    spice.run(deck(corner, netlist, sequence, wave, max_step), folder, name)
+    spice.run(deck(corner, netlist, sequence, wave, max_step, periods), folder, name)
     data = spice.read_wrdata(folder / wave, ["in", "out", "idd"])
     delays, starts = edge_delays(data["time"], data["in"], data["out"], corner.vdd,
-                                 len(sequence))
+                                 len(sequence), periods)
     return delays[WARMUP:], starts[WARMUP:], data
 
 

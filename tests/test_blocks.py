@@ -355,8 +355,10 @@ def fake_runs(monkeypatch, tmp_path, record):
     corner.netlist.write_text(CELLS)
     asked = []
 
-    def dtc_delays(corner, folder, seed=None, codes=None):
+    def dtc_delays(corner, folder, seed=None, codes=None, pace=None):
         asked.append(("dtc", seed, codes and tuple(codes)))
+        if pace is not None:
+            asked.append(("pace", seed, pace))
         delay = dict(zip(record.dtc.codes, record.dtc.seeds.get(seed, record.dtc.delay)))
         return sorted(codes or delay), [delay[code] for code in sorted(codes or delay)]
 
@@ -445,6 +447,8 @@ def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_
     assert found.dtc.seeds == {seed: [delay[i] for i in kept] for seed, delay in record.dtc.seeds.items()}
     dtc_runs = {seed: codes for part, seed, codes in asked if part == "dtc"}
     assert dtc_runs == {None: None} | {seed: tuple(reach) for seed in blocks.DTC_SEEDS}
+    paces = {seed: pace for part, seed, pace in asked if part == "pace"}
+    assert paces == {seed: dict(zip(record.dtc.codes, record.dtc.delay)) for seed in blocks.DTC_SEEDS}
     assert sorted(found.pump.up_a) == sorted(found.pump.sense_s) == list(range(1, 11))
     assert found.pfd.overlap_seeds == {seed: pytest.approx(80e-12 + seed * 1e-12) for seed in range(1, 11)}
     assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
@@ -452,6 +456,70 @@ def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_
     overlaps = {folder: netlist for part, folder, netlist in asked if part == "overlap"}
     assert overlaps == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
     assert found.pump.sense_offset_s == -7e-12 and found.pump.compliance_v == [0.034, 0.658]
+
+
+def test_paced_dtc_needs_the_reach(monkeypatch, tmp_path):
+    corner, _ = fake_runs(monkeypatch, tmp_path, Blocks.load(CASE))
+    with pytest.raises(ValueError, match="reach"):
+        blocks.measure_blocks(corner, tmp_path, dtc_pace=True)
+
+
+def fake_simulate(monkeypatch, slow=None):
+    """dtc.simulate that gives each code 1 ps per unit as its delay, and fails every paced
+    run with SLOW, the (folder, max step, pace) of each run asked for."""
+    runs = []
+
+    def simulate(corner, folder, codes, seed=None, name="dtc", max_step=dtc.MAX_STEP, pace=None):
+        runs.append((folder.name, max_step, pace))
+        if pace is not None and slow is not None:
+            raise slow
+        return np.array(codes) * 1e-12, None, None
+
+    monkeypatch.setattr(dtc, "simulate", simulate)
+    return runs
+
+
+def test_paced_dtc_run_gives_the_delays_of_its_codes(monkeypatch, tmp_path):
+    runs = fake_simulate(monkeypatch)
+    pace = {0: 1e-10, 4: 2e-10, 2: 3e-10}
+    assert blocks.dtc_delays(Corner(), tmp_path, 101, [0, 4, 2], pace) == ([0, 2, 4], [0.0, 2e-12, 4e-12])
+    assert runs == [("seed101_paced_3ps", 3e-12, pace)]
+
+
+def test_seed_too_slow_for_its_paced_cycles_runs_again_on_full_cycles(monkeypatch, tmp_path):
+    runs = fake_simulate(monkeypatch, MeasurementError("cycle 4: 0 rising edges of out"))
+    found = blocks.dtc_delays(Corner(), tmp_path, 101, [0, 4, 2], {0: 1e-10, 4: 2e-10, 2: 3e-10})
+    assert found == ([0, 2, 4], [0.0, 2e-12, 4e-12])
+    assert [folder for folder, _, _ in runs] == ["seed101_paced_3ps", "seed101_3ps"]
+    assert runs[-1][2] is None
+
+
+def test_paced_dtc_run_refuses_a_curve_without_its_codes(monkeypatch, tmp_path):
+    def simulate(corner, folder, codes, seed=None, name="dtc", max_step=dtc.MAX_STEP, pace=None):
+        if pace is not None:
+            dtc.paced_periods(dtc.code_sequence(codes), pace)
+        return np.array(codes) * 1e-12, None, None
+
+    monkeypatch.setattr(dtc, "simulate", simulate)
+    with pytest.raises(ValueError, match="code 4"):
+        blocks.dtc_delays(Corner(), tmp_path, 101, [0, 4], {0: 1e-10})
+
+
+def test_unpaced_dtc_run_keeps_its_measurement_error(monkeypatch, tmp_path):
+    def late(*args, **kwargs):
+        raise MeasurementError("cycle 4: 0 rising edges of out")
+
+    monkeypatch.setattr(dtc, "simulate", late)
+    with pytest.raises(MeasurementError, match="cycle 4"):
+        blocks.dtc_delays(Corner(), tmp_path, 101, [0, 4, 2])
+
+
+def test_paced_dtc_run_goes_again_at_the_finer_step(monkeypatch, tmp_path):
+    runs = fake_simulate(monkeypatch, SimulationError("dtc: ngspice failed: Timestep too small"))
+    with pytest.raises(SimulationError, match="Timestep"):
+        blocks.dtc_delays(Corner(), tmp_path, 101, [0, 4], {0: 1e-10, 4: 2e-10})
+    assert [(folder, step) for folder, step, _ in runs] == [("seed101_paced_3ps", 3e-12),
+                                                            ("seed101_paced_2ps", 2e-12)]
 
 
 def test_pfd_timing_runs_again_at_the_next_period(monkeypatch, tmp_path):

@@ -183,3 +183,30 @@ def test_bus_packs_each_die_in_its_own_bits():
         bus[1] = 32
     with pytest.raises(HarnessError):
         bus[1] = -1
+
+
+def test_bus_drives_a_word_only_when_it_changed():
+    handle = Handle(10)
+    bus = harness.Bus(handle, 2)
+    assert bus.flush() and handle.value == 0
+
+    bus[1] = 0b10101
+    assert bus.flush() and handle.value == 0b10101_00000
+    bus[1] = 0b10101
+    bus[0] = 0
+    assert not bus.flush()
+    bus[0] = 0b00111
+    assert bus.flush() and handle.value == 0b10101_00111
+
+
+def test_bus_reads_the_handle_once_a_step():
+    handle = Handle(10)
+    bus = harness.Bus(handle, 2)
+    handle.value = 0b00010_00001
+    assert bus.values() == [1, 2]
+
+    # Until the loop clears the cache after a step, a read keeps the value of that step
+    handle.value = 0b00100_00011
+    assert (bus[0], bus[1]) == (1, 2)
+    bus.cached = None
+    assert (bus[0], bus[1]) == (3, 4)

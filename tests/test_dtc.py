@@ -199,3 +199,92 @@ def test_too_few_input_edges_fail():
     vout = pulses(time, [1.2e-9], 150e-12, vdd)
     with pytest.raises(MeasurementError, match="expected 2"):
         dtc.edge_delays(time, vin, vout, vdd, 2)
+
+
+# paced cycles
+
+PACED = {0: 150e-12, 544: 1.08e-9, 1023: 1.89e-9}
+
+
+def test_paced_periods_of_a_known_curve():
+    sequence = dtc.code_sequence([0, 1023, 544])
+    periods = dtc.paced_periods(sequence, PACED)
+    assert periods == pytest.approx([1.75e-9, 1.75e-9, 1.75e-9, 3.5e-9, 2.75e-9])
+
+
+def test_paced_period_on_a_step_is_not_rounded_up():
+    delay = (2.5e-9 - dtc.PACE_RECOVERY * 100e-12 - dtc.CODE_LEAD) / (1 + dtc.PACE_SPREAD)
+    assert dtc.paced_periods([7], {0: 100e-12, 7: delay}) == pytest.approx([2.5e-9])
+    assert dtc.paced_periods([7], {0: 100e-12, 7: delay + 1e-12}) == pytest.approx([2.75e-9])
+
+
+def test_slow_code_keeps_the_full_period():
+    assert dtc.paced_periods([1023, 0], {0: 213e-12, 1023: 2.99e-9}) == pytest.approx([dtc.PERIOD, 2e-9])
+
+
+@pytest.mark.parametrize("delay_of", [{0: 150e-12}, {0: 150e-12, 9: float("nan")},
+                                      {0: 150e-12, 9: -1e-12}, {0: 150e-12, 9: 3.4e-9}])
+def test_paced_periods_refuse_a_code_without_a_fitting_delay(delay_of):
+    with pytest.raises(ValueError, match="code 9"):
+        dtc.paced_periods([0, 9, 0], delay_of)
+
+
+@pytest.mark.parametrize("delay_of", [{9: 150e-12}, {0: 0.0, 9: 150e-12}, {0: float("nan"), 9: 150e-12}])
+def test_paced_periods_need_the_delay_of_code_0(delay_of):
+    with pytest.raises(ValueError, match="code 0"):
+        dtc.paced_periods([9], delay_of)
+
+
+def test_edge_times_follow_the_periods():
+    assert dtc.edge_times(3) == pytest.approx([1e-9, 5e-9, 9e-9])
+    assert dtc.edge_times(3, [1e-9, 2.5e-9, 4e-9]) == pytest.approx([1e-9, 2e-9, 4.5e-9])
+    with pytest.raises(ValueError):
+        dtc.edge_times(3, [1e-9, 2e-9])
+
+
+def source_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    values = [float(v) for v in line.split("PWL(")[1].rstrip(")").split()]
+    return values[0::2], values[1::2]
+
+
+def test_paced_deck_moves_the_code_before_each_edge():
+    class Corner:
+        vdd = 0.7
+        header = "header.spice"
+
+    sequence = dtc.code_sequence([0, 1023, 544])
+    periods = dtc.paced_periods(sequence, PACED)
+    text = dtc.deck(Corner, "cells.spice", sequence, periods=periods)
+    edges = [1e-9, 2.75e-9, 4.5e-9, 6.25e-9, 9.75e-9]
+    times, levels = source_points(text, "Vcode9")
+    assert times[1:] == pytest.approx([edges[3] - dtc.CODE_LEAD, edges[3] - dtc.CODE_LEAD + dtc.EDGE])
+    assert levels == pytest.approx([0, 0, 0.7])
+    times, levels = source_points(text, "Vcode4")
+    assert times[1:] == pytest.approx([e - dtc.CODE_LEAD + d for e in edges[3:] for d in (0, dtc.EDGE)])
+    assert levels == pytest.approx([0, 0, 0.7, 0.7, 0])
+    times, levels = source_points(text, "Vref")
+    falls = [t for t, a, b in zip(times[1:], levels, levels[1:]) if a > b]
+    rises = [t for t, a, b in zip(times[1:], levels, levels[1:]) if a < b]
+    assert falls == pytest.approx([e - 10e-12 for e in edges])
+    highs = [1.05e-9, 1.05e-9, 1.05e-9, 2e-9, 2e-9]
+    assert rises == pytest.approx([e - 10e-12 + h for e, h in zip(edges, highs)])
+    guards = [t for t, a, b, c in zip(times[1:], levels, levels[1:], levels[2:]) if a == b == c == 0.7]
+    assert guards == pytest.approx([e - 60e-12 for e in edges])
+    assert f"tran 1p {12.5e-9:.6g} " in text
+
+
+def test_paced_edge_delays_hold_each_cycle_to_its_own_deadline():
+    vdd = 0.7
+    time = np.arange(0, 8e-9, 1e-12)
+    periods = [1e-9, 3e-9, 2e-9]
+    starts = dtc.edge_times(3, periods)
+    wanted = [200e-12, 1.9e-9, 1.2e-9]
+    vin = pulses(time, starts, 0.25e-9, vdd)
+    vout = pulses(time, [s + d for s, d in zip(starts, wanted)], 50e-12, vdd)
+    found, _ = dtc.edge_delays(time, vin, vout, vdd, 3, periods)
+    assert found == pytest.approx(wanted, abs=0.05e-12)
+    with pytest.raises(MeasurementError, match="cycle 2"):
+        dtc.edge_delays(time, vin, vout, vdd, 3, [1e-9, 3e-9, 1.75e-9])
+    with pytest.raises(ValueError, match="periods"):
+        dtc.edge_delays(time, vin, vout, vdd, 3, periods[:2])

@@ -190,3 +190,14 @@ def test_smoke_a_few_hundred_cycles(blocks, tmp_path):
     # Band search has begun: div edges come from the ring at the ladder voltage
     assert log["edge_time"].size > 100
     assert np.all(np.isin(log["edge_modulus"], np.arange(11, 22)))
+
+
+def test_a_lane_logs_every_field_of_its_rows(blocks):
+    assert set(harness.ROW) == set(measure.FIELDS) - {"error"} | set(harness.INNER)
+    lane = harness.Lane(0, harness.Plant(blocks))
+    lane.rows += [tuple(float(10 * row + column) for column in range(len(harness.ROW))) for row in range(3)]
+    log = lane.log()
+    for column, name in enumerate(harness.ROW):
+        assert log[name].tolist() == [column, 10 + column, 20 + column], name
+    assert np.isnan(log["error"]).all() and log["edge_time"].size == 0
+    assert log["read_cycle"].size == 0
