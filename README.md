@@ -25,8 +25,10 @@ top level are SPICE in `spice/`. The logic is SystemVerilog in `rtl/` (`vista_lo
 sign-LMS, pump trim, band search, Kvco and icp calibration, lock detection, sequencer and
 registers), co-simulated in ngspice through d_cosim and Icarus. A sampled model of the loop in
 `model/` takes its block parameters from runs at each corner and is closed around the RTL under
-cocotb. The loop locks at every corner, and the rows still open are listed in Results and in
-`signoff/pending`.
+cocotb. The fractional-spur and gain-error rows come from the lms bench, which measures its
+blocks with the mismatch seeds and runs ten dies side by side in one simulation, each with its
+own register port and its own starts. The loop locks at every corner, and the rows still open
+are listed in Results and in `signoff/pending`.
 
 ## Results
 
