@@ -74,42 +74,6 @@ def test_dies_pair_the_seeds_in_order(blocks):
         runs.dies(record, count=3)
 
 
-def spur_result(spur=-50.0, gain=0.1, locked=True, vctrl=(0.30, 0.31), trim=(12, 14)):
-    return {"gain_err_pct": gain, "spur_dbc": spur, "locked": locked,
-            "vctrl_low": vctrl[0], "vctrl_high": vctrl[1], "trim_low": trim[0], "trim_high": trim[1]}
-
-
-def spur_runs(**change):
-    runs_by_key = {}
-    for die in ((101, 1), (102, 2)):
-        for ratio in runs.SPUR_RATIOS:
-            runs_by_key[(die, ratio, "reset", "spur")] = spur_result()
-        for ratio in runs.GAIN_RATIOS:
-            for start in ("high", "low"):
-                runs_by_key[(die, ratio, start, "spur")] = spur_result()
-    runs_by_key[((102, 2), runs.RATE_B_RATIO, "low", "spur")] = spur_result(-38.0, gain=-1.5)
-    runs_by_key[((101, 1), 16.3, "reset", "spur")] = spur_result(**change) if change else spur_result(-47.0, 0.9)
-    return runs_by_key
-
-
-def test_spur_figures_take_the_worst_run():
-    figures, notes, worst = runs.spur_figures(spur_runs())
-    assert notes == []
-    assert figures["frac_spur_dbc"] == -38.0
-    assert figures["gain_err_pct"] == pytest.approx(1.5)
-    assert worst["gain_err"] == ((102, 2), runs.RATE_B_RATIO, "low", "spur")
-    assert figures[f"k_err_pct_{runs.tag_of(16.3)}"] == pytest.approx(0.9)
-    assert figures[f"k_err_pct_{runs.tag_of(runs.RATE_B_RATIO)}"] == pytest.approx(1.5)
-
-
-@pytest.mark.parametrize("change", [{"locked": False}, {"vctrl": (0.14, 0.30)}, {"vctrl": (0.30, 0.52)},
-                                    {"trim": (0, 5)}, {"trim": (20, 31)}])
-def test_spur_figures_print_nothing_from_a_run_that_missed_its_criteria(change):
-    figures, notes, _ = runs.spur_figures(spur_runs(**change))
-    assert len(notes) == 1
-    assert "frac_spur_dbc" not in figures and "gain_err_pct" not in figures
-
-
 def test_reduce_spur_reads_the_budget_then_the_record():
     cycles = runs.GAIN_CYCLES + runs.SPUR_RECORD
     log = synthetic_log(0, 0, cycles)

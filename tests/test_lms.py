@@ -83,9 +83,9 @@ def test_lms_runs_need_the_dies():
         runs.lms_runs(FakeRunner(Blocks.load(RECORD)))
 
 
-def result(spur=-50.0, gain=0.1):
-    return {"gain_err_pct": gain, "spur_dbc": spur, "locked": True, "vctrl_low": 0.3, "vctrl_high": 0.31,
-            "trim_low": 12, "trim_high": 14}
+def result(spur=-50.0, gain=0.1, locked=True, vctrl=(0.30, 0.31), trim=(12, 14)):
+    return {"gain_err_pct": gain, "spur_dbc": spur, "locked": locked,
+            "vctrl_low": vctrl[0], "vctrl_high": vctrl[1], "trim_low": trim[0], "trim_high": trim[1]}
 
 
 def every_run(**changes):
@@ -98,6 +98,16 @@ def every_run(**changes):
                 results[(die, ratio, start, "spur")] = result()
     results.update(changes)
     return results
+
+
+@pytest.mark.parametrize("change", [{"locked": False}, {"vctrl": (0.14, 0.30)}, {"vctrl": (0.30, 0.52)},
+                                    {"trim": (0, 5)}, {"trim": (20, 31)}])
+def test_no_figure_from_a_run_that_missed_its_criteria(change):
+    results = every_run()
+    results[((101, 1), 16.3, "reset", "spur")] = result(-47.0, 0.9, **change)
+    figures, notes, _ = runs.spur_figures(results)
+    assert len(notes) == 1
+    assert "frac_spur_dbc" not in figures and "gain_err_pct" not in figures
 
 
 def test_worst_is_found_over_every_run_in_both_orders():
