@@ -263,12 +263,12 @@ def lms_job(blocks, every, ratio, start):
                       "plant": die_plant(die)})
         arguments.append((ratio, blocks.fref, k))
     job = (f"dies_{ratio:.6f}_{start}", GAIN_CYCLES + SPUR_RECORD, lanes, None, reduce_spur, arguments)
-    return job, [(die, ratio, start, "spur") for die in every]
+    return job, [(die, ratio, start) for die in every]
 
 
 def lms_runs(runner):
     """Every die from its preset at every spur word and from 30% above and below its own gain at
-    both rate words, each run through the spur record; results keyed (die, ratio, start, kind)."""
+    both rate words, each run through the spur record; results keyed (die, ratio, start)."""
     every = dies(runner.blocks, DIES)
     if every == [None]:
         raise BlocksError("the block record holds no mismatch seeds, and the lms runs need the dies")
@@ -279,11 +279,11 @@ def lms_runs(runner):
 
 
 def spur_figures(runs):
-    """Figures of the spur and gain runs, keyed (die, ratio, start, kind); no figure from a
+    """Figures of the spur and gain runs, keyed (die, ratio, start); no figure from a
     run that lost lock, left the control window or took trim to an end of its range."""
     figures, notes = {}, []
-    for (die, ratio, start, kind), result in runs.items():
-        tag = f"{die_name(die)}, N = {ratio:.6f}, K from {start}, {kind} run"
+    for (die, ratio, start), result in runs.items():
+        tag = f"{die_name(die)}, N = {ratio:.6f}, K from {start}"
         if not result["locked"]:
             notes.append(f"{tag}: locked fell during the record")
         if not (inside_window(result["vctrl_low"]) and inside_window(result["vctrl_high"])):
@@ -378,11 +378,11 @@ def lms_rows(blocks, folder):
     runner = Runner(blocks, folder, workers=lms_workers(), dies=DIES)
     results = lms_runs(runner)
     every = dies(blocks, DIES)
-    for (die, ratio, start, kind), result in sorted(results.items(), key=str):
+    for (die, ratio, start), result in sorted(results.items(), key=str):
         print(f"die {every.index(die)} ({die_name(die)}) N {ratio:.6f} from {start}: " + ", ".join(
             f"{name} {value}" for name, value in result.items()), file=sys.stderr)
     figures, notes, worst = spur_figures(results)
-    for row, (die, ratio, start, _) in worst.items():
+    for row, (die, ratio, start) in worst.items():
         figures.update({f"{row}_die": every.index(die), f"{row}_n": ratio, f"{row}_k_start_pct": START_PCT[start]})
         print(f"worst {row}: die {every.index(die)} ({die_name(die)}), N = {ratio:.6f}, K from {start}",
               file=sys.stderr)

@@ -33,7 +33,7 @@ def test_each_die_starts_30_percent_off_its_own_gain(seeded):
         job, keys = runs.lms_job(seeded, every, runs.RATE_B_RATIO, start)
         name, cycles, lanes, _, _, arguments = job
         assert cycles == runs.GAIN_CYCLES + runs.SPUR_RECORD
-        assert keys == [(die, runs.RATE_B_RATIO, start, "spur") for die in every]
+        assert keys == [(die, runs.RATE_B_RATIO, start) for die in every]
         for die, lane, (ratio, _, k) in zip(every, lanes, arguments):
             own = runs.true_k(seeded, runs.RATE_B_RATIO, die[0])
             assert k == pytest.approx(own)
@@ -67,15 +67,15 @@ def test_lms_runs_cover_every_die_word_and_start(seeded, monkeypatch):
     runner = FakeRunner(seeded)
     found = runs.lms_runs(runner)
     every = runs.dies(seeded, count=3)
-    expected = {(die, ratio, "reset", "spur") for die in every for ratio in runs.SPUR_RATIOS}
-    expected |= {(die, ratio, start, "spur") for die in every for ratio in runs.GAIN_RATIOS
+    expected = {(die, ratio, "reset") for die in every for ratio in runs.SPUR_RATIOS}
+    expected |= {(die, ratio, start) for die in every for ratio in runs.GAIN_RATIOS
                  for start in ("high", "low")}
     assert set(found) == expected
     assert len(runner.jobs) == len(runs.SPUR_RATIOS) + 2 * len(runs.GAIN_RATIOS)
 
     # each result belongs to its own lane
     die, ratio = every[2], runs.RATE_A_RATIO
-    assert found[(die, ratio, "low", "spur")] == f"dies_{ratio:.6f}_low:2"
+    assert found[(die, ratio, "low")] == f"dies_{ratio:.6f}_low:2"
 
 
 def test_lms_runs_need_the_dies():
@@ -92,10 +92,10 @@ def every_run(**changes):
     results = {}
     for die in ((101, 1), (102, 2)):
         for ratio in runs.SPUR_RATIOS:
-            results[(die, ratio, "reset", "spur")] = result()
+            results[(die, ratio, "reset")] = result()
         for ratio in runs.GAIN_RATIOS:
             for start in ("high", "low"):
-                results[(die, ratio, start, "spur")] = result()
+                results[(die, ratio, start)] = result()
     results.update(changes)
     return results
 
@@ -104,7 +104,7 @@ def every_run(**changes):
                                     {"trim": (0, 5)}, {"trim": (20, 31)}])
 def test_no_figure_from_a_run_that_missed_its_criteria(change):
     results = every_run()
-    results[((101, 1), 16.3, "reset", "spur")] = result(-47.0, 0.9, **change)
+    results[((101, 1), 16.3, "reset")] = result(-47.0, 0.9, **change)
     figures, notes, _ = runs.spur_figures(results)
     assert len(notes) == 1
     assert "frac_spur_dbc" not in figures and "gain_err_pct" not in figures
@@ -113,22 +113,22 @@ def test_no_figure_from_a_run_that_missed_its_criteria(change):
 def test_worst_is_found_over_every_run_in_both_orders():
     # the worst spur from a 30% start on one die, the worst gain error on the other
     results = every_run(**{})
-    results[((102, 2), runs.RATE_A_RATIO, "high", "spur")] = result(spur=-37.0)
-    results[((101, 1), runs.RATE_B_RATIO, "low", "spur")] = result(gain=-1.4)
-    results[((101, 1), 16.3, "reset", "spur")] = result(spur=-40.0, gain=3.0)
+    results[((102, 2), runs.RATE_A_RATIO, "high")] = result(spur=-37.0)
+    results[((101, 1), runs.RATE_B_RATIO, "low")] = result(gain=-1.4)
+    results[((101, 1), 16.3, "reset")] = result(spur=-40.0, gain=3.0)
     for order in (list(results.items()), list(reversed(list(results.items())))):
         figures, notes, worst = runs.spur_figures(dict(order))
         assert notes == []
         assert figures["frac_spur_dbc"] == -37.0
-        assert worst["frac_spur"] == ((102, 2), runs.RATE_A_RATIO, "high", "spur")
+        assert worst["frac_spur"] == ((102, 2), runs.RATE_A_RATIO, "high")
         # a preset start counts for K's error at its word, not for the gain row
         assert figures["gain_err_pct"] == pytest.approx(1.4)
-        assert worst["gain_err"] == ((101, 1), runs.RATE_B_RATIO, "low", "spur")
+        assert worst["gain_err"] == ((101, 1), runs.RATE_B_RATIO, "low")
         assert figures[f"k_err_pct_{runs.tag_of(16.3)}"] == pytest.approx(3.0)
 
 
 def test_a_run_without_its_spur_fails():
     results = every_run()
-    results[((101, 1), runs.RATE_A_RATIO, "high", "spur")] = result(spur=None)
+    results[((101, 1), runs.RATE_A_RATIO, "high")] = result(spur=None)
     with pytest.raises(ValueError, match="missing"):
         runs.spur_figures(results)
