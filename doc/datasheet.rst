@@ -288,13 +288,13 @@ the jitter is an estimate.
      - 1.6
      - ≤ 10
    * - relock_us, 3.2 to 4.8 GHz and back
-     - 5.21
+     - 5.22
      - 5.62
      - 5.00
      - ≤ 10
    * - switch_gain_err_pct
-     - 0.34
-     - 0.42
+     - 0.30
+     - 0.44
      - 0.25
      - ≤ 2
    * - PFD reset overlap and wide threshold (block runs)
@@ -308,15 +308,14 @@ the jitter is an estimate.
      - 0.030 to 0.700 V
      -
    * - model bench wall time (CI, other benches sharing the 8 cores)
-     - 32.9 min
-     - 15.0 min
-     - 15.8 min
+     - 8.0 min
+     - 7.7 min
+     - 8.3 min
      -
 
 These come from the model benches of the ``signoff run`` in a clean-clone ``.ci/run`` of
-d2af7d1, which ran the ten dies at tt (its pump bench ran past its 30 minutes at every corner
-beside them). CI now runs the nominal cells at tt as well, and the ss column shows what they
-give. The lock and
+d7fbbd7, on the nominal cells (the rate switch runs on them too, where it ran on the die with the
+largest gain error before, so its gain error moved from 0.34, 0.42 and 0.25%). The lock and
 relock times are those of the release before, since the Kvco counts are 128 cycles and the loop
 closes on a K preset from the band (``doc/loop_logic.rst``); the lock flag itself rises 8.6 to
 9.5 µs after reset at every corner (logic bench). Every row but random jitter is met at every
@@ -351,16 +350,16 @@ and gain figures are after trim. Every figure is the model's on schematic block 
      - ff
    * - frac_spur_dbc, worst of 120 runs (limit ≤ -32)
      - -39.7 (die 6, N = 15.996, preset)
-     - -36.9 (die 2, N = 16.3, preset)
+     - -36.7 (die 2, N = 16.3, preset)
      - -41.8 (die 0, N = 15.996, preset)
    * - gain_err_pct, worst of 40 runs (limit ≤ 2)
      - 0.46 (die 9, N = 19.2, -30%)
-     - 0.64 (die 8, N = 19.2, -30%)
-     - 0.35 (die 8, N = 19.2, +30%)
+     - 0.64 (die 8, N = 19.2, +30%)
+     - 0.34 (die 8, N = 19.2, +30%)
    * - K's error at the end of the budget, worst word, die and start
      - 0.46
-     - 0.65
-     - 0.35
+     - 0.64
+     - 0.34
    * - trim over every record
      - 7 to 25
      - 8 to 22
@@ -374,14 +373,13 @@ and gain figures are after trim. Every figure is the model's on schematic block 
      - -11.0 to -8.5 ps
      - -6.0 to -5.0 ps
 
-The tt column comes from ``signoff sim signoff/vista_strobe.toml lms --corner tt`` on this
-release, the ss column from ``python3 -m benches.lms --blocks`` on the record that
-``lms_measure`` wrote at ss from the same tree, and the ff column from ``signoff sim ... lms
---corner ff``. At tt the bench took 28.8 CPU-minutes (16.9 in its block runs and 11.9 in the
-dies' logic runs, 436,608 cycles of ten dies) and 7.5 minutes of wall time, and at ff 32.6
-CPU-minutes (20.3 and 12.4) and 8.0 minutes, against the 12 CPU-minutes it aims at. The DTC
-seeds (about 500 CPU-seconds), the sense runs (280) and the ring (200) take most of the block
-runs. The worst spur comes from a preset start at every corner, where LMS on
+These come from the lms benches of the ``signoff run`` in a clean-clone ``.ci/run`` of d7fbbd7.
+In that run the bench took 25.9, 29.2 and 27.7 CPU-minutes at tt, ss and ff (13.4, 15.7 and 15.2
+of them in its block runs, the rest in the dies' logic runs, 436,608 cycles of ten dies a
+corner) and 12.4, 16.9 and 14.2 minutes of wall time beside the other benches, against the 12
+CPU-minutes a corner it aims at. The DTC seeds, the sense runs and the ring take most of the
+block runs. Alone, ``signoff sim ... lms --corner tt`` on the same tree took 25.6 CPU-minutes
+and 6.1 minutes. The worst spur comes from a preset start at every corner, where LMS on
 the bowed DTC creeps and then steps (a figure of its own is still to come), and the ±30% starts
 settle within the budget on every die.
 
@@ -566,6 +564,37 @@ cycles (logic bench), the filter's R1 drawn at half its value (phase margin in t
 of the ring's band bank at bit 4's capacitor (band overlap) and the wire load written ten times
 too large (divider moduli).
 
+CI time
+-------
+
+The clean-clone ``.ci/run`` of d7fbbd7 took 74.1 minutes of wall time on 8 cores and 490 CPU-minutes
+of user and 6 of system time for the run and all its children (``time`` around ``bash .ci/run``),
+against the 30 minutes and 200 CPU-minutes that CI aims at, so neither aim is met. Its spec check
+took 3,462 s (26 of 27 items passed, random jitter pending) and its four faults 921 s, and 529
+tests passed. The lms bench took these shares of it, each bench's own figure from its
+``resource`` accounting of itself and its children.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - lms bench
+     - tt
+     - ss
+     - ff
+   * - CPU-minutes, whole bench (aim 12)
+     - 25.9
+     - 29.2
+     - 27.7
+   * - of which block runs with the seeds
+     - 13.4
+     - 15.7
+     - 15.2
+   * - wall minutes beside the other benches
+     - 12.4
+     - 16.9
+     - 14.2
+
 What is estimated and what is pending
 -------------------------------------
 
@@ -573,6 +602,6 @@ Random jitter and phase noise are estimates from device noise (``strobe/noise.py
 ``model/noise.py``), because ngspice has no periodic noise analysis and its devices are silent
 in transient. The bandwidth, margin, lock, spur, gain-error, noise-bandwidth, MASH and rate
 switch figures are model figures on schematic block runs. Every other figure comes from the
-schematic. The pump and DTC offsets above are before trim. The model's gain-error and spur runs
+schematic. The pump and DTC offsets above are before trim. The lms bench's gain-error and spur runs
 take the pump's trim from its own loop, so they are after trim. The rows in
 ``signoff/pending`` are listed there with their reasons and are printed by every sign-off run.

@@ -373,10 +373,10 @@ figures are in the datasheet).
      - No ranking: every die runs from the preset at every spur word and from 30% above and
        below its own gain at both rate words, and each row is the worst over all 120 runs.
      - ``tests/test_lms.py`` (every die, word and start is a run; the worst in both orders). lms
-       bench, ``signoff sim ... lms --corner tt``: the worst spur came from die 6 at N = 15.996
-       from the preset (-39.7 dBc) and the worst gain error from die 9 at 19.2 from -30%
-       (0.46%). At ss (``python3 -m benches.lms --blocks`` on the ss record): die 2 at 16.3 from
-       the preset (-36.9 dBc), die 8 at 19.2 from -30% (0.64%).
+       bench in the clean-clone CI run of d7fbbd7: the worst spur came from a preset start at
+       every corner (tt die 6 at N = 15.996, -39.7 dBc; ss die 2 at 16.3, -36.7 dBc; ff die 0 at
+       15.996, -41.8 dBc) and the worst gain error from N = 19.2 (tt die 9 from -30%, 0.46%; ss
+       die 8 from +30%, 0.64%; ff die 8 from +30%, 0.34%).
    * - W7
      - CI ran the model on the nominal cells, so the spur and gain rows carried neither the DTC's
        nor the sense flip-flop's mismatch; ten dies as ten runs cost about 46 CPU-minutes a corner.
@@ -386,8 +386,9 @@ figures are in the datasheet).
        and runs the ten dies side by side on ``model/dies.sv``, one simulator step for the next
        event of every die.
      - ``tests/test_dies.py``: three dies alone match the ten-die run cycle for cycle over 5,000
-       cycles (K, trim, code, locked, div edges, phase error). lms bench at tt: the dies' logic
-       runs took 11.9 CPU-minutes for 436,608 cycles of ten dies, about 1.6 ms a cycle.
+       cycles (K, trim, code, locked, div edges, phase error). lms bench in the clean-clone CI run
+       of d7fbbd7: the dies' logic runs took 12.5, 13.5 and 12.5 CPU-minutes at tt, ss and ff for
+       436,608 cycles of ten dies, about 1.7 ms a cycle beside the other benches (1.46 ms alone).
    * - X2
      - With the dies inside the model bench, the fault that moves the phase margin reruns them at
        three corners.
