@@ -1,14 +1,17 @@
 """Closed loop at one corner: block runs, the settling run and ten cycles on transistors."""
+import argparse
 import resource
 import subprocess
 import sys
 import time
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
+from model.blocks import Blocks
 from model.step import phase_step
-from strobe import bench, cosim, loop, measure, spice, vco
+from strobe import bench, cosim, loop, measure, phase_ring, spice, vco
 from strobe.blocks import loop_measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +33,11 @@ POWER_UP_PRE = 2
 # the filter at its preset. Ref ends low 1 ns before WARM_STOP.
 WARM_START = 17e-9
 WARM_STOP = 80e-9
+
+# The power-up starts far from its operating point. At ss and ff it stopped on a tiny step
+# 44 to 83 ps in under a 20 ps cap, since ngspice ties its least step to the cap, so its
+# first POWER_UP_FINE runs on its own at the fine cap and the rest from where it ends.
+POWER_UP_FINE = 2e-9
 START_ERROR = 50e-12
 PLACE_STEPS = 4
 PLACE_TOLERANCE = 3e-12
@@ -43,7 +51,7 @@ IN_LOCK_ERROR = 30e-12
 # the run from ending on the flat bottom of the undershoot, as it once did at ff.
 WINDOW = 24
 CHECK_CYCLES = 4
-SETTLE_CAP = 100
+SETTLE_CAP = 200
 SETTLED_SPREAD = 2e-12
 SETTLED_DRIFT = 3e-12
 TRANSISTOR_CYCLES = 10
@@ -58,8 +66,32 @@ MAX_STEP = 2e-12
 RETRY_MAX_STEP = 1e-12
 
 # The settling run has no ring on transistors, but the PFD's flip-flops fail to
-# converge at steps over 2 ps.
+# converge at steps over 2 ps, so that cap holds in windows around the edges of each
+# reference cycle and QUIET_MAX_STEP elsewhere.
 SETTLE_MAX_STEP = 2e-12
+QUIET_MAX_STEP = 20e-12
+
+# div's pulse lasts DIV_HOLD, about one ring cycle as a counter's terminal count does,
+# so that both its edges fall inside the fine window of the reference's rising edge. The
+# gate that ends it stays low for DIV_GATE, and the divider's target moves on
+# TARGET_DELAY after the edge, inside that gate.
+DIV_HOLD = 250e-12
+DIV_GATE = 400e-12
+TARGET_DELAY = DIV_HOLD + 200e-12
+ENABLE_AT = 500e-12
+
+# Fine-step windows: from WINDOW_LEAD before each reference source edge to the DTC's
+# longest delay, with DTC_FIRST_MARGIN on its code-0 delay and the ref inverters, then
+# RISE_TAIL for div's pulse and the PFD's reset, and from WINDOW_LEAD before the source's
+# falling edge for FALL_TAIL, for the ref inverters and the DTC's input. Without the
+# falling edge's window the ff power-up stopped on a tiny step at the reference's fall.
+WINDOW_LEAD = 50e-12
+DTC_FIRST_MARGIN = 50e-12
+RISE_TAIL = 400e-12
+FALL_TAIL = 100e-12
+
+# The target's bits hold the moduli of every cycle up to the cap
+TARGET_WIDTH = int(np.ceil(np.log2(32 * (SETTLE_CAP + 8))))
 LOGIC_DELAY = 100e-12
 
 # d_cosim cannot take back a time step, and it needs a delay of its own to cut the
@@ -72,7 +104,7 @@ COSIM_DELAY = 30e-12
 # route stays fixed so that the machine's load cannot change what CI runs.
 ROUTE = 2
 
-SETTLE_VECTORS = ["v(refd)", "v(div)", "v(vctrl)", "v(nbias)", "v(pbias)", "v(xlf.c1_top)"]
+SETTLE_VECTORS = ["v(refd)", "v(div)", "v(vctrl)", "v(nbias)", "v(pbias)", "v(xlf.c1_top)", "v(div_src)"]
 TRANSISTOR_VECTORS = (["v(xdut.refd)", "v(div)", "v(xdut.vco_out)", "v(xdut.vctrl)", "v(xdut.xlf.c1_top)",
                        "i(vdd)"] + [f"v(p{i})" for i in range(5)])
 
@@ -118,16 +150,9 @@ def reference(vdd, delay):
 # Block figures from the model's block record
 
 def pick_band(freq, target):
-    """Binary search on FREQ(band) at vdd/2, as band search does, then the nearer neighbour."""
-    slow_end = freq(31) < freq(0)
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | 1 << bit
-        # higher band codes are slower when slow_end holds
-        if (freq(trial) >= target) == slow_end:
-            band = trial
-    neighbours = [b for b in (band - 1, band, band + 1) if 0 <= b < 32]
-    return min(neighbours, key=lambda b: abs(freq(b) - target))
+    """The band that band search settles on, from FREQ(band) at vdd/2, which is asked only
+    for the bands that the search visits."""
+    return vco.search_band(freq, target)
 
 
 def ring_curve(points, freqs, band, target):
@@ -159,10 +184,13 @@ def dtc_step(codes, delays):
 def block_figures(blocks, vdd, target):
     """Band, tuning curve, vctrl preset, DTC step and clock-to-div delay from the record."""
     points = np.asarray(blocks.ring.vctrl, dtype=float)
-    missing = set(range(32)) - set(blocks.ring.freq)
-    if missing:
-        raise LoopError(f"the block record lacks bands {sorted(missing)}")
-    band = pick_band(lambda b: float(np.interp(vdd / 2, points, blocks.ring.freq[b])), target)
+
+    def middle(band):
+        if band not in blocks.ring.freq:
+            raise LoopError(f"the block record lacks band {band}, which band search visits")
+        return float(np.interp(vdd / 2, points, blocks.ring.freq[band]))
+
+    band = pick_band(middle, target)
     freqs, vctrl = ring_curve(points, blocks.ring.freq[band], band, target)
     if not blocks.divider.delay_s > 0:
         raise LoopError("the block record has no clock-to-div delay")
@@ -172,25 +200,29 @@ def block_figures(blocks, vdd, target):
 
 # Logic
 
-def settle_logic(folder, presets):
-    """Loop logic plus the behavioural divider, compiled into one d_cosim model."""
+def settle_logic(folder, presets, width):
+    """Loop logic plus the phase-domain divider's target, compiled into one d_cosim model."""
     values = cosim.settings(presets)
     top = folder / "settle_top.v"
     ports = [f"p{i}" for i in range(5)] + [f"code{i}" for i in range(10)] + [f"trim{i}" for i in range(5)]
+    outputs = [name for name in ports if not name.startswith("p")] + [f"target{i}" for i in range(width)]
     body = "\n".join(f"    assign {name}_out = {name};" for name in ports if not name.startswith("p"))
+    body += "\n" + "\n".join(f"    assign target{i}_out = target[{i}];" for i in range(width))
     top.write_text(f"""`timescale 1ps / 1fs
 module settle_top (
-    input  wire vco,
+    input  wire div,
     input  wire sense,
-    output wire div,
-{",".join(chr(10) + f"    output wire {name}_out" for name in ports if not name.startswith("p"))}
+    input  wire enable,
+{",".join(chr(10) + f"    output wire {name}_out" for name in outputs)}
 );
     wire {", ".join(ports)};
+    wire [{width - 1}:0] target;
+    wire div_enabled = div & enable;
 
-    divider_model #(.FIRST({NINT})) divider (
-        .vco (vco), .p ({{p4, p3, p2, p1, p0}}), .div (div));
+    phase_divider #(.WIDTH({width})) divider (
+        .div (div_enabled), .p ({{p4, p3, p2, p1, p0}}), .target (target));
 
-    cosim_top loop_core (.div (div), .sense (sense),
+    cosim_top loop_core (.div (div_enabled), .sense (sense),
 {",".join(chr(10) + f"        .{name} ({name})" for name in ports)});
 
 {body}
@@ -199,22 +231,25 @@ endmodule
     (folder / "cosim_top.v").write_text(cosim.wrapper(values))
     vvp = folder / "settle.vvp"
     proc = subprocess.run(["iverilog", "-g2012", "-s", "settle_top", "-o", str(vvp), str(top),
-                           str(folder / "cosim_top.v"), str(ROOT / "benches/models/divider_model.v")]
+                           str(folder / "cosim_top.v"), str(ROOT / "benches/models/phase_divider.v")]
                           + [str(path) for path in cosim.RTL], capture_output=True, text=True)
     if proc.returncode != 0:
         raise LoopError("iverilog failed: " + proc.stderr.strip())
-    return vvp, [p for p in ports if not p.startswith("p")]
+    return vvp, outputs
 
 
 # Decks
 
-def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_delay, cycles, name):
+def settle_deck(corner, vvp, outputs, divider, band, reset, state, ref_delay, cycles, name):
     """Settling deck. With VVP None it is the power-up deck: the logic's outputs sit
     at their reset levels, div follows refd, the filter starts at STATE and no
-    co-simulation runs. With CYCLES None the deck has no control block."""
+    co-simulation runs; with CYCLES 0 it is the power-up's first POWER_UP_FINE, and with
+    CYCLES 1 the rest of it. With CYCLES None the deck has no control block."""
     vdd = corner.vdd
-    cntl, freqs = ring
-    digital = " ".join(f"{name}_d" for name in outputs)
+    driven_outputs = [n for n in outputs if not n.startswith("target")]
+    first_edge = WARM_START - POWER_UP_FINE if vvp is None else ref_delay
+    if vvp is None and cycles == 0:
+        divider = divider._replace(windows=None)
     lines = [
         "* closed loop settling run: transistor DTC, PFD, pump, filter and bias; behavioural ring and divider",
         corner.includes().rstrip(),
@@ -222,7 +257,7 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
         "* trap stalls at the DTC's output pulse, so the settling run uses gear",
         ".options method=gear rshunt=1e9 abstol=1e-10 gmin=1e-10",
         f"vdd vdd 0 {vdd}",
-        *reference(vdd, WARM_START if vvp is None else ref_delay),
+        *reference(vdd, first_edge),
         *static_codes(vdd, band),
         "xbias vdd 0 nbias pbias bias",
         "xdtc vdd 0 ref_in refd " + " ".join(f"code{i}" for i in range(10)) + " dtc",
@@ -234,36 +269,48 @@ def settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, state, ref_
           ("nbias", "pbias", "refd", "up", "upb", "dn", "dnb", "vctrl", "div")],
         "* the logic's flip-flop input on sense",
         "xsense sense sense_load vdd 0 bench_inv",
-        *driven(outputs),
+        *driven(driven_outputs),
     ]
+    cap = SETTLE_MAX_STEP
+    if divider.windows is not None:
+        lines += phase_ring.schedule_lines(first_edge, TREF, divider.windows)
+        cap = QUIET_MAX_STEP
     if vvp is None:
         # div follows refd through two inverters, so the PFD runs as in lock
         lines += ["xwarm1 refd warm vdd 0 bench_inv", "xwarm2 warm div vdd 0 bench_inv"]
-        lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
+        lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in driven_outputs]
         lines += spice.ic_lines(state)
-        return "\n".join(lines + spice.transient_lines(name, WARM_STOP, 10e-12, SETTLE_MAX_STEP)) + "\n"
+        # only the end of the power-up is read
+        stop = POWER_UP_FINE if cycles == 0 else WARM_STOP - POWER_UP_FINE
+        return "\n".join(lines + spice.transient_lines(name, stop, 10e-12, cap, start=stop - 0.2e-9)) + "\n"
+    digital = " ".join(f"{n}_d" for n in driven_outputs)
+    targets = [n for n in outputs if n.startswith("target")]
     lines += [
-        "* behavioural ring on the block record's tuning curve of this band",
-        "aring vctrl ring_d ring_model",
-        ".model ring_model d_osc(cntl_array=[" + " ".join(f"{v:.4g}" for v in cntl)
-        + "] freq_array=[" + " ".join(f"{f:.6e}" for f in freqs)
-        + "] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
-        "asense_adc [sense] [sense_d] sense_adc",
-        f".model sense_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 fall_delay=1e-12",
-        f"alogic [ring_d sense_d] [div_early {' '.join(f'{n}_early' for n in outputs)}] logic_model",
+        *phase_ring.ring_lines(*divider.ring, divider.f0),
+        *phase_ring.divider_lines(vdd, divider.f0, divider.delay, NINT, len(targets), EDGE),
+        *phase_ring.div_schedule_lines(divider.f0, divider.delay),
+        *phase_ring.gate_lines(vdd, DIV_HOLD, DIV_GATE, EDGE),
+        "* div's inverter pair starts from uic with its device nodes unset, which lifts div over",
+        "* vdd/2 at the start, so the logic and the divider take div only after ENABLE_AT",
+        f"venable enable 0 PWL(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + EDGE:.6g} {vdd})",
+        "adiv_adc [div sense enable] [div_d sense_d enable_d] div_adc",
+        f".model div_adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 fall_delay=1e-12",
+        f"alogic [div_d sense_d enable_d] [{' '.join(f'{n}_early' for n in outputs)}] logic_model",
         f'.model logic_model d_cosim simulation="ivlng" sim_args=["{vvp}"] lib_args=["{cosim.LIBVVP}"] delay={COSIM_DELAY:.4g} irreversible=1',
-        "* clock-to-div delay of the divider and the logic's output delay",
-        "adiv_delay div_early div_d div_delay",
-        f".model div_delay d_buffer rise_delay={max(ring_delay - COSIM_DELAY, 1e-12):.4g} fall_delay={max(ring_delay - COSIM_DELAY, 1e-12):.4g}",
-        *[f"a{n}_delay {n}_early {n}_d logic_delay" for n in outputs],
+        "* the logic's output delay, and the target's move once div's pulse has ended",
+        *[f"a{n}_delay {n}_early {n}_d logic_delay" for n in driven_outputs],
         f".model logic_delay d_buffer rise_delay={LOGIC_DELAY - COSIM_DELAY:.4g} fall_delay={LOGIC_DELAY - COSIM_DELAY:.4g}",
-        f"adac [div_d {digital}] [div {' '.join(f'{n}_x' for n in outputs)}] logic_dac",
+        *[f"a{n}_delay {n}_early {n}_d target_delay" for n in targets],
+        f".model target_delay d_buffer rise_delay={TARGET_DELAY - COSIM_DELAY:.4g} fall_delay={TARGET_DELAY - COSIM_DELAY:.4g}",
+        f"adac [{digital}] [{' '.join(f'{n}_x' for n in driven_outputs)}] logic_dac",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise={EDGE} t_fall={EDGE}",
-        *spice.ic_lines(state),
+        f"atarget_dac [{' '.join(f'{n}_d' for n in targets)}] [{' '.join(targets)}] target_dac",
+        f".model target_dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise={EDGE} t_fall={EDGE}",
+        *spice.ic_lines(state | {"div_gate": 0.0, "div_mid": vdd, "div_load": vdd, "ring_phase": 0.0}),
     ]
     if cycles is None:
         return "\n".join(lines + [".save " + " ".join(SETTLE_VECTORS), ".end"]) + "\n"
-    lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, SETTLE_MAX_STEP, SETTLE_VECTORS)
+    lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, cap, SETTLE_VECTORS)
     return "\n".join(lines) + "\n"
 
 
@@ -303,7 +350,9 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
         lines += spice.ic_lines(state)
         # at ff the chain stops the power-up on a tiny step at a 5 ps cap
-        return "\n".join(lines + spice.power_up_lines(name, MAX_STEP)) + "\n"
+        # only its last div cycles are read
+        return "\n".join(lines + spice.transient_lines(name, spice.POWER_UP, 10e-12, MAX_STEP,
+                                                         start=spice.POWER_UP - POWER_UP_KEPT)) + "\n"
     lines += [logic_lines.rstrip(), *spice.ic_lines(state)]
     lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, max_step, TRANSISTOR_VECTORS)
     return "\n".join(lines) + "\n"
@@ -311,7 +360,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
 
 def settle_data(path):
     raw = spice.read_raw(path, SETTLE_VECTORS)
-    names = ["refd", "div", "vctrl", "nbias", "pbias", "c1_top"]
+    names = ["refd", "div", "vctrl", "nbias", "pbias", "c1_top", "div_src"]
     return {"time": raw["time"], **{n: raw[v] for n, v in zip(names, SETTLE_VECTORS)}}
 
 
@@ -363,9 +412,42 @@ def settle_errors(path, vdd, ref_delay):
     return data, times, errors
 
 
+# Band curve, F0, the comparator's delay ahead of the inverter pair, and the fine windows
+PhaseDivider = namedtuple("PhaseDivider", "ring f0 delay windows")
+
+
+def edge_windows(dtc_first):
+    """Fine-step windows around the reference's rising edge, from WINDOW_LEAD before the
+    source edge to the DTC's longest delay plus RISE_TAIL, and around its falling edge."""
+    reach = DTC_FIRST_MARGIN + dtc_first + 2 * TREF / N_RATIO
+    return [(-WINDOW_LEAD, reach + RISE_TAIL), (TREF / 2 - WINDOW_LEAD, TREF / 2 + FALL_TAIL)]
+
+
+def pair_delay(data, vdd):
+    """Mean delay from div_src to div over the rising edges of a run."""
+    source, div = edges(data, "div_src", vdd), edges(data, "div", vdd)
+    if source.size == 0 or source.size != div.size:
+        raise LoopError(f"{source.size} div_src edges against {div.size} div edges")
+    delays = div - source
+    if np.any(delays <= 0) or np.any(delays > 100e-12):
+        raise LoopError(f"inverter pair delays {delays * 1e12} ps are not between 0 and 100 ps")
+    return float(np.mean(delays))
+
+
+def fine_near_edges(data, vdd, name):
+    """The largest time step within EDGE of a refd or div edge, which must not exceed the fine cap."""
+    times = np.concatenate([measure.crossings(data["time"], data[node], vdd / 2, "both") for node in ("refd", "div")])
+    largest = phase_ring.largest_step_near(data["time"], times[times > data["time"][0] + EDGE], EDGE)
+    if largest > SETTLE_MAX_STEP * 1.001:
+        raise LoopError(f"{name}: a step of {largest * 1e12:.2f} ps lies within {EDGE * 1e12:g} ps of an edge")
+    return largest
+
+
 # The transistor run starts from the power-up state START_LEAD ring cycles before a
-# div edge, so that its first div edge comes after the first reference edge can.
+# div edge, so that its first div edge comes after the first reference edge can. The
+# power-up writes only its last POWER_UP_KEPT, two div cycles.
 START_LEAD = 8
+POWER_UP_KEPT = 8e-9
 
 
 def start_time(path, vdd):
@@ -396,7 +478,7 @@ def step_response_error(blocks, band, vctrl, k_steps, errors):
     return loop.step_error_pct(measured[compared], modelled[compared], measured[1])
 
 
-def run(figures):
+def run(figures, saved=None, settle_only=False):
     corner = spice.Corner()
     folder = corner.folder / "loop"
     folder.mkdir(parents=True, exist_ok=True)
@@ -405,7 +487,12 @@ def run(figures):
     wall = time.monotonic()
 
     # Block runs give the presets and the behavioural parts
-    blocks = loop_measure(corner, folder / "blocks")
+    if saved:
+        blocks = Blocks.load(saved)
+        print(f"note: blocks from {saved}, not from block runs", file=sys.stderr)
+    else:
+        blocks = loop_measure(corner, folder / "blocks")
+        blocks.save(folder / "blocks.json")
     band, ring, vctrl, step, ring_delay = block_figures(blocks, vdd, target)
     blocks_cpu = cpu_minutes()
     k_steps = TREF / step
@@ -425,7 +512,10 @@ def run(figures):
     # apart, and the first pair is left as the reset makes it.
     settle_folder = folder / "settle"
     settle_folder.mkdir(parents=True, exist_ok=True)
-    vvp, outputs = settle_logic(settle_folder, presets)
+    vvp, outputs = settle_logic(settle_folder, presets, TARGET_WIDTH)
+    f0 = round(target)
+    divider = PhaseDivider(ring=ring, f0=f0, delay=ring_delay,
+                           windows=edge_windows(blocks.dtc.delay[0]))
     # The first reference edge waits for the DTC to settle from the power-up state
     probe_delay = 2e-9
     reset = reset_levels(k_steps)
@@ -433,13 +523,24 @@ def run(figures):
     # power-up run starts the filter there too, so the pump's output nodes settle at that
     # vctrl, and clocks the PFD with div following refd, ending with both low.
     preset = {"vctrl": vctrl, "xlf.c1_top": vctrl}
-    start = operating_point(settle_deck(corner, None, outputs, ring, ring_delay, band, reset, preset,
-                                        1.0, 0, "settle_op"), settle_folder, "settle_op")
+    start = operating_point(settle_deck(corner, None, outputs, divider, band, reset, preset,
+                                        1.0, 0, "settle_start"), settle_folder, "settle_start")
+    repeats = []
+    start = scheduled(lambda shape: operating_point(settle_deck(corner, None, outputs, shape, band, reset, start,
+                                                                1.0, 1, "settle_op"), settle_folder, "settle_op"),
+                      "settle_op", divider, repeats)
     start.pop("warm")
     start.update({"vctrl": vctrl, "xlf.c1_top": vctrl})
 
-    def deck(delay, cycles, name):
-        return settle_deck(corner, vvp, outputs, ring, ring_delay, band, reset, start, delay, cycles, name)
+    def deck(delay, cycles, name, shape):
+        return settle_deck(corner, vvp, outputs, shape, band, reset, start, delay, cycles, name)
+
+    if settle_only:
+        errors, _ = settle(deck, divider, vdd, folder, probe_delay, figures, repeats)
+        figures.update(settle_cpu_min=cpu_minutes() - blocks_cpu, quiet_step_ps=QUIET_MAX_STEP * 1e12)
+        if errors is not None:
+            figures["step_err_pct"] = step_response_error(blocks, band, vctrl, k_steps, errors)
+        return
 
     # The transistor run starts from the same preset, not from the settled filter, so it
     # runs beside the settling run. The settled vctrl lay within 0.06 mV of the preset at
@@ -448,7 +549,7 @@ def run(figures):
                           {"xdut.vctrl": vctrl, "xdut.xlf.c1_top": vctrl})
     forked = time.monotonic()
     try:
-        errors, settled_offset = settle(deck, vdd, folder, probe_delay, figures)
+        errors, settled_offset = settle(deck, divider, vdd, folder, probe_delay, figures, repeats)
         settle_cpu = cpu_minutes()
         walls["settling"] = time.monotonic() - forked
         transistor = worker.result()
@@ -461,31 +562,59 @@ def run(figures):
     # The pump and PFD settle the loop at a static phase offset (their mismatch before
     # trim), so a correction's sign is judged against the settled error, and cycles
     # closer to it than SIGN_MARGIN, where the offset alone decides the sign, are not.
-    sign_err, judged = loop.sign_errors(transistor.pop("errors") - settled_offset, transistor.pop("charges"),
-                                        SIGN_MARGIN)
-    figures.update(transistor, sign_judged=judged, sign_err=sign_err)
+    # Without a settled error no sign is judged.
+    on_transistors, charges = transistor.pop("errors"), transistor.pop("charges")
+    figures.update(transistor)
+    if errors is not None:
+        sign_err, judged = loop.sign_errors(on_transistors - settled_offset, charges, SIGN_MARGIN)
+        figures.update(sign_judged=judged, sign_err=sign_err)
     transistor_cpu = figures["transistor_cpu_min"]
     figures.update(full_transistor_estimate_min=transistor_cpu * figures["settle_cycles"] / TRANSISTOR_RUN_CYCLES,
                    route=ROUTE, blocks_cpu_min=blocks_cpu, settle_cpu_min=settle_cpu - blocks_cpu,
                    bench_cpu_min=cpu_minutes(),
                    bench_wall_min=(time.monotonic() - wall) / 60)
-    figures["step_err_pct"] = step_response_error(blocks, band, vctrl, k_steps, errors)
+    if errors is not None:
+        figures["step_err_pct"] = step_response_error(blocks, band, vctrl, k_steps, errors)
 
 
-def settle(deck, vdd, folder, probe_delay, figures):
-    """Place the reference, run until settled, and return the phase errors and the settled error."""
+def scheduled(run, name, shape, repeats):
+    """RUN(SHAPE), and when ngspice stops it on a tiny step, RUN again at the fine cap
+    throughout, with NAME added to REPEATS. ngspice takes its least step as 1e-11 of the
+    cap, and at ss a div edge needed less than the 20 ps cap allows."""
+    try:
+        return run(shape)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name}: ngspice stopped on a tiny time step, so it runs again at the "
+              f"{SETTLE_MAX_STEP * 1e12:g} ps cap throughout", file=sys.stderr)
+        repeats.append(name)
+        return run(shape._replace(windows=None))
+
+
+def settle(deck, divider, vdd, folder, probe_delay, figures, repeats):
+    """Place the reference, run until settled, and return the phase errors and the settled
+    error, or None for both when the run ends at its cap unsettled. Runs repeated at the
+    fine cap are added to REPEATS."""
     settle_folder = folder / "settle"
 
     def second_pair_error(delay, name):
-        spice.run(deck(delay, 3, name), settle_folder, name)
-        _, _, errors = settle_errors(settle_folder / f"{name}.raw", vdd, delay)
+        scheduled(lambda shape: spice.run(deck(delay, 3, name, shape), settle_folder, name), name, divider,
+                  repeats)
+        data, _, errors = settle_errors(settle_folder / f"{name}.raw", vdd, delay)
+        fine_near_edges(data, vdd, name)
         if errors.size < 2:
             raise LoopError(f"{name}: fewer than two edge pairs")
         return errors[1]
 
-    spice.run(deck(probe_delay, 3, "probe"), settle_folder, "probe")
+    # The probe runs at the fine cap throughout, since its div edges may fall anywhere in
+    # the cycle, and gives the inverter pair's delay, which the comparator then leads by.
+    spice.run(deck(probe_delay, 3, "probe", divider._replace(windows=None)), settle_folder, "probe")
     data = settle_data(settle_folder / "probe.raw")
-    ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
+    pair = pair_delay(data, vdd)
+    divider = divider._replace(delay=divider.delay - pair)
+    figures["div_pair_ps"] = pair * 1e12
+    ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd) - pair, probe_delay,
                                 START_ERROR)
     for attempt in range(PLACE_STEPS):
         error = second_pair_error(ref_delay, f"place{attempt}")
@@ -504,28 +633,44 @@ def settle(deck, vdd, folder, probe_delay, figures):
 
     checks = [ref_delay + (cycles + 0.5) * TREF for cycles in range(2 * WINDOW, SETTLE_CAP,
                                                                      CHECK_CYCLES)]
-    tran = f"{STEP:g} {ref_delay + SETTLE_CAP * TREF:.6g} 0 {SETTLE_MAX_STEP:g} uic"
-    spice.run_in_pieces(deck(ref_delay, None, "settle"), settle_folder, "settle", tran, SETTLE_VECTORS,
-                        checks, settled)
+    def settle_run(shape):
+        cap = SETTLE_MAX_STEP if shape.windows is None else QUIET_MAX_STEP
+        tran = f"{STEP:g} {ref_delay + SETTLE_CAP * TREF:.6g} 0 {cap:g} uic"
+        spice.run_in_pieces(deck(ref_delay, None, "settle", shape), settle_folder, "settle", tran, SETTLE_VECTORS,
+                            checks, settled)
+
+    scheduled(settle_run, "settle", divider, repeats)
+    figures["settle_repeats"] = len(repeats)
     data, times, errors = settle_errors(settle_folder / "settle.raw", vdd, ref_delay)
+    figures["settle_edge_step_ps"] = fine_near_edges(data, vdd, "settle") * 1e12
+
+    np.savetxt(folder / "settle_errors.txt", np.column_stack([times, errors]),
+               header="refd edge (s), div minus refd (s)")
+    grid = np.linspace(data["time"][0], data["time"][-1], 4001)
+    np.savetxt(folder / "settle_vctrl.txt", np.column_stack([grid, np.interp(grid, data["time"], data["vctrl"])]),
+               header="time (s), vctrl (V)")
+    figures["vctrl_settled_v"] = float(data["vctrl"][-1])
+    return settled_figures(errors, settled(settle_folder / "settle.raw"), figures)
+
+
+def settled_figures(errors, is_settled, figures):
+    """Window figures of the settling run's phase ERRORS into FIGURES, and the errors and the
+    settled error. A run that ended unsettled gives no lock_ppm, so its row fails, and None
+    for both."""
     if errors.size < WINDOW + 2:
         raise LoopError(f"settling run paired only {errors.size} edges")
     window = errors[-WINDOW:]
     spread, drift = loop.window_figures(window, TREF)
-    lock_ppm = loop.frequency_error_ppm(window, TREF)
-    end = data["time"][-1]
-    np.savetxt(folder / "settle_errors.txt", np.column_stack([times, errors]),
-               header="refd edge (s), div minus refd (s)")
-    grid = np.linspace(data["time"][0], end, 4001)
-    np.savetxt(folder / "settle_vctrl.txt", np.column_stack([grid, np.interp(grid, data["time"], data["vctrl"])]),
-               header="time (s), vctrl (V)")
     settled_offset = float(np.mean(window))
     figures.update(first_pair_error_ps=errors[0] * 1e12, start_error_ps=errors[1] * 1e12,
-                   settle_cycles=errors.size,
-                   settled=int(settled(settle_folder / "settle.raw")),
+                   settle_cycles=errors.size, settled=int(is_settled),
                    settle_spread_ps=spread * 1e12, settle_drift_ps=drift * 1e12,
-                   settled_error_ps=settled_offset * 1e12, vctrl_settled_v=float(data["vctrl"][-1]),
-                   lock_ppm=abs(lock_ppm))
+                   settled_error_ps=settled_offset * 1e12)
+    if not is_settled:
+        print(f"settling run ended at {errors.size} cycles unsettled: no lock_ppm, sign_err or step_err_pct",
+              file=sys.stderr)
+        return None, None
+    figures["lock_ppm"] = abs(loop.frequency_error_ppm(window, TREF))
     return errors, settled_offset
 
 
@@ -607,4 +752,12 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, filter_s
 
 
 if __name__ == "__main__":
-    bench.main("loop", run, (LoopError, cosim.CosimError))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", type=Path, help="a saved block record in place of the block runs")
+    parser.add_argument("--settle-only", action="store_true", help="the settling run alone, for a convergence run")
+    parser.add_argument("--quiet-step", type=float, help=f"the settling run's cap outside its windows (s, "
+                        f"{QUIET_MAX_STEP:g} by default)")
+    args = parser.parse_args()
+    if args.quiet_step:
+        QUIET_MAX_STEP = args.quiet_step
+    bench.main("loop", lambda figures: run(figures, args.blocks, args.settle_only), (LoopError, cosim.CosimError))

@@ -13,14 +13,31 @@ in a second process beside the other parts, since it takes about half of the
 CPU time, and two ngspice runs go on at once.
 
 The loop bench calls ``strobe.blocks.loop_measure(corner, folder)`` instead,
-which makes only the runs it reads. It takes its band, vctrl preset and
-behavioural ring from the ring, K from the DTC without mismatch and the
-clock-to-div delay from the divider, and its model step response runs the
-plant without mismatch and without LMS, where the sense offset would only
-reach the LMS. So the DTC seeds, the sense runs and 19 of the 20 pump seeds
-are left out. One pump seed stays because the record's check wants one. At tt
-this cuts the runs from about 300 s to about 200 s of CPU, and the wall time
-to that of the ring.
+which measures only the points the loop reads. The loop takes its band, vctrl
+preset and behavioural ring from the ring, K from the DTC without mismatch and
+the clock-to-div delay from the divider, and its model step response runs the
+plant without mismatch and without LMS at trim 16. So the loop's runs differ
+from the model bench's as follows.
+
+- Ring: only the bands that band search visits for the lock frequency, each at
+  every control point and measured when the search first asks for it (bands 16,
+  8, 12, 10 and 9 at tt), and no drift run, so ``drift_per_k`` is zero. The
+  plant scales the ring by it only away from the record's temperature, which
+  the loop never leaves.
+- DTC: a run of code 0 and the full code places the end of the loop's fit
+  (2K/N plus 128 codes), and a second run measures the sweep's codes up to the
+  first code past it, and the full code (23 of 32 codes at tt).
+- PFD: the overlap and wide threshold at the 4 ns period in two shorter decks,
+  every fourth offset first and then the offsets on each side of each flip, so
+  both figures keep the full sweep's resolution.
+- Pump: trims 15, 16 and 17 only, which give the trim step, and one mismatch
+  seed, because the record's check wants one.
+- Compliance, filter and divider as in the model bench.
+
+At tt this cut the runs from 509 to 199 s of CPU on the same tree. Band, DTC
+step, K and clock-to-div delay came out equal, the vctrl preset 0.1 mV higher
+(band 9's curve moved by up to 2e-4 with the staircase's longer plan), and the
+model's step response moved by under 0.03 ps.
 
 Runs
 ----

@@ -404,12 +404,22 @@ Closed loop
 The loop bench (``benches/loop.py``, ``signoff sim signoff/vista_strobe.toml loop --corner C``)
 runs N = 16.3 (4.075 GHz) in three steps.
 
-1. The block runs of the model bench (``strobe/blocks.py``) give the band (binary search at
-   vdd/2, then the nearer of the bracketing pair), that band's tuning curve and the vctrl preset, the DTC
-   step and so K, and the delay from a VCO edge to div.
+1. Block runs (``strobe.blocks.loop_measure``, ``doc/blocks.rst``) give the band (the bands
+   that band search visits at vdd/2), that band's tuning curve and the vctrl preset, the DTC
+   step and so K, and the delay from a VCO edge to div. They measure only the points the loop
+   reads.
 2. The settling run keeps the bias, DTC, PFD, pump and filter on transistors and the loop logic
-   in Icarus through d_cosim, with the ring as an XSPICE d_osc on the measured curve and the
-   divider as a counter in the co-simulated Verilog, delayed by the measured clock-to-div time.
+   in Icarus through d_cosim. The ring and divider work in the phase domain
+   (``strobe/phase_ring.py``, ``benches/models/phase_divider.v``): a B-source current
+   integrates the band's measured tuning curve into 1 nF, so the node holds the ring's phase
+   less 4.075 GHz times t in cycles, and a comparator starts div's 20 ps rise (a smooth step)
+   where that phase crosses the divider's target less half a cycle, one clock-to-div delay
+   later. A gate ends div's pulse 250 ps after its edge, about one ring cycle, and the target
+   then moves on by the cycle's modulus. div then reaches the PFD and the sense flip-flop through
+   200 Ω and a kit inverter pair, loaded by an inverter for the logic's clock input, and the
+   comparator leads by the pair's delay, which the first short run measures. So no 4 GHz
+   waveform or event enters the run.
+
    It starts from the preset band, icp = 8, trim = 16, K and vctrl, from the end of a power-up
    run that clocks the PFD for 16 cycles at the preset with div following refd, as the pump
    runs through band search and calibration before the loop closes. The reference is placed by
@@ -417,8 +427,21 @@ runs N = 16.3 (4.075 GHz) in three steps.
    3 ps). The run goes on in pieces of four reference cycles (ngspice pipe mode) until it has
    settled: the last 24 phase errors lie within 2 ps rms of their fitted line, drift by under
    3 ps across the window (about 31 ppm), and the means of the last two 24-cycle windows agree
-   within 3 ps. It stops at 100 cycles if that never happens. lock_ppm is the frequency error
-   from the phase drift over the last window, and the bench prints how many cycles it ran.
+   within 3 ps. It stops at 200 cycles, 3.9 times R·C1 at ss, if that never happens, and then
+   prints no lock_ppm, sign_err or step_err_pct, so those rows fail. lock_ppm is the frequency
+   error from the phase drift over the last window, and the bench prints how many cycles it ran.
+
+   The PFD's flip-flops need time steps of 2 ps or less at their edges, but ngspice takes one
+   cap for a whole transient. The run's cap is 20 ps. Inside a window from 50 ps before each
+   reference source edge to the DTC's longest delay plus 400 ps, and from 50 ps before to
+   100 ps after the source's fall, a pair of 20 GHz sine waves of 3.2 mV on two 1 pF capacitors
+   keeps the step that ngspice's truncation test allows under 1.9 ps, and a second pair at
+   50 GHz keeps it near 0.9 ps from 40 ps before to 60 ps after each rising edge of div_src, whose time
+   the ring's phase predicts. The bench fails if any step within 20 ps of a refd or div edge is
+   over 2 ps, and prints the largest (``settle_edge_step_ps``). A run that ngspice stops on a
+   tiny step runs again at the 2 ps cap throughout, with the finer step around div kept, and
+   the bench prints how many did (``settle_repeats``), since ngspice takes its least step as
+   1e-11 of the cap (``doc/failures/loop-settle-schedule.rst``).
 3. Ten reference cycles then run with every block on transistors, started in lock from the
    settled filter voltages, with the power-up state taken eight ring cycles before a div edge so
    that the first div edge follows the first reference edge. count_err counts the cycles whose
@@ -448,20 +471,35 @@ the bench, and every run prints the estimate again.
      - ff
      - Run
    * - lock_ppm, frequency error over the last 24 cycles
-     - 21.6 ppm
-     - 23.1 ppm
-     - 9.0 ppm
+     - 22.6 ppm
+     - 27.3 ppm
+     - 8.5 ppm
      - settling run
-   * - cycles run, settled, spread and drift over the last window
-     - 93, yes, 0.69 ps, 1.99 ps
-     - 100, no (cap), 1.01 ps, 2.12 ps
-     - 89, yes, 0.35 ps, 0.82 ps
+   * - cycles run (all settled), spread and drift over the last window
+     - 93, 0.70 ps, 2.08 ps
+     - 105, 0.99 ps, 2.51 ps
+     - 89, 0.37 ps, 0.78 ps
      - settling run
    * - settled phase error
-     - -5.4 ps
-     - -6.8 ps
-     - -5.0 ps
+     - -5.1 ps
+     - -8.4 ps
+     - -3.2 ps
      - settling run
+   * - step_err_pct, model against the settling run
+     - 7.3%
+     - 6.6%
+     - 6.8%
+     - model and settling run
+   * - largest step within 20 ps of a refd or div edge, runs repeated at 2 ps
+     - 1.86 ps, 0
+     - 1.91 ps, 0
+     - 1.87 ps, 0
+     - settling run
+   * - inverter pair delay, div_src to div
+     - 10.7 ps
+     - 13.4 ps
+     - 8.6 ps
+     - settling run's probe
    * - count_err, cycles whose VCO count differs from the modulus
      - 0 of 8
      - 0 of 8
@@ -472,11 +510,6 @@ the bench, and every run prints the estimate again.
      - 0 of 10
      - 0 of 7
      - transistor cycles
-   * - step_err_pct, model against the settling run
-     - 7.5%
-     - 4.7%
-     - 8.2%
-     - model and settling run
    * - power_mw, analog blocks with clk_out into 250 fF
      - 1.91 mW
      - 1.52 mW
@@ -487,33 +520,35 @@ the bench, and every run prints the estimate again.
      - 2, 0.248 V, 2.74 ps, 1460
      - 20, 0.353 V, 1.04 ps, 3856
      - block runs
-   * - bench wall time (CI, other benches sharing the 8 cores)
-     - 31.0 min
-     - 30.5 min
-     - 27.8 min
-     - whole bench
 
-These come from the ``signoff run`` of a clean-clone ``.ci/run`` of an earlier release (4,264 s,
-or 71.1 minutes, of wall time on 8 cores, of which the spec check took 3,092 s and the four
-faults 1,126 s; SIGNOFF OPEN, 23 of 27 spec items passed). The loop bench's figures and its
-logic are unchanged since, and the clean-clone run of ce592dc gave the same lock_ppm, count_err,
-sign_err, step_err_pct and power at every corner. That run took 4,666 s (77.8 minutes) on 8
-cores, of which the spec check took 3,257 s and the four faults 1,376 s (SIGNOFF OPEN, 26 of 27
-spec items passed, random jitter pending). Both are far over the 30 minutes CI aims at: the loop bench took 28 to 31
-minutes a corner (17 before the pump's units in parallel, which add about 200 device instances
-to its transistor runs), the pump bench about 20, and the filter fault reruns the model bench at
-every corner. The loop bench runs its transistor cycles beside the settling run, so its wall
-time is about half its CPU time. At ss the settling run reached its cap of 100 cycles without meeting the
-two-window test, so it prints settled = 0 and lock_ppm is taken over its last 24 cycles. A
-correction's sign is judged against the settled phase error, since the pump and PFD settle the
-loop at that static offset before trim, and cycles within 5 ps of it are not judged. The power
-row is held at tt only. The lock transient plot below is from the first loop's settling run at
-tt and has not been regenerated for the rescaled ring.
+The tt column is ``signoff sim signoff/vista_strobe.toml loop --corner tt`` of this tree, the
+whole bench (schematic). The settling figures at ss and ff are the settling run alone,
+``python3 -m benches.loop --settle-only --blocks B`` in the environment that signoff gives the
+bench at that corner, with B the block record that the model bench wrote at that corner in the
+clean-clone run of aaffb2b, since only one bench ran at one corner while the bench was built.
+Run that way at tt, the settling run gave the same cycles and, within 0.1 ppm and 0.01 points,
+the same lock_ppm and step_err_pct as the whole bench. The count, sign and power figures at
+ss and ff are still those of the clean-clone run of aaffb2b, whose settling run had the d_osc
+ring and a counter divider, and sign_err there was judged against that run's settled error
+(-6.8 and -5.0 ps).
+
+The phase-domain ring and divider moved the figures a little. Against the clean-clone run of
+aaffb2b, lock_ppm went from 21.6, 23.1 (unsettled at its cap of 100) and 9.0 ppm to 22.6, 27.3
+and 8.5 ppm, step_err_pct from 7.5, 4.7 and 8.2% to 7.3, 6.6 and 6.8%, and the settled error
+from -5.4, -6.8 and -5.0 ps to -5.1, -8.4 and -3.2 ps. div now reaches the logic after its
+clock-to-div delay instead of before it, and through the inverter pair. At ss the run now
+settles after 105 cycles. A correction's sign is judged against the settled phase error, since
+the pump and PFD settle the loop at that static offset before trim, and cycles within 5 ps of it
+are not judged. The power row is held at tt only.
+
+The cap outside the windows was checked once by halving it: at tt with a 10 ps cap
+(``--settle-only --quiet-step 10e-12``, same record), lock_ppm went from 22.56 to 22.61 ppm and
+step_err_pct from 7.31 to 7.34%, both under 0.5%, for 7% more CPU.
 
 .. image:: img/lock_transient_tt.png
 
-The lock transient above comes from the settling run at tt (schematic, behavioural ring and
-divider, generated by ``tools/plots.py``).
+The lock transient above comes from the settling run at tt of the ``signoff sim`` run named
+above (schematic, phase-domain ring and divider, generated by ``tools/plots.py``).
 
 Crossings
 ---------
@@ -594,6 +629,42 @@ tests passed. The lms bench took these shares of it, each bench's own figure fro
      - 12.4
      - 16.9
      - 14.2
+
+The loop bench's own accounting (``resource`` of itself and its children) gives its share. The
+columns are the clean-clone run of aaffb2b and ``signoff sim ... loop --corner tt`` of this tree,
+both at tt and both beside other runs on the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Loop bench at tt, CPU-minutes
+     - aaffb2b, CI
+     - this tree
+   * - block runs
+     - 8.9
+     - 3.4
+   * - settling run with its power-up and placement
+     - 25.6
+     - 16.6
+   * - transistor run: power-up, probe and 12 cycles
+     - 16.5
+     - 16.0
+   * - whole bench (aim 10)
+     - 51.0
+     - 35.9
+   * - wall minutes
+     - 45.4
+     - 18.9
+
+The settling runs alone at ss and ff took 19.1 and 16.4 CPU-minutes (105 and 89 cycles). The aim
+of 10 CPU-minutes a corner is not met. Its floor is the transistor run, which no change here
+touches: its 12 cycles of the whole loop at the 2 ps cap took 9.1 CPU-minutes, and its 40 ns
+power-up and probe another 7. The settling run was tried three ways (recorded in
+``doc/failures/loop-settle-schedule.rst``): breakpoints every 2 ps inside the windows (no gain,
+since each breakpoint drops gear to first order), the truncation-error schedule on fixed windows
+(kept: 1,130 to 1,180 time points a cycle against about 2,000, and 14,911 Newton iterations for five cycles
+against 27,004), and windows that follow the edges (a quarter fewer points, no less CPU).
 
 What is estimated and what is pending
 -------------------------------------

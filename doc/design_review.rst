@@ -13,7 +13,8 @@ logic bench's new case run on the RTL of ffe20aa (the logic as reviewed, with th
 registered for timing) and "after" the same case on this RTL, both ``python3 -m benches.logic``.
 For the model's, "before" is the plant or protocol of 444fe8c and "after" this one. A review
 of the logic and model repairs (at d239c02) added W1 to W7, and a review of the plan for the CI
-budget and the LMS added X1 to X5; W2, W7, X2 and X3, which the lms bench answers, are below. The model
+budget and the LMS added X1 to X5; W2, W7, X2 and X3, which the lms bench answers, and V6, V12 and
+the loop bench's part of X1 are below. The model
 runs named there are ``python3 -m benches.model --blocks`` on block records that
 ``strobe/blocks.py`` measure() wrote at tt, ss and ff from this tree (the sign-off run's own
 figures are in the datasheet).
@@ -404,3 +405,35 @@ figures are in the datasheet).
        DTC seed's curve.
      - ``tests/test_lms.py`` (each lane writes 1.3 or 0.7 times its die's own K, on a record whose
        dies differ by 9%). ``tests/test_dies.py`` runs ten dies with different writes.
+   * - V6
+     - At ss the settling run stopped at its cap of 100 cycles with settled = 0, yet printed
+       lock_ppm (23.1) and step_err_pct (4.7) read off a window that still moved.
+     - high
+     - A run that ends unsettled prints no lock_ppm, sign_err or step_err_pct, so those rows
+       fail, and the cap is 200 cycles, 3.9 times R·C1 at ss (207 ns).
+     - ``tests/test_loop.py`` (a settled run gives 25 ppm for a drift of 0.1 ps a cycle, an
+       unsettled one no lock figure). Settling runs, named in the datasheet's closed-loop
+       section: settled = 1 after 93, 105 and 89 cycles at tt, ss and ff, lock_ppm 22.6, 27.3
+       and 8.5 ppm.
+   * - V12
+     - div reached the PFD and the sense flip-flop straight from an XSPICE bridge with a 20 ps
+       ramp and no source impedance.
+     - medium
+     - div_src, the phase-domain divider's comparator, reaches div through 200 Ω and a kit
+       inverter pair, loaded by an inverter for the logic's clock input, as refd's path is. The
+       comparator leads by the pair's delay, which the probe run measures.
+     - ``tests/test_phase_ring.py``: the phase-domain ring and divider place div_src's edges
+       within 0.004 ps of the old d_osc and counting divider over 24 cycles of changing moduli
+       at two vctrl. Settling runs: pair delay 10.7, 13.4 and 8.6 ps at tt, ss and ff.
+   * - X1, loop bench
+     - The settling run held a 2 ps cap over every cycle, with a 4 GHz ring whose every edge
+       was an event, and the bench's block runs measured far more than the loop reads: 51.0
+       CPU-minutes at tt in the clean-clone run of aaffb2b.
+     - high
+     - Phase-domain ring and divider; the 2 ps step held only in windows around the reference's
+       edges and, finer, around div's, by a truncation-error schedule (``strobe/phase_ring.py``);
+       block runs of only the points the loop reads; power-ups that write only their ends.
+     - ``signoff sim ... loop --corner tt``: 35.9 CPU-minutes (blocks 3.4, settling 16.6,
+       transistor run 16.0) against 51.0 (8.9, 25.6, 16.5). The aim of 10 is not met, and the
+       transistor run is its floor (datasheet, CI time). Halving the 20 ps cap outside the
+       windows moved lock_ppm and step_err_pct by under 0.5%.

@@ -16,6 +16,9 @@ LOCK_FREQUENCY = (16 + 314573 / 2**20) * FREF
 ICP = 8
 TRIM = 16
 TRIM_CODES = range(32)
+# The loop's plant reads the pump at TRIM alone, so its record takes the trim step from
+# the codes either side
+LOOP_TRIMS = (TRIM - 1, TRIM, TRIM + 1)
 PUMP_SEEDS = tuple(range(1, 21))
 PUMP_CELLS = ["cp", "pfd"]
 SENSE_SEEDS = PUMP_SEEDS[:10]
@@ -41,6 +44,10 @@ DTC_REACH = 1.3 * 1.1 * dtc.USED_SPAN
 # threshold as 4 ns and an overlap 0.03 ps shorter, for 124 s of CPU against 218 s.
 # At ss the 2 ns run stopped on a time step too small, so a failed run goes again at 4 ns.
 LMS_PFD_PERIODS = (2e-9, pfd.PERIOD)
+
+# The loop bench's DTC step fits a line over the codes up to 2K/N and this many more,
+# with K the reference period in steps of the line from code 0 to the full code
+LOOP_CODE_MARGIN = 128
 
 # Points closer than this are one point
 SAME_VOLTS = 1e-3
@@ -104,6 +111,19 @@ def ring(corner, folder):
                 power_w=float(powers[DRIFT_BAND][middle]))
 
 
+def searched_ring(corner, folder, target):
+    """Ring record of the bands that band search visits for TARGET, each at every control point.
+
+    No drift run: the plant scales the ring by drift_per_k times the distance of its
+    temperature from the record's, and the loop's runs keep the record's, so the record
+    holds zero. The power is band 16's, the search's first trial, as in ring().
+    """
+    vctrls = control_points(corner.vdd)
+    middle = vctrls.index(round(0.5 * corner.vdd, 4))
+    _, table, powers = vco.searched_table(corner, folder, vctrls, middle, target)
+    return Ring(vctrl=vctrls, freq=table, drift_per_k=0.0, power_w=float(powers[DRIFT_BAND][middle]))
+
+
 def dtc_codes():
     """Zero, every bit, full code and both sides of each major transition, in the bench's order."""
     return list(dict.fromkeys(dtc.sweep_codes()))
@@ -124,6 +144,29 @@ def reach_codes(codes, delay, span=DTC_REACH):
     past = [code for code, rise in zip(codes, above) if rise > span]
     top = past[0] if past else codes[-1]
     return [code for code in dtc_codes() if code in codes and (code <= top or code == dtc.FULL)]
+
+
+def loop_codes(delay_zero, delay_full):
+    """Codes of the sweep that the loop bench's DTC step fits, the first code past them and
+    the full code, in the bench's order, from the delays of code 0 and the full code.
+
+    The code past them stays, since the curve that the step reads comes from another run,
+    whose line can move the end of the fit by a fraction of a code.
+    """
+    step = (delay_full - delay_zero) / dtc.FULL
+    if not (np.isfinite(step) and step > 0):
+        raise MeasurementError("the DTC delay does not grow from code 0 to the full code")
+    end = 2 / (LOCK_FREQUENCY * step) + LOOP_CODE_MARGIN
+    past = [code for code in sorted(dtc_codes()) if code > end]
+    last = past[0] if past else dtc.FULL
+    return [code for code in dtc_codes() if code <= last or code == dtc.FULL]
+
+
+def loop_dtc(corner, folder):
+    """Codes and delays without mismatch at the codes of loop_codes(), which a run of code 0
+    and the full code places."""
+    _, ends = dtc_delays(corner, folder / "ends", codes=[0, dtc.FULL])
+    return dtc_delays(corner, folder / "reach", codes=loop_codes(*ends))
 
 
 def dtc_run(corner, folder, name, codes, seed, pace):
@@ -168,11 +211,13 @@ def delay_line(codes, delay, seeds, whole=True):
     return Dtc(codes=codes, delay=delay, seeds=seeds)
 
 
-def pfd_timing(corner, folder, periods=(pfd.PERIOD,)):
-    """PFD overlap and wide threshold from the first of PERIODS whose run goes through."""
+def pfd_timing(corner, folder, periods=(pfd.PERIOD,), search=False):
+    """PFD overlap and wide threshold from the first of PERIODS whose runs go through, by
+    pfd.timing_search() with SEARCH, else by pfd.timing()."""
+    timing = pfd.timing_search if search else pfd.timing
     for period in periods:
         try:
-            return pfd.timing(corner, folder / f"{period * 1e9:g}ns", period)
+            return timing(corner, folder / f"{period * 1e9:g}ns", period)
         except spice.SimulationError:
             if period == periods[-1]:
                 raise
@@ -190,13 +235,15 @@ def pump_netlists(corner, folder, seeds):
     return netlists
 
 
-def charge_pump(corner, folder, netlists):
-    """Pump record from the trim sweep without mismatch and the currents on each of NETLISTS,
-    by seed; sense offsets and compliance are left at the record's defaults."""
+def charge_pump(corner, folder, netlists, trims=TRIM_CODES):
+    """Pump record from the sweep of TRIMS without mismatch and the currents on each of
+    NETLISTS, by seed; sense offsets and compliance are left at the record's defaults.
+    The record holds the DN current by trim code only for the whole of TRIM_CODES."""
     held = sum(vco.WINDOW) / 2
-    nominal = pump.currents(corner, corner.netlist, folder, "nominal", held, pump_cases(TRIM_CODES))
+    trims = list(trims)
+    nominal = pump.currents(corner, corner.netlist, folder, "nominal", held, pump_cases(trims))
     up = nominal["up"]
-    trims = [-nominal[f"dn{code}"] for code in TRIM_CODES]
+    dn = {code: -nominal[f"dn{code}"] for code in trims}
     up_a, dn_a = {}, {}
     for seed, netlist in netlists.items():
         found = pump.currents(corner, netlist, folder, f"seed{seed}", held, pump_cases())
@@ -205,9 +252,9 @@ def charge_pump(corner, folder, netlists):
                         *((f"seed {s} dn", v) for s, v in dn_a.items())]:
         if not value > 0:
             raise MeasurementError(f"pump {name} current {value:.3g} A is not positive")
-    return Pump(unit_a=(up + trims[TRIM]) / 2 / (8 + ICP), up_a=up_a, dn_a=dn_a,
-                trim_step=pump.trim_step(list(TRIM_CODES), trims, TRIM),
-                held_v=held, trim_a=trims)
+    step = pump.trim_step(trims, list(dn.values()), TRIM)
+    return Pump(unit_a=(up + dn[TRIM]) / 2 / (8 + ICP), up_a=up_a, dn_a=dn_a, trim_step=step,
+                held_v=held, trim_a=list(dn.values()) if trims == list(TRIM_CODES) else [])
 
 
 def compliance(corner, folder):
@@ -239,31 +286,39 @@ def timed(run, *args):
 
 
 def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, sense_seeds=SENSE_SEEDS,
-                   sense=True, overlap_seeds=(), dtc_reach=None, dtc_pace=False, pfd_periods=(pfd.PERIOD,)):
+                   sense=True, overlap_seeds=(), dtc_reach=None, dtc_pace=False, pfd_periods=(pfd.PERIOD,),
+                   band_target=None, dtc_loop=False, trims=TRIM_CODES, pfd_search=False):
     """Blocks record of CORNER from its block runs in FOLDER, with the CPU seconds and the
     start and end of each part. SENSE_SEEDS and OVERLAP_SEEDS must be pump seeds; without
     SENSE no sense run is made and the record keeps its defaults.
 
     With DTC_REACH the DTC seeds run only the codes of reach_codes() on the nominal curve,
     so they wait for it, and the record holds those codes alone. DTC_PACE, which needs
-    DTC_REACH, also paces the seeds' cycles by that curve. The PFD timing deck runs at the
-    first of PFD_PERIODS that goes through.
+    DTC_REACH, also paces the seeds' cycles by that curve. With DTC_LOOP, which takes no
+    seeds, the nominal curve holds only the codes of loop_dtc(). The PFD timing runs at the
+    first of PFD_PERIODS that goes through, by a search with PFD_SEARCH. The nominal pump
+    run sweeps TRIMS.
 
-    The ring's band table runs in a Worker of its own beside WORKERS for the other runs.
+    The ring runs in a Worker of its own beside WORKERS for the other runs: the whole band
+    table and a drift run, or with BAND_TARGET only the bands that band search visits.
     """
     if dtc_pace and not dtc_reach:
         raise ValueError("paced DTC seeds need the reach of the nominal curve")
+    if dtc_loop and (dtc_seeds or dtc_reach):
+        raise ValueError("the loop's DTC curve takes no seeds and no reach")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlists = pump_netlists(corner, folder / "pump", pump_seeds)
 
     # Longest runs first, so that the short ones fill in at the end
     dtc_calls = {("dtc", seed): (dtc_delays, corner, folder / "dtc", seed) for seed in (None, *dtc_seeds)}
+    if dtc_loop:
+        dtc_calls = {("dtc", None): (loop_dtc, corner, folder / "dtc")}
     calls = {("dtc", None): dtc_calls.pop(("dtc", None))} if dtc_reach else {}
-    calls[("pfd", None)] = (pfd_timing, corner, folder / "pfd", pfd_periods)
+    calls[("pfd", None)] = (pfd_timing, corner, folder / "pfd", pfd_periods, pfd_search)
     if not dtc_reach:
         calls |= dtc_calls
-    calls[("pump", None)] = (charge_pump, corner, folder / "pump", netlists)
+    calls[("pump", None)] = (charge_pump, corner, folder / "pump", netlists, trims)
     if sense:
         calls[("sense", None)] = (pfd.sense_offset, corner, folder / "sense" / "nominal")
         calls |= {("sense", seed): (pfd.sense_offset, corner, folder / "sense" / f"seed{seed}",
@@ -274,7 +329,10 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     calls[("compliance", None)] = (compliance, corner, folder / "compliance")
     calls[("filter", None)] = (loop_filter, corner, folder / "filter")
 
-    worker = Worker(timed, ring, corner, folder / "ring")
+    ring_run = (ring, corner, folder / "ring")
+    if band_target:
+        ring_run = (searched_ring, corner, folder / "ring", band_target)
+    worker = Worker(timed, *ring_run)
     try:
         runs = run_all({key: (timed, *call) for key, call in calls.items()}, WORKERS)
         if dtc_reach:
@@ -292,7 +350,7 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
         delay = [value for code, value in zip(codes, delay) if code in reach]
         codes = sorted(reach)
     line = delay_line(codes, delay, {seed: found[("dtc", seed)][1] for seed in dtc_seeds},
-                      whole=not dtc_reach)
+                      whole=not (dtc_reach or dtc_loop))
     charge = found[("pump", None)]
     charge.compliance_v = found[("compliance", None)]
     if sense:
@@ -324,10 +382,17 @@ def loop_measure(corner, folder):
     its model step response runs the plant without mismatch, where the sense offset only
     reaches the LMS that the step response leaves out. So the DTC seeds, the sense runs and
     all but one pump seed are left out. The one seed is there because the record's check
-    wants a pump seed. The plant needs the PFD timing, which runs beside the ring.
+    wants a pump seed.
+
+    The ring runs only the bands that band search visits for the lock frequency, the DTC
+    only the codes that the loop's step fits, and the pump only the trim codes around TRIM,
+    the one the plant runs at. The PFD timing searches for the wide threshold over the
+    offsets of the full sweep in two shorter decks. It keeps the model bench's 4 ns cycles,
+    since at tt the search's first deck at 2 ns stopped on a time step too small.
     """
     return logged(*measure_blocks(corner, folder, dtc_seeds=(), pump_seeds=PUMP_SEEDS[:1], sense_seeds=(),
-                                  sense=False))
+                                  sense=False, band_target=LOCK_FREQUENCY, dtc_loop=True, trims=LOOP_TRIMS,
+                                  pfd_search=True))
 
 
 def lms_measure(corner, folder):

@@ -25,7 +25,11 @@ SENSE_FINE_TESTS = 3
 # phase error on each side from 40 to 320 ps in 10 ps steps
 TIMING_WARMUP = 2
 TIMING_ZERO = 4
-TIMING_WIDE = [float(side * x) for side in (1, -1) for x in range(40, 321, 10)]
+TIMING_SIDE = [float(x) for x in range(40, 321, 10)]
+TIMING_WIDE = [side * x for side in (1, -1) for x in TIMING_SIDE]
+
+# A search for the wide threshold runs every fourth offset of a side first
+TIMING_COARSE = 4
 
 # Overlap alone, on a seed's cells. The reset path does not see the
 # reference period, so these runs use the sense runs' short cycle. At tt on
@@ -172,14 +176,41 @@ def wide_threshold(rows):
     return min(points)
 
 
+def timing_rows(corner, folder, name, offsets, period):
+    """Cycles of OFFSETS after TIMING_WARMUP cycles at zero, from one deck of PERIOD
+    without mismatch, started as the pfd bench starts its own."""
+    text, ref_edges, _ = deck(corner, [0.0] * TIMING_WARMUP + list(offsets), name, period=period)
+    run(text, folder, name)
+    rows = cycles(read_wave(Path(folder) / f"{name}.dat"), ref_edges, corner.vdd, period)
+    return rows[TIMING_WARMUP:]
+
+
 def timing(corner, folder, period=PERIOD):
     """Reset overlap and wide flag threshold in seconds, from one deck of reference cycles
-    of PERIOD without mismatch, started as the pfd bench starts its own."""
-    offsets = [0.0] * (TIMING_WARMUP + TIMING_ZERO) + TIMING_WIDE
-    text, ref_edges, _ = deck(corner, offsets, "timing", period=period)
-    run(text, folder, "timing")
-    rows = cycles(read_wave(Path(folder) / "timing.dat"), ref_edges, corner.vdd, period)[TIMING_WARMUP:]
+    of PERIOD without mismatch."""
+    rows = timing_rows(corner, folder, "timing", [0.0] * TIMING_ZERO + TIMING_WIDE, period)
     return overlap(rows[:TIMING_ZERO]) * 1e-12, wide_threshold(rows[TIMING_ZERO:]) * 1e-12
+
+
+def timing_search(corner, folder, period=PERIOD):
+    """timing() from two shorter decks: the zero cycles with every TIMING_COARSE-th offset
+    of each side, then the offsets of TIMING_SIDE between the two around each side's flip.
+
+    The threshold is taken over the cycles of both decks, so it lies between the same two
+    offsets as in timing(), and a flip that the second deck does not confirm raises.
+    """
+    side = TIMING_SIDE[::TIMING_COARSE]
+    half = (side[1] - side[0]) / 2
+    coarse = [sign * x for sign in (1, -1) for x in side]
+    rows = timing_rows(corner, folder, "timing_coarse", [0.0] * TIMING_ZERO + coarse, period)
+    wide = rows[TIMING_ZERO:]
+    fine = []
+    for index, sign in enumerate((1, -1)):
+        states = [row["wide"] for row in wide[index * len(side):(index + 1) * len(side)]]
+        point, _ = flip_point(side, states)
+        fine += [sign * x for x in TIMING_SIDE if abs(x - point) < half]
+    wide += timing_rows(corner, folder, "timing_fine", fine, period)
+    return overlap(rows[:TIMING_ZERO]) * 1e-12, wide_threshold(wide) * 1e-12
 
 
 def reset_overlap(corner, folder, netlist=None, name="overlap"):

@@ -254,11 +254,12 @@ def ic_lines(state, per_line=12):
     return [".ic " + " ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
 
 
-def transient_lines(name, stop, step, max_step, vectors=None):
-    """Deck end that runs a transient from uic and writes NAME.raw, with every vector when VECTORS is None."""
+def transient_lines(name, stop, step, max_step, vectors=None, start=0.0):
+    """Deck end that runs a transient from uic and writes NAME.raw from START on, with every
+    vector when VECTORS is None."""
     saved = "all" if vectors is None else " ".join(vectors)
     return ([] if vectors is None else [".save " + saved]) + [
-        ".control", "set filetype=binary", f"tran {step:g} {stop:.6g} 0 {max_step:g} uic",
+        ".control", "set filetype=binary", f"tran {step:g} {stop:.6g} {start:.6g} {max_step:g} uic",
         f"write {name}.raw {saved}", ".endc", ".end"]
 
 

@@ -49,6 +49,13 @@ NEXT_STRETCH = 1.15
 PLAN_MARGIN = 1.05
 RETRY_STRETCH = 1.4
 
+# A band search plans a band from one measured band, or its first band from FIRST_PERIOD
+# and FIRST_STEP, on a period that grows by BAND_STRETCH of band 0's a code. At tt, ss and
+# ff band 8 ran 0.71 to 0.73 and band 24 1.28 to 1.31 of band 16's period, which this line
+# covers within PLAN_MARGIN. Band 16's first plan is then 622 ps, over the 520 ps of ss at
+# the window's low end.
+BAND_STRETCH = 0.08
+
 # At ff one band stopped on "timestep too small" at a 3.7 ps step, so a run
 # that stops is run again at a finer step.
 RETRY_STEP = 0.7
@@ -320,22 +327,89 @@ def band_table(corner, folder, vctrls, bands=range(BANDS), temp=None, first=None
             expected = [NEXT_STRETCH * p for p in next(iter(periods.values()))]
         else:
             expected = list(first or [FIRST_PERIOD] * len(vctrls))
-        name = f"band{band:02d}"
-        # a retry keeps the step, since a coarser one adds its own period jitter
-        step = min(min(expected) / PLANNED_STEPS_PER_CYCLE, STAIR_STEP_CAP)
+        step = planned_step(expected)
         if not periods and first is None:
             step = FIRST_STEP
-        try:
-            freqs, watts = staircase(corner, folder, name, band, vctrls, expected, temp, step)
-        except measure.MeasurementError:
-            freqs, watts = staircase(corner, folder, f"{name}_long", band, vctrls,
-                                     [RETRY_STRETCH * p for p in expected], temp, step)
-        except spice.SimulationError:
-            freqs, watts = staircase(corner, folder, f"{name}_fine", band, vctrls, expected, temp,
-                                     RETRY_STEP * step)
+        freqs, watts = band_curve(corner, folder, band, vctrls, expected, step, temp)
         periods[band] = [1 / f for f in freqs]
         table[band], powers[band] = freqs, watts
     return table, powers
+
+
+def planned_step(expected):
+    return min(min(expected) / PLANNED_STEPS_PER_CYCLE, STAIR_STEP_CAP)
+
+
+def band_curve(corner, folder, band, vctrls, expected, step, temp=None):
+    """Frequencies and ring powers of BAND at VCTRLS from one staircase planned on the
+    EXPECTED periods, run once more longer or finer as band_table() says."""
+    name = f"band{band:02d}"
+    # a retry keeps the step, since a coarser one adds its own period jitter
+    try:
+        return staircase(corner, folder, name, band, vctrls, expected, temp, step)
+    except measure.MeasurementError:
+        return staircase(corner, folder, f"{name}_long", band, vctrls,
+                         [RETRY_STRETCH * p for p in expected], temp, step)
+    except spice.SimulationError:
+        return staircase(corner, folder, f"{name}_fine", band, vctrls, expected, temp, RETRY_STEP * step)
+
+
+def search_band(freq, target):
+    """Band that band search settles on, from FREQ(band) at vdd/2 in Hz.
+
+    The binary search leaves the slowest band still at or above TARGET (band 0 is the
+    fastest), and the nearer to TARGET of it and the next slower band wins, the faster on
+    a tie. FREQ is asked only for the bands the search visits, the pair last.
+    """
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | 1 << bit
+        if freq(trial) >= target:
+            band = trial
+    if band == BANDS - 1:
+        return band
+    return min((band, band + 1), key=lambda b: abs(freq(b) - target))
+
+
+def search_plan(measured, band, points):
+    """Expected periods of BAND at each of POINTS control voltages, and the staircase's step,
+    from MEASURED, {band: periods} of the bands that a search has run so far.
+
+    Two measured bands give a straight line in the code through the two nearest, one gives
+    its periods scaled by the line BAND_STRETCH, and none gives FIRST_PERIOD and FIRST_STEP
+    on that line, all with PLAN_MARGIN on top.
+    """
+    if not measured:
+        stretch = 1 + BAND_STRETCH * band
+        return [PLAN_MARGIN * stretch * FIRST_PERIOD] * points, min(stretch * FIRST_STEP, STAIR_STEP_CAP)
+    near = sorted(measured, key=lambda code: (abs(code - band), code))[:2]
+    if len(near) == 1:
+        scale = (1 + BAND_STRETCH * band) / (1 + BAND_STRETCH * near[0])
+        expected = [scale * p for p in measured[near[0]]]
+    else:
+        low, high = sorted(near)
+        expected = [a + (b - a) * (band - low) / (high - low) for a, b in zip(measured[low], measured[high])]
+    if len(expected) != points or not all(np.isfinite(expected)) or min(expected) <= 0:
+        raise BandTableError(f"no positive periods predicted for band {band}")
+    expected = [PLAN_MARGIN * p for p in expected]
+    return expected, planned_step(expected)
+
+
+def searched_table(corner, folder, vctrls, middle, target):
+    """The band that search_band() picks for TARGET from the frequencies at VCTRLS[MIDDLE],
+    with the frequencies and ring powers at every one of VCTRLS of each band it visits,
+    each band run when the search first asks for it."""
+    folder = Path(folder)
+    table, powers = {}, {}
+
+    def freq(band):
+        if band not in table:
+            measured = {b: [1 / f for f in freqs] for b, freqs in table.items()}
+            expected, step = search_plan(measured, band, len(vctrls))
+            table[band], powers[band] = band_curve(corner, folder, band, vctrls, expected, step)
+        return table[band][middle]
+
+    return search_band(freq, target), table, powers
 
 
 def predict_periods(measured, bands):

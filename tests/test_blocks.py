@@ -99,6 +99,111 @@ def test_band_table_runs_a_short_band_again_longer(monkeypatch, tmp_path):
     assert table[5] == pytest.approx([1 / p for p in calls[1][1]])
 
 
+# band search
+
+PS = 1e-12
+SHAPE = (1.12, 1.08, 1.0, 0.95, 0.93)
+
+
+def ring_table(bands=range(vco.BANDS)):
+    """Frequencies at the tt control points of a ring whose period grows 11.5 ps a code."""
+    return {band: [1 / ((143 + 11.5 * band) * PS * scale) for scale in SHAPE] for band in bands}
+
+
+def asked_search(table, target):
+    asked = []
+
+    def freq(band):
+        asked.append(band)
+        return table[band][2]
+
+    return vco.search_band(freq, target), asked
+
+
+def test_search_band_settles_on_the_nearer_of_the_pair():
+    table = ring_table()
+    band, asked = asked_search(table, blocks.LOCK_FREQUENCY)
+    assert band == 9 and sorted(set(asked)) == [8, 9, 10, 12, 16]
+    assert asked[:5] == [16, 8, 12, 10, 9]
+
+
+@pytest.mark.parametrize("between, band", [(0.1, 8), (0.9, 9), (0.5, 8)])
+def test_search_band_takes_either_band_of_the_pair(between, band):
+    table = ring_table()
+    target = table[8][2] + between * (table[9][2] - table[8][2])
+    assert asked_search(table, target)[0] == band
+
+
+def test_search_band_at_the_ends():
+    table = ring_table()
+    band, asked = asked_search(table, 1.1 * table[0][2])
+    assert band == 0 and 0 in asked and 1 in asked
+    assert asked_search(table, 0.9 * table[31][2])[0] == 31
+
+
+def test_search_plan_of_the_first_band():
+    expected, step = vco.search_plan({}, 16, 3)
+    stretch = 1 + vco.BAND_STRETCH * 16
+    assert expected == pytest.approx([vco.PLAN_MARGIN * stretch * vco.FIRST_PERIOD] * 3)
+    assert step == pytest.approx(min(stretch * vco.FIRST_STEP, vco.STAIR_STEP_CAP))
+    assert vco.search_plan({}, 0, 2) == (pytest.approx([vco.PLAN_MARGIN * vco.FIRST_PERIOD] * 2),
+                                         vco.FIRST_STEP)
+
+
+def test_search_plan_from_one_band_each_way():
+    slower, _ = vco.search_plan({16: [300 * PS, 320 * PS]}, 24, 2)
+    faster, step = vco.search_plan({16: [300 * PS, 320 * PS]}, 8, 2)
+    up = (1 + 24 * vco.BAND_STRETCH) / (1 + 16 * vco.BAND_STRETCH)
+    down = (1 + 8 * vco.BAND_STRETCH) / (1 + 16 * vco.BAND_STRETCH)
+    assert slower == pytest.approx([vco.PLAN_MARGIN * up * p * PS for p in (300, 320)])
+    assert faster == pytest.approx([vco.PLAN_MARGIN * down * p * PS for p in (300, 320)])
+    assert step == pytest.approx(faster[0] / vco.PLANNED_STEPS_PER_CYCLE)
+
+
+def test_search_plan_on_the_line_through_the_two_nearest_bands():
+    measured = {0: [100 * PS], 8: [180 * PS], 16: [300 * PS]}
+    assert vco.search_plan(measured, 10, 1)[0] == pytest.approx([vco.PLAN_MARGIN * 210 * PS])
+    assert vco.search_plan(measured, 4, 1)[0] == pytest.approx([vco.PLAN_MARGIN * 140 * PS])
+    assert vco.search_plan(measured, 20, 1)[0] == pytest.approx([vco.PLAN_MARGIN * 360 * PS])
+
+
+@pytest.mark.parametrize("measured, points", [({8: [200 * PS, np.nan], 16: [300 * PS, 330 * PS]}, 2),
+                                              ({8: [200 * PS], 16: [-300 * PS]}, 1),
+                                              ({8: [200 * PS, 210 * PS]}, 3)])
+def test_search_plan_refuses_garbled_periods(measured, points):
+    with pytest.raises(vco.BandTableError):
+        vco.search_plan(measured, 12, points)
+
+
+def table_staircase(table, calls):
+    """A staircase that gives TABLE's band, and fails a plan shorter than the band's periods."""
+    def staircase(corner, folder, name, band, vctrls, periods, temp=None, step=None):
+        calls.append((name, band))
+        if any(p < 1 / f for p, f in zip(periods, table[band])):
+            raise MeasurementError("short")
+        return list(table[band]), [1e-6 * band] * len(periods)
+    return staircase
+
+
+def test_searched_table_runs_the_visited_bands_alone_and_on_plan(monkeypatch, tmp_path):
+    table, calls = ring_table(), []
+    monkeypatch.setattr(vco, "staircase", table_staircase(table, calls))
+    vctrls = blocks.control_points(VDD)
+    band, found, powers = vco.searched_table(Corner(), tmp_path, vctrls, 2, blocks.LOCK_FREQUENCY)
+    assert band == 9
+    assert calls == [("band16", 16), ("band08", 8), ("band12", 12), ("band10", 10), ("band09", 9)]
+    assert found == {b: table[b] for b in (8, 9, 10, 12, 16)}
+    assert powers[12] == [12e-6] * len(vctrls)
+
+
+def test_searched_ring_record(monkeypatch, tmp_path):
+    table = ring_table()
+    monkeypatch.setattr(vco, "staircase", table_staircase(table, []))
+    found = blocks.searched_ring(Corner(), tmp_path, blocks.LOCK_FREQUENCY)
+    assert found.vctrl == blocks.control_points(VDD) and sorted(found.freq) == [8, 9, 10, 12, 16]
+    assert found.drift_per_k == 0.0 and found.power_w == pytest.approx(16e-6)
+
+
 def test_control_points_of_tt():
     assert blocks.control_points(0.7) == pytest.approx([0.15, 0.21, 0.35, 0.455, 0.5])
 
@@ -280,6 +385,53 @@ def test_spice_numbers(text, value):
     assert pump.spice_number(text) == pytest.approx(value)
 
 
+# PFD timing
+
+def timing_rows(up_flip, dn_flip, calls, fine_flipped=False):
+    """pfd.timing_rows with wide set past UP_FLIP and DN_FLIP ps, each cycle's pulse the
+    offset plus an 86 ps overlap, the (name, offsets, period) of each deck asked for."""
+    def rows(corner, folder, name, offsets, period):
+        calls.append((name, list(offsets), period))
+        found = []
+        for x in offsets:
+            wide = abs(x) > (up_flip if x > 0 else dn_flip) if x else False
+            if fine_flipped and name == "timing_fine":
+                wide = not wide
+            found.append({"offset": x, "up": 86.0 + max(x, 0.0), "dn": 86.0 + max(-x, 0.0), "wide": wide})
+        return found
+    return rows
+
+
+def test_timing_search_finds_the_threshold_of_the_whole_sweep(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(pfd, "timing_rows", timing_rows(144.7, 151.0, calls))
+    found = pfd.timing_search(Corner(), tmp_path, 2e-9)
+    assert found == pytest.approx((86e-12, 145e-12))
+    assert calls[0] == ("timing_coarse", [0.0] * 4 + [40.0 * k for k in range(1, 9)]
+                        + [-40.0 * k for k in range(1, 9)], 2e-9)
+    assert calls[1] == ("timing_fine", [130.0, 140.0, 150.0, -130.0, -140.0, -150.0], 2e-9)
+    assert pfd.timing(Corner(), tmp_path, 2e-9) == pytest.approx(found)
+
+
+def test_timing_search_takes_the_smaller_side(monkeypatch, tmp_path):
+    monkeypatch.setattr(pfd, "timing_rows", timing_rows(214.0, 93.0, []))
+    assert pfd.timing_search(Corner(), tmp_path) == pytest.approx((86e-12, 95e-12))
+
+
+def test_timing_search_refuses_a_fine_deck_that_disagrees(monkeypatch, tmp_path):
+    monkeypatch.setattr(pfd, "timing_rows", timing_rows(144.7, 151.0, [], fine_flipped=True))
+    with pytest.raises(MeasurementError, match="changes"):
+        pfd.timing_search(Corner(), tmp_path)
+
+
+def test_timing_search_without_a_flip_raises_before_the_fine_deck(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(pfd, "timing_rows", timing_rows(400.0, 151.0, calls))
+    with pytest.raises(MeasurementError, match="changes 0 times"):
+        pfd.timing_search(Corner(), tmp_path)
+    assert [name for name, _, _ in calls] == ["timing_coarse"]
+
+
 # record
 
 def test_dtc_codes_hold_what_the_transfer_needs():
@@ -307,6 +459,34 @@ def test_reach_codes_of_a_known_line():
 def test_reach_codes_refuse_garbled_curves(codes, delay):
     with pytest.raises(MeasurementError):
         blocks.reach_codes(codes, delay)
+
+
+@pytest.mark.parametrize("step, last", [(1.7e-12, 448), (3.4e-12, 288)])
+def test_loop_codes_of_a_known_line(step, last):
+    # the loop's fit ends at 2/(N*fref*step) + 128: 416.7 at 1.7 ps and 272.4 at 3.4 ps
+    codes = blocks.loop_codes(150e-12, 150e-12 + dtc.FULL * step)
+    assert codes == [code for code in blocks.dtc_codes() if code <= last or code == dtc.FULL]
+    assert codes[:3] == [0, dtc.FULL, 1]
+
+
+@pytest.mark.parametrize("zero, full", [(150e-12, 140e-12), (150e-12, 150e-12), (150e-12, np.nan)])
+def test_loop_codes_refuse_a_line_that_does_not_rise(zero, full):
+    with pytest.raises(MeasurementError):
+        blocks.loop_codes(zero, full)
+
+
+def test_loop_dtc_runs_the_ends_then_the_codes_they_place(monkeypatch, tmp_path):
+    runs = []
+
+    def dtc_delays(corner, folder, seed=None, codes=None, pace=None):
+        runs.append((folder.name, seed, list(codes), pace))
+        return sorted(codes), [150e-12 + 1.7e-12 * code for code in sorted(codes)]
+
+    monkeypatch.setattr(blocks, "dtc_delays", dtc_delays)
+    codes, delay = blocks.loop_dtc(Corner(), tmp_path)
+    kept = blocks.loop_codes(150e-12, 150e-12 + 1.7e-12 * dtc.FULL)
+    assert runs == [("ends", None, [0, dtc.FULL], None), ("reach", None, kept, None)]
+    assert codes == sorted(kept) and delay[-1] == pytest.approx(150e-12 + 1.7e-12 * dtc.FULL)
 
 
 def test_cut_delay_line_needs_a_rising_curve_to_the_full_code():
@@ -362,8 +542,9 @@ def fake_runs(monkeypatch, tmp_path, record):
         delay = dict(zip(record.dtc.codes, record.dtc.seeds.get(seed, record.dtc.delay)))
         return sorted(codes or delay), [delay[code] for code in sorted(codes or delay)]
 
-    def charge_pump(corner, folder, netlists):
+    def charge_pump(corner, folder, netlists, trims=blocks.TRIM_CODES):
         asked.extend(("pump", seed, netlist.name) for seed, netlist in netlists.items())
+        asked.append(("trims", None, tuple(trims)))
         return dataclasses.replace(record.pump, up_a={s: 5e-5 for s in netlists},
                                    dn_a={s: 5e-5 for s in netlists}, sense_offset_s=0.0)
 
@@ -374,6 +555,14 @@ def fake_runs(monkeypatch, tmp_path, record):
     def pfd_timing(corner, folder, period=pfd.PERIOD):
         asked.append(("pfd", None, period))
         return 86e-12, 150e-12
+
+    def pfd_search(corner, folder, period=pfd.PERIOD):
+        asked.append(("pfd search", None, period))
+        return 86.1e-12, 150e-12
+
+    def searched_ring(corner, folder, target):
+        asked.append(("ring", None, target))
+        return dataclasses.replace(record.ring, freq={b: record.ring.freq[b] for b in (8, 9, 10, 12, 16)})
 
     def reset_overlap(corner, folder, netlist=None):
         asked.append(("overlap", folder.name, netlist and netlist.name))
@@ -395,6 +584,7 @@ def fake_runs(monkeypatch, tmp_path, record):
     monkeypatch.setattr(blocks, "Worker", Here)
     monkeypatch.setattr(blocks, "run_all", in_turn)
     monkeypatch.setattr(blocks, "ring", lambda corner, folder: record.ring)
+    monkeypatch.setattr(blocks, "searched_ring", searched_ring)
     monkeypatch.setattr(blocks, "dtc_delays", dtc_delays)
     monkeypatch.setattr(blocks, "charge_pump", charge_pump)
     monkeypatch.setattr(blocks, "compliance", lambda corner, folder: [0.034, 0.658])
@@ -402,6 +592,7 @@ def fake_runs(monkeypatch, tmp_path, record):
     monkeypatch.setattr(blocks, "divider", lambda corner, folder: record.divider)
     monkeypatch.setattr(pfd, "sense_offset", sense_offset)
     monkeypatch.setattr(pfd, "timing", pfd_timing)
+    monkeypatch.setattr(pfd, "timing_search", pfd_search)
     monkeypatch.setattr(pfd, "reset_overlap", reset_overlap)
     return corner, asked
 
@@ -420,18 +611,25 @@ def test_block_record_holds_every_seed_and_the_new_parts(monkeypatch, tmp_path):
     assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
     senses = {folder: netlist for part, folder, netlist in asked if part == "sense"}
     assert senses == {"nominal": None} | {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
-    assert ("pfd", None, pfd.PERIOD) in asked
+    assert ("pfd", None, pfd.PERIOD) in asked and ("trims", None, tuple(range(32))) in asked
+    assert found.ring == record.ring
 
 
 def test_loop_record_leaves_out_what_the_loop_does_not_read(monkeypatch, tmp_path):
     record = Blocks.load(CASE)
     corner, asked = fake_runs(monkeypatch, tmp_path, record)
     found = blocks.loop_measure(corner, tmp_path)
-    assert sorted(asked, key=str) == [("dtc", None, None), ("pfd", None, pfd.PERIOD),
-                                      ("pump", 1, "cells_seed1.spice")]
-    assert found.ring == record.ring and found.dtc.delay == record.dtc.delay and not found.dtc.seeds
+    delay = dict(zip(record.dtc.codes, record.dtc.delay))
+    kept = blocks.loop_codes(delay[0], delay[dtc.FULL])
+    assert 416 in kept and 480 not in kept and len(kept) < len(record.dtc.codes)
+    assert sorted(asked, key=str) == [("dtc", None, (0, dtc.FULL)), ("dtc", None, tuple(kept)),
+                                      ("pfd search", None, pfd.PERIOD), ("pump", 1, "cells_seed1.spice"),
+                                      ("ring", None, blocks.LOCK_FREQUENCY), ("trims", None, (15, 16, 17))]
+    assert sorted(found.ring.freq) == [8, 9, 10, 12, 16]
+    assert found.dtc.codes == sorted(kept) and found.dtc.delay == [delay[code] for code in sorted(kept)]
+    assert not found.dtc.seeds
     assert found.pump.sense_offset_s == 0.0 and not found.pump.sense_s
-    assert found.pfd is not None and found.pump.compliance_v
+    assert (found.pfd.overlap_s, found.pfd.wide_s) == (86.1e-12, 150e-12) and found.pump.compliance_v
 
 
 def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_path):
@@ -452,7 +650,7 @@ def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_
     assert sorted(found.pump.up_a) == sorted(found.pump.sense_s) == list(range(1, 11))
     assert found.pfd.overlap_seeds == {seed: pytest.approx(80e-12 + seed * 1e-12) for seed in range(1, 11)}
     assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
-    assert ("pfd", None, 2e-9) in asked
+    assert ("pfd", None, 2e-9) in asked and ("trims", None, tuple(range(32))) in asked
     overlaps = {folder: netlist for part, folder, netlist in asked if part == "overlap"}
     assert overlaps == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
     assert found.pump.sense_offset_s == -7e-12 and found.pump.compliance_v == [0.034, 0.658]
@@ -462,6 +660,13 @@ def test_paced_dtc_needs_the_reach(monkeypatch, tmp_path):
     corner, _ = fake_runs(monkeypatch, tmp_path, Blocks.load(CASE))
     with pytest.raises(ValueError, match="reach"):
         blocks.measure_blocks(corner, tmp_path, dtc_pace=True)
+
+
+@pytest.mark.parametrize("options", [{}, {"dtc_seeds": (), "dtc_reach": blocks.DTC_REACH}])
+def test_loop_dtc_curve_takes_no_seeds(monkeypatch, tmp_path, options):
+    corner, _ = fake_runs(monkeypatch, tmp_path, Blocks.load(CASE))
+    with pytest.raises(ValueError, match="no seeds"):
+        blocks.measure_blocks(corner, tmp_path, dtc_loop=True, **options)
 
 
 def fake_simulate(monkeypatch, slow=None):
@@ -552,19 +757,21 @@ def test_lms_runs_fail_with_a_seed_overlap_run(monkeypatch, tmp_path):
         blocks.lms_measure(corner, tmp_path)
 
 
-def test_block_runs_fail_with_the_ring_run(monkeypatch, tmp_path):
-    def broken(corner, folder):
+@pytest.mark.parametrize("ring, measure", [("ring", blocks.measure), ("searched_ring", blocks.loop_measure)])
+def test_block_runs_fail_with_the_ring_run(monkeypatch, tmp_path, ring, measure):
+    def broken(corner, folder, target=None):
         raise SimulationError("band07: ngspice failed")
 
     corner = Corner()
     corner.netlist = tmp_path / "cells.spice"
     corner.netlist.write_text(CELLS)
-    monkeypatch.setattr(blocks, "ring", broken)
-    for name in ("dtc_delays", "charge_pump", "compliance", "loop_filter", "divider"):
+    monkeypatch.setattr(blocks, ring, broken)
+    for name in ("dtc_delays", "loop_dtc", "charge_pump", "compliance", "loop_filter", "divider"):
         monkeypatch.setattr(blocks, name, lambda *args: None)
-    monkeypatch.setattr(pfd, "timing", lambda *args: None)
+    for name in ("timing", "timing_search", "sense_offset"):
+        monkeypatch.setattr(pfd, name, lambda *args: None)
     with pytest.raises(SimulationError, match="band07"):
-        blocks.loop_measure(corner, tmp_path)
+        measure(corner, tmp_path)
 
 
 def test_block_runs_fail_with_any_other_run(monkeypatch, tmp_path):
@@ -579,13 +786,20 @@ def test_block_runs_fail_with_any_other_run(monkeypatch, tmp_path):
         blocks.measure(corner, tmp_path)
 
 
-def test_pump_record_from_the_seeds_netlists(monkeypatch, tmp_path):
+def fake_pump(monkeypatch, tmp_path):
+    """A corner on CELLS whose pump runs print UP at 51 uA and DN rising 0.5 uA a trim code
+    from 45 uA, and the list of decks they were given."""
     corner = Corner()
     corner.netlist = tmp_path / "cells.spice"
     corner.netlist.write_text(CELLS)
     lines = "up = 5.1e-05\n" + "".join(f"dn{code} = -{(4.5 + 0.05 * code) * 1e-5:.6g}\n" for code in range(32))
     decks = []
     monkeypatch.setattr(pump, "run", lambda text, folder, name: decks.append(text) or lines)
+    return corner, decks
+
+
+def test_pump_record_from_the_seeds_netlists(monkeypatch, tmp_path):
+    corner, decks = fake_pump(monkeypatch, tmp_path)
     netlists = blocks.pump_netlists(corner, tmp_path, (1, 2))
     found = blocks.charge_pump(corner, tmp_path, netlists)
     assert sorted(found.up_a) == [1, 2] and found.sense_offset_s == 0.0 and not found.sense_s
@@ -594,3 +808,17 @@ def test_pump_record_from_the_seeds_netlists(monkeypatch, tmp_path):
     assert netlists[1].read_text() != netlists[2].read_text()
     assert len(decks) == 3
     assert all(f".include {netlist}\n" in deck for deck, netlist in zip(decks, [corner.netlist, *netlists.values()]))
+    assert found.trim_a == pytest.approx([(4.5 + 0.05 * code) * 1e-5 for code in range(32)])
+    assert found.trim_step == pytest.approx(0.05 / 5.3)
+
+
+def test_loop_pump_record_from_the_trims_around_the_middle(monkeypatch, tmp_path):
+    corner, decks = fake_pump(monkeypatch, tmp_path)
+    netlists = blocks.pump_netlists(corner, tmp_path, (1,))
+    found = blocks.charge_pump(corner, tmp_path, netlists, blocks.LOOP_TRIMS)
+    assert [line for line in decks[0].splitlines() if line.startswith("print")] == [
+        "print up", "print dn15", "print dn16", "print dn17"]
+    assert found.unit_a == pytest.approx((5.1e-5 + 5.3e-5) / 2 / 16) and found.trim_a == []
+    assert found.trim_step == pytest.approx(0.05 / 5.3)
+    with pytest.raises(MeasurementError, match="middle"):
+        blocks.charge_pump(corner, tmp_path, netlists, (14, 15))

@@ -1,10 +1,16 @@
+import dataclasses
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from strobe import loop
+from benches import loop as loop_bench
+from model.blocks import Blocks
+from strobe import blocks, loop
 from strobe.measure import MeasurementError
 
 TREF = 4e-9
+TARGET = blocks.LOCK_FREQUENCY
 
 
 def test_phase_error_sign_and_pairing():
@@ -128,3 +134,125 @@ def test_settled_level_rejects_a_turning_point():
     flat = -8e-12 + np.tile(RIPPLE, 2)
     assert loop.is_settled(flat, TREF, 24, 2e-12, 3e-12, level=True)
     assert not loop.is_settled(flat[-40:], TREF, 24, 2e-12, 3e-12, level=True)
+
+
+# Block figures of the loop bench
+
+RECORD = Path(__file__).parent / "cases" / "blocks_tt.json"
+
+
+def searched(blocks, bands):
+    return dataclasses.replace(blocks, ring=dataclasses.replace(blocks.ring, freq={
+        band: blocks.ring.freq[band] for band in bands}))
+
+
+@pytest.mark.parametrize("between, band", [(0.2, 8), (0.8, 9)])
+def test_pick_band_takes_the_nearer_of_the_pair(between, band):
+    freq = {b: 7e9 / (1 + 0.08 * b) for b in range(32)}
+    assert loop_bench.pick_band(freq.get, freq[8] + between * (freq[9] - freq[8])) == band
+
+
+def test_block_figures_from_the_bands_that_band_search_visits():
+    whole = Blocks.load(RECORD)
+    figures = loop_bench.block_figures(whole, whole.vdd, TARGET)
+    assert figures[0] == 9 and figures[2] == pytest.approx(0.3678, abs=5e-4)
+    assert figures[3] == pytest.approx(1.710e-12, abs=2e-15)
+    found = loop_bench.block_figures(searched(whole, (8, 9, 10, 12, 16)), whole.vdd, TARGET)
+    assert found[0] == figures[0] and found[2] == figures[2] and found[3] == figures[3]
+    assert np.array_equal(found[1][1], figures[1][1])
+
+
+def test_block_figures_fail_on_a_band_the_record_lacks():
+    whole = Blocks.load(RECORD)
+    with pytest.raises(loop_bench.LoopError, match="lacks band 10"):
+        loop_bench.block_figures(searched(whole, (8, 9, 12, 16)), whole.vdd, TARGET)
+
+
+@pytest.mark.parametrize("step", [1.04e-12, 1.71e-12, 2.74e-12])
+def test_dtc_step_reads_only_the_codes_that_the_loop_run_keeps(step):
+    codes = sorted(blocks.dtc_codes())
+    delay = [150e-12 + step * code + 0.3e-12 * np.sin(code / 40) for code in codes]
+    kept = sorted(blocks.loop_codes(delay[0], delay[-1]))
+    cut = [delay[codes.index(code)] for code in kept]
+    assert len(kept) < len(codes)
+    assert loop_bench.dtc_step(kept, cut) == loop_bench.dtc_step(codes, delay)
+    # a cut that drops the top code of the fit reads another step
+    line = (delay[-1] - delay[0]) / (codes[-1] - codes[0])
+    top = max(code for code in kept if code <= 2 / (TARGET * line) + 128)
+    short = [code for code in kept if code != top]
+    assert loop_bench.dtc_step(short, [delay[codes.index(code)] for code in short]) != \
+        loop_bench.dtc_step(codes, delay)
+
+
+def test_dtc_step_of_a_known_line_and_a_falling_one():
+    codes = np.array([0, 64, 128, 256, 1023])
+    assert loop_bench.dtc_step(codes, 150e-12 + 1.7e-12 * codes) == pytest.approx(1.7e-12)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.dtc_step(codes, 150e-12 - 1.7e-12 * codes)
+
+
+# Runs on the step schedule
+
+def divider_shape():
+    return loop_bench.PhaseDivider(ring=((0.2, 0.5), (4.0e9, 4.2e9)), f0=4.07e9, delay=30e-12,
+                                   windows=loop_bench.edge_windows(150e-12))
+
+
+def test_a_run_stopped_on_a_tiny_step_runs_again_at_the_fine_cap():
+    shapes, repeats = [], []
+
+    def run(shape):
+        shapes.append(shape.windows)
+        if shape.windows is not None:
+            raise loop_bench.spice.SimulationError("settle: doAnalyses: TRAN:  Timestep too small; time = 9.8e-09")
+        return "fine"
+
+    assert loop_bench.scheduled(run, "settle", divider_shape(), repeats) == "fine"
+    assert shapes[0] is not None and shapes[1] is None
+    assert repeats == ["settle"]
+
+
+def test_a_run_that_goes_through_is_not_repeated():
+    repeats = []
+    assert loop_bench.scheduled(lambda shape: len(shape.windows), "place0", divider_shape(), repeats) == 2
+    assert repeats == []
+
+
+def test_other_failures_are_not_repeated():
+    def run(shape):
+        raise loop_bench.spice.SimulationError("settle: ngspice failed: singular matrix")
+
+    repeats = []
+    with pytest.raises(loop_bench.spice.SimulationError):
+        loop_bench.scheduled(run, "settle", divider_shape(), repeats)
+    assert repeats == []
+
+
+# Settled or no figure
+
+def settling_errors(cycles, drift_per_cycle):
+    """A 50 ps start decaying to -5 ps, then drifting DRIFT_PER_CYCLE seconds a cycle."""
+    n = np.arange(cycles)
+    return -5e-12 + 55e-12 * np.exp(-n / 8.0) + drift_per_cycle * n
+
+
+def test_a_settled_run_gives_its_lock_figure():
+    figures = {}
+    errors = settling_errors(100, 0.1e-12)
+    found, offset = loop_bench.settled_figures(errors, True, figures)
+    assert found is errors and offset == pytest.approx(np.mean(errors[-loop_bench.WINDOW:]))
+    # 0.1 ps a 4 ns cycle is 25 ppm slow
+    assert figures["lock_ppm"] == pytest.approx(25.0, rel=0.01)
+    assert figures["settled"] == 1 and figures["settle_cycles"] == 100
+
+
+def test_an_unsettled_run_gives_no_lock_figure():
+    figures = {}
+    assert loop_bench.settled_figures(settling_errors(200, 0.1e-12), False, figures) == (None, None)
+    assert "lock_ppm" not in figures
+    assert figures["settled"] == 0 and figures["settle_cycles"] == 200
+
+
+def test_a_short_settling_run_fails():
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.settled_figures(settling_errors(loop_bench.WINDOW + 1, 0.0), True, {})

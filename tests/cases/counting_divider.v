@@ -1,4 +1,4 @@
-// Behavioural feedback divider for the loop's settling run
+// Counting divider the settling run used before its phase-domain one, kept as the reference for it
 // Its clock-to-div delay is added outside, in XSPICE, because a delay inside the
 // Verilog lets Icarus run ahead of a time step that ngspice may still reject.
 `timescale 1ps / 1fs
