@@ -412,9 +412,8 @@ figures are in the datasheet).
      - A run that ends unsettled prints no lock_ppm, sign_err or step_err_pct, so those rows
        fail, and the cap is 200 cycles, 3.9 times R·C1 at ss (207 ns).
      - ``tests/test_loop.py`` (a settled run gives 25 ppm for a drift of 0.1 ps a cycle, an
-       unsettled one no lock figure). Settling runs, named in the datasheet's closed-loop
-       section: settled = 1 after 93, 105 and 89 cycles at tt, ss and ff, lock_ppm 22.6, 27.3
-       and 8.5 ppm.
+       unsettled one no lock figure). Loop bench in the clean-clone CI run of 8c6915f: settled = 1
+       after 97, 105 and 89 cycles at tt, ss and ff, lock_ppm 18.4, 27.4 and 8.5 ppm.
    * - V12
      - div reached the PFD and the sense flip-flop straight from an XSPICE bridge with a 20 ps
        ramp and no source impedance.
@@ -424,7 +423,8 @@ figures are in the datasheet).
        comparator leads by the pair's delay, which the probe run measures.
      - ``tests/test_phase_ring.py``: the phase-domain ring and divider place div_src's edges
        within 0.004 ps of the old d_osc and counting divider over 24 cycles of changing moduli
-       at two vctrl. Settling runs: pair delay 10.7, 13.4 and 8.6 ps at tt, ss and ff.
+       at two vctrl. Loop bench in the clean-clone CI run of 8c6915f: pair delay 10.6, 13.2 and
+       8.6 ps at tt, ss and ff.
    * - X1, loop bench
      - The settling run held a 2 ps cap over every cycle, with a 4 GHz ring whose every edge
        was an event, and the bench's block runs measured far more than the loop reads: 51.0
@@ -433,7 +433,8 @@ figures are in the datasheet).
      - Phase-domain ring and divider; the 2 ps step held only in windows around the reference's
        edges and, finer, around div's, by a truncation-error schedule (``strobe/phase_ring.py``);
        block runs of only the points the loop reads; power-ups that write only their ends.
-     - ``signoff sim ... loop --corner tt``: 35.9 CPU-minutes (blocks 3.4, settling 16.6,
-       transistor run 16.0) against 51.0 (8.9, 25.6, 16.5). The aim of 10 is not met, and the
-       transistor run is its floor (datasheet, CI time). Halving the 20 ps cap outside the
-       windows moved lock_ppm and step_err_pct by under 0.5%.
+     - Clean-clone CI runs of aaffb2b and 8c6915f: 51.0, 50.5 and 52.5 CPU-minutes at tt, ss and
+       ff before, 41.3, 40.4 and 42.3 after (blocks 3.6 to 4.2, settling 17.7 to 20.9,
+       transistor run 16.0 to 20.4). The aim of 10 is not met, and the transistor run is its
+       floor (datasheet, CI time). Halving the 20 ps cap outside the windows moved lock_ppm and
+       step_err_pct by under 0.5% at tt.
