@@ -351,8 +351,7 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
         lines += spice.ic_lines(state)
         # at ff the chain stops the power-up on a tiny step at a 5 ps cap
         # only its last div cycles are read
-        return "\n".join(lines + spice.transient_lines(name, spice.POWER_UP, 10e-12, MAX_STEP,
-                                                         start=spice.POWER_UP - POWER_UP_KEPT)) + "\n"
+        return "\n".join(lines + spice.power_up_lines(name, MAX_STEP, POWER_UP_KEPT)) + "\n"
     lines += [logic_lines.rstrip(), *spice.ic_lines(state)]
     lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, max_step, TRANSISTOR_VECTORS)
     return "\n".join(lines) + "\n"

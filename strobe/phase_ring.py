@@ -34,6 +34,16 @@ def target_sum(first, width, vdd):
     return f"{first} + (" + " + ".join(f"{2 ** i}*v(target{i})" for i in range(width)) + f") / {vdd:.6g}"
 
 
+def phase_past_target(f0):
+    """Expression of the ring's phase past the target less half a cycle, in cycles."""
+    return f"(time*{f0:.12g} + v(ring_phase) - v(threshold) + 0.5)"
+
+
+def ring_frequency(f0):
+    """Expression of the ring's frequency in Hz."""
+    return f"({f0:.12g} + v(ring_rate) / {PHASE_FARADS:g})"
+
+
 def divider_lines(vdd, f0, delay, first, width, edge):
     """Comparator whose output crosses vdd/2 DELAY after the ring's phase crosses the target
     less half a cycle, where a ring edge rises, with an EDGE-long smooth step, and falls with
@@ -44,12 +54,11 @@ def divider_lines(vdd, f0, delay, first, width, edge):
     where no breakpoint lies, so the step's slope is continuous.
     """
     ramp = edge * f0
-    rate = f"({f0:.12g} + v(ring_rate) / {PHASE_FARADS:g})"
+    crossing = f"({phase_past_target(f0)} - {ring_frequency(f0)}*{delay:.9g}) / {ramp:.9g} + 0.5"
     return [
         "* divider: div rises as the phase crosses the target",
         f"bthreshold threshold 0 V = {target_sum(first, width, vdd)}",
-        f"bdiv div_src 0 V = v(gate) * " + smooth(f"(time*{f0:.12g} + v(ring_phase) - v(threshold) + 0.5"
-                                                 f" - {rate}*{delay:.9g}) / {ramp:.9g} + 0.5"),
+        f"bdiv div_src 0 V = v(gate) * " + smooth(crossing),
         "rdiv div_src div_gate 200",
         "xdiv1 div_gate div_mid vdd 0 bench_inv",
         "xdiv2 div_mid div vdd 0 bench_inv",
@@ -110,13 +119,14 @@ def window_terms(first_edge, period, windows):
     return f"(time > {first_edge - lead:.9g}) * ({' + '.join(terms)})"
 
 
-def sine_lines(envelope):
-    """The quadrature pair under ENVELOPE, one inside the windows."""
+def sine_lines(name, rate, amplitude):
+    """A quadrature pair at RATE of AMPLITUDE volts on two 1 pF capacitors under v(NAME)."""
+    omega = f"{2 * np.pi * rate:.9g}"
     return [
-        f"bschedule_sine schedule_sine 0 V = {AMPLITUDE:g}*{envelope}*sin({2 * np.pi * RATE:.9g}*time)",
-        f"bschedule_cosine schedule_cosine 0 V = {AMPLITUDE:g}*{envelope}*cos({2 * np.pi * RATE:.9g}*time)",
-        "cschedule_sine schedule_sine 0 1p",
-        "cschedule_cosine schedule_cosine 0 1p",
+        f"b{name}_sine {name}_sine 0 V = {amplitude:g}*v({name})*sin({omega}*time)",
+        f"b{name}_cosine {name}_cosine 0 V = {amplitude:g}*v({name})*cos({omega}*time)",
+        f"c{name}_sine {name}_sine 0 1p",
+        f"c{name}_cosine {name}_cosine 0 1p",
     ]
 
 
@@ -133,7 +143,7 @@ def schedule_lines(first_edge, period, windows):
     return [
         "* time-step schedule: truncation error holds the step near 2 ps inside the edge windows",
         f"bschedule schedule 0 V = {envelope}",
-        *sine_lines("v(schedule)"),
+        *sine_lines("schedule", RATE, AMPLITUDE),
     ]
 
 
@@ -150,18 +160,13 @@ DIV_RAMP = 20e-12
 def div_schedule_lines(f0, delay):
     """Schedule of the finer step around each rising edge of div_src, whose comparator leads
     by DELAY (see divider_lines)."""
-    lag = (f"((time*{f0:.12g} + v(ring_phase) - v(threshold) + 0.5) / ({f0:.12g} + v(ring_rate) / {PHASE_FARADS:g})"
-           f" - {delay:.9g})")
+    lag = f"({phase_past_target(f0)} / {ring_frequency(f0)} - {delay:.9g})"
     envelope = (smooth(f"({lag} + {DIV_LEAD + DIV_RAMP:.6g}) / {DIV_RAMP:g}") + "*"
                 + smooth(f"({DIV_TAIL + DIV_RAMP:.6g} - {lag}) / {DIV_RAMP:g}"))
-    omega = f"{2 * np.pi * DIV_RATE:.9g}"
     return [
         "* finer step around div's rising edge",
         f"bschedule_div schedule_div 0 V = {envelope}",
-        f"bschedule_div_sine schedule_div_sine 0 V = {DIV_AMPLITUDE:g}*v(schedule_div)*sin({omega}*time)",
-        f"bschedule_div_cosine schedule_div_cosine 0 V = {DIV_AMPLITUDE:g}*v(schedule_div)*cos({omega}*time)",
-        "cschedule_div_sine schedule_div_sine 0 1p",
-        "cschedule_div_cosine schedule_div_cosine 0 1p",
+        *sine_lines("schedule_div", DIV_RATE, DIV_AMPLITUDE),
     ]
 
 
