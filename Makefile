@@ -3,7 +3,7 @@ CELLS := bias dtc pfd cp lf vco div23 obuf
 NETLIST_DIR := build/netlist
 XSCHEM_HOME := build/xschem-home
 
-.PHONY: all deps netlists rtl flow test loop wireload crossings clean
+.PHONY: all deps netlists rtl flow test loop wireload crossings budget clean
 all: netlists rtl
 
 # Packages the build and benches use
@@ -55,6 +55,13 @@ $(RTL_DIR)/%.json: $(RTL_DIR)/lint.ok
 # The logic through the kit's stock OpenROAD flow, with sign-off timing at slow and fast
 flow: rtl
 	bash flow/flow.sh build/flow
+
+# The CI budget table from the accounting lines of the last .ci/run (doc/datasheet.rst)
+RUN_NAME ?= the clean-clone run of .ci/run named in doc/datasheet.rst
+budget:
+	python3 -m tools.budget build/signoff/vista_strobe --times build/ci_times.txt \
+	    --wall "$$(cat build/ci_wall.txt)" --run-name "$(RUN_NAME)" > doc/tables/budget.rst.new
+	mv doc/tables/budget.rst.new doc/tables/budget.rst
 
 # Every bench that carries a row, at 0.15 fF and at 0.3 fF of wire load a local net.
 # A bench that fails leaves its figures out of the table, which shows them as missing.

@@ -17,6 +17,7 @@ from model.blocks import Blocks, BlocksError, Pfd
 from model.harness import (CTRL, CTRL_RESET, MU, RATE, RATE_A, RATE_B, RESET_CYCLES, STATUS,
                            HarnessError, status_fields)
 from model.plant import PlantError
+from strobe import bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES_DIR = ROOT / "tests" / "cases"
@@ -508,8 +509,9 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, BlocksError, HarnessError) as exc:
-        print(f"logic bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    with bench.accounted():
+        try:
+            main()
+        except (OSError, BlocksError, HarnessError) as exc:
+            print(f"logic bench failed: {exc}", file=sys.stderr)
+            sys.exit(1)

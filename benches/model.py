@@ -6,7 +6,7 @@ from pathlib import Path
 
 from model import linear, noise
 from model.blocks import Blocks, BlocksError
-from strobe import spice
+from strobe import bench, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -125,8 +125,9 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BlocksError, ValueError, spice.SimulationError, ImportError) as exc:
-        print(f"model bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    with bench.accounted():
+        try:
+            main()
+        except (BlocksError, ValueError, spice.SimulationError, ImportError) as exc:
+            print(f"model bench failed: {exc}", file=sys.stderr)
+            sys.exit(1)

@@ -1,8 +1,11 @@
 """Figure printing, exit status and forked workers for the command benches."""
+import contextlib
 import multiprocessing
 import multiprocessing.connection
+import os
 import signal
 import sys
+import time
 
 import numpy as np
 
@@ -24,21 +27,48 @@ def show(figures, out=None):
         print(f"{name} = {value:.6g}", file=out)
 
 
+ACCOUNTING = "accounting:"
+
+
+def accounting_line(cpu_s, wall_s):
+    """The line that tools.budget reads: CPU and wall minutes of one bench run."""
+    return f"{ACCOUNTING} {cpu_s / 60:.3f} cpu min, {wall_s / 60:.3f} wall min"
+
+
+def cpu_seconds():
+    """User and system seconds of this process and of every child it has waited for, and
+    theirs in turn: ngspice runs, forked workers and the runs that those waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+@contextlib.contextmanager
+def accounted(out=None):
+    """On leaving, pass or fail, print accounting_line() of the time spent inside to stderr."""
+    start = time.monotonic()
+    try:
+        yield
+    finally:
+        print(accounting_line(cpu_seconds(), time.monotonic() - start), file=out or sys.stderr, flush=True)
+
+
 def main(name, run, errors=()):
     """Call run(figures), which fills the dict it is given, and print the figures.
 
     On one of the known errors, or one of ERRORS, the figures found so far go to
-    stderr with the error, and the bench exits with status 1.
+    stderr with the error, and the bench exits with status 1. Either way the bench's
+    CPU and wall minutes go to stderr last.
     """
     figures = {}
-    try:
-        run(figures)
-        show(figures)
-    except KNOWN_ERRORS + tuple(errors) as error:
-        for figure, value in figures.items():
-            print(f"found before the failure: {figure} = {value}", file=sys.stderr)
-        print(f"{name} bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    with accounted():
+        try:
+            run(figures)
+            show(figures)
+        except KNOWN_ERRORS + tuple(errors) as error:
+            for figure, value in figures.items():
+                print(f"found before the failure: {figure} = {value}", file=sys.stderr)
+            print(f"{name} bench failed: {error}", file=sys.stderr)
+            sys.exit(1)
 
 
 class Worker:
