@@ -31,16 +31,23 @@ def numerator():
     return round(linear.derived_cal_numerator()), "derived (rtl/kvco_cal.sv absent)"
 
 
+def searched_frequencies(fref):
+    """Targets in Hz of every band search that the model makes or the logic runs."""
+    targets = []
+    for n_ratio in (*RATES, NOISE_RATE, BL_RATE):
+        nint, frac = linear.rate(n_ratio)
+        targets.append((nint + frac / 2 ** 20) * fref)
+    return targets
+
+
 def measured(folder):
     """Block record and device noise from this corner's own runs, the noise at the lock
     point of the loop bench's rate."""
     from strobe import blocks as block_runs
     from strobe import noise as device_noise
 
-    # Nominal cells: the mismatch dies run in the lms bench, and the record's check wants one pump seed
     corner = spice.Corner()
-    blocks = block_runs.logged(*block_runs.measure_blocks(corner, folder / "blocks", dtc_seeds=(),
-                                                          pump_seeds=block_runs.PUMP_SEEDS[:1], sense_seeds=()))
+    blocks = block_runs.model_measure(corner, folder / "blocks", searched_frequencies(block_runs.FREF))
     nint, frac = linear.rate(NOISE_RATE)
     band = linear.band_search(blocks, nint, frac)
     vctrl, _ = linear.lock_point(blocks, band, (nint + frac / 2 ** 20) * blocks.fref)

@@ -39,6 +39,26 @@ step, K and clock-to-div delay came out equal, the vctrl preset 0.1 mV higher
 (band 9's curve moved by up to 2e-4 with the staircase's longer plan), and the
 model's step response moved by under 0.03 ps.
 
+The model bench calls ``strobe.blocks.model_measure(corner, folder, targets)``, with the
+frequencies of every band search that the model makes or the logic runs (N = 12.8, 19.2,
+16.3 and 16). It runs the nominal cells only, since the mismatch dies run in the lms bench,
+and differs from ``measure()`` as follows.
+
+- Ring: the bands that a search for any target can visit when a band within two counts of
+  64 (3.1%) of the target may read either way, each such trial followed both ways, and band 0,
+  where the plant starts before the logic's first band reaches it. At tt these are 13 of the
+  32 bands. There is no drift run, as for the loop bench.
+- DTC: the loop bench's codes, whose fit over two periods at 4.075 GHz and 128 codes also
+  holds two periods at 3.2 GHz (code 365 at tt).
+- PFD: the loop bench's search for the wide threshold, and the timing and sense decks step
+  at 4 ps. At tt the overlap read 86.86 ps against 86.36 ps at 2 ps, and every wide and sense
+  decision was the same.
+- Pump: every trim code, since the plant reads the DN trim curve, and one mismatch seed.
+
+Every block deck keeps only the vectors that it writes (``.save``), which leaves each run's
+numbers as they were and took a quarter off the pump bench's decks. The model bench's
+budget is in doc/budget/model.rst.
+
 Runs
 ----
 

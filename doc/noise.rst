@@ -23,6 +23,8 @@ The transient carries 20 charge kicks of 0.5 fC on the stage node and 6 on each 
 from one seeded PWL current source a node. Each kick sits at its own phase in a window of 6
 periods (9 on a supply node, whose charge takes longer to leave). Two periods are left to
 settle, and a line through the settled edges before and after the kick gives the phase step.
+The run steps at most a hundredth of the period. At tt a two-hundredth moved the ring's
+L(1 MHz) by 0.02 dB, Γ_rms by 0.5% and the ring's jitter by 0.3%.
 Dividing by the kick charge gives the sensitivity Γ(x)/q_max in rad/C, and q_max is the node's
 capacitance (from .ac at the bias points) times its swing. A Fourier fit to the fourth
 harmonic gives Γ_rms (which includes the dc term) and Γ_dc.

@@ -319,19 +319,17 @@ class Plant:
             return 0.0
         if self.pre:
             return float(self.ring(self.precharge_v(self.pre))) * span
+        # Node by node on floats, because this loop takes most of the plant's time. The
+        # operations and their order are those of Filter.state on the nodes' times, then
+        # np.clip, ring() and np.dot, so the sum is the same to the bit.
         filt = self.filter
-        if filt.c2 == 0:
-            t = span / 2 * (NODES + 1)
-            _, vctrl = filt.state(self.v_c1, self.vctrl, current, t)
-            return float(np.dot(WEIGHTS, self.ring(np.clip(vctrl, *self.rails)))) * span / 2
-
-        # The same with C2, node by node on floats, because this loop takes most of the
-        # plant's time. The operations and their order are those of the array form above,
-        # np.dot included, so the sum is the same to the bit.
         c1, c2, total, tau = filt.c1, filt.c2, filt.total, filt.tau
         charge = c1 * self.v_c1 + c2 * self.vctrl
         settled = current * filt.r * c1 / total
         gap = self.vctrl - self.v_c1 - settled
+        if c2 == 0:
+            # the drop across R is I*R at once
+            settled, gap, tau = current * filt.r, 0.0, math.inf
         curve = self._curve(self.band)
         xs, knots, values, slopes = curve.xs, curve.knots, curve.values, curve.slopes
         floor, scale = curve.floor, self._ring_scale()

@@ -45,9 +45,21 @@ DTC_REACH = 1.3 * 1.1 * dtc.USED_SPAN
 # At ss the 2 ns run stopped on a time step too small, so a failed run goes again at 4 ns.
 LMS_PFD_PERIODS = (2e-9, pfd.PERIOD)
 
+# The model bench's PFD decks step at 4 ps. At tt the timing's overlap read 86.86 ps against
+# 86.36 ps at 2 ps, every wide decision was the same, and so was every sense decision.
+MODEL_PFD_STEP = 4e-12
+
 # The loop bench's DTC step fits a line over the codes up to 2K/N and this many more,
 # with K the reference period in steps of the line from code 0 to the full code
 LOOP_CODE_MARGIN = 128
+
+# Band search counts over 64 reference cycles, so a count reads a band to 1/64 of the
+# target, and the logic's count can differ by one from the model's. A band within two
+# counts of the target can go either way.
+SEARCH_MARGIN = 2 / 64
+
+# The plant runs in band 0 until the logic's first band reaches it, one reference cycle in
+START_BAND = 0
 
 # Points closer than this are one point
 SAME_VOLTS = 1e-3
@@ -121,6 +133,16 @@ def searched_ring(corner, folder, target):
     vctrls = control_points(corner.vdd)
     middle = vctrls.index(round(0.5 * corner.vdd, 4))
     _, table, powers = vco.searched_table(corner, folder, vctrls, middle, target)
+    return Ring(vctrl=vctrls, freq=table, drift_per_k=0.0, power_w=float(powers[DRIFT_BAND][middle]))
+
+
+def margin_ring(corner, folder, targets, margin=SEARCH_MARGIN):
+    """Ring record of the bands that vco.margin_search() visits for each of TARGETS and of
+    START_BAND, each at every control point, without a drift run and with band 16's power,
+    as in searched_ring()."""
+    vctrls = control_points(corner.vdd)
+    middle = vctrls.index(round(0.5 * corner.vdd, 4))
+    table, powers = vco.margin_table(corner, folder, vctrls, middle, targets, margin, [START_BAND])
     return Ring(vctrl=vctrls, freq=table, drift_per_k=0.0, power_w=float(powers[DRIFT_BAND][middle]))
 
 
@@ -211,12 +233,17 @@ def delay_line(codes, delay, seeds, whole=True):
     return Dtc(codes=codes, delay=delay, seeds=seeds)
 
 
-def pfd_timing(corner, folder, periods=(pfd.PERIOD,), search=False):
+def pfd_timing(corner, folder, periods=(pfd.PERIOD,), search=False, max_step=None):
     """PFD overlap and wide threshold from the first of PERIODS whose runs go through, by
-    pfd.timing_search() with SEARCH, else by pfd.timing()."""
+    pfd.timing_search() with SEARCH, else by pfd.timing(). MAX_STEP, which needs SEARCH,
+    replaces the search's largest time step."""
+    if max_step and not search:
+        raise ValueError("a PFD time step of its own needs the search")
     timing = pfd.timing_search if search else pfd.timing
     for period in periods:
         try:
+            if max_step:
+                return timing(corner, folder / f"{period * 1e9:g}ns", period, max_step)
             return timing(corner, folder / f"{period * 1e9:g}ns", period)
         except spice.SimulationError:
             if period == periods[-1]:
@@ -287,7 +314,8 @@ def timed(run, *args):
 
 def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, sense_seeds=SENSE_SEEDS,
                    sense=True, overlap_seeds=(), dtc_reach=None, dtc_pace=False, pfd_periods=(pfd.PERIOD,),
-                   band_target=None, dtc_loop=False, trims=TRIM_CODES, pfd_search=False):
+                   band_target=None, dtc_loop=False, trims=TRIM_CODES, pfd_search=False, band_targets=(),
+                   pfd_step=None):
     """Blocks record of CORNER from its block runs in FOLDER, with the CPU seconds and the
     start and end of each part. SENSE_SEEDS and OVERLAP_SEEDS must be pump seeds; without
     SENSE no sense run is made and the record keeps its defaults.
@@ -296,11 +324,13 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     so they wait for it, and the record holds those codes alone. DTC_PACE, which needs
     DTC_REACH, also paces the seeds' cycles by that curve. With DTC_LOOP, which takes no
     seeds, the nominal curve holds only the codes of loop_dtc(). The PFD timing runs at the
-    first of PFD_PERIODS that goes through, by a search with PFD_SEARCH. The nominal pump
-    run sweeps TRIMS.
+    first of PFD_PERIODS that goes through, by a search with PFD_SEARCH. PFD_STEP, which
+    needs the search, replaces the largest time step of the timing and sense runs. The
+    nominal pump run sweeps TRIMS.
 
     The ring runs in a Worker of its own beside WORKERS for the other runs: the whole band
-    table and a drift run, or with BAND_TARGET only the bands that band search visits.
+    table and a drift run, with BAND_TARGET only the bands that band search visits, or with
+    BAND_TARGETS the bands of margin_ring().
     """
     if dtc_pace and not dtc_reach:
         raise ValueError("paced DTC seeds need the reach of the nominal curve")
@@ -315,14 +345,16 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     if dtc_loop:
         dtc_calls = {("dtc", None): (loop_dtc, corner, folder / "dtc")}
     calls = {("dtc", None): dtc_calls.pop(("dtc", None))} if dtc_reach else {}
-    calls[("pfd", None)] = (pfd_timing, corner, folder / "pfd", pfd_periods, pfd_search)
+    calls[("pfd", None)] = (pfd_timing, corner, folder / "pfd", pfd_periods, pfd_search, pfd_step)
     if not dtc_reach:
         calls |= dtc_calls
     calls[("pump", None)] = (charge_pump, corner, folder / "pump", netlists, trims)
     if sense:
-        calls[("sense", None)] = (pfd.sense_offset, corner, folder / "sense" / "nominal")
+        stepped = (None, "sense", pfd_step) if pfd_step else ()
+        calls[("sense", None)] = (pfd.sense_offset, corner, folder / "sense" / "nominal", *stepped)
+        stepped = ("sense", pfd_step) if pfd_step else ()
         calls |= {("sense", seed): (pfd.sense_offset, corner, folder / "sense" / f"seed{seed}",
-                                    netlists[seed]) for seed in sense_seeds}
+                                    netlists[seed], *stepped) for seed in sense_seeds}
     calls |= {("overlap", seed): (pfd.reset_overlap, corner, folder / "overlap" / f"seed{seed}",
                                   netlists[seed]) for seed in overlap_seeds}
     calls[("divider", None)] = (divider, corner, folder / "divider")
@@ -332,6 +364,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     ring_run = (ring, corner, folder / "ring")
     if band_target:
         ring_run = (searched_ring, corner, folder / "ring", band_target)
+    if band_targets:
+        ring_run = (margin_ring, corner, folder / "ring", tuple(band_targets))
     worker = Worker(timed, *ring_run)
     try:
         runs = run_all({key: (timed, *call) for key, call in calls.items()}, WORKERS)
@@ -393,6 +427,22 @@ def loop_measure(corner, folder):
     return logged(*measure_blocks(corner, folder, dtc_seeds=(), pump_seeds=PUMP_SEEDS[:1], sense_seeds=(),
                                   sense=False, band_target=LOCK_FREQUENCY, dtc_loop=True, trims=LOOP_TRIMS,
                                   pfd_search=True))
+
+
+def model_measure(corner, folder, targets):
+    """The block runs that the model bench reads, with TARGETS in Hz, every frequency that a
+    band search of the model or of the logic's runs looks for.
+
+    Only the nominal cells run, since the mismatch dies run in the lms bench, but for one
+    pump seed that the record's check wants. The ring runs the bands of margin_ring() and
+    the DTC the codes of loop_dtc(), whose fit over two periods of the loop bench's rate and
+    128 codes also holds the codes of two periods at 3.2 GHz. The PFD timing searches for
+    the wide threshold in two shorter decks, as for the loop bench, and the PFD's timing and
+    sense runs step at MODEL_PFD_STEP.
+    """
+    return logged(*measure_blocks(corner, folder, dtc_seeds=(), pump_seeds=PUMP_SEEDS[:1], sense_seeds=(),
+                                  band_targets=targets, dtc_loop=True, pfd_search=True,
+                                  pfd_step=MODEL_PFD_STEP))
 
 
 def lms_measure(corner, folder):

@@ -166,6 +166,7 @@ def delay_deck(corner, frequency, cycles, modulus=16):
         f"xdivider vdd 0 clock {pins} div divider",
         "xload div divload vdd 0 divider_inv_wide",
         "cload div 0 {2f*cscale}",
+        ".save v(clock) v(div)",
         ".control",
         f"tran 1p {cycles * period:.6g} 0 2p uic",
         "wrdata delay.dat v(clock) v(div)",

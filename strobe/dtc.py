@@ -164,6 +164,8 @@ def deck(corner, netlist, sequence, wave="dtc_wave.txt", max_step=MAX_STEP, peri
         f"Xdtc vdd vss in out {ports} dtc",
         f"Cload out 0 {LOAD_FARADS}",
         "",
+        # only the vectors written, which leaves the solution as it is
+        ".save v(in) v(out) i(vdd)",
         ".control",
         f"tran 1p {stop:.6g} 0 {max_step:g}",
         f"wrdata {wave} v(in) v(out) i(vdd)",

@@ -29,8 +29,11 @@ SUPPLY_WINDOW = 9
 SUPPLY_SETTLE = 5
 WARMUP = 3e-9
 LEAD_PERIODS = 4
-STEPS_PER_CYCLE = 200
 ISF_ORDER = 4
+
+# Largest step of the kick run, a fraction of the ring's period. At tt, 200 steps moved the
+# ring's L(1 MHz) by 0.02 dB, gamma_rms by 0.5% and the ring's jitter by 0.3% from 100.
+STEPS_PER_CYCLE = 100
 
 # bias points
 HOLD_PHASES = 6

@@ -9,6 +9,7 @@ from strobe.spice import read_wrdata, run
 PERIOD = 4e-9
 EDGE = 15e-12
 START = PERIOD / 4
+MAX_STEP = 2e-12
 LOAD_SWITCH = 0.5e-15
 LOAD_LOGIC = 0.3e-15
 SIGNALS = ["refd", "div", "up", "upb", "dn", "dnb", "sense", "wide", "wide_clear", "supply"]
@@ -63,12 +64,14 @@ def clear_pulses(ref_edges, clears, period=PERIOD):
                                               for t, clear in zip(ref_edges, clears) if clear]
 
 
-def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears=None, uic=False):
+def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears=None, uic=False,
+         max_step=MAX_STEP):
     """Deck with one reference cycle for each offset, div minus refd in ps.
 
     NETLIST replaces the corner's cells, for a copy with mismatch. CLEARS
     picks the cycles after which wide_clear rises, every cycle when left out.
-    UIC starts the run with the supplies on and every node at zero.
+    UIC starts the run with the supplies on and every node at zero. MAX_STEP is
+    the transient's largest step.
     """
     ref_width, div_width = widths or (period / 2, period / 2)
     ref_edges = [period / 4 + k * period for k in range(len(offsets))]
@@ -102,7 +105,7 @@ def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears
         text += f"cl_{pin} {pin} 0 {LOAD_LOGIC}\n"
 
     vectors = " ".join(f"v({s})" for s in SIGNALS[:-1]) + " i(vdd)"
-    text += (f".tran 0.5p {stop * 1e12:.1f}p 0 2p{' uic' if uic else ''}\n"
+    text += (f".tran 0.5p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p{' uic' if uic else ''}\n.save {vectors}\n"
              ".control\nrun\n"
              f"wrdata {name}.dat {vectors}\n"
              ".endc\n.end\n")
@@ -176,10 +179,11 @@ def wide_threshold(rows):
     return min(points)
 
 
-def timing_rows(corner, folder, name, offsets, period):
+def timing_rows(corner, folder, name, offsets, period, max_step=MAX_STEP):
     """Cycles of OFFSETS after TIMING_WARMUP cycles at zero, from one deck of PERIOD
     without mismatch, started as the pfd bench starts its own."""
-    text, ref_edges, _ = deck(corner, [0.0] * TIMING_WARMUP + list(offsets), name, period=period)
+    text, ref_edges, _ = deck(corner, [0.0] * TIMING_WARMUP + list(offsets), name, period=period,
+                              max_step=max_step)
     run(text, folder, name)
     rows = cycles(read_wave(Path(folder) / f"{name}.dat"), ref_edges, corner.vdd, period)
     return rows[TIMING_WARMUP:]
@@ -192,7 +196,7 @@ def timing(corner, folder, period=PERIOD):
     return overlap(rows[:TIMING_ZERO]) * 1e-12, wide_threshold(rows[TIMING_ZERO:]) * 1e-12
 
 
-def timing_search(corner, folder, period=PERIOD):
+def timing_search(corner, folder, period=PERIOD, max_step=MAX_STEP):
     """timing() from two shorter decks: the zero cycles with every TIMING_COARSE-th offset
     of each side, then the offsets of TIMING_SIDE between the two around each side's flip.
 
@@ -202,14 +206,14 @@ def timing_search(corner, folder, period=PERIOD):
     side = TIMING_SIDE[::TIMING_COARSE]
     half = (side[1] - side[0]) / 2
     coarse = [sign * x for sign in (1, -1) for x in side]
-    rows = timing_rows(corner, folder, "timing_coarse", [0.0] * TIMING_ZERO + coarse, period)
+    rows = timing_rows(corner, folder, "timing_coarse", [0.0] * TIMING_ZERO + coarse, period, max_step)
     wide = rows[TIMING_ZERO:]
     fine = []
     for index, sign in enumerate((1, -1)):
         states = [row["wide"] for row in wide[index * len(side):(index + 1) * len(side)]]
         point, _ = flip_point(side, states)
         fine += [sign * x for x in TIMING_SIDE if abs(x - point) < half]
-    wide += timing_rows(corner, folder, "timing_fine", fine, period)
+    wide += timing_rows(corner, folder, "timing_fine", fine, period, max_step)
     return overlap(rows[:TIMING_ZERO]) * 1e-12, wide_threshold(wide) * 1e-12
 
 
@@ -350,7 +354,7 @@ def width_at(offsets, widths, point):
     return float(np.interp(point, offsets, widths))
 
 
-def sense_offset(corner, folder, netlist=None, name="sense"):
+def sense_offset(corner, folder, netlist=None, name="sense", max_step=MAX_STEP):
     """Div minus refd in seconds at which the sense flip-flop's decision flips.
 
     A coarse sweep finds the flip and a fine one places it within
@@ -359,18 +363,20 @@ def sense_offset(corner, folder, netlist=None, name="sense"):
 
     The runs start from uic: with mismatch ngspice finds no operating point
     for the latches of many seeds (11 of pump seeds 1 to 20 at tt), and the
-    warm-up cycles set them. Without mismatch both starts give the same flip.
+    warm-up cycles set them. Without mismatch both starts give the same flip. MAX_STEP is
+    the largest time step of both runs.
     """
-    coarse = _sense_flip(corner, folder, [0.0] * 2 + SENSE_COARSE, 2, 1, f"{name}_coarse", netlist)
+    coarse = _sense_flip(corner, folder, [0.0] * 2 + SENSE_COARSE, 2, 1, f"{name}_coarse", netlist, max_step)
     offsets = [0.0] * 2
     for side in (-1, 1):
         for k in range(SENSE_FINE_TESTS):
             offsets += [-side * SENSE_PRESET, coarse + side * SENSE_FINE * (k + 0.5)]
-    return _sense_flip(corner, folder, offsets, 3, 2, f"{name}_fine", netlist) * 1e-12
+    return _sense_flip(corner, folder, offsets, 3, 2, f"{name}_fine", netlist, max_step) * 1e-12
 
 
-def _sense_flip(corner, folder, offsets, first, stride, name, netlist):
-    text, ref_edges, div_edges = deck(corner, offsets, name, period=SENSE_PERIOD, netlist=netlist, uic=True)
+def _sense_flip(corner, folder, offsets, first, stride, name, netlist, max_step=MAX_STEP):
+    text, ref_edges, div_edges = deck(corner, offsets, name, period=SENSE_PERIOD, netlist=netlist, uic=True,
+                                      max_step=max_step)
     run(text, folder, name)
     wave = read_wrdata(Path(folder) / f"{name}.dat", SIGNALS)
     late = [max(ref, div) + SENSE_PERIOD / 4 for ref, div in zip(ref_edges, div_edges)]

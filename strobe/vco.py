@@ -214,7 +214,7 @@ def _simulate_deck(corner, folder, name, cases, stop, temp, max_step):
     vectors = [f"v(out{i})" for i in range(len(cases))]
     supplies = [f"i(vring{i})" for i in range(len(cases))]
     data_file = f"{name}.dat"
-    text += (".control\n"
+    text += (f".save {' '.join(vectors + supplies)}\n.control\n"
              f"tran {STEP:g} {stop:g} 0 {max_step:g}\n"
              f"wrdata {data_file} {' '.join(vectors + supplies)}\n"
              ".endc\n.end\n")
@@ -296,7 +296,7 @@ def staircase(corner, folder, name, band, vctrls, periods, temp=None, step=None)
     step = step or min(min(periods) / PLANNED_STEPS_PER_CYCLE, STAIR_STEP_CAP)
     stop, step = float(f"{stop:g}"), float(f"{step:g}")
     text = deck(corner, [(band, wave)], temp, title=name, lean=True)
-    text += (".control\n"
+    text += (".save v(out0) i(vring0)\n.control\n"
              f"tran {STEP:g} {stop:g} 0 {step:g}\n"
              f"wrdata {name}.dat v(out0) i(vring0)\n"
              ".endc\n.end\n")
@@ -410,6 +410,63 @@ def searched_table(corner, folder, vctrls, middle, target):
         return table[band][middle]
 
     return search_band(freq, target), table, powers
+
+
+def margin_search(freq, target, margin):
+    """Bands that a band search for TARGET can visit when a band whose frequency lies within
+    MARGIN (a fraction) of TARGET may read as either fast enough or too slow, in the order
+    that FREQ(band) first asks for them.
+
+    Each such trial is followed both ways. On rising periods this also holds the band next
+    to either band of a close pair, to which a search that starts from a stored band walks.
+    """
+    if not 0 <= margin < 1 or not target > 0:
+        raise BandTableError("a margin search needs a positive target and a margin below one")
+    visited = []
+
+    def ask(band):
+        found = freq(band)
+        if band not in visited:
+            visited.append(band)
+        return found
+
+    def near(band):
+        return abs(ask(band) / target - 1) <= margin
+
+    def follow(band, bit):
+        if bit < 0:
+            pair = [band] if band == BANDS - 1 else [band, band + 1]
+            for code in pair:
+                ask(code)
+            return
+        trial = band | 1 << bit
+        fast = ask(trial) >= target
+        for outcome in (fast, not fast) if near(trial) else (fast,):
+            follow(trial if outcome else band, bit - 1)
+
+    follow(0, 4)
+    return visited
+
+
+def margin_table(corner, folder, vctrls, middle, targets, margin, bands=()):
+    """Frequencies and ring powers at every one of VCTRLS of each band that margin_search()
+    visits for any of TARGETS from the frequencies at VCTRLS[MIDDLE], and of BANDS after
+    them, each band run once, when it is first asked for, and planned as in searched_table()."""
+    folder = Path(folder)
+    table, powers = {}, {}
+
+    def freq(band):
+        if band not in table:
+            measured = {b: [1 / f for f in freqs] for b, freqs in table.items()}
+            expected, step = search_plan(measured, band, len(vctrls))
+            table[band], powers[band] = band_curve(corner, folder, band, vctrls, expected, step)
+        return table[band][middle]
+
+    for target in targets:
+        margin_search(freq, target, margin)
+    for band in bands:
+        freq(band)
+    return {band: table[band] for band in sorted(table)}, {band: powers[band] for band in sorted(powers)}
 
 
 def predict_periods(measured, bands):

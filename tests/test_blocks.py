@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import linear
 from model.blocks import Blocks, BlocksError
 from strobe import bench, blocks, dtc, pfd, pump, vco
 from strobe.measure import MeasurementError
@@ -139,6 +140,69 @@ def test_search_band_at_the_ends():
     band, asked = asked_search(table, 1.1 * table[0][2])
     assert band == 0 and 0 in asked and 1 in asked
     assert asked_search(table, 0.9 * table[31][2])[0] == 31
+
+
+def asked_margin(table, target, margin):
+    return vco.margin_search(lambda band: table[band][2], target, margin)
+
+
+def test_margin_search_without_a_margin_visits_what_search_band_visits():
+    table = ring_table()
+    for target in (blocks.LOCK_FREQUENCY, 3.2e9, 4.8e9, 1.1 * table[0][2], 0.9 * table[31][2]):
+        _, asked = asked_search(table, target)
+        assert sorted(asked_margin(table, target, 0.0)) == sorted(set(asked))
+
+
+def test_margin_search_follows_a_close_trial_both_ways():
+    table = ring_table()
+    target = 1.01 * table[12][2]
+    assert asked_margin(table, target, 0.0) == [16, 8, 12, 10, 11]
+    assert asked_margin(table, target, 0.02) == [16, 8, 12, 10, 11, 14, 13]
+
+
+def test_margin_search_at_the_ends():
+    table = ring_table()
+    assert asked_margin(table, 1.3 * table[5][2], 0.0) == [16, 8, 4, 2, 1, 0]
+    assert asked_margin(table, 0.9 * table[31][2], 0.0) == [16, 24, 28, 30, 31]
+
+
+def test_margin_record_serves_the_model_band_search_at_every_target():
+    record = Blocks.load(CASE)
+    record.ring = dataclasses.replace(record.ring, freq=ring_table(), vctrl=blocks.control_points(VDD))
+    record.vdd = VDD
+    for target in np.linspace(0.96 * ring_table()[31][2], 1.04 * ring_table()[0][2], 97):
+        kept = asked_margin(record.ring.freq, target, blocks.SEARCH_MARGIN)
+        part = dataclasses.replace(record, ring=dataclasses.replace(record.ring, freq={
+            band: record.ring.freq[band] for band in kept}))
+        nint = int(target // record.fref)
+        frac = round((target / record.fref - nint) * 2 ** 20)
+        assert linear.band_search(part, nint, frac) == linear.band_search(record, nint, frac)
+
+
+@pytest.mark.parametrize("target, margin", [(0.0, 0.02), (4e9, -0.01), (4e9, 1.0)])
+def test_margin_search_refuses_a_bad_target_or_margin(target, margin):
+    with pytest.raises(vco.BandTableError):
+        asked_margin(ring_table(), target, margin)
+
+
+def test_margin_table_runs_each_band_once_over_several_targets(monkeypatch, tmp_path):
+    table, calls = ring_table(), []
+    monkeypatch.setattr(vco, "staircase", table_staircase(table, calls))
+    vctrls = blocks.control_points(VDD)
+    found, powers = vco.margin_table(Corner(), tmp_path, vctrls, 2, [blocks.LOCK_FREQUENCY, 4e9], 0.0, [0, 9])
+    assert [name for name, _ in calls] == ["band16", "band08", "band12", "band10", "band09", "band00"]
+    assert list(found) == [0, 8, 9, 10, 12, 16] and found[12] == table[12]
+    assert powers[9] == [9e-6] * len(vctrls)
+
+
+def test_margin_ring_record(monkeypatch, tmp_path):
+    table = ring_table()
+    monkeypatch.setattr(vco, "staircase", table_staircase(table, []))
+    found = blocks.margin_ring(Corner(), tmp_path, [3.2e9, 4.8e9])
+    search = {*asked_margin(table, 3.2e9, blocks.SEARCH_MARGIN), *asked_margin(table, 4.8e9, blocks.SEARCH_MARGIN)}
+    assert sorted(found.freq) == sorted(search | {0}) and 0 not in search and 16 in search
+    assert len(found.freq) < vco.BANDS
+    assert found.drift_per_k == 0.0 and found.power_w == pytest.approx(16e-6)
 
 
 def test_search_plan_of_the_first_band():
@@ -387,11 +451,15 @@ def test_spice_numbers(text, value):
 
 # PFD timing
 
-def timing_rows(up_flip, dn_flip, calls, fine_flipped=False):
+def timing_rows(up_flip, dn_flip, calls, fine_flipped=False, steps=None):
     """pfd.timing_rows with wide set past UP_FLIP and DN_FLIP ps, each cycle's pulse the
-    offset plus an 86 ps overlap, the (name, offsets, period) of each deck asked for."""
-    def rows(corner, folder, name, offsets, period):
+    offset plus an 86 ps overlap, the (name, offsets, period) of each deck asked for, and
+    its largest time step in STEPS."""
+    steps = [] if steps is None else steps
+
+    def rows(corner, folder, name, offsets, period, max_step=pfd.MAX_STEP):
         calls.append((name, list(offsets), period))
+        steps.append(max_step)
         found = []
         for x in offsets:
             wide = abs(x) > (up_flip if x > 0 else dn_flip) if x else False
@@ -411,6 +479,24 @@ def test_timing_search_finds_the_threshold_of_the_whole_sweep(monkeypatch, tmp_p
                         + [-40.0 * k for k in range(1, 9)], 2e-9)
     assert calls[1] == ("timing_fine", [130.0, 140.0, 150.0, -130.0, -140.0, -150.0], 2e-9)
     assert pfd.timing(Corner(), tmp_path, 2e-9) == pytest.approx(found)
+
+
+def test_timing_search_steps_both_decks_as_told(monkeypatch, tmp_path):
+    steps = []
+    monkeypatch.setattr(pfd, "timing_rows", timing_rows(144.7, 151.0, [], steps=steps))
+    pfd.timing_search(Corner(), tmp_path)
+    pfd.timing_search(Corner(), tmp_path, pfd.PERIOD, 4e-12)
+    assert steps == [2e-12, 2e-12, 4e-12, 4e-12]
+
+
+def test_pfd_deck_steps_as_told_and_keeps_only_what_it_writes():
+    corner = Corner()
+    text, _, _ = pfd.deck(corner, [0.0, 20.0], "case")
+    assert ".tran 0.5p 8000.0p 0 2p\n" in text
+    written = text.split("wrdata case.dat ")[1].splitlines()[0]
+    assert f".save {written}\n" in text and "i(vdd)" in written
+    text, _, _ = pfd.deck(corner, [0.0, 20.0], "case", max_step=4e-12, uic=True)
+    assert ".tran 0.5p 8000.0p 0 4p uic\n" in text
 
 
 def test_timing_search_takes_the_smaller_side(monkeypatch, tmp_path):
@@ -548,16 +634,18 @@ def fake_runs(monkeypatch, tmp_path, record):
         return dataclasses.replace(record.pump, up_a={s: 5e-5 for s in netlists},
                                    dn_a={s: 5e-5 for s in netlists}, sense_offset_s=0.0)
 
-    def sense_offset(corner, folder, netlist=None):
+    def sense_offset(corner, folder, netlist=None, name="sense", max_step=pfd.MAX_STEP):
         asked.append(("sense", folder.name, netlist and netlist.name))
+        if max_step != pfd.MAX_STEP:
+            asked.append(("sense step", folder.name, max_step))
         return -7e-12 if netlist is None else int(netlist.stem.removeprefix("cells_seed")) * 1e-12
 
     def pfd_timing(corner, folder, period=pfd.PERIOD):
         asked.append(("pfd", None, period))
         return 86e-12, 150e-12
 
-    def pfd_search(corner, folder, period=pfd.PERIOD):
-        asked.append(("pfd search", None, period))
+    def pfd_search(corner, folder, period=pfd.PERIOD, max_step=pfd.MAX_STEP):
+        asked.append(("pfd search", max_step, period))
         return 86.1e-12, 150e-12
 
     def searched_ring(corner, folder, target):
@@ -623,13 +711,42 @@ def test_loop_record_leaves_out_what_the_loop_does_not_read(monkeypatch, tmp_pat
     kept = blocks.loop_codes(delay[0], delay[dtc.FULL])
     assert 416 in kept and 480 not in kept and len(kept) < len(record.dtc.codes)
     assert sorted(asked, key=str) == [("dtc", None, (0, dtc.FULL)), ("dtc", None, tuple(kept)),
-                                      ("pfd search", None, pfd.PERIOD), ("pump", 1, "cells_seed1.spice"),
+                                      ("pfd search", pfd.MAX_STEP, pfd.PERIOD), ("pump", 1, "cells_seed1.spice"),
                                       ("ring", None, blocks.LOCK_FREQUENCY), ("trims", None, (15, 16, 17))]
     assert sorted(found.ring.freq) == [8, 9, 10, 12, 16]
     assert found.dtc.codes == sorted(kept) and found.dtc.delay == [delay[code] for code in sorted(kept)]
     assert not found.dtc.seeds
     assert found.pump.sense_offset_s == 0.0 and not found.pump.sense_s
     assert (found.pfd.overlap_s, found.pfd.wide_s) == (86.1e-12, 150e-12) and found.pump.compliance_v
+
+
+def test_model_record_leaves_out_what_the_model_does_not_read(monkeypatch, tmp_path):
+    record = Blocks.load(CASE)
+    corner, asked = fake_runs(monkeypatch, tmp_path, record)
+
+    def margin_ring(corner, folder, targets):
+        asked.append(("bands", None, tuple(targets)))
+        return dataclasses.replace(record.ring, freq={b: record.ring.freq[b] for b in (0, 8, 9, 10, 12, 16)})
+
+    monkeypatch.setattr(blocks, "margin_ring", margin_ring)
+    found = blocks.model_measure(corner, tmp_path, [3.2e9, 4.8e9])
+    delay = dict(zip(record.dtc.codes, record.dtc.delay))
+    kept = blocks.loop_codes(delay[0], delay[dtc.FULL])
+    assert sorted(asked, key=str) == [("bands", None, (3.2e9, 4.8e9)), ("dtc", None, (0, dtc.FULL)),
+                                      ("dtc", None, tuple(kept)), ("pfd search", 4e-12, pfd.PERIOD),
+                                      ("pump", 1, "cells_seed1.spice"), ("sense step", "nominal", 4e-12),
+                                      ("sense", "nominal", None), ("trims", None, tuple(blocks.TRIM_CODES))]
+    assert sorted(found.ring.freq) == [0, 8, 9, 10, 12, 16] and found.dtc.codes == sorted(kept)
+    assert found.pump.sense_offset_s == -7e-12 and not found.pump.sense_s and not found.dtc.seeds
+    assert found.pfd.overlap_s == 86.1e-12 and found.pump.compliance_v
+
+
+def test_pfd_step_needs_the_search(monkeypatch, tmp_path):
+    tried = []
+    monkeypatch.setattr(pfd, "timing_search", lambda corner, folder, period, step: tried.append(step) or (1, 2))
+    assert blocks.pfd_timing(Corner(), tmp_path, search=True, max_step=4e-12) == (1, 2) and tried == [4e-12]
+    with pytest.raises(ValueError):
+        blocks.pfd_timing(Corner(), tmp_path, max_step=4e-12)
 
 
 def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_path):

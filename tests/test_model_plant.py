@@ -1,4 +1,5 @@
 """Sampled plant: filter steps, static offset and sense sign, open-loop counts."""
+import dataclasses
 import math
 from pathlib import Path
 
@@ -61,8 +62,10 @@ def test_scalar_interpolation_matches_np_interp(blocks):
 def test_phase_gain_matches_the_array_form(blocks, linear_ends):
     railed = Blocks.load(CASE)
     railed.pump.compliance_v = [0.12, 0.52]
+    second = dataclasses.replace(blocks, filter=dataclasses.replace(blocks.filter, c2=0.0))
     nodes, weights = np.polynomial.legendre.leggauss(6)
-    for record, vctrl in ((blocks, 0.34), (railed, 0.51), (blocks, 0.66), (blocks, 0.06)):
+    for record, vctrl in ((blocks, 0.34), (railed, 0.51), (blocks, 0.66), (blocks, 0.06), (second, 0.34),
+                          (second, 0.06)):
         plant = Plant(record, band=9, pre=0, vctrl=vctrl, offset_ppm=300.0, temp=record.temp + 20,
                       linear_ends=linear_ends)
         plant.v_c1 = vctrl - 0.01
