@@ -1,4 +1,7 @@
 """Reference spur of the phase detector, pump and filter with mismatch, before trim."""
+import os
+import sys
+
 import numpy as np
 
 from strobe import bench, mismatch, pump, vco
@@ -19,6 +22,17 @@ C2 = 2.8e-12
 ICP_CODE = 8
 TRIM_CODE = 16
 
+# Largest time step of a seed's decks, the next one taken when a deck stops or the offset
+# does not settle. At tt 4 ps moved the spur by 0.6 dB from 1 ps, and 2 ps stopped on a time
+# step too small at a clock edge of seed 1.
+MAX_STEPS = (4e-12, 1e-12)
+
+# The start needs every node, but only at the power-up's end. The power-up steps at 20 ps,
+# which moved the end state of seed 1 at tt by under 3 uV from 10 ps and 5 ps, and a
+# power-up that stops runs again at 5 ps.
+POWER_UP_KEPT = 10e-12
+POWER_UP_STEPS = (20e-12, 5e-12)
+
 # Oscillator gain from the middle band, over 0.1 V either side of vdd/2
 KVCO_BAND = 16
 KVCO_SPAN = 0.1
@@ -37,8 +51,10 @@ def code_pins(value, width):
     return " ".join("high" if (value >> i) & 1 else "low" for i in range(width))
 
 
-def deck(corner, netlist, offset_ps, name, state=None):
-    """Pump deck at OFFSET_PS; with STATE None, the power-up run that gives the start."""
+def deck(corner, netlist, offset_ps, name, state=None, max_step=None):
+    """Pump deck at OFFSET_PS; with STATE None, the power-up run that gives the start.
+    MAX_STEP is the largest time step, by default the first of MAX_STEPS, or of
+    POWER_UP_STEPS for a power-up."""
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
     first = PERIOD / 4
     stop = first + cycles * PERIOD
@@ -47,13 +63,15 @@ def deck(corner, netlist, offset_ps, name, state=None):
         clocks = "Vref ref_src 0 {vdd}\nVdiv div_src 0 {vdd}"
         # Each seed starts from uic at the end of a power-up run with both clocks held low.
         # Trap stalled on the bias core in the first ps of a power-up at ff, so it uses gear.
-        tail = "\n".join([".option method=gear"] + power_up_lines(name))
+        tail = "\n".join([".option method=gear"]
+                         + power_up_lines(name, max_step or POWER_UP_STEPS[0], POWER_UP_KEPT))
     else:
         edges = first + PERIOD * np.arange(cycles + 1)
         clocks = clock("ref", "ref_src", edges) + "\n" + clock("div", "div_src", edges + offset_ps * 1e-12)
         start = dict(state, **{"vctrl": start_level, "xlf.c1_top": start_level})
         tail = "\n".join(ic_lines(start)) + (
-            f"\n.tran 0.5p {stop:.6e} 0 1p uic\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            f"\n.tran 0.5p {stop:.6e} 0 {max_step or MAX_STEPS[0]:g} uic\n.save v(vctrl) v(xlf.c1_top)\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
             f"wrdata {name}.txt v(vctrl) v(xlf.c1_top)\n.endc\n.end")
     return body(corner, netlist, name, clocks, tail)
 
@@ -105,12 +123,18 @@ def read(path):
 
 
 def power_up(corner, netlist, folder, name):
-    run(deck(corner, netlist, 0.0, name), folder, name)
-    return final_state(folder / f"{name}.raw")
+    """End state of the power-up run at the first of POWER_UP_STEPS that goes through."""
+    for step in POWER_UP_STEPS:
+        try:
+            run(deck(corner, netlist, 0.0, name, max_step=step), folder, name)
+            return final_state(folder / f"{name}.raw")
+        except SimulationError:
+            if step == POWER_UP_STEPS[-1]:
+                raise
 
 
-def simulate(corner, netlist, offset_ps, folder, name, state):
-    run(deck(corner, netlist, offset_ps, name, state), folder, name)
+def simulate(corner, netlist, offset_ps, folder, name, state, max_step=MAX_STEPS[0]):
+    run(deck(corner, netlist, offset_ps, name, state, max_step), folder, name)
     time, vctrl, c1_top = read(folder / f"{name}.txt")
 
     # charge per cycle on C1 and C2, sampled just before each refd edge
@@ -123,16 +147,29 @@ def simulate(corner, netlist, offset_ps, folder, name, state):
 
 
 def balance(corner, netlist, folder, seed):
-    """Offset at which the net charge per cycle is zero, and the waveform there."""
+    """Offset at which the net charge per cycle is zero, and the waveform there, from the
+    first of MAX_STEPS at which every deck of the seed goes through and the offset settles."""
     state = power_up(corner, netlist, folder, f"seed{seed}_power_up")
+    for max_step in MAX_STEPS:
+        try:
+            return settle(corner, netlist, folder, seed, state, max_step)
+        except (SimulationError, MeasurementError) as error:
+            if max_step == MAX_STEPS[-1]:
+                raise
+            print(f"seed {seed} runs again at a finer step: {error}", file=sys.stderr)
+
+
+def settle(corner, netlist, folder, seed, state, max_step):
+    """balance() from STATE with decks that step at most MAX_STEP."""
+    tag = f"seed{seed}" if max_step == MAX_STEPS[0] else f"seed{seed}_{max_step * 1e12:g}ps"
     points = []
     for offset in START_PS:
-        charge, *_ = simulate(corner, netlist, offset, folder, f"seed{seed}_{offset:+.0f}ps", state)
+        charge, *_ = simulate(corner, netlist, offset, folder, f"{tag}_{offset:+.0f}ps", state, max_step)
         points.append((offset, charge))
     for step in range(REFINE_STEPS):
         offset = pump.secant_root(points)
-        charge, time, vctrl, start = simulate(corner, netlist, offset, folder, f"seed{seed}_step{step}",
-                                              state)
+        charge, time, vctrl, start = simulate(corner, netlist, offset, folder, f"{tag}_step{step}", state,
+                                              max_step)
         points.append((offset, charge))
         if abs(pump.secant_root(points) - offset) < TOLERANCE_PS:
             return offset, charge, time, vctrl, start
@@ -144,17 +181,25 @@ def main(figures):
     folder = corner.folder / "pump"
     folder.mkdir(parents=True, exist_ok=True)
     source = corner.netlist.read_text()
-    spurs = []
     half = corner.vdd / 2
-    low, high = vco.tuning(corner, folder / "kvco", KVCO_BAND, [half - KVCO_SPAN, half + KVCO_SPAN])
-    kvco = (high - low) / (2 * KVCO_SPAN)
-    if kvco <= 0:
-        raise MeasurementError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
+
+    # Each seed in a folder and a worker of its own, the oscillator's gain beside them
+    calls = {}
     for seed in SEEDS:
         text, _ = mismatch.apply(source, ["cp", "pfd"], seed)
         netlist = folder / f"cells_seed{seed}.spice"
         netlist.write_text(text)
-        offset, charge, time, vctrl, start = balance(corner, netlist, folder, seed)
+        calls[seed] = (balance, corner, netlist, folder / f"seed{seed}", seed)
+    calls["kvco"] = (vco.tuning, corner, folder / "kvco", KVCO_BAND, [half - KVCO_SPAN, half + KVCO_SPAN])
+    found = bench.run_all(calls, len(os.sched_getaffinity(0)))
+
+    low, high = found["kvco"]
+    kvco = (high - low) / (2 * KVCO_SPAN)
+    if kvco <= 0:
+        raise MeasurementError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
+    spurs = []
+    for seed in SEEDS:
+        offset, charge, time, vctrl, start = found[seed]
         ripple = pump.ripple_amplitude(time, vctrl, FREF, start, MEASURE_CYCLES)
         spur = pump.spur_dbc(ripple, kvco, FREF)
         spurs.append(spur)

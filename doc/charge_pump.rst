@@ -215,10 +215,14 @@ The cell before this one spread by 48.8% at tt, with 8 seeds outside the trim an
 136%.
 
 The pump bench (``signoff sim signoff/vista_strobe.toml pump --corner tt``) balances seeds 1 to 3
-before trim at -2.3, +23.7 and -14.3 ps, and their worst reference spur is -87.5 dBc (Kvco
+before trim at -2.5, +24.5 and -14.1 ps, and their worst reference spur is -87.0 dBc (Kvco
 1.79 GHz/V in band 16). Each seed starts from uic at the end of a 40 ns power-up run with both
 clocks held, because ngspice finds no DC operating point once the PFD's flip-flops hold their
-state. The power-up run uses gear (see doc/failures/pump-power-up-trap.rst). The pump bench has
+state. The power-up run uses gear (see doc/failures/pump-power-up-trap.rst) and steps at most
+20 ps. The balancing runs step at most 4 ps, and a seed whose run stops or does not settle runs
+again at 1 ps (doc/failures/pump-bench-step.rst). At 1 ps the offsets were -2.3, +23.7 and
+-14.3 ps and the spur -87.5 dBc. Each seed runs in a worker of its own, and the bench's CPU
+time is in doc/budget/pump.rst. The pump bench has
 not been run at ss or ff with this cell.
 
 Charge per pulse

@@ -305,3 +305,75 @@ def test_sweep_without_its_data_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(pump, "run", lambda *args: "")
     with pytest.raises(SimulationError, match="no data"):
         pump.sweep(Corner(), "cells.spice", tmp_path, "compliance", {"up": pump.pump_state(1, 0)}, 2e-3)
+
+
+# pump bench: a seed's balance and its decks
+
+class PumpCorner:
+    name = "tt"
+    vdd = 0.7
+    header = "header.spice"
+    cscale = 1.0
+
+
+def linear_charge(root, fails, names):
+    """A pump deck whose net charge is 0.05 fC a ps of offset past ROOT, and which stops at
+    the steps in FAILS."""
+    def simulate(corner, netlist, offset, folder, name, state, max_step):
+        names.append((name, max_step))
+        if max_step in fails:
+            raise SimulationError(f"{name}: ngspice failed: Timestep too small")
+        return 0.05e-15 * (offset - root), np.zeros(2), np.zeros(2), 0.0
+    return simulate
+
+
+def test_balance_finds_the_root_at_the_first_step(monkeypatch, tmp_path):
+    from benches import pump as bench
+    names = []
+    monkeypatch.setattr(bench, "power_up", lambda *args: {})
+    monkeypatch.setattr(bench, "simulate", linear_charge(3.0, (), names))
+    offset, charge, *_ = bench.balance(PumpCorner(), "cells.spice", tmp_path, 2)
+    assert offset == pytest.approx(3.0) and abs(charge) < 1e-24
+    assert names == [("seed2_-10ps", 4e-12), ("seed2_+10ps", 4e-12), ("seed2_step0", 4e-12)]
+
+
+def test_balance_runs_the_whole_seed_again_at_the_finer_step(monkeypatch, tmp_path):
+    from benches import pump as bench
+    names = []
+    monkeypatch.setattr(bench, "power_up", lambda *args: {})
+    monkeypatch.setattr(bench, "simulate", linear_charge(-7.0, (4e-12,), names))
+    offset, *_ = bench.balance(PumpCorner(), "cells.spice", tmp_path, 1)
+    assert offset == pytest.approx(-7.0)
+    assert names == [("seed1_-10ps", 4e-12), ("seed1_1ps_-10ps", 1e-12), ("seed1_1ps_+10ps", 1e-12),
+                     ("seed1_1ps_step0", 1e-12)]
+    names.clear()
+    monkeypatch.setattr(bench, "simulate", linear_charge(-7.0, (4e-12, 1e-12), names))
+    with pytest.raises(SimulationError):
+        bench.balance(PumpCorner(), "cells.spice", tmp_path, 1)
+
+
+def test_pump_deck_steps_as_told_and_writes_what_it_keeps():
+    from benches import pump as bench
+    text = bench.deck(PumpCorner(), "cells.spice", 5.0, "case", {"vctrl": 0.3}, max_step=1e-12)
+    assert ".tran 0.5p 2.100000e-08 0 1e-12 uic\n.save v(vctrl) v(xlf.c1_top)\n" in text
+    assert "wrdata case.txt v(vctrl) v(xlf.c1_top)" in text
+    assert "0 4e-12 uic" in bench.deck(PumpCorner(), "cells.spice", 5.0, "case", {"vctrl": 0.3})
+
+
+def test_power_up_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+    from benches import pump as bench
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if "2e-11 uic" in deck:
+            raise SimulationError(f"{name}: ngspice failed: Timestep too small")
+
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "final_state", lambda path: {"vctrl": 0.35})
+    assert bench.power_up(PumpCorner(), "cells.spice", tmp_path, "seed1_power_up") == {"vctrl": 0.35}
+    assert ["tran 1e-11 4e-08 3.999e-08 2e-11 uic" in deck for deck in decks] == [True, False]
+    assert "tran 1e-11 4e-08 3.999e-08 5e-12 uic" in decks[1] and "write seed1_power_up.raw all" in decks[1]
+    monkeypatch.setattr(bench, "run", lambda deck, folder, name: (_ for _ in ()).throw(SimulationError("stop")))
+    with pytest.raises(SimulationError):
+        bench.power_up(PumpCorner(), "cells.spice", tmp_path, "seed1_power_up")
