@@ -52,7 +52,9 @@ and differs from ``measure()`` as follows.
   holds two periods at 3.2 GHz (code 365 at tt).
 - PFD: the loop bench's search for the wide threshold, and the timing and sense decks step
   at 4 ps. At tt the overlap read 86.86 ps against 86.36 ps at 2 ps, and every wide and sense
-  decision was the same.
+  decision was the same. A run at 4 ps that stops, or reads no threshold or flip, runs again
+  at 2 ps, since the step that a deck goes through at can change from one corner to the next
+  (doc/failures/pump-bench-step.rst).
 - Pump: every trim code, since the plant reads the DN trim curve, and one mismatch seed.
 
 Every block deck keeps only the vectors that it writes (``.save``), which leaves each run's

@@ -236,18 +236,34 @@ def delay_line(codes, delay, seeds, whole=True):
 def pfd_timing(corner, folder, periods=(pfd.PERIOD,), search=False, max_step=None):
     """PFD overlap and wide threshold from the first of PERIODS whose runs go through, by
     pfd.timing_search() with SEARCH, else by pfd.timing(). MAX_STEP, which needs SEARCH,
-    replaces the search's largest time step."""
+    replaces the search's largest time step, and a search at MAX_STEP that stops or reads
+    no threshold runs again at the PFD decks' own step."""
     if max_step and not search:
         raise ValueError("a PFD time step of its own needs the search")
     timing = pfd.timing_search if search else pfd.timing
     for period in periods:
+        name = f"{period * 1e9:g}ns"
         try:
             if max_step:
-                return timing(corner, folder / f"{period * 1e9:g}ns", period, max_step)
-            return timing(corner, folder / f"{period * 1e9:g}ns", period)
+                try:
+                    return timing(corner, folder / f"{name}_{max_step * 1e12:g}ps", period, max_step)
+                except (spice.SimulationError, MeasurementError) as error:
+                    print(f"PFD timing runs again at {pfd.MAX_STEP * 1e12:g} ps: {error}", file=sys.stderr)
+            return timing(corner, folder / name, period)
         except spice.SimulationError:
             if period == periods[-1]:
                 raise
+
+
+def sense_run(corner, folder, netlist=None, max_step=None):
+    """pfd.sense_offset() on NETLIST at MAX_STEP, run again at the PFD decks' own step when
+    it stops or reads no flip."""
+    if max_step:
+        try:
+            return pfd.sense_offset(corner, folder, netlist, f"sense_{max_step * 1e12:g}ps", max_step)
+        except (spice.SimulationError, MeasurementError) as error:
+            print(f"sense runs again at {pfd.MAX_STEP * 1e12:g} ps: {error}", file=sys.stderr)
+    return pfd.sense_offset(corner, folder, netlist)
 
 
 def pump_netlists(corner, folder, seeds):
@@ -325,8 +341,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     DTC_REACH, also paces the seeds' cycles by that curve. With DTC_LOOP, which takes no
     seeds, the nominal curve holds only the codes of loop_dtc(). The PFD timing runs at the
     first of PFD_PERIODS that goes through, by a search with PFD_SEARCH. PFD_STEP, which
-    needs the search, replaces the largest time step of the timing and sense runs. The
-    nominal pump run sweeps TRIMS.
+    needs the search, replaces the largest time step of the timing and sense runs, each run
+    again at the decks' own step when it stops. The nominal pump run sweeps TRIMS.
 
     The ring runs in a Worker of its own beside WORKERS for the other runs: the whole band
     table and a drift run, with BAND_TARGET only the bands that band search visits, or with
@@ -350,11 +366,9 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
         calls |= dtc_calls
     calls[("pump", None)] = (charge_pump, corner, folder / "pump", netlists, trims)
     if sense:
-        stepped = (None, "sense", pfd_step) if pfd_step else ()
-        calls[("sense", None)] = (pfd.sense_offset, corner, folder / "sense" / "nominal", *stepped)
-        stepped = ("sense", pfd_step) if pfd_step else ()
-        calls |= {("sense", seed): (pfd.sense_offset, corner, folder / "sense" / f"seed{seed}",
-                                    netlists[seed], *stepped) for seed in sense_seeds}
+        calls[("sense", None)] = (sense_run, corner, folder / "sense" / "nominal", None, pfd_step)
+        calls |= {("sense", seed): (sense_run, corner, folder / "sense" / f"seed{seed}", netlists[seed],
+                                    pfd_step) for seed in sense_seeds}
     calls |= {("overlap", seed): (pfd.reset_overlap, corner, folder / "overlap" / f"seed{seed}",
                                   netlists[seed]) for seed in overlap_seeds}
     calls[("divider", None)] = (divider, corner, folder / "divider")

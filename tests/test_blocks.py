@@ -749,6 +749,39 @@ def test_pfd_step_needs_the_search(monkeypatch, tmp_path):
         blocks.pfd_timing(Corner(), tmp_path, max_step=4e-12)
 
 
+@pytest.mark.parametrize("error", [SimulationError("timing: ngspice failed: Timestep too small"),
+                                   MeasurementError("decision changes 3 times, not once")])
+def test_pfd_search_at_its_own_step_runs_again_at_the_deck_step(monkeypatch, tmp_path, error):
+    tried = []
+
+    def search(corner, folder, period, max_step=pfd.MAX_STEP):
+        tried.append((folder.name, max_step))
+        if max_step != pfd.MAX_STEP:
+            raise error
+        return 86e-12, 150e-12
+
+    monkeypatch.setattr(pfd, "timing_search", search)
+    assert blocks.pfd_timing(Corner(), tmp_path, search=True, max_step=4e-12) == (86e-12, 150e-12)
+    assert tried == [("4ns_4ps", 4e-12), ("4ns", pfd.MAX_STEP)]
+
+
+def test_sense_at_its_own_step_runs_again_at_the_deck_step(monkeypatch, tmp_path):
+    tried = []
+
+    def sense_offset(corner, folder, netlist=None, name="sense", max_step=pfd.MAX_STEP):
+        tried.append((name, netlist, max_step))
+        if max_step != pfd.MAX_STEP and netlist == "cells_seed2.spice":
+            raise SimulationError("sense: ngspice failed: Timestep too small")
+        return -7e-12
+
+    monkeypatch.setattr(pfd, "sense_offset", sense_offset)
+    assert blocks.sense_run(Corner(), tmp_path, None, 4e-12) == -7e-12
+    assert blocks.sense_run(Corner(), tmp_path, "cells_seed2.spice", 4e-12) == -7e-12
+    assert blocks.sense_run(Corner(), tmp_path) == -7e-12
+    assert tried == [("sense_4ps", None, 4e-12), ("sense_4ps", "cells_seed2.spice", 4e-12),
+                     ("sense", "cells_seed2.spice", pfd.MAX_STEP), ("sense", None, pfd.MAX_STEP)]
+
+
 def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_path):
     record = Blocks.load(CASE)
     record.dtc.seeds = {seed: [d + seed * 1e-15 for d in record.dtc.delay] for seed in blocks.DTC_SEEDS}

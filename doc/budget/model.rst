@@ -45,10 +45,16 @@ Attempts
      - 5.89, 3.96
      - The sense decks at 4 ps too. Block runs 244.0 s (ring 78.2 for 13 bands, PFD 56.6,
        DTC 46.4, pump 20.3, divider 19.6, sense 18.1, compliance 4.7), noise estimate 68 s.
+   * - run11
+     - the commit of this line
+     - 5.98, 4.08
+     - A PFD timing or sense run at 4 ps that stops or reads no threshold or flip runs again
+       at 2 ps. Every figure came out as in run9, and the two runs differ by the machine's
+       spread alone.
 
-Runs 4 to 9 are in /tmp/h-model. The bench now sits just under its share at tt. The ring,
-the PFD timing and the DTC are most of what is left, and the noise estimate's chain run
-(about 30 s) is the largest single deck.
+Runs 4 to 11 are in /tmp/h-model. The bench now sits at its share at tt, within the run to
+run spread. The ring, the PFD timing and the DTC are most of what is left, and the noise
+estimate's chain run (about 30 s) is the largest single deck.
 
 Filter fault
 ------------
