@@ -16,10 +16,25 @@ SEARCH_RESOLUTION_PCT = 1.6
 LOCK_POINT = 4.075e9
 DIE_TEMPS = (-40.0, 125.0)
 
+# Every run lasts RUN_CYCLES planned periods and is measured after its first
+# SETTLE_EDGES rising edges. The fastest bands at tt start about 25% slow and
+# are within 0.05% of their settled period after six cycles, and 12 cycles
+# moved no band frequency by more than 0.05% from the earlier 20.
+RUN_CYCLES = 12
+SETTLE_EDGES = 6
+
+# The bias cell is within 1% by 21 ns at ss, and its ramp run shows no move
+# after 60 ns, so the run ends at 150 ns.
+RAMP_STOP = 150e-9
+
 # The first two bands of a sweep have no line to be planned from, so they
 # run long enough for band 1 at ss and fine enough for band 0 at ff.
 FIRST_STOP = 4e-9
 FIRST_STEP = 1.5e-12
+
+# Every deck keeps only the divider's input inverter on out, since out sees just
+# its gate. Band 9 at vdd/2 at tt then ran in half the CPU time and moved by 6 ppm.
+RUN_OPTIONS = {"lean": True, "settle_edges": SETTLE_EDGES}
 
 
 def bias_deck(corner, analysis, ramp=False):
@@ -69,7 +84,7 @@ def bias_figures(corner, folder):
 
     # Start-up from a 1 ns supply ramp. The 10 ps step cap keeps ngspice from
     # stalling on the core node while the supply is still rising at ff.
-    text = bias_deck(corner, "tran 0.1n 600n 0 10p\nwrdata ramp.dat v(nbias) v(pbias)", ramp=True)
+    text = bias_deck(corner, f"tran 0.1n {RAMP_STOP:g} 0 10p\nwrdata ramp.dat v(nbias) v(pbias)", ramp=True)
     spice.run(text, folder, "ramp")
     wave = spice.read_wrdata(folder / "ramp.dat", ["nbias", "pbias"])
     settle = max(ring.settle_time(wave["time"], wave["nbias"], 0.01),
@@ -87,11 +102,11 @@ def sweep(corner, folder, name, vctrl):
     periods = {}
     for band in range(ring.BANDS):
         if len(periods) >= 2:
-            stop, step = ring.plan_run(ring.predict_periods(periods, [band]))
+            stop, step = ring.plan_run(ring.predict_periods(periods, [band]), RUN_CYCLES)
         else:
             stop, step = FIRST_STOP, FIRST_STEP
         (freq,), _ = ring.simulate(corner, folder, f"{name}_{band:02d}", [(band, vctrl)],
-                                   stop=stop, max_step=step)
+                                   stop=stop, max_step=step, **RUN_OPTIONS)
         periods[band] = 1 / freq
     return {band: 1 / period for band, period in periods.items()}
 
@@ -118,10 +133,10 @@ def main(figures):
     # gain, power and drift in the band nearest the design point
     lock_band = min(middle, key=lambda band: abs(middle[band] - LOCK_POINT))
     period = 1 / middle[lock_band]
-    stop, step = ring.plan_run([0.9 * period, 1.1 * period])
+    stop, step = ring.plan_run([0.9 * period, 1.1 * period], RUN_CYCLES)
     freqs, powers = ring.simulate(corner, folder, "gain",
                                   [(lock_band, half - KVCO_STEP), (lock_band, half),
-                                   (lock_band, half + KVCO_STEP)], stop=stop, max_step=step)
+                                   (lock_band, half + KVCO_STEP)], stop=stop, max_step=step, **RUN_OPTIONS)
     kvco = (freqs[2] - freqs[0]) / (2 * KVCO_STEP)
     figures["lock_band"] = lock_band
     figures["kvco_ghz_per_v"] = kvco / 1e9
@@ -131,9 +146,9 @@ def main(figures):
     # Drift is the centred difference of two runs 10 K either side of the
     # corner temperature, at fixed vctrl = vdd/2, over the corner frequency.
     (cold,), _ = ring.simulate(corner, folder, "cold", [(lock_band, half)],
-                               temp=corner.temp - DRIFT_STEP, stop=stop, max_step=step)
+                               temp=corner.temp - DRIFT_STEP, stop=stop, max_step=step, **RUN_OPTIONS)
     (hot,), _ = ring.simulate(corner, folder, "hot", [(lock_band, half)],
-                              temp=corner.temp + DRIFT_STEP, stop=stop, max_step=step)
+                              temp=corner.temp + DRIFT_STEP, stop=stop, max_step=step, **RUN_OPTIONS)
     drift = (hot - cold) / (2 * DRIFT_STEP) / freqs[1] * 100
     figures["drift_pct_per_k"] = drift
 

@@ -56,6 +56,11 @@ RETRY_STRETCH = 1.4
 # the window's low end.
 BAND_STRETCH = 0.08
 
+# A run measured after its settling edges needs SETTLED_EDGES more, or runs once more
+# SHORT_RETRY times as long
+SETTLED_EDGES = 4
+SHORT_RETRY = 2.0
+
 # At ff one band stopped on "timestep too small" at a 3.7 ps step, so a run
 # that stops is run again at a finer step.
 RETRY_STEP = 0.7
@@ -67,6 +72,10 @@ class StepTooLong(measure.MeasurementError):
     def __init__(self, message, frequency):
         super().__init__(message)
         self.frequency = frequency
+
+
+class TooFewEdges(measure.MeasurementError):
+    """A run planned on a period guess ended with too few settled edges to measure."""
 
 
 class BandTableError(ValueError):
@@ -189,28 +198,39 @@ def deck(corner, cases, temp=None, title="ring oscillator", lean=False):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, folder, name, cases, stop=4e-9, temp=None, max_step=MAX_STEP):
-    """Run CASES and return their frequencies in Hz and ring powers in W."""
+def simulate(corner, folder, name, cases, stop=4e-9, temp=None, max_step=MAX_STEP, lean=False,
+             settle_edges=None):
+    """Run CASES and return their frequencies in Hz and ring powers in W.
+
+    LEAN decks drop the divider cell behind out's buffer (see deck()). With SETTLE_EDGES,
+    each frequency comes from the rising edges after the first SETTLE_EDGES and each power
+    from the whole periods between them, rather than from the last three quarters of the run.
+    """
+    options = {} if not lean and settle_edges is None else {"lean": lean, "settle_edges": settle_edges}
     freqs, powers = [], []
     for first in range(0, len(cases), CASES_PER_DECK):
         part = name if len(cases) <= CASES_PER_DECK else f"{name}_{first // CASES_PER_DECK}"
+        chunk = cases[first:first + CASES_PER_DECK]
         try:
-            more = _simulate_deck(corner, Path(folder), part, cases[first:first + CASES_PER_DECK],
-                                  stop, temp, max_step)
+            more = _simulate_deck(corner, Path(folder), part, chunk, stop, temp, max_step, **options)
         except StepTooLong as slow:
             # The plan's period guess was too long for a case of this deck (a band bank
             # far from its usual law), so the deck runs again at a step from its fastest case.
-            more = _simulate_deck(corner, Path(folder), part, cases[first:first + CASES_PER_DECK],
-                                  stop, temp, 1 / (slow.frequency * MIN_STEPS_PER_CYCLE * RETRY_MARGIN))
+            more = _simulate_deck(corner, Path(folder), part, chunk, stop, temp,
+                                  1 / (slow.frequency * MIN_STEPS_PER_CYCLE * RETRY_MARGIN), **options)
+        except TooFewEdges:
+            # the guess was too short, so the deck runs again for longer
+            more = _simulate_deck(corner, Path(folder), part, chunk, SHORT_RETRY * stop, temp, max_step,
+                                  **options)
         freqs += more[0]
         powers += more[1]
     return freqs, powers
 
 
-def _simulate_deck(corner, folder, name, cases, stop, temp, max_step):
+def _simulate_deck(corner, folder, name, cases, stop, temp, max_step, lean=False, settle_edges=None):
     # round as the deck prints them, so the power window ends on the last point
     stop, max_step = float(f"{stop:g}"), float(f"{max_step:g}")
-    text = deck(corner, cases, temp, title=name)
+    text = deck(corner, cases, temp, title=name, lean=lean)
     vectors = [f"v(out{i})" for i in range(len(cases))]
     supplies = [f"i(vring{i})" for i in range(len(cases))]
     data_file = f"{name}.dat"
@@ -222,18 +242,26 @@ def _simulate_deck(corner, folder, name, cases, stop, temp, max_step):
     columns = [f"out{i}" for i in range(len(cases))] + [f"ring{i}" for i in range(len(cases))]
     wave = spice.read_wrdata(folder / data_file, columns)
 
-    # skip the first quarter, where the ring is still starting
-    start = 0.25 * stop
+    def window(i):
+        if settle_edges is None:
+            # skip the first quarter, where the ring is still starting
+            return 0.25 * stop, stop, measure.frequency(wave["time"], wave[f"out{i}"], corner.vdd / 2,
+                                                        start=0.25 * stop)
+        edges = measure.crossings(wave["time"], wave[f"out{i}"], corner.vdd / 2, "rise")[settle_edges:]
+        if edges.size < SETTLED_EDGES:
+            raise TooFewEdges(f"{name}: {edges.size} rising edges after the first {settle_edges}, "
+                              f"{SETTLED_EDGES} needed")
+        return edges[0], edges[-1], (edges.size - 1) / (edges[-1] - edges[0])
+
     freqs, powers = [], []
     for i in range(len(cases)):
-        freq = measure.frequency(wave["time"], wave[f"out{i}"], corner.vdd / 2, start=start)
+        start, end, freq = window(i)
         if freq * max_step * MIN_STEPS_PER_CYCLE > 1:
-            fastest = max(measure.frequency(wave["time"], wave[f"out{j}"], corner.vdd / 2, start=start)
-                          for j in range(len(cases)))
+            fastest = max(window(j)[2] for j in range(len(cases)))
             raise StepTooLong(f"{name}: {freq / 1e9:.2f} GHz gets under {MIN_STEPS_PER_CYCLE} steps a cycle",
                               fastest)
         freqs.append(freq)
-        powers.append(measure.mean_power(wave["time"], wave[f"ring{i}"], corner.vdd, start, stop))
+        powers.append(measure.mean_power(wave["time"], wave[f"ring{i}"], corner.vdd, start, end))
     return freqs, powers
 
 
@@ -433,10 +461,10 @@ def predict_periods(measured, bands):
     return predicted
 
 
-def plan_run(periods):
+def plan_run(periods, cycles=RUN_CYCLES):
     """Stop time and largest step for a deck whose oscillators have PERIODS.
 
-    The run lasts RUN_CYCLES of the slowest case and steps PLANNED_STEPS_PER_CYCLE
+    The run lasts CYCLES of the slowest case and steps PLANNED_STEPS_PER_CYCLE
     times in the fastest one, or finer. The margin over MIN_STEPS_PER_CYCLE
     absorbs a 20% error in the prediction, and a larger one fails the run.
     """
@@ -444,7 +472,7 @@ def plan_run(periods):
     if periods.size == 0 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise BandTableError("a run plan needs finite, positive periods")
     step = min(float(periods.min()) / PLANNED_STEPS_PER_CYCLE, PLANNED_STEP_CAP)
-    return RUN_CYCLES * float(periods.max()), step
+    return cycles * float(periods.max()), step
 
 
 def tuning(corner, folder, band, vctrls):

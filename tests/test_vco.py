@@ -228,7 +228,7 @@ def test_bias_state_refuses_the_zero_current_state(monkeypatch, tmp_path):
 def test_deck_too_fast_for_its_step_runs_again_at_a_shorter_one(monkeypatch, tmp_path):
     steps = []
 
-    def deck(corner, folder, name, cases, stop, temp, max_step):
+    def deck(corner, folder, name, cases, stop, temp, max_step, **options):
         steps.append(max_step)
         if len(steps) == 1:
             raise vco.StepTooLong("too fast", 5e9)
@@ -242,9 +242,68 @@ def test_deck_too_fast_for_its_step_runs_again_at_a_shorter_one(monkeypatch, tmp
 
 
 def test_deck_still_too_fast_fails(monkeypatch, tmp_path):
-    def deck(corner, folder, name, cases, stop, temp, max_step):
+    def deck(corner, folder, name, cases, stop, temp, max_step, **options):
         raise vco.StepTooLong("too fast", 5e9)
 
     monkeypatch.setattr(vco, "_simulate_deck", deck)
     with pytest.raises(measure.MeasurementError):
         vco.simulate(None, tmp_path, "tuning", [1, 2])
+
+
+def settled_wave(periods, current=-1e-3, points=40):
+    """A square wave at vdd = 0.7 V whose cycles last PERIODS in turn, with a fixed ring current."""
+    time = np.concatenate([[0.0], np.cumsum(periods)])
+    grid = np.concatenate([np.linspace(start, stop, points, endpoint=False) for start, stop in zip(time, time[1:])]
+                          + [[time[-1]]])
+    phase = np.interp(grid, time, np.arange(time.size)) % 1
+    return {"time": grid, "out0": np.where(phase < 0.5, 0.0, 0.7), "ring0": np.full(grid.size, current)}
+
+
+def test_settled_window_skips_the_start(monkeypatch, tmp_path):
+    # six slow cycles of 150 ps, then 100 ps, so only the settled edges give 10 GHz
+    wave = settled_wave([150e-12] * 6 + [100e-12] * 8)
+    monkeypatch.setattr(vco, "deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(vco.spice, "run", lambda *args: "")
+    monkeypatch.setattr(vco.spice, "read_wrdata", lambda path, columns: wave)
+    freqs, powers = vco._simulate_deck(BiasCorner(), tmp_path, "band", [(0, 0.35)], wave["time"][-1], None,
+                                       1e-12, lean=True, settle_edges=6)
+    assert freqs[0] == pytest.approx(10e9, rel=1e-3)
+    assert powers[0] == pytest.approx(0.7e-3, rel=1e-6)
+    skipped, _ = vco._simulate_deck(BiasCorner(), tmp_path, "band", [(0, 0.35)], wave["time"][-1], None,
+                                    1e-12, lean=True, settle_edges=1)
+    assert skipped[0] < 9.5e9
+
+
+def test_settled_window_needs_its_edges(monkeypatch, tmp_path):
+    wave = settled_wave([100e-12] * 8)
+    monkeypatch.setattr(vco, "deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(vco.spice, "run", lambda *args: "")
+    monkeypatch.setattr(vco.spice, "read_wrdata", lambda path, columns: wave)
+    with pytest.raises(vco.TooFewEdges):
+        vco._simulate_deck(BiasCorner(), tmp_path, "band", [(0, 0.35)], wave["time"][-1], None,
+                           1e-12, settle_edges=6)
+
+
+def test_short_run_goes_again_longer(monkeypatch, tmp_path):
+    stops = []
+
+    def deck(corner, folder, name, cases, stop, temp, max_step, **options):
+        stops.append(stop)
+        assert options == {"lean": True, "settle_edges": 6}
+        if len(stops) == 1:
+            raise vco.TooFewEdges("short")
+        return [4e9] * len(cases), [1e-3] * len(cases)
+
+    monkeypatch.setattr(vco, "_simulate_deck", deck)
+    freqs, _ = vco.simulate(None, tmp_path, "band", [1], stop=2e-9, lean=True, settle_edges=6)
+    assert freqs == [4e9]
+    assert stops == [2e-9, pytest.approx(vco.SHORT_RETRY * 2e-9)]
+
+
+def test_short_run_still_short_fails(monkeypatch, tmp_path):
+    def deck(corner, folder, name, cases, stop, temp, max_step, **options):
+        raise vco.TooFewEdges("short")
+
+    monkeypatch.setattr(vco, "_simulate_deck", deck)
+    with pytest.raises(measure.MeasurementError):
+        vco.simulate(None, tmp_path, "band", [1], settle_edges=6)
