@@ -3,18 +3,46 @@ import csv
 
 from strobe import bench, dtc, measure, spice
 
+# Halving the step to 1 ps on seed 101 at tt moved every delay by 0.09 to 0.18 ps and
+# every figure by under 0.03 ps.
+MAX_STEP = 2e-12
+
+
+def pace(corner, codes):
+    """Delays on the line through code 0 and the full code of the cell without mismatch,
+    to pace the seeds' cycles, or None where the full code leaves no room to pace."""
+    (zero, full), _, _ = dtc.simulate(corner, corner.folder / "nominal", [0, dtc.FULL], max_step=MAX_STEP)
+    delays = dtc.line_pace(codes, zero, full)
+    try:
+        dtc.paced_periods(dtc.code_sequence(codes), delays)
+    except ValueError:
+        return None
+    return delays
+
+
+def seed_run(corner, codes, seed, delays):
+    folder = corner.folder / f"seed{seed}"
+    if delays is not None:
+        try:
+            return dtc.simulate(corner, folder, codes, seed, max_step=MAX_STEP, pace=delays, last_full=True)
+        except measure.MeasurementError:
+            pass
+    # unpaced, or a seed too slow for its paced cycles
+    return dtc.simulate(corner, folder, codes, seed, name="dtc_full", max_step=MAX_STEP)
+
 
 def main(figures):
     corner = spice.Corner()
     codes = dtc.sweep_codes()
     results = []
     power = None
+    delays = pace(corner, codes)
 
     for seed in dtc.SEEDS:
-        found, starts, data = dtc.simulate(corner, corner.folder / f"seed{seed}", codes, seed)
+        found, starts, data = seed_run(corner, codes, seed, delays)
         results.append((seed, dtc.transfer(dict(zip(codes, found)))))
 
-        # full code held over two cycles at the end of the sweep
+        # full code held over two cycles at the end of the sweep, the last one a whole period
         if power is None:
             start = starts[-1] - dtc.CODE_LEAD
             power = measure.mean_power(data["time"], data["idd"], corner.vdd,

@@ -81,6 +81,13 @@ def paced_periods(sequence, delay_of):
     return periods
 
 
+def line_pace(codes, delay_zero, delay_full):
+    """Delay of each of CODES on the line through code 0 and the full code, to pace a run."""
+    if not (math.isfinite(delay_zero) and math.isfinite(delay_full) and 0 < delay_zero < delay_full):
+        raise ValueError("pacing needs a delay that grows from code 0 to the full code")
+    return {int(code): delay_zero + (delay_full - delay_zero) * int(code) / FULL for code in set(codes) | {0}}
+
+
 def edge_times(count, periods=None):
     """Rising edge of in in each of COUNT cycles, every PERIOD or after each of PERIODS."""
     if periods is None:
@@ -199,9 +206,10 @@ def edge_delays(time, vin, vout, vdd, cycles, periods=None):
     return np.array(delays), starts[:cycles]
 
 
-def simulate(corner, folder, codes, seed=None, name="dtc", max_step=MAX_STEP, pace=None):
+def simulate(corner, folder, codes, seed=None, name="dtc", max_step=MAX_STEP, pace=None, last_full=False):
     """Run CODES through the cell and return the delays, edge times and waveform. With
-    PACE, the delay of each code without mismatch, each cycle lasts paced_periods()."""
+    PACE, the delay of each code without mismatch, each cycle lasts paced_periods(), and
+    with LAST_FULL too the last one lasts PERIOD."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = corner.netlist
@@ -211,6 +219,8 @@ def simulate(corner, folder, codes, seed=None, name="dtc", max_step=MAX_STEP, pa
         netlist.write_text(text)
     sequence = code_sequence(codes)
     periods = None if pace is None else paced_periods(sequence, pace)
+    if periods is not None and last_full:
+        periods[-1] = PERIOD
     wave = f"{name}_wave.txt"
     spice.run(deck(corner, netlist, sequence, wave, max_step, periods), folder, name)
     data = spice.read_wrdata(folder / wave, ["in", "out", "idd"])

@@ -288,3 +288,32 @@ def test_paced_edge_delays_hold_each_cycle_to_its_own_deadline():
         dtc.edge_delays(time, vin, vout, vdd, 3, [1e-9, 3e-9, 1.75e-9])
     with pytest.raises(ValueError, match="periods"):
         dtc.edge_delays(time, vin, vout, vdd, 3, periods[:2])
+
+
+def test_line_pace_of_known_ends():
+    delays = dtc.line_pace([1023, 512, 1], 150e-12, 1.173e-9)
+    assert delays == pytest.approx({0: 150e-12, 1: 151e-12, 512: 662e-12, 1023: 1.173e-9})
+
+
+@pytest.mark.parametrize("ends", [(1e-9, 150e-12), (0.0, 1e-9), (150e-12, float("nan"))])
+def test_line_pace_needs_a_rising_line(ends):
+    with pytest.raises(ValueError):
+        dtc.line_pace([0, 1023], *ends)
+
+
+class Captured(Exception):
+    pass
+
+
+@pytest.mark.parametrize("last_full", [False, True])
+def test_paced_run_may_end_on_a_whole_period(monkeypatch, tmp_path, last_full):
+    def deck(corner, netlist, sequence, wave, max_step, periods):
+        raise Captured(periods)
+
+    monkeypatch.setattr(dtc, "deck", deck)
+    corner = type("Corner", (), {"netlist": tmp_path / "cells.spice"})()
+    with pytest.raises(Captured) as caught:
+        dtc.simulate(corner, tmp_path, [0, 1023, 544], pace=PACED, last_full=last_full)
+    periods = caught.value.args[0]
+    assert periods[:-1] == pytest.approx([1.75e-9, 1.75e-9, 1.75e-9, 3.5e-9])
+    assert periods[-1] == pytest.approx(dtc.PERIOD if last_full else 2.75e-9)
