@@ -67,7 +67,7 @@ def state_file(moduli):
     return "\n".join(rows) + "\n"
 
 
-def divider_deck(corner, stop, bias):
+def divider_deck(corner, stop, bias, method="gear"):
     vdd = corner.vdd
     bands = " ".join("vdd" if BAND >> bit & 1 else "0" for bit in range(5))
     p_drivers = "\n".join(
@@ -114,12 +114,11 @@ Adrive [b0 b1 b2 b3 b4 b5] [pdac0 pdac1 pdac2 pdac3 pdac4 done] drive
 * bias and ring filter start settled, as after the sequencer's bias wait
 {chr(10).join(spice.ic_lines(bias))}
 
-* Trap stalls on a clock edge at ff, so the run uses gear
 .option abstol=1e-10
 
 .tran {STEP} {stop} uic
 .control
-option method=gear
+option method={method}
 stop when v(done) > {vdd / 2}
 run
 wrdata divider.txt v(clock) v(div) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdivider) v(done)
@@ -137,7 +136,15 @@ def run_divider(corner):
     folder = corner.folder / "divider"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "moduli.txt").write_text(state_file(moduli))
-    spice.run(divider_deck(corner, stop, vco.bias_state(corner, folder)), folder, "divider")
+    bias = vco.bias_state(corner, folder)
+
+    # Trap took 0.77 of gear's CPU time over the first 6 ns at tt, but an earlier deck
+    # stalled with trap at ff, so a run that ngspice stops runs again with gear.
+    try:
+        spice.run(divider_deck(corner, stop, bias, "trap"), folder, "divider")
+    except spice.SimulationError as error:
+        print(f"divider run with trap stopped, run again with gear: {error}", file=sys.stderr)
+        spice.run(divider_deck(corner, stop, bias, "gear"), folder, "divider")
     return score_divider(corner, folder / "divider.txt")
 
 

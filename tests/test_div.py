@@ -145,3 +145,45 @@ def test_point_shares_follow_the_step_density():
 def test_point_shares_refuse_bad_spans(time, bounds):
     with pytest.raises(MeasurementError):
         div.point_shares(time, bounds)
+
+
+class DivCorner:
+    name = "tt"
+    vdd = 0.7
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def includes(self):
+        return "* models\n"
+
+
+@pytest.mark.parametrize("trap_fails", [False, True])
+def test_divider_run_falls_back_to_gear(monkeypatch, tmp_path, trap_fails):
+    from benches import div as bench
+
+    methods = []
+
+    def run(deck, folder, name):
+        methods.append("trap" if "method=trap" in deck else "gear" if "method=gear" in deck else "none")
+        if trap_fails and methods[-1] == "trap":
+            raise bench.spice.SimulationError("divider: timestep too small")
+        return ""
+
+    monkeypatch.setattr(bench.vco, "bias_state", lambda corner, folder: {"nbias": 0.39})
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench, "score_divider", lambda corner, data: {"moduli_failed": 0})
+    assert bench.run_divider(DivCorner(tmp_path)) == {"moduli_failed": 0}
+    assert methods == (["trap", "gear"] if trap_fails else ["trap"])
+
+
+def test_divider_run_fails_when_gear_stops_too(monkeypatch, tmp_path):
+    from benches import div as bench
+
+    def run(deck, folder, name):
+        raise bench.spice.SimulationError("divider: timestep too small")
+
+    monkeypatch.setattr(bench.vco, "bias_state", lambda corner, folder: {"nbias": 0.39})
+    monkeypatch.setattr(bench.spice, "run", run)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.run_divider(DivCorner(tmp_path))
