@@ -100,7 +100,7 @@ the ring frequency over the first scored cycles differs from the last by more th
 transient stops when the sequencer reaches its last state, so its length is a count of div
 cycles at every corner.
 
-Almost all of the bench's time is the divider run. Its cost goes with the number of ring cycles,
+Almost all of the bench's time is the divider run. It integrates with trap, which took 0.77 of gear's CPU time at tt, and a run that ngspice stops runs again with gear, since an earlier deck stalled with trap at ff (``doc/failures/div-trap-stall-ff.rst``, ``doc/budget/div.rst``). The table below comes from gear runs. Its cost goes with the number of ring cycles,
 since the solver takes about 115 points a cycle at tt and ff and 140 at ss. The bench prints the wall time
 of each run and the share of the divider run's time points in the warm-up, the moduli, the steps
 and the tail. The shorter sequence takes 0.76 of the points of the earlier one (three cycles of

@@ -85,7 +85,7 @@ What is left is a smooth bow that peaks near code 128 at tt. We have not split i
 Results
 -------
 
-The dtc testbench feeds in from a 250 MHz pulse with 20 ps edges through 200 ohm and a 4-fin kit inverter. Out is loaded with 1 fF as an estimate of the detector input. Each of three mismatch seeds (15 mV sigma of delvtrand on every device) is swept through code 0, every single bit, full code, both sides of the major transitions at 256, 512 and 768, and 16 codes from 48 to 640 that cover the used span at every corner, one code per reference cycle. The figures below were made by the dtc bench at each corner and come from the schematic.
+The dtc testbench feeds in from a 250 MHz pulse with 20 ps edges through 200 ohm and a 4-fin kit inverter. Out is loaded with 1 fF as an estimate of the detector input. Each of three mismatch seeds (15 mV sigma of delvtrand on every device) is swept through code 0, every single bit, full code, both sides of the major transitions at 256, 512 and 768, and 16 codes from 48 to 640 that cover the used span at every corner, one code per reference cycle. The cycles are paced as in the lms bench, each as long as its code's delay on the line through code 0 and the full code of the cell without mismatch, with 10% on top, the cell's recovery and the code lead, and at most 4 ns. The largest step is 2 ps. Both are set out with their checks in ``doc/budget/dtc.rst``. The figures below were made by the dtc bench at each corner on full cycles at a 1 ps step, and come from the schematic. At tt the present bench moves each of them by under 0.1 ps.
 
 ==================  ========  ========  ========
 Figure              tt        ss        ff

@@ -122,11 +122,12 @@ Testbench
 
 The vco bench (``benches/vco.py``, decks from ``strobe/vco.py``) gives every
 oscillator its own bias cell and loads out as the top level does. Out drives
-the divider's two-inverter input buffer and its first 2/3 cell, which divides
-by 2 with p low. It also drives obuf into the PHY's 250 fF and carries
+the divider's input inverter, and obuf into the PHY's 250 fF, and carries
 {cwire}. The rest of the chain is left out because out only sees the
-buffer's 2-fin gate. With the whole chain at modulus 16, a deck ran 14 times
-slower and the frequencies moved by under 1 MHz. Out is held low until the
+inverter's 2-fin gate. With the whole chain at modulus 16, a deck ran 14 times
+slower and the frequencies moved by under 1 MHz, and dropping the first 2/3
+cell as well halved the time of a deck and moved band 9 by 6 ppm
+(``doc/budget/vco.rst``). Out is held low until the
 start, because the restorer holds it at mid-rail in the operating point and
 the 2/3 cell has no operating point there. The rings run with pre = 0, as in
 lock. Every deck carries a .nodeset of the bias cell's operating point at its
@@ -136,19 +137,22 @@ at ff and in the 15 C run at tt.
 Every band is run at vctrl 0.15 V, vdd/2 and 0.50 V, with one oscillator per
 deck. The first two bands of each sweep run for 4 ns at a step of at most
 1.5 ps. After that, each band is planned from a straight line through the
-periods of the three bands just below it. It runs for 20 predicted periods at
+periods of the three bands just below it. It runs for 12 predicted periods at
 1/60 of a period per step, and never at more than 4 ps. The frequency is taken
-from the rising edges after the first quarter of the run. A run fails if it
-gets fewer than 50 steps per cycle, so a band that runs more than 20% faster
-than predicted fails too. The whole bench takes about 8 minutes at tt, 9 at
-ss and 8 at ff.
+from the rising edges after the first six, by which the fastest bands are
+within 0.05% of their settled period. A run with fewer than four edges left
+runs once more for twice as long. A run that gets fewer than 50 steps per cycle
+runs again at a step from its measured frequency. The bench's CPU time is
+recorded in ``doc/budget/vco.rst``.
 
 Results
 -------
 
 The figures below come from the schematic, from
 ``signoff sim signoff/vista_strobe.toml vco --corner CORNER`` with out loaded
-as described above. Kvco, power and drift are taken in the lock band, the
+as described above, before the decks were made lean and the runs shorter. At tt
+the present bench moves no frequency figure by more than 0.1%
+(``doc/budget/vco.rst``). Kvco, power and drift are taken in the lock band, the
 band whose vdd/2 frequency is nearest the loop's design point of 4.075 GHz
 (N = 16.3). Kvco is the slope between vdd/2 ± 50 mV, and the drift is the
 difference between runs 10 K either side of the corner temperature at
@@ -206,5 +210,4 @@ still sits about 14 dB above the stages there. The model bench's random
 jitter is 6.9 ps at tt, 4.7 ps at ss and 7.5 ps at ff against the 5 ps limit
 (``doc/failures/vco-supply-noise-floor.rst``).
 
-The bench runs longer than the 5 minutes per corner we aim for. Most of the time goes to the slow bands, whose step is
-capped at 4 ps, so fewer cycles per run are the next thing to try.
+The bench's time is set out in ``doc/budget/vco.rst``.
