@@ -89,10 +89,13 @@ at tt and ff.
 What is left
 ------------
 
-At 3.2 to 3.6 CPU-minutes at tt the bench stays just above its share. Each seed's paced run
-still holds about 46,000 points on the 2 ps cap, and each cycle carries the 0.7 ns code lead
-and about 0.7 ns of recovery at tt that no code's delay can use. The block runs found that a
-3 ps cap reads every delay about 0.3 ps late and moves the steps between codes by up to
-0.1 ps, and that 4 ps stops at a code move, so the cap stays at 2 ps. What would still pay is
-a step that is fine only around the ramp and the edges of in and out, as the loop bench's
-settling run schedules its step, with a convergence run of its own. It was not tried.
+At 3.2 to 3.6 CPU-minutes at tt the bench stays just above its share. Scaled from the CI run
+by the ratio of the runs before and after here, it would take about 2.4 CPU-minutes at tt,
+but the run before shared its core with more of our runs than the runs after did, so the
+ratio may flatter the change. Each seed's paced run still holds about 46,000 points on the 2
+ps cap, and each cycle carries the 0.7 ns code lead and about 0.7 ns of recovery at tt that
+no code's delay can use. The block runs found that a 3 ps cap reads every delay about 0.3 ps
+late and moves the steps between codes by up to 0.1 ps, and that 4 ps stops at a code move,
+so the cap stays at 2 ps. What would still pay is a step that is fine only around the ramp
+and the edges of in and out, as the loop bench's settling run schedules its step, with a
+convergence run of its own. It was not tried.

@@ -104,8 +104,11 @@ the fault were not made here.
 What is left
 ------------
 
-At 2.9 to 3.3 CPU-minutes at tt the bench sits at its share. What is left is the 96 band
-decks of 12 cycles at a 60th of a period a step, which keeps the 20% margin over the
-bench's own 50 steps a cycle, and the first two bands of each sweep, which run 4 ns at
-1.5 ps and take about a sixth of the points. A first run planned for 12 cycles of band 1 at
-ss rather than 20 would save a few percent more. It was not tried.
+At 2.9 to 3.3 CPU-minutes at tt the bench sits at its share. Scaled from the CI run by the
+ratio of the runs before and after here, it would take about 2.5 CPU-minutes at tt, but the
+run before shared its core with more of our runs than the runs after did, so the ratio may
+flatter the change. What is left is the 96 band decks of 12 cycles at a 60th of a period a
+step, which keeps the 20% margin over the bench's own 50 steps a cycle, and the first two
+bands of each sweep, which run 4 ns at 1.5 ps and take about a sixth of the points. A first
+run planned for 12 cycles of band 1 at ss rather than 20 would save a few percent more. It
+was not tried.
