@@ -86,7 +86,9 @@ class Bus:
 
     def values(self):
         if self.cached is None:
-            word, mask = int(self.handle.value), self.mask
+            # The simulator's bit string straight into int, without cocotb's LogicArray, which
+            # costs more than the read; an X or Z bit still raises ValueError
+            word, mask = int(self.handle._handle.get_signal_val_binstr(), 2), self.mask
             self.cached = [word >> shift & mask for shift in self.shifts]
         return self.cached
 

@@ -148,6 +148,7 @@ class Plant:
         self.tref = 1 / blocks.fref
         self.filter = Filter(blocks.filter.r, blocks.filter.c1, blocks.filter.c2)
         self.ring_vctrl = np.asarray(blocks.ring.vctrl, float)
+        self.drift_per_k, self.record_temp = blocks.ring.drift_per_k, blocks.temp
         self.curves = {}
         self.band, self.icp, self.trim, self.pre, self.code = band, icp, trim, pre, 0
         self.offset_ppm = offset_ppm
@@ -236,7 +237,7 @@ class Plant:
         return np.maximum(np.interp(vctrl, curve.x, curve.freq), curve.floor) * self._ring_scale()
 
     def _ring_scale(self):
-        return (1 + self.blocks.ring.drift_per_k * (self.temp - self.blocks.temp)) \
+        return (1 + self.drift_per_k * (self.temp - self.record_temp)) \
             * (1 + self.offset_ppm * 1e-6) * (1 + self.fm)
 
     def _curve(self, band):
@@ -256,7 +257,16 @@ class Plant:
         return self.curves[band]
 
     def frequency(self):
-        return float(self.ring(self.precharge_v(self.pre) if self.pre else self.vctrl))
+        volts = self.precharge_v(self.pre) if self.pre else self.vctrl
+        curve = self.curves.get(self.band)
+        if curve is None or type(volts) is not float:
+            return float(self.ring(volts))
+
+        # ring() inlined, since every edge asks for it
+        frequency = curve.at(volts)
+        if frequency < curve.floor:
+            frequency = curve.floor
+        return frequency * self._ring_scale()
 
     def dtc(self, code):
         return float(self.dtc_curve.at(code))

@@ -49,6 +49,14 @@ LMS_PFD_PERIODS = (2e-9, pfd.PERIOD)
 # with K the reference period in steps of the line from code 0 to the full code
 LOOP_CODE_MARGIN = 128
 
+# Band search counts div edges over 64 reference cycles, 64 to 68 of them at the lms words,
+# so a trial band within two counts of the target, 3%, may go either way
+WORDS_MARGIN = 0.03
+
+# A plant starts in band 0 and runs its first div edges there, until the logic's band
+# from reset reaches it
+PLANT_BAND = 0
+
 # Points closer than this are one point
 SAME_VOLTS = 1e-3
 
@@ -122,6 +130,20 @@ def searched_ring(corner, folder, target):
     middle = vctrls.index(round(0.5 * corner.vdd, 4))
     _, table, powers = vco.searched_table(corner, folder, vctrls, middle, target)
     return Ring(vctrl=vctrls, freq=table, drift_per_k=0.0, power_w=float(powers[DRIFT_BAND][middle]))
+
+
+def words_ring(corner, folder, targets, margin=WORDS_MARGIN):
+    """Ring record of every band that band search may visit for any of TARGETS, by
+    vco.search_bands() with MARGIN, and of PLANT_BAND, each band at every control point. No
+    drift run and band 16's power, as in searched_ring()."""
+    vctrls = control_points(corner.vdd)
+    middle = vctrls.index(round(0.5 * corner.vdd, 4))
+    freq, table, powers = vco.band_runner(corner, folder, vctrls, middle)
+    for target in targets:
+        vco.search_bands(freq, target, margin)
+    freq(PLANT_BAND)
+    return Ring(vctrl=vctrls, freq=dict(sorted(table.items())), drift_per_k=0.0,
+                power_w=float(powers[DRIFT_BAND][middle]))
 
 
 def dtc_codes():
@@ -287,10 +309,12 @@ def timed(run, *args):
 
 def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, sense_seeds=SENSE_SEEDS,
                    sense=True, overlap_seeds=(), dtc_reach=None, dtc_pace=False, pfd_periods=(pfd.PERIOD,),
-                   band_target=None, dtc_loop=False, trims=TRIM_CODES, pfd_search=False):
+                   band_target=None, dtc_loop=False, trims=TRIM_CODES, pfd_search=False,
+                   band_words=None, sense_nominal=True):
     """Blocks record of CORNER from its block runs in FOLDER, with the CPU seconds and the
     start and end of each part. SENSE_SEEDS and OVERLAP_SEEDS must be pump seeds; without
-    SENSE no sense run is made and the record keeps its defaults.
+    SENSE no sense run is made and the record keeps its defaults, and without SENSE_NOMINAL
+    the cells without mismatch keep the default sense offset.
 
     With DTC_REACH the DTC seeds run only the codes of reach_codes() on the nominal curve,
     so they wait for it, and the record holds those codes alone. DTC_PACE, which needs
@@ -300,7 +324,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     run sweeps TRIMS.
 
     The ring runs in a Worker of its own beside WORKERS for the other runs: the whole band
-    table and a drift run, or with BAND_TARGET only the bands that band search visits.
+    table and a drift run, or with BAND_TARGET only the bands that band search visits, or
+    with BAND_WORDS, targets in Hz, those of words_ring().
     """
     if dtc_pace and not dtc_reach:
         raise ValueError("paced DTC seeds need the reach of the nominal curve")
@@ -320,7 +345,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
         calls |= dtc_calls
     calls[("pump", None)] = (charge_pump, corner, folder / "pump", netlists, trims)
     if sense:
-        calls[("sense", None)] = (pfd.sense_offset, corner, folder / "sense" / "nominal")
+        if sense_nominal:
+            calls[("sense", None)] = (pfd.sense_offset, corner, folder / "sense" / "nominal")
         calls |= {("sense", seed): (pfd.sense_offset, corner, folder / "sense" / f"seed{seed}",
                                     netlists[seed]) for seed in sense_seeds}
     calls |= {("overlap", seed): (pfd.reset_overlap, corner, folder / "overlap" / f"seed{seed}",
@@ -332,6 +358,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     ring_run = (ring, corner, folder / "ring")
     if band_target:
         ring_run = (searched_ring, corner, folder / "ring", band_target)
+    if band_words:
+        ring_run = (words_ring, corner, folder / "ring", band_words)
     worker = Worker(timed, *ring_run)
     try:
         runs = run_all({key: (timed, *call) for key, call in calls.items()}, WORKERS)
@@ -354,7 +382,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     charge = found[("pump", None)]
     charge.compliance_v = found[("compliance", None)]
     if sense:
-        charge.sense_offset_s = found[("sense", None)]
+        if sense_nominal:
+            charge.sense_offset_s = found[("sense", None)]
         charge.sense_s = {seed: found[("sense", seed)] for seed in sense_seeds}
     overlaps = {seed: found[("overlap", seed)] for seed in overlap_seeds}
     timing = Pfd(*found[("pfd", None)], overlap_seeds=overlaps)
@@ -395,17 +424,20 @@ def loop_measure(corner, folder):
                                   pfd_search=True))
 
 
-def lms_measure(corner, folder):
-    """The block runs that the lms bench reads, for its ten mismatch dies.
+def lms_measure(corner, folder, words):
+    """The block runs that the lms bench reads, for its ten mismatch dies at WORDS, their
+    output frequencies in Hz.
 
     Die i takes DTC seed 101 + i and pump seed 1 + i, whose cells give the pump currents,
     the sense offset and the PFD overlap. The DTC seeds run only the codes the dies reach,
-    in cycles paced by the nominal curve.
+    in cycles paced by the nominal curve. The ring runs only the bands of words_ring(), and
+    the sense offset is taken on the seeds' cells alone, since every die's plant reads its
+    own seed's offset and never the nominal one.
     """
     dies = len(DTC_SEEDS)
     return logged(*measure_blocks(corner, folder, pump_seeds=PUMP_SEEDS[:dies], sense_seeds=PUMP_SEEDS[:dies],
                                   overlap_seeds=PUMP_SEEDS[:dies], dtc_reach=DTC_REACH, dtc_pace=True,
-                                  pfd_periods=LMS_PFD_PERIODS))
+                                  pfd_periods=LMS_PFD_PERIODS, band_words=words, sense_nominal=False))
 
 
 def logged(blocks, parts):

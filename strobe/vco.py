@@ -395,10 +395,32 @@ def search_plan(measured, band, points):
     return expected, planned_step(expected)
 
 
-def searched_table(corner, folder, vctrls, middle, target):
-    """The band that search_band() picks for TARGET from the frequencies at VCTRLS[MIDDLE],
-    with the frequencies and ring powers at every one of VCTRLS of each band it visits,
-    each band run when the search first asks for it."""
+def search_bands(freq, target, margin):
+    """Every band that band search may visit for TARGET, from FREQ(band) at vdd/2 in Hz, when
+    its count may read a trial band within MARGIN of TARGET either way.
+
+    Both outcomes of such a trial are followed, and each outcome's pair is asked for as
+    search_band() asks for it, so FREQ is asked for every band that the search could visit.
+    """
+    def visit(band, bit):
+        if bit < 0:
+            for pair in (band, band + 1)[:1 if band == BANDS - 1 else 2]:
+                freq(pair)
+            return
+        trial = band | 1 << bit
+        error = freq(trial) / target - 1
+        if error >= -margin:
+            visit(trial, bit - 1)
+        if error < margin:
+            visit(band, bit - 1)
+
+    visit(0, 4)
+
+
+def band_runner(corner, folder, vctrls, middle):
+    """FREQ(band) at VCTRLS[MIDDLE], which runs each band's staircase at every one of VCTRLS
+    when first asked, planned on the bands run so far, with the frequency and ring power
+    tables that it fills."""
     folder = Path(folder)
     table, powers = {}, {}
 
@@ -409,6 +431,14 @@ def searched_table(corner, folder, vctrls, middle, target):
             table[band], powers[band] = band_curve(corner, folder, band, vctrls, expected, step)
         return table[band][middle]
 
+    return freq, table, powers
+
+
+def searched_table(corner, folder, vctrls, middle, target):
+    """The band that search_band() picks for TARGET from the frequencies at VCTRLS[MIDDLE],
+    with the frequencies and ring powers at every one of VCTRLS of each band it visits,
+    each band run when the search first asks for it."""
+    freq, table, powers = band_runner(corner, folder, vctrls, middle)
     return search_band(freq, target), table, powers
 
 

@@ -141,6 +141,41 @@ def test_search_band_at_the_ends():
     assert asked_search(table, 0.9 * table[31][2])[0] == 31
 
 
+def bands_asked(table, target, margin):
+    asked = []
+
+    def freq(band):
+        asked.append(band)
+        return table[band][2]
+
+    vco.search_bands(freq, target, margin)
+    return sorted(set(asked))
+
+
+def test_search_bands_follow_search_band_without_a_close_trial():
+    table = ring_table()
+    assert bands_asked(table, blocks.LOCK_FREQUENCY, 0.0) == [8, 9, 10, 12, 16]
+    assert bands_asked(table, blocks.LOCK_FREQUENCY, 0.01) == [8, 9, 10, 12, 16]
+
+
+def test_search_bands_follow_both_outcomes_of_a_close_trial():
+    # band 12 passes by 1%, band 8 fails by 1%, and either may read the other way
+    table = ring_table()
+    for band, sign in ((12, 1), (8, -1)):
+        target = table[band][2] / (1 + sign * 0.01)
+        alone = bands_asked(table, target, 0.0)
+        both = bands_asked(table, target, 0.02)
+        assert set(alone) < set(both)
+        assert {band - 1, band, band + 1} <= set(both)
+    assert bands_asked(table, table[12][2] / 1.01, 0.02) == [8, 10, 11, 12, 13, 14, 16]
+
+
+def test_search_bands_at_the_ends():
+    table = ring_table()
+    assert bands_asked(table, 1.1 * table[0][2], 0.03) == [0, 1, 2, 4, 8, 16]
+    assert bands_asked(table, 0.9 * table[31][2], 0.03) == [16, 24, 28, 30, 31]
+
+
 def test_search_plan_of_the_first_band():
     expected, step = vco.search_plan({}, 16, 3)
     stretch = 1 + vco.BAND_STRETCH * 16
@@ -201,6 +236,18 @@ def test_searched_ring_record(monkeypatch, tmp_path):
     monkeypatch.setattr(vco, "staircase", table_staircase(table, []))
     found = blocks.searched_ring(Corner(), tmp_path, blocks.LOCK_FREQUENCY)
     assert found.vctrl == blocks.control_points(VDD) and sorted(found.freq) == [8, 9, 10, 12, 16]
+    assert found.drift_per_k == 0.0 and found.power_w == pytest.approx(16e-6)
+
+
+def test_words_ring_record(monkeypatch, tmp_path):
+    table, calls = ring_table(), []
+    monkeypatch.setattr(vco, "staircase", table_staircase(table, calls))
+    words = (blocks.LOCK_FREQUENCY, table[3][2] / 0.99)
+    found = blocks.words_ring(Corner(), tmp_path, words)
+    assert found.vctrl == blocks.control_points(VDD)
+    assert sorted(found.freq) == [0, 2, 3, 4, 8, 9, 10, 12, 16]
+    assert found.freq == {b: table[b] for b in found.freq}
+    assert [name for name, _ in calls] == [f"band{b:02d}" for b in (16, 8, 12, 10, 9, 4, 2, 3, 0)]
     assert found.drift_per_k == 0.0 and found.power_w == pytest.approx(16e-6)
 
 
@@ -564,6 +611,10 @@ def fake_runs(monkeypatch, tmp_path, record):
         asked.append(("ring", None, target))
         return dataclasses.replace(record.ring, freq={b: record.ring.freq[b] for b in (8, 9, 10, 12, 16)})
 
+    def words_ring(corner, folder, words):
+        asked.append(("ring words", None, tuple(words)))
+        return dataclasses.replace(record.ring, freq={b: record.ring.freq[b] for b in range(4, 17)})
+
     def reset_overlap(corner, folder, netlist=None):
         asked.append(("overlap", folder.name, netlist and netlist.name))
         return 80e-12 + int(netlist.stem.removeprefix("cells_seed")) * 1e-12
@@ -585,6 +636,7 @@ def fake_runs(monkeypatch, tmp_path, record):
     monkeypatch.setattr(blocks, "run_all", in_turn)
     monkeypatch.setattr(blocks, "ring", lambda corner, folder: record.ring)
     monkeypatch.setattr(blocks, "searched_ring", searched_ring)
+    monkeypatch.setattr(blocks, "words_ring", words_ring)
     monkeypatch.setattr(blocks, "dtc_delays", dtc_delays)
     monkeypatch.setattr(blocks, "charge_pump", charge_pump)
     monkeypatch.setattr(blocks, "compliance", lambda corner, folder: [0.034, 0.658])
@@ -632,11 +684,14 @@ def test_loop_record_leaves_out_what_the_loop_does_not_read(monkeypatch, tmp_pat
     assert (found.pfd.overlap_s, found.pfd.wide_s) == (86.1e-12, 150e-12) and found.pump.compliance_v
 
 
+LMS_WORDS = (3.2e9, 4.075e9, 4.8e9)
+
+
 def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_path):
     record = Blocks.load(CASE)
     record.dtc.seeds = {seed: [d + seed * 1e-15 for d in record.dtc.delay] for seed in blocks.DTC_SEEDS}
     corner, asked = fake_runs(monkeypatch, tmp_path, record)
-    found = blocks.lms_measure(corner, tmp_path)
+    found = blocks.lms_measure(corner, tmp_path, LMS_WORDS)
     reach = blocks.reach_codes(record.dtc.codes, record.dtc.delay)
     assert dtc.FULL in reach and 640 not in reach and len(reach) < len(record.dtc.codes)
     assert found.dtc.codes == sorted(reach)
@@ -653,7 +708,13 @@ def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_
     assert ("pfd", None, 2e-9) in asked and ("trims", None, tuple(range(32))) in asked
     overlaps = {folder: netlist for part, folder, netlist in asked if part == "overlap"}
     assert overlaps == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
-    assert found.pump.sense_offset_s == -7e-12 and found.pump.compliance_v == [0.034, 0.658]
+    assert found.pump.compliance_v == [0.034, 0.658]
+
+    # no nominal sense run, and the ring at the dies' words alone
+    senses = {folder: netlist for part, folder, netlist in asked if part == "sense"}
+    assert senses == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
+    assert found.pump.sense_offset_s == 0.0
+    assert ("ring words", None, LMS_WORDS) in asked and sorted(found.ring.freq) == list(range(4, 17))
 
 
 def test_paced_dtc_needs_the_reach(monkeypatch, tmp_path):
@@ -754,7 +815,7 @@ def test_lms_runs_fail_with_a_seed_overlap_run(monkeypatch, tmp_path):
     corner, _ = fake_runs(monkeypatch, tmp_path, Blocks.load(CASE))
     monkeypatch.setattr(pfd, "reset_overlap", broken)
     with pytest.raises(SimulationError, match="overlap"):
-        blocks.lms_measure(corner, tmp_path)
+        blocks.lms_measure(corner, tmp_path, LMS_WORDS)
 
 
 @pytest.mark.parametrize("ring, measure", [("ring", blocks.measure), ("searched_ring", blocks.loop_measure)])

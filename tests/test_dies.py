@@ -162,11 +162,19 @@ def test_a_script_with_dies_fails_on_vista_logic(record, single):
 
 
 class Handle:
+    """A port as the harness sees it: value to drive, and the simulator's bit string to read,
+    which BITS replaces when given."""
+
     def __init__(self, width):
         self.width, self.value, self._name = width, 0, "bus"
+        self.bits = None
+        self._handle = self
 
     def __len__(self):
         return self.width
+
+    def get_signal_val_binstr(self):
+        return self.bits or f"{self.value:0{self.width}b}"
 
 
 def test_bus_packs_each_die_in_its_own_bits():
@@ -210,3 +218,11 @@ def test_bus_reads_the_handle_once_a_step():
     assert (bus[0], bus[1]) == (1, 2)
     bus.cached = None
     assert (bus[0], bus[1]) == (3, 4)
+
+
+def test_bus_refuses_an_unknown_bit():
+    handle = Handle(10)
+    bus = harness.Bus(handle, 2)
+    handle.bits = "00010000x1"
+    with pytest.raises(ValueError):
+        bus.values()
