@@ -310,11 +310,13 @@ def timed(run, *args):
 def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, sense_seeds=SENSE_SEEDS,
                    sense=True, overlap_seeds=(), dtc_reach=None, dtc_pace=False, pfd_periods=(pfd.PERIOD,),
                    band_target=None, dtc_loop=False, trims=TRIM_CODES, pfd_search=False,
-                   band_words=None, sense_nominal=True):
+                   band_words=None, sense_nominal=True, overlap_in_sense=False):
     """Blocks record of CORNER from its block runs in FOLDER, with the CPU seconds and the
     start and end of each part. SENSE_SEEDS and OVERLAP_SEEDS must be pump seeds; without
     SENSE no sense run is made and the record keeps its defaults, and without SENSE_NOMINAL
-    the cells without mismatch keep the default sense offset.
+    the cells without mismatch keep the default sense offset. With OVERLAP_IN_SENSE a seed
+    with both a sense and an overlap run takes its overlap from its sense decks, by
+    pfd.sense_with_overlap().
 
     With DTC_REACH the DTC seeds run only the codes of reach_codes() on the nominal curve,
     so they wait for it, and the record holds those codes alone. DTC_PACE, which needs
@@ -349,8 +351,11 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
             calls[("sense", None)] = (pfd.sense_offset, corner, folder / "sense" / "nominal")
         calls |= {("sense", seed): (pfd.sense_offset, corner, folder / "sense" / f"seed{seed}",
                                     netlists[seed]) for seed in sense_seeds}
+    shared = set(sense_seeds) & set(overlap_seeds) if sense and overlap_in_sense else set()
+    for seed in shared:
+        calls[("sense", seed)] = (pfd.sense_with_overlap, *calls[("sense", seed)][1:])
     calls |= {("overlap", seed): (pfd.reset_overlap, corner, folder / "overlap" / f"seed{seed}",
-                                  netlists[seed]) for seed in overlap_seeds}
+                                  netlists[seed]) for seed in overlap_seeds if seed not in shared}
     calls[("divider", None)] = (divider, corner, folder / "divider")
     calls[("compliance", None)] = (compliance, corner, folder / "compliance")
     calls[("filter", None)] = (loop_filter, corner, folder / "filter")
@@ -373,6 +378,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
         worker.stop()
 
     found = {key: result for key, (result, _, _) in runs.items()}
+    for seed in shared:
+        found[("sense", seed)], found[("overlap", seed)] = found[("sense", seed)]
     codes, delay = found[("dtc", None)]
     if dtc_reach:
         delay = [value for code, value in zip(codes, delay) if code in reach]
@@ -432,12 +439,14 @@ def lms_measure(corner, folder, words):
     the sense offset and the PFD overlap. The DTC seeds run only the codes the dies reach,
     in cycles paced by the nominal curve. The ring runs only the bands of words_ring(), and
     the sense offset is taken on the seeds' cells alone, since every die's plant reads its
-    own seed's offset and never the nominal one.
+    own seed's offset and never the nominal one. Each seed's PFD overlap comes from its sense
+    decks.
     """
     dies = len(DTC_SEEDS)
     return logged(*measure_blocks(corner, folder, pump_seeds=PUMP_SEEDS[:dies], sense_seeds=PUMP_SEEDS[:dies],
                                   overlap_seeds=PUMP_SEEDS[:dies], dtc_reach=DTC_REACH, dtc_pace=True,
-                                  pfd_periods=LMS_PFD_PERIODS, band_words=words, sense_nominal=False))
+                                  pfd_periods=LMS_PFD_PERIODS, band_words=words, sense_nominal=False,
+                                  overlap_in_sense=True))
 
 
 def logged(blocks, parts):

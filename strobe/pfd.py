@@ -362,6 +362,25 @@ def sense_offset(corner, folder, netlist=None, name="sense"):
     warm-up cycles set them. Without mismatch both starts give the same flip.
     """
     coarse = _sense_flip(corner, folder, [0.0] * 2 + SENSE_COARSE, 2, 1, f"{name}_coarse", netlist)
+    return _sense_fine(corner, folder, coarse, name, netlist)
+
+
+def sense_with_overlap(corner, folder, netlist=None, name="sense"):
+    """sense_offset() and reset_overlap() in seconds from the two sense decks alone.
+
+    The coarse deck starts with reset_overlap()'s cycles at zero offset, and up to their end
+    it is that deck, so its overlap is reset_overlap()'s. At tt on pump seeds 1, 4 and 7 both
+    came out as from their own runs, the overlap within 1e-26 s.
+    """
+    zero = OVERLAP_WARMUP + OVERLAP_ZERO
+    offsets = [0.0] * zero + SENSE_COARSE
+    coarse = _sense_flip(corner, folder, offsets, zero, 1, f"{name}_coarse", netlist)
+    _, ref_edges, _ = deck(corner, offsets, f"{name}_coarse", period=SENSE_PERIOD, netlist=netlist, uic=True)
+    rows = cycles(read_wave(Path(folder) / f"{name}_coarse.dat"), ref_edges[:zero], corner.vdd, SENSE_PERIOD)
+    return _sense_fine(corner, folder, coarse, name, netlist), overlap(rows[OVERLAP_WARMUP:]) * 1e-12
+
+
+def _sense_fine(corner, folder, coarse, name, netlist):
     offsets = [0.0] * 2
     for side in (-1, 1):
         for k in range(SENSE_FINE_TESTS):

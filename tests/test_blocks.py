@@ -619,6 +619,10 @@ def fake_runs(monkeypatch, tmp_path, record):
         asked.append(("overlap", folder.name, netlist and netlist.name))
         return 80e-12 + int(netlist.stem.removeprefix("cells_seed")) * 1e-12
 
+    def sense_with_overlap(corner, folder, netlist=None):
+        asked.append(("sense and overlap", folder.name, netlist and netlist.name))
+        return sense_offset(corner, folder, netlist), 79e-12 + int(netlist.stem.removeprefix("cells_seed")) * 1e-12
+
     class Here:
         def __init__(self, function, *args):
             self.value = function(*args)
@@ -646,6 +650,7 @@ def fake_runs(monkeypatch, tmp_path, record):
     monkeypatch.setattr(pfd, "timing", pfd_timing)
     monkeypatch.setattr(pfd, "timing_search", pfd_search)
     monkeypatch.setattr(pfd, "reset_overlap", reset_overlap)
+    monkeypatch.setattr(pfd, "sense_with_overlap", sense_with_overlap)
     return corner, asked
 
 
@@ -703,11 +708,14 @@ def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_
     paces = {seed: pace for part, seed, pace in asked if part == "pace"}
     assert paces == {seed: dict(zip(record.dtc.codes, record.dtc.delay)) for seed in blocks.DTC_SEEDS}
     assert sorted(found.pump.up_a) == sorted(found.pump.sense_s) == list(range(1, 11))
-    assert found.pfd.overlap_seeds == {seed: pytest.approx(80e-12 + seed * 1e-12) for seed in range(1, 11)}
+    assert found.pfd.overlap_seeds == {seed: pytest.approx(79e-12 + seed * 1e-12) for seed in range(1, 11)}
     assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
     assert ("pfd", None, 2e-9) in asked and ("trims", None, tuple(range(32))) in asked
-    overlaps = {folder: netlist for part, folder, netlist in asked if part == "overlap"}
-    assert overlaps == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
+
+    # each seed's overlap from its sense decks, and no overlap run of its own
+    merged = {folder: netlist for part, folder, netlist in asked if part == "sense and overlap"}
+    assert merged == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
+    assert not [run for run in asked if run[0] == "overlap"]
     assert found.pump.compliance_v == [0.034, 0.658]
 
     # no nominal sense run, and the ring at the dies' words alone
@@ -810,10 +818,10 @@ def test_lms_runs_fail_with_a_seed_overlap_run(monkeypatch, tmp_path):
     def broken(corner, folder, netlist=None):
         if folder.name == "seed7":
             raise SimulationError("overlap: ngspice failed")
-        return 80e-12
+        return -7e-12, 80e-12
 
     corner, _ = fake_runs(monkeypatch, tmp_path, Blocks.load(CASE))
-    monkeypatch.setattr(pfd, "reset_overlap", broken)
+    monkeypatch.setattr(pfd, "sense_with_overlap", broken)
     with pytest.raises(SimulationError, match="overlap"):
         blocks.lms_measure(corner, tmp_path, LMS_WORDS)
 

@@ -363,3 +363,34 @@ def test_timing_without_its_waveform_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(pfd, "run", lambda *args: "")
     with pytest.raises(SimulationError, match="no data"):
         pfd.timing(Corner(), tmp_path)
+
+
+def test_sense_with_overlap_of_a_known_detector(monkeypatch, tmp_path):
+    from tests.test_blocks import sense_run
+
+    decks = []
+    flip = sense_run(-7.1)
+    monkeypatch.setattr(pfd, "run", lambda text, folder, name: decks.append(text) or flip(text, folder, name))
+    zero = pfd.OVERLAP_WARMUP + pfd.OVERLAP_ZERO
+    wave = timing_wave([0.0] * zero + pfd.SENSE_COARSE, 500.0, 500.0, overlap=31 * PS, period=pfd.SENSE_PERIOD)
+    monkeypatch.setattr(pfd, "read_wave", lambda path: wave if path.name == "sense_coarse.dat" else None)
+    sense, overlap = pfd.sense_with_overlap(Corner(), tmp_path, Path("cells_seed3.spice"))
+    assert sense == pytest.approx(-7.1 * PS, abs=pfd.SENSE_FINE / 2 * PS)
+    assert sense == pfd.sense_offset(Corner(), tmp_path)
+    assert overlap == pytest.approx(31 * PS, abs=1e-3 * PS)
+
+    # the coarse deck holds the overlap run's cycles first, then the coarse sweep
+    coarse = f" {(zero + len(pfd.SENSE_COARSE)) * pfd.SENSE_PERIOD * 1e12:.1f}p "
+    assert coarse in decks[0] and ".include cells_seed3.spice" in decks[0] and " uic" in decks[0]
+
+
+def test_sense_with_overlap_without_a_pulse_raises(monkeypatch, tmp_path):
+    from tests.test_blocks import sense_run
+
+    monkeypatch.setattr(pfd, "run", sense_run(-7.1))
+    zero = pfd.OVERLAP_WARMUP + pfd.OVERLAP_ZERO
+    wave = timing_wave([0.0] * zero + pfd.SENSE_COARSE, 500.0, 500.0, overlap=31 * PS, period=pfd.SENSE_PERIOD)
+    wave["up"] = np.zeros_like(wave["up"])
+    monkeypatch.setattr(pfd, "read_wave", lambda path: wave)
+    with pytest.raises(MeasurementError, match="missing"):
+        pfd.sense_with_overlap(Corner(), tmp_path)
