@@ -237,8 +237,36 @@ class Plant:
         return np.maximum(np.interp(vctrl, curve.x, curve.freq), curve.floor) * self._ring_scale()
 
     def _ring_scale(self):
-        return (1 + self.drift_per_k * (self.temp - self.record_temp)) \
-            * (1 + self.offset_ppm * 1e-6) * (1 + self.fm)
+        scale = self._scale
+        if scale is None:
+            scale = self._scale = (1 + self.drift_per_k * (self._temp - self.record_temp)) \
+                * (1 + self._offset_ppm * 1e-6) * (1 + self._fm)
+        return scale
+
+    # The ring's scale is kept until one of its inputs changes
+    @property
+    def temp(self):
+        return self._temp
+
+    @temp.setter
+    def temp(self, value):
+        self._temp, self._scale = value, None
+
+    @property
+    def offset_ppm(self):
+        return self._offset_ppm
+
+    @offset_ppm.setter
+    def offset_ppm(self, value):
+        self._offset_ppm, self._scale = value, None
+
+    @property
+    def fm(self):
+        return self._fm
+
+    @fm.setter
+    def fm(self, value):
+        self._fm, self._scale = value, None
 
     def _curve(self, band):
         if band not in self.curves:
@@ -401,7 +429,16 @@ class Plant:
             self.v_c1 = self.vctrl = self.precharge_v(self.pre)
         else:
             v_c1, vctrl = self.filter.state(self.v_c1, self.vctrl, current, float(taken))
-            self.v_c1, self.vctrl = self._railed(v_c1), self._railed(vctrl)
+            low, high = self.rails
+            if v_c1 < low:
+                v_c1 = low
+            if v_c1 > high:
+                v_c1 = high
+            if vctrl < low:
+                vctrl = low
+            if vctrl > high:
+                vctrl = high
+            self.v_c1, self.vctrl = float(v_c1), float(vctrl)
         self.time += taken
         return reached
 

@@ -77,6 +77,22 @@ def test_phase_gain_matches_the_array_form(blocks, linear_ends):
     assert plant._phase_gain(0.0, 1e-9) == pytest.approx(plant.frequency() * 1e-9, rel=1e-12)
 
 
+def test_ring_follows_each_change_of_its_scale(blocks):
+    record = Blocks.load(CASE)
+    record.ring.drift_per_k = -2e-4
+    plant = Plant(record, band=9, pre=0, vctrl=0.3)
+    bare = plant.frequency()
+    plant.offset_ppm = 500.0
+    assert plant.frequency() == pytest.approx(bare * 1.0005, rel=1e-12)
+    plant.temp = record.temp + 10
+    assert plant.frequency() == pytest.approx(bare * 1.0005 * 0.998, rel=1e-12)
+    plant.fm = -1e-3
+    assert plant.frequency() == pytest.approx(bare * 1.0005 * 0.998 * 0.999, rel=1e-12)
+    plant.offset_ppm = plant.fm = 0.0
+    plant.temp = record.temp
+    assert plant.frequency() == bare
+
+
 def settle(plant, modulus, cycles):
     plant.code = 100
     for _ in range(cycles):
