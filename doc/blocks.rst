@@ -39,6 +39,16 @@ step, K and clock-to-div delay came out equal, the vctrl preset 0.1 mV higher
 (band 9's curve moved by up to 2e-4 with the staircase's longer plan), and the
 model's step response moved by under 0.03 ps.
 
+The lms bench calls ``strobe.blocks.lms_measure(corner, folder, words)`` with the output
+frequencies of its eight words. Its ring runs only the bands that band search may visit for any
+of them, a trial within 3% of its target followed both ways, and band 0, where every plant
+starts (bands 0 and 4 to 16 at tt), with no drift run. The sense runs take the ten pump seeds
+alone, since no die reads the nominal offset, and each seed's PFD overlap comes from its coarse
+sense deck, which starts with the overlap run's cycles (``pfd.sense_with_overlap``). The DTC
+seeds run the codes the dies reach in cycles paced by the nominal curve, and the nominal sweep's
+own cycles are paced by the line through its two end codes from a short run of those. The runs
+and their CPU are in ``doc/budget/lms.rst``.
+
 Runs
 ----
 

@@ -191,6 +191,18 @@ def loop_dtc(corner, folder):
     return dtc_delays(corner, folder / "reach", codes=loop_codes(*ends))
 
 
+def line_paced_dtc(corner, folder):
+    """dtc_delays() of the whole sweep without mismatch, its cycles paced by the line through
+    the delays of code 0 and the full code from a run of those two codes.
+
+    The line lies within a few ps of the curve, which PACE_SPREAD's 10% and the rounding of
+    each cycle cover, and a sweep too slow for its paced cycles runs again on full cycles.
+    """
+    _, (zero, full) = dtc_delays(corner, folder / "ends", codes=[0, dtc.FULL])
+    line = {code: zero + code * (full - zero) / dtc.FULL for code in dtc_codes()}
+    return dtc_delays(corner, folder, pace=line)
+
+
 def dtc_run(corner, folder, name, codes, seed, pace):
     """Delays of CODES from the first of DTC_MAX_STEPS whose run goes through."""
     for step in DTC_MAX_STEPS:
@@ -310,7 +322,7 @@ def timed(run, *args):
 def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, sense_seeds=SENSE_SEEDS,
                    sense=True, overlap_seeds=(), dtc_reach=None, dtc_pace=False, pfd_periods=(pfd.PERIOD,),
                    band_target=None, dtc_loop=False, trims=TRIM_CODES, pfd_search=False,
-                   band_words=None, sense_nominal=True, overlap_in_sense=False):
+                   band_words=None, sense_nominal=True, overlap_in_sense=False, dtc_line_pace=False):
     """Blocks record of CORNER from its block runs in FOLDER, with the CPU seconds and the
     start and end of each part. SENSE_SEEDS and OVERLAP_SEEDS must be pump seeds; without
     SENSE no sense run is made and the record keeps its defaults, and without SENSE_NOMINAL
@@ -320,10 +332,11 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
 
     With DTC_REACH the DTC seeds run only the codes of reach_codes() on the nominal curve,
     so they wait for it, and the record holds those codes alone. DTC_PACE, which needs
-    DTC_REACH, also paces the seeds' cycles by that curve. With DTC_LOOP, which takes no
-    seeds, the nominal curve holds only the codes of loop_dtc(). The PFD timing runs at the
-    first of PFD_PERIODS that goes through, by a search with PFD_SEARCH. The nominal pump
-    run sweeps TRIMS.
+    DTC_REACH, also paces the seeds' cycles by that curve, and DTC_LINE_PACE, which needs
+    DTC_PACE, paces the nominal curve's own cycles by line_paced_dtc(). With DTC_LOOP, which
+    takes no seeds, the nominal curve holds only the codes of loop_dtc(). The PFD timing runs
+    at the first of PFD_PERIODS that goes through, by a search with PFD_SEARCH. The nominal
+    pump run sweeps TRIMS.
 
     The ring runs in a Worker of its own beside WORKERS for the other runs: the whole band
     table and a drift run, or with BAND_TARGET only the bands that band search visits, or
@@ -331,6 +344,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     """
     if dtc_pace and not dtc_reach:
         raise ValueError("paced DTC seeds need the reach of the nominal curve")
+    if dtc_line_pace and not dtc_pace:
+        raise ValueError("a paced nominal DTC curve goes with paced seeds")
     if dtc_loop and (dtc_seeds or dtc_reach):
         raise ValueError("the loop's DTC curve takes no seeds and no reach")
     folder = Path(folder)
@@ -342,6 +357,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     if dtc_loop:
         dtc_calls = {("dtc", None): (loop_dtc, corner, folder / "dtc")}
     calls = {("dtc", None): dtc_calls.pop(("dtc", None))} if dtc_reach else {}
+    if dtc_line_pace:
+        calls[("dtc", None)] = (line_paced_dtc, corner, folder / "dtc")
     calls[("pfd", None)] = (pfd_timing, corner, folder / "pfd", pfd_periods, pfd_search)
     if not dtc_reach:
         calls |= dtc_calls
@@ -440,13 +457,13 @@ def lms_measure(corner, folder, words):
     in cycles paced by the nominal curve. The ring runs only the bands of words_ring(), and
     the sense offset is taken on the seeds' cells alone, since every die's plant reads its
     own seed's offset and never the nominal one. Each seed's PFD overlap comes from its sense
-    decks.
+    decks, and the nominal DTC curve's cycles are paced by line_paced_dtc().
     """
     dies = len(DTC_SEEDS)
     return logged(*measure_blocks(corner, folder, pump_seeds=PUMP_SEEDS[:dies], sense_seeds=PUMP_SEEDS[:dies],
                                   overlap_seeds=PUMP_SEEDS[:dies], dtc_reach=DTC_REACH, dtc_pace=True,
                                   pfd_periods=LMS_PFD_PERIODS, band_words=words, sense_nominal=False,
-                                  overlap_in_sense=True))
+                                  overlap_in_sense=True, dtc_line_pace=True))
 
 
 def logged(blocks, parts):

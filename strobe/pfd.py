@@ -370,7 +370,7 @@ def sense_with_overlap(corner, folder, netlist=None, name="sense"):
 
     The coarse deck starts with reset_overlap()'s cycles at zero offset, and up to their end
     it is that deck, so its overlap is reset_overlap()'s. At tt on pump seeds 1, 4 and 7 both
-    came out as from their own runs, the overlap within 1e-26 s.
+    came out as from their own runs, the overlap to the digit.
     """
     zero = OVERLAP_WARMUP + OVERLAP_ZERO
     offsets = [0.0] * zero + SENSE_COARSE

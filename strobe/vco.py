@@ -404,8 +404,8 @@ def search_bands(freq, target, margin):
     """
     def visit(band, bit):
         if bit < 0:
-            for pair in (band, band + 1)[:1 if band == BANDS - 1 else 2]:
-                freq(pair)
+            for code in (band, band + 1)[:1 if band == BANDS - 1 else 2]:
+                freq(code)
             return
         trial = band | 1 << bit
         error = freq(trial) / target - 1

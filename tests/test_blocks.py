@@ -703,10 +703,17 @@ def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_
     kept = [record.dtc.codes.index(code) for code in found.dtc.codes]
     assert found.dtc.delay == [record.dtc.delay[i] for i in kept]
     assert found.dtc.seeds == {seed: [delay[i] for i in kept] for seed, delay in record.dtc.seeds.items()}
-    dtc_runs = {seed: codes for part, seed, codes in asked if part == "dtc"}
-    assert dtc_runs == {None: None} | {seed: tuple(reach) for seed in blocks.DTC_SEEDS}
+    dtc_runs = [(seed, codes) for part, seed, codes in asked if part == "dtc"]
+    assert dtc_runs[:2] == [(None, (0, dtc.FULL)), (None, None)]
+    assert dict(dtc_runs[2:]) == {seed: tuple(reach) for seed in blocks.DTC_SEEDS}
     paces = {seed: pace for part, seed, pace in asked if part == "pace"}
-    assert paces == {seed: dict(zip(record.dtc.codes, record.dtc.delay)) for seed in blocks.DTC_SEEDS}
+    assert {seed: pace for seed, pace in paces.items() if seed} == {
+        seed: dict(zip(record.dtc.codes, record.dtc.delay)) for seed in blocks.DTC_SEEDS}
+
+    # the nominal sweep paced by the line through its two ends
+    zero, full = record.dtc.delay[0], record.dtc.delay[-1]
+    assert paces[None] == pytest.approx({code: zero + code * (full - zero) / dtc.FULL
+                                         for code in blocks.dtc_codes()})
     assert sorted(found.pump.up_a) == sorted(found.pump.sense_s) == list(range(1, 11))
     assert found.pfd.overlap_seeds == {seed: pytest.approx(79e-12 + seed * 1e-12) for seed in range(1, 11)}
     assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
@@ -723,6 +730,28 @@ def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_
     assert senses == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
     assert found.pump.sense_offset_s == 0.0
     assert ("ring words", None, LMS_WORDS) in asked and sorted(found.ring.freq) == list(range(4, 17))
+
+
+def test_line_paced_dtc_runs_its_ends_first(monkeypatch, tmp_path):
+    runs = fake_simulate(monkeypatch)
+    codes, delay = blocks.line_paced_dtc(Corner(), tmp_path)
+    assert codes == sorted(blocks.dtc_codes()) and delay == pytest.approx([code * 1e-12 for code in codes])
+    assert [(folder, pace is None) for folder, _, pace in runs] == [("nominal_3ps", True), ("nominal_paced_3ps", False)]
+    assert runs[1][2] == pytest.approx({code: code * 1e-12 for code in blocks.dtc_codes()})
+
+
+def test_line_paced_dtc_too_slow_runs_on_full_cycles(monkeypatch, tmp_path):
+    runs = fake_simulate(monkeypatch, MeasurementError("cycle 9: 0 rising edges of out"))
+    codes, _ = blocks.line_paced_dtc(Corner(), tmp_path)
+    assert codes == sorted(blocks.dtc_codes())
+    assert [folder for folder, _, _ in runs] == ["nominal_3ps", "nominal_paced_3ps", "nominal_3ps"]
+    assert runs[-1][2] is None
+
+
+def test_paced_nominal_needs_paced_seeds(monkeypatch, tmp_path):
+    corner, _ = fake_runs(monkeypatch, tmp_path, Blocks.load(CASE))
+    with pytest.raises(ValueError, match="paced seeds"):
+        blocks.measure_blocks(corner, tmp_path, dtc_reach=blocks.DTC_REACH, dtc_line_pace=True)
 
 
 def test_paced_dtc_needs_the_reach(monkeypatch, tmp_path):

@@ -1,0 +1,194 @@
+lms bench budget
+================
+
+The lms bench measures its blocks at one corner and then runs the ten mismatch dies side by
+side in twelve logic runs of 36,384 cycles each: the eight spur words from the logic's K preset,
+and N = 12.8 and 19.2 from 30% above and below each die's own gain. Its share of the CI budget
+is 12 CPU-minutes a corner. Every figure here is a model figure on schematic block runs at tt,
+from ``taskset -c 2,3 signoff sim signoff/vista_strobe.toml lms --corner tt --out RUN`` on two
+cores of an 8-core machine that other runs kept fully loaded. No other corner was run.
+
+The load matters for reading the CPU figures. The PFD timing deck did not change between the
+runs below, and its CPU still went from 109 s in run0 to between 114 and 130 s in the later
+runs, so a run's CPU time moves by 10 to 20% with the load alone. The cuts are therefore also
+given as the decks and time points that went away, and the logic runs' overhead was compared
+side by side, both trees at once on the two cores.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - run folder
+     - tree
+     - CPU-minutes
+     - of them block runs
+     - wall minutes
+   * - /tmp/h-lms/run0
+     - 5dc2f68
+     - 28.9
+     - 16.1
+     - 14.7
+   * - /tmp/h-lms/run2
+     - 63108df
+     - 27.9
+     - 15.9
+     - 14.2
+   * - /tmp/h-lms/run3
+     - d8c5063
+     - 28.0
+     - 15.3
+     - 14.3
+   * - /tmp/h-lms/run4
+     - abf055b
+     - 28.1
+     - 15.4
+     - 14.1
+   * - /tmp/h-lms/run5
+     - the last commit
+     - 29.2
+     - 16.0
+     - 14.8
+
+Run5 took more CPU than run0, although every part of it ran the same decks or fewer and
+shorter ones, and its logic runs the same work with less overhead: the machine was busier. On
+the time points that ngspice wrote, the block runs came down by 19%, and the logic runs' side by
+side pairs are given with the third commit below.
+
+Block runs by part, CPU seconds and the time points that ngspice wrote:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - run0, CPU
+     - run5, CPU
+     - run0, points
+     - run5, points
+   * - DTC, nominal and ten seeds
+     - 315
+     - 363
+     - 261,809
+     - 247,535
+   * - sense and overlap
+     - 310
+     - 318
+     - 186,998
+     - 161,480
+   * - ring
+     - 175
+     - 90
+     - 150,493
+     - 62,115
+   * - PFD timing (unchanged)
+     - 109
+     - 130
+     - 65,636
+     - 65,636
+   * - pump, divider, compliance (unchanged)
+     - 50
+     - 56
+     -
+     -
+
+Attempts
+--------
+
+The first commit (63108df) made three cuts. The ring now runs only the bands that band search
+may visit for the dies' eight words, each at every control point, and band 0, in which every
+plant runs its first div edges before the logic's band from reset reaches it. A trial band
+within 3% of its target, two counts of the 64-cycle window, is followed both ways, since a count
+may read it either way. At tt this is bands 4 to 16, the same set that the dies' logs of run0
+show, and 14 staircases took 77 to 90 s against 175 s for the whole table and the drift run. The
+dies never leave the record's temperature, so the drift run went too. The sense run on the
+nominal cells went, since every die's plant reads its own seed's offset. The plant's
+``frequency()`` lost its call chain and the harness reads its ports as bit strings, past
+cocotb's LogicArray. Over 3,000 cycles of ten dies the logs were the same to the bit.
+
+The second commit (d8c5063) takes each pump seed's PFD overlap from its sense decks. The coarse
+deck starts with the overlap run's four cycles at zero offset, and up to their end it is that
+deck, so ten overlap decks of four cycles go for two more cycles in each coarse deck. On seeds
+1, 4 and 7 the overlap came out as from its own run to the digit and the coarse flip was the
+same, and the record of run3 equals that of run2.
+
+The third commit (abf055b) keeps the ring's scale in the plant until its temperature, offset or
+FM changes and clamps the filter voltages inline. Side by side with the tree before it, one
+tree on each core, 6,000 cycles of ten dies took 3 to 7% less CPU, with logs the same to the
+bit, and run4's figures equal run3's. Against 5dc2f68, in three such pairs after the last commit, the logic runs
+took 4 to 18% less CPU, 11% on the mean of the three.
+
+The fourth commit paces the nominal DTC sweep's cycles by the line through code 0 and the full
+code, from a run of those two codes, as the seeds are paced by the nominal curve. The two runs
+wrote 32,065 points against 46,339 for the sweep on full cycles. The nominal delays moved by up
+to 0.015 ps, the reach codes and the seeds' paced cycles stayed, so the seeds' delays and every
+other part of the record of run5 equal those of run4.
+
+Not kept:
+
+- Sense decks on gear at 4 ps took 52 to 74% of the CPU of trap at 2 ps, but moved the flip of
+  five of the ten pump seeds by 0.5 ps. Its convergence run, gear at 2 ps, moved seed 1's
+  overlap from 88.69 ps to 87.27 ps against 86.77 ps on trap at 2 ps, so gear at 4 ps is not
+  converged. On trap at 4 ps and on gear at 8 ps ngspice stopped at the first reference edge
+  with a time step too small. Trap at 3 ps kept seed 1's flip for 11% less CPU, too little to
+  take.
+- Sense decks at a 0.5 ns period kept the flips of seeds 1 and 7 for 53 to 70% of the CPU, but
+  read the decision 125 ps after the later edge, where it settles within about 200 ps at tt and
+  later at ss. Without runs at the other corners it was left out.
+- The PFD timing by ``pfd.timing_search`` at 2 ns, two shorter decks in place of one, stopped
+  at tt in its coarse deck with a time step too small on the inverters' supply, as the loop
+  bench had found.
+
+Figures
+-------
+
+The ring's staircases are planned from the bands measured before them, so with fewer bands
+each band's plan and step differ, and its frequencies moved by up to 4.4e-4 (band 13). That is
+the only change in the block record that reaches a die, and it moved the rows as below, with
+the worst die, word and start unchanged. Single runs far below the worst moved more, up to
+8.2 dB in spur (die 4 at N = 19.2 from 30% high, -46.0 to -54.1 dBc) and 0.41% in K's error
+(die 5 at N = 18.016 from its preset, -0.18 to +0.23%), since where a single run's K and
+residue pattern settle moves with small changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run0, 5dc2f68
+     - run2 to run5
+   * - frac_spur_dbc
+     - -39.73 (die 6, N 15.9961, preset)
+     - -39.85 (die 6, N 15.9961, preset)
+   * - gain_err_pct
+     - 0.458 (die 9, N 19.2, -30%)
+     - 0.457 (die 9, N 19.2, -30%)
+   * - k_err_pct at 12.8, 19.2, 16.3
+     - 0.206, 0.458, 0.225
+     - 0.206, 0.458, 0.246
+   * - k_err_pct at 13.001, 15.996, 18.016
+     - 0.163, 0.126, 0.178
+     - 0.163, 0.121, 0.228
+   * - k_err_pct at 14.501, 17.496
+     - 0.109, 0.125
+     - 0.143, 0.140
+   * - vctrl_low_v, vctrl_high_v
+     - 0.3315, 0.3977
+     - 0.3314, 0.3975
+   * - trim_low, trim_high
+     - 7, 25
+     - 7, 25
+
+No kept cut changes a time step or a transient's length, so none needed a convergence run of
+its own. The convergence runs made were those of the gear steps above, which were not kept.
+
+Floor
+-----
+
+The bench stays at more than twice its share after four recorded attempts. The logic runs are
+120 die runs of 36,384 cycles, about 12 CPU-minutes on this machine, of which about 60% is the
+plant and the harness in Python and 30% Icarus with ten copies of vista_logic, and no die,
+word, start or cycle is dropped. The block runs are about 15 CPU-minutes of transistor decks at
+the steps their own failures allow: the DTC seeds at 3 ps over the codes the dies reach (4 ps
+stops at a code move), the sense decks on trap at 2 ps (above), and the PFD timing at 2 ns (the
+shorter search stops at tt). What is left to try is a sense deck at a shorter period once it is
+checked at ss and ff, and a wide-threshold search whose decks go through at 2 ns.
