@@ -46,7 +46,7 @@ Runs
      - 15.4
      - 14.1
    * - /tmp/h-lms/run5
-     - the last commit
+     - 02b3c0b
      - 29.2
      - 16.0
      - 14.8
@@ -115,14 +115,15 @@ same, and the record of run3 equals that of run2.
 The third commit (abf055b) keeps the ring's scale in the plant until its temperature, offset or
 FM changes and clamps the filter voltages inline. Side by side with the tree before it, one
 tree on each core, 6,000 cycles of ten dies took 3 to 7% less CPU, with logs the same to the
-bit, and run4's figures equal run3's. Against 5dc2f68, in three such pairs after the last commit, the logic runs
-took 4 to 18% less CPU, 11% on the mean of the three.
+bit, and run4's figures equal run3's. Against 5dc2f68, in three such pairs on 02b3c0b, the
+logic runs took 4 to 18% less CPU, 11% on the mean of the three.
 
-The fourth commit paces the nominal DTC sweep's cycles by the line through code 0 and the full
-code, from a run of those two codes, as the seeds are paced by the nominal curve. The two runs
-wrote 32,065 points against 46,339 for the sweep on full cycles. The nominal delays moved by up
-to 0.015 ps, the reach codes and the seeds' paced cycles stayed, so the seeds' delays and every
-other part of the record of run5 equal those of run4.
+The fourth commit (02b3c0b) paces the nominal DTC sweep's cycles by the line through code 0
+and the full code, from a run of those two codes, as the seeds are paced by the nominal curve.
+The two runs wrote 32,065 points against 46,339 for the sweep on full cycles. The nominal
+delays moved by up to 0.015 ps, the reach codes and the seeds' paced cycles stayed, so the
+seeds' delays and every other part of the record of run5 equal those of run4, and so do its
+figures.
 
 Not kept:
 
