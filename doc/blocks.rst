@@ -61,6 +61,15 @@ Every block deck keeps only the vectors that it writes (``.save``), which leaves
 numbers as they were and took a quarter off the pump bench's decks. The model bench's
 budget is in doc/budget/model.rst.
 
+The lms bench calls ``strobe.blocks.lms_measure(corner, folder, words)`` with the output
+frequencies of its eight words. Its ring runs the bands of ``margin_ring()``, as for the model
+bench, for the eight words (bands 0 and 4 to 16 at tt in a run with a 3% margin), with no drift
+run. The sense runs take the ten pump seeds alone, since no die reads the nominal offset, and
+each seed's PFD overlap comes from its coarse sense deck, which starts with the overlap run's
+cycles (``pfd.sense_with_overlap``). The DTC seeds run the codes the dies reach in cycles paced
+by the nominal curve, and the nominal sweep's own cycles are paced by the line through its two
+end codes from a short run of those. The runs and their CPU are in ``doc/budget/lms.rst``.
+
 Runs
 ----
 

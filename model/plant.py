@@ -148,6 +148,7 @@ class Plant:
         self.tref = 1 / blocks.fref
         self.filter = Filter(blocks.filter.r, blocks.filter.c1, blocks.filter.c2)
         self.ring_vctrl = np.asarray(blocks.ring.vctrl, float)
+        self.drift_per_k, self.record_temp = blocks.ring.drift_per_k, blocks.temp
         self.curves = {}
         self.band, self.icp, self.trim, self.pre, self.code = band, icp, trim, pre, 0
         self.offset_ppm = offset_ppm
@@ -236,8 +237,36 @@ class Plant:
         return np.maximum(np.interp(vctrl, curve.x, curve.freq), curve.floor) * self._ring_scale()
 
     def _ring_scale(self):
-        return (1 + self.blocks.ring.drift_per_k * (self.temp - self.blocks.temp)) \
-            * (1 + self.offset_ppm * 1e-6) * (1 + self.fm)
+        scale = self._scale
+        if scale is None:
+            scale = self._scale = (1 + self.drift_per_k * (self._temp - self.record_temp)) \
+                * (1 + self._offset_ppm * 1e-6) * (1 + self._fm)
+        return scale
+
+    # The ring's scale is kept until one of its inputs changes
+    @property
+    def temp(self):
+        return self._temp
+
+    @temp.setter
+    def temp(self, value):
+        self._temp, self._scale = value, None
+
+    @property
+    def offset_ppm(self):
+        return self._offset_ppm
+
+    @offset_ppm.setter
+    def offset_ppm(self, value):
+        self._offset_ppm, self._scale = value, None
+
+    @property
+    def fm(self):
+        return self._fm
+
+    @fm.setter
+    def fm(self, value):
+        self._fm, self._scale = value, None
 
     def _curve(self, band):
         if band not in self.curves:
@@ -256,7 +285,16 @@ class Plant:
         return self.curves[band]
 
     def frequency(self):
-        return float(self.ring(self.precharge_v(self.pre) if self.pre else self.vctrl))
+        volts = self.precharge_v(self.pre) if self.pre else self.vctrl
+        curve = self.curves.get(self.band)
+        if curve is None or type(volts) is not float:
+            return float(self.ring(volts))
+
+        # ring() inlined, since every edge asks for it
+        frequency = curve.at(volts)
+        if frequency < curve.floor:
+            frequency = curve.floor
+        return frequency * self._ring_scale()
 
     def dtc(self, code):
         return float(self.dtc_curve.at(code))
@@ -389,7 +427,16 @@ class Plant:
             self.v_c1 = self.vctrl = self.precharge_v(self.pre)
         else:
             v_c1, vctrl = self.filter.state(self.v_c1, self.vctrl, current, float(taken))
-            self.v_c1, self.vctrl = self._railed(v_c1), self._railed(vctrl)
+            low, high = self.rails
+            if v_c1 < low:
+                v_c1 = low
+            if v_c1 > high:
+                v_c1 = high
+            if vctrl < low:
+                vctrl = low
+            if vctrl > high:
+                vctrl = high
+            self.v_c1, self.vctrl = float(v_c1), float(vctrl)
         self.time += taken
         return reached
 

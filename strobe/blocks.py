@@ -191,6 +191,18 @@ def loop_dtc(corner, folder):
     return dtc_delays(corner, folder / "reach", codes=loop_codes(*ends))
 
 
+def line_paced_dtc(corner, folder):
+    """dtc_delays() of the whole sweep without mismatch, its cycles paced by the line through
+    the delays of code 0 and the full code from a run of those two codes.
+
+    The line lies within a few ps of the curve, which PACE_SPREAD's 10% and the rounding of
+    each cycle cover, and a sweep too slow for its paced cycles runs again on full cycles.
+    """
+    _, (zero, full) = dtc_delays(corner, folder / "ends", codes=[0, dtc.FULL])
+    line = {code: zero + code * (full - zero) / dtc.FULL for code in dtc_codes()}
+    return dtc_delays(corner, folder, pace=line)
+
+
 def dtc_run(corner, folder, name, codes, seed, pace):
     """Delays of CODES from the first of DTC_MAX_STEPS whose run goes through."""
     for step in DTC_MAX_STEPS:
@@ -331,25 +343,31 @@ def timed(run, *args):
 def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, sense_seeds=SENSE_SEEDS,
                    sense=True, overlap_seeds=(), dtc_reach=None, dtc_pace=False, pfd_periods=(pfd.PERIOD,),
                    band_target=None, dtc_loop=False, trims=TRIM_CODES, pfd_search=False, band_targets=(),
-                   pfd_step=None):
+                   pfd_step=None, sense_nominal=True, overlap_in_sense=False, dtc_line_pace=False):
     """Blocks record of CORNER from its block runs in FOLDER, with the CPU seconds and the
     start and end of each part. SENSE_SEEDS and OVERLAP_SEEDS must be pump seeds; without
-    SENSE no sense run is made and the record keeps its defaults.
+    SENSE no sense run is made and the record keeps its defaults, and without SENSE_NOMINAL
+    the cells without mismatch keep the default sense offset. With OVERLAP_IN_SENSE a seed
+    with both a sense and an overlap run takes its overlap from its sense decks, by
+    pfd.sense_with_overlap().
 
     With DTC_REACH the DTC seeds run only the codes of reach_codes() on the nominal curve,
     so they wait for it, and the record holds those codes alone. DTC_PACE, which needs
-    DTC_REACH, also paces the seeds' cycles by that curve. With DTC_LOOP, which takes no
-    seeds, the nominal curve holds only the codes of loop_dtc(). The PFD timing runs at the
-    first of PFD_PERIODS that goes through, by a search with PFD_SEARCH. PFD_STEP, which
+    DTC_REACH, also paces the seeds' cycles by that curve, and DTC_LINE_PACE, which needs
+    DTC_PACE, paces the nominal curve's own cycles by line_paced_dtc(). With DTC_LOOP, which
+    takes no seeds, the nominal curve holds only the codes of loop_dtc(). The PFD timing runs
+    at the first of PFD_PERIODS that goes through, by a search with PFD_SEARCH. PFD_STEP, which
     needs the search, replaces the largest time step of the timing and sense runs, each run
     again at the decks' own step when it stops. The nominal pump run sweeps TRIMS.
 
     The ring runs in a Worker of its own beside WORKERS for the other runs: the whole band
     table and a drift run, with BAND_TARGET only the bands that band search visits, or with
-    BAND_TARGETS the bands of margin_ring().
+    BAND_TARGETS, in Hz, the bands of margin_ring().
     """
     if dtc_pace and not dtc_reach:
         raise ValueError("paced DTC seeds need the reach of the nominal curve")
+    if dtc_line_pace and not dtc_pace:
+        raise ValueError("a paced nominal DTC curve goes with paced seeds")
     if dtc_loop and (dtc_seeds or dtc_reach):
         raise ValueError("the loop's DTC curve takes no seeds and no reach")
     folder = Path(folder)
@@ -361,16 +379,22 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     if dtc_loop:
         dtc_calls = {("dtc", None): (loop_dtc, corner, folder / "dtc")}
     calls = {("dtc", None): dtc_calls.pop(("dtc", None))} if dtc_reach else {}
+    if dtc_line_pace:
+        calls[("dtc", None)] = (line_paced_dtc, corner, folder / "dtc")
     calls[("pfd", None)] = (pfd_timing, corner, folder / "pfd", pfd_periods, pfd_search, pfd_step)
     if not dtc_reach:
         calls |= dtc_calls
     calls[("pump", None)] = (charge_pump, corner, folder / "pump", netlists, trims)
     if sense:
-        calls[("sense", None)] = (sense_run, corner, folder / "sense" / "nominal", None, pfd_step)
+        if sense_nominal:
+            calls[("sense", None)] = (sense_run, corner, folder / "sense" / "nominal", None, pfd_step)
         calls |= {("sense", seed): (sense_run, corner, folder / "sense" / f"seed{seed}", netlists[seed],
                                     pfd_step) for seed in sense_seeds}
+    shared = set(sense_seeds) & set(overlap_seeds) if sense and overlap_in_sense else set()
+    for seed in shared:
+        calls[("sense", seed)] = (pfd.sense_with_overlap, corner, folder / "sense" / f"seed{seed}", netlists[seed])
     calls |= {("overlap", seed): (pfd.reset_overlap, corner, folder / "overlap" / f"seed{seed}",
-                                  netlists[seed]) for seed in overlap_seeds}
+                                  netlists[seed]) for seed in overlap_seeds if seed not in shared}
     calls[("divider", None)] = (divider, corner, folder / "divider")
     calls[("compliance", None)] = (compliance, corner, folder / "compliance")
     calls[("filter", None)] = (loop_filter, corner, folder / "filter")
@@ -393,6 +417,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
         worker.stop()
 
     found = {key: result for key, (result, _, _) in runs.items()}
+    for seed in shared:
+        found[("sense", seed)], found[("overlap", seed)] = found[("sense", seed)]
     codes, delay = found[("dtc", None)]
     if dtc_reach:
         delay = [value for code, value in zip(codes, delay) if code in reach]
@@ -402,7 +428,8 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     charge = found[("pump", None)]
     charge.compliance_v = found[("compliance", None)]
     if sense:
-        charge.sense_offset_s = found[("sense", None)]
+        if sense_nominal:
+            charge.sense_offset_s = found[("sense", None)]
         charge.sense_s = {seed: found[("sense", seed)] for seed in sense_seeds}
     overlaps = {seed: found[("overlap", seed)] for seed in overlap_seeds}
     timing = Pfd(*found[("pfd", None)], overlap_seeds=overlaps)
@@ -459,17 +486,22 @@ def model_measure(corner, folder, targets):
                                   pfd_step=MODEL_PFD_STEP))
 
 
-def lms_measure(corner, folder):
-    """The block runs that the lms bench reads, for its ten mismatch dies.
+def lms_measure(corner, folder, words):
+    """The block runs that the lms bench reads, for its ten mismatch dies at WORDS, their
+    output frequencies in Hz.
 
     Die i takes DTC seed 101 + i and pump seed 1 + i, whose cells give the pump currents,
     the sense offset and the PFD overlap. The DTC seeds run only the codes the dies reach,
-    in cycles paced by the nominal curve.
+    in cycles paced by the nominal curve. The ring runs only the bands of margin_ring(), and
+    the sense offset is taken on the seeds' cells alone, since every die's plant reads its
+    own seed's offset and never the nominal one. Each seed's PFD overlap comes from its sense
+    decks, and the nominal DTC curve's cycles are paced by line_paced_dtc().
     """
     dies = len(DTC_SEEDS)
     return logged(*measure_blocks(corner, folder, pump_seeds=PUMP_SEEDS[:dies], sense_seeds=PUMP_SEEDS[:dies],
                                   overlap_seeds=PUMP_SEEDS[:dies], dtc_reach=DTC_REACH, dtc_pace=True,
-                                  pfd_periods=LMS_PFD_PERIODS))
+                                  pfd_periods=LMS_PFD_PERIODS, band_targets=words, sense_nominal=False,
+                                  overlap_in_sense=True, dtc_line_pace=True))
 
 
 def logged(blocks, parts):

@@ -367,6 +367,26 @@ def sense_offset(corner, folder, netlist=None, name="sense", max_step=MAX_STEP):
     the largest time step of both runs.
     """
     coarse = _sense_flip(corner, folder, [0.0] * 2 + SENSE_COARSE, 2, 1, f"{name}_coarse", netlist, max_step)
+    return _sense_fine(corner, folder, coarse, name, netlist, max_step)
+
+
+def sense_with_overlap(corner, folder, netlist=None, name="sense", max_step=MAX_STEP):
+    """sense_offset() and reset_overlap() in seconds from the two sense decks alone.
+
+    The coarse deck starts with reset_overlap()'s cycles at zero offset, and up to their end
+    it is that deck, so its overlap is reset_overlap()'s. At tt on pump seeds 1, 4 and 7 both
+    came out as from their own runs, the overlap to the digit.
+    """
+    zero = OVERLAP_WARMUP + OVERLAP_ZERO
+    offsets = [0.0] * zero + SENSE_COARSE
+    coarse = _sense_flip(corner, folder, offsets, zero, 1, f"{name}_coarse", netlist, max_step)
+    _, ref_edges, _ = deck(corner, offsets, f"{name}_coarse", period=SENSE_PERIOD, netlist=netlist, uic=True,
+                           max_step=max_step)
+    rows = cycles(read_wave(Path(folder) / f"{name}_coarse.dat"), ref_edges[:zero], corner.vdd, SENSE_PERIOD)
+    return _sense_fine(corner, folder, coarse, name, netlist, max_step), overlap(rows[OVERLAP_WARMUP:]) * 1e-12
+
+
+def _sense_fine(corner, folder, coarse, name, netlist, max_step=MAX_STEP):
     offsets = [0.0] * 2
     for side in (-1, 1):
         for k in range(SENSE_FINE_TESTS):

@@ -423,10 +423,10 @@ def search_plan(measured, band, points):
     return expected, planned_step(expected)
 
 
-def searched_table(corner, folder, vctrls, middle, target):
-    """The band that search_band() picks for TARGET from the frequencies at VCTRLS[MIDDLE],
-    with the frequencies and ring powers at every one of VCTRLS of each band it visits,
-    each band run when the search first asks for it."""
+def band_runner(corner, folder, vctrls, middle):
+    """FREQ(band) at VCTRLS[MIDDLE], which runs each band's staircase at every one of VCTRLS
+    when first asked, planned on the bands run so far, with the frequency and ring power
+    tables that it fills."""
     folder = Path(folder)
     table, powers = {}, {}
 
@@ -437,6 +437,14 @@ def searched_table(corner, folder, vctrls, middle, target):
             table[band], powers[band] = band_curve(corner, folder, band, vctrls, expected, step)
         return table[band][middle]
 
+    return freq, table, powers
+
+
+def searched_table(corner, folder, vctrls, middle, target):
+    """The band that search_band() picks for TARGET from the frequencies at VCTRLS[MIDDLE],
+    with the frequencies and ring powers at every one of VCTRLS of each band it visits,
+    each band run when the search first asks for it."""
+    freq, table, powers = band_runner(corner, folder, vctrls, middle)
     return search_band(freq, target), table, powers
 
 
@@ -480,16 +488,7 @@ def margin_table(corner, folder, vctrls, middle, targets, margin, bands=()):
     """Frequencies and ring powers at every one of VCTRLS of each band that margin_search()
     visits for any of TARGETS from the frequencies at VCTRLS[MIDDLE], and of BANDS after
     them, each band run once, when it is first asked for, and planned as in searched_table()."""
-    folder = Path(folder)
-    table, powers = {}, {}
-
-    def freq(band):
-        if band not in table:
-            measured = {b: [1 / f for f in freqs] for b, freqs in table.items()}
-            expected, step = search_plan(measured, band, len(vctrls))
-            table[band], powers[band] = band_curve(corner, folder, band, vctrls, expected, step)
-        return table[band][middle]
-
+    freq, table, powers = band_runner(corner, folder, vctrls, middle)
     for target in targets:
         margin_search(freq, target, margin)
     for band in bands:

@@ -652,9 +652,17 @@ def fake_runs(monkeypatch, tmp_path, record):
         asked.append(("ring", None, target))
         return dataclasses.replace(record.ring, freq={b: record.ring.freq[b] for b in (8, 9, 10, 12, 16)})
 
+    def margin_ring(corner, folder, targets):
+        asked.append(("ring words", None, tuple(targets)))
+        return dataclasses.replace(record.ring, freq={b: record.ring.freq[b] for b in range(4, 17)})
+
     def reset_overlap(corner, folder, netlist=None):
         asked.append(("overlap", folder.name, netlist and netlist.name))
         return 80e-12 + int(netlist.stem.removeprefix("cells_seed")) * 1e-12
+
+    def sense_with_overlap(corner, folder, netlist=None):
+        asked.append(("sense and overlap", folder.name, netlist and netlist.name))
+        return sense_offset(corner, folder, netlist), 79e-12 + int(netlist.stem.removeprefix("cells_seed")) * 1e-12
 
     class Here:
         def __init__(self, function, *args):
@@ -673,6 +681,7 @@ def fake_runs(monkeypatch, tmp_path, record):
     monkeypatch.setattr(blocks, "run_all", in_turn)
     monkeypatch.setattr(blocks, "ring", lambda corner, folder: record.ring)
     monkeypatch.setattr(blocks, "searched_ring", searched_ring)
+    monkeypatch.setattr(blocks, "margin_ring", margin_ring)
     monkeypatch.setattr(blocks, "dtc_delays", dtc_delays)
     monkeypatch.setattr(blocks, "charge_pump", charge_pump)
     monkeypatch.setattr(blocks, "compliance", lambda corner, folder: [0.034, 0.658])
@@ -682,6 +691,7 @@ def fake_runs(monkeypatch, tmp_path, record):
     monkeypatch.setattr(pfd, "timing", pfd_timing)
     monkeypatch.setattr(pfd, "timing_search", pfd_search)
     monkeypatch.setattr(pfd, "reset_overlap", reset_overlap)
+    monkeypatch.setattr(pfd, "sense_with_overlap", sense_with_overlap)
     return corner, asked
 
 
@@ -782,28 +792,69 @@ def test_sense_at_its_own_step_runs_again_at_the_deck_step(monkeypatch, tmp_path
                      ("sense", "cells_seed2.spice", pfd.MAX_STEP), ("sense", None, pfd.MAX_STEP)]
 
 
+LMS_WORDS = (3.2e9, 4.075e9, 4.8e9)
+
+
 def test_lms_record_holds_the_ten_dies_at_the_codes_they_reach(monkeypatch, tmp_path):
     record = Blocks.load(CASE)
     record.dtc.seeds = {seed: [d + seed * 1e-15 for d in record.dtc.delay] for seed in blocks.DTC_SEEDS}
     corner, asked = fake_runs(monkeypatch, tmp_path, record)
-    found = blocks.lms_measure(corner, tmp_path)
+    found = blocks.lms_measure(corner, tmp_path, LMS_WORDS)
     reach = blocks.reach_codes(record.dtc.codes, record.dtc.delay)
     assert dtc.FULL in reach and 640 not in reach and len(reach) < len(record.dtc.codes)
     assert found.dtc.codes == sorted(reach)
     kept = [record.dtc.codes.index(code) for code in found.dtc.codes]
     assert found.dtc.delay == [record.dtc.delay[i] for i in kept]
     assert found.dtc.seeds == {seed: [delay[i] for i in kept] for seed, delay in record.dtc.seeds.items()}
-    dtc_runs = {seed: codes for part, seed, codes in asked if part == "dtc"}
-    assert dtc_runs == {None: None} | {seed: tuple(reach) for seed in blocks.DTC_SEEDS}
+    dtc_runs = [(seed, codes) for part, seed, codes in asked if part == "dtc"]
+    assert dtc_runs[:2] == [(None, (0, dtc.FULL)), (None, None)]
+    assert dict(dtc_runs[2:]) == {seed: tuple(reach) for seed in blocks.DTC_SEEDS}
     paces = {seed: pace for part, seed, pace in asked if part == "pace"}
-    assert paces == {seed: dict(zip(record.dtc.codes, record.dtc.delay)) for seed in blocks.DTC_SEEDS}
+    assert {seed: pace for seed, pace in paces.items() if seed} == {
+        seed: dict(zip(record.dtc.codes, record.dtc.delay)) for seed in blocks.DTC_SEEDS}
+
+    # the nominal sweep paced by the line through its two ends
+    zero, full = record.dtc.delay[0], record.dtc.delay[-1]
+    assert paces[None] == pytest.approx({code: zero + code * (full - zero) / dtc.FULL
+                                         for code in blocks.dtc_codes()})
     assert sorted(found.pump.up_a) == sorted(found.pump.sense_s) == list(range(1, 11))
-    assert found.pfd.overlap_seeds == {seed: pytest.approx(80e-12 + seed * 1e-12) for seed in range(1, 11)}
+    assert found.pfd.overlap_seeds == {seed: pytest.approx(79e-12 + seed * 1e-12) for seed in range(1, 11)}
     assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
     assert ("pfd", None, 2e-9) in asked and ("trims", None, tuple(range(32))) in asked
-    overlaps = {folder: netlist for part, folder, netlist in asked if part == "overlap"}
-    assert overlaps == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
-    assert found.pump.sense_offset_s == -7e-12 and found.pump.compliance_v == [0.034, 0.658]
+
+    # each seed's overlap from its sense decks, and no overlap run of its own
+    merged = {folder: netlist for part, folder, netlist in asked if part == "sense and overlap"}
+    assert merged == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
+    assert not [run for run in asked if run[0] == "overlap"]
+    assert found.pump.compliance_v == [0.034, 0.658]
+
+    # no nominal sense run, and the ring at the dies' words alone
+    senses = {folder: netlist for part, folder, netlist in asked if part == "sense"}
+    assert senses == {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
+    assert found.pump.sense_offset_s == 0.0
+    assert ("ring words", None, LMS_WORDS) in asked and sorted(found.ring.freq) == list(range(4, 17))
+
+
+def test_line_paced_dtc_runs_its_ends_first(monkeypatch, tmp_path):
+    runs = fake_simulate(monkeypatch)
+    codes, delay = blocks.line_paced_dtc(Corner(), tmp_path)
+    assert codes == sorted(blocks.dtc_codes()) and delay == pytest.approx([code * 1e-12 for code in codes])
+    assert [(folder, pace is None) for folder, _, pace in runs] == [("nominal_3ps", True), ("nominal_paced_3ps", False)]
+    assert runs[1][2] == pytest.approx({code: code * 1e-12 for code in blocks.dtc_codes()})
+
+
+def test_line_paced_dtc_too_slow_runs_on_full_cycles(monkeypatch, tmp_path):
+    runs = fake_simulate(monkeypatch, MeasurementError("cycle 9: 0 rising edges of out"))
+    codes, _ = blocks.line_paced_dtc(Corner(), tmp_path)
+    assert codes == sorted(blocks.dtc_codes())
+    assert [folder for folder, _, _ in runs] == ["nominal_3ps", "nominal_paced_3ps", "nominal_3ps"]
+    assert runs[-1][2] is None
+
+
+def test_paced_nominal_needs_paced_seeds(monkeypatch, tmp_path):
+    corner, _ = fake_runs(monkeypatch, tmp_path, Blocks.load(CASE))
+    with pytest.raises(ValueError, match="paced seeds"):
+        blocks.measure_blocks(corner, tmp_path, dtc_reach=blocks.DTC_REACH, dtc_line_pace=True)
 
 
 def test_paced_dtc_needs_the_reach(monkeypatch, tmp_path):
@@ -899,12 +950,12 @@ def test_lms_runs_fail_with_a_seed_overlap_run(monkeypatch, tmp_path):
     def broken(corner, folder, netlist=None):
         if folder.name == "seed7":
             raise SimulationError("overlap: ngspice failed")
-        return 80e-12
+        return -7e-12, 80e-12
 
     corner, _ = fake_runs(monkeypatch, tmp_path, Blocks.load(CASE))
-    monkeypatch.setattr(pfd, "reset_overlap", broken)
+    monkeypatch.setattr(pfd, "sense_with_overlap", broken)
     with pytest.raises(SimulationError, match="overlap"):
-        blocks.lms_measure(corner, tmp_path)
+        blocks.lms_measure(corner, tmp_path, LMS_WORDS)
 
 
 @pytest.mark.parametrize("ring, measure", [("ring", blocks.measure), ("searched_ring", blocks.loop_measure)])
