@@ -44,6 +44,12 @@ PLACE_TOLERANCE = 3e-12
 PLACE_GAIN = 0.8
 IN_LOCK_ERROR = 30e-12
 
+# The first div edge comes about 16 ring cycles, 3.9 ns, into a settling deck, so the probe
+# ends PROBE_CYCLES after its reference edge at 2 ns, and a placement run ends PLACE_CYCLES
+# after its first reference edge, past the second pair at the DTC's longest delay.
+PROBE_CYCLES = 0.75
+PLACE_CYCLES = 1.5
+
 # The settling run pauses every CHECK_CYCLES reference cycles and ends once the
 # last WINDOW phase errors lie within SETTLED_SPREAD rms of their fitted line, that
 # line drifts less than SETTLED_DRIFT across the window, and the window's mean lies
@@ -55,7 +61,6 @@ SETTLE_CAP = 200
 SETTLED_SPREAD = 2e-12
 SETTLED_DRIFT = 3e-12
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_RUN_CYCLES = TRANSISTOR_CYCLES + 2
 STEP_CYCLES = 16
 SIGN_MARGIN = 5e-12
 
@@ -348,10 +353,13 @@ def transistor_deck(corner, logic_lines, band, reset, state, ref_delay, cycles, 
     ]
     if logic_lines is None:
         lines += [f"v{n}_reset {n}_x 0 {vdd * reset[n]:.4g}" for n in outputs]
-        lines += spice.ic_lines(state)
+        # Without vdd in the .ic, uic starts each capacitor to vdd as if vdd were at 0 V,
+        # which put pbias 0.29 V over the supply.
+        lines += spice.ic_lines({"vdd": vdd} | state)
         # at ff the chain stops the power-up on a tiny step at a 5 ps cap
         # only its last div cycles are read
-        return "\n".join(lines + spice.power_up_lines(name, MAX_STEP, POWER_UP_KEPT)) + "\n"
+        tail = spice.power_up_lines(name, MAX_STEP, POWER_UP_KEPT, TRANSISTOR_POWER_UP)
+        return "\n".join(lines + tail) + "\n"
     lines += [logic_lines.rstrip(), *spice.ic_lines(state)]
     lines += spice.transient_lines(name, ref_delay + cycles * TREF, STEP, max_step, TRANSISTOR_VECTORS)
     return "\n".join(lines) + "\n"
@@ -447,6 +455,16 @@ def fine_near_edges(data, vdd, name):
 # power-up writes only its last POWER_UP_KEPT, two div cycles.
 START_LEAD = 8
 POWER_UP_KEPT = 8e-9
+TRANSISTOR_POWER_UP = 40e-9
+
+# The probe ends PROBE_TAIL after the power-up's last div edge, counted from the start
+# point; the probe's reference only brings its first div edge sooner. The cycles end
+# CYCLES_TAIL after the last judged pair's charge is read, which covers the DTC's swing
+# about its reset code.
+PROBE_TAIL = 0.5e-9
+CHARGE_BEFORE = 0.3e-9
+CHARGE_AFTER = 1.5e-9
+CYCLES_TAIL = 0.5e-9
 
 
 def start_time(path, vdd):
@@ -457,7 +475,18 @@ def start_time(path, vdd):
                          START_LEAD)
     if np.interp(at, data["time"], data["v(div)"]) > vdd / 2:
         raise LoopError(f"div is high at {at * 1e9:.3f} ns of the power-up")
-    return at
+    return at, float(measure.crossings(data["time"], data["v(div)"], vdd / 2, "rise")[-1] - at)
+
+
+def cycle_charges(time, charge, edges):
+    """Charge into the filter from CHARGE_BEFORE before each reference edge to CHARGE_AFTER
+    after it. The run must hold both points of every edge."""
+    time = np.asarray(time, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or edges[0] - CHARGE_BEFORE < time[0] or edges[-1] + CHARGE_AFTER > time[-1]:
+        raise LoopError(f"the run from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns does not hold the "
+                        f"charge of every edge ({edges.size} edges)")
+    return list(np.interp(edges + CHARGE_AFTER, time, charge) - np.interp(edges - CHARGE_BEFORE, time, charge))
 
 
 def step_response_error(blocks, band, vctrl, k_steps, errors):
@@ -568,7 +597,8 @@ def run(figures, saved=None, settle_only=False):
         sign_err, judged = loop.sign_errors(on_transistors - settled_offset, charges, SIGN_MARGIN)
         figures.update(sign_judged=judged, sign_err=sign_err)
     transistor_cpu = figures["transistor_cpu_min"]
-    figures.update(full_transistor_estimate_min=transistor_cpu * figures["settle_cycles"] / TRANSISTOR_RUN_CYCLES,
+    estimate = transistor_cpu * figures["settle_cycles"] / figures["transistor_run_cycles"]
+    figures.update(full_transistor_estimate_min=estimate,
                    route=ROUTE, blocks_cpu_min=blocks_cpu, settle_cpu_min=settle_cpu - blocks_cpu,
                    bench_cpu_min=cpu_minutes(),
                    bench_wall_min=(time.monotonic() - wall) / 60)
@@ -598,8 +628,8 @@ def settle(deck, divider, vdd, folder, probe_delay, figures, repeats):
     settle_folder = folder / "settle"
 
     def second_pair_error(delay, name):
-        scheduled(lambda shape: spice.run(deck(delay, 3, name, shape), settle_folder, name), name, divider,
-                  repeats)
+        scheduled(lambda shape: spice.run(deck(delay, PLACE_CYCLES, name, shape), settle_folder, name), name,
+                  divider, repeats)
         data, _, errors = settle_errors(settle_folder / f"{name}.raw", vdd, delay)
         fine_near_edges(data, vdd, name)
         if errors.size < 2:
@@ -608,7 +638,7 @@ def settle(deck, divider, vdd, folder, probe_delay, figures, repeats):
 
     # The probe runs at the fine cap throughout, since its div edges may fall anywhere in
     # the cycle, and gives the inverter pair's delay, which the comparator then leads by.
-    spice.run(deck(probe_delay, 3, "probe", divider._replace(windows=None)), settle_folder, "probe")
+    spice.run(deck(probe_delay, PROBE_CYCLES, "probe", divider._replace(windows=None)), settle_folder, "probe")
     data = settle_data(settle_folder / "probe.raw")
     pair = pair_delay(data, vdd)
     divider = divider._replace(delay=divider.delay - pair)
@@ -688,7 +718,7 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, filter_s
     bias = {f"xdut.{node}": value for node, value in vco.bias_state(corner, tran_folder).items()}
     spice.run(transistor_deck(corner, None, band, reset, filter_state | bias, 1.0, 0, "top_op"),
               tran_folder, "top_op")
-    begin = start_time(tran_folder / "top_op.raw", vdd)
+    begin, lead = start_time(tran_folder / "top_op.raw", vdd)
     start_state = spice.final_state(tran_folder / "top_op.raw", at=begin)
     start_state.update(filter_state)
     # The PFD ends the power-up with DN set, since div edges come while the reference
@@ -712,12 +742,15 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, filter_s
                       f"{RETRY_MAX_STEP * 1e12:g} ps cap", file=sys.stderr)
 
     probe_delay = 0.1e-9
-    run_cycles(probe_delay, 1.5, "probe")
+    run_cycles(probe_delay, (lead + PROBE_TAIL - probe_delay) / TREF, "probe")
     data = transistor_data(tran_folder / "probe.raw")
-    ref_delay = place_reference(edges(data, "refd", vdd), edges(data, "div", vdd), probe_delay,
-                                IN_LOCK_ERROR)
+    first_div = edges(data, "div", vdd)
+    ref_delay = place_reference(edges(data, "refd", vdd), first_div, probe_delay, IN_LOCK_ERROR)
     cpu_before = cpu_minutes()
-    cycles_step = run_cycles(ref_delay, TRANSISTOR_RUN_CYCLES, "cycles")
+    # the first refd edge comes IN_LOCK_ERROR ahead of the probe's first div edge
+    last_read = first_div[0] - IN_LOCK_ERROR + (TRANSISTOR_CYCLES - 1) * TREF + CHARGE_AFTER
+    run_length = (last_read + CYCLES_TAIL - ref_delay) / TREF
+    cycles_step = run_cycles(ref_delay, run_length, "cycles")
     transistor_cpu = cpu_minutes() - cpu_before
     data = transistor_data(tran_folder / "cycles.raw")
     refd, div, ring_edges = edges(data, "refd", vdd), edges(data, "div", vdd), edges(data, "vco", vdd)
@@ -737,15 +770,11 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, filter_s
 
     # Charge into the filter over each reference cycle, from its two capacitors
     c1, c2 = 36e-12 * corner.cscale, 2.8e-12 * corner.cscale
-    charge = c1 * data["c1_top"] + c2 * data["vctrl"]
-    charges = []
-    for t in times[:pairs]:
-        before = np.interp(t - 0.3e-9, data["time"], charge)
-        after = np.interp(t + 1.5e-9, data["time"], charge)
-        charges.append(after - before)
+    charges = cycle_charges(data["time"], c1 * data["c1_top"] + c2 * data["vctrl"], times[:pairs])
     power = measure.mean_power(data["time"], data["idd"], vdd, times[0], times[pairs - 1])
     return {"first_error_ps": errors_on[0] * 1e12, "count_judged": len(moduli),
-            "transistor_cpu_min": transistor_cpu, "cycles_max_step_ps": cycles_step * 1e12,
+            "transistor_cpu_min": transistor_cpu, "transistor_run_cycles": run_length,
+            "cycles_max_step_ps": cycles_step * 1e12,
             "count_err": count_err, "power_mw": power * 1e3,
             "errors": errors_on[:pairs], "charges": charges, "wall_s": time.monotonic() - wall}
 

@@ -268,6 +268,6 @@ def transient_lines(name, stop, step, max_step, vectors=None, start=0.0):
 POWER_UP = 40e-9
 
 
-def power_up_lines(name, max_step=5e-12, kept=POWER_UP):
-    """Power-up deck end that writes every vector over the last KEPT of the run."""
-    return transient_lines(name, POWER_UP, 10e-12, max_step, start=POWER_UP - kept)
+def power_up_lines(name, max_step=5e-12, kept=POWER_UP, length=POWER_UP):
+    """Power-up deck end of a LENGTH run that writes every vector over its last KEPT."""
+    return transient_lines(name, length, 10e-12, max_step, start=length - kept)

@@ -256,3 +256,22 @@ def test_an_unsettled_run_gives_no_lock_figure():
 def test_a_short_settling_run_fails():
     with pytest.raises(loop_bench.LoopError):
         loop_bench.settled_figures(settling_errors(loop_bench.WINDOW + 1, 0.0), True, {})
+
+
+# Filter charge of each cycle
+
+def test_cycle_charges_of_a_known_ramp_and_step():
+    time = np.linspace(0.0, 10e-9, 10001)
+    # 1 fC/ns ramp, and a 5 fC step at 6 ns
+    charge = 1e-15 * time / 1e-9 + 5e-15 * (time > 6e-9)
+    span = (loop_bench.CHARGE_BEFORE + loop_bench.CHARGE_AFTER) / 1e-9 * 1e-15
+    found = loop_bench.cycle_charges(time, charge, [2e-9, 6e-9])
+    assert found == pytest.approx([span, span + 5e-15], rel=1e-3)
+    assert loop_bench.cycle_charges(time, -charge, [6e-9])[0] == pytest.approx(-span - 5e-15, rel=1e-3)
+
+
+def test_cycle_charges_fail_on_a_run_that_ends_early():
+    time = np.linspace(0.0, 10e-9, 101)
+    for edges in ([10e-9 - loop_bench.CHARGE_AFTER / 2], [loop_bench.CHARGE_BEFORE / 2], []):
+        with pytest.raises(loop_bench.LoopError):
+            loop_bench.cycle_charges(time, time, edges)
