@@ -452,10 +452,12 @@ def fine_near_edges(data, vdd, name):
 
 # The transistor run starts from the power-up state START_LEAD ring cycles before a
 # div edge, so that its first div edge comes after the first reference edge can. The
-# power-up writes only its last POWER_UP_KEPT, two div cycles.
+# power-up writes only its last POWER_UP_KEPT, two div cycles. The bias cell and the pump
+# start warm from the settling run's power-up, so the power-up only starts the ring and
+# the divider, and TRANSISTOR_POWER_UP covers that and the kept span.
 START_LEAD = 8
 POWER_UP_KEPT = 8e-9
-TRANSISTOR_POWER_UP = 40e-9
+TRANSISTOR_POWER_UP = 12e-9
 
 # The probe ends PROBE_TAIL after the power-up's last div edge, counted from the start
 # point; the probe's reference only brings its first div edge sooner. The cycles end
@@ -465,6 +467,12 @@ PROBE_TAIL = 0.5e-9
 CHARGE_BEFORE = 0.3e-9
 CHARGE_AFTER = 1.5e-9
 CYCLES_TAIL = 0.5e-9
+
+
+def warm_bias(start):
+    """The bias cell's and the pump's nodes at the end of the settling run's power-up."""
+    return {f"xdut.{node}": value for node, value in start.items()
+            if node.startswith(("xbias.", "xcp.")) or node in ("nbias", "pbias")}
 
 
 def start_time(path, vdd):
@@ -714,8 +722,10 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, filter_s
     _, logic_lines = cosim.build(tran_folder, presets,
                                  nodes={n: f"{n}_x" for n in [f"p{i}" for i in range(5)] + outputs})
     # The ring's bias filter needs the sequencer's bias wait, far longer than the power-up
-    # run, so the bias cell and that filter start at their operating point.
+    # run, so that filter starts at its operating point. The bias cell and the pump start
+    # as the settling run's power-up left them, clocked as in band search and calibration.
     bias = {f"xdut.{node}": value for node, value in vco.bias_state(corner, tran_folder).items()}
+    bias.update(warm_bias(start))
     spice.run(transistor_deck(corner, None, band, reset, filter_state | bias, 1.0, 0, "top_op"),
               tran_folder, "top_op")
     begin, lead = start_time(tran_folder / "top_op.raw", vdd)
@@ -726,6 +736,8 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, filter_s
     start_state.update({f"xdut.{node}": value for node, value in start.items()
                         if node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb", "wide")})
     start_state["sense"] = start["sense"]
+    # the power-up held DN, so the pump starts warm once more
+    start_state.update(warm_bias(start))
 
     # At ff the PFD's reset after a pair with div first once stopped the run on a tiny
     # step at the 2 ps cap, so a run that stops that way is run again at RETRY_MAX_STEP.

@@ -14,5 +14,5 @@ last digit printed (first error 35.06 ps, power_mw 1.9132).
 
 The fix alone did not make a 12 ns power-up good enough. Its pump mirror gates, which uic
 starts at 0 V, were still up to 0.14 V off at the start point, and the cycles gave a first
-error of 48.8 ps against 35.1 ps and power_mw 1.943 against 1.913, so the power-up stays at
-40 ns.
+error of 48.8 ps against 35.1 ps and power_mw 1.943 against 1.913. The pump and the bias cell
+now start from the settling run's clocked power-up instead (``doc/budget/loop.rst``).
