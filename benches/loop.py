@@ -457,7 +457,7 @@ def fine_near_edges(data, vdd, name):
 # the divider, and TRANSISTOR_POWER_UP covers that and the kept span.
 START_LEAD = 8
 POWER_UP_KEPT = 8e-9
-TRANSISTOR_POWER_UP = 12e-9
+TRANSISTOR_POWER_UP = 40e-9
 
 # The probe ends PROBE_TAIL after the power-up's last div edge, counted from the start
 # point; the probe's reference only brings its first div edge sooner. The cycles end

@@ -445,8 +445,8 @@ runs N = 16.3 (4.075 GHz) in three steps.
 3. Ten reference cycles then run with every block on transistors, started in lock from the
    settled filter voltages, with the power-up state taken eight ring cycles before a div edge so
    that the first div edge follows the first reference edge. The bias cell and the pump start
-   as the settling run's clocked power-up left them, so the whole loop's power-up of 12 ns only
-   starts the ring and the divider (``doc/budget/loop.rst``). count_err counts the cycles whose
+   as the settling run's clocked power-up left them, and the whole loop's power-up of 40 ns
+   starts the ring and the divider and settles the nodes they drive (``doc/budget/loop.rst``). count_err counts the cycles whose
    VCO edge count differs from the modulus the logic set, and sign_err the cycles whose charge
    into the filter has the wrong sign for the phase error, judged against the settled error.
    power_mw is the mean supply power of the analog blocks over those cycles, with clk_out

@@ -96,9 +96,10 @@ run0). The rows did not move, and the first error moved by 0.07 ps, but the late
 From the second cycle on they drift apart by about 1.3 ps a cycle, as a ring about 300 ppm
 slower would, and the tenth lies 12.3 ps higher after 12 ns. The nodes that the cycles take
 from the power-up differ by up to 31 mV between the two lengths, on the divider, on the filter's
-precharge ladder and on the ring's steering node, which followed vctrl while DN was held. We
-keep 12 ns, since every row holds with a wide margin, but the ten errors depend on the power-up
-by that much.
+precharge ladder and on the ring's steering node, which followed vctrl while DN was held. So
+the bench keeps the 40 ns power-up with the warm start. At 12 ns every row held, but the cycles
+would start from nodes that are not yet settled, and sign_err would judge errors up to 12 ps
+larger than the loop has, which is an easier check.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +192,9 @@ figures with the warm start.
 Floor
 -----
 
-The bench stays above its share, at about 35 CPU-minutes at tt. The settling run itself takes
+The bench stays above its share. run2 took about 35 CPU-minutes at tt with the 12 ns
+power-up, and the 40 ns power-up that the bench keeps adds about 5.5 (16.4 against 10.9
+CPU-minutes for the transistor run in the trial above), so about 40 at tt. The settling run itself takes
 about 15 of them for its 93 to 97 cycles, at some 1,100 time points a cycle, of which the 2 ps
 windows around each reference edge, which the PFD's flip-flops need, hold about 1,000. The ten
 transistor cycles take 8 to 9 at the 2 ps cap, since the ring runs at 4 GHz on transistors,
