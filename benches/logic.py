@@ -1,8 +1,10 @@
 """Logic bench: vista_logic closed around the plant at the block records of tt, ss and ff.
 
 Each case is one or more runs of the plant and the logic, and the runs go to worker
-processes, one run folder each, that share one Icarus build.
+processes, one run folder each, that share one Icarus build. The rate writes of the count
+windows run as dies side by side in a second build, each die for its own cycle count.
 """
+import math
 import multiprocessing
 import os
 import sys
@@ -63,6 +65,9 @@ CLIP_RATIO = 16.3
 BAND, KVCO, TRACK = 2, 3, 5
 
 # Words just outside 12.8 and 19.2, and inside
+# Cycles each rate-write run goes on past its write
+WRITE_CYCLES = 3000
+
 BELOW_RANGE = (12 << 20) | 838860
 ABOVE_RANGE = (19 << 20) | 209716
 RATE_A_RESET = harness.rate_word(runs.RATE_A_RATIO)
@@ -426,18 +431,36 @@ def clip_path():
     return checks
 
 
-def rate_write_at(cycle, window):
+def check_rate_write(checks, log, blocks, cycle, window):
     """A rate change written at one cycle of a count window must still end in B's band, locked."""
-    runner, checks = RUNNER["runner"], Checks()
     ratio = runs.RATE_B_RATIO
-    log = runner.run(f"write_{window}_{cycle}", cycle + 3000, [{"cycle": cycle, "write": [CTRL, CTRL_RESET | RATE]}])
-    band = runs.band_at_half_supply(runner.blocks, ratio)
-    error = mean_ppm(log, ratio, runner.blocks.fref, log["time"].size - 1)
+    band = runs.band_at_half_supply(blocks, ratio)
+    error = mean_ppm(log, ratio, blocks.fref, log["time"].size - 1)
     vctrl = log["vctrl"][-1]
     ok = (log["band"][-1] == band and log["locked"][-1] > 0 and abs(error) <= runs.LOCK_PPM
           and runs.inside_window(vctrl))
     checks.expect(f"write_{window}_{cycle}", ok, f"band {log['band'][-1]:.0f} of {band}, locked "
                   f"{int(log['locked'][-1])}, {error:+.0f} ppm, vctrl {vctrl:.3f} V")
+
+
+def rate_writes(writes):
+    """One die a write, each run for WRITE_CYCLES past its write, one check each.
+
+    A die that stops early keeps its logic in the simulator, but nothing drives it any more.
+    Dies left over in the build stop after one cycle.
+    """
+    runner, checks = RUNNER["sweep"], Checks()
+    lanes = [{"actions": [{"cycle": cycle, "write": [CTRL, CTRL_RESET | RATE]}],
+              "cycles": cycle + WRITE_CYCLES} for cycle, _ in writes]
+    lanes += [{"actions": [], "cycles": 1}] * (RUNNER["dies"] - len(lanes))
+    cycle, window = writes[0]
+    try:
+        logs = runner.run_dies(f"writes_{window}_{cycle}", max(lane["cycles"] for lane in lanes), lanes)
+        for (cycle, window), log in zip(writes, logs):
+            check_rate_write(checks, log, runner.blocks, cycle, window)
+    except (HarnessError, measure.LogError, BlocksError, PlantError) as exc:
+        for cycle, window in writes:
+            checks.expect(f"write_{window}_{cycle}", False, f"could not run: {exc}")
     return checks
 
 
@@ -479,23 +502,32 @@ def main():
         blocks_of(corner).save(runner.folder / f"blocks_{corner}.json")
     RUNNER["runner"] = runner
     windows = window_cycles(runner)
-    items = tasks() + [(rate_write_at, (cycle, window)) for window, span in windows.items() for cycle in span]
+    writes = [(cycle, window) for window, span in windows.items() for cycle in span]
+
+    # The writes in one group a worker, side by side in one simulator
+    workers = min(8, len(os.sched_getaffinity(0)))
+    dies = math.ceil(len(writes) / workers)
+    RUNNER["sweep"] = runs.Runner(blocks_of("tt"), folder / "writes", dies=dies)
+    RUNNER["dies"] = dies
+    items = tasks() + [(rate_writes, (writes[start:start + dies],)) for start in range(0, len(writes), dies)]
 
     failures = 0
     sweep = {window: [] for window in windows}
-    workers = min(8, os.cpu_count() or 1)
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         for name, args, checks, seconds in pool.map(_task, items):
             failures += sum(not passed for _, passed, _ in checks.items)
-            if name == "rate_write_at":
-                sweep[args[1]].append((args[0], checks))
+            if name == "rate_writes":
+                for (cycle, window), item in zip(args[0], checks.items):
+                    sweep[window].append((cycle, item[1]))
+                print(f"case {name}({len(args[0])} writes from cycle {args[0][0][0]}): {seconds:.1f} s",
+                      file=sys.stderr)
                 continue
             for line in checks.lines():
                 print(line, file=sys.stderr)
             print(f"case {name}{args}: {seconds:.1f} s", file=sys.stderr)
     for window, results in sweep.items():
-        missed = [cycle for cycle, checks in results if not all(passed for _, passed, _ in checks.items)]
+        missed = [cycle for cycle, passed in results if not passed]
         print(f"{'pass' if not missed else 'FAIL'} rate_write_{window}_window: {len(results) - len(missed)} of "
               f"{len(results)} writes, one a cycle from cycle {results[0][0]}, ended in B's band, locked and "
               "with vctrl inside the control window"

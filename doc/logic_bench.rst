@@ -30,8 +30,11 @@ Logic bench
 
 ``python3 -m benches.logic`` runs the cases below and prints ``failures`` (checks that failed,
 each named on stderr, a sweep run counting as one check) and ``unknown_outputs`` (the Icarus
-reset test). The runs go to one worker process each, up to eight at a time, and share one Icarus
-build. Each corner's case uses that corner's block record (``tests/cases/blocks_tt.json``,
+reset test). The runs go to worker processes, one for each core the bench finds and at most
+eight, and share one Icarus build. The rate writes of the sweep below run side by side as dies of
+``vista_dies`` in a second build, one group of dies a worker. Each die stops at its own cycle
+count and logs exactly what it logs alone (``tests/test_dies.py``), so a group costs one
+simulator start instead of one a write. Each corner's case uses that corner's block record (``tests/cases/blocks_tt.json``,
 ``blocks_ss.json``, ``blocks_ff.json``) and that corner's PFD: a wide threshold of 150, 210 and
 90 ps and a reset overlap of 86, 122 and 63 ps at tt, ss and ff (pfd bench, ``wide_threshold_ps``
 and ``min_pulse_ps``; the ss and ff figures from ``signoff sim signoff/vista_strobe.toml pfd
@@ -97,11 +100,11 @@ registers leave reset two reference edges after it.
      - 284 clipped cycles, locked never high after one, cal_fail raised
    * - rate write during a count (V3)
      - a write of ctrl.rate = 1 at each cycle of the first band-search window (91 cycles) and of
-       the first Kvco window (155 cycles) of start-up at A, each a run of its own; each must end
-       in B's band, locked and within 100 ppm
+       the first Kvco window (155 cycles) of start-up at A, each a die of its own run for 3,000
+       cycles past its write; each must end in B's band, locked and within 100 ppm
      - 91 of 91 and 155 of 155
 
-The runs take about 11 minutes of one core, 1.6 minutes on eight. The figures are from the
+The bench takes 5.5 CPU-minutes (``doc/budget/logic.rst``). The figures are from the
 bench's run on this RTL; doc/design_review.rst gives for each V row what the same cases gave on
 the RTL before these repairs.
 

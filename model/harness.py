@@ -36,7 +36,7 @@ RESET_CYCLES = 4
 INNER = {"state": ("state",), "lock_lost": ("registers", "lock_lost"), "hold": ("hold",)}
 
 # What a die of a script with dies may hold
-DIE_KEYS = ("actions", "plant", "blocks")
+DIE_KEYS = ("actions", "plant", "blocks", "cycles")
 
 # Fields of a log row, in the order a row is kept
 ROW = ("time", "freq", "vctrl", "code", "k", "trim", "band", "icp", "locked", "cal_fail",
@@ -109,9 +109,11 @@ class Bus:
 class Lane:
     """One die: its plant, the moduli on their way to it, its register traffic and its log."""
 
-    def __init__(self, index, plant, actions=None):
+    def __init__(self, index, plant, actions=None, cycles=None):
         self.index = index
         self.plant = plant
+        self.cycles = cycles
+        self.done = False
         self.tref = plant.tref
         self.actions = actions or {}
         self.moduli = deque()
@@ -259,7 +261,7 @@ class Loop:
     def _schedule_ref(self, index):
         """Push reference edge INDEX. An edge the plant has already passed keeps the time it
         had there; a later one follows any move of ref_start made by this cycle's actions."""
-        lane = self.lanes[0]
+        lane = next((lane for lane in self.lanes if not lane.done), self.lanes[0])
         if lane.refs:
             tick = lane.refs[0]
         else:
@@ -294,6 +296,8 @@ class Loop:
                                               self.cal_fail.values(), self.band_fail.values())
         inner = [bus.values() for bus in self.inner.values()]
         for lane in self.lanes:
+            if lane.done:
+                continue
             die, plant = lane.index, lane.plant
 
             # The plant's own reference must meet the shared one
@@ -361,8 +365,13 @@ class Loop:
             self._reference_side()
             self.cycle += 1
             for lane in self.lanes:
+                if lane.done:
+                    continue
                 lane.act(self.cycle)
                 self._registers(lane)
+
+                # A die with a cycle count of its own stops here, where it would end alone
+                lane.done = lane.cycles is not None and self.cycle >= lane.cycles
             self._schedule_ref(self.cycle)
 
     def _own(self, tick, lane, kind, value):
@@ -403,7 +412,8 @@ class Loop:
         # order of plant time (tick, then the order pushed), as it would alone.
         while self.cycle < cycles:
             head = self.reference[0]
-            due = [lane for lane, queue in zip(self.lanes, self.queues) if queue and queue[0] < head]
+            due = [lane for lane, queue in zip(self.lanes, self.queues)
+                   if queue and queue[0] < head and not lane.done]
             if due:
                 for lane in due:
                     tick, _, kind, value = heapq.heappop(self.queues[lane.index])
@@ -444,7 +454,8 @@ async def closed_loop(dut):
     script = json.loads(Path(os.environ["VISTA_SCRIPT"]).read_text())
     dies = script.get("dies")
     parts = [script] if dies is None else dies
-    lanes = [Lane(index, plant_of(part, script.get("blocks")), actions_of(part))
+    lanes = [Lane(index, plant_of(part, script.get("blocks")), actions_of(part),
+                  None if dies is None else part.get("cycles"))
              for index, part in enumerate(parts)]
     loop = Loop(dut, lanes, packed=dies is not None)
     await loop.run(int(script["cycles"]))
@@ -499,6 +510,11 @@ def check_script(script, dies):
     for index, part in enumerate(parts or [script]):
         if "blocks" not in part and "blocks" not in script:
             raise HarnessError(f"die {index} names no block record")
+        if parts is not None and "cycles" in part:
+            own = part["cycles"]
+            if not isinstance(own, int) or isinstance(own, bool) or not 0 < own <= int(script["cycles"]):
+                raise HarnessError(f"die {index} runs {own!r} cycles, not 1 to the script's "
+                                   f"{script['cycles']}")
         unknown = set(part.get("plant", {})) - set(inspect.signature(Plant).parameters)
         if unknown:
             raise HarnessError(f"die {index}: the plant has no setting {', '.join(sorted(unknown))}")

@@ -110,6 +110,37 @@ def test_a_die_alone_logs_what_it_logs_beside_nine_others(record, single, side_b
         assert np.array_equal(alone[name], beside[name], equal_nan=True), name
 
 
+def test_a_die_with_its_own_count_logs_what_it_logs_alone(record, array, single):
+    blocks, path = record
+    runner, folder = array
+    scripts = die_scripts(blocks)
+    counts = [300 + 25 * die for die in range(DIES)]
+    for script, count in zip(scripts, counts):
+        script["cycles"] = count
+    logs = harness.simulate(runner, folder, "own_counts", {"blocks": str(path), "cycles": max(counts),
+                                                           "dies": scripts})
+    alone_runner, alone_folder = single
+    for die in (0, 9):
+        script = {key: value for key, value in scripts[die].items() if key != "cycles"}
+        alone = harness.simulate(alone_runner, alone_folder, f"own_count{die}",
+                                 dict(script, blocks=str(path), cycles=counts[die]))
+        beside = logs[die]
+        assert beside["time"].size == counts[die] and beside["edge_time"].size > 200
+        assert sorted(alone) == sorted(beside)
+        for name in alone:
+            assert np.array_equal(alone[name], beside[name], equal_nan=True), name
+
+
+@pytest.mark.parametrize("count", [0, 501, 2.5, True])
+def test_a_die_count_past_the_run_fails(record, array, count):
+    blocks, path = record
+    runner, folder = array
+    scripts = die_scripts(blocks)
+    scripts[6]["cycles"] = count
+    with pytest.raises(HarnessError):
+        harness.simulate(runner, folder, "bad_count", {"blocks": str(path), "cycles": 500, "dies": scripts})
+
+
 def test_dies_differ_from_each_other(side_by_side):
     _, logs = side_by_side
     assert len({tuple(log["edge_time"][-100:]) for log in logs}) == DIES
