@@ -10,6 +10,9 @@ from strobe.flow import FlowError, corner_timing, route_violations, worst_timing
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "flow.sh"
 CORNERS = ("slow", "fast")
+# ORFS threads: placement and global routing spend 4 to 5 times the CPU at 8 threads as at 2
+# on cores shared with other benches (doc/budget/flow.rst), and detailed routing costs the same
+THREADS = 2
 
 # ORFS's folders for this design, platform and the base variant
 LOGS = Path("logs") / "asap7" / "vista_logic" / "base"
@@ -24,7 +27,8 @@ def read(path):
 
 def run(figures):
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
-    proc = subprocess.run(["bash", str(SCRIPT), str(work), str(os.cpu_count() or 1)],
+    threads = min(THREADS, len(os.sched_getaffinity(0)))
+    proc = subprocess.run(["bash", str(SCRIPT), str(work), str(threads)],
                           capture_output=True, text=True)
     if proc.returncode != 0:
         raise FlowError(f"flow script failed: {proc.stderr.strip()[-2000:]}")
