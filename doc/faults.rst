@@ -6,9 +6,9 @@ Each fault is a slip a designer could make in one part of the project, kept as a
 the patch to a copy, rebuilds what it touches and reruns the row named in ``fails`` at every
 corner. The fault counts as caught when that row, which passes on the clean tree, fails.
 
-There is one fault in the logic, two in the circuits (one of them seen by the model) and one in
-the wire-load estimate. The wire load stands in for a layout fault, because no analog block is
-drawn on ASAP7.
+There is one fault in the logic, two in the circuits (one of them seen by the model), one in
+the wire-load estimate and one in the routed logic's layout. The wire load stands in for a layout
+fault in the analog blocks, because none of them is drawn on ASAP7.
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +42,12 @@ drawn on ASAP7.
      - divider_moduli
      - 0 at tt and ss
      - 8 at tt, 9 at ss and ff
+   * - ``route_iteration_cap``
+     - ``flow/config.mk`` caps detailed routing at iteration 1
+       (DETAILED_ROUTE_END_ITERATION = 1)
+     - flow_routing
+     - 0 violations
+     - 354 violations
 
 The clean circuit figures are those of the results table in ``README.md``. The clean logic figure
 is a logic bench run at tt on the same tree as this note, in which every case passes. The figures
@@ -63,6 +69,9 @@ with the fault come from one bench at one corner on a patched copy, after ``make
    * - ``wire_load_decimal``
      - ``signoff sim signoff/vista_strobe.toml div --corner tt``, the same at ss and ff, and
        ``vco --corner ss``
+   * - ``route_iteration_cap``
+     - ``signoff sim signoff/vista_strobe.toml flow`` on a copy of 9a8952c with the patch applied
+       (``/var/tmp/ff/out-fault``), before the free site beside each cell
 
 How each one shows
 ------------------
@@ -121,6 +130,12 @@ A picofarad slip (0.15p on every net, a thousand times the estimate) was tried f
 used. It stops the benches instead of failing a row. The vco bench found its highest frequency at
 1.91 GHz and then ended with "no pair of bands meets between 3.2e+09 and 4.8e+09", and the dtc
 bench saw no output edge at tt or ff. Sign-off counts a bench that stops as no catch.
+
+With detailed routing capped at iteration 1, the route ends after its two full passes and keeps
+the violations the repair passes would clear, 354 of them (metal spacing, shorts and end-of-line
+keep-outs on M1 and M2). Setup and hold slack stay met (0.0796 and 0.0161 ns), so only
+flow_routing sees the fault. The flow as it stands, with one free site beside each cell, leaves
+202 violations after the same two passes (attempt 3 in ``doc/budget/flow.rst``).
 
 The clean-clone ``.ci/run`` of the release ran all four in its faults check: 4 of 4 caught, in
 1,126 s of wall time, after the spec check.

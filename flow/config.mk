@@ -18,6 +18,10 @@ export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 
+# One free site beside each cell in detailed placement: global routing's pin access then takes
+# 104 CPU-seconds against 330, and detailed routing 29 CPU-minutes against 34
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Margins in ps; the 5% derate is in the SDC
 export SETUP_SLACK_MARGIN = 10
 export HOLD_SLACK_MARGIN  = 15
