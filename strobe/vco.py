@@ -62,7 +62,7 @@ SETTLED_EDGES = 4
 SHORT_RETRY = 2.0
 
 # At ff one band stopped on "timestep too small" at a 3.7 ps step, so a run
-# that stops is run again at a finer step.
+# or staircase that stops is run again at a finer step.
 RETRY_STEP = 0.7
 
 
@@ -213,6 +213,10 @@ def simulate(corner, folder, name, cases, stop=4e-9, temp=None, max_step=MAX_STE
         chunk = cases[first:first + CASES_PER_DECK]
         try:
             more = _simulate_deck(corner, Path(folder), part, chunk, stop, temp, max_step, **options)
+        except spice.SimulationError:
+            # band 16 at ff and 0.15 V stopped on "timestep too small" under a 4 ps cap
+            more = _simulate_deck(corner, Path(folder), f"{part}_fine", chunk, stop, temp, RETRY_STEP * max_step,
+                                  **options)
         except StepTooLong as slow:
             # The plan's period guess was too long for a case of this deck (a band bank
             # far from its usual law), so the deck runs again at a step from its fastest case.

@@ -241,6 +241,30 @@ def test_deck_too_fast_for_its_step_runs_again_at_a_shorter_one(monkeypatch, tmp
     assert steps[1] == pytest.approx(1 / (5e9 * vco.MIN_STEPS_PER_CYCLE * vco.RETRY_MARGIN))
 
 
+def test_deck_that_stops_runs_again_at_a_finer_step(monkeypatch, tmp_path):
+    runs = []
+
+    def deck(corner, folder, name, cases, stop, temp, max_step, **options):
+        runs.append((name, max_step))
+        if len(runs) == 1:
+            raise vco.spice.SimulationError("timestep too small")
+        return [4e9] * len(cases), [1e-3] * len(cases)
+
+    monkeypatch.setattr(vco, "_simulate_deck", deck)
+    freqs, _ = vco.simulate(None, tmp_path, "bands", [1], max_step=4e-12)
+    assert freqs == [4e9]
+    assert runs == [("bands", 4e-12), ("bands_fine", pytest.approx(2.8e-12))]
+
+
+def test_deck_that_stops_twice_fails(monkeypatch, tmp_path):
+    def deck(corner, folder, name, cases, stop, temp, max_step, **options):
+        raise vco.spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(vco, "_simulate_deck", deck)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.simulate(None, tmp_path, "bands", [1])
+
+
 def test_deck_still_too_fast_fails(monkeypatch, tmp_path):
     def deck(corner, folder, name, cases, stop, temp, max_step, **options):
         raise vco.StepTooLong("too fast", 5e9)

@@ -112,3 +112,15 @@ step, which keeps the 20% margin over the bench's own 50 steps a cycle, and the 
 bands of each sweep, which run 4 ns at 1.5 ps and take about a sixth of the points. A first
 run planned for 12 cycles of band 1 at ss rather than 20 would save a few percent more. It
 was not tried.
+
+The lean bench at ff
+--------------------
+
+The lean bench was first run at ss and ff in a clean-clone ``.ci/run`` of 07f5481. At ff it
+stopped in its first sweep, on band 16 at 0.15 V ("timestep too small", trouble with node hi at
+1.37 ns under the 4 ps cap). The staircases already ran a deck that ngspice stops once more at
+0.7 of its step, and now the sweeps do the same. At ff (``signoff sim signoff/vista_strobe.toml
+vco --corner ff``, ``/tmp/vcoff``) bands 16 and 19 of the first sweep and band 27 of the second
+ran again at 2.8 ps, and the bench gave tuning_low 2.615 GHz, tuning_high 10.86 GHz and
+band_overlap 17.90%, against 2.616, 10.86 and 17.92 from the full decks of 8c6915f, in 2.76
+CPU-minutes.
