@@ -3,7 +3,7 @@ CELLS := bias dtc pfd cp lf vco div23 obuf
 NETLIST_DIR := build/netlist
 XSCHEM_HOME := build/xschem-home
 
-.PHONY: all deps netlists rtl flow test loop wireload crossings budget clean
+.PHONY: all deps netlists rtl flow test loop wireload crossings budget hold-check clean
 all: netlists rtl
 
 # Packages the build and benches use
@@ -55,6 +55,19 @@ $(RTL_DIR)/%.json: $(RTL_DIR)/lint.ok
 # The logic through the kit's stock OpenROAD flow, with sign-off timing at slow and fast
 flow: rtl
 	bash flow/flow.sh build/flow
+
+# The logic bench on a copy whose loss-of-lock monitor never holds trim and LMS: the bench must
+# fail, and the checks that failed are listed. The copy takes the tracked files as they stand.
+HOLD_CHECK_DIR := $(abspath build/hold-check)
+hold-check:
+	rm -rf $(HOLD_CHECK_DIR)
+	mkdir -p $(HOLD_CHECK_DIR)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(HOLD_CHECK_DIR)/tree
+	cd $(HOLD_CHECK_DIR)/tree && patch -p1 < tests/cases/hold_tied_low.patch
+	cd $(HOLD_CHECK_DIR)/tree && SIGNOFF_DIR=$(HOLD_CHECK_DIR)/run python3 -m benches.logic \
+	    > $(HOLD_CHECK_DIR)/result.txt 2> $(HOLD_CHECK_DIR)/checks.log
+	grep FAIL $(HOLD_CHECK_DIR)/checks.log
+	! grep -qx "failures = 0" $(HOLD_CHECK_DIR)/result.txt
 
 # The CI budget table from the accounting lines of the last .ci/run (doc/datasheet.rst)
 RUN_NAME ?= the clean-clone run of .ci/run named in doc/datasheet.rst

@@ -14,8 +14,8 @@ import numpy as np
 
 from model import harness, measure, runs
 from model.blocks import Blocks, BlocksError, Pfd
-from model.harness import (CTRL, CTRL_RESET, MU, RATE, RATE_A, RATE_B, RESET_CYCLES, STATUS,
-                           HarnessError, status_fields)
+from model.harness import (CTRL, CTRL_RESET, ENABLE, K_ONE, MU, RATE, RATE_A, RATE_B, RESET_CYCLES,
+                           STATUS, HarnessError, status_fields)
 from model.plant import PlantError
 from strobe import bench
 
@@ -59,8 +59,24 @@ BOUND_MOVES = ((100, BOUND_PHASE_S), (150, BOUND_FLIP_S), (200, BOUND_PHASE_S))
 SHORT_DTC_PS = 434.0
 CLIP_RATIO = 16.3
 
-# Sequencer states
-BAND, KVCO, TRACK = 2, 3, 5
+# K preset below the short DTC's gain, so that LMS climbs into the clip after lock, and the
+# record in which the clip must end in cal_fail
+CLIP_K_START = 0.86
+CLIP_RECORD = 20000
+
+# Sequencer states, and ctrl.relock_off
+BAND, KVCO, CLOSE, TRACK = 2, 3, 4, 5
+RELOCK_OFF = 16
+
+# A hold with the ring stepped out and relock off
+HOLD_SPAN = 6000
+
+# ctrl written with enable 0 and rate 1 early in band search, enable back, then rate A again
+DISABLE_CYCLES = (140, 200)
+ENABLE_BACK, RATE_BACK = 2400, 9000
+
+# Cycles the frozen K and trim take to cross back to the reference domain and the log
+FREEZE_SETTLE = 16
 
 # Words just outside 12.8 and 19.2, and inside
 BELOW_RANGE = (12 << 20) | 838860
@@ -111,6 +127,24 @@ def searches(log, start=0):
     """Times the sequencer entered band search from cycle `start` on."""
     state = log["state"][start:]
     return int(np.sum((state[1:] == BAND) & (state[:-1] != BAND)) + (state[0] == BAND))
+
+
+def frozen(checks, log, tag, start, stop):
+    """hold high from `start` to `stop`, K still and trim within one code of its value at
+    `start`. Trim may dither between two codes while its level holds."""
+    span = slice(start + FREEZE_SETTLE, stop)
+    hold = log["hold"][start + 2:stop]
+    checks.expect(f"{tag}_hold", hold.size > 0 and np.all(hold > 0),
+                  f"hold high for {int(np.sum(hold > 0))} of {hold.size} cycles")
+    k = log["k"][span]
+    checks.expect(f"{tag}_k_frozen", k.size > 0 and np.ptp(k) == 0,
+                  f"K moved {np.ptp(k) if k.size else np.nan:.3f} steps over {k.size} cycles")
+    trim = log["trim"][span]
+    before = log["trim"][start]
+    moved = np.abs(trim - before).max() if trim.size else np.nan
+    checks.expect(f"{tag}_trim_frozen", trim.size > 0 and np.ptp(trim) <= 1 and moved <= 1,
+                  f"trim {int(trim.min()) if trim.size else -1} to {int(trim.max()) if trim.size else -1}, "
+                  f"{int(before)} at the loss")
 
 
 def pfd_of(corner):
@@ -345,10 +379,13 @@ def loss_in_track():
     checks.expect("loss_flag_fell", lost is not None and lost < at + 20,
                   "locked still high" if lost is None else f"locked fell {lost - at} cycles after the step")
     checks.expect("loss_one_rerun", searches(log, at) == 1, f"{searches(log, at)} band searches after the step")
-    held = log["k"][at:first(log["state"] == BAND, at) or at + 1]
+    rerun = first(log["state"] == BAND, at) or at + 1
+    held = log["k"][at:rerun]
     kept = np.mean(log["k"][at - 200:at])
-    checks.expect("loss_k_frozen", held.size > 0 and np.abs(held / kept - 1).max() < 0.005,
+    checks.expect("loss_k_near", held.size > 0 and np.abs(held / kept - 1).max() < 0.005,
                   f"K within {100 * np.abs(held / kept - 1).max():.2f}% from the step to the rerun")
+    if lost is not None:
+        frozen(checks, log, "loss", lost, rerun)
     slowed = stepped(Blocks.load(runner.blocks_path), RING_STEP_PPM)
     check_lock(checks, log, slowed, ratio, "loss_relock", start=at, limit=None)
     after = np.mean(log["k"][-200:])
@@ -373,6 +410,10 @@ def phase_hit():
         "locked did not return" if back is None else
         f"locked fell for {(back - fell) * 4e-3:.2f} us, lock_lost {int(log['lock_lost'][-1])}")
     checks.expect("hit_relocked", log["locked"][-1] > 0, detail)
+    if fell is not None and back is not None:
+        hold = log["hold"][fell + 2:back]
+        checks.expect("hit_hold", np.all(hold > 0), f"hold high for {int(np.sum(hold > 0))} of "
+                      f"{hold.size} cycles out of lock")
     error = mean_ppm(log, ratio, blocks.fref, log["time"].size - 1)
     checks.expect("hit_on_frequency", abs(error) <= runs.LOCK_PPM, f"{error:+.1f} ppm at the end")
     check_vctrl(checks, log, "hit", -1, "at the end")
@@ -403,16 +444,20 @@ def profile_write(which):
     return checks
 
 
+def short_dtc(blocks):
+    """The record with the DTC's delays scaled to a SHORT_DTC_PS range."""
+    delay = np.asarray(blocks.dtc.delay, float)
+    scale = SHORT_DTC_PS * 1e-12 / (delay[-1] - delay[0])
+    blocks.dtc.delay = list(delay[0] + scale * (delay - delay[0]))
+    return blocks
+
+
 def clip_path():
     """The DTC too short for N = 16.3: the code clips, locked must not stand while it does,
     and cal_fail follows once mu has stepped down."""
     runner, checks = RUNNER["runner"], Checks()
-    blocks = Blocks.load(runner.blocks_path)
-    delay = np.asarray(blocks.dtc.delay, float)
-    scale = SHORT_DTC_PS * 1e-12 / (delay[-1] - delay[0])
-    blocks.dtc.delay = list(delay[0] + scale * (delay - delay[0]))
     path = runner.folder / "blocks_short_dtc.json"
-    blocks.save(path)
+    blocks = Blocks.load(path)
     # K preset to this DTC's own gain, so that the code needs up to 2K/N from the close
     k = runs.true_k(blocks, CLIP_RATIO)
     log = runner.run("clip_path", 9000, runs.rate_actions(CLIP_RATIO) + [runs.k_action(k)], blocks_path=path)
@@ -423,6 +468,96 @@ def clip_path():
     standing = int(np.sum(log["locked"][late] > 0))
     checks.expect("clip_no_lock", standing == 0, f"locked high 6 cycles after {standing} clipped codes")
     checks.expect("clip_cal_fail", log["cal_fail"][-1] > 0, "cal_fail at the end of the run")
+    return checks
+
+
+def clip_freeze():
+    """The short DTC with K preset below its gain: lock comes first, then LMS climbs into the
+    clip. The loss must end in cal_fail within the record, after at most one rerun, with
+    locked low from then on."""
+    runner, checks = RUNNER["runner"], Checks()
+    path = runner.folder / "blocks_short_dtc.json"
+    k = runs.true_k(Blocks.load(path), CLIP_RATIO)
+    log = runner.run("clip_freeze", CLIP_RECORD,
+                     runs.rate_actions(CLIP_RATIO) + [runs.k_action(CLIP_K_START * k)], blocks_path=path)
+    locked = first(log["locked"] > 0)
+    clipped = first(log["code"] >= 1023, locked or 0)
+    failed = first(log["cal_fail"] > 0)
+    checks.expect("clip_freeze_locked_first", locked is not None and clipped is not None and locked < clipped,
+                  f"locked at cycle {locked}, first clip after it at {clipped}")
+    checks.expect("clip_freeze_cal_fail", failed is not None,
+                  "cal_fail never raised" if failed is None else f"cal_fail at cycle {failed}")
+    reruns = searches(log) - 1
+    checks.expect("clip_freeze_reruns", reruns <= 1, f"{reruns} reruns")
+    after = log["locked"][failed:] if failed is not None else log["locked"][-1:]
+    checks.expect("clip_freeze_locked_low", not after.any(),
+                  f"locked high for {int(np.sum(after > 0))} cycles after cal_fail")
+    return checks
+
+
+def relock_off_hold():
+    """With relock off, the ring stepped out of its band holds K and trim for the whole span,
+    with no rerun."""
+    runner, checks = RUNNER["runner"], Checks()
+    at = EVENT_CYCLE
+    log = runner.run("relock_off_hold", at + HOLD_SPAN, [
+        {"cycle": at - 1000, "write": [CTRL, CTRL_RESET | RELOCK_OFF]},
+        {"cycle": at, "plant": {"offset_ppm": RING_STEP_PPM}}])
+    lost = first(log["locked"] == 0, at)
+    checks.expect("relock_off_flag_fell", lost is not None and lost < at + 20,
+                  "locked still high" if lost is None else f"locked fell {lost - at} cycles after the step")
+    checks.expect("relock_off_no_rerun", searches(log, at) == 0 and np.all(log["state"][at:] == TRACK),
+                  f"{searches(log, at)} band searches after the step")
+    if lost is not None:
+        frozen(checks, log, "relock_off", lost, log["time"].size)
+        checks.expect("relock_off_span", log["time"].size - lost - FREEZE_SETTLE >= 5000,
+                      f"{log['time'].size - lost - FREEZE_SETTLE} cycles judged")
+    checks.expect("relock_off_lock_lost", log["lock_lost"][-1] > 0 and not log["cal_fail"].any())
+    return checks
+
+
+def disabled_search(at):
+    """ctrl written with enable 0 and rate 1 early in the first search, enable back, then
+    rate A again: A's band must come from a search of its own and the flag within 10 us."""
+    runner, checks = RUNNER["runner"], Checks()
+    blocks, tag = runner.blocks, f"disable_{at}"
+    idle = (CTRL_RESET & ~ENABLE) | RATE
+    log = runner.run(tag, RATE_BACK + 2800, [
+        {"cycle": at, "write": [CTRL, idle]},
+        {"cycle": ENABLE_BACK, "write": [CTRL, CTRL_RESET | RATE]},
+        {"cycle": RATE_BACK, "write": [CTRL, CTRL_RESET]}])
+    checks.expect(f"{tag}_in_search", log["state"][at] == BAND and log["state"][at + 10] == 0,
+                  f"state {log['state'][at]:.0f} at the write, {log['state'][at + 10]:.0f} after it")
+    band_b = runs.band_at_half_supply(blocks, runs.RATE_B_RATIO)
+    checks.expect(f"{tag}_b_band", log["band"][RATE_BACK - 1] == band_b,
+                  f"band {log['band'][RATE_BACK - 1]:.0f}, ring curve nearest {band_b}")
+    b_search = int(np.sum(log["state"][ENABLE_BACK:RATE_BACK] == BAND))
+    a_search = int(np.sum(log["state"][RATE_BACK:] == BAND))
+    checks.expect(f"{tag}_a_search", a_search <= b_search,
+                  f"A searched for {a_search} cycles, B's full search {b_search}")
+    check_lock(checks, log, blocks, runs.RATE_A_RATIO, tag, start=RATE_BACK)
+    return checks
+
+
+def k_write_in_track():
+    """k_init written in TRACK leaves the running K alone, and the rate change after it
+    closes on the written K."""
+    runner, checks = RUNNER["runner"], Checks()
+    blocks = runner.blocks
+    at, switch = EVENT_CYCLE, EVENT_CYCLE + 400
+    written = 1.06 * runs.true_k(blocks, runs.RATE_B_RATIO)
+    log = runner.run("k_write_track", switch + 2800, [
+        runs.k_action(written, at),
+        {"cycle": switch, "write": [CTRL, CTRL_RESET | RATE]}])
+    running = np.mean(log["k"][at - 200:at])
+    moved = 100 * np.abs(log["k"][at:switch] / running - 1).max()
+    checks.expect("k_write_track_running", moved <= 0.5, f"K within {moved:.2f}% of its value before the write")
+    closed = first(log["state"] == CLOSE, switch)
+    start = np.nan if closed is None else log["k"][closed + 20]
+    exact = round(written * K_ONE) / K_ONE
+    checks.expect("k_write_track_close", start == exact,
+                  f"K {start:.2f} at the close, {exact:.2f} written, {running:.2f} running")
+    check_lock(checks, log, blocks, runs.RATE_B_RATIO, "k_write_track", start=switch)
     return checks
 
 
@@ -468,7 +603,9 @@ def tasks():
     items += [(offset_500ppm, ()), (lock_bound, ("locks",)), (lock_bound, ("never_locks",)),
               (startup_fast_wide, (1.3,)), (startup_fast_wide, (0.7,)), (calibration_fails, ()),
               (rate_switch, ()), (refused_writes, ()), (loss_in_track, ()), (phase_hit, ()),
-              (profile_write, ("active",)), (profile_write, ("inactive",)), (clip_path, ())]
+              (profile_write, ("active",)), (profile_write, ("inactive",)), (clip_path, ()),
+              (clip_freeze, ()), (relock_off_hold, ()), (k_write_in_track, ())]
+    items += [(disabled_search, (at,)) for at in DISABLE_CYCLES]
     return items
 
 
@@ -477,6 +614,7 @@ def main():
     runner = runs.Runner(blocks_of("tt"), folder)
     for corner in CORNERS:
         blocks_of(corner).save(runner.folder / f"blocks_{corner}.json")
+    short_dtc(Blocks.load(runner.blocks_path)).save(runner.folder / "blocks_short_dtc.json")
     RUNNER["runner"] = runner
     windows = window_cycles(runner)
     items = tasks() + [(rate_write_at, (cycle, window)) for window, span in windows.items() for cycle in span]

@@ -76,14 +76,24 @@ registers leave reset two reference edges after it.
      - N just below 12.8 and just above 19.2 leave rate_a and rate_b as they were and set
        write_refused, an accepted write clears it, and the loop stays locked
      - as expected
-   * - loss of lock in TRACK (V1, V19, V21)
+   * - loss of lock in TRACK (V1, V19, V21, W5)
      - CTRL written with today's word, then the ring stepped 25% slow at cycle 5,000, mu written
-       after the loss; locked falls, K held until the rerun, exactly one rerun, relocked in the
-       band nearest the slowed ring, K within 2% of its value before, lock_lost read set
-     - one rerun, band 8, flag 9.77 µs after the step, K +0.04%
-   * - reference phase hit in TRACK (V19)
-     - 1 ns step of the reference at cycle 5,000; no rerun, locked again and on frequency
-     - locked fell for 4.58 µs, no rerun
+       after the loss; locked falls, K within 0.5% until the rerun, exactly one rerun, relocked
+       in the band nearest the slowed ring, K within 2% of its value before, lock_lost read set.
+       From the loss to the rerun hold is high, and from 16 cycles after the loss K does not
+       move and trim stays within one code of its value at the loss
+     - one rerun, band 8, flag 9.77 µs after the step, K +0.04%; hold high for all 257 cycles,
+       K still over 243, trim 12 to 13
+   * - reference phase hit in TRACK (V19, W5)
+     - 1 ns step of the reference at cycle 5,000; no rerun, locked again and on frequency, hold
+       high while locked is low
+     - locked fell for 4.58 µs, no rerun, hold high for all 1,144 cycles
+   * - relock off, ring stepped out (W5, X4)
+     - CTRL written with relock_off at cycle 4,000, the ring stepped 25% slow at 5,000 and left
+       there for 6,000 cycles; locked falls, no rerun and TRACK throughout, hold high to the end,
+       and over at least 5,000 cycles K does not move and trim stays within one code of its value
+       at the loss (a reload of TRIM_RESET fails), lock_lost set, no cal_fail
+     - no rerun, hold high for all 5,993 cycles, K still over 5,979, trim 12 to 13
    * - write to the active profile (V2, V20)
      - 19.2 written into rate_a while it runs at 12.8; full search, band and flag within 10 µs
      - band 6, flag 8.96 µs, 5.14 µs to 100 ppm
@@ -95,6 +105,21 @@ registers leave reset two reference edges after it.
      - the DTC's delays scaled to a 434 ps range and K set to its gain, N = 16.3, so the code
        needs more than 1,023; locked low 6 cycles after every clipped code, cal_fail raised
      - 284 clipped cycles, locked never high after one, cal_fail raised
+   * - clip after lock, before μ steps down (W4, X5)
+     - the same short DTC with K preset at 0.86 of its gain, 20,000 cycles; lock before the first
+       clip, cal_fail within the record, at most one rerun, locked never high after cal_fail
+     - locked at cycle 2,111, first clip at 3,213, cal_fail at 3,454, no rerun
+   * - enable dropped in band search (W3)
+     - CTRL written with rate 1 and enable 0 at cycle 140 of start-up (and, a run of its own, at
+       200), enable back at 2,400 and rate back to A at 9,000; the sequencer was in BAND at the
+       write and IDLE after it, B's band right before 9,000, A's search after 9,000 no longer than
+       B's full one, and for A band, flag within 10 µs and held, 100 ppm and vctrl as in start-up
+     - A searched in 742 cycles, band 14, flag 8.99 and 8.79 µs
+   * - k_init written in TRACK (W6)
+     - 1.06 times B's gain written into k_init at cycle 5,000 in TRACK at A, ctrl.rate = 1 at
+       5,400; K within 0.5% of its running value until the switch, the written K exactly at B's
+       close, and band, flag and lock as in start-up
+     - K moved 0.06%, the written 2,474.51 at the close, band 6, flag 9.02 µs
    * - rate write during a count (V3)
      - a write of ctrl.rate = 1 at each cycle of the first band-search window (91 cycles) and of
        the first Kvco window (155 cycles) of start-up at A, each a run of its own; each must end

@@ -72,7 +72,7 @@ Ports of loop_logic
    * - trim_settled, cal_fail
      - out
      - trim has reversed three times (or hit a rail three times), and the code clipped after μ
-       stepped down
+       stepped down or while hold froze K
 
 The parameters K_RESET and TRIM_RESET set the reset values of K and trim. A testbench that starts
 in lock sets them to its presets so that code and trim are right from the first reference edge.
@@ -148,14 +148,15 @@ Control logic
      - start-up and rate-change sequence, drives pre, the MASH, trim and LMS enables
    * - band_search
      - binary search over band[4:0] at vdd/2, then a choice within the pair that brackets the
-       target, by one long window when the short counts are too close to tell
+       target, by one long window when the short counts are too close to tell; it runs only
+       while the sequencer is in BAND
    * - kvco_cal
      - counts at 0.3 and 0.65 vdd, sets icp, raises cal_fail when icp cannot reach
    * - lock_detect
      - samples and clears the PFD's held wide, counts clean cycles, flags slips and clipped codes
    * - lock_monitor
      - loss of lock: arms once locked has risen, freezes trim and LMS after a loss, reruns the
-       sequence when the loss persists
+       sequence when the loss persists or the hold outlasts LOCK_CYCLES + RECOVERY_CYCLES
    * - k_estimate
      - the K preset from the band that search found at N
    * - regs
@@ -347,9 +348,31 @@ They stop only after a held lock is lost (below).
 A change of ``ctrl.rate`` in BAND or later goes back to BAND for the new profile. Band search
 starts from the band stored for that profile if it has one, and otherwise searches in full.
 While LMS is off ``dtc_lms`` loads its preset, so once TRACK has run the preset handed to
-``loop_logic`` is the last K read back from the div domain. K therefore survives the rerun. A
-write to ``k_init``, or ``ctrl.enable`` going low, ends that. A failed calibration does not stop
-the sequence, but cal_fail is held and keeps ``locked`` low until reset.
+``loop_logic`` is the last K read back from the div domain. K therefore survives the rerun.
+``ctrl.enable`` going low ends that, and so does a write to ``k_init``, which takes effect at the
+next close:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - k_init written in
+     - Effect
+   * - IDLE, BIAS, BAND, KVCO
+     - the written K is the preset when this sequence closes the loop
+   * - CLOSE
+     - the preset at once, so LMS starts from it when TRACK begins
+   * - TRACK
+     - LMS goes on from its own K, and the running K is no longer kept; the next sequence
+       start (rate change, profile write, rerun or enable) closes on the written K
+
+In TRACK the write stops the capture of the running K until LMS next stops, since otherwise the
+capture in the following cycle would overwrite it. The logic bench's ``k_write_track`` case
+writes 6% above B's gain in TRACK at A and switches to B 400 cycles later. K moved 0.06% in those
+cycles and was the written value at B's close.
+
+A failed calibration does not stop the sequence, but cal_fail is held and keeps ``locked`` low
+until reset.
 
 An accepted write to the active profile (``rate_a`` while ctrl.rate is 0, ``rate_b`` while it
 is 1) starts the same rate-change sequence at once, from BAND or later. It is not refused: a user
@@ -380,10 +403,22 @@ band search and the Kvco count, are never taken for a loss. When an armed lock f
   cycles, about seven R·C1 of the filter) after its episode began means the loop cannot pull in
   (the ring has left its band), and the sequence reruns from band search, starting from the
   band stored for the profile, with K kept.
+- A hold that has not ended in lock LOCK_CYCLES + RECOVERY_CYCLES (1,356) cycles after the loss
+  reruns the sequence as well, with or without evidence. Lock cannot return sooner than
+  LOCK_CYCLES after a loss, and the 4.58 µs (1,145 cycles) that the phase hit of the logic bench
+  spends out of lock is well inside the limit. Without this rule a loss with no evidence, such
+  as a clipped code, held trim and LMS for good.
+- A clipped code while K is frozen raises cal_fail, as one after μ has stepped down does. A
+  frozen K cannot move away from the clip, and a rerun keeps the same K, so the loop would rerun
+  for ever. On the logic bench's short DTC with K preset at 0.86 of its gain, lock rises at
+  cycle 2,111, LMS carries K into the clip at 3,213 before μ steps down, and cal_fail follows at
+  3,454 with no rerun.
 
-The rerun is on unless ``ctrl.relock_off`` (bit 4) is 1. It resets to 0, so the CTRL words that
-software writes today, with bit 4 clear, leave it on. With relock off, trim and LMS stay held
-until the lock returns or software restarts the sequence.
+The reruns are on unless ``ctrl.relock_off`` (bit 4) is 1. It resets to 0, so the CTRL words
+that software writes today, with bit 4 clear, leave them on. With relock off, trim and LMS stay
+held until the lock returns or software restarts the sequence, and neither rule reruns; a clip
+while frozen still raises cal_fail. Writing relock_off back to 0 during a hold that has passed
+the 1,356 cycles reruns at once.
 
 Band search
 ~~~~~~~~~~~
@@ -415,6 +450,12 @@ counts of the long window's 259, and band 6 is picked.
 The band changes inside the window are late by the same amount at both switches, so the slower
 band still runs for exactly half the window. The ring's settling after the two switches errs in
 opposite directions, so to first order it cancels as well.
+
+Band search runs only while the sequencer is in BAND. When the sequencer leaves BAND for IDLE
+(``ctrl.enable`` written 0) the search drops its window and stores nothing, as kvco_cal does.
+Before this, a write of enable 0 together with rate 1 early in the first search left it
+counting against B's N and storing the result as A's band, and A's next search walked from
+band 6 to 14 in 1,205 cycles and raised the flag 10.64 µs after the switch back.
 
 A profile that has been searched before starts from its stored band instead. That band is counted
 and the search walks one band at a time toward the target until it holds a bracketing pair, which
@@ -457,8 +498,8 @@ cal_fail is raised when that leaves the specification's 2.5 to 6 MHz, that is wh
 is below 6 or above 36, or when Δ is not positive. At ss and N = 19.2 the ring's gain in band 0
 asks for 8 + icp of about 23, so a count one low asks for 24 and is clipped to 23 at a bandwidth
 4% low; the earlier rule, cal_fail whenever icp clipped, failed that start-up
-(``doc/failures/logic-kvco-clip-at-ss.rst``). A cal_fail from ``dtc_lms`` (the code still clips
-after μ stepped down) is synchronised and held the same way.
+(``doc/failures/logic-kvco-clip-at-ss.rst``). A cal_fail from ``dtc_lms`` (the code clips after μ
+stepped down, or while K is frozen) is synchronised and held the same way.
 
 Lock detection and wide
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -480,7 +521,8 @@ Lock is lost after WIDE_RUN (4) cycles of wide in a row, on one cycle slip, or o
 
 A clipped code reaches the reference domain from ``dtc_lms`` held for four div edges and through
 a two-flop synchroniser, so locked falls four to six reference cycles after it and cannot rise
-while the code clips. cal_fail keeps its own rule: the code still clips once μ has stepped down.
+while the code clips. cal_fail keeps its own rule: the code clips once μ has stepped down, or
+while a lost lock holds K.
 
 The div edges of each reference cycle come from the Gray count below, which in lock gives exactly
 one because the div edge falls within the DTC range (under 1 ns) of the rising reference edge,
@@ -520,7 +562,8 @@ Words are 32 bits in the reference domain, and ``reg_rdata`` is a combinational 
    * - 4
      - k_init
      - [29:0] K preset, Q14.16 DTC steps per reference period; once written it replaces the
-       estimate from the band until reset
+       estimate from the band until reset, and it takes effect at the next close (Trim, LMS and the
+       sequence after lock)
      - 2,470·2^16 (not the preset until written)
    * - 8
      - status
@@ -641,9 +684,13 @@ to register, without clock latency and with hold not checked, and the first stag
 two-flop synchronisers are false paths. The 100 ps floor on p and code is the delay at which the
 loop bench runs the logic.
 
-The figures below are from ``make flow`` on the RTL of this release, timed on the routed logic's
-extracted parasitics. The standard cells take 1,783 µm² at 49% utilisation (1,551 µm² before the
-loss-of-lock monitor, the K estimate and the clip path). The CI run's figures are in the README.
+The figures below are from ``make flow`` timed on the routed logic's extracted parasitics, on the
+RTL before band search took the sequencer's BAND state as its enable, the monitor gained its
+rerun after a long hold and k_init its hold-off of the K capture. The flow has not been run
+since. Those changes add 12 flip-flops and 124 cells in all to the 12,715 of Yosys's generic
+synthesis of ``vista_logic`` (``make rtl``, ``build/rtl/vista_logic.yosys.log``), about 1%. The
+standard cells took 1,783 µm² at 49% utilisation (1,551 µm² before the loss-of-lock monitor, the
+K estimate and the clip path). The CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -673,7 +720,8 @@ loss-of-lock monitor, the K estimate and the clip path). The CI run's figures ar
 Parameters of vista_logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Counts are reference cycles (4 ns). A testbench may shorten them.
+Counts are reference cycles (4 ns) unless the table says div cycles. A testbench may shorten
+them. The defaults are those of ``rtl/vista_logic.sv``.
 
 .. list-table::
    :header-rows: 1
@@ -692,23 +740,42 @@ Counts are reference cycles (4 ns). A testbench may shorten them.
      - 64
      - band search count window
    * - KVCO_COUNT_CYCLES
+     - 128
+     - Kvco count window
+   * - COMPARE_CYCLES
      - 256
-     - Kvco count window, and band search's long window
+     - band search's long window for a close pair
    * - CAL_NUMERATOR
-     - 544
+     - 272
      - 8 + icp = round(CAL_NUMERATOR/Δ)
    * - CALIBRATE_DELAY
      - 500
      - from loop closed to trim and LMS on
    * - LOCK_CYCLES
-     - 768
-     - clean cycles for lock
+     - 1,100
+     - clean cycles for lock, and with RECOVERY_CYCLES the longest hold before a rerun
    * - WIDE_RUN
      - 4
      - wide cycles in a row that lose lock
-   * - MU_CYCLES, K_RESET, TRIM_WINDOW, REVERSALS, TRIM_RESET
-     - as ``loop_logic``
-     - passed to ``loop_logic``
+   * - RECOVERY_CYCLES
+     - 256
+     - evidence this long after an episode began reruns the sequence
+   * - QUIET_CYCLES
+     - 32
+     - cycles without evidence that end an episode
+   * - K_BASE, K_PER_N, K_PER_N_BAND
+     - −431, 24,914, 2,104
+     - the K preset from the band (K preset above)
+   * - MU_CYCLES
+     - 2,000
+     - div cycles of LMS at mu_fast, passed to ``loop_logic``
+   * - K_RESET
+     - 2,470·2^16
+     - K and k_init at reset, passed to ``loop_logic``, whose own default is 5,000·2^16
+   * - TRIM_WINDOW, REVERSALS, TRIM_RESET
+     - 64, 3, 16
+     - trim window in div cycles, reversals before trim settles, trim at reset, passed to
+       ``loop_logic``
 
 Control logic tests
 ~~~~~~~~~~~~~~~~~~~
@@ -725,7 +792,10 @@ behavioural ring or PFD in the testbench (no corner).
    * - band search, ring 5.2 GHz·0.984^band, 3.2 and 4.8 GHz
      - bands 30 and 5, the nearest, 0.16% and 0.06% off, no band_fail
    * - band search again at 3.2 GHz from the stored band
-     - band 30 in 473 cycles against 748
+     - band 30 in 470 cycles against 742
+   * - a search for 3.2 GHz left 140 or 200 cycles in, with 4.8 GHz's N live, as a write of
+       enable 0 with rate 1 leaves it, then 3.2 and 4.8 GHz searched
+     - nothing stored: band 30 in 742 cycles, a full search, as without the abandoned one
    * - bands 5.8% apart, 4.8 GHz 3.19% below band 5 and 2.59% above band 6, and the mirror
        image, eight ring phases each
      - the nearer band at every phase, and the long window adds 284 cycles
@@ -735,18 +805,25 @@ behavioural ring or PFD in the testbench (no corner).
      - band 5 with no long window
    * - fastest band 3.0 GHz, slowest band above 5 GHz
      - band 0 or 31 with band_fail at both rates
-   * - Kvco with Δ of 30 counts
-     - icp 10, round(544/30) − 8, bandwidth within 10% of 4 MHz
+   * - Kvco with 34% tuning at nint = 16, Δ of 16 counts
+     - icp 9, round(272/16) − 8, bandwidth within 10% of 4 MHz
    * - Kvco gain too low, too high, negative
      - icp 15, 0, 15 with cal_fail
    * - lock with no wide
-     - after 768 clean cycles
+     - after 1,100 clean cycles
    * - a wide every 300 cycles
      - never locks
    * - ring 90 ppm off, and 110 and 500 ppm off
      - locks, and never locks
    * - a cycle slip with wide masked, 3 and 4 wide in a row
      - lock lost, and lost on 4 only
+   * - loss monitor: evidence on four cycles in five after a loss, a phase hit, bursts with
+       quiet gaps, relock off, a calibration failure
+     - one rerun 256 to 262 cycles after the loss, no rerun with the hold released when lock
+       returns, no rerun, no rerun, never armed
+   * - loss monitor: no evidence and no lock for 1,600 cycles after a loss, relock on and off
+     - one rerun 1,356 to 1,362 cycles after the loss; with relock off no rerun and hold still
+       high
    * - rate words outside 12.8 to 19.2
      - refused, nothing changes, flag held over a read-only write and cleared by the next
        accepted write
@@ -757,6 +834,8 @@ behavioural ring or PFD in the testbench (no corner).
    * - then a switch to 4.8 GHz
      - band 5, loop closed 1,336 cycles after the write, K 1.6 DTC steps from its value
        before the switch (the preset is 27 steps away)
+   * - the same with k_init written in TRACK 100 cycles before the switch
+     - K within three steps of LMS's own value until the switch, and the written K at B's close
    * - ``vista_logic`` with wide on every cycle
      - trim and LMS start 500 cycles after the loop closes, never locks
    * - ``vista_logic`` with 10% tuning (cal_fail)

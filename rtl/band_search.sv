@@ -9,7 +9,9 @@
 // window_start is raised in the cycle in which the search begins to wait, so that the shared
 // count window, which aborts on a start, cannot hand it a count from an earlier window.
 // An accepted write to a profile (forget) drops that profile's stored band, so its next
-// search is a full binary search.
+// search is a full binary search. The search runs only while enable (the sequencer in BAND)
+// is high and drops back to IDLE when it falls, so a disable or a rate change mid-search
+// stores nothing.
 module band_search #(
     parameter int unsigned COUNT_CYCLES = 64,
     parameter int unsigned LONG_CYCLES  = 256,
@@ -18,6 +20,7 @@ module band_search #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic        start,
     input  logic        profile,
     input  logic [1:0]  forget,
@@ -106,7 +109,7 @@ module band_search #(
         endcase
     end
 
-    assign window_start = !start && !waiting && measure;
+    assign window_start = enable && !start && !waiting && measure;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -131,7 +134,11 @@ module band_search #(
         end else begin
             done <= 1'b0;
 
-            if (start) begin
+            // Abandoned when the sequencer leaves BAND
+            if (!enable) begin
+                phase   <= IDLE;
+                waiting <= 1'b0;
+            end else if (start) begin
                 active_profile <= profile;
                 waiting        <= 1'b0;
                 band_fail      <= 1'b0;

@@ -33,8 +33,9 @@
 // phi from phi_judged.
 //
 // While freeze is high (a held lock was lost) K and the mu count keep their values, and
-// the code goes on following phi with that K. clipped is high from a clipped code for
-// four div edges, long enough for a two-flop synchroniser on the reference clock.
+// the code goes on following phi with that K. cal_fail rises on a clipped code once mu has
+// stepped down or while K is frozen. clipped is high from a clipped code for four div
+// edges, long enough for a two-flop synchroniser on the reference clock.
 //
 // Formats: phi is signed with 20 fraction bits, K is unsigned Q14.16 (k), and
 // recip_n is 1/N in units of 2^-21. s is +1 when refd led div (sense = 0), which
@@ -164,8 +165,8 @@ module dtc_lms #(
                     end
                 end
 
-                // A code that still clips once mu has stepped down fails, frozen or not
-                if (slow && clip)
+                // A frozen K cannot move away from a clip, so a clip then fails as well
+                if ((slow || freeze) && clip)
                     cal_fail <= 1'b1;
             end
         end

@@ -10,12 +10,17 @@
 // ends an episode: the loop has pulled back in, as after a phase hit, and lock returns with
 // no rerun. Evidence still arriving RECOVERY_CYCLES after its episode began means the loop
 // cannot pull in on its own (the ring has left its band), and rerun pulses once to start the
-// sequence again from the stored band, unless relock_en is low.
+// sequence again from the stored band. A hold that has not ended in lock after
+// LOCK_CYCLES + RECOVERY_CYCLES reruns as well, whatever the evidence, so a loss with no
+// evidence (a clipped code) cannot freeze the loop for good. Neither rerun happens while
+// relock_en is low, and the hold then lasts until lock returns or the sequence restarts.
 module lock_monitor #(
     // About seven R*C1 time constants of the loop filter (144 ns) at 4 ns a cycle
     parameter int unsigned RECOVERY_CYCLES = 256,
     // Longer than the gaps between wide cycles while the ring runs off frequency
-    parameter int unsigned QUIET_CYCLES    = 32
+    parameter int unsigned QUIET_CYCLES    = 32,
+    // The shortest time in which lock can return after a loss
+    parameter int unsigned LOCK_CYCLES     = 1100
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -31,12 +36,17 @@ module lock_monitor #(
 
     localparam int EPISODE_BITS = $clog2(RECOVERY_CYCLES + 1);
     localparam int QUIET_BITS   = $clog2(QUIET_CYCLES + 1);
+    localparam int HELD_LIMIT   = LOCK_CYCLES + RECOVERY_CYCLES;
+    localparam int HELD_BITS    = $clog2(HELD_LIMIT + 1);
 
     logic                    armed, locked_seen, in_episode;
     logic [EPISODE_BITS-1:0] episode;
     logic [QUIET_BITS-1:0]   quiet;
+    logic [HELD_BITS-1:0]    held;
+    logic                    held_out;
 
-    assign hold = armed && enable && !fail && !locked;
+    assign hold     = armed && enable && !fail && !locked;
+    assign held_out = held == HELD_BITS'(HELD_LIMIT);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -45,6 +55,7 @@ module lock_monitor #(
             in_episode  <= 1'b0;
             episode     <= '0;
             quiet       <= '0;
+            held        <= '0;
             lost        <= 1'b0;
             rerun       <= 1'b0;
         end else begin
@@ -55,14 +66,23 @@ module lock_monitor #(
             if (!enable || fail) begin
                 armed      <= 1'b0;
                 in_episode <= 1'b0;
+                held       <= '0;
             end else if (!armed) begin
                 armed      <= locked;
                 in_episode <= 1'b0;
             end else if (locked) begin
                 in_episode <= 1'b0;
+                held       <= '0;
             end else begin
                 // Armed and out of lock
                 lost <= locked_seen;
+
+                if (held_out && relock_en) begin
+                    rerun <= 1'b1;
+                    held  <= '0;
+                end else if (!held_out) begin
+                    held <= held + 1'b1;
+                end
 
                 if (locked_seen || (evidence && !in_episode)) begin
                     in_episode <= 1'b1;

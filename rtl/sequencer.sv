@@ -22,6 +22,7 @@ module sequencer #(
     input  logic [1:0] kvco_pre,
     output logic [2:0] state,
     output logic       band_start,
+    output logic       band_en,
     output logic       kvco_en,
     output logic       kvco_start,
     output logic [1:0] pre,
@@ -46,6 +47,7 @@ module sequencer #(
 
     assign new_search = (rate != rate_seen || restart || rerun) && state >= BAND;
     assign timer_end  = timer == TIMER_BITS'((state == BIAS ? BIAS_CYCLES : CALIBRATE_DELAY) - 1);
+    assign band_en    = state == BAND;
 
     always_comb begin
         state_next = state;

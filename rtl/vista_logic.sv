@@ -127,7 +127,7 @@ module vista_logic #(
     );
 
     // Sequence and calibration
-    logic       band_start, band_done, kvco_en, kvco_start, kvco_done;
+    logic       band_start, band_en, band_done, kvco_en, kvco_start, kvco_done;
     logic       mash_en, calibrate_en, lock_en, rerun;
     logic [1:0] kvco_pre;
 
@@ -146,6 +146,7 @@ module vista_logic #(
         .kvco_pre     (kvco_pre),
         .state        (state),
         .band_start   (band_start),
+        .band_en      (band_en),
         .kvco_en      (kvco_en),
         .kvco_start   (kvco_start),
         .pre          (pre),
@@ -182,6 +183,7 @@ module vista_logic #(
     ) search (
         .clk           (ref_clk),
         .rst_n         (ref_rst_n),
+        .enable        (band_en),
         .start         (band_start),
         .profile       (rate),
         .forget        (profile_written),
@@ -239,7 +241,8 @@ module vista_logic #(
 
     lock_monitor #(
         .RECOVERY_CYCLES (RECOVERY_CYCLES),
-        .QUIET_CYCLES    (QUIET_CYCLES)
+        .QUIET_CYCLES    (QUIET_CYCLES),
+        .LOCK_CYCLES     (LOCK_CYCLES)
     ) loss (
         .clk       (ref_clk),
         .rst_n     (ref_rst_n),
@@ -273,8 +276,9 @@ module vista_logic #(
 
     // K preset: the estimate from the band found at N, or k_init once it has been written.
     // K from LMS is kept over a rerun: once LMS has run, the preset is the last K seen
-    // until k_init is written again
-    logic k_kept_valid;
+    // until k_init is written again. A write in TRACK stops that capture until LMS next
+    // stops, so the written K is the preset at the next close and not the running K.
+    logic k_kept_valid, k_pending;
 
     k_estimate #(
         .K_BASE       (K_BASE),
@@ -294,9 +298,14 @@ module vista_logic #(
         if (!ref_rst_n) begin
             k_kept       <= K_RESET;
             k_kept_valid <= 1'b0;
-        end else if (!enable || k_written) begin
+            k_pending    <= 1'b0;
+        end else if (k_written) begin
             k_kept_valid <= 1'b0;
-        end else if (calibrate_en && lms_allowed) begin
+            k_pending    <= 1'b1;
+        end else if (!calibrate_en) begin
+            k_kept_valid <= k_kept_valid && enable;
+            k_pending    <= 1'b0;
+        end else if (lms_allowed && !k_pending) begin
             k_kept       <= k_readback;
             k_kept_valid <= 1'b1;
         end

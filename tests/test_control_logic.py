@@ -84,6 +84,17 @@ def test_band_search_picks_the_nearest_band_at_both_rates(band_bench):
     assert result["cycles_a"] - result["cycles_again"] > 3 * (25 + 64)
 
 
+def test_abandoned_search_stores_nothing(band_bench):
+    # A's search left after 140 and 200 cycles while B's N is live, as a write of enable 0
+    # with rate 1 leaves it; A's next search is still a full one and finds A's band
+    whole = figures(simulate(band_bench), BAND_NAMES)
+    for cycles in (140, 200):
+        result = figures(simulate(band_bench, f"abandon_at={cycles}"), BAND_NAMES)
+        assert result["band_a"] == result["nearest_a"] == 30
+        assert result["cycles_a"] == whole["cycles_a"]
+        assert result["band_again"] == 30
+
+
 # Bands 5.8% apart with 4.8 GHz 3.19% below band 5 and 2.59% above band 6 at vdd/2, and the
 # mirror image. The two distances differ by 0.6%, under half a count of a 64-cycle window.
 CLOSE_RINGS = {"band_6_nearer": (6.607683, 0.943987, 6), "band_5_nearer": (6.580673, 0.943659, 5)}
@@ -265,6 +276,20 @@ def test_relock_off_holds_with_no_rerun(monitor_bench):
     assert result["losses"] == 1 and result["reruns"] == 0 and result["hold_now"] == 1
 
 
+def test_silent_hold_reruns_after_lock_and_recovery_cycles(monitor_bench):
+    # No evidence ends the episode, but lock has not returned by 1,100 + 256 cycles
+    result = figures(simulate(monitor_bench, "scenario=silent"), MONITOR_NAMES)
+    assert result["losses"] == 1 and result["reruns"] == 1
+    assert 1100 + 256 <= result["rerun_after"] <= 1100 + 256 + 6
+    assert result["hold_now"] == 0
+
+
+def test_silent_hold_lasts_with_relock_off(monitor_bench):
+    result = figures(simulate(monitor_bench, "scenario=silent_relock_off"), MONITOR_NAMES)
+    assert result["losses"] == 1 and result["reruns"] == 0
+    assert result["held"] > 1500 and result["hold_now"] == 1
+
+
 def test_calibration_failure_disarms(monitor_bench):
     result = figures(simulate(monitor_bench, "scenario=fail"), MONITOR_NAMES)
     assert result["losses"] == 0 and result["reruns"] == 0 and result["held"] == 0
@@ -353,6 +378,17 @@ def test_start_up_locks_and_a_rate_change_keeps_k(sequence_bench):
     # crosses from the div domain a few cycles late, so it is compared within three steps.
     moved = abs(result["k_before"] - result["k_init"])
     assert abs(result["k_close"] - result["k_before"]) < 3 * 2**16 < moved / 5
+
+
+def test_k_init_written_in_track_is_the_preset_at_the_next_close(sequence_bench):
+    written = 3000 * 2**16
+    result = figures(simulate(sequence_bench, f"k_write={written}"),
+                     SEQUENCE_NAMES + ["k_after_write"])
+    # LMS goes on from its own K in TRACK, and the rate change closes on the written one
+    assert abs(result["k_after_write"] - result["k_before"]) < 3 * 2**16
+    assert abs(result["k_before"] - written) > 100 * 2**16
+    assert result["k_close"] == written
+    assert result["lock_b"] > 0
 
 
 def test_trim_and_lms_start_while_wide_fires_every_cycle(sequence_bench):

@@ -10,6 +10,7 @@ module tb_band_search #(
     logic        ref_clk = 1'b0;
     logic        div = 1'b0;
     logic        rst_n = 1'b0;
+    logic        enable = 1'b1;
     logic        start = 1'b0;
     logic        profile = 1'b0;
     logic [4:0]  nint;
@@ -32,7 +33,8 @@ module tb_band_search #(
     );
 
     band_search #(.CLOSE_COUNTS (CLOSE_COUNTS)) dut (
-        .clk (ref_clk), .rst_n (rst_n), .start (start), .profile (profile), .forget (2'b00),
+        .clk (ref_clk), .rst_n (rst_n), .enable (enable), .start (start), .profile (profile),
+        .forget (2'b00),
         .nint (nint), .frac (frac), .window_count (window_count), .window_done (window_done),
         .window_middle (window_middle), .window_start (window_start),
         .long_window (long_window), .band (band),
@@ -90,6 +92,8 @@ module tb_band_search #(
         $display("cycles%s = %0d", suffix, cycles);
     endtask
 
+    integer abandon_at;
+
     initial begin
         if (!$value$plusargs("fastest=%f", fastest_ghz)) fastest_ghz = 5.2;
         if (!$value$plusargs("ratio=%f", ratio)) ratio = 0.984;
@@ -99,6 +103,21 @@ module tb_band_search #(
         repeat (3) @(posedge ref_clk);
         rst_n <= 1'b1;
         repeat (3) @(posedge ref_clk);
+
+        // A search for A left `abandon_at` cycles in, as a write of enable 0 with rate 1 does
+        if ($value$plusargs("abandon_at=%d", abandon_at)) begin
+            profile = 1'b0;
+            nint = 5'd12;
+            frac = 20'd838861;
+            @(posedge ref_clk) start <= 1'b1;
+            @(posedge ref_clk) start <= 1'b0;
+            repeat (abandon_at) @(posedge ref_clk);
+            enable <= 1'b0;
+            nint <= 5'd19;
+            frac <= 20'd209715;
+            repeat (2000) @(posedge ref_clk);
+            enable <= 1'b1;
+        end
 
         // 3.2 GHz, 4.8 GHz, then 3.2 GHz again from its stored band
         search(0, 12, 838861, "_a");

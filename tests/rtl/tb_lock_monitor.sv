@@ -38,7 +38,7 @@ module tb_lock_monitor;
         for (int i = 0; i < count; i++) step(1'b0, gap == 0 || i % gap != 0, 1);
     endtask
 
-    logic [8*12-1:0] scenario;
+    logic [8*20-1:0] scenario;
     integer loss_cycle;
 
     initial begin
@@ -75,6 +75,12 @@ module tb_lock_monitor;
                 evidence_run(100, 0);
                 step(1'b0, 1'b0, 40);
             end
+        // No evidence and no lock, as after a clipped code, for longer than 1,100 + 256 cycles
+        end else if (scenario == "silent") begin
+            step(1'b0, 1'b0, 1600);
+        end else if (scenario == "silent_relock_off") begin
+            relock_en = 1'b0;
+            step(1'b0, 1'b0, 1600);
         end else begin
             $fatal(1, "unknown scenario %0s", scenario);
         end

@@ -45,7 +45,8 @@ module tb_vista_logic_sequence;
     always @(posedge wide_clear) wide <= #0.05 1'b0;
 
     integer close_cycle, track_cycle, lock_cycle;
-    logic [29:0] k_before, k_close;
+    logic [29:0] k_before, k_close, k_after_write = '0;
+    integer k_written;
 
     task automatic run_until_track(input integer limit);
         logic [2:0] state;
@@ -86,6 +87,19 @@ module tb_vista_logic_sequence;
         run_until_track(3500);
         report("_a");
 
+        // k_init written in TRACK takes effect at the next close, not at once
+        if ($value$plusargs("k_write=%d", k_written)) begin
+            @(posedge ref_clk) #1;
+            reg_addr = 4'd4;
+            reg_wdata = 32'(k_written);
+            reg_we = 1'b1;
+            @(posedge ref_clk) #1;
+            reg_we = 1'b0;
+            reg_addr = 4'd8;
+            repeat (100) @(posedge ref_clk);
+            k_after_write = dut.k;
+        end
+
         // Switch to profile B, 4.8 GHz, keeping K
         @(posedge ref_clk) #1;
         k_before = dut.k;
@@ -100,6 +114,7 @@ module tb_vista_logic_sequence;
         $display("k_before = %0d", k_before);
         $display("k_close = %0d", k_close);
         $display("k_init = %0d", dut.k_register);
+        $display("k_after_write = %0d", k_after_write);
         $finish;
     end
 
