@@ -13,8 +13,10 @@ logic bench's new case run on the RTL of ffe20aa (the logic as reviewed, with th
 registered for timing) and "after" the same case on this RTL, both ``python3 -m benches.logic``.
 For the model's, "before" is the plant or protocol of 444fe8c and "after" this one. A review
 of the logic and model repairs (at d239c02) added W1 to W7, and a review of the plan for the CI
-budget and the LMS added X1 to X5; W2, W7, X2 and X3, which the lms bench answers, and V6, V12 and
-the loop bench's part of X1 are below. The model
+budget and the LMS added X1 to X5; W2, W7, X2 and X3, which the lms bench answers, W3 to W6, X4
+and X5, which the logic answers, and V6, V12 and the loop bench's part of X1 are below. For the
+logic's W and X rows, "before" is the logic bench's new case run alone on the RTL of e8d3216 and
+"after" the same case in the whole bench on this RTL (``doc/logic_bench.rst`` names the run). The model
 runs named there are ``python3 -m benches.model --blocks`` on block records that
 ``strobe/blocks.py`` measure() wrote at tt, ss and ff from this tree (the sign-off run's own
 figures are in the datasheet).
@@ -367,6 +369,47 @@ figures are in the datasheet).
        a loss in the cycle of the clear leaves it set, CTRL written as today leaves relock on).
        Logic bench ``loss_in_track``: CTRL written before the step, mu after the loss, the rerun
        happens and lock_lost reads 1.
+   * - W3
+     - ctrl.enable dropped during band search leaves the search running against the live N and
+       storing the result under the profile it started for.
+     - high
+     - band_search takes the sequencer's BAND state as an enable and drops to IDLE, storing
+       nothing, when it falls, as kvco_cal does.
+     - ``tests/test_control_logic.py`` (a search for A left after 140 and 200 cycles with B's N
+       live, then A searched in full). Logic bench ``disable_140`` and ``disable_200``: CTRL
+       written with rate 1 and enable 0 at cycle 140 (200), enable back at 2,400, rate A at
+       9,000. Before: A walked for 1,205 cycles from B's band, flag 10.64 µs (10.84 µs) after
+       the switch back. After: A searched in full in 742 cycles, band 14, flag 8.99 µs (8.79 µs).
+   * - W4, X4, X5
+     - A code clip after lock but before μ steps down freezes trim and LMS for good, with no rerun
+       and no cal_fail. A rerun after a long hold must not break relock off, and a design that
+       reruns for ever must not pass.
+     - medium
+     - With relock on, a hold that has not ended in lock after LOCK_CYCLES + RECOVERY_CYCLES
+       reruns the sequence. With relock off the hold lasts. A clip while K is frozen raises
+       cal_fail, as one after μ has stepped down does.
+     - ``tests/test_control_logic.py`` (a loss with no evidence reruns 1,356 to 1,362 cycles
+       later, and never with relock off). Logic bench ``clip_freeze``, the short DTC at N = 16.3
+       with K preset at 0.86 of its gain over 20,000 cycles. Before: lock at cycle 2,111, first
+       clip at 3,213, no cal_fail in the record. After: cal_fail at 3,454, no rerun, locked low
+       from then on. Logic bench ``relock_off_hold`` (W5 below) holds trim for its 6,000 cycles.
+   * - W5
+     - The logic bench's freeze check passes with hold tied to 0.
+     - medium
+     - The bench checks hold, and that K does not move and trim stays within one code, from the
+       loss to the rerun, and a relock-off case holds the ring out of its band for 6,000 cycles.
+     - ``make hold-check`` runs the bench on a copy with ``tests/cases/hold_tied_low.patch``,
+       which ties hold to 0, and expects it to fail. It failed on 6 checks: loss_hold,
+       loss_k_frozen, hit_hold, relock_off_hold, relock_off_k_frozen (K moved 45.5 steps) and
+       relock_off_trim_frozen (trim 3 to 13).
+   * - W6
+     - A k_init write in TRACK is lost, since the running K is captured again in the next cycle.
+     - low
+     - The write stops that capture until LMS next stops, so the written K is the preset at the
+       next close. ``doc/loop_logic.rst`` tables when a write takes effect in each state.
+     - ``tests/test_control_logic.py`` (k_init written in TRACK, then a rate change closes on
+       it). Logic bench ``k_write_track``: 1.06 times B's gain written in TRACK at A, then a
+       switch to B. Before: K at B's close 2,342.63, the running K. After: the written 2,474.51.
    * - W2
      - The die that got the ±30% starts was picked by its spur from the preset, a figure set by
        whether a K jump falls in the record, so the ranking followed transients and not mismatch.

@@ -126,9 +126,51 @@ registers leave reset two reference edges after it.
        in B's band, locked and within 100 ppm
      - 91 of 91 and 155 of 155
 
-The runs take about 11 minutes of one core, 1.6 minutes on eight. The figures are from the
-bench's run on this RTL; doc/design_review.rst gives for each V row what the same cases gave on
-the RTL before these repairs.
+The figures are from ``taskset -c 0,1 signoff sim signoff/vista_strobe.toml logic --out
+/tmp/l24/run1`` at commit 2e0d388, which printed failures = 0 and unknown_outputs = 0. Its
+accounting line reads 10.05 CPU-minutes and 5.05 wall minutes on two cores. The same command at
+e8d3216, before the four cases of the enable, the clip while frozen, relock off and k_init in
+TRACK were added, read 9.79 CPU-minutes and 5.10 wall minutes, so the new cases cost about 0.25
+CPU-minutes. Every check the two runs share gave the same figures. doc/design_review.rst gives
+for each V, W and X row what the same cases gave on the RTL before its repair.
+
+Hold tied to 0
+--------------
+
+A check that cannot fail proves nothing, so the bench is run on a copy of the logic whose
+loss-of-lock monitor never raises hold. ``make hold-check`` copies the tracked files to
+``build/hold-check/tree``, applies ``tests/cases/hold_tied_low.patch`` (a deliberate test bug),
+runs ``python3 -m benches.logic`` there, prints the checks that failed and fails itself when the
+bench reports none. It is a make target of its own and not one of the sign-off faults.
+
+``taskset -c 0,1 make hold-check`` on the code of 2e0d388 (bench output in
+``build/hold-check/result.txt`` and ``checks.log``) reported failures = 6, and the target
+passed. Its accounting line reads 10.53 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result with hold tied to 0
+   * - loss_hold
+     - hold high for 0 of the 257 cycles from the loss to the rerun
+   * - loss_k_frozen
+     - K moved 2.07 steps over 243 cycles
+   * - hit_hold
+     - hold high for 0 of the 1,144 cycles out of lock
+   * - relock_off_hold
+     - hold high for 0 of 5,993 cycles
+   * - relock_off_k_frozen
+     - K moved 45.5 steps over 5,979 cycles
+   * - relock_off_trim_frozen
+     - trim 3 to 13, from 13 at the loss
+
+Every other check passed, loss_trim_frozen among them. Once settled, trim steps by an eighth of a
+code a 64-cycle window, so over the 243 cycles from the loss to the rerun it stays within one
+code with or without the hold. The relock-off case, 5,979 cycles long, is the one in which trim
+shows a missing freeze. With hold tied to 0 the clip_freeze case still passes, with cal_fail at
+cycle 4,171 from the clip after μ stepped down instead of 3,454.
 
 Model rows
 ----------

@@ -148,8 +148,8 @@ Control logic
      - start-up and rate-change sequence, drives pre, the MASH, trim and LMS enables
    * - band_search
      - binary search over band[4:0] at vdd/2, then a choice within the pair that brackets the
-       target, by one long window when the short counts are too close to tell; it runs only
-       while the sequencer is in BAND
+       target, by one long window when the short counts are too close to tell, run only while
+       the sequencer is in BAND
    * - kvco_cal
      - counts at 0.3 and 0.65 vdd, sets icp, raises cal_fail when icp cannot reach
    * - lock_detect
@@ -363,13 +363,14 @@ next close:
    * - CLOSE
      - the preset at once, so LMS starts from it when TRACK begins
    * - TRACK
-     - LMS goes on from its own K, and the running K is no longer kept; the next sequence
+     - LMS goes on from its own K, and the running K is no longer kept. The next sequence
        start (rate change, profile write, rerun or enable) closes on the written K
 
 In TRACK the write stops the capture of the running K until LMS next stops, since otherwise the
 capture in the following cycle would overwrite it. The logic bench's ``k_write_track`` case
-writes 6% above B's gain in TRACK at A and switches to B 400 cycles later. K moved 0.06% in those
-cycles and was the written value at B's close.
+writes 6% above B's gain in TRACK at A and switches to B 400 cycles later. In the bench run that
+``doc/logic_bench.rst`` names, K moved 0.06% in those cycles and was the written value at B's
+close.
 
 A failed calibration does not stop the sequence, but cal_fail is held and keeps ``locked`` low
 until reset.
@@ -405,18 +406,18 @@ band search and the Kvco count, are never taken for a loss. When an armed lock f
   band stored for the profile, with K kept.
 - A hold that has not ended in lock LOCK_CYCLES + RECOVERY_CYCLES (1,356) cycles after the loss
   reruns the sequence as well, with or without evidence. Lock cannot return sooner than
-  LOCK_CYCLES after a loss, and the 4.58 µs (1,145 cycles) that the phase hit of the logic bench
-  spends out of lock is well inside the limit. Without this rule a loss with no evidence, such
+  LOCK_CYCLES after a loss, and the phase hit of the logic bench spends 4.58 µs (1,145 cycles)
+  out of lock, 211 cycles inside the limit. Without this rule a loss with no evidence, such
   as a clipped code, held trim and LMS for good.
 - A clipped code while K is frozen raises cal_fail, as one after μ has stepped down does. A
   frozen K cannot move away from the clip, and a rerun keeps the same K, so the loop would rerun
-  for ever. On the logic bench's short DTC with K preset at 0.86 of its gain, lock rises at
-  cycle 2,111, LMS carries K into the clip at 3,213 before μ steps down, and cal_fail follows at
-  3,454 with no rerun.
+  for ever. In the logic bench's ``clip_freeze`` case (the short DTC with K preset at 0.86 of its
+  gain, in the run that ``doc/logic_bench.rst`` names) lock rises at cycle 2,111, LMS carries K
+  into the clip at 3,213 before μ steps down, and cal_fail follows at 3,454 with no rerun.
 
 The reruns are on unless ``ctrl.relock_off`` (bit 4) is 1. It resets to 0, so the CTRL words
 that software writes today, with bit 4 clear, leave them on. With relock off, trim and LMS stay
-held until the lock returns or software restarts the sequence, and neither rule reruns; a clip
+held until the lock returns or software restarts the sequence, and neither rule reruns. A clip
 while frozen still raises cal_fail. Writing relock_off back to 0 during a hold that has passed
 the 1,356 cycles reruns at once.
 
@@ -454,8 +455,9 @@ opposite directions, so to first order it cancels as well.
 Band search runs only while the sequencer is in BAND. When the sequencer leaves BAND for IDLE
 (``ctrl.enable`` written 0) the search drops its window and stores nothing, as kvco_cal does.
 Before this, a write of enable 0 together with rate 1 early in the first search left it
-counting against B's N and storing the result as A's band, and A's next search walked from
-band 6 to 14 in 1,205 cycles and raised the flag 10.64 µs after the switch back.
+counting against B's N and storing the result as A's band. In the logic bench's ``disable_140``
+case run on the RTL of e8d3216, A's next search walked from band 6 to 14 in 1,205 cycles and the
+flag rose 10.64 µs after the switch back.
 
 A profile that has been searched before starts from its stored band instead. That band is counted
 and the search walks one band at a time toward the target until it holds a bracketing pair, which
@@ -821,9 +823,10 @@ behavioural ring or PFD in the testbench (no corner).
        quiet gaps, relock off, a calibration failure
      - one rerun 256 to 262 cycles after the loss, no rerun with the hold released when lock
        returns, no rerun, no rerun, never armed
-   * - loss monitor: no evidence and no lock for 1,600 cycles after a loss, relock on and off
-     - one rerun 1,356 to 1,362 cycles after the loss; with relock off no rerun and hold still
-       high
+   * - loss monitor: no evidence and no lock for 1,600 cycles after a loss, relock on, off,
+       and off then turned on
+     - one rerun 1,356 to 1,362 cycles after the loss, with relock off no rerun and hold still
+       high, and once turned on a rerun within four cycles
    * - rate words outside 12.8 to 19.2
      - refused, nothing changes, flag held over a read-only write and cleared by the next
        accepted write

@@ -290,6 +290,12 @@ def test_silent_hold_lasts_with_relock_off(monitor_bench):
     assert result["held"] > 1500 and result["hold_now"] == 1
 
 
+def test_relock_back_on_after_a_long_hold_reruns_at_once(monitor_bench):
+    result = figures(simulate(monitor_bench, "scenario=silent_relock_back"), MONITOR_NAMES)
+    assert result["reruns"] == 1
+    assert 1600 <= result["rerun_after"] <= 1600 + 4
+
+
 def test_calibration_failure_disarms(monitor_bench):
     result = figures(simulate(monitor_bench, "scenario=fail"), MONITOR_NAMES)
     assert result["losses"] == 0 and result["reruns"] == 0 and result["held"] == 0

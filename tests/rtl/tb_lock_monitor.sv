@@ -81,6 +81,12 @@ module tb_lock_monitor;
         end else if (scenario == "silent_relock_off") begin
             relock_en = 1'b0;
             step(1'b0, 1'b0, 1600);
+        // Relock turned back on once the hold has passed its limit
+        end else if (scenario == "silent_relock_back") begin
+            relock_en = 1'b0;
+            step(1'b0, 1'b0, 1600);
+            relock_en = 1'b1;
+            step(1'b0, 1'b0, 10);
         end else begin
             $fatal(1, "unknown scenario %0s", scenario);
         end
