@@ -335,10 +335,14 @@ ring, filter, divider and PFD timing. Die i is DTC seed 101 + i with pump seed 1
 dies then run side by side in one Icarus simulation (``model/dies.sv``), each closed around its
 own plant and with its own register port. Every die runs from the logic's own K preset at the
 eight spur words, and from 30% above and 30% below its own gain at N = 12.8 and 19.2, each
-through the 20,000-cycle LMS budget and then a record of 16,384 div edges. The spur row is the
-highest spur of all 120 runs, and the gain row the largest error of K at the end of the budget
-over the 40 runs from ±30%. The pump's trim and the sense offset act in every run, so the spur
-and gain figures are after trim. Every figure is the model's on schematic block runs.
+through the 20,000-cycle LMS budget and then a record of 32,768 div edges. The spur row is the
+largest tone of all 120 runs, each run read in three half-overlapping windows of 16,384 edges,
+where a peak counts as a tone only if it clears its neighbouring bins (``doc/model.rst``). The
+gain row is the largest error of K at the end of the budget over the 40 runs from ±30%. Beside
+them the bench prints the worst tone's frequency, and K's peak-to-peak and the output phase's
+step and wander over the records, which have no row. The pump's trim and the sense offset act in
+every run, so the spur and gain figures are after trim. Every figure is the model's on
+schematic block runs.
 
 .. list-table::
    :header-rows: 1
@@ -380,8 +384,9 @@ corner) and 12.4, 16.9 and 14.2 minutes of wall time beside the other benches, a
 CPU-minutes a corner it aims at. The DTC seeds, the sense runs and the ring take most of the
 block runs. Alone, ``signoff sim ... lms --corner tt`` on the same tree took 25.6 CPU-minutes
 and 6.1 minutes. The worst spur comes from a preset start at every corner, where LMS on
-the bowed DTC creeps and then steps (a figure of its own is still to come), and the ±30% starts
-settle within the budget on every die.
+the bowed DTC creeps and then steps, and the ±30% starts settle within the budget on every die.
+The spur figures in this table were read before the tone criterion, from one record of 16,384
+edges, where the step of the output phase at a jump of K could count as a spur.
 
 Phase noise (estimate)
 ----------------------

@@ -163,8 +163,9 @@ rows belong to the lms bench, which runs the ten mismatch dies at every corner.
      - 12.8 to 19.2 and back on the nominal cells, K written 10% high
    * - frac_spur_dbc (lms)
      - every die at the eight fractional words from the logic's own K preset, and at N = 12.8 and
-       19.2 from 30% above and 30% below the die's own gain. Each run records 16,384 div edges
-       after the 20,000-cycle LMS budget, and the row is the highest spur of all 120 runs
+       19.2 from 30% above and 30% below the die's own gain. Each run records 32,768 div edges
+       after the 20,000-cycle LMS budget, and the row is the largest tone of all 120 runs, each
+       read in three windows of the record (below)
    * - gain_err_pct (lms)
      - every die at N = 12.8 and 19.2 from 30% above and below its own gain; K's mean over cycles
        19,000 to 20,000 against the die's own DTC line over the codes the loop uses, worst of 40
@@ -176,7 +177,43 @@ to either end of its range prints no figure for its row, and the reason goes to 
 starts, and ``vctrl_low_v``, ``vctrl_high_v``, ``trim_low`` and ``trim_high`` are the extremes
 over every record. The lms bench prints the die, the word and the start of each worst
 (``frac_spur_die``, ``frac_spur_n``, ``frac_spur_k_start_pct`` and the same for ``gain_err``,
-with 0 for the preset).
+``k_pp``, ``phase_wander`` and ``phase_step``, with 0 for the preset). It also prints the worst
+tone's frequency and the first cycle of its window (``frac_spur_mhz``, ``frac_spur_cycle``), and
+three figures without a row, each the worst over every record: ``k_pp_pct``, ``phase_wander_ps``
+and ``phase_step_ps`` with its cycle (``phase_step_cycle``).
+
+Fractional spur, phase step and wander
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We read the output phase at each div edge against an ideal clock at N·fref
+(``measure.output_phase``). The spur is the largest tone in any of three windows of 16,384
+edges, which start 0, 8,192 and 16,384 edges into the record. Each window is detrended, weighted
+with a 4-term Blackman-Harris window and transformed, and a tone's level is the power in its
+main lobe of nine bins.
+
+A peak counts as a tone only where the mean power per bin over its lobe stands 10 dB above each
+of the two bins just outside the lobe. When K jumps, the output phase steps, and the leakage of a
+step falls bin by bin, so the bin below any of its peaks holds more than the peak and the step
+never counts. A fractional tone of the loop is not a clean line, since the LMS and trim dither
+put skirts beside it, and 10 dB leaves room for those. A lower margin would take more bumps of
+noise and wander for tones, which can only raise the row, and a higher one could miss a real
+tone and lower it.
+
+The window length is set by N = 13 + 2^-10 and 14.5 + 2^-10. Their MASH sequence repeats every
+2,048 cycles, so their tones lie fref/2048 (122 kHz) apart, which is eight bins in a window of
+16,384 and the full width of a main lobe. A window of 8,192 would merge them. A step also hides
+the weaker tones of the lowest few MHz in a window that holds it, and half overlap is the least
+that leaves one window clear of any single step. The lowest bin searched is at 92 kHz, so the
+slow tones that N = 12.8, 16.3 and 19.2 make from sequences repeating only every 2^21 cycles
+show in the wander and not as tones.
+
+The phase step is the largest change of the phase's 2,048-cycle mean from one block to the next,
+less the median change over the record. A sharp step gives its whole size, and a step spread
+over 250 cycles 97% of it. The wander is the peak-to-peak of the same 2,048-cycle mean over the
+record. We take no line out first, since a locked loop holds the mean frequency and a drift of
+its phase is wander too. A block of 2,048 cycles holds whole periods of the trim tone and of
+every tone of the words that repeat within it, so those tones reach neither figure. K's
+peak-to-peak over the record is a percentage of the die's own gain and includes the LMS dither.
 
 Mismatch dies
 ~~~~~~~~~~~~~

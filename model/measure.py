@@ -14,6 +14,17 @@ MAY_LACK = ("error",)
 WINDOW_TERMS = (0.35875, 0.48829, 0.14128, 0.01168)
 LOBE = 4
 
+# A peak is a tone where its lobe's mean power per bin stands this far above each of the two bins
+# just outside the lobe. A step's leakage falls bin by bin and never clears the bin below it, and
+# the margin leaves room for the skirts that the LMS and trim dither put beside a fractional tone.
+TONE_MARGIN_DB = 10.0
+
+# Steps and wander are read on 2,048-cycle means, which hold whole periods of the trim tone and of
+# every fractional tone of a word whose MASH sequence repeats within 2,048 cycles. A record of eight
+# blocks or more leaves most pairs of blocks clear of any single step.
+BLOCK = 2048
+STEP_BLOCKS = 8
+
 
 class LogError(ValueError):
     pass
@@ -131,32 +142,81 @@ def window(length):
     return sum((-1) ** i * a * np.cos(i * x) for i, a in enumerate(WINDOW_TERMS))
 
 
-def spur_dbc(phase):
-    """Largest spur of a sampled phase in dBc, and its frequency as a share of the sample rate.
+def _phase_record(phase, shortest):
+    try:
+        phase = np.asarray(phase, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise LogError(f"the phase record is not a list of numbers: {exc}") from exc
+    if phase.ndim != 1 or phase.size < shortest or not np.all(np.isfinite(phase)):
+        raise LogError(f"the measurement needs a finite phase record of at least {shortest} cycles")
+    return phase
 
-    The phase is detrended, windowed and transformed. A spur's power is the sum
-    over its main lobe and the lobe's mirror, halved, so a tone close to half
-    the sample rate, whose lobes overlap, is still counted once.
+
+def spur_dbc(phase):
+    """Largest tone of a sampled phase in dBc, and its frequency as a share of the sample rate.
+
+    The phase is detrended, windowed and transformed. A tone's power is the sum over its main
+    lobe and the lobe's mirror, halved, so a tone close to half the sample rate, whose lobes
+    overlap, is still counted once. A peak counts only where it clears its neighbouring bins
+    (TONE_MARGIN_DB), and a record without a tone gives minus infinity at no frequency.
     """
-    phase = np.asarray(phase, dtype=float)
-    if phase.ndim != 1 or phase.size < 16 * LOBE or not np.all(np.isfinite(phase)):
-        raise LogError("spur needs a finite phase record of at least 64 cycles")
+    phase = _phase_record(phase, 16 * LOBE)
     length = phase.size
     index = np.arange(length)
     phase = phase - np.polyval(np.polyfit(index, phase, 1), index)
     weights = window(length)
     power = np.abs(np.fft.fft(weights * phase)) ** 2
 
+    # local peaks whose lobe clears the bin below it and the bin above it
     half = length // 2
-    candidates = np.arange(LOBE + 2, half + 1)
-    peak = candidates[np.argmax(power[candidates])]
-    lobe = np.arange(peak - LOBE, peak + LOBE + 1) % length
-    bins = np.union1d(lobe, (-lobe) % length)
-    total = power[bins].sum() / 2
-    amplitude = 2 * np.sqrt(total / (length * np.sum(weights ** 2)))
+    peaks = np.arange(LOBE + 2, half + 1)
+    lobes = power[(peaks[:, None] + np.arange(-LOBE, LOBE + 1)) % length]
+    below = power[peaks - LOBE - 1]
+    # within a lobe of half the rate the lobe meets its mirror, whose outer bin is the one below
+    above = np.where(peaks + LOBE < half, power[(peaks + LOBE + 1) % length], below)
+    clear = lobes.mean(axis=1) >= 10 ** (TONE_MARGIN_DB / 10) * np.maximum(below, above)
+    tones = peaks[(power[peaks] >= lobes.max(axis=1)) & clear]
+
+    best, share = 0.0, np.nan
+    for peak in tones:
+        lobe = np.arange(peak - LOBE, peak + LOBE + 1) % length
+        total = power[np.union1d(lobe, (-lobe) % length)].sum() / 2
+        if total > best:
+            best, share = total, peak / length
+    amplitude = 2 * np.sqrt(best / (length * np.sum(weights ** 2)))
     if amplitude <= 0:
-        return -np.inf, peak / length
-    return 20 * np.log10(amplitude / 2), peak / length
+        return -np.inf, share
+    return 20 * np.log10(amplitude / 2), share
+
+
+def _block_means(phase):
+    sums = np.concatenate(([0.0], np.cumsum(phase)))
+    return (sums[BLOCK:] - sums[:-BLOCK]) / BLOCK
+
+
+def phase_wander(phase):
+    """Peak-to-peak of the phase's 2,048-cycle mean over the record.
+
+    No line is taken out first. A locked loop holds the mean frequency, so a drift of its phase
+    is wander too.
+    """
+    means = _block_means(_phase_record(phase, STEP_BLOCKS * BLOCK))
+    return means.max() - means.min()
+
+
+def phase_step(phase):
+    """Largest change of the phase's 2,048-cycle mean from one block to the next, and the index
+    of the first sample after it.
+
+    The median change over the record, its steady drift, is taken out first. A step of S at n
+    gives a change of exactly S between the blocks that end and begin at n. The record must be
+    long enough for the median to come from blocks that no single step reaches.
+    """
+    means = _block_means(_phase_record(phase, STEP_BLOCKS * BLOCK))
+    change = means[BLOCK:] - means[:-BLOCK]
+    change = change - np.median(change)
+    at = int(np.argmax(np.abs(change)))
+    return change[at], at + BLOCK
 
 
 def worst(results, key=lambda value: value):

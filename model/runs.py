@@ -27,11 +27,15 @@ WRITE_CYCLE = RESET_CYCLES + 8
 LOCK_CYCLES = 5000
 HOLD_CYCLES = 500
 
-# LMS budget from reset, K averaged over its last 1,000 cycles, then a spur record of 2^14
-# div edges. A start of None leaves K at the logic's own preset from the band.
+# LMS budget from reset, K averaged over its last 1,000 cycles, then a spur record of 2^15 div
+# edges read in three half-overlapping windows of 2^14. A window of 2^14 parts the tones of
+# N = 13 + 2^-10 and 14.5 + 2^-10, fref/2048 apart, by eight bins, the width of a tone's main lobe.
+# Half overlap is the least that leaves one window clear of any single step in the record.
+# A start of None leaves K at the logic's own preset from the band.
 GAIN_CYCLES = 20000
 GAIN_AVERAGE = 1000
-SPUR_RECORD = 16384
+SPUR_RECORD = 32768
+SPUR_WINDOW = 16384
 STARTS = {"reset": None, "high": 1.3, "low": 0.7}
 SPUR_RATIOS = (RATE_A_RATIO, RATE_B_RATIO, 16.3,
                13 + 2**-10, 16 - 2**-8, 18 + 2**-6,
@@ -208,11 +212,33 @@ def band_at_half_supply(blocks, ratio):
     return min(blocks.ring.freq, key=lambda band: abs(np.interp(half, vctrl, blocks.ring.freq[band]) - target))
 
 
-def spur_of(log, ratio, fref, record=SPUR_RECORD):
+def spur_of(log, ratio, fref, record=SPUR_RECORD, window=SPUR_WINDOW):
+    """The largest tone of the output phase over half-overlapping windows across the last
+    RECORD div edges, with its frequency and the cycle where its window starts, and the phase
+    step and wander over the whole record, in ps."""
     edge_time = log["edge_time"][-record:]
     modulus = log["edge_modulus"][-record:]
-    phase = measure.output_phase(edge_time, modulus, exact_ratio(ratio) * fref)
-    return measure.spur_dbc(phase)[0]
+    if edge_time.size < record:
+        raise measure.LogError(f"the log holds {edge_time.size} div edges against a record of {record}")
+    f_out = exact_ratio(ratio) * fref
+    phase = measure.output_phase(edge_time, modulus, f_out)
+    tones = {start: measure.spur_dbc(phase[start:start + window])
+             for start in range(0, record - window + 1, window // 2)}
+    start = max(tones, key=lambda start: tones[start][0])
+    dbc, share = tones[start]
+    step, at = measure.phase_step(phase)
+    seconds = 1 / (2 * np.pi * f_out)
+    return {"spur_dbc": dbc, "spur_mhz": share * fref / 1e6, "spur_cycle": cycle_of(log, edge_time[start]),
+            "step_ps": step * seconds * 1e12, "step_cycle": cycle_of(log, edge_time[at]),
+            "wander_ps": measure.phase_wander(phase) * seconds * 1e12}
+
+
+def cycle_of(log, edge_time):
+    """The reference cycle in which a div edge falls."""
+    return int(np.searchsorted(log["time"], edge_time, side="right")) - 1
+
+
+SPUR_FIELDS = ("spur_dbc", "spur_mhz", "spur_cycle", "step_ps", "step_cycle", "wander_ps", "k_pp_pct")
 
 
 # Reductions, run in the workers
@@ -223,16 +249,21 @@ def reduce_lock(log, ratio, fref):
 
 
 def reduce_spur(log, ratio, fref, k):
-    """K's error at the end of the LMS budget, and the spur, trim and vctrl over the record
-    after it; a run as long as the budget alone has no spur, and its last 1,000 cycles
-    stand for the record."""
+    """K's error at the end of the LMS budget, and over the record after it the spur, the phase
+    step and wander, K's peak-to-peak as a percentage of the die's gain K, trim and vctrl. A run
+    as long as the budget alone has none of the record's figures, and its last 1,000 cycles stand
+    for the record."""
     budget = log["k"][GAIN_CYCLES - GAIN_AVERAGE:GAIN_CYCLES]
-    record = slice(GAIN_CYCLES, None) if log["k"].size > GAIN_CYCLES else slice(-GAIN_AVERAGE, None)
-    spur = spur_of(log, ratio, fref) if log["k"].size > GAIN_CYCLES else None
-    return {"gain_err_pct": measure.gain_error_pct(budget, k), "spur_dbc": spur,
-            "locked": bool(np.all(log["locked"][record] > 0)),
-            "vctrl_low": float(log["vctrl"][record].min()), "vctrl_high": float(log["vctrl"][record].max()),
-            "trim_low": int(log["trim"][record].min()), "trim_high": int(log["trim"][record].max())}
+    long = log["k"].size > GAIN_CYCLES
+    record = slice(GAIN_CYCLES, None) if long else slice(-GAIN_AVERAGE, None)
+    result = {"gain_err_pct": measure.gain_error_pct(budget, k), **dict.fromkeys(SPUR_FIELDS),
+              "locked": bool(np.all(log["locked"][record] > 0)),
+              "vctrl_low": float(log["vctrl"][record].min()), "vctrl_high": float(log["vctrl"][record].max()),
+              "trim_low": int(log["trim"][record].min()), "trim_high": int(log["trim"][record].max())}
+    if long:
+        result.update(spur_of(log, ratio, fref))
+        result["k_pp_pct"] = 100 * float(np.ptp(log["k"][record])) / k
+    return result
 
 
 def reduce_switch(log, fref, k_of):
@@ -279,8 +310,10 @@ def lms_runs(runner):
 
 
 def spur_figures(runs):
-    """Figures of the spur and gain runs, keyed (die, ratio, start); no figure from a
-    run that lost lock, left the control window or took trim to an end of its range."""
+    """Figures of the spur and gain runs, keyed (die, ratio, start), and the run of each worst; no
+    row figure from a run that lost lock, left the control window or took trim to an end of its
+    range. The worst spur's frequency and window, K's peak-to-peak and the phase's step and
+    wander over the records carry no row and are printed in any case."""
     figures, notes = {}, []
     for (die, ratio, start), result in runs.items():
         tag = f"{die_name(die)}, N = {ratio:.6f}, K from {start}"
@@ -297,15 +330,26 @@ def spur_figures(runs):
         figures[f"k_err_pct_{tag_of(ratio)}"] = measure.worst(errors)[1]
     gains = {key: abs(result["gain_err_pct"]) for key, result in runs.items()
              if key[1] in GAIN_RATIOS and key[2] != "reset"}
-    spurs = {key: result["spur_dbc"] for key, result in runs.items()}
+    worst = {"gain_err": measure.worst(gains)[0],
+             "frac_spur": measure.worst({key: result["spur_dbc"] for key, result in runs.items()})[0],
+             "k_pp": measure.worst({key: result["k_pp_pct"] for key, result in runs.items()})[0],
+             "phase_wander": measure.worst({key: result["wander_ps"] for key, result in runs.items()})[0],
+             "phase_step": measure.worst({key: result["step_ps"] for key, result in runs.items()}, key=abs)[0]}
     figures["vctrl_low_v"] = min(result["vctrl_low"] for result in runs.values())
     figures["vctrl_high_v"] = max(result["vctrl_high"] for result in runs.values())
     figures["trim_low"] = min(result["trim_low"] for result in runs.values())
     figures["trim_high"] = max(result["trim_high"] for result in runs.values())
     if not notes:
-        figures["gain_err_pct"] = measure.worst(gains)[1]
-        figures["frac_spur_dbc"] = measure.worst(spurs)[1]
-    return figures, notes, {"gain_err": measure.worst(gains)[0], "frac_spur": measure.worst(spurs)[0]}
+        figures["gain_err_pct"] = abs(runs[worst["gain_err"]]["gain_err_pct"])
+        figures["frac_spur_dbc"] = runs[worst["frac_spur"]]["spur_dbc"]
+    spur = runs[worst["frac_spur"]]
+    figures["frac_spur_mhz"] = spur["spur_mhz"]
+    figures["frac_spur_cycle"] = spur["spur_cycle"]
+    figures["k_pp_pct"] = runs[worst["k_pp"]]["k_pp_pct"]
+    figures["phase_wander_ps"] = runs[worst["phase_wander"]]["wander_ps"]
+    figures["phase_step_ps"] = abs(runs[worst["phase_step"]]["step_ps"])
+    figures["phase_step_cycle"] = runs[worst["phase_step"]]["step_cycle"]
+    return figures, notes, worst
 
 
 def tag_of(ratio):
@@ -370,7 +414,8 @@ def lms_workers():
 
 def lms_rows(blocks, folder):
     """The fractional-spur and gain-error rows over the mismatch dies, every word and every start,
-    with the die, word and start of each worst, and the wall time of each run.
+    with the die, word and start of each worst, and the wall time of each run. Beside them go the
+    worst spur's frequency, and K's peak-to-peak and the phase's step and wander over the records.
 
     A row whose runs missed their own criteria (lock held over the record, vctrl inside the
     control window, trim inside its range) prints no figure.
@@ -386,6 +431,10 @@ def lms_rows(blocks, folder):
         figures.update({f"{row}_die": every.index(die), f"{row}_n": ratio, f"{row}_k_start_pct": START_PCT[start]})
         print(f"worst {row}: die {every.index(die)} ({die_name(die)}), N = {ratio:.6f}, K from {start}",
               file=sys.stderr)
+    spur, step = results[worst["frac_spur"]], results[worst["phase_step"]]
+    print(f"worst spur: {spur['spur_dbc']:.1f} dBc at {spur['spur_mhz']:.3f} MHz in the window from cycle "
+          f"{spur['spur_cycle']}", file=sys.stderr)
+    print(f"largest phase step: {step['step_ps']:+.2f} ps at cycle {step['step_cycle']}", file=sys.stderr)
     for note in notes:
         print(f"no figure: {note}", file=sys.stderr)
     for name, seconds in runner.seconds.items():

@@ -87,12 +87,14 @@ def test_reduce_spur_reads_the_budget_then_the_record():
     result = runs.reduce_spur(log, 16.25, 250e6, 1000.0)
     assert result["gain_err_pct"] == pytest.approx(1.0)
     assert (result["vctrl_low"], result["vctrl_high"]) == (0.3, 0.45)
-    assert result["spur_dbc"] < -120
+    assert result["spur_dbc"] < -150
+    assert result["k_pp_pct"] == pytest.approx(1.0)
+    assert abs(result["step_ps"]) < 1e-3 and result["wander_ps"] < 1e-3
 
-    # the budget alone: no spur, and its last 1,000 cycles are judged
+    # the budget alone: none of the record's figures, and its last 1,000 cycles are judged
     short = {name: values[:runs.GAIN_CYCLES] for name, values in log.items()}
     result = runs.reduce_spur(short, 16.25, 250e6, 1000.0)
-    assert result["spur_dbc"] is None
+    assert all(result[name] is None for name in runs.SPUR_FIELDS)
     assert result["gain_err_pct"] == pytest.approx(1.0)
     assert (result["vctrl_low"], result["vctrl_high"]) == (0.3, 0.6)
 
@@ -131,14 +133,62 @@ def test_lock_time_from_the_averaged_frequency():
     assert runs.lock_time(synthetic_log(400, 2800, 3000), 16.25, 250e6) == np.inf
 
 
-def test_spur_of_a_log_with_a_known_phase_tone():
-    amplitude = 0.01
-    log = synthetic_log(0, 0, 8192)
-    wobble = amplitude / (2 * np.pi * 16.25 * 250e6) * np.sin(2 * np.pi * 0.137 * np.arange(8192))
-    log["edge_time"] = log["edge_time"] + wobble
-    spur = runs.spur_of(log, 16.25, 250e6, record=8192)
-    assert spur == pytest.approx(20 * np.log10(amplitude / 2), abs=0.5)
-    assert runs.spur_of(synthetic_log(0, 0, 8192), 16.25, 250e6, record=8192) < -150
+def late(log, seconds):
+    """LOG with its div edges moved later by SECONDS, one entry an edge."""
+    moved = dict(log)
+    moved["edge_time"] = log["edge_time"] + seconds
+    return moved
+
+
+def test_spur_of_a_log_with_a_known_phase_tone_and_step():
+    f_out = 16.25 * 250e6
+    cycles = runs.SPUR_RECORD + 500
+    amplitude, peak = 0.01, 328                  # -46 dBc at 5.005 MHz, on a bin of the window
+    share = peak / runs.SPUR_WINDOW
+    edges = np.arange(cycles)
+    wobble = amplitude / (2 * np.pi * f_out) * np.sin(2 * np.pi * share * edges)
+    jump = np.where(edges >= 500 + 20000, 2e-12, 0.0)
+    found = runs.spur_of(late(synthetic_log(0, 0, cycles), wobble + jump), 16.25, 250e6)
+    assert found["spur_dbc"] == pytest.approx(20 * np.log10(amplitude / 2), abs=0.5)
+    assert found["spur_mhz"] == pytest.approx(share * 250, rel=1e-12)
+    assert found["step_ps"] == pytest.approx(2.0, rel=0.1)
+    assert found["step_cycle"] == 20500
+    assert found["wander_ps"] == pytest.approx(2.0, rel=0.1)
+
+    # the step alone is no tone, only a step, and the rounding of the edge times is all there is
+    alone = runs.spur_of(late(synthetic_log(0, 0, cycles), -jump), 16.25, 250e6)
+    assert alone["spur_dbc"] < -150
+    assert alone["step_ps"] == pytest.approx(-2.0, rel=0.1)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_spur_of_the_window_that_holds_the_larger_tone(first):
+    f_out = 16.25 * 250e6
+    cycles = runs.SPUR_RECORD
+    edges = np.arange(cycles)
+    weak = 0.002 * np.sin(2 * np.pi * 1000 / runs.SPUR_WINDOW * edges)
+    strong = 0.02 * np.sin(2 * np.pi * 3000 / runs.SPUR_WINDOW * edges)
+    quarter = runs.SPUR_WINDOW // 2
+    strong = np.where(edges < quarter if first else edges >= cycles - quarter, strong, 0.0)
+    found = runs.spur_of(late(synthetic_log(0, 0, cycles), (weak + strong) / (2 * np.pi * f_out)), 16.25, 250e6)
+    assert found["spur_mhz"] == pytest.approx(3000 / runs.SPUR_WINDOW * 250)
+    assert found["spur_cycle"] == (0 if first else cycles - runs.SPUR_WINDOW)
+    assert found["spur_dbc"] > 20 * np.log10(0.002 / 2) + 3
+
+
+def test_spur_of_a_short_or_garbled_log_fails():
+    log = synthetic_log(0, 0, runs.SPUR_RECORD - 4)
+    with pytest.raises(measure.LogError):
+        runs.spur_of(log, 16.25, 250e6)
+    log = synthetic_log(0, 0, runs.SPUR_RECORD)
+    log["edge_time"] = log["edge_time"].copy()
+    log["edge_time"][5000] = np.nan
+    with pytest.raises(measure.LogError):
+        runs.spur_of(log, 16.25, 250e6)
+    log = synthetic_log(0, 0, runs.SPUR_RECORD)
+    log["edge_modulus"] = log["edge_modulus"][:-1]
+    with pytest.raises(measure.LogError):
+        runs.spur_of(log, 16.25, 250e6)
 
 
 def test_smoke_a_few_hundred_cycles(blocks, tmp_path):

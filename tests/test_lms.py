@@ -1,6 +1,7 @@
 """The lms runs: every die from its own starts, and the worst over dies, words and starts."""
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import runs
@@ -83,8 +84,10 @@ def test_lms_runs_need_the_dies():
         runs.lms_runs(FakeRunner(Blocks.load(RECORD)))
 
 
-def result(spur=-50.0, gain=0.1, locked=True, vctrl=(0.30, 0.31), trim=(12, 14)):
-    return {"gain_err_pct": gain, "spur_dbc": spur, "locked": locked,
+def result(spur=-50.0, gain=0.1, locked=True, vctrl=(0.30, 0.31), trim=(12, 14), mhz=1.953, step=0.2,
+           wander=0.3, k_pp=0.1):
+    return {"gain_err_pct": gain, "spur_dbc": spur, "spur_mhz": mhz, "spur_cycle": 28192, "step_ps": step,
+            "step_cycle": 30000, "wander_ps": wander, "k_pp_pct": k_pp, "locked": locked,
             "vctrl_low": vctrl[0], "vctrl_high": vctrl[1], "trim_low": trim[0], "trim_high": trim[1]}
 
 
@@ -127,8 +130,33 @@ def test_worst_is_found_over_every_run_in_both_orders():
         assert figures[f"k_err_pct_{runs.tag_of(16.3)}"] == pytest.approx(3.0)
 
 
-def test_a_run_without_its_spur_fails():
+def test_the_worst_spur_carries_its_frequency_and_the_record_figures_their_worst():
     results = every_run()
-    results[((101, 1), runs.RATE_A_RATIO, "high")] = result(spur=None)
+    results[((102, 2), runs.RATE_B_RATIO, "low")] = result(spur=-41.0, mhz=24.99, step=-2.1, k_pp=0.4)
+    results[((101, 1), 16.3, "reset")] = result(spur=-44.0, mhz=0.122, step=1.5, wander=2.6, k_pp=0.9)
+    results[((102, 2), 16.3, "reset")] = result(spur=-60.0, step=0.4, wander=1.2, k_pp=0.5)
+    for order in (list(results.items()), list(reversed(list(results.items())))):
+        figures, _, worst = runs.spur_figures(dict(order))
+        assert (figures["frac_spur_dbc"], figures["frac_spur_mhz"]) == (-41.0, 24.99)
+        assert figures["frac_spur_cycle"] == 28192
+        assert worst["frac_spur"] == ((102, 2), runs.RATE_B_RATIO, "low")
+
+        # the step is the largest either way, so a fall of 2.1 ps beats a rise of 1.5 ps
+        assert figures["phase_step_ps"] == pytest.approx(2.1)
+        assert worst["phase_step"] == ((102, 2), runs.RATE_B_RATIO, "low")
+        assert figures["phase_step_cycle"] == 30000
+        assert figures["phase_wander_ps"] == pytest.approx(2.6)
+        assert worst["phase_wander"] == ((101, 1), 16.3, "reset")
+        assert figures["k_pp_pct"] == pytest.approx(0.9)
+        assert worst["k_pp"] == ((101, 1), 16.3, "reset")
+
+
+@pytest.mark.parametrize("missing", ["spur", "step", "wander", "k_pp"])
+def test_a_run_without_its_spur_fails(missing):
+    results = every_run()
+    results[((101, 1), runs.RATE_A_RATIO, "high")] = result(**{missing: None})
+    with pytest.raises(ValueError, match="missing"):
+        runs.spur_figures(results)
+    results[((101, 1), runs.RATE_A_RATIO, "high")] = result(**{missing: np.nan})
     with pytest.raises(ValueError, match="missing"):
         runs.spur_figures(results)

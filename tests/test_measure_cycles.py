@@ -44,6 +44,84 @@ def test_spur_refuses_short_or_garbled_records():
     bad[7] = np.nan
     with pytest.raises(LogError):
         measure.spur_dbc(bad)
+    with pytest.raises(LogError):
+        measure.spur_dbc(np.zeros((2, 1024)))
+
+
+def step(length, at, size, width=1):
+    """A phase that moves by SIZE over WIDTH cycles ending at AT."""
+    return size * np.clip((np.arange(length) - at + width) / width, 0, 1)
+
+
+@pytest.mark.parametrize("peak", [37, 1024, 5000, 8190])
+def test_a_tone_on_a_bin_is_found_at_its_level_and_bin(peak):
+    length = 16384
+    for amplitude in (0.01, 0.02):
+        phase = tone(length, peak / length, amplitude)
+        dbc, found = measure.spur_dbc(phase)
+        assert dbc == pytest.approx(20 * np.log10(amplitude / 2), abs=0.5)
+        assert found == peak / length
+
+
+def test_a_step_alone_is_no_tone_but_a_step_of_its_size():
+    size = 0.054                           # rad, 2.1 ps at 4.075 GHz
+    for width in (1, 250):
+        for at in (3000, 8192, 12000):
+            dbc, found = measure.spur_dbc(step(16384, at, size, width))
+            assert dbc == -np.inf and np.isnan(found)
+        for at in (3000, 16384, 29000):
+            phase = step(32768, at, size, width)
+            change, index = measure.phase_step(phase)
+            assert change == pytest.approx(size, rel=0.1)
+            assert abs(index - at) <= width
+            assert measure.phase_wander(phase) == pytest.approx(size, rel=0.1)
+    assert measure.phase_step(step(32768, 20000, -size))[0] == pytest.approx(-size)
+    assert measure.phase_step(step(32768, 20000, 2 * size))[0] == pytest.approx(2 * size)
+
+
+def test_a_tone_beside_a_step_is_found_and_so_is_the_step():
+    length, size, amplitude, peak = 16384, 0.054, 0.0112, 640       # -45 dBc at 9.8 MHz
+    phase = step(length, 7000, size, 250) + tone(length, peak / length, amplitude)
+    dbc, found = measure.spur_dbc(phase)
+    assert dbc == pytest.approx(20 * np.log10(amplitude / 2), abs=0.5)
+    assert found == peak / length
+    assert measure.phase_step(phase) == (pytest.approx(size, rel=0.1), pytest.approx(7000, abs=250))
+
+
+def test_a_tone_alone_makes_no_step_or_wander():
+    # the 2,048-cycle means hold whole periods of the comb at fref/2048 and average a faster tone
+    phase = tone(32768, 0.3000002, 0.02) + tone(32768, 5 / 2048, 0.01)
+    assert abs(measure.phase_step(phase)[0]) < 0.01 * 0.02
+    assert measure.phase_wander(phase) < 0.01 * 0.02
+
+
+def test_a_steady_drift_is_wander_and_no_step():
+    phase = 1e-6 * np.arange(32768)
+    assert measure.phase_step(phase)[0] == pytest.approx(0, abs=1e-12)
+    assert measure.phase_wander(phase) == pytest.approx(1e-6 * (32768 - 2048))
+
+
+def test_the_larger_step_in_either_order():
+    length = 32768
+    small, large = step(length, 8000, 0.02), step(length, 24000, -0.05)
+    assert measure.phase_step(small + large) == (pytest.approx(-0.05), 24000)
+    small, large = step(length, 24000, 0.02), step(length, 8000, -0.05)
+    assert measure.phase_step(small + large) == (pytest.approx(-0.05), 8000)
+    assert measure.phase_step(step(length, 8000, 0.05) + step(length, 24000, -0.02))[0] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("measurement", [measure.phase_step, measure.phase_wander])
+def test_step_and_wander_refuse_short_or_garbled_records(measurement):
+    with pytest.raises(LogError):
+        measurement(np.zeros(measure.STEP_BLOCKS * measure.BLOCK - 1))
+    bad = np.zeros(32768)
+    bad[100] = np.nan
+    with pytest.raises(LogError):
+        measurement(bad)
+    with pytest.raises(LogError):
+        measurement(np.zeros((2, 32768)))
+    with pytest.raises(LogError):
+        measurement(["late"] * 32768)
 
 
 def test_output_phase_of_a_slow_edge():
