@@ -15,9 +15,10 @@ WINDOW_TERMS = (0.35875, 0.48829, 0.14128, 0.01168)
 LOBE = 4
 
 # A peak is a tone where its lobe's mean power per bin stands this far above each of the two bins
-# just outside the lobe. A step's leakage falls bin by bin and never clears the bin below it, and
-# the margin leaves room for the skirts that the LMS and trim dither put beside a fractional tone.
-TONE_MARGIN_DB = 10.0
+# just outside the lobe. A step's leakage falls bin by bin and never clears the bin below it at any
+# margin. The trim's dither spreads the fref/128 tone into a pedestal beside its lobe, which a
+# margin of 10 dB took for the neighbouring bins on some dies.
+TONE_MARGIN_DB = 3.0
 
 # Steps and wander are read on 2,048-cycle means, which hold whole periods of the trim tone and of
 # every fractional tone of a word whose MASH sequence repeats within 2,048 cycles. A record of eight
