@@ -191,13 +191,13 @@ edges, which start 0, 8,192 and 16,384 edges into the record. Each window is det
 with a 4-term Blackman-Harris window and transformed, and a tone's level is the power in its
 main lobe of nine bins.
 
-A peak counts as a tone only where the mean power per bin over its lobe stands 10 dB above each
+A peak counts as a tone only where the mean power per bin over its lobe stands 3 dB above each
 of the two bins just outside the lobe. When K jumps, the output phase steps, and the leakage of a
 step falls bin by bin, so the bin below any of its peaks holds more than the peak and the step
-never counts. A fractional tone of the loop is not a clean line, since the LMS and trim dither
-put skirts beside it, and 10 dB leaves room for those. A lower margin would take more bumps of
-noise and wander for tones, which can only raise the row, and a higher one could miss a real
-tone and lower it.
+never counts, whatever the margin. A fractional tone of the loop is not a clean line. The trim's
+dither spreads the tone at fref/128 into a pedestal beside its lobe, and a margin of 10 dB took
+that pedestal for the neighbouring bins on several dies (below). A low margin takes more bumps of
+noise and wander for tones, which can only raise the row, so we keep 3 dB.
 
 The window length is set by N = 13 + 2^-10 and 14.5 + 2^-10. Their MASH sequence repeats every
 2,048 cycles, so their tones lie fref/2048 (122 kHz) apart, which is eight bins in a window of
@@ -214,6 +214,89 @@ record. We take no line out first, since a locked loop holds the mean frequency 
 its phase is wander too. A block of 2,048 cycles holds whole periods of the trim tone and of
 every tone of the words that repeat within it, so those tones reach neither figure. K's
 peak-to-peak over the record is a percentage of the die's own gain and includes the LMS dither.
+
+We ran the lms bench with this measurement on the ss block record of the CI run of 07f5481 in
+``/tmp/ci5`` (``taskset -c 0 python3 -m benches.lms --blocks /tmp/spur/blocks_ss.json --folder
+/tmp/spur/ss3`` on 664ce7e), and set it beside that CI run's own lms bench at ss, which read the
+spur the old way on the same record. The first 20,000 cycles of every run are the same in both,
+and so is every gain figure. The table gives the worst over the ten dies and every start at
+each word. Every figure is the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 25 20 11 11
+
+   * - N
+     - spur before
+     - tone now
+     - largest step
+     - wander
+     - K p-p
+   * - 12.8
+     - -46.7 dBc
+     - -46.7 dBc at 0.626 MHz
+     - -2.66 ps (die 0)
+     - 2.62 ps
+     - 0.78%
+   * - 13.001
+     - -44.7
+     - -44.7 at 0.244
+     - +0.21
+     - 0.21
+     - 0.56
+   * - 14.501
+     - -49.9
+     - -49.9 at 0.977
+     - +0.14
+     - 0.15
+     - 0.36
+   * - 15.996
+     - -41.6
+     - -41.6 at 0.977
+     - -0.12
+     - 0.12
+     - 0.35
+   * - 16.3
+     - -36.7
+     - -47.9 at 1.953
+     - -2.54 (die 2)
+     - 2.56
+     - 0.93
+   * - 17.496
+     - -46.4
+     - -46.4 at 1.953
+     - -0.12
+     - 0.10
+     - 0.24
+   * - 18.016
+     - -43.3
+     - -43.3 at 1.953
+     - -0.01
+     - 0.01
+     - 0.17
+   * - 19.2
+     - -44.7
+     - -42.6 at 1.938
+     - +2.64 (die 8)
+     - 2.69
+     - 1.16
+
+The row moves from -36.7 dBc (die 2, N = 16.3, preset) to -41.6 dBc, the fref/256 tone of N =
+16 - 2^-8 on die 1 from its preset, in the window from cycle 20,000. At the words whose
+sequence repeats within 2,048 cycles every run reads the tone it read before, or a stronger one
+in a later window, but for die 0 at N = 17.496, whose old -52.3 dBc was a hump at 1.755 MHz and
+which now reads its fref/512 tone at -53.8 dBc. At N = 12.8, 16.3 and 19.2 K wanders, and on 13
+of the 70 runs the phase steps by more than 1 ps. There 25 runs read more than 3 dB under the
+old figure. The largest drops are the steps, where the old figure was the step's leakage
+falling from the lowest bin. Dies 2 and 7 at N = 16.3 went from -36.7 and -37.7 to -56.8 and
+-47.9 dBc, and die 8 at N = 19.2 from -44.7 to -54.6 dBc. In the preset runs, whose phase
+records we kept in a run outside the bench, the others were humps of in-band noise between 0.5
+and 2 MHz. The same bench with a margin of 10 dB (1f7562c, ``/tmp/spur/ss``) gave the same row,
+but 67 of the 120 runs read lower, and the trim tone went uncounted on dies 1, 4 and 7 at N =
+16.3 (-63.0, -61.9 and -64.4 dBc against -48.5, -48.7 and -47.9 at 3 dB).
+
+The dies' runs took 17.0 CPU-minutes on one core (``lms_cpu_min``), and
+``doc/budget/lms.rst`` sets that against the shorter record.
 
 Mismatch dies
 ~~~~~~~~~~~~~

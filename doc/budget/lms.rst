@@ -182,14 +182,32 @@ residue pattern settle moves with small changes.
 No kept cut changes a time step or a transient's length, so none needed a convergence run of
 its own. The convergence runs made were those of the gear steps above, which were not kept.
 
+Spur record
+-----------
+
+The spur record after the LMS budget is now 32,768 div edges, read in three half-overlapping
+windows of 16,384 (``doc/model.rst``), so each of the twelve logic runs takes 52,768 cycles
+against 36,384. We timed one of them, the ten dies at N = 16.3 from the preset, at both lengths
+on one core while CI ran on the others (``/tmp/spur/timing.py`` through ``runs.Runner`` on
+1f7562c). It took 65.6 CPU-seconds at 36,384 cycles and 95.1 at 52,768, 45% more. The whole set
+of logic runs on the ss record of the CI run of 07f5481 took 17.0 CPU-minutes on one core
+(``taskset -c 0 python3 -m benches.lms --blocks /tmp/spur/blocks_ss.json --folder
+/tmp/spur/ss3`` on 664ce7e), so the longer record adds about 5.3 CPU-minutes a corner. In that
+CI run the bench took 31.1 CPU-minutes at ss, 16.7 of them in its block runs and 14.4 in its
+logic runs under the load, and 45% more logic brings it to about 38. A window of 8,192 would
+have kept the old record, but it merges the tones of N = 13 + 2^-10 and 14.5 + 2^-10, and
+windows overlapping by more than half leave no window clear of a step that falls in the middle
+of the record.
+
 Floor
 -----
 
 The bench stays at more than twice its share after four recorded attempts. The logic runs are
-120 die runs of 36,384 cycles, about 12 CPU-minutes on this machine, of which about 60% is the
-plant and the harness in Python and 30% Icarus with ten copies of vista_logic, and no die,
-word, start or cycle is dropped. The block runs are about 15 CPU-minutes of transistor decks at
-the steps their own failures allow: the DTC seeds at 3 ps over the codes the dies reach (4 ps
-stops at a code move), the sense decks on trap at 2 ps (above), and the PFD timing at 2 ns (the
-shorter search stops at tt). What is left to try is a sense deck at a shorter period once it is
-checked at ss and ff, and a wide-threshold search whose decks go through at 2 ns.
+120 die runs of 52,768 cycles, about 17 CPU-minutes on this machine (12 at 36,384 cycles before
+the spur record grew), of which about 60% is the plant and the harness in Python and 30% Icarus
+with ten copies of vista_logic, and no die, word, start or cycle is dropped. The block runs are
+about 15 CPU-minutes of transistor decks at the steps their own failures allow: the DTC seeds at
+3 ps over the codes the dies reach (4 ps stops at a code move), the sense decks on trap at 2 ps
+(above), and the PFD timing at 2 ns (the shorter search stops at tt). What is left to try is a
+sense deck at a shorter period once it is checked at ss and ff, and a wide-threshold search
+whose decks go through at 2 ns.
