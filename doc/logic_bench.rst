@@ -129,7 +129,13 @@ registers leave reset two reference edges after it.
        cycles past its write; each must end in B's band, locked and within 100 ppm
      - 91 of 91 and 155 of 155
 
-MERGED_RUN_PARAGRAPH
+The figures are from ``taskset -c 4,5 signoff sim signoff/vista_strobe.toml logic --corner tt
+--out /var/tmp/l24m`` on the tree of this page (logic repairs and the lean bench together), which
+printed failures = 0 and unknown_outputs = 0. Its accounting line reads 5.63 CPU-minutes and 5.94
+wall minutes on two cores beside a CI run on the other six. The lean bench before the four cases
+of the enable, the clip while frozen, relock off and k_init in TRACK took 4.53 CPU-minutes in the
+clean-clone run of 3810a57 on eight cores (``doc/budget/logic.rst``). doc/design_review.rst gives
+for each V, W and X row what the same cases gave on the RTL before its repair.
 
 Hold tied to 0
 --------------
