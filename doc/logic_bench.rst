@@ -146,9 +146,11 @@ loss-of-lock monitor never raises hold. ``make hold-check`` copies the tracked f
 runs ``python3 -m benches.logic`` there, prints the checks that failed and fails itself when the
 bench reports none. It is a make target of its own and not one of the sign-off faults.
 
-``taskset -c 0,1 make hold-check`` on the code of 2e0d388 (bench output in
+``taskset -c 4,5 make hold-check`` on the tree of this page (bench output in
 ``build/hold-check/result.txt`` and ``checks.log``) reported failures = 6, and the target
-passed. Its accounting line reads 10.53 CPU-minutes.
+passed. Its accounting line reads 5.99 CPU-minutes and 7.98 wall minutes on two cores beside a
+CI run. The same target on the logic repairs before the lean bench (2e0d388) failed the same six
+checks with the same figures.
 
 .. list-table::
    :header-rows: 1
