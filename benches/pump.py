@@ -27,6 +27,10 @@ TRIM_CODE = 16
 # step too small at a clock edge of seed 1.
 MAX_STEPS = (4e-12, 1e-12)
 
+# At ff the bias cell's core node stopped decks at the first clock edge at 4 ps (seeds 1 and 2)
+# and at 3 ps (seeds 2 and 3), so ff starts at 1 ps.
+FIRST_STEP = {"ff": 1e-12}
+
 # The start needs every node, but only at the power-up's end. The power-up steps at 20 ps,
 # which moved the end state of seed 1 at tt by under 3 uV from 10 ps and 5 ps, and a
 # power-up that stops runs again at 5 ps.
@@ -146,15 +150,22 @@ def simulate(corner, netlist, offset_ps, folder, name, state, max_step=MAX_STEPS
     return per_cycle, time, vctrl, start
 
 
+def max_steps(corner_name):
+    """MAX_STEPS from the corner's first step on."""
+    first = FIRST_STEP.get(corner_name, MAX_STEPS[0])
+    return tuple(step for step in MAX_STEPS if step <= first)
+
+
 def balance(corner, netlist, folder, seed):
     """Offset at which the net charge per cycle is zero, and the waveform there, from the
     first of MAX_STEPS at which every deck of the seed goes through and the offset settles."""
     state = power_up(corner, netlist, folder, f"seed{seed}_power_up")
-    for max_step in MAX_STEPS:
+    steps = max_steps(corner.name)
+    for max_step in steps:
         try:
             return settle(corner, netlist, folder, seed, state, max_step)
         except (SimulationError, MeasurementError) as error:
-            if max_step == MAX_STEPS[-1]:
+            if max_step == steps[-1]:
                 raise
             print(f"seed {seed} runs again at a finer step: {error}", file=sys.stderr)
 

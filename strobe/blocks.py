@@ -45,9 +45,10 @@ DTC_REACH = 1.3 * 1.1 * dtc.USED_SPAN
 # At ss the 2 ns run stopped on a time step too small, so a failed run goes again at 4 ns.
 LMS_PFD_PERIODS = (2e-9, pfd.PERIOD)
 
-# The model bench's PFD decks step at 4 ps. At tt the timing's overlap read 86.86 ps against
-# 86.36 ps at 2 ps, every wide decision was the same, and so was every sense decision.
-MODEL_PFD_STEP = 4e-12
+# The model bench's PFD decks step at 3 ps. At 4 ps the timing search stopped at ff on a time
+# step too small at the first reference edge. At tt the overlap read 86.67 ps at 3 ps, 86.86 at
+# 4 ps and 86.36 at 2 ps, and every wide and sense decision was the same.
+MODEL_PFD_STEP = 3e-12
 
 # The loop bench's DTC step fits a line over the codes up to 2K/N and this many more,
 # with K the reference period in steps of the line from code 0 to the full code

@@ -309,7 +309,7 @@ def held_deck(circuit, state, holds, probes, name, cap_probe=None, fmax=NOISE_FS
     """A DC deck at a bias point with .noise of the short-circuit current into each probe.
 
     CIRCUIT holds the netlist lines of a transient deck. Its PWL and PULSE
-    sources take their value in STATE, every node in STATE becomes a
+    sources take their value in STATE, every node in STATE but the bias cell's becomes a
     .nodeset, each node in HOLDS is held by a source vhold<i>, and PROBES
     names the sources whose current noise is written, each to NAME_<source>.dat.
     KLU is dropped, since it breaks .noise.
@@ -332,7 +332,10 @@ def held_deck(circuit, state, holds, probes, name, cap_probe=None, fmax=NOISE_FS
             value = state.get(plus, 0.0) - state.get(minus, 0.0)
             line = f"{source} {plus} {minus} dc {value:.6g}" + (" ac 1" if source in probes else "")
         lines.append(line)
-    lines += [line.replace(".ic", ".nodeset", 1) for line in spice.ic_lines(state)]
+    # The bias cell carries its own nodeset. A second one from the transient state failed the
+    # operating point at ff on one held point, and leaving it out moved no other deck's output.
+    seeds = {node: value for node, value in state.items() if not node.startswith("xbias.")}
+    lines += [line.replace(".ic", ".nodeset", 1) for line in spice.ic_lines(seeds)]
     sources = {}
     for index, (node, value) in enumerate(holds.items()):
         sources[node] = f"vhold{index}"

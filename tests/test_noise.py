@@ -153,6 +153,14 @@ def test_held_deck_needs_source_values():
         noise.held_deck(circuit, {"a": 0.7}, {"a": 0.7}, ["a"], "t")
 
 
+def test_held_deck_leaves_bias_cell_to_its_own_nodeset():
+    circuit = ["* test", "vdd vdd 0 dc 0.7", "r1 vdd a 1k"]
+    state = {"vdd": 0.7, "a": 0.3, "xbias.core": 0.29}
+    deck = noise.held_deck(circuit, state, {}, [], "t")
+    assert "v(a)=0.3" in deck
+    assert "xbias.core" not in deck
+
+
 def test_lock_point_and_dtc_code():
     blocks = Blocks(corner="tt", vdd=0.7, temp=25, fref=250e6,
                     ring=Ring(vctrl=[0.2, 0.4], freq={3: [3e9, 4e9], 4: [3.5e9, 4.5e9]}, drift_per_k=0),

@@ -352,6 +352,19 @@ def test_balance_runs_the_whole_seed_again_at_the_finer_step(monkeypatch, tmp_pa
         bench.balance(PumpCorner(), "cells.spice", tmp_path, 1)
 
 
+def test_balance_starts_at_the_fine_step_at_ff(monkeypatch, tmp_path):
+    from benches import pump as bench
+    names = []
+    monkeypatch.setattr(bench, "power_up", lambda *args: {})
+    monkeypatch.setattr(bench, "simulate", linear_charge(3.0, (), names))
+    corner = PumpCorner()
+    corner.name = "ff"
+    bench.balance(corner, "cells.spice", tmp_path, 3)
+    assert names[0] == ("seed3_1ps_-10ps", 1e-12) and {step for _, step in names} == {1e-12}
+    assert bench.max_steps("tt") == (4e-12, 1e-12) and bench.max_steps("ss") == (4e-12, 1e-12)
+    assert bench.max_steps("ff") == (1e-12,)
+
+
 def test_pump_deck_steps_as_told_and_writes_what_it_keeps():
     from benches import pump as bench
     text = bench.deck(PumpCorner(), "cells.spice", 5.0, "case", {"vctrl": 0.3}, max_step=1e-12)

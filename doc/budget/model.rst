@@ -52,6 +52,19 @@ Attempts
        at 2 ps. Every figure came out as in run9, and the two runs differ by the machine's
        spread alone.
 
+   * - ffix
+     - the commit of this line
+     - 7.04, 6.41, 8.76
+     - The PFD decks at 3 ps, and the ring estimate's held decks leave the bias cell's nodes to
+       the cell's own nodeset. In the clean-clone run of 3810a57 the model bench at ff printed
+       no figure. Its 4 ps timing search stopped at the first reference edge and ran again at
+       2 ps, and then the operating point of the fifth held deck failed on the bias cell's
+       core node, where the transient's nodeset and the cell's own set the same nodes. Without
+       the transient's values for the bias cell, the held decks at tt and ff wrote the same
+       noise files to the byte, and the fifth one at ff went through. Runs at tt, ss and ff
+       (CPU-minutes in that order) beside five other benches on four cores, in
+       /var/tmp/ffix/model_{tt,ss,ff}, with no deck run again.
+
 Runs 4 to 11 are in /tmp/h-model. The bench now sits at its share at tt, within the run to
 run spread. The ring, the PFD timing and the DTC are most of what is left, and the noise
 estimate's chain run (about 30 s) is the largest single deck.
@@ -70,7 +83,7 @@ Convergence
 Each coarser step was run against half of it at tt, with the same block record.
 
 - PFD timing at 4 ps against 2 ps (the coarse search deck): overlap 86.86 against 86.36 ps
-  (0.6%), every wide decision the same. Sense runs at 4 ps against 2 ps: both decks flip at
+  (0.6%), every wide decision the same. At 3 ps the overlap read 86.67 ps. Sense runs at 4 ps against 2 ps: both decks flip at
   -7.0 ps, every decision the same.
 - Kick run at 100 against 200 steps a period: ring L(1 MHz) -77.40 against -77.42 dBc/Hz,
   Γ_rms 1.457 against 1.450 (0.5%), flicker corner 0.3%, ring jitter 6.824 against

@@ -51,6 +51,16 @@ and refinements are the bench's criteria and stay. A coarser step does not go th
 single deck at 8 ps stopped at 1.03 ns on the bias core, and 2 ps stopped as above, so 4 ps
 with the 1 ps fall-back is the floor of these decks at about 7 CPU-minutes a corner.
 
+At ff the decks start at 1 ps. In the clean-clone run of 3810a57 the 4 ps decks of seeds 1
+and 2 stopped on a time step too small at the bias cell's core node at the first clock edge,
+1.02 ns into the transient. Both seeds ran every deck again at 1 ps, the bench took 19.7
+CPU-minutes at ff against 7.4 and 7.7 at tt and ss, and the sign-off run took no figure from
+it, since its output carried ngspice's error. At 3 ps (``signoff sim ... pump --corner ff --out
+/var/tmp/ffix/pump_ff``) seed 1 went through, but seeds 2 and 3 stopped at +10 ps in the same
+place. The bias cell's PTAT loop has no capacitor of its own on its core and gate nodes, and
+the pump's first edge reaches it through nbias. A capacitor there is a change to the bias cell
+and its noise, so it belongs with the ring's noise and was not tried here.
+
 Convergence
 -----------
 
