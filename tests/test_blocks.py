@@ -743,8 +743,8 @@ def test_model_record_leaves_out_what_the_model_does_not_read(monkeypatch, tmp_p
     delay = dict(zip(record.dtc.codes, record.dtc.delay))
     kept = blocks.loop_codes(delay[0], delay[dtc.FULL])
     assert sorted(asked, key=str) == [("bands", None, (3.2e9, 4.8e9)), ("dtc", None, (0, dtc.FULL)),
-                                      ("dtc", None, tuple(kept)), ("pfd search", 4e-12, pfd.PERIOD),
-                                      ("pump", 1, "cells_seed1.spice"), ("sense step", "nominal", 4e-12),
+                                      ("dtc", None, tuple(kept)), ("pfd search", 3e-12, pfd.PERIOD),
+                                      ("pump", 1, "cells_seed1.spice"), ("sense step", "nominal", 3e-12),
                                       ("sense", "nominal", None), ("trims", None, tuple(blocks.TRIM_CODES))]
     assert sorted(found.ring.freq) == [0, 8, 9, 10, 12, 16] and found.dtc.codes == sorted(kept)
     assert found.pump.sense_offset_s == -7e-12 and not found.pump.sense_s and not found.dtc.seeds
