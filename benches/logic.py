@@ -378,7 +378,7 @@ def loss_in_track():
     log = runner.run("loss_in_track", at + 5000, [
         {"cycle": at - 1000, "write": [CTRL, CTRL_RESET]},
         {"cycle": at, "plant": {"offset_ppm": RING_STEP_PPM}},
-        {"cycle": at + 40, "write": [MU, 0x41]},
+        {"cycle": at + 40, "write": [MU, 0xF41]},
         {"cycle": at + 4990, "read": STATUS}])
     lost = first(log["locked"] == 0, at)
     checks.expect("loss_flag_fell", lost is not None and lost < at + 20,

@@ -12,7 +12,8 @@
 module regs #(
     parameter logic [29:0] K_RESET       = 30'(2470 << 16),
     parameter logic [3:0]  MU_FAST_RESET = 4'd1,
-    parameter logic [3:0]  MU_SLOW_RESET = 4'd4
+    parameter logic [3:0]  MU_SLOW_RESET = 4'd4,
+    parameter logic [3:0]  MU_TRACK_RESET = 4'd15
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -38,6 +39,7 @@ module regs #(
     output logic        trim_en,
     output logic [3:0]  mu_fast,
     output logic [3:0]  mu_slow,
+    output logic [3:0]  mu_track,
     output logic [29:0] k_init,
     output logic        k_init_written,
     output logic        k_init_set,
@@ -87,6 +89,7 @@ module regs #(
             rate_b        <= N_MAX;
             mu_fast       <= MU_FAST_RESET;
             mu_slow       <= MU_SLOW_RESET;
+            mu_track      <= MU_TRACK_RESET;
             k_init        <= K_RESET;
             write_refused <= 1'b0;
         end else if (we) begin
@@ -94,7 +97,7 @@ module regs #(
                 CTRL:   {relock_off, trim_en, lms_en, rate, enable} <= wdata[4:0];
                 RATE_A: if (rate_in_range) rate_a <= wdata[24:0];
                 RATE_B: if (rate_in_range) rate_b <= wdata[24:0];
-                MU:     {mu_slow, mu_fast} <= wdata[7:0];
+                MU:     {mu_track, mu_slow, mu_fast} <= wdata[11:0];
                 K_INIT: begin
                     k_init     <= wdata[29:0];
                     k_init_set <= 1'b1;
@@ -168,7 +171,7 @@ module regs #(
             CTRL:    rdata = {27'd0, relock_off, trim_en, lms_en, rate, enable};
             RATE_A:  rdata = {7'd0, rate_a};
             RATE_B:  rdata = {7'd0, rate_b};
-            MU:      rdata = {24'd0, mu_slow, mu_fast};
+            MU:      rdata = {20'd0, mu_track, mu_slow, mu_fast};
             K_INIT:  rdata = {2'd0, k_init};
             STATUS:  rdata = {10'd0, lock_lost, state, trim, icp, band, write_refused, band_fail,
                               cal_fail, locked};

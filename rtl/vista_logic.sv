@@ -58,6 +58,7 @@ module vista_logic #(
 
     localparam logic [3:0]  MU_FAST_RESET = 4'd1;
     localparam logic [3:0]  MU_SLOW_RESET = 4'd4;
+    localparam logic [3:0]  MU_TRACK_RESET = 4'd15;
     localparam logic [17:0] RECIP_N_RESET = 18'd163840;
 
     logic ref_rst_n, div_rst_n;
@@ -70,7 +71,7 @@ module vista_logic #(
     logic        enable, rate, lms_allowed, trim_allowed, relock_en, active_written;
     logic        lock_loss, k_set;
     logic [1:0]  profile_written;
-    logic [3:0]  mu_fast, mu_slow;
+    logic [3:0]  mu_fast, mu_slow, mu_track;
     logic [29:0] k_register, k_readback, k_kept, k_init, k_guess;
     logic [4:0]  nint, trim_readback;
     logic [19:0] frac;
@@ -81,7 +82,8 @@ module vista_logic #(
     regs #(
         .K_RESET       (K_RESET),
         .MU_FAST_RESET (MU_FAST_RESET),
-        .MU_SLOW_RESET (MU_SLOW_RESET)
+        .MU_SLOW_RESET (MU_SLOW_RESET),
+        .MU_TRACK_RESET (MU_TRACK_RESET)
     ) registers (
         .clk            (ref_clk),
         .rst_n          (ref_rst_n),
@@ -105,6 +107,7 @@ module vista_logic #(
         .trim_en        (trim_allowed),
         .mu_fast        (mu_fast),
         .mu_slow        (mu_slow),
+        .mu_track       (mu_track),
         .k_init         (k_register),
         .k_init_written (k_written),
         .k_init_set     (k_set),
@@ -314,26 +317,27 @@ module vista_logic #(
     assign k_init = k_kept_valid ? k_kept : k_set ? k_register : k_guess;
 
     // Reference to div domain
-    localparam int PROFILE_BITS = 5 + 20 + 18 + 30 + 4 + 4;
+    localparam int PROFILE_BITS = 5 + 20 + 18 + 30 + 4 + 4 + 4;
 
     logic [4:0]  div_nint;
     logic [19:0] div_frac;
     logic [17:0] div_recip_n;
     logic [29:0] div_k_init;
-    logic [3:0]  div_mu_fast, div_mu_slow;
+    logic [3:0]  div_mu_fast, div_mu_slow, div_mu_track;
     logic        div_mash_en, div_trim_en, div_lms_en, div_hold;
 
     bus_sync #(
         .WIDTH (PROFILE_BITS),
-        .RESET ({5'd12, 20'd838861, RECIP_N_RESET, K_RESET, MU_FAST_RESET, MU_SLOW_RESET})
+        .RESET ({5'd12, 20'd838861, RECIP_N_RESET, K_RESET, MU_FAST_RESET, MU_SLOW_RESET,
+                 MU_TRACK_RESET})
     ) profile_crossing (
         .source_clk        (ref_clk),
         .source_rst_n      (ref_rst_n),
-        .source_data       ({nint, frac, recip_n, k_init, mu_fast, mu_slow}),
+        .source_data       ({nint, frac, recip_n, k_init, mu_fast, mu_slow, mu_track}),
         .destination_clk   (div),
         .destination_rst_n (div_rst_n),
         .destination_data  ({div_nint, div_frac, div_recip_n, div_k_init, div_mu_fast,
-                             div_mu_slow})
+                             div_mu_slow, div_mu_track})
     );
 
     synchroniser #(.WIDTH (4)) enable_crossing (
@@ -381,6 +385,7 @@ module vista_logic #(
         .trim_init    (TRIM_RESET),
         .mu_fast      (div_mu_fast),
         .mu_slow      (div_mu_slow),
+        .mu_track     (div_mu_track),
         .p            (p),
         .code         (code),
         .trim         (trim),

@@ -18,6 +18,7 @@ DEFAULTS = {
     "trim_init": 16,
     "mu_fast": 1,
     "mu_slow": 4,
+    "mu_track": 15,
     "mash_en": 1,
     "trim_en": 0,
     "lms_en": 0,
@@ -88,6 +89,7 @@ module cosim_top (
         .recip_n (18'd{values['recip_n']}), .k_init (30'd{values['k_word']}),
         .trim_init (5'd{values['trim_init']}),
         .mu_fast (4'd{values['mu_fast']}), .mu_slow (4'd{values['mu_slow']}),
+        .mu_track (4'd{values['mu_track']}),
         .p (p), .code (code), .trim (trim), .k (), .trim_settled (), .clipped (), .cal_fail ()
     );
 

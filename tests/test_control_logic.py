@@ -304,7 +304,8 @@ def test_calibration_failure_disarms(monitor_bench):
 # Registers
 
 REGS_NAMES = ["recip_reset", "write_refused", "changed", "rate", "n_word", "recip_n",
-              "refused_after_read_only", "refused_after_accepted", "status", "k"]
+              "refused_after_read_only", "refused_after_accepted", "status", "k", "mu_reset",
+              "mu_read", "mu_ports"]
 
 
 def n_word(nint, frac):
@@ -356,6 +357,13 @@ def test_status_and_k_read_back(regs_bench):
     # band 7, icp 9, trim 16, state 5 from the testbench, flags low
     assert result["status"] == (7 << 4) | (9 << 9) | (16 << 13) | (5 << 18)
     assert result["k"] == 12345
+
+
+def test_mu_register_holds_three_step_sizes(regs_bench):
+    result = figures(simulate(regs_bench, "profile=0", f"word={n_word(16, 0)}"), REGS_NAMES)
+    # mu_fast 1, mu_slow 4 and mu_track 15 at reset; a write keeps bits 11:0 alone
+    assert result["mu_reset"] == 0xF41
+    assert result["mu_read"] == 0x9A2 and result["mu_ports"] == 0x9A2
 
 
 # The whole top

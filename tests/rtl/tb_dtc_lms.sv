@@ -16,6 +16,7 @@ module tb_dtc_lms;
     logic [29:0] k_init;
     logic [3:0]  mu_fast = 4'd1;
     logic [3:0]  mu_slow = 4'd4;
+    logic [3:0]  mu_track = 4'd15;
 
     logic [4:0]  p;
     logic [9:0]  code;
@@ -27,7 +28,7 @@ module tb_dtc_lms;
         .div (div), .rst_n (rst_n), .sense (sense),
         .mash_en (1'b1), .trim_en (trim_en), .lms_en (lms_en), .hold (1'b0),
         .nint (nint), .frac (frac), .recip_n (recip_n), .k_init (k_init),
-        .trim_init (5'd16), .mu_fast (mu_fast), .mu_slow (mu_slow),
+        .trim_init (5'd16), .mu_fast (mu_fast), .mu_slow (mu_slow), .mu_track (mu_track),
         .p (p), .code (code), .trim (trim), .k (k),
         .trim_settled (trim_settled), .clipped (), .cal_fail (cal_fail)
     );

@@ -12,7 +12,7 @@ module tb_regs;
     logic        enable, rate, lms_en, trim_en, relock_en, active_written, lock_loss = 1'b0;
     logic [1:0]  profile_written;
     integer      written_a = 0, written_b = 0, written_active = 0;
-    logic [3:0]  mu_fast, mu_slow;
+    logic [3:0]  mu_fast, mu_slow, mu_track;
     logic [29:0] k_init;
     logic [4:0]  nint;
     logic [19:0] frac;
@@ -23,7 +23,7 @@ module tb_regs;
         .locked (1'b0), .lock_loss (lock_loss), .cal_fail (1'b0), .band_fail (1'b0), .band (5'd7), .icp (4'd9),
         .trim (5'd16), .state (3'd5), .k (30'd12345),
         .enable (enable), .rate (rate), .relock_en (relock_en), .lms_en (lms_en),
-        .trim_en (trim_en), .mu_fast (mu_fast), .mu_slow (mu_slow), .k_init (k_init),
+        .trim_en (trim_en), .mu_fast (mu_fast), .mu_slow (mu_slow), .mu_track (mu_track), .k_init (k_init),
         .k_init_written (), .k_init_set (), .profile_written (profile_written),
         .active_written (active_written),
         .nint (nint), .frac (frac), .recip_n (recip_n)
@@ -109,6 +109,15 @@ module tb_regs;
         if ($test$plusargs("sticky")) sticky_run();
         repeat (60) @(posedge clk);
         $display("recip_reset = %0d", recip_n);
+
+        // Step sizes at reset and after a write of all three
+        read(4'd3, now);
+        $display("mu_reset = %0d", now);
+        write(4'd3, 32'hFFFF_F9A2);
+        read(4'd3, now);
+        $display("mu_read = %0d", now);
+        $display("mu_ports = %0d", {mu_track, mu_slow, mu_fast});
+        write(4'd3, 32'hF41);
 
         // The chosen profile is made active, then given the word
         write(4'd0, {28'd0, 2'b11, 1'(profile), 1'b1});
