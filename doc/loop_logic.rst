@@ -54,15 +54,17 @@ Ports of loop_logic
    * - trim_init[4:0]
      - in
      - trim preset, loaded while trim_en is low
-   * - mu_fast[3:0], mu_slow[3:0]
+   * - mu_fast[3:0], mu_slow[3:0], mu_track[3:0]
      - in
-     - μ = 4·2^-mu in steps of K per unit of φ, mu_slow after MU_CYCLES (2,000) cycles
+     - μ = 4·2^-mu in steps of K per unit of φ, mu_slow after MU_CYCLES (2,000) cycles, then
+       one step smaller every GEAR_CYCLES (1,024) cycles down to mu_track
    * - p[4:0]
      - out
      - nint + y, from 11 to 21, for the divider cycle that begins at the next div edge
    * - code[9:0]
      - out
-     - round(K·(φ+1)/N) clipped to 1,023, for the next reference edge
+     - round(K·(φ+1)/N) clipped to 1,023, for the next reference edge, rounded at a
+       pseudo-random point while LMS runs
    * - trim[4:0]
      - out
      - pump trim, 16 at mid-code, a higher code must give more DN current
@@ -93,6 +95,30 @@ diagram is in the header of ``rtl/dtc_lms.sv``.
 
 The LMS step is K += μ·s·φ with s = +1 when refd led (sense = 0). A DTC that is too short leaves
 refd early whenever φ > 0, so K rises.
+
+Step size and rounding
+----------------------
+
+μ starts large so that K comes in from 30% off within the gain row's 20,000 cycles, and ends
+small so that K holds still in TRACK. It is mu_fast for the first MU_CYCLES (2,000) cycles that
+LMS adapts, then mu_slow, and then one binary step smaller every GEAR_CYCLES (1,024) cycles until
+it reaches mu_track. With the reset values (1, 4 and 15) μ goes from 2 to 0.25 and then to 1/8,192
+of a K step per unit of φ, and it settles about 13,300 adapting cycles after LMS starts. The
+count stops while K is frozen and starts again from mu_fast whenever LMS is disabled, so every
+new sequence (a rate change or a rerun) converges afresh. A mu_track below mu_slow leaves μ at
+mu_slow, and μ is registered, so the gear adds nothing to the path that updates K.
+
+While LMS runs the code is not rounded at one half but at a point set by eight bits of a PRBS
+(x^23 + x^18 + 1, stepped eight times a div edge), so the code is floor(K·(φ+1)/N + r) with r
+uniform over a code. The sense bit only tells on which side of its target a whole code fell.
+At words whose residue sits in a few narrow clusters (N = 12.8, 16.3 and 19.2) plain rounding
+makes the mean LMS update a staircase in K, whose steps move as the clusters drift, so K crept
+and then jumped by up to 0.8% (``doc/failures/lms-code-lattice.rst``). With the dither a
+cluster between two codes takes the upper one on a share of cycles that follows K, the mean
+update is a ramp through one zero, and the small mu_track holds K at the average of that zero.
+The dither costs a sixth of a code squared of quantisation error against a twelfth, white
+instead of tied to the residue's pattern. While LMS is off (the loop bench's cycles on
+transistors and the model's phase step) the code is rounded at one half as before.
 
 Residue format
 --------------
@@ -559,8 +585,9 @@ Words are 32 bits in the reference domain, and ``reg_rdata`` is a combinational 
      - nint 19, frac 209,715 (4.8 GHz)
    * - 3
      - mu
-     - [3:0] mu_fast, [7:4] mu_slow
-     - 1, 4
+     - [3:0] mu_fast, [7:4] mu_slow, [11:8] mu_track; a write reaches the div domain within a
+       few cycles and applies from the next div edge, a smaller mu_track ending the gear there
+     - 1, 4, 15
    * - 4
      - k_init
      - [29:0] K preset, Q14.16 DTC steps per reference period; once written it replaces the
@@ -612,7 +639,7 @@ Clock-domain crossings
    * - mash_en, trim_en, lms_en, hold
      - ref to div
      - two-flop ``synchroniser`` on div
-   * - nint, frac, recip_n, K preset, mu_fast, mu_slow (81 bits)
+   * - nint, frac, recip_n, K preset, mu_fast, mu_slow, mu_track (85 bits)
      - ref to div
      - toggle handshake ``bus_sync``, so the div domain always loads a stable word
    * - K and trim for readback (35 bits)
@@ -694,6 +721,14 @@ synthesis of ``vista_logic`` (``make rtl``, ``build/rtl/vista_logic.yosys.log``)
 standard cells took 1,783 µm² at 49% utilisation (1,551 µm² before the loss-of-lock monitor, the
 K estimate and the clip path). The CI run's figures are in the README.
 
+The rounding dither and the gear of μ have not been through the flow either. They add 49
+flip-flops and 155 cells after Yosys's optimisation, 12,994 in all (1.2% more). The new
+registers are the PRBS (23 bits, with its XOR network), the registered rounding point (8), the
+gear and the registered μ (8), and mu_track in the register block and on the profile crossing. The rounding point is a register that takes the place of the constant
+half in the code multiplier's sum, so the code path gains one 8-bit row in that adder tree and
+nothing else. μ is registered from the gear, so the K update path from μ through the shifter and
+the adder is as before.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
@@ -770,7 +805,8 @@ them. The defaults are those of ``rtl/vista_logic.sv``.
      - the K preset from the band (K preset above)
    * - MU_CYCLES
      - 2,000
-     - div cycles of LMS at mu_fast, passed to ``loop_logic``
+     - div cycles of LMS at mu_fast, passed to ``loop_logic``; ``dtc_lms`` gears μ down one
+       step every GEAR_CYCLES (1,024) div cycles after it
    * - K_RESET
      - 2,470·2^16
      - K and k_init at reset, passed to ``loop_logic``, whose own default is 5,000·2^16

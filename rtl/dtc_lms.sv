@@ -101,13 +101,10 @@ module dtc_lms #(
         return 12'(product >> 33);
     endfunction
 
-    // PRBS x^23 + x^18 + 1, eight steps a div edge so that each edge gets eight fresh bits
+    // PRBS x^23 + x^18 + 1 stepped eight times a div edge, so each edge gets eight fresh bits.
+    // The eight feedback bits all come from the old state, since bit 10 is the lowest tap used.
     function automatic logic [22:0] prbs_next(input logic [22:0] state);
-        logic [22:0] next;
-        next = state;
-        for (int i = 0; i < 8; i++)
-            next = {next[21:0], next[22] ^ next[17]};
-        return next;
+        return {state[14:0], state[22:15] ^ state[17:10]};
     endfunction
 
     localparam logic [7:0]  HALF           = 8'h80;

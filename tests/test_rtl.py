@@ -103,6 +103,25 @@ def test_trim_centres_the_pfd_before_lms(lms_bench, start, offset):
     assert abs(result["gain_err_pct"]) < 2.0
 
 
+@pytest.mark.parametrize("lms, share, rms", [(1, (0.2, 0.3), (0.38, 0.44)), (0, (0, 0), (0.26, 0.32))])
+def test_code_is_dithered_while_lms_runs(lms_bench, lms, share, rms):
+    names = ["off_round_share", "code_offset_mean", "code_offset_rms"]
+    result = figures(simulate(lms_bench, "start=0", f"lms={lms}", "cycles=8000"), names)
+    # a uniform rounding point leaves a quarter of the codes off round(x), the mean on x and
+    # sqrt(1/6) of a code rms against sqrt(1/12) for plain rounding
+    assert share[0] <= result["off_round_share"] <= share[1]
+    assert abs(result["code_offset_mean"]) < 0.02
+    assert rms[0] < result["code_offset_rms"] < rms[1]
+
+
+def test_step_size_gears_down_to_mu_track(lms_bench):
+    names = ["mu_1000", "mu_2600", "mu_4600", "mu_20000", "gain_err_pct"]
+    result = figures(simulate(lms_bench, "start=0.1", "cycles=20000"), names)
+    # mu_fast 1 for 2,000 cycles, mu_slow 4, one step every 1,024 cycles, mu_track 15
+    assert (result["mu_1000"], result["mu_2600"], result["mu_4600"], result["mu_20000"]) == (1, 4, 6, 15)
+    assert abs(result["gain_err_pct"]) < 0.5
+
+
 def test_cal_fail_when_the_code_must_clip(lms_bench):
     # A reference period of 7,200 steps needs codes up to 1,170 at N = 12.3
     result = figures(simulate(lms_bench, "start=0", "ktrue=7200", "nint=12", "frac=314573",

@@ -38,12 +38,14 @@ module tb_dtc_lms;
     // Settings
     real    start_error, jitter_ps, alpha, n_ratio, tvco_ps, lsb_ps, k_true;
     real    offset_ps, trim_step_ps, pump_offset_ps;
-    integer cycles, seed, nint_value, frac_value, trim_value, lms_start;
+    integer cycles, seed, nint_value, frac_value, trim_value, lms_start, lms_value;
 
     // Behavioural loop state
     real    t_div, t_refd, theta, error_ps, gain_error;
     real    expected, moved, k_start;
     integer cycle, code_errors, code_value, p_min, p_max, p_running;
+    integer off_round;
+    real    offset_sum, offset_square;
     logic   sense_next = 1'b0;
 
     function automatic real k_real(input logic [29:0] value);
@@ -62,6 +64,7 @@ module tb_dtc_lms;
         if (!$value$plusargs("offset=%f", offset_ps)) offset_ps = 0.0;
         if (!$value$plusargs("trimstep=%f", trim_step_ps)) trim_step_ps = 1.8;
         if (!$value$plusargs("trim=%d", trim_value)) trim_value = 0;
+        if (!$value$plusargs("lms=%d", lms_value)) lms_value = 1;
         nint = 5'(nint_value);
         frac = 20'(frac_value);
 
@@ -75,6 +78,9 @@ module tb_dtc_lms;
         theta = 0.0;
         p_running = nint_value;
         code_errors = 0;
+        off_round = 0;
+        offset_sum = 0.0;
+        offset_square = 0.0;
         p_min = 31;
         p_max = 0;
 
@@ -82,7 +88,7 @@ module tb_dtc_lms;
         repeat (3) @(posedge div);
         #1 rst_n = 1'b1;
         repeat (3) @(posedge div);
-        #1 lms_en = 1'b1;
+        #1 lms_en = lms_value != 0;
         trim_en = trim_value != 0;
         k_start = k_real(k);
         lms_start = -1;
@@ -98,6 +104,15 @@ module tb_dtc_lms;
             if (code_value > 1023) code_value = 1023;
             if (code_value - int'(code) > 1 || int'(code) - code_value > 1)
                 code_errors++;
+
+            // Rounding point, plain or dithered
+            if (int'(code) != code_value)
+                off_round++;
+            offset_sum = offset_sum + (int'(code) - expected);
+            offset_square = offset_square + (int'(code) - expected) ** 2;
+
+            if (cycle == 1000 || cycle == 2600 || cycle == 4600 || cycle == cycles)
+                $display("mu_%0d = %0d", cycle, dut.lms.mu);
 
             if (p < p_min) p_min = p;
             if (p > p_max) p_max = p;
@@ -129,6 +144,9 @@ module tb_dtc_lms;
         $display("gain_err_pct = %.4f", gain_error);
         $display("moved_fraction = %.4f", moved);
         $display("code_mismatches = %0d", code_errors);
+        $display("off_round_share = %.4f", off_round * 1.0 / cycles);
+        $display("code_offset_mean = %.4f", offset_sum / cycles);
+        $display("code_offset_rms = %.4f", $sqrt(offset_square / cycles));
         $display("cal_fail = %0d", cal_fail);
         $display("trim = %0d", trim);
         $display("trim_settled = %0d", trim_settled);
