@@ -101,23 +101,10 @@ module dtc_lms #(
         return 12'(product >> 33);
     endfunction
 
-    // PRBS x^23 + x^18 + 1 stepped sixteen times a div edge, so each edge gets sixteen fresh
-    // bits. Every feedback bit comes from the old state, since bit 2 is the lowest tap used.
+    // PRBS x^23 + x^18 + 1 stepped eight times a div edge, so each edge gets eight fresh bits.
+    // The eight feedback bits all come from the old state, since bit 10 is the lowest tap used.
     function automatic logic [22:0] prbs_next(input logic [22:0] state);
-        return {state[6:0], state[22:7] ^ state[17:2]};
-    endfunction
-
-    // Carry weights apply to codes from 128, 256 and 512 up
-    function automatic logic [2:0] carries_of(input logic [2:0] top);
-        return {top[2], top[2:1] != 2'd0, top != 3'd0};
-    endfunction
-
-    // floor(weight + dither), from the weight's top bits in codes with 8 fraction bits
-    function automatic logic signed [3:0] carry_step_of(input logic signed [10:0] weight,
-                                                        input logic [7:0] dither);
-        logic signed [11:0] sum;
-        sum = 12'(weight) + $signed({4'd0, dither});
-        return 4'(sum >>> 8);
+        return {state[14:0], state[22:15] ^ state[17:10]};
     endfunction
 
     localparam logic [7:0]  HALF           = 8'h80;
@@ -130,45 +117,25 @@ module dtc_lms #(
     logic [1:0]  clip_left;
     logic [22:0] prbs;
     logic [7:0]  rounding;
-    logic [9:0]  code_base;
-
-    logic signed [22:0] carry_weight [3];
-    logic signed [3:0]  carry_step [3];
-    logic [2:0]         carries_judged;
-    logic [2:0]         carries;
-    logic signed [11:0] code_adjusted;
 
     assign code_next = code_of(k_over_n, phi_next, rounding);
     assign clip_next = code_next > 12'd1023;
 
-    // Carry corrections after the code register, inside the port's settling budget
-    assign carries       = carries_of(code_base[9:7]);
-    assign code_adjusted = $signed({2'b00, code_base})
-                         + (carries[0] ? 12'(carry_step[0]) : 12'sd0)
-                         + (carries[1] ? 12'(carry_step[1]) : 12'sd0)
-                         + (carries[2] ? 12'(carry_step[2]) : 12'sd0);
-    assign code          = code_adjusted < 0 ? 10'd0
-                         : code_adjusted > 12'sd1023 ? 10'd1023 : code_adjusted[9:0];
-
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
             k_over_n  <= K_OVER_N_RESET;
-            code_base <= CODE_RESET > 12'd1023 ? 10'd1023 : CODE_RESET[9:0];
+            code      <= CODE_RESET > 12'd1023 ? 10'd1023 : CODE_RESET[9:0];
             clip      <= CODE_RESET > 12'd1023;
             clipped   <= 1'b0;
             clip_left <= '0;
             prbs      <= 23'd1;
             rounding  <= HALF;
-            for (int i = 0; i < 3; i++)
-                carry_step[i] <= '0;
         end else begin
-            prbs      <= prbs_next(prbs);
-            rounding  <= enable ? prbs[7:0] : HALF;
-            k_over_n  <= k_over_n_of(k[29:10], recip_n);
-            code_base <= clip_next ? 10'd1023 : code_next[9:0];
-            clip      <= clip_next;
-            for (int i = 0; i < 3; i++)
-                carry_step[i] <= enable ? carry_step_of(carry_weight[i][22:12], prbs[15:8]) : 4'sd0;
+            prbs     <= prbs_next(prbs);
+            rounding <= enable ? prbs[7:0] : HALF;
+            k_over_n <= k_over_n_of(k[29:10], recip_n);
+            code     <= clip_next ? 10'd1023 : code_next[9:0];
+            clip     <= clip_next;
 
             // Stretched so that the reference domain sees every clip
             if (clip) begin
@@ -247,38 +214,6 @@ module dtc_lms #(
                 if ((slow || freeze) && clip)
                     cal_fail <= 1'b1;
             end
-        end
-    end
-
-    // Carry weights by sign-LMS on the carries of the judged edge's code, 2^(16 - mu) units
-    // of 2^-20 code a step, so their time constant follows K's through the gear. They are
-    // kept while LMS is off, since they belong to the DTC and not to the rate.
-    logic signed [23:0] carry_delta;
-    logic signed [23:0] carry_next [3];
-
-    always_comb begin
-        carry_delta = 24'sd1 <<< (5'd16 - {1'b0, mu});
-        for (int i = 0; i < 3; i++) begin
-            carry_next[i] = sense_held ? 24'(carry_weight[i]) - carry_delta
-                                       : 24'(carry_weight[i]) + carry_delta;
-            if (carry_next[i] > 24'sh3fffff)
-                carry_next[i] = 24'sh3fffff;
-            else if (carry_next[i] < -24'sh3fffff)
-                carry_next[i] = -24'sh3fffff;
-        end
-    end
-
-    always_ff @(posedge div or negedge rst_n) begin
-        if (!rst_n) begin
-            carries_judged <= '0;
-            for (int i = 0; i < 3; i++)
-                carry_weight[i] <= '0;
-        end else begin
-            carries_judged <= carries;
-            if (enable && !freeze)
-                for (int i = 0; i < 3; i++)
-                    if (carries_judged[i])
-                        carry_weight[i] <= carry_next[i][22:0];
         end
     end
 
