@@ -13,7 +13,7 @@ logic bench's new case run on the RTL of ffe20aa (the logic as reviewed, with th
 registered for timing) and "after" the same case on this RTL, both ``python3 -m benches.logic``.
 For the model's, "before" is the plant or protocol of 444fe8c and "after" this one. A review
 of the logic and model repairs (at d239c02) added W1 to W7, and a review of the plan for the CI
-budget and the LMS added X1 to X5; W2, W7, X2 and X3, which the lms bench answers, W3 to W6, X4
+budget and the LMS added X1 to X5; W1, W2, W7, X2 and X3, which the lms bench answers, W3 to W6, X4
 and X5, which the logic answers, and V6, V12 and the loop bench's part of X1 are below. For the
 logic's W and X rows, "before" is the logic bench's new case run alone on the RTL of e8d3216 and
 "after" the same case in the whole bench on this RTL (``doc/logic_bench.rst`` names the run). The model
@@ -410,6 +410,20 @@ figures are in the datasheet).
      - ``tests/test_control_logic.py`` (k_init written in TRACK, then a rate change closes on
        it). Logic bench ``k_write_track``: 1.06 times B's gain written in TRACK at A, then a
        switch to B. Before: K at B's close 2,342.63, the running K. After: the written 2,474.51.
+   * - W1
+     - At ss and N = 16.3 K crept 0.5% as the code histogram moved and then jumped in about 250
+       cycles, a 2.1 ps step of the output phase; K moved 0.78 to 1.16% peak-to-peak over the
+       record at 12.8, 16.3 and 19.2.
+     - high
+     - The cause is the code lattice under a noiseless sense bit, not the bow: a straight-line
+       DTC still moves K 0.48%. While LMS runs the code is rounded at a PRBS point, so the mean
+       update has one continuous zero, and μ gears down to mu_track (1/8,192), which holds K on
+       the average of that zero (``doc/budget/lms.rst``, Fixed point). The ff tones of the DTC's
+       carry steps remain (below).
+     - ``tests/test_rtl.py`` (the dither's share, mean and spread, the gear's exponent at four
+       cycles). lms bench on 756b957 with the CI records of 3810a57: k_pp_pct 0.015, 0.034 and
+       0.0049% at tt, ss and ff; frac_spur_dbc -46.1 and -46.3 dBc at tt and ss, and -43.7 dBc
+       at ff (die 6, N = 18.016), which misses -45 dBc.
    * - W2
      - The die that got the ±30% starts was picked by its spur from the preset, a figure set by
        whether a K jump falls in the record, so the ranking followed transients and not mismatch.

@@ -721,8 +721,8 @@ synthesis of ``vista_logic`` (``make rtl``, ``build/rtl/vista_logic.yosys.log``)
 standard cells took 1,783 µm² at 49% utilisation (1,551 µm² before the loss-of-lock monitor, the
 K estimate and the clip path). The CI run's figures are in the README.
 
-The rounding dither and the gear of μ have not been through the flow either. They add 49
-flip-flops and 155 cells after Yosys's optimisation, 12,994 in all (1.2% more). The new
+The rounding dither and the gear of μ have not been through the flow either. They add 51
+flip-flops and 169 cells after Yosys's optimisation, 13,008 in all (1.3% more). The new
 registers are the PRBS (23 bits, with its XOR network), the registered rounding point (8), the
 gear and the registered μ (8), and mu_track in the register block and on the profile crossing. The rounding point is a register that takes the place of the constant
 half in the code multiplier's sum, so the code path gains one 8-bit row in that adder tree and

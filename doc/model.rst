@@ -298,6 +298,12 @@ but 67 of the 120 runs read lower, and the trim tone went uncounted on dies 1, 4
 The dies' runs took 17.0 CPU-minutes on one core (``lms_cpu_min``), and
 ``doc/budget/lms.rst`` sets that against the shorter record.
 
+These figures are from the logic before ``dtc_lms`` rounded its code at a dithered point and
+geared its step size down to mu_track. With both, on the lms block records of a later CI run,
+K's worst peak-to-peak fell to 0.015, 0.034 and 0.0049% at tt, ss and ff, no phase step exceeds
+0.5 ps, and the worst tones are the trim's and the DTC's own nonlinearity's
+(``doc/budget/lms.rst``, Fixed point of K).
+
 Mismatch dies
 ~~~~~~~~~~~~~
 

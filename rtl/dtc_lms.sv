@@ -7,7 +7,7 @@
 // mu stepping from mu_fast to mu_slow after MU_CYCLES adapting cycles and then
 // gearing down one binary step every GEAR_CYCLES until it reaches mu_track. While
 // LMS runs, the code is rounded at a pseudo-random point (an 8-bit dither) instead
-// of at one half, so that the mean of the LMS update is a continuous function of K.
+// of at one half.
 //
 // Pipeline, one column per rising div edge. The divider takes a p written after
 // edge n-1 for the cycle that begins at edge n, so loop_logic hands this module
@@ -39,7 +39,7 @@
 // rounding the LMS update is a staircase in K whose steps move as the residue's
 // clusters drift, and K jumps from one step to the next. The dither makes the mean
 // update a ramp through one zero, and the small mu_track then holds K at the average
-// of that zero (doc/budget/lms.rst, Fixed point).
+// of that zero (doc/budget/lms.rst, Fixed point of K).
 //
 // While freeze is high (a held lock was lost) K and the mu count keep their values, and
 // the code goes on following phi with that K. cal_fail rises on a clipped code once mu has

@@ -199,6 +199,132 @@ have kept the old record, but it merges the tones of N = 13 + 2^-10 and 14.5 + 2
 windows overlapping by more than half leave no window clear of a step that falls in the middle
 of the record.
 
+Fixed point of K
+----------------
+
+Sign-LMS must hold K within 0.1% peak-to-peak over the spur record at every word, die and
+corner, and the worst-window spur must be -45 dBc or lower. Before the change, on the ss record of
+an earlier CI run, K moved by up to 1.16% peak-to-peak (N = 19.2), 0.93% (16.3) and 0.78%
+(12.8), and at 16.3 it fell 0.8% in about 250 cycles, a 2.1 ps step of the output phase.
+
+The DTC's bow is not what moves K. On a straight-line DTC K still moves (below), and a
+least-squares fit of K to the bowed ss curve over each 2,000 cycles of the residue at N = 16.3
+stays within 0.01%. What moves it is the code lattice. The sense bit only tells on which side of
+its target a whole code fell, and the model's sense is noiseless. At N = 12.8, 16.3 and 19.2 the
+residue sits in 20 to 30 narrow clusters whose positions drift with the fraction's last bits, so
+each cluster uses one code or two, and the mean update of K is a staircase whose steps drift with
+the clusters. K rides a step and jumps when another one takes over
+(``doc/failures/lms-code-lattice.rst``).
+
+The design has two parts, both in ``dtc_lms`` (``doc/loop_logic.rst``, Step size and rounding).
+
+- While LMS runs the code is rounded at a pseudo-random point, eight PRBS bits in place of one
+  half. A cluster between codes c and c+1 then takes c+1 on a share of cycles that rises with K,
+  so the mean update is a ramp through one zero, and K has a fixed point that moves smoothly. The
+  zero still sits within the lattice's reach of the true gain, since noiseless sensing cannot see
+  where a target lies inside a code. Its spread follows from the clusters: each cluster's zero is
+  off by up to half a code, N/(2(1+φ)) steps of K, and the 20 to 30 clusters average that to
+  about 2.6 steps, 0.2% at ss, wandering over tens of thousands of cycles.
+- After mu_fast and mu_slow the step size gears down one binary step every 1,024 cycles to
+  mu_track = 15, μ = 1/8,192. Its time constant, N/(2μ·E[φ²]) with E[φ²] about 1/6, is 320,000
+  to 470,000 cycles (1.3 to 1.9 ms) over N, so K holds the average of the wandering zero and
+  its own dither is about 0.02 steps rms. At the reset value K can still follow up to 10 steps a
+  millisecond, 0.7% at ss and 0.26% at ff, and software can trade that for stillness through
+  mu_track.
+
+The fixed point is therefore one zero of a continuous mean update, held on the average over the
+lattice's wander, and not a step that moves. The rounding without the gear leaves the zero
+moving, and the gear without the rounding leaves K pinned to a moving step. Single runs of the
+nominal cells on the ss test record at N = 16.3 (``tests/cases/blocks_ss.json`` with the logic
+bench's PFD timing, ``runs.Runner`` driven by a script in /var/tmp/lms6, model) show each part:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RTL
+     - K p-p over the record
+     - largest phase step
+     - spur
+   * - b890f0f, plain rounding and mu_slow
+     - 0.91%
+     - -2.34 ps
+     - -46.6 dBc
+   * - b890f0f on a straight-line DTC
+     - 0.48%
+     - -0.11 ps (1.32 ps of wander)
+     - -46.2 dBc
+   * - rounding dither alone (a working copy of 756b957)
+     - 0.70%
+     - -0.15 ps
+     - -52.5 dBc
+   * - gear to 13 alone (a working copy)
+     - 0.26%
+     - -0.20 ps
+     - -47.1 dBc
+   * - 756b957, dither and gear to 15
+     - 0.039%
+     - +0.16 ps
+     - -47.5 dBc
+
+Attempts at the limits
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below is the model's, on the lms bench's block records of the CI run of 3810a57
+(``/tmp/ci7``, copied to /var/tmp/lms6/blocks_tt.json, blocks_ss.json and blocks_ff.json), with
+``taskset -c 6,7 python3 -m benches.lms --blocks /var/tmp/lms6/blocks_C.json --folder
+/var/tmp/lms6/RUN``, two workers. The block runs are not repeated, so lms_cpu_min is the logic
+runs alone.
+
+Attempt 1 is 756b957 (the rounding dither and the gear to mu_track = 15), runs tt1, ss1 and
+ff1. The rows hold at tt and ss, and K holds at every corner, but at ff two words miss -45 dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - k_pp_pct (worst run)
+     - 0.015 (die 9, 19.2, preset)
+     - 0.034 (die 8, 19.2, +30%)
+     - 0.0049 (die 8, 19.2, preset)
+   * - frac_spur_dbc
+     - -46.1 (die 6, 13.001, preset, 0.244 MHz)
+     - -46.3 (die 1, 19.2, -30%, 1.953 MHz)
+     - -43.7 (die 6, 18.016, preset, 3.906 MHz)
+   * - gain_err_pct
+     - 0.163 (die 9, 19.2, +30%)
+     - 0.362 (die 8, 19.2, +30%)
+     - 0.215 (die 1, 12.8, +30%)
+   * - phase_step_ps, phase_wander_ps
+     - 0.46, 0.72
+     - 0.36, 1.19
+     - 0.38, 0.54
+   * - lms_cpu_min
+     - 23.5
+     - 21.8
+     - 23.6
+
+The worst tones are no longer K's. At ss they are the pump trim's fref/128 tone (-46.3 to
+-48.1 dBc at five words), and at tt and ff they sit at the repeat rate of the words whose
+residue sweeps the code range slowly (fref/1024 at 13.001, fref/256 at 15.996 and 17.496, fref/64
+at 18.016), with K still to 0.001%. Those are the DTC's own nonlinearity read out as the residue
+sweeps it. At ff the used span runs to about 480 codes and crosses the bank's carries at 128 and
+256, where the seeds step by up to 1.1 ps. A least-squares estimate of the tone from each seed's
+curve and the residue alone (a script in /var/tmp/lms6, no loop) gives -44.6 dBc at 18.016 and
+-46.0 at 15.996 with K fitted, -47.9 and -46.9 with a second-order term fitted as well, and -54.0
+and -55.4 with a weight for each of the carries at 128, 256 and 512.
+
+Attempt 2 (e4e05cb) therefore added a weight for each of those carries, adapted by sign-LMS on
+the judged code's carry and added after the code register by a dithered rounding. On single
+dies it took ff die 6 at 18.016 from -43.7 to -52.6 dBc, but ff die 7 at 15.996 stayed at -43.9
+dBc and tt die 6 at 13.001 went from -46.1 to -42.3 dBc with K 0.63% off its gain. In the RTL
+testbench with a straight-line DTC and no step the weights settled at -0.45 codes each with K
+0.34% high, a sawtooth of under half a code that the noiseless sense bit cannot tell from zero,
+the same lattice limit with more freedom. It was taken out (9b1ad06) and not run on the whole
+bench.
+
 Floor
 -----
 
