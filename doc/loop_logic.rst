@@ -152,13 +152,18 @@ loop around a behavioural divider and DTC at N = 16.3 with 0.2 ps of reference j
      - Gain error after 20,000 cycles
    * - K starts 30% high
      - +3.4%
-     - +0.02%
+     - +0.24%
    * - K starts 30% low
      - -3.4%
-     - +0.03%
+     - -0.22%
    * - K starts 30% high, φ of the next cycle
      - +40%
      - +51%
+
+The testbench's DTC has K = 5,000, above any corner's gain. The gear of μ leaves it 0.24% short
+after 20,000 cycles, since the last binary steps can move K only about 170 steps in all and the
+fast phase leaves 3.4% (170 steps). With K = 3,900 (the ff gain) and 2,400 (tt) the same starts
+end within 0.03%. Before the gear, with μ held at mu_slow, both ended within 0.03% at K = 5,000.
 
 
 Control logic

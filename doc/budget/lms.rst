@@ -208,8 +208,8 @@ an earlier CI run, K moved by up to 1.16% peak-to-peak (N = 19.2), 0.93% (16.3) 
 (12.8), and at 16.3 it fell 0.8% in about 250 cycles, a 2.1 ps step of the output phase.
 
 The DTC's bow is not what moves K. On a straight-line DTC K still moves (below), and a
-least-squares fit of K to the bowed ss curve over each 2,000 cycles of the residue at N = 16.3
-stays within 0.01%. What moves it is the code lattice. The sense bit only tells on which side of
+least-squares fit of K to the bowed curve of the ss test record over each 2,000 cycles of the
+residue at N = 16.3 (a script in /var/tmp/lms6, no loop) stays within 0.01%. What moves it is the code lattice. The sense bit only tells on which side of
 its target a whole code fell, and the model's sense is noiseless. At N = 12.8, 16.3 and 19.2 the
 residue sits in 20 to 30 narrow clusters whose positions drift with the fraction's last bits, so
 each cluster uses one code or two, and the mean update of K is a staircase whose steps drift with
@@ -223,8 +223,9 @@ The design has two parts, both in ``dtc_lms`` (``doc/loop_logic.rst``, Step size
   so the mean update is a ramp through one zero, and K has a fixed point that moves smoothly. The
   zero still sits within the lattice's reach of the true gain, since noiseless sensing cannot see
   where a target lies inside a code. Its spread follows from the clusters: each cluster's zero is
-  off by up to half a code, N/(2(1+φ)) steps of K, and the 20 to 30 clusters average that to
-  about 2.6 steps, 0.2% at ss, wandering over tens of thousands of cycles.
+  off by up to half a code, N/(2(1+φ)) steps of K, and 20 clusters of equal weight would average
+  that to about 2.6 steps rms, 0.2% at ss, wandering over tens of thousands of cycles (an
+  estimate, consistent with the offsets of 0.2 to 0.3% that K settles at in the single runs).
 - After mu_fast and mu_slow the step size gears down one binary step every 1,024 cycles to
   mu_track = 15, μ = 1/8,192. Its time constant, N/(2μ·E[φ²]) with E[φ²] about 1/6, is 320,000
   to 470,000 cycles (1.3 to 1.9 ms) over N, so K holds the average of the wandering zero and
@@ -253,7 +254,7 @@ bench's PFD timing, ``runs.Runner`` driven by a script in /var/tmp/lms6, model) 
      - 0.48%
      - -0.11 ps (1.32 ps of wander)
      - -46.2 dBc
-   * - rounding dither alone (a working copy of 756b957)
+   * - rounding dither alone (a working copy before 756b957)
      - 0.70%
      - -0.15 ps
      - -52.5 dBc
@@ -276,35 +277,64 @@ Every figure below is the model's, on the lms bench's block records of the CI ru
 runs alone.
 
 Attempt 1 is 756b957 (the rounding dither and the gear to mu_track = 15), runs tt1, ss1 and
-ff1. The rows hold at tt and ss, and K holds at every corner, but at ff two words miss -45 dBc.
+ff1. The logic before it (b890f0f, runs tt0, ss0 and ff0, the same command from a copy of that
+tree) is beside it. K holds at every corner and the spur row holds at tt and ss, but at ff it
+misses -45 dBc at N = 18.016.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
-     - ss
-     - ff
+     - tt, b890f0f
+     - tt, 756b957
+     - ss, b890f0f
+     - ss, 756b957
+     - ff, b890f0f
+     - ff, 756b957
    * - k_pp_pct (worst run)
+     - 0.67 (die 0, 13.001, preset)
      - 0.015 (die 9, 19.2, preset)
+     - 1.16 (die 8, 19.2, preset)
      - 0.034 (die 8, 19.2, +30%)
+     - 0.47 (die 4, 19.2, +30%)
      - 0.0049 (die 8, 19.2, preset)
    * - frac_spur_dbc
+     - -39.8 (die 6, 15.996, preset, 0.977 MHz)
      - -46.1 (die 6, 13.001, preset, 0.244 MHz)
+     - -41.6 (die 1, 15.996, preset, 0.977 MHz)
      - -46.3 (die 1, 19.2, -30%, 1.953 MHz)
+     - -41.8 (die 6, 13.001, preset, 0.244 MHz)
      - -43.7 (die 6, 18.016, preset, 3.906 MHz)
    * - gain_err_pct
+     - 0.457 (die 9, 19.2, -30%)
      - 0.163 (die 9, 19.2, +30%)
+     - 0.646 (die 8, 19.2, +30%)
      - 0.362 (die 8, 19.2, +30%)
+     - 0.344 (die 8, 19.2, +30%)
      - 0.215 (die 1, 12.8, +30%)
    * - phase_step_ps, phase_wander_ps
+     - 1.77, 1.73
      - 0.46, 0.72
+     - 2.66, 2.69
      - 0.36, 1.19
+     - 1.07, 1.01
      - 0.38, 0.54
    * - lms_cpu_min
+     - 26.0
      - 23.5
+     - 28.4
      - 21.8
+     - 27.7
      - 23.6
+
+The CPU figures of the whole runs differ with the load more than with the logic (tt0, ss0 and ff0
+ran on cores 4 to 7 with CI and each other beside them). Side by side, one ten-die run at N = 16.3 from the
+preset (52,768 cycles, ``runs.lms_job`` through ``runs.Runner``, a script in /var/tmp/lms6) took
+146.2 CPU-seconds on b890f0f and 127.3 on 756b957 with the two trees at once, one core each, and
+121.6 and 113.1 with the cores swapped. The dither and the gear add no CPU that shows, and the
+new tree came out 7 to 13% lower in both pairs, which we have not traced. The bench stays at
+about 22 to 24 CPU-minutes of logic runs a corner on this loaded machine, over its share as
+before (Floor).
 
 The worst tones are no longer K's. At ss they are the pump trim's fref/128 tone (-46.3 to
 -48.1 dBc at five words), and at tt and ff they sit at the repeat rate of the words whose
