@@ -278,8 +278,8 @@ runs alone.
 
 Attempt 1 is 756b957 (the rounding dither and the gear to mu_track = 15), runs tt1, ss1 and
 ff1. The logic before it (b890f0f, runs tt0, ss0 and ff0, the same command from a copy of that
-tree) is beside it. K holds at every corner and the spur row holds at tt and ss, but at ff it
-misses -45 dBc at N = 18.016.
+tree) is beside it. K holds within 0.1% at every corner, and the spur is -45 dBc or lower at tt
+and ss, but at ff two words miss it: N = 18.016 (-43.7 dBc, die 6) and 15.996 (-44.2 dBc, die 7).
 
 .. list-table::
    :header-rows: 1
@@ -353,6 +353,14 @@ dBc and tt die 6 at 13.001 went from -46.1 to -42.3 dBc with K 0.63% off its gai
 testbench with a straight-line DTC and no step the weights settled at -0.45 codes each with K
 0.34% high, a sawtooth of under half a code that the noiseless sense bit cannot tell from zero,
 the same lattice limit with more freedom. It was taken out (9b1ad06) and not run on the whole
+bench.
+
+So after two recorded attempts the spur target of -45 dBc stays unmet at ff, with -43.7 dBc
+(die 6, N = 18.016, fref/64) as the best figure, against -41.8 dBc before. K's peak-to-peak is
+met at every corner. The ff tones are the DTC's carry steps swept by the residue, not K, and
+the LMS alone cannot learn a correction for them finer than the code lattice lets the sense bit
+see. What is left to try is a DTC whose carries step by less (the cell's own design), or carry
+weights learnt with a settled K and then frozen, which needs a case of its own in the logic
 bench.
 
 Floor
