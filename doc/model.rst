@@ -180,7 +180,10 @@ over every record. The lms bench prints the die, the word and the start of each 
 ``k_pp``, ``phase_wander`` and ``phase_step``, with 0 for the preset). It also prints the worst
 tone's frequency and the first cycle of its window (``frac_spur_mhz``, ``frac_spur_cycle``), and
 three figures without a row, each the worst over every record: ``k_pp_pct``, ``phase_wander_ps``
-and ``phase_step_ps`` with its cycle (``phase_step_cycle``).
+and ``phase_step_ps`` with its cycle (``phase_step_cycle``). At each of the eight words it
+prints the worst over the dies and starts of the tone, with its frequency, of K's peak-to-peak
+and of the wander (``spur_dbc_16p3000``, ``spur_mhz_16p3000``, ``k_pp_pct_16p3000`` and
+``wander_ps_16p3000`` at N = 16.3).
 
 Fractional spur, phase step and wander
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

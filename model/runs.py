@@ -328,6 +328,17 @@ def spur_figures(runs):
     for ratio in SPUR_RATIOS:
         errors = {key: abs(result["gain_err_pct"]) for key, result in runs.items() if key[1] == ratio}
         figures[f"k_err_pct_{tag_of(ratio)}"] = measure.worst(errors)[1]
+
+    # Worst of the dies and starts at each word
+    for ratio in SPUR_RATIOS:
+        here = {key: result for key, result in runs.items() if key[1] == ratio}
+        tone = here[measure.worst({key: result["spur_dbc"] for key, result in here.items()})[0]]
+        figures[f"spur_dbc_{tag_of(ratio)}"] = tone["spur_dbc"]
+        figures[f"spur_mhz_{tag_of(ratio)}"] = tone["spur_mhz"]
+        figures[f"k_pp_pct_{tag_of(ratio)}"] = measure.worst(
+            {key: result["k_pp_pct"] for key, result in here.items()})[1]
+        figures[f"wander_ps_{tag_of(ratio)}"] = measure.worst(
+            {key: result["wander_ps"] for key, result in here.items()})[1]
     gains = {key: abs(result["gain_err_pct"]) for key, result in runs.items()
              if key[1] in GAIN_RATIOS and key[2] != "reset"}
     worst = {"gain_err": measure.worst(gains)[0],

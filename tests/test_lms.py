@@ -151,6 +151,21 @@ def test_the_worst_spur_carries_its_frequency_and_the_record_figures_their_worst
         assert worst["k_pp"] == ((101, 1), 16.3, "reset")
 
 
+def test_each_word_prints_its_own_worst():
+    results = every_run()
+    results[((101, 1), 16.3, "reset")] = result(spur=-44.0, mhz=0.488, wander=2.6, k_pp=0.03)
+    results[((102, 2), 16.3, "reset")] = result(spur=-52.0, mhz=1.953, wander=0.4, k_pp=0.09)
+    results[((102, 2), runs.RATE_A_RATIO, "low")] = result(spur=-41.0, mhz=24.99, k_pp=0.2)
+    tag, rate_a = runs.tag_of(16.3), runs.tag_of(runs.RATE_A_RATIO)
+    for order in (list(results.items()), list(reversed(list(results.items())))):
+        figures, _, _ = runs.spur_figures(dict(order))
+        assert (figures[f"spur_dbc_{tag}"], figures[f"spur_mhz_{tag}"]) == (-44.0, 0.488)
+        assert figures[f"wander_ps_{tag}"] == pytest.approx(2.6)
+        assert figures[f"k_pp_pct_{tag}"] == pytest.approx(0.09)
+        assert (figures[f"spur_dbc_{rate_a}"], figures[f"spur_mhz_{rate_a}"]) == (-41.0, 24.99)
+        assert figures[f"k_pp_pct_{rate_a}"] == pytest.approx(0.2)
+
+
 @pytest.mark.parametrize("missing", ["spur", "step", "wander", "k_pp"])
 def test_a_run_without_its_spur_fails(missing):
     results = every_run()
