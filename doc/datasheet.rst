@@ -352,18 +352,22 @@ schematic block runs.
      - tt
      - ss
      - ff
-   * - frac_spur_dbc, worst of 120 runs (limit ≤ -32)
-     - -39.7 (die 6, N = 15.996, preset)
-     - -36.7 (die 2, N = 16.3, preset)
-     - -41.8 (die 0, N = 15.996, preset)
+   * - frac_spur_dbc, worst tone of 120 runs (limit ≤ -32)
+     - -46.1 (die 6, N = 13.001, preset, 0.244 MHz)
+     - -46.3 (die 1, N = 19.2, -30%, 1.953 MHz)
+     - -43.7 (die 6, N = 18.016, preset, 3.906 MHz)
    * - gain_err_pct, worst of 40 runs (limit ≤ 2)
-     - 0.46 (die 9, N = 19.2, -30%)
-     - 0.64 (die 8, N = 19.2, +30%)
-     - 0.34 (die 8, N = 19.2, +30%)
-   * - K's error at the end of the budget, worst word, die and start
-     - 0.46
-     - 0.64
-     - 0.34
+     - 0.16 (die 9, N = 19.2, +30%)
+     - 0.36 (die 8, N = 19.2, +30%)
+     - 0.21 (die 1, N = 12.8, +30%)
+   * - K's peak-to-peak over the record, worst run
+     - 0.015% (die 9, N = 19.2, preset)
+     - 0.034% (die 8, N = 19.2, +30%)
+     - 0.0049% (die 8, N = 19.2, preset)
+   * - largest phase step, and wander, over the records
+     - 0.46 ps, 0.72 ps
+     - 0.36 ps, 1.19 ps
+     - 0.38 ps, 0.54 ps
    * - trim over every record
      - 7 to 25
      - 8 to 22
@@ -377,16 +381,16 @@ schematic block runs.
      - -11.0 to -8.5 ps
      - -6.0 to -5.0 ps
 
-These come from the lms benches of the ``signoff run`` in a clean-clone ``.ci/run`` of d7fbbd7.
-In that run the bench took 25.9, 29.2 and 27.7 CPU-minutes at tt, ss and ff (13.4, 15.7 and 15.2
-of them in its block runs, the rest in the dies' logic runs, 436,608 cycles of ten dies a
-corner) and 12.4, 16.9 and 14.2 minutes of wall time beside the other benches, against the 12
-CPU-minutes a corner it aims at. The DTC seeds, the sense runs and the ring take most of the
-block runs. Alone, ``signoff sim ... lms --corner tt`` on the same tree took 25.6 CPU-minutes
-and 6.1 minutes. The worst spur comes from a preset start at every corner, where LMS on
-the bowed DTC creeps and then steps, and the ±30% starts settle within the budget on every die.
-The spur figures in this table were read before the tone criterion, from one record of 16,384
-edges, where the step of the output phase at a jump of K could count as a spur.
+These come from the lms benches of the ``signoff run`` in the clean-clone ``.ci/run`` of
+fffb4b4, where the bench took 40.7, 38.9 and 39.6 CPU-minutes at tt, ss and ff (16.3, 17.4 and
+17.8 of them in its block runs, the rest in the dies' logic runs, 633,216 cycles of ten dies a
+corner), beside a second CI run on the same cores (CI time, below). LMS rounds the DTC code at a
+pseudo-random point and gears μ down to mu_track once it has settled (``doc/loop_logic.rst``),
+so K holds one fixed point and the worst tones are no longer K's. At tt and ff they sit at the
+repeat rate of words whose residue sweeps the DTC's codes slowly, the DTC's own steps read out as
+tones, and at ss the worst is the pump trim's fref/128 tone. The design aims at -45 dBc at every
+corner, and ff misses it by 1.3 dB at N = 18.016 after two recorded attempts (``doc/budget/lms.rst``,
+Fixed point of K), where the residue crosses the DTC bank's carries at codes 128 and 256.
 
 Phase noise (estimate)
 ----------------------
@@ -590,96 +594,69 @@ Logic flow
 
 The logic goes through the kit's stock OpenROAD flow for ASAP7 by ``make flow`` (the flow bench
 in CI), with timing at the slow and fast Liberty corners and a 5% derate. The clocks, port
-budgets and crossings of its SDC are described in ``doc/loop_logic.rst``. On the RTL of this
-release ``make flow`` gave 0 route violations, a worst setup slack of 78 ps (slow corner) and a
-worst hold slack of 16 ps (fast corner) on the routed logic's extracted parasitics, in 1,783 µm²
-of standard cells. The flow's first run found the DTC code 1.22 ns late at the slow corner, and
+budgets and crossings of its SDC are described in ``doc/loop_logic.rst``. In the clean-clone
+``.ci/run`` of fffb4b4 the flow bench gave 0 route violations, a worst setup slack of 99 ps
+(slow corner) and a worst hold slack of 14 ps (fast corner) on the routed logic's extracted
+parasitics, in 1,824 µm² of standard cells. The flow's first run found the DTC code 1.22 ns late at the slow corner, and
 the code is now registered (``doc/failures/rtl-dtc-code-timing.rst``). The logic's power is not
 yet estimated and is not part of the power row.
 
 Faults
 ------
 
-Four planted faults come with the parts they test (``doc/faults.rst``): the lock window cut to 110
+Five planted faults come with the parts they test (``doc/faults.rst``): the lock window cut to 110
 cycles (logic bench), the filter's R1 drawn at half its value (phase margin in the model), bit 3
-of the ring's band bank at bit 4's capacitor (band overlap) and the wire load written ten times
-too large (divider moduli).
+of the ring's band bank at bit 4's capacitor (band overlap), the wire load written ten times
+too large (divider moduli) and detailed routing capped at its second pass (route violations in
+the flow).
 
 CI time
 -------
 
-The clean-clone ``.ci/run`` of d7fbbd7 took 74.1 minutes of wall time on 8 cores and 490 CPU-minutes
-of user and 6 of system time for the run and all its children (``time`` around ``bash .ci/run``),
-against the 30 minutes and 200 CPU-minutes that CI aims at, so neither aim is met. Its spec check
-took 3,462 s (26 of 27 items passed, random jitter pending) and its four faults 921 s, and 529
-tests passed. The lms bench took these shares of it, each bench's own figure from its
-``resource`` accounting of itself and its children.
+A CI machine may have two cores, so the whole of ``.ci/run`` is budgeted at 200 CPU-minutes
+(user and system time of the run and all its children) and aims at 30 minutes of wall time on
+8 cores. Every bench prints its own CPU and wall minutes as its last line, pass or fail
+(``strobe/bench.py``), and ``.ci/run`` ends with the table of them by bench, corner and fault
+and the whole run's time from bash's ``times``. ``make budget`` writes that table from the
+last run to ``doc/tables/budget.rst`` (``tools/budget.py``). The table below is from the
+clean-clone ``.ci/run`` of 3810a57 on 8 cores, which shared two of them with lms runs of the
+LMS design for most of its length.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+.. include:: tables/budget.rst
 
-   * - lms bench
-     - tt
-     - ss
-     - ff
-   * - CPU-minutes, whole bench (aim 12)
-     - 25.9
-     - 29.2
-     - 27.7
-   * - of which block runs with the seeds
-     - 13.4
-     - 15.7
-     - 15.2
-   * - wall minutes beside the other benches
-     - 12.4
-     - 16.9
-     - 14.2
+That run took 92.3 minutes of wall time and 499.4 CPU-minutes, so neither the 200 CPU-minutes
+nor the 30 minutes is met. It was not green. At ff the pump bench and the model bench ran decks
+again at a finer step after ngspice stopped them, and their output carried ngspice's error, so
+sign-off took no figure from them, and the filter fault then had no phase margin to catch. The
+benches now start ff at a step that goes through (the pump's decks at 1 ps, the model's PFD and
+sense decks at 3 ps, and the ring estimate's held decks without a second nodeset on the bias
+cell; ``doc/budget/pump.rst`` and ``doc/budget/model.rst``). The pump bench then takes about
+24 CPU-minutes at ff.
 
-The clean-clone ``.ci/run`` of 8c6915f took 83.7 minutes of wall time on 8 cores and 572
-CPU-minutes of user and 6 of system time; its spec check took 3,854 s (26 of 27 items passed,
-random jitter pending), its four faults 1,112 s, and 585 tests passed. The loop bench's own
-accounting (``resource`` of itself and its children) gives its share, in the clean-clone runs of
-aaffb2b and of 8c6915f, beside the other benches on the 8 cores.
+Two later clean-clone runs, of f48266d (those repairs) and of fffb4b4 (with the logic repairs,
+the tone criterion and the LMS fixed point as well), were started 20 minutes apart and shared
+the 8 cores. Under that doubled load the flow of the first passed its 60-minute time-out in
+routing, and the div benches of the second passed their 30 minutes, so neither run is green,
+and the div bench now has 60 minutes and the flow 90. Every other row of the run of fffb4b4 gave
+its figure: 25 of its 27 spec items passed, random jitter is the pending one, the flow routed
+with no violation at 0.099 ns of setup slack at slow and 0.014 ns of hold slack at fast in 44.2
+CPU-minutes, the lms bench took 40.7, 38.9 and 39.6 CPU-minutes at tt, ss and ff, and 676 tests
+passed. The div rows were met at every corner in the run of f48266d, on the same divider and
+cells.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+The floors add to more than 200 CPU-minutes after the recorded attempts: the loop bench about
+40 a corner (its transistor run), the lms bench about 37 to 40 with the longer spur record, the
+flow 38.6 alone and 44 to 48 in CI, and the pump 24 at ff.
 
-   * - Loop bench, CPU-minutes, aaffb2b then 8c6915f
-     - tt
-     - ss
-     - ff
-   * - block runs
-     - 8.9, 3.6
-     - 9.0, 3.6
-     - 9.2, 4.2
-   * - settling run with its power-ups and placement
-     - 25.6, 19.6
-     - 27.1, 20.9
-     - 24.8, 17.7
-   * - transistor run: power-up, probe and 12 cycles
-     - 16.5, 18.0
-     - 14.4, 16.0
-     - 18.5, 20.4
-   * - whole bench (aim 10)
-     - 51.0, 41.3
-     - 50.5, 40.4
-     - 52.5, 42.3
-   * - wall minutes
-     - 45.4, 38.0
-     - 42.7, 34.7
-     - 39.4, 35.8
-
-The aim of 10 CPU-minutes a corner is not met. Its floor is the transistor run, which no change
-here touches: its 12 cycles of the whole loop at the 2 ps cap took 9.2 to 12.5 CPU-minutes, and
-its 40 ns power-up and probe another 7 to 8. The same bench at tt alone beside four other runs
-took 35.9 CPU-minutes (3.4, 16.6 and 16.0). The settling run was tried three ways (recorded in
-``doc/failures/loop-settle-schedule.rst``): breakpoints every 2 ps inside the windows (no gain,
-since each breakpoint drops gear to first order), the truncation-error schedule on fixed windows
-(kept: 1,130 to 1,180 time points a cycle against about 2,000, and 14,911 Newton iterations for
-five cycles against 27,004), and windows that follow the edges (a quarter fewer points, no less
-CPU).
+Each bench's attempts, the runs that measured them, the convergence runs of each cut that
+changed a step and each figure before and after are in ``doc/budget/`` (loop, lms, model,
+pump, vco, dtc, div, flow and logic). The cuts keep every limit, corner, die, word, start,
+seed, cycle count and criterion. A block run measures only the points its bench reads (the
+ring's bands that band search may visit, the DTC codes the loop or the dies reach), saves only
+the vectors it writes, and runs at the largest step that its own convergence run allowed at
+every corner. Before these cuts, the clean-clone
+``.ci/run`` of 8c6915f took 83.7 minutes of wall time and 578 CPU-minutes, with the loop bench
+at 41.3, 40.4 and 42.3 CPU-minutes and the lms bench at 34.9, 34.2 and 33.2 at tt, ss and ff.
 
 What is estimated and what is pending
 -------------------------------------

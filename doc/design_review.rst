@@ -14,7 +14,7 @@ registered for timing) and "after" the same case on this RTL, both ``python3 -m 
 For the model's, "before" is the plant or protocol of 444fe8c and "after" this one. A review
 of the logic and model repairs (at d239c02) added W1 to W7, and a review of the plan for the CI
 budget and the LMS added X1 to X5; W1, W2, W7, X2 and X3, which the lms bench answers, W3 to W6, X4
-and X5, which the logic answers, and V6, V12 and the loop bench's part of X1 are below. For the
+and X5, which the logic answers, and V6, V12, V16 and X1 are below. For the
 logic's W and X rows, "before" is the logic bench's new case run alone on the RTL of e8d3216 and
 "after" the same case in the whole bench on this RTL (``doc/logic_bench.rst`` names the run). The model
 runs named there are ``python3 -m benches.model --blocks`` on block records that
@@ -495,3 +495,30 @@ figures are in the datasheet).
        transistor run 16.0 to 20.4). The aim of 10 is not met, and the transistor run is its
        floor (datasheet, CI time). Halving the 20 ps cap outside the windows moved lock_ppm and
        step_err_pct by under 0.5% at tt.
+   * - V16
+     - Clean-clone runs of ``.ci/run`` took 58 to 71 minutes against an aim of 30, and a run
+       past 120 minutes does not land, while every seed added lengthens it.
+     - high
+     - Every bench prints its own CPU and wall minutes (user and system time of itself and
+       every run it waited for) as it ends, and ``make budget`` tables them by bench, corner
+       and fault from a run's folder (``tools/budget.py``). Benches spread their block runs
+       over workers that follow the cores they find, and the filter fault reruns the lean
+       model bench, the shortest that carries a model row.
+     - Budget table in the datasheet (CI time) from the clean-clone run of 3810a57:
+       92.3 minutes of wall time on 8 cores, so the aim of 30 is not met. ``tests/test_budget.py`` (a child that burns
+       1 s of CPU reads as 1 s; a bench with no accounting line, or two, fails the table).
+   * - X1, whole run
+     - The 200 CPU-minute budget does not add up under the rule that nothing is cut: 411
+       CPU-minutes bench by bench, and 578 in the clean-clone run of 8c6915f.
+     - high
+     - Each bench keeps only the points, vectors and deck lengths it reads, at the largest
+       step its own convergence run allows, and each bench's attempts and floor are recorded
+       in ``doc/budget/``: ring bands that band search may visit, the model's PFD and sense
+       decks at 3 ps with a 2 ps fall-back, the lms overlap from the sense decks, vco runs measured after six
+       settling edges, the DTC seeds paced, the divider on trap, the pump's balancing runs at
+       4 ps (1 ps at ff), the logic bench's rate writes side by side, and the flow on two ORFS threads with a free
+       site beside each cell.
+     - Budget table (datasheet, CI time): 499.4 CPU-minutes in the clean-clone run of
+       3810a57 against 578 before. The floors add to more than 200 (loop bench about 40 a
+       corner, lms about 36 with the longer spur record, flow 38.6 alone and 47.6 in that run,
+       pump 24 at ff at 1 ps), so the budget is not met, and the table gives each floor.

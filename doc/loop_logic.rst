@@ -718,21 +718,18 @@ to register, without clock latency and with hold not checked, and the first stag
 two-flop synchronisers are false paths. The 100 ps floor on p and code is the delay at which the
 loop bench runs the logic.
 
-The figures below are from ``make flow`` timed on the routed logic's extracted parasitics, on the
-RTL before band search took the sequencer's BAND state as its enable, the monitor gained its
-rerun after a long hold and k_init its hold-off of the K capture. The flow has not been run
-since. Those changes add 12 flip-flops and 124 cells in all to the 12,715 of Yosys's generic
-synthesis of ``vista_logic`` (``make rtl``, ``build/rtl/vista_logic.yosys.log``), about 1%. The
-standard cells took 1,783 µm² at 49% utilisation (1,551 µm² before the loss-of-lock monitor, the
-K estimate and the clip path). The CI run's figures are in the README.
-
-The rounding dither and the gear of μ have not been through the flow either. They add 51
-flip-flops and 169 cells after Yosys's optimisation, 13,008 in all (1.3% more). The new
-registers are the PRBS (23 bits, with its XOR network), the registered rounding point (8), the
-gear and the registered μ (8), and mu_track in the register block and on the profile crossing. The rounding point is a register that takes the place of the constant
-half in the code multiplier's sum, so the code path gains one 8-bit row in that adder tree and
-nothing else. μ is registered from the gear, so the K update path from μ through the shifter and
-the adder is as before.
+The figures below are the flow bench's, timed on the routed logic's extracted parasitics, in the
+clean-clone ``.ci/run`` of fffb4b4. That RTL holds band search under the sequencer's BAND
+state, the monitor's rerun after a long hold, k_init's hold-off of the K capture, the rounding
+dither and the gear of μ. The dither and the gear add 51 flip-flops and 169 cells after Yosys's
+optimisation, 13,008 in all (1.3% more): the PRBS (23 bits, with its XOR network), the
+registered rounding point (8), the gear and the registered μ (8), and mu_track in the register
+block and on the profile crossing. The rounding point is a register that takes the place of the
+constant half in the code multiplier's sum, so the code path gains one 8-bit row in that adder
+tree and nothing else. μ is registered from the gear, so the K update path from μ through the
+shifter and the adder is as before. The standard cells took 1,824 µm² at 49% utilisation
+(1,783 µm² before these changes). The bench prints setup slack at slow and hold slack at fast,
+and the other two corners' figures were not read from this run.
 
 .. list-table::
    :header-rows: 1
@@ -743,18 +740,18 @@ the adder is as before.
      - fast
      - limit
    * - setup slack
-     - 78 ps
-     - 169 ps
+     - 99 ps
+     - not read
      - ≥ 0
    * - hold slack
-     - 50 ps
-     - 16 ps
+     - not read
+     - 14 ps
      - ≥ 0
    * - route violations
      - 0
      -
      - 0
-   * - crossing endpoints timed, unlisted
+   * - crossing endpoints timed, unlisted, from ``make flow`` before these changes
      - 128, 0
      - 128, 0
      - 0 unlisted
