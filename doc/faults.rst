@@ -137,5 +137,12 @@ keep-outs on M1 and M2). Setup and hold slack stay met (0.0796 and 0.0161 ns), s
 flow_routing sees the fault. The flow as it stands, with one free site beside each cell, leaves
 202 violations after the same two passes (attempt 3 in ``doc/budget/flow.rst``).
 
-The clean-clone ``.ci/run`` of the release ran all four in its faults check: 4 of 4 caught, in
-1,126 s of wall time, after the spec check.
+In the clean-clone ``.ci/run`` of fffb4b4, on the present RTL and flow, the capped route left 304
+violations with setup and hold slack met (0.0985 and 0.0145 ns), in 33.2 CPU-minutes.
+
+No clean-clone run has yet caught all five. The run of 3810a57 caught four, and the filter fault
+could catch nothing there, because phase margin had no figure at ff without the fault (the model
+bench's output at ff carried an ngspice error, now repaired). The run of fffb4b4 caught four, and
+the wire-load fault could catch nothing, because the div benches passed their time-out while a
+second CI run shared the cores and divider_moduli had no figure without the fault. Both faults
+were caught on their own in earlier runs (the table above).
