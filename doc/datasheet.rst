@@ -653,8 +653,8 @@ changed a step and each figure before and after are in ``doc/budget/`` (loop, lm
 pump, vco, dtc, div, flow and logic). The cuts keep every limit, corner, die, word, start,
 seed, cycle count and criterion. A block run measures only the points its bench reads (the
 ring's bands that band search may visit, the DTC codes the loop or the dies reach), saves only
-the vectors it writes, and runs at the largest step that its own convergence run allowed at
-every corner. Before these cuts, the clean-clone
+the vectors it writes, and runs at the largest step that its own convergence run allowed and that goes
+through at the corner. Before these cuts, the clean-clone
 ``.ci/run`` of 8c6915f took 83.7 minutes of wall time and 578 CPU-minutes, with the loop bench
 at 41.3, 40.4 and 42.3 CPU-minutes and the lms bench at 34.9, 34.2 and 33.2 at tt, ss and ff.
 
