@@ -325,13 +325,12 @@ def spur_figures(runs):
         if result["trim_low"] <= TRIM_CODES[0] or result["trim_high"] >= TRIM_CODES[1]:
             notes.append(f"{tag}: trim reached the end of its range ({result['trim_low']} to "
                          f"{result['trim_high']})")
-    for ratio in SPUR_RATIOS:
-        errors = {key: abs(result["gain_err_pct"]) for key, result in runs.items() if key[1] == ratio}
-        figures[f"k_err_pct_{tag_of(ratio)}"] = measure.worst(errors)[1]
 
     # Worst of the dies and starts at each word
     for ratio in SPUR_RATIOS:
         here = {key: result for key, result in runs.items() if key[1] == ratio}
+        figures[f"k_err_pct_{tag_of(ratio)}"] = measure.worst(
+            {key: abs(result["gain_err_pct"]) for key, result in here.items()})[1]
         tone = here[measure.worst({key: result["spur_dbc"] for key, result in here.items()})[0]]
         figures[f"spur_dbc_{tag_of(ratio)}"] = tone["spur_dbc"]
         figures[f"spur_mhz_{tag_of(ratio)}"] = tone["spur_mhz"]
