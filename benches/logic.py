@@ -35,6 +35,13 @@ K_RELOCK_PCT = 2.0
 # passives, so it follows rscale*cscale.
 PFD = {"tt": (150e-12, 86e-12), "ss": (210e-12, 122e-12), "ff": (90e-12, 63e-12)}
 
+# The precharge ladder's source resistance at vctrl by pre code, and whether the PFD stays idle
+# while pre is set, from the filter and PFD block runs at each corner (strobe/pump.py
+# precharge_ladder, strobe/pfd.py pre_hold)
+LADDER_OHMS = {"tt": {1: 1354, 2: 2578, 3: 2443}, "ss": {1: 1761, 2: 3231, 3: 3304},
+               "ff": {1: 1014, 2: 1893, 3: 1716}}
+PRE_HELD = False
+
 # The tt record with the wide threshold cut to ff's, K started 30% off
 FAST_WIDE_S = PFD["ff"][0]
 
@@ -158,11 +165,12 @@ def pfd_of(corner):
 
 
 def blocks_of(corner):
-    """The corner's record, which was written before the block runs measured the PFD's timing,
-    with the pfd bench's figures for it."""
+    """The corner's record, which was written before the block runs measured the PFD's timing
+    and the precharge ladder, with the block runs' figures for them."""
     blocks = Blocks.load(CASES_DIR / f"blocks_{corner}.json")
     wide, overlap = PFD[corner]
-    blocks.pfd = Pfd(overlap_s=overlap, wide_s=wide)
+    blocks.pfd = Pfd(overlap_s=overlap, wide_s=wide, pre_held=PRE_HELD)
+    blocks.filter.precharge_ohms = dict(LADDER_OHMS[corner])
     return blocks
 
 
@@ -298,22 +306,26 @@ def calibration_fails():
     return checks
 
 
-def rate_switch():
+def rate_switch(corner="tt"):
+    """3.2 to 4.8 GHz and back, on the corner's record, with K started 10% high."""
     runner, checks = RUNNER["runner"], Checks()
-    blocks = runner.blocks
+    blocks = blocks_of(corner)
+    prefix = "switch" if corner == "tt" else f"switch_{corner}"
     k = runs.true_k(blocks, runs.RATE_A_RATIO)
     start_k = 1.1 * k
     first_switch, second_switch, end = 5000, 9000, 13000
-    log = runner.run("rate_switch", end, [
+    log = runner.run(f"rate_switch_{corner}", end, [
         runs.k_action(start_k),
         {"cycle": first_switch, "write": [CTRL, CTRL_RESET | RATE]},
-        {"cycle": second_switch, "write": [CTRL, CTRL_RESET]}])
+        {"cycle": second_switch, "write": [CTRL, CTRL_RESET]}],
+        pfd_of(corner), blocks_path=runner.folder / f"blocks_{corner}.json")
 
     before = np.mean(log["k"][first_switch - 200:first_switch])
-    checks.expect("switch_lms_ran", abs(before / start_k - 1) > 0.02,
+    checks.expect(f"{prefix}_lms_ran", abs(before / start_k - 1) > 0.02,
                   f"K moved {100 * (before / start_k - 1):+.1f}% before the switch")
-    for switch, stop, ratio, tag in ((first_switch, second_switch, runs.RATE_B_RATIO, "switch_to_b"),
-                                     (second_switch, end, runs.RATE_A_RATIO, "switch_to_a")):
+    checks.expect(f"{prefix}_no_fail", not runs.failed(log, RESET_CYCLES))
+    for switch, stop, ratio, tag in ((first_switch, second_switch, runs.RATE_B_RATIO, f"{prefix}_to_b"),
+                                     (second_switch, end, runs.RATE_A_RATIO, f"{prefix}_to_a")):
         relock = runs.lock_time(log, ratio, blocks.fref, start_cycle=switch, until=stop)
         checks.expect(f"{tag}_relock", relock <= LOCK_LIMIT_S, f"{relock * 1e6:.2f} us to 100 ppm")
         flag = first(log["locked"][:stop] > 0, switch + 2)
@@ -625,10 +637,11 @@ def tasks():
               for ratio, tag in ((runs.RATE_A_RATIO, "a"), (runs.RATE_B_RATIO, "b"))]
     items += [(offset_500ppm, ()), (lock_bound, ("locks",)), (lock_bound, ("never_locks",)),
               (startup_fast_wide, (1.3,)), (startup_fast_wide, (0.7,)), (calibration_fails, ()),
-              (rate_switch, ()), (refused_writes, ()), (loss_in_track, ()), (phase_hit, ()),
+              (refused_writes, ()), (loss_in_track, ()), (phase_hit, ()),
               (profile_write, ("active",)), (profile_write, ("inactive",)), (clip_path, ()),
               (clip_freeze, ()), (relock_off_hold, ()), (k_write_in_track, ())]
     items += [(disabled_search, (at,)) for at in DISABLE_CYCLES]
+    items += [(rate_switch, (corner,)) for corner in CORNERS]
     return items
 
 

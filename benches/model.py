@@ -93,7 +93,8 @@ def main(argv=None):
     for loop in loops:
         tag = f"{loop['n']:.1f}".replace(".", "p")
         figures.update({f"band_{tag}": loop["band"], f"icp_{tag}": loop["icp"],
-                        f"delta_count_{tag}": loop["delta_count"], f"vctrl_{tag}": loop["vctrl"],
+                        f"delta_count_{tag}": loop["delta_count"], f"quotient_{tag}": loop["quotient"],
+                        f"vctrl_{tag}": loop["vctrl"],
                         f"kvco_ghz_per_v_{tag}": loop["kvco"] / 1e9,
                         f"bw_mhz_{tag}": loop["bw_mhz"], f"pm_deg_{tag}": loop["pm_deg"]})
     bandwidths = [loop["bw_mhz"] for loop in loops]

@@ -43,6 +43,7 @@ class Pfd:
     overlap_s: float         # both pump sources on for this long after the later edge (AND reset)
     wide_s: float            # UP or DN alone this long sets the wide flag
     overlap_seeds: dict = field(default_factory=dict)   # pump mismatch seed -> overlap on that seed's cells (s)
+    pre_held: bool = False   # UP and DN stay low while the filter is precharged
 
 
 @dataclass
@@ -51,6 +52,7 @@ class Filter:
     c1: float                # F, cscale applied
     c2: float                # F, cscale applied
     precharge_v: dict = field(default_factory=dict)   # pre code -> V
+    precharge_ohms: dict = field(default_factory=dict)   # pre code -> the ladder's source resistance at vctrl
 
 
 @dataclass
@@ -115,6 +117,7 @@ class Blocks:
                 pfd["overlap_seeds"] = {int(k): v for k, v in pfd.get("overlap_seeds", {}).items()}
             filt = data["filter"]
             filt["precharge_v"] = {int(k): v for k, v in filt.get("precharge_v", {}).items()}
+            filt["precharge_ohms"] = {int(k): v for k, v in filt.get("precharge_ohms", {}).items()}
             blocks = cls(corner=data["corner"], vdd=data["vdd"], temp=data["temp"],
                          fref=data["fref"], ring=Ring(**ring), dtc=Dtc(**dtc), pump=Pump(**pump),
                          filter=Filter(**filt), divider=Divider(**data["divider"]),
@@ -143,6 +146,9 @@ class Blocks:
             raise BlocksError("pump currents missing")
         if min(self.filter.r, self.filter.c1, self.filter.c2) <= 0:
             raise BlocksError("filter values must be positive")
+        ohms = self.filter.precharge_ohms
+        if ohms and (set(ohms) != {1, 2, 3} or not all(np.isfinite(v) and v > 0 for v in ohms.values())):
+            raise BlocksError(f"precharge source resistance {ohms} must be positive for codes 1 to 3")
         if set(self.pump.sense_s) - set(self.pump.up_a):
             raise BlocksError("a sense offset names a seed without pump currents")
         low_high = self.pump.compliance_v

@@ -17,6 +17,11 @@ LONG_CYCLES = 256
 CLOSE_COUNTS = 2
 KVCO_CYCLES = 128
 KVCO_LOW, KVCO_HIGH = 0.3, 0.65
+KVCO_PRE = (1, 3)
+SETTLE_CYCLES = 25
+
+# Band search's last count at pre = 2 before the Kvco count starts
+SEARCH_CYCLES = 2 * BAND_CYCLES
 BW_LIMITS_MHZ = (2.5, 6.0)
 
 
@@ -123,10 +128,42 @@ def band_search(blocks, nint, frac):
     return band + 1 if long_count >= LONG_CYCLES * n_ratio / nint else band
 
 
-def icp_code(blocks, band, nint, numerator):
-    """icp from the Kvco counts at 0.3 and 0.65 vdd, clipped to 0 to 15."""
-    low = div_count(blocks, band, KVCO_LOW * blocks.vdd, nint, KVCO_CYCLES)
-    high = div_count(blocks, band, KVCO_HIGH * blocks.vdd, nint, KVCO_CYCLES)
+def kvco_counts(blocks, band, nint, icp=8):
+    """Div edges of the Kvco count's two windows at pre = 1 and 3, as the logic takes them.
+
+    Where the record has the ladder's source resistance, the plant runs the sequence: band
+    search's precharge at pre = 2, then each window's code, its settling wait and its count,
+    with the pump at ICP acting against the ladder unless the PFD is held. The DTC code only
+    moves refd by a constant here, so it stays at 0. A record without the source resistance
+    counts at the taps.
+    """
+    if not blocks.filter.precharge_ohms:
+        return [div_count(blocks, band, fraction * blocks.vdd, nint, KVCO_CYCLES)
+                for fraction in (KVCO_LOW, KVCO_HIGH)]
+    tref = 1 / blocks.fref
+    plant = Plant(blocks, band=band, icp=icp, pre=2)
+    edges, starts = [], []
+    switch = SEARCH_CYCLES * tref
+    for pre in KVCO_PRE:
+        while plant.time < switch:
+            edges.append(plant.next_div(nint))
+        plant.pre = pre
+        starts.append(plant.time)
+        switch = plant.time + (SETTLE_CYCLES + KVCO_CYCLES) * tref
+    while plant.time < switch:
+        edges.append(plant.next_div(nint))
+    edges = np.asarray(edges)
+    counts = []
+    for start in starts:
+        low, high = start + SETTLE_CYCLES * tref, start + (SETTLE_CYCLES + KVCO_CYCLES) * tref
+        counts.append(int(np.count_nonzero((edges >= low) & (edges < high))))
+    return counts
+
+
+def icp_code(blocks, band, nint, numerator, icp=8):
+    """icp from the Kvco counts at 0.3 and 0.65 vdd, clipped to 0 to 15, with the pump at ICP
+    during the counts."""
+    low, high = kvco_counts(blocks, band, nint, icp)
     delta = high - low
     if delta <= 0:
         raise ValueError(f"band {band}: the Kvco count does not rise ({low} to {high})")
@@ -161,10 +198,12 @@ def loop_at(blocks, n_ratio, numerator):
     n_ratio = nint + frac / 2 ** 20
     band = band_search(blocks, nint, frac)
     icp, delta = icp_code(blocks, band, nint, numerator)
+    quotient = math.floor(numerator / delta + 0.5)
     vctrl, kvco = lock_point(blocks, band, n_ratio * blocks.fref)
     icp_a = blocks.pump.unit_a * (8 + icp)
     f, margin = crossover(icp_a, kvco, n_ratio, blocks.filter.r, blocks.filter.c1, blocks.filter.c2)
     return {"n": n_ratio, "nint": nint, "frac": frac, "band": band, "icp": icp, "delta_count": delta,
+            "quotient": quotient,
             "vctrl": vctrl, "kvco": kvco, "icp_a": icp_a, "bw_mhz": f / 1e6, "pm_deg": margin}
 
 

@@ -96,6 +96,24 @@ def settle_time(time, freq, target, ppm=100.0, start=0.0, hold=500):
     return time[after][first] - start
 
 
+def flag_time(time, flag, start=0.0):
+    """Time from start until a flag rises for the last time, once it holds to the end of the
+    log. A flag that is low at the end gives infinity."""
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag)
+    if time.size == 0 or time.shape != flag.shape:
+        raise LogError("flag_time needs equal non-empty time and flag")
+    after = time >= start
+    if not np.any(after):
+        raise LogError(f"nothing logged after {start:g} s")
+    high = flag[after] > 0
+    if not high[-1]:
+        return np.inf
+    low = np.nonzero(~high)[0]
+    first = low[-1] + 1 if low.size else 0
+    return time[after][first] - start
+
+
 def mean_frequency(edge_time, edge_modulus, window=128):
     """Ring frequency averaged over the last `window` divider cycles, at each div edge.
 

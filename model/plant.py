@@ -41,8 +41,11 @@ the PFD's devices as well.
 
 The code on the DTC is taken at the reference edge, so a caller sets plant.code after each
 div edge as the logic does, and it applies from the next reference edge. With pre != 0 the
-ladder holds vctrl and C1, the pump is ignored, and the ring runs at the ladder voltage, which
-is how band search and the Kvco counts run open loop.
+ladder drives vctrl and C1 together, as one node on C1 + C2, through its source resistance
+from the record (filter.precharge_ohms), and the pump acts against it unless the record's PFD
+is held idle under precharge (pfd.pre_held). A record without the source resistance holds
+vctrl and C1 at the tap and ignores the pump. This is how band search and the Kvco counts run
+open loop.
 
 The PFD is a tri-state detector: refd sets UP, div sets DN, and both clear OVERLAP_S after
 the later of the two (its AND reset), so a missing edge gives a cycle slip and not a pairing
@@ -163,6 +166,7 @@ class Plant:
                 raise BlocksError(f"no PFD overlap for mismatch seed {pump_seed}")
             self.overlap_s = pfd.overlap_seeds[pump_seed]
         self.wide_s = wide_s if wide_s is not None else pfd and pfd.wide_s
+        self.pre_held = bool(pfd and pfd.pre_held)
 
         # Pump compliance
         low_high = blocks.pump.compliance_v or (0.0, blocks.vdd)
@@ -226,6 +230,23 @@ class Plant:
             return table[pre]
         return PRECHARGE_FRACTION[pre] * self.blocks.vdd
 
+    def _ladder_ohms(self):
+        """The ladder's source resistance at the present code, 0 where the record has none."""
+        return self.blocks.filter.precharge_ohms.get(self.pre, 0.0) if self.pre else 0.0
+
+    def _voltages(self, current, t):
+        """(v_c1, vctrl) after t seconds of CURRENT into vctrl, t a float, before the rails."""
+        if not self.pre:
+            return self.filter.state(self.v_c1, self.vctrl, current, t)
+        tap, ohms = self.precharge_v(self.pre), self._ladder_ohms()
+        if ohms == 0:
+            return tap, tap
+        total = self.filter.total
+        start = (self.filter.c1 * self.v_c1 + self.filter.c2 * self.vctrl) / total
+        final = tap + current * ohms
+        volts = final + (start - final) * math.exp(-t / (ohms * total))
+        return volts, volts
+
     def ring(self, vctrl, band=None):
         """Ring frequency of a band at vctrl, held at the measured ends beyond them."""
         curve = self._curve(self.band if band is None else band)
@@ -285,7 +306,7 @@ class Plant:
         return self.curves[band]
 
     def frequency(self):
-        volts = self.precharge_v(self.pre) if self.pre else self.vctrl
+        volts = self.precharge_v(self.pre) if self.pre and not self._ladder_ohms() else self.vctrl
         curve = self.curves.get(self.band)
         if curve is None or type(volts) is not float:
             return float(self.ring(volts))
@@ -343,7 +364,7 @@ class Plant:
     # Integration between events
 
     def _current(self, span):
-        if self.pre or not (self.up or self.dn):
+        if (self.pre and (self.pre_held or not self._ladder_ohms())) or not (self.up or self.dn):
             return 0.0
         up, dn = self.currents()
         current = up * self.up - dn * self.dn
@@ -356,7 +377,11 @@ class Plant:
         if span <= 0:
             return 0.0
         if self.pre:
-            return float(self.ring(self.precharge_v(self.pre))) * span
+            if not self._ladder_ohms():
+                return float(self.ring(self.precharge_v(self.pre))) * span
+            half = span / 2
+            return sum(weight * float(self.ring(self._railed(self._voltages(current, half * node)[1])))
+                       for node, weight in GAUSS_POINTS) * half
         # Node by node on floats, because this loop takes most of the plant's time. The
         # operations and their order are those of Filter.state on the nodes' times, then
         # np.clip, ring() and np.dot, so the sum is the same to the bit.
@@ -415,7 +440,7 @@ class Plant:
                 if abs(partial - need) < 1e-9:
                     break
                 low, high = (t, high) if partial < need else (low, t)
-                _, vctrl = self.filter.state(self.v_c1, self.vctrl, current, float(t))
+                _, vctrl = self._voltages(current, float(t))
                 step = t - (partial - need) / float(self.ring(self._railed(vctrl)))
                 t = step if low < step < high else (low + high) / 2
             else:
@@ -423,10 +448,10 @@ class Plant:
             taken = reached = t
             gain = need
         self.phase += gain
-        if self.pre:
+        if self.pre and not self._ladder_ohms():
             self.v_c1 = self.vctrl = self.precharge_v(self.pre)
         else:
-            v_c1, vctrl = self.filter.state(self.v_c1, self.vctrl, current, float(taken))
+            v_c1, vctrl = self._voltages(current, float(taken))
             low, high = self.rails
             if v_c1 < low:
                 v_c1 = low
@@ -480,10 +505,15 @@ class Plant:
             self.up = self.dn = False
             self.reset_at = self.wide_at = None
         elif kind == "wide":
-            self.events.append(Event(time, "wide", 1))
+            if not (self.pre and self.pre_held):
+                self.events.append(Event(time, "wide", 1))
             self.wide_at = None
 
     def _set(self, up=False, dn=False):
+        if self.pre and self.pre_held:
+            self.up = self.dn = False
+            self.reset_at = self.wide_at = None
+            return
         if self.reset_at is not None:
             return
         if not (self.overlap_s and self.wide_s):

@@ -243,9 +243,20 @@ SPUR_FIELDS = ("spur_dbc", "spur_mhz", "spur_cycle", "step_ps", "step_cycle", "w
 
 # Reductions, run in the workers
 
+def failed(log, start, stop=None):
+    """cal_fail or band_fail raised between two cycles."""
+    return bool(log["cal_fail"][start:stop].any() or log["band_fail"][start:stop].any())
+
+
+def flag_us(log, start, stop=None):
+    """Microseconds from cycle START until the lock flag rises and holds to cycle STOP."""
+    return measure.flag_time(log["time"][:stop], log["locked"][:stop], log["time"][start]) * 1e6
+
+
 def reduce_lock(log, ratio, fref):
     seconds = lock_time(log, ratio, fref)
-    return {"lock_us": seconds * 1e6, "vctrl": vctrl_at(log, seconds)}
+    return {"lock_us": seconds * 1e6, "vctrl": vctrl_at(log, seconds), "flag_us": flag_us(log, RESET_CYCLES),
+            "failed": failed(log, RESET_CYCLES)}
 
 
 def reduce_spur(log, ratio, fref, k):
@@ -268,17 +279,19 @@ def reduce_spur(log, ratio, fref, k):
 
 def reduce_switch(log, fref, k_of):
     first, second = SWITCH_AT
-    relock, gain, vctrl = {}, {}, {}
+    relock, gain, vctrl, flag = {}, {}, {}, {}
     for switch, end, ratio in ((first, second, RATE_B_RATIO), (second, SWITCH_CYCLES, RATE_A_RATIO)):
         seconds = lock_time(log, ratio, fref, start_cycle=switch, until=end)
         relock[ratio] = seconds * 1e6
         vctrl[ratio] = vctrl_at(log, seconds, switch)
+        flag[ratio] = flag_us(log, switch, end)
 
         # K over the first 1,000 cycles after relock, before LMS could win back a lost gain
         settled = switch + int(np.ceil(seconds * fref)) if np.isfinite(seconds) else end
         settled = min(settled, end - GAIN_AVERAGE)
         gain[ratio] = measure.gain_error_pct(log["k"][settled:settled + GAIN_AVERAGE], k_of[ratio])
-    return {"relock_us": relock, "switch_gain_err_pct": gain, "vctrl": vctrl}
+    return {"relock_us": relock, "switch_gain_err_pct": gain, "vctrl": vctrl, "flag_us": flag,
+            "failed": failed(log, RESET_CYCLES)}
 
 
 # Jobs
@@ -396,18 +409,27 @@ def rows(blocks, folder):
 
     locks = lock_rows(runner)
     for ratio, result in locks.items():
-        print(f"lock_us {ratio:.6f}: {result['lock_us']:.4g}, vctrl {result['vctrl']:.3f} V", file=sys.stderr)
+        print(f"lock_us {ratio:.6f}: {result['lock_us']:.4g}, vctrl {result['vctrl']:.3f} V, lock flag "
+              f"{result['flag_us']:.4g} us, cal_fail or band_fail {int(result['failed'])}", file=sys.stderr)
         if not inside_window(result["vctrl"]):
             notes.append(f"lock at N = {ratio:.6f}: vctrl {result['vctrl']:.3f} V at lock")
+        if result["failed"] or not np.isfinite(result["flag_us"]):
+            notes.append(f"lock at N = {ratio:.6f}: cal_fail or band_fail raised, or the lock flag did not hold")
     if not any(note.startswith("lock at") for note in notes):
         figures["lock_us"] = measure.worst({ratio: result["lock_us"] for ratio, result in locks.items()})[1]
+        figures["lock_flag_us"] = measure.worst({ratio: result["flag_us"] for ratio, result in locks.items()})[1]
 
     switch = rate_switch(runner, None)
     print(f"switch: {switch}", file=sys.stderr)
     outside = [ratio for ratio, vctrl in switch["vctrl"].items() if not inside_window(vctrl)]
     notes += [f"relock at N = {ratio:.6f}: vctrl {switch['vctrl'][ratio]:.3f} V at lock" for ratio in outside]
-    if not outside:
+    unflagged = [ratio for ratio, seconds in switch["flag_us"].items() if not np.isfinite(seconds)]
+    notes += [f"relock at N = {ratio:.6f}: the lock flag did not hold" for ratio in unflagged]
+    if switch["failed"]:
+        notes.append("rate switch: cal_fail or band_fail raised")
+    if not (outside or unflagged or switch["failed"]):
         figures["relock_us"] = measure.worst(switch["relock_us"])[1]
+        figures["relock_flag_us"] = measure.worst(switch["flag_us"])[1]
         figures["switch_gain_err_pct"] = abs(measure.worst(switch["switch_gain_err_pct"], key=abs)[1])
 
     for note in notes:

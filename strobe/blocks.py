@@ -321,7 +321,8 @@ def compliance(corner, folder):
 
 def loop_filter(corner, folder):
     r, c1, c2 = pump.filter_values(corner.netlist.read_text(), corner.rscale, corner.cscale)
-    return Filter(r=r, c1=c1, c2=c2, precharge_v=pump.precharge_levels(corner, folder))
+    levels, ohms = pump.precharge_ladder(corner, folder)
+    return Filter(r=r, c1=c1, c2=c2, precharge_v=levels, precharge_ohms=ohms)
 
 
 def divider(corner, folder):
@@ -383,6 +384,7 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
     if dtc_line_pace:
         calls[("dtc", None)] = (line_paced_dtc, corner, folder / "dtc")
     calls[("pfd", None)] = (pfd_timing, corner, folder / "pfd", pfd_periods, pfd_search, pfd_step)
+    calls[("pre_hold", None)] = (pfd.pre_hold, corner, folder / "pre_hold")
     if not dtc_reach:
         calls |= dtc_calls
     calls[("pump", None)] = (charge_pump, corner, folder / "pump", netlists, trims)
@@ -433,7 +435,10 @@ def measure_blocks(corner, folder, dtc_seeds=DTC_SEEDS, pump_seeds=PUMP_SEEDS, s
             charge.sense_offset_s = found[("sense", None)]
         charge.sense_s = {seed: found[("sense", seed)] for seed in sense_seeds}
     overlaps = {seed: found[("overlap", seed)] for seed in overlap_seeds}
-    timing = Pfd(*found[("pfd", None)], overlap_seeds=overlaps)
+    held, longest = found[("pre_hold", None)]
+    print(f"PFD under precharge: {'held' if held else 'not held'}, longest UP or DN pulse {longest:.1f} ps",
+          file=sys.stderr)
+    timing = Pfd(*found[("pfd", None)], overlap_seeds=overlaps, pre_held=held)
     blocks = Blocks(corner=corner.name, vdd=corner.vdd, temp=corner.temp, fref=FREF,
                     ring=found[("ring", None)], dtc=line, pump=charge, filter=found[("filter", None)],
                     divider=found[("divider", None)], pfd=timing)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from strobe.measure import MeasurementError, checked, crossings
-from strobe.spice import read_wrdata, run
+from strobe.spice import read_wrdata, run, subckt_ports
 
 PERIOD = 4e-9
 EDGE = 15e-12
@@ -38,6 +38,11 @@ TIMING_COARSE = 4
 OVERLAP_WARMUP = 2
 OVERLAP_ZERO = 2
 
+# Hold under precharge: pre = 2 over the first two cycles (refd first, then div first), and
+# the same two once it has fallen, where the PFD must answer
+HOLD_OFFSETS = [300.0, -300.0, 300.0, -300.0]
+HOLD_CYCLES = 2
+
 
 def pulse_source(name, node, pulses):
     """Inverted PWL that a kit inverter turns into high pulses, each a (start, width) pair.
@@ -65,13 +70,14 @@ def clear_pulses(ref_edges, clears, period=PERIOD):
 
 
 def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears=None, uic=False,
-         max_step=MAX_STEP):
+         max_step=MAX_STEP, held_until=0.0):
     """Deck with one reference cycle for each offset, div minus refd in ps.
 
     NETLIST replaces the corner's cells, for a copy with mismatch. CLEARS
     picks the cycles after which wide_clear rises, every cycle when left out.
     UIC starts the run with the supplies on and every node at zero. MAX_STEP is
-    the transient's largest step.
+    the transient's largest step. pre is 2 (pre1 high) up to HELD_UNTIL and 0 after it,
+    on the cell's pre pins where it has them.
     """
     ref_width, div_width = widths or (period / 2, period / 2)
     ref_edges = [period / 4 + k * period for k in range(len(offsets))]
@@ -96,7 +102,11 @@ def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears
         text += f"Nd{pin} {pin} {pin}_gate vss vss nmos_rvt l=20n nfin=4\n"
         text += f"Nu{pin} {pin} {pin}_gate vdrv vdrv pmos_rvt l=20n nfin=4\n"
 
-    text += "xpfd vdd vss refd div up upb dn dnb sense wide wide_clear pfd\n"
+    # pre as the sequencer drives it, through a register's source resistance
+    pre1 = f"pwl(0 {{vdd}} {held_until * 1e12:.4f}p {{vdd}} {(held_until + EDGE) * 1e12:.4f}p 0)" if held_until else "0"
+    text += f"vpre0 pre0_src 0 0\nvpre1 pre1_src 0 {pre1}\nrpre0 pre0_src pre0 1k\nrpre1 pre1_src pre1 1k\n"
+    ports = subckt_ports(Path(netlist or corner.netlist).read_text(), "pfd")
+    text += "xpfd " + " ".join(ports) + " pfd\n"
 
     # Pump switch gates and logic inputs
     for pin in ("up", "upb", "dn", "dnb"):
@@ -229,6 +239,32 @@ def reset_overlap(corner, folder, netlist=None, name="overlap"):
     run(text, folder, name)
     rows = cycles(read_wave(Path(folder) / f"{name}.dat"), ref_edges, corner.vdd, SENSE_PERIOD)
     return overlap(rows[OVERLAP_WARMUP:]) * 1e-12
+
+
+def held_under_precharge(rows, held=HOLD_CYCLES):
+    """True when neither UP nor DN pulses in the first HELD cycles of ROWS, while pre is set.
+
+    The cycles after them, with pre at 0, must show the longer pulse on the side of their
+    offset, or the deck cannot tell a held PFD from a dead one, and raise.
+    """
+    if len(rows) <= held:
+        raise MeasurementError(f"{len(rows)} cycles, more than {held} needed")
+    for row in rows[held:]:
+        side, other = ("up", "dn") if row["offset"] > 0 else ("dn", "up")
+        if not row[side] > row[other]:
+            raise MeasurementError(f"with pre at 0 the PFD gave UP {row['up']:.1f} ps and DN {row['dn']:.1f} ps "
+                                   f"at {row['offset']:+.1f} ps")
+    return all(row["up"] == 0 and row["dn"] == 0 for row in rows[:held])
+
+
+def pre_hold(corner, folder, name="pre_hold"):
+    """Whether the PFD stays idle while the filter is precharged, and the longest UP or DN
+    pulse in ps of the cycles with pre set."""
+    release = HOLD_CYCLES * PERIOD
+    text, ref_edges, _ = deck(corner, HOLD_OFFSETS, name, held_until=release)
+    run(text, folder, name)
+    rows = cycles(read_wave(Path(folder) / f"{name}.dat"), ref_edges, corner.vdd)
+    return held_under_precharge(rows), max(max(row["up"], row["dn"]) for row in rows[:HOLD_CYCLES])
 
 
 def high_time(time, value, level, start, stop):

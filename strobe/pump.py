@@ -176,6 +176,9 @@ def pump_state(up, dn):
 
 
 FALLBACK_SHUNT = 1e9
+
+# About the pump's mean current while the PFD answers a frequency error
+PRECHARGE_TEST_A = 10e-6
 CONTROLS = (["up", "upb", "dn", "dnb"] + [f"icp{i}" for i in range(4)]
             + [f"trim{i}" for i in range(5)])
 
@@ -293,8 +296,9 @@ def singular_cases(log, names):
     return singular
 
 
-def precharge_deck(corner, codes):
-    """DC deck that prints the filter's vctrl for each precharge code.
+def precharge_deck(corner, codes, test_a=PRECHARGE_TEST_A):
+    """DC deck that prints the filter's vctrl for each precharge code, and vctrl with TEST_A
+    pushed into it and pulled out of it, whose difference gives the ladder's source resistance.
 
     The filter stands alone, since the pump adds only gates and sub-nA leakage
     on vctrl, and with the bias cell the operating point failed at ff.
@@ -302,14 +306,18 @@ def precharge_deck(corner, codes):
     vdd = corner.vdd
     body = []
     for code in codes:
-        body += [alter(bits("pre", code, 2), vdd), "op", f"let pre{code} = v(vctrl)", f"print pre{code}"]
+        body += [alter(bits("pre", code, 2), vdd), "alter Itest dc = 0", "op", f"let pre{code} = v(vctrl)",
+                 f"print pre{code}"]
+        for sign, name in ((1, "push"), (-1, "pull")):
+            body += [f"alter Itest dc = {sign * test_a:g}", "op", f"let {name}{code} = v(vctrl)", f"print {name}{code}"]
     body = "\n".join(body)
-    return f"""* filter precharge levels
+    return f"""* filter precharge levels and source resistance
 {corner.includes()}.option rshunt=1e12
 
 Vsupply vdd 0 {vdd}
 {drivers(["pre0", "pre1"])}
 Xlf vctrl 0 vdd pre0 pre1 lf
+Itest 0 vctrl dc 0
 
 .control
 {body}
@@ -318,11 +326,23 @@ Xlf vctrl 0 vdd pre0 pre1 lf
 """
 
 
-def precharge_levels(corner, folder, codes=(1, 2, 3)):
-    """vctrl in V that each precharge code gives, from one DC run."""
+def source_ohms(pushed, pulled, test_a=PRECHARGE_TEST_A):
+    """Source resistance from vctrl with TEST_A pushed in and pulled out."""
+    ohms = (pushed - pulled) / (2 * test_a)
+    if not np.isfinite(ohms) or ohms <= 0:
+        raise MeasurementError(f"vctrl {pushed:.4g} V pushed against {pulled:.4g} V pulled gives no source resistance")
+    return float(ohms)
+
+
+def precharge_ladder(corner, folder, codes=(1, 2, 3)):
+    """vctrl in V that each precharge code gives, and the ladder's source resistance in ohm
+    at vctrl, by code, from one DC run."""
     log = run(precharge_deck(corner, codes), folder, "precharge")
-    found = measures(log, [f"pre{code}" for code in codes])
-    return {code: found[f"pre{code}"] for code in codes}
+    names = [f"{kind}{code}" for code in codes for kind in ("pre", "push", "pull")]
+    found = measures(log, names)
+    levels = {code: found[f"pre{code}"] for code in codes}
+    ohms = {code: source_ohms(found[f"push{code}"], found[f"pull{code}"]) for code in codes}
+    return levels, ohms
 
 
 def trim_step(codes, currents, middle):

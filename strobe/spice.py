@@ -146,6 +146,24 @@ def run_in_pieces(deck, folder, name, tran, vectors, stops, settled, timeout=180
                 proc.wait()
 
 
+def subckt_ports(netlist, name):
+    """Ports of subcircuit NAME in the text NETLIST, in order, continuation lines included."""
+    lines = netlist.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            ports = [port for port in ports if "=" not in port]
+            if not ports:
+                raise SimulationError(f"subcircuit {name} has no ports")
+            return ports
+    raise SimulationError(f"no subcircuit {name} in the netlist")
+
+
 def measures(log, names):
     """Values of .meas results NAMES from a log; a missing or failed one raises."""
     found = {}

@@ -21,6 +21,15 @@ class Corner:
     netlist = "cells.spice"
 
 
+@pytest.fixture(autouse=True)
+def pfd_cells(tmp_path, monkeypatch):
+    """Cell netlists, with the mismatch seeds' copies, that the PFD decks read their ports from."""
+    monkeypatch.chdir(tmp_path)
+    for name in ["cells.spice"] + [f"cells_seed{seed}.spice" for seed in range(1, 11)]:
+        (tmp_path / name).write_text(".subckt pfd vdd vss refd div up upb dn dnb sense wide wide_clear pre0 pre1\n"
+                                     ".ends\n")
+
+
 def square(holds, freqs, step=0.5e-12):
     """A clock whose frequency is FREQS[k] from the start of hold k on."""
     stop = holds[-1][1] + 50e-12
@@ -692,6 +701,7 @@ def fake_runs(monkeypatch, tmp_path, record):
     monkeypatch.setattr(pfd, "timing_search", pfd_search)
     monkeypatch.setattr(pfd, "reset_overlap", reset_overlap)
     monkeypatch.setattr(pfd, "sense_with_overlap", sense_with_overlap)
+    monkeypatch.setattr(pfd, "pre_hold", lambda corner, folder: (True, 0.0))
     return corner, asked
 
 
@@ -706,7 +716,7 @@ def test_block_record_holds_every_seed_and_the_new_parts(monkeypatch, tmp_path):
     assert found.pump.sense_s == {seed: pytest.approx(seed * 1e-12) for seed in range(1, 11)}
     assert found.pump.sense_offset_s == -7e-12
     assert found.pump.compliance_v == [0.034, 0.658]
-    assert (found.pfd.overlap_s, found.pfd.wide_s) == (86e-12, 150e-12)
+    assert (found.pfd.overlap_s, found.pfd.wide_s, found.pfd.pre_held) == (86e-12, 150e-12, True)
     senses = {folder: netlist for part, folder, netlist in asked if part == "sense"}
     assert senses == {"nominal": None} | {f"seed{seed}": f"cells_seed{seed}.spice" for seed in range(1, 11)}
     assert ("pfd", None, pfd.PERIOD) in asked and ("trims", None, tuple(range(32))) in asked
@@ -969,7 +979,7 @@ def test_block_runs_fail_with_the_ring_run(monkeypatch, tmp_path, ring, measure)
     monkeypatch.setattr(blocks, ring, broken)
     for name in ("dtc_delays", "loop_dtc", "charge_pump", "compliance", "loop_filter", "divider"):
         monkeypatch.setattr(blocks, name, lambda *args: None)
-    for name in ("timing", "timing_search", "sense_offset"):
+    for name in ("timing", "timing_search", "sense_offset", "pre_hold"):
         monkeypatch.setattr(pfd, name, lambda *args: None)
     with pytest.raises(SimulationError, match="band07"):
         measure(corner, tmp_path)

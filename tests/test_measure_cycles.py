@@ -232,3 +232,25 @@ def test_log_round_trip_and_unreadable_logs(tmp_path):
         measure.load(tmp_path / "garbled.npz")
     with pytest.raises(LogError):
         measure.load(tmp_path / "missing.npz")
+
+
+def test_flag_time_counts_to_the_last_rise():
+    time = np.arange(100) * TREF
+    flag = np.zeros(100)
+    flag[30:40] = 1
+    flag[60:] = 1
+    assert measure.flag_time(time, flag) == pytest.approx(60 * TREF)
+    assert measure.flag_time(time, flag, start=10 * TREF) == pytest.approx(50 * TREF)
+
+
+def test_flag_low_at_the_end_never_counts():
+    time = np.arange(100) * TREF
+    flag = np.zeros(100)
+    flag[20:99] = 1
+    assert measure.flag_time(time, flag) == np.inf
+
+
+@pytest.mark.parametrize("time, flag", [([], []), ([0.0, 1.0], [1])])
+def test_garbled_flag_log_raises(time, flag):
+    with pytest.raises(measure.LogError):
+        measure.flag_time(time, flag)

@@ -1,4 +1,5 @@
 """Continuous loop figures, noise bandwidth, worst-of picks and the calibration law."""
+import dataclasses
 import math
 from pathlib import Path
 
@@ -160,3 +161,33 @@ def test_output_variance_stays_linear_in_reference_jitter():
                                                  sigma_s=sigma)
         gains.append(np.var(output) / sigma ** 2)
     assert gains[1] == pytest.approx(gains[0], rel=0.05)
+
+
+def with_ladder(blocks, ohms, held):
+    return dataclasses.replace(blocks, filter=dataclasses.replace(blocks.filter,
+                                                                  precharge_ohms={1: ohms, 2: ohms, 3: ohms}),
+                               pfd=dataclasses.replace(blocks.pfd, pre_held=held))
+
+
+def test_kvco_counts_at_the_taps_without_a_ladder_record():
+    blocks = Blocks.load(CASE)
+    low, high = linear.kvco_counts(blocks, 9, 16)
+    assert low == linear.div_count(blocks, 9, linear.KVCO_LOW * blocks.vdd, 16, linear.KVCO_CYCLES)
+    assert high == linear.div_count(blocks, 9, linear.KVCO_HIGH * blocks.vdd, 16, linear.KVCO_CYCLES)
+
+
+def test_a_stiff_ladder_counts_as_the_taps_do():
+    blocks = Blocks.load(CASE)
+    ideal = linear.kvco_counts(blocks, 9, 16)
+    counts = linear.kvco_counts(with_ladder(blocks, 1.0, held=True), 9, 16)
+    assert all(abs(a - b) <= 1 for a, b in zip(counts, ideal))
+
+
+def test_the_pump_against_a_soft_ladder_shrinks_the_difference():
+    blocks = Blocks.load(CASE)
+    low, high = linear.kvco_counts(with_ladder(blocks, 1.0, held=True), 9, 16)
+    held = linear.kvco_counts(with_ladder(blocks, 3000.0, held=True), 9, 16, icp=15)
+    free = linear.kvco_counts(with_ladder(blocks, 3000.0, held=False), 9, 16, icp=15)
+    # settling alone costs a little, the pump far more (30, 26 and 1 counts)
+    assert 0.8 * (high - low) <= held[1] - held[0] < high - low
+    assert free[1] - free[0] < (held[1] - held[0]) / 2

@@ -296,3 +296,43 @@ def test_pfd_overlap_follows_the_pump_seed(tmp_path):
     loaded.pfd.overlap_seeds = {5: 70e-12}
     with pytest.raises(BlocksError):
         loaded.check()
+
+
+def laddered(blocks, held, ohms=2000.0):
+    record = dataclasses.replace(blocks, filter=dataclasses.replace(blocks.filter, precharge_ohms={1: ohms, 2: ohms, 3: ohms}),
+                                 pfd=dataclasses.replace(blocks.pfd, pre_held=held))
+    return record
+
+
+def test_ladder_settles_through_its_source_resistance(blocks):
+    record = laddered(blocks, held=True)
+    plant = Plant(record, band=9, pre=3, vctrl=0.35)
+    tau = 2000.0 * (record.filter.c1 + record.filter.c2)
+    tap = record.filter.precharge_v[3]
+    plant.advance(tau)
+    assert plant.vctrl == pytest.approx(tap + (0.35 - tap) * math.exp(-1), rel=1e-9)
+    assert plant.v_c1 == plant.vctrl
+    plant.advance(30 * tau)
+    assert plant.vctrl == pytest.approx(tap, abs=1e-9)
+
+
+def band_at(record, share, modulus=16):
+    """The band whose ring at the top tap runs nearest `share` times modulus*fref."""
+    tap = record.filter.precharge_v[3]
+    plant = Plant(record)
+    return min(record.ring.freq, key=lambda band: abs(float(plant.ring(tap, band)) / (modulus * record.fref) - share))
+
+
+@pytest.mark.parametrize("share, sign", [(0.95, 1), (1.05, -1)])
+def test_pump_pulls_vctrl_off_the_tap_unless_held(blocks, share, sign):
+    tap = blocks.filter.precharge_v[3]
+    offsets = {}
+    for held in (False, True):
+        record = laddered(blocks, held)
+        plant = Plant(record, band=band_at(record, share), pre=3, vctrl=tap)
+        for _ in range(200):
+            plant.next_div(16)
+        offsets[held] = plant.vctrl - tap
+    # a slow ring gets UP and a fast one DN, some tens of mV against 2 kohm
+    assert np.sign(offsets[False]) == sign and 5e-3 < abs(offsets[False]) < 0.2
+    assert offsets[True] == pytest.approx(0.0, abs=1e-9)

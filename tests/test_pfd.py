@@ -7,6 +7,15 @@ from strobe import pfd
 from strobe.measure import MeasurementError
 from strobe.spice import SimulationError
 
+
+@pytest.fixture(autouse=True)
+def cells(tmp_path, monkeypatch):
+    """The cell netlists that the decks read their PFD ports from."""
+    monkeypatch.chdir(tmp_path)
+    for name in ("cells.spice", "cells_seed3.spice"):
+        (tmp_path / name).write_text(".subckt pfd vdd vss refd div up upb dn dnb sense wide wide_clear pre0 pre1\n"
+                                     ".ends\n")
+
 PS = 1e-12
 
 
@@ -394,3 +403,44 @@ def test_sense_with_overlap_without_a_pulse_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(pfd, "read_wave", lambda path: wave)
     with pytest.raises(MeasurementError, match="missing"):
         pfd.sense_with_overlap(Corner(), tmp_path)
+
+
+def hold_rows(held_widths, free_widths):
+    """Rows of cycles at +300 and -300 ps, each (up, dn) width in ps."""
+    rows = []
+    for index, (up, dn) in enumerate(held_widths + free_widths):
+        rows.append({"offset": 300.0 if index % 2 == 0 else -300.0, "up": up, "dn": dn})
+    return rows
+
+
+def test_a_held_pfd_is_found():
+    rows = hold_rows([(0.0, 0.0), (0.0, 0.0)], [(386.0, 86.0), (86.0, 386.0)])
+    assert pfd.held_under_precharge(rows) is True
+
+
+def test_a_pfd_that_answers_under_precharge_is_not_held():
+    rows = hold_rows([(386.0, 86.0), (0.0, 0.0)], [(386.0, 86.0), (86.0, 386.0)])
+    assert pfd.held_under_precharge(rows) is False
+    rows = hold_rows([(0.0, 0.0), (86.0, 386.0)], [(386.0, 86.0), (86.0, 386.0)])
+    assert pfd.held_under_precharge(rows) is False
+
+
+@pytest.mark.parametrize("free", [[(0.0, 0.0), (0.0, 0.0)], [(86.0, 386.0), (386.0, 86.0)], []])
+def test_a_dead_or_swapped_pfd_after_precharge_raises(free):
+    with pytest.raises(MeasurementError):
+        pfd.held_under_precharge(hold_rows([(0.0, 0.0), (0.0, 0.0)], free))
+
+
+def test_deck_wires_pre_only_where_the_cell_has_it(tmp_path):
+    class Corner:
+        vdd, temp, header = 0.7, 25, "header.spice"
+
+    for ports, wired in (("vdd vss refd div up upb dn dnb sense wide wide_clear", False),
+                         ("vdd vss refd div up upb dn dnb sense wide wide_clear pre0 pre1", True)):
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text(f".subckt pfd {ports}\n.ends\n")
+        Corner.netlist = netlist
+        text, _, _ = pfd.deck(Corner(), [300.0, -300.0], "hold", held_until=4e-9)
+        line = next(line for line in text.splitlines() if line.startswith("xpfd"))
+        assert line.endswith("wide_clear pre0 pre1 pfd") == wired
+        assert "vpre1 pre1_src 0 pwl(0 {vdd} 4000.0000p {vdd}" in text

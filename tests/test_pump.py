@@ -390,3 +390,28 @@ def test_power_up_runs_again_at_the_finer_step(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run", lambda deck, folder, name: (_ for _ in ()).throw(SimulationError("stop")))
     with pytest.raises(SimulationError):
         bench.power_up(PumpCorner(), "cells.spice", tmp_path, "seed1_power_up")
+
+
+def test_source_ohms_of_a_known_ladder():
+    # 10 uA each way across 2.5 kohm moves vctrl by 25 mV either side
+    assert pump.source_ohms(0.35 + 0.025, 0.35 - 0.025) == pytest.approx(2500.0)
+    assert pump.source_ohms(0.375, 0.325, test_a=20e-6) == pytest.approx(1250.0)
+
+
+@pytest.mark.parametrize("pushed, pulled", [(0.325, 0.375), (0.35, 0.35), (np.nan, 0.3)])
+def test_swapped_or_garbled_ladder_readings_raise(pushed, pulled):
+    with pytest.raises(MeasurementError):
+        pump.source_ohms(pushed, pulled)
+
+
+def test_precharge_deck_pushes_and_pulls_each_code():
+    class Corner:
+        vdd = 0.7
+
+        def includes(self):
+            return ""
+
+    deck = pump.precharge_deck(Corner(), (1, 3))
+    for name in ("pre1", "push1", "pull1", "pre3", "push3", "pull3"):
+        assert f"print {name}" in deck
+    assert "alter Itest dc = 1e-05" in deck and "alter Itest dc = -1e-05" in deck
