@@ -28,9 +28,9 @@ TRIM = 16
 # The sequencer's precharge code before the loop closes (0.5 vdd)
 POWER_UP_PRE = 2
 
-# The pump runs through band search and calibration before the loop closes, so the
-# settling run's power-up clocks the PFD from WARM_START, with div following refd and
-# the filter at its preset. Ref ends low 1 ns before WARM_STOP.
+# The runs start as in lock, so the settling run's power-up clocks the PFD from
+# WARM_START, with div following refd and the filter at its preset, which leaves the
+# pump's switch nodes as the cycles of lock do. Ref ends low 1 ns before WARM_STOP.
 WARM_START = 17e-9
 WARM_STOP = 80e-9
 
@@ -266,7 +266,7 @@ def settle_deck(corner, vvp, outputs, divider, band, reset, state, ref_delay, cy
         *static_codes(vdd, band),
         "xbias vdd 0 nbias pbias bias",
         "xdtc vdd 0 ref_in refd " + " ".join(f"code{i}" for i in range(10)) + " dtc",
-        "xpfd vdd 0 refd div up upb dn dnb sense wide wide_clear pfd",
+        "xpfd vdd 0 refd div up upb dn dnb sense wide wide_clear pre0 pre1 pfd",
         "xcp vdd 0 up upb dn dnb vctrl nbias " + " ".join(f"icp{i}" for i in range(4)) + " "
         + " ".join(f"trim{i}" for i in range(5)) + " cp",
         "xlf vctrl 0 vdd pre0 pre1 lf",
@@ -723,7 +723,7 @@ def transistor_cycles(corner, tran_folder, presets, band, reset, start, filter_s
                                  nodes={n: f"{n}_x" for n in [f"p{i}" for i in range(5)] + outputs})
     # The ring's bias filter needs the sequencer's bias wait, far longer than the power-up
     # run, so that filter starts at its operating point. The bias cell and the pump start
-    # as the settling run's power-up left them, clocked as in band search and calibration.
+    # as the settling run's power-up left them, clocked as in lock.
     bias = {f"xdut.{node}": value for node, value in vco.bias_state(corner, tran_folder).items()}
     bias.update(warm_bias(start))
     spice.run(transistor_deck(corner, None, band, reset, filter_state | bias, 1.0, 0, "top_op"),

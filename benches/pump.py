@@ -103,7 +103,7 @@ Nref_p refd ref_src drive drive pmos_rvt l=20n nfin=4
 Ndiv_n div div_src vss vss nmos_rvt l=20n nfin=4
 Ndiv_p div div_src drive drive pmos_rvt l=20n nfin=4
 
-Xpfd vdd vss refd div up upb dn dnb sense wide low pfd
+Xpfd vdd vss refd div up upb dn dnb sense wide low low low pfd
 Xcp vdd vss up upb dn dnb vctrl nbias {code_pins(ICP_CODE, 4)} {code_pins(TRIM_CODE, 5)} cp
 Xlf vctrl vss vdd low low lf
 

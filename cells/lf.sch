@@ -96,46 +96,46 @@ C {sym/res.sym} 1280 800 0 0 {name=R5 value="\{1.2k*rscale\}"}
 C {lab_pin.sym} 1280 770 0 0 {name=l57 lab=tap30}
 C {lab_pin.sym} 1280 830 0 0 {name=l58 lab=vss}
 T {tap select} 0 1080 0 0 0.4 0.4 {}
-C {sym/nfet.sym} 0 1160 0 0 {name=N12 model=nmos_rvt l=20n nfin=24}
+C {sym/nfet.sym} 0 1160 0 0 {name=N12 model=nmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 20 1130 0 0 {name=l59 lab=upper}
 C {lab_pin.sym} -20 1160 0 0 {name=l60 lab=pre0}
 C {lab_pin.sym} 20 1190 0 0 {name=l61 lab=tap65}
 C {lab_pin.sym} 20 1160 0 0 {name=l62 lab=vss}
-T {24 fins: small against the 0.8k tap} 40 1170 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 320 1160 0 0 {name=N13 model=pmos_rvt l=20n nfin=24}
+T {96 fins: the switch pairs sit near mid-rail, where 24 fins added 2 kohm at ss} 40 1170 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 320 1160 0 0 {name=N13 model=pmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 340 1130 0 0 {name=l63 lab=upper}
 C {lab_pin.sym} 300 1160 0 0 {name=l64 lab=pre0_b}
 C {lab_pin.sym} 340 1190 0 0 {name=l65 lab=tap65}
 C {lab_pin.sym} 340 1160 0 0 {name=l66 lab=vdd}
-C {sym/nfet.sym} 640 1160 0 0 {name=N14 model=nmos_rvt l=20n nfin=24}
+C {sym/nfet.sym} 640 1160 0 0 {name=N14 model=nmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 660 1130 0 0 {name=l67 lab=upper}
 C {lab_pin.sym} 620 1160 0 0 {name=l68 lab=pre0_b}
 C {lab_pin.sym} 660 1190 0 0 {name=l69 lab=tap50}
 C {lab_pin.sym} 660 1160 0 0 {name=l70 lab=vss}
-T {24 fins: small against the 0.8k tap} 680 1170 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 960 1160 0 0 {name=N15 model=pmos_rvt l=20n nfin=24}
+T {96 fins: the switch pairs sit near mid-rail, where 24 fins added 2 kohm at ss} 680 1170 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 960 1160 0 0 {name=N15 model=pmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 980 1130 0 0 {name=l71 lab=upper}
 C {lab_pin.sym} 940 1160 0 0 {name=l72 lab=pre0}
 C {lab_pin.sym} 980 1190 0 0 {name=l73 lab=tap50}
 C {lab_pin.sym} 980 1160 0 0 {name=l74 lab=vdd}
-C {sym/nfet.sym} 1280 1160 0 0 {name=N16 model=nmos_rvt l=20n nfin=24}
+C {sym/nfet.sym} 1280 1160 0 0 {name=N16 model=nmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 1300 1130 0 0 {name=l75 lab=pre_bus}
 C {lab_pin.sym} 1260 1160 0 0 {name=l76 lab=pre1}
 C {lab_pin.sym} 1300 1190 0 0 {name=l77 lab=upper}
 C {lab_pin.sym} 1300 1160 0 0 {name=l78 lab=vss}
-T {24 fins: small against the 0.8k tap} 1320 1170 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 1160 0 0 {name=N17 model=pmos_rvt l=20n nfin=24}
+T {96 fins: the switch pairs sit near mid-rail, where 24 fins added 2 kohm at ss} 1320 1170 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 1160 0 0 {name=N17 model=pmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 1620 1130 0 0 {name=l79 lab=pre_bus}
 C {lab_pin.sym} 1580 1160 0 0 {name=l80 lab=pre1_b}
 C {lab_pin.sym} 1620 1190 0 0 {name=l81 lab=upper}
 C {lab_pin.sym} 1620 1160 0 0 {name=l82 lab=vdd}
-C {sym/nfet.sym} 0 1320 0 0 {name=N18 model=nmos_rvt l=20n nfin=24}
+C {sym/nfet.sym} 0 1320 0 0 {name=N18 model=nmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 20 1290 0 0 {name=l83 lab=pre_bus}
 C {lab_pin.sym} -20 1320 0 0 {name=l84 lab=pre1_b}
 C {lab_pin.sym} 20 1350 0 0 {name=l85 lab=tap30}
 C {lab_pin.sym} 20 1320 0 0 {name=l86 lab=vss}
-T {24 fins: small against the 0.8k tap} 40 1330 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 320 1320 0 0 {name=N19 model=pmos_rvt l=20n nfin=24}
+T {96 fins: the switch pairs sit near mid-rail, where 24 fins added 2 kohm at ss} 40 1330 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 320 1320 0 0 {name=N19 model=pmos_rvt l=20n nfin=96}
 C {lab_pin.sym} 340 1290 0 0 {name=l87 lab=pre_bus}
 C {lab_pin.sym} 300 1320 0 0 {name=l88 lab=pre1}
 C {lab_pin.sym} 340 1350 0 0 {name=l89 lab=tap30}

@@ -15,6 +15,8 @@ C {opin.sym} 40 320 0 0 {name=p8 lab=dnb}
 C {opin.sym} 40 360 0 0 {name=p9 lab=sense}
 C {opin.sym} 40 400 0 0 {name=p10 lab=wide}
 C {ipin.sym} 40 440 0 0 {name=p11 lab=wide_clear}
+C {ipin.sym} 40 480 0 0 {name=p12 lab=pre0}
+C {ipin.sym} 40 520 0 0 {name=p13 lab=pre1}
 T {ref edge flip-flop} 360 -80 0 0 0.4 0.4 {}
 C {sym/pfet.sym} 400 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 420 -30 0 1 {name=l1 lab=ref_pmid}
@@ -356,12 +358,12 @@ C {lab_pin.sym} 1980 1760 0 0 {name=l222 lab=rst_d3}
 C {lab_pin.sym} 2020 1790 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 2020 1760 0 1 {name=l224 lab=vdd}
 T {two fins, sharpens the edge} 2090 1740 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2000 1920 0 0 {name=N57 model=nmos_rvt l=20n nfin=3}
+C {sym/nfet.sym} 2000 1920 0 0 {name=N57 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 2020 1890 0 1 {name=l225 lab=rst}
 C {lab_pin.sym} 1980 1920 0 0 {name=l226 lab=rst_d4}
-C {lab_pin.sym} 2020 1950 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 2020 1950 0 1 {name=l227 lab=rst_nmid}
 C {lab_pin.sym} 2020 1920 0 1 {name=l228 lab=vss}
-T {drives both reset inputs} 2090 1900 0 0 0.2 0.2 {}
+T {4 fins, two in series keep the overlap within 1 ps of the lone 3-fin device} 2090 1900 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2000 2080 0 0 {name=N58 model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 2020 2050 0 1 {name=l229 lab=rst}
 C {lab_pin.sym} 1980 2080 0 0 {name=l230 lab=rst_d4}
@@ -844,3 +846,40 @@ C {lab_pin.sym} 3580 1120 0 0 {name=l542 lab=wide}
 C {lab_pin.sym} 3620 1150 0 1 {name=l543 lab=vss}
 C {lab_pin.sym} 3620 1120 0 1 {name=l544 lab=vss}
 T {holds wide high} 3690 1100 0 0 0.2 0.2 {}
+T {reset held while the filter is precharged} 4360 -80 0 0 0.4 0.4 {}
+C {sym/pfet.sym} 4400 0 0 0 {name=N135 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 4420 -30 0 1 {name=l545 lab=idle_pmid}
+C {lab_pin.sym} 4380 0 0 0 {name=l546 lab=pre0}
+C {lab_pin.sym} 4420 30 0 1 {name=l547 lab=vdd}
+C {lab_pin.sym} 4420 0 0 1 {name=l548 lab=vdd}
+T {1 fin, static decode of pre} 4490 -20 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 4400 160 0 0 {name=N136 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 4420 130 0 1 {name=l549 lab=idle}
+C {lab_pin.sym} 4380 160 0 0 {name=l550 lab=pre1}
+C {lab_pin.sym} 4420 190 0 1 {name=l551 lab=idle_pmid}
+C {lab_pin.sym} 4420 160 0 1 {name=l552 lab=vdd}
+T {1 fin, static decode of pre} 4490 140 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 4400 320 0 0 {name=N137 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 4420 290 0 1 {name=l553 lab=idle}
+C {lab_pin.sym} 4380 320 0 0 {name=l554 lab=pre0}
+C {lab_pin.sym} 4420 350 0 1 {name=l555 lab=vss}
+C {lab_pin.sym} 4420 320 0 1 {name=l556 lab=vss}
+T {1 fin} 4490 300 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 4400 480 0 0 {name=N138 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 4420 450 0 1 {name=l557 lab=idle}
+C {lab_pin.sym} 4380 480 0 0 {name=l558 lab=pre1}
+C {lab_pin.sym} 4420 510 0 1 {name=l559 lab=vss}
+C {lab_pin.sym} 4420 480 0 1 {name=l560 lab=vss}
+T {1 fin} 4490 460 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 4400 640 0 0 {name=N139 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 4420 610 0 1 {name=l561 lab=rst_nmid}
+C {lab_pin.sym} 4380 640 0 0 {name=l562 lab=idle}
+C {lab_pin.sym} 4420 670 0 1 {name=l563 lab=vss}
+C {lab_pin.sym} 4420 640 0 1 {name=l564 lab=vss}
+T {4 fins, in series with N57} 4490 620 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 4400 800 0 0 {name=N140 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 4420 770 0 1 {name=l565 lab=rst}
+C {lab_pin.sym} 4380 800 0 0 {name=l566 lab=idle}
+C {lab_pin.sym} 4420 830 0 1 {name=l567 lab=vdd}
+C {lab_pin.sym} 4420 800 0 1 {name=l568 lab=vdd}
+T {1 fin, holds rst high, no edge to make} 4490 780 0 0 0.2 0.2 {}

@@ -12,6 +12,15 @@ and the CPU time of each part is printed to stderr. The ring's band table runs
 in a second process beside the other parts, since it takes about half of the
 CPU time, and two ngspice runs go on at once.
 
+Every variant also measures the precharge ladder and the PFD under precharge, both short. The
+filter's DC deck reads vctrl at each pre code with 5 µA pushed into it and pulled out of it,
+which gives the ladder's source resistance at vctrl (``pump.precharge_ladder``). A four-cycle
+PFD deck holds pre at 2 over the first two cycles, a 300 ps UP error and a 300 ps DN error,
+and releases it for the same two again (``pfd.pre_hold``). The PFD counts as held when it gives
+no pulse while pre is set, and the deck fails unless the cycles after the release give the
+longer pulse on their own side, so a dead detector cannot read as held. Both figures go to the
+plant, which runs band search and the Kvco counts through them (``doc/model.rst``).
+
 The loop bench calls ``strobe.blocks.loop_measure(corner, folder)`` instead,
 which measures only the points the loop reads. The loop takes its band, vctrl
 preset and behavioural ring from the ring, K from the DTC without mismatch and

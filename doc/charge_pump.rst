@@ -139,14 +139,19 @@ Loop filter
 R1 = 4 kohm in series with C1 = 36 pF, and C2 = 2.8 pF, all from vctrl to vss. For precharge a
 4 kohm ladder, gated by a PMOS header, drives a tap through a two-level transmission-gate tree to
 a bus, and 64-fin switches connect the bus to both vctrl and the top of C1. With pre = 0 the
-header is off and the ladder draws only the header's leakage.
+header is off and the ladder draws only the header's leakage. The tree's gates have 96 fins,
+because its switch pairs sit near mid-rail, where both devices are weak: with 24 fins they added
+about 2 kohm at ss, and the ladder's source resistance at vctrl was up to 3.3 kohm, too slow for
+the Kvco count's 25-cycle wait. With 96 fins it is 1.35, 1.94 and 1.90 kohm at ss for pre = 1,
+2 and 3 (block runs). The tree's nodes never reach vctrl while pre = 0, so the larger gates add
+no leakage there.
 
 Results
 -------
 
 The cp figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp --corner tt``
-and ``--corner ss``), with nbias from a diode-connected unit device fed by 5 uA in the
-testbench.
+and ``--corner ss``, run again with the 96-fin tap gates, which moved only the two precharge
+rows), with nbias from a diode-connected unit device fed by 5 uA in the testbench.
 
 .. list-table::
    :header-rows: 1
@@ -183,10 +188,10 @@ testbench.
      - 33
    * - precharge error, %
      - 0.4
-     - 0.2
+     - 0.1
    * - precharge settling to 1%, ns
-     - 335
-     - 504
+     - 204
+     - 304
    * - vctrl hold leakage with the pump idle, nA
      - 1.1
      - 32.9

@@ -235,10 +235,12 @@ Model
 The model bench (``benches/model.py``, ``signoff sim signoff/vista_strobe.toml model --corner
 C``) measures every block at the corner on the nominal cells (``strobe/blocks.py``: ring curves
 of all 32 bands, DTC codes, pump currents, sense offset, the PFD's reset overlap and wide
-threshold, the pump's compliance, filter and divider delay) and the device noise
+threshold, whether the PFD stays idle under precharge, the pump's compliance, the filter with
+the precharge ladder's source resistance, and the divider delay) and the device noise
 (``strobe/noise.py``), then runs the model.
 The bandwidth and margin come from the loop gain with icp from the RTL's count law on integer
-counts, at N = 12.8 and 19.2. Lock from reset and the rate switch run vista_logic in Icarus
+counts, at N = 12.8 and 19.2, where the counts come from the plant run through the count's
+precharge sequence. Lock from reset and the rate switch run vista_logic in Icarus
 under cocotb, closed around the sampled plant. The fractional-spur and gain-error rows belong to
 the lms bench (next section). Every figure below is a model figure on schematic block runs, and
 the jitter is an estimate.
@@ -253,14 +255,14 @@ the jitter is an estimate.
      - ff
      - Limit
    * - bw_mhz, worst of N = 12.8 and 19.2
-     - 3.91
+     - 3.90
      - 4.33
-     - 3.76
+     - 3.75
      - 2.5 to 6
-   * - icp from the count calibration, N = 12.8 and 19.2
-     - 6, 8
-     - 13, 15
-     - 3, 5
+   * - Kvco count difference and icp from the count calibration, N = 12.8 and 19.2
+     - 19, 17; icp 6, 8
+     - 13, 12; icp 13, 15
+     - 24, 22; icp 3, 4
      -
    * - pm_deg
      - 59.9
@@ -268,19 +270,24 @@ the jitter is an estimate.
      - 56.4
      - ≥ 50
    * - lock_us, reset to 100 ppm, band search included
-     - 5.71
-     - 5.58
-     - 5.61
+     - 5.72
+     - 5.93
+     - 5.59
      - ≤ 10
+   * - lock flag from reset, worst of N = 12.8 and 19.2 (lock_flag_us)
+     - 9.50
+     - 9.59
+     - 9.46
+     -
    * - rj_ps, 10 kHz to 100 MHz (estimate)
-     - 6.8
-     - 4.5
-     - 7.4
+     - 6.85
+     - 4.45
+     - 7.62
      - ≤ 5
    * - bl_err_pct, noise bandwidth against the closed form
-     - 4.4
-     - 1.9
-     - 7.5
+     - 4.2
+     - 1.6
+     - 7.3
      - ≤ 10
    * - mash_err_pct, MASH spectrum against the closed form
      - 1.6
@@ -288,38 +295,44 @@ the jitter is an estimate.
      - 1.6
      - ≤ 10
    * - relock_us, 3.2 to 4.8 GHz and back
-     - 5.22
-     - 5.62
-     - 5.00
+     - 5.11
+     - 5.82
+     - 5.06
      - ≤ 10
+   * - lock flag after each switch, worst (relock_flag_us)
+     - 8.90
+     - 9.49
+     - 8.92
+     -
    * - switch_gain_err_pct
-     - 0.30
-     - 0.44
-     - 0.25
+     - 0.26
+     - 0.42
+     - 0.22
      - ≤ 2
    * - PFD reset overlap and wide threshold (block runs)
-     - 86.4, 144.7 ps
-     - 122.1, 214.6 ps
-     - 62.9, 94.7 ps
+     - 87.4, 144.7 ps
+     - 123.3, 214.7 ps
+     - 63.9, 94.7 ps
+     -
+   * - precharge ladder's source resistance at pre = 1, 2, 3 (block runs)
+     - 1.07, 1.57, 1.46 kΩ
+     - 1.35, 1.94, 1.90 kΩ
+     - 0.82, 1.19, 1.08 kΩ
      -
    * - pump compliance (block runs)
      - 0.034 to 0.658 V
      - 0.042 to 0.610 V
      - 0.030 to 0.700 V
      -
-   * - model bench wall time (CI, other benches sharing the 8 cores)
-     - 8.0 min
-     - 7.7 min
-     - 8.3 min
-     -
 
-These come from the model benches of the ``signoff run`` in a clean-clone ``.ci/run`` of
-d7fbbd7, on the nominal cells (the rate switch runs on them too, where it ran on the die with the
-largest gain error before, so its gain error moved from 0.34, 0.42 and 0.25%). The lock and
-relock times are those of the release before, since the Kvco counts are 128 cycles and the loop
-closes on a K preset from the band (``doc/loop_logic.rst``); the lock flag itself rises 8.6 to
-9.5 µs after reset at every corner (logic bench). Every row but random jitter is met at every
-corner.
+These come from the model bench run alone at each corner on the tree of this release
+(``signoff sim signoff/vista_strobe.toml model --corner C``), on the nominal cells, while other
+benches shared the machine, so their wall times (7.5 to 12.4 minutes) are not the budget's. The
+lock and rate-switch runs count only where cal_fail and band_fail stay low and the lock flag
+rises and holds, and the flag times are printed beside them. Every row but random jitter is met
+at every corner. The PFD is held in reset while the filter is precharged, so the Kvco counts
+see the ring at its taps (``doc/failures/kvco-count-pump-against-ladder.rst``); before that, the
+same bench at ss gave no lock or relock figure, because the count at N = 19.2 raised cal_fail.
 Band search settles a close pair with one 256-cycle count, which adds about 0.46 us to the lock
 time (``doc/failures/logic-band-count-resolution.rst``) and picks band 6 at N = 19.2 at tt.
 Random jitter is missed at tt and ff (estimate, see Phase noise).
@@ -430,8 +443,8 @@ runs N = 16.3 (4.075 GHz) in three steps.
    waveform or event enters the run.
 
    It starts from the preset band, icp = 8, trim = 16, K and vctrl, from the end of a power-up
-   run that clocks the PFD for 16 cycles at the preset with div following refd, as the pump
-   runs through band search and calibration before the loop closes. The reference is placed by
+   run that clocks the PFD for 16 cycles at the preset with div following refd, so that the
+   pump's switch nodes start as in lock. The reference is placed by
    short runs until the second edge pair, the first on the MASH's grid, is 50 ps apart (within
    3 ps). The run goes on in pieces of four reference cycles (ngspice pipe mode) until it has
    settled: the last 24 phase errors lie within 2 ps rms of their fitted line, drift by under

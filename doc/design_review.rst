@@ -522,3 +522,8 @@ figures are in the datasheet).
        3810a57 against 578 before. The floors add to more than 200 (loop bench about 40 a
        corner, lms about 36 with the longer spur record, flow 38.6 alone and 47.6 in that run,
        pump 24 at ff at 1 ps), so the budget is not met, and the table gives each floor.
+   * - K1
+     - ss, N = 19.2: the live pump pulled vctrl off the precharge taps, Δ 6 to 8, cal_fail.
+     - high
+     - PFD reset held while pre ≠ 0; tap gates 96 fins.
+     - Model bench lock rows need the flag; Kvco count on transistors.

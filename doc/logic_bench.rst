@@ -35,13 +35,14 @@ eight, and share one Icarus build. The rate writes of the sweep below run side b
 ``vista_dies`` in a second build, one group of dies a worker. Each die stops at its own cycle
 count and logs exactly what it logs alone (``tests/test_dies.py``), so a group costs one
 simulator start instead of one a write. Each corner's case uses that corner's block record (``tests/cases/blocks_tt.json``,
-``blocks_ss.json``, ``blocks_ff.json``) and that corner's PFD: a wide threshold of 150, 210 and
-90 ps and a reset overlap of 86, 122 and 63 ps at tt, ss and ff (pfd bench, ``wide_threshold_ps``
-and ``min_pulse_ps``; the ss and ff figures from ``signoff sim signoff/vista_strobe.toml pfd
---corner ss`` and ``--corner ff``, where the ff run stopped on a time step in its third
-transient after printing them). These records were written before the block runs measured the
-PFD's timing, so the bench adds those figures to each. The other cases run on the tt record with
-tt's PFD. Every case that locks also checks vctrl inside the control window (0.15 to 0.50 V)
+``blocks_ss.json``, ``blocks_ff.json``) and that corner's PFD and precharge ladder: a wide
+threshold of 150, 210 and 90 ps and a reset overlap of 87, 123 and 64 ps at tt, ss and ff (pfd
+bench, ``wide_threshold_ps`` and ``min_pulse_ps``, at tt and ff, and the model bench's block
+runs at ss, where the pfd bench stops on a time step), the PFD held idle under precharge, and
+the ladder's source resistance at pre = 1, 2 and 3 from the same block runs (1.07, 1.57 and
+1.46 kΩ at tt, 1.35, 1.94 and 1.90 kΩ at ss, 0.82, 1.19 and 1.08 kΩ at ff). These records were
+written before the block runs measured the PFD's timing and the ladder, so the bench adds those
+figures to each. The other cases run on the tt record with tt's PFD and ladder. Every case that locks also checks vctrl inside the control window (0.15 to 0.50 V)
 where locked rises, or at the end of the run. Writes wait eight cycles after rst_n, since the
 registers leave reset two reference edges after it.
 
@@ -57,24 +58,27 @@ registers leave reset two reference edges after it.
        nearest at vdd/2, locked within 10 µs of reset and held, ring within 100 ppm and vctrl
        inside 0.15 to 0.50 V when locked rises, no cal_fail or band_fail, one band search and
        lock_lost never set; the preset within 10% of the record's gain
-     - flag at 9.31, 9.51 µs (tt), 9.31, 8.56 µs (ss), 9.49, 9.46 µs (ff); preset −2.3 to +2.1%
+     - flag at 9.50, 9.31 µs (tt), 9.59, 8.91 µs (ss), 9.46, 9.46 µs (ff); preset −2.3 to +2.1%
    * - ring 500 ppm off
      - vctrl held from the close, K at the DTC's gain; locked never rises
      - never locked
    * - lock bound at ss's threshold (V5)
      - ring held 90 and 110 ppm fast with ss's PFD, div moved 205 ps late once the MASH's error is
-       cancelled so that the drift crosses the whole window; 90 ppm must lock, 110 ppm never
+       cancelled so that the drift crosses the whole window; 90 ppm must lock, 110 ppm never.
+       The offset is read where locked first rises, since the rerun after the lost lock
+       precharges vctrl off the pinned point
      - 90 ppm locked for 135 cycles, 110 ppm never
    * - K 30% high and low, wide at 90 ps
      - trim and K move before locked rises, and lock is reached
-     - locked at about 9.6 µs
+     - locked at 9.73 and 9.76 µs
    * - Kvco a twentieth
      - cal_fail raised and in status, locked never rises, no rerun and lock_lost clear
      - as expected
-   * - rate switch A to B and back
-     - relock to 100 ppm and locked within 10 µs, band as expected, K within 1% of its value
-       before the switch
-     - 5.21 and 4.02 µs to 100 ppm, flag at 9.01 and 7.70 µs
+   * - rate switch A to B and back, at tt, ss and ff
+     - relock to 100 ppm and locked within 10 µs, band as expected, no cal_fail or band_fail;
+       at tt also K within 1% of its value before the switch
+     - 5.08 and 4.10 µs to 100 ppm, flag at 8.78 and 7.88 µs (tt); 5.83 and 4.36 µs, flag at
+       9.49 and 8.03 µs (ss); 5.07 and 4.01 µs, flag at 8.94 and 7.89 µs (ff)
    * - refused writes
      - N just below 12.8 and just above 19.2 leave rate_a and rate_b as they were and set
        write_refused, an accepted write clears it, and the loop stays locked
@@ -129,10 +133,12 @@ registers leave reset two reference edges after it.
        cycles past its write; each must end in B's band, locked and within 100 ppm
      - 91 of 91 and 155 of 155
 
-The figures are from ``taskset -c 4,5 signoff sim signoff/vista_strobe.toml logic --corner tt
---out /var/tmp/l24m`` on the tree of this page (logic repairs and the lean bench together), which
-printed failures = 0 and unknown_outputs = 0. Its accounting line reads 5.63 CPU-minutes and 5.94
-wall minutes on two cores beside a CI run on the other six. The lean bench before the four cases
+The figures are from ``python3 -m benches.logic`` on five cores, on the tree of this page with
+the PFD held under precharge and each corner's ladder, which printed failures = 0 and
+unknown_outputs = 0. Its accounting line reads 5.26 CPU-minutes and 1.85 wall minutes. The same
+bench with the PFD not held (the plant given the ladder of the cells before the hold, 1.01 to
+3.30 kΩ) failed 36 checks, among them startup_ss_b, which never raised locked, the ss rate switch raised cal_fail,
+and band search landed one band off at tt and ff. The lean bench before the four cases
 of the enable, the clip while frozen, relock off and k_init in TRACK took 4.53 CPU-minutes in the
 clean-clone run of 3810a57 on eight cores (``doc/budget/logic.rst``). doc/design_review.rst gives
 for each V, W and X row what the same cases gave on the RTL before its repair.

@@ -266,8 +266,11 @@ Start-up budget
 
 The figures are cycles of the 250 MHz reference from the logic bench (``python3 -m
 benches.logic``, the RTL closed around the model on the block records of tt, ss and ff, each
-with its own PFD threshold and reset overlap), starting at reset. Acquisition is the time from
-the close to the first of the 1,100 clean cycles.
+with its own PFD threshold, reset overlap and precharge ladder), starting at reset. Acquisition
+is the time from the close to the first of the 1,100 clean cycles. The loop closes from where
+the ladder has brought vctrl in the 20 or so cycles at pre = 2 after the second count, 15 to
+45 mV above the mid tap on its way down from the 0.65 vdd tap, so acquisition takes up to 120
+cycles.
 
 .. list-table::
    :header-rows: 1
@@ -309,11 +312,11 @@ the close to the first of the 1,100 clean cycles.
      - 329
      - 329
    * - acquisition
+     - 77
      - 28
-     - 79
-     - 29
-     - 33
-     - 73
+     - 99
+     - 120
+     - 66
      - 67
    * - lock count
      - 1,100
@@ -323,11 +326,11 @@ the close to the first of the 1,100 clean cycles.
      - 1,100
      - 1,100
    * - flag from reset
+     - 9.50 µs
      - 9.31 µs
-     - 9.51 µs
-     - 9.31 µs
-     - 8.56 µs
-     - 9.49 µs
+     - 9.59 µs
+     - 8.91 µs
+     - 9.46 µs
      - 9.46 µs
 
 The widest threshold is ss's 210 ps, and with it the lock count alone takes 4.4 µs. Two changes
@@ -502,7 +505,11 @@ Kvco and pump current
 ~~~~~~~~~~~~~~~~~~~~~
 
 kvco_cal counts 128 cycles at pre = 1 (0.3 vdd) and at pre = 3 (0.65 vdd), each after the
-settling wait. With the divider at nint the difference Δ gives
+settling wait. The PFD holds its reset while pre is not 0, so the pump carries no current and
+each count sees the ring at its tap once the ladder has settled (``doc/pfd.rst``). The ladder's
+source resistance at vctrl is 1.1 to 1.6 kΩ at tt and 1.3 to 1.9 kΩ at ss, a time constant of
+at most 90 ns on C1 and C2, and the counts at ss come out as they would at the taps. With the
+divider at nint the difference Δ gives
 
 .. math::
 

@@ -41,8 +41,10 @@ Gauss-Legendre, and a div edge falls where the phase reaches the modulus, found 
        straight trim law where the record has one
    * - filter
      - exact steps as above, with vctrl and C1 held inside the pump's compliance (the supply
-       where the record has none); pre ≠ 0 holds C1 and vctrl at the ladder voltage and the
-       pump is ignored
+       where the record has none); with pre ≠ 0 the ladder drives C1 and vctrl together, as
+       one node on C1 + C2, through its source resistance at that code, and the pump acts
+       against it unless the record's PFD is held under precharge. Both are measured in the
+       block runs. A record without the source resistance holds C1 and vctrl at the tap
    * - sense
      - sampled at refd: 1 when div rose more than the sense offset earlier and is still high
        (two ring periods); the offset is the nominal cell's, or that of a pump seed's cells
@@ -96,8 +98,11 @@ at each end of N is set up as the logic would do it. The band comes from an emul
 ``band_search`` (binary search at vdd/2 over 64 cycles, then the nearer of the bracketing pair,
 with one 256-cycle count over both bands when their short counts are within two of a tie), and icp
 from the Kvco counts at 0.3 and 0.65 vdd over 128 cycles at modulus nint, whole counts, through
-8 + icp = round(CAL_NUMERATOR/Δcount). Kvco is the slope of the band's curve where it meets
-N·fref.
+8 + icp = round(CAL_NUMERATOR/Δcount). The counts come from the plant, run through the logic's
+sequence: band search's precharge at pre = 2, then each window's code, its 25-cycle wait and its
+count, so the ladder's settling through its source resistance is in them, and so is the pump's
+pull where the PFD is not held under precharge. Kvco is the slope of the band's curve where it
+meets N·fref.
 
 CAL_NUMERATOR is read from ``rtl/kvco_cal.sv`` and a file without it fails the bench. While that
 file is not in the tree, the bench derives the value from the nominal pump and filter. It asks

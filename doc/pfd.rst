@@ -14,11 +14,21 @@ clock has gone low and risen again, however long the pulse. Both cases occur in 
 because refd comes from the DTC as a pulse of 60 to 100 ps and div from the divider as a pulse
 of 500 ps to 1.5 ns (see doc/failures/pfd-rearm-while-clock-high.rst).
 
-When both flip-flops are set, a NAND and five inverters drive the reset about 30 ps later. The
-reset pulse is self-timed, since it only ends after both states have fallen and the fall has
-come back through the delay line, so it stays complete at every corner. The overlap this gives
-(about 86 ps at tt) lets the pump's switches turn fully on for equal minimum UP and DN pulses,
-so there is no dead zone.
+When both flip-flops are set, a NAND, four inverters and a second NAND drive the reset about
+30 ps later. The reset pulse is self-timed, since it only ends after both states have fallen and
+the fall has come back through the delay line, so it stays complete at every corner. The overlap
+this gives (about 87 ps at tt) lets the pump's switches turn fully on for equal minimum UP and DN
+pulses, so there is no dead zone.
+
+The second input of the last NAND is idle, the NOR of pre0 and pre1. While the filter is
+precharged (band search and the Kvco counts) the reset is therefore held, UP and DN stay low and
+the pump carries no current, so each count sees the ring at its precharge tap. When pre returns
+to 0 the reset falls and the flip-flops arm on the next low half of their clocks. The last
+NAND's two NMOS devices in series have 4 fins each, which keeps the overlap within about 1 ps of
+the single 3-fin device it replaced (``doc/failures/kvco-count-pump-against-ladder.rst``). The
+flip-flops and their reset loop have no unique DC state, so the PFD decks start with pre = 2
+and release it an eighth of a period before the first edge, as the sequencer leaves band search
+with the PFD in reset.
 
 Each output has its complement from a separate path of equal depth. The true output is taken
 through a pass gate and one inverter, the complement through two inverters, which keeps up and
@@ -57,20 +67,26 @@ dnb         output     complement of dn
 sense       output     1 when div rose before refd, held for the cycle
 wide        output     set once the phase error exceeds about 150 ps, held until wide_clear
 wide_clear  input      clears wide while high, active high
+pre0, pre1  input      precharge code; UP and DN are held low while it is not 0
 ==========  =========  ==================================================
 
 Results
 -------
 
-These figures come from the schematic (pfd bench, tt, 0.7 V, 25 C), with refd, div and wide_clear
-driven by 4-fin kit inverters and every pump output loaded with 0.5 fF (8 fins of gate and wire).
+These figures come from the schematic (pfd bench, ``signoff sim signoff/vista_strobe.toml pfd
+--corner tt``, tt, 0.7 V, 25 C, on the cell with the precharge hold), with refd, div and
+wide_clear driven by 4-fin kit inverters and every pump output loaded with 0.5 fF (8 fins of
+gate and wire). At ff the same bench gives a minimum pulse of 63.6 ps and a wide threshold of
+90 ps. At ss the bench stops on a time step too small at a reference edge (vdrv's branch), on
+this cell in its first pulsed-input deck and on the cell before the hold in its sweep, so ss has
+no figures from it. The pfd bench carries no row and CI does not run it.
 
 ====================  =========  ===================================================
 Figure                Value      Meaning
 ====================  =========  ===================================================
-min_pulse_ps          86.3       UP and DN width at zero offset
+min_pulse_ps          87.1       UP and DN width at zero offset
 gain_linear           1.006      slope of UP minus DN width against offset, ±200 ps
-gain_error_ps         0.26       largest departure from that line
+gain_error_ps         0.25       largest departure from that line
 dead_zone_ps          0          offsets of 1 ps and up all reach the output
 skew_ps               4.8        worst time between an output edge and its complement
 sense_offset_ps       -7.0       div minus refd at which sense flips

@@ -13,7 +13,7 @@ Xbias vdd vss nbias pbias bias
 
 * reference path
 Xdtc vdd vss ref_in refd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 dtc
-Xpfd vdd vss refd div up upb dn dnb sense wide wide_clear pfd
+Xpfd vdd vss refd div up upb dn dnb sense wide wide_clear pre0 pre1 pfd
 
 * pump and filter
 Xcp vdd vss up upb dn dnb vctrl nbias icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 cp

@@ -666,7 +666,7 @@ def chain_circuit(corner, code, vctrl, dtc_delay):
              f"vclear wide_clear_src 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd} {FIRST_EDGE - 2 * EDGE:.6g} {vdd} "
              f"{FIRST_EDGE - EDGE:.6g} 0)",
              "rwide_clear wide_clear_src wide_clear 200",
-             "xpfd vdd 0 refd div up upb dn dnb sense wide wide_clear pfd",
+             "xpfd vdd 0 refd div up upb dn dnb sense wide wide_clear 0 0 pfd",
              "xcp vdd 0 up upb dn dnb vctrl nbias " + " ".join(
                  [f"icp{i}" for i in range(4)] + [f"trim{i}" for i in range(5)]) + " cp"]
     for name, value, width in (("code", code, 10), ("icp", ICP, 4), ("trim", TRIM, 5)):

@@ -70,14 +70,14 @@ def clear_pulses(ref_edges, clears, period=PERIOD):
 
 
 def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears=None, uic=False,
-         max_step=MAX_STEP, held_until=0.0):
+         max_step=MAX_STEP, held_until=None):
     """Deck with one reference cycle for each offset, div minus refd in ps.
 
     NETLIST replaces the corner's cells, for a copy with mismatch. CLEARS
     picks the cycles after which wide_clear rises, every cycle when left out.
     UIC starts the run with the supplies on and every node at zero. MAX_STEP is
-    the transient's largest step. pre is 2 (pre1 high) up to HELD_UNTIL and 0 after it,
-    on the cell's pre pins where it has them.
+    the transient's largest step. pre is 2 (pre1 high) up to HELD_UNTIL, an eighth of a
+    period when left out, and 0 after it, on the cell's pre pins where it has them.
     """
     ref_width, div_width = widths or (period / 2, period / 2)
     ref_edges = [period / 4 + k * period for k in range(len(offsets))]
@@ -102,8 +102,11 @@ def deck(corner, offsets, name, widths=None, period=PERIOD, netlist=None, clears
         text += f"Nd{pin} {pin} {pin}_gate vss vss nmos_rvt l=20n nfin=4\n"
         text += f"Nu{pin} {pin} {pin}_gate vdrv vdrv pmos_rvt l=20n nfin=4\n"
 
-    # pre as the sequencer drives it, through a register's source resistance
-    pre1 = f"pwl(0 {{vdd}} {held_until * 1e12:.4f}p {{vdd}} {(held_until + EDGE) * 1e12:.4f}p 0)" if held_until else "0"
+    # pre as the sequencer drives it, through a register's source resistance. The flip-flops
+    # and their reset loop have no unique DC state, and ngspice found none at tt with pre at 0,
+    # so the PFD leaves the operating point in reset, as it does after band search.
+    held_until = period / 8 if held_until is None else held_until
+    pre1 = f"pwl(0 {{vdd}} {held_until * 1e12:.4f}p {{vdd}} {(held_until + EDGE) * 1e12:.4f}p 0)"
     text += f"vpre0 pre0_src 0 0\nvpre1 pre1_src 0 {pre1}\nrpre0 pre0_src pre0 1k\nrpre1 pre1_src pre1 1k\n"
     ports = subckt_ports(Path(netlist or corner.netlist).read_text(), "pfd")
     text += "xpfd " + " ".join(ports) + " pfd\n"

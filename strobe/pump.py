@@ -177,8 +177,9 @@ def pump_state(up, dn):
 
 FALLBACK_SHUNT = 1e9
 
-# About the pump's mean current while the PFD answers a frequency error
-PRECHARGE_TEST_A = 10e-6
+# Test current of the ladder's source resistance: at 10 uA the op at ff did not converge
+# with the current pulled out at the 0.3 vdd tap
+PRECHARGE_TEST_A = 5e-6
 CONTROLS = (["up", "upb", "dn", "dnb"] + [f"icp{i}" for i in range(4)]
             + [f"trim{i}" for i in range(5)])
 

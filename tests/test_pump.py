@@ -393,8 +393,8 @@ def test_power_up_runs_again_at_the_finer_step(monkeypatch, tmp_path):
 
 
 def test_source_ohms_of_a_known_ladder():
-    # 10 uA each way across 2.5 kohm moves vctrl by 25 mV either side
-    assert pump.source_ohms(0.35 + 0.025, 0.35 - 0.025) == pytest.approx(2500.0)
+    # 5 uA each way across 2.5 kohm moves vctrl by 12.5 mV either side
+    assert pump.source_ohms(0.35 + 0.0125, 0.35 - 0.0125) == pytest.approx(2500.0)
     assert pump.source_ohms(0.375, 0.325, test_a=20e-6) == pytest.approx(1250.0)
 
 
@@ -414,4 +414,4 @@ def test_precharge_deck_pushes_and_pulls_each_code():
     deck = pump.precharge_deck(Corner(), (1, 3))
     for name in ("pre1", "push1", "pull1", "pre3", "push3", "pull3"):
         assert f"print {name}" in deck
-    assert "alter Itest dc = 1e-05" in deck and "alter Itest dc = -1e-05" in deck
+    assert "alter Itest dc = 5e-06" in deck and "alter Itest dc = -5e-06" in deck

@@ -81,7 +81,7 @@ pbias started over the supply for want of vdd in the .ic lines
 (``doc/failures/loop-power-up-supply-ic.rst``), which is now fixed and changed nothing at 40 ns,
 and the pump's mirror gates, which uic starts at 0 V, were still up to 0.14 V off. The pump and
 the bias cell now start as the settling run's power-up left them, after 16 cycles clocked at the
-preset, which is the state that band search and calibration leave in the IP. The 12 ns power-up
+preset, which is the pump's state in lock. The 12 ns power-up
 then only starts the ring and the divider.
 
 The warm pump moves the transistor cycles. With the 40 ns power-up and the old start the first

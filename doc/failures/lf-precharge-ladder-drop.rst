@@ -10,3 +10,5 @@ footer was removed, the header grew to 128 fins, and R2 was shortened by the hea
 The same run showed that 1% settling took 830 ns, because the tap and output switches had more
 resistance than the ladder itself. The ladder is now 4k in total, the tap gates have 24 fins
 and the output gates 64, which brings settling to about 340 ns.
+The tap gates later grew to 96 fins, which brought settling to about 200 ns at tt
+(``doc/failures/kvco-count-pump-against-ladder.rst``).

@@ -18,7 +18,8 @@ to the preset (0.368 V at tt) in the start state. The old pump's small mirrors f
 within a cycle. The stacked cell's mirror gates and output nodes carry several times the
 capacitance and need about five to seven clocked cycles to reach their periodic state, which
 is what the pump bench's own clocked power-up showed (``doc/charge_pump.rst``). In the IP the
-pump is clocked through band search and calibration, so it is warm when the loop closes.
+pump's sources run into its dump node through band search and calibration, while the PFD is
+held in reset, so its mirrors are biased when the loop closes.
 
 The settling run's power-up now starts the filter at the preset and clocks the PFD from 17 to
 80 ns, with div following refd through two inverters, so the PFD fires equal pulses and vctrl
