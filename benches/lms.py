@@ -29,7 +29,7 @@ def run(figures, saved=None, folder=None):
 
         corner = spice.Corner()
         folder = corner.folder / "lms"
-        words = [runs.exact_ratio(ratio) * block_runs.FREF for ratio in runs.SPUR_RATIOS]
+        words = [runs.exact_ratio(ratio) * block_runs.FREF for ratio in runs.SPUR_RATIOS + runs.GAIN_WORDS]
         blocks = block_runs.lms_measure(corner, folder / "blocks", words)
     folder.mkdir(parents=True, exist_ok=True)
     blocks.save(folder / "blocks.json")

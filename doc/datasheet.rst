@@ -348,10 +348,13 @@ ring, filter, divider and PFD timing. Die i is DTC seed 101 + i with pump seed 1
 dies then run side by side in one Icarus simulation (``model/dies.sv``), each closed around its
 own plant and with its own register port. Every die runs from the logic's own K preset at the
 eight spur words, and from 30% above and 30% below its own gain at N = 12.8 and 19.2, each
-through the 20,000-cycle LMS budget and then a record of 32,768 div edges. The spur row is the
-largest tone of all 120 runs, each run read in three half-overlapping windows of 16,384 edges,
-where a peak counts as a tone only if it clears its neighbouring bins (``doc/model.rst``). The
-gain row is the largest error of K at the end of the budget over the 40 runs from ±30%. Beside
+through the 20,000-cycle LMS budget and then a record of 32,768 div edges. It also runs from
+±30% at N = 13 + 1/32 and 18 + 1/16, whose MASH residue repeats within the trim's 64-cycle
+window, through the budget alone (``doc/failures/trim-balanced-window.rst``). The spur row is
+the largest tone of the 120 recorded runs, each run read in three half-overlapping windows of
+16,384 edges, where a peak counts as a tone only if it clears its neighbouring bins
+(``doc/model.rst``). The gain row is the largest error of K at the end of the budget over the
+80 runs from ±30%. Beside
 them the bench prints the worst tone's frequency, and K's peak-to-peak and the output phase's
 step and wander over the records, which have no row. The pump's trim and the sense offset act in
 every run, so the spur and gain figures are after trim. Every figure is the model's on

@@ -527,3 +527,9 @@ figures are in the datasheet).
      - high
      - PFD reset held while pre ≠ 0; tap gates 96 fins.
      - Model bench lock rows need the flag; Kvco count on transistors.
+   * - K2
+     - N = 13 + 1/32, 18 + 1/16: every trim window summed to zero, so trim never settled and K
+       stayed 30% off.
+     - high
+     - A zero-sum window counts as a settling event.
+     - lms bench gain row at both words from ±30%, every corner.

@@ -73,7 +73,8 @@ Ports of loop_logic
      - K for readback
    * - trim_settled, cal_fail
      - out
-     - trim has reversed three times (or hit a rail three times), and the code clipped after μ
+     - trim has seen three settling events (a reversal, a step blocked at a rail, or a window
+       whose sense bits sum to exactly zero), and the code clipped after μ
        stepped down or while hold froze K
 
 The parameters K_RESET and TRIM_RESET set the reset values of K and trim. A testbench that starts
@@ -378,6 +379,15 @@ The pump trim and LMS start when TRACK begins whatever the lock flag says, becau
 at the fast corner the uncancelled error can hold wide high on every cycle, and lock would wait
 for LMS while LMS waited for lock. ``loop_logic`` still holds LMS until the trim has settled.
 They stop only after a held lock is lost (below).
+
+The trim sums the sense bit as ±1 over 64 div cycles and steps a whole code toward balance after
+each window. It settles after three events: a reversal of its step, a step blocked at a rail,
+or a window that sums to exactly zero. The last is needed at words whose MASH residue repeats
+within the window (N = 13 + 1/32 repeats every 64 cycles, 18 + 1/16 every 32). There every
+window at the balanced trim holds the same sense pattern with as many 1s as 0s, so no step and
+no reversal ever comes, and before zero sums counted the trim stayed unsettled and LMS never
+started (``doc/failures/trim-balanced-window.rst``). After settling the trim keeps tracking in
+eighths of a code.
 
 A change of ``ctrl.rate`` in BAND or later goes back to BAND for the new profile. Band search
 starts from the band stored for that profile if it has one, and otherwise searches in full.
@@ -821,7 +831,7 @@ them. The defaults are those of ``rtl/vista_logic.sv``.
      - K and k_init at reset, passed to ``loop_logic``, whose own default is 5,000·2^16
    * - TRIM_WINDOW, REVERSALS, TRIM_RESET
      - 64, 3, 16
-     - trim window in div cycles, reversals before trim settles, trim at reset, passed to
+     - trim window in div cycles, settling events before trim settles, trim at reset, passed to
        ``loop_logic``
 
 Control logic tests

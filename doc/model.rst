@@ -172,9 +172,10 @@ rows belong to the lms bench, which runs the ten mismatch dies at every corner.
        after the 20,000-cycle LMS budget, and the row is the largest tone of all 120 runs, each
        read in three windows of the record (below)
    * - gain_err_pct (lms)
-     - every die at N = 12.8 and 19.2 from 30% above and below its own gain; K's mean over cycles
-       19,000 to 20,000 against the die's own DTC line over the codes the loop uses, worst of 40
-       runs
+     - every die at N = 12.8, 19.2, 13 + 1/32 and 18 + 1/16 from 30% above and below its own
+       gain; K's mean over cycles 19,000 to 20,000 against the die's own DTC line over the codes
+       the loop uses, worst of 80 runs. The last two words, whose residue repeats within the
+       trim's window, run the budget alone, without a spur record
 
 A run that lost lock during its record, left the control window (0.15 to 0.50 V), or took trim
 to either end of its range prints no figure for its row, and the reason goes to the log.

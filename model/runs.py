@@ -42,6 +42,10 @@ SPUR_RATIOS = (RATE_A_RATIO, RATE_B_RATIO, 16.3,
                14.5 + 2**-10, 17.5 - 2**-8)
 GAIN_RATIOS = (RATE_A_RATIO, RATE_B_RATIO)
 
+# Words whose residue repeats within the trim's 64-cycle window, run from the 30% starts through
+# the LMS budget alone, since they add to the gain row and not to the spur row
+GAIN_WORDS = (13 + 2**-5, 18 + 2**-4)
+
 # Mismatch: the i-th DTC seed and the i-th pump seed make die i, the pump seed's netlist giving
 # its pump currents, sense offset and PFD overlap
 DIES = 10
@@ -296,9 +300,9 @@ def reduce_switch(log, fref, k_of):
 
 # Jobs
 
-def lms_job(blocks, every, ratio, start):
+def lms_job(blocks, every, ratio, start, cycles=GAIN_CYCLES + SPUR_RECORD):
     """One side-by-side run of every die from reset at RATIO, K from START (its preset, or 30%
-    off the die's own gain), through the LMS budget and the spur record."""
+    off the die's own gain), for CYCLES: by default the LMS budget and the spur record."""
     lanes, arguments = [], []
     for die in every:
         k = true_k(blocks, ratio, die[0])
@@ -306,7 +310,7 @@ def lms_job(blocks, every, ratio, start):
         lanes.append({"actions": rate_actions(ratio) + ([] if scale is None else [k_action(scale * k)]),
                       "plant": die_plant(die)})
         arguments.append((ratio, blocks.fref, k))
-    job = (f"dies_{ratio:.6f}_{start}", GAIN_CYCLES + SPUR_RECORD, lanes, None, reduce_spur, arguments)
+    job = (f"dies_{ratio:.6f}_{start}", cycles, lanes, None, reduce_spur, arguments)
     return job, [(die, ratio, start) for die in every]
 
 
@@ -318,6 +322,8 @@ def lms_runs(runner):
         raise BlocksError("the block record holds no mismatch seeds, and the lms runs need the dies")
     jobs = [lms_job(runner.blocks, every, ratio, "reset") for ratio in SPUR_RATIOS]
     jobs += [lms_job(runner.blocks, every, ratio, start) for ratio in GAIN_RATIOS for start in ("high", "low")]
+    jobs += [lms_job(runner.blocks, every, ratio, start, GAIN_CYCLES) for ratio in GAIN_WORDS
+             for start in ("high", "low")]
     found = runner.many([job for job, _ in jobs])
     return {key: result for job, keys in jobs for key, result in zip(keys, found[job[0]])}
 
@@ -326,7 +332,8 @@ def spur_figures(runs):
     """Figures of the spur and gain runs, keyed (die, ratio, start), and the run of each worst; no
     row figure from a run that lost lock, left the control window or took trim to an end of its
     range. The worst spur's frequency and window, K's peak-to-peak and the phase's step and
-    wander over the records carry no row and are printed in any case."""
+    wander over the records carry no row and are printed in any case. Runs of the LMS budget
+    alone (no spur record) count for the gain row only."""
     figures, notes = {}, []
     for (die, ratio, start), result in runs.items():
         tag = f"{die_name(die)}, N = {ratio:.6f}, K from {start}"
@@ -351,13 +358,18 @@ def spur_figures(runs):
             {key: result["k_pp_pct"] for key, result in here.items()})[1]
         figures[f"wander_ps_{tag_of(ratio)}"] = measure.worst(
             {key: result["wander_ps"] for key, result in here.items()})[1]
+    for ratio in GAIN_WORDS:
+        here = {key: abs(result["gain_err_pct"]) for key, result in runs.items() if key[1] == ratio}
+        if here:
+            figures[f"k_err_pct_{tag_of(ratio)}"] = measure.worst(here)[1]
     gains = {key: abs(result["gain_err_pct"]) for key, result in runs.items()
-             if key[1] in GAIN_RATIOS and key[2] != "reset"}
+             if key[1] in GAIN_RATIOS + GAIN_WORDS and key[2] != "reset"}
+    recorded = {key: result for key, result in runs.items() if key[1] not in GAIN_WORDS}
     worst = {"gain_err": measure.worst(gains)[0],
-             "frac_spur": measure.worst({key: result["spur_dbc"] for key, result in runs.items()})[0],
-             "k_pp": measure.worst({key: result["k_pp_pct"] for key, result in runs.items()})[0],
-             "phase_wander": measure.worst({key: result["wander_ps"] for key, result in runs.items()})[0],
-             "phase_step": measure.worst({key: result["step_ps"] for key, result in runs.items()}, key=abs)[0]}
+             "frac_spur": measure.worst({key: result["spur_dbc"] for key, result in recorded.items()})[0],
+             "k_pp": measure.worst({key: result["k_pp_pct"] for key, result in recorded.items()})[0],
+             "phase_wander": measure.worst({key: result["wander_ps"] for key, result in recorded.items()})[0],
+             "phase_step": measure.worst({key: result["step_ps"] for key, result in recorded.items()}, key=abs)[0]}
     figures["vctrl_low_v"] = min(result["vctrl_low"] for result in runs.values())
     figures["vctrl_high_v"] = max(result["vctrl_high"] for result in runs.values())
     figures["trim_low"] = min(result["trim_low"] for result in runs.values())

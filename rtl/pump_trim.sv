@@ -3,9 +3,12 @@
 // Charge pump offset trim, clocked by the divider output. The sense bit is summed as +1
 // (div led) or -1 (refd led) over WINDOW cycles, and the trim level steps toward the side
 // that balances the sum, so a higher trim must give more DN current. Steps are whole codes
-// until they have reversed REVERSALS times, or been blocked at a rail as often; settled is
-// then asserted and the level keeps tracking in steps of 1/2^FINE_BITS code. The output is
-// the level's whole part plus the carry of a first-order sigma-delta on its fraction.
+// until REVERSALS events have been seen, each a reversal, a step blocked at a rail or a
+// window whose sum is exactly zero; settled is then asserted and the level keeps tracking in
+// steps of 1/2^FINE_BITS code. A zero sum counts because at a word whose residue repeats
+// within the window every window at the balanced level sums to zero, so no step and no
+// reversal ever comes. The output is the level's whole part plus the carry of a first-order
+// sigma-delta on its fraction.
 // While freeze is high (a held lock was lost) the level holds and the window starts again.
 module pump_trim #(
     parameter int unsigned WINDOW     = 64,
@@ -98,6 +101,10 @@ module pump_trim #(
 
                 last_up   <= step_up;
                 have_step <= 1'b1;
+            end else if (window_end && !settled) begin
+                // balanced window
+                events  <= events + 1'b1;
+                settled <= events == EVENT_BITS'(REVERSALS - 1);
             end
         end
     end

@@ -69,10 +69,15 @@ def test_lms_runs_cover_every_die_word_and_start(seeded, monkeypatch):
     found = runs.lms_runs(runner)
     every = runs.dies(seeded, count=3)
     expected = {(die, ratio, "reset") for die in every for ratio in runs.SPUR_RATIOS}
-    expected |= {(die, ratio, start) for die in every for ratio in runs.GAIN_RATIOS
+    expected |= {(die, ratio, start) for die in every for ratio in runs.GAIN_RATIOS + runs.GAIN_WORDS
                  for start in ("high", "low")}
     assert set(found) == expected
-    assert len(runner.jobs) == len(runs.SPUR_RATIOS) + 2 * len(runs.GAIN_RATIOS)
+    assert len(runner.jobs) == len(runs.SPUR_RATIOS) + 2 * len(runs.GAIN_RATIOS) + 2 * len(runs.GAIN_WORDS)
+
+    # the repeating words run the LMS budget alone, the others the spur record as well
+    for name, cycles, *_ in runner.jobs:
+        short = any(name.startswith(f"dies_{ratio:.6f}_") for ratio in runs.GAIN_WORDS)
+        assert cycles == (runs.GAIN_CYCLES if short else runs.GAIN_CYCLES + runs.SPUR_RECORD)
 
     # each result belongs to its own lane
     die, ratio = every[2], runs.RATE_A_RATIO
@@ -99,8 +104,30 @@ def every_run(**changes):
         for ratio in runs.GAIN_RATIOS:
             for start in ("high", "low"):
                 results[(die, ratio, start)] = result()
+        for ratio in runs.GAIN_WORDS:
+            for start in ("high", "low"):
+                results[(die, ratio, start)] = budget_only()
     results.update(changes)
     return results
+
+
+def budget_only(gain=0.1):
+    """A run of the LMS budget alone, as reduce_spur gives it: no spur record's figures."""
+    return result(gain=gain) | dict.fromkeys(runs.SPUR_FIELDS)
+
+
+def test_a_repeating_word_counts_for_the_gain_row_in_both_orders():
+    results = every_run()
+    word = runs.GAIN_WORDS[1]
+    results[((102, 2), word, "low")] = budget_only(gain=-2.6)
+    results[((101, 1), runs.RATE_B_RATIO, "high")] = result(gain=1.5)
+    for order in (list(results.items()), list(reversed(list(results.items())))):
+        figures, notes, worst = runs.spur_figures(dict(order))
+        assert notes == []
+        assert figures["gain_err_pct"] == pytest.approx(2.6)
+        assert worst["gain_err"] == ((102, 2), word, "low")
+        assert figures[f"k_err_pct_{runs.tag_of(word)}"] == pytest.approx(2.6)
+        assert figures["frac_spur_dbc"] == -50.0
 
 
 @pytest.mark.parametrize("change", [{"locked": False}, {"vctrl": (0.14, 0.30)}, {"vctrl": (0.30, 0.52)},

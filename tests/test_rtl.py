@@ -137,3 +137,27 @@ def test_figures_reject_missing_and_garbled_lines():
         figures("gain_err_pct = -1.5\n", ["moved_fraction"])
     with pytest.raises(ValueError):
         figures("gain_err_pct = nan%\n", ["gain_err_pct"])
+
+
+@pytest.mark.parametrize("nint, frac", [(13, 1 << 15), (18, 1 << 16)])
+def test_trim_settles_where_the_residue_repeats_within_its_window(lms_bench, nint, frac):
+    # Every 64-cycle window holds whole periods of the residue (64 and 32 cycles), so at the
+    # balanced trim each sums to exactly zero, with no step and no reversal
+    names = ["trim_settled", "lms_start", "offset_after_trim_ps"]
+    result = figures(simulate(lms_bench, "start=0.3", "offset=10", "trim=1", "trimstep=1.8", "jitter=0",
+                              f"nint={nint}", f"frac={frac}", "cycles=8000"), names)
+    assert result["trim_settled"] == 1
+    assert 0 < result["lms_start"] < 2000
+    assert abs(result["offset_after_trim_ps"]) <= 1.8
+
+
+@pytest.mark.parametrize("nint, frac", [
+    (13, 1 << 15),
+    pytest.param(18, 1 << 16, marks=pytest.mark.xfail(
+        reason="this bench's linear DTC and first-order loop leave sign-LMS 2.5% off at a residue "
+               "of period 32, with the trim off as well; the loop model converges within 0.1% there "
+               "(lms bench)", strict=False))])
+def test_lms_converges_where_the_residue_repeats(lms_bench, nint, frac):
+    result = figures(simulate(lms_bench, "start=-0.3", "offset=10", "trim=1", "trimstep=1.8", "jitter=0",
+                              f"nint={nint}", f"frac={frac}", "cycles=20000"), ["gain_err_pct"])
+    assert abs(result["gain_err_pct"]) < 2.0

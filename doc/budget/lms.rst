@@ -2,8 +2,10 @@ lms bench budget
 ================
 
 The lms bench measures its blocks at one corner and then runs the ten mismatch dies side by
-side in twelve logic runs of 36,384 cycles each: the eight spur words from the logic's K preset,
-and N = 12.8 and 19.2 from 30% above and below each die's own gain. Its share of the CI budget
+side in twelve logic runs of 52,768 cycles each: the eight spur words from the logic's K preset,
+and N = 12.8 and 19.2 from 30% above and below each die's own gain. Four runs of the 20,000-cycle
+LMS budget alone add N = 13 + 1/32 and 18 + 1/16 from the same starts, words whose residue
+repeats within the trim's window, about 13% more logic time. Its share of the CI budget
 is 12 CPU-minutes a corner. Every figure here is a model figure on schematic block runs at tt,
 from ``taskset -c 2,3 signoff sim signoff/vista_strobe.toml lms --corner tt --out RUN`` on two
 cores of an 8-core machine that other runs kept fully loaded. No other corner was run.
