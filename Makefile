@@ -3,7 +3,7 @@ CELLS := bias dtc pfd cp lf vco div23 obuf
 NETLIST_DIR := build/netlist
 XSCHEM_HOME := build/xschem-home
 
-.PHONY: all deps netlists rtl flow test loop wireload crossings budget hold-check clean
+.PHONY: all deps netlists rtl flow test loop wireload crossings budget hold-check kvco-count clean
 all: netlists rtl
 
 # Packages the build and benches use
@@ -75,6 +75,12 @@ budget:
 	python3 -m tools.budget build/signoff/vista_strobe --times build/ci_times.txt \
 	    --wall "$$(cat build/ci_wall.txt)" --run-name "$(RUN_NAME)" > doc/tables/budget.rst.new
 	mv doc/tables/budget.rst.new doc/tables/budget.rst
+
+# The Kvco count's two windows on transistors for N = 19.2, at icp 8 and at the icp that the
+# 3.2 GHz calibration leaves, outside CI (doc/loop_logic.rst)
+KVCO_CORNERS ?= ss
+kvco-count: deps all
+	signoff sim signoff/vista_strobe.toml kvco --corner $(KVCO_CORNERS) --out build/signoff/kvco
 
 # Every bench that carries a row, at 0.15 fF and at 0.3 fF of wire load a local net.
 # A bench that fails leaves its figures out of the table, which shows them as missing.

@@ -69,32 +69,6 @@ def logic_rows(blocks, folder):
     return figures
 
 
-def kvco_rows(blocks, folder, cal):
-    """The Kvco count on transistors at rate B's band, at icp 8 and at the icp that rate A's
-    calibration leaves, the two decks side by side."""
-    from strobe import kvco_count
-
-    corner = spice.Corner()
-    nint, frac = linear.rate(RATES[1])
-    band = linear.band_search(blocks, nint, frac)
-    icp_a = linear.loop_at(blocks, RATES[0], cal)["icp"]
-    codes = {"icp8": 8, "icpa": icp_a}
-    workers = {tag: bench.Worker(kvco_count.run, corner, folder / "kvco" / tag, blocks, band, nint, icp, cal)
-               for tag, icp in codes.items()}
-    try:
-        found = {tag: worker.result() for tag, worker in workers.items()}
-    finally:
-        for worker in workers.values():
-            worker.stop()
-    figures = {"kvco_tr_band": band, "kvco_tr_icpa": icp_a}
-    for tag, result in found.items():
-        for name in ("tap_low_v", "tap_high_v"):
-            figures[f"kvco_tr_{name}"] = result.pop(name)
-        figures.update({f"kvco_tr_{name}_{tag}": value for name, value in result.items()})
-    figures["kvco_tr_cpu_min"] = sum(result["cpu_min"] for result in found.values())
-    return figures
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks", type=Path, help="a saved block record in place of the block runs")
@@ -153,7 +127,6 @@ def main(argv=None):
         figures[f"mash_octave_err_pct_{nint}"] = abs(octave)
 
     figures.update(logic_rows(blocks, folder))
-    figures.update(kvco_rows(blocks, folder, cal))
     figures["model_wall_min"] = (time.monotonic() - wall) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

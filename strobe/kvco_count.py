@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from strobe import measure, phase_ring, spice, vco
+from strobe import loop, measure, phase_ring, spice, vco
 from strobe.measure import MeasurementError
 
 FREF = 250e6
@@ -85,9 +85,9 @@ def window_count(rises, falls, div, start, settle=SETTLE_CYCLES, cycles=COUNT_CY
     """Div edges that count_window counts in the window that starts on rising reference edge
     START, and the two falling edges that bound them: div edges after the first and up to
     the second."""
-    rises = _rising("reference rising", rises, 2)
-    falls = _rising("reference falling", falls, 1)
-    div = _rising("div", div, 1)
+    rises = loop.checked_edges("reference rising", rises, 2)
+    falls = loop.checked_edges("reference falling", falls, 1)
+    div = loop.checked_edges("div", div, 1)
     if int(start) != start or start < 0 or settle < lag or cycles < 1:
         raise MeasurementError(f"window start {start}, settle {settle}, count {cycles} make no window")
 
@@ -108,15 +108,6 @@ def window_count(rises, falls, div, start, settle=SETTLE_CYCLES, cycles=COUNT_CY
     return count, (first, last)
 
 
-def _rising(name, edges, least):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < least or not np.all(np.isfinite(edges)):
-        raise MeasurementError(f"{name}: need {least} or more finite edge times")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasurementError(f"{name}: edge times must rise strictly")
-    return edges
-
-
 def calibration(low, high, numerator, limits=(QUOTIENT_LOW, QUOTIENT_HIGH)):
     """Delta, the quotient round(NUMERATOR/delta) as kvco_cal divides it (None when delta
     is not positive, where the logic does not divide), and whether cal_fail rises."""
@@ -133,33 +124,6 @@ def calibration(low, high, numerator, limits=(QUOTIENT_LOW, QUOTIENT_HIGH)):
 
 
 # Netlist reading
-
-def subckt_ports(text, name):
-    """Port names of subcircuit NAME in netlist TEXT, in order, across continuation lines
-    and without its parameters."""
-    lines = text.splitlines()
-    found = []
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != name.lower():
-            continue
-        for more in lines[index + 1:]:
-            if not more.startswith("+"):
-                break
-            words += more[1:].split()
-        ports = []
-        for word in words[2:]:
-            if "=" in word or word.lower() in ("params:", "param:"):
-                break
-            ports.append(word.lower())
-        found.append(ports)
-    if len(found) != 1:
-        raise MeasurementError(f"{len(found)} definitions of subcircuit {name}, one expected")
-    ports = found[0]
-    if not ports or len(set(ports)) != len(ports):
-        raise MeasurementError(f"subcircuit {name} has no ports or a port twice: {ports}")
-    return ports
-
 
 def instance_line(instance, cell, ports, nets):
     """An instance of CELL with each of PORTS on its net in NETS."""
@@ -371,7 +335,7 @@ def deck_setup(corner, blocks, band, nint, icp):
             "f0": round(float(np.interp((taps[PRE_LOW] + taps[PRE_HIGH]) / 2, points, freqs))),
             "delay": blocks.divider.delay_s, "nint": nint, "icp": icp, "code": code, "starts": starts,
             "changes": changes, "stop": stop, "windows": reference_windows(code_delay),
-            "pfd_ports": subckt_ports(corner.netlist.read_text(), "pfd")}
+            "pfd_ports": spice.subckt_ports(corner.netlist.read_text(), "pfd")}
 
 
 def start_state(corner, folder, setup):

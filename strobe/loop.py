@@ -4,7 +4,8 @@ import numpy as np
 from strobe.measure import MeasurementError
 
 
-def _edges(name, edges, least=1):
+def checked_edges(name, edges, least=1):
+    """EDGES as an array, at least LEAST finite times that rise strictly; anything else raises."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < least or not np.all(np.isfinite(edges)):
         raise MeasurementError(f"{name}: need at least {least} finite edges")
@@ -19,8 +20,8 @@ def phase_errors(refd, div, tref):
     Returns (reference edge times, div minus reference in seconds). A
     positive error means div lags refd, which the pump must answer with UP.
     """
-    refd = _edges("refd", refd)
-    div = _edges("div", div)
+    refd = checked_edges("refd", refd)
+    div = checked_edges("div", div)
     times, errors = [], []
     for edge in refd:
         nearest = div[np.argmin(np.abs(div - edge))]
@@ -49,8 +50,8 @@ def frequency_error_ppm(errors, tref):
 
 def cycle_counts(vco, div):
     """Rising oscillator edges in each interval between successive div edges."""
-    vco = _edges("vco", vco, 2)
-    div = _edges("div", div, 2)
+    vco = checked_edges("vco", vco, 2)
+    div = checked_edges("div", div, 2)
     return np.diff(np.searchsorted(vco, div))
 
 
@@ -132,8 +133,8 @@ def lead_point(div, ring, lead):
     A run started from that instant has LEAD ring edges to go before its next
     div edge. The point must lie after the div edge before the last one.
     """
-    div = _edges("div", div, 2)
-    ring = _edges("ring", ring, 2)
+    div = checked_edges("div", div, 2)
+    ring = checked_edges("ring", ring, 2)
     between = ring[(ring > div[-2]) & (ring < div[-1])]
     if between.size < lead + 1:
         raise MeasurementError(f"only {between.size} ring edges between the last two div edges")

@@ -146,22 +146,31 @@ def run_in_pieces(deck, folder, name, tran, vectors, stops, settled, timeout=180
                 proc.wait()
 
 
-def subckt_ports(netlist, name):
-    """Ports of subcircuit NAME in the text NETLIST, in order, continuation lines included."""
-    lines = netlist.splitlines()
+def subckt_ports(text, name):
+    """Port names of subcircuit NAME in netlist TEXT, in order, across continuation lines
+    and without its parameters."""
+    lines = text.splitlines()
+    found = []
     for index, line in enumerate(lines):
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            ports = [port for port in ports if "=" not in port]
-            if not ports:
-                raise SimulationError(f"subcircuit {name} has no ports")
-            return ports
-    raise SimulationError(f"no subcircuit {name} in the netlist")
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != name.lower():
+            continue
+        for more in lines[index + 1:]:
+            if not more.startswith("+"):
+                break
+            words += more[1:].split()
+        ports = []
+        for word in words[2:]:
+            if "=" in word or word.lower() in ("params:", "param:"):
+                break
+            ports.append(word.lower())
+        found.append(ports)
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} definitions of subcircuit {name}, one expected")
+    ports = found[0]
+    if not ports or len(set(ports)) != len(ports):
+        raise SimulationError(f"subcircuit {name} has no ports or a port twice: {ports}")
+    return ports
 
 
 def measures(log, names):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from strobe import kvco_count
+from strobe import kvco_count, spice
 from strobe.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,7 +163,7 @@ N1 a b c d nmos_rvt l=20n nfin=2
 
 
 def pfd_instance(netlist):
-    ports = kvco_count.subckt_ports(netlist, "pfd")
+    ports = spice.subckt_ports(netlist, "pfd")
     return ports, next(line for line in kvco_count.cells_lines(ports) if line.startswith("xpfd "))
 
 
@@ -187,16 +187,16 @@ def test_pins_in_another_order_follow_the_subckt():
 @pytest.mark.parametrize("netlist", ["* no cells\n", NETLIST.format(extra="") * 2,
                                      ".subckt pfd\n.ends\n", ".subckt pfd a a\n.ends\n"])
 def test_port_list_refuses_bad_netlists(netlist):
-    with pytest.raises(MeasurementError):
-        kvco_count.subckt_ports(netlist, "pfd")
+    with pytest.raises(spice.SimulationError):
+        spice.subckt_ports(netlist, "pfd")
 
 
 def test_instance_needs_a_net_for_every_port():
-    ports = kvco_count.subckt_ports(NETLIST.format(extra=" pre0 pre1"), "pfd")
+    ports = spice.subckt_ports(NETLIST.format(extra=" pre0 pre1"), "pfd")
     with pytest.raises(MeasurementError):
         kvco_count.instance_line("xpfd", "pfd", ports, {port: port for port in ports[:-1]})
     # a pin the deck does not know is refused, not left floating
-    ports = kvco_count.subckt_ports(NETLIST.format(extra=" hold"), "pfd")
+    ports = spice.subckt_ports(NETLIST.format(extra=" hold"), "pfd")
     with pytest.raises(MeasurementError):
         kvco_count.cells_lines(ports)
 
@@ -205,7 +205,7 @@ def test_pfd_instance_from_the_built_netlist():
     netlist = ROOT / "build" / "netlist" / "pfd.spice"
     if not netlist.exists():
         pytest.fail("build/netlist/pfd.spice is missing: run make netlists")
-    ports = kvco_count.subckt_ports(netlist.read_text(), "pfd")
+    ports = spice.subckt_ports(netlist.read_text(), "pfd")
     line = next(line for line in kvco_count.cells_lines(ports) if line.startswith("xpfd "))
     assert line.split()[1:4] == ["vdd", "0", "refd"] and line.split()[-1] == "pfd"
     assert ("pre0" in ports) == ("pre0" in line.split())

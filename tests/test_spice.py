@@ -110,15 +110,3 @@ def test_state_at_a_time(run):
     assert early["a"] == pytest.approx(1.0)
     with pytest.raises(spice.SimulationError):
         spice.final_state(run / "check.raw", at=13e-9)
-
-
-def test_subckt_ports_in_order_with_continuations():
-    text = ".subckt other a b\n.ends\n.SUBCKT pfd vdd vss refd\n+ div up pre0 pre1 w=1\nN1 a b c d nmos\n.ends\n"
-    assert spice.subckt_ports(text, "pfd") == ["vdd", "vss", "refd", "div", "up", "pre0", "pre1"]
-    assert spice.subckt_ports(text, "other") == ["a", "b"]
-
-
-@pytest.mark.parametrize("text", [".subckt lf vctrl vss\n.ends\n", ".subckt pfd\n.ends\n", ""])
-def test_missing_subckt_or_ports_raise(text):
-    with pytest.raises(spice.SimulationError):
-        spice.subckt_ports(text, "pfd")

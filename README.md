@@ -105,7 +105,10 @@ flow bench runs the same script in CI. One bench at one corner runs with
 write tables that `doc/datasheet.rst` includes: `make wireload` runs every bench that carries a row
 at 0.15 fF and at 0.3 fF a local net (`doc/tables/wireload.rst`), and `make crossings` runs each
 block's shortest bench at slow and cold, fast and hot at low supply, and with the passives against
-the transistors (`doc/tables/crossings.rst`).
+the transistors (`doc/tables/crossings.rst`). `make kvco-count` runs the Kvco count's two windows
+with the DTC, PFD, pump, filter and bias on transistors for N = 19.2 at ss (`KVCO_CORNERS` picks
+others), at icp 8 and at the icp that the 3.2 GHz calibration leaves (`doc/loop_logic.rst`); its
+two decks take about an hour each.
 
 ## Layout
 
