@@ -368,45 +368,54 @@ schematic block runs.
      - tt
      - ss
      - ff
-   * - frac_spur_dbc, worst tone of 120 runs (limit ≤ -32)
-     - -46.1 (die 6, N = 13.001, preset, 0.244 MHz)
-     - -46.3 (die 1, N = 19.2, -30%, 1.953 MHz)
-     - -43.7 (die 6, N = 18.016, preset, 3.906 MHz)
-   * - gain_err_pct, worst of 40 runs (limit ≤ 2)
-     - 0.16 (die 9, N = 19.2, +30%)
-     - 0.36 (die 8, N = 19.2, +30%)
-     - 0.21 (die 1, N = 12.8, +30%)
+   * - frac_spur_dbc, worst tone of 120 recorded runs (limit ≤ -32)
+     - -41.8 (die 9, N = 15.996, preset, 0.977 MHz)
+     - -43.4 (die 1, N = 15.996, preset, 0.977 MHz)
+     - -41.0 (die 1, N = 15.996, preset, 0.977 MHz)
+   * - gain_err_pct, worst of 80 runs (limit ≤ 2)
+     - 0.19 (die 6, N = 18.0625, +30%)
+     - 0.46 (die 8, N = 19.2, +30%)
+     - 0.23 (die 2, N = 13.03125, +30%)
+   * - K's error at N = 13 + 1/32 and 18 + 1/16, worst of 20 runs each
+     - 0.11%, 0.19%
+     - 0.08%, 0.36%
+     - 0.23%, 0.16%
    * - K's peak-to-peak over the record, worst run
-     - 0.015% (die 9, N = 19.2, preset)
-     - 0.034% (die 8, N = 19.2, +30%)
-     - 0.0049% (die 8, N = 19.2, preset)
+     - 0.010% (die 9, N = 19.2, preset)
+     - 0.038% (die 8, N = 19.2, +30%)
+     - 0.0048% (die 0, N = 12.8, preset)
    * - largest phase step, and wander, over the records
-     - 0.46 ps, 0.72 ps
-     - 0.36 ps, 1.19 ps
-     - 0.38 ps, 0.54 ps
+     - 0.43 ps, 0.77 ps
+     - 0.42 ps, 1.18 ps
+     - 0.41 ps, 0.53 ps
    * - trim over every record
-     - 7 to 25
-     - 8 to 22
+     - 8 to 23
+     - 8 to 20
      - 7 to 27
    * - PFD reset overlap of the ten pump seeds
-     - 82.9 to 89.1 ps
-     - 117.4 to 126.3 ps
-     - 60.5 to 64.6 ps
+     - 83.7 to 89.9 ps
+     - 118.4 to 127.4 ps
+     - 61.1 to 65.3 ps
    * - sense offset of the ten pump seeds
      - -8.0 to -6.0 ps
      - -11.0 to -8.5 ps
      - -6.0 to -5.0 ps
 
-These come from the lms benches of the ``signoff run`` in the clean-clone ``.ci/run`` of
-fffb4b4, where the bench took 40.7, 38.9 and 39.6 CPU-minutes at tt, ss and ff (16.3, 17.4 and
-17.8 of them in its block runs, the rest in the dies' logic runs, 633,216 cycles of ten dies a
-corner), beside a second CI run on the same cores (CI time, below). LMS rounds the DTC code at a
-pseudo-random point and gears μ down to mu_track once it has settled (``doc/loop_logic.rst``),
-so K holds one fixed point and the worst tones are no longer K's. At tt and ff they sit at the
-repeat rate of words whose residue sweeps the DTC's codes slowly, the DTC's own steps read out as
-tones, and at ss the worst is the pump trim's fref/128 tone. The design aims at -45 dBc at every
-corner, and ff misses it by 1.3 dB at N = 18.016 after two recorded attempts (``doc/budget/lms.rst``,
-Fixed point of K), where the residue crosses the DTC bank's carries at codes 128 and 256.
+These come from the lms bench run alone at each corner on the tree of this release
+(``signoff sim signoff/vista_strobe.toml lms --corner C``), where it took 38.2, 34.6 and 39.1
+CPU-minutes at tt, ss and ff (13.3, 14.3 and 18.5 of them in its block runs) on a machine that
+other runs shared. LMS rounds the DTC code at a pseudo-random point and gears μ down to
+mu_track once it has settled (``doc/loop_logic.rst``), so K holds one fixed point and the worst
+tones are not K's. The worst sits at fref/256 at N = 16 − 1/256, whose residue sweeps the DTC's
+codes slowly, so the DTC's own steps read out as a tone. The mismatch draws run through the
+netlist's devices in order, so the six devices that the PFD gained for its precharge hold gave
+every pump seed new offsets, and these ten dies are other samples than those of the tree
+before (which gave -46.1, -46.3 and -43.7 dBc). The logic and plant of that release, run on
+this release's tt record, give die 9's tone at N = 15.996 within 0.1 dB of the figure above, so
+the change comes from the dies and not from the logic or the model. The design aims at -45 dBc,
+which these dies miss at every corner by 1.6 to 4.0 dB at N = 15.996. The two attempts on the
+earlier dies' miss at ff are recorded in ``doc/budget/lms.rst`` (Fixed point of K), and none has
+been made on these. The fractional-spur row's -32 dBc is met with 8.9 dB or more to spare.
 
 Phase noise (estimate)
 ----------------------
