@@ -669,6 +669,15 @@ CPU-minutes, the lms bench took 40.7, 38.9 and 39.6 CPU-minutes at tt, ss and ff
 passed. The div rows were met at every corner in the run of f48266d, on the same divider and
 cells.
 
+This tree adds to the run in four places, each for calibration that no bench ran before. The
+block runs of the model, loop and lms benches measure the precharge ladder's source resistance
+(one DC deck, under a CPU-second) and whether the PFD stays idle under precharge (a four-cycle
+deck, 19 to 27 CPU-seconds). The lms bench runs ten dies at N = 13 + 1/32 and 18 + 1/16 from
+±30% through the LMS budget alone, four runs of 20,000 cycles beside its twelve of 52,768,
+about 13% more of its logic time. The logic bench runs the rate switch at ss and ff as well as
+at tt. The Kvco count on transistors takes about 90 CPU-minutes at one corner, so it stays out
+of CI (``make kvco-count``).
+
 The floors add to more than 200 CPU-minutes after the recorded attempts: the loop bench about
 40 a corner (its transistor run), the lms bench about 37 to 40 with the longer spur record, the
 flow 38.6 alone and 44 to 48 in CI, and the pump 24 at ff.

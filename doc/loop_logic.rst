@@ -257,8 +257,9 @@ back in status[20:18].
      - until a rate change, a write to the active profile, a rerun after a lost lock, or
        ``ctrl.enable`` falls
 
-Lock detection runs in CLOSE and TRACK, so the flag can rise LOCK_CYCLES (1,100) cycles after the
-loop closes at the earliest. The lock time of the specification is taken from the model's
+Wherever pre is not 0 (IDLE to KVCO) the PFD holds its reset, so the pump carries no current and
+the filter follows the ladder alone. Lock detection runs in CLOSE and TRACK, so the flag can rise
+LOCK_CYCLES (1,100) cycles after the loop closes at the earliest. The lock time of the specification is taken from the model's
 frequency, not from this flag, but a user waits for the flag, so the sequence is budgeted to
 raise it within 10 µs of reset at every corner.
 
@@ -550,6 +551,34 @@ asks for 8 + icp of about 23, so a count one low asks for 24 and is clipped to 2
 4% low; the earlier rule, cal_fail whenever icp clipped, failed that start-up
 (``doc/failures/logic-kvco-clip-at-ss.rst``). A cal_fail from ``dtc_lms`` (the code clips after μ
 stepped down, or while K is frozen) is synchronised and held the same way.
+
+``make kvco-count`` runs both count windows on transistors for N = 19.2 (the kvco bench, not in
+CI): the bias cell, DTC, PFD, pump and filter with its ladder as in the top level, and the ring
+and divider in the phase domain on band 0's curve, at icp 8 and at the icp that the 3.2 GHz
+calibration leaves. Each window's div edges are counted between the reference edges at which
+count_window takes them. At ss it gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cells, pump code
+     - counts, Δ, round(272/Δ)
+     - vctrl at the window ends (taps 0.199 and 0.432 V)
+   * - PFD live under precharge (26eab9b), icp 8
+     - 127 and 134, 7, 39 (cal_fail)
+     - 0.239 and 0.368 V
+   * - PFD live under precharge (26eab9b), icp 13
+     - 128 and 134, 6, 45 (cal_fail)
+     - 0.242 and 0.334 V
+   * - PFD held, 96-fin tap gates, icp 8 and icp 13
+     - 126 and 137, 11, 25
+     - 0.199 and 0.432 V
+
+With the PFD held both codes count alike and vctrl ends on its taps. The model's count on the
+same band is one higher (12), which is within the count's own ±1. The two decks took 45 CPU-
+minutes each (``signoff sim signoff/vista_strobe.toml kvco --corner ss``), and 63 and 64 on the
+cells before, whose pump pulses needed more fine steps.
 
 Lock detection and wide
 ~~~~~~~~~~~~~~~~~~~~~~~

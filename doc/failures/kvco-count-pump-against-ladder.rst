@@ -22,11 +22,13 @@ pre1, so both flip-flops stay in reset while pre is set and the pump carries no 
 ladder's tap-select gates grew from 24 to 96 fins, since two of them in series near mid-rail
 added about 2 kΩ at ss, and with that source resistance the ladder settled too slowly for the
 25-cycle wait (the count difference at ss came out 2 counts short with the PFD held). The
-source resistance is now 1.35 to 1.94 kΩ at ss, the counts at ss are 12 and 13 at N = 19.2 and
+source resistance is now 1.35 to 1.94 kΩ at ss, the model's counts at ss are 12 and 13 at N = 19.2 and
 12.8, equal to those at the taps, and the model and logic benches lock at every corner with
 cal_fail low.
 
 The block runs measure the ladder's source resistance and whether the PFD stays idle under
-precharge, the plant runs the ladder and the pump from them, and the model bench runs the Kvco
-count's two windows on transistors for N = 19.2 at icp 8 and at the icp of the 3.2 GHz
-calibration.
+precharge, and the plant runs the ladder and the pump from them. The kvco bench (``make
+kvco-count``) runs the count's two windows on transistors for N = 19.2 at icp 8 and at the icp of
+the 3.2 GHz calibration. At ss it counted 127 and 134 (icp 8) and 128 and 134 (icp 13) on the cells
+before, and 126 and 137 at both codes with the PFD held, vctrl ending on its taps
+(``doc/loop_logic.rst``).
