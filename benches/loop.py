@@ -13,10 +13,9 @@ from model.blocks import Blocks
 from model.step import phase_step
 from strobe import bench, cosim, loop, measure, phase_ring, spice, vco
 from strobe.blocks import loop_measure
+from strobe.reference import BENCH_CELLS, EDGE, FREF, TREF, reference
 
 ROOT = Path(__file__).resolve().parent.parent
-FREF = 250e6
-TREF = 1 / FREF
 NINT = 16
 FRAC = 314573
 N_RATIO = NINT + FRAC / 2**20
@@ -64,7 +63,6 @@ TRANSISTOR_CYCLES = 10
 STEP_CYCLES = 16
 SIGN_MARGIN = 5e-12
 
-EDGE = 20e-12
 SOURCE_OHMS = 1000
 STEP = 1e-12
 MAX_STEP = 2e-12
@@ -113,14 +111,6 @@ SETTLE_VECTORS = ["v(refd)", "v(div)", "v(vctrl)", "v(nbias)", "v(pbias)", "v(xl
 TRANSISTOR_VECTORS = (["v(xdut.refd)", "v(div)", "v(xdut.vco_out)", "v(xdut.vctrl)", "v(xdut.xlf.c1_top)",
                        "i(vdd)"] + [f"v(p{i})" for i in range(5)])
 
-BENCH_CELLS = """
-.subckt bench_inv a z vdd vss
-N1 z a vdd vdd pmos_rvt l=20n nfin=4
-N2 z a vss vss nmos_rvt l=20n nfin=4
-.ends
-"""
-
-
 class LoopError(RuntimeError):
     pass
 
@@ -140,16 +130,6 @@ def static_codes(vdd, band, pre=0):
 def driven(names):
     """Logic outputs reach the cells through a source resistance."""
     return [f"r{name} {name}_x {name} {SOURCE_OHMS}" for name in names]
-
-
-def reference(vdd, delay):
-    """250 MHz reference with real edges, through a kit inverter pair."""
-    return [
-        f"vref ref_src 0 PULSE(0 {vdd} {delay:.6g} {EDGE} {EDGE} {TREF / 2 - EDGE:.6g} {TREF:.6g})",
-        "rref ref_src ref_gate 200",
-        "xref1 ref_gate ref_mid vdd 0 bench_inv",
-        "xref2 ref_mid ref_in vdd 0 bench_inv",
-    ]
 
 
 # Block figures from the model's block record

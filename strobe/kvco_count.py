@@ -7,9 +7,8 @@ import numpy as np
 
 from strobe import loop, measure, phase_ring, spice, vco
 from strobe.measure import MeasurementError
+from strobe.reference import BENCH_CELLS, EDGE, TREF, reference
 
-FREF = 250e6
-TREF = 1 / FREF
 TRIM = 16
 
 # count_window and kvco_cal as vista_logic sets them
@@ -35,7 +34,6 @@ POWER_UP = 10e-9
 POWER_UP_STEP = 5e-12
 END_TAIL = 0.3e-9
 
-EDGE = 20e-12
 SOURCE_OHMS = 1000
 LOGIC_DELAY = 100e-12
 STEP = 1e-12
@@ -66,14 +64,6 @@ DIV_WINDOW = (-40e-12, DIV_HOLD + 90e-12)
 DIV_RAMP = 20e-12
 
 VECTORS = ["v(ref_in)", "v(refd)", "v(div)", "v(vctrl)", "v(pre0)", "v(pre1)"]
-
-BENCH_CELLS = """
-.subckt bench_inv a z vdd vss
-N1 z a vdd vdd pmos_rvt l=20n nfin=4
-N2 z a vss vss nmos_rvt l=20n nfin=4
-.ends
-"""
-
 
 class KvcoCountError(spice.SimulationError):
     pass
@@ -206,15 +196,6 @@ def cells_lines(pfd_ports):
     ]
 
 
-def reference_lines(vdd, delay):
-    return [
-        f"vref ref_src 0 PULSE(0 {vdd} {delay:.6g} {EDGE} {EDGE} {TREF / 2 - EDGE:.6g} {TREF:.6g})",
-        "rref ref_src ref_gate 200",
-        "xref1 ref_gate ref_mid vdd 0 bench_inv",
-        "xref2 ref_mid ref_in vdd 0 bench_inv",
-    ]
-
-
 def reference_windows(fire):
     """Fine windows from each reference source edge, with the DTC firing FIRE after it."""
     return [(-WINDOW_LEAD, DTC_MARGIN + fire + RISE_TAIL), (TREF / 2 - WINDOW_LEAD, TREF / 2 + FALL_TAIL)]
@@ -291,7 +272,7 @@ def deck(corner, setup, state, power_up=False):
         "* trap stalls at the DTC's output pulse, so gear",
         f".options method=gear rshunt=1e9 abstol=1e-10 gmin=1e-10 trtol={TRTOL}",
         f"vdd vdd 0 {vdd}",
-        *reference_lines(vdd, 2 * POWER_UP if power_up else FIRST_EDGE),
+        *reference(vdd, 2 * POWER_UP if power_up else FIRST_EDGE),
         *static_lines(vdd, setup["icp"], setup["code"]),
         *pre_lines(vdd, setup["changes"]),
         *cells_lines(setup["pfd_ports"]),

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop import BENCH_CELLS, EDGE, TREF, reference
 from model.blocks import Noise
 from strobe import measure, spice
+from strobe.reference import BENCH_CELLS, EDGE, TREF, reference
 from strobe import vco as ring
 
 ROOT = Path(__file__).resolve().parents[1]
