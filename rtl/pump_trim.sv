@@ -42,7 +42,7 @@ module pump_trim #(
     // Window decision
     logic signed [SUM_BITS-1:0] sum_next;
     logic [LEVEL_BITS-1:0]      step;
-    logic                       window_end, step_up, step_down, blocked, reverse;
+    logic                       window_end, step_up, step_down, blocked, reverse, counted;
 
     always_comb begin
         sum_next   = sense_held ? sum + SUM_BITS'(1) : sum - SUM_BITS'(1);
@@ -52,6 +52,7 @@ module pump_trim #(
         step       = settled ? LEVEL_BITS'(1) : LEVEL_BITS'(1) << FINE_BITS;
         blocked    = (step_up && level > TOP - step) || (step_down && level < step);
         reverse    = have_step && ((step_up && !last_up) || (step_down && last_up));
+        counted    = blocked || reverse || !(step_up || step_down);
     end
 
     // The level stops at 31 with no fraction, so the carry never lifts the code past 31.
@@ -93,16 +94,11 @@ module pump_trim #(
             if (window_end && (step_up || step_down)) begin
                 if (!blocked)
                     level <= step_up ? level + step : level - step;
-
-                if ((blocked || reverse) && !settled) begin
-                    events  <= events + 1'b1;
-                    settled <= events == EVENT_BITS'(REVERSALS - 1);
-                end
-
                 last_up   <= step_up;
                 have_step <= 1'b1;
-            end else if (window_end && !settled) begin
-                // balanced window
+            end
+
+            if (window_end && counted && !settled) begin
                 events  <= events + 1'b1;
                 settled <= events == EVENT_BITS'(REVERSALS - 1);
             end
