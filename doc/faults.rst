@@ -70,8 +70,8 @@ with the fault come from one bench at one corner on a patched copy, after ``make
      - ``signoff sim signoff/vista_strobe.toml div --corner tt``, the same at ss and ff, and
        ``vco --corner ss``
    * - ``route_iteration_cap``
-     - ``signoff sim signoff/vista_strobe.toml flow`` on a copy of 9a8952c with the patch applied
-       (``/var/tmp/ff/out-fault``), before the free site beside each cell
+     - ``signoff sim signoff/vista_strobe.toml flow`` on a copy of 9a8952c with the patch applied,
+       before the free site beside each cell
 
 How each one shows
 ------------------

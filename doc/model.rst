@@ -224,9 +224,9 @@ its phase is wander too. A block of 2,048 cycles holds whole periods of the trim
 every tone of the words that repeat within it, so those tones reach neither figure. K's
 peak-to-peak over the record is a percentage of the die's own gain and includes the LMS dither.
 
-We ran the lms bench with this measurement on the ss block record of the CI run of 07f5481 in
-``/tmp/ci5`` (``taskset -c 0 python3 -m benches.lms --blocks /tmp/spur/blocks_ss.json --folder
-/tmp/spur/ss3`` on 664ce7e), and set it beside that CI run's own lms bench at ss, which read the
+We ran the lms bench with this measurement on the ss block record of the CI run of 07f5481
+(``taskset -c 0 python3 -m benches.lms --blocks BLOCKS --folder RUN`` on 664ce7e, where BLOCKS
+is that record), and set it beside that CI run's own lms bench at ss, which read the
 spur the old way on the same record. The first 20,000 cycles of every run are the same in both,
 and so is every gain figure. The table gives the worst over the ten dies and every start at
 each word. Every figure is the model's.
@@ -300,7 +300,7 @@ old figure. The largest drops are the steps, where the old figure was the step's
 falling from the lowest bin. Dies 2 and 7 at N = 16.3 went from -36.7 and -37.7 to -56.8 and
 -47.9 dBc, and die 8 at N = 19.2 from -44.7 to -54.6 dBc. In the preset runs, whose phase
 records we kept in a run outside the bench, the others were humps of in-band noise between 0.5
-and 2 MHz. The same bench with a margin of 10 dB (1f7562c, ``/tmp/spur/ss``) gave the same row,
+and 2 MHz. The same bench with a margin of 10 dB (1f7562c) gave the same row,
 but 67 of the 120 runs read lower, and the trim tone went uncounted on dies 1, 4 and 7 at N =
 16.3 (-63.0, -61.9 and -64.4 dBc against -48.5, -48.7 and -47.9 at 3 dB).
 

@@ -10,7 +10,7 @@ clean-clone CI run took 6.8, 6.4 and 7.7 CPU-minutes at tt, ss and ff.
 Where the time went
 -------------------
 
-The divider run is nearly all of it. In the run before (``/tmp/h-cells/base_div``) it took
+The divider run is nearly all of it. In the run before (base, on 5dc2f68) it took
 1621 s of wall time on a shared core against 4.8 and 4.4 s for the two buffer runs. Only 35%
 of its steps sit on the 1.5 ps cap. The rest are held shorter by the truncation-error test at
 the header's reltol of 1e-4, so the ring's and the flops' edges set the count of points, about
@@ -41,18 +41,18 @@ stalled with trap at ff (``doc/failures/div-trap-stall-ff.rst``), so a divider r
 ngspice stops runs again with gear, and the bench says so on stderr.
 
 ==============================  ==========  ===========================  ============
-Bench run                       CPU min     Run folder                   Commit
+Bench run                       CPU min     Run                          Commit
 ==============================  ==========  ===========================  ============
-none (before)                   10.72       /tmp/h-cells/base_div        5dc2f68
-trap, gear on a stop            7.75        /tmp/h-cells/run3_div        3ae37cb
-same code, run again            8.38        /tmp/h-cells/final_div       3ae37cb
+none (before)                   10.72       base                         5dc2f68
+trap, gear on a stop            7.75        run3                         3ae37cb
+same code, run again            8.38        final                        3ae37cb
 ==============================  ==========  ===========================  ============
 
 Convergence run
 ---------------
 
 The whole divider run with trap at tt was made again at half the step cap, 0.75 ps
-(``/tmp/h-cells/divconv``, 10.8 CPU-minutes on the shared core), against run3 at 1.5 ps.
+(10.8 CPU-minutes on the shared core), against run3 at 1.5 ps.
 
 ========================  ==========  ==========
 Figure                    1.5 ps      0.75 ps
@@ -72,7 +72,7 @@ GHz and 43.20 ps).
 Figures before and after
 ------------------------
 
-Before is ``/tmp/h-cells/base_div`` (gear) and after ``/tmp/h-cells/final_div`` (trap),
+Before is run base on 5dc2f68 (gear) and after is run final on 3ae37cb (trap),
 which gave the same figures as run3.
 
 ======================  ============  ============
@@ -95,7 +95,7 @@ Fault
 -----
 
 With ``tests/faults/wire_load_decimal.patch`` applied to a copy of commit 3ae37cb and its
-netlists rebuilt, the bench at tt (``/tmp/h-cells/fault_div_run``) gave moduli_failed = 8
+netlists rebuilt, the bench at tt gave moduli_failed = 8
 with the ring at 7.25 GHz, so divider_moduli still fails on it. The trap run went through.
 That run took 6.88 CPU-minutes on the shared core. The ss and ff runs of the fault were not
 made here.

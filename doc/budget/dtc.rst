@@ -21,11 +21,11 @@ of ours, and the same code gave 3.24 and 3.60 CPU-minutes in two runs, so the CI
 above are the fairer before-figures.
 
 =========================================  ==========  ===========================  ========
-Change                                     CPU min     Run folder                   Commit
+Change                                     CPU min     Run                          Commit
 =========================================  ==========  ===========================  ========
-none (before)                              9.14        /tmp/h-cells/base_dtc        5dc2f68
-2 ps step, paced seeds                     3.24        /tmp/h-cells/run2_dtc        23f2445
-same code, run again                       3.60        /tmp/h-cells/final_dtc       3ae37cb
+none (before)                              9.14        base                         5dc2f68
+2 ps step, paced seeds                     3.24        run2                         23f2445
+same code, run again                       3.60        final                        3ae37cb
 =========================================  ==========  ===========================  ========
 
 What each change did, tried on seed 101 first:
@@ -48,8 +48,7 @@ What each change did, tried on seed 101 first:
 Convergence run
 ---------------
 
-Seed 101 at tt on full cycles, 2 ps against the halved 1 ps (``/tmp/h-cells/dtc2`` against
-``/tmp/h-cells/base_dtc``):
+Seed 101 at tt on full cycles, 2 ps against the halved 1 ps of the run before:
 
 ================  ==========  ==========
 Figure, seed 101  1 ps        2 ps
@@ -66,7 +65,7 @@ used top code     352         352
 Figures before and after
 ------------------------
 
-Before is ``/tmp/h-cells/base_dtc`` and after ``/tmp/h-cells/final_dtc``, which gave the
+Before is run base on 5dc2f68 and after is run final on 3ae37cb, which gave the
 same figures as run2.
 
 =============  ============  ============

@@ -11,7 +11,7 @@ Where the time goes
 -------------------
 
 ORFS logs the CPU time of every stage, and the table sums user and system time from the stage
-logs. The run before is the clean-clone sign-off run of 8c6915f (``/tmp/ci3``, eight cores shared
+logs. The run before is the clean-clone sign-off run of 8c6915f (eight cores shared
 with the other benches), in which the bench handed ORFS ``os.cpu_count()`` threads, eight.
 Attempts 2 and 3 ran side by side as ``taskset -c 4,5 signoff sim signoff/vista_strobe.toml flow``
 and the same on cores 2 and 3, each on its own copy of the tree, with a third flow (the layout
@@ -90,10 +90,10 @@ get much cheaper if the first pass is clean.
 Attempts
 --------
 
-Attempt 1 (``/tmp/h-flow/run1``, on 5dc2f68 with the bench handing ORFS the cores it finds):
-CORE_UTILIZATION 30 instead of 45, PLACE_DENSITY 0.40 instead of 0.60 and one free site beside
-every cell in detailed placement (CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1). The same flow with the
-hold margin at -15 ps (``/tmp/h-flow/fault-run``, a first try at the layout fault) got through
+Attempt 1 (run1, on 5dc2f68 with the bench handing ORFS the cores it finds): CORE_UTILIZATION 30
+instead of 45, PLACE_DENSITY 0.40 instead of 0.60 and one free site beside every cell in
+detailed placement (CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1). The same flow with the hold margin at
+-15 ps (a first try at the layout fault) got through
 its first routing pass. That pass still left 2,485 violations against 2,598, in 12.1
 CPU-minutes. Its mix hardly moved: 566 metal spacing and 175 shorts on M1
 (565 and 171 before), 669 end-of-line keep-outs and 421 rechecks on M2. Counts that do not move
@@ -104,11 +104,11 @@ global routing and again before detailed routing, took 27 and 28 CPU-seconds wit
 sites, against 294 in the run before, for about the same number of unique instances (229
 against 224).
 
-Attempt 2 (``/var/tmp/ff/out-clean``, the flow bench of 9a8952c): the stock geometry, with the
+Attempt 2 (the flow bench of 9a8952c): the stock geometry, with the
 bench handing ORFS two threads, or fewer where it finds fewer cores. The route took four passes
 (2,598, 354, 202 and 0 violations).
 
-Attempt 3 (``/var/tmp/ff/out-pad``, 9a8952c with the free site of attempt 1 alone, as in
+Attempt 3 (9a8952c with the free site of attempt 1 alone, as in
 ``flow/config.mk`` since): the stock utilisation and density, and one free site beside every
 cell in detailed placement. Pin access in global routing fell from 330 to 104 CPU-seconds. The
 route took five passes (2,575, 202, 166, 1 and 0 violations) for 1,762 CPU-seconds against

@@ -22,32 +22,32 @@ Runs
 .. list-table::
    :header-rows: 1
 
-   * - run folder
+   * - run
      - tree
      - CPU-minutes
      - of them block runs
      - wall minutes
-   * - /tmp/h-lms/run0
+   * - run0
      - 5dc2f68
      - 28.9
      - 16.1
      - 14.7
-   * - /tmp/h-lms/run2
+   * - run2
      - 63108df
      - 27.9
      - 15.9
      - 14.2
-   * - /tmp/h-lms/run3
+   * - run3
      - d8c5063
      - 28.0
      - 15.3
      - 14.3
-   * - /tmp/h-lms/run4
+   * - run4
      - abf055b
      - 28.1
      - 15.4
      - 14.1
-   * - /tmp/h-lms/run5
+   * - run5
      - 02b3c0b
      - 29.2
      - 16.0
@@ -190,11 +190,11 @@ Spur record
 The spur record after the LMS budget is now 32,768 div edges, read in three half-overlapping
 windows of 16,384 (``doc/model.rst``), so each of the twelve logic runs takes 52,768 cycles
 against 36,384. We timed one of them, the ten dies at N = 16.3 from the preset, at both lengths
-on one core while CI ran on the others (``/tmp/spur/timing.py`` through ``runs.Runner`` on
+on one core while CI ran on the others (a script outside the tree through ``runs.Runner`` on
 1f7562c). It took 65.6 CPU-seconds at 36,384 cycles and 95.1 at 52,768, 45% more. The whole set
 of logic runs on the ss record of the CI run of 07f5481 took 17.0 CPU-minutes on one core
-(``taskset -c 0 python3 -m benches.lms --blocks /tmp/spur/blocks_ss.json --folder
-/tmp/spur/ss3`` on 664ce7e), so the longer record adds about 5.3 CPU-minutes a corner. In that
+(``taskset -c 0 python3 -m benches.lms --blocks BLOCKS --folder RUN`` on 664ce7e, where BLOCKS
+is that record), so the longer record adds about 5.3 CPU-minutes a corner. In that
 CI run the bench took 31.1 CPU-minutes at ss, 16.7 of them in its block runs and 14.4 in its
 logic runs under the load, and 45% more logic brings it to about 38. A window of 8,192 would
 have kept the old record, but it merges the tones of N = 13 + 2^-10 and 14.5 + 2^-10, and
@@ -211,7 +211,7 @@ an earlier CI run, K moved by up to 1.16% peak-to-peak (N = 19.2), 0.93% (16.3) 
 
 The DTC's bow is not what moves K. On a straight-line DTC K still moves (below), and a
 least-squares fit of K to the bowed curve of the ss test record over each 2,000 cycles of the
-residue at N = 16.3 (a script in /var/tmp/lms6, no loop) stays within 0.01%. What moves it is the code lattice. The sense bit only tells on which side of
+residue at N = 16.3 (a script outside the tree, no loop) stays within 0.01%. What moves it is the code lattice. The sense bit only tells on which side of
 its target a whole code fell, and the model's sense is noiseless. At N = 12.8, 16.3 and 19.2 the
 residue sits in 20 to 30 narrow clusters whose positions drift with the fraction's last bits, so
 each cluster uses one code or two, and the mean update of K is a staircase whose steps drift with
@@ -239,7 +239,7 @@ The fixed point is therefore one zero of a continuous mean update, held on the a
 lattice's wander, and not a step that moves. The rounding without the gear leaves the zero
 moving, and the gear without the rounding leaves K pinned to a moving step. Single runs of the
 nominal cells on the ss test record at N = 16.3 (``tests/cases/blocks_ss.json`` with the logic
-bench's PFD timing, ``runs.Runner`` driven by a script in /var/tmp/lms6, model) show each part:
+bench's PFD timing, ``runs.Runner`` driven by a script outside the tree, model) show each part:
 
 .. list-table::
    :header-rows: 1
@@ -273,10 +273,9 @@ Attempts at the limits
 ~~~~~~~~~~~~~~~~~~~~~~
 
 Every figure below is the model's, on the lms bench's block records of the CI run of 3810a57
-(``/tmp/ci7``, copied to /var/tmp/lms6/blocks_tt.json, blocks_ss.json and blocks_ff.json), with
-``taskset -c 6,7 python3 -m benches.lms --blocks /var/tmp/lms6/blocks_C.json --folder
-/var/tmp/lms6/RUN``, two workers. The block runs are not repeated, so lms_cpu_min is the logic
-runs alone.
+at tt, ss and ff, with ``taskset -c 6,7 python3 -m benches.lms --blocks BLOCKS --folder RUN``,
+two workers, where BLOCKS is that run's block record at the corner. The block runs are not
+repeated, so lms_cpu_min is the logic runs alone.
 
 Attempt 1 is 756b957 (the rounding dither and the gear to mu_track = 15), runs tt1, ss1 and
 ff1. The logic before it (b890f0f, runs tt0, ss0 and ff0, the same command from a copy of that
@@ -331,7 +330,7 @@ and ss, but at ff two words miss it: N = 18.016 (-43.7 dBc, die 6) and 15.996 (-
 
 The CPU figures of the whole runs differ with the load more than with the logic (tt0, ss0 and ff0
 ran on cores 4 to 7 with CI and each other beside them). Side by side, one ten-die run at N = 16.3 from the
-preset (52,768 cycles, ``runs.lms_job`` through ``runs.Runner``, a script in /var/tmp/lms6) took
+preset (52,768 cycles, ``runs.lms_job`` through ``runs.Runner``, a script outside the tree) took
 146.2 CPU-seconds on b890f0f and 127.3 on 756b957 with the two trees at once, one core each, and
 121.6 and 113.1 with the cores swapped. The dither and the gear add no CPU that shows, and the
 new tree came out 7 to 13% lower in both pairs, which we have not traced. The bench stays at
@@ -344,7 +343,7 @@ residue sweeps the code range slowly (fref/1024 at 13.001, fref/256 at 15.996 an
 at 18.016), with K still to 0.001%. Those are the DTC's own nonlinearity read out as the residue
 sweeps it. At ff the used span runs to about 480 codes and crosses the bank's carries at 128 and
 256, where the seeds step by up to 1.1 ps. A least-squares estimate of the tone from each seed's
-curve and the residue alone (a script in /var/tmp/lms6, no loop) gives -44.6 dBc at 18.016 and
+curve and the residue alone (a script outside the tree, no loop) gives -44.6 dBc at 18.016 and
 -46.0 at 15.996 with K fitted, -47.9 and -46.9 with a second-order term fitted as well, and -54.0
 and -55.4 with a weight for each of the carries at 128, 256 and 512.
 

@@ -10,7 +10,7 @@ writes) of start-up, each run for 3,000 cycles past its write. Its share of the 
 Where the time goes
 -------------------
 
-One run of one die was timed on core 7 at commit 5dc2f68 (``/tmp/h-flow/prof``). It costs about
+One run of one die was timed on core 7 at commit 5dc2f68. It costs about
 0.86 CPU-seconds to start (Python, cocotb and the Icarus image) and 0.29 CPU-milliseconds a
 reference cycle, spent mostly in the plant and in replaying its events into the simulator.
 The sweep's 246 runs of 3,130 to 4,030 cycles therefore took about 7.6 of the bench's 9.3
@@ -37,13 +37,13 @@ Attempts
      - every write a run of its own, eight workers whatever the cores
      - 11.3
      - 13.2
-     - ``/tmp/h-flow/logic0``, 5dc2f68
+     - logic0, 5dc2f68
    * - 1
      - the writes run as dies side by side, one group a worker, each die stopping at its own
        cycle count; workers from the cores the bench finds
      - 5.5
      - 18.7
-     - ``/tmp/h-flow/logic1``
+     - logic1
 
 Both runs are ``taskset -c 7 signoff sim signoff/vista_strobe.toml logic --corner tt`` on one
 core that the flow run shared. That sharing put the run before at 11.3 CPU-minutes, against 9.3

@@ -6,7 +6,7 @@ run with its two power-up runs, probe and placement runs, and the transistor run
 power-up of the whole loop, a probe and the ten cycles. The settling and transistor runs go side
 by side. Its share of the CI budget is 10 CPU-minutes a corner. The figures below are the
 bench's own accounting at tt (``taskset -c 0,1 signoff sim signoff/vista_strobe.toml loop
---corner tt --out /tmp/h-loop/runN``, schematic, two cores). The parts that were tried on their
+--corner tt --out RUN``, schematic, two cores). The parts that were tried on their
 own ran in a script that called ``transistor_cycles`` or ``--settle-only`` on the block record
 and settling power-up of run0.
 

@@ -62,10 +62,10 @@ Attempts
        core node, where the transient's nodeset and the cell's own set the same nodes. Without
        the transient's values for the bias cell, the held decks at tt and ff wrote the same
        noise files to the byte, and the fifth one at ff went through. Runs at tt, ss and ff
-       (CPU-minutes in that order) beside five other benches on four cores, in
-       /var/tmp/ffix/model_{tt,ss,ff}, with no deck run again.
+       (CPU-minutes in that order) beside five other benches on four cores, with no deck
+       run again.
 
-Runs 4 to 11 are in /tmp/h-model. The bench now sits at its share at tt, within the run to
+The bench now sits at its share at tt, within the run to
 run spread. The ring, the PFD timing and the DTC are most of what is left, and the noise
 estimate's chain run (about 30 s) is the largest single deck.
 
@@ -73,7 +73,7 @@ Filter fault
 ------------
 
 With tests/faults/filter_resistor_half.patch applied to a copy of 477a766 (R1 at 2k), the
-model bench at tt (/tmp/h-model/fault-run) read pm_deg 44.36 deg (44.36 at N = 12.8, 45.01 at
+model bench at tt read pm_deg 44.36 deg (44.36 at N = 12.8, 45.01 at
 19.2) against the limit of at least 50, so tt alone catches the fault, with bw_mhz 2.555. It
 took 5.57 CPU-minutes and 3.86 wall minutes. The other corners were not run here.
 

@@ -6,7 +6,7 @@ from a power-up run and transients of 2 settling and 3 measured reference cycles
 of -10 and +10 ps and then at the secant's roots, to 0.1 ps in at most three refinements,
 and takes the reference spur from the ripple at the balance. Its share is 4 CPU-minutes a
 corner. Every figure here is from schematic runs with ``taskset -c 4,5 signoff sim
-signoff/vista_strobe.toml pump --corner tt --out FOLDER`` at tt only, in /tmp/h-model.
+signoff/vista_strobe.toml pump --corner tt --out FOLDER`` at tt only.
 
 Attempts
 --------
@@ -56,7 +56,7 @@ and 2 stopped on a time step too small at the bias cell's core node at the first
 1.02 ns into the transient. Both seeds ran every deck again at 1 ps, the bench took 19.7
 CPU-minutes at ff against 7.4 and 7.7 at tt and ss, and the sign-off run took no figure from
 it, since its output carried ngspice's error. At 3 ps (``signoff sim ... pump --corner ff --out
-/var/tmp/ffix/pump_ff``) seed 1 went through, but seeds 2 and 3 stopped at +10 ps in the same
+FOLDER``) seed 1 went through, but seeds 2 and 3 stopped at +10 ps in the same
 place. The bias cell's PTAT loop has no capacitor of its own on its core and gate nodes, and
 the pump's first edge reaches it through nbias. A capacitor there is a change to the bias cell
 and its noise, so it belongs with the ring's noise and was not tried here.

@@ -22,11 +22,11 @@ of ours, and the same code gave 2.91 and 3.28 CPU-minutes in two runs, so CPU fi
 carry about 15% of noise, and the CI figures above are the fairer before-figures.
 
 =====================================  ==========  ===========================  ========
-Change                                 CPU min     Run folder                   Commit
+Change                                 CPU min     Run                          Commit
 =====================================  ==========  ===========================  ========
-none (before)                          7.08        /tmp/h-cells/base_vco        5dc2f68
-lean decks, 12 cycles, 150 ns ramp     2.91        /tmp/h-cells/run1_vco        58095dc
-same code, run again                   3.28        /tmp/h-cells/final_vco       3ae37cb
+none (before)                          7.08        base                         5dc2f68
+lean decks, 12 cycles, 150 ns ramp     2.91        run1                         58095dc
+same code, run again                   3.28        final                        3ae37cb
 =====================================  ==========  ===========================  ========
 
 What each change did, tried on single decks first:
@@ -49,8 +49,8 @@ Convergence run
 ---------------
 
 The planned steps were kept (1.5 ps for the first two bands, a 60th of the period capped at
-4 ps after that). Halving them on one deck each at vdd/2 at tt (``/tmp/h-cells/vcoconv``,
-lean, 12 cycles) moved the figures as follows.
+4 ps after that). Halving them on one deck each at vdd/2 at tt (lean, 12 cycles) moved the
+figures as follows.
 
 =====  ==================  ==================  =========  =========
 Band   Frequency, step     Frequency, half     Moved      Power
@@ -63,7 +63,7 @@ Band   Frequency, step     Frequency, half     Moved      Power
 Figures before and after
 ------------------------
 
-Before is ``/tmp/h-cells/base_vco`` and after ``/tmp/h-cells/final_vco``, which gave the
+Before is run base on 5dc2f68 and after is run final on 3ae37cb, which gave the
 same figures as run1.
 
 =================  ============  ============
@@ -96,10 +96,9 @@ Fault
 -----
 
 With ``tests/faults/band_bit3_capacitor.patch`` applied to a copy of commit 23f2445 and its
-netlists rebuilt, the bench at tt (``/tmp/h-cells/fault_vco_run``) gave overlap_min_pct
-= -14.27%, against -14.2% before, so band_overlap still fails on it. fmin_ghz was 1.4407 and
-fmax_ghz 7.5152. That run took 3.16 CPU-minutes on the shared core. The ss and ff runs of
-the fault were not made here.
+netlists rebuilt, the bench at tt gave overlap_min_pct = -14.27%, against -14.2% before, so
+band_overlap still fails on it. fmin_ghz was 1.4407 and fmax_ghz 7.5152. That run took 3.16
+CPU-minutes on the shared core. The ss and ff runs of the fault were not made here.
 
 What is left
 ------------
@@ -120,7 +119,7 @@ The lean bench was first run at ss and ff in a clean-clone ``.ci/run`` of 07f548
 stopped in its first sweep, on band 16 at 0.15 V ("timestep too small", trouble with node hi at
 1.37 ns under the 4 ps cap). The staircases already ran a deck that ngspice stops once more at
 0.7 of its step, and now the sweeps do the same. At ff (``signoff sim signoff/vista_strobe.toml
-vco --corner ff``, ``/tmp/vcoff``) bands 16 and 19 of the first sweep and band 27 of the second
+vco --corner ff``) bands 16 and 19 of the first sweep and band 27 of the second
 ran again at 2.8 ps, and the bench gave tuning_low 2.615 GHz, tuning_high 10.86 GHz and
 band_overlap 17.90%, against 2.616, 10.86 and 17.92 from the full decks of 8c6915f, in 2.76
 CPU-minutes.

@@ -12,11 +12,12 @@ from the transient state and from the cell's own nodeset.
 
 At 3 ps the pump's seed 1 went through, but seeds 2 and 3 stopped at +10 ps in the same place,
 and gear at 4 ps stopped as trap did. The pump's decks now start at 1 ps at ff, which every seed
-passed (``/var/tmp/ffix/pump_ff`` and the run of 3810a57), for about 24 CPU-minutes. The model's
-PFD and sense decks step at 3 ps at every corner (overlap 86.67 ps at tt, against 86.86 at 4 ps
-and 86.36 at 2 ps). The held decks leave the bias cell to its own nodeset. Without the second
-set the fifth point at ff converged, and the held decks at tt and ff wrote the same noise files
-to the byte. The model bench then ran at tt, ss and ff with no deck run again (``/var/tmp/ffix``).
+passed (``signoff sim signoff/vista_strobe.toml pump --corner ff --out FOLDER`` and the run of
+3810a57), for about 24 CPU-minutes. The model's PFD and sense decks step at 3 ps at every corner
+(overlap 86.67 ps at tt, against 86.86 at 4 ps and 86.36 at 2 ps). The held decks leave the bias
+cell to its own nodeset. Without the second set the fifth point at ff converged, and the held
+decks at tt and ff wrote the same noise files to the byte. The model bench then ran at tt, ss
+and ff with no deck run again (run ffix in ``doc/budget/model.rst``).
 
 The bias cell's PTAT loop has no capacitor of its own on its core and gate nodes, and the pump's
 first edge reaches it through nbias. A capacitor there would likely let the coarser steps
