@@ -18,8 +18,11 @@ which gives the ladder's source resistance at vctrl (``pump.precharge_ladder``).
 PFD deck holds pre at 2 over the first two cycles, a 300 ps UP error and a 300 ps DN error,
 and releases it for the same two again (``pfd.pre_hold``). The PFD counts as held when it gives
 no pulse while pre is set, and the deck fails unless the cycles after the release give the
-longer pulse on their own side, so a dead detector cannot read as held. Both figures go to the
-plant, which runs band search and the Kvco counts through them (``doc/model.rst``).
+longer pulse on their own side, so a dead detector cannot read as held. On the cells of
+b32a72e, whose PFD had no pre pins, the model bench at ss (``signoff sim
+signoff/vista_strobe.toml model --corner ss``) read it as not held, with a 562 ps pulse under
+precharge, and since the PFD's hold it reads held with no pulse at every corner. Both figures go
+to the plant, which runs band search and the Kvco counts through them (``doc/model.rst``).
 
 The loop bench calls ``strobe.blocks.loop_measure(corner, folder)`` instead,
 which measures only the points the loop reads. The loop takes its band, vctrl

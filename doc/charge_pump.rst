@@ -150,8 +150,8 @@ Results
 -------
 
 The cp figures come from the schematic (``signoff sim signoff/vista_strobe.toml cp --corner tt``
-and ``--corner ss``, run again with the 96-fin tap gates, which moved only the two precharge
-rows), with nbias from a diode-connected unit device fed by 5 uA in the testbench.
+and ``--corner ss``, run again on 3d22c3e with the 96-fin tap gates, which moved only the two
+precharge rows), with nbias from a diode-connected unit device fed by 5 uA in the testbench.
 
 .. list-table::
    :header-rows: 1

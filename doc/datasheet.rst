@@ -305,7 +305,7 @@ the jitter is an estimate.
      - 8.92
      -
    * - switch_gain_err_pct
-     - 0.26
+     - 0.25
      - 0.42
      - 0.22
      - ≤ 2
@@ -325,9 +325,9 @@ the jitter is an estimate.
      - 0.030 to 0.700 V
      -
 
-These come from the model bench run alone at each corner on the tree of this release
-(``signoff sim signoff/vista_strobe.toml model --corner C``), on the nominal cells, while other
-benches shared the machine, so their wall times (7.5 to 12.4 minutes) are not the budget's. The
+These come from the model benches of the ``signoff run`` in the clean-clone ``.ci/run`` of
+a12eaaa, on the nominal cells, where the bench took 6.4, 5.6 and 7.5 CPU-minutes at tt, ss and
+ff. The
 lock and rate-switch runs count only where cal_fail and band_fail stay low and the lock flag
 rises and holds, and the flag times are printed beside them. Every row but random jitter is met
 at every corner. The PFD is held in reset while the filter is precharged, so the Kvco counts
@@ -401,17 +401,17 @@ schematic block runs.
      - -11.0 to -8.5 ps
      - -6.0 to -5.0 ps
 
-These come from the lms bench run alone at each corner on the tree of this release
-(``signoff sim signoff/vista_strobe.toml lms --corner C``), where it took 38.2, 34.6 and 39.1
-CPU-minutes at tt, ss and ff (13.3, 14.3 and 18.5 of them in its block runs) on a machine that
-other runs shared. LMS rounds the DTC code at a pseudo-random point and gears μ down to
+These come from the lms benches of the ``signoff run`` in the clean-clone ``.ci/run`` of
+a12eaaa, where the bench took 46.9, 48.2 and 48.2 CPU-minutes at tt, ss and ff (14.0, 15.0 and
+15.2 of them in its block runs) beside the other benches of that run. LMS rounds the DTC code at a pseudo-random point and gears μ down to
 mu_track once it has settled (``doc/loop_logic.rst``), so K holds one fixed point and the worst
 tones are not K's. The worst sits at fref/256 at N = 16 − 1/256, whose residue sweeps the DTC's
 codes slowly, so the DTC's own steps read out as a tone. The mismatch draws run through the
 netlist's devices in order, so the six devices that the PFD gained for its precharge hold gave
 every pump seed new offsets, and these ten dies are other samples than those of the tree
-before (which gave -46.1, -46.3 and -43.7 dBc). The logic and plant of that release, run on
-this release's tt record, give die 9's tone at N = 15.996 within 0.1 dB of the figure above, so
+before (which gave -46.1, -46.3 and -43.7 dBc). The logic and plant of that tree, run on
+the same tree's tt record (lms bench, ``signoff sim signoff/vista_strobe.toml lms --corner tt``
+on 3d22c3e), give die 9's tone at N = 15.996 within 0.1 dB of the figure above, so
 the change comes from the dies and not from the logic or the model. The design aims at -45 dBc,
 which these dies miss at every corner by 1.6 to 4.0 dB at N = 15.996. The two attempts on the
 earlier dies' miss at ff are recorded in ``doc/budget/lms.rst`` (Fixed point of K), and none has
@@ -644,13 +644,19 @@ A CI machine may have two cores, so the whole of ``.ci/run`` is budgeted at 200 
 (``strobe/bench.py``), and ``.ci/run`` ends with the table of them by bench, corner and fault
 and the whole run's time from bash's ``times``. ``make budget`` writes that table from the
 last run to ``doc/tables/budget.rst`` (``tools/budget.py``). The table below is from the
-clean-clone ``.ci/run`` of 3810a57 on 8 cores, which shared two of them with lms runs of the
-LMS design for most of its length.
+clean-clone ``.ci/run`` of a12eaaa on 8 cores that nothing else used, with an empty HOME. It was
+green (SIGNOFF OPEN, random jitter the one pending row, faults 5 of 5).
 
 .. include:: tables/budget.rst
 
-That run took 92.3 minutes of wall time and 499.4 CPU-minutes, so neither the 200 CPU-minutes
-nor the 30 minutes is met. It was not green. At ff the pump bench and the model bench ran decks
+That run took 84.4 minutes of wall time and 533.8 CPU-minutes, so neither the 200 CPU-minutes
+nor the 30 minutes is met. Against the clean-clone run of 3810a57 (499.4 CPU-minutes, 92.3 wall
+minutes, not green, two cores shared with lms runs), the lms bench went from between 36.0 and
+37.5 CPU-minutes a corner to between 46.9 and 48.2, with the longer spur record, the LMS gear
+and the four runs at the repeating words since then, and the loop bench from between 40.1 and
+47.3 to between 44.2 and 45.9.
+
+The run of 3810a57 was not green. At ff the pump bench and the model bench ran decks
 again at a finer step after ngspice stopped them, and their output carried ngspice's error, so
 sign-off took no figure from them, and the filter fault then had no phase margin to catch. The
 benches now start ff at a step that goes through (the pump's decks at 1 ps, the model's PFD and
@@ -669,7 +675,7 @@ CPU-minutes, the lms bench took 40.7, 38.9 and 39.6 CPU-minutes at tt, ss and ff
 passed. The div rows were met at every corner in the run of f48266d, on the same divider and
 cells.
 
-This tree adds to the run in four places, each for calibration that no bench ran before. The
+This tree adds to the run in three places, each for calibration that no bench ran before. The
 block runs of the model, loop and lms benches measure the precharge ladder's source resistance
 (one DC deck, under a CPU-second) and whether the PFD stays idle under precharge (a four-cycle
 deck, 19 to 27 CPU-seconds). The lms bench runs ten dies at N = 13 + 1/32 and 18 + 1/16 from

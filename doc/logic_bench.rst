@@ -66,7 +66,9 @@ registers leave reset two reference edges after it.
      - ring held 90 and 110 ppm fast with ss's PFD, div moved 205 ps late once the MASH's error is
        cancelled so that the drift crosses the whole window; 90 ppm must lock, 110 ppm never.
        The offset is read where locked first rises, since the rerun after the lost lock
-       precharges vctrl off the pinned point
+       precharges vctrl off the pinned point. With the pin taken out of the case's actions
+       (a script calling ``lock_bound`` on 8dd2e13) the offset check failed, -0 ppm when
+       locked rose
      - 90 ppm locked for 135 cycles, 110 ppm never
    * - K 30% high and low, wide at 90 ps
      - trim and K move before locked rises, and lock is reached
@@ -133,10 +135,10 @@ registers leave reset two reference edges after it.
        cycles past its write; each must end in B's band, locked and within 100 ppm
      - 91 of 91 and 155 of 155
 
-The figures are from ``python3 -m benches.logic`` on five cores, on the tree of this page with
-the PFD held under precharge and each corner's ladder, which printed failures = 0 and
-unknown_outputs = 0. Its accounting line reads 5.26 CPU-minutes and 1.85 wall minutes. The same
-bench with the PFD not held (the plant given the ladder of the cells before the hold, 1.01 to
+The figures are from the logic bench of the ``signoff run`` in the clean-clone ``.ci/run`` of
+a12eaaa, with the PFD held under precharge and each corner's ladder, which printed failures = 0
+and unknown_outputs = 0. Its accounting line reads 6.62 CPU-minutes and 2.74 wall minutes. The
+same bench (``python3 -m benches.logic``) on b32a72e, with the PFD not held (the plant given the ladder of the cells before the hold, 1.01 to
 3.30 kΩ) failed 36 checks, among them startup_ss_b, which never raised locked, the ss rate switch raised cal_fail,
 and band search landed one band off at tt and ff. The lean bench before the four cases
 of the enable, the clip while frozen, relock off and k_init in TRACK took 4.53 CPU-minutes in the

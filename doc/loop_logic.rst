@@ -267,7 +267,7 @@ Start-up budget
 ^^^^^^^^^^^^^^^
 
 The figures are cycles of the 250 MHz reference from the logic bench (``python3 -m
-benches.logic``, the RTL closed around the model on the block records of tt, ss and ff, each
+benches.logic`` on 3d22c3e, the RTL closed around the model on the block records of tt, ss and ff, each
 with its own PFD threshold, reset overlap and precharge ladder), starting at reset. Acquisition
 is the time from the close to the first of the 1,100 clean cycles. The loop closes from where
 the ladder has brought vctrl in the 20 or so cycles at pre = 2 after the second count, 15 to
@@ -556,7 +556,7 @@ stepped down, or while K is frozen) is synchronised and held the same way.
 CI): the bias cell, DTC, PFD, pump and filter with its ladder as in the top level, and the ring
 and divider in the phase domain on band 0's curve, at icp 8 and at the icp that the 3.2 GHz
 calibration leaves. Each window's div edges are counted between the reference edges at which
-count_window takes them. At ss it gives the figures below.
+count_window takes them. At ss it gives the figures below, from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -577,8 +577,8 @@ count_window takes them. At ss it gives the figures below.
 
 With the PFD held both codes count alike and vctrl ends on its taps. The model's count on the
 same band is one higher (12), which is within the count's own ±1. The two decks took 45 CPU-
-minutes each (``signoff sim signoff/vista_strobe.toml kvco --corner ss``), and 63 and 64 on the
-cells before, whose pump pulses needed more fine steps.
+minutes each (``signoff sim signoff/vista_strobe.toml kvco --corner ss`` on 27f0513, schematic),
+and 63 and 64 on the cells before, whose pump pulses needed more fine steps.
 
 Lock detection and wide
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -74,7 +74,7 @@ Results
 -------
 
 These figures come from the schematic (pfd bench, ``signoff sim signoff/vista_strobe.toml pfd
---corner tt``, tt, 0.7 V, 25 C, on the cell with the precharge hold), with refd, div and
+--corner tt`` on 3d22c3e, tt, 0.7 V, 25 C, on the cell with the precharge hold), with refd, div and
 wide_clear driven by 4-fin kit inverters and every pump output loaded with 0.5 fF (8 fins of
 gate and wire). At ff the same bench gives a minimum pulse of 63.6 ps and a wide threshold of
 90 ps. At ss the bench stops on a time step too small at a reference edge (vdrv's branch), on

@@ -18,7 +18,10 @@ not check K, so no bench had seen it. With device noise in the plant the tie bro
 A window that sums to exactly zero now counts as a settling event, as a reversal does: the
 trim is balanced there. The same model runs settle the trim and bring K within 0.02% at
 13 + 1/32 and 0.07% at 18 + 1/16 from both starts. The lms bench runs both words from the ±30%
-starts on its ten dies at every corner, and their gain errors join the gain row. Its runs at
+starts on its ten dies at every corner, and their gain errors join the gain row. The RTL unit
+bench's cases at both words (``tests/test_rtl.py``, tb_dtc_lms with 10 ps of pump offset) gave
+trim_settled = 0 and no LMS start on the trim of 3d22c3e, and settle with LMS started after 448
+to 704 cycles on this one. Its runs at
 both words from +30% on the ten dies of its tt record left K 30.0% off on the trim before the
 change; the lms bench at tt, ss and ff now gives 0.11%, 0.08% and 0.23% at 13 + 1/32 and 0.19%,
 0.36% and 0.16% at 18 + 1/16, worst of dies and starts.
